@@ -1,0 +1,39 @@
+# Lorset
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+CORNER ?= tt
+
+.PHONY: deps check test signoff loop bands clean
+
+# Python packages the project imports
+deps: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	@echo "make: installing Python packages into $(VENV)"
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+# Tests, then the whole sign-off, then the open items
+check: deps
+	@command -v ngspice >/dev/null || { echo "make: ngspice is not installed"; exit 1; }
+	@command -v signoff >/dev/null || { echo "make: signoff is not installed"; exit 1; }
+	python3 -m pytest -q tests
+	status=0; signoff run signoff/lorset.toml || status=$$?; \
+	echo "== signoff/pending =="; cat signoff/pending; exit $$status
+
+test: deps
+	python3 -m pytest -q tests
+
+# Closed loop at one corner, and its plot
+loop: deps
+	signoff sim signoff/lorset.toml loop --corner $(CORNER)
+	python3 bench/plots.py loop build/signoff/lorset.sim.loop/spec/loop/$(CORNER) doc/lock_transient_$(CORNER).png
+
+# Tuning curves at one corner, and their plot
+bands: deps
+	signoff sim signoff/lorset.toml vco_bands --corner $(CORNER)
+	python3 bench/plots.py bands build/signoff/lorset.sim.vco_bands/spec/vco_bands/$(CORNER) doc/tuning_$(CORNER).png
+
+clean:
+	rm -rf build

@@ -1,0 +1,317 @@
+#!/usr/bin/env python3
+# Closed-loop transistor bench
+import csv
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from lorset import spur, timing, waveform  # noqa: E402
+
+REFERENCE_PERIOD = 5e-9
+RATIO = 30
+TARGET_HZ = 6.0e9
+OSCILLATOR_PERIOD = 1 / TARGET_HZ
+INITIAL_ERROR = 20e-12
+CYCLES = 40
+MAX_STEP = "3p"
+
+# Preset codes, as calibration would leave them
+PRESET_BAND = {"tt": 16, "ss": 16, "ff": 16}
+PRESET_TRIM = 8
+AMPLITUDE_LOOP_GUESS = 0.90
+
+# Open-loop runs that find the tuning point
+TUNING_VTUNE = 0.60
+TUNING_STEPS = (0.05, 0.05)
+TUNING_STOP = 16e-9
+TUNING_WINDOW = (6e-9, 16e-9)
+TUNING_TOLERANCE_HZ = 50e3
+AMPLITUDE_TOLERANCE = 0.05e-3 / 1e-9
+TUNING_ROUNDS = 4
+
+# First reference edge; before it the source rests at its mean level, so the
+# input coupling of the reference buffer starts at its own bias
+FIRST_EDGE = 3.0e-9
+REFERENCE_SWING = 0.8
+REFERENCE_EDGE = 30e-12
+
+PROBES = ["v(xip.sample)", "v(div)", "v(xip.pfd_ref)", "vclk", "i(vdd)", "v(xip.vtune)", "v(xip.xvco.vctl)",
+          "v(fll_flag)"]
+
+
+def say(message):
+    print(f"loop: {message}", file=sys.stderr, flush=True)
+
+
+def bits(value, width):
+    return [(value >> bit) & 1 for bit in reversed(range(width))]
+
+
+class Corner:
+    def __init__(self):
+        try:
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.header = os.environ["SIGNOFF_HEADER"]
+            self.netlist = os.environ["SIGNOFF_NETLIST"]
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        except KeyError as missing:
+            sys.exit(f"loop: {missing.args[0]} is not set; run this bench through signoff")
+        if self.name not in PRESET_BAND:
+            sys.exit(f"loop: no preset band for corner {self.name}")
+        self.band = PRESET_BAND[self.name]
+
+
+def reference_source(delay, cycles):
+    """PWL of a square reference from its mean level, first rising edge at FIRST_EDGE + delay."""
+    high, low = REFERENCE_SWING / 2, -REFERENCE_SWING / 2
+    start = FIRST_EDGE + delay
+    points = [(0.0, 0.0), (start, 0.0), (start + REFERENCE_EDGE, high)]
+    for cycle in range(cycles):
+        rise = start + cycle * REFERENCE_PERIOD
+        fall = rise + REFERENCE_PERIOD / 2
+        if cycle:
+            points += [(rise, low), (rise + REFERENCE_EDGE, high)]
+        points += [(fall, high), (fall + REFERENCE_EDGE, low)]
+    return " ".join(f"{t * 1e12:.3f}p {v:g}" for t, v in points)
+
+
+def deck(corner, title, stop, vtune, vctl, delay, closed):
+    """The whole IP with its bench, from the preset state."""
+    controls = {f"band{4 - index}": bit for index, bit in enumerate(bits(corner.band, 5))}
+    controls |= {f"trim{3 - index}": bit for index, bit in enumerate(bits(PRESET_TRIM, 4))}
+    controls |= {"tail_mode": 0, "fll_en": int(closed), "dz_en": 1, "ss_en": int(closed), "preset_en": 0,
+                 "fll_clear": 0}
+    cycles = int((stop - FIRST_EDGE - delay) / REFERENCE_PERIOD) + 2
+    lines = [
+        f"Lorset loop, {title}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {ROOT}/bench/coil.sp",
+        f".include {ROOT}/ip/lorset.sp",
+        "",
+        "* supply, coil and converter load",
+        "vdd vdd 0 {vdd}",
+        "xip ref clk_p clk_n tank_p tank_n band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0",
+        "+ tail_mode fll_en dz_en ss_en preset_en fll_clear div clk_logic fll_flag vdd 0 lorset",
+        "xcoil tank_p tank_n vdd 0 coil",
+        "cclk clk_p clk_n 150f",
+        "cdiv div 0 10f",
+        "clogic clk_logic 0 10f",
+        "cflag fll_flag 0 5f",
+        "",
+        "* reference through 50 ohm",
+        f"vsource source 0 pwl({reference_source(delay, cycles)})",
+        "rsource source ref 50",
+        "",
+        "* codes from the logic",
+        *(f"v{name} {name} 0 {corner.vdd if bit else 0}" for name, bit in controls.items()),
+        "",
+        "* start the tank near its amplitude",
+        "ikick tank_n tank_p pulse(0 12m 100p 10p 10p 50p 1)",
+        "",
+        "* preset filter and amplitude loop",
+        f".ic v(xip.vtune)={vtune:.6f} v(xip.xfilter.nz)={vtune:.6f} v(xip.xvco.vctl)={vctl:.6f}",
+        "",
+        "* The operating point does not converge without a shunt on every node.",
+        "* At 1 Gohm it leaks at most 1.3 nA, under 0.1 ps of detector error.",
+        ".options method=trap rshunt=1e9",
+        f".tran 1p {stop * 1e9:.4f}n 0 {MAX_STEP}",
+        ".control",
+        "run",
+        "let vd = v(tank_p)-v(tank_n)",
+        "let vclk = v(clk_p)-v(clk_n)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {title}.txt vd {' '.join(PROBES)}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(corner, title, text):
+    path = corner.folder / f"{title}.sp"
+    path.write_text(text)
+    say(f"running {title}")
+    with open(corner.folder / f"{title}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, stdout=log, stderr=subprocess.STDOUT)
+    data = corner.folder / f"{title}.txt"
+    if done.returncode or not data.is_file():
+        sys.exit(f"loop: ngspice failed on {title}; see {path.with_suffix('.log')}")
+    used = os.times()
+    say(f"{title} done, ngspice CPU so far {used.children_user + used.children_system:.0f} s")
+    return Record(data, corner.vdd)
+
+
+class Record:
+    """Edges of one run."""
+
+    def __init__(self, path, vdd):
+        self.trace = waveform.read_wrdata(path, ["vd", *PROBES])
+        self.t = self.trace["time"]
+        self.vdd = vdd
+        self.tank_rising = waveform.crossings(self.t, self.trace["vd"], 0.0, "rising")
+        self.div_rising = waveform.crossings(self.t, self.trace["v(div)"], vdd / 2, "rising")
+        self.pfd_ref_rising = waveform.crossings(self.t, self.trace["v(xip.pfd_ref)"], vdd / 2, "rising")
+        falls = waveform.crossings(self.t, self.trace["v(xip.sample)"], vdd / 2, "falling")
+        self.sampling = falls[falls > FIRST_EDGE]
+
+    def frequency(self, start, stop):
+        inside = self.tank_rising[(self.tank_rising >= start) & (self.tank_rising <= stop)]
+        if inside.size < 10:
+            raise ValueError(f"only {inside.size} tank crossings between {start:.3e} and {stop:.3e} s")
+        return (inside.size - 1) / (inside[-1] - inside[0])
+
+    def slope(self, name, start, stop):
+        inside = (self.t >= start) & (self.t <= stop)
+        if inside.sum() < 10:
+            raise ValueError(f"too few points of {name} between {start:.3e} and {stop:.3e} s")
+        return float(np.polyfit(self.t[inside], self.trace[name][inside], 1)[0])
+
+    def final(self, name):
+        return float(self.trace[name][-1])
+
+
+def detector_zero(corner, vtune):
+    """Zero-charge phase of the detector at this vtune, from its own characterisation."""
+    folder = corner.folder / "detector"
+    folder.mkdir(exist_ok=True)
+    environment = os.environ | {"SIGNOFF_DIR": str(folder)}
+    say("characterising the detector")
+    command = [sys.executable, str(ROOT / "bench" / "sspd_char.py"), "--zero-only", "--vtune", f"{vtune:.4f}"]
+    done = subprocess.run(command, env=environment,
+                          capture_output=True, text=True)
+    (folder / "char.log").write_text(done.stdout + done.stderr)
+    if done.returncode:
+        sys.exit(f"loop: the detector characterisation failed; see {folder / 'char.log'}")
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    if "zero_charge_ps" not in figures:
+        sys.exit("loop: the detector characterisation printed no zero_charge_ps")
+    return float(figures["zero_charge_ps"]) * 1e-12
+
+
+def tuning_point(corner):
+    """vtune for 6.0 GHz in the preset band, with the amplitude loop at rest.
+
+    The amplitude loop settles over about 100 ns, longer than a tuning run,
+    and moves the frequency through the amplitude. So each open-loop run
+    starts from a guess of both vtune and the integrator (vctl), and Newton
+    steps drive the frequency error and the integrator's slope to zero
+    together. The Jacobian comes from the first three runs and is updated
+    by Broyden's rule after each further run.
+    """
+    points = []
+
+    def measure(vtune, vctl):
+        title = f"tune{len(points)}"
+        record = simulate(corner, title, deck(corner, title, TUNING_STOP, vtune, vctl, 0.0, False))
+        residual = np.array([record.frequency(*TUNING_WINDOW) - TARGET_HZ,
+                             record.slope("v(xip.xvco.vctl)", *TUNING_WINDOW)])
+        say(f"vtune {vtune:.5f} V, vctl {vctl:.5f} V: {residual[0] / 1e6:+.4f} MHz, "
+            f"vctl moving {residual[1] * 1e-6:+.4f} mV/ns")
+        points.append((np.array([vtune, vctl]), residual, record))
+        return residual
+
+    start = np.array([TUNING_VTUNE, AMPLITUDE_LOOP_GUESS])
+    base = measure(*start)
+    columns = []
+    for axis, step in enumerate(TUNING_STEPS):
+        moved = start.copy()
+        moved[axis] += step
+        columns.append((measure(*moved) - base) / step)
+    jacobian = np.column_stack(columns)
+    state, residual = start, base
+    for round_ in range(TUNING_ROUNDS):
+        change = -np.linalg.solve(jacobian, residual)
+        state = state + change
+        if not 0.2 < state[0] < 1.0:
+            sys.exit(f"loop: 6.0 GHz needs vtune {state[0]:.3f} V in band {corner.band}, out of range")
+        new = measure(*state)
+        jacobian += np.outer(new - residual - jacobian @ change, change) / (change @ change)
+        residual = new
+        if abs(residual[0]) < TUNING_TOLERANCE_HZ and abs(residual[1]) < AMPLITUDE_TOLERANCE:
+            return state[0], state[1], points[-1][2]
+    sys.exit("loop: the tuning point did not converge: " + "; ".join(
+        f"{p[0][0]:.4f} V, {p[0][1]:.4f} V -> {p[1][0] / 1e6:+.3f} MHz, {p[1][1] * 1e-6:+.4f} mV/ns"
+        for p in points))
+
+
+def reference_delay(record, zero_charge):
+    """Reference delay that starts the loop INITIAL_ERROR late and keeps div in the dead zone.
+
+    The run at delay 0 gives the time error of the first sampling instant.
+    Shifting the reference by whole oscillator periods keeps that error and
+    moves pfd_ref against div, so the shift that brings them closest is kept.
+    """
+    first = record.sampling[0]
+    error = timing.time_errors([first], record.tank_rising)[0]
+    delay = (zero_charge + INITIAL_ERROR) - error
+    pfd_ref = record.pfd_ref_rising[record.pfd_ref_rising > first][0]
+    div = record.div_rising[np.argmin(np.abs(record.div_rising - pfd_ref))]
+    skew = (div - pfd_ref - delay + REFERENCE_PERIOD / 2) % REFERENCE_PERIOD - REFERENCE_PERIOD / 2
+    shift = round(skew / OSCILLATOR_PERIOD)
+    delay += shift * OSCILLATOR_PERIOD
+    if delay < -FIRST_EDGE + 0.5e-9:
+        delay += RATIO * OSCILLATOR_PERIOD
+    return delay, skew - shift * OSCILLATOR_PERIOD
+
+
+def main():
+    corner = Corner()
+    say(f"corner {corner.name}, band {corner.band}, trim {PRESET_TRIM}, switched tail")
+    vtune, vctl, tuned = tuning_point(corner)
+    zero_charge = detector_zero(corner, vtune)
+    say(f"detector zero-charge phase {zero_charge * 1e12:.2f} ps")
+
+    # Sampler pulling of the tank, open loop at the tuning point
+    sampler_spur = spur.modulation_spur_dbc(tuned.tank_rising, TUNING_WINDOW, 1 / REFERENCE_PERIOD)
+
+    # Closed loop from a 20 ps error
+    delay, skew = reference_delay(tuned, zero_charge)
+    say(f"reference delay {delay * 1e12:.1f} ps, div to pfd_ref skew {skew * 1e12:.0f} ps")
+    stop = FIRST_EDGE + delay + REFERENCE_PERIOD / 2 + CYCLES * REFERENCE_PERIOD + 0.3e-9
+    record = simulate(corner, "closed", deck(corner, "closed", stop, vtune, vctl, delay, True))
+    instants = record.sampling[: CYCLES + 1]
+    if instants.size < CYCLES + 1:
+        sys.exit(f"loop: only {instants.size} sampling edges in the closed-loop run")
+    errors = timing.time_errors(instants, record.tank_rising)
+    last = (instants[-1] - 10 * REFERENCE_PERIOD, instants[-1])
+    div = record.div_rising[record.div_rising <= record.t[-1]]
+    counts = timing.cycle_counts(div, record.tank_rising)
+
+    # Per-cycle record for the plot
+    with open(corner.folder / "time_error.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cycle", "instant_s", "time_error_s", "zero_charge_s"])
+        for cycle, (instant, error) in enumerate(zip(instants, errors)):
+            writer.writerow([cycle, f"{instant:.6e}", f"{error:.6e}", f"{zero_charge:.6e}"])
+    for cycle, error in enumerate(errors):
+        say(f"cycle {cycle:2d}  e = {error * 1e12:7.2f} ps")
+
+    figures = {
+        "lock_error_ps": timing.lock_error(errors, zero_charge) * 1e12,
+        "count_errors": timing.count_errors(counts),
+        "clock_errors": timing.clock_errors(div, record.t, record.trace["vclk"]),
+        "power_mw": timing.average_power(record.t, record.trace["i(vdd)"], corner.vdd, *last) * 1e3,
+        "initial_error_ps": (errors[0] - zero_charge) * 1e12,
+        "zero_charge_ps": zero_charge * 1e12,
+        "tuning_vtune_v": vtune,
+        "amplitude_loop_v": vctl,
+        "tank_peak_v": float(np.max(record.trace["vd"][record.t > last[0]])),
+        "fll_flag_v": record.final("v(fll_flag)"),
+        "sampler_spur_dbc": sampler_spur,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

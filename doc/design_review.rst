@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reviewers who saw only the requirements and the plan. Each finding below was shown with a failing case. A second reading of the plan added the cases R1 to R5. The table gives the fix and the test or run that covers each finding. Where that test belongs to a part that is not built yet, the part is named, and the item stays on ``signoff/pending`` until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With 60 MHz/V the chosen band could leave 6.0 GHz out of reach of the tuning range, so about one start in six never locked.
+     - Serious
+     - Kvco near 100 MHz/V, so each band spans at least 2.5 steps. The band search compares the candidate with its neighbour and keeps the nearer.
+     - ``vco_bands`` prints each band's span in steps (``least_span_steps``) at every corner. The cocotb case with 6.0 GHz at the worst point of a step and the model's lock time come with the logic and the model.
+   * - 2
+     - A weak dead-zone pump and a short quiet exit handed over with up to 37 MHz of error and could hold a state off zero against the detector.
+     - Serious
+     - Acquire at 100 uA for a fixed 2 us, then guard with the whole pulse pumped beyond a dead zone of 2.5 oscillator periods.
+     - ``bench/fll.sp`` measures the dead zone and the guard charge. The model from random starts and the cocotb lock cases come with the model and the logic.
+   * - 3
+     - A near-threshold switched tail might not start at ss and 125 C, and once running nothing limited its amplitude.
+     - Serious
+     - An amplitude loop sets the tail-gate bias and starts high. The oscillator can start on the constant tail.
+     - ``bench/vco_startup.sp`` starts the oscillator from zero swing in both tail modes and prints the start time, amplitude and power. ``vco_bands`` prints the amplitude and the largest device voltage.
+   * - 4
+     - At ss devices with bcs passives and 125 C, a constant-gm tail current would put the oscillator at 6.1 to 6.6 mW.
+     - Serious
+     - The amplitude loop sets the tail current from the amplitude, not from the constant-gm current.
+     - ``vco_bands`` and ``vco_startup`` print power. The row itself (``vco_noise.power_mw``) comes with the noise bench, and the crossing run at ss hot with bcs passives is still to be run.
+   * - 5
+     - With the time error taken the other way round, the detector's sign was flipped and a loop built to it would lock on the falling crossing.
+     - Serious
+     - The time error is the sampling instant minus the nearest rising crossing, and a positive held voltage sinks current from vtune.
+     - ``tests/test_timing.py`` checks the sign on a phase-modulated sine. The ``loop`` bench starts 20 ps late and must settle to the zero-charge phase. The model's pytest case from +20 ps and -20 ps comes with the model.
+   * - 6
+     - The trim scaled with band as if Kvco grew as the cube of frequency, and had no tail-mode term.
+     - Serious
+     - One trim register for each tail mode, and a model check that the gain after trim stays within 0.6 to 1.65 of nominal.
+     - ``model.bandwidth_mhz`` in both modes at every corner, with the model.
+   * - 7
+     - The CI time left out the mismatch samples, the fault reruns and the repeated characterisation.
+     - Minor
+     - Lean benches, and the two-run fallback if the transistor loop passes 20 minutes at tt.
+     - The CPU time of the ``loop`` bench is recorded in the datasheet.
+   * - 8
+     - The power table summed to 21.7 mW, not 21.5, and the area text disagreed with its table.
+     - Minor
+     - Corrected in the plan.
+     - No test. The measured power is in the README.
+   * - 9
+     - The jitter shares were understated for the oscillator and the filter resistor.
+     - Minor
+     - Corrected in the plan, and the total still meets the target.
+     - The model's jitter by source, with the model.
+   * - 10
+     - In lock the counter's window edge can fall in the synchroniser's window and move the count by 2.
+     - Minor
+     - A tolerance of 2 counts, while a wrong lock is 17 counts away.
+     - A long cocotb lock case, with the logic.
+   * - 11
+     - The tank reaches 1.66 V at ff, so a bare 1.5 V limit per node would not hold.
+     - Minor
+     - The limit is stated between any two terminals of a device.
+     - ``vco_bands`` prints ``max_device_v`` at every corner.
+   * - R1
+     - The pump trim never adapts to the part. Lock can sit anywhere from 0.36 to 0.84 V, where Kvco can be 0.55 of nominal, and bandwidth was judged at one vtune per corner.
+     - Serious
+     - The logic will choose the trim from the final band count, which tells where vtune sits, through one table for all corners. The model will judge bandwidth and peaking over vtune from 0.36 to 0.84 V.
+     - Not built yet. It comes with the logic and the model, and is listed on ``signoff/pending``.
+   * - R2
+     - The spur bench drives the detector from a fixed sinusoid, so it cannot see the main and dummy samplers pulling the tank at 200 MHz.
+     - Serious
+     - The transistor oscillator with the real detector is run at fixed vtune, and the 200 MHz phase modulation of the tank is read from its zero crossings.
+     - ``loop`` prints ``sampler_spur_dbc``, the spur that this modulation alone makes, from its open-loop run. The spur bench will add it to the spur from vtune ripple.
+   * - R3
+     - Counting both edges of div over a window synchronised to div gives only even counts, so the search can clear the right bit and end two bands off, with lock below the detector's compliance.
+     - Serious
+     - The search will keep a bit when the count is 512 or more, and count rising and falling edges in separate counters, each with its window synchronised to its own edge.
+     - Not built yet. It comes with the logic, and is listed on ``signoff/pending``.
+   * - R4
+     - After an unfinished helper lock the oscillator can enter the dead zone 5 MHz high and slip cycles for about 200 reference cycles while fll_flag stays clear for 64, so locked is set while the clock slips.
+     - Serious
+     - The logic will require fll_flag to stay clear for 1024 reference cycles before locked is set. The logic bench will hand over with a 5 MHz error.
+     - Not built yet. It comes with the logic, and is listed on ``signoff/pending``.
+   * - R5
+     - No figure read the converter clock, so a buffer giving 0.1 V into its load would pass every row.
+     - Serious
+     - The loop bench checks every period of clk_p minus clk_n with the 150 fF load.
+     - ``loop`` prints ``clock_errors``, the number of the last 10 reference cycles in which clk_p minus clk_n does not make exactly 30 periods that each cross +0.3 V and -0.3 V. The project's row ``clock_swing`` holds it to zero.

@@ -1,0 +1,130 @@
+* Sub-sampling detector and pump
+
+.subckt sspd tank_p tank_n sample pulse trim3 trim2 trim1 trim0 ss_en ibias vtune vdd vss
+
+* bias from ibias
+xmbias ibias ibias vss vss sg13_lv_nmos w=1u l=1u m=40 $ takes the 10 uA bias, 40 units of 0.25 uA
+xmbmir pbias ibias vss vss sg13_lv_nmos w=1u l=1u m=40 $ returns 10 uA to the PMOS diode
+xmpbias pbias pbias vdd vdd sg13_lv_pmos w=4u l=2u m=4 $ 2.5 uA a unit, long for matching
+
+* sampler common mode
+xmpcm vcm pbias vdd vdd sg13_lv_pmos w=4u l=2u m=2 $ 5 uA into the common-mode resistor
+xrcm vcm vss vss rppd w=0.5u l=42u $ 22 kohm, sets vcm near 0.15 V
+xccm vcm vss cap_cmim w=14u l=14u $ 0.3 pF holds vcm against switch kicks
+
+* tank coupling and input bias
+xccp tank_p in_p cap_cmim w=6.6u l=6.6u $ 65 fF keeps the tank load under 40 fF
+xccn tank_n in_n cap_cmim w=6.6u l=6.6u $ matches the p side
+xrbp in_p vcm vss rppd w=0.5u l=19.2u $ 10 kohm restores the input level within the track phase
+xrbn in_n vcm vss rppd w=0.5u l=19.2u $ matches the p side
+cwinp in_p vss 1f $ wire estimate
+cwinn in_n vss 1f $ wire estimate
+
+* main samplers, track while sample is high
+xmsp in_p sample hold_p vss sg13_lv_nmos w=8u l=0.13u $ tracking time constant of a few ps
+xmsn in_n sample hold_n vss sg13_lv_nmos w=8u l=0.13u $ matches the p side
+xchp hold_p vss cap_cmim w=5.77u l=5.77u $ 50 fF hold capacitor
+xchn hold_n vss cap_cmim w=5.77u l=5.77u $ 50 fF hold capacitor
+cwhp hold_p vss 1f $ wire estimate
+cwhn hold_n vss 1f $ wire estimate
+
+* dummy samplers, on while the main ones hold
+xmdp in_p sample_b dummy_p vss sg13_lv_nmos w=8u l=0.13u $ same as the main switch
+xmdn in_n sample_b dummy_n vss sg13_lv_nmos w=8u l=0.13u $ same as the main switch
+xcdp dummy_p vss cap_cmim w=5.77u l=5.77u $ same as the hold capacitor
+xcdn dummy_n vss cap_cmim w=5.77u l=5.77u $ same as the hold capacitor
+cwdp dummy_p vss 1f $ wire estimate
+cwdn dummy_n vss 1f $ wire estimate
+xmgdp vdd dummy_p vdd vdd sg13_lv_pmos w=4u l=0.3u $ two thirds of the pair width, as the pair is saturated
+xmgdn vdd dummy_n vdd vdd sg13_lv_pmos w=4u l=0.3u $ two thirds of the pair width, as the pair is saturated
+
+* clock phases
+* The dummy switches close about 50 ps after the main switches open, so
+* their stored charge never reaches the sample being taken.
+xmsd1n sample_d1 sample vss vss sg13_lv_nmos w=0.5u l=0.13u $ small first stage adds delay
+xmsd1p sample_d1 sample vdd vdd sg13_lv_pmos w=1u l=0.13u $ small first stage adds delay
+xmsd2n sample_d2 sample_d1 vss vss sg13_lv_nmos w=0.5u l=0.13u $ second stage of the delay
+xmsd2p sample_d2 sample_d1 vdd vdd sg13_lv_pmos w=1u l=0.13u $ second stage of the delay
+xmsbn sample_b sample_d2 vss vss sg13_lv_nmos w=1u l=0.13u $ drives the two dummy gates
+xmsbp sample_b sample_d2 vdd vdd sg13_lv_pmos w=2u l=0.13u $ drives the two dummy gates
+xmenn1 en_b pulse mid_en vss sg13_lv_nmos w=0.5u l=0.13u $ small logic load
+xmenn2 mid_en ss_en vss vss sg13_lv_nmos w=0.5u l=0.13u $ small logic load
+xmenp1 en_b pulse vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ small logic load
+xmenp2 en_b ss_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ small logic load
+xmeni1 en en_b vss vss sg13_lv_nmos w=0.5u l=0.13u $ drives two switch gates
+xmeni2 en en_b vdd vdd sg13_lv_pmos w=1u l=0.13u $ drives two switch gates
+cwsb sample_b vss 3f $ wire estimate
+cwen en vss 2f $ wire estimate
+cwenb en_b vss 2f $ wire estimate
+
+* degenerated input pair
+xmsa sa pbias vdd vdd sg13_lv_pmos w=4u l=2u m=10 $ 25 uA side current
+xmsb sb pbias vdd vdd sg13_lv_pmos w=4u l=2u m=10 $ 25 uA side current
+xmpa da hold_p sa vdd sg13_lv_pmos w=6u l=0.3u $ wide for headroom, 12 fF on the hold capacitor
+xmpb db hold_n sb vdd sg13_lv_pmos w=6u l=0.3u $ wide for headroom, 12 fF on the hold capacitor
+xrdeg sa sb vss rppd w=0.5u l=61u $ 32 kohm sets the gain, short so its own capacitance stays small
+
+* translinear gain cell
+xmda da da floor vss sg13_lv_nmos w=8u l=0.5u $ moderate inversion at 25 uA
+xmdb db db floor vss sg13_lv_nmos w=8u l=0.5u $ moderate inversion at 25 uA
+xrfloor floor vss vss rppd w=1u l=8u $ 2 kohm lifts the diodes so the tail has headroom
+xmga ga da tail vss sg13_lv_nmos w=16u l=0.5u $ weak inversion near 5 uA
+xmgb gb db tail vss sg13_lv_nmos w=16u l=0.5u $ weak inversion near 5 uA
+
+* binary tail trim
+xmtsw8 leg8 vdd tail vss sg13_lv_nmos w=1u l=0.13u m=15 $ always on, matches the trim switches
+xmtm8 leg8 ibias vss vss sg13_lv_nmos w=1u l=1u m=15 $ 3.75 uA base, small so trim 0 reaches half gain
+xmts3 legt3 trim3 tail vss sg13_lv_nmos w=1u l=0.13u m=24 $ switch for 24 units
+xmtm3 legt3 ibias vss vss sg13_lv_nmos w=1u l=1u m=24 $ 6 uA
+xmts2 legt2 trim2 tail vss sg13_lv_nmos w=1u l=0.13u m=12 $ switch for 12 units
+xmtm2 legt2 ibias vss vss sg13_lv_nmos w=1u l=1u m=12 $ 3 uA
+xmts1 legt1 trim1 tail vss sg13_lv_nmos w=1u l=0.13u m=6 $ switch for 6 units
+xmtm1 legt1 ibias vss vss sg13_lv_nmos w=1u l=1u m=6 $ 1.5 uA
+xmts0 legt0 trim0 tail vss sg13_lv_nmos w=1u l=0.13u m=3 $ switch for 3 units
+xmtm0 legt0 ibias vss vss sg13_lv_nmos w=1u l=1u m=3 $ 0.75 uA
+
+* cascode bias
+xmcpb vcp vcp vdd vdd sg13_lv_pmos w=1u l=2u $ sets the PMOS cascode gate near vdd - 0.75 V
+xccasp vcp vdd cap_cmim w=10u l=10u $ 150 fF keeps mirror steps off the cascode gate
+xmcpi vcp ibias vss vss sg13_lv_nmos w=1u l=1u m=10 $ 2.5 uA
+xmcnb vcn vcn vss vss sg13_lv_nmos w=0.5u l=3u $ sets the NMOS cascode gate near 0.55 V
+xccasn vcn vss cap_cmim w=10u l=10u $ 150 fF keeps mirror steps off the cascode gate
+xmcni vcn pbias vdd vdd sg13_lv_pmos w=4u l=2u $ 2.5 uA
+
+* output mirrors, wide-swing cascodes
+xmla xla ga vdd vdd sg13_lv_pmos w=3u l=0.5u $ up to 10 uA, short enough to settle in 0.3 ns
+xmlac ga vcp xla vdd sg13_lv_pmos w=3u l=0.25u $ holds the mirror drains equal
+xmlb xlb gb vdd vdd sg13_lv_pmos w=3u l=0.5u $ up to 10 uA, short enough to settle in 0.3 ns
+xmlbc gb vcp xlb vdd sg13_lv_pmos w=3u l=0.25u $ holds the mirror drains equal
+xmsrc xsrc ga vdd vdd sg13_lv_pmos w=3u l=0.5u $ sources the ga current
+xmsrcc pout vcp xsrc vdd sg13_lv_pmos w=3u l=0.25u $ output resistance against vtune
+xmlbm xlbm gb vdd vdd sg13_lv_pmos w=3u l=0.5u $ copies the gb current
+xmlbmc gn vcp xlbm vdd sg13_lv_pmos w=3u l=0.25u $ holds the mirror drains equal
+xmln yln gn vss vss sg13_lv_nmos w=1.5u l=0.5u $ up to 10 uA, short enough to settle in 0.3 ns
+xmlnc gn vcn yln vss sg13_lv_nmos w=1.5u l=0.25u $ holds the mirror drains equal
+xmsnk ysnk gn vss vss sg13_lv_nmos w=1.5u l=0.5u $ sinks the gb current
+xmsnkc pout vcn ysnk vss sg13_lv_nmos w=1.5u l=0.25u $ output resistance against vtune
+cwpout pout vss 2f $ wire estimate
+
+* output steering
+xmvn pout en vtune vss sg13_lv_nmos w=0.3u l=0.13u $ small to limit injected charge
+xmvp pout en_b vtune vdd sg13_lv_pmos w=0.6u l=0.13u $ balances the NMOS charge
+xmdn2 pout en_b dump vss sg13_lv_nmos w=0.3u l=0.13u $ same as the vtune switch
+xmdp2 pout en dump vdd sg13_lv_pmos w=0.6u l=0.13u $ same as the vtune switch
+
+* dump follower, NMOS input half
+xmfn1 fn1 vtune fnt vss sg13_lv_nmos w=2u l=0.5u $ 2 uA a side
+xmfn2 dump dump fnt vss sg13_lv_nmos w=2u l=0.5u $ 2 uA a side
+xmfnl1 fn1 fn1 vdd vdd sg13_lv_pmos w=2u l=1u $ mirror load
+xmfnl2 dump fn1 vdd vdd sg13_lv_pmos w=2u l=1u $ mirror load
+xmfnt fnt ibias vss vss sg13_lv_nmos w=1u l=1u m=16 $ 4 uA tail
+
+* dump follower, PMOS input half
+xmfp1 fp1 vtune fpt vdd sg13_lv_pmos w=4u l=0.5u $ 2.5 uA a side
+xmfp2 dump dump fpt vdd sg13_lv_pmos w=4u l=0.5u $ 2.5 uA a side
+xmfpl1 fp1 fp1 vss vss sg13_lv_nmos w=1u l=1u $ mirror load
+xmfpl2 dump fp1 vss vss sg13_lv_nmos w=1u l=1u $ mirror load
+xmfpt fpt pbias vdd vdd sg13_lv_pmos w=4u l=2u m=2 $ 5 uA tail
+xcdump dump vss cap_cmim w=8u l=8u $ 100 fF steadies the follower
+
+.ends sspd

@@ -1,0 +1,1 @@
+"""Lorset loop model and measurements."""

@@ -1,0 +1,46 @@
+"""Reference spur from periodic phase modulation."""
+
+import math
+
+import numpy as np
+
+
+def modulation_spur_dbc(rising, window, modulation_hz):
+    """Return the level of one sideband of the phase modulation at modulation_hz, in dBc.
+
+    rising are the rising zero crossings of the oscillator, in seconds. Over
+    the crossings inside window (start, stop), the crossing times are fitted
+    by a quadratic in the period count plus a sine and cosine at
+    modulation_hz, so a slow drift of frequency does not count. The fitted
+    time deviation a (peak, seconds) gives the peak phase deviation
+    beta = 2 pi f0 a, and each sideband lies at beta / 2 for small beta.
+    """
+    rising = np.asarray(rising, dtype=float)
+    if rising.ndim != 1 or not np.all(np.isfinite(rising)):
+        raise ValueError("rising must be a one-dimensional series of finite times")
+    start, stop = (float(edge) for edge in window)
+    if not stop > start:
+        raise ValueError(f"window {window} is empty or reversed")
+    modulation_hz = float(modulation_hz)
+    if not (math.isfinite(modulation_hz) and modulation_hz > 0):
+        raise ValueError("modulation_hz must be a positive frequency")
+    inside = rising[(rising >= start) & (rising <= stop)]
+    if inside.size < 8:
+        raise ValueError(f"only {inside.size} crossings in the window; at least 8 are needed")
+    if np.any(np.diff(inside) <= 0):
+        raise ValueError("rising must be strictly increasing")
+    if (inside[-1] - inside[0]) * modulation_hz < 1:
+        raise ValueError("the window holds less than one period of the modulation")
+
+    # Fit drift and modulation together
+    count = np.arange(inside.size, dtype=float)
+    centred = (count - count.mean()) / max(count.max(), 1)
+    angle = 2 * math.pi * modulation_hz * inside
+    basis = np.column_stack([np.ones_like(count), centred, centred ** 2, np.cos(angle), np.sin(angle)])
+    solution, *_ = np.linalg.lstsq(basis, inside, rcond=None)
+    deviation = math.hypot(solution[3], solution[4])
+    frequency = (inside.size - 1) / (inside[-1] - inside[0])
+    beta = 2 * math.pi * frequency * deviation
+    if beta == 0:
+        return -math.inf
+    return 20 * math.log10(beta / 2)

@@ -1,0 +1,165 @@
+"""Loop timing measurements."""
+
+import math
+
+import numpy as np
+
+from lorset.waveform import crossings
+
+
+def _vector(values, name, minimum=1):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional")
+    if array.size < minimum:
+        raise ValueError(f"{name} needs at least {minimum} entries, got {array.size}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds NaN or infinity")
+    return array
+
+
+def _edges(values, name, minimum):
+    array = _vector(values, name, minimum)
+    if np.any(np.diff(array) <= 0):
+        raise ValueError(f"{name} must be strictly increasing")
+    return array
+
+
+def _scalar(value, name):
+    value = float(value)
+    if not math.isfinite(value):
+        raise ValueError(f"{name} must be finite")
+    return value
+
+
+def _count(value, name):
+    if isinstance(value, bool) or int(value) != value or value < 1:
+        raise ValueError(f"{name} must be a positive whole number, not {value!r}")
+    return int(value)
+
+
+def time_errors(sample_instants, tank_rising):
+    """Return the time error of each sampling instant, in seconds.
+
+    The error is the sampling instant minus the nearest rising zero crossing
+    of the differential tank voltage, so it is positive when the crossing came
+    first and grows when the oscillator runs fast.  Every instant must lie
+    between two crossings no more than 1.5 median tank periods apart, which
+    rejects instants outside the record or across a gap in the oscillation.
+    """
+    samples = _vector(sample_instants, "sample_instants")
+    rising = _edges(tank_rising, "tank_rising", 2)
+    period = float(np.median(np.diff(rising)))
+
+    # Bracket each instant
+    outside = (samples < rising[0]) | (samples > rising[-1])
+    if np.any(outside):
+        instant = samples[np.flatnonzero(outside)[0]]
+        raise ValueError(f"sampling instant {instant:.6e} s lies outside the tank crossings "
+                         f"({rising[0]:.6e} to {rising[-1]:.6e} s)")
+    after = np.clip(np.searchsorted(rising, samples, side="left"), 1, rising.size - 1)
+    later = rising[after]
+    earlier = rising[after - 1]
+    gap = later - earlier > 1.5 * period
+    if np.any(gap):
+        instant = samples[np.flatnonzero(gap)[0]]
+        raise ValueError(f"no tank crossing within one period of sampling instant {instant:.6e} s")
+
+    # Take the nearer crossing
+    nearest = np.where(samples - earlier <= later - samples, earlier, later)
+    return samples - nearest
+
+
+def lock_error(errors, zero_charge, last=5):
+    """Return the largest |e - zero_charge| over the last `last` errors, in seconds."""
+    last = _count(last, "last")
+    errors = _vector(errors, "errors", last)
+    zero_charge = _scalar(zero_charge, "zero_charge")
+    return float(np.max(np.abs(errors[-last:] - zero_charge)))
+
+
+def cycle_counts(div_rising, tank_rising):
+    """Return the tank rising crossings in each div period [edge_k, edge_k+1)."""
+    div = _edges(div_rising, "div_rising", 2)
+    rising = _edges(tank_rising, "tank_rising", 1)
+    positions = np.searchsorted(rising, div, side="left")
+    return np.diff(positions).astype(int)
+
+
+def count_errors(counts, ratio=30, last=10):
+    """Return how many of the last `last` counts differ from ratio."""
+    last = _count(last, "last")
+    ratio = _count(ratio, "ratio")
+    counts = _vector(counts, "counts", last)
+    return int(np.count_nonzero(counts[-last:] != ratio))
+
+
+def clock_errors(div_rising, clk_diff_t, clk_diff_v, ratio=30, level=0.3, last=10):
+    """Return how many of the last `last` div periods hold a bad clock.
+
+    A div period is bad when the differential clock has other than exactly
+    `ratio` rising 0 V crossings in it, or when any clock period that starts
+    in it (rising crossing to the next) fails to pass above +level and below
+    -level.  A period still open at the end of the record is bad.
+    """
+    last = _count(last, "last")
+    ratio = _count(ratio, "ratio")
+    level = _scalar(level, "level")
+    if level <= 0:
+        raise ValueError(f"level must be positive, not {level}")
+    div = _edges(div_rising, "div_rising", last + 1)
+    t = _edges(clk_diff_t, "clk_diff_t", 2)
+    v = _vector(clk_diff_v, "clk_diff_v", 2)
+    if v.size != t.size:
+        raise ValueError(f"clk_diff_t has {t.size} samples but clk_diff_v has {v.size}")
+    if div[-last - 1] < t[0] or div[-1] > t[-1]:
+        raise ValueError("the last div periods are not inside the clock record")
+    rising = crossings(t, v, 0.0, "rising")
+
+    bad = 0
+    for start, stop in zip(div[-last - 1:-1], div[-last:]):
+        # Count clock periods in this div period
+        first, end = np.searchsorted(rising, [start, stop], side="left")
+        if end - first != ratio or end == rising.size:
+            bad += 1
+            continue
+
+        # Check the swing of each period
+        for begin, finish in zip(rising[first:end], rising[first + 1:end + 1]):
+            lower, upper = np.searchsorted(t, [begin, finish])
+            swing = v[lower:upper]
+            if swing.size == 0 or swing.max() <= level or swing.min() >= -level:
+                bad += 1
+                break
+    return bad
+
+
+def average_power(t, current, vdd, t_start, t_stop):
+    """Return vdd times the average supply current over [t_start, t_stop], in watts.
+
+    The current is the branch current of the supply source as ngspice gives
+    it, negative while the source delivers power, so a delivering source
+    gives a positive power.  The average is trapezoidal with the window ends
+    interpolated.
+    """
+    t = _edges(t, "t", 2)
+    current = _vector(current, "current", 2)
+    if current.size != t.size:
+        raise ValueError(f"t has {t.size} samples but current has {current.size}")
+    vdd = _scalar(vdd, "vdd")
+    t_start = _scalar(t_start, "t_start")
+    t_stop = _scalar(t_stop, "t_stop")
+    if t_stop <= t_start:
+        raise ValueError(f"empty or reversed window {t_start:.6e} to {t_stop:.6e} s")
+    if t_start < t[0] or t_stop > t[-1]:
+        raise ValueError(f"window {t_start:.6e} to {t_stop:.6e} s is outside the record "
+                         f"({t[0]:.6e} to {t[-1]:.6e} s)")
+
+    # Clip the record to the window
+    inside = (t > t_start) & (t < t_stop)
+    times = np.concatenate(([t_start], t[inside], [t_stop]))
+    values = np.interp(times, t, current)
+
+    # Integrate the charge
+    charge = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
+    return float(-vdd * charge / (t_stop - t_start))

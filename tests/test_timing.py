@@ -1,0 +1,302 @@
+"""Loop timing measurement tests."""
+
+import math
+
+import numpy as np
+import pytest
+
+from lorset.timing import (average_power, clock_errors, count_errors, cycle_counts, lock_error,
+                           time_errors)
+from lorset.waveform import crossings
+
+F0 = 6.0e9
+T0 = 1 / F0
+TREF = 5e-9
+PS = 1e-12
+
+
+def time_grid(stop, seed=1):
+    """Uneven simulator-like steps of 2 to 3.3 ps."""
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(2.0 * PS, 3.3 * PS, int(stop / (2.0 * PS)) + 10)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    return t[t <= stop]
+
+
+def error_law(t):
+    """Time error that is +20 ps at the first sampling instant, swings negative and decays."""
+    elapsed = t - TREF
+    return 20 * PS * np.exp(-elapsed / 25e-9) * np.cos(2 * math.pi * elapsed / 40e-9)
+
+
+def true_errors(instants):
+    """Solve e = g(s - e), the error at each instant of a tank whose crossings obey t + g(t) = m T0."""
+    errors = np.zeros_like(instants)
+    for _ in range(20):
+        errors = error_law(instants - errors)
+    return errors
+
+
+def sample_falling_edges(t, instants, edge=25 * PS):
+    """Falling edges of a 0 to 1.2 V sample clock centred on each instant."""
+    corners_t, corners_v = [0.0], [1.2]
+    for instant in instants:
+        corners_t += [instant - edge / 2, instant + edge / 2, instant + 2e-9, instant + 2e-9 + edge]
+        corners_v += [1.2, 0.0, 0.0, 1.2]
+    return np.interp(t, corners_t, corners_v)
+
+
+# Time error
+
+def test_time_errors_phase_modulated_tank():
+    t = time_grid(85e-9)
+    phase = 2 * math.pi * F0 * (t + error_law(t))
+    tank_p = 1.2 + 0.375 * np.sin(phase)
+    tank_n = 1.2 - 0.375 * np.sin(phase)
+    instants = TREF * np.arange(1, 17)
+
+    # Find the edges as the loop bench does
+    sample = sample_falling_edges(t, instants)
+    sampling = crossings(t, sample, 0.6, "falling")
+    tank_rising = crossings(t, tank_p - tank_n, 0.0, "rising")
+    assert np.allclose(sampling, instants, rtol=0, atol=1e-18)
+
+    errors = time_errors(sampling, tank_rising)
+    expected = true_errors(instants)
+    assert expected[0] == pytest.approx(20 * PS, rel=1e-3)
+    assert expected.min() < -5 * PS and abs(expected[-1]) < 1 * PS
+    assert np.max(np.abs(errors - expected)) < 0.01 * PS
+
+
+def test_time_errors_grow_when_fast():
+    t = time_grid(60e-9, seed=2)
+    fast = np.sin(2 * math.pi * 1.001 * F0 * t)
+    errors = time_errors(TREF * np.arange(1, 11), crossings(t, fast))
+
+    # Expect a 0.1% fast tank to gain 30 (1/f0 - 1/f) = 4.995 ps every reference period
+    gain = TREF * (1 - 1 / 1.001)
+    assert np.all(np.diff(errors) > 0)
+    assert np.allclose(errors, gain * np.arange(1, 11), rtol=0, atol=0.01 * PS)
+
+
+def test_time_errors_pick_nearest_crossing():
+    rising = T0 * np.arange(0, 40)
+    instants = np.array([10 * T0 + 0.4 * T0, 20 * T0 - 0.4 * T0, 30 * T0])
+    assert np.allclose(time_errors(instants, rising), [0.4 * T0, -0.4 * T0, 0.0])
+
+
+def test_time_errors_outside_record():
+    rising = T0 * np.arange(0, 40)
+    with pytest.raises(ValueError, match="outside"):
+        time_errors([41 * T0], rising)
+    with pytest.raises(ValueError, match="outside"):
+        time_errors([-0.2 * T0], rising)
+
+
+def test_time_errors_gap_in_tank():
+    rising = np.delete(T0 * np.arange(0, 40), [20, 21])
+    with pytest.raises(ValueError, match="within one period"):
+        time_errors([10 * T0, 20.5 * T0], rising)
+
+
+@pytest.mark.parametrize("instants, rising, message", [
+    ([], T0 * np.arange(5), "at least 1"),
+    ([T0], [T0], "at least 2"),
+    ([T0], [0.0, 2 * T0, T0], "increasing"),
+    ([float("nan")], T0 * np.arange(5), "NaN"),
+    ([T0], [0.0, float("nan"), 2 * T0], "NaN"),
+])
+def test_time_errors_bad_input(instants, rising, message):
+    with pytest.raises(ValueError, match=message):
+        time_errors(instants, rising)
+
+
+# Lock error
+
+@pytest.mark.parametrize("window", [
+    [9.0, 2.5, 1.0, 3.0, 2.0],
+    [2.0, 3.0, 1.0, 2.5, 9.0],
+])
+def test_lock_error_worst_first_and_last(window):
+    errors = np.array([50.0, -40.0] + window) * PS
+    assert lock_error(errors, 2 * PS) == pytest.approx(7 * PS, rel=1e-12)
+
+
+@pytest.mark.parametrize("window", [
+    [-6.0, 2.5, 1.0, 3.0, 5.0],
+    [5.0, 2.5, 1.0, 3.0, -6.0],
+])
+def test_lock_error_negative_worst(window):
+    assert lock_error(np.array(window) * PS, 2 * PS) == pytest.approx(8 * PS, rel=1e-12)
+
+
+def test_lock_error_window_length():
+    errors = np.array([9.0, 1.0, 1.0, 1.0]) * PS
+    assert lock_error(errors, 0.0, last=3) == pytest.approx(1 * PS)
+    assert lock_error(errors, 0.0, last=4) == pytest.approx(9 * PS)
+    with pytest.raises(ValueError, match="at least 5"):
+        lock_error(errors, 0.0)
+
+
+@pytest.mark.parametrize("errors, zero_charge, message", [
+    ([], 0.0, "at least 5"),
+    ([1e-12] * 4 + [float("nan")], 0.0, "NaN"),
+    ([1e-12] * 5, float("nan"), "zero_charge"),
+])
+def test_lock_error_bad_input(errors, zero_charge, message):
+    with pytest.raises(ValueError, match=message):
+        lock_error(errors, zero_charge)
+
+
+# Cycle counts
+
+def div_edges(periods, lead=0.25):
+    """Div edges a quarter tank period ahead of a crossing, spanning the given tank counts."""
+    positions = np.concatenate(([3], 3 + np.cumsum(periods)))
+    return (positions - lead) * T0
+
+
+@pytest.mark.parametrize("periods", [
+    [30, 30, 29, 31, 30, 30, 30, 30, 30, 30, 30, 30],
+    [30, 30, 31, 30, 30, 30, 30, 29, 30, 30, 30, 30],
+])
+def test_cycle_counts_short_and_long(periods):
+    tank_rising = T0 * np.arange(0, 400)
+    counts = cycle_counts(div_edges(periods), tank_rising)
+    assert counts.dtype.kind == "i"
+    assert np.array_equal(counts, periods)
+    assert count_errors(counts) == 2
+    assert count_errors(counts, last=4) == 0
+
+
+def test_cycle_counts_edge_on_crossing():
+    tank_rising = T0 * np.arange(0, 100)
+    assert np.array_equal(cycle_counts(div_edges([30, 30], lead=0.0), tank_rising), [30, 30])
+
+
+def test_count_errors_ratio():
+    counts = [30] * 12
+    assert count_errors(counts) == 0
+    assert count_errors(counts, ratio=15) == 10
+    assert count_errors([29] + [30] * 10) == 0
+
+
+@pytest.mark.parametrize("counts, message", [
+    ([30] * 9, "at least 10"),
+    ([30] * 9 + [float("nan")], "NaN"),
+])
+def test_count_errors_bad_input(counts, message):
+    with pytest.raises(ValueError, match=message):
+        count_errors(counts)
+
+
+def test_cycle_counts_bad_input():
+    with pytest.raises(ValueError, match="at least 2"):
+        cycle_counts([1e-9], T0 * np.arange(10))
+    with pytest.raises(ValueError, match="increasing"):
+        cycle_counts([1e-9, 0.5e-9], T0 * np.arange(10))
+    with pytest.raises(ValueError, match="at least 1"):
+        cycle_counts([0.0, 1e-9], [])
+
+
+# Differential clock
+
+def clock_record(dropped=None, weak=None, div_periods=12):
+    """A 0.6 V peak differential clock with div edges 40 ps off the clock crossings.
+
+    `dropped` holds clock periods that stay low (one fewer rising crossing),
+    `weak` holds periods whose swing is only 0.25 V peak.
+    """
+    t = time_grid(div_periods * TREF + 0.5e-9, seed=3)
+    cycle = np.floor(t / T0).astype(int)
+    v = 0.6 * np.sin(2 * math.pi * F0 * t)
+    if weak is not None:
+        v[np.isin(cycle, weak)] *= 0.25 / 0.6
+    if dropped is not None:
+        v[np.isin(cycle, dropped)] = -0.6
+    div = 40 * PS + TREF * np.arange(div_periods + 1)
+    return div, t, v
+
+
+def test_clock_errors_clean():
+    div, t, v = clock_record()
+    assert clock_errors(div, t, v) == 0
+
+
+def test_clock_errors_weak_period():
+    # Clock period 95 lies in div period 3 of 12, inside the last 10
+    div, t, v = clock_record(weak=[95])
+    assert clock_errors(div, t, v) == 1
+    assert clock_errors(div, t, v, level=0.2) == 0
+    assert clock_errors(div, t, v, last=8) == 0
+
+
+def test_clock_errors_missing_period():
+    div, t, v = clock_record(dropped=[250])
+    assert clock_errors(div, t, v) == 1
+    assert clock_errors(div, t, v, ratio=29) == 9
+
+
+def test_clock_errors_both_faults_in_either_order():
+    for weak, dropped in (([100], [250]), ([250], [100])):
+        div, t, v = clock_record(weak=weak, dropped=dropped)
+        assert clock_errors(div, t, v) == 2
+
+
+def test_clock_errors_bad_input():
+    div, t, v = clock_record()
+    with pytest.raises(ValueError, match="at least 11"):
+        clock_errors(div[:10], t, v)
+    with pytest.raises(ValueError, match="inside the clock record"):
+        clock_errors(div, t[t < 50e-9], v[t < 50e-9])
+    with pytest.raises(ValueError, match="level"):
+        clock_errors(div, t, v, level=-0.3)
+    with pytest.raises(ValueError, match="samples"):
+        clock_errors(div, t, v[:-1])
+    v[500] = float("nan")
+    with pytest.raises(ValueError, match="NaN"):
+        clock_errors(div, t, v)
+
+
+# Supply power
+
+def test_average_power_of_known_current():
+    t = time_grid(50e-9, seed=4)
+    current = -(1e-3 + 0.5e-3 * np.sin(2 * math.pi * t / TREF))
+
+    # Take two whole reference periods, window ends off the time grid
+    power = average_power(t, current, 1.2, 10.0003e-9, 20.0003e-9)
+    assert power == pytest.approx(1.2e-3, rel=1e-4)
+
+
+def test_average_power_of_ramp():
+    t = np.linspace(0.0, 10e-9, 11)
+    current = -1e-3 * t / 10e-9
+    assert average_power(t, current, 1.2, 2.5e-9, 7.5e-9) == pytest.approx(0.6e-3, rel=1e-12)
+    assert average_power(t, current, 1.2, 0.0, 2.0e-9) == pytest.approx(0.12e-3, rel=1e-12)
+    assert average_power(t, -current, 1.2, 0.0, 2.0e-9) == pytest.approx(-0.12e-3, rel=1e-12)
+
+
+@pytest.mark.parametrize("start, stop, message", [
+    (5e-9, 5e-9, "empty or reversed"),
+    (6e-9, 5e-9, "empty or reversed"),
+    (-1e-9, 5e-9, "outside"),
+    (5e-9, 11e-9, "outside"),
+    (float("nan"), 5e-9, "t_start"),
+])
+def test_average_power_bad_window(start, stop, message):
+    t = np.linspace(0.0, 10e-9, 11)
+    with pytest.raises(ValueError, match=message):
+        average_power(t, -1e-3 * np.ones(11), 1.2, start, stop)
+
+
+def test_average_power_bad_current():
+    t = np.linspace(0.0, 10e-9, 11)
+    current = -1e-3 * np.ones(11)
+    current[4] = float("nan")
+    with pytest.raises(ValueError, match="NaN"):
+        average_power(t, current, 1.2, 1e-9, 9e-9)
+    with pytest.raises(ValueError, match="samples"):
+        average_power(t, -1e-3 * np.ones(5), 1.2, 1e-9, 9e-9)
+    with pytest.raises(ValueError, match="at least 2"):
+        average_power([], [], 1.2, 1e-9, 9e-9)
