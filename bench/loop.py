@@ -21,25 +21,35 @@ INITIAL_ERROR = 20e-12
 CYCLES = 40
 MAX_STEP = "3p"
 
-# Preset codes, as calibration would leave them
+# Preset codes, as calibration would leave them. The band moves from the
+# preset by whole steps if the first tuning run is more than a step off.
 PRESET_BAND = {"tt": 16, "ss": 16, "ff": 16}
+BAND_STEP_HZ = 25e6
+BAND_MOVES = 3
 PRESET_TRIM = 8
-AMPLITUDE_LOOP_GUESS = 0.90
 
-# Open-loop runs that find the tuning point
-TUNING_VTUNE = 0.60
-TUNING_STEPS = (0.05, 0.05)
+# Open-loop runs that find the tuning point. The start and the Jacobian
+# (Hz and V/s of the integrator, per V of vtune and of vctl) were measured
+# at tt; every corner still converges on its own runs.
+TUNING_START = (0.569, 0.883)
+TUNING_JACOBIAN = ((208e6, -247e6), (1.1e6, -17.9e6))
 TUNING_STOP = 16e-9
 TUNING_WINDOW = (6e-9, 16e-9)
 TUNING_TOLERANCE_HZ = 50e3
+JUMP_WINDOW = (1e-9, 3e-9)
+JUMP_TOLERANCE = 0.5e-3
+JUMP_START = 7.5e-3
 AMPLITUDE_TOLERANCE = 0.05e-3 / 1e-9
-TUNING_ROUNDS = 4
+TUNING_ROUNDS = 6
 
 # First reference edge; before it the source rests at its mean level, so the
 # input coupling of the reference buffer starts at its own bias
 FIRST_EDGE = 3.0e-9
+HANDOVER_LEAD = 0.2e-9
+EARLIEST_EDGE = 0.5e-9
 REFERENCE_SWING = 0.8
 REFERENCE_EDGE = 30e-12
+LOGIC_EDGE = 50e-12
 
 PROBES = ["v(xip.sample)", "v(div)", "v(xip.pfd_ref)", "vclk", "i(vdd)", "v(xip.vtune)", "v(xip.xvco.vctl)",
           "v(fll_flag)"]
@@ -82,12 +92,32 @@ def reference_source(delay, cycles):
     return " ".join(f"{t * 1e12:.3f}p {v:g}" for t, v in points)
 
 
-def deck(corner, title, stop, vtune, vctl, delay, closed):
-    """The whole IP with its bench, from the preset state."""
+def step(at, before, after):
+    """PWL of a logic line that changes once, with a 50 ps edge."""
+    return f"pwl(0 {before:g} {at * 1e12:.3f}p {before:g} {(at + LOGIC_EDGE) * 1e12:.3f}p {after:g})"
+
+
+def deck(corner, title, stop, vtune, vctl, delay, handover=None, jump=0.0):
+    """The whole IP with its bench, from the preset state.
+
+    With handover = (detector, guard) times, the logic turns the detector's
+    pump on at the first and the helper pump's guard on at the second, and
+    holds fll_clear until then. Without it both pumps stay off. As the tank
+    starts, the varactors' channel charge lifts vtune by `jump`, so vtune
+    starts that much below the filter capacitor and lands on it.
+    """
     controls = {f"band{4 - index}": bit for index, bit in enumerate(bits(corner.band, 5))}
     controls |= {f"trim{3 - index}": bit for index, bit in enumerate(bits(PRESET_TRIM, 4))}
-    controls |= {"tail_mode": 0, "fll_en": int(closed), "dz_en": 1, "ss_en": int(closed), "preset_en": 0,
-                 "fll_clear": 0}
+    controls |= {"tail_mode": 0, "dz_en": 1, "preset_en": 0}
+    level = {0: "0", 1: f"{corner.vdd}"}
+    sources = [f"v{name} {name} 0 {level[bit]}" for name, bit in controls.items()]
+    if handover is None:
+        sources += ["vss_en ss_en 0 0", "vfll_en fll_en 0 0", "vfll_clear fll_clear 0 0"]
+    else:
+        detector, guard = handover
+        sources += [f"vss_en ss_en 0 {step(detector, 0, corner.vdd)}",
+                    f"vfll_en fll_en 0 {step(guard, 0, corner.vdd)}",
+                    f"vfll_clear fll_clear 0 {step(guard, corner.vdd, 0)}"]
     cycles = int((stop - FIRST_EDGE - delay) / REFERENCE_PERIOD) + 2
     lines = [
         f"Lorset loop, {title}",
@@ -110,14 +140,14 @@ def deck(corner, title, stop, vtune, vctl, delay, closed):
         f"vsource source 0 pwl({reference_source(delay, cycles)})",
         "rsource source ref 50",
         "",
-        "* codes from the logic",
-        *(f"v{name} {name} 0 {corner.vdd if bit else 0}" for name, bit in controls.items()),
+        "* codes and hand-over from the logic",
+        *sources,
         "",
         "* start the tank near its amplitude",
         "ikick tank_n tank_p pulse(0 12m 100p 10p 10p 50p 1)",
         "",
         "* preset filter and amplitude loop",
-        f".ic v(xip.vtune)={vtune:.6f} v(xip.xfilter.nz)={vtune:.6f} v(xip.xvco.vctl)={vctl:.6f}",
+        f".ic v(xip.vtune)={vtune - jump:.6f} v(xip.xfilter.nz)={vtune:.6f} v(xip.xvco.vctl)={vctl:.6f}",
         "",
         "* The operating point does not converge without a shunt on every node.",
         "* At 1 Gohm it leaks at most 1.3 nA, under 0.1 ps of detector error.",
@@ -170,6 +200,12 @@ class Record:
             raise ValueError(f"only {inside.size} tank crossings between {start:.3e} and {stop:.3e} s")
         return (inside.size - 1) / (inside[-1] - inside[0])
 
+    def mean(self, name, start, stop):
+        inside = (self.t >= start) & (self.t <= stop)
+        if inside.sum() < 10:
+            raise ValueError(f"too few points of {name} between {start:.3e} and {stop:.3e} s")
+        return float(np.trapezoid(self.trace[name][inside], self.t[inside]) / (self.t[inside][-1] - self.t[inside][0]))
+
     def slope(self, name, start, stop):
         inside = (self.t >= start) & (self.t <= stop)
         if inside.sum() < 10:
@@ -198,87 +234,115 @@ def detector_zero(corner, vtune):
     return float(figures["zero_charge_ps"]) * 1e-12
 
 
-def tuning_point(corner):
+def tuning_point(corner, zero_charge):
     """vtune for 6.0 GHz in the preset band, with the amplitude loop at rest.
 
     The amplitude loop settles over about 100 ns, longer than a tuning run,
     and moves the frequency through the amplitude. So each open-loop run
     starts from a guess of both vtune and the integrator (vctl), and Newton
     steps drive the frequency error and the integrator's slope to zero
-    together. The Jacobian comes from the first three runs and is updated
-    by Broyden's rule after each further run.
+    together. The Jacobian starts from the one measured at tt and is
+    updated by Broyden's rule after each run. Each run also learns how far
+    the tank's start lifts vtune, and the point counts only once vtune
+    lands within 0.5 mV of the filter capacitor's voltage.
     """
     points = []
+    jump, landed = JUMP_START, False
+    delay = 0.0
 
-    def measure(vtune, vctl):
+    def measure(state):
+        nonlocal jump, landed, delay
         title = f"tune{len(points)}"
-        record = simulate(corner, title, deck(corner, title, TUNING_STOP, vtune, vctl, 0.0, False))
+        record = simulate(corner, title, deck(corner, title, TUNING_STOP, *state, delay, jump=jump))
+        points.append((state, None, record, delay))
+        delay = reference_delay(record, delay, zero_charge)[0]
+        miss = record.mean("v(xip.vtune)", *JUMP_WINDOW) - state[0]
+        jump += miss
+        landed = abs(miss) < JUMP_TOLERANCE
         residual = np.array([record.frequency(*TUNING_WINDOW) - TARGET_HZ,
                              record.slope("v(xip.xvco.vctl)", *TUNING_WINDOW)])
-        say(f"vtune {vtune:.5f} V, vctl {vctl:.5f} V: {residual[0] / 1e6:+.4f} MHz, "
-            f"vctl moving {residual[1] * 1e-6:+.4f} mV/ns")
-        points.append((np.array([vtune, vctl]), residual, record))
+        say(f"vtune {state[0]:.5f} V, vctl {state[1]:.5f} V: {residual[0] / 1e6:+.4f} MHz, "
+            f"vctl moving {residual[1] * 1e-6:+.4f} mV/ns, vtune landed {miss * 1e3:+.2f} mV off")
+        points[-1] = (state, residual, record, points[-1][3])
         return residual
 
-    start = np.array([TUNING_VTUNE, AMPLITUDE_LOOP_GUESS])
-    base = measure(*start)
-    columns = []
-    for axis, step in enumerate(TUNING_STEPS):
-        moved = start.copy()
-        moved[axis] += step
-        columns.append((measure(*moved) - base) / step)
-    jacobian = np.column_stack(columns)
-    state, residual = start, base
-    for round_ in range(TUNING_ROUNDS):
+    def settled(residual):
+        return landed and abs(residual[0]) < TUNING_TOLERANCE_HZ and abs(residual[1]) < AMPLITUDE_TOLERANCE
+
+    state = np.array(TUNING_START)
+    jacobian = np.array(TUNING_JACOBIAN, dtype=float)
+    residual = measure(state)
+
+    # Move to the band that the search would have chosen
+    for move in range(BAND_MOVES):
+        steps = round(residual[0] / BAND_STEP_HZ)
+        if not steps:
+            break
+        corner.band = int(np.clip(corner.band + steps, 0, 31))
+        say(f"moving to band {corner.band}")
+        residual = measure(state)
+    rounds = 0
+    while not settled(residual):
+        rounds += 1
+        if rounds > TUNING_ROUNDS:
+            sys.exit("loop: the tuning point did not converge: " + "; ".join(
+                f"{p[0][0]:.4f} V, {p[0][1]:.4f} V -> {p[1][0] / 1e6:+.3f} MHz, {p[1][1] * 1e-6:+.4f} mV/ns"
+                for p in points))
         change = -np.linalg.solve(jacobian, residual)
         state = state + change
         if not 0.2 < state[0] < 1.0:
             sys.exit(f"loop: 6.0 GHz needs vtune {state[0]:.3f} V in band {corner.band}, out of range")
-        new = measure(*state)
-        jacobian += np.outer(new - residual - jacobian @ change, change) / (change @ change)
+        new = measure(state)
+        if np.abs(change).max() > 1e-4:
+            jacobian += np.outer(new - residual - jacobian @ change, change) / (change @ change)
         residual = new
-        if abs(residual[0]) < TUNING_TOLERANCE_HZ and abs(residual[1]) < AMPLITUDE_TOLERANCE:
-            return state[0], state[1], points[-1][2]
-    sys.exit("loop: the tuning point did not converge: " + "; ".join(
-        f"{p[0][0]:.4f} V, {p[0][1]:.4f} V -> {p[1][0] / 1e6:+.3f} MHz, {p[1][1] * 1e-6:+.4f} mV/ns"
-        for p in points))
+    return state[0], state[1], jump, points[-1][2], points[-1][3]
 
 
-def reference_delay(record, zero_charge):
-    """Reference delay that starts the loop INITIAL_ERROR late and keeps div in the dead zone.
+def reference_delay(record, used, target):
+    """Reference delay that puts the first sampling instant at the target time error.
 
-    The run at delay 0 gives the time error of the first sampling instant.
-    Shifting the reference by whole oscillator periods keeps that error and
-    moves pfd_ref against div, so the shift that brings them closest is kept.
+    `record` was run with the reference delayed by `used`. Moving the
+    reference moves every sampling instant with it, and whole oscillator
+    periods leave the time error as it is while they move pfd_ref against
+    div, so the shift that brings div closest to pfd_ref is added. Up to the
+    hand-over a later run repeats this one but for the reference, so its
+    first error is the one planned here. The detector pump starts just
+    before the first sampling instant. The guard starts half a reference
+    period after the second pfd_ref edge, once the PFD and the guard's own
+    flip-flops have gone through a whole cycle from their arbitrary
+    power-up states. Returns the delay, the div to pfd_ref skew and the two
+    hand-over times.
     """
     first = record.sampling[0]
     error = timing.time_errors([first], record.tank_rising)[0]
-    delay = (zero_charge + INITIAL_ERROR) - error
-    pfd_ref = record.pfd_ref_rising[record.pfd_ref_rising > first][0]
+    move = (target - error + OSCILLATOR_PERIOD / 2) % OSCILLATOR_PERIOD - OSCILLATOR_PERIOD / 2
+    pfd_ref, second = record.pfd_ref_rising[record.pfd_ref_rising > first][:2]
     div = record.div_rising[np.argmin(np.abs(record.div_rising - pfd_ref))]
-    skew = (div - pfd_ref - delay + REFERENCE_PERIOD / 2) % REFERENCE_PERIOD - REFERENCE_PERIOD / 2
+    skew = (div - pfd_ref - move + REFERENCE_PERIOD / 2) % REFERENCE_PERIOD - REFERENCE_PERIOD / 2
     shift = round(skew / OSCILLATOR_PERIOD)
-    delay += shift * OSCILLATOR_PERIOD
-    if delay < -FIRST_EDGE + 0.5e-9:
-        delay += RATIO * OSCILLATOR_PERIOD
-    return delay, skew - shift * OSCILLATOR_PERIOD
+    move += shift * OSCILLATOR_PERIOD
+    delay = (used + move + FIRST_EDGE - EARLIEST_EDGE) % REFERENCE_PERIOD - FIRST_EDGE + EARLIEST_EDGE
+    move = delay - used
+    handover = (first + move - HANDOVER_LEAD, second + move + REFERENCE_PERIOD / 2)
+    return delay, skew - shift * OSCILLATOR_PERIOD, handover
 
 
 def main():
     corner = Corner()
     say(f"corner {corner.name}, band {corner.band}, trim {PRESET_TRIM}, switched tail")
-    vtune, vctl, tuned = tuning_point(corner)
-    zero_charge = detector_zero(corner, vtune)
+    zero_charge = detector_zero(corner, TUNING_START[0])
     say(f"detector zero-charge phase {zero_charge * 1e12:.2f} ps")
+    vtune, vctl, jump, tuned, tuned_delay = tuning_point(corner, zero_charge)
 
     # Sampler pulling of the tank, open loop at the tuning point
     sampler_spur = spur.modulation_spur_dbc(tuned.tank_rising, TUNING_WINDOW, 1 / REFERENCE_PERIOD)
 
     # Closed loop from a 20 ps error
-    delay, skew = reference_delay(tuned, zero_charge)
+    delay, skew, handover = reference_delay(tuned, tuned_delay, zero_charge + INITIAL_ERROR)
     say(f"reference delay {delay * 1e12:.1f} ps, div to pfd_ref skew {skew * 1e12:.0f} ps")
-    stop = FIRST_EDGE + delay + REFERENCE_PERIOD / 2 + CYCLES * REFERENCE_PERIOD + 0.3e-9
-    record = simulate(corner, "closed", deck(corner, "closed", stop, vtune, vctl, delay, True))
+    stop = FIRST_EDGE + delay + REFERENCE_PERIOD / 2 + CYCLES * REFERENCE_PERIOD + 0.8e-9
+    record = simulate(corner, "closed", deck(corner, "closed", stop, vtune, vctl, delay, handover, jump))
     instants = record.sampling[: CYCLES + 1]
     if instants.size < CYCLES + 1:
         sys.exit(f"loop: only {instants.size} sampling edges in the closed-loop run")
@@ -303,6 +367,7 @@ def main():
         "power_mw": timing.average_power(record.t, record.trace["i(vdd)"], corner.vdd, *last) * 1e3,
         "initial_error_ps": (errors[0] - zero_charge) * 1e12,
         "zero_charge_ps": zero_charge * 1e12,
+        "band": corner.band,
         "tuning_vtune_v": vtune,
         "amplitude_loop_v": vctl,
         "tank_peak_v": float(np.max(record.trace["vd"][record.t > last[0]])),

@@ -28,8 +28,9 @@ def loop(folder, output):
 
 def bands(folder, output):
     rows = read(Path(folder) / "vco_bands.csv")
+    corner = Path(folder).name
     plots.tuning_curves([(int(row["band"]), float(row["vtune_v"]), float(row["frequency_ghz"]) * 1e9) for row in rows],
-                        output)
+                        output, f"Tuning by band at {corner}, transistor schematic (vco_bands bench)")
 
 
 def main():

@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from lorset.bands import BAND_COUNT, pair_bands, summarize  # noqa: E402
+from lorset.bands import BAND_COUNT, pair_bands, spans, summarize  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -211,6 +211,9 @@ def main():
     if "supply" not in values:
         sys.exit("vco_bands: supply current was not measured")
 
+    for band, width in enumerate(spans(low, high) / (figures["step"] * 1e9)):
+        print(f"vco_bands: band {band:2d} spans {width:.2f} steps, "
+              f"{low[band] / 1e9:.4f} to {high[band] / 1e9:.4f} GHz", flush=True)
     print(f"vco_bands: nearest to 6 GHz is band {nearest['band']} at vtune {nearest['vtune']} V", flush=True)
     print(f"vco_bands: largest device voltage across {worst[1]}", flush=True)
     print(f"f_low_ghz = {figures['f_low']:.5f}")

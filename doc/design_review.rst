@@ -21,12 +21,12 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - A weak dead-zone pump and a short quiet exit handed over with up to 37 MHz of error and could hold a state off zero against the detector.
      - Serious
      - Acquire at 100 uA for a fixed 2 us, then guard with the whole pulse pumped beyond a dead zone of 2.5 oscillator periods.
-     - ``bench/fll.sp`` measures the dead zone and the guard charge. The model from random starts and the cocotb lock cases come with the model and the logic.
+     - The ``fll`` bench measures the dead zone and the guard charge, and the project's rows ``dead_zone_plus`` and ``dead_zone_minus`` hold the dead zone to 0.42 ns within 20% at every corner. The model from random starts and the cocotb lock cases come with the model and the logic.
    * - 3
      - A near-threshold switched tail might not start at ss and 125 C, and once running nothing limited its amplitude.
      - Serious
      - An amplitude loop sets the tail-gate bias and starts high. The oscillator can start on the constant tail.
-     - ``bench/vco_startup.sp`` starts the oscillator from zero swing in both tail modes and prints the start time, amplitude and power. ``vco_bands`` prints the amplitude and the largest device voltage.
+     - The ``vco_startup`` bench starts the oscillator from zero swing in both tail modes at every corner and prints the start time, amplitude, power and the largest device voltages. The project's rows ``start_switched`` and ``start_constant`` hold the start within the 1.5 us start step. ``vco_bands`` prints the amplitude and the largest device voltage.
    * - 4
      - At ss devices with bcs passives and 125 C, a constant-gm tail current would put the oscillator at 6.1 to 6.6 mW.
      - Serious
@@ -66,7 +66,7 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - The tank reaches 1.66 V at ff, so a bare 1.5 V limit per node would not hold.
      - Minor
      - The limit is stated between any two terminals of a device.
-     - ``vco_bands`` prints ``max_device_v`` at every corner.
+     - ``vco_bands`` prints ``max_device_v`` at every corner, and the project's row ``device_voltage`` holds it to 1.5 V. Gate to substrate is not among the probed pairs, and it reaches 1.66 V at ff, so that pair stays on ``signoff/pending``.
    * - R1
      - The pump trim never adapts to the part. Lock can sit anywhere from 0.36 to 0.84 V, where Kvco can be 0.55 of nominal, and bandwidth was judged at one vtune per corner.
      - Serious
@@ -76,7 +76,7 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - The spur bench drives the detector from a fixed sinusoid, so it cannot see the main and dummy samplers pulling the tank at 200 MHz.
      - Serious
      - The transistor oscillator with the real detector is run at fixed vtune, and the 200 MHz phase modulation of the tank is read from its zero crossings.
-     - ``loop`` prints ``sampler_spur_dbc``, the spur that this modulation alone makes, from its open-loop run. The spur bench will add it to the spur from vtune ripple.
+     - ``loop`` prints ``sampler_spur_dbc``, the spur that this modulation alone makes, from its open-loop run at the tuning point, and the project's row ``sampler_pulling`` holds it to -40 dBc. The spur bench will add it to the spur from vtune ripple.
    * - R3
      - Counting both edges of div over a window synchronised to div gives only even counts, so the search can clear the right bit and end two bands off, with lock below the detector's compliance.
      - Serious

@@ -4,19 +4,7 @@ import math
 
 import numpy as np
 
-
-def _series(values, name, minimum):
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError):
-        raise ValueError(f"{name} must be a sequence of numbers") from None
-    if array.ndim != 1:
-        raise ValueError(f"{name} must be one-dimensional")
-    if array.size < minimum:
-        raise ValueError(f"{name} needs at least {minimum} values, got {array.size}")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name} holds NaN or infinity")
-    return array
+from lorset.series import series
 
 
 def charge_per_cycle(t, current, edges):
@@ -26,9 +14,9 @@ def charge_per_cycle(t, current, edges):
     interpolated, so the result does not depend on where the simulator put its
     time points.  Edges must be increasing and lie inside the record.
     """
-    t = _series(t, "t", 2)
-    current = _series(current, "current", 2)
-    edges = _series(edges, "edges", 2)
+    t = series(t, "t", 2)
+    current = series(current, "current", 2)
+    edges = series(edges, "edges", 2)
     if current.size != t.size:
         raise ValueError(f"t has {t.size} samples but current has {current.size}")
     if np.any(np.diff(t) <= 0):
@@ -55,8 +43,8 @@ def zero_and_slope(errors, charges, window=5e-12):
     points within `window` of that crossing.  A series that never changes
     sign, or leaves fewer than three points in the window, raises ValueError.
     """
-    errors = _series(errors, "errors", 3)
-    charges = _series(charges, "charges", 3)
+    errors = series(errors, "errors", 3)
+    charges = series(charges, "charges", 3)
     if errors.size != charges.size:
         raise ValueError(f"errors has {errors.size} values but charges has {charges.size}")
     window = float(window)

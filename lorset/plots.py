@@ -27,7 +27,7 @@ def _save(figure, path):
     return path
 
 
-def tuning_curves(rows, path):
+def tuning_curves(rows, path, title="Oscillator tuning by band"):
     """Plot frequency against vtune for each band from (band, vtune, frequency_hz) rows."""
     rows = [tuple(row) for row in rows]
     if not rows:
@@ -59,7 +59,7 @@ def tuning_curves(rows, path):
         axes.axhline(edge / 1e9, color="black", linestyle="--", linewidth=0.8)
     axes.set_xlabel("vtune (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Oscillator tuning by band")
+    axes.set_title(title)
     axes.grid(True, alpha=0.3)
     figure.colorbar(ScalarMappable(norm=scale, cmap=palette), ax=axes, label="band")
     figure.tight_layout()

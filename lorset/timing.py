@@ -4,22 +4,12 @@ import math
 
 import numpy as np
 
+from lorset.series import series
 from lorset.waveform import crossings
 
 
-def _vector(values, name, minimum=1):
-    array = np.asarray(values, dtype=float)
-    if array.ndim != 1:
-        raise ValueError(f"{name} must be one-dimensional")
-    if array.size < minimum:
-        raise ValueError(f"{name} needs at least {minimum} entries, got {array.size}")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name} holds NaN or infinity")
-    return array
-
-
 def _edges(values, name, minimum):
-    array = _vector(values, name, minimum)
+    array = series(values, name, minimum)
     if np.any(np.diff(array) <= 0):
         raise ValueError(f"{name} must be strictly increasing")
     return array
@@ -47,7 +37,7 @@ def time_errors(sample_instants, tank_rising):
     between two crossings no more than 1.5 median tank periods apart, which
     rejects instants outside the record or across a gap in the oscillation.
     """
-    samples = _vector(sample_instants, "sample_instants")
+    samples = series(sample_instants, "sample_instants")
     rising = _edges(tank_rising, "tank_rising", 2)
     period = float(np.median(np.diff(rising)))
 
@@ -73,7 +63,7 @@ def time_errors(sample_instants, tank_rising):
 def lock_error(errors, zero_charge, last=5):
     """Return the largest |e - zero_charge| over the last `last` errors, in seconds."""
     last = _count(last, "last")
-    errors = _vector(errors, "errors", last)
+    errors = series(errors, "errors", last)
     zero_charge = _scalar(zero_charge, "zero_charge")
     return float(np.max(np.abs(errors[-last:] - zero_charge)))
 
@@ -90,7 +80,7 @@ def count_errors(counts, ratio=30, last=10):
     """Return how many of the last `last` counts differ from ratio."""
     last = _count(last, "last")
     ratio = _count(ratio, "ratio")
-    counts = _vector(counts, "counts", last)
+    counts = series(counts, "counts", last)
     return int(np.count_nonzero(counts[-last:] != ratio))
 
 
@@ -109,7 +99,7 @@ def clock_errors(div_rising, clk_diff_t, clk_diff_v, ratio=30, level=0.3, last=1
         raise ValueError(f"level must be positive, not {level}")
     div = _edges(div_rising, "div_rising", last + 1)
     t = _edges(clk_diff_t, "clk_diff_t", 2)
-    v = _vector(clk_diff_v, "clk_diff_v", 2)
+    v = series(clk_diff_v, "clk_diff_v", 2)
     if v.size != t.size:
         raise ValueError(f"clk_diff_t has {t.size} samples but clk_diff_v has {v.size}")
     if div[-last - 1] < t[0] or div[-1] > t[-1]:
@@ -143,7 +133,7 @@ def average_power(t, current, vdd, t_start, t_stop):
     interpolated.
     """
     t = _edges(t, "t", 2)
-    current = _vector(current, "current", 2)
+    current = series(current, "current", 2)
     if current.size != t.size:
         raise ValueError(f"t has {t.size} samples but current has {current.size}")
     vdd = _scalar(vdd, "vdd")

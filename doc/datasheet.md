@@ -1,0 +1,108 @@
+# Lorset datasheet
+
+Lorset multiplies a 200 MHz reference by 30 to a 6.0 GHz clock for a high-speed ADC. It runs from 1.2 V (±5%) from −40 to 125 °C on IHP SG13G2. This sheet describes the first-cut transistor design. Every figure in it is from a transistor schematic simulated in ngspice with junction areas and estimated wire loads, never from an extracted layout, and each names the bench that made it. The benches are run by `signoff sim signoff/lorset.toml BENCH --corner CORNER`, and their decks and logs are left in `build/signoff/`.
+
+## Operation
+
+The sub-sampling detector samples the differential tank voltage on the falling edge of `sample`. The time error e is the sampling instant minus the nearest rising zero crossing of tank_p − tank_n, so the held voltage is A·sin(2π·f0·e). A fast oscillator makes e grow, and the pump then sinks charge from vtune, which lowers the frequency. During each hold phase a pulsed transconductor with a 4-bit trim drives vtune through the loop filter (20 kΩ, 27 pF, 0.8 pF). The loop settles at the detector's zero-charge phase, which sits a few ps after the tank crossing because the sampling switch opens before `sample` reaches mid level.
+
+The helper loop compares `pfd_ref` with `div`. In acquire mode (`fll_en` = 1, `dz_en` = 0) its 100 µA pump follows every PFD pulse. In guard mode (`dz_en` = 1) it stays quiet inside a dead zone of 2.5 oscillator periods (±0.42 ns at tt) and pumps a whole pulse beyond it, and `fll_flag` is set until `fll_clear`. `pfd_ref` is delayed so that, in lock, the skew between `pfd_ref` and `div` is small against the dead zone.
+
+The oscillator starts from the amplitude loop's high initial bias, and the loop then holds vdd − vamp at its peak detector. `tail_mode` = 0 selects the switched tail and 1 the constant tail. Band code b adds b units to the bank, so a higher code gives a lower frequency, and raising vtune raises the frequency.
+
+## Ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| ref | in | 200 MHz reference, square or sine, 0.4 to 1.2 V peak to peak |
+| clk_p, clk_n | out | 6.0 GHz clock to the converter, 150 fF differential load |
+| tank_p, tank_n | inout | tank nodes to the off-IP coil, whose centre tap is tied to vdd |
+| band4 to band0 | in | oscillator band code |
+| trim3 to trim0 | in | detector pump trim |
+| tail_mode | in | 0 switched tail, 1 constant tail |
+| fll_en, dz_en, fll_clear | in | helper pump on, guard mode, flag clear |
+| ss_en | in | detector pump on |
+| preset_en | in | holds vtune at the 0.6 V preset |
+| div | out | tank divided by 30, 40% duty |
+| clk_logic | out | reference halved, 100 MHz |
+| fll_flag | out | guard action seen since the last fll_clear |
+| vdd, vss | supply | 1.2 V |
+
+The control logic that drives these inputs is not built yet. The benches drive its outputs as logic levels.
+
+## Blocks at tt
+
+| Block | Figure at tt | Power | Bench |
+|---|---|---|---|
+| vco | 0.70 V differential peak (switched), 0.64 V (constant), start in 4.3 and 3.8 ns | 4.77 mW switched, 4.69 mW constant | `vco_startup` |
+| vco | bands from 5.594 to 6.469 GHz, steps of 24.8 MHz, least overlap 56.9 MHz | | `vco_bands` |
+| sspd with ref_buffer | −0.213 fC per ps of time error at trim 8, 0.51 to 1.48 times that over the trim, zero-charge phase 5.1 ps, pulse 2.19 ns | 0.18 mW and 0.085 mW | `sspd_char` |
+| prescaler and divider15 | divide by 30 at 6.0 and 7.3 GHz, 0.46 ns from tank crossing to div | 1.23 mW | `divider` |
+| pfd and fll_pump | dead zone −0.41 and +0.41 ns, 100 fC at 1 ns skew in acquire | 0.05 and 0.12 mW | `fll` |
+| cml_buffer | 0.602 V differential peak into 150 fF | 11.96 mW | `cml` |
+| bias | four 10.0 µA outputs, vpreset 0.600 V, vamp 0.850 V | 0.09 mW | `bias` |
+
+## Corners
+
+| Figure | tt | ss | ff | Bench |
+|---|---|---|---|---|
+| lowest band frequency (GHz) | 5.594 | 5.428 | 5.727 | `vco_bands` |
+| highest band frequency (GHz) | 6.469 | 6.360 | 6.545 | `vco_bands` |
+| least overlap (MHz) | 56.9 | 77.2 | 53.8 | `vco_bands` |
+| largest probed device voltage (V) | 1.28 | 1.20 | 1.36 | `vco_bands` |
+| amplitude, switched tail (V) | 0.70 | 0.54 | 0.83 | `vco_startup` |
+| oscillator power, switched tail (mW) | 4.77 | 3.97 | 5.73 | `vco_startup` |
+| detector gain at trim 8 (fC/ps) | −0.213 | −0.151 | −0.213 | `sspd_char` |
+| zero-charge phase (ps) | 5.1 | 11.2 | 4.7 | `sspd_char` |
+| prescaler and divider15 divide 7.3 GHz | yes | no, 5.5 GHz at most | yes | `divider` |
+| guard dead zone (ns) | ±0.41 | ±0.60 | ±0.31 | `fll` |
+| clock buffer amplitude (V) | 0.60 | 0.50 | 0.64 | `cml` |
+
+The ss and ff columns of `vco_bands`, `vco_startup`, `sspd_char`, `divider`, `fll` and `cml` were run once each while the blocks were designed. The closed loop has been run at tt only. The crossings of the ranges (ss cold, ff hot at 1.14 V, ss hot with bcs passives) have been run for the clock buffer alone.
+
+## Differences from the architecture
+
+- The oscillator's switched-tail sources meet on a node with 3.75 pF and 100 Ω to vss. With grounded sources the amplitude had no stable point. The switched tail also conducts over most of the cycle, so it gives only about 1.35 times its average current at the fundamental, and the oscillator takes 4.8 mW at tt rather than the planned 3 mW.
+- Kvco is about 165 MHz/V at tt rather than 100 MHz/V, and the frequency falls by about 0.35 GHz per volt of differential amplitude. The amplitude loop holds 0.54 V at ss and 0.83 V at ff.
+- The detector pulse is 2.2 ns rather than 1.9 ns, because the guard before tracking is made by delaying the rising edge of `sample`. The transconductance is 6.9 µS referred to the held voltage, as the sampler passes about half the tank swing. With the higher Kvco the loop gain is about 1.5 times nominal at trim 8.
+- The detector's zero-charge phase is 5.1 ps at tt and 11.2 ps at ss, against an offset budget of 3 ps. It is systematic, and the loop bench measures it at each corner.
+- The TSPC prescaler divides only up to 5.5 GHz at ss, so the helper loop and the count fail there.
+- The guard dead zone is a gate delay and moves from ±0.31 ns at ff to ±0.60 ns at ss.
+- The clock buffer takes 12 mW rather than the planned 10 mW to give 0.6 V into 150 fF.
+
+## Closed-loop bench
+
+The `loop` bench runs the whole IP (`ip/lorset.sp`) with the coil as a pi model (0.7 nH differential, Q of 10 at 6.0 GHz, 30 fF a side), 150 fF between clk_p and clk_n and a 0.8 V peak-to-peak square reference from 50 Ω with 30 ps edges. The reference rests at its mean level until its first edge, so the input coupling of `ref_buffer` starts at its own bias. A 12 mA, 50 ps current pulse into the tank starts the oscillator near its amplitude. Band 16 and trim 8 are preset, with the switched tail.
+
+The bench first finds what it needs at the corner:
+
+1. The tuning point. Open-loop runs of the whole deck (both pumps off, 16 ns each) are stepped by Newton's method in vtune and in the amplitude loop's integrator voltage until the frequency over two reference cycles is within 50 kHz of 6.0 GHz and the integrator moves by less than 0.05 mV/ns. Both unknowns are needed because the amplitude loop settles over about 100 ns and moves the frequency through the amplitude.
+2. The detector's zero-charge phase, from `sspd_char` at the tuning point with mid trim.
+3. The reference delay that puts the first sampling instant 20 ps after the zero-charge phase. It is shifted by whole oscillator periods so that `div` falls closest to `pfd_ref`, inside the dead zone.
+
+The closed-loop run then starts from the same state. The logic turns on the detector pump 0.2 ns before the first sampling instant and releases `fll_clear` and turns on the guard 1 ns after the first `pfd_ref` edge, once the PFD has been reset. Up to that point the run repeats the open-loop one, so its first time error is the planned one. It runs 40 reference cycles and prints these figures:
+
+| Figure | Meaning |
+|---|---|
+| lock_error_ps | largest distance of the time error from the zero-charge phase over the last 5 cycles |
+| count_errors | cycles of the last 10 in which div does not span exactly 30 tank periods |
+| clock_errors | cycles of the last 10 in which clk_p − clk_n does not make 30 periods that each cross +0.3 V and −0.3 V |
+| power_mw | vdd times the average supply current over the last 10 cycles, including the tank current through the coil |
+| sampler_spur_dbc | one sideband of the 200 MHz phase modulation of the open-loop tank at the tuning point |
+| initial_error_ps | first time error less the zero-charge phase |
+
+The operating point of the whole deck does not converge unless every node has a shunt. The bench sets ngspice's `rshunt` to 1 GΩ, which leaks at most 1.3 nA from any node, under 0.1 ps of detector error.
+
+LOOPRESULTS
+
+## Run time of the closed-loop bench
+
+CPUTIME
+
+## Not built yet
+
+The oscillator noise bench, the spur bench, the sampled z-domain loop model, the control logic with its cocotb bench and flow, the drawn and extracted detector and pump, and the four planted faults are not built yet. `signoff/pending` lists each of them with the rows that wait for them. Three rules from the design review are recorded here for the logic and the model, which must follow them:
+
+- The logic chooses the pump trim from the final band count, which tells where vtune sits, through one table for all corners, and the model judges bandwidth and peaking over vtune from 0.36 to 0.84 V.
+- The band search keeps a bit when the count is 512 or more, and counts rising and falling edges of div in separate counters, each with its window synchronised to its own edge.
+- The logic sets locked only after fll_flag has stayed clear for 1024 reference cycles, and the logic bench hands over with a 5 MHz error.
