@@ -37,19 +37,19 @@ xm2 y a vdd vdd sg13_lv_pmos w={1u*s} l=0.13u $ 2x nmos for equal edges
 .subckt divider15 div2 div vdd vss
 
 * divide by 3, inverted states 11 01 10
-xa3 div2 x1 x2 x1 vdd vss divider15_dff_nand s=1.5
-xq3 x1 ck5 vdd vss divider15_inv s=3
-xb3 div2 ck5 x2 vdd vss divider15_dff s=1
+xa3 div2 x1 x2 x1 vdd vss divider15_dff_nand s=1.5 $ 3 GHz stage, also drives xq3 and its own input
+xq3 x1 ck5 vdd vss divider15_inv s=3 $ clocks all three 1 GHz flops in one edge
+xb3 div2 ck5 x2 vdd vss divider15_dff s=1 $ 3 GHz stage with one gate load
 
 * divide by 5 on the rising edge of ck5, inverted states 111 011 001 100 110
-xa5 ck5 y2 y3 y1 vdd vss divider15_dff_nand s=1
-xq51 y1 q51 vdd vss divider15_inv s=1
-xb5 ck5 q51 y2 vdd vss divider15_dff s=0.6
-xq52 y2 q52 vdd vss divider15_inv s=1
-xc5 ck5 q52 y3 vdd vss divider15_dff s=0.6
+xa5 ck5 y2 y3 y1 vdd vss divider15_dff_nand s=1 $ unit size is enough at 1 GHz
+xq51 y1 q51 vdd vss divider15_inv s=1 $ unit, one flop input
+xb5 ck5 q51 y2 vdd vss divider15_dff s=0.6 $ small, keeps the load on ck5 low
+xq52 y2 q52 vdd vss divider15_inv s=1 $ unit, one flop input
+xc5 ck5 q52 y3 vdd vss divider15_dff s=0.6 $ small, keeps the load on ck5 low
 
 * drive div
-xout y1 div vdd vss divider15_inv s=2
+xout y1 div vdd vss divider15_inv s=2 $ small, so it loads the dynamic y1 node lightly
 
 * wire estimate
 c1 ck5 vss 3f

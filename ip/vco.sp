@@ -55,11 +55,11 @@ xv1 vtune tank_p vtune vss sg13_lv_nmos w=1u l=0.3u ng=1 m=22 rfmode=1 $ 22 smal
 xv2 vtune tank_n vtune vss sg13_lv_nmos w=1u l=0.3u ng=1 m=22 rfmode=1 $ same as xv1
 
 * Capacitor bank, binary weights
-xb0 tank_p tank_n band0 vbank vdd vss vco_bank_bit wc=3.61u lc=3.74u ws=9u ng=2 wp=0.4u
-xb1 tank_p tank_n band1 vbank vdd vss vco_bank_bit wc=3.61u lc=7.48u ws=18u ng=4 wp=0.5u
-xb2 tank_p tank_n band2 vbank vdd vss vco_bank_bit wc=7.22u lc=7.48u ws=36u ng=8 wp=0.8u
-xb3 tank_p tank_n band3 vbank vdd vss vco_bank_bit wc=7.22u lc=14.97u ws=72u ng=16 wp=1.2u
-xb4 tank_p tank_n band4 vbank vdd vss vco_bank_bit wc=14.45u lc=14.97u ws=144u ng=32 wp=1.8u
+xb0 tank_p tank_n band0 vbank vdd vss vco_bank_bit wc=3.61u lc=3.74u ws=9u ng=2 wp=0.4u $ 1 unit, switch and pull-ups scaled with the weight
+xb1 tank_p tank_n band1 vbank vdd vss vco_bank_bit wc=3.61u lc=7.48u ws=18u ng=4 wp=0.5u $ 2 units, switch and pull-ups scaled with the weight
+xb2 tank_p tank_n band2 vbank vdd vss vco_bank_bit wc=7.22u lc=7.48u ws=36u ng=8 wp=0.8u $ 4 units, switch and pull-ups scaled with the weight
+xb3 tank_p tank_n band3 vbank vdd vss vco_bank_bit wc=7.22u lc=14.97u ws=72u ng=16 wp=1.2u $ 8 units, switch and pull-ups scaled with the weight
+xb4 tank_p tank_n band4 vbank vdd vss vco_bank_bit wc=14.45u lc=14.97u ws=144u ng=32 wp=1.8u $ 16 units, switch and pull-ups scaled with the weight
 xmbk vdd vdd vbank vss sg13_lv_nmos w=4u l=0.13u $ vdd less one threshold, sources the charge of opening bits
 xmk3 vbank ibias vss vss sg13_lv_nmos w=0.4u l=1u $ 1 uA
 xcbk vbank vss cap_cmim w=26u l=26u $ 1 pF supplies the charge of an opening bit

@@ -76,11 +76,11 @@ The `loop` bench runs the whole IP (`ip/lorset.sp`) with the coil as a pi model 
 
 The bench first finds what it needs at the corner:
 
-1. The tuning point. Open-loop runs of the whole deck (both pumps off, 16 ns each) are stepped by Newton's method in vtune and in the amplitude loop's integrator voltage until the frequency over two reference cycles is within 50 kHz of 6.0 GHz and the integrator moves by less than 0.05 mV/ns. Both unknowns are needed because the amplitude loop settles over about 100 ns and moves the frequency through the amplitude.
-2. The detector's zero-charge phase, from `sspd_char` at the tuning point with mid trim.
+1. The detector's zero-charge phase, from `sspd_char` at mid trim and vtune 0.57 V.
+2. The band and the tuning point. The first open-loop run of the whole deck (both pumps off, 16 ns) moves the band by whole steps if it is more than half a step off. Further runs are stepped by Newton's method in vtune and in the amplitude loop's integrator voltage until the frequency over two reference cycles is within 50 kHz of 6.0 GHz and the integrator moves by less than 0.05 mV/ns. Both unknowns are needed because the amplitude loop settles over about 100 ns and moves the frequency through the amplitude. Each run samples at the zero-charge phase, because the samplers pull the tank by an amount that depends on where in its cycle they switch, and starts vtune below the filter capacitor by the lift that the varactors give it as the tank starts.
 3. The reference delay that puts the first sampling instant 20 ps after the zero-charge phase. It is shifted by whole oscillator periods so that `div` falls closest to `pfd_ref`, inside the dead zone.
 
-The closed-loop run then starts from the same state. The logic turns on the detector pump 0.2 ns before the first sampling instant and releases `fll_clear` and turns on the guard 1 ns after the first `pfd_ref` edge, once the PFD has been reset. Up to that point the run repeats the open-loop one, so its first time error is the planned one. It runs 40 reference cycles and prints these figures:
+The closed-loop run then starts from the same state. The logic turns on the detector pump 0.2 ns before the first sampling instant, and releases `fll_clear` and turns on the guard half a reference period after the second `pfd_ref` edge, once the PFD and the guard's flip-flops have gone through a whole cycle from their arbitrary power-up states. Up to that point the run repeats the open-loop one, so its first time error is the planned one. It runs 40 reference cycles and prints these figures:
 
 | Figure | Meaning |
 |---|---|
@@ -91,7 +91,7 @@ The closed-loop run then starts from the same state. The logic turns on the dete
 | sampler_spur_dbc | one sideband of the 200 MHz phase modulation of the open-loop tank at the tuning point |
 | initial_error_ps | first time error less the zero-charge phase |
 
-The operating point of the whole deck does not converge unless every node has a shunt. The bench sets ngspice's `rshunt` to 1 GΩ, which leaks at most 1.3 nA from any node, under 0.1 ps of detector error.
+The operating point of the whole deck converges only with a shunt from every node to ground, so the bench sets ngspice's `rshunt` to 10 GΩ. The shunt draws about 116 pA from vtune and the filter capacitor, which the detector must replace, so the loop locks about 2.7 ps before the zero-charge phase at tt. This offset is left in the lock error.
 
 LOOPRESULTS
 

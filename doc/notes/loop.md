@@ -8,7 +8,7 @@ What failed: ngspice's gmin and source stepping both failed on the whole deck, a
 
 Cause: several nodes have no DC path of their own. vtune and the filter capacitor are held only by leakage when both pumps are off, and the dynamic nodes of the TSPC dividers float when their clock stands still. Newton steps on the near-singular matrix went to NaN.
 
-Fix: the bench sets `rshunt=1e9`, which puts 1 GΩ from every node to ground. The operating point then converges by source stepping in about 20 s. At 1.26 V the shunt leaks at most 1.3 nA, against about 45 nA of average pump current per ps of time error. A shunt of 1 TΩ was not enough.
+Fix: the bench sets ngspice's `rshunt` to 10 GΩ, which puts that resistance from every node to ground, and the operating point then converges by source stepping in about 20 s at tt, ss and ff. A weaker shunt of 100 GΩ converged only from a nodeset taken from a 10 GΩ point, and then not in every run (the bias cell's gate line was the trouble node), and 1 TΩ did not converge at all. The shunt's own cost is described below, under the 1 GΩ shunt.
 
 Run: operating point of the whole deck with and without the shunt.
 
@@ -51,3 +51,23 @@ Cause: the PFD's kit flip-flops come out of the operating point in an arbitrary 
 Fix: as the logic would, the bench holds both pumps off and fll_clear asserted until the hand-over. The detector pump starts 0.2 ns before the first sampling instant, and the guard starts 1 ns after the first pfd_ref edge, once the PFD has been reset.
 
 Run: the `loop` bench's closed-loop run before and after the change.
+
+## A 1 GΩ shunt moved the lock point by 30 ps
+
+What failed: with the shunt at 1 GΩ the closed loop settled 30 ps before the detector's zero-charge phase and stayed there.
+
+Cause: the shunt drew about 0.58 nA from vtune and as much from the filter capacitor. The loop can replace that charge only through the detector, whose gain is 0.213 fC per ps of time error in each 5 ns cycle, or 43 pA per ps, so 1.16 nA needs 27 ps of standing error. A type-II loop removes a frequency offset, not a standing current.
+
+Fix: the shunt is 10 GΩ, the weakest at which the operating point converges in every run. It still draws about 116 pA, so the lock point sits about 2.7 ps before the zero-charge phase at tt. This is a cost of the simulation, not of the circuit, and it counts against the lock error. No correction is made for it.
+
+Run: the `loop` bench's closed-loop run with the 1 GΩ shunt (error from 24 ps to -25 ps, flat after cycle 35).
+
+## The samplers pull the tank by their switching phase
+
+What failed: a tuning point found with the reference at an arbitrary phase did not carry over to the closed loop, where the sampling instants sit at the zero-charge phase.
+
+Cause: when a sampler starts to track, its hold capacitor shares charge with the tank, and the kick depends on the tank voltage at that moment. The average frequency therefore depends on where in the tank's cycle the samplers switch. At tt it moved the tuning point by 2 mV of vtune, about 0.4 MHz.
+
+Fix: every tuning run moves its reference so that the first sampling instant falls at the zero-charge phase, and the closed-loop run adds only the 20 ps initial error to that.
+
+Run: the `loop` bench's tuning runs at tt before and after the change (vtune 0.5787 V and 0.5808 V).
