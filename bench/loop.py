@@ -22,24 +22,31 @@ CYCLES = 40
 MAX_STEP = "3p"
 
 # Preset codes, as calibration would leave them. The band moves from the
-# preset by whole steps if the first tuning run is more than a step off.
+# preset by whole steps if the first tuning run is above 6.0 GHz or more
+# than a step below it.
 PRESET_BAND = {"tt": 16, "ss": 16, "ff": 16}
 BAND_STEP_HZ = 25e6
 BAND_MOVES = 3
 PRESET_TRIM = 8
 
-# Open-loop runs that find the tuning point. The start and the Jacobian
-# (Hz and V/s of the integrator, per V of vtune and of vctl) were measured
-# at tt; every corner still converges on its own runs.
+# Open-loop runs that find the tuning point. The oscillator's amplitude loop
+# settles over about 70 ns after the start, and the frequency moves with the
+# amplitude by about 0.35 GHz/V, so every run first lets the oscillator
+# settle with both pumps off and measures over the next two reference
+# cycles. The closed-loop run repeats that settling before the hand-over.
+# The start point and the first tuning gain (Hz per V of vtune) were
+# measured at tt; every corner still converges on its own runs.
 TUNING_START = (0.569, 0.883)
-TUNING_JACOBIAN = ((208e6, -247e6), (1.1e6, -17.9e6))
-TUNING_STOP = 16e-9
-TUNING_WINDOW = (6e-9, 16e-9)
+TUNING_GAIN = 208e6
+SETTLE = 70e-9
+TUNING_WINDOW = (SETTLE, SETTLE + 10e-9)
+TUNING_STOP = TUNING_WINDOW[1] + 0.2e-9
+DRIFT_WINDOW = (SETTLE - 10e-9, SETTLE)
 TUNING_TOLERANCE_HZ = 50e3
 JUMP_WINDOW = (1e-9, 3e-9)
 JUMP_TOLERANCE = 0.5e-3
 JUMP_START = 7.5e-3
-AMPLITUDE_TOLERANCE = 0.05e-3 / 1e-9
+KICK_WINDOW = (2e-9, 4e-9)
 TUNING_ROUNDS = 6
 
 # First reference edge; before it the source rests at its mean level, so the
@@ -236,72 +243,74 @@ def detector_zero(corner, vtune):
 
 
 def tuning_point(corner, zero_charge):
-    """vtune for 6.0 GHz in the preset band, with the amplitude loop at rest.
+    """vtune for 6.0 GHz in the preset band, with the oscillator settled.
 
-    The amplitude loop settles over about 100 ns, longer than a tuning run,
-    and moves the frequency through the amplitude. So each open-loop run
-    starts from a guess of both vtune and the integrator (vctl), and Newton
-    steps drive the frequency error and the integrator's slope to zero
-    together. The Jacobian starts from the one measured at tt and is
-    updated by Broyden's rule after each run. Each run also learns how far
-    the tank's start lifts vtune, and the point counts only once vtune
-    lands within 0.5 mV of the filter capacitor's voltage.
+    Each open-loop run lets the oscillator settle for SETTLE and measures
+    the frequency over the next two reference cycles; secant steps in vtune
+    drive it to 6.0 GHz. Each run also learns two start-up offsets and
+    corrects the next run's initial conditions for them: how far the
+    varactors' channel charge lifts vtune as the tank starts, and how far
+    the amplitude loop's integrator (vctl) is kicked while the swing builds
+    up, so that it starts near where it settles. The point counts only once
+    vtune lands within 0.5 mV of the filter capacitor's voltage.
     """
     points = []
     jump, landed = JUMP_START, False
+    vctl = TUNING_START[1]
     delay = 0.0
 
-    def measure(state):
-        nonlocal jump, landed, delay
+    def measure(vtune):
+        nonlocal jump, landed, delay, vctl
         title = f"tune{len(points)}"
-        record = simulate(corner, title, deck(corner, title, TUNING_STOP, *state, delay, jump=jump))
-        points.append((state, None, record, delay))
+        used = (vtune, vctl, delay)
+        record = simulate(corner, title, deck(corner, title, TUNING_STOP, vtune, vctl, delay, jump=jump))
         delay = reference_delay(record, delay, zero_charge)[0]
-        miss = record.mean("v(xip.vtune)", *JUMP_WINDOW) - state[0]
+        miss = record.mean("v(xip.vtune)", *JUMP_WINDOW) - vtune
         jump += miss
         landed = abs(miss) < JUMP_TOLERANCE
-        residual = np.array([record.frequency(*TUNING_WINDOW) - TARGET_HZ,
-                             record.slope("v(xip.xvco.vctl)", *TUNING_WINDOW)])
-        say(f"vtune {state[0]:.5f} V, vctl {state[1]:.5f} V: {residual[0] / 1e6:+.4f} MHz, "
-            f"vctl moving {residual[1] * 1e-6:+.4f} mV/ns, vtune landed {miss * 1e3:+.2f} mV off")
-        points[-1] = (state, residual, record, points[-1][3])
-        return residual
+        settled_vctl = record.mean("v(xip.xvco.vctl)", *TUNING_WINDOW)
+        vctl += settled_vctl - record.mean("v(xip.xvco.vctl)", *KICK_WINDOW)
+        error = record.frequency(*TUNING_WINDOW) - TARGET_HZ
+        drift = record.frequency(*TUNING_WINDOW) - record.frequency(*DRIFT_WINDOW)
+        say(f"vtune {vtune:.5f} V: {error / 1e6:+.4f} MHz, {drift / 1e6:+.4f} MHz over the last 10 ns, "
+            f"vctl settled at {settled_vctl:.4f} V, vtune landed {miss * 1e3:+.2f} mV off")
+        points.append((used, error, record))
+        return error
 
-    def settled(residual):
-        return landed and abs(residual[0]) < TUNING_TOLERANCE_HZ and abs(residual[1]) < AMPLITUDE_TOLERANCE
+    vtune = TUNING_START[0]
+    gain = TUNING_GAIN
+    error = measure(vtune)
 
-    state = np.array(TUNING_START)
-    jacobian = np.array(TUNING_JACOBIAN, dtype=float)
-    residual = measure(state)
-
-    # Move to the band that the search would have chosen
+    # Move to the highest band whose frequency at the start lies below 6.0 GHz.
+    # Lock then needs vtune at or above the start, where Kvco holds up at ff.
     for move in range(BAND_MOVES):
-        steps = round(residual[0] / BAND_STEP_HZ)
+        ratio = error / BAND_STEP_HZ
+        steps = int(np.ceil(ratio)) if ratio > 0 else int(np.trunc(ratio))
         if not steps:
             break
         corner.band = int(np.clip(corner.band + steps, 0, 31))
         say(f"moving to band {corner.band}")
-        residual = measure(state)
+        error = measure(vtune)
     rounds = 0
-    while not settled(residual):
+    while not (landed and abs(error) < TUNING_TOLERANCE_HZ):
         rounds += 1
         if rounds > TUNING_ROUNDS:
             sys.exit("loop: the tuning point did not converge: " + "; ".join(
-                f"{p[0][0]:.4f} V, {p[0][1]:.4f} V -> {p[1][0] / 1e6:+.3f} MHz, {p[1][1] * 1e-6:+.4f} mV/ns"
-                for p in points))
-        change = -np.linalg.solve(jacobian, residual)
-        state = state + change
-        if not 0.2 < state[0] < 1.0:
-            sys.exit(f"loop: 6.0 GHz needs vtune {state[0]:.3f} V in band {corner.band}, out of range")
-        new = measure(state)
-        if np.abs(change).max() > 1e-4:
-            jacobian += np.outer(new - residual - jacobian @ change, change) / (change @ change)
-        residual = new
-    return state[0], state[1], jump, points[-1][2], points[-1][3]
+                f"{p[0][0]:.4f} V -> {p[1] / 1e6:+.3f} MHz" for p in points))
+        change = -error / gain
+        vtune += change
+        if not 0.2 < vtune < 1.0:
+            sys.exit(f"loop: 6.0 GHz needs vtune {vtune:.3f} V in band {corner.band}, out of range")
+        new = measure(vtune)
+        if abs(change) > 0.1e-3 and (new - error) / change > 0:
+            gain = (new - error) / change
+        error = new
+    used, _, record = points[-1]
+    return used[0], used[1], jump, record, used[2]
 
 
 def reference_delay(record, used, target):
-    """Reference delay that puts the first sampling instant at the target time error.
+    """Reference delay that puts the first sampling instant after the settling at the target time error.
 
     `record` was run with the reference delayed by `used`. Moving the
     reference moves every sampling instant with it, and whole oscillator
@@ -309,13 +318,13 @@ def reference_delay(record, used, target):
     div, so the shift that brings div closest to pfd_ref is added. Up to the
     hand-over a later run repeats this one but for the reference, so its
     first error is the one planned here. The detector pump starts just
-    before the first sampling instant. The guard starts half a reference
+    before that sampling instant. The guard starts half a reference
     period after the second pfd_ref edge, once the PFD and the guard's own
     flip-flops have gone through a whole cycle from their arbitrary
     power-up states. Returns the delay, the div to pfd_ref skew and the two
     hand-over times.
     """
-    first = record.sampling[0]
+    first = record.sampling[record.sampling > SETTLE][0]
     error = timing.time_errors([first], record.tank_rising)[0]
     move = (target - error + OSCILLATOR_PERIOD / 2) % OSCILLATOR_PERIOD - OSCILLATOR_PERIOD / 2
     pfd_ref, second = record.pfd_ref_rising[record.pfd_ref_rising > first][:2]
@@ -342,9 +351,9 @@ def main():
     # Closed loop from a 20 ps error
     delay, skew, handover = reference_delay(tuned, tuned_delay, zero_charge + INITIAL_ERROR)
     say(f"reference delay {delay * 1e12:.1f} ps, div to pfd_ref skew {skew * 1e12:.0f} ps")
-    stop = FIRST_EDGE + delay + REFERENCE_PERIOD / 2 + CYCLES * REFERENCE_PERIOD + 0.8e-9
+    stop = handover[0] + HANDOVER_LEAD + CYCLES * REFERENCE_PERIOD + 0.8e-9
     record = simulate(corner, "closed", deck(corner, "closed", stop, vtune, vctl, delay, handover, jump))
-    instants = record.sampling[: CYCLES + 1]
+    instants = record.sampling[record.sampling > handover[0]][: CYCLES + 1]
     if instants.size < CYCLES + 1:
         sys.exit(f"loop: only {instants.size} sampling edges in the closed-loop run")
     errors = timing.time_errors(instants, record.tank_rising)

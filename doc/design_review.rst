@@ -76,7 +76,7 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - The spur bench drives the detector from a fixed sinusoid, so it cannot see the main and dummy samplers pulling the tank at 200 MHz.
      - Serious
      - The transistor oscillator with the real detector is run at fixed vtune, and the 200 MHz phase modulation of the tank is read from its zero crossings.
-     - ``loop`` prints ``sampler_spur_dbc``, the spur that this modulation alone makes, from its open-loop run at the tuning point, and the project's row ``sampler_pulling`` holds it to -40 dBc. The spur bench will add it to the spur from vtune ripple.
+     - ``loop`` prints ``sampler_spur_dbc``, the spur that this modulation alone makes, from its open-loop run at the tuning point, and the project's row ``sampler_pulling`` holds it to -40 dBc. The case held: at ss the run measures -39.0 dBc, so the row stays on ``signoff/pending`` until the main and dummy sampler loads are matched more closely. The spur bench will add it to the spur from vtune ripple.
    * - R3
      - Counting both edges of div over a window synchronised to div gives only even counts, so the search can clear the right bit and end two bands off, with lock below the detector's compliance.
      - Serious
@@ -91,4 +91,4 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - No figure read the converter clock, so a buffer giving 0.1 V into its load would pass every row.
      - Serious
      - The loop bench checks every period of clk_p minus clk_n with the 150 fF load.
-     - ``loop`` prints ``clock_errors``, the number of the last 10 reference cycles in which clk_p minus clk_n does not make exactly 30 periods that each cross +0.3 V and -0.3 V. The project's row ``clock_swing`` holds it to zero.
+     - ``loop`` prints ``clock_errors``, the number of the last 10 reference cycles in which clk_p minus clk_n does not make exactly 30 periods that each cross +0.3 V and -0.3 V. The project's row ``clock_swing`` holds it to zero. At ss the count is framed by a wrong ``div`` (the prescaler fails there), so the row stays on ``signoff/pending`` until the prescaler is mended; the buffer's own swing at ss is measured by the ``cml`` bench.

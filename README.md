@@ -19,14 +19,14 @@ The oscillator gates its own tail transistors with its swing. Each tail gate is 
 
 ## Results
 
-Every figure below comes from a transistor schematic in ngspice, with junction areas and estimated wire loads, at the typical corner (tt, 1.2 V, 27 °C). None is from an extracted layout, and no phase noise or jitter estimate has been made yet. The run that made each figure is named beside it, and `doc/datasheet.md` gives the slow and fast corners.
+Every figure below comes from a transistor schematic in ngspice, with junction areas and estimated wire loads, at the typical corner (tt, 1.2 V, 27 °C). None is from an extracted layout, and no phase noise or jitter estimate has been made yet. The run that made each figure is named beside it. The `loop` figures are from its run at tt on 2026-12-20; the datasheet (`doc/datasheet.md`, Closed-loop results) tells how that run was made and gives the slow and fast corners. `doc/lock_transient_tt.png` plots the lock transient and `doc/tuning_tt.png` the tuning curves.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Lock error, last 5 reference cycles | LOCKERR ps | at most 5 ps | `loop` bench, closed loop from a 20 ps error |
-| Divider count errors, last 10 cycles | COUNTERR | 0 | `loop` bench |
-| Converter clock errors, last 10 cycles | CLOCKERR | 0 | `loop` bench, ±0.3 V on clk_p − clk_n |
-| Total power in lock | POWER mW | at most 36 mW | `loop` bench, last 10 cycles |
+| Lock error, last 5 reference cycles | 1.95 ps | at most 5 ps | `loop` bench, closed loop from a 20 ps error |
+| Divider count errors, last 10 cycles | 0 | 0 | `loop` bench |
+| Converter clock errors, last 10 cycles | 0 | 0 | `loop` bench, ±0.3 V on clk_p − clk_n |
+| Total power in lock | 19.3 mW | at most 36 mW | `loop` bench, last 10 cycles |
 | Lowest frequency of the bank | 5.594 GHz | at most 5.85 GHz | `vco_bands` bench |
 | Highest frequency of the bank | 6.469 GHz | at least 6.15 GHz | `vco_bands` bench |
 | Least overlap of adjacent bands | 56.9 MHz | at least 1 MHz | `vco_bands` bench |
@@ -34,7 +34,7 @@ Every figure below comes from a transistor schematic in ngspice, with junction a
 | Oscillator amplitude, switched and constant tail | 0.70 and 0.64 V differential peak | | `vco_startup` bench |
 | Oscillator power, switched and constant tail | 4.77 and 4.69 mW | at most 6 mW, switched | `vco_startup` bench |
 | Oscillator start from zero swing, switched and constant tail | 4.3 and 3.8 ns | | `vco_startup` bench |
-| Spur from the samplers pulling the tank | SPUR dBc | at most −40 dBc | `loop` bench, open loop at the tuning point |
+| Spur from the samplers pulling the tank | −45.5 dBc | at most −40 dBc | `loop` bench, open loop at the tuning point |
 
 The oscillator power row of the specification is judged by the noise bench, which is not built yet, so the figure above is not yet signed off.
 
@@ -54,4 +54,4 @@ Each command installs the Python packages it needs into `build/venv` first. `mak
 
 ## Status
 
-The whole loop is built from first-cut transistors and locks at tt. Still to come are the oscillator noise bench, the spur bench, the sampled loop model, the control logic with its cocotb bench and flow, the drawn and extracted detector and pump, and the four planted faults. `signoff/pending` lists each of them, and every row that is not met yet, with its reason. The design review and the test that covers each of its findings are in `doc/design_review.rst`.
+The whole loop is built from first-cut transistors and locks at tt. It does not lock at ss, where the prescaler fails to divide at 6.0 GHz, and at ff the bench's tuning runs have not yet converged. The closed-loop bench takes about 85 CPU minutes at tt, over the 30 minutes a corner after which the specification's two runs take its place; the datasheet gives the plan for them. Still to come are the oscillator noise bench, the spur bench, the sampled loop model, the control logic with its cocotb bench and flow, the drawn and extracted detector and pump, and the four planted faults. `signoff/pending` lists each of them, and every row that is not met yet, with its reason. The design review and the test that covers each of its findings are in `doc/design_review.rst`.

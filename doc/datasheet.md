@@ -58,7 +58,7 @@ The control logic that drives these inputs is not built yet. The benches drive i
 | guard dead zone (ns) | ±0.41 | ±0.60 | ±0.31 | `fll` |
 | clock buffer amplitude (V) | 0.60 | 0.50 | 0.64 | `cml` |
 
-The ss and ff columns of `vco_bands`, `vco_startup`, `sspd_char`, `divider`, `fll` and `cml` were run once each while the blocks were designed. The closed loop has been run at tt only. The crossings of the ranges (ss cold, ff hot at 1.14 V, ss hot with bcs passives) have been run for the clock buffer alone.
+The ss and ff columns of `vco_bands`, `vco_startup`, `sspd_char`, `divider`, `fll` and `cml` were run once each while the blocks were designed. The closed loop ran at all three corners, and locked at tt only (see the closed-loop results below). The crossings of the ranges (ss cold, ff hot at 1.14 V, ss hot with bcs passives) have been run for the clock buffer alone.
 
 ## Differences from the architecture
 
@@ -77,10 +77,10 @@ The `loop` bench runs the whole IP (`ip/lorset.sp`) with the coil as a pi model 
 The bench first finds what it needs at the corner:
 
 1. The detector's zero-charge phase, from `sspd_char` at mid trim and vtune 0.57 V.
-2. The band and the tuning point. The first open-loop run of the whole deck (both pumps off, 16 ns) moves the band by whole steps if it is more than half a step off. Further runs are stepped by Newton's method in vtune and in the amplitude loop's integrator voltage until the frequency over two reference cycles is within 50 kHz of 6.0 GHz and the integrator moves by less than 0.05 mV/ns. Both unknowns are needed because the amplitude loop settles over about 100 ns and moves the frequency through the amplitude. Each run samples at the zero-charge phase, because the samplers pull the tank by an amount that depends on where in its cycle they switch, and starts vtune below the filter capacitor by the lift that the varactors give it as the tank starts.
-3. The reference delay that puts the first sampling instant 20 ps after the zero-charge phase. It is shifted by whole oscillator periods so that `div` falls closest to `pfd_ref`, inside the dead zone.
+2. The band and the tuning point. Each open-loop run of the whole deck (both pumps off) first lets the oscillator settle for 40 ns and then measures its frequency over the next two reference cycles. The amplitude loop settles over tens of ns after the start, and the frequency falls by about 0.35 GHz per volt of differential amplitude, so a 16 ns run missed the settled frequency by about 3 MHz. After the first run the band moves by whole steps until the frequency lies below 6.0 GHz by less than one step, so that lock needs vtune at or above 0.57 V, where Kvco holds up at ff. Further runs are stepped by the secant method in vtune until the frequency is within 50 kHz of 6.0 GHz. Each run samples at the zero-charge phase, because the samplers pull the tank by an amount that depends on where in its cycle they switch. Each run also corrects the next one's initial conditions for two start-up offsets: vtune starts below the filter capacitor by the lift that the varactors give it as the tank starts, and the amplitude loop's integrator starts below its settled voltage by the kick it gets while the swing builds up, so that it starts near where it settles.
+3. The reference delay that puts the first sampling instant after the 40 ns settling 20 ps after the zero-charge phase. It is shifted by whole oscillator periods so that `div` falls closest to `pfd_ref`, inside the dead zone.
 
-The closed-loop run then starts from the same state. The logic turns on the detector pump 0.2 ns before the first sampling instant, and releases `fll_clear` and turns on the guard half a reference period after the second `pfd_ref` edge, once the PFD and the guard's flip-flops have gone through a whole cycle from their arbitrary power-up states. Up to that point the run repeats the open-loop one, so its first time error is the planned one. It runs 40 reference cycles and prints these figures:
+The closed-loop run then starts from the same state and settles for the same 40 ns with both pumps off. The logic turns on the detector pump 0.2 ns before the first sampling instant after that, and releases `fll_clear` and turns on the guard half a reference period after the second `pfd_ref` edge, once the PFD and the guard's flip-flops have gone through a whole cycle from their arbitrary power-up states. Up to that point the run repeats the open-loop one, so its first time error is the planned one. It runs 40 reference cycles from there and prints these figures:
 
 | Figure | Meaning |
 |---|---|
@@ -93,11 +93,37 @@ The closed-loop run then starts from the same state. The logic turns on the dete
 
 The operating point of the whole deck converges only with a shunt from every node to ground, so the bench sets ngspice's `rshunt` to 10 GΩ. The shunt draws about 116 pA from vtune and the filter capacitor, which the detector must replace, so the loop locks about 2.7 ps before the zero-charge phase at tt. This offset is left in the lock error.
 
-LOOPRESULTS
+## Closed-loop results
+
+The figures below come from the `loop` bench on 2026-12-20, on the transistor schematic. At tt its tuning runs ran under `signoff sim` and reached −45 kHz from 6.0 GHz in their sixth run, at band 16 and vtune 0.5974 V. The tolerance was 30 kHz in that run, so it went on to a seventh; the tolerance was then set to 50 kHz, at which the bench stops at the sixth run, and the closed-loop run was made on its own from that sixth run's state with the bench's own functions. At ss and ff the bench ran under `signoff sim` with the 30 kHz tolerance.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| lock_error_ps | 1.95 | 66.9 | not run |
+| count_errors | 0 | 10 | not run |
+| clock_errors | 0 | 10 | not run |
+| power_mw | 19.26 | 15.68 | not run |
+| initial_error_ps | 19.17 | 17.25 | not run |
+| zero_charge_ps | 5.24 | 11.39 | 4.92 |
+| band | 16 | 11 | 21 |
+| tuning_vtune_v | 0.5974 | 0.6206 | did not converge |
+| sampler_spur_dbc | −45.5 | −39.0 | not run |
+| tank peak in lock (V, differential) | 0.717 | 0.542 | not run |
+
+At tt the time error falls from 19.2 ps to −1.0 ps at cycle 21, then rises slowly to +1.95 ps at cycle 40, where it still moves by about 0.1 ps a cycle. That slow part is the filter capacitor taking up charge through the zero at 0.3 MHz, together with the shunt's offset. The transient is plotted in `doc/lock_transient_tt.png`.
+
+At ss the prescaler does not divide by 2 at 6.0 GHz, so div is wrong in every cycle, the guard fires and the loop slips cycles. At ff the frequency read by the tuning runs near vtune 0.64 V in band 21 scattered by about ±0.2 MHz from run to run (−0.18, −0.40, −0.22 and +0.10 MHz at 0.6360, 0.6367, 0.6385 and 0.6406 V), so it never came within the tolerance and the closed-loop run was not made. The cause of that scatter has not been found yet.
 
 ## Run time of the closed-loop bench
 
-CPUTIME
+The `loop` bench's run at tt took about 85 minutes of ngspice CPU time on one thread: about 5 minutes for the detector's zero-charge phase, six tuning runs of about 8.5 minutes each (80 ns of the whole deck), and 29 minutes for the closed-loop run (70 ns of settling and 40 reference cycles). That is over the architecture's 20 minutes for the bench and over the 30 minutes a corner after which the specification lets two runs take the place of the transistor settling run. The sign-off configuration gives the bench 120 minutes until then.
+
+The plan for the two runs, which come with the loop model:
+
+1. The settling run: the closed loop from the 20 ps error with a behavioural oscillator and behavioural dividers, fitted at the corner to `vco_bands` (tuning curve and Kvco), `vco_startup` (amplitude) and `divider` (delay), with the transistor detector, pump and filter, run until the error has settled.
+2. Ten reference cycles on transistors alone, started in lock: the whole deck at the tuning point after the oscillator's settling, sampling at the zero-charge phase. It must show 30 oscillator periods in every cycle and, after a 5 ps step of the reference, a correction of the right sign.
+
+Each figure then names its run.
 
 ## Not built yet
 

@@ -71,3 +71,23 @@ Cause: when a sampler starts to track, its hold capacitor shares charge with the
 Fix: every tuning run moves its reference so that the first sampling instant falls at the zero-charge phase, and the closed-loop run adds only the 20 ps initial error to that.
 
 Run: the `loop` bench's tuning runs at tt before and after the change (vtune 0.5787 V and 0.5808 V).
+
+## The oscillator's settling moved the lock point by 24 ps
+
+What failed: with the tuning point found by 16 ns open-loop runs, the closed loop at tt ran from its 20 ps start through zero and settled near −24 ps from the zero-charge phase, flat over the last 8 cycles. The sign-off run of the landing before this one printed the same 24.0 ps for `lock_typical`.
+
+Cause: the oscillator was not settled when the tuning runs measured it. A 150 ns open-loop run from the same start shows the amplitude rising from 0.692 to 0.715 V over about 70 ns, as the amplitude loop's integrator climbs from 0.910 to 0.917 V and the tail gates follow it, and the frequency falling by 3.2 MHz with it. The closed loop had to take that fall up on the filter capacitor. Its integral path has its zero at 0.3 MHz, so the charge comes in over about 100 reference cycles, and until then a standing time error of about 11 ps per MHz makes up the difference through the proportional path.
+
+Fix: every tuning run and the closed-loop run first let the oscillator settle with both pumps off, and the tuning runs measure the frequency after that. The hand-over comes at the first sampling instant after the settling. Each tuning run also starts the integrator below its settled voltage by the kick that it got at the start of the run before, so that it settles sooner. A first version settled for 70 ns; with the integrator started that way, the frequency at tt was within 0.05 MHz of its final value after 35 ns, so the settling is now 40 ns. It adds 8 reference cycles to every run.
+
+Run: the `loop` bench's closed-loop run at tt before the change (error −24.0 ps over the last 5 cycles), and a 150 ns open-loop run of the whole deck from its tuning point.
+
+## The tuning runs do not converge at ff
+
+What failed: at ff the `loop` bench's tuning runs moved to band 21 and then read −3.29, +0.31, −0.18, −0.40, −0.22 and +0.10 MHz at vtune 0.6136, 0.6381, 0.6360, 0.6367, 0.6385 and 0.6406 V. Near 0.64 V the readings scatter by about ±0.2 MHz from run to run while vtune moves by less than 1 mV, so the secant steps never came within the tolerance and the bench stopped without a closed-loop run.
+
+Cause: not found yet. Between runs the bench also moves the reference delay, the integrator's initial voltage and vtune's start-up lift, and any of these may leave a slow node (the bank's pull-up rail, which still drifts after 130 ns at tt, is one candidate) at a different point in the measuring window.
+
+Fix: none yet. `lock_corners` stays on `signoff/pending` with this reason.
+
+Run: the `loop` bench at ff on 2026-12-20, with the 70 ns settling.
