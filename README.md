@@ -19,7 +19,7 @@ The oscillator gates its own tail transistors with its swing. Each tail gate is 
 
 ## Results
 
-Every figure below comes from a transistor schematic in ngspice, with junction areas and estimated wire loads, at the typical corner (tt, 1.2 V, 27 °C). None is from an extracted layout, and no phase noise or jitter estimate has been made yet. The run that made each figure is named beside it. The `loop` figures are from its run at tt on 2026-12-20; the datasheet (`doc/datasheet.md`, Closed-loop results) tells how that run was made and gives the slow and fast corners. `doc/lock_transient_tt.png` plots the lock transient and `doc/tuning_tt.png` the tuning curves.
+Every figure below comes from a transistor schematic in ngspice, with junction areas and estimated wire loads, at the typical corner (tt, 1.2 V, 27 °C). None is from an extracted layout, and no phase noise or jitter estimate has been made yet. The run that made each figure is named beside it. The `loop` figures are from its run at tt on 2026-12-20; the datasheet, in its section Closed-loop results, tells how that run was made and gives the slow and fast corners. `doc/lock_transient_tt.png` plots the lock transient and `doc/tuning_tt.png` the tuning curves.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -54,4 +54,4 @@ Each command installs the Python packages it needs into `build/venv` first. `mak
 
 ## Status
 
-The whole loop is built from first-cut transistors and locks at tt. It does not lock at ss, where the prescaler fails to divide at 6.0 GHz, and at ff the bench's tuning runs have not yet converged. The closed-loop bench takes about 85 CPU minutes at tt, over the 30 minutes a corner after which the specification's two runs take its place; the datasheet gives the plan for them. Still to come are the oscillator noise bench, the spur bench, the sampled loop model, the control logic with its cocotb bench and flow, the drawn and extracted detector and pump, and the four planted faults. `signoff/pending` lists each of them, and every row that is not met yet, with its reason. The design review and the test that covers each of its findings are in `doc/design_review.rst`.
+The whole loop is built from first-cut transistors and locks at tt. It does not lock at ss, where the prescaler fails to divide at 6.0 GHz, and at ff the bench's tuning runs have not yet converged. The closed-loop bench takes about 85 CPU minutes at tt, over the 30 minutes a corner after which the specification's two runs take its place; the datasheet gives the plan for them. Still to come are the oscillator noise bench, the spur bench, the sampled loop model, the control logic with its cocotb bench and flow, the drawn and extracted detector and pump, and the four planted faults. `signoff/pending` lists each of them, and every row that is not met yet, with its reason. The design review, with the test that covers each of its findings, is in the Lorset design review document in `doc/`.

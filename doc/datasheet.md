@@ -95,7 +95,7 @@ The operating point of the whole deck converges only with a shunt from every nod
 
 ## Closed-loop results
 
-The figures below come from the `loop` bench on 2026-12-20, on the transistor schematic. At tt its tuning runs ran under `signoff sim` and reached −45 kHz from 6.0 GHz in their sixth run, at band 16 and vtune 0.5974 V. The tolerance was 30 kHz in that run, so it went on to a seventh; the tolerance was then set to 50 kHz, at which the bench stops at the sixth run, and the closed-loop run was made on its own from that sixth run's state with the bench's own functions. At ss and ff the bench ran under `signoff sim` with the 30 kHz tolerance.
+The figures below come from the `loop` bench on 2026-12-20, on the transistor schematic. At tt its tuning runs ran under `signoff sim` and reached −45 kHz from 6.0 GHz in their sixth run, at band 16 and vtune 0.5974 V. The tolerance was 30 kHz in that run, so it went on to a seventh; the tolerance was then set to 50 kHz, at which the bench stops at the sixth run, and the closed-loop run was made on its own from that sixth run's state with the bench's own functions. At ss and ff the bench ran under `signoff sim` with the 30 kHz tolerance. The whole sign-off run (`.ci/run` on a clean clone, same day, with the 50 kHz tolerance) then ran the bench at tt in one piece: it stopped at the same sixth tuning run and printed a lock error of 1.946 ps, 0 count errors, 0 clock errors, 19.26 mW and a sampler spur of −45.5 dBc. At ss and ff it followed the same runs as above.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -112,7 +112,7 @@ The figures below come from the `loop` bench on 2026-12-20, on the transistor sc
 
 At tt the time error falls from 19.2 ps to −1.0 ps at cycle 21, then rises slowly to +1.95 ps at cycle 40, where it still moves by about 0.1 ps a cycle. That slow part is the filter capacitor taking up charge through the zero at 0.3 MHz, together with the shunt's offset. The transient is plotted in `doc/lock_transient_tt.png`.
 
-At ss the prescaler does not divide by 2 at 6.0 GHz, so div is wrong in every cycle, the guard fires and the loop slips cycles. At ff the frequency read by the tuning runs near vtune 0.64 V in band 21 scattered by about ±0.2 MHz from run to run (−0.18, −0.40, −0.22 and +0.10 MHz at 0.6360, 0.6367, 0.6385 and 0.6406 V), so it never came within the tolerance and the closed-loop run was not made. The cause of that scatter has not been found yet.
+At ss the prescaler does not divide by 2 at 6.0 GHz, so div is wrong in every cycle, the guard fires and the loop slips cycles. At ff the frequency read by the tuning runs near vtune 0.64 V in band 21 scattered by about ±0.2 MHz from run to run (−0.18, −0.40, −0.22 and +0.10 MHz at 0.6360, 0.6367, 0.6385 and 0.6406 V), so it never came within the tolerance and the closed-loop run was not made. The runs sampled the tank at phases up to 12 ps apart, and the samplers' pull on the tank depends on that phase; the design note on the closed loop gives the figures and the planned fix.
 
 ## Run time of the closed-loop bench
 

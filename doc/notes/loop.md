@@ -86,8 +86,8 @@ Run: the `loop` bench's closed-loop run at tt before the change (error −24.0 p
 
 What failed: at ff the `loop` bench's tuning runs moved to band 21 and then read −3.29, +0.31, −0.18, −0.40, −0.22 and +0.10 MHz at vtune 0.6136, 0.6381, 0.6360, 0.6367, 0.6385 and 0.6406 V. Near 0.64 V the readings scatter by about ±0.2 MHz from run to run while vtune moves by less than 1 mV, so the secant steps never came within the tolerance and the bench stopped without a closed-loop run.
 
-Cause: not found yet. Between runs the bench also moves the reference delay, the integrator's initial voltage and vtune's start-up lift, and any of these may leave a slow node (the bank's pull-up rail, which still drifts after 130 ns at tt, is one candidate) at a different point in the measuring window.
+Cause: the runs sampled the tank at different phases. Each run takes its reference delay from the run before, so that its first sampling instant in the measuring window falls at the zero-charge phase (4.9 ps at ff). But the new vtune changes the tank's frequency over the 70 ns before the window, which moves the tank's phase there by several ps. The last five runs sampled at 49.8, −6.9, 5.0, 8.5 and 9.0 ps. The samplers pull the tank by an amount that depends on that phase, and at ff the frequency moved by about 0.02 MHz per ps of it: tune5 and tune7, 2.4 mV of vtune apart, both read −0.2 MHz, 12 ps apart in phase. The same effect, smaller, gives the ±50 kHz seen between the last tuning runs at tt.
 
-Fix: none yet. `lock_corners` stays on `signoff/pending` with this reason.
+Fix: not made yet. The bench should step the reference delay with vtune, from the phase change that the vtune step predicts, or treat the phase as a second unknown of the tuning. `lock_corners` stays on `signoff/pending` with this reason.
 
 Run: the `loop` bench at ff on 2026-12-20, with the 70 ns settling.
