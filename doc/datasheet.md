@@ -77,10 +77,10 @@ The `loop` bench runs the whole IP (`ip/lorset.sp`) with the coil as a pi model 
 The bench first finds what it needs at the corner:
 
 1. The detector's zero-charge phase, from `sspd_char` at mid trim and vtune 0.57 V.
-2. The band and the tuning point. Each open-loop run of the whole deck (both pumps off) first lets the oscillator settle for 40 ns and then measures its frequency over the next two reference cycles. The amplitude loop settles over tens of ns after the start, and the frequency falls by about 0.35 GHz per volt of differential amplitude, so a 16 ns run missed the settled frequency by about 3 MHz. After the first run the band moves by whole steps until the frequency lies below 6.0 GHz by less than one step, so that lock needs vtune at or above 0.57 V, where Kvco holds up at ff. Further runs are stepped by the secant method in vtune until the frequency is within 50 kHz of 6.0 GHz. Each run samples at the zero-charge phase, because the samplers pull the tank by an amount that depends on where in its cycle they switch. Each run also corrects the next one's initial conditions for two start-up offsets: vtune starts below the filter capacitor by the lift that the varactors give it as the tank starts, and the amplitude loop's integrator starts below its settled voltage by the kick it gets while the swing builds up, so that it starts near where it settles.
-3. The reference delay that puts the first sampling instant after the 40 ns settling 20 ps after the zero-charge phase. It is shifted by whole oscillator periods so that `div` falls closest to `pfd_ref`, inside the dead zone.
+2. The band and the tuning point. Each open-loop run of the whole deck (both pumps off) first lets the oscillator settle for 70 ns and then measures its frequency over the next two reference cycles. The amplitude loop settles over about 70 ns after the start, and the frequency falls by about 0.35 GHz per volt of differential amplitude, so a 16 ns run missed the settled frequency by about 3 MHz. After the first run the band moves by whole steps until the frequency lies below 6.0 GHz by less than one step, so that lock needs vtune at or above 0.57 V, where Kvco holds up at ff. Further runs are stepped by the secant method in vtune until the frequency is within 50 kHz of 6.0 GHz. Each run samples at the zero-charge phase, because the samplers pull the tank by an amount that depends on where in its cycle they switch. Each run also corrects the next one's initial conditions for two start-up offsets: vtune starts below the filter capacitor by the lift that the varactors give it as the tank starts, and the amplitude loop's integrator starts below its settled voltage by the kick it gets while the swing builds up, so that it starts near where it settles.
+3. The reference delay that puts the first sampling instant after the 70 ns settling 20 ps after the zero-charge phase. It is shifted by whole oscillator periods so that `div` falls closest to `pfd_ref`, inside the dead zone.
 
-The closed-loop run then starts from the same state and settles for the same 40 ns with both pumps off. The logic turns on the detector pump 0.2 ns before the first sampling instant after that, and releases `fll_clear` and turns on the guard half a reference period after the second `pfd_ref` edge, once the PFD and the guard's flip-flops have gone through a whole cycle from their arbitrary power-up states. Up to that point the run repeats the open-loop one, so its first time error is the planned one. It runs 40 reference cycles from there and prints these figures:
+The closed-loop run then starts from the same state and settles for the same 70 ns with both pumps off. The logic turns on the detector pump 0.2 ns before the first sampling instant after that, and releases `fll_clear` and turns on the guard half a reference period after the second `pfd_ref` edge, once the PFD and the guard's flip-flops have gone through a whole cycle from their arbitrary power-up states. Up to that point the run repeats the open-loop one, so its first time error is the planned one. It runs 40 reference cycles from there and prints these figures:
 
 | Figure | Meaning |
 |---|---|
@@ -112,7 +112,7 @@ The figures below come from the `loop` bench on 2026-12-20, on the transistor sc
 
 At tt the time error falls from 19.2 ps to −1.0 ps at cycle 21, then rises slowly to +1.95 ps at cycle 40, where it still moves by about 0.1 ps a cycle. That slow part is the filter capacitor taking up charge through the zero at 0.3 MHz, together with the shunt's offset. The transient is plotted in `doc/lock_transient_tt.png`.
 
-At ss the prescaler does not divide by 2 at 6.0 GHz, so div is wrong in every cycle, the guard fires and the loop slips cycles. At ff the frequency read by the tuning runs near vtune 0.64 V in band 21 scattered by about ±0.2 MHz from run to run (−0.18, −0.40, −0.22 and +0.10 MHz at 0.6360, 0.6367, 0.6385 and 0.6406 V), so it never came within the tolerance and the closed-loop run was not made. The runs sampled the tank at phases up to 12 ps apart, and the samplers' pull on the tank depends on that phase; the design note on the closed loop gives the figures and the planned fix.
+At ss the prescaler does not divide by 2 at 6.0 GHz, so div is wrong in every cycle, the guard fires and the loop slips cycles. At ff the frequency read by the tuning runs near vtune 0.64 V in band 21 scattered by about ±0.2 MHz from run to run (−0.18, −0.40, −0.22 and +0.10 MHz at 0.6360, 0.6367, 0.6385 and 0.6406 V), so it never came within the tolerance and the closed-loop run was not made. The runs sampled the tank at phases up to 16 ps apart, and the samplers' pull on the tank depends on that phase; the design note on the closed loop gives the figures and the planned fix.
 
 ## Run time of the closed-loop bench
 

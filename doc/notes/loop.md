@@ -78,7 +78,7 @@ What failed: with the tuning point found by 16 ns open-loop runs, the closed loo
 
 Cause: the oscillator was not settled when the tuning runs measured it. A 150 ns open-loop run from the same start shows the amplitude rising from 0.692 to 0.715 V over about 70 ns, as the amplitude loop's integrator climbs from 0.910 to 0.917 V and the tail gates follow it, and the frequency falling by 3.2 MHz with it. The closed loop had to take that fall up on the filter capacitor. Its integral path has its zero at 0.3 MHz, so the charge comes in over about 100 reference cycles, and until then a standing time error of about 11 ps per MHz makes up the difference through the proportional path.
 
-Fix: every tuning run and the closed-loop run first let the oscillator settle with both pumps off, and the tuning runs measure the frequency after that. The hand-over comes at the first sampling instant after the settling. Each tuning run also starts the integrator below its settled voltage by the kick that it got at the start of the run before, so that it settles sooner. A first version settled for 70 ns; with the integrator started that way, the frequency at tt was within 0.05 MHz of its final value after 35 ns, so the settling is now 40 ns. It adds 8 reference cycles to every run.
+Fix: every tuning run and the closed-loop run first let the oscillator settle with both pumps off, and the tuning runs measure the frequency after that. The hand-over comes at the first sampling instant after the settling. Each tuning run also starts the integrator below its settled voltage by the kick that it got at the start of the run before, so that it settles sooner. The settling is 70 ns, which adds 14 reference cycles to every run. A trial with 40 ns was not kept: in its third tuning run at tt the frequency in the window still differed by 0.26 MHz from that of the 10 ns before it.
 
 Run: the `loop` bench's closed-loop run at tt before the change (error −24.0 ps over the last 5 cycles), and a 150 ns open-loop run of the whole deck from its tuning point.
 
@@ -86,7 +86,7 @@ Run: the `loop` bench's closed-loop run at tt before the change (error −24.0 p
 
 What failed: at ff the `loop` bench's tuning runs moved to band 21 and then read −3.29, +0.31, −0.18, −0.40, −0.22 and +0.10 MHz at vtune 0.6136, 0.6381, 0.6360, 0.6367, 0.6385 and 0.6406 V. Near 0.64 V the readings scatter by about ±0.2 MHz from run to run while vtune moves by less than 1 mV, so the secant steps never came within the tolerance and the bench stopped without a closed-loop run.
 
-Cause: the runs sampled the tank at different phases. Each run takes its reference delay from the run before, so that its first sampling instant in the measuring window falls at the zero-charge phase (4.9 ps at ff). But the new vtune changes the tank's frequency over the 70 ns before the window, which moves the tank's phase there by several ps. The last five runs sampled at 49.8, −6.9, 5.0, 8.5 and 9.0 ps. The samplers pull the tank by an amount that depends on that phase, and at ff the frequency moved by about 0.02 MHz per ps of it: tune5 and tune7, 2.4 mV of vtune apart, both read −0.2 MHz, 12 ps apart in phase. The same effect, smaller, gives the ±50 kHz seen between the last tuning runs at tt.
+Cause: the runs sampled the tank at different phases. Each run takes its reference delay from the run before, so that its first sampling instant in the measuring window falls at the zero-charge phase (4.9 ps at ff). But the new vtune changes the tank's frequency over the 70 ns before the window, which moves the tank's phase there by several ps. The last five runs sampled at 49.8, −6.9, 5.0, 8.5 and 9.0 ps. The samplers pull the tank by an amount that depends on that phase, and at ff the frequency moved by about 0.02 MHz per ps of it: tune5 and tune7, 2.5 mV of vtune apart, read −0.18 and −0.22 MHz, 15 ps apart in phase. The same effect, smaller, gives the ±50 kHz seen between the last tuning runs at tt.
 
 Fix: not made yet. The bench should step the reference delay with vtune, from the phase change that the vtune step predicts, or treat the phase as a second unknown of the tuning. `lock_corners` stays on `signoff/pending` with this reason.
 
