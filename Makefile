@@ -2,6 +2,7 @@
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: deps check test signoff loop bands clean
 
@@ -19,7 +20,7 @@ check: deps
 	@command -v ngspice >/dev/null || { echo "make: ngspice is not installed"; exit 1; }
 	@command -v signoff >/dev/null || { echo "make: signoff is not installed"; exit 1; }
 	python3 -m pytest -q tests
-	status=0; signoff run signoff/lorset.toml || status=$$?; \
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=$$?; done; \
 	echo "== signoff/pending =="; cat signoff/pending; exit $$status
 
 test: deps
