@@ -1,14 +1,14 @@
 * Lorset switched-tail oscillator
 
 * One bank bit: differential cap, switch, cap
-.subckt vco_bank_bit tank_p tank_n b vbank vdd vss wc=3.74u lc=3.74u ws=9u ng=2 wp=0.3u
+.subckt vco_bank_bit tank_p tank_n b vbank vss wc=3.74u lc=3.74u ws=18u ng=2
 xca tank_p na cap_cmim w={wc} l={lc} $ 20 fF per unit, about 24 MHz a step
 xcb tank_n nb cap_cmim w={wc} l={lc} $ same as xca
-xsw na b nb vss sg13_lv_nmos w={ws} l=0.13u ng={ng} $ 9 um per unit, 73 ohm on, unit Q about 35
+xsw na b nb vss sg13_lv_nmos w={ws} l=0.13u ng={ng} $ 18 um per unit, unit Q about 70
 xpd na b vss vss sg13_lv_nmos w=0.5u l=0.13u $ DC only, the switch carries nb
-* Hold an open unit at vbank, not vdd, so the switch stays under 1.5 V at ff
-xpua na b vbank vdd sg13_lv_pmos w={wp} l=0.13u $ charges na within a few ns of opening
-xpub nb b vbank vdd sg13_lv_pmos w={wp} l=0.13u $ same as xpua
+* Hold an open unit at vbank through a weak pull-up, because a strong one loads the tank
+xpua na b vbank vbank sg13_lv_pmos w=0.3u l=1u $ about 100 kohm, off-state loss under 3 uS for the bank
+xpub nb b vbank vbank sg13_lv_pmos w=0.3u l=1u $ same as xpua
 cwa na vss 2f $ wire estimate
 cwb nb vss 2f $ wire estimate
 .ends vco_bank_bit
@@ -16,82 +16,137 @@ cwb nb vss 2f $ wire estimate
 .subckt vco tank_p tank_n vtune band4 band3 band2 band1 band0 tail_mode vamp ibias vdd vss
 
 * Cross-coupled pair
-xm1 tank_p tank_n vs vss sg13_lv_nmos w=128u l=0.13u ng=32 $ steers 10 mA pulses with 0.7 V differential
-xm2 tank_n tank_p vs vss sg13_lv_nmos w=128u l=0.13u ng=32 $ same as xm1
+xm1 tank_p tank_n vs vss sg13_lv_nmos w=96u l=0.13u ng=24 $ steers 8 mA tail pulses with 0.75 V differential swing
+xm2 tank_n tank_p vs vss sg13_lv_nmos w=96u l=0.13u ng=24 $ same as xm1
 
 * Switched tail, gates AC-coupled to the tank
-xt1 vs gt1 vsrc vss sg13_lv_nmos w=256u l=0.13u ng=64 $ 6 mA peaks at low overdrive, so it conducts near the peak
-xt2 vs gt2 vsrc vss sg13_lv_nmos w=256u l=0.13u ng=64 $ same as xt1
-xct1 tank_p gt1 cap_cmim w=28.3u l=28.3u $ 1.2 pF, 0.8 of the swing reaches the gate
-xct2 tank_n gt2 cap_cmim w=28.3u l=28.3u $ same as xct1
-xrt1 gt1 vbsw vss rppd w=0.5u l=9.5u $ 5 kohm, 8 ns with the gate, far above the period
-xrt2 gt2 vbsw vss rppd w=0.5u l=9.5u $ same as xrt1
-* Pull an unselected gate down weakly, because a hard short would load the tank through xct1
-xs1 gt1 tail_mode vss vss sg13_lv_nmos w=0.5u l=2u $ tens of kohm, open at 6 GHz
-xs2 gt2 tail_mode vss vss sg13_lv_nmos w=0.5u l=2u $ same as xs1
+xt1 vs gt1 vsw vss sg13_lv_nmos w=384u l=0.13u ng=96 $ 8 mA peak at 0.25 V overdrive, so each pulse stays narrow
+xt2 vs gt2 vsw vss sg13_lv_nmos w=384u l=0.13u ng=96 $ same as xt1
+xct1 tank_p gt1 cap_cmim w=60u l=60u $ 5.4 pF, five times the conducting gate, so the gate follows the tank
+xct2 tank_n gt2 cap_cmim w=60u l=60u $ same as xct1
+xrt1 gt1 vgt vss rppd w=0.5u l=152u $ 80 kohm, 0.5% of the tank loss
+xrt2 gt2 vgt vss rppd w=0.5u l=152u $ same as xrt1
+* Hold vsw on a large capacitor, so the tail devices shape the current and the sink sets only its average
+xcsw vsw vss cap_cmim w=58u l=58u $ 5 pF, 70 mV ripple at 12 GHz
+* Bleed vsw in the constant mode, because a floating vsw creeps and moves the frequency
+xbl vsw ibias vss vss sg13_lv_nmos w=8u l=1u ng=2 $ 20 uA settles vsw within 10 ns
 
-* Tail source node
-* The tail current is set by vsrc across xrsrc, so the switched tail cannot run away with the amplitude
-xcsrc vsrc vss cap_cmim w=50u l=50u $ 3.75 pF holds vsrc within 50 mV between pulses
-xrsrc vsrc vss vss rppd w=10u l=3.6u $ 100 ohm, 4 mA at 0.4 V
-cw3 vsrc vss 5f $ wire estimate
+* Constant tail, a cascode on the sink
+xt3 vs vcg vcon vss sg13_lv_nmos w=200u l=0.3u ng=50 $ 4 mA at 0.3 V overdrive
+xrcg vcas vcg vss rppd w=0.5u l=192u $ 100 kohm keeps the mode step off vcas
+xccg vcg vss cap_cmim w=18u l=18u $ 0.5 pF
 
-* Constant tail
-xt3 vs gt3 ndeg vss sg13_lv_nmos w=100u l=0.2u ng=20 $ 4 mA near 0.8 V on the gate
-xrdeg ndeg vss vss rppd w=10u l=2.6u $ 75 ohm, limits the start-up current
-xrt3 gt3 vbc vss rppd w=0.5u l=38u $ 20 kohm, filters vctl with the gate
-xs3 gt3 mode_bar vss vss sg13_lv_nmos w=2u l=0.13u $ holds xt3 off in the switched mode
+* Tail current sink and its enables
+xsink vsink vmir vss vss sg13_lv_nmos w=300u l=0.13u ng=75 $ 100 times xsd, 0.15 V saturation at 4 mA
+xsd vmir vmir vss vss sg13_lv_nmos w=3u l=0.13u $ mirror input, 40 uA
+xensw vsw en_sw vsink vss sg13_lv_nmos w=200u l=0.13u ng=50 $ 3 ohm, 12 mV drop
+xencon vcon en_con vsink vss sg13_lv_nmos w=200u l=0.13u ng=50 $ same as xensw
 
 * Mode selection
-xtn1 vbsw mode_bar vctl vss sg13_lv_nmos w=1u l=0.13u $ passes vctl to the switched tail, no DC load
-xtp1 vbsw tail_mode vctl vdd sg13_lv_pmos w=2u l=0.13u $ covers vctl above 0.8 V
-xtn2 vbc tail_mode vctl vss sg13_lv_nmos w=1u l=0.13u $ passes vctl to the constant tail
-xtp2 vbc mode_bar vctl vdd sg13_lv_pmos w=2u l=0.13u $ same as xtp1
-xip mode_bar tail_mode vdd vdd sg13_lv_pmos w=1u l=0.13u $ drives six small gates
-xin mode_bar tail_mode vss vss sg13_lv_nmos w=0.5u l=0.13u $ same as xip
+* Turn each enable on fast and off slowly, so both tails share the sink while the mode changes
+xinp mode_bar tail_mode vdd vdd sg13_lv_pmos w=1u l=0.13u $ drives four small gates
+xinn mode_bar tail_mode vss vss sg13_lv_nmos w=0.5u l=0.13u $ same as xinp
+xesp en_sw tail_mode vdd vdd sg13_lv_pmos w=2u l=0.13u $ turns xensw on within 1 ns
+xesn en_sw tail_mode vss vss sg13_lv_nmos w=0.3u l=1u $ turns xensw off over about 8 ns
+xecp en_con mode_bar vdd vdd sg13_lv_pmos w=2u l=0.13u $ as xesp
+xecn en_con mode_bar vss vss sg13_lv_nmos w=0.3u l=1u $ as xesn
 
-* Varactor, gate on the tank, source and drain on vtune
-xv1 vtune tank_p vtune vss sg13_lv_nmos w=1u l=0.3u ng=1 m=22 rfmode=1 $ 22 small devices share the gate resistance, Q 8 to 45 over vtune
-xv2 vtune tank_n vtune vss sg13_lv_nmos w=1u l=0.3u ng=1 m=22 rfmode=1 $ same as xv1
+* Bias from ibias
+xmb ibias ibias vss vss sg13_lv_nmos w=4u l=1u $ takes the 10 uA bias, reference of every mirror
+xnp pb ibias vss vss sg13_lv_nmos w=4u l=1u $ 10 uA into the PMOS reference
+xpb pb pb vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ PMOS reference diode
+xpc vcas pb vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ 10 uA into the cascode chain
+xrc vcas nc vss rppd w=0.5u l=58u $ 30 kohm lifts vcas 0.3 V over the diode
+xnc nc nc vss vss sg13_lv_nmos w=1u l=0.13u $ tracks the threshold of the short tail devices
+xccas vcas vss cap_cmim w=26u l=26u $ 1 pF
+xrbk vcas vbank vss rppd w=0.5u l=38u $ 20 kohm keeps bank steps off vcas
+xcbk vbank vss cap_cmim w=26u l=26u $ 1 pF supplies the charge of an opening bit
+xpg ng2 pb vdd vdd sg13_lv_pmos w=4u l=1u $ 5 uA into the two-diode stack
+xng2 ng2 ng2 ng3 vss sg13_lv_nmos w=1u l=0.13u $ upper diode, two thresholds in all
+xng3 ng3 ng3 vss vss sg13_lv_nmos w=1u l=0.13u $ lower diode
+xfg vdd ng2 vgt vss sg13_lv_nmos w=8u l=0.13u ng=2 $ follower, one threshold below ng2
+xkg vgt ibias vss vss sg13_lv_nmos w=2u l=1u $ 5 uA
+xcgt vgt vss cap_cmim w=18u l=18u $ 0.5 pF
+* Filter the varactor gate bias heavily, because it moves the frequency directly
+xrf ng2 vg vss rppd w=0.4u l=770u $ 500 kohm
+xcf vg vss cap_cmim w=52u l=52u $ 4 pF, corner 80 kHz
+
+* Varactor, AC-coupled, both sides biased from vss-referred nodes
+xcvp tank_p vgp cap_cmim w=28u l=28u $ 1.2 pF, eight times the varactor
+xcvn tank_n vgn cap_cmim w=28u l=28u $ same as xcvp
+xrgp vgp vg vss rppd w=0.5u l=19u $ 10 kohm, 1% of the tank loss and 13 nV/rtHz
+xrgn vgn vg vss rppd w=0.5u l=19u $ same as xrgp
+xv1 vvar vgp vvar vss sg13_lv_nmos w=1u l=0.15u ng=1 m=45 rfmode=1 $ short channel for Q above 30, 45 devices for the band span
+xv2 vvar vgn vvar vss sg13_lv_nmos w=1u l=0.15u ng=1 m=45 rfmode=1 $ same as xv1
+
+* Varactor buffer, unity gain from vtune
+xba bd vtune btail vss sg13_lv_nmos w=16u l=0.5u ng=4 $ 8 um2, little tunnelling into vtune and low flicker
+xbb vvar vvar btail vss sg13_lv_nmos w=16u l=0.5u ng=4 $ matches xba
+xbpa bd bd vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 $ weak inversion, so vtune can reach 0.9 V
+xbpb vvar bd vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 $ same as xbpa
+xbt btail ibias vss vss sg13_lv_nmos w=8u l=1u ng=2 $ 20 uA, 40 MHz into xcvar
+xcvar vvar vss cap_cmim w=26u l=26u $ 1 pF holds vvar at 12 GHz
 
 * Capacitor bank, binary weights
-xb0 tank_p tank_n band0 vbank vdd vss vco_bank_bit wc=3.61u lc=3.74u ws=9u ng=2 wp=0.4u $ 1 unit, switch and pull-ups scaled with the weight
-xb1 tank_p tank_n band1 vbank vdd vss vco_bank_bit wc=3.61u lc=7.48u ws=18u ng=4 wp=0.5u $ 2 units, switch and pull-ups scaled with the weight
-xb2 tank_p tank_n band2 vbank vdd vss vco_bank_bit wc=7.22u lc=7.48u ws=36u ng=8 wp=0.8u $ 4 units, switch and pull-ups scaled with the weight
-xb3 tank_p tank_n band3 vbank vdd vss vco_bank_bit wc=7.22u lc=14.97u ws=72u ng=16 wp=1.2u $ 8 units, switch and pull-ups scaled with the weight
-xb4 tank_p tank_n band4 vbank vdd vss vco_bank_bit wc=14.45u lc=14.97u ws=144u ng=32 wp=1.8u $ 16 units, switch and pull-ups scaled with the weight
-xmbk vdd vdd vbank vss sg13_lv_nmos w=4u l=0.13u $ vdd less one threshold, sources the charge of opening bits
-xmk3 vbank ibias vss vss sg13_lv_nmos w=0.4u l=1u $ 1 uA
-xcbk vbank vss cap_cmim w=26u l=26u $ 1 pF supplies the charge of an opening bit
+xb0 tank_p tank_n band0 vbank vss vco_bank_bit wc=3.61u lc=3.74u ws=18u ng=2 $ 1 unit
+xb1 tank_p tank_n band1 vbank vss vco_bank_bit wc=3.61u lc=7.48u ws=36u ng=4 $ 2 units, switch scaled with the weight
+xb2 tank_p tank_n band2 vbank vss vco_bank_bit wc=7.22u lc=7.48u ws=72u ng=8 $ 4 units
+xb3 tank_p tank_n band3 vbank vss vco_bank_bit wc=7.22u lc=14.97u ws=144u ng=16 $ 8 units
+xb4 tank_p tank_n band4 vbank vss vco_bank_bit wc=14.45u lc=14.97u ws=288u ng=32 $ 16 units
 
-* Fixed tank capacitance
-xcfix tank_p tank_n cap_cmim w=16.5u l=16.5u $ centres band 16 near 6.0 GHz
+* Fixed tank capacitance, single-ended to lower the common-mode impedance at 12 GHz
+xcfp tank_p vss cap_cmim w=21.2u l=21.2u $ centres band 16 near 6.0 GHz
+xcfn tank_n vss cap_cmim w=21.2u l=21.2u $ same as xcfp
+
+* Peak detector and replica
+xcd1 tank_p gd1 cap_cmim w=10u l=10u $ 150 fF, ten times the detector gate
+xcd2 tank_n gd2 cap_cmim w=10u l=10u $ same as xcd1
+xrd1 gd1 vamp vss rppd w=0.4u l=77u $ 50 kohm, 8 ns with xcd1
+xrd2 gd2 vamp vss rppd w=0.4u l=77u $ same as xrd1
+xmd1 vdd gd1 vpk vss sg13_lv_nmos w=1u l=0.5u m=2 $ weak inversion at the peak
+xmd2 vdd gd2 vpk vss sg13_lv_nmos w=1u l=0.5u m=2 $ same as xmd1
+xcpk vpk vss cap_cmim w=8.2u l=8.2u $ 100 fF, 4 mV ripple
+xmk1 vpk ibias vss vss sg13_lv_nmos w=2u l=1u $ 5 uA
+* Size the replica at half the detector width and 4/5 of its current, which cancels the peak offset over temperature
+xmr vdd vdd vrep vss sg13_lv_nmos w=1u l=0.5u $ one unit of the detector device
+xmk2 vrep ibias vss vss sg13_lv_nmos w=1.6u l=1u $ 4 uA
+xcr vrep vss cap_cmim w=8.2u l=8.2u $ matches xcpk
+xcamp vamp vss cap_cmim w=12u l=12u $ 200 fF filters the reference at the detector
+
+* Integrator, vctl rises with the amplitude
+* Degenerate the input pair, so the loop gain rests on resistor ratios rather than on the slope factor
+xoa oa vpk osa vss sg13_lv_nmos w=4u l=2u $ long, small offset
+xob vctl vrep osb vss sg13_lv_nmos w=4u l=2u $ matches xoa
+xroa osa oma vss rppd w=0.5u l=9.6u $ 5 kohm
+xroa2 oma otail vss rppd w=0.5u l=9.6u $ 5 kohm, shorted in the constant mode
+xrob osb omb vss rppd w=0.5u l=9.6u $ same as xroa
+xrob2 omb otail vss rppd w=0.5u l=9.6u $ same as xroa2
+* Double the gain in the constant mode, where the amplitude moves half as much per milliampere
+xsoa oma tail_mode otail vss sg13_lv_nmos w=2u l=0.13u $ 1 kohm on
+xsob omb tail_mode otail vss sg13_lv_nmos w=2u l=0.13u $ same as xsoa
+xopa oa oa vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ mirror load
+xopb vctl oa vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ same as xopa
+xot otail ibias vss vss sg13_lv_nmos w=6u l=1u ng=2 $ 15 uA
+xcint vctl vss cap_cmim w=11.5u l=11.5u $ 0.2 pF, loop settles in about 20 ns
+
+* Sink reference current with a ceiling
+* Start from the ceiling, because at zero swing vctl rests low and xsteal is off
+xpf vmir pb vdd vdd sg13_lv_pmos w=39u l=1u ng=10 $ 49 uA, 4.9 mA ceiling in the switched mode
+xpf2 pfc pb vdd vdd sg13_lv_pmos w=3.2u l=1u $ 4 uA more in the constant mode
+xpfs vmir mode_bar pfc vdd sg13_lv_pmos w=2u l=0.13u $ enables xpf2
+xsteal vmir vctl sts vss sg13_lv_nmos w=4u l=0.13u $ takes part of the ceiling away as vctl rises
+xrst sts vss vss rppd w=0.5u l=19.2u $ 10 kohm sets the slope, 100 uS
+
+* Wire estimates
 cw1 tank_p vss 10f $ wire estimate
 cw2 tank_n vss 10f $ wire estimate
-cw4 vs vss 5f $ wire estimate
+cw3 vs vss 5f $ wire estimate
+cw4 vsw vss 5f $ wire estimate
 cw5 gt1 vss 3f $ wire estimate
 cw6 gt2 vss 3f $ wire estimate
-
-* Peak detector
-* Its gates sit at vamp and the replica gate at vdd, so the loop holds the peak near vdd - vamp
-xcd1 tank_p gd1 cap_cmim w=5.2u l=5.2u $ 40 fF, 0.85 of the swing on the gate
-xcd2 tank_n gd2 cap_cmim w=5.2u l=5.2u $ same as xcd1
-xrd1 gd1 vamp vss rppd w=0.4u l=77u $ 50 kohm, 2 ns with the gate
-xrd2 gd2 vamp vss rppd w=0.4u l=77u $ same as xrd1
-xmd1 vdd gd1 vpk vss sg13_lv_nmos w=4u l=0.13u $ wide, so it conducts only at the peak
-xmd2 vdd gd2 vpk vss sg13_lv_nmos w=4u l=0.13u $ same as xmd1
-xcpk vpk vss cap_cmim w=11.5u l=11.5u $ 200 fF, 10 V/us droop follows the envelope
-xmk1 vpk ibias vss vss sg13_lv_nmos w=0.8u l=1u $ 2 uA
-xmr vdd vdd vrep vss sg13_lv_nmos w=0.5u l=0.13u $ 16 times the detector density cancels its peak offset
-xmk2 vrep ibias vss vss sg13_lv_nmos w=0.8u l=1u $ 2 uA
-xcr vrep vss cap_cmim w=11.5u l=11.5u $ matches xcpk
-
-* Integrator
-xmb ibias ibias vss vss sg13_lv_nmos w=4u l=1u $ takes the 10 uA bias
-xma oa vrep tail1 vss sg13_lv_nmos w=8u l=0.5u $ weak inversion at 10 uA
-xmbb vctl vpk tail1 vss sg13_lv_nmos w=8u l=0.5u $ same as xma
-xpa oa oa vdd vdd sg13_lv_pmos w=4u l=0.5u $ mirror load
-xpb vctl oa vdd vdd sg13_lv_pmos w=4u l=0.5u $ same as xpa
-xmt1 tail1 ibias vss vss sg13_lv_nmos w=8u l=1u $ 20 uA, 13 V/us slew on xcint
-xcint vctl vss cap_cmim w=31.6u l=31.6u $ 1.5 pF, settles the loop in about 100 ns
+cw7 vcon vss 5f $ wire estimate
+cw8 vsink vss 5f $ wire estimate
+cw9 vvar vss 5f $ wire estimate
+cw10 vmir vss 3f $ wire estimate
+cw11 vctl vss 3f $ wire estimate
 .ends vco
