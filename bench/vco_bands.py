@@ -16,33 +16,40 @@ ROOT = Path(__file__).resolve().parents[1]
 
 VTUNE_LOW = 0.3
 VTUNE_HIGH = 0.9
-VAMP_RATIO = 0.71
-START = 150e-9
-VTUNE_SETTLE = 60e-9
-BAND_SETTLE = 4e-9
-PERIODS = 12
-WINDOW = 2.5e-9
+MODE_SWITCH = 25e-9
+START = 45e-9
+VTUNE_SETTLE = 40e-9
+BAND_SETTLE = 1e-9
+# Wait longer where a large bit opens, because its nodes charge to vbank through a weak pull-up
+OPENING_SETTLE = {2: 4e-9, 3: 8e-9, 4: 18e-9}
+PERIODS = 10
+WINDOW = 1.7e-9
+# Drive vamp as the bias block does at tt; vco_startup carries the bias block itself
+VREF = 0.309
 EDGE = 50e-12
 MAX_STEP = 3e-12
 TARGET = 6.0e9
 
-# Device terminal pairs probed for the largest voltage (name, node a, node b)
+# Largest voltage across each terminal pair (name, expression); gate to bulk counts only while the channel is off
 DEVICE_PAIRS = [
-    ("pair_ds_p", "tank_p", "xdut.vs"),
-    ("pair_ds_n", "tank_n", "xdut.vs"),
-    ("pair_gd", "tank_p", "tank_n"),
-    ("varactor_p", "tank_p", "vtune"),
-    ("varactor_n", "tank_n", "vtune"),
-    ("tail_ds", "xdut.vs", "xdut.vsrc"),
-    ("tail_gd_p", "xdut.vs", "xdut.gt1"),
-    ("tail_gd_n", "xdut.vs", "xdut.gt2"),
-    ("tail_gs_p", "xdut.gt1", "xdut.vsrc"),
-    ("constant_ds", "xdut.vs", "0"),
-    ("bank4_ds", "xdut.xb4.na", "xdut.xb4.nb"),
-    ("bank4_gd", "xdut.xb4.na", "band4"),
-    ("bank4_db", "xdut.xb4.nb", "0"),
-    ("bank0_gd", "xdut.xb0.na", "band0"),
-    ("bank0_db", "xdut.xb0.nb", "0"),
+    ("pair_gd", "v(tank_p)-v(tank_n)"),
+    ("pair_ds", "v(tank_p)-v(xdut.vs)"),
+    ("pair_gs", "v(tank_n)-v(xdut.vs)"),
+    ("pair_gb", "v(tank_n)*((v(tank_n)-v(xdut.vs)) lt 0.3)"),
+    ("pair_db", "v(tank_p)"),
+    ("tail_ds", "v(xdut.vs)-v(xdut.vsw)"),
+    ("tail_gs", "v(xdut.gt1)-v(xdut.vsw)"),
+    ("tail_gd", "v(xdut.vs)-v(xdut.gt1)"),
+    ("constant_ds", "v(xdut.vs)-v(xdut.vcon)"),
+    ("varactor_gc", "v(xdut.vgp)-v(xdut.vvar)"),
+    ("varactor_gb", "v(xdut.vgp)*((v(xdut.vgp)-v(xdut.vvar)) lt 0.3)"),
+    ("bank4_ds", "v(xdut.xb4.na)-v(xdut.xb4.nb)"),
+    ("bank4_gd", "v(xdut.xb4.na)-v(band4)"),
+    ("bank4_db", "v(xdut.xb4.nb)"),
+    ("bank0_gd", "v(xdut.xb0.na)-v(band0)"),
+    ("bank0_db", "v(xdut.xb0.nb)"),
+    ("detector_gd", "v(vdd)-v(xdut.gd1)"),
+    ("detector_gs", "v(xdut.gd1)-v(xdut.vpk)"),
 ]
 
 
@@ -62,14 +69,18 @@ def schedule():
     """Settings in order: bands 0 to 31 at the low vtune, then 31 to 0 at the high vtune."""
     settings = []
     time_now = START
+    previous = 0
     # Sweep the high vtune half downwards, so neither half starts with a jump across the bank
     for vtune, order in ((VTUNE_LOW, range(BAND_COUNT)), (VTUNE_HIGH, range(BAND_COUNT - 1, -1, -1))):
         if vtune != VTUNE_LOW:
             time_now += VTUNE_SETTLE
         for band in order:
+            opened = previous & ~band
+            settle = BAND_SETTLE + max((wait for bit, wait in OPENING_SETTLE.items() if opened >> bit & 1), default=0.0)
             settings.append({"band": band, "vtune": vtune, "switch": time_now,
-                             "window": time_now + BAND_SETTLE})
-            time_now += BAND_SETTLE + WINDOW
+                             "window": time_now + settle})
+            time_now += settle + WINDOW
+            previous = band
     return settings, time_now
 
 
@@ -103,25 +114,29 @@ def deck(env, settings, stop):
         f".include {env['netlist']}",
         f".include {ROOT}/bench/coil.sp",
         "",
-        "* supply, coil and the other blocks' tank load",
+        "* supply",
         "vdd vdd 0 {vdd}",
+        "",
+        "* coil and the other blocks' tank load",
         "xcoil tank_p tank_n vdd 0 coil",
         "cload_p tank_p 0 130f",
         "cload_n tank_n 0 130f",
         "",
-        "* controls and references",
+        "* bias current and amplitude reference",
+        "ibias vdd ibias 10u",
+        f"vamp vamp 0 {{vdd-{VREF}}}",
+        "",
+        "* controls; the oscillator starts on the constant tail, as the logic starts it",
         f"vtune_source vtune_in 0 {vtune_source(settings)}",
         "rtune vtune_in vtune 1k",
         *(f"vband{bit} band{bit} 0 {bit_source(bit, settings)}" for bit in range(5)),
-        "vmode tail_mode 0 0",
-        f"vamp vamp 0 {{{VAMP_RATIO}*vdd}}",
-        "ibias vdd ibias 10u",
+        f"vmode mode_in 0 pwl(0 {{vdd}} {MODE_SWITCH * 1e9:.4f}n {{vdd}} {(MODE_SWITCH + EDGE) * 1e9:.4f}n 0)",
+        "rmode mode_in tail_mode 1k",
         "",
         "xdut tank_p tank_n vtune band4 band3 band2 band1 band0 tail_mode vamp ibias vdd 0 vco",
         "",
-        "* nudge the tank and preset the amplitude loop near its working point",
-        "ikick tank_p tank_n pulse(0 100u 0.2n 20p 20p 100p 1)",
-        ".ic v(xdut.vctl)=0.8",
+        "* 1 uA nudge, otherwise the start is from the operating point",
+        "inudge tank_p tank_n pulse(0 1u 1n 50p 50p 100p 1)",
         "",
         ".options method=trap",
         f".tran {MAX_STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {MAX_STEP * 1e12:g}p",
@@ -137,14 +152,13 @@ def deck(env, settings, stop):
                      f" targ vd val=0 td={start} rise={PERIODS + 1}")
         lines.append(f"meas tran peak{index} max vd from={start} to={stop_window}")
 
-    # Device voltages while the bands step
+    # Device voltages over the whole run, start-up included
+    for name, expression in DEVICE_PAIRS:
+        lines.append(f"let {name} = abs({expression})")
+        lines.append(f"let {name}_max = vecmax({name})")
+        lines.append(f'echo "{name}_max = $&{name}_max"')
     first = f"{settings[0]['switch'] * 1e9:.4f}n"
     end = f"{stop * 1e9:.4f}n"
-    for name, node_a, node_b in DEVICE_PAIRS:
-        probe = f"v({node_a})-v({node_b})" if node_b != "0" else f"v({node_a})"
-        lines.append(f"let {name} = {probe}")
-        lines.append(f"meas tran {name}_max max {name} from={first} to={end}")
-        lines.append(f"meas tran {name}_min min {name} from={first} to={end}")
     lines.append(f"meas tran supply avg i(vdd) from={first} to={end}")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -202,11 +216,11 @@ def main():
 
     nearest = min(settings, key=lambda setting: abs(setting["frequency"] - TARGET))
     device = []
-    for name, _, _ in DEVICE_PAIRS:
-        high_value, low_value = values.get(f"{name}_max"), values.get(f"{name}_min")
-        if high_value is None or low_value is None:
+    for name, _ in DEVICE_PAIRS:
+        value = values.get(f"{name}_max")
+        if value is None:
             sys.exit(f"vco_bands: device probe {name} was not measured")
-        device.append((max(abs(high_value), abs(low_value)), name))
+        device.append((value, name))
     worst = max(device)
     if "supply" not in values:
         sys.exit("vco_bands: supply current was not measured")

@@ -1,14 +1,16 @@
 * Lorset switched-tail oscillator
 
 * One bank bit: differential cap, switch, cap
-.subckt vco_bank_bit tank_p tank_n b vbank vss wc=3.74u lc=3.74u ws=18u ng=2
-xca tank_p na cap_cmim w={wc} l={lc} $ 20 fF per unit, about 24 MHz a step
+.subckt vco_bank_bit tank_p tank_n b vbank vdd vss wc=3.74u lc=3.74u ws=18u ng=2 lp=0.5u
+xca tank_p na cap_cmim w={wc} l={lc} $ 20 fF per unit, about 20 MHz a step
 xcb tank_n nb cap_cmim w={wc} l={lc} $ same as xca
 xsw na b nb vss sg13_lv_nmos w={ws} l=0.13u ng={ng} $ 18 um per unit, unit Q about 70
 xpd na b vss vss sg13_lv_nmos w=0.5u l=0.13u $ DC only, the switch carries nb
-* Hold an open unit at vbank through a weak pull-up, because a strong one loads the tank
-xpua na b vbank vbank sg13_lv_pmos w=0.3u l=1u $ about 100 kohm, off-state loss under 3 uS for the bank
-xpub nb b vbank vbank sg13_lv_pmos w=0.3u l=1u $ same as xpua
+* Pull an open unit up to vbank with NMOS devices, which stay strong while the node starts below 0 V
+xpua vbank bb na vss sg13_lv_nmos w=0.3u l={lp} $ tens of kohm at rest, so the open unit adds about 1% to the tank loss
+xpub vbank bb nb vss sg13_lv_nmos w=0.3u l={lp} $ same as xpua
+xbip bb b vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ drives two small gates
+xbin bb b vss vss sg13_lv_nmos w=0.3u l=0.13u $ same as xbip
 cwa na vss 2f $ wire estimate
 cwb nb vss 2f $ wire estimate
 .ends vco_bank_bit
@@ -59,14 +61,16 @@ xpc vcas pb vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ 10 uA into the cascode chain
 xrc vcas nc vss rppd w=0.5u l=58u $ 30 kohm lifts vcas 0.3 V over the diode
 xnc nc nc vss vss sg13_lv_nmos w=1u l=0.13u $ tracks the threshold of the short tail devices
 xccas vcas vss cap_cmim w=26u l=26u $ 1 pF
-xrbk vcas vbank vss rppd w=0.5u l=38u $ 20 kohm keeps bank steps off vcas
-xcbk vbank vss cap_cmim w=26u l=26u $ 1 pF supplies the charge of an opening bit
 xpg ng2 pb vdd vdd sg13_lv_pmos w=4u l=1u $ 5 uA into the two-diode stack
 xng2 ng2 ng2 ng3 vss sg13_lv_nmos w=1u l=0.13u $ upper diode, two thresholds in all
 xng3 ng3 ng3 vss vss sg13_lv_nmos w=1u l=0.13u $ lower diode
 xfg vdd ng2 vgt vss sg13_lv_nmos w=8u l=0.13u ng=2 $ follower, one threshold below ng2
 xkg vgt ibias vss vss sg13_lv_nmos w=2u l=1u $ 5 uA
 xcgt vgt vss cap_cmim w=18u l=18u $ 0.5 pF
+* Drive vbank from a follower, because an opening bit draws about 1 pC from it
+xfb vdd ng2 vbank vss sg13_lv_nmos w=16u l=0.13u ng=4 $ weak inversion at rest, vbank one small threshold below ng2
+xkb vbank ibias vss vss sg13_lv_nmos w=2u l=1u $ 5 uA
+xcbk vbank vss cap_cmim w=26u l=26u $ 1 pF
 * Filter the varactor gate bias heavily, because it moves the frequency directly
 xrf ng2 vg vss rppd w=0.4u l=770u $ 500 kohm
 xcf vg vss cap_cmim w=52u l=52u $ 4 pF, corner 80 kHz
@@ -88,11 +92,11 @@ xbt btail ibias vss vss sg13_lv_nmos w=8u l=1u ng=2 $ 20 uA, 40 MHz into xcvar
 xcvar vvar vss cap_cmim w=26u l=26u $ 1 pF holds vvar at 12 GHz
 
 * Capacitor bank, binary weights
-xb0 tank_p tank_n band0 vbank vss vco_bank_bit wc=3.61u lc=3.74u ws=18u ng=2 $ 1 unit
-xb1 tank_p tank_n band1 vbank vss vco_bank_bit wc=3.61u lc=7.48u ws=36u ng=4 $ 2 units, switch scaled with the weight
-xb2 tank_p tank_n band2 vbank vss vco_bank_bit wc=7.22u lc=7.48u ws=72u ng=8 $ 4 units
-xb3 tank_p tank_n band3 vbank vss vco_bank_bit wc=7.22u lc=14.97u ws=144u ng=16 $ 8 units
-xb4 tank_p tank_n band4 vbank vss vco_bank_bit wc=14.45u lc=14.97u ws=288u ng=32 $ 16 units
+xb0 tank_p tank_n band0 vbank vdd vss vco_bank_bit wc=3.61u lc=3.74u ws=18u ng=2 lp=1u $ 1 unit
+xb1 tank_p tank_n band1 vbank vdd vss vco_bank_bit wc=3.61u lc=7.48u ws=36u ng=4 lp=1u $ 2 units, switch scaled with the weight
+xb2 tank_p tank_n band2 vbank vdd vss vco_bank_bit wc=7.22u lc=7.48u ws=72u ng=8 lp=0.5u $ 4 units
+xb3 tank_p tank_n band3 vbank vdd vss vco_bank_bit wc=7.22u lc=14.97u ws=144u ng=16 lp=0.3u $ 8 units, pull-up scaled for a 10 ns settle
+xb4 tank_p tank_n band4 vbank vdd vss vco_bank_bit wc=14.45u lc=14.97u ws=288u ng=32 lp=0.2u $ 16 units
 
 * Fixed tank capacitance, single-ended to lower the common-mode impedance at 12 GHz
 xcfp tank_p vss cap_cmim w=21.2u l=21.2u $ centres band 16 near 6.0 GHz
