@@ -39,8 +39,8 @@ xrcg vcas vcg vss rppd w=0.5u l=192u $ 100 kohm keeps the mode step off vcas
 xccg vcg vss cap_cmim w=18u l=18u $ 0.5 pF
 
 * Tail current sink and its enables
-xsink vsink vmir vss vss sg13_lv_nmos w=300u l=0.13u ng=75 $ 100 times xsd, 0.15 V saturation at 4 mA
-xsd vmir vmir vss vss sg13_lv_nmos w=3u l=0.13u $ mirror input, 40 uA
+xsink vsink vmir vss vss sg13_lv_nmos w=300u l=0.13u ng=75 $ 200 times xsd, 0.15 V saturation at 4 mA
+xsd vmir vmir vss vss sg13_lv_nmos w=1.5u l=0.13u $ mirror input, 20 uA
 xensw vsw en_sw vsink vss sg13_lv_nmos w=200u l=0.13u ng=50 $ 3 ohm, 12 mV drop
 xencon vcon en_con vsink vss sg13_lv_nmos w=200u l=0.13u ng=50 $ same as xensw
 
@@ -84,11 +84,11 @@ xv1 vvar vgp vvar vss sg13_lv_nmos w=1u l=0.15u ng=1 m=45 rfmode=1 $ short chann
 xv2 vvar vgn vvar vss sg13_lv_nmos w=1u l=0.15u ng=1 m=45 rfmode=1 $ same as xv1
 
 * Varactor buffer, unity gain from vtune
-xba bd vtune btail vss sg13_lv_nmos w=16u l=0.5u ng=4 $ 8 um2, little tunnelling into vtune and low flicker
-xbb vvar vvar btail vss sg13_lv_nmos w=16u l=0.5u ng=4 $ matches xba
-xbpa bd bd vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 $ weak inversion, so vtune can reach 0.9 V
-xbpb vvar bd vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 $ same as xbpa
-xbt btail ibias vss vss sg13_lv_nmos w=8u l=1u ng=2 $ 20 uA, 40 MHz into xcvar
+xba bd vtune btail vss sg13_lv_nmos w=32u l=0.75u ng=8 $ 24 um2, 6 pA of tunnelling into vtune at most and low flicker
+xbb vvar vvar btail vss sg13_lv_nmos w=32u l=0.75u ng=8 $ matches xba
+xbpa bd bd vdd vdd sg13_lv_pmos w=32u l=1u ng=8 $ weak inversion, so vtune can reach 0.9 V
+xbpb vvar bd vdd vdd sg13_lv_pmos w=32u l=1u ng=8 $ same as xbpa
+xbt btail ibias vss vss sg13_lv_nmos w=16u l=1u ng=4 $ 40 uA, 80 MHz into xcvar and 10 nV/rtHz
 xcvar vvar vss cap_cmim w=26u l=26u $ 1 pF holds vvar at 12 GHz
 
 * Capacitor bank, binary weights
@@ -135,11 +135,11 @@ xcint vctl vss cap_cmim w=11.5u l=11.5u $ 0.2 pF, loop settles in about 20 ns
 
 * Sink reference current with a ceiling
 * Start from the ceiling, because at zero swing vctl rests low and xsteal is off
-xpf vmir pb vdd vdd sg13_lv_pmos w=39u l=1u ng=10 $ 49 uA, 4.9 mA ceiling in the switched mode
-xpf2 pfc pb vdd vdd sg13_lv_pmos w=3.2u l=1u $ 4 uA more in the constant mode
+xpf vmir pb vdd vdd sg13_lv_pmos w=20u l=1u ng=5 $ 25 uA, 5 mA ceiling in the switched mode
+xpf2 pfc pb vdd vdd sg13_lv_pmos w=1.6u l=1u $ 2 uA more in the constant mode
 xpfs vmir mode_bar pfc vdd sg13_lv_pmos w=2u l=0.13u $ enables xpf2
-xsteal vmir vctl sts vss sg13_lv_nmos w=4u l=0.13u $ takes part of the ceiling away as vctl rises
-xrst sts vss vss rppd w=0.5u l=19.2u $ 10 kohm sets the slope, 100 uS
+xsteal vmir vctl sts vss sg13_lv_nmos w=2u l=0.13u $ takes part of the ceiling away as vctl rises
+xrst sts vss vss rppd w=0.5u l=38.4u $ 20 kohm sets the slope, 50 uS
 
 * Wire estimates
 cw1 tank_p vss 10f $ wire estimate
