@@ -131,15 +131,15 @@ xsob omb tail_mode otail vss sg13_lv_nmos w=2u l=0.13u $ same as xsoa
 xopa oa oa vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ mirror load
 xopb vctl oa vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ same as xopa
 xot otail ibias vss vss sg13_lv_nmos w=6u l=1u ng=2 $ 15 uA
-xcint vctl vss cap_cmim w=11.5u l=11.5u $ 0.2 pF, loop settles in about 20 ns
+xcint vctl vss cap_cmim w=13.4u l=13.4u $ 0.27 pF, loop settles in about 20 ns
 
 * Sink reference current with a ceiling
 * Start from the ceiling, because at zero swing vctl rests low and xsteal is off
-xpf vmir pb vdd vdd sg13_lv_pmos w=20u l=1u ng=5 $ 25 uA, 5 mA ceiling in the switched mode
+xpf vmir pb vdd vdd sg13_lv_pmos w=21u l=1u ng=6 $ 26 uA, 5.2 mA ceiling in the switched mode
 xpf2 pfc pb vdd vdd sg13_lv_pmos w=1.6u l=1u $ 2 uA more in the constant mode
 xpfs vmir mode_bar pfc vdd sg13_lv_pmos w=2u l=0.13u $ enables xpf2
-xsteal vmir vctl sts vss sg13_lv_nmos w=2u l=0.13u $ takes part of the ceiling away as vctl rises
-xrst sts vss vss rppd w=0.5u l=38.4u $ 20 kohm sets the slope, 50 uS
+xsteal vmir vctl sts vss sg13_lv_nmos w=3u l=0.13u $ takes part of the ceiling away as vctl rises
+xrst sts vss vss rppd w=0.5u l=26.9u $ 14 kohm sets the slope and lets the steal reach 45 uA
 
 * Wire estimates
 cw1 tank_p vss 10f $ wire estimate
