@@ -84,37 +84,53 @@ def count_errors(counts, ratio=30, last=10):
     return int(np.count_nonzero(counts[-last:] != ratio))
 
 
-def clock_errors(div_rising, clk_diff_t, clk_diff_v, ratio=30, level=0.3, last=10):
-    """Return how many of the last `last` div periods hold a bad clock.
+def clock_errors(instants, t, vclk, ratio=30, level=0.3):
+    """Return how many reference cycles hold a bad converter clock.
 
-    A div period is bad when the differential clock has other than exactly
-    `ratio` rising 0 V crossings in it, or when any clock period that starts
-    in it (rising crossing to the next) fails to pass above +level and below
-    -level.  A period still open at the end of the record is bad.
+    Each reference cycle is framed by two consecutive sampling instants, so a
+    clock at the wrong frequency is caught even when div follows it.  A cycle
+    is bad unless vclk (clk_p - clk_n) has exactly `ratio` rising 0 V
+    crossings in it and every clock period that starts in it, from one rising
+    crossing to the next, passes above +level and below -level.  A period
+    still open at the end of the record is bad, so the record must run at
+    least one clock period past the last instant.
     """
-    last = _count(last, "last")
     ratio = _count(ratio, "ratio")
     level = _scalar(level, "level")
     if level <= 0:
         raise ValueError(f"level must be positive, not {level}")
-    div = _edges(div_rising, "div_rising", last + 1)
-    t = _edges(clk_diff_t, "clk_diff_t", 2)
-    v = series(clk_diff_v, "clk_diff_v", 2)
+    instants = _edges(instants, "instants", 2)
+    t = _edges(t, "t", 2)
+    v = series(vclk, "vclk", 2)
     if v.size != t.size:
-        raise ValueError(f"clk_diff_t has {t.size} samples but clk_diff_v has {v.size}")
-    if div[-last - 1] < t[0] or div[-1] > t[-1]:
-        raise ValueError("the last div periods are not inside the clock record")
+        raise ValueError(f"t has {t.size} samples but vclk has {v.size}")
     rising = crossings(t, v, 0.0, "rising")
 
+    # Move every frame by one delay to the middle of a clock period.  A clock
+    # crossing that sits on a sampling instant would otherwise fall into
+    # either frame with a few ps of lock wander and read as 29 and 31.
+    period = float(np.median(np.diff(instants))) / ratio
+    following = np.searchsorted(rising, instants, side="left")
+    found = following < rising.size
+    shift = 0.0
+    if np.any(found):
+        angle = 2 * math.pi * (rising[following[found]] - instants[found]) / period
+        delay = math.atan2(np.mean(np.sin(angle)), np.mean(np.cos(angle))) * period / (2 * math.pi)
+        shift = delay % period - period / 2
+    frames = instants + shift
+    if frames[0] < t[0] or frames[-1] > t[-1]:
+        raise ValueError(f"sampling instants {instants[0]:.6e} to {instants[-1]:.6e} s lie outside "
+                         f"the clock record ({t[0]:.6e} to {t[-1]:.6e} s)")
+
     bad = 0
-    for start, stop in zip(div[-last - 1:-1], div[-last:]):
-        # Count clock periods in this div period
+    for start, stop in zip(frames[:-1], frames[1:]):
+        # Count clock periods in this cycle
         first, end = np.searchsorted(rising, [start, stop], side="left")
         if end - first != ratio or end == rising.size:
             bad += 1
             continue
 
-        # Check the swing of each period
+        # Check both swings of each period
         for begin, finish in zip(rising[first:end], rising[first + 1:end + 1]):
             lower, upper = np.searchsorted(t, [begin, finish])
             swing = v[lower:upper]

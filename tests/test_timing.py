@@ -201,61 +201,106 @@ def test_cycle_counts_bad_input():
 
 # Differential clock
 
-def clock_record(dropped=None, weak=None, div_periods=12):
-    """A 0.6 V peak differential clock with div edges 40 ps off the clock crossings.
+def clock_record(periods=30, positive=None, negative=None, dropped=None, cycles=10, tail=0.5e-9,
+                 offset=40 * PS):
+    """A 0.6 V peak differential clock and the sampling instants of `cycles` reference cycles.
 
-    `dropped` holds clock periods that stay low (one fewer rising crossing),
-    `weak` holds periods whose swing is only 0.25 V peak.
+    The clock makes `periods` periods a reference cycle and its rising
+    crossings lie `offset` before each sampling instant.  Clock periods listed
+    in `positive` or `negative` peak at only 0.25 V on that side, and those in
+    `dropped` stay low, so they lose their rising crossing.
     """
-    t = time_grid(div_periods * TREF + 0.5e-9, seed=3)
-    cycle = np.floor(t / T0).astype(int)
-    v = 0.6 * np.sin(2 * math.pi * F0 * t)
-    if weak is not None:
-        v[np.isin(cycle, weak)] *= 0.25 / 0.6
+    instants = offset + TREF * np.arange(1, cycles + 2)
+    t = time_grid(instants[-1] + tail, seed=3)
+    frequency = periods / TREF
+    cycle = np.floor(t * frequency).astype(int)
+    v = 0.6 * np.sin(2 * math.pi * frequency * t)
+    if positive is not None:
+        v[np.isin(cycle, positive) & (v > 0)] *= 0.25 / 0.6
+    if negative is not None:
+        v[np.isin(cycle, negative) & (v < 0)] *= 0.25 / 0.6
     if dropped is not None:
         v[np.isin(cycle, dropped)] = -0.6
-    div = 40 * PS + TREF * np.arange(div_periods + 1)
-    return div, t, v
+    return instants, t, v
 
 
 def test_clock_errors_clean():
-    div, t, v = clock_record()
-    assert clock_errors(div, t, v) == 0
+    assert clock_errors(*clock_record()) == 0
+    assert clock_errors(*clock_record(offset=-70 * PS)) == 0
 
 
-def test_clock_errors_weak_period():
-    # Clock period 95 lies in div period 3 of 12, inside the last 10
-    div, t, v = clock_record(weak=[95])
-    assert clock_errors(div, t, v) == 1
-    assert clock_errors(div, t, v, level=0.2) == 0
-    assert clock_errors(div, t, v, last=8) == 0
+@pytest.mark.parametrize("periods", [29, 31, 15, 60])
+def test_clock_errors_wrong_frequency(periods):
+    # Every cycle is bad, though a div taken from this clock would frame 30 periods
+    instants, t, v = clock_record(periods=periods)
+    assert clock_errors(instants, t, v) == 10
+    assert clock_errors(instants, t, v, ratio=periods) == 0
+
+
+def test_clock_errors_crossing_on_instant():
+    # Lock wander of 1 ps either way must not move a crossing into the next cycle
+    instants, t, v = clock_record(offset=0.0)
+    wander = np.where(np.arange(instants.size) % 2 == 0, 1.0, -1.0) * PS
+    assert clock_errors(instants + wander, t, v) == 0
+
+
+@pytest.mark.parametrize("side", ["positive", "negative"])
+def test_clock_errors_one_sided_swing(side):
+    # Clock period 95 lies in reference cycle 3 of 10
+    instants, t, v = clock_record(**{side: [95]})
+    assert clock_errors(instants, t, v) == 1
+    assert clock_errors(instants, t, v, level=0.2) == 0
+    assert clock_errors(instants[4:], t, v) == 0
+
+
+def test_clock_errors_weak_sides_in_either_order():
+    for positive, negative in (([100], [250]), ([250], [100])):
+        assert clock_errors(*clock_record(positive=positive, negative=negative)) == 2
 
 
 def test_clock_errors_missing_period():
-    div, t, v = clock_record(dropped=[250])
-    assert clock_errors(div, t, v) == 1
-    assert clock_errors(div, t, v, ratio=29) == 9
+    instants, t, v = clock_record(dropped=[250])
+    assert clock_errors(instants, t, v) == 1
+    assert clock_errors(instants, t, v, ratio=29) == 9
 
 
 def test_clock_errors_both_faults_in_either_order():
     for weak, dropped in (([100], [250]), ([250], [100])):
-        div, t, v = clock_record(weak=weak, dropped=dropped)
-        assert clock_errors(div, t, v) == 2
+        instants, t, v = clock_record(positive=weak, negative=weak, dropped=dropped)
+        assert clock_errors(instants, t, v) == 2
 
 
-def test_clock_errors_bad_input():
-    div, t, v = clock_record()
-    with pytest.raises(ValueError, match="at least 11"):
-        clock_errors(div[:10], t, v)
-    with pytest.raises(ValueError, match="inside the clock record"):
-        clock_errors(div, t[t < 50e-9], v[t < 50e-9])
-    with pytest.raises(ValueError, match="level"):
-        clock_errors(div, t, v, level=-0.3)
-    with pytest.raises(ValueError, match="samples"):
-        clock_errors(div, t, v[:-1])
-    v[500] = float("nan")
-    with pytest.raises(ValueError, match="NaN"):
-        clock_errors(div, t, v)
+def test_clock_errors_open_last_period():
+    # The last cycle ends half a clock period before a crossing, which the record must reach
+    assert clock_errors(*clock_record(tail=100 * PS)) == 1
+    assert clock_errors(*clock_record(tail=150 * PS)) == 0
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda i, t, v: (i[:1], t, v), "instants needs at least 2 values, got 1"),
+    (lambda i, t, v: ([], t, v), "instants needs at least 2 values, got 0"),
+    (lambda i, t, v: (i[::-1], t, v), "instants must be strictly increasing"),
+    (lambda i, t, v: (i, t[::-1], v), "t must be strictly increasing"),
+    (lambda i, t, v: (i, t, v[:-1]), "t has [0-9]+ samples but vclk has [0-9]+"),
+    (lambda i, t, v: (i, t, np.where(t > 20e-9, math.nan, v)), "vclk holds NaN"),
+    (lambda i, t, v: (i, t, np.vstack([v, v])), "vclk must be one-dimensional"),
+    (lambda i, t, v: (i, t[t < 50e-9], v[t < 50e-9]), "outside the clock record"),
+    (lambda i, t, v: (i - 10e-9, t, v), "outside the clock record"),
+])
+def test_clock_errors_bad_input(edit, message):
+    with pytest.raises(ValueError, match=message):
+        clock_errors(*edit(*clock_record()))
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"level": -0.3}, "level must be positive"),
+    ({"level": math.nan}, "level must be finite"),
+    ({"ratio": 0}, "ratio must be a positive whole number"),
+    ({"ratio": 29.5}, "ratio must be a positive whole number"),
+])
+def test_clock_errors_bad_options(options, message):
+    with pytest.raises(ValueError, match=message):
+        clock_errors(*clock_record(), **options)
 
 
 # Supply power
