@@ -33,11 +33,12 @@ def time_errors(sample_instants, tank_rising):
 
     The error is the sampling instant minus the nearest rising zero crossing
     of the differential tank voltage, so it is positive when the crossing came
-    first and grows when the oscillator runs fast.  Every instant must lie
-    between two crossings no more than 1.5 median tank periods apart, which
-    rejects instants outside the record or across a gap in the oscillation.
+    first and grows when the oscillator runs fast.  The instants must be
+    increasing, and each must lie between two crossings no more than 1.5
+    median tank periods apart, which rejects instants outside the record or
+    beside a single missing crossing.
     """
-    samples = series(sample_instants, "sample_instants")
+    samples = _edges(sample_instants, "sample_instants", 1)
     rising = _edges(tank_rising, "tank_rising", 2)
     period = float(np.median(np.diff(rising)))
 

@@ -87,24 +87,36 @@ def test_time_errors_pick_nearest_crossing():
 
 def test_time_errors_outside_record():
     rising = T0 * np.arange(0, 40)
-    with pytest.raises(ValueError, match="outside"):
+    with pytest.raises(ValueError, match="lies outside the tank crossings"):
         time_errors([41 * T0], rising)
-    with pytest.raises(ValueError, match="outside"):
+    with pytest.raises(ValueError, match="lies outside the tank crossings"):
         time_errors([-0.2 * T0], rising)
 
 
-def test_time_errors_gap_in_tank():
-    rising = np.delete(T0 * np.arange(0, 40), [20, 21])
-    with pytest.raises(ValueError, match="within one period"):
-        time_errors([10 * T0, 20.5 * T0], rising)
+@pytest.mark.parametrize("missing", [[20], [20, 21]])
+def test_time_errors_gap_in_tank(missing):
+    rising = np.delete(T0 * np.arange(0, 40), missing)
+    assert time_errors([10.2 * T0], rising) == pytest.approx([0.2 * T0])
+    with pytest.raises(ValueError, match="no tank crossing within one period"):
+        time_errors([10 * T0, 20.2 * T0], rising)
+    with pytest.raises(ValueError, match="no tank crossing within one period"):
+        time_errors([10 * T0, 19.8 * T0], rising)
+
+
+def test_time_errors_long_period_is_not_a_gap():
+    rising = T0 * np.concatenate((np.arange(0, 20), np.arange(20, 40) + 0.4))
+    assert time_errors([19.6 * T0, 20.3 * T0], rising) == pytest.approx([0.6 * T0, -0.1 * T0])
 
 
 @pytest.mark.parametrize("instants, rising, message", [
-    ([], T0 * np.arange(5), "at least 1"),
-    ([T0], [T0], "at least 2"),
-    ([T0], [0.0, 2 * T0, T0], "increasing"),
-    ([float("nan")], T0 * np.arange(5), "NaN"),
-    ([T0], [0.0, float("nan"), 2 * T0], "NaN"),
+    ([], T0 * np.arange(5), "sample_instants needs at least 1 values, got 0"),
+    ([T0], [T0], "tank_rising needs at least 2 values, got 1"),
+    ([T0], [0.0, 2 * T0, T0], "tank_rising must be strictly increasing"),
+    ([2 * T0, T0], T0 * np.arange(5), "sample_instants must be strictly increasing"),
+    ([float("nan")], T0 * np.arange(5), "sample_instants holds NaN"),
+    ([T0], [0.0, float("nan"), 2 * T0], "tank_rising holds NaN"),
+    ([[T0, 2 * T0]], T0 * np.arange(5), "sample_instants must be one-dimensional"),
+    (["late"], T0 * np.arange(5), "sample_instants must be a sequence of numbers"),
 ])
 def test_time_errors_bad_input(instants, rising, message):
     with pytest.raises(ValueError, match=message):
@@ -134,18 +146,21 @@ def test_lock_error_window_length():
     errors = np.array([9.0, 1.0, 1.0, 1.0]) * PS
     assert lock_error(errors, 0.0, last=3) == pytest.approx(1 * PS)
     assert lock_error(errors, 0.0, last=4) == pytest.approx(9 * PS)
-    with pytest.raises(ValueError, match="at least 5"):
+    with pytest.raises(ValueError, match="errors needs at least 5 values, got 4"):
         lock_error(errors, 0.0)
 
 
-@pytest.mark.parametrize("errors, zero_charge, message", [
-    ([], 0.0, "at least 5"),
-    ([1e-12] * 4 + [float("nan")], 0.0, "NaN"),
-    ([1e-12] * 5, float("nan"), "zero_charge"),
+@pytest.mark.parametrize("errors, zero_charge, last, message", [
+    ([], 0.0, 5, "errors needs at least 5 values, got 0"),
+    ([1e-12] * 4 + [float("nan")], 0.0, 5, "errors holds NaN"),
+    ([[1e-12] * 5], 0.0, 5, "errors must be one-dimensional"),
+    ([1e-12] * 5, float("nan"), 5, "zero_charge must be finite"),
+    ([1e-12] * 5, 0.0, 0, "last must be a positive whole number"),
+    ([1e-12] * 5, 0.0, 2.5, "last must be a positive whole number"),
 ])
-def test_lock_error_bad_input(errors, zero_charge, message):
+def test_lock_error_bad_input(errors, zero_charge, last, message):
     with pytest.raises(ValueError, match=message):
-        lock_error(errors, zero_charge)
+        lock_error(errors, zero_charge, last=last)
 
 
 # Cycle counts
@@ -173,30 +188,50 @@ def test_cycle_counts_edge_on_crossing():
     tank_rising = T0 * np.arange(0, 100)
     assert np.array_equal(cycle_counts(div_edges([30, 30], lead=0.0), tank_rising), [30, 30])
 
+    # A crossing on a div edge opens the period that the edge starts
+    div = np.array([3.0, 33.25, 63.0]) * T0
+    assert np.array_equal(cycle_counts(div, tank_rising), [31, 29])
+
+
+def test_cycle_counts_open_last_period():
+    # Crossings after the last div edge make no count of their own
+    div = div_edges([30, 30, 30])
+    assert np.array_equal(cycle_counts(div, T0 * np.arange(0, 400)), [30, 30, 30])
+
+    # A tank that stops inside the last div period leaves it short
+    assert np.array_equal(cycle_counts(div, T0 * np.arange(0, 80)), [30, 30, 17])
+
 
 def test_count_errors_ratio():
     counts = [30] * 12
     assert count_errors(counts) == 0
     assert count_errors(counts, ratio=15) == 10
     assert count_errors([29] + [30] * 10) == 0
+    assert count_errors([30] * 10 + [31]) == 1
 
 
-@pytest.mark.parametrize("counts, message", [
-    ([30] * 9, "at least 10"),
-    ([30] * 9 + [float("nan")], "NaN"),
+@pytest.mark.parametrize("counts, options, message", [
+    ([30] * 9, {}, "counts needs at least 10 values, got 9"),
+    ([30] * 9 + [float("nan")], {}, "counts holds NaN"),
+    ([[30] * 10], {}, "counts must be one-dimensional"),
+    ([30] * 10, {"ratio": 0}, "ratio must be a positive whole number"),
+    ([30] * 10, {"last": -1}, "last must be a positive whole number"),
 ])
-def test_count_errors_bad_input(counts, message):
+def test_count_errors_bad_input(counts, options, message):
     with pytest.raises(ValueError, match=message):
-        count_errors(counts)
+        count_errors(counts, **options)
 
 
-def test_cycle_counts_bad_input():
-    with pytest.raises(ValueError, match="at least 2"):
-        cycle_counts([1e-9], T0 * np.arange(10))
-    with pytest.raises(ValueError, match="increasing"):
-        cycle_counts([1e-9, 0.5e-9], T0 * np.arange(10))
-    with pytest.raises(ValueError, match="at least 1"):
-        cycle_counts([0.0, 1e-9], [])
+@pytest.mark.parametrize("div, rising, message", [
+    ([1e-9], T0 * np.arange(10), "div_rising needs at least 2 values, got 1"),
+    ([1e-9, 0.5e-9], T0 * np.arange(10), "div_rising must be strictly increasing"),
+    ([0.0, 1e-9], [], "tank_rising needs at least 1 values, got 0"),
+    ([0.0, 1e-9], [0.0, T0, T0], "tank_rising must be strictly increasing"),
+    ([0.0, float("nan")], T0 * np.arange(10), "div_rising holds NaN"),
+])
+def test_cycle_counts_bad_input(div, rising, message):
+    with pytest.raises(ValueError, match=message):
+        cycle_counts(div, rising)
 
 
 # Differential clock
@@ -323,11 +358,12 @@ def test_average_power_of_ramp():
 
 
 @pytest.mark.parametrize("start, stop, message", [
-    (5e-9, 5e-9, "empty or reversed"),
-    (6e-9, 5e-9, "empty or reversed"),
-    (-1e-9, 5e-9, "outside"),
-    (5e-9, 11e-9, "outside"),
-    (float("nan"), 5e-9, "t_start"),
+    (5e-9, 5e-9, "empty or reversed window"),
+    (6e-9, 5e-9, "empty or reversed window"),
+    (-1e-9, 5e-9, "is outside the record"),
+    (5e-9, 11e-9, "is outside the record"),
+    (float("nan"), 5e-9, "t_start must be finite"),
+    (5e-9, float("inf"), "t_stop must be finite"),
 ])
 def test_average_power_bad_window(start, stop, message):
     t = np.linspace(0.0, 10e-9, 11)
@@ -335,13 +371,14 @@ def test_average_power_bad_window(start, stop, message):
         average_power(t, -1e-3 * np.ones(11), 1.2, start, stop)
 
 
-def test_average_power_bad_current():
-    t = np.linspace(0.0, 10e-9, 11)
-    current = -1e-3 * np.ones(11)
-    current[4] = float("nan")
-    with pytest.raises(ValueError, match="NaN"):
-        average_power(t, current, 1.2, 1e-9, 9e-9)
-    with pytest.raises(ValueError, match="samples"):
-        average_power(t, -1e-3 * np.ones(5), 1.2, 1e-9, 9e-9)
-    with pytest.raises(ValueError, match="at least 2"):
-        average_power([], [], 1.2, 1e-9, 9e-9)
+@pytest.mark.parametrize("t, current, vdd, message", [
+    (np.linspace(0.0, 10e-9, 11), np.where(np.arange(11) == 4, math.nan, -1e-3), 1.2, "current holds NaN"),
+    (np.linspace(0.0, 10e-9, 11), -1e-3 * np.ones(5), 1.2, "t has 11 samples but current has 5"),
+    ([], [], 1.2, "t needs at least 2 values, got 0"),
+    (np.linspace(10e-9, 0.0, 11), -1e-3 * np.ones(11), 1.2, "t must be strictly increasing"),
+    (np.linspace(0.0, 10e-9, 11), -1e-3 * np.ones((11, 2)), 1.2, "current must be one-dimensional"),
+    (np.linspace(0.0, 10e-9, 11), -1e-3 * np.ones(11), math.nan, "vdd must be finite"),
+])
+def test_average_power_bad_record(t, current, vdd, message):
+    with pytest.raises(ValueError, match=message):
+        average_power(t, current, vdd, 1e-9, 9e-9)
