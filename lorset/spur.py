@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from lorset.series import series
+
 
 def modulation_spur_dbc(rising, window, modulation_hz):
     """Return the level of one sideband of the phase modulation at modulation_hz, in dBc.
@@ -15,20 +17,27 @@ def modulation_spur_dbc(rising, window, modulation_hz):
     time deviation a (peak, seconds) gives the peak phase deviation
     beta = 2 pi f0 a, and each sideband lies at beta / 2 for small beta.
     """
-    rising = np.asarray(rising, dtype=float)
-    if rising.ndim != 1 or not np.all(np.isfinite(rising)):
-        raise ValueError("rising must be a one-dimensional series of finite times")
-    start, stop = (float(edge) for edge in window)
+    rising = series(rising, "rising", 2)
+    if np.any(np.diff(rising) <= 0):
+        raise ValueError("rising must be strictly increasing")
+    try:
+        start, stop = (float(edge) for edge in window)
+    except (TypeError, ValueError):
+        raise ValueError(f"window {window!r} is not a pair of times (start, stop)") from None
+    if not (math.isfinite(start) and math.isfinite(stop)):
+        raise ValueError(f"window {window} must hold finite times")
     if not stop > start:
         raise ValueError(f"window {window} is empty or reversed")
-    modulation_hz = float(modulation_hz)
-    if not (math.isfinite(modulation_hz) and modulation_hz > 0):
-        raise ValueError("modulation_hz must be a positive frequency")
+    try:
+        parsed = float(modulation_hz)
+    except (TypeError, ValueError):
+        parsed = math.nan
+    if not (math.isfinite(parsed) and parsed > 0):
+        raise ValueError(f"modulation_hz must be a positive frequency, not {modulation_hz!r}")
+    modulation_hz = parsed
     inside = rising[(rising >= start) & (rising <= stop)]
     if inside.size < 8:
         raise ValueError(f"only {inside.size} crossings in the window; at least 8 are needed")
-    if np.any(np.diff(inside) <= 0):
-        raise ValueError("rising must be strictly increasing")
     if (inside[-1] - inside[0]) * modulation_hz < 1:
         raise ValueError("the window holds less than one period of the modulation")
 

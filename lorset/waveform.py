@@ -76,6 +76,11 @@ def read_wrdata(path, names):
     if isinstance(names, str):
         names = [names]
     names = list(names)
+    if not names:
+        raise ValueError(f"{path}: no vector names asked for")
+    for name in names:
+        if not isinstance(name, str) or not name.strip():
+            raise ValueError(f"{path}: vector name {name!r} is not a non-empty string")
     if not path.is_file():
         raise ValueError(f"{path}: no such wrdata file")
 

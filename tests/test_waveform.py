@@ -74,14 +74,14 @@ def test_drops_repeated_time(tmp_path):
 
 def test_missing_file(tmp_path):
     missing = tmp_path / "absent.txt"
-    with pytest.raises(ValueError, match="absent.txt"):
+    with pytest.raises(ValueError, match="absent.txt: no such wrdata file"):
         read_wrdata(missing, ["v(a)"])
 
 
 def test_empty_file(tmp_path):
     path = tmp_path / "empty.txt"
     path.write_text("")
-    with pytest.raises(ValueError, match="empty"):
+    with pytest.raises(ValueError, match="empty.txt: file is empty"):
         read_wrdata(path, ["v(a)"])
 
 
@@ -137,6 +137,59 @@ def test_appended_block(tmp_path):
         read_wrdata(path, ["v(a)"])
 
 
+@pytest.mark.parametrize("names, message", [
+    ([], "no vector names asked for"),
+    (["v(a)", None], "vector name None is not a non-empty string"),
+    (["v(a)", " "], "vector name ' ' is not a non-empty string"),
+])
+def test_bad_names(names, message):
+    with pytest.raises(ValueError, match=message):
+        read_wrdata(RC_FILE, names)
+
+
+def test_infinite_value(tmp_path):
+    path = garbled(tmp_path, lambda lines: lines[:12] + [lines[12].replace("0.00000000e+00", "inf", 1)]
+                   + lines[13:])
+    with pytest.raises(ValueError, match="line 13: infinite value 'inf'"):
+        read_wrdata(path, ["v(a)"])
+
+
+def test_digit_separator(tmp_path):
+    path = garbled(tmp_path, lambda lines: lines[:12] + [lines[12].replace("0.00000000e+00", "0.000_00000e+00", 1)]
+                   + lines[13:])
+    with pytest.raises(ValueError, match="line 13: non-numeric value"):
+        read_wrdata(path, ["v(a)"])
+
+
+def test_header_too_short(tmp_path):
+    path = garbled(tmp_path, lambda lines: [" time vd v(a)\n"] + lines[1:])
+    with pytest.raises(ValueError, match="line 1: header names 3 vectors but rows hold 5 values"):
+        read_wrdata(path, ["v(a)"])
+
+
+def test_header_that_cannot_be_split(tmp_path):
+    path = tmp_path / "names.txt"
+    path.write_text(" time            a               b               c              \n"
+                    " 0.00000000e+00  0.00000000e+00  0.00000000e+00 \n")
+    with pytest.raises(ValueError, match="cannot split the header into 3 names"):
+        read_wrdata(path, ["a"])
+
+
+def test_single_column(tmp_path):
+    path = tmp_path / "scale.txt"
+    path.write_text(" time           \n 0.00000000e+00 \n 1.00000000e-12 \n")
+    with pytest.raises(ValueError, match="rows need the scale and at least one vector"):
+        read_wrdata(path, ["time"])
+
+
+def test_vector_written_twice(tmp_path):
+    path = tmp_path / "twice.txt"
+    path.write_text(" time            v(a)            v(a)           \n"
+                    " 0.00000000e+00  0.00000000e+00  0.00000000e+00 \n")
+    with pytest.raises(ValueError, match=r"vector 'v\(a\)' is written 2 times"):
+        read_wrdata(path, ["v(a)"])
+
+
 def test_scale_per_vector(tmp_path):
     # Written without wr_singlescale ("wrdata out6.txt v(a) v(b)")
     path = tmp_path / "pairs.txt"
@@ -179,18 +232,24 @@ def test_sample_on_level():
 
 
 @pytest.mark.parametrize("t, v, message", [
-    ([], [], "at least 2"),
-    ([0.0], [1.0], "at least 2"),
-    ([0.0, 1.0, 2.0], [1.0, -1.0], "samples"),
-    ([0.0, 1.0, 1.0], [1.0, -1.0, 1.0], "strictly increasing"),
-    ([0.0, 2.0, 1.0], [1.0, -1.0, 1.0], "strictly increasing"),
-    ([0.0, 1.0, 2.0], [1.0, float("nan"), 1.0], "NaN"),
+    ([], [], "need at least 2 samples, got 0"),
+    ([0.0], [1.0], "need at least 2 samples, got 1"),
+    ([0.0, 1.0, 2.0], [1.0, -1.0], "time has 3 samples but value has 2"),
+    ([0.0, 1.0, 1.0], [1.0, -1.0, 1.0], "time must be strictly increasing"),
+    ([0.0, 2.0, 1.0], [1.0, -1.0, 1.0], "time must be strictly increasing"),
+    ([0.0, 1.0, 2.0], [1.0, float("nan"), 1.0], "time or value holds NaN"),
+    ([0.0, float("nan"), 2.0], [1.0, -1.0, 1.0], "time or value holds NaN"),
+    ([[0.0, 1.0, 2.0]], [[1.0, -1.0, 1.0]], "time and value must be one-dimensional"),
 ])
 def test_crossings_bad_input(t, v, message):
     with pytest.raises(ValueError, match=message):
         crossings(t, v)
 
 
-def test_crossings_bad_direction():
-    with pytest.raises(ValueError, match="direction"):
-        crossings([0.0, 1.0], [-1.0, 1.0], direction="up")
+@pytest.mark.parametrize("options, message", [
+    ({"direction": "up"}, "direction must be 'rising' or 'falling', not 'up'"),
+    ({"level": float("nan")}, "level must be finite"),
+])
+def test_crossings_bad_options(options, message):
+    with pytest.raises(ValueError, match=message):
+        crossings([0.0, 1.0], [-1.0, 1.0], **options)
