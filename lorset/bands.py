@@ -7,6 +7,16 @@ import numpy as np
 BAND_COUNT = 32
 
 
+def _number(value, name):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} {value!r} is not a number") from None
+    if not math.isfinite(number):
+        raise ValueError(f"{name} {value!r} is not finite")
+    return number
+
+
 def pair_bands(rows, low_vtune, high_vtune, count=BAND_COUNT):
     """Sort (band, vtune, frequency) rows into two arrays indexed by band code.
 
@@ -14,23 +24,38 @@ def pair_bands(rows, low_vtune, high_vtune, count=BAND_COUNT):
     high_vtune.  Every band from 0 to count - 1 must appear exactly once at
     each of the two tuning voltages.
     """
+    rows = list(rows)
+    if not rows:
+        raise ValueError("no band rows given")
+    low_vtune = _number(low_vtune, "low_vtune")
+    high_vtune = _number(high_vtune, "high_vtune")
+    if math.isclose(low_vtune, high_vtune, abs_tol=1e-6):
+        raise ValueError(f"low_vtune and high_vtune are both {low_vtune} V")
+
+    # File each row under its band and vtune
     low = [None] * count
     high = [None] * count
     for row in rows:
-        if len(row) != 3:
-            raise ValueError(f"row {row!r} is not (band, vtune, frequency)")
-        band, vtune, frequency = row
-        if int(band) != band or not 0 <= band < count:
+        try:
+            band, vtune, frequency = row
+        except (TypeError, ValueError):
+            raise ValueError(f"row {row!r} is not (band, vtune, frequency)") from None
+        code = _number(band, "band")
+        if code != int(code) or not 0 <= code < count:
             raise ValueError(f"band {band!r} is not a code from 0 to {count - 1}")
+        code = int(code)
+        vtune = _number(vtune, f"vtune of band {code}")
         if math.isclose(vtune, low_vtune, abs_tol=1e-6):
             target = low
         elif math.isclose(vtune, high_vtune, abs_tol=1e-6):
             target = high
         else:
-            raise ValueError(f"vtune {vtune} of band {band} is neither {low_vtune} nor {high_vtune}")
-        if target[int(band)] is not None:
-            raise ValueError(f"band {band} at vtune {vtune} is given twice")
-        target[int(band)] = frequency
+            raise ValueError(f"vtune {vtune} of band {code} is neither {low_vtune} nor {high_vtune}")
+        if target[code] is not None:
+            raise ValueError(f"band {code} at vtune {vtune} is given twice")
+        target[code] = frequency
+
+    # Require every band at both ends
     for name, values in (("low", low), ("high", high)):
         missing = [band for band, value in enumerate(values) if value is None]
         if missing:
@@ -39,14 +64,23 @@ def pair_bands(rows, low_vtune, high_vtune, count=BAND_COUNT):
 
 
 def check_bands(low, high, count=BAND_COUNT):
-    """Return low and high as float arrays after checking them."""
+    """Return low and high as float arrays after checking them.
+
+    With count None, low sets the number of bands.
+    """
     arrays = []
     for name, values in (("low", low), ("high", high)):
         try:
             array = np.asarray(values, dtype=float)
         except (TypeError, ValueError) as error:
             raise ValueError(f"{name} frequencies are not numbers: {error}") from None
-        if array.ndim != 1 or len(array) != count:
+        if array.ndim != 1:
+            raise ValueError(f"{name} frequencies must be one-dimensional, not of shape {array.shape}")
+        if count is None:
+            count = array.size
+        if count < 2:
+            raise ValueError(f"{name} holds {array.size} frequencies; at least 2 bands are needed")
+        if array.size != count:
             raise ValueError(f"{name} holds {array.size} frequencies, expected {count}")
         bad = np.flatnonzero(~np.isfinite(array) | (array <= 0))
         if bad.size:
@@ -61,7 +95,7 @@ def overlaps(low, high):
     A higher code gives a lower frequency, so band b + 1 lies below band b,
     and the overlap is the top of band b + 1 less the bottom of band b.
     """
-    low, high = check_bands(low, high, len(low))
+    low, high = check_bands(low, high, None)
     top = np.maximum(low, high)
     bottom = np.minimum(low, high)
     return top[1:] - bottom[:-1]
@@ -69,14 +103,14 @@ def overlaps(low, high):
 
 def mean_step(low, high):
     """Mean frequency step from one code to the next, averaged over both vtune ends."""
-    low, high = check_bands(low, high, len(low))
+    low, high = check_bands(low, high, None)
     centre = (low + high) / 2
     return (centre[0] - centre[-1]) / (len(centre) - 1)
 
 
 def spans(low, high):
     """Tuning span of each band, the frequency at high vtune less that at low vtune."""
-    low, high = check_bands(low, high, len(low))
+    low, high = check_bands(low, high, None)
     return high - low
 
 
