@@ -47,9 +47,13 @@ def zero_and_slope(errors, charges, window=5e-12):
     charges = series(charges, "charges", 3)
     if errors.size != charges.size:
         raise ValueError(f"errors has {errors.size} values but charges has {charges.size}")
-    window = float(window)
-    if not (math.isfinite(window) and window > 0):
-        raise ValueError("window must be a positive number")
+    try:
+        span = float(window)
+    except (TypeError, ValueError):
+        span = math.nan
+    if not (math.isfinite(span) and span > 0):
+        raise ValueError(f"window must be a positive number of seconds, not {window!r}")
+    window = span
 
     # Sort by time error
     order = np.argsort(errors, kind="stable")

@@ -54,24 +54,33 @@ def test_sine_characteristic_slope_near_zero():
     assert slope == pytest.approx(-1.0 * FC * 2 * math.pi * 6e9, rel=0.01)
 
 
-@pytest.mark.parametrize("errors, charges", [
-    ([], []),
-    ([1e-12, 2e-12], [1e-15, -1e-15]),
-    ([0, 1e-12, 2e-12], [1e-15, float("nan"), -1e-15]),
-    ([0, 1e-12, 2e-12], [1e-15, -1e-15]),
-    ([0, 1e-12, 2e-12], ["a", "b", "c"]),
-    ([0, 1e-12, 2e-12], [1e-15, 2e-15, 3e-15]),
-    ([0, 0, 1e-12], [1e-15, 0.5e-15, -1e-15]),
-    ([[0, 1e-12, 2e-12]], [[1e-15, 0, -1e-15]]),
+@pytest.mark.parametrize("errors, charges, message", [
+    ([], [], "errors needs at least 3 values, got 0"),
+    ([1e-12, 2e-12], [1e-15, -1e-15], "errors needs at least 3 values, got 2"),
+    ([0, 1e-12, 2e-12], [1e-15, float("nan"), -1e-15], "charges holds NaN"),
+    ([0, float("inf"), 2e-12], [1e-15, 0, -1e-15], "errors holds NaN or infinity"),
+    ([0, 1e-12, 2e-12, 3e-12], [1e-15, 0, -1e-15], "errors has 4 values but charges has 3"),
+    ([0, 1e-12, 2e-12], ["a", "b", "c"], "charges must be a sequence of numbers"),
+    ([0, 1e-12, 2e-12], [1e-15, 2e-15, 3e-15], "the charge never changes sign"),
+    ([0, 1e-12, 2e-12], [0, 2e-15, 3e-15], "the charge never changes sign"),
+    ([0, 0, 1e-12], [1e-15, 0.5e-15, -1e-15], "two cycles have the same time error"),
+    ([[0, 1e-12, 2e-12]], [[1e-15, 0, -1e-15]], "errors must be one-dimensional"),
 ])
-def test_missing_or_garbled_series_raises(errors, charges):
-    with pytest.raises(ValueError):
+def test_missing_or_garbled_series_raises(errors, charges, message):
+    with pytest.raises(ValueError, match=message):
         zero_and_slope(errors, charges)
+
+
+@pytest.mark.parametrize("window", [0.0, -1e-12, math.nan, "wide"])
+def test_bad_window_raises(window):
+    errors = np.arange(-5, 6) * PS
+    with pytest.raises(ValueError, match="window must be a positive number of seconds"):
+        zero_and_slope(errors, line(0, -1.0, errors), window=window)
 
 
 def test_too_few_points_near_crossing_raises():
     errors = np.array([-20, -10, 10, 20]) * PS
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="fewer than 3 points lie within 5.000e-12 s of the crossing"):
         zero_and_slope(errors, line(0, -1.0, errors), window=5 * PS)
 
 
@@ -88,13 +97,17 @@ def test_charge_per_cycle_window_ends_are_interpolated():
     assert charge_per_cycle(t, current, [0.5, 2.25]) == pytest.approx([1.75])
 
 
-@pytest.mark.parametrize("t, current, edges", [
-    ([0, 1, 2], [1, 1], [0, 1]),
-    ([0, 1, 2], [1, 1, 1], [0, 3]),
-    ([0, 1, 2], [1, 1, 1], [1, 0.5]),
-    ([0, 2, 1], [1, 1, 1], [0, 1]),
-    ([0, 1, 2], [1, float("inf"), 1], [0, 1]),
+@pytest.mark.parametrize("t, current, edges, message", [
+    ([0, 1, 2], [1, 1], [0, 1], "t has 3 samples but current has 2"),
+    ([0, 1, 2], [1, 1, 1], [0, 3], r"edges 0.000000e\+00 to 3.000000e\+00 s lie outside the record"),
+    ([0, 1, 2], [1, 1, 1], [-1, 1], "lie outside the record"),
+    ([0, 1, 2], [1, 1, 1], [1, 0.5], "edges must be strictly increasing"),
+    ([0, 2, 1], [1, 1, 1], [0, 1], "t must be strictly increasing"),
+    ([0, 1, 2], [1, float("inf"), 1], [0, 1], "current holds NaN or infinity"),
+    ([0, 1, 2], [1, 1, 1], [1], "edges needs at least 2 values, got 1"),
+    ([0], [1], [0, 1], "t needs at least 2 values, got 1"),
+    ([0, 1, 2], [[1, 1, 1]], [0, 1], "current must be one-dimensional"),
 ])
-def test_charge_per_cycle_rejects_bad_input(t, current, edges):
-    with pytest.raises(ValueError):
+def test_charge_per_cycle_rejects_bad_input(t, current, edges, message):
+    with pytest.raises(ValueError, match=message):
         charge_per_cycle(t, current, edges)
