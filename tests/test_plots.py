@@ -24,22 +24,33 @@ def test_lock_transient_png(tmp_path):
 
 
 @pytest.mark.parametrize("rows, message", [
-    ([], "no tuning rows"),
-    ([(0, 0.6)], "band, vtune, frequency_hz"),
-    ([(0, 0.6, "fast")], "numbers"),
-    ([(0, 0.6, float("nan"))], "NaN"),
-    ([(0.5, 0.6, 6e9)], "whole numbers"),
+    ([], "no tuning rows to plot"),
+    ([(0, 0.6)], r"each tuning row must be \(band, vtune, frequency_hz\)"),
+    ([(0, 0.6, 6e9, 1)], r"each tuning row must be \(band, vtune, frequency_hz\)"),
+    ([(0, 0.6, "fast")], "tuning rows must hold numbers"),
+    ([(0, 0.6, float("nan"))], "tuning rows hold NaN or infinity"),
+    ([(0, float("inf"), 6e9)], "tuning rows hold NaN or infinity"),
+    ([(0.5, 0.6, 6e9)], "band codes must be whole numbers"),
 ])
 def test_tuning_curves_bad_rows(tmp_path, rows, message):
     with pytest.raises(ValueError, match=message):
         tuning_curves(rows, tmp_path / "tuning.png")
+    assert not (tmp_path / "tuning.png").exists()
+
+
+def test_tuning_curves_row_that_is_not_a_sequence(tmp_path):
+    with pytest.raises(TypeError, match="not iterable"):
+        tuning_curves([(0, 0.6, 6e9), 7], tmp_path / "tuning.png")
 
 
 @pytest.mark.parametrize("errors, zero_charge, message", [
-    ([], 0.0, "non-empty"),
-    ([1e-12, float("nan")], 0.0, "NaN"),
-    ([1e-12], float("inf"), "zero_charge_s"),
+    ([], 0.0, "need a one-dimensional, non-empty list of time errors"),
+    ([[1e-12, 2e-12]], 0.0, "need a one-dimensional, non-empty list of time errors"),
+    ([1e-12, float("nan")], 0.0, "time errors hold NaN or infinity"),
+    ([1e-12], float("inf"), "zero_charge_s must be finite"),
+    (["late"], 0.0, "could not convert string to float"),
 ])
 def test_lock_transient_bad_input(tmp_path, errors, zero_charge, message):
     with pytest.raises(ValueError, match=message):
         lock_transient(errors, zero_charge, tmp_path / "lock.png", "bad")
+    assert not (tmp_path / "lock.png").exists()
