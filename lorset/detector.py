@@ -27,10 +27,12 @@ def charge_per_cycle(t, current, edges):
         raise ValueError(f"edges {edges[0]:.6e} to {edges[-1]:.6e} s lie outside the record "
                          f"({t[0]:.6e} to {t[-1]:.6e} s)")
 
-    # Integrate once, then read the running charge at each edge
+    # Integrate once, then add the part of a step up to each edge
     running = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(t))))
-    at_edges = np.interp(edges, t, running)
-    return np.diff(at_edges)
+    step = np.clip(np.searchsorted(t, edges, side="right") - 1, 0, t.size - 2)
+    at_edge = np.interp(edges, t, current)
+    partial = 0.5 * (current[step] + at_edge) * (edges - t[step])
+    return np.diff(running[step] + partial)
 
 
 def zero_and_slope(errors, charges, window=5e-12):

@@ -158,8 +158,11 @@ def _check_trace(t, v):
 def crossings(t, v, level=0.0, direction="rising"):
     """Return the times at which v crosses level in the given direction.
 
-    A sample that sits exactly on the level counts as the crossing.  Times are
-    found by linear interpolation between the two samples either side.
+    The trace counts as high at or above the level, so a sample exactly on
+    the level is a rising crossing when it follows a low sample and a falling
+    crossing when a low sample follows it.  Rising and falling crossings
+    therefore alternate.  Times are found by linear interpolation between the
+    two samples either side.
     """
     if direction not in ("rising", "falling"):
         raise ValueError(f"direction must be 'rising' or 'falling', not {direction!r}")

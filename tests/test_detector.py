@@ -91,6 +91,12 @@ def test_charge_per_cycle_of_known_pulses():
     assert charges == pytest.approx([2e-15] * 3, rel=1e-3)
 
 
+def test_charge_per_cycle_of_ramp_on_uneven_grid():
+    t = np.array([0.0, 0.3, 1.0, 1.1, 2.6, 3.0])
+    charges = charge_per_cycle(t, 2 * t, [0.5, 2.25, 3.0])
+    assert charges == pytest.approx([2.25 ** 2 - 0.5 ** 2, 3.0 ** 2 - 2.25 ** 2], rel=1e-12)
+
+
 def test_charge_per_cycle_window_ends_are_interpolated():
     t = np.array([0.0, 1.0, 2.0, 3.0])
     current = np.array([1.0, 1.0, 1.0, 1.0])

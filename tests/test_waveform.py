@@ -228,6 +228,14 @@ def test_sample_on_level():
     assert np.array_equal(crossings(t, [-1.0, 0.0, 1.0, 0.0, -1.0]), [1.0])
     assert np.array_equal(crossings(t, [-1.0, 0.0, 1.0, 0.0, -1.0], direction="falling"), [3.0])
     assert np.allclose(crossings(t, [0.0, 0.0, -2.0, 2.0, 2.0]), [2.5])
+
+    # Count a flat run on the level as high, so rising and falling crossings alternate
+    assert np.array_equal(crossings(t, [-1.0, 0.0, 0.0, 1.0, 1.0]), [1.0])
+    assert np.array_equal(crossings(t, [1.0, 0.0, 0.0, -1.0, -1.0], direction="falling"), [2.0])
+    assert np.array_equal(crossings(t, [-1.0, 0.0, -1.0, -1.0, -1.0]), [1.0])
+    assert np.array_equal(crossings(t, [-1.0, 0.0, -1.0, -1.0, -1.0], direction="falling"), [1.0])
+    assert crossings(t, [1.0, 0.0, 1.0, 1.0, 1.0]).size == 0
+    assert crossings(t, [1.0, 0.0, 1.0, 1.0, 1.0], direction="falling").size == 0
     assert crossings(t, [1.0, 0.9, 0.8, 0.7, 0.6], direction="rising").size == 0
 
 
