@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from lorset.series import series
+
 _OPERATORS = "+-*/^%,<>=&|!"
 
 
@@ -140,16 +142,10 @@ def read_wrdata(path, names):
 
 
 def _check_trace(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or v.ndim != 1:
-        raise ValueError("time and value must be one-dimensional")
+    t = series(t, "time", 2)
+    v = series(v, "value", 2)
     if t.size != v.size:
         raise ValueError(f"time has {t.size} samples but value has {v.size}")
-    if t.size < 2:
-        raise ValueError(f"need at least 2 samples, got {t.size}")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("time or value holds NaN or infinity")
     if np.any(np.diff(t) <= 0):
         raise ValueError("time must be strictly increasing")
     return t, v

@@ -240,14 +240,18 @@ def test_sample_on_level():
 
 
 @pytest.mark.parametrize("t, v, message", [
-    ([], [], "need at least 2 samples, got 0"),
-    ([0.0], [1.0], "need at least 2 samples, got 1"),
+    ([], [], "time needs at least 2 values, got 0"),
+    ([0.0], [1.0], "time needs at least 2 values, got 1"),
     ([0.0, 1.0, 2.0], [1.0, -1.0], "time has 3 samples but value has 2"),
     ([0.0, 1.0, 1.0], [1.0, -1.0, 1.0], "time must be strictly increasing"),
     ([0.0, 2.0, 1.0], [1.0, -1.0, 1.0], "time must be strictly increasing"),
-    ([0.0, 1.0, 2.0], [1.0, float("nan"), 1.0], "time or value holds NaN"),
-    ([0.0, float("nan"), 2.0], [1.0, -1.0, 1.0], "time or value holds NaN"),
-    ([[0.0, 1.0, 2.0]], [[1.0, -1.0, 1.0]], "time and value must be one-dimensional"),
+    ([0.0, 1.0, 2.0], [1.0, float("nan"), 1.0], "value holds NaN or infinity"),
+    ([0.0, 1.0, 2.0], [1.0, float("-inf"), 1.0], "value holds NaN or infinity"),
+    ([0.0, float("nan"), 2.0], [1.0, -1.0, 1.0], "time holds NaN or infinity"),
+    (["0", "1e-12", "x"], [1.0, -1.0, 1.0], "time must be a sequence of numbers"),
+    ([[0.0, 1.0, 2.0]], [[1.0, -1.0, 1.0]], "time must be one-dimensional"),
+    ([0.0, 1.0, 2.0], [[1.0, -1.0, 1.0]], "value must be one-dimensional"),
+    ([0.0, 1.0, 2.0], ["high", "low", "high"], "value must be a sequence of numbers"),
 ])
 def test_crossings_bad_input(t, v, message):
     with pytest.raises(ValueError, match=message):
