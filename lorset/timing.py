@@ -93,8 +93,12 @@ def clock_errors(instants, t, vclk, ratio=30, level=0.3):
     is bad unless vclk (clk_p - clk_n) has exactly `ratio` rising 0 V
     crossings in it and every clock period that starts in it, from one rising
     crossing to the next, passes above +level and below -level.  A period
-    still open at the end of the record is bad, so the record must run at
-    least one clock period past the last instant.
+    still open at the end of the record is bad.
+
+    Every frame edge is moved by the same delay, under half a clock period,
+    to midway between the clock's rising crossings.  The record must
+    therefore start half a clock period before the first instant and run one
+    clock period past the last.
     """
     ratio = _count(ratio, "ratio")
     level = _scalar(level, "level")
@@ -107,9 +111,9 @@ def clock_errors(instants, t, vclk, ratio=30, level=0.3):
         raise ValueError(f"t has {t.size} samples but vclk has {v.size}")
     rising = crossings(t, v, 0.0, "rising")
 
-    # Move every frame by one delay to the middle of a clock period.  A clock
-    # crossing that sits on a sampling instant would otherwise fall into
-    # either frame with a few ps of lock wander and read as 29 and 31.
+    # Move the frames midway between clock crossings.  A crossing that sits on
+    # a sampling instant would otherwise fall into either frame with a few ps
+    # of lock wander and read as 29 and 31.
     period = float(np.median(np.diff(instants))) / ratio
     following = np.searchsorted(rising, instants, side="left")
     found = following < rising.size

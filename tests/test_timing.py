@@ -305,6 +305,12 @@ def test_clock_errors_both_faults_in_either_order():
         assert clock_errors(instants, t, v) == 2
 
 
+def test_clock_errors_dead_clock():
+    instants, t, v = clock_record()
+    assert clock_errors(instants, t, np.full_like(v, -0.6)) == 10
+    assert clock_errors(instants, t, np.where(t < 30e-9, v, -0.6)) == 6
+
+
 def test_clock_errors_open_last_period():
     # The last cycle ends half a clock period before a crossing, which the record must reach
     assert clock_errors(*clock_record(tail=100 * PS)) == 1
