@@ -51,7 +51,9 @@ set start_dc = $&started
 * supply ramped up in 1 us
 tran 5n 3u
 meas tran i_ramp find i(vsense_vco) at=3u
-meas tran t_start when i(vsense_vco)=9u rise=1
+* Time the start at 90% of the final current, which moves by a factor of 2 over the corners
+let level = 0.9*i_ramp
+meas tran t_start when i(vsense_vco)=$&level rise=1
 let started = i_ramp gt 5e-6
 let t_start_us = t_start*1e6
 echo "start_op = $start_op"
