@@ -1,0 +1,212 @@
+"""Loop model tests."""
+
+import dataclasses
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lorset.model import (Controls, Parameters, Plant, bandwidth_and_peaking, closed_loop, read_trim_table,
+                          relative_gain)
+
+CASES = Path(__file__).parent / "cases"
+
+
+def locked_plant(error):
+    """A plant in the band nearest 6.0 GHz, vtune at lock, sampling `error` after the crossing."""
+    parameters = Parameters.nominal()
+    band = 15
+    vtune = 0.6 + (6.0e9 - parameters.frequency(band, 0.6)) / 100e6
+    for _ in range(20):
+        vtune -= (parameters.frequency(band, vtune) - 6.0e9) / parameters.kvco(vtune)
+    plant = Plant(parameters, seed=1)
+    plant.vtune_v = vtune
+    plant.time_error_s = error
+    return plant, Controls(band=band, trim=8, ss_en=True, preset_en=False, fll_clear=False), vtune
+
+
+@pytest.mark.parametrize("error", [20e-12, -20e-12])
+def test_settles_from_either_side(error):
+    print(f"model from {error * 1e12:+.0f} ps")
+    plant, controls, lock_vtune = locked_plant(error)
+    cycles = [plant.step(controls) for _ in range(600)]
+    errors = np.array([cycle.time_error_s for cycle in cycles])
+    vtunes = np.array([cycle.vtune_v for cycle in cycles])
+
+    # A late sampling instant means a fast tank, so vtune must first fall
+    first_move = vtunes[3] - lock_vtune
+    assert math.copysign(1, first_move) == -math.copysign(1, error)
+    assert abs(errors[1]) < abs(errors[0])
+    assert np.max(np.abs(errors[-5:])) < 0.2e-12
+
+
+def test_div_edges_follow_the_tank():
+    print("div edges at 6.03 GHz")
+    parameters = Parameters.nominal()
+    plant = Plant(parameters, seed=4)
+    controls = Controls(band=15, trim=8)
+    plant.step(controls)
+    plant.frequency_offset_hz = 6.03e9 - plant.frequency_hz
+    times, falls = [], []
+    for cycle in range(40):
+        result = plant.step(controls)
+        times += [cycle * 5e-9 + t for t in result.div_rising]
+        falls += [cycle * 5e-9 + t for t in result.div_falling]
+    periods = np.diff(times)
+    assert periods == pytest.approx(30 / 6.03e9, rel=1e-6)
+    high = np.array(falls[-10:]) - np.array([t for t in times if t < falls[-1]][-10:])
+    assert high == pytest.approx(12 / 6.03e9, rel=1e-6)
+
+
+def test_acquire_pulls_a_slow_tank_up():
+    print("acquire from 20 MHz below")
+    parameters = Parameters.nominal()
+    plant = Plant(parameters, seed=2)
+    controls = Controls(band=15, trim=8)
+    plant.step(controls)
+    plant.frequency_offset_hz = 6.0e9 - 20e6 - plant.frequency_hz
+    start = plant.vtune_v
+    acquire = Controls(band=15, trim=8, fll_en=True, preset_en=False, fll_clear=False)
+    cycles = [plant.step(acquire) for _ in range(400)]
+    assert cycles[20].vtune_v > start
+    assert abs(cycles[-1].frequency_hz - 6.0e9) < 1e6
+    assert not any(cycle.fll_flag for cycle in cycles)
+
+
+def test_guard_flags_only_outside_dead_zone():
+    print("guard with 0.3 MHz and 40 MHz of error")
+    parameters = Parameters.nominal()
+    for offset, flagged in ((0.3e6, False), (40e6, True)):
+        plant, controls, _ = locked_plant(0.0)
+
+        # Line div up with pfd_ref first, as acquire leaves it
+        acquire = dataclasses.replace(controls, ss_en=False, fll_en=True)
+        for _ in range(400):
+            plant.step(acquire)
+        plant.frequency_offset_hz = offset
+        guard = dataclasses.replace(acquire, dz_en=True)
+        cycles = [plant.step(guard) for _ in range(20)]
+        assert any(cycle.fll_flag for cycle in cycles) == flagged
+    assert parameters.dead_zone_late_s == pytest.approx(0.42e-9)
+
+
+def test_second_order_loop_gives_textbook_bandwidth_and_peaking():
+    print("second-order loop against its textbook response")
+    parameters = dataclasses.replace(Parameters.nominal(), filter_c2_f=27e-16,
+                                     filter_r_ohm=7e3)
+    charge_gain = -parameters.detector_gain(8)
+    kvco = parameters.kvco(0.6)
+    scale = charge_gain * kvco / (parameters.period_s * parameters.target_hz)
+    natural = math.sqrt(scale / parameters.filter_c1_f)
+    damping = scale * parameters.filter_r_ohm / (2 * natural)
+    assert 0.3 < damping < 0.8
+    bandwidth = natural * math.sqrt(1 + 2 * damping ** 2 + math.sqrt((1 + 2 * damping ** 2) ** 2 + 1))
+    peak = natural ** 2 * (math.sqrt(1 + 8 * damping ** 2) - 1) / (4 * damping ** 2)
+    magnitude = (natural ** 4 + 4 * damping ** 2 * natural ** 2 * peak) / (
+        (natural ** 2 - peak) ** 2 + 4 * damping ** 2 * natural ** 2 * peak)
+    found, peaking = bandwidth_and_peaking(parameters, 8)
+    assert found == pytest.approx(bandwidth / (2 * math.pi), rel=0.02)
+    assert peaking == pytest.approx(10 * math.log10(magnitude), abs=0.1)
+
+
+def test_nominal_loop_matches_the_plan():
+    print("nominal loop at trim 8")
+    bandwidth, peaking = bandwidth_and_peaking(Parameters.nominal(), 8)
+    assert 3.0e6 < bandwidth < 3.6e6
+    assert 0.6 < peaking < 1.0
+    assert relative_gain(Parameters.nominal(), 12) == pytest.approx(1.25)
+    low = abs(closed_loop(Parameters.nominal(), [1e4], 8)[0])
+    assert low == pytest.approx(1.0, abs=1e-3)
+
+
+def test_unstable_loop_is_refused():
+    print("loop with a hundredfold gain")
+    parameters = dataclasses.replace(Parameters.nominal(), detector_gm_s=[450e-6] * 16)
+    with pytest.raises(ValueError, match="unstable"):
+        bandwidth_and_peaking(parameters, 8)
+
+
+def test_trim_table_is_read():
+    print("good trim table")
+    table = read_trim_table(CASES / "trim_table_good.svh")
+    assert table.steps == {-3: -2, -2: -1, -1: 0, 0: 0, 1: 1, 2: 2}
+    assert table.step(-3) == -2 and table.step(2) == 2
+    assert table.step(7) == 3
+    assert table.trim(9, 2) == 11 and table.trim(14, 7) == 15 and table.trim(1, -3) == 0
+
+
+def test_trim_table_errors(tmp_path):
+    print("garbled and missing trim tables")
+    with pytest.raises(ValueError, match=r"line 6: cannot read"):
+        read_trim_table(CASES / "trim_table_garbled.svh")
+    with pytest.raises(ValueError, match="no such trim table"):
+        read_trim_table(tmp_path / "absent.svh")
+    twice = tmp_path / "twice.svh"
+    twice.write_text("case (x)\n  1: trim_step = 1;\n  1: trim_step = 2;\nendcase\n")
+    with pytest.raises(ValueError, match="given twice"):
+        read_trim_table(twice)
+    open_case = tmp_path / "open.svh"
+    open_case.write_text("case (x)\n  1: trim_step = 1;\n")
+    with pytest.raises(ValueError, match="no endcase"):
+        read_trim_table(open_case)
+    bare = tmp_path / "bare.svh"
+    bare.write_text("case (x)\n  1: trim_step = 1;\nendcase\n")
+    with pytest.raises(ValueError, match="no entry for count offset 4"):
+        read_trim_table(bare).step(4)
+
+
+def test_parameters_round_trip(tmp_path):
+    print("parameters saved and loaded")
+    parameters = Parameters.nominal()
+    parameters.notes["run"] = "nominal"
+    path = tmp_path / "parameters.json"
+    parameters.save(path)
+    assert Parameters.load(path) == parameters
+
+
+def test_parameter_errors(tmp_path):
+    print("missing and garbled parameters")
+    data = dataclasses.asdict(Parameters.nominal())
+    path = tmp_path / "parameters.json"
+
+    del data["filter_c1_f"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError, match="missing parameters filter_c1_f"):
+        Parameters.load(path)
+
+    data = dataclasses.asdict(Parameters.nominal())
+    data["kvco_typo"] = 1.0
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError, match="unknown parameters kvco_typo"):
+        Parameters.load(path)
+
+    data = dataclasses.asdict(Parameters.nominal())
+    data["filter_r_ohm"] = "20k"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError, match="filter_r_ohm must be a number"):
+        Parameters.load(path)
+
+    data = dataclasses.asdict(Parameters.nominal())
+    data["detector_gm_s"] = data["detector_gm_s"][:15]
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError, match="detector_gm_s needs one value for each of 16"):
+        Parameters.load(path)
+
+    path.write_text('{"corner": "tt",')
+    with pytest.raises(ValueError, match="not JSON"):
+        Parameters.load(path)
+    with pytest.raises(ValueError, match="no such parameter file"):
+        Parameters.load(tmp_path / "absent.json")
+
+
+def test_bad_controls_are_refused():
+    print("out-of-range controls")
+    plant = Plant(Parameters.nominal())
+    with pytest.raises(ValueError, match="band must be a code from 0 to 31"):
+        plant.step(Controls(band=32))
+    with pytest.raises(ValueError, match="trim must be a code from 0 to 15"):
+        plant.step(Controls(trim=-1))
+    with pytest.raises(ValueError, match="tail mode must be 0"):
+        Plant(Parameters.nominal(), tail_mode=2)
