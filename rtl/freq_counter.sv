@@ -1,8 +1,8 @@
 // Frequency counter on div
 module freq_counter #(
-  parameter int SETTLE = 6,
+  parameter int SETTLE = 5,
   parameter int WINDOW = 128,
-  parameter int FLUSH = 4
+  parameter int FLUSH = 3
 ) (
   input  logic        clk_logic,
   input  logic        reset_n,
