@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps check test signoff loop bands clean
+.PHONY: deps check test signoff loop bands logic clean
 
 # Python packages the project imports
 deps: $(VENV)/ready
@@ -35,6 +35,13 @@ loop: deps
 bands: deps
 	signoff sim signoff/lorset.toml vco_bands --corner $(CORNER)
 	python3 bench/plots.py bands build/signoff/lorset.sim.vco_bands/spec/vco_bands/$(CORNER) doc/tuning_$(CORNER).png
+
+# Control logic: lint, synthesis without latches, then its bench
+RTL := $(addprefix rtl/,lorset_ctrl.sv registers.sv sequencer.sv freq_counter.sv band_search.sv lock_monitor.sv)
+logic: deps
+	verilator --lint-only -Wall -Irtl --top-module lorset_ctrl $(RTL)
+	yosys -q -p 'read_slang -I rtl --top lorset_ctrl $(RTL); synth -top lorset_ctrl; select -assert-none t:$$_DLATCH* t:$$dlatch*'
+	signoff sim signoff/lorset.toml logic --corner tt
 
 clean:
 	rm -rf build

@@ -135,13 +135,18 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
 
     if arguments.lock_time:
-        if not Path(arguments.lock_time).is_file():
-            fail(f"{arguments.lock_time}: no such parameter file")
+        sys.path.append(str(ROOT))
+        from lorset.model import Parameters
+        try:
+            Parameters.load(arguments.lock_time)
+        except ValueError as error:
+            fail(f"the model parameters cannot be used: {error}")
         outcome, reported, log = run_cases(work, list(LOCK_CASES), arguments.lock_time)
         times = {entry["case"]: entry["lock_time_us"] for entry in reported if "lock_time_us" in entry}
         for case, mode in LOCK_CASES.items():
             if case not in times:
-                fail(f"the {mode} tail never settled within 5 ps; see {log}")
+                fail(f"the {mode} tail gave no lock time, because its time error never stayed within 5 ps "
+                     f"or its case stopped; see {log}")
         for case, mode in LOCK_CASES.items():
             if not outcome[case]:
                 say(f"case {case} missed a check (listed in {log})")

@@ -279,12 +279,15 @@ async def relock(dut):
 
 @cocotb.test()
 async def handover_offset(dut):
-    """Hand over 5 MHz high: locked must wait while the loop slips."""
+    """Reach the dead zone 5 MHz high late in the hand-over: locked must wait while the loop slips."""
     bench = Bench(dut, seed=13)
     shift = {}
 
-    def offset_at_handover(bench, sample):
-        if sample.state == HANDOVER and not shift:
+    # Move the oscillator 0.5 us before the tracking step, as an unfinished helper lock would leave it
+    def offset_in_handover(bench, sample):
+        if sample.state == HANDOVER and "entered_s" not in shift:
+            shift["entered_s"] = sample.time_s
+        if sample.state == HANDOVER and "time_s" not in shift and sample.time_s >= shift["entered_s"] + 2.5e-6:
             p = bench.parameters
             kvco = p.kvco(sample.vtune_v, sample.controls.tail_mode, sample.controls.band)
             shift["time_s"] = sample.time_s
@@ -292,17 +295,20 @@ async def handover_offset(dut):
             bench.plant.vtune_v = sample.vtune_v + (p.target_hz + 5e6 - sample.frequency_hz) / kvco
             shift["to_hz"] = bench.plant.frequency_hz
 
-    bench.hooks.append(offset_at_handover)
+    bench.hooks.append(offset_in_handover)
     await bench.start()
     locked = await lock(bench, "handover_offset", limit_us=40.0)
-    if bench.checks.check(bool(shift), "handover_offset: the oscillator is moved at the hand-over"):
+    if bench.checks.check("time_s" in shift, "handover_offset: the oscillator is moved in the hand-over"):
         bench.log.info("handover_offset: %.2f MHz moved to %.2f MHz from 6.0 GHz at %.2f us",
                        (shift["from_hz"] - 6e9) / 1e6, (shift["to_hz"] - 6e9) / 1e6, shift["time_s"] * 1e6)
         after = [sample for sample in bench.samples if sample.time_s >= shift["time_s"]]
-        slips = sum(1 for a, b in zip(after, after[1:]) if abs(b.time_error_s - a.time_error_s) > 40e-12)
+        slips = [b.time_s for a, b in zip(after, after[1:]) if abs(b.time_error_s - a.time_error_s) > 40e-12]
         flags = sum(1 for a, b in zip(after, after[1:]) if b.fll_flag and not a.fll_flag)
-        bench.checks.check(slips > 0, f"handover_offset: the loop slips {slips} times after the hand-over")
-        bench.log.info("handover_offset: fll_flag set %d times", flags)
+        if bench.checks.check(bool(slips), f"handover_offset: the loop slips {len(slips)} times after the move"):
+            bench.log.info("handover_offset: last slip at %.2f us, fll_flag set %d times", slips[-1] * 1e6, flags)
+            if locked:
+                bench.checks.check(locked.time_s > slips[-1], f"handover_offset: locked set at "
+                                   f"{locked.time_s * 1e6:.2f} us, after the last slip")
         settled = bench.settled_from(shift["time_s"])
         if locked and settled is not None:
             bench.checks.check(locked.time_s > settled,
