@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Logic bench: cocotb cases around the loop model, and the reset test
+# Logic bench
 import argparse
 import json
 import os
@@ -78,7 +78,7 @@ def run_cases(work, cases, parameters=None):
                  log_file=build / "build.log")
     say(f"running {len(cases)} cases: {' '.join(cases)} (log in {log})")
     try:
-        runner.test(test_module="test_logic", hdl_toplevel="logic_tb", testcase=cases, build_dir=build,
+        runner.test(test_module="logic_cases", hdl_toplevel="logic_tb", testcase=cases, build_dir=build,
                     test_dir=build, results_xml=str(results), log_file=log)
     except (RuntimeError, SystemExit) as error:
         fail(f"the cocotb run stopped ({error}); see {log}")

@@ -11,6 +11,7 @@ import cocotb
 from cocotb.triggers import FallingEdge, Timer
 
 from lorset.model import Controls, Parameters, Plant, read_trim_table
+from settling import settling_time
 
 ROOT = Path(__file__).resolve().parents[2]
 TRIM_TABLE = ROOT / "rtl" / "trim_table.svh"
@@ -247,16 +248,10 @@ class Bench:
 
     def settled_from(self, since_s=0.0):
         """Time from reset after which the time error stays within 5 ps of the zero-charge phase."""
-        settled = None
-        for sample in self.samples:
-            if sample.time_s < since_s:
-                continue
-            inside = sample.controls.ss_en and abs(sample.time_error_s - self.zero_charge_s(sample)) < LOCK_ERROR_S
-            if not inside:
-                settled = None
-            elif settled is None:
-                settled = sample.time_s
-        return settled
+        samples = [sample for sample in self.samples if sample.time_s >= since_s]
+        return settling_time([sample.time_s for sample in samples], [sample.time_error_s for sample in samples],
+                             [self.zero_charge_s(sample) for sample in samples],
+                             [sample.controls.ss_en for sample in samples], LOCK_ERROR_S)
 
     def state_entries(self):
         """(state, time from reset) for each change of state after reset."""
