@@ -119,7 +119,7 @@ The generic netlist holds 169 flip-flops (12 of them on the falling edge of div)
 
 The cocotb bench in `tests/logic/` closes the logic's loops around the loop model (`Plant` in `lorset.model`). Once a reference period, the adapter reads the logic's outputs, steps the model with them, drives pfd_ref, toggles div at the edge times that the model returns and sets fll_flag at the end of the period. The bench top, `logic_tb`, halves pfd_ref into clk_logic as ref_halver does. Every div edge that the logic sees is moved by a seeded random amount within ±25 ps (±60 ps in the long case), to stand in for the synchronisers' uncertainty when div and clk_logic edges coincide, as they do in lock. Each case lists every check that it misses and fails on any.
 
-The lock time is taken from the release of rst_n to the start of the first period after which, with the detector pump on, the model's time error stays within 5 ps of the detector's zero-charge phase at the trim in use, until the end of the run.
+The lock time is taken from the release of rst_n to the start of the first period after which, with the detector pump on, the model's time error stays within 5 ps of the detector's zero-charge phase at the trim in use, until the end of the run. `settling_time` in `tests/logic/settling.py` measures it, and `make test` runs its pytest cases (a decay with a known answer, the sign of the zero-charge phase, a late excursion, open-loop periods and garbled input).
 
 | Case | Stimulus | Checks |
 |---|---|---|
