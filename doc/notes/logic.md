@@ -88,7 +88,7 @@ trim is TRIM_SW or TRIM_CONST, for the mode selected in CTRL, plus a step looked
 
 The monitor runs in the hand-over and tracking steps. It makes counts back to back, and it pulses fll_clear for 2 cycles when the hand-over begins and after every guard action it sees. It ignores fll_flag for 4 cycles after each pulse, because the flag lags the clear through the analog side and the synchroniser. locked is set in the tracking step once the last two counts lie within 2 of 512 and fll_flag has stayed clear for 512 cycles, which is 1024 reference cycles. With the nominal model this happens 17.5 µs after reset.
 
-While locked, a count off by more than 2, or fll_flag, clears locked and sets lost. With auto_relock the calibration starts again at the start step. Without it the loop stays closed in the tracking step, and lock can be declared again by the same rule. To recalibrate, clear enable and set it again.
+While locked, a count off by more than 2, or fll_flag, clears locked and sets lost. With auto_relock the calibration starts again at the start step. Without it the loop stays closed in the tracking step, and lock can be declared again by the same rule. To recalibrate, clear enable and set it again. If the loop never locks after the hand-over, for example with a wrong band in manual mode, the logic waits in the tracking step with locked low, since only a loss of lock triggers auto_relock. Software must then restart it through enable.
 
 ### Restarts and manual mode
 
@@ -155,7 +155,7 @@ The log of every case, with each check passed or missed, is `cocotb/cocotb.log` 
 
 ### Results
 
-From `signoff sim signoff/lorset.toml logic --corner tt`, with the nominal model parameters: failures = 0 and reset_unknowns = 0, in 50.7 CPU seconds for the whole bench. `--lock-time` with the nominal parameters printed 12.34 µs (switched) and 12.37 µs (constant) in 8.6 CPU seconds. The model takes about 0.35 ms of CPU for each reference period.
+From `signoff sim signoff/lorset.toml logic --corner tt`, with the nominal model parameters: failures = 0 and reset_unknowns = 0, in 46.2 CPU seconds for the whole bench. `--lock-time` with the nominal parameters printed 12.34 µs (switched) and 12.37 µs (constant) in 8.6 CPU seconds. The model takes 0.2 to 0.35 ms of CPU for each reference period.
 
 | Case | Simulated | Result |
 |---|---|---|
