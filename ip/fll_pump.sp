@@ -14,24 +14,66 @@ xcp pbias vdd cap_cmim w=15u l=15u $ 0.34 pF holds the source gate while its sou
 cwire_nbias ibias vss 20f $ wire estimate
 cwire_pbias pbias vss 20f $ wire estimate
 
-* 100 uA sink and source
-* Switch the source ends, not the drains. The large drains then stay on vtune
-* and share no charge with it at each turn-on. Keep l short, longer devices
-* kick the bias gates hard enough to lose a fifth of the source current.
-xsink vtune ibias nsink vss sg13_lv_nmos w=2u l=0.25u m=10 $ ten copies of xbias give 100 uA
+* 100 uA sink and source into a shared output node
+* Switch the source ends to start and stop the current, so the large drains
+* share no charge at turn-on. Keep l short, longer devices kick the bias
+* gates hard enough to lose a fifth of the source current.
+xsink out ibias nsink vss sg13_lv_nmos w=2u l=0.25u m=10 $ ten copies of xbias give 100 uA
 xsink_sw nsink sink vss vss sg13_lv_nmos w=4u l=0.13u $ about 15 mV drop at 100 uA
-xsource vtune pbias psource vdd sg13_lv_pmos w=4u l=0.25u m=10 $ ten copies of xpref give 100 uA
+xsource out pbias psource vdd sg13_lv_pmos w=4u l=0.25u m=10 $ ten copies of xpref give 100 uA
 xsource_sw psource source_n vdd vdd sg13_lv_pmos w=8u l=0.13u $ about 20 mV drop at 100 uA
+cwire_out out vss 5f $ wire estimate
+
+* output steering
+* Only the vtune gate sits on vtune. While idle the output node and the
+* PMOS n-wells sit on the dump, which follows vtune, so no junction on vtune
+* is reverse biased against a rail.
+xtune_n out pump vtune vss sg13_lv_nmos w=2u l=0.13u $ 100 uA at low vtune with a small drop, least junction on vtune
+xtune_p out pump_n vtune dump sg13_lv_pmos w=4u l=0.13u $ carries the current at high vtune, n-well on the dump
+xdump_n out pump_n dump vss sg13_lv_nmos w=1u l=0.13u $ holds the idle output, carries leakage only
+xdump_p out pump dump dump sg13_lv_pmos w=1u l=0.13u $ holds the idle output at high vtune
 cwire_vtune vtune vss 5f $ wire estimate
+cwire_dump dump vss 5f $ wire estimate
+
+* dump follower, NMOS input half
+xfn_in fn_mirror vtune fn_tail vss sg13_lv_nmos w=1u l=0.5u $ 0.5 um2 of gate on vtune, offset of a few mV is enough
+xfn_fb dump dump fn_tail vss sg13_lv_nmos w=1u l=0.5u $ matches xfn_in
+xfn_load_in fn_mirror fn_mirror vdd vdd sg13_lv_pmos w=1u l=1u $ mirror load
+xfn_load_fb dump fn_mirror vdd vdd sg13_lv_pmos w=1u l=1u $ mirror load
+xfn_tail fn_tail ibias vss vss sg13_lv_nmos w=0.5u l=0.25u $ about 2.5 uA from the 10 uA reference
+
+* dump follower, PMOS input half
+xfp_in fp_mirror vtune fp_tail vdd sg13_lv_pmos w=2u l=0.5u $ its gate current cancels most of xfn_in
+xfp_fb dump dump fp_tail vdd sg13_lv_pmos w=2u l=0.5u $ matches xfp_in
+xfp_load_in fp_mirror fp_mirror vss vss sg13_lv_nmos w=0.5u l=1u $ mirror load
+xfp_load_fb dump fp_mirror vss vss sg13_lv_nmos w=0.5u l=1u $ mirror load
+xfp_tail fp_tail pbias vdd vdd sg13_lv_pmos w=1u l=0.25u $ about 2.5 uA from the PMOS reference
+xcdump dump vss cap_cmim w=8u l=8u $ 100 fF steadies the follower against the switch kicks
 
 * leading-edge detection
-xfirst first up dn vdd vss sg13g2_or2_1 $ minimum size, one delay-cell load
-xlead_up lead_up dn up vdd vss sg13g2_nor2b_1 $ high while up leads dn
-xlead_dn lead_dn up dn vdd vss sg13g2_nor2b_1 $ high while dn leads up
+xfirst first up dn vdd vss sg13g2_or2_1 $ minimum size, one gate load
+xlead_up lead_up_early dn up vdd vss sg13g2_nor2b_1 $ high while up leads dn
+xlead_dn lead_dn_early up dn vdd vss sg13g2_nor2b_1 $ high while dn leads up
+
+* Delay the lead by a gate delay. The dead zone is the clock path less
+* this one, so the gate delays of the slow and fast corners largely cancel.
+xlead_up_delay lead_up_mid lead_up_early vdd vss sg13g2_dlygate4sd3_1 $ about 0.34 ns at tt
+xlead_up_buffer lead_up lead_up_mid vdd vss sg13g2_buf_1 $ matches the latch in the clock path
+xlead_dn_delay lead_dn_mid lead_dn_early vdd vss sg13g2_dlygate4sd3_1 $ matches xlead_up_delay
+xlead_dn_buffer lead_dn lead_dn_mid vdd vss sg13g2_buf_1 $ matches xlead_up_buffer
 
 * dead-zone delay
-xdz dz_mid first vdd vss sg13g2_dlygate4sd3_1 $ 0.34 ns, the bulk of the 0.42 ns dead zone
-xdz_trim dz_edge dz_mid vdd vss sg13g2_buf_1 $ 50 ps trim, centres the dead zone at tt
+* An rppd resistor into an NMOS gate capacitor. The resistor follows the
+* res corner and the gate charge follows the threshold, which roughly
+* cancel the slow and fast corners of the gates around it. The drive is a
+* latch that stays set until the ramp trips, so every cycle clocks the
+* flops, even when the PFD pulse is shorter than the ramp.
+xdz_drive dz_drive dz_drive dz_sense first vdd vss sg13g2_a21o_1 $ set by first, cleared once dz_sense falls
+xdz_r dz_drive dz_ramp vss rppd w=0.5u l=39u $ about 20 kohm
+xdz_c vss dz_ramp vss vss sg13_lv_nmos w=2u l=1.5u $ about 30 fF once inverted
+xdz_sense dz_sense dz_ramp vdd vss sg13g2_inv_1 $ trips near vdd/2
+xdz_out dz_edge dz_sense vdd vss sg13g2_inv_1 $ restores the edge for the clock pins
+cwire_dz_ramp dz_ramp vss 2f $ wire estimate
 cwire_dz_edge dz_edge vss 3f $ wire estimate
 
 * sample the lead at the dead-zone edge
@@ -44,21 +86,33 @@ xdz_off dz_off dz_en vdd vss sg13g2_inv_1 $ minimum size
 xenable enable_n guard dz_off fll_en vdd vss sg13g2_o21ai_1 $ low when fll_en and (guard or no dead zone)
 
 * delay the pulses past the enable
-xup_delay1 up_d1 up vdd vss sg13g2_dlygate4sd3_1 $ three cells put the pulse 0.27 ns behind the enable at tt
+xup_delay1 up_d1 up vdd vss sg13g2_dlygate4sd3_1 $ five cells put the pulse behind the enable at every corner
 xup_delay2 up_d2 up_d1 vdd vss sg13g2_dlygate4sd3_1 $ as xup_delay1
-xup_delay3 up_late up_d2 vdd vss sg13g2_dlygate4sd3_1 $ as xup_delay1
+xup_delay3 up_d3 up_d2 vdd vss sg13g2_dlygate4sd3_1 $ as xup_delay1
+xup_delay4 up_d4 up_d3 vdd vss sg13g2_dlygate4sd3_1 $ as xup_delay1
+xup_delay5 up_late up_d4 vdd vss sg13g2_dlygate4sd3_1 $ as xup_delay1
 xdn_delay1 dn_d1 dn vdd vss sg13g2_dlygate4sd3_1 $ matches the up chain
 xdn_delay2 dn_d2 dn_d1 vdd vss sg13g2_dlygate4sd3_1 $ matches the up chain
-xdn_delay3 dn_late dn_d2 vdd vss sg13g2_dlygate4sd3_1 $ matches the up chain
+xdn_delay3 dn_d3 dn_d2 vdd vss sg13g2_dlygate4sd3_1 $ matches the up chain
+xdn_delay4 dn_d4 dn_d3 vdd vss sg13g2_dlygate4sd3_1 $ matches the up chain
+xdn_delay5 dn_late dn_d4 vdd vss sg13g2_dlygate4sd3_1 $ matches the up chain
 
 * switch drive
 xsource_drive source_n enable_n up_late vdd vss sg13g2_nand2b_1 $ low while up_late and enabled
 xsink_drive sink enable_n dn_late vdd vss sg13g2_nor2b_1 $ high while dn_late and enabled
+xactive active up_late dn_late vdd vss sg13g2_or2_1 $ minimum size
+
+* Close the vtune gate one delay cell ahead of the current, so the start of
+* the pulse is not lost into the dump while the steering settles.
+xsteer steer up_d4 up_late dn_d4 dn_late vdd vss sg13g2_or4_1 $ covers the pulse and one cell before it
+xpump_drive pump enable_n steer vdd vss sg13g2_nor2b_1 $ high while either pulse is enabled
+xpump_inv pump_n pump vdd vss sg13g2_inv_1 $ minimum size, two steering gates
 cwire_source source_n vss 3f $ wire estimate
 cwire_sink sink vss 3f $ wire estimate
+cwire_pump pump vss 3f $ wire estimate
+cwire_pump_n pump_n vss 3f $ wire estimate
 
 * sticky guard flag
-xactive active up_late dn_late vdd vss sg13g2_or2_1 $ minimum size
 xflag_clock flag_clock active guard fll_en dz_en vdd vss sg13g2_and4_1 $ edges only on guard action in guard mode
 xclear_n clear_n fll_clear vdd vss sg13g2_inv_1 $ minimum size
 xflag fll_flag flag_n flag_clock vdd clear_n vdd vss sg13g2_dfrbp_1 $ smallest flop, drives one logic input
