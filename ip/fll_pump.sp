@@ -29,25 +29,38 @@ cwire_out out vss 5f $ wire estimate
 * PMOS n-wells sit on the dump, which follows vtune, so no junction on vtune
 * is reverse biased against a rail.
 xtune_n out pump vtune vss sg13_lv_nmos w=2u l=0.13u $ 100 uA at low vtune with a small drop, least junction on vtune
-xtune_p out pump_n vtune dump sg13_lv_pmos w=4u l=0.13u $ carries the current at high vtune, n-well on the dump
+xtune_p out pump_n vtune dump sg13_lv_pmos w=2u l=0.13u $ 88 uA at 0.84 V and ss, narrow because its junction leaks with the follower offset
 xdump_n out pump_n dump vss sg13_lv_nmos w=1u l=0.13u $ holds the idle output, carries leakage only
 xdump_p out pump dump dump sg13_lv_pmos w=1u l=0.13u $ holds the idle output at high vtune
 cwire_vtune vtune vss 5f $ wire estimate
 cwire_dump dump vss 5f $ wire estimate
 
+* dump follower cascode biases
+xcasc_p_diode vcp vcp vdd vdd sg13_lv_pmos w=0.5u l=2u $ long, so vcp sits a saturation voltage below the cascode gate need
+xcasc_p_sink vcp ibias vss vss sg13_lv_nmos w=0.5u l=0.5u $ about 1.2 uA
+xcasc_n_diode vcn vcn vss vss sg13_lv_nmos w=0.5u l=2u $ long, as xcasc_p_diode
+xcasc_n_source vcn pbias vdd vdd sg13_lv_pmos w=1u l=0.5u $ about 1.2 uA
+
 * dump follower, NMOS input half
-xfn_in fn_mirror vtune fn_tail vss sg13_lv_nmos w=1u l=0.5u $ 0.5 um2 of gate on vtune, offset of a few mV is enough
-xfn_fb dump dump fn_tail vss sg13_lv_nmos w=1u l=0.5u $ matches xfn_in
-xfn_load_in fn_mirror fn_mirror vdd vdd sg13_lv_pmos w=1u l=1u $ mirror load
-xfn_load_fb dump fn_mirror vdd vdd sg13_lv_pmos w=1u l=1u $ mirror load
-xfn_tail fn_tail ibias vss vss sg13_lv_nmos w=0.5u l=0.25u $ about 2.5 uA from the 10 uA reference
+* Cascode the mirrors. Without them the output-side mirror device sees a
+* drain voltage that moves with vtune, and the dump trails vtune by up to
+* 18 mV at 0.84 V, which forward biases the drain of xtune_p.
+xfn_in fn_mirror vtune fn_tail vss sg13_lv_nmos w=1u l=1u $ 1 um2 of gate on vtune, long against drain-induced offset
+xfn_fb dump dump fn_tail vss sg13_lv_nmos w=1u l=1u $ matches xfn_in
+xfn_load_in fn_load_in fn_mirror vdd vdd sg13_lv_pmos w=2u l=1u $ weak inversion, low saturation voltage
+xfn_casc_in fn_mirror vcp fn_load_in vdd sg13_lv_pmos w=2u l=0.5u $ holds the mirror drains equal
+xfn_load_fb fn_load_fb fn_mirror vdd vdd sg13_lv_pmos w=2u l=1u $ matches xfn_load_in
+xfn_casc_fb dump vcp fn_load_fb vdd sg13_lv_pmos w=2u l=0.5u $ matches xfn_casc_in
+xfn_tail fn_tail ibias vss vss sg13_lv_nmos w=0.5u l=0.5u $ about 1.2 uA from the 10 uA reference
 
 * dump follower, PMOS input half
-xfp_in fp_mirror vtune fp_tail vdd sg13_lv_pmos w=2u l=0.5u $ its gate current cancels most of xfn_in
-xfp_fb dump dump fp_tail vdd sg13_lv_pmos w=2u l=0.5u $ matches xfp_in
-xfp_load_in fp_mirror fp_mirror vss vss sg13_lv_nmos w=0.5u l=1u $ mirror load
-xfp_load_fb dump fp_mirror vss vss sg13_lv_nmos w=0.5u l=1u $ mirror load
-xfp_tail fp_tail pbias vdd vdd sg13_lv_pmos w=1u l=0.25u $ about 2.5 uA from the PMOS reference
+xfp_in fp_mirror vtune fp_tail vdd sg13_lv_pmos w=2u l=1u $ its gate current cancels most of xfn_in
+xfp_fb dump dump fp_tail vdd sg13_lv_pmos w=2u l=1u $ matches xfp_in
+xfp_load_in fp_load_in fp_mirror vss vss sg13_lv_nmos w=1u l=1u $ weak inversion, low saturation voltage
+xfp_casc_in fp_mirror vcn fp_load_in vss sg13_lv_nmos w=1u l=0.5u $ holds the mirror drains equal
+xfp_load_fb fp_load_fb fp_mirror vss vss sg13_lv_nmos w=1u l=1u $ matches xfp_load_in
+xfp_casc_fb dump vcn fp_load_fb vss sg13_lv_nmos w=1u l=0.5u $ matches xfp_casc_in
+xfp_tail fp_tail pbias vdd vdd sg13_lv_pmos w=1u l=0.5u $ about 1.2 uA from the PMOS reference
 xcdump dump vss cap_cmim w=8u l=8u $ 100 fF steadies the follower against the switch kicks
 
 * leading-edge detection

@@ -12,9 +12,9 @@ xc1d nz vss cap_cmim w=67u l=67u $ C1 unit
 xc2 vtune vss cap_cmim w=23u l=23u $ 0.8 pF puts the pole at 4 fc
 
 * preset switch
-xmn vtune preset_en vpreset vss sg13_lv_nmos w=2u l=0.5u $ long channel keeps off leakage on vtune low
-xmp vtune preset_b vpreset vdd sg13_lv_pmos w=2u l=0.5u $ passes 0.6 V with the NMOS at low on-resistance
-xmi preset_b preset_en vss vss sg13_lv_nmos w=0.5u l=0.13u $ minimum inverter for the switch's complement
-xmj preset_b preset_en vdd vdd sg13_lv_pmos w=1u l=0.13u $ minimum inverter, PMOS twice the NMOS
+* NMOS only, so no n-well junction sits on vtune. With its gate at vss and
+* both ends at 0.36 V or more it is far below threshold, and its off current
+* is the drain junction alone.
+xmn vtune preset_en vpreset vss sg13_lv_nmos w=2u l=0.13u $ settles as fast as the first cut's pair, the ladder dominates
 cw1 vtune vss 5f $ wire estimate
 .ends loop_filter
