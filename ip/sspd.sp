@@ -8,8 +8,11 @@ xmbmir pbias ibias vss vss sg13_lv_nmos w=1u l=1u m=40 $ returns 10 uA to the PM
 xmpbias pbias pbias vdd vdd sg13_lv_pmos w=4u l=2u m=4 $ 2.5 uA a unit, long for matching
 
 * sampler common mode
-xmpcm vcm pbias vdd vdd sg13_lv_pmos w=4u l=2u m=2 $ 5 uA into the common-mode resistor
-xrcm vcm vss vss rppd w=0.5u l=42u $ 22 kohm, sets vcm near 0.15 V
+* The switches pump charge into vcm every cycle. A stiff vcm keeps the shift
+* this causes to a few mV and settles it within a few ns, where 22 kohm let
+* it drift by 12 mV with a 20 ns time constant after every start.
+xmpcm vcm pbias vdd vdd sg13_lv_pmos w=20u l=1u $ about 25 uA, the gate area of the first cut on the pbias line
+xrcm vcm vss vss rppd w=0.5u l=11.5u $ 6 kohm, sets vcm near 0.15 V
 xccm vcm vss cap_cmim w=14u l=14u $ 0.3 pF holds vcm against switch kicks
 
 * tank coupling and input bias
