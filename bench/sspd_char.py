@@ -13,36 +13,52 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from lorset import detector, timing, waveform  # noqa: E402
+from lorset import detector, loads, timing, waveform  # noqa: E402
 
 REFERENCE_PERIOD = 5e-9
 TANK_HZ = 6.0e9
+TANK_PERIOD = 1 / TANK_HZ
 
 # The source peak is set above 0.35 V a side because the 100 ohm source and
 # the tank load drop part of it.  The bench reads what reaches the tank and
 # scales the gains to 0.7 V differential peak.
 TANK_SOURCE_PEAK = 0.41
+TANK_SOURCE_R = 100.0
+TANK_SOURCE_C = 130e-15
+TANK_LOAD_C = 40e-15
 NOMINAL_TANK_PEAK = 0.7
-REFERENCE_SWING = 0.8
-REFERENCE_MEAN = 0.6
-REFERENCE_EDGE = 25e-12
-FIRST_EDGE = 1e-9
+LOAD_PEAK = 0.4
+REFERENCE = "pulse(0.2 1.0 0.2n 25p 25p 2.475n 5n)"
+FIRST_FALL = 2.7e-9
 VTUNE = 0.6
-MAX_STEP = "3p"
+MAX_STEP = "3.3p"
 CONTROL_EDGE = 50e-12
+HOLD_START = 0.15
 
-# The tank phase is steered cycle by cycle, so the time error walks 1 ps a
-# cycle through the main sweep.  The trim codes get their own shorter sweeps
-# around the zero found there.  A trim change kicks the shared bias line, so
-# each segment starts with settling cycles that are not measured.
+# The reference buffer's input coupling takes about 25 cycles to settle and
+# moves the sampling instant by tens of ps meanwhile, so a short run of the
+# buffer alone, with a coarse step, finds its settled input bias first and
+# every detector run starts from it. The sampling instant is then the same
+# in every cycle, and the tank phase of each cycle can be set from it.
+SETTLE_STOP = 150e-9
+SETTLE_STEP = "10p"
+
+# The time error walks through the zero at mid trim, and the trim ends are
+# read at three points around the zero found there. The detector's charge
+# settles over about three cycles from the operating point, and a trim
+# change kicks the shared bias line, whose ringing lasts about a cycle. The
+# walk starts well away from the zero, so one unmeasured cycle serves it;
+# the trim run gives its first code four and its second two.
 MID_TRIM = 8
-SETTLE_CYCLES = 3
-SWEEP_PS = 25
-TRIM_SWEEP_PS = 4
 TRIM_CODES = (0, 15)
-OFF_CYCLES = 3
-WALK = 1e-12
-FIT_WINDOW = 5e-12
+SETTLE_CYCLES = 1
+TRIM_SETTLE_CYCLES = (4, 2)
+WALK = (-2e-12, 23e-12, 4e-12)
+TRIM_POINTS = (-3e-12, 0.0, 3e-12)
+FIT_WINDOW = 6e-12
+LOAD_STOP = 3e-9
+LOAD_WINDOW = (1e-9, 3e-9)
+OFFSET_VTUNES = (0.3, 0.6, 0.9)
 
 
 def log(message):
@@ -51,27 +67,16 @@ def log(message):
 
 def environment():
     try:
-        return {key: os.environ[f"SIGNOFF_{key.upper()}"]
-                for key in ("header", "netlist", "dir", "corner")}
+        env = {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ("header", "netlist", "dir", "corner")}
     except KeyError as error:
         sys.exit(f"sspd_char: {error.args[0]} is not set")
+    Path(env["dir"]).mkdir(parents=True, exist_ok=True)
+    return env
 
 
 def falling_edge(cycle):
     """Time of the reference falling edge that starts sampling cycle `cycle`."""
-    return FIRST_EDGE + REFERENCE_PERIOD / 2 + cycle * REFERENCE_PERIOD
-
-
-def reference_points(cycles):
-    """PWL of a square reference that rests at its mean level until FIRST_EDGE."""
-    high = REFERENCE_MEAN + REFERENCE_SWING / 2
-    low = REFERENCE_MEAN - REFERENCE_SWING / 2
-    points = [(0.0, REFERENCE_MEAN), (FIRST_EDGE, REFERENCE_MEAN), (FIRST_EDGE + REFERENCE_EDGE, high)]
-    for cycle in range(cycles + 1):
-        fall = falling_edge(cycle)
-        points += [(fall, high), (fall + REFERENCE_EDGE, low),
-                   (fall + REFERENCE_PERIOD / 2, low), (fall + REFERENCE_PERIOD / 2 + REFERENCE_EDGE, high)]
-    return points
+    return FIRST_FALL + cycle * REFERENCE_PERIOD
 
 
 def level_points(levels):
@@ -94,39 +99,86 @@ def control_source(name, node, levels):
     return f"{name} {node} 0 pwl({body})"
 
 
-def deck(env, name, cycles, phase, trims, enables):
+def run_ngspice(env, name, lines):
+    folder = Path(env["dir"])
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    log(f"running {path.name}")
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        sys.exit(f"sspd_char: ngspice failed on {path.name}, see {name}.log")
+    cpu = os.times()
+    log(f"{path.name} done, ngspice CPU so far {cpu.children_user + cpu.children_system:.0f} s")
+    return folder
+
+
+def header(env, title):
+    return [title, f".include {env['header']}", f".include {env['netlist']}", ".options method=trap", ""]
+
+
+def reference_lines():
+    return [
+        "* reference from 50 ohm, sampling on its falling edge",
+        f"vrefsource ref_source 0 {REFERENCE}",
+        "rref ref_source ref 50",
+        "xref ref sample pulse pfd_ref vdd_ref 0 ref_buffer",
+        "",
+        "* pfd_ref load, two flip-flop clock pins and wire",
+        "cpfdload pfd_ref 0 11f",
+    ]
+
+
+def settle(env):
+    """Return the settled input bias of the reference buffer and its sampling delay."""
+    data = Path(env["dir"]) / "settle.data"
+    lines = header(env, "Detector and pump characterisation, reference settling") + [
+        "vref vdd_ref 0 {vdd}",
+        *reference_lines(),
+        "csampleload sample 0 35f",
+        "cpulseload pulse 0 5f",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 1p {SETTLE_STOP * 1e9:.1f}n 0 {SETTLE_STEP}",
+        f"wrdata {data} v(xref.in) v(sample) v(vdd_ref)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    run_ngspice(env, "settle", lines)
+    trace = waveform.read_wrdata(data, ["v(xref.in)", "v(sample)", "v(vdd_ref)"])
+    vdd = float(np.median(trace["v(vdd_ref)"]))
+    falls = waveform.crossings(trace["time"], trace["v(sample)"], vdd / 2, "falling")
+    steps = np.diff(falls[-6:]) - REFERENCE_PERIOD
+    if np.abs(steps).max() > 0.2e-12:
+        sys.exit("sspd_char: the reference buffer has not settled within the settling run")
+    delay = float((falls[-1] - FIRST_FALL) % REFERENCE_PERIOD)
+    return float(np.interp(SETTLE_STOP, trace["time"], trace["v(xref.in)"])), delay
+
+
+def deck(env, name, cycles, phase, trims, enables, settled):
     """Write one transient deck and return its path and its wrdata file."""
     folder = Path(env["dir"])
     data = folder / f"{name}.data"
     stop = falling_edge(cycles) + 0.8e-9
-    lines = [
-        f"Detector and pump characterisation, {name}",
-        f".include {env['header']}",
-        f".include {env['netlist']}",
-        ".options method=trap",
-        "",
+    lines = header(env, f"Detector and pump characterisation, {name}") + [
         "* supplies, one for each block so their power is read apart",
         "vsspd vdd_sspd 0 {vdd}",
         "vref vdd_ref 0 {vdd}",
         "vtankcm tank_cm 0 {vdd}",
         "ibias vdd_sspd ibias 10u",
         "",
-        "* reference from 50 ohm, sampling on its falling edge",
-        f"vrefsource ref_source 0 {pwl(reference_points(cycles))}",
-        "rref ref_source ref 50",
-        "xref ref sample pulse pfd_ref vdd_ref 0 ref_buffer",
-        "",
-        "* pfd_ref load, two flip-flop clock pins and wire",
-        "cpfdload pfd_ref 0 11f",
+        *reference_lines(),
         "",
         "* tank from 100 ohm with 130 fF a side",
         f"vphase phase 0 {pwl(phase)}",
         f"btankp tank_p_source tank_cm v = {TANK_SOURCE_PEAK} * sin({2 * math.pi * TANK_HZ:.9e} * time + v(phase))",
         f"btankn tank_n_source tank_cm v = {-TANK_SOURCE_PEAK} * sin({2 * math.pi * TANK_HZ:.9e} * time + v(phase))",
-        "rtankp tank_p_source tank_p 100",
-        "rtankn tank_n_source tank_n 100",
-        "ctankp tank_p 0 130f",
-        "ctankn tank_n 0 130f",
+        f"rtankp tank_p_source tank_p {TANK_SOURCE_R:g}",
+        f"rtankn tank_n_source tank_n {TANK_SOURCE_R:g}",
+        f"ctankp tank_p 0 {TANK_SOURCE_C * 1e15:g}f",
+        f"ctankn tank_n 0 {TANK_SOURCE_C * 1e15:g}f",
         "",
         "* detector and pump into a held vtune",
         "xdet tank_p tank_n sample pulse trim3 trim2 trim1 trim0 ss_en ibias vtune vdd_sspd 0 sspd",
@@ -137,6 +189,8 @@ def deck(env, name, cycles, phase, trims, enables):
     lines += [
         control_source("vssen", "ss_en", enables),
         "",
+        "* start from the settled reference buffer, hold capacitors at the sampler bias",
+        f".ic v(xref.in)={settled:.6f} v(xdet.hold_p)={HOLD_START} v(xdet.hold_n)={HOLD_START}",
         f".tran 1p {stop:.6e} 0 {MAX_STEP}",
         ".control",
         "set wr_singlescale",
@@ -162,11 +216,10 @@ def deck(env, name, cycles, phase, trims, enables):
     return path, data
 
 
-def simulate(env, name, **settings):
-    path, data = deck(env, name, **settings)
+def simulate(env, name, settled, **settings):
+    path, data = deck(env, name, settled=settled, **settings)
     log(f"running {path.name}")
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent,
-                            capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
     (path.parent / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not data.is_file():
         sys.exit(f"sspd_char: ngspice failed on {path.name}, see {name}.log")
@@ -195,7 +248,7 @@ class Record:
 
         # Skip edges from the operating point before the reference starts
         falls = waveform.crossings(self.t, trace["sampleclk"], half, "falling")
-        self.sample_falls = falls[falls > FIRST_EDGE + REFERENCE_PERIOD / 4]
+        self.sample_falls = falls[falls > FIRST_FALL - REFERENCE_PERIOD / 4]
         self.sample_rises = waveform.crossings(self.t, trace["sampleclk"], half, "rising")
         self.tank_rising = waveform.crossings(self.t, trace["tankdiff"], 0.0, "rising")
 
@@ -224,63 +277,53 @@ class Record:
         return waveform.crossings(self.t, self.trace[name], self.vdd / 2, direction)
 
 
-def calibrate(env):
-    """Time error and sampling delay of cycle 2 with the tank phase held at zero."""
-    record = Record(simulate(env, "phase", cycles=3, phase=[(0.0, 0.0), (FIRST_EDGE, 0.0)], trims=[MID_TRIM] * 4,
-                             enables=[1] * 4))
-    instant = record.instants([2])
-    return record.errors(instant)[0], instant[0] - falling_edge(2)
+def zero_phase_error(delay):
+    """Time error that the tank phase gives at zero, from the sampling delay.
+
+    The 100 ohm source and the tank capacitance delay the tank behind its
+    source by their own phase shift, which sets where the crossing falls.
+    """
+    omega = 2 * math.pi * TANK_HZ
+    lag = math.atan(omega * TANK_SOURCE_R * (TANK_SOURCE_C + TANK_LOAD_C)) / omega
+    error = (FIRST_FALL + delay - lag) % TANK_PERIOD
+    return error - TANK_PERIOD if error > TANK_PERIOD / 2 else error
 
 
-def steer(targets, offsets, delay):
+def steer(targets, offset, delay):
     """Phase PWL that puts each cycle's sampling instant at its target time error.
 
-    offsets[k] is the time error that cycle k would have with the tank phase at
-    zero; the last one stands for any later cycle.
+    offset is the time error that any cycle has with the tank phase at zero.
     """
-    points = []
-    for cycle, target in enumerate(targets):
-        offset = offsets[min(cycle, len(offsets) - 1)]
-        points.append((falling_edge(cycle) + delay, 2 * math.pi * TANK_HZ * (target - offset)))
-    return points
+    return [(falling_edge(cycle) + delay, 2 * math.pi * TANK_HZ * (target - offset))
+            for cycle, target in enumerate(targets)]
 
 
 def plan(segments):
-    """Per-cycle targets, codes and enables for segments of (code, enable, first, cycles, settle, walk).
+    """Per-cycle targets, codes and enables for segments of (code, enable, errors, settle).
 
-    Each segment starts with `settle` unmeasured cycles, walking towards its
-    first error.  Returns the lists and the measured cycles of each segment.
+    Each segment starts with `settle` unmeasured cycles at its first error.
+    Returns the lists and the measured cycles of each segment.
     """
     targets, codes, enables, measured = [], [], [], []
-    for code, enable, first, cycles, settle, walk in segments:
+    for code, enable, errors, settle_cycles in segments:
         start = len(targets)
-        for k in range(-settle, cycles):
-            targets.append(first + k * walk)
+        for target in [errors[0]] * settle_cycles + list(errors):
+            targets.append(target)
             codes.append(code)
             enables.append(enable)
-        measured.append(np.arange(start + settle, start + settle + cycles))
+        measured.append(np.arange(start + settle_cycles, start + settle_cycles + len(errors)))
     targets.append(targets[-1])
     codes.append(codes[-1])
     enables.append(enables[-1])
     return targets, codes, enables, measured
 
 
-def run(env, name, segments, offsets, delay):
-    """Simulate the segments; return the record, the measured instants and the learnt offsets.
-
-    The reference buffer's input bias settles over the first twenty or so
-    cycles and moves the sampling instant by a few ps.  The offsets learnt
-    here, cycle by cycle, let a later run land on its targets in spite of it.
-    """
+def run(env, name, segments, offset, delay, settled):
+    """Simulate the segments; return the record and the measured instants of each segment."""
     targets, codes, enables, measured = plan(segments)
-    record = Record(simulate(env, name, cycles=len(targets) - 1,
-                             phase=steer(targets, offsets, delay), trims=codes, enables=enables))
-    count = min(len(targets), record.sample_falls.size)
-    errors = record.errors(record.instants(np.arange(count)))
-    used = np.array([offsets[min(k, len(offsets) - 1)] for k in range(count)])
-    period = 1 / TANK_HZ
-    learnt = used + (errors - np.array(targets[:count]) + period / 2) % period - period / 2
-    return record, [record.instants(cycles) for cycles in measured], list(learnt)
+    record = Record(simulate(env, name, settled, cycles=len(targets) - 1,
+                             phase=steer(targets, offset, delay), trims=codes, enables=enables))
+    return record, [record.instants(cycles) for cycles in measured]
 
 
 def clock_figures(record, instants):
@@ -312,6 +355,67 @@ def clock_figures(record, instants):
     }
 
 
+def static_figures(env):
+    """Tank load in each sampler phase and the pump offset current, from short runs of the detector alone.
+
+    The loads come from an ideal 6.0 GHz drive with sample held high (track)
+    and low (hold). The offset is the pump current into vtune with the pulse
+    on, the tank at rest and the samplers tracking it, so the held voltage
+    is zero.
+    """
+    folder = Path(env["dir"])
+    lines = header(env, "Detector and pump characterisation, loads and offset") + [
+        ".param sample_level=1 pulse_level=1 tank_peak=0",
+        "vsupply vdd 0 {vdd}",
+        "ibias vdd ibias 10u",
+        "vtank_p tank_p 0 sin({vdd} {tank_peak} 6g 0 0 90)",
+        "vtank_n tank_n 0 sin({vdd} {tank_peak} 6g 0 0 270)",
+        "vsample sample 0 {sample_level*vdd}",
+        "vpulse pulse 0 {pulse_level*vdd}",
+        "vss_en ss_en 0 {vdd}",
+        "vtrim3 trim3 0 {vdd}",
+        "vtrim2 trim2 0 0",
+        "vtrim1 trim1 0 0",
+        "vtrim0 trim0 0 0",
+        f"vtune vtune 0 {VTUNE}",
+        "xdet tank_p tank_n sample pulse trim3 trim2 trim1 trim0 ss_en ibias vtune vdd 0 sspd",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"dc vtune {OFFSET_VTUNES[0]} {OFFSET_VTUNES[-1] + 1e-6} {OFFSET_VTUNES[1] - OFFSET_VTUNES[0]}",
+        "wrdata offset.data i(vtune)",
+        "alterparam pulse_level = 0",
+        f"alterparam tank_peak = {LOAD_PEAK}",
+    ]
+    for level, label in ((1, "track"), (0, "hold")):
+        lines += [
+            f"alterparam sample_level = {level}",
+            "reset",
+            f"tran 1p {LOAD_STOP * 1e9:.2f}n 0 {MAX_STEP}",
+            f"wrdata load_{label}.data v(tank_p) i(vtank_p) v(tank_n) i(vtank_n)",
+        ]
+    lines += ["quit", ".endc", ".end"]
+    run_ngspice(env, "static", lines)
+
+    figures = {}
+    sweep = waveform.read_wrdata(folder / "offset.data", ["i(vtune)"])
+    for vtune in OFFSET_VTUNES:
+        hit = np.flatnonzero(np.abs(sweep["time"] - vtune) < 1e-4)
+        if hit.size != 1:
+            sys.exit(f"sspd_char: the offset sweep has no point at vtune {vtune} V")
+        # The pump's output into vtune leaves through the source that holds it
+        figures[f"offset_na_v{vtune:.1f}".replace(".", "p")] = float(sweep["i(vtune)"][hit[0]]) * 1e9
+    for label in ("track", "hold"):
+        trace = waveform.read_wrdata(folder / f"load_{label}.data",
+                                     ["v(tank_p)", "i(vtank_p)", "v(tank_n)", "i(vtank_n)"])
+        for side in ("p", "n"):
+            conductance, capacitance = loads.admittance(
+                trace["time"], trace[f"v(tank_{side})"], -trace[f"i(vtank_{side})"], TANK_HZ, *LOAD_WINDOW)
+            figures[f"load_{label}_{side}_ff"] = capacitance * 1e15
+            figures[f"load_{label}_{side}_us"] = conductance * 1e6
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--vtune", type=float, default=VTUNE, help="held vtune, V")
@@ -319,16 +423,15 @@ def main():
     options = parser.parse_args()
     env = environment()
     env["vtune"] = options.vtune
-    Path(env["dir"]).mkdir(parents=True, exist_ok=True)
     started = time.time()
-    error_at_zero, delay = calibrate(env)
+    settled, delay = settle(env)
+    offset = zero_phase_error(delay)
+    log(f"reference buffer settles at {settled:.4f} V, sampling {delay * 1e12:.1f} ps after the reference, "
+        f"time error {offset * 1e12:.1f} ps at zero tank phase")
 
-    # Sweep at mid trim, then turn the pump off
-    sweep_cycles = int(round(2 * SWEEP_PS * 1e-12 / WALK)) + 1
-    record, (instants, off), offsets = run(env, "sweep", [
-        (MID_TRIM, 1, -SWEEP_PS * 1e-12, sweep_cycles, SETTLE_CYCLES, WALK),
-        (MID_TRIM, 0, (SWEEP_PS + 1) * 1e-12, OFF_CYCLES, SETTLE_CYCLES, 0.0),
-    ], [error_at_zero], delay)
+    # Walk through the zero at mid trim
+    walk = np.arange(*WALK)
+    record, (instants,) = run(env, "sweep", [(MID_TRIM, 1, walk, SETTLE_CYCLES)], offset, delay, settled)
     errors = record.errors(instants)
     charges = record.charges(instants)
     for error, charge in zip(errors, charges):
@@ -349,7 +452,7 @@ def main():
     else:
         log("no hold nodes in this netlist, offset_ps left out")
 
-    # Read the clocks and the supplies over the sweep
+    # Read the clocks and the supplies over the walk
     figures.update(clock_figures(record, instants))
     window = (instants[0], instants[-1])
     power_sspd = timing.average_power(record.t, record.trace["isspd"], record.vdd, *window)
@@ -358,19 +461,12 @@ def main():
     figures["power_ref_buffer_mw"] = power_ref * 1e3
     figures["power_mw"] = (power_sspd + power_ref) * 1e3
 
-    # Look for charge with the pump off; the error stands still here, because
-    # a walking error moves the dump node, which reaches vtune through the
-    # capacitance of the open switch
-    off_charges = record.charges(off)
-    figures["off_charge_fc"] = float(np.max(np.abs(off_charges))) * 1e15
-    figures["off_current_na"] = float(np.mean(off_charges)) / REFERENCE_PERIOD * 1e9
-
-    # Sweep the trim ends around the zero
+    # Read the trim ends around the zero, then the loads and the offset
     if not options.zero_only:
-        trim_cycles = int(round(2 * TRIM_SWEEP_PS * 1e-12 / WALK)) + 1
-        first = zero - TRIM_SWEEP_PS * 1e-12
-        trim_record, trim_instants, _ = run(env, "trims", [
-            (code, 1, first, trim_cycles, SETTLE_CYCLES, WALK) for code in TRIM_CODES], offsets, delay)
+        points = zero + np.array(TRIM_POINTS)
+        trim_record, trim_instants = run(env, "trims", [(code, 1, points, cycles) for code, cycles
+                                                           in zip(TRIM_CODES, TRIM_SETTLE_CYCLES)],
+                                         offset, delay, settled)
         trim_peak = trim_record.tank_peak(trim_instants[0])
         for code, cycles in zip(TRIM_CODES, trim_instants):
             trim_errors = trim_record.errors(cycles)
@@ -380,6 +476,7 @@ def main():
             trim_zero, trim_slope = detector.zero_and_slope(trim_errors, trim_charges, window=FIT_WINDOW)
             figures[f"gain_trim{code}_fc_per_ps"] = trim_slope * 1e-12 / 1e-15 * NOMINAL_TANK_PEAK / trim_peak
             figures[f"zero_trim{code}_ps"] = trim_zero * 1e12
+        figures.update(static_figures(env))
 
     for name, value in figures.items():
         print(f"{name} = {float(value):.6g}")

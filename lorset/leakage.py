@@ -98,28 +98,48 @@ def devices_on_net(text, subcircuit, port):
 
 
 def operating_vectors(instance, devices):
-    """ngspice vector names of the terminal currents of devices found below instance."""
+    """ngspice vectors that static_current needs for the devices found below instance.
+
+    These are the static terminal currents of each terminal on the net and,
+    for a drain or source, the model's orientation flag.
+    """
     names = []
     for path, _, terminals in devices:
+        base = f"@n.{instance}.{path}"
         for terminal in terminals:
-            names.append(f"@n.{instance}.{path}[i{terminal}e]")
-    return names
+            names.append(f"{base}[i{terminal}e]")
+        if {"d", "s"} & set(terminals):
+            names.append(f"{base}[sdint]")
+            names += [f"{base}[i{other}e]" for other in "ds" if other not in terminals]
+    return list(dict.fromkeys(names))
 
 
 def static_current(traces, instance, devices):
     """Sum, sample by sample, the static current flowing from the net into the devices.
 
-    traces maps the names of operating_vectors to equal-length arrays.
+    traces maps the names of operating_vectors to equal-length arrays. The
+    model reports its currents for its own drain and source, which swap
+    with the netlist's whenever the device conducts backwards (sdint of -1),
+    and a PMOS reports them with the sign turned over.
     """
+    def trace(name):
+        if name not in traces:
+            raise ValueError(f"no trace {name!r}")
+        return series(traces[name], name, 1)
+
     total = None
     for path, sign, terminals in devices:
+        base = f"@n.{instance}.{path}"
         for terminal in terminals:
-            name = f"@n.{instance}.{path}[i{terminal}e]"
-            if name not in traces:
-                raise ValueError(f"no trace {name!r}")
-            values = sign * series(traces[name], name, 1)
+            if terminal in "ds":
+                other = "s" if terminal == "d" else "d"
+                forward = trace(f"{base}[sdint]") > 0
+                values = np.where(forward, trace(f"{base}[i{terminal}e]"), trace(f"{base}[i{other}e]"))
+            else:
+                values = trace(f"{base}[i{terminal}e]")
+            values = sign * values
             if total is not None and values.size != total.size:
-                raise ValueError(f"trace {name!r} has {values.size} samples, not {total.size}")
+                raise ValueError(f"traces of {base} have {values.size} samples, not {total.size}")
             total = values if total is None else total + values
     if total is None:
         raise ValueError(f"no device of {instance!r} sits on the net")

@@ -43,8 +43,19 @@ def test_a_device_with_two_terminals_on_the_net_lists_both():
 def test_vector_names_follow_the_instance_path():
     found = devices_on_net(NETLIST, "block", "vtune")
     names = operating_vectors("xsspd", found)
-    assert names[0] == "@n.xsspd.xsw.nsg13_lv_nmos[ise]"
-    assert names[2] == "@n.xsspd.xbuf.xn.nsg13_lv_nmos[ige]"
+    assert names[:3] == ["@n.xsspd.xsw.nsg13_lv_nmos[ise]", "@n.xsspd.xsw.nsg13_lv_nmos[sdint]",
+                         "@n.xsspd.xsw.nsg13_lv_nmos[ide]"]
+    assert "@n.xsspd.xbuf.xn.nsg13_lv_nmos[ige]" in names
+    assert "@n.xsspd.xbuf.xn.nsg13_lv_nmos[sdint]" not in names
+
+
+def test_a_device_conducting_backwards_reports_its_source_as_drain():
+    devices = [("xp.nsg13_lv_pmos", -1, ("s",))]
+    base = "@n.x.xp.nsg13_lv_pmos"
+    traces = {f"{base}[sdint]": np.array([1.0, -1.0]),
+              f"{base}[ise]": np.array([2 * PA, 9 * PA]),
+              f"{base}[ide]": np.array([9 * PA, 5 * PA])}
+    assert static_current(traces, "x", devices) == pytest.approx(np.array([-2 * PA, -5 * PA]))
 
 
 def test_pmos_currents_change_sign_and_nmos_currents_do_not():
