@@ -40,16 +40,21 @@ cwdp dummy_p vss 1f $ wire estimate
 cwdn dummy_n vss 1f $ wire estimate
 xmgdp vdd dummy_p vdd vdd sg13_lv_pmos w=4u l=0.3u $ two thirds of the pair width, as the pair is saturated
 xmgdn vdd dummy_n vdd vdd sg13_lv_pmos w=4u l=0.3u $ two thirds of the pair width, as the pair is saturated
+* Reset the dummies to the input bias while the main samplers track, so
+* they join the inputs at the sampling instant at the inputs' own voltage.
+xmrp dummy_p sample vcm vss sg13_lv_nmos w=0.5u l=0.5u $ 5 kohm resets 50 fF well within the track phase
+xmrn dummy_n sample vcm vss sg13_lv_nmos w=0.5u l=0.5u $ matches xmrp
 
-* clock phases
-* The dummy switches close about 50 ps after the main switches open, so
-* their stored charge never reaches the sample being taken.
-xmsd1n sample_d1 sample vss vss sg13_lv_nmos w=0.5u l=0.13u $ small first stage adds delay
-xmsd1p sample_d1 sample vdd vdd sg13_lv_pmos w=1u l=0.13u $ small first stage adds delay
-xmsd2n sample_d2 sample_d1 vss vss sg13_lv_nmos w=0.5u l=0.13u $ second stage of the delay
-xmsd2p sample_d2 sample_d1 vdd vdd sg13_lv_pmos w=1u l=0.13u $ second stage of the delay
-xmsbn sample_b sample_d2 vss vss sg13_lv_nmos w=1u l=0.13u $ drives the two dummy gates
-xmsbp sample_b sample_d2 vdd vdd sg13_lv_pmos w=2u l=0.13u $ drives the two dummy gates
+* dummy clock
+* Close the dummies as the main switches open. The first cut closed them
+* 50 ps later, when the tank had moved a third of a period from its zero
+* crossing, and the charge they shared with the inputs was a differential
+* kick of over 10 fC into the tank once a cycle. The high trip point turns
+* the dummies on before the main switches are fully off.
+xmsbn sample_b sample vss vss sg13_lv_nmos w=0.5u l=0.13u $ weak, so the output rises early on a falling sample
+xmsbp sample_b sample vdd vdd sg13_lv_pmos w=4u l=0.13u $ strong, trips near 0.7 V and drives both dummy gates
+
+* pump enable
 xmenn1 en_b pulse mid_en vss sg13_lv_nmos w=0.5u l=0.13u $ small logic load
 xmenn2 mid_en ss_en vss vss sg13_lv_nmos w=0.5u l=0.13u $ small logic load
 xmenp1 en_b pulse vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ small logic load
