@@ -42,6 +42,8 @@ CALIBRATION_PHASES_DEG = (0.0, 90.0)
 WINDOW = (5.0e-9, 10.0e-9)
 RUN_STOP = 10.05e-9
 CHECK_TOLERANCE = 0.05e-12
+RETRIES = 3
+NUDGE_DEG = 0.5
 
 SWINGING_BLOCKS = {"vco": "xvco", "sspd": "xsspd"}
 DETECTOR_PROBES = ["v(sample)", "v(xsspd.hold_p)", "v(xsspd.hold_n)", "v(xsspd.dump)"]
@@ -199,13 +201,16 @@ def calibration_deck(env, settled, runs):
     return traces
 
 
-def swinging_deck(env, settled, phase, devices):
-    """Oscillator, detector and reference buffer with the tank driven at 6.0 GHz, at each vtune."""
+def swinging_deck(env, settled, runs, devices, name="swinging"):
+    """Oscillator, detector and reference buffer with the tank driven at 6.0 GHz.
+
+    runs is a list of (vtune, tank phase in degrees, data file). Returns the
+    traces of the runs that reached their end, by vtune.
+    """
     sources = [f"i(vsense_{block})" for block in SWINGING_BLOCKS]
     operating = [name for block, instance in SWINGING_BLOCKS.items()
                  for name in leakage.operating_vectors(instance, devices[block])]
     probes = sources + DETECTOR_PROBES + operating
-    runs = [(vtune, phase, f"swinging{index}.data") for index, vtune in enumerate(VTUNES)]
     lines = header(env, "vtune leakage, oscillator and detector") + [
         ".param vtune_v=0.6 tank_phase=0",
         *bias_lines({"vco", "sspd"}),
@@ -224,12 +229,40 @@ def swinging_deck(env, settled, phase, devices):
         ".save " + " ".join(probes),
         *runs_control(runs, RUN_STOP, probes),
     ]
-    folder = run_ngspice(env, "swinging", lines)
+    folder = run_ngspice(env, name, lines)
     traces = {}
     for vtune, _, data in runs:
         trace = waveform.read_wrdata(folder / data, probes)
+        if trace["time"][-1] < 0.99 * RUN_STOP:
+            log(f"the run at vtune {vtune} V stopped at {trace['time'][-1] * 1e9:.3f} ns, see {name}.log")
+            continue
         trace["held"] = trace["v(xsspd.hold_p)"] - trace["v(xsspd.hold_n)"]
         traces[vtune] = trace
+    return traces
+
+
+def swinging_runs(env, settled, phase, devices):
+    """Run every vtune, nudging the tank phase for a run whose first step fails.
+
+    The steering switches on vtune sit at almost zero drain voltage, where
+    the device model swaps drain and source. A run whose operating point
+    lands on that swap can fail on its first time step, and a tank phase a
+    few tenths of a degree away, which moves the held voltage by a few mV,
+    avoids it.
+    """
+    traces = swinging_deck(env, settled, [(vtune, phase, f"swinging{index}.data")
+                                          for index, vtune in enumerate(VTUNES)], devices)
+    for attempt in range(1, RETRIES + 1):
+        missing = [vtune for vtune in VTUNES if vtune not in traces]
+        if not missing:
+            return traces
+        nudged = phase + attempt * NUDGE_DEG
+        log(f"running vtune {', '.join(map(str, missing))} V again at tank phase {nudged:.2f} deg")
+        runs = [(vtune, nudged, f"retry{attempt}_{index}.data") for index, vtune in enumerate(missing)]
+        traces.update(swinging_deck(env, settled, runs, devices, name=f"retry{attempt}"))
+    missing = [vtune for vtune in VTUNES if vtune not in traces]
+    if missing:
+        sys.exit(f"leakage: the runs at vtune {', '.join(map(str, missing))} V failed {RETRIES + 1} times")
     return traces
 
 
@@ -344,7 +377,7 @@ def main():
     log(f"settled input bias of the reference buffer: {settled:.4f} V")
     phase = zero_phase(env, settled)
     log(f"tank phase for zero held voltage: {phase:.2f} deg")
-    swinging = swinging_deck(env, settled, phase, devices)
+    swinging = swinging_runs(env, settled, phase, devices)
     static = static_deck(env)
 
     figures = []

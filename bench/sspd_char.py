@@ -48,13 +48,13 @@ SETTLE_STEP = "10p"
 # settles over about three cycles from the operating point, and a trim
 # change kicks the shared bias line, whose ringing lasts about a cycle. The
 # walk starts well away from the zero, so one unmeasured cycle serves it;
-# the trim run gives its first code four and its second two.
+# the trim run gives its first code three and its second two.
 MID_TRIM = 8
 TRIM_CODES = (0, 15)
 SETTLE_CYCLES = 1
-TRIM_SETTLE_CYCLES = (4, 2)
-WALK = (-2e-12, 23e-12, 4e-12)
-TRIM_POINTS = (-3e-12, 0.0, 3e-12)
+TRIM_SETTLE_CYCLES = (3, 2)
+WALK = (-2e-12, 19e-12, 4e-12)
+TRIM_POINTS = (-4e-12, 0.0, 4e-12)
 FIT_WINDOW = 6e-12
 LOAD_STOP = 3e-9
 LOAD_WINDOW = (1e-9, 3e-9)
