@@ -41,10 +41,10 @@ HOLD_START = 0.15
 # every detector run starts from it. The sampling instant is then the same
 # in every cycle, and the tank phase of each cycle can be set from it.
 SETTLE_STOP = 150e-9
-SETTLE_STEP = "10p"
+SETTLE_STEP = "20p"
 
 # The time error walks through the zero at mid trim, and the trim ends are
-# read at three points around the zero found there. The detector's charge
+# read at two points either side of the zero found there. The detector's charge
 # settles over about three cycles from the operating point, and a trim
 # change kicks the shared bias line, whose ringing lasts about a cycle. The
 # walk starts well away from the zero, so one unmeasured cycle serves it;
@@ -53,9 +53,9 @@ MID_TRIM = 8
 TRIM_CODES = (0, 15)
 SETTLE_CYCLES = 1
 TRIM_SETTLE_CYCLES = (3, 2)
-WALK = (-2e-12, 19e-12, 4e-12)
-TRIM_POINTS = (-4e-12, 0.0, 4e-12)
-FIT_WINDOW = 6e-12
+WALK = (-2e-12, 19e-12, 5e-12)
+TRIM_POINTS = (-4e-12, 4e-12)
+FIT_WINDOW = 7.5e-12
 LOAD_STOP = 3e-9
 LOAD_WINDOW = (1e-9, 3e-9)
 OFFSET_VTUNES = (0.3, 0.6, 0.9)
@@ -473,7 +473,8 @@ def main():
             trim_charges = trim_record.charges(cycles)
             for error, charge in zip(trim_errors, trim_charges):
                 log(f"trim {code:2d}  e = {error * 1e12:7.2f} ps  q = {charge * 1e15:8.4f} fC")
-            trim_zero, trim_slope = detector.zero_and_slope(trim_errors, trim_charges, window=FIT_WINDOW)
+            trim_slope = (trim_charges[1] - trim_charges[0]) / (trim_errors[1] - trim_errors[0])
+            trim_zero = trim_errors[0] - trim_charges[0] / trim_slope
             figures[f"gain_trim{code}_fc_per_ps"] = trim_slope * 1e-12 / 1e-15 * NOMINAL_TANK_PEAK / trim_peak
             figures[f"zero_trim{code}_ps"] = trim_zero * 1e12
         figures.update(static_figures(env))
