@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from lorset import leakage, waveform  # noqa: E402
+from lorset import leakage, loads, waveform  # noqa: E402
 
 VTUNES = (0.36, 0.6, 0.84)
 TANK_HZ = 6.0e9
@@ -47,6 +47,13 @@ NUDGE_DEG = 0.5
 
 SWINGING_BLOCKS = {"vco": "xvco", "sspd": "xsspd"}
 DETECTOR_PROBES = ["v(sample)", "v(xsspd.hold_p)", "v(xsspd.hold_n)", "v(xsspd.dump)"]
+PULL_PROBES = ["v(tank_p)", "v(tank_n)", "i(vsense_tank_p)", "i(vsense_tank_n)"]
+
+# The samplers' pull on the tank is estimated for an ideal tank of the bench
+# coil (0.7 nH differential) at 6.0 GHz, from the detector's own tank current
+# at the phase where it holds zero, as in lock.
+TANK_CAPACITANCE = 1 / ((2 * math.pi * 6.0e9) ** 2 * 0.7e-9)
+REFERENCE_HZ = 200e6
 
 
 def log(message):
@@ -155,7 +162,7 @@ def bias_lines(used):
     return lines
 
 
-def detector_lines():
+def detector_lines(tank=("tank_p", "tank_n")):
     return [
         "* detector at trim 8, pump off",
         "vtrim3 trim3 0 {vdd}",
@@ -163,7 +170,7 @@ def detector_lines():
         "vtrim1 trim1 0 0",
         "vtrim0 trim0 0 0",
         "vss_en ss_en 0 0",
-        "xsspd tank_p tank_n sample pulse trim3 trim2 trim1 trim0 ss_en ibias_sspd vtune_sspd vdd 0 sspd",
+        f"xsspd {tank[0]} {tank[1]} sample pulse trim3 trim2 trim1 trim0 ss_en ibias_sspd vtune_sspd vdd 0 sspd",
     ]
 
 
@@ -207,7 +214,7 @@ def swinging_deck(env, settled, runs, devices, name="swinging"):
     runs is a list of (vtune, tank phase in degrees, data file). Returns the
     traces of the runs that reached their end, by vtune.
     """
-    sources = [f"i(vsense_{block})" for block in SWINGING_BLOCKS]
+    sources = [f"i(vsense_{block})" for block in SWINGING_BLOCKS] + PULL_PROBES
     operating = [name for block, instance in SWINGING_BLOCKS.items()
                  for name in leakage.operating_vectors(instance, devices[block])]
     probes = sources + DETECTOR_PROBES + operating
@@ -223,7 +230,10 @@ def swinging_deck(env, settled, runs, devices, name="swinging"):
         "",
         *oscillator_lines(),
         "",
-        *detector_lines(),
+        "* the detector's tank current, for its pull on the tank",
+        "vsense_tank_p tank_p tank_p_sspd 0",
+        "vsense_tank_n tank_n tank_n_sspd 0",
+        *detector_lines(("tank_p_sspd", "tank_n_sspd")),
         "",
         *initial_lines(settled),
         ".save " + " ".join(probes),
@@ -380,7 +390,12 @@ def main():
     swinging = swinging_runs(env, settled, phase, devices)
     static = static_deck(env)
 
-    figures = []
+    # Estimate the samplers' pull from the run at mid vtune
+    trace = swinging[0.6]
+    pull = loads.pulling_spur_dbc(trace["time"], trace["v(tank_p)"] - trace["v(tank_n)"],
+                                  (trace["i(vsense_tank_p)"] - trace["i(vsense_tank_n)"]) / 2,
+                                  TANK_HZ, REFERENCE_HZ, TANK_CAPACITANCE, WINDOW[0])
+    figures = [("sampler_pull_dbc", pull)]
     for vtune in VTUNES:
         trace = swinging[vtune]
         label = f"v{vtune:.2f}".replace(".", "p")

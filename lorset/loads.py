@@ -40,3 +40,40 @@ def admittance(t, voltage, current, frequency, start, stop):
     """Return (conductance, capacitance) of a load from its voltage and the current into it."""
     ratio = phasor(t, current, frequency, start, stop) / phasor(t, voltage, frequency, start, stop)
     return float(ratio.real), float(ratio.imag / (2 * np.pi * frequency))
+
+
+def pulling_spur_dbc(t, voltage, current, frequency, reference, capacitance, start):
+    """Sideband that a load's current sets on an ideal LC tank, in dBc.
+
+    voltage is the differential tank voltage, current the differential
+    current drawn by the load, and capacitance the tank's differential
+    capacitance. A charge dq taken at tank phase theta moves the phase by
+    dq sin(theta) / (C A), so the load turns the phase at a rate whose
+    component at the reference frequency, over one reference period from
+    start, is the phase modulation that gives the sideband. This treats the
+    tank as ideal, with an impulse sensitivity of sin(theta).
+    """
+    t = series(t, "t", 2)
+    current = series(current, "current", 2)
+    if current.size != t.size:
+        raise ValueError(f"t has {t.size} samples but current has {current.size}")
+    reference = float(reference)
+    capacitance = float(capacitance)
+    if not (math.isfinite(reference) and reference > 0):
+        raise ValueError("reference must be a positive number")
+    if not (math.isfinite(capacitance) and capacitance > 0):
+        raise ValueError("capacitance must be a positive number")
+    stop = start + 1 / reference
+    carrier = phasor(t, voltage, frequency, start, stop)
+    amplitude = abs(carrier)
+    if amplitude == 0:
+        raise ValueError("the tank voltage has no component at the carrier frequency")
+
+    # Rate of phase change on the record's own points, so no narrow kick is lost
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate(([start], t[inside], [stop]))
+    sensitivity = np.imag(carrier * np.exp(2j * np.pi * frequency * grid)) / amplitude
+    rate = np.interp(grid, t, current) * sensitivity / (capacitance * amplitude)
+    component = 2 * np.trapezoid(rate * np.exp(-2j * np.pi * reference * grid), grid) * reference
+    deviation = abs(component) / (2 * np.pi * reference)
+    return 20 * math.log10(deviation / 2) if deviation > 0 else -math.inf
