@@ -41,7 +41,7 @@ HOLD_START = 0.15
 # every detector run starts from it. The sampling instant is then the same
 # in every cycle, and the tank phase of each cycle can be set from it.
 SETTLE_STOP = 150e-9
-SETTLE_STEP = "20p"
+SETTLE_STEP = "10p"
 
 # The time error walks through the zero at mid trim, and the trim ends are
 # read at two points either side of the zero found there. The detector's charge
