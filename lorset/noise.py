@@ -294,3 +294,81 @@ def integrated_jitter(offsets_hz, level_dbc_hz, low_hz, high_hz, carrier_hz):
         else:
             total += level_start * f_start * (ratio ** (slope + 1) - 1) / (slope + 1)
     return math.sqrt(2 * total) / (2 * math.pi * _positive("carrier_hz", carrier_hz))
+
+
+def read_raw(path):
+    """Read an ngspice ASCII raw file of real vectors into (plot name, {vector name: array}).
+
+    Vector names may hold spaces, as noise generators' names do.
+    """
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise ValueError(f"{path}: cannot read the raw file ({error.strerror})") from None
+    lines = text.splitlines()
+    header = {}
+    for number, line in enumerate(lines):
+        if line.startswith("Variables:"):
+            break
+        key, _, value = line.partition(":")
+        header[key.strip()] = value.strip()
+    else:
+        raise ValueError(f"{path}: no Variables section; not an ngspice raw file")
+    if "complex" in header.get("Flags", ""):
+        raise ValueError(f"{path}: complex vectors are not read")
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: the header does not give the vector and point counts") from None
+
+    # Name each vector, dropping its index and type
+    names = []
+    for line in lines[number + 1:number + 1 + count]:
+        fields = line.split("\t")
+        fields = [field for field in fields if field != ""]
+        if len(fields) < 3:
+            raise ValueError(f"{path}: garbled vector line {line.strip()!r}")
+        names.append(fields[1])
+    values_at = number + 1 + count
+    if values_at >= len(lines) or not lines[values_at].startswith("Values:"):
+        raise ValueError(f"{path}: no Values section after {count} vectors")
+
+    # Read index and values of each point
+    tokens = " ".join(lines[values_at + 1:]).split()
+    if len(tokens) != points * (count + 1):
+        raise ValueError(f"{path}: {len(tokens)} numbers, expected {points * (count + 1)} "
+                         f"for {points} points of {count} vectors")
+    try:
+        table = np.array(tokens, dtype=float).reshape(points, count + 1)
+    except ValueError:
+        raise ValueError(f"{path}: non-numeric value in the Values section") from None
+    if not np.array_equal(table[:, 0], np.arange(points)):
+        raise ValueError(f"{path}: point indices are out of order")
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: NaN or infinite value")
+    return header.get("Plotname", ""), {name: table[:, index + 1] for index, name in enumerate(names)}
+
+
+def device_spectra(vectors):
+    """Return {device path: output noise PSD} from the vectors of an ngspice noise spectrum plot.
+
+    Each device's total is taken once, and its generators (its name with a
+    suffix) are left out. The element letter that ngspice puts before a
+    device inside a subcircuit is dropped, so n.xdut.xm1.nsg13_lv_nmos reads
+    xdut.xm1.nsg13_lv_nmos.
+    """
+    names = sorted(name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum")
+    if not names:
+        raise ValueError("no device noise vectors; run the noise analysis with a summary count")
+    totals = {}
+    for name in names:
+        parents = [other for other in names if other != name and name.startswith(other + "_")]
+        if parents:
+            continue
+        device = name[len("onoise_"):]
+        head, dot, rest = device.partition(".")
+        if dot and len(head) == 1:
+            device = rest
+        totals[device] = np.asarray(vectors[name], dtype=float)
+    return totals

@@ -264,3 +264,70 @@ def test_negative_psd_fails():
         noise.fm_phase_noise([1e6], -1e-18, 1e8)
     with pytest.raises(ValueError, match="zero or positive"):
         noise.white_phase_noise([1e6], [1.0, 0.0], -1e-22, 1e-12)
+
+
+# Raw files and device spectra
+
+RAW = """Title: noise test
+Date: today
+Plotname: Noise Spectral Density Curves - (V^2 or A^2)/Hz
+Flags: real
+No. Variables: 6
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tonoise_spectrum\tvoltage^2-density
+\t2\tonoise_n.xdut.xm1.nsg13_lv_nmos\tvoltage^2-density
+\t3\tonoise_n.xdut.xm1.nsg13_lv_nmos_body 1/f noise\tvoltage^2-density
+\t4\tonoise_n.xdut.xm1.nsg13_lv_nmos_idid\tvoltage^2-density
+\t5\tonoise_rfilter\tvoltage^2-density
+Values:
+ 0\t1.0e3
+\t5.0e-20
+\t4.0e-20
+\t3.0e-20
+\t1.0e-20
+\t1.0e-20
+ 1\t1.0e4
+\t2.0e-20
+\t1.0e-20
+\t0.5e-20
+\t0.5e-20
+\t1.0e-20
+"""
+
+
+def test_raw_file_and_device_totals(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(RAW)
+    plot, vectors = noise.read_raw(path)
+    assert plot.startswith("Noise Spectral Density")
+    assert vectors["frequency"] == pytest.approx([1e3, 1e4])
+    assert vectors["onoise_n.xdut.xm1.nsg13_lv_nmos_body 1/f noise"] == pytest.approx([3e-20, 0.5e-20])
+    devices = noise.device_spectra(vectors)
+    assert set(devices) == {"xdut.xm1.nsg13_lv_nmos", "rfilter"}
+    assert devices["xdut.xm1.nsg13_lv_nmos"] == pytest.approx([4e-20, 1e-20])
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("No. Points: 2", "No. Points: 3"), "expected 21"),
+    (lambda text: text.replace("\t1.0e-20\n 1", "\tabc\n 1"), "non-numeric"),
+    (lambda text: text.replace("Variables:\n", "Vars:\n"), "no Variables section"),
+    (lambda text: text.replace(" 1\t1.0e4", " 7\t1.0e4"), "out of order"),
+    (lambda text: text.split("Values:")[0], "no Values section"),
+])
+def test_garbled_raw_file_fails(tmp_path, edit, message):
+    path = tmp_path / "noise.raw"
+    path.write_text(edit(RAW))
+    with pytest.raises(ValueError, match=message):
+        noise.read_raw(path)
+
+
+def test_missing_raw_file_fails(tmp_path):
+    with pytest.raises(ValueError, match="cannot read"):
+        noise.read_raw(tmp_path / "absent.raw")
+
+
+def test_plot_without_device_noise_fails():
+    with pytest.raises(ValueError, match="summary count"):
+        noise.device_spectra({"frequency": [1.0], "onoise_spectrum": [1.0]})
