@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps check test signoff loop bands clean
+.PHONY: deps check test signoff loop bands noise clean
 
 # Python packages the project imports
 deps: $(VENV)/ready
@@ -35,6 +35,11 @@ loop: deps
 bands: deps
 	signoff sim signoff/lorset.toml vco_bands --corner $(CORNER)
 	python3 bench/plots.py bands build/signoff/lorset.sim.vco_bands/spec/vco_bands/$(CORNER) doc/tuning_$(CORNER).png
+
+# Oscillator phase noise at one corner, and its plot by source
+noise: deps
+	signoff sim signoff/lorset.toml vco_noise --corner $(CORNER)
+	python3 bench/plots.py noise build/signoff/lorset.sim.vco_noise/spec/vco_noise/$(CORNER) doc/phase_noise_$(CORNER).png
 
 clean:
 	rm -rf build

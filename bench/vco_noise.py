@@ -1,0 +1,761 @@
+"""Oscillator noise bench."""
+
+import csv
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from lorset import noise  # noqa: E402
+from lorset.waveform import crossings, read_wrdata  # noqa: E402
+
+# Oscillator probe points
+PAIR = ["xm1", "xm2"]
+TAIL = {"switched": ["xt1", "xt2"], "constant": ["xt3"]}
+CONTROL = "vctl"
+VARACTOR_BUFFER = None
+GROUPS = [
+    ("pair", ["xdut.xm1.", "xdut.xm2."]),
+    ("tail", ["xdut.xt1.", "xdut.xt2.", "xdut.xt3.", "xdut.xrsrc.", "xdut.xcsrc.", "xdut.xrdeg.",
+              "xdut.xrt1.", "xdut.xrt2.", "xdut.xrt3.", "xdut.xct1.", "xdut.xct2.", "xdut.xs1.",
+              "xdut.xs2.", "xdut.xs3."]),
+    ("tank", ["xcoil.", "xdut.xb", "xdut.xv", "xdut.xcfix.", "xdut.xcbk.", "xdut.xmbk.", "xdut.xmk3."]),
+    ("loop", ["xdut.", "xbias."]),
+]
+SOURCES = [name for name, _ in GROUPS] + (["buffer"] if VARACTOR_BUFFER else [])
+
+# Bench settings
+COIL_H = 0.7e-9
+TANK_LOAD_F = 130e-15
+BAND = 16
+VTUNE = 0.6
+FILTER = {"c2": 0.8e-12, "r": 20e3, "c1": 27e-12}
+PUSH_V = 0.01
+KVCO_STEP_V = 0.02
+HIGHEST_HZ = 6.25e9
+COARSE_STEP = 3.2e-12
+FINE_STEP = 0.8e-12
+START_AT = 0.1e-9
+START_CURRENT = 12e-3
+
+# Run lengths and windows (s)
+PUSH_STOP = 25e-9
+PUSH_WINDOWS = ((9e-9, 17e-9), (17e-9, 25e-9))
+KVCO_AT = 25.5e-9
+KVCO_WINDOW = (28e-9, 36e-9)
+REFRESH_STOP = 200e-9
+REFRESH_WINDOWS = ((160e-9, 180e-9), (180e-9, 200e-9))
+JUMP_STOP = 6e-9
+EARLY_AT = 1.2e-9
+KICK_COUNT = 20
+FIRST_KICK = 3.5e-9
+KICK_SETTLE = 1.5e-9
+KICK_WINDOW = 1.0e-9
+KICK_SHARE = 0.015
+KICK_EDGE = 2e-12
+CHECK_WINDOWS = ((1.0e-9, 2.2e-9), (2.2e-9, 3.4e-9))
+PHASE_POINTS = 24
+ISF_HARMONICS = 6
+OFFSETS_PER_DECADE = 2
+OFFSET_RANGE = (1e3, 1e8)
+REPORT_OFFSET = 1e6
+
+# Settling limits
+PUSH_DRIFT_HZ = 0.1e6
+KICK_DRIFT_HZ = 1.0e6
+AMPLITUDE_DRIFT = 0.01
+POWER_MATCH = 0.03
+
+CASES = {
+    "switched": {"mode": 0, "title": "switched tail"},
+    "constant": {"mode": 1, "title": "constant tail, own amplitude setting"},
+    "equal": {"mode": 1, "title": "constant tail at the switched tail's power"},
+}
+START_TABLE = ROOT / "bench" / "vco_noise_start.json"
+
+
+def say(message):
+    print(f"vco_noise: {message}", flush=True)
+
+
+class Failure(Exception):
+    pass
+
+
+def environment():
+    try:
+        return {
+            "corner": os.environ["SIGNOFF_CORNER"],
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "folder": Path(os.environ["SIGNOFF_DIR"]),
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+        }
+    except KeyError as missing:
+        sys.exit(f"vco_noise: {missing.args[0]} is not set; run this bench through signoff")
+
+
+# Circuit
+
+def subckt_devices(netlist, name, devices):
+    """Return {device: (drain, source)} of instances inside subcircuit `name`, in its own node names."""
+    text = Path(netlist).read_text()
+    joined = re.sub(r"\n\+", " ", text)
+    inside = False
+    found = {}
+    for line in joined.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside, ports = True, [word.lower() for word in words[2:] if "=" not in word]
+            continue
+        if inside and words[0].lower().startswith(".ends"):
+            break
+        if inside and words[0].lower() in devices:
+            found[words[0].lower()] = (words[1].lower(), words[3].lower())
+    if not inside:
+        raise Failure(f"no subcircuit {name} in {netlist}")
+    missing = [device for device in devices if device not in found]
+    if missing:
+        raise Failure(f"subcircuit {name} has no device {', '.join(missing)}; update the probe points")
+    return ports, found
+
+
+def top_node(node, ports, connections):
+    """Name a node of the vco subcircuit as the bench sees it."""
+    if node in ports:
+        return connections[ports.index(node)]
+    if node in ("0", "gnd"):
+        return "0"
+    return f"xdut.{node}"
+
+
+def band_levels(vdd_text):
+    return {f"band{bit}": (vdd_text if (BAND >> bit) & 1 else "0") for bit in range(5)}
+
+
+def circuit(env, case, vdd_shift, vamp_shift):
+    """Oscillator, bias cell, coil, filter and loads, shared by every deck of a case."""
+    supply = f"{{vdd+{vdd_shift:.4f}}}"
+    bands = band_levels(supply)
+    mode = supply if CASES[case]["mode"] else "0"
+    return [
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {ROOT}/bench/coil.sp",
+        "",
+        "* supplies, coil and the other blocks' tank load",
+        f"vdd vdd 0 {supply}",
+        f"vddb vddb 0 {supply}",
+        "xcoil tank_p tank_n vdd 0 coil",
+        f"cload_p tank_p 0 {TANK_LOAD_F}",
+        f"cload_n tank_n 0 {TANK_LOAD_F}",
+        "",
+        "* bias cell with its other outputs on mirror inputs",
+        "xbias ibias_vco ibias_sspd ibias_fll ibias_cml vpreset vamp_bias vddb 0 bias",
+        *(f"xload_{name} ibias_{name} ibias_{name} 0 0 sg13_lv_nmos w=2u l=1u" for name in ("sspd", "fll", "cml")),
+        f"vshift vamp vamp_bias dc {vamp_shift:.5f}",
+        "",
+        "* vtune held by the loop filter's capacitors",
+        f"c2 vtune 0 {FILTER['c2']}",
+        f"rfilter vtune nfilter {FILTER['r']}",
+        f"c1 nfilter 0 {FILTER['c1']}",
+        "rhold vtune vhold 1meg",
+        f"vhold vhold 0 {VTUNE}",
+        "",
+        "* band and tail mode",
+        *(f"v{name} {name} 0 {level}" for name, level in bands.items()),
+        f"vmode tail_mode 0 {mode}",
+        "xdut tank_p tank_n vtune band4 band3 band2 band1 band0 tail_mode vamp ibias_vco vdd 0 vco",
+    ]
+
+
+DUT_PORTS = ["tank_p", "tank_n", "vtune", "band4", "band3", "band2", "band1", "band0", "tail_mode", "vamp",
+             "ibias_vco", "vdd", "0"]
+
+
+def ngspice(folder, title, text):
+    """Run one deck; return its log, or fail with the log's name."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{title}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{title}.log").write_text(log)
+    if done.returncode != 0 or re.search(r"(?m)^\s*Error", log) or "simulation(s) aborted" in log:
+        raise Failure(f"ngspice failed on {title}; see {folder / (title + '.log')}")
+    return log
+
+
+def measures(log):
+    values = {}
+    for name, number in re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)", log):
+        values[name.lower()] = float(number)
+    return values
+
+
+def cpu_seconds():
+    used = os.times()
+    return used.children_user + used.children_system
+
+
+# Node discovery
+
+def state_nodes(env, folder, case):
+    """Nodes of the oscillator and filter that a start state presets, from an operating point."""
+    text = "\n".join([f"Lorset oscillator nodes, {case}", *circuit(env, case, 0.0, 0.0),
+                      ".control", "op", "print all", ".endc", ".end"]) + "\n"
+    log = ngspice(folder, f"nodes_{case}", text)
+    names = re.findall(r"(?m)^(\S+) = ", log)
+    nodes = [name for name in names if "#" not in name and (name.startswith("xdut.") or name in ("vtune", "nfilter"))]
+
+    # Kit devices hide series and thermal nodes, which the operating point solves
+    nodes = [name for name in nodes if not re.search(r"\.(\d+|dt)$", name)]
+    if f"xdut.{CONTROL}" not in nodes:
+        raise Failure(f"the oscillator has no node {CONTROL}; update the probe points")
+    return nodes
+
+
+# Transient runs
+
+def start_lines(state):
+    presets = " ".join(f"v({node})={value:.6f}" for node, value in sorted(state["nodes"].items()))
+    width = max(state["charge_c"] / START_CURRENT - 10e-12, 5e-12)
+    return [f"istart tank_n tank_p pulse(0 {START_CURRENT} {START_AT} 10p 10p {width:.4e} 1)",
+            f".ic {presets}" if presets else ""]
+
+
+def average_lines(nodes, tag, after, periods=3, count=""):
+    """Measure each node's mean over whole periods from the first rising crossing after `after`."""
+    lines = [f"meas tran {tag}a when vd=0 rise=1 td={after:.4e}",
+             f"meas tran {tag}b when vd=0 rise={periods + 1} td={after:.4e}"]
+    for index, node in enumerate(nodes):
+        lines.append(f"meas tran {tag}{index} avg v({node}) from=$&{tag}a to=$&{tag}b")
+    lines.append(f"meas tran {tag}peak max vd from=$&{tag}a to=$&{tag}b")
+    return lines
+
+
+def read_averages(values, nodes, tag):
+    try:
+        return {node: values[f"{tag}{index}"] for index, node in enumerate(nodes)}, values[f"{tag}peak"]
+    except KeyError as missing:
+        raise Failure(f"node average {missing.args[0]} was not measured") from None
+
+
+def transient(env, folder, case, title, state, nodes, stop, step, vdd_shift=0.0, vamp_shift=0.0,
+              extra=(), probes=(), control=()):
+    lines = [f"Lorset oscillator noise, {title}", *circuit(env, case, vdd_shift, vamp_shift), "",
+             "* start the tank near its amplitude from the preset state", *start_lines(state), *extra, "",
+             ".options method=trap",
+             f".save v(tank_p) v(tank_n) i(vdd) {' '.join(f'v({node})' for node in nodes)} {' '.join(probes)}",
+             f".tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+             ".control", "run", "let vd = v(tank_p)-v(tank_n)",
+             *average_lines(nodes, "e", EARLY_AT),
+             *average_lines(nodes, "f", stop - 0.75e-9),
+             *control,
+             "set wr_singlescale", "set wr_vecnames",
+             f"wrdata {title}.txt vd i(vdd) v(vtune)",
+             "quit", ".endc", ".end"]
+    log = ngspice(folder, title, "\n".join(lines) + "\n")
+    values = measures(log)
+    early, early_peak = read_averages(values, nodes, "e")
+    final, final_peak = read_averages(values, nodes, "f")
+    trace = read_wrdata(folder / f"{title}.txt", ["vd", "i(vdd)", "v(vtune)"])
+    return {"early": early, "early_peak": early_peak, "final": final, "final_peak": final_peak,
+            "trace": trace, "values": values, "vdd": env["vdd"] + vdd_shift}
+
+
+def window_figures(run, window):
+    """Frequency, amplitude, power and mean vtune over a window of a run."""
+    time, vd = run["trace"]["time"], run["trace"]["vd"]
+    start, stop = window
+    rising = crossings(time, vd, 0.0, "rising")
+    inside = rising[(rising >= start) & (rising <= stop)]
+    if inside.size < 6:
+        raise Failure(f"only {inside.size} tank periods between {start:.3e} and {stop:.3e} s")
+    count = np.arange(inside.size)
+    period = np.polyfit(count, inside, 1)[0]
+    span = (time >= inside[0]) & (time <= inside[-1])
+    supply = -np.trapezoid(run["trace"]["i(vdd)"][span], time[span]) / (inside[-1] - inside[0])
+    vtune = np.trapezoid(run["trace"]["v(vtune)"][span], time[span]) / (inside[-1] - inside[0])
+    return {"frequency": 1 / period, "amplitude": float(np.max(vd[span])),
+            "power": float(supply * run["vdd"]), "vtune": float(vtune)}
+
+
+def settled(first, second, drift_hz, label):
+    drift = second["frequency"] - first["frequency"]
+    change = second["amplitude"] / first["amplitude"] - 1
+    say(f"{label}: {second['frequency'] / 1e9:.5f} GHz, {second['amplitude']:.4f} V, "
+        f"drift {drift / 1e6:+.3f} MHz and {change * 100:+.3f}% between windows")
+    return abs(drift) <= drift_hz and abs(change) <= AMPLITUDE_DRIFT
+
+
+def corrected_state(final, early_run, state, target_peak):
+    """Preset each node below its settled value by the jump it takes as the tank starts."""
+    nodes = {node: final[node] - (early_run["early"][node] - state["nodes"][node]) for node in final}
+    charge = state["charge_c"] * target_peak / early_run["early_peak"]
+    return {"nodes": nodes, "charge_c": charge}
+
+
+def refresh(env, folder, case, label, nodes, guess, vdd_shift, vamp_shift):
+    """Settle one state from a rough start, then find the jumps that a preset start takes."""
+    say(f"{label}: start state missing or stale, settling for {REFRESH_STOP * 1e9:.0f} ns")
+    run = transient(env, folder, case, f"{label}_settle", guess, nodes, REFRESH_STOP, COARSE_STEP,
+                    vdd_shift, vamp_shift)
+    first, second = (window_figures(run, window) for window in REFRESH_WINDOWS)
+    if not settled(first, second, PUSH_DRIFT_HZ / 2, f"{label} settling"):
+        raise Failure(f"{label} has not settled after {REFRESH_STOP * 1e9:.0f} ns")
+    start = {"nodes": run["final"], "charge_c": guess["charge_c"] * run["final_peak"] / max(run["early_peak"], 0.05)}
+    jump = transient(env, folder, case, f"{label}_jump", start, nodes, JUMP_STOP, COARSE_STEP, vdd_shift, vamp_shift)
+    return corrected_state(run["final"], jump, start, run["final_peak"]), second
+
+
+def rough_state(env, nodes):
+    return {"nodes": {f"xdut.{CONTROL}": 0.7 * env["vdd"]}, "charge_c": 0.7 / ((2 * math.pi * 6e9) ** 2 * COIL_H)}
+
+
+def usable(state, nodes):
+    return state is not None and set(state.get("nodes", {})) == set(nodes) and state.get("charge_c", 0) > 0
+
+
+# Pushing and Kvco
+
+def kvco_lines():
+    """Charge pulses that lift vtune and the filter node together, so no current flows in the filter resistor."""
+    width = 0.5e-9
+    lines = []
+    for node, capacitor in (("vtune", FILTER["c2"]), ("nfilter", FILTER["c1"])):
+        current = KVCO_STEP_V * capacitor / width
+        lines.append(f"ikvco_{node} 0 {node} pulse(0 {current:.4e} {KVCO_AT:.4e} 10p 10p {width - 10e-12:.4e} 1)")
+    return lines
+
+
+def pushing(env, folder, case, nodes, table, refreshed):
+    """Frequency at vdd + and - PUSH_V from settled states, and Kvco from a vtune step in the second run."""
+    results = {}
+    for sign, key in ((+1, "plus"), (-1, "minus")):
+        label = f"{case}_{key}"
+        state = table.get(key)
+        for attempt in range(2):
+            if not usable(state, nodes):
+                guess = results.get("plus", {}).get("state") or rough_state(env, nodes)
+                state, _ = refresh(env, folder, case, label, nodes, guess, sign * PUSH_V, 0.0)
+                refreshed[label] = state
+            kvco = key == "minus"
+            run = transient(env, folder, case, label, state, nodes, KVCO_WINDOW[1] if kvco else PUSH_STOP,
+                            COARSE_STEP, sign * PUSH_V, extra=kvco_lines() if kvco else ())
+            first, second = (window_figures(run, window) for window in PUSH_WINDOWS)
+            if settled(first, second, PUSH_DRIFT_HZ, label):
+                break
+            state = None
+        else:
+            raise Failure(f"{label} still drifts after a fresh start state")
+        results[key] = {"state": state, "figures": second, "run": run}
+        if kvco:
+            stepped = window_figures(run, KVCO_WINDOW)
+            results["kvco"] = (stepped["frequency"] - second["frequency"]) / (stepped["vtune"] - second["vtune"])
+    plus, minus = results["plus"]["figures"], results["minus"]["figures"]
+    results["pushing"] = (plus["frequency"] - minus["frequency"]) / (2 * PUSH_V)
+    results["nominal"] = {
+        "nodes": {node: (results["plus"]["state"]["nodes"][node] + results["minus"]["state"]["nodes"][node]) / 2
+                  for node in nodes},
+        "charge_c": (results["plus"]["state"]["charge_c"] + results["minus"]["state"]["charge_c"]) / 2,
+    }
+    results["power"] = (plus["power"] + minus["power"]) / 2
+    return results
+
+
+# Kicks and the ISF
+
+def kick_schedule(frequency):
+    spacing_periods = round((KICK_SETTLE + KICK_WINDOW) * frequency) + 1 + 1 / KICK_COUNT
+    return FIRST_KICK + np.arange(KICK_COUNT) * spacing_periods / frequency
+
+
+def kick_source(times, charge):
+    peak = charge / KICK_EDGE
+    points = [(0.0, 0.0)]
+    for kick in times:
+        points += [(kick - KICK_EDGE, 0.0), (kick, peak), (kick + KICK_EDGE, 0.0)]
+    return "ikick tank_n tank_p pwl(" + " ".join(f"{t * 1e12:.4f}p {value:.5e}" for t, value in points) + ")"
+
+
+def device_terminals(env, case, devices):
+    ports, found = subckt_devices(env["netlist"], "vco", devices)
+    return {device: tuple(top_node(node, ports, DUT_PORTS) for node in found[device]) for device in devices}
+
+
+def snapshot_lines(nodes):
+    """Each node at PHASE_POINTS equal steps over the period that starts at a rising crossing before the first kick."""
+    lines = [f"meas tran sz when vd=0 rise=1 td={FIRST_KICK - 0.45e-9:.4e}",
+             f"meas tran sy when vd=0 rise=2 td={FIRST_KICK - 0.45e-9:.4e}",
+             "let speriod = sy - sz"]
+    for point in range(PHASE_POINTS):
+        lines.append(f"let st{point} = sz + {point}*speriod/{PHASE_POINTS}")
+        for index, node in enumerate(["tank_p", "tank_n", *nodes]):
+            lines.append(f"meas tran s{point}n{index} find v({node}) at=$&st{point}")
+    return lines
+
+
+def kicked(env, folder, case, state, nodes, frequency, vamp_shift=0.0):
+    """One fine run: settle check, bias-point snapshot, then a train of small charge kicks."""
+    amplitude = state["charge_c"] * (2 * math.pi * frequency) ** 2 * COIL_H
+    q_max = noise.tank_q_max(amplitude, COIL_H, frequency)
+    charge = KICK_SHARE * q_max
+    times = kick_schedule(frequency)
+    stop = times[-1] + KICK_SETTLE + KICK_WINDOW + 0.2e-9
+    tail = [f"@n.xdut.{device}.nsg13_lv_nmos[ids]" for device in TAIL[case if case != "equal" else "constant"]]
+    title = f"{case}_kicks"
+    run = transient(env, folder, case, title, state, nodes, stop, FINE_STEP, vamp_shift=vamp_shift,
+                    extra=[kick_source(times, charge)], probes=tail,
+                    control=[*snapshot_lines(nodes), f"let itail = {' + '.join(tail)}",
+                             f"wrdata {title}_tail.txt itail"])
+    run["tail"] = read_wrdata(folder / f"{title}_tail.txt", ["itail"])
+    run["kicks"], run["kick_charge"] = times, charge
+    values = run["values"]
+    try:
+        run["snapshot_start"] = values["sz"]
+        run["snapshot_period"] = values["sy"] - values["sz"]
+        run["snapshot"] = [{node: values[f"s{point}n{index}"] for index, node in enumerate(["tank_p", "tank_n", *nodes])}
+                           for point in range(PHASE_POINTS)]
+    except KeyError as missing:
+        raise Failure(f"{title}: bias-point value {missing.args[0]} was not measured") from None
+    return run
+
+
+def isf_of(run):
+    """ISF from the kicks of one fine run, with the run's frequency, amplitude and power before them."""
+    first, second = (window_figures(run, window) for window in CHECK_WINDOWS)
+    time, vd = run["trace"]["time"], run["trace"]["vd"]
+    frequency = second["frequency"]
+    shifts, phases = noise.kick_phase_shifts(time, vd, frequency, run["kicks"], KICK_SETTLE, KICK_WINDOW)
+    q_max = noise.tank_q_max(second["amplitude"], COIL_H, frequency)
+    isf = noise.isf_from_kicks(shifts, run["kick_charge"], q_max)
+    tail_figures = window_figures(run, (run["kicks"][-1] + KICK_SETTLE, run["kicks"][-1] + KICK_SETTLE + KICK_WINDOW))
+    return {"phases": phases, "isf": isf, "q_max": q_max, "frequency": frequency, "before": (first, second),
+            "after": tail_figures, "fourier": noise.fit_fourier(phases, isf, ISF_HARMONICS)}
+
+
+def tail_shape(run, frequency):
+    current = noise.resample_cycle(run["tail"]["time"], run["tail"]["itail"], run["snapshot_start"],
+                                   run["snapshot_period"], 200)
+    return current
+
+
+# Device spectra at the bias points
+
+def unit_sources(env, case):
+    """Test sources that give the signed transfer of each flicker unit to the tank."""
+    tail = TAIL["constant" if case == "equal" else case]
+    terminals = device_terminals(env, case, PAIR + tail)
+    units = {device: f"itest_{device} {drain} {source} dc 0 ac 0" for device, (drain, source) in terminals.items()}
+    units["control"] = f"itest_control 0 xdut.{CONTROL} dc 0 ac 0"
+    return units
+
+
+def spectra_deck(env, case, run, nodes, units, vdd_shift=0.0, vamp_shift=0.0):
+    f0 = 1 / run["snapshot_period"]
+    lines = [f"Lorset oscillator device noise at the bias points, {case}", *circuit(env, case, vdd_shift, vamp_shift), "",
+             "* hold the tank and measure the differential current into it",
+             "vhold_p tank_p 0 dc 0", "vhold_n tank_n 0 dc 0",
+             "hprobe_p probe half vhold_p 0.5", "hprobe_n half 0 vhold_n -0.5",
+             "vnoise_in noise_in 0 dc 0 ac 1", "",
+             "* pin each node at its bias point through a choke that is open at every analysis frequency"]
+    for index, node in enumerate(nodes):
+        lines += [f"lpin{index} {node} pin{index} 1e6", f"vpin{index} pin{index} 0 dc 0"]
+    lines += ["", "* test sources for the signed transfers", *units.values(), "",
+              ".control", "set sqrnoise", "set filetype=ascii"]
+    for point, values in enumerate(run["snapshot"]):
+        lines += [f"alter vhold_p dc = {values['tank_p']:.6f}", f"alter vhold_n dc = {values['tank_n']:.6f}"]
+        lines += [f"alter vpin{index} dc = {values[node]:.6f}" for index, node in enumerate(nodes)]
+        start, stop = OFFSET_RANGE
+        lines += ["op",
+                  f"noise v(probe) vnoise_in dec {OFFSETS_PER_DECADE} {start:g} {stop:g} 1",
+                  "setplot noise1", f"write {case}_low{point}.raw",
+                  f"noise v(probe) vnoise_in lin 1 {f0:.6e} {f0:.6e} 1",
+                  "setplot noise3", f"write {case}_carrier{point}.raw"]
+        for unit in units:
+            lines += [f"alter itest_{unit} acmag = 1", f"ac lin 1 {REPORT_OFFSET:g} {REPORT_OFFSET:g}",
+                      f"let hr = real(v(probe))", f"let hi = imag(v(probe))",
+                      f'echo "h_{unit}_{point}_re = $&hr"', f'echo "h_{unit}_{point}_im = $&hi"',
+                      f"alter itest_{unit} acmag = 0"]
+        lines.append("destroy all")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def group_of(device):
+    for name, prefixes in GROUPS:
+        if any(device.startswith(prefix) for prefix in prefixes):
+            return name
+    return None
+
+
+def unit_of(device, group, units):
+    """Name the test source whose transfer signs a device's low-frequency noise.
+
+    Pair and tail transistors have their own. Devices on the tank inject
+    there with one sign over the whole cycle. Every other device reaches the
+    tank through the tail's bias, so it takes the sign of the control node.
+    """
+    for unit in units:
+        if unit != "control" and device.startswith(f"xdut.{unit}."):
+            return unit
+    return "tank" if group == "tank" else "control"
+
+
+def bias_point_spectra(env, folder, case, run, nodes, vamp_shift):
+    units = unit_sources(env, case)
+    log = ngspice(folder, f"{case}_spectra", spectra_deck(env, case, run, nodes, units, vamp_shift=vamp_shift))
+    values = measures(log)
+    white = {name: np.zeros(PHASE_POINTS) for name in SOURCES}
+    low = {}
+    transfer = {unit: np.zeros(PHASE_POINTS, dtype=complex) for unit in units}
+    transfer["tank"] = np.ones(PHASE_POINTS, dtype=complex)
+    offsets = None
+    for point in range(PHASE_POINTS):
+        _, carrier = noise.read_raw(folder / f"{case}_carrier{point}.raw")
+        _, spectrum = noise.read_raw(folder / f"{case}_low{point}.raw")
+        if offsets is None:
+            offsets = spectrum["frequency"]
+        for device, psd in noise.device_spectra(carrier).items():
+            group = group_of(device)
+            if group:
+                white[group][point] += psd[0]
+        for device, psd in noise.device_spectra(spectrum).items():
+            group = group_of(device)
+            if group:
+                key = (group, unit_of(device, group, units))
+                low.setdefault(key, np.zeros((PHASE_POINTS, psd.size)))[point] += psd
+        for unit in units:
+            try:
+                transfer[unit][point] = values[f"h_{unit}_{point}_re"] + 1j * values[f"h_{unit}_{point}_im"]
+            except KeyError:
+                raise Failure(f"{case}: transfer of {unit} at point {point} was not printed") from None
+    return {"offsets": offsets, "white": white, "low": low, "transfer": transfer}
+
+
+def signs(transfer):
+    """Sign of each bias point's transfer, projected on the phase of the largest one."""
+    reference = transfer[np.argmax(np.abs(transfer))]
+    if reference == 0:
+        return np.zeros(transfer.size)
+    return np.sign(np.real(transfer * np.conj(reference)))
+
+
+def phase_noise(isf, spectra):
+    """Phase noise by source at the spectra's offsets, white and upconverted."""
+    offsets = spectra["offsets"]
+    phases = 2 * math.pi * np.arange(PHASE_POINTS) / PHASE_POINTS
+    gamma = noise.fourier_at(isf["fourier"], phases)
+    levels = {}
+    for name in SOURCES:
+        if name == "buffer":
+            continue
+        psd = spectra["white"][name]
+        reference = psd.max()
+        level = np.zeros(offsets.size)
+        if reference > 0:
+            modulation = np.sqrt(psd / reference)
+            level += noise.white_phase_noise(offsets, noise.effective_isf(gamma, modulation), reference, isf["q_max"])
+        for (group, unit), table in spectra["low"].items():
+            if group != name:
+                continue
+            sign = signs(spectra["transfer"][unit])
+            for column, offset in enumerate(offsets):
+                amplitude = np.sqrt(table[:, column])
+                reference = amplitude.max()
+                if reference == 0:
+                    continue
+                signed = noise.effective_isf(gamma, sign * amplitude / reference)
+                level[column] += noise.flicker_phase_noise([offset], signed, reference ** 2, isf["q_max"])[0]
+        levels[name] = level
+    total = sum(levels.values())
+    return offsets, levels, total
+
+
+# Cases
+
+def load_table(corner):
+    if not START_TABLE.is_file():
+        return {}
+    return json.loads(START_TABLE.read_text()).get(corner, {})
+
+
+def estimate(env, folder, modes=("switched", "constant"), table=None, refreshed=None, vamp_shifts=None):
+    """Phase noise of each mode at this corner: {mode: figures, spectrum and shares}.
+
+    Each mode is started from the bench's start table, settled at vdd + and
+    - PUSH_V for pushing and Kvco, then kicked at the nominal supply and its
+    device spectra taken at the bias points of one period.
+    """
+    folder = Path(folder)
+    table = load_table(env["corner"]) if table is None else table
+    refreshed = {} if refreshed is None else refreshed
+    results = {}
+    for mode in modes:
+        nodes = state_nodes(env, folder, mode)
+        entry = table.get(mode, {})
+        vamp_shift = (vamp_shifts or {}).get(mode, entry.get("vamp_shift", 0.0))
+        if mode == "equal":
+            state = entry.get("nominal")
+            if not usable(state, nodes):
+                guess = table.get("constant", {}).get("plus") or rough_state(env, nodes)
+                state, _ = refresh(env, folder, mode, mode, nodes, guess, 0.0, vamp_shift)
+                refreshed[mode] = {"nominal": state, "vamp_shift": vamp_shift}
+            push = {"nominal": state}
+            frequency = entry.get("frequency_hz", 6e9)
+        else:
+            push = pushing(env, folder, mode, nodes, entry, refreshed)
+            frequency = push["plus"]["figures"]["frequency"]
+        if frequency > HIGHEST_HZ:
+            raise Failure(f"{mode} runs at {frequency / 1e9:.3f} GHz, above the {HIGHEST_HZ / 1e9} GHz that the steps allow")
+        say(f"{mode}: kicks at {FINE_STEP * 1e12:.1f} ps steps")
+        run = kicked(env, folder, mode, push["nominal"], nodes, frequency, vamp_shift)
+        isf = isf_of(run)
+        first, second = isf["before"]
+        if not settled(first, second, KICK_DRIFT_HZ, f"{mode} before the kicks"):
+            raise Failure(f"{mode} drifts before its kicks; refresh the start table")
+        drift = isf["after"]["frequency"] - second["frequency"]
+        if abs(drift) > KICK_DRIFT_HZ or abs(isf["after"]["amplitude"] / second["amplitude"] - 1) > AMPLITUDE_DRIFT:
+            raise Failure(f"{mode} drifts by {drift / 1e6:.2f} MHz over its kicks")
+        say(f"{mode}: ISF from {KICK_COUNT} kicks, rms {np.sqrt(np.mean(isf['isf'] ** 2)):.3f}, "
+            f"q_max {isf['q_max'] * 1e12:.3f} pC, drift {drift / 1e6:+.3f} MHz over the kicks")
+        spectra = bias_point_spectra(env, folder, mode, run, nodes, vamp_shift)
+        offsets, levels, total = phase_noise(isf, spectra)
+        current = tail_shape(run, isf["frequency"])
+        at = int(np.argmin(np.abs(offsets - REPORT_OFFSET)))
+        results[mode] = {
+            "offsets_hz": offsets.tolist(),
+            "level_dbc_hz": noise.to_dbc(total).tolist(),
+            "sources_dbc_hz": {name: noise.to_dbc(np.maximum(level, 1e-300)).tolist() for name, level in levels.items()},
+            "shares": {name: float(level[at] / total[at]) for name, level in levels.items()},
+            "pn_1mhz_dbc": float(noise.to_dbc(total[at])),
+            "frequency_hz": isf["frequency"],
+            "amplitude_v": second["amplitude"],
+            "power_mw": second["power"] * 1e3,
+            "q_max_c": isf["q_max"],
+            "isf": {"phases": isf["phases"].tolist(), "values": isf["isf"].tolist()},
+            "tail_current_a": current.tolist(),
+            "pushing_hz_per_v": push.get("pushing"),
+            "kvco_hz_per_v": push.get("kvco"),
+            "coarse_power_w": push.get("power"),
+            "start_state": push["nominal"],
+        }
+    return results
+
+
+def equal_power(env, folder, table, switched, constant, refreshed):
+    """Find the amplitude reference shift that brings the constant tail to the switched tail's power."""
+    entry = table.get("equal", {})
+    shift = entry.get("vamp_shift")
+    if shift is not None and usable(entry.get("nominal"), state_nodes(env, folder, "equal")):
+        return shift
+    target = switched["coarse_power_w"]
+    points = [(0.0, constant["coarse_power_w"])]
+    # A higher reference lowers the amplitude, and with it the tail current
+    shift = -0.3 * (target / points[0][1] - 1)
+    nodes = state_nodes(env, folder, "equal")
+    guess = constant["start_state"]
+    for attempt in range(4):
+        state, figures = refresh(env, folder, "equal", f"equal_search{attempt}", nodes, guess, 0.0, shift)
+        say(f"equal power: vamp shift {shift * 1e3:+.1f} mV gives {figures['power'] * 1e3:.3f} mW "
+            f"against {target * 1e3:.3f} mW")
+        if abs(figures["power"] / target - 1) < POWER_MATCH / 2:
+            refreshed["equal"] = {"nominal": state, "vamp_shift": shift, "frequency_hz": figures["frequency"]}
+            return shift
+        points.append((shift, figures["power"]))
+        (x0, y0), (x1, y1) = points[-2], points[-1]
+        shift = x1 + (target - y1) * (x1 - x0) / (y1 - y0)
+        guess = state
+    raise Failure("no amplitude reference shift brings the constant tail to the switched tail's power")
+
+
+def write_spectra(folder, results):
+    with open(folder / "phase_noise.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["mode", "source", "offset_hz", "level_dbc_hz"])
+        for mode, result in results.items():
+            for source, levels in [("total", result["level_dbc_hz"]), *result["sources_dbc_hz"].items()]:
+                for offset, level in zip(result["offsets_hz"], levels):
+                    writer.writerow([mode, source, f"{offset:.6e}", f"{level:.3f}"])
+    with open(folder / "isf.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["mode", "phase_rad", "isf"])
+        for mode, result in results.items():
+            for phase, value in zip(result["isf"]["phases"], result["isf"]["values"]):
+                writer.writerow([mode, f"{phase:.5f}", f"{value:.5f}"])
+    with open(folder / "tail_current.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["mode", "phase_rad", "current_a"])
+        for mode, result in results.items():
+            current = result["tail_current_a"]
+            for index, value in enumerate(current):
+                writer.writerow([mode, f"{2 * math.pi * index / len(current):.5f}", f"{value:.6e}"])
+
+
+def main():
+    env = environment()
+    folder = env["folder"]
+    folder.mkdir(parents=True, exist_ok=True)
+    say(f"corner {env['corner']}, vdd {env['vdd']} V, band {BAND}, vtune {VTUNE} V")
+    table = load_table(env["corner"])
+    refreshed = {}
+    try:
+        results = estimate(env, folder, ("switched", "constant"), table, refreshed)
+        shift = equal_power(env, folder, table, results["switched"], results["constant"], refreshed)
+        equal_table = dict(table)
+        if "equal" in refreshed:
+            equal_table["equal"] = refreshed["equal"]
+        results.update(estimate(env, folder, ("equal",), equal_table, refreshed, {"equal": shift}))
+    except (Failure, ValueError) as error:
+        sys.exit(f"vco_noise: {error}")
+    finally:
+        say(f"ngspice CPU {cpu_seconds():.0f} s")
+    if refreshed:
+        (folder / "start_state.json").write_text(json.dumps({env["corner"]: refreshed}, indent=1))
+        say(f"start states were refreshed; they are in {folder / 'start_state.json'}")
+
+    switched, constant, equal = results["switched"], results["constant"], results["equal"]
+    mismatch = equal["power_mw"] / switched["power_mw"] - 1
+    if abs(mismatch) > POWER_MATCH:
+        sys.exit(f"vco_noise: the constant tail draws {mismatch * 100:+.1f}% against the switched tail, "
+                 f"outside {POWER_MATCH * 100:.0f}%")
+    write_spectra(folder, results)
+    quiet = noise.quiet_share(np.asarray(switched["tail_current_a"]))
+    for mode, result in results.items():
+        shares = ", ".join(f"{name} {share * 100:.1f}%" for name, share in result["shares"].items())
+        say(f"{mode}: {result['pn_1mhz_dbc']:.2f} dBc/Hz at 1 MHz (estimate), {shares}")
+    print(f"pn_1mhz_dbc = {switched['pn_1mhz_dbc']:.3f}")
+    print(f"power_mw = {switched['power_mw']:.4f}")
+    print(f"tail_gain_db = {equal['pn_1mhz_dbc'] - switched['pn_1mhz_dbc']:.3f}")
+    print(f"tail_quiet_share = {quiet:.4f}")
+    pushes = [switched["pushing_hz_per_v"], constant["pushing_hz_per_v"]]
+    print(f"pushing_mhz_per_v = {max(abs(push) for push in pushes) / 1e6:.3f}")
+    print(f"pushing_switched_mhz_per_v = {pushes[0] / 1e6:.3f}")
+    print(f"pushing_constant_mhz_per_v = {pushes[1] / 1e6:.3f}")
+    print(f"pn_fallback_1mhz_dbc = {constant['pn_1mhz_dbc']:.3f}")
+    print(f"pn_equal_1mhz_dbc = {equal['pn_1mhz_dbc']:.3f}")
+    print(f"power_constant_mw = {constant['power_mw']:.4f}")
+    print(f"power_equal_mw = {equal['power_mw']:.4f}")
+    print(f"amplitude_switched_v = {switched['amplitude_v']:.4f}")
+    print(f"amplitude_constant_v = {constant['amplitude_v']:.4f}")
+    print(f"amplitude_equal_v = {equal['amplitude_v']:.4f}")
+    print(f"frequency_ghz = {switched['frequency_hz'] / 1e9:.5f}")
+    print(f"kvco_mhz_per_v = {switched['kvco_hz_per_v'] / 1e6:.2f}")
+    for mode, prefix in (("switched", "share"), ("constant", "share_fallback")):
+        for name, share in results[mode]["shares"].items():
+            print(f"{prefix}_{name} = {share:.4f}")
+
+
+if __name__ == "__main__":
+    main()
