@@ -21,6 +21,7 @@ from lorset.waveform import crossings, read_wrdata  # noqa: E402
 PAIR = ["xm1", "xm2"]
 TAIL = {"switched": ["xt1", "xt2"], "constant": ["xt3"]}
 CONTROL = "vctl"
+PEAK = "vpk"
 VARACTOR_BUFFER = None
 GROUPS = [
     ("pair", ["xdut.xm1.", "xdut.xm2."]),
@@ -51,6 +52,10 @@ PUSH_STOP = 25e-9
 PUSH_WINDOWS = ((9e-9, 17e-9), (17e-9, 25e-9))
 KVCO_AT = 25.5e-9
 KVCO_WINDOW = (28e-9, 36e-9)
+AMP_STEP_V = 0.005
+AMP_AT = 25.5e-9
+AMP_STOP = 121e-9
+AMP_WINDOWS = [(start * 1e-9, (start + 8) * 1e-9) for start in range(49, 121, 8)]
 REFRESH_STOP = 200e-9
 REFRESH_WINDOWS = ((160e-9, 180e-9), (180e-9, 200e-9))
 JUMP_STOP = 6e-9
@@ -143,9 +148,13 @@ def band_levels(vdd_text):
     return {f"band{bit}": (vdd_text if (BAND >> bit) & 1 else "0") for bit in range(5)}
 
 
-def circuit(env, case, vdd_shift, vamp_shift):
+def circuit(env, case, vdd_shift, vamp_shift, vamp_step=False):
     """Oscillator, bias cell, coil, filter and loads, shared by every deck of a case."""
     supply = f"{{vdd+{vdd_shift:.4f}}}"
+    reference = f"dc {vamp_shift:.5f} ac 0"
+    if vamp_step:
+        stepped = vamp_shift + AMP_STEP_V
+        reference = f"pwl(0 {vamp_shift:.5f} {AMP_AT:.4e} {vamp_shift:.5f} {AMP_AT + 0.5e-9:.4e} {stepped:.5f})"
     bands = band_levels(supply)
     mode = supply if CASES[case]["mode"] else "0"
     return [
@@ -163,7 +172,7 @@ def circuit(env, case, vdd_shift, vamp_shift):
         "* bias cell with its other outputs on mirror inputs",
         "xbias ibias_vco ibias_sspd ibias_fll ibias_cml vpreset vamp_bias vddb 0 bias",
         *(f"xload_{name} ibias_{name} ibias_{name} 0 0 sg13_lv_nmos w=2u l=1u" for name in ("sspd", "fll", "cml")),
-        f"vshift vamp vamp_bias dc {vamp_shift:.5f}",
+        f"vshift vamp vamp_bias {reference}",
         "",
         "* vtune held by the loop filter's capacitors",
         f"c2 vtune 0 {FILTER['c2']}",
@@ -188,7 +197,9 @@ def ngspice(folder, title, text):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{title}.sp"
     path.write_text(text)
+    began = cpu_seconds()
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    say(f"{title}: {cpu_seconds() - began:.0f} s CPU")
     log = done.stdout + done.stderr
     (folder / f"{title}.log").write_text(log)
     if done.returncode != 0 or re.search(r"(?m)^\s*Error", log) or "simulation(s) aborted" in log:
@@ -252,17 +263,16 @@ def read_averages(values, nodes, tag):
 
 
 def transient(env, folder, case, title, state, nodes, stop, step, vdd_shift=0.0, vamp_shift=0.0,
-              extra=(), probes=(), control=()):
-    lines = [f"Lorset oscillator noise, {title}", *circuit(env, case, vdd_shift, vamp_shift), "",
+              extra=(), probes=(), control=(), vamp_step=False):
+    lines = [f"Lorset oscillator noise, {title}", *circuit(env, case, vdd_shift, vamp_shift, vamp_step), "",
              "* start the tank near its amplitude from the preset state", *start_lines(state), *extra, "",
              ".options method=trap",
              f".save v(tank_p) v(tank_n) i(vdd) {' '.join(f'v({node})' for node in nodes)} {' '.join(probes)}",
              f".tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-             ".control", "run", "let vd = v(tank_p)-v(tank_n)",
+             ".control", "set wr_singlescale", "set wr_vecnames", "run", "let vd = v(tank_p)-v(tank_n)",
              *average_lines(nodes, "e", EARLY_AT),
              *average_lines(nodes, "f", stop - 0.75e-9),
              *control,
-             "set wr_singlescale", "set wr_vecnames",
              f"wrdata {title}.txt vd i(vdd) v(vtune)",
              "quit", ".endc", ".end"]
     log = ngspice(folder, title, "\n".join(lines) + "\n")
@@ -304,6 +314,10 @@ def corrected_state(final, early_run, state, target_peak):
     nodes = {node: final[node] - (early_run["early"][node] - state["nodes"][node]) for node in final}
     charge = state["charge_c"] * target_peak / early_run["early_peak"]
     return {"nodes": nodes, "charge_c": charge}
+
+
+def keep(folder, corner, refreshed):
+    (folder / "start_state.json").write_text(json.dumps({corner: refreshed}, indent=1))
 
 
 def refresh(env, folder, case, label, nodes, guess, vdd_shift, vamp_shift):
@@ -349,10 +363,11 @@ def pushing(env, folder, case, nodes, table, refreshed):
             if not usable(state, nodes):
                 guess = results.get("plus", {}).get("state") or rough_state(env, nodes)
                 state, _ = refresh(env, folder, case, label, nodes, guess, sign * PUSH_V, 0.0)
-                refreshed[label] = state
+                refreshed.setdefault(case, {})[key] = state
+                keep(folder, env["corner"], refreshed)
             kvco = key == "minus"
-            run = transient(env, folder, case, label, state, nodes, KVCO_WINDOW[1] if kvco else PUSH_STOP,
-                            COARSE_STEP, sign * PUSH_V, extra=kvco_lines() if kvco else ())
+            run = transient(env, folder, case, label, state, nodes, KVCO_WINDOW[1] if kvco else AMP_STOP,
+                            COARSE_STEP, sign * PUSH_V, extra=kvco_lines() if kvco else (), vamp_step=not kvco)
             first, second = (window_figures(run, window) for window in PUSH_WINDOWS)
             if settled(first, second, PUSH_DRIFT_HZ, label):
                 break
@@ -363,6 +378,8 @@ def pushing(env, folder, case, nodes, table, refreshed):
         if kvco:
             stepped = window_figures(run, KVCO_WINDOW)
             results["kvco"] = (stepped["frequency"] - second["frequency"]) / (stepped["vtune"] - second["vtune"])
+        else:
+            results["loop"] = amplitude_loop(run, second, label)
     plus, minus = results["plus"]["figures"], results["minus"]["figures"]
     results["pushing"] = (plus["frequency"] - minus["frequency"]) / (2 * PUSH_V)
     results["nominal"] = {
@@ -372,6 +389,21 @@ def pushing(env, folder, case, nodes, table, refreshed):
     }
     results["power"] = (plus["power"] + minus["power"]) / 2
     return results
+
+
+def amplitude_loop(run, before, label):
+    """Closed-loop frequency gain from the amplitude reference, and the loop's time constant, from a step."""
+    windows = [window_figures(run, window) for window in AMP_WINDOWS]
+    middles = np.array([(start + stop) / 2 for start, stop in AMP_WINDOWS])
+    final, tau, residual = noise.exponential_settling(middles, [figures["frequency"] for figures in windows],
+                                                      5e-9, 1e-6)
+    gain = (final - before["frequency"]) / AMP_STEP_V
+    say(f"{label}: a {AMP_STEP_V * 1e3:.0f} mV step of the amplitude reference moves the frequency by "
+        f"{(final - before['frequency']) / 1e6:+.3f} MHz, settling with {tau * 1e9:.1f} ns, "
+        f"fit within {residual / 1e3:.1f} kHz")
+    if residual > 0.05 * abs(final - before["frequency"]):
+        raise Failure(f"{label}: the amplitude loop's step response does not fit one time constant")
+    return {"gain_hz_per_v": gain, "tau_s": tau}
 
 
 # Kicks and the ISF
@@ -472,17 +504,25 @@ def spectra_deck(env, case, run, nodes, units, vdd_shift=0.0, vamp_shift=0.0):
              "* pin each node at its bias point through a choke that is open at every analysis frequency"]
     for index, node in enumerate(nodes):
         lines += [f"lpin{index} {node} pin{index} 1e6", f"vpin{index} pin{index} 0 dc 0"]
-    lines += ["", "* test sources for the signed transfers", *units.values(), "",
-              ".control", "set sqrnoise", "set filetype=ascii"]
+    lines += ["", "* test sources for the signed transfers and the peak detector's impedance", *units.values(),
+              f"itest_peak 0 xdut.{PEAK} dc 0 ac 0", "",
+              ".control", "set sqrnoise", "set filetype=ascii", "set wr_singlescale", "set wr_vecnames"]
     for point, values in enumerate(run["snapshot"]):
         lines += [f"alter vhold_p dc = {values['tank_p']:.6f}", f"alter vhold_n dc = {values['tank_n']:.6f}"]
         lines += [f"alter vpin{index} dc = {values[node]:.6f}" for index, node in enumerate(nodes)]
         start, stop = OFFSET_RANGE
+        # A noise run of one point makes no integrated plot, so the spectra are noise1, 3, 5 and 7
+        band = f"dec {OFFSETS_PER_DECADE} {start:g} {stop:g}"
         lines += ["op",
-                  f"noise v(probe) vnoise_in dec {OFFSETS_PER_DECADE} {start:g} {stop:g} 1",
-                  "setplot noise1", f"write {case}_low{point}.raw",
+                  f"noise v(probe) vnoise_in {band} 1", "setplot noise1", f"write {case}_low{point}.raw",
+                  f"noise v(xdut.{CONTROL}) vnoise_in {band} 1", "setplot noise3", f"write {case}_control{point}.raw",
+                  f"noise v(xdut.{PEAK}) vnoise_in {band} 1", "setplot noise5", f"write {case}_peak{point}.raw",
                   f"noise v(probe) vnoise_in lin 1 {f0:.6e} {f0:.6e} 1",
-                  "setplot noise3", f"write {case}_carrier{point}.raw"]
+                  "setplot noise7", f"write {case}_carrier{point}.raw",
+                  "alter itest_peak acmag = 1", f"ac {band}",
+                  f"let zr = real(v(xdut.{PEAK}))", f"let zi = imag(v(xdut.{PEAK}))",
+                  f"let ar = real(v(xdut.{CONTROL})/v(xdut.{PEAK}))", f"let ai = imag(v(xdut.{CONTROL})/v(xdut.{PEAK}))",
+                  f"wrdata {case}_peak{point}.txt zr zi ar ai", "alter itest_peak acmag = 0"]
         for unit in units:
             lines += [f"alter itest_{unit} acmag = 1", f"ac lin 1 {REPORT_OFFSET:g} {REPORT_OFFSET:g}",
                       f"let hr = real(v(probe))", f"let hi = imag(v(probe))",
@@ -491,6 +531,13 @@ def spectra_deck(env, case, run, nodes, units, vdd_shift=0.0, vamp_shift=0.0):
         lines.append("destroy all")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def spectra_at(path):
+    plot, vectors = noise.read_raw(path)
+    if not plot.startswith("Noise Spectral Density"):
+        raise Failure(f"{path} holds the plot {plot!r}, not the noise spectra")
+    return vectors
 
 
 def group_of(device):
@@ -519,12 +566,13 @@ def bias_point_spectra(env, folder, case, run, nodes, vamp_shift):
     values = measures(log)
     white = {name: np.zeros(PHASE_POINTS) for name in SOURCES}
     low = {}
+    loop = {"peak": {}, "control": {}, "impedance": [], "integrator": []}
     transfer = {unit: np.zeros(PHASE_POINTS, dtype=complex) for unit in units}
     transfer["tank"] = np.ones(PHASE_POINTS, dtype=complex)
     offsets = None
     for point in range(PHASE_POINTS):
-        _, carrier = noise.read_raw(folder / f"{case}_carrier{point}.raw")
-        _, spectrum = noise.read_raw(folder / f"{case}_low{point}.raw")
+        carrier = spectra_at(folder / f"{case}_carrier{point}.raw")
+        spectrum = spectra_at(folder / f"{case}_low{point}.raw")
         if offsets is None:
             offsets = spectrum["frequency"]
         for device, psd in noise.device_spectra(carrier).items():
@@ -541,7 +589,47 @@ def bias_point_spectra(env, folder, case, run, nodes, vamp_shift):
                 transfer[unit][point] = values[f"h_{unit}_{point}_re"] + 1j * values[f"h_{unit}_{point}_im"]
             except KeyError:
                 raise Failure(f"{case}: transfer of {unit} at point {point} was not printed") from None
-    return {"offsets": offsets, "white": white, "low": low, "transfer": transfer}
+
+        # Loop devices' noise at the peak detector and control node, and the detector's impedance
+        for node in ("peak", "control"):
+            for device, psd in noise.device_spectra(spectra_at(folder / f"{case}_{node}{point}.raw")).items():
+                if group_of(device) == "loop":
+                    loop[node].setdefault(device, np.zeros((PHASE_POINTS, psd.size)))[point] = psd
+        trace = read_wrdata(folder / f"{case}_peak{point}.txt", ["zr", "zi", "ar", "ai"])
+        if not np.allclose(trace["time"], offsets, rtol=1e-6):
+            raise Failure(f"{case}: the peak detector's impedance was taken at other offsets than the noise")
+        loop["impedance"].append(trace["zr"] + 1j * trace["zi"])
+        loop["integrator"].append(trace["ar"] + 1j * trace["ai"])
+    reference, shares = reference_noise(loop, offsets)
+    top = sorted(shares.items(), key=lambda item: -item[1])[:3]
+    say(f"{case}: amplitude loop noise {math.sqrt(reference[np.argmin(np.abs(offsets - REPORT_OFFSET))]) * 1e9:.1f} "
+        f"nV/sqrt(Hz) at 1 MHz at its reference, mostly " + ", ".join(f"{device} {share * 100:.0f}%" for device, share in top))
+    return {"offsets": offsets, "white": white, "low": low, "transfer": transfer, "reference_psd": reference}
+
+
+def reference_noise(loop, offsets):
+    """Noise of the amplitude loop referred to its reference input, and each device's share at 1 MHz.
+
+    The peak detector's followers conduct only near the peaks, so its output
+    is a switched node. A device whose noise enters there is taken as a
+    Norton current, averaged over the cycle, into the cycle's mean
+    admittance. A device after the detector is referred back through the
+    integrator's gain. The detector output follows the reference one for one.
+    """
+    impedance = np.array(loop["impedance"])
+    gain = np.mean(np.array(loop["integrator"]), axis=0)
+    admittance = np.mean(1 / impedance, axis=0)
+    column = int(np.argmin(np.abs(offsets - REPORT_OFFSET)))
+    referred = {}
+    for device, at_peak in loop["peak"].items():
+        at_control = loop["control"].get(device, np.zeros_like(at_peak))
+        upstream = np.mean(np.abs(gain[column]) ** 2 * at_peak[:, column]) >= 0.5 * np.mean(at_control[:, column])
+        if upstream:
+            referred[device] = np.mean(at_peak / np.abs(impedance) ** 2, axis=0) / np.abs(admittance) ** 2
+        else:
+            referred[device] = np.mean(at_control, axis=0) / np.abs(gain) ** 2
+    total = sum(referred.values())
+    return total, {device: float(psd[column] / total[column]) for device, psd in referred.items()}
 
 
 def signs(transfer):
@@ -552,8 +640,14 @@ def signs(transfer):
     return np.sign(np.real(transfer * np.conj(reference)))
 
 
-def phase_noise(isf, spectra):
-    """Phase noise by source at the spectra's offsets, white and upconverted."""
+def phase_noise(isf, spectra, loop):
+    """Phase noise by source at the spectra's offsets, white and upconverted.
+
+    The amplitude loop's own noise is referred to its reference input and
+    reaches the frequency through the closed loop's gain, rolled off above
+    the loop's bandwidth. Its devices' upconversion through the tank is left
+    out, because that path is open in the pinned deck.
+    """
     offsets = spectra["offsets"]
     phases = 2 * math.pi * np.arange(PHASE_POINTS) / PHASE_POINTS
     gamma = noise.fourier_at(isf["fourier"], phases)
@@ -567,6 +661,11 @@ def phase_noise(isf, spectra):
         if reference > 0:
             modulation = np.sqrt(psd / reference)
             level += noise.white_phase_noise(offsets, noise.effective_isf(gamma, modulation), reference, isf["q_max"])
+        if name == "loop":
+            rolloff = 1 + (2 * math.pi * offsets * loop["tau_s"]) ** 2
+            level += noise.fm_phase_noise(offsets, spectra["reference_psd"], loop["gain_hz_per_v"]) / rolloff
+            levels[name] = level
+            continue
         for (group, unit), table in spectra["low"].items():
             if group != name:
                 continue
@@ -591,12 +690,14 @@ def load_table(corner):
     return json.loads(START_TABLE.read_text()).get(corner, {})
 
 
-def estimate(env, folder, modes=("switched", "constant"), table=None, refreshed=None, vamp_shifts=None):
+def estimate(env, folder, modes=("switched", "constant"), table=None, refreshed=None, vamp_shifts=None, loops=None):
     """Phase noise of each mode at this corner: {mode: figures, spectrum and shares}.
 
     Each mode is started from the bench's start table, settled at vdd + and
-    - PUSH_V for pushing and Kvco, then kicked at the nominal supply and its
-    device spectra taken at the bias points of one period.
+    - PUSH_V for pushing, Kvco and the amplitude loop's gain, then kicked at
+    the nominal supply and its device spectra taken at the bias points of
+    one period. The equal-power mode has no supply runs of its own and takes
+    the amplitude loop's gain and time constant from `loops`.
     """
     folder = Path(folder)
     table = load_table(env["corner"]) if table is None else table
@@ -607,13 +708,16 @@ def estimate(env, folder, modes=("switched", "constant"), table=None, refreshed=
         entry = table.get(mode, {})
         vamp_shift = (vamp_shifts or {}).get(mode, entry.get("vamp_shift", 0.0))
         if mode == "equal":
-            state = entry.get("nominal")
+            state, frequency = entry.get("nominal"), entry.get("frequency_hz", 6e9)
             if not usable(state, nodes):
                 guess = table.get("constant", {}).get("plus") or rough_state(env, nodes)
-                state, _ = refresh(env, folder, mode, mode, nodes, guess, 0.0, vamp_shift)
-                refreshed[mode] = {"nominal": state, "vamp_shift": vamp_shift}
-            push = {"nominal": state}
-            frequency = entry.get("frequency_hz", 6e9)
+                state, figures = refresh(env, folder, mode, mode, nodes, guess, 0.0, vamp_shift)
+                frequency = figures["frequency"]
+                refreshed[mode] = {"nominal": state, "vamp_shift": vamp_shift, "frequency_hz": frequency}
+                keep(folder, env["corner"], refreshed)
+            if "equal" not in (loops or {}):
+                raise Failure("the equal-power mode needs the constant tail's amplitude loop")
+            push = {"nominal": state, "loop": loops["equal"]}
         else:
             push = pushing(env, folder, mode, nodes, entry, refreshed)
             frequency = push["plus"]["figures"]["frequency"]
@@ -631,7 +735,7 @@ def estimate(env, folder, modes=("switched", "constant"), table=None, refreshed=
         say(f"{mode}: ISF from {KICK_COUNT} kicks, rms {np.sqrt(np.mean(isf['isf'] ** 2)):.3f}, "
             f"q_max {isf['q_max'] * 1e12:.3f} pC, drift {drift / 1e6:+.3f} MHz over the kicks")
         spectra = bias_point_spectra(env, folder, mode, run, nodes, vamp_shift)
-        offsets, levels, total = phase_noise(isf, spectra)
+        offsets, levels, total = phase_noise(isf, spectra, push["loop"])
         current = tail_shape(run, isf["frequency"])
         at = int(np.argmin(np.abs(offsets - REPORT_OFFSET)))
         results[mode] = {
@@ -648,6 +752,7 @@ def estimate(env, folder, modes=("switched", "constant"), table=None, refreshed=
             "tail_current_a": current.tolist(),
             "pushing_hz_per_v": push.get("pushing"),
             "kvco_hz_per_v": push.get("kvco"),
+            "amplitude_loop": push["loop"],
             "coarse_power_w": push.get("power"),
             "start_state": push["nominal"],
         }
@@ -672,6 +777,7 @@ def equal_power(env, folder, table, switched, constant, refreshed):
             f"against {target * 1e3:.3f} mW")
         if abs(figures["power"] / target - 1) < POWER_MATCH / 2:
             refreshed["equal"] = {"nominal": state, "vamp_shift": shift, "frequency_hz": figures["frequency"]}
+            keep(folder, env["corner"], refreshed)
             return shift
         points.append((shift, figures["power"]))
         (x0, y0), (x1, y1) = points[-2], points[-1]
@@ -716,13 +822,13 @@ def main():
         equal_table = dict(table)
         if "equal" in refreshed:
             equal_table["equal"] = refreshed["equal"]
-        results.update(estimate(env, folder, ("equal",), equal_table, refreshed, {"equal": shift}))
+        results.update(estimate(env, folder, ("equal",), equal_table, refreshed, {"equal": shift},
+                                {"equal": results["constant"]["amplitude_loop"]}))
     except (Failure, ValueError) as error:
         sys.exit(f"vco_noise: {error}")
     finally:
         say(f"ngspice CPU {cpu_seconds():.0f} s")
     if refreshed:
-        (folder / "start_state.json").write_text(json.dumps({env["corner"]: refreshed}, indent=1))
         say(f"start states were refreshed; they are in {folder / 'start_state.json'}")
 
     switched, constant, equal = results["switched"], results["constant"], results["equal"]
@@ -752,6 +858,10 @@ def main():
     print(f"amplitude_equal_v = {equal['amplitude_v']:.4f}")
     print(f"frequency_ghz = {switched['frequency_hz'] / 1e9:.5f}")
     print(f"kvco_mhz_per_v = {switched['kvco_hz_per_v'] / 1e6:.2f}")
+    for mode in ("switched", "constant"):
+        loop = results[mode]["amplitude_loop"]
+        print(f"amplitude_loop_{mode}_mhz_per_v = {loop['gain_hz_per_v'] / 1e6:.2f}")
+        print(f"amplitude_loop_{mode}_ns = {loop['tau_s'] * 1e9:.2f}")
     for mode, prefix in (("switched", "share"), ("constant", "share_fallback")):
         for name, share in results[mode]["shares"].items():
             print(f"{prefix}_{name} = {share:.4f}")

@@ -358,6 +358,8 @@ def device_spectra(vectors):
     device inside a subcircuit is dropped, so n.xdut.xm1.nsg13_lv_nmos reads
     xdut.xm1.nsg13_lv_nmos.
     """
+    if any(name.startswith("onoise_total") for name in vectors):
+        raise ValueError("the vectors are integrated noise, not spectral densities")
     names = sorted(name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum")
     if not names:
         raise ValueError("no device noise vectors; run the noise analysis with a summary count")
@@ -372,3 +374,35 @@ def device_spectra(vectors):
             device = rest
         totals[device] = np.asarray(vectors[name], dtype=float)
     return totals
+
+
+def exponential_settling(times_s, values, shortest_s, longest_s):
+    """Fit values = final + step exp(-(t - t0) / tau) and return (final, tau, rms residual).
+
+    tau is searched on a fine logarithmic grid from shortest_s to longest_s,
+    and final and step are solved by least squares at each tau. A best tau on
+    either end of the grid means the response is not a single exponential
+    within that range, and is refused.
+    """
+    times = _series("times_s", times_s)
+    values = _series("values", values, times.size)
+    if times.size < 4:
+        raise ValueError(f"{times.size} points cannot fit a settling; at least 4 are needed")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("times_s must be strictly increasing")
+    shortest_s, longest_s = _positive("shortest_s", shortest_s), _positive("longest_s", longest_s)
+    if not longest_s > shortest_s:
+        raise ValueError("longest_s must exceed shortest_s")
+    grid = np.geomspace(shortest_s, longest_s, 400)
+    elapsed = times - times[0]
+    best = None
+    for index, tau in enumerate(grid):
+        basis = np.column_stack([np.ones_like(times), np.exp(-elapsed / tau)])
+        solution, *_ = np.linalg.lstsq(basis, values, rcond=None)
+        residual = float(np.sqrt(np.mean((basis @ solution - values) ** 2)))
+        if best is None or residual < best[0]:
+            best = (residual, index, solution[0], tau)
+    residual, index, final, tau = best
+    if index in (0, grid.size - 1):
+        raise ValueError(f"the settling does not fit one time constant between {shortest_s:.3g} and {longest_s:.3g} s")
+    return float(final), float(tau), residual

@@ -331,3 +331,38 @@ def test_missing_raw_file_fails(tmp_path):
 def test_plot_without_device_noise_fails():
     with pytest.raises(ValueError, match="summary count"):
         noise.device_spectra({"frequency": [1.0], "onoise_spectrum": [1.0]})
+
+
+# Settling of a step response
+
+def test_settling_fit_finds_the_final_value():
+    times = np.arange(10) * 8e-9 + 50e-9
+    values = 5.9789e9 - 1.9e6 * np.exp(-(times - 25e-9) / 38e-9)
+    final, tau, residual = noise.exponential_settling(times, values, 5e-9, 500e-9)
+    assert final == pytest.approx(5.9789e9, abs=2e3)
+    assert tau == pytest.approx(38e-9, rel=0.02)
+    assert residual < 1e3
+
+
+def test_rising_and_falling_settling():
+    times = np.linspace(0, 100e-9, 12)
+    rising = 1.0 - 0.5 * np.exp(-times / 20e-9)
+    falling = 1.0 + 0.5 * np.exp(-times / 20e-9)
+    assert noise.exponential_settling(times, rising, 1e-9, 1e-6)[0] == pytest.approx(1.0, abs=1e-4)
+    assert noise.exponential_settling(times, falling, 1e-9, 1e-6)[0] == pytest.approx(1.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("times, values, message", [
+    ([0, 1e-9, 2e-9], [1, 2, 3], "at least 4"),
+    ([0, 2e-9, 1e-9, 3e-9], [1, 2, 3, 4], "increasing"),
+    ([0, 1e-9, 2e-9, 3e-9], [1, 2, float("nan"), 4], "NaN"),
+    (np.linspace(0, 100e-9, 12), 1 + np.linspace(0, 100e-9, 12) * 1e7, "one time constant"),
+])
+def test_bad_settling_fails(times, values, message):
+    with pytest.raises(ValueError, match=message):
+        noise.exponential_settling(times, values, 1e-9, 50e-9)
+
+
+def test_integrated_plot_is_refused():
+    with pytest.raises(ValueError, match="integrated noise"):
+        noise.device_spectra({"onoise_total": [1.0], "onoise_total_rfilter": [1.0]})
