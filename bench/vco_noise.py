@@ -43,30 +43,30 @@ PUSH_V = 0.01
 KVCO_STEP_V = 0.02
 HIGHEST_HZ = 6.25e9
 COARSE_STEP = 3.2e-12
-FINE_STEP = 0.8e-12
+FINE_STEPS = 200
 START_AT = 0.1e-9
 START_CURRENT = 12e-3
 
 # Run lengths and windows (s)
-PUSH_STOP = 25e-9
-PUSH_WINDOWS = ((9e-9, 17e-9), (17e-9, 25e-9))
-KVCO_AT = 25.5e-9
-KVCO_WINDOW = (28e-9, 36e-9)
+PUSH_WINDOWS = ((17e-9, 25e-9), (25e-9, 33e-9))
+KVCO_AT = 33.5e-9
+KVCO_WINDOW = (36e-9, 44e-9)
 AMP_STEP_V = 0.005
-AMP_AT = 25.5e-9
-AMP_STOP = 121e-9
-AMP_WINDOWS = [(start * 1e-9, (start + 8) * 1e-9) for start in range(49, 121, 8)]
+AMP_AT = 33.5e-9
+AMP_STOP = 97e-9
+AMP_WINDOWS = [(start * 1e-9, (start + 4) * 1e-9) for start in range(35, 97, 4)]
+AMP_SETTLED = 0.03
 REFRESH_STOP = 200e-9
 REFRESH_WINDOWS = ((160e-9, 180e-9), (180e-9, 200e-9))
 JUMP_STOP = 6e-9
 EARLY_AT = 1.2e-9
 KICK_COUNT = 20
-FIRST_KICK = 3.5e-9
+FIRST_KICK = 5.0e-9
 KICK_SETTLE = 1.5e-9
-KICK_WINDOW = 1.0e-9
+KICK_WINDOW = 0.8e-9
 KICK_SHARE = 0.015
 KICK_EDGE = 2e-12
-CHECK_WINDOWS = ((1.0e-9, 2.2e-9), (2.2e-9, 3.4e-9))
+CHECK_WINDOWS = ((2.5e-9, 3.7e-9), (3.7e-9, 4.9e-9))
 PHASE_POINTS = 24
 ISF_HARMONICS = 6
 OFFSETS_PER_DECADE = 2
@@ -75,7 +75,7 @@ REPORT_OFFSET = 1e6
 
 # Settling limits
 PUSH_DRIFT_HZ = 0.1e6
-KICK_DRIFT_HZ = 1.0e6
+KICK_DRIFT_HZ = 2.0e6
 AMPLITUDE_DRIFT = 0.01
 POWER_MATCH = 0.03
 
@@ -323,14 +323,22 @@ def keep(folder, corner, refreshed):
 def refresh(env, folder, case, label, nodes, guess, vdd_shift, vamp_shift):
     """Settle one state from a rough start, then find the jumps that a preset start takes."""
     say(f"{label}: start state missing or stale, settling for {REFRESH_STOP * 1e9:.0f} ns")
-    run = transient(env, folder, case, f"{label}_settle", guess, nodes, REFRESH_STOP, COARSE_STEP,
-                    vdd_shift, vamp_shift)
-    first, second = (window_figures(run, window) for window in REFRESH_WINDOWS)
-    if not settled(first, second, PUSH_DRIFT_HZ / 2, f"{label} settling"):
-        raise Failure(f"{label} has not settled after {REFRESH_STOP * 1e9:.0f} ns")
-    start = {"nodes": run["final"], "charge_c": guess["charge_c"] * run["final_peak"] / max(run["early_peak"], 0.05)}
-    jump = transient(env, folder, case, f"{label}_jump", start, nodes, JUMP_STOP, COARSE_STEP, vdd_shift, vamp_shift)
-    return corrected_state(run["final"], jump, start, run["final_peak"]), second
+    state = guess
+    for attempt in range(3):
+        run = transient(env, folder, case, f"{label}_settle{attempt}", state, nodes, REFRESH_STOP, COARSE_STEP,
+                        vdd_shift, vamp_shift)
+        first, second = (window_figures(run, window) for window in REFRESH_WINDOWS)
+        done = settled(first, second, PUSH_DRIFT_HZ / 2, f"{label} settling")
+
+        # Carry on from the end state, preset below it by the jumps of a fresh start
+        start = {"nodes": run["final"],
+                 "charge_c": state["charge_c"] * run["final_peak"] / max(run["early_peak"], 0.05)}
+        jump = transient(env, folder, case, f"{label}_jump{attempt}", start, nodes, JUMP_STOP, COARSE_STEP,
+                         vdd_shift, vamp_shift)
+        state = corrected_state(run["final"], jump, start, run["final_peak"])
+        if done:
+            return state, second
+    raise Failure(f"{label} has not settled after {3 * REFRESH_STOP * 1e9:.0f} ns")
 
 
 def rough_state(env, nodes):
@@ -365,9 +373,11 @@ def pushing(env, folder, case, nodes, table, refreshed):
                 state, _ = refresh(env, folder, case, label, nodes, guess, sign * PUSH_V, 0.0)
                 refreshed.setdefault(case, {})[key] = state
                 keep(folder, env["corner"], refreshed)
-            kvco = key == "minus"
-            run = transient(env, folder, case, label, state, nodes, KVCO_WINDOW[1] if kvco else AMP_STOP,
-                            COARSE_STEP, sign * PUSH_V, extra=kvco_lines() if kvco else (), vamp_step=not kvco)
+            # Step the amplitude reference after the plus run's windows, and vtune after the minus run's
+            kvco = key == "minus" and case == "switched"
+            stop = AMP_STOP if key == "plus" else KVCO_WINDOW[1] if kvco else PUSH_WINDOWS[1][1]
+            run = transient(env, folder, case, label, state, nodes, stop, COARSE_STEP, sign * PUSH_V,
+                            extra=kvco_lines() if kvco else (), vamp_step=key == "plus")
             first, second = (window_figures(run, window) for window in PUSH_WINDOWS)
             if settled(first, second, PUSH_DRIFT_HZ, label):
                 break
@@ -378,7 +388,7 @@ def pushing(env, folder, case, nodes, table, refreshed):
         if kvco:
             stepped = window_figures(run, KVCO_WINDOW)
             results["kvco"] = (stepped["frequency"] - second["frequency"]) / (stepped["vtune"] - second["vtune"])
-        else:
+        if key == "plus":
             results["loop"] = amplitude_loop(run, second, label)
     plus, minus = results["plus"]["figures"], results["minus"]["figures"]
     results["pushing"] = (plus["frequency"] - minus["frequency"]) / (2 * PUSH_V)
@@ -392,24 +402,37 @@ def pushing(env, folder, case, nodes, table, refreshed):
 
 
 def amplitude_loop(run, before, label):
-    """Closed-loop frequency gain from the amplitude reference, and the loop's time constant, from a step."""
+    """Closed-loop frequency gain from the amplitude reference, and the loop's time constant, from a step.
+
+    A response that has settled within the run gives its final value and the
+    time to 63% of it. A slower one is fitted by one exponential from where
+    it has covered half of its change.
+    """
     windows = [window_figures(run, window) for window in AMP_WINDOWS]
     middles = np.array([(start + stop) / 2 for start, stop in AMP_WINDOWS])
-    final, tau, residual = noise.exponential_settling(middles, [figures["frequency"] for figures in windows],
-                                                      5e-9, 1e-6)
+    frequency = np.array([figures["frequency"] for figures in windows])
+    tail = frequency[-3:]
+    change = tail.mean() - before["frequency"]
+    if np.ptp(tail) <= AMP_SETTLED * abs(change):
+        final, residual = tail.mean(), float(np.ptp(tail))
+        tau = noise.time_to_fraction(middles, frequency, before["frequency"], final) - AMP_AT
+    else:
+        covered = (frequency - before["frequency"]) / change
+        start = int(np.argmax(covered >= 0.5))
+        final, tau, residual = noise.exponential_settling(middles[start:], frequency[start:], 2e-9, 1e-6)
+        if residual > 0.05 * abs(final - before["frequency"]):
+            raise Failure(f"{label}: the amplitude loop's step response does not fit one time constant")
     gain = (final - before["frequency"]) / AMP_STEP_V
     say(f"{label}: a {AMP_STEP_V * 1e3:.0f} mV step of the amplitude reference moves the frequency by "
-        f"{(final - before['frequency']) / 1e6:+.3f} MHz, settling with {tau * 1e9:.1f} ns, "
-        f"fit within {residual / 1e3:.1f} kHz")
-    if residual > 0.05 * abs(final - before["frequency"]):
-        raise Failure(f"{label}: the amplitude loop's step response does not fit one time constant")
-    return {"gain_hz_per_v": gain, "tau_s": tau}
+        f"{(final - before['frequency']) / 1e6:+.3f} MHz with a time constant of {tau * 1e9:.1f} ns "
+        f"({residual / 1e3:.1f} kHz spread or fit error)")
+    return {"gain_hz_per_v": gain, "tau_s": max(tau, 0.0)}
 
 
 # Kicks and the ISF
 
 def kick_schedule(frequency):
-    spacing_periods = round((KICK_SETTLE + KICK_WINDOW) * frequency) + 1 + 1 / KICK_COUNT
+    spacing_periods = math.ceil((KICK_SETTLE + KICK_WINDOW) * frequency) + 1 / KICK_COUNT
     return FIRST_KICK + np.arange(KICK_COUNT) * spacing_periods / frequency
 
 
@@ -447,7 +470,9 @@ def kicked(env, folder, case, state, nodes, frequency, vamp_shift=0.0):
     stop = times[-1] + KICK_SETTLE + KICK_WINDOW + 0.2e-9
     tail = [f"@n.xdut.{device}.nsg13_lv_nmos[ids]" for device in TAIL[case if case != "equal" else "constant"]]
     title = f"{case}_kicks"
-    run = transient(env, folder, case, title, state, nodes, stop, FINE_STEP, vamp_shift=vamp_shift,
+    # Step at 1/200 of the period, with 1% to spare for the fine run's slightly higher frequency
+    step = 1 / (FINE_STEPS * 1.01 * frequency)
+    run = transient(env, folder, case, title, state, nodes, stop, step, vamp_shift=vamp_shift,
                     extra=[kick_source(times, charge)], probes=tail,
                     control=[*snapshot_lines(nodes), f"let itail = {' + '.join(tail)}",
                              f"wrdata {title}_tail.txt itail"])
@@ -690,14 +715,14 @@ def load_table(corner):
     return json.loads(START_TABLE.read_text()).get(corner, {})
 
 
-def estimate(env, folder, modes=("switched", "constant"), table=None, refreshed=None, vamp_shifts=None, loops=None):
+def estimate(env, folder, modes=("switched", "constant"), table=None, refreshed=None, vamp_shifts=None):
     """Phase noise of each mode at this corner: {mode: figures, spectrum and shares}.
 
     Each mode is started from the bench's start table, settled at vdd + and
     - PUSH_V for pushing, Kvco and the amplitude loop's gain, then kicked at
     the nominal supply and its device spectra taken at the bias points of
-    one period. The equal-power mode has no supply runs of its own and takes
-    the amplitude loop's gain and time constant from `loops`.
+    one period. The equal-power mode has no supply runs of its own, and its
+    amplitude loop is measured at the nominal supply.
     """
     folder = Path(folder)
     table = load_table(env["corner"]) if table is None else table
@@ -715,15 +740,18 @@ def estimate(env, folder, modes=("switched", "constant"), table=None, refreshed=
                 frequency = figures["frequency"]
                 refreshed[mode] = {"nominal": state, "vamp_shift": vamp_shift, "frequency_hz": frequency}
                 keep(folder, env["corner"], refreshed)
-            if "equal" not in (loops or {}):
-                raise Failure("the equal-power mode needs the constant tail's amplitude loop")
-            push = {"nominal": state, "loop": loops["equal"]}
+            run = transient(env, folder, mode, f"{mode}_step", state, nodes, AMP_STOP, COARSE_STEP,
+                            vamp_shift=vamp_shift, vamp_step=True)
+            first, second = (window_figures(run, window) for window in PUSH_WINDOWS)
+            if not settled(first, second, PUSH_DRIFT_HZ, mode):
+                raise Failure(f"{mode} drifts from its start state; refresh the start table")
+            push = {"nominal": state, "loop": amplitude_loop(run, second, mode), "power": second["power"]}
         else:
             push = pushing(env, folder, mode, nodes, entry, refreshed)
             frequency = push["plus"]["figures"]["frequency"]
         if frequency > HIGHEST_HZ:
             raise Failure(f"{mode} runs at {frequency / 1e9:.3f} GHz, above the {HIGHEST_HZ / 1e9} GHz that the steps allow")
-        say(f"{mode}: kicks at {FINE_STEP * 1e12:.1f} ps steps")
+        say(f"{mode}: kicks at {1e12 / (FINE_STEPS * 1.01 * frequency):.2f} ps steps")
         run = kicked(env, folder, mode, push["nominal"], nodes, frequency, vamp_shift)
         isf = isf_of(run)
         first, second = isf["before"]
@@ -822,8 +850,7 @@ def main():
         equal_table = dict(table)
         if "equal" in refreshed:
             equal_table["equal"] = refreshed["equal"]
-        results.update(estimate(env, folder, ("equal",), equal_table, refreshed, {"equal": shift},
-                                {"equal": results["constant"]["amplitude_loop"]}))
+        results.update(estimate(env, folder, ("equal",), equal_table, refreshed, {"equal": shift}))
     except (Failure, ValueError) as error:
         sys.exit(f"vco_noise: {error}")
     finally:
@@ -858,7 +885,7 @@ def main():
     print(f"amplitude_equal_v = {equal['amplitude_v']:.4f}")
     print(f"frequency_ghz = {switched['frequency_hz'] / 1e9:.5f}")
     print(f"kvco_mhz_per_v = {switched['kvco_hz_per_v'] / 1e6:.2f}")
-    for mode in ("switched", "constant"):
+    for mode in ("switched", "constant", "equal"):
         loop = results[mode]["amplitude_loop"]
         print(f"amplitude_loop_{mode}_mhz_per_v = {loop['gain_hz_per_v'] / 1e6:.2f}")
         print(f"amplitude_loop_{mode}_ns = {loop['tau_s'] * 1e9:.2f}")

@@ -406,3 +406,20 @@ def exponential_settling(times_s, values, shortest_s, longest_s):
     if index in (0, grid.size - 1):
         raise ValueError(f"the settling does not fit one time constant between {shortest_s:.3g} and {longest_s:.3g} s")
     return float(final), float(tau), residual
+
+
+def time_to_fraction(times_s, values, start, final, fraction=1 - math.exp(-1)):
+    """Return the first time at which a step response has covered `fraction` of its change from start to final."""
+    times = _series("times_s", times_s)
+    values = _series("values", values, times.size)
+    if final == start:
+        raise ValueError("the response has no change to cover")
+    covered = (values - start) / (final - start)
+    reached = np.flatnonzero(covered >= fraction)
+    if reached.size == 0:
+        raise ValueError(f"the response never covers {fraction:.2f} of its change")
+    index = reached[0]
+    if index == 0:
+        return float(times[0])
+    share = (fraction - covered[index - 1]) / (covered[index] - covered[index - 1])
+    return float(times[index - 1] + share * (times[index] - times[index - 1]))

@@ -366,3 +366,19 @@ def test_bad_settling_fails(times, values, message):
 def test_integrated_plot_is_refused():
     with pytest.raises(ValueError, match="integrated noise"):
         noise.device_spectra({"onoise_total": [1.0], "onoise_total_rfilter": [1.0]})
+
+
+def test_time_to_63_percent_of_a_step():
+    times = np.arange(0, 200e-9, 4e-9)
+    falling = 6.0e9 - 2e6 * (1 - np.exp(-times / 30e-9))
+    assert noise.time_to_fraction(times, falling, 6.0e9, 5.998e9) == pytest.approx(30e-9, rel=0.03)
+    rising = 1.0 + 0.5 * (1 - np.exp(-times / 12e-9))
+    assert noise.time_to_fraction(times, rising, 1.0, 1.5) == pytest.approx(12e-9, rel=0.05)
+
+
+def test_step_that_never_gets_there_fails():
+    times = np.arange(5) * 1e-9
+    with pytest.raises(ValueError, match="never covers"):
+        noise.time_to_fraction(times, np.zeros(5), 0.0, 1.0)
+    with pytest.raises(ValueError, match="no change"):
+        noise.time_to_fraction(times, np.zeros(5), 1.0, 1.0)
