@@ -53,8 +53,7 @@ KVCO_AT = 33.5e-9
 KVCO_WINDOW = (36e-9, 44e-9)
 AMP_STEP_V = 0.005
 AMP_AT = 33.5e-9
-AMP_STOP = 97e-9
-AMP_WINDOWS = [(start * 1e-9, (start + 4) * 1e-9) for start in range(35, 97, 4)]
+AMP_STOP = {"switched": 113e-9, "constant": 81e-9, "equal": 81e-9}
 AMP_SETTLED = 0.03
 REFRESH_STOP = 200e-9
 REFRESH_WINDOWS = ((160e-9, 180e-9), (180e-9, 200e-9))
@@ -63,7 +62,8 @@ EARLY_AT = 1.2e-9
 KICK_COUNT = 20
 FIRST_KICK = 5.0e-9
 KICK_SETTLE = 1.5e-9
-KICK_WINDOW = 0.8e-9
+KICK_WINDOW = 0.65e-9
+TAIL_WINDOW = 1.4e-9
 KICK_SHARE = 0.015
 KICK_EDGE = 2e-12
 CHECK_WINDOWS = ((2.5e-9, 3.7e-9), (3.7e-9, 4.9e-9))
@@ -375,9 +375,11 @@ def pushing(env, folder, case, nodes, table, refreshed):
                 keep(folder, env["corner"], refreshed)
             # Step the amplitude reference after the plus run's windows, and vtune after the minus run's
             kvco = key == "minus" and case == "switched"
-            stop = AMP_STOP if key == "plus" else KVCO_WINDOW[1] if kvco else PUSH_WINDOWS[1][1]
+            stop = AMP_STOP[case] if key == "plus" else KVCO_WINDOW[1] if kvco else PUSH_WINDOWS[1][1]
             run = transient(env, folder, case, label, state, nodes, stop, COARSE_STEP, sign * PUSH_V,
-                            extra=kvco_lines() if kvco else (), vamp_step=key == "plus")
+                            extra=kvco_lines() if kvco else (), vamp_step=key == "plus",
+                            **snapshot_probes(case, label, nodes, PUSH_WINDOWS[1][1] - 0.45e-9))
+            read_snapshot(run, nodes, folder, label)
             first, second = (window_figures(run, window) for window in PUSH_WINDOWS)
             if settled(first, second, PUSH_DRIFT_HZ, label):
                 break
@@ -408,8 +410,10 @@ def amplitude_loop(run, before, label):
     time to 63% of it. A slower one is fitted by one exponential from where
     it has covered half of its change.
     """
-    windows = [window_figures(run, window) for window in AMP_WINDOWS]
-    middles = np.array([(start + stop) / 2 for start, stop in AMP_WINDOWS])
+    stop = run["trace"]["time"][-1]
+    edges = np.arange(AMP_AT + 1.5e-9, stop - 4e-9 + 1e-12, 4e-9)
+    windows = [window_figures(run, (start, start + 4e-9)) for start in edges]
+    middles = edges + 2e-9
     frequency = np.array([figures["frequency"] for figures in windows])
     tail = frequency[-3:]
     change = tail.mean() - before["frequency"]
@@ -449,10 +453,10 @@ def device_terminals(env, case, devices):
     return {device: tuple(top_node(node, ports, DUT_PORTS) for node in found[device]) for device in devices}
 
 
-def snapshot_lines(nodes):
-    """Each node at PHASE_POINTS equal steps over the period that starts at a rising crossing before the first kick."""
-    lines = [f"meas tran sz when vd=0 rise=1 td={FIRST_KICK - 0.45e-9:.4e}",
-             f"meas tran sy when vd=0 rise=2 td={FIRST_KICK - 0.45e-9:.4e}",
+def snapshot_lines(nodes, after):
+    """Each node at PHASE_POINTS equal steps over the period that starts at the first rising crossing after `after`."""
+    lines = [f"meas tran sz when vd=0 rise=1 td={after:.4e}",
+             f"meas tran sy when vd=0 rise=2 td={after:.4e}",
              "let speriod = sy - sz"]
     for point in range(PHASE_POINTS):
         lines.append(f"let st{point} = sz + {point}*speriod/{PHASE_POINTS}")
@@ -461,23 +465,15 @@ def snapshot_lines(nodes):
     return lines
 
 
-def kicked(env, folder, case, state, nodes, frequency, vamp_shift=0.0):
-    """One fine run: settle check, bias-point snapshot, then a train of small charge kicks."""
-    amplitude = state["charge_c"] * (2 * math.pi * frequency) ** 2 * COIL_H
-    q_max = noise.tank_q_max(amplitude, COIL_H, frequency)
-    charge = KICK_SHARE * q_max
-    times = kick_schedule(frequency)
-    stop = times[-1] + KICK_SETTLE + KICK_WINDOW + 0.2e-9
-    tail = [f"@n.xdut.{device}.nsg13_lv_nmos[ids]" for device in TAIL[case if case != "equal" else "constant"]]
-    title = f"{case}_kicks"
-    # Step at 1/200 of the period, with 1% to spare for the fine run's slightly higher frequency
-    step = 1 / (FINE_STEPS * 1.01 * frequency)
-    run = transient(env, folder, case, title, state, nodes, stop, step, vamp_shift=vamp_shift,
-                    extra=[kick_source(times, charge)], probes=tail,
-                    control=[*snapshot_lines(nodes), f"let itail = {' + '.join(tail)}",
-                             f"wrdata {title}_tail.txt itail"])
+def snapshot_probes(case, title, nodes, after):
+    """Probes and control lines that read the bias points and the tail current of a run."""
+    tail = [f"@n.xdut.{device}.nsg13_lv_nmos[ids]" for device in TAIL["constant" if case == "equal" else case]]
+    return {"probes": tail, "control": [*snapshot_lines(nodes, after), f"let itail = {' + '.join(tail)}",
+                                        f"wrdata {title}_tail.txt itail"]}
+
+
+def read_snapshot(run, nodes, folder, title):
     run["tail"] = read_wrdata(folder / f"{title}_tail.txt", ["itail"])
-    run["kicks"], run["kick_charge"] = times, charge
     values = run["values"]
     try:
         run["snapshot_start"] = values["sz"]
@@ -486,6 +482,23 @@ def kicked(env, folder, case, state, nodes, frequency, vamp_shift=0.0):
                            for point in range(PHASE_POINTS)]
     except KeyError as missing:
         raise Failure(f"{title}: bias-point value {missing.args[0]} was not measured") from None
+
+
+def kicked(env, folder, case, state, nodes, frequency, vamp_shift=0.0):
+    """One fine run: settle check, bias-point snapshot, then a train of small charge kicks."""
+    amplitude = state["charge_c"] * (2 * math.pi * frequency) ** 2 * COIL_H
+    q_max = noise.tank_q_max(amplitude, COIL_H, frequency)
+    charge = KICK_SHARE * q_max
+    times = kick_schedule(frequency)
+    stop = times[-1] + KICK_SETTLE + TAIL_WINDOW + 0.2e-9
+    title = f"{case}_kicks"
+
+    # Step at 1/200 of the period, with 1% to spare for the fine run's slightly higher frequency
+    step = 1 / (FINE_STEPS * 1.01 * frequency)
+    run = transient(env, folder, case, title, state, nodes, stop, step, vamp_shift=vamp_shift,
+                    extra=[kick_source(times, charge)], **snapshot_probes(case, title, nodes, FIRST_KICK - 0.45e-9))
+    read_snapshot(run, nodes, folder, title)
+    run["kicks"], run["kick_charge"] = times, charge
     return run
 
 
@@ -497,7 +510,7 @@ def isf_of(run):
     shifts, phases = noise.kick_phase_shifts(time, vd, frequency, run["kicks"], KICK_SETTLE, KICK_WINDOW)
     q_max = noise.tank_q_max(second["amplitude"], COIL_H, frequency)
     isf = noise.isf_from_kicks(shifts, run["kick_charge"], q_max)
-    tail_figures = window_figures(run, (run["kicks"][-1] + KICK_SETTLE, run["kicks"][-1] + KICK_SETTLE + KICK_WINDOW))
+    tail_figures = window_figures(run, (run["kicks"][-1] + KICK_SETTLE, run["kicks"][-1] + KICK_SETTLE + TAIL_WINDOW))
     return {"phases": phases, "isf": isf, "q_max": q_max, "frequency": frequency, "before": (first, second),
             "after": tail_figures, "fourier": noise.fit_fourier(phases, isf, ISF_HARMONICS)}
 
@@ -550,7 +563,7 @@ def spectra_deck(env, case, run, nodes, units, vdd_shift=0.0, vamp_shift=0.0):
                   f"wrdata {case}_peak{point}.txt zr zi ar ai", "alter itest_peak acmag = 0"]
         for unit in units:
             lines += [f"alter itest_{unit} acmag = 1", f"ac lin 1 {REPORT_OFFSET:g} {REPORT_OFFSET:g}",
-                      f"let hr = real(v(probe))", f"let hi = imag(v(probe))",
+                      "let hr = real(v(probe))", "let hi = imag(v(probe))",
                       f'echo "h_{unit}_{point}_re = $&hr"', f'echo "h_{unit}_{point}_im = $&hi"',
                       f"alter itest_{unit} acmag = 0"]
         lines.append("destroy all")
@@ -715,6 +728,92 @@ def load_table(corner):
     return json.loads(START_TABLE.read_text()).get(corner, {})
 
 
+def prepare(env, folder, mode, table, refreshed, vamp_shift):
+    """Start state and coarse runs of one mode: supply runs, or the equal-power mode's step run."""
+    nodes = state_nodes(env, folder, mode)
+    entry = table.get(mode, {})
+    if mode != "equal":
+        push = pushing(env, folder, mode, nodes, entry, refreshed)
+        return nodes, push, push["plus"]["figures"]["frequency"]
+    state, frequency = entry.get("nominal"), entry.get("frequency_hz", 6e9)
+    if not usable(state, nodes):
+        guess = table.get("constant", {}).get("plus") or rough_state(env, nodes)
+        state, figures = refresh(env, folder, mode, mode, nodes, guess, 0.0, vamp_shift)
+        frequency = figures["frequency"]
+        refreshed[mode] = {"nominal": state, "vamp_shift": vamp_shift, "frequency_hz": frequency}
+        keep(folder, env["corner"], refreshed)
+    run = transient(env, folder, mode, f"{mode}_step", state, nodes, AMP_STOP[mode], COARSE_STEP,
+                    vamp_shift=vamp_shift, vamp_step=True)
+    first, second = (window_figures(run, window) for window in PUSH_WINDOWS)
+    if not settled(first, second, PUSH_DRIFT_HZ, mode):
+        raise Failure(f"{mode} drifts from its start state; refresh the start table")
+    return nodes, {"nominal": state, "loop": amplitude_loop(run, second, mode), "power": second["power"]}, frequency
+
+
+def kicked_isf(env, folder, mode, nodes, push, frequency, vamp_shift):
+    """ISF, operating point and bias points of one mode from its own fine run of kicks."""
+    if frequency > HIGHEST_HZ:
+        raise Failure(f"{mode} runs at {frequency / 1e9:.3f} GHz, above the {HIGHEST_HZ / 1e9} GHz that the steps allow")
+    say(f"{mode}: kicks at {1e12 / (FINE_STEPS * 1.01 * frequency):.2f} ps steps")
+    run = kicked(env, folder, mode, push["nominal"], nodes, frequency, vamp_shift)
+    isf = isf_of(run)
+    first, second = isf["before"]
+    if not settled(first, second, KICK_DRIFT_HZ, f"{mode} before the kicks"):
+        raise Failure(f"{mode} drifts before its kicks; refresh the start table")
+    drift = isf["after"]["frequency"] - second["frequency"]
+    if abs(drift) > KICK_DRIFT_HZ or abs(isf["after"]["amplitude"] / second["amplitude"] - 1) > AMPLITUDE_DRIFT:
+        raise Failure(f"{mode} drifts by {drift / 1e6:.2f} MHz over its kicks")
+    say(f"{mode}: ISF from {KICK_COUNT} kicks, rms {np.sqrt(np.mean(isf['isf'] ** 2)):.3f}, "
+        f"q_max {isf['q_max'] * 1e12:.3f} pC, drift {drift / 1e6:+.3f} MHz over the kicks")
+    return isf, run, second
+
+
+def borrowed_isf(mode, push, source):
+    """Another mode's ISF at this mode's own q_max, with bias points from the mean of the two supply runs.
+
+    Both tails of the same kind share the shape of their ISF, so the fallback
+    mode reuses the ISF that the equal-power mode measured at a slightly
+    larger amplitude.
+    """
+    plus, minus = push["plus"], push["minus"]
+    figures = {key: (plus["figures"][key] + minus["figures"][key]) / 2 for key in ("frequency", "amplitude", "power")}
+    run = {"tail": plus["run"]["tail"], "snapshot_start": plus["run"]["snapshot_start"],
+           "snapshot_period": (plus["run"]["snapshot_period"] + minus["run"]["snapshot_period"]) / 2,
+           "snapshot": [{node: (high[node] + low[node]) / 2 for node in high}
+                        for high, low in zip(plus["run"]["snapshot"], minus["run"]["snapshot"])]}
+    q_max = noise.tank_q_max(figures["amplitude"], COIL_H, figures["frequency"])
+    isf = {"phases": np.asarray(source["isf"]["phases"]), "isf": np.asarray(source["isf"]["values"]),
+           "fourier": noise.fit_fourier(source["isf"]["phases"], source["isf"]["values"], ISF_HARMONICS),
+           "q_max": q_max, "frequency": figures["frequency"]}
+    say(f"{mode}: ISF of the equal-power mode at q_max {q_max * 1e12:.3f} pC, bias points from the supply runs")
+    return isf, run, figures
+
+
+def noise_of(env, folder, mode, nodes, push, vamp_shift, isf, run, figures):
+    spectra = bias_point_spectra(env, folder, mode, run, nodes, vamp_shift)
+    offsets, levels, total = phase_noise(isf, spectra, push["loop"])
+    current = tail_shape(run, isf["frequency"])
+    at = int(np.argmin(np.abs(offsets - REPORT_OFFSET)))
+    return {
+        "offsets_hz": offsets.tolist(),
+        "level_dbc_hz": noise.to_dbc(total).tolist(),
+        "sources_dbc_hz": {name: noise.to_dbc(np.maximum(level, 1e-300)).tolist() for name, level in levels.items()},
+        "shares": {name: float(level[at] / total[at]) for name, level in levels.items()},
+        "pn_1mhz_dbc": float(noise.to_dbc(total[at])),
+        "frequency_hz": isf["frequency"],
+        "amplitude_v": figures["amplitude"],
+        "power_mw": figures["power"] * 1e3,
+        "q_max_c": isf["q_max"],
+        "isf": {"phases": np.asarray(isf["phases"]).tolist(), "values": np.asarray(isf["isf"]).tolist()},
+        "tail_current_a": current.tolist(),
+        "pushing_hz_per_v": push.get("pushing"),
+        "kvco_hz_per_v": push.get("kvco"),
+        "amplitude_loop": push["loop"],
+        "coarse_power_w": push.get("power"),
+        "start_state": push["nominal"],
+    }
+
+
 def estimate(env, folder, modes=("switched", "constant"), table=None, refreshed=None, vamp_shifts=None):
     """Phase noise of each mode at this corner: {mode: figures, spectrum and shares}.
 
@@ -729,61 +828,10 @@ def estimate(env, folder, modes=("switched", "constant"), table=None, refreshed=
     refreshed = {} if refreshed is None else refreshed
     results = {}
     for mode in modes:
-        nodes = state_nodes(env, folder, mode)
-        entry = table.get(mode, {})
-        vamp_shift = (vamp_shifts or {}).get(mode, entry.get("vamp_shift", 0.0))
-        if mode == "equal":
-            state, frequency = entry.get("nominal"), entry.get("frequency_hz", 6e9)
-            if not usable(state, nodes):
-                guess = table.get("constant", {}).get("plus") or rough_state(env, nodes)
-                state, figures = refresh(env, folder, mode, mode, nodes, guess, 0.0, vamp_shift)
-                frequency = figures["frequency"]
-                refreshed[mode] = {"nominal": state, "vamp_shift": vamp_shift, "frequency_hz": frequency}
-                keep(folder, env["corner"], refreshed)
-            run = transient(env, folder, mode, f"{mode}_step", state, nodes, AMP_STOP, COARSE_STEP,
-                            vamp_shift=vamp_shift, vamp_step=True)
-            first, second = (window_figures(run, window) for window in PUSH_WINDOWS)
-            if not settled(first, second, PUSH_DRIFT_HZ, mode):
-                raise Failure(f"{mode} drifts from its start state; refresh the start table")
-            push = {"nominal": state, "loop": amplitude_loop(run, second, mode), "power": second["power"]}
-        else:
-            push = pushing(env, folder, mode, nodes, entry, refreshed)
-            frequency = push["plus"]["figures"]["frequency"]
-        if frequency > HIGHEST_HZ:
-            raise Failure(f"{mode} runs at {frequency / 1e9:.3f} GHz, above the {HIGHEST_HZ / 1e9} GHz that the steps allow")
-        say(f"{mode}: kicks at {1e12 / (FINE_STEPS * 1.01 * frequency):.2f} ps steps")
-        run = kicked(env, folder, mode, push["nominal"], nodes, frequency, vamp_shift)
-        isf = isf_of(run)
-        first, second = isf["before"]
-        if not settled(first, second, KICK_DRIFT_HZ, f"{mode} before the kicks"):
-            raise Failure(f"{mode} drifts before its kicks; refresh the start table")
-        drift = isf["after"]["frequency"] - second["frequency"]
-        if abs(drift) > KICK_DRIFT_HZ or abs(isf["after"]["amplitude"] / second["amplitude"] - 1) > AMPLITUDE_DRIFT:
-            raise Failure(f"{mode} drifts by {drift / 1e6:.2f} MHz over its kicks")
-        say(f"{mode}: ISF from {KICK_COUNT} kicks, rms {np.sqrt(np.mean(isf['isf'] ** 2)):.3f}, "
-            f"q_max {isf['q_max'] * 1e12:.3f} pC, drift {drift / 1e6:+.3f} MHz over the kicks")
-        spectra = bias_point_spectra(env, folder, mode, run, nodes, vamp_shift)
-        offsets, levels, total = phase_noise(isf, spectra, push["loop"])
-        current = tail_shape(run, isf["frequency"])
-        at = int(np.argmin(np.abs(offsets - REPORT_OFFSET)))
-        results[mode] = {
-            "offsets_hz": offsets.tolist(),
-            "level_dbc_hz": noise.to_dbc(total).tolist(),
-            "sources_dbc_hz": {name: noise.to_dbc(np.maximum(level, 1e-300)).tolist() for name, level in levels.items()},
-            "shares": {name: float(level[at] / total[at]) for name, level in levels.items()},
-            "pn_1mhz_dbc": float(noise.to_dbc(total[at])),
-            "frequency_hz": isf["frequency"],
-            "amplitude_v": second["amplitude"],
-            "power_mw": second["power"] * 1e3,
-            "q_max_c": isf["q_max"],
-            "isf": {"phases": isf["phases"].tolist(), "values": isf["isf"].tolist()},
-            "tail_current_a": current.tolist(),
-            "pushing_hz_per_v": push.get("pushing"),
-            "kvco_hz_per_v": push.get("kvco"),
-            "amplitude_loop": push["loop"],
-            "coarse_power_w": push.get("power"),
-            "start_state": push["nominal"],
-        }
+        vamp_shift = (vamp_shifts or {}).get(mode, table.get(mode, {}).get("vamp_shift", 0.0))
+        nodes, push, frequency = prepare(env, folder, mode, table, refreshed, vamp_shift)
+        isf, run, figures = kicked_isf(env, folder, mode, nodes, push, frequency, vamp_shift)
+        results[mode] = noise_of(env, folder, mode, nodes, push, vamp_shift, isf, run, figures)
     return results
 
 
@@ -794,11 +842,11 @@ def equal_power(env, folder, table, switched, constant, refreshed):
     if shift is not None and usable(entry.get("nominal"), state_nodes(env, folder, "equal")):
         return shift
     target = switched["coarse_power_w"]
-    points = [(0.0, constant["coarse_power_w"])]
+    points = [(0.0, constant["power"])]
     # A higher reference lowers the amplitude, and with it the tail current
     shift = -0.3 * (target / points[0][1] - 1)
     nodes = state_nodes(env, folder, "equal")
-    guess = constant["start_state"]
+    guess = constant["nominal"]
     for attempt in range(4):
         state, figures = refresh(env, folder, "equal", f"equal_search{attempt}", nodes, guess, 0.0, shift)
         say(f"equal power: vamp shift {shift * 1e3:+.1f} mV gives {figures['power'] * 1e3:.3f} mW "
@@ -845,14 +893,15 @@ def main():
     table = load_table(env["corner"])
     refreshed = {}
     try:
-        results = estimate(env, folder, ("switched", "constant"), table, refreshed)
-        shift = equal_power(env, folder, table, results["switched"], results["constant"], refreshed)
+        results = estimate(env, folder, ("switched",), table, refreshed)
+        nodes, constant, _ = prepare(env, folder, "constant", table, refreshed, 0.0)
+        shift = equal_power(env, folder, table, results["switched"], constant, refreshed)
         equal_table = dict(table)
         if "equal" in refreshed:
             equal_table["equal"] = refreshed["equal"]
         results.update(estimate(env, folder, ("equal",), equal_table, refreshed, {"equal": shift}))
-    except (Failure, ValueError) as error:
-        sys.exit(f"vco_noise: {error}")
+        isf, run, figures = borrowed_isf("constant", constant, results["equal"])
+        results["constant"] = noise_of(env, folder, "constant", nodes, constant, 0.0, isf, run, figures)
     finally:
         say(f"ngspice CPU {cpu_seconds():.0f} s")
     if refreshed:
