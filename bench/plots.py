@@ -56,7 +56,7 @@ def phase_noise_by_source(rows, output, title):
         axes.set_xlabel("offset (Hz)")
         axes.grid(True, which="both", alpha=0.3)
     figure.axes[0].set_ylabel("L (dBc/Hz)")
-    figure.axes[0].set_ylim(-170, -60)
+    figure.axes[0].set_ylim(-170, -40)
     figure.axes[1].legend(fontsize=7, loc="upper right")
     figure.suptitle(title, fontsize=9)
     figure.tight_layout()
