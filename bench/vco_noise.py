@@ -22,7 +22,8 @@ PAIR = ["xm1", "xm2"]
 TAIL = {"switched": ["xt1", "xt2"], "constant": ["xt3"]}
 CONTROL = "vctl"
 PEAK = "vpk"
-VARACTOR_BUFFER = None
+# Sources that move the varactor's bias, as (name, node, device prefixes); the first cut has none
+FREQUENCY_SOURCES = []
 GROUPS = [
     ("pair", ["xdut.xm1.", "xdut.xm2."]),
     ("tail", ["xdut.xt1.", "xdut.xt2.", "xdut.xt3.", "xdut.xrsrc.", "xdut.xcsrc.", "xdut.xrdeg.",
@@ -31,7 +32,7 @@ GROUPS = [
     ("tank", ["xcoil.", "xdut.xb", "xdut.xv", "xdut.xcfix.", "xdut.xcbk.", "xdut.xmbk.", "xdut.xmk3."]),
     ("loop", ["xdut.", "xbias."]),
 ]
-SOURCES = [name for name, _ in GROUPS] + (["buffer"] if VARACTOR_BUFFER else [])
+SOURCES = [name for name, _, _ in FREQUENCY_SOURCES] + [name for name, _ in GROUPS]
 
 # Bench settings
 COIL_H = 0.7e-9
@@ -374,7 +375,7 @@ def pushing(env, folder, case, nodes, table, refreshed):
                 refreshed.setdefault(case, {})[key] = state
                 keep(folder, env["corner"], refreshed)
             # Step the amplitude reference after the plus run's windows, and vtune after the minus run's
-            kvco = key == "minus" and case == "switched"
+            kvco = key == "minus" and (case == "switched" or bool(FREQUENCY_SOURCES))
             stop = AMP_STOP[case] if key == "plus" else KVCO_WINDOW[1] if kvco else PUSH_WINDOWS[1][1]
             run = transient(env, folder, case, label, state, nodes, stop, COARSE_STEP, sign * PUSH_V,
                             extra=kvco_lines() if kvco else (), vamp_step=key == "plus",
@@ -549,14 +550,17 @@ def spectra_deck(env, case, run, nodes, units, vdd_shift=0.0, vamp_shift=0.0):
         lines += [f"alter vhold_p dc = {values['tank_p']:.6f}", f"alter vhold_n dc = {values['tank_n']:.6f}"]
         lines += [f"alter vpin{index} dc = {values[node]:.6f}" for index, node in enumerate(nodes)]
         start, stop = OFFSET_RANGE
-        # A noise run of one point makes no integrated plot, so the spectra are noise1, 3, 5 and 7
+        # A noise run of one point makes no integrated plot, so every spectrum is an odd plot and the carrier's comes last
         band = f"dec {OFFSETS_PER_DECADE} {start:g} {stop:g}"
         lines += ["op",
                   f"noise v(probe) vnoise_in {band} 1", "setplot noise1", f"write {case}_low{point}.raw",
                   f"noise v(xdut.{CONTROL}) vnoise_in {band} 1", "setplot noise3", f"write {case}_control{point}.raw",
-                  f"noise v(xdut.{PEAK}) vnoise_in {band} 1", "setplot noise5", f"write {case}_peak{point}.raw",
-                  f"noise v(probe) vnoise_in lin 1 {f0:.6e} {f0:.6e} 1",
-                  "setplot noise7", f"write {case}_carrier{point}.raw",
+                  f"noise v(xdut.{PEAK}) vnoise_in {band} 1", "setplot noise5", f"write {case}_peak{point}.raw"]
+        for index, (name, node, _) in enumerate(FREQUENCY_SOURCES):
+            lines += [f"noise v(xdut.{node}) vnoise_in {band} 1", f"setplot noise{7 + 2 * index}",
+                      f"write {case}_{name}{point}.raw"]
+        lines += [f"noise v(probe) vnoise_in lin 1 {f0:.6e} {f0:.6e} 1",
+                  f"setplot noise{7 + 2 * len(FREQUENCY_SOURCES)}", f"write {case}_carrier{point}.raw",
                   "alter itest_peak acmag = 1", f"ac {band}",
                   f"let zr = real(v(xdut.{PEAK}))", f"let zi = imag(v(xdut.{PEAK}))",
                   f"let ar = real(v(xdut.{CONTROL})/v(xdut.{PEAK}))", f"let ai = imag(v(xdut.{CONTROL})/v(xdut.{PEAK}))",
@@ -579,6 +583,9 @@ def spectra_at(path):
 
 
 def group_of(device):
+    for name, _, prefixes in FREQUENCY_SOURCES:
+        if any(device.startswith(prefix) for prefix in prefixes):
+            return name
     for name, prefixes in GROUPS:
         if any(device.startswith(prefix) for prefix in prefixes):
             return name
@@ -638,11 +645,18 @@ def bias_point_spectra(env, folder, case, run, nodes, vamp_shift):
             raise Failure(f"{case}: the peak detector's impedance was taken at other offsets than the noise")
         loop["impedance"].append(trace["zr"] + 1j * trace["zi"])
         loop["integrator"].append(trace["ar"] + 1j * trace["ai"])
+    varactor = {}
+    for name, _, _ in FREQUENCY_SOURCES:
+        for point in range(PHASE_POINTS):
+            at_node = spectra_at(folder / f"{case}_{name}{point}.raw")
+            own = sum(psd for device, psd in noise.device_spectra(at_node).items() if group_of(device) == name)
+            varactor[name] = varactor.get(name, 0) + own / PHASE_POINTS
     reference, shares = reference_noise(loop, offsets)
     top = sorted(shares.items(), key=lambda item: -item[1])[:3]
     say(f"{case}: amplitude loop noise {math.sqrt(reference[np.argmin(np.abs(offsets - REPORT_OFFSET))]) * 1e9:.1f} "
         f"nV/sqrt(Hz) at 1 MHz at its reference, mostly " + ", ".join(f"{device} {share * 100:.0f}%" for device, share in top))
-    return {"offsets": offsets, "white": white, "low": low, "transfer": transfer, "reference_psd": reference}
+    return {"offsets": offsets, "white": white, "low": low, "transfer": transfer, "reference_psd": reference,
+            "varactor_psd": varactor}
 
 
 def reference_noise(loop, offsets):
@@ -678,7 +692,7 @@ def signs(transfer):
     return np.sign(np.real(transfer * np.conj(reference)))
 
 
-def phase_noise(isf, spectra, loop):
+def phase_noise(isf, spectra, loop, kvco):
     """Phase noise by source at the spectra's offsets, white and upconverted.
 
     The amplitude loop's own noise is referred to its reference input and
@@ -691,7 +705,8 @@ def phase_noise(isf, spectra, loop):
     gamma = noise.fourier_at(isf["fourier"], phases)
     levels = {}
     for name in SOURCES:
-        if name == "buffer":
+        if name in spectra["varactor_psd"]:
+            levels[name] = noise.fm_phase_noise(offsets, spectra["varactor_psd"][name], kvco)
             continue
         psd = spectra["white"][name]
         reference = psd.max()
@@ -789,9 +804,12 @@ def borrowed_isf(mode, push, source):
     return isf, run, figures
 
 
-def noise_of(env, folder, mode, nodes, push, vamp_shift, isf, run, figures):
+def noise_of(env, folder, mode, nodes, push, vamp_shift, isf, run, figures, kvco=None):
+    kvco = push.get("kvco") or kvco
+    if FREQUENCY_SOURCES and kvco is None:
+        raise Failure(f"{mode} needs a Kvco for the noise on the varactor's bias")
     spectra = bias_point_spectra(env, folder, mode, run, nodes, vamp_shift)
-    offsets, levels, total = phase_noise(isf, spectra, push["loop"])
+    offsets, levels, total = phase_noise(isf, spectra, push["loop"], kvco)
     current = tail_shape(run, isf["frequency"])
     at = int(np.argmin(np.abs(offsets - REPORT_OFFSET)))
     return {
@@ -807,14 +825,14 @@ def noise_of(env, folder, mode, nodes, push, vamp_shift, isf, run, figures):
         "isf": {"phases": np.asarray(isf["phases"]).tolist(), "values": np.asarray(isf["isf"]).tolist()},
         "tail_current_a": current.tolist(),
         "pushing_hz_per_v": push.get("pushing"),
-        "kvco_hz_per_v": push.get("kvco"),
+        "kvco_hz_per_v": kvco,
         "amplitude_loop": push["loop"],
         "coarse_power_w": push.get("power"),
         "start_state": push["nominal"],
     }
 
 
-def estimate(env, folder, modes=("switched", "constant"), table=None, refreshed=None, vamp_shifts=None):
+def estimate(env, folder, modes=("switched", "constant"), table=None, refreshed=None, vamp_shifts=None, kvco=None):
     """Phase noise of each mode at this corner: {mode: figures, spectrum and shares}.
 
     Each mode is started from the bench's start table, settled at vdd + and
@@ -831,7 +849,8 @@ def estimate(env, folder, modes=("switched", "constant"), table=None, refreshed=
         vamp_shift = (vamp_shifts or {}).get(mode, table.get(mode, {}).get("vamp_shift", 0.0))
         nodes, push, frequency = prepare(env, folder, mode, table, refreshed, vamp_shift)
         isf, run, figures = kicked_isf(env, folder, mode, nodes, push, frequency, vamp_shift)
-        results[mode] = noise_of(env, folder, mode, nodes, push, vamp_shift, isf, run, figures)
+        results[mode] = noise_of(env, folder, mode, nodes, push, vamp_shift, isf, run, figures, kvco)
+        kvco = results[mode]["kvco_hz_per_v"] or kvco
     return results
 
 
@@ -899,9 +918,10 @@ def main():
         equal_table = dict(table)
         if "equal" in refreshed:
             equal_table["equal"] = refreshed["equal"]
-        results.update(estimate(env, folder, ("equal",), equal_table, refreshed, {"equal": shift}))
+        kvco = results["switched"]["kvco_hz_per_v"]
+        results.update(estimate(env, folder, ("equal",), equal_table, refreshed, {"equal": shift}, kvco))
         isf, run, figures = borrowed_isf("constant", constant, results["equal"])
-        results["constant"] = noise_of(env, folder, "constant", nodes, constant, 0.0, isf, run, figures)
+        results["constant"] = noise_of(env, folder, "constant", nodes, constant, 0.0, isf, run, figures, kvco)
     finally:
         say(f"ngspice CPU {cpu_seconds():.0f} s")
     if refreshed:

@@ -14,9 +14,11 @@ In the same run every node of the oscillator is read at 24 equally spaced points
 | pair | the cross-coupled pair |
 | tail | tail transistors, their gate resistors and coupling capacitors, the source network |
 | loop | peak detector, integrator, mode switches and the bias cell |
-| buffer | the varactor buffer's output, through Kvco (none in the first cut) |
+| varactor bias | a buffer or bias network that drives the varactor, through Kvco (none in the first cut) |
 
 The loop filter's resistor and capacitors belong to the bench and are left out, because the loop model counts the filter's noise.
+
+A voltage on the varactor's bias modulates the frequency rather than injecting charge, so the pinned deck cannot see it as a tank current. Each such node is listed in the bench's `FREQUENCY_SOURCES` with the devices that drive it, and its noise voltage, from `.noise` at that node averaged over the bias points, gives L = Kvco² S_v / (2 f²). The first-cut oscillator drives its varactor straight from vtune, so the list is empty until the redesign adds a buffer.
 
 The white part of each source uses its spectrum at the carrier, S(x), through the effective ISF, the ISF times the noise-modulating function sqrt(S(x)/S_max):
 
@@ -116,7 +118,7 @@ Each entry names the run that showed it.
 | frequency_hz, amplitude_v, power_mw, q_max_c | operating point of the kicked run |
 | isf | phases and values of the measured ISF |
 | tail_current_a | tail drain current over one period, 200 points |
-| pushing_hz_per_v, kvco_hz_per_v | from the two supply runs (Kvco in the switched mode only) |
+| pushing_hz_per_v, kvco_hz_per_v | from the two supply runs (Kvco in the switched mode, and in every mode once the varactor has a buffer) |
 | amplitude_loop | gain_hz_per_v and tau_s of the amplitude loop |
 
 `lorset.noise.integrated_jitter(offsets_hz, level_dbc_hz, low_hz, high_hz, carrier_hz)` returns the rms jitter in seconds of a single-sideband spectrum over a band. It integrates each segment as a power law between its points, counts both sidebands, and refuses a band that the spectrum does not cover.
