@@ -80,11 +80,8 @@ KICK_DRIFT_HZ = 2.0e6
 AMPLITUDE_DRIFT = 0.01
 POWER_MATCH = 0.03
 
-CASES = {
-    "switched": {"mode": 0, "title": "switched tail"},
-    "constant": {"mode": 1, "title": "constant tail, own amplitude setting"},
-    "equal": {"mode": 1, "title": "constant tail at the switched tail's power"},
-}
+# tail_mode of each case; equal is the constant tail at the switched tail's power
+TAIL_MODE = {"switched": 0, "constant": 1, "equal": 1}
 START_TABLE = ROOT / "bench" / "vco_noise_start.json"
 
 
@@ -157,7 +154,7 @@ def circuit(env, case, vdd_shift, vamp_shift, vamp_step=False):
         stepped = vamp_shift + AMP_STEP_V
         reference = f"pwl(0 {vamp_shift:.5f} {AMP_AT:.4e} {vamp_shift:.5f} {AMP_AT + 0.5e-9:.4e} {stepped:.5f})"
     bands = band_levels(supply)
-    mode = supply if CASES[case]["mode"] else "0"
+    mode = supply if TAIL_MODE[case] else "0"
     return [
         f".include {env['header']}",
         f".include {env['netlist']}",
@@ -246,7 +243,7 @@ def start_lines(state):
             f".ic {presets}" if presets else ""]
 
 
-def average_lines(nodes, tag, after, periods=3, count=""):
+def average_lines(nodes, tag, after, periods=3):
     """Measure each node's mean over whole periods from the first rising crossing after `after`."""
     lines = [f"meas tran {tag}a when vd=0 rise=1 td={after:.4e}",
              f"meas tran {tag}b when vd=0 rise={periods + 1} td={after:.4e}"]
@@ -516,10 +513,10 @@ def isf_of(run):
             "after": tail_figures, "fourier": noise.fit_fourier(phases, isf, ISF_HARMONICS)}
 
 
-def tail_shape(run, frequency):
-    current = noise.resample_cycle(run["tail"]["time"], run["tail"]["itail"], run["snapshot_start"],
-                                   run["snapshot_period"], 200)
-    return current
+def tail_shape(run):
+    """Tail drain current over the bias-point period, 200 equal steps."""
+    return noise.resample_cycle(run["tail"]["time"], run["tail"]["itail"], run["snapshot_start"],
+                                run["snapshot_period"], 200)
 
 
 # Device spectra at the bias points
@@ -810,7 +807,7 @@ def noise_of(env, folder, mode, nodes, push, vamp_shift, isf, run, figures, kvco
         raise Failure(f"{mode} needs a Kvco for the noise on the varactor's bias")
     spectra = bias_point_spectra(env, folder, mode, run, nodes, vamp_shift)
     offsets, levels, total = phase_noise(isf, spectra, push["loop"], kvco)
-    current = tail_shape(run, isf["frequency"])
+    current = tail_shape(run)
     at = int(np.argmin(np.abs(offsets - REPORT_OFFSET)))
     return {
         "offsets_hz": offsets.tolist(),
