@@ -4,7 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: deps check test signoff loop bands logic clean
+.PHONY: deps check test signoff loop bands noise logic clean
 
 # Python packages the project imports
 deps: $(VENV)/ready
@@ -35,6 +35,11 @@ loop: deps
 bands: deps
 	signoff sim signoff/lorset.toml vco_bands --corner $(CORNER)
 	python3 bench/plots.py bands build/signoff/lorset.sim.vco_bands/spec/vco_bands/$(CORNER) doc/tuning_$(CORNER).png
+
+# Oscillator phase noise at one corner, and its plot by source
+noise: deps
+	signoff sim signoff/lorset.toml vco_noise --corner $(CORNER)
+	python3 bench/plots.py noise build/signoff/lorset.sim.vco_noise/spec/vco_noise/$(CORNER) doc/phase_noise_$(CORNER).png
 
 # Control logic: lint, synthesis without latches, then its bench
 RTL := $(addprefix rtl/,lorset_ctrl.sv registers.sv sequencer.sv freq_counter.sv band_search.sv lock_monitor.sv)
