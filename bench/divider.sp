@@ -1,90 +1,174 @@
-Prescaler and divider15 from a 6.0 GHz and a 7.3 GHz tank
+Prescaler and divider15 over a tank sweep at the weakest and strongest amplitude
+
+* The tank holds f_start while the dividers start, then sweeps linearly past
+* 7.3 GHz. This covers every band of every corner (5.43 to 6.55 GHz on the first
+* cut). div periods are counted against the tank phase.
+.param f_start=5.3e9 hold=10n rate=7e16 bank_top=6.6e9 goal=7.3e9
+.csparam f_start={f_start}
+.csparam hold={hold}
+.csparam rate={rate}
+.csparam bank_top={bank_top}
+.csparam goal={goal}
+
+* Tank halves at vdd behind 100 ohm. The prescaler draws about 30 uA from each
+* half at 6 GHz, so the amplitude at the pins stays within 1% of the source.
+.subckt tank_drive tank_p tank_n amp=0.4
+btp src_p 0 v = {vdd} + {amp}*sin(2*pi*({f_start}*time + 0.5*{rate}*pow(max(time - {hold}, 0), 2)))
+btn src_n 0 v = {vdd} - {amp}*sin(2*pi*({f_start}*time + 0.5*{rate}*pow(max(time - {hold}, 0), 2)))
+rtp src_p tank_p 100
+rtn src_n tank_n 100
+.ends tank_drive
 
 * supplies, one per measured block
 vpre vdd_pre 0 {vdd}
 vdiv vdd_div 0 {vdd}
 vaux vdd_aux 0 {vdd}
 
-* tank at 6.0 GHz
-vtp tp_src 0 sin({vdd} 0.35 6.0g)
-vtn tn_src 0 sin({vdd} -0.35 6.0g)
-rtp tp_src tank_p 100
-rtn tn_src tank_n 100
-ctp tank_p 0 100f
-ctn tank_n 0 100f
-xpre tank_p tank_n div2 vdd_pre 0 prescaler
+* weakest tank, 0.34 V a side, with div loaded by the PFD and logic flip-flops
+xtank tank_p tank_n tank_drive amp=0.34
+vsense_p tank_p pin_p 0
+vsense_n tank_n pin_n 0
+xpre pin_p pin_n div2 vdd_pre 0 prescaler
 xdiv div2 div vdd_div 0 divider15
-
-* load div with the PFD and logic flip-flops
 xpfd q_pfd qn_pfd div qn_pfd vdd_aux vdd_aux 0 sg13g2_dfrbp_1
 xlogic q_logic qn_logic div qn_logic vdd_aux vdd_aux 0 sg13g2_dfrbp_1
 
-* tank at 7.3 GHz for the speed check
-vtp7 tp7_src 0 sin({vdd} 0.35 7.3g)
-vtn7 tn7_src 0 sin({vdd} -0.35 7.3g)
-rtp7 tp7_src tank7_p 100
-rtn7 tn7_src tank7_n 100
-ctp7 tank7_p 0 100f
-ctn7 tank7_n 0 100f
-xpre7 tank7_p tank7_n div2_fast vdd_aux 0 prescaler
-xdiv7 div2_fast div_fast vdd_aux 0 divider15
-xpfd7 q_pfd7 qn_pfd7 div_fast qn_pfd7 vdd_aux vdd_aux 0 sg13g2_dfrbp_1
-xlogic7 q_logic7 qn_logic7 div_fast qn_logic7 vdd_aux vdd_aux 0 sg13g2_dfrbp_1
+* strongest tank, 0.46 V a side
+* The two flip-flop loads are reduced to their clock input inverters to save time.
+xtank_strong strong_p strong_n tank_drive amp=0.46
+xpre_strong strong_p strong_n div2_strong vdd_aux 0 prescaler
+xdiv_strong div2_strong div_strong vdd_aux 0 divider15
+xclkn_pfd clkneg_pfd div_strong 0 0 sg13_lv_nmos w=0.74u l=0.13u ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06
+xclkp_pfd clkneg_pfd div_strong vdd_aux vdd_aux sg13_lv_pmos w=1.12u l=0.13u ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06
+xclkn_logic clkneg_logic div_strong 0 0 sg13_lv_nmos w=0.74u l=0.13u ad=2.516e-13 as=2.516e-13 pd=2.16e-06 ps=2.16e-06
+xclkp_logic clkneg_logic div_strong vdd_aux vdd_aux sg13_lv_pmos w=1.12u l=0.13u ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06
 
 .options method=trap
-.tran 2.5p 45n 0 2.5p
+.tran 2.7p 43n 0 2.7p
 
 .control
 run
-let supply = mean(v(vdd_pre))
+let supply = v(vdd_pre)[0]
 let half = supply/2
 let tank = v(tank_p) - v(tank_n)
+let t_goal = hold + (goal - f_start)/rate
 
-* check every div period from the second edge on
-* A missing edge leaves the period at zero and fails the check.
-let ok = 1
-let ok_fast = 1
-let k = 2
-while k < 9
-  let k1 = k + 1
-  let edge_a = 0
-  let edge_b = 0
-  meas tran edge_a when v(div)=$&half rise=$&k
-  meas tran edge_b when v(div)=$&half rise=$&k1
-  let cycles = (edge_b - edge_a)*6.0e9
-  if abs(cycles - 30) > 0.5
-    let ok = 0
-    echo "period $&k spans $&cycles tank periods"
+* check every div period from the second rising edge until the sweep passes the goal
+* A missing edge leaves its time at zero, fails the check and ends the count.
+let ok_bank = 1
+let ok_goal = 1
+foreach out div div_strong
+  let f_bad = 0
+  let k = 2
+  let counting = 1
+  while counting > 0
+    let k1 = k + 1
+    let edge_a = 0
+    let edge_b = 0
+    meas tran edge_a when v($out)=$&half rise=$&k
+    meas tran edge_b when v($out)=$&half rise=$&k1
+    let ramp_a = (edge_a - hold + abs(edge_a - hold))/2
+    let ramp_b = (edge_b - hold + abs(edge_b - hold))/2
+    let f_edge = f_start + rate*ramp_a
+    if edge_b <= edge_a
+      echo "$out: rising edge $&k1 is missing"
+      let f_bad = f_edge
+      let counting = 0
+    else
+      let cycles = f_start*(edge_b - edge_a) + 0.5*rate*(ramp_b^2 - ramp_a^2)
+      if abs(cycles - 30) > 0.5
+        echo "$out: period $&k at $&f_edge Hz spans $&cycles tank periods"
+        if f_bad = 0
+          let f_bad = f_edge
+        end
+      end
+      if edge_b > t_goal
+        let counting = 0
+      end
+    end
+    let k = k + 1
   end
-  let edge_a = 0
-  let edge_b = 0
-  meas tran edge_a when v(div_fast)=$&half rise=$&k
-  meas tran edge_b when v(div_fast)=$&half rise=$&k1
-  let cycles = (edge_b - edge_a)*7.3e9
-  if abs(cycles - 30) > 0.5
-    let ok_fast = 0
-    echo "fast period $&k spans $&cycles tank periods"
+  if f_bad > 0
+    let ok_goal = 0
+    if f_bad < bank_top
+      let ok_bank = 0
+    end
+    let f_top = f_bad
+  else
+    let f_top = f_start + rate*ramp_b
   end
-  let k = k + 1
+  let fmax_$out = f_top/1e9
 end
 
-* trace one div edge back to the tank crossing that caused it
-meas tran div_rise when v(div)=$&half rise=6
+* trace the div edge after 6.0 GHz back to the tank crossing that caused it
+let t_six = hold + (6.0e9 - f_start)/rate
+meas tran div_rise when v(div)=$&half rise=1 from=$&t_six
 meas tran div_fall when v(div)=$&half fall=1 from=$&div_rise
-meas tran div_next when v(div)=$&half rise=7
+meas tran div_next when v(div)=$&half rise=2 from=$&t_six
 meas tran ck5_rise when v(xdiv.ck5)=$&half rise=last to=$&div_rise
 meas tran div2_rise when v(div2)=$&half rise=last to=$&ck5_rise
-meas tran clk_rise when v(xpre.clk)=$&half rise=last to=$&div2_rise
-meas tran tank_rise when tank=0 rise=last to=$&clk_rise
+meas tran state_fall when v(xpre.state)=$&half fall=last to=$&div2_rise
+meas tran tank_rise when tank=0 rise=last to=$&state_fall
 
-* average supply current over six div periods
-meas tran ipre avg i(vpre) from=10n to=40n
-meas tran idiv avg i(vdiv) from=10n to=40n
+meas tran div_rise_strong when v(div_strong)=$&half rise=1 from=$&t_six
+meas tran ck5_rise_strong when v(xdiv_strong.ck5)=$&half rise=last to=$&div_rise_strong
+meas tran div2_rise_strong when v(div2_strong)=$&half rise=last to=$&ck5_rise_strong
+meas tran state_fall_strong when v(xpre_strong.state)=$&half fall=last to=$&div2_rise_strong
+let tank_strong = v(strong_p) - v(strong_n)
+meas tran tank_rise_strong when tank_strong=0 rise=last to=$&state_fall_strong
 
-echo "ratio_ok = $&ok"
-echo "fmax_ratio_ok = $&ok_fast"
+* average supply current over two div periods from that edge
+meas tran div_after when v(div)=$&half rise=3 from=$&t_six
+meas tran ipre avg i(vpre) from=$&div_rise to=$&div_after
+meas tran idiv avg i(vdiv) from=$&div_rise to=$&div_after
+
+* tank load and amplitude at 6.0 GHz from the fundamental over six tank periods
+let cycle_six = f_start*t_six + 0.5*rate*(t_six - hold)^2
+let n_start = floor(cycle_six) - 3
+let t_load = hold + (sqrt(f_start^2 - 2*rate*(f_start*hold - n_start)) - f_start)/rate
+let t_load_end = hold + (sqrt(f_start^2 - 2*rate*(f_start*hold - n_start - 6)) - f_start)/rate
+let ramp = (time - hold + abs(time - hold))/2
+let arg = 2*pi*(f_start*time + 0.5*rate*ramp^2)
+let ref_cos = cos(arg)
+let ref_sin = sin(arg)
+let omega = 2*pi*6.0e9
+let c_max = 0
+let r_min = 1e12
+foreach side p n
+  let v_cos = (v(pin_$side) - supply)*ref_cos
+  let v_sin = (v(pin_$side) - supply)*ref_sin
+  let i_cos = i(vsense_$side)*ref_cos
+  let i_sin = i(vsense_$side)*ref_sin
+  meas tran vc integ v_cos from=$&t_load to=$&t_load_end
+  meas tran vs integ v_sin from=$&t_load to=$&t_load_end
+  meas tran ic integ i_cos from=$&t_load to=$&t_load_end
+  meas tran is integ i_sin from=$&t_load to=$&t_load_end
+  let v_sq = vc^2 + vs^2
+  let g_side = (ic*vc + is*vs)/v_sq
+  let b_side = (ic*vs - is*vc)/v_sq
+  let c_side = b_side/omega
+  let tank_amp = 2*sqrt(v_sq)/(t_load_end - t_load)
+  echo "tank_$side load: $&c_side F, $&g_side S at $&tank_amp V"
+  if c_side > c_max
+    let c_max = c_side
+  end
+  if 1/g_side < r_min
+    let r_min = 1/g_side
+  end
+end
+
+echo "ratio_ok = $&ok_bank"
+echo "fmax_ratio_ok = $&ok_goal"
+let weak_fmax_ghz = fmax_div
+let strong_fmax_ghz = fmax_div_strong
+echo "weak_fmax_ghz = $&weak_fmax_ghz"
+echo "strong_fmax_ghz = $&strong_fmax_ghz"
+let weak_tank_v = tank_amp
+echo "weak_tank_v = $&weak_tank_v"
 let delay = (div_rise - tank_rise)*1e9
 echo "div_delay_ns = $&delay"
+let delay_strong = (div_rise_strong - tank_rise_strong)*1e9
+echo "div_delay_strong_ns = $&delay_strong"
 let duty = (div_fall - div_rise)/(div_next - div_rise)
 echo "div_duty = $&duty"
 let prescaler_mw = -ipre*supply*1e3
@@ -93,6 +177,10 @@ let power = prescaler_mw + divider15_mw
 echo "prescaler_mw = $&prescaler_mw"
 echo "divider15_mw = $&divider15_mw"
 echo "power_mw = $&power"
+let tank_load_ff = c_max*1e15
+let tank_load_kohm = r_min/1e3
+echo "tank_load_ff = $&tank_load_ff"
+echo "tank_load_kohm = $&tank_load_kohm"
 .endc
 
 .end
