@@ -25,13 +25,15 @@ vdiv vdd_div 0 {vdd}
 vaux vdd_aux 0 {vdd}
 
 * weakest tank, 0.34 V a side, with div loaded by the PFD and logic flip-flops
+* D is tied high as in the PFD, because a toggling flip-flop with a static clock
+* is a metastable loop at DC and stops the operating point at ss_cold.
 xtank tank_p tank_n tank_drive amp=0.34
 vsense_p tank_p pin_p 0
 vsense_n tank_n pin_n 0
 xpre pin_p pin_n div2 vdd_pre 0 prescaler
 xdiv div2 div vdd_div 0 divider15
-xpfd q_pfd qn_pfd div qn_pfd vdd_aux vdd_aux 0 sg13g2_dfrbp_1
-xlogic q_logic qn_logic div qn_logic vdd_aux vdd_aux 0 sg13g2_dfrbp_1
+xpfd q_pfd qn_pfd div vdd_aux vdd_aux vdd_aux 0 sg13g2_dfrbp_1
+xlogic q_logic qn_logic div vdd_aux vdd_aux vdd_aux 0 sg13g2_dfrbp_1
 
 * strongest tank, 0.46 V a side
 * The two flip-flop loads are reduced to their clock input inverters to save time.
@@ -53,12 +55,15 @@ let half = supply/2
 let tank = v(tank_p) - v(tank_n)
 let t_goal = hold + (goal - f_start)/rate
 
-* check every div period from the second rising edge until the sweep passes the goal
-* A missing edge leaves its time at zero, fails the check and ends the count.
+* check every div period from the second rising edge, and judge each by the tank
+* frequency at its middle. A missing edge leaves its time at zero, fails the check
+* and ends the count. The fmax figures give the frequency up to which every period
+* was right: the start of the first wrong period, or the end of the last one checked.
 let ok_bank = 1
 let ok_goal = 1
 foreach out div div_strong
   let f_bad = 0
+  let f_good = 0
   let k = 2
   let counting = 1
   while counting > 0
@@ -67,19 +72,27 @@ foreach out div div_strong
     let edge_b = 0
     meas tran edge_a when v($out)=$&half rise=$&k
     meas tran edge_b when v($out)=$&half rise=$&k1
-    let ramp_a = (edge_a - hold + abs(edge_a - hold))/2
-    let ramp_b = (edge_b - hold + abs(edge_b - hold))/2
-    let f_edge = f_start + rate*ramp_a
+    let middle = (edge_a + edge_b)/2
+    let ramp_m = (middle - hold + abs(middle - hold))/2
+    let f_mid = f_start + rate*ramp_m
     if edge_b <= edge_a
       echo "$out: rising edge $&k1 is missing"
-      let f_bad = f_edge
+      let f_bad = f_start + rate*(edge_a - hold + abs(edge_a - hold))/2
       let counting = 0
     else
+      let ramp_a = (edge_a - hold + abs(edge_a - hold))/2
+      let ramp_b = (edge_b - hold + abs(edge_b - hold))/2
       let cycles = f_start*(edge_b - edge_a) + 0.5*rate*(ramp_b^2 - ramp_a^2)
-      if abs(cycles - 30) > 0.5
-        echo "$out: period $&k at $&f_edge Hz spans $&cycles tank periods"
-        if f_bad = 0
-          let f_bad = f_edge
+      if f_mid <= goal
+        if abs(cycles - 30) > 0.5
+          echo "$out: period $&k around $&f_mid Hz spans $&cycles tank periods"
+          if f_bad = 0
+            let f_bad = f_start + rate*ramp_a
+          end
+        else
+          if f_bad = 0
+            let f_good = f_start + rate*ramp_b
+          end
         end
       end
       if edge_b > t_goal
@@ -90,14 +103,13 @@ foreach out div div_strong
   end
   if f_bad > 0
     let ok_goal = 0
-    if f_bad < bank_top
+    if f_bad <= bank_top
       let ok_bank = 0
     end
-    let f_top = f_bad
+    let fmax_$out = f_bad/1e9
   else
-    let f_top = f_start + rate*ramp_b
+    let fmax_$out = f_good/1e9
   end
-  let fmax_$out = f_top/1e9
 end
 
 * trace the div edge after 6.0 GHz back to the tank crossing that caused it
