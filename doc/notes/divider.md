@@ -25,7 +25,7 @@ The prescaler has no static states while the tank swings, because its ring alway
 
 ## Testbench
 
-`bench/divider.sp` drives two prescaler and divider15 chains from sinusoidal tank halves behind 100 ohm, one with 0.34 V a side and one with 0.46 V a side. The 0.34 V chain carries the two sg13g2_dfrbp_1 clock inputs that load div in the IP. The 0.46 V chain carries only their clock input inverters, to save CPU time. The tank holds 5.3 GHz for 10 ns while the dividers start and then sweeps at 70 MHz/ns past 7.3 GHz, so one run covers every band of every corner (5.43 to 6.55 GHz on the first cut) and the 1.15 margin.
+`bench/divider.sp` drives two prescaler and divider15 chains from sinusoidal tank halves behind 100 ohm, one with 0.34 V a side and one with 0.46 V a side. The 0.34 V chain carries the two sg13g2_dfrbp_1 clock inputs that load div in the IP. The 0.46 V chain carries only their clock input inverters, to save CPU time. The tank holds 5.3 GHz for 10 ns while the dividers start and then sweeps at 70 MHz/ns past 7.3 GHz, so one run covers every band of every corner (5.43 to 6.55 GHz on the first cut) and the 1.15 margin. The time step is at most 2.6 ps, 1/50 of a tank period at 7.6 GHz, and the run takes 64 to 98 s of CPU time on a shared machine.
 
 Every div period from the second rising edge on is counted against the tank phase and must span 30 tank periods within 0.5. A missing edge leaves its time at zero, fails the check and ends the count. A period is judged by the tank frequency at its middle. ratio_ok needs every period up to 6.6 GHz right in both chains, and fmax_ratio_ok every period up to 7.3 GHz. weak_fmax_ghz and strong_fmax_ghz give the frequency up to which every period was right: the start of the first wrong period, or the end of the last period checked (about 7.3 GHz when none was wrong). Because one div period spans about 0.29 GHz of the sweep, a failure is located only to within that span.
 
@@ -47,7 +47,7 @@ All figures come from the schematic, from the divider bench at each corner.
 | prescaler_mw | 0.539 | 0.432 | 0.651 |
 | divider15_mw | 0.157 | 0.136 | 0.180 |
 | power_mw | 0.696 | 0.567 | 0.831 |
-| CPU time of the bench | 80 s | 79 s | 64 s |
+| CPU time of the bench | 88 s | 98 s | 98 s |
 
 The tank load at 6.0 GHz with 0.34 V a side is a capacitance in parallel with a resistance, on each tank half.
 
@@ -77,7 +77,7 @@ The divider bench ran once at each crossing of the ranges (`bench/crossings.toml
 | prescaler_mw | 0.417 | 0.532 | 0.445 |
 | divider15_mw | 0.134 | 0.152 | 0.136 |
 | tank_p load | 20.1 fF, 8.8 kohm | 20.2 fF, 9.6 kohm | 19.5 fF, 9.1 kohm |
-| CPU time of the bench | 60 s | 60 s | 95 s |
+| CPU time of the bench | 95 s | 64 s | 66 s |
 
 Every crossing divides every frequency up to 6.6 GHz with both amplitudes. At ss_cold both chains miscount from about 6.9 GHz, and the 7.3 GHz goal is missed there. The prescaler itself divides to 7.54 GHz at ss_cold, and divider15's divide-by-3 output is the first to fail, at 6.97 GHz (scratch run `bench_dbg3.sp ss_cold`). At ss_hot_bcs the result matches ss.
 
