@@ -46,7 +46,7 @@ xclkn_logic clkneg_logic div_strong 0 0 sg13_lv_nmos w=0.74u l=0.13u ad=2.516e-1
 xclkp_logic clkneg_logic div_strong vdd_aux vdd_aux sg13_lv_pmos w=1.12u l=0.13u ad=3.808e-13 as=3.808e-13 pd=2.92e-06 ps=2.92e-06
 
 .options method=trap
-.tran 2.6p 43n 0 2.6p
+.tran 2.6p 45n 0 2.6p
 
 .control
 run
@@ -55,10 +55,12 @@ let half = supply/2
 let tank = v(tank_p) - v(tank_n)
 let t_goal = hold + (goal - f_start)/rate
 
-* check every div period from the second rising edge, and judge each by the tank
-* frequency at its middle. A missing edge leaves its time at zero, fails the check
-* and ends the count. The fmax figures give the frequency up to which every period
-* was right: the start of the first wrong period, or the end of the last one checked.
+* check every div period from the second rising edge until one would centre above
+* the goal, taking its middle as 15 tank periods after its start, so that a long
+* wrong period is still counted. A missing edge leaves its time at zero, fails the
+* check and ends the count. The fmax figures give the frequency up to which every
+* period was right: the start of the first wrong period, or the end of the last one
+* checked.
 let ok_bank = 1
 let ok_goal = 1
 foreach out div div_strong
@@ -71,32 +73,30 @@ foreach out div div_strong
     let edge_a = 0
     let edge_b = 0
     meas tran edge_a when v($out)=$&half rise=$&k
-    meas tran edge_b when v($out)=$&half rise=$&k1
-    let middle = (edge_a + edge_b)/2
+    let ramp_a = (edge_a - hold + abs(edge_a - hold))/2
+    let middle = edge_a + 15/(f_start + rate*ramp_a)
+    if middle > t_goal
+      break
+    end
     let ramp_m = (middle - hold + abs(middle - hold))/2
     let f_mid = f_start + rate*ramp_m
+    meas tran edge_b when v($out)=$&half rise=$&k1
     if edge_b <= edge_a
       echo "$out: rising edge $&k1 is missing"
       let f_bad = f_start + rate*(edge_a - hold + abs(edge_a - hold))/2
       let counting = 0
     else
-      let ramp_a = (edge_a - hold + abs(edge_a - hold))/2
       let ramp_b = (edge_b - hold + abs(edge_b - hold))/2
       let cycles = f_start*(edge_b - edge_a) + 0.5*rate*(ramp_b^2 - ramp_a^2)
-      if f_mid <= goal
-        if abs(cycles - 30) > 0.5
-          echo "$out: period $&k around $&f_mid Hz spans $&cycles tank periods"
-          if f_bad = 0
-            let f_bad = f_start + rate*ramp_a
-          end
-        else
-          if f_bad = 0
-            let f_good = f_start + rate*ramp_b
-          end
+      if abs(cycles - 30) > 0.5
+        echo "$out: period $&k around $&f_mid Hz spans $&cycles tank periods"
+        if f_bad = 0
+          let f_bad = f_start + rate*ramp_a
         end
-      end
-      if edge_b > t_goal
-        let counting = 0
+      else
+        if f_bad = 0
+          let f_good = f_start + rate*ramp_b
+        end
       end
     end
     let k = k + 1

@@ -55,4 +55,9 @@ xout y1 div vdd vss divider15_inv s=2 $ small, so it loads the dynamic y1 node l
 c1 ck5 vss 3f
 c2 div vss 3f
 
+* start both counters inside their cycles
+* The dynamic nodes of the flip-flops float at DC, and beside the prescaler's ring
+* the operating point failed at ss_cold without this.
+.ic v(x1)={vdd} v(x2)={vdd} v(y1)={vdd} v(y2)={vdd} v(y3)={vdd}
+
 .ends divider15

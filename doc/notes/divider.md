@@ -2,7 +2,7 @@
 
 The prescaler clocks a TSPC divide-by-2 straight from the tank. tank_p is coupled through two 150 fF cap_cmim capacitors onto the NMOS and PMOS clock gates of the TSPC, and each gate net is biased through 30 kohm from its own bias node. About 0.93 of the tank swing reaches the gates, which is more than any clock amplifier on the budget delivered at ss (see the design failures below). tank_n carries the same capacitors into dummy gates, so both tank halves see the same load. The NMOS gates sit near 0.92 V, taken from a narrow diode-connected NMOS fed by 10 kohm, and the PMOS gates at 0.275 vdd from an rppd ladder. With 0.34 V of tank swing the NMOS clock gates therefore run from about 0.6 V to 1.25 V and the PMOS gates from about 0 V to 0.6 V. Neither clock device turns fully off, and the three TSPC stages behave as a ring that the clock pulls into division by 2. The NMOS bias drops at ff, where the ring would otherwise run fast enough to divide by 1.5 at the bottom of the band, and rises at ss.
 
-The TSPC state node drives three inverter stages (fanout two each), so div2 is the inverse of state and can drive the 3 GHz flip-flops of divider15. divider15 is unchanged from the first cut. It divides div2 by 3 in two TSPC flip-flops and then by 5 in three TSPC flip-flops clocked at about 1 GHz.
+The TSPC state node drives three inverter stages (fanout two each), so div2 is the inverse of state and can drive the 3 GHz flip-flops of divider15. divider15 is the first cut's. It divides div2 by 3 in two TSPC flip-flops and then by 5 in three TSPC flip-flops clocked at about 1 GHz.
 
 ## Ports
 
@@ -15,19 +15,19 @@ The TSPC state node drives three inverter stages (fanout two each), so div2 is t
 
 ## Operating point
 
-Because the clocked devices never turn off, the DC point of the TSPC is the metastable middle of a three-stage ring. ngspice does not solve it at ss, and the failed iterations end in NaN inside the rppd model. The prescaler therefore carries `.ic v(state)=0` inside its subcircuit, which holds state low for the initial operating point of every transient that instantiates it. A deck that runs `.op` alone on the prescaler will not converge. The flip-flops that load div in the testbench have D tied high, as in the PFD, because a toggling flip-flop with a static clock is another metastable loop and stops the operating point at ss_cold.
+Because the clocked devices never turn off, the DC point of the TSPC is the metastable middle of a three-stage ring. ngspice does not solve it at ss, and the failed iterations end in NaN inside the rppd model. The prescaler therefore carries `.ic v(state)=0` inside its subcircuit, which holds state low for the initial operating point of every transient that instantiates it. divider15 carries `.ic` on its five counter outputs, which starts both counters inside their cycles (x1 x2 = 11, y1 y2 y3 = 111). Its dynamic nodes float at DC, and without these conditions the testbench's operating point failed at ss_cold whenever divider15 was resized. A deck that runs `.op` alone on these blocks will not converge. The flip-flops that load div in the testbench have D tied high, as in the PFD, because a toggling flip-flop with a static clock is another metastable loop and stops the operating point at ss_cold.
 
 ## State machines
 
-The TSPC flip-flops invert, so the states of divider15 are listed by their inverted outputs. The divide-by-3 steps through (x1, x2) = 11, 01, 10, and the unused state 00 goes to 10 on the next edge. The divide-by-5 steps through (y1, y2, y3) = 111, 011, 001, 100, 110. Its unused states 101, 010 and 000 reach the cycle within two edges. Neither counter has a lock-up state. This was checked on the first cut by forcing every state of both counters at tt (run `lockup.sp`), and divider15 has not changed since.
+The TSPC flip-flops invert, so the states of divider15 are listed by their inverted outputs. The divide-by-3 steps through (x1, x2) = 11, 01, 10, and the unused state 00 goes to 10 on the next edge. The divide-by-5 steps through (y1, y2, y3) = 111, 011, 001, 100, 110. Its unused states 101, 010 and 000 reach the cycle within two edges. Neither counter has a lock-up state. This was checked on the first cut by forcing every state of both counters at tt (run `lockup.sp`), and the counters have not changed since.
 
 The prescaler has no static states while the tank swings, because its ring always runs. All eight combinations of first, second and state forced at t = 0, with the bias nodes at their operating point and 0.34 V of tank swing at 6.0 GHz, divide by exactly 2 from 1.5 ns on at tt, ss and ff (scratch run `lockup.sp`). Started from zero on every node, including the coupling capacitors and the bias nodes, the same eight instances divide by exactly 2 after 13.5 ns at ss and 3.7 ns at ff (scratch run `powerup.sp`). The first nanoseconds are the bias nodes charging.
 
 ## Testbench
 
-`bench/divider.sp` drives two prescaler and divider15 chains from sinusoidal tank halves behind 100 ohm, one with 0.34 V a side and one with 0.46 V a side. The 0.34 V chain carries the two sg13g2_dfrbp_1 clock inputs that load div in the IP. The 0.46 V chain carries only their clock input inverters, to save CPU time. The tank holds 5.3 GHz for 10 ns while the dividers start and then sweeps at 70 MHz/ns past 7.3 GHz, so one run covers every band of every corner (5.43 to 6.55 GHz on the first cut) and the 1.15 margin. The time step is at most 2.6 ps, 1/50 of a tank period at 7.6 GHz, and the run takes 64 to 98 s of CPU time on a shared machine.
+`bench/divider.sp` drives two prescaler and divider15 chains from sinusoidal tank halves behind 100 ohm, one with 0.34 V a side and one with 0.46 V a side. The 0.34 V chain carries the two sg13g2_dfrbp_1 clock inputs that load div in the IP. The 0.46 V chain carries only their clock input inverters, to save CPU time. The tank holds 5.3 GHz for 10 ns while the dividers start and then sweeps at 70 MHz/ns past 7.3 GHz, so one run covers every band of every corner (5.43 to 6.55 GHz on the first cut) and the 1.15 margin. The time step is at most 2.6 ps, 1/50 of a tank period at 7.6 GHz. The run lasts 45 ns and took 50 to 115 s of CPU time on the shared machine, depending on its load.
 
-Every div period from the second rising edge on is counted against the tank phase and must span 30 tank periods within 0.5. A missing edge leaves its time at zero, fails the check and ends the count. A period is judged by the tank frequency at its middle. ratio_ok needs every period up to 6.6 GHz right in both chains, and fmax_ratio_ok every period up to 7.3 GHz. weak_fmax_ghz and strong_fmax_ghz give the frequency up to which every period was right: the start of the first wrong period, or the end of the last period checked (about 7.3 GHz when none was wrong). Because one div period spans about 0.29 GHz of the sweep, a failure is located only to within that span.
+Every div period from the second rising edge on is counted against the tank phase and must span 30 tank periods within 0.5. The count goes on while a period is expected to centre below 7.3 GHz, its middle taken as 15 tank periods after its start, so a long wrong period is still counted. A missing edge leaves its time at zero, fails the check and ends the count. ratio_ok needs every period that starts below 6.6 GHz right in both chains, and fmax_ratio_ok every period counted. weak_fmax_ghz and strong_fmax_ghz give the frequency up to which every period was right: the start of the first wrong period, or the end of the last period counted (7.38 to 7.41 GHz when none was wrong). Because one div period spans about 0.29 GHz of the sweep, a failure is located only to within that span. A divider that stops was checked to print ratio_ok = 0 and name the missing edge (scratch run `bench_stuck.sp ff`).
 
 The delay, duty cycle, power and tank load are read on the 0.34 V chain at 6.0 GHz. The delay is traced back edge by edge (div, ck5, div2, the falling edge of state, the rising tank crossing), so it is the causal delay and not the delay modulo a tank period. The tank load is the fundamental of the current into each tank pin over six tank periods, divided by the fundamental of the pin voltage. The bench also prints the 0.46 V chain's delay and the tank amplitude at the pins (weak_tank_v).
 
@@ -39,15 +39,15 @@ All figures come from the schematic, from the divider bench at each corner.
 |---|---|---|---|
 | ratio_ok (up to 6.6 GHz, 0.34 and 0.46 V) | 1 | 1 | 1 |
 | fmax_ratio_ok (up to 7.3 GHz, 0.34 and 0.46 V) | 1 | 0 | 1 |
-| weak_fmax_ghz (0.34 V) | 7.31, end of sweep | 7.02 | 7.30, end of sweep |
-| strong_fmax_ghz (0.46 V) | 7.31, end of sweep | 7.32, end of sweep | 7.30, end of sweep |
-| div_delay_ns (0.34 V) | 0.365 | 0.503 | 0.268 |
+| weak_fmax_ghz (0.34 V) | 7.40, end of count | 7.13 | 7.40, end of count |
+| strong_fmax_ghz (0.46 V) | 7.40, end of count | 7.41, end of count | 7.40, end of count |
+| div_delay_ns (0.34 V) | 0.365 | 0.504 | 0.269 |
 | div_delay_strong_ns (0.46 V) | 0.370 | 0.500 | 0.275 |
 | div_duty | 0.410 | 0.411 | 0.409 |
-| prescaler_mw | 0.539 | 0.432 | 0.651 |
-| divider15_mw | 0.157 | 0.136 | 0.180 |
-| power_mw | 0.696 | 0.567 | 0.831 |
-| CPU time of the bench | 88 s | 98 s | 98 s |
+| prescaler_mw | 0.546 | 0.436 | 0.659 |
+| divider15_mw | 0.160 | 0.138 | 0.183 |
+| power_mw | 0.705 | 0.573 | 0.842 |
+| CPU time of the bench | 63 to 106 s | 69 to 104 s | 52 to 114 s |
 
 The tank load at 6.0 GHz with 0.34 V a side is a capacitance in parallel with a resistance, on each tank half.
 
@@ -58,9 +58,9 @@ The tank load at 6.0 GHz with 0.34 V a side is a capacitance in parallel with a 
 
 The resistive part on tank_p comes from the switching TSPC acting back through the gate capacitance of its clock devices. The dummy gates on tank_n do not switch, so that half sees less loss.
 
-The delay falls from 0.461 ns in the first cut to 0.365 ns at tt, because the TSPC is clocked directly from the tank. pfd_ref in the reference buffer is matched to the divider delay at tt, so it must move to 0.365 ns. Across the corners the delay spans 0.268 to 0.503 ns, which is −0.097 to +0.138 ns about tt. Between 0.34 and 0.46 V of tank swing it moves by no more than 7 ps.
+The delay falls from 0.461 ns in the first cut to 0.365 ns at tt, because the TSPC is clocked directly from the tank. pfd_ref in the reference buffer is matched to the divider delay at tt, so it must move to 0.365 ns. Across the corners the delay spans 0.269 to 0.504 ns, which is −0.096 to +0.139 ns about tt. Between 0.34 and 0.46 V of tank swing it moves by no more than 7 ps.
 
-At ss the chain with 0.34 V of tank swing miscounts in the period between 7.02 and 7.36 GHz (37.9 tank periods), so the 7.3 GHz goal is missed there. In that run the TSPC state divides correctly to 7.43 GHz, div2 to 7.36 GHz and the divide-by-3 output x1 to 7.27 GHz, so the prescaler, its buffer and the first stage of divider15 all run out of speed within 0.2 GHz of each other (scratch run `bench_dbg.sp ss`). Every band of the corner, up to 6.36 GHz on the first cut, is divided correctly with both amplitudes.
+At ss the chain with 0.34 V of tank swing miscounts in the period that starts at 7.13 GHz (51.8 tank periods), so the 7.3 GHz goal is missed there. In that run the TSPC state divides correctly to 7.43 GHz, div2 to 7.36 GHz and the divide-by-3 output x1 to 7.27 GHz, so the prescaler, its buffer and the first stage of divider15 all run out of speed within 0.2 GHz of each other (scratch run `bench_dbg.sp ss`). Every band of the corner, up to 6.36 GHz on the first cut, is divided correctly with both amplitudes.
 
 ## Crossings
 
@@ -70,16 +70,16 @@ The divider bench ran once at each crossing of the ranges (`bench/crossings.toml
 |---|---|---|---|
 | ratio_ok | 1 | 1 | 1 |
 | fmax_ratio_ok | 0 | 1 | 0 |
-| weak_fmax_ghz | 6.72 | 7.30, end of sweep | 7.02 |
-| strong_fmax_ghz | 6.72 | 7.30, end of sweep | 7.32, end of sweep |
-| div_delay_ns | 0.529 | 0.323 | 0.501 |
+| weak_fmax_ghz | 6.82 | 7.38, end of count | 7.13 |
+| strong_fmax_ghz | 6.82 | 7.38, end of count | 7.41, end of count |
+| div_delay_ns | 0.527 | 0.323 | 0.503 |
 | div_duty | 0.408 | 0.410 | 0.411 |
-| prescaler_mw | 0.417 | 0.532 | 0.445 |
-| divider15_mw | 0.134 | 0.152 | 0.136 |
+| prescaler_mw | 0.419 | 0.537 | 0.449 |
+| divider15_mw | 0.136 | 0.154 | 0.138 |
 | tank_p load | 20.1 fF, 8.8 kohm | 20.2 fF, 9.6 kohm | 19.5 fF, 9.1 kohm |
-| CPU time of the bench | 95 s | 64 s | 66 s |
+| CPU time of the bench | 51 to 115 s | 51 to 100 s | 51 to 102 s |
 
-Every crossing divides every frequency up to 6.6 GHz with both amplitudes. At ss_cold both chains miscount from about 6.9 GHz, and the 7.3 GHz goal is missed there. The prescaler itself divides to 7.54 GHz at ss_cold, and divider15's divide-by-3 output is the first to fail, at 6.97 GHz (scratch run `bench_dbg3.sp ss_cold`). At ss_hot_bcs the result matches ss.
+Every crossing divides every frequency up to 6.6 GHz with both amplitudes. At ss_cold both chains miscount in the period that starts at 6.82 GHz, and the 7.3 GHz goal is missed there. The prescaler itself divides to 7.54 GHz at ss_cold, and divider15's divide-by-3 output is the first to fail, at 6.97 GHz (scratch run `bench_dbg3.sp ss_cold`). At ss_hot_bcs the result matches ss.
 
 ## Design failures
 
@@ -129,7 +129,7 @@ The row divider_margin (a 7.3 GHz tank divided by 30, with 0.34 V and with 0.46 
 
 1. First cut, self-biased inverter chain and a rail-to-rail TSPC clock: 5.5 GHz at ss (divider bench, first cut).
 2. A resistively loaded differential clock amplifier of about 1 mA in front of separately biased TSPC clock gates: 0.28 V at the gates at 7.3 GHz and ss, below the tank's own 0.32 V, and about 6.9 GHz with the inverter chain in the amplifier's place (see above).
-3. The tank coupled directly onto separately biased gates, with a three-stage div2 buffer: 7.02 GHz at ss with 0.34 V and past 7.3 GHz with 0.46 V (divider bench, ss), 6.72 GHz at ss_cold (divider bench, ss_cold).
-4. On top of 3, 294 fF coupling capacitors, or divider15's divide-by-3 flip-flops enlarged (s = 2) or its x1 inverter halved (s = 1.5): no gain at ss or ss_cold (scratch runs `bench_dbg3.sp ss`, `bench_dbg3.sp ss_cold`). Halving the x1 inverter also stopped the bench's operating point at ss_cold.
+3. The tank coupled directly onto separately biased gates, with a three-stage div2 buffer: 7.13 GHz at ss with 0.34 V and past 7.3 GHz with 0.46 V (divider bench, ss), 6.82 GHz at ss_cold (divider bench, ss_cold).
+4. On top of 3, 294 fF coupling capacitors, divider15's divide-by-3 flip-flops enlarged (s = 2), its x1 inverter halved (s = 1.5), or x2 fed from its own small inverter on x1: at most 0.1 GHz more at ss and ss_cold (scratch runs `bench_dbg3.sp`, `bench_dbg5.sp`, ss and ss_cold).
 
-The best figure is 7.02 GHz at ss with 0.34 V a side (divider bench, ss, schematic).
+The best figure is 7.13 GHz at ss with 0.34 V a side (divider bench, ss, schematic).
