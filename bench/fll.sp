@@ -1,11 +1,12 @@
 Helper loop testbench: pfd into fll_pump
 
-* Two copies run side by side on one reference. Copy g is in guard mode
-* throughout and copy a starts in guard and turns to acquire at 45.8 ns.
-* Skew is the div edge less the pfd_ref edge, one value per 5 ns cycle:
-*   cycles 0 to 8    g +0.34 to +0.50 ns, a -0.34 to -0.50 ns, 20 ps steps
-*   cycles 9 to 12   g +0.1, +0.2, -0.2, -0.7 ns after fll_clear
-*                    a -1.0, -0.3, +0.3, +1.0 ns in acquire
+* Two copies run side by side on one reference. Copy g stays in guard and
+* copy a starts in guard and turns to acquire at 31.6 ns. Skew is the div
+* edge less the pfd_ref edge, one value per 5 ns cycle:
+*   cycles 0 to 5   dead-zone search on both sides, g +0.5 ns and a -0.5 ns
+*                   first, then the copies take turns on each side
+*   cycles 6 to 9   g +0.1, +0.2, -0.2, -0.7 ns after fll_clear
+*                   a +0.3, +1.0, -0.3, -1.0 ns in acquire
 .csparam supply={vdd}
 
 * supplies, one per block for power
@@ -15,47 +16,30 @@ vpump_a vdd_pump_a 0 {vdd}
 vpump_g vdd_pump_g 0 {vdd}
 vss vss 0 0
 
-* reference and divider edges from 50 ohm
+* reference from 50 ohm
 vref ref_src 0 pulse(0 {vdd} 2.5n 30p 30p {2.5n-30p} 5n)
 rref ref_src pfd_ref 50
-vdiv_g div_src_g 0 pwl(0 0
-+ 2.840n 0 2.870n {vdd} 5.340n {vdd} 5.370n 0
-+ 7.860n 0 7.890n {vdd} 10.360n {vdd} 10.390n 0
-+ 12.880n 0 12.910n {vdd} 15.380n {vdd} 15.410n 0
-+ 17.900n 0 17.930n {vdd} 20.400n {vdd} 20.430n 0
-+ 22.920n 0 22.950n {vdd} 25.420n {vdd} 25.450n 0
-+ 27.940n 0 27.970n {vdd} 30.440n {vdd} 30.470n 0
-+ 32.960n 0 32.990n {vdd} 35.460n {vdd} 35.490n 0
-+ 37.980n 0 38.010n {vdd} 40.480n {vdd} 40.510n 0
-+ 43.000n 0 43.030n {vdd} 45.500n {vdd} 45.530n 0
-+ 47.600n 0 47.630n {vdd} 50.100n {vdd} 50.130n 0
-+ 52.700n 0 52.730n {vdd} 55.200n {vdd} 55.230n 0
-+ 57.300n 0 57.330n {vdd} 59.800n {vdd} 59.830n 0
-+ 61.800n 0 61.830n {vdd} 64.300n {vdd} 64.330n 0)
+
+* Place each div edge where a shared ramp (1 V/ns from 1.0 ns into every
+* cycle) crosses a level, so the control section can move the next edge
+* while the run is paused. The edge starts 1.5 ns + skew into the cycle,
+* takes 30 ps, and the gate ends every div pulse at 5.0 ns.
+vramp ramp 0 pulse(0 4 1n 4n 300p 100p 5n)
+vgate gate 0 pulse(0 1 0.9n 30p 30p 4.07n 5n)
+vedge_g edge_g 0 2.0
+vedge_a edge_a 0 1.0
+bdiv_g div_src_g 0 v = {vdd}*v(gate)*min(max((v(ramp)-v(edge_g))/0.03, 0), 1)
+bdiv_a div_src_a 0 v = {vdd}*v(gate)*min(max((v(ramp)-v(edge_a))/0.03, 0), 1)
 rdiv_g div_src_g div_g 50
-vdiv_a div_src_a 0 pwl(0 0
-+ 2.160n 0 2.190n {vdd} 4.660n {vdd} 4.690n 0
-+ 7.140n 0 7.170n {vdd} 9.640n {vdd} 9.670n 0
-+ 12.120n 0 12.150n {vdd} 14.620n {vdd} 14.650n 0
-+ 17.100n 0 17.130n {vdd} 19.600n {vdd} 19.630n 0
-+ 22.080n 0 22.110n {vdd} 24.580n {vdd} 24.610n 0
-+ 27.060n 0 27.090n {vdd} 29.560n {vdd} 29.590n 0
-+ 32.040n 0 32.070n {vdd} 34.540n {vdd} 34.570n 0
-+ 37.020n 0 37.050n {vdd} 39.520n {vdd} 39.550n 0
-+ 42.000n 0 42.030n {vdd} 44.500n {vdd} 44.530n 0
-+ 46.500n 0 46.530n {vdd} 49.000n {vdd} 49.030n 0
-+ 52.200n 0 52.230n {vdd} 54.700n {vdd} 54.730n 0
-+ 57.800n 0 57.830n {vdd} 60.300n {vdd} 60.330n 0
-+ 63.500n 0 63.530n {vdd} 66.000n {vdd} 66.030n 0)
 rdiv_a div_src_a div_a 50
 
-* mode inputs, fll_clear held over the first cycle and pulsed after the sweep
+* mode inputs, fll_clear pulsed after the search
 vfll_en fll_en 0 {vdd}
 vdz_g dz_en_g 0 {vdd}
-vdz_a dz_en_a 0 pwl(0 {vdd} 45.8n {vdd} 45.85n 0)
-vclear fll_clear 0 pwl(0 {vdd} 6n {vdd} 6.05n 0 45.8n 0 45.85n {vdd} 46.3n {vdd} 46.35n 0)
+vdz_a dz_en_a 0 pwl(0 {vdd} 31.6n {vdd} 31.65n 0)
+vclear fll_clear 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 31.6n 0 31.65n {vdd} 32.1n {vdd} 32.15n 0)
 
-* acquire or sweep (a) and guard (g)
+* acquire or search (a) and guard (g)
 xpfd_a pfd_ref div_a up_a dn_a vdd_pfd_a vss pfd
 xpump_a up_a dn_a fll_en dz_en_a fll_clear ibias_a vtune_a flag_a vdd_pump_a vss fll_pump
 xpfd_g pfd_ref div_g up_g dn_g vdd_pfd_g vss pfd
@@ -77,23 +61,140 @@ xflag_load_g flag_load_g flag_g vdd_pump_g vss sg13g2_inv_1
 
 .options method=trap
 .control
-set sweep_start = 0.34
-set sweep_step = 0.02
-set sweep_cycles = 9
+* Search the dead zone by bisection on a 10 ps grid from 0.18 to 0.82 ns.
+* The ends are never tried, so a search that stays on one of them reports
+* no edge. A cycle counts as pumped past 10 fC, a quarter of the smallest
+* whole guard charge, so a pulse cut at its front still counts.
+set grid_start = 0.18
+set grid_step = 0.01
+set search_cycles = 6
+set pumped_fc = 10
+let low_plus = 0
+let high_plus = 64
+let low_minus = 0
+let high_minus = 64
+let plus_on_g = 1
+let level_g = 2.0
+let level_a = 1.0
+
+* skews of the fixed cycles, set before any run so that every plot sees them
+let skew_fixed_g = vector(4)
+let skew_fixed_a = vector(4)
+let skew_fixed_g[0] = 0.1
+let skew_fixed_g[1] = 0.2
+let skew_fixed_g[2] = -0.2
+let skew_fixed_g[3] = -0.7
+let skew_fixed_a[0] = 0.3
+let skew_fixed_a[1] = 1.0
+let skew_fixed_a[2] = -0.3
+let skew_fixed_a[3] = -1.0
 
 * static power before any edge
 op
 let value = -i(vpump_g)*supply*1e3
 set pump_static_mw = $&value
 
-echo "running sweep, flag and acquire cycles"
-tran 50p 67.5n
+* Pause ahead of the first edge. Every div edge is then landed on by a
+* stop, because the behavioural edge gives the time step no breakpoint of
+* its own, and a 50 ps step across it moves the edge by up to 20 ps.
+stop when time = 1n
+echo "running search, flag and acquire cycles"
+tran 50p 52.5n
+
+let k = 0
+while k lt 10
+  * land on both div edges of this cycle
+  let at = k*5n + 1n + level_g*1n
+  stop when time = $&at
+  let at = at + 30p
+  stop when time = $&at
+  let at = k*5n + 1n + level_a*1n
+  stop when time = $&at
+  let at = at + 30p
+  stop when time = $&at
+
+  * pause after a search cycle, or ahead of the next fixed one
+  if k lt $search_cycles
+    let at = k*5n + 6.6n
+    stop when time = $&at
+  end
+  if (k ge $search_cycles) and (k lt 9)
+    let at = k*5n + 5.8n
+    stop when time = $&at
+  end
+  resume
+  resume
+  resume
+  resume
+
+  * bisect both sides on the charge so far
+  if k lt $search_cycles
+    resume
+    let from = k*5n + 2.5n
+    let to = k*5n + 6.6n
+    meas tran qg_search integ i(vhold_g) from=$&from to=$&to
+    meas tran qa_search integ i(vhold_a) from=$&from to=$&to
+    if plus_on_g
+      let charge_plus = qg_search*1e15
+      let charge_minus = qa_search*1e15
+    else
+      let charge_plus = qa_search*1e15
+      let charge_minus = qg_search*1e15
+    end
+    let middle_plus = floor((low_plus + high_plus)/2)
+    let middle_minus = floor((low_minus + high_minus)/2)
+    let skew_plus = $grid_start + middle_plus*$grid_step
+    let skew_minus = -($grid_start + middle_minus*$grid_step)
+    echo "search cycle $&k, div late $&skew_plus ns gives $&charge_plus fC, div early $&skew_minus ns gives $&charge_minus fC"
+    if charge_plus gt $pumped_fc
+      let high_plus = middle_plus
+    else
+      let low_plus = middle_plus
+    end
+    if charge_minus lt -$pumped_fc
+      let high_minus = middle_minus
+    else
+      let low_minus = middle_minus
+    end
+  end
+
+  * Swap the sides between the copies every search cycle, so each guard
+  * flop is cleared by the cycle before its test. A flop set in the cycle
+  * before holds its state when the lead falls inside its setup window,
+  * which narrows the dead zone by 10 to 20 ps.
+  if k lt $search_cycles - 1
+    let plus_on_g = 1 - plus_on_g
+    let level_plus = 1.5 + $grid_start + floor((low_plus + high_plus)/2)*$grid_step
+    let level_minus = 1.5 - ($grid_start + floor((low_minus + high_minus)/2)*$grid_step)
+    if plus_on_g
+      let level_g = level_plus
+      let level_a = level_minus
+    else
+      let level_g = level_minus
+      let level_a = level_plus
+    end
+  end
+
+  * skews of the fixed cycles
+  if (k ge $search_cycles - 1) and (k lt 9)
+    let index = k - $search_cycles + 1
+    let level_g = 1.5 + skew_fixed_g[index]
+    let level_a = 1.5 + skew_fixed_a[index]
+  end
+  if (k ge $search_cycles) and (k lt 9)
+    resume
+  end
+  alter vedge_g dc = $&level_g
+  alter vedge_a dc = $&level_a
+  let k = k + 1
+end
+resume
 
 * charge of every cycle, from its reference edge to the next
-let q_g = vector(13)
-let q_a = vector(13)
+let q_g = vector(10)
+let q_a = vector(10)
 let k = 0
-while k lt 13
+while k lt 10
   let from = k*5n + 2.5n
   let to = from + 5n
   meas tran qg integ i(vhold_g) from=$&from to=$&to
@@ -105,31 +206,21 @@ end
 print q_g q_a
 
 * dead zone, halfway between the last quiet skew and the first pumped one
-set dz_plus = 0
-set dz_minus = 0
-let k = 1
-while k lt $sweep_cycles
-  let skew = $sweep_start + (k - 0.5)*$sweep_step
-  if q_g[k] gt 20
-    if q_g[k-1] lt 5
-      set dz_plus = $&skew
-    end
-  end
-  if q_a[k] lt -20
-    if q_a[k-1] gt -5
-      let skew = -skew
-      set dz_minus = $&skew
-    end
-  end
-  let k = k + 1
-end
+let value = $grid_start + (low_plus + high_plus)/2*$grid_step
+set dz_plus = $&value
+let value = -($grid_start + (low_minus + high_minus)/2*$grid_step)
+set dz_minus = $&value
+let value = (low_plus gt 0) and (high_plus lt 64)
+set dz_plus_found = $&value
+let value = (low_minus gt 0) and (high_minus lt 64)
+set dz_minus_found = $&value
 
-* flag set by the sweep, cleared by fll_clear, quiet inside, set outside
-meas tran flag_sweep find v(flag_g) at=45.7n
-meas tran flag_clear find v(flag_g) at=47n
-meas tran flag_inside find v(flag_g) at=61.5n
-meas tran flag_outside find v(flag_g) at=67.5n
-let value = (flag_sweep gt supply/2) and (flag_outside gt supply/2)
+* flag set by the search, cleared by fll_clear, quiet inside, set outside
+meas tran flag_search find v(flag_g) at=31.55n
+meas tran flag_clear find v(flag_g) at=32.4n
+meas tran flag_inside find v(flag_g) at=46.6n
+meas tran flag_outside find v(flag_g) at=52.5n
+let value = (flag_search gt supply/2) and (flag_outside gt supply/2)
 set flag_set = $&value
 let value = flag_clear lt supply/2
 set flag_cleared = $&value
@@ -137,38 +228,42 @@ let value = flag_inside lt supply/2
 set flag_inside_clear = $&value
 
 * power over the two quiet guard cycles
-meas tran ipfd avg i(vpfd_g) from=52.5n to=62.5n
-meas tran iguard avg i(vpump_g) from=52.5n to=62.5n
+meas tran ipfd avg i(vpfd_g) from=37.5n to=47.5n
+meas tran iguard avg i(vpump_g) from=37.5n to=47.5n
 let value = -ipfd*supply*1e3
 set pfd_power_mw = $&value
 let value = -iguard*supply*1e3
 set pump_guard_mw = $&value
 
-let value = q_g[9]
+let value = q_g[0]
+echo "q_guard_fc_p0p5 = $&value"
+let value = q_a[0]
+echo "q_guard_fc_m0p5 = $&value"
+let value = q_g[6]
 echo "q_guard_fc_p0p1 = $&value"
-let value = q_g[10]
+let value = q_g[7]
 echo "q_guard_fc_p0p2 = $&value"
-let value = q_g[11]
+let value = q_g[8]
 echo "q_guard_fc_m0p2 = $&value"
-let value = q_g[12]
+let value = q_g[9]
 echo "q_guard_fc_m0p7 = $&value"
 let value = q_a[9]
 echo "q_acquire_fc_m1p0 = $&value"
-let value = q_a[10]
+let value = q_a[8]
 echo "q_acquire_fc_m0p3 = $&value"
-let value = q_a[11]
+let value = q_a[6]
 echo "q_acquire_fc_p0p3 = $&value"
-let value = q_a[12]
+let value = q_a[7]
 echo "q_acquire_fc_p1p0 = $&value"
-if $dz_plus eq 0
-  echo "no dead-zone edge for div late within the sweep"
-else
+if $dz_plus_found
   echo "dz_plus_ns = $dz_plus"
-end
-if $dz_minus eq 0
-  echo "no dead-zone edge for div early within the sweep"
 else
+  echo "no dead-zone edge for div late between 0.19 and 0.81 ns"
+end
+if $dz_minus_found
   echo "dz_minus_ns = $dz_minus"
+else
+  echo "no dead-zone edge for div early between -0.81 and -0.19 ns"
 end
 echo "flag_set = $flag_set"
 echo "flag_cleared = $flag_cleared"
