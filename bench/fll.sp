@@ -22,14 +22,17 @@ rref ref_src pfd_ref 50
 
 * Place each div edge where a shared ramp (1 V/ns from 1.0 ns into every
 * cycle) crosses a level, so the control section can move the next edge
-* while the run is paused. The edge starts 1.5 ns + skew into the cycle,
-* takes 30 ps, and the gate ends every div pulse at 5.0 ns.
+* while the run is paused. The edge starts 1.5 ns + skew into the cycle
+* and takes 30 ps, as pfd_ref does at 2.5 ns, and the gate ends every div
+* pulse at 5.0 ns. Its corners get breakpoints from vmark.
 vramp ramp 0 pulse(0 4 1n 4n 300p 100p 5n)
 vgate gate 0 pulse(0 1 0.9n 30p 30p 4.07n 5n)
 vedge_g edge_g 0 2.0
 vedge_a edge_a 0 1.0
-bdiv_g div_src_g 0 v = {vdd}*v(gate)*min(max((v(ramp)-v(edge_g))/0.03, 0), 1)
-bdiv_a div_src_a 0 v = {vdd}*v(gate)*min(max((v(ramp)-v(edge_a))/0.03, 0), 1)
+bdiv_g div_src_g 0 v = {vdd}*v(gate)*min(max((v(ramp) - v(edge_g))/0.03, 0), 1)
+bdiv_a div_src_a 0 v = {vdd}*v(gate)*min(max((v(ramp) - v(edge_a))/0.03, 0), 1)
+vmark mark 0 pwl(0 0 1n 0)
+rmark mark 0 1k
 rdiv_g div_src_g div_g 50
 rdiv_a div_src_a div_a 50
 
@@ -89,51 +92,93 @@ let skew_fixed_a[1] = 1.0
 let skew_fixed_a[2] = -0.3
 let skew_fixed_a[3] = -1.0
 
-* static power before any edge
-op
-let value = -i(vpump_g)*supply*1e3
-set pump_static_mw = $&value
-
-* Pause ahead of the first edge. Every div edge is then landed on by a
-* stop, because the behavioural edge gives the time step no breakpoint of
-* its own, and a 50 ps step across it moves the edge by up to 20 ps.
-stop when time = 1n
-echo "running search, flag and acquire cycles"
-tran 50p 52.5n
-
+* Give vmark a corner wherever a div edge can start or end, on the 10 ps
+* steps that each search cycle can try and on the fixed edges. The
+* behavioural edge has no breakpoints of its own, and a time step across
+* its corner moves it by up to 20 ps.
+let corners = vector(2*(1 + 6*132 + 16))
+let n = 2
 let k = 0
-while k lt 10
-  * land on both div edges of this cycle
-  let at = k*5n + 1n + level_g*1n
-  stop when time = $&at
-  let at = at + 30p
-  stop when time = $&at
-  let at = k*5n + 1n + level_a*1n
-  stop when time = $&at
-  let at = at + 30p
-  stop when time = $&at
+let spacing = 64
+while k lt $search_cycles
+  * Step j of the early window (1.69 to 2.34 ns into the cycle) holds the
+  * start of grid point 63 - j and the end of 66 - j, and step j of the
+  * late window (2.69 to 3.34 ns) the start of j - 65 and the end of j - 68.
+  let j = 0
+  while j lt 132
+    if j lt 66
+      let start_point = 63 - j
+      let end_point = 66 - j
+    else
+      let start_point = j - 65
+      let end_point = j - 68
+    end
+    let hit_start = (start_point gt 0) and (start_point lt 64) and (start_point - spacing/2 eq spacing*floor(start_point/spacing))
+    let hit_end = (end_point gt 0) and (end_point lt 64) and (end_point - spacing/2 eq spacing*floor(end_point/spacing))
+    if hit_start or hit_end
+      let corners[n] = k*5n + 1.69n + j*10p + floor(j/66)*0.34n
+      let n = n + 2
+    end
+    let j = j + 1
+  end
+  let spacing = spacing/2
+  let k = k + 1
+end
+let k = 0
+while k lt 4
+  let edge_g = (k + 6)*5n + 2.5n + skew_fixed_g[k]*1n
+  let edge_a = (k + 6)*5n + 2.5n + skew_fixed_a[k]*1n
+  let first = (edge_g lt edge_a)*edge_g + (edge_g ge edge_a)*edge_a
+  let second = (edge_g lt edge_a)*edge_a + (edge_g ge edge_a)*edge_g
+  let corners[n] = first
+  let corners[n + 2] = first + 30p
+  let corners[n + 4] = second
+  let corners[n + 6] = second + 30p
+  let n = n + 8
+  let k = k + 1
+end
 
-  * pause after a search cycle, or ahead of the next fixed one
+* fill the unused corners past the end of the run
+while n lt length(corners)
+  let corners[n] = 60n + n*1p
+  let n = n + 2
+end
+alter @vmark[pwl] = corners
+
+* pause after each search cycle and ahead of each later fixed cycle
+let k = 0
+while k lt 9
   if k lt $search_cycles
     let at = k*5n + 6.6n
-    stop when time = $&at
-  end
-  if (k ge $search_cycles) and (k lt 9)
+  else
     let at = k*5n + 5.8n
-    stop when time = $&at
   end
-  resume
-  resume
-  resume
-  resume
+  stop when time = $&at
+  let k = k + 1
+end
+
+echo "running search, flag and acquire cycles"
+tran 35p 52.5n
+
+let k = 0
+while k lt 9
+  * stop unless the run stands at this pause
+  if k lt $search_cycles
+    let at = k*5n + 6.6n
+  else
+    let at = k*5n + 5.8n
+  end
+  let now = time[length(time)-1]
+  if abs(now - at) gt 1p
+    echo "error: the run stands at $&now s instead of the pause at $&at s"
+    quit 1
+  end
 
   * bisect both sides on the charge so far
   if k lt $search_cycles
-    resume
     let from = k*5n + 2.5n
-    let to = k*5n + 6.6n
-    meas tran qg_search integ i(vhold_g) from=$&from to=$&to
-    meas tran qa_search integ i(vhold_a) from=$&from to=$&to
+    meas tran qg_search integ i(vhold_g) from=$&from to=$&at
+    meas tran qa_search integ i(vhold_a) from=$&from to=$&at
     if plus_on_g
       let charge_plus = qg_search*1e15
       let charge_minus = qa_search*1e15
@@ -176,19 +221,21 @@ while k lt 10
   end
 
   * skews of the fixed cycles
-  if (k ge $search_cycles - 1) and (k lt 9)
+  if k ge $search_cycles - 1
     let index = k - $search_cycles + 1
     let level_g = 1.5 + skew_fixed_g[index]
     let level_a = 1.5 + skew_fixed_a[index]
   end
-  if (k ge $search_cycles) and (k lt 9)
-    resume
-  end
   alter vedge_g dc = $&level_g
   alter vedge_a dc = $&level_a
+  resume
   let k = k + 1
 end
-resume
+let now = time[length(time)-1]
+if abs(now - 52.5n) gt 1p
+  echo "error: the run ended at $&now s instead of 52.5 ns"
+  quit 1
+end
 
 * charge of every cycle, from its reference edge to the next
 let q_g = vector(10)
@@ -226,6 +273,11 @@ let value = flag_clear lt supply/2
 set flag_cleared = $&value
 let value = flag_inside lt supply/2
 set flag_inside_clear = $&value
+
+* static power at the operating point, before any edge
+let supply_current = i(vpump_g)
+let value = -supply_current[0]*supply*1e3
+set pump_static_mw = $&value
 
 * power over the two quiet guard cycles
 meas tran ipfd avg i(vpfd_g) from=37.5n to=47.5n
