@@ -65,33 +65,42 @@ xcdump dump vss cap_cmim w=8u l=8u $ 100 fF steadies the follower against the sw
 
 * leading-edge detection
 xfirst first up dn vdd vss sg13g2_or2_1 $ minimum size, one gate load
-xlead_up lead_up_early dn up vdd vss sg13g2_nor2b_1 $ high while up leads dn
-xlead_dn lead_dn_early up dn vdd vss sg13g2_nor2b_1 $ high while dn leads up
-
-* Delay the lead by a gate delay. The dead zone is the clock path less
-* this one, so the gate delays of the slow and fast corners largely cancel.
-xlead_up_delay lead_up_mid lead_up_early vdd vss sg13g2_dlygate4sd3_1 $ about 0.34 ns at tt
-xlead_up_buffer lead_up lead_up_mid vdd vss sg13g2_buf_1 $ matches the latch in the clock path
-xlead_dn_delay lead_dn_mid lead_dn_early vdd vss sg13g2_dlygate4sd3_1 $ matches xlead_up_delay
-xlead_dn_buffer lead_dn lead_dn_mid vdd vss sg13g2_buf_1 $ matches xlead_up_buffer
+xlead_up lead_up_n dn up vdd vss sg13g2_nand2b_1 $ low while up leads dn, a two-stage gate like xfirst
+xlead_dn lead_dn_n up dn vdd vss sg13g2_nand2b_1 $ low while dn leads up
 
 * dead-zone delay
-* An rppd resistor into an NMOS gate capacitor. The resistor follows the
-* res corner and the gate charge follows the threshold, which roughly
-* cancel the slow and fast corners of the gates around it. The drive is a
-* latch that stays set until the ramp trips, so every cycle clocks the
-* flops, even when the PFD pulse is shorter than the ramp.
+* An rppd resistor into an NMOS gate capacitor, sensed by an inverter. The
+* drive is a latch that stays set until the ramp trips, so every cycle
+* clocks the flops, even when the PFD pulse is shorter than the ramp.
 xdz_drive dz_drive dz_drive dz_sense first vdd vss sg13g2_a21o_1 $ set by first, cleared once dz_sense falls
-xdz_r dz_drive dz_ramp vss rppd w=0.5u l=39u $ about 20 kohm
-xdz_c vss dz_ramp vss vss sg13_lv_nmos w=2u l=1.5u $ about 30 fF once inverted
+xdz_r dz_drive dz_ramp vss rppd w=0.5u l=35u $ about 18 kohm, 24 um longer than xlead_up_r for the dead zone
+xdz_c vss dz_ramp vss vss sg13_lv_nmos w=2u l=1.5u $ about 30 fF once inverted, follows the threshold
 xdz_sense dz_sense dz_ramp vdd vss sg13g2_inv_1 $ trips near vdd/2
 xdz_out dz_edge dz_sense vdd vss sg13g2_inv_1 $ restores the edge for the clock pins
 cwire_dz_ramp dz_ramp vss 2f $ wire estimate
 cwire_dz_edge dz_edge vss 3f $ wire estimate
 
+* Delay the end of the lead through a copy of the dead-zone delay with a
+* shorter resistor. The dead zone is the difference of the two paths, so
+* their gates, the trip of the sense inverter on a slow ramp and the NMOS
+* charge largely cancel at every corner. A gate delay alone in this path
+* tracked the clock path badly at ss and -40 C.
+xlead_up_drive lead_up_drive vss vss lead_up_n vdd vss sg13g2_a21o_1 $ same gate as xdz_drive, used as a buffer
+xlead_up_r lead_up_drive lead_up_ramp vss rppd w=0.5u l=11u $ about 5.7 kohm
+xlead_up_c vss lead_up_ramp vss vss sg13_lv_nmos w=2u l=1.5u $ matches xdz_c
+xlead_up_sense lead_up_sense lead_up_ramp vdd vss sg13g2_inv_1 $ matches xdz_sense
+xlead_up_out lead_up_done lead_up_sense vdd vss sg13g2_inv_1 $ high once up no longer leads
+xlead_dn_drive lead_dn_drive vss vss lead_dn_n vdd vss sg13g2_a21o_1 $ matches xlead_up_drive
+xlead_dn_r lead_dn_drive lead_dn_ramp vss rppd w=0.5u l=11u $ matches xlead_up_r
+xlead_dn_c vss lead_dn_ramp vss vss sg13_lv_nmos w=2u l=1.5u $ matches xdz_c
+xlead_dn_sense lead_dn_sense lead_dn_ramp vdd vss sg13g2_inv_1 $ matches xdz_sense
+xlead_dn_out lead_dn_done lead_dn_sense vdd vss sg13g2_inv_1 $ high once dn no longer leads
+cwire_lead_up_ramp lead_up_ramp vss 2f $ wire estimate
+cwire_lead_dn_ramp lead_dn_ramp vss 2f $ wire estimate
+
 * sample the lead at the dead-zone edge
-xlate_up late_up late_up_n dz_edge lead_up vdd vdd vss sg13g2_dfrbp_1 $ smallest flop, set when up leads past the dead zone
-xlate_dn late_dn late_dn_n dz_edge lead_dn vdd vdd vss sg13g2_dfrbp_1 $ smallest flop, set when dn leads past the dead zone
+xlate_up late_up_n late_up dz_edge lead_up_done vdd vdd vss sg13g2_dfrbp_1 $ smallest flop, late_up set when up still leads at the edge
+xlate_dn late_dn_n late_dn dz_edge lead_dn_done vdd vdd vss sg13g2_dfrbp_1 $ smallest flop, late_dn set when dn still leads at the edge
 
 * pump enable
 xguard guard late_up_n late_dn_n vdd vss sg13g2_nand2_1 $ minimum size
