@@ -8,8 +8,11 @@ xmbmir pbias ibias vss vss sg13_lv_nmos w=1u l=1u m=40 $ returns 10 uA to the PM
 xmpbias pbias pbias vdd vdd sg13_lv_pmos w=4u l=2u m=4 $ 2.5 uA a unit, long for matching
 
 * sampler common mode
-xmpcm vcm pbias vdd vdd sg13_lv_pmos w=4u l=2u m=2 $ 5 uA into the common-mode resistor
-xrcm vcm vss vss rppd w=0.5u l=42u $ 22 kohm, sets vcm near 0.15 V
+* The switches pump charge into vcm every cycle. A stiff vcm keeps the shift
+* this causes to a few mV and settles it within a few ns, where 22 kohm let
+* it drift by 12 mV with a 20 ns time constant after every start.
+xmpcm vcm pbias vdd vdd sg13_lv_pmos w=20u l=1u $ about 25 uA, the gate area of the first cut on the pbias line
+xrcm vcm vss vss rppd w=0.5u l=11.5u $ 6 kohm, sets vcm near 0.15 V
 xccm vcm vss cap_cmim w=14u l=14u $ 0.3 pF holds vcm against switch kicks
 
 * tank coupling and input bias
@@ -37,16 +40,21 @@ cwdp dummy_p vss 1f $ wire estimate
 cwdn dummy_n vss 1f $ wire estimate
 xmgdp vdd dummy_p vdd vdd sg13_lv_pmos w=4u l=0.3u $ two thirds of the pair width, as the pair is saturated
 xmgdn vdd dummy_n vdd vdd sg13_lv_pmos w=4u l=0.3u $ two thirds of the pair width, as the pair is saturated
+* Reset the dummies to the input bias while the main samplers track, so
+* they join the inputs at the sampling instant at the inputs' own voltage.
+xmrp dummy_p sample vcm vss sg13_lv_nmos w=0.5u l=0.5u $ 5 kohm resets 50 fF well within the track phase
+xmrn dummy_n sample vcm vss sg13_lv_nmos w=0.5u l=0.5u $ matches xmrp
 
-* clock phases
-* The dummy switches close about 50 ps after the main switches open, so
-* their stored charge never reaches the sample being taken.
-xmsd1n sample_d1 sample vss vss sg13_lv_nmos w=0.5u l=0.13u $ small first stage adds delay
-xmsd1p sample_d1 sample vdd vdd sg13_lv_pmos w=1u l=0.13u $ small first stage adds delay
-xmsd2n sample_d2 sample_d1 vss vss sg13_lv_nmos w=0.5u l=0.13u $ second stage of the delay
-xmsd2p sample_d2 sample_d1 vdd vdd sg13_lv_pmos w=1u l=0.13u $ second stage of the delay
-xmsbn sample_b sample_d2 vss vss sg13_lv_nmos w=1u l=0.13u $ drives the two dummy gates
-xmsbp sample_b sample_d2 vdd vdd sg13_lv_pmos w=2u l=0.13u $ drives the two dummy gates
+* dummy clock
+* Close the dummies as the main switches open. The first cut closed them
+* 50 ps later, when the tank had moved a third of a period from its zero
+* crossing, and the charge they shared with the inputs was a differential
+* kick of over 10 fC into the tank once a cycle. The high trip point turns
+* the dummies on before the main switches are fully off.
+xmsbn sample_b sample vss vss sg13_lv_nmos w=0.5u l=0.13u $ weak, so the output rises early on a falling sample
+xmsbp sample_b sample vdd vdd sg13_lv_pmos w=4u l=0.13u $ strong, trips near 0.7 V and drives both dummy gates
+
+* pump enable
 xmenn1 en_b pulse mid_en vss sg13_lv_nmos w=0.5u l=0.13u $ small logic load
 xmenn2 mid_en ss_en vss vss sg13_lv_nmos w=0.5u l=0.13u $ small logic load
 xmenp1 en_b pulse vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ small logic load
@@ -107,23 +115,38 @@ xmsnkc pout vcn ysnk vss sg13_lv_nmos w=1.5u l=0.25u $ output resistance against
 cwpout pout vss 2f $ wire estimate
 
 * output steering
+* The PMOS n-wells sit on the dump, which follows vtune. An n-well on vdd
+* would leak into vtune through the drain junction at 125 C.
 xmvn pout en vtune vss sg13_lv_nmos w=0.3u l=0.13u $ small to limit injected charge
-xmvp pout en_b vtune vdd sg13_lv_pmos w=0.6u l=0.13u $ balances the NMOS charge
+xmvp pout en_b vtune dump sg13_lv_pmos w=0.6u l=0.13u $ balances the NMOS charge
 xmdn2 pout en_b dump vss sg13_lv_nmos w=0.3u l=0.13u $ same as the vtune switch
-xmdp2 pout en dump vdd sg13_lv_pmos w=0.6u l=0.13u $ same as the vtune switch
+xmdp2 pout en dump dump sg13_lv_pmos w=0.6u l=0.13u $ same as the vtune switch, n-well as xmvp
+
+* dump follower cascode biases
+xmfcp vfcp vfcp vdd vdd sg13_lv_pmos w=0.5u l=2u $ long, so vfcp sits a saturation voltage below the cascode gate need
+xmfcpi vfcp ibias vss vss sg13_lv_nmos w=1u l=1u m=5 $ 1.25 uA
+xmfcn vfcn vfcn vss vss sg13_lv_nmos w=0.5u l=2u $ long, as xmfcp
+xmfcni vfcn pbias vdd vdd sg13_lv_pmos w=4u l=2u $ 2.5 uA
 
 * dump follower, NMOS input half
-xmfn1 fn1 vtune fnt vss sg13_lv_nmos w=2u l=0.5u $ 2 uA a side
-xmfn2 dump dump fnt vss sg13_lv_nmos w=2u l=0.5u $ 2 uA a side
-xmfnl1 fn1 fn1 vdd vdd sg13_lv_pmos w=2u l=1u $ mirror load
-xmfnl2 dump fn1 vdd vdd sg13_lv_pmos w=2u l=1u $ mirror load
+* Cascode the mirrors. Without them the output-side mirror device sees a
+* drain voltage that moves with vtune, and the dump trails vtune by up to
+* 22 mV at 0.84 V, which forward biases the drain of xmvp.
+xmfn1 fn1 vtune fnt vss sg13_lv_nmos w=1u l=1u $ 1 um2 of gate on vtune, long against drain-induced offset
+xmfn2 dump dump fnt vss sg13_lv_nmos w=1u l=1u $ matches xmfn1
+xmfnl1 fnl1 fn1 vdd vdd sg13_lv_pmos w=2u l=1u $ mirror load
+xmfnc1 fn1 vfcp fnl1 vdd sg13_lv_pmos w=2u l=0.5u $ holds the mirror drains equal
+xmfnl2 fnl2 fn1 vdd vdd sg13_lv_pmos w=2u l=1u $ mirror load
+xmfnc2 dump vfcp fnl2 vdd sg13_lv_pmos w=2u l=0.5u $ holds the mirror drains equal
 xmfnt fnt ibias vss vss sg13_lv_nmos w=1u l=1u m=16 $ 4 uA tail
 
 * dump follower, PMOS input half
-xmfp1 fp1 vtune fpt vdd sg13_lv_pmos w=4u l=0.5u $ 2.5 uA a side
-xmfp2 dump dump fpt vdd sg13_lv_pmos w=4u l=0.5u $ 2.5 uA a side
-xmfpl1 fp1 fp1 vss vss sg13_lv_nmos w=1u l=1u $ mirror load
-xmfpl2 dump fp1 vss vss sg13_lv_nmos w=1u l=1u $ mirror load
+xmfp1 fp1 vtune fpt vdd sg13_lv_pmos w=2u l=1u $ its gate current cancels most of xmfn1
+xmfp2 dump dump fpt vdd sg13_lv_pmos w=2u l=1u $ matches xmfp1
+xmfpl1 fpl1 fp1 vss vss sg13_lv_nmos w=1u l=1u $ mirror load
+xmfpc1 fp1 vfcn fpl1 vss sg13_lv_nmos w=1u l=0.5u $ holds the mirror drains equal
+xmfpl2 fpl2 fp1 vss vss sg13_lv_nmos w=1u l=1u $ mirror load
+xmfpc2 dump vfcn fpl2 vss sg13_lv_nmos w=1u l=0.5u $ holds the mirror drains equal
 xmfpt fpt pbias vdd vdd sg13_lv_pmos w=4u l=2u m=2 $ 5 uA tail
 xcdump dump vss cap_cmim w=8u l=8u $ 100 fF steadies the follower
 

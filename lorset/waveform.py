@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from lorset.series import series
+
 _OPERATORS = "+-*/^%,<>=&|!"
 
 
@@ -76,6 +78,11 @@ def read_wrdata(path, names):
     if isinstance(names, str):
         names = [names]
     names = list(names)
+    if not names:
+        raise ValueError(f"{path}: no vector names asked for")
+    for name in names:
+        if not isinstance(name, str) or not name.strip():
+            raise ValueError(f"{path}: vector name {name!r} is not a non-empty string")
     if not path.is_file():
         raise ValueError(f"{path}: no such wrdata file")
 
@@ -135,16 +142,10 @@ def read_wrdata(path, names):
 
 
 def _check_trace(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or v.ndim != 1:
-        raise ValueError("time and value must be one-dimensional")
+    t = series(t, "time", 2)
+    v = series(v, "value", 2)
     if t.size != v.size:
         raise ValueError(f"time has {t.size} samples but value has {v.size}")
-    if t.size < 2:
-        raise ValueError(f"need at least 2 samples, got {t.size}")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("time or value holds NaN or infinity")
     if np.any(np.diff(t) <= 0):
         raise ValueError("time must be strictly increasing")
     return t, v
@@ -153,8 +154,11 @@ def _check_trace(t, v):
 def crossings(t, v, level=0.0, direction="rising"):
     """Return the times at which v crosses level in the given direction.
 
-    A sample that sits exactly on the level counts as the crossing.  Times are
-    found by linear interpolation between the two samples either side.
+    The trace counts as high at or above the level, so a sample exactly on
+    the level is a rising crossing when it follows a low sample and a falling
+    crossing when a low sample follows it.  Rising and falling crossings
+    therefore alternate.  Times are found by linear interpolation between the
+    two samples either side.
     """
     if direction not in ("rising", "falling"):
         raise ValueError(f"direction must be 'rising' or 'falling', not {direction!r}")
