@@ -25,7 +25,7 @@ OPENING_SETTLE = {2: 4e-9, 3: 8e-9, 4: 18e-9}
 PERIODS = 10
 WINDOW = 1.7e-9
 # Drive vamp as the bias block does at tt; vco_startup carries the bias block itself
-VREF = 0.309
+VREF = 0.336
 EDGE = 50e-12
 MAX_STEP = 3e-12
 TARGET = 6.0e9

@@ -1,4 +1,4 @@
-Lorset oscillator start-up, constant tail then switched tail
+Lorset oscillator start-up from zero swing in each tail mode
 .include $ROOT/bench/coil.sp
 
 * supplies, the oscillator's own apart from the bias block
@@ -16,15 +16,16 @@ xload_sspd ib_sspd ib_sspd 0 0 sg13_lv_nmos w=2u l=1u
 xload_fll ib_fll ib_fll 0 0 sg13_lv_nmos w=2u l=1u
 xload_cml ib_cml ib_cml 0 0 sg13_lv_nmos w=2u l=1u
 
-* band 16, vtune 0.6 V held by the filter's capacitance
+* band 16, vtune 0.6 V on the filter's capacitors
 vband4 band4 0 {vdd}
 vtune_source vtune_in 0 0.6
-rtune vtune_in vtune 1k
+rtune vtune_in vtune 20k
 ctune vtune 0 27p
+ctune2 vtune 0 0.8p
 
-* Start on the constant tail from zero swing and switch the selected tail in, as the logic does
-.param tswitch=90n tstop=160n
-vmode mode_in 0 pwl(0 {vdd} {tswitch} {vdd} {tswitch+100p} 0)
+* tail mode, selected before each run (0 switched, 1 constant)
+vselect select 0 dc 0
+bmode mode_in 0 v = v(vdd)*v(select)
 rmode mode_in tail_mode 1k
 
 xdut tank_p tank_n vtune band4 0 0 0 0 tail_mode vamp ibias vdd 0 vco
@@ -32,97 +33,68 @@ xdut tank_p tank_n vtune band4 0 0 0 0 tail_mode vamp ibias vdd 0 vco
 * 1 uA nudge on the tank, otherwise the start is from the operating point
 inudge tank_p tank_n pulse(0 1u 1n 50p 50p 100p 1)
 
-.save all @n.xdut.xt1.nsg13_lv_nmos[ids] @n.xdut.xt2.nsg13_lv_nmos[ids] @n.xdut.xt3.nsg13_lv_nmos[ids]
+.save v(tank_p) v(tank_n) v(vdd) i(vdd_osc) v(xdut.vs) v(xdut.vctl)
+.save @n.xdut.xt1.nsg13_lv_nmos[ids] @n.xdut.xt2.nsg13_lv_nmos[ids] @n.xdut.xt3.nsg13_lv_nmos[ids]
 .options method=trap
-.tran 3p {tstop} 0 3p
 
 .control
-run
-let vd = v(tank_p)-v(tank_n)
+set num_threads=1
+let tstop = 90e-9
+let step = 3e-12
+let early_window = tstop-19.5e-9
+let late_window = tstop-9.5e-9
+let final_window = tstop-10e-9
+let drift_worst = 0
 
-* amplitude, power and frequency drift of each tail at the end of its step
-meas tran amplitude_constant_v max vd from=80n to=90n
-meas tran amplitude_switched_v max vd from=150n to=160n
-meas tran supply_c avg i(vdd_osc) from=80n to=90n
-meas tran supply_s avg i(vdd_osc) from=150n to=160n
-meas tran supply_v avg v(vdd) from=150n to=160n
-let power_constant_mw = -supply_c*supply_v*1e3
-let power_switched_mw = -supply_s*supply_v*1e3
-meas tran pc1 trig vd val=0 td=70.5n rise=1 targ vd val=0 td=70.5n rise=51
-meas tran pc2 trig vd val=0 td=80.5n rise=1 targ vd val=0 td=80.5n rise=51
-meas tran ps1 trig vd val=0 td=140.5n rise=1 targ vd val=0 td=140.5n rise=51
-meas tran ps2 trig vd val=0 td=150.5n rise=1 targ vd val=0 td=150.5n rise=51
-let frequency_constant_ghz = 50/pc2*1e-9
-let frequency_switched_ghz = 50/ps2*1e-9
-let drift_constant_mhz = (50/pc2-50/pc1)*1e-6
-let drift_switched_mhz = (50/ps2-50/ps1)*1e-6
-
-* first time the tank reaches 90% of each final amplitude, from zero swing
-let level_c = 0.9*amplitude_constant_v
-let level_s = 0.9*amplitude_switched_v
-meas tran start_c when vd=$&level_c rise=1
-meas tran start_s when vd=$&level_s rise=1
-let start_constant_ns = start_c*1e9
-let start_switched_ns = start_s*1e9
-
-* overshoot of the start and of the mode change
-meas tran start_peak_v max vd from=0 to=90n
-meas tran handover_peak_v max vd from=90n to=160n
-
-
-* largest voltage across each terminal pair over the whole run
-* A gate above its inverted channel is shielded from the bulk, so gate to bulk counts only below 0.3 V of drive
-let p_pair_gd = abs(v(tank_p)-v(tank_n))
-let p_pair_ds = v(tank_p)-v(xdut.vs)
-let p_pair_gs = abs(v(tank_n)-v(xdut.vs))
-let p_pair_gb = v(tank_n)*((v(tank_n)-v(xdut.vs)) lt 0.3)
-let p_tail_ds = v(xdut.vs)-v(xdut.vsw)
-let p_tail_gs = abs(v(xdut.gt1)-v(xdut.vsw))
-let p_tail_gd = abs(v(xdut.vs)-v(xdut.gt1))
-let p_const_ds = v(xdut.vs)-v(xdut.vcon)
-let p_var_gc = abs(v(xdut.vgp)-v(xdut.vvar))
-let p_var_gb = v(xdut.vgp)*((v(xdut.vgp)-v(xdut.vvar)) lt 0.3)
-let p_bank_gd = abs(v(xdut.xb4.na)-v(band4))
-let p_bank_ds = abs(v(xdut.xb0.na)-v(xdut.xb0.nb))
-let p_bank_gd0 = abs(v(xdut.xb0.na))
-let p_det_gd = abs(v(vdd)-v(xdut.gd1))
-let p_det_gs = abs(v(xdut.gd1)-v(xdut.vpk))
-let max_device_v = 0
-foreach probe p_pair_gd p_pair_ds p_pair_gs p_pair_gb p_tail_ds p_tail_gs p_tail_gd p_const_ds p_var_gc p_var_gb p_bank_gd p_bank_ds p_bank_gd0 p_det_gd p_det_gs
-  let peak = vecmax($probe)
-  if peak gt max_device_v
-    let max_device_v = peak
-    set worst_probe = $probe
+foreach select 0 1
+  set mode = switched
+  if $select eq 1
+    set mode = constant
   end
+  alter vselect dc = $select
+  echo "vco_startup: $mode tail from zero swing"
+  tran $&step $&tstop 0 $&step
+  let vd = v(tank_p)-v(tank_n)
+
+  * amplitude, power and frequency at the end of the step
+  meas tran amplitude max vd from=$&final_window to=$&tstop
+  meas tran supply avg i(vdd_osc) from=$&final_window to=$&tstop
+  let power_mw = -supply*v(vdd)[0]*1e3
+  meas tran period_late trig vd val=0 td=$&early_window rise=1 targ vd val=0 td=$&early_window rise=51
+  meas tran period_last trig vd val=0 td=$&late_window rise=1 targ vd val=0 td=$&late_window rise=51
+  let frequency_ghz = 50/period_last*1e-9
+  let drift_mhz = (50/period_last-50/period_late)*1e-6
+
+  * first time the tank reaches 90% of its final amplitude
+  let level = 0.9*amplitude
+  meas tran start when vd=$&level rise=1
+  let start_ns = start*1e9
+  meas tran peak max vd
+
+  echo "start_{$mode}_ns = $&start_ns"
+  echo "amplitude_{$mode}_v = $&amplitude"
+  echo "power_{$mode}_mw = $&power_mw"
+  echo "frequency_{$mode}_ghz = $&frequency_ghz"
+  echo "drift_{$mode}_mhz = $&drift_mhz"
+  echo "start_peak_{$mode}_v = $&peak"
+  if abs(drift_mhz) gt const.drift_worst
+    let const.drift_worst = abs(drift_mhz)
+  end
+
+  * Read the tail share last, because linearize makes a new plot current
+  let itail = @n.xdut.xt1.nsg13_lv_nmos[ids]+@n.xdut.xt2.nsg13_lv_nmos[ids]+@n.xdut.xt3.nsg13_lv_nmos[ids]
+  linearize itail
+  let count = length(itail)
+  let window = floor(2e-9/step)
+  let segment = itail[count-window,count-1]
+  let tail_peak_ma = vecmax(segment)*1e3
+  let tail_share = mean(segment lt 0.1*vecmax(segment))
+
+  echo "tail_share_{$mode} = $&tail_share"
+  echo "tail_peak_{$mode}_ma = $&tail_peak_ma"
 end
-* The pair's drain junction sits on the tank, which the coil's centre tap holds at vdd
-let junction_v = vecmax(v(tank_p))
 
-echo "start_constant_ns = $&start_constant_ns"
-echo "amplitude_constant_v = $&amplitude_constant_v"
-echo "power_constant_mw = $&power_constant_mw"
-echo "frequency_constant_ghz = $&frequency_constant_ghz"
-echo "drift_constant_mhz = $&drift_constant_mhz"
-echo "start_switched_ns = $&start_switched_ns"
-echo "amplitude_switched_v = $&amplitude_switched_v"
-echo "power_switched_mw = $&power_switched_mw"
-echo "frequency_switched_ghz = $&frequency_switched_ghz"
-echo "drift_switched_mhz = $&drift_switched_mhz"
-echo "start_peak_v = $&start_peak_v"
-echo "handover_peak_v = $&handover_peak_v"
-echo "max_device_v = $&max_device_v"
-echo "junction_v = $&junction_v"
-echo "vco_startup: largest device voltage across $worst_probe"
-
-* share of the period with the summed tail current under 10% of its peak, last 2 ns
-let itail = @n.xdut.xt1.nsg13_lv_nmos[ids]+@n.xdut.xt2.nsg13_lv_nmos[ids]+@n.xdut.xt3.nsg13_lv_nmos[ids]
-linearize itail
-let count = length(itail)
-let window = floor(2e-9/3e-12)
-let segment = itail[count-window,count-1]
-let tail_peak_ma = vecmax(segment)*1e3
-let tail_share = mean(segment lt 0.1*vecmax(segment))
-echo "tail_share = $&tail_share"
-echo "tail_peak_ma = $&tail_peak_ma"
+* larger frequency drift of the two modes over the last 10 ns
+echo "drift_mhz = $&const.drift_worst"
 .endc
 .end

@@ -57,8 +57,8 @@ xl24 tap23 vdd vss rppd w=1u l=12.4u b=0 $ as xl1
 * Hold vdd - vamp at a fixed share of a PMOS gate-source voltage, so the oscillator amplitude does not follow vdd
 xnr pref nb vss vss sg13_lv_nmos w=2u l=2u m=2 $ 20 uA, copy of xn1
 xpr pref pref vdd vdd sg13_lv_pmos w=20u l=1u ng=5 $ moderate inversion, where its voltage moves least over the corners
-xra vdd vamp vss rppd w=0.5u l=241u b=0 $ 125 kohm, upper part of the 0.63 divider
-xrb vamp pref vss rppd w=0.5u l=143.7u b=0 $ 75 kohm, lower part
+xra vdd vamp vss rppd w=0.5u l=265u b=0 $ 137.5 kohm, upper part of the 0.69 divider, centres 0.8 V between ss and ff
+xrb vamp pref vss rppd w=0.5u l=119.8u b=0 $ 62.5 kohm, lower part
 xcamp vamp vss cap_cmim w=10u l=10u $ 150 fF with the divider filters the reference
 cwire_amp vamp vss 10f $ wire estimate
 

@@ -35,8 +35,9 @@ xbl vsw ibias vss vss sg13_lv_nmos w=8u l=1u ng=2 $ 20 uA settles vsw within 10 
 
 * Constant tail, a cascode on the sink
 xt3 vs vcg vcon vss sg13_lv_nmos w=200u l=0.3u ng=50 $ 4 mA at 0.3 V overdrive
-xrcg vcas vcg vss rppd w=0.5u l=192u $ 100 kohm keeps the mode step off vcas
-xccg vcg vss cap_cmim w=18u l=18u $ 0.5 pF
+* Hold xt3 off in the switched mode, because with vcon floating it would still conduct from vs
+xpcg vcg en_sw vcas vdd sg13_lv_pmos w=1u l=0.13u $ passes vcas in the constant mode
+xncg vcg en_sw vss vss sg13_lv_nmos w=1u l=0.13u $ grounds the gate in the switched mode
 
 * Tail current sink and its enables
 xsink vsink vmir vss vss sg13_lv_nmos w=300u l=0.13u ng=75 $ 200 times xsd, 0.15 V saturation at 4 mA
@@ -130,8 +131,10 @@ xsoa oma tail_mode otail vss sg13_lv_nmos w=2u l=0.13u $ 1 kohm on
 xsob omb tail_mode otail vss sg13_lv_nmos w=2u l=0.13u $ same as xsoa
 xopa oa oa vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ mirror load
 xopb vctl oa vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ same as xopa
-xot otail ibias vss vss sg13_lv_nmos w=6u l=1u ng=2 $ 15 uA
-xcint vctl vss cap_cmim w=13.4u l=13.4u $ 0.27 pF, loop settles in about 20 ns
+xot otail ibias vss vss sg13_lv_nmos w=12u l=1u ng=4 $ 30 uA, slews vctl at 0.2 V/ns out of its rest level
+* Put a zero in the integrator, because without it the loop rings at ff and crawls at ss
+xcint vcz vss cap_cmim w=9.5u l=9.5u $ 0.135 pF
+xrz vctl vcz vss rppd w=0.5u l=38.5u $ 20 kohm, zero near 60 MHz, settles every corner within 50 ns
 
 * Sink reference current with a ceiling
 * Start from the ceiling, because at zero swing vctl rests low and xsteal is off
