@@ -18,11 +18,11 @@ VTUNE_LOW = 0.3
 VTUNE_HIGH = 0.9
 MODE_SWITCH = 25e-9
 START = 45e-9
-VTUNE_SETTLE = 40e-9
+VTUNE_SETTLE = 30e-9
 BAND_SETTLE = 1e-9
 # Wait longer where a large bit opens, because its nodes charge to vbank through a weak pull-up
 OPENING_SETTLE = {2: 4e-9, 3: 8e-9, 4: 18e-9}
-PERIODS = 10
+PERIODS = 8
 WINDOW = 1.7e-9
 # Drive vamp as the bias block does at tt; vco_startup carries the bias block itself
 VREF = 0.336

@@ -75,6 +75,8 @@ xcbk vbank vss cap_cmim w=26u l=26u $ 1 pF
 * Filter the varactor gate bias heavily, because it moves the frequency directly
 xrf ng2 vg vss rppd w=0.4u l=770u $ 500 kohm
 xcf vg vss cap_cmim w=52u l=52u $ 4 pF, corner 80 kHz
+* Let vg follow 1/7 of vdd, which cancels most of the supply pushing of the pair's drain junctions on the tank
+xrx vdd vg vss rppd w=0.4u l=4615u $ 3 Mohm against xrf
 
 * Varactor, AC-coupled, both sides biased from vss-referred nodes
 xcvp tank_p vgp cap_cmim w=28u l=28u $ 1.2 pF, eight times the varactor

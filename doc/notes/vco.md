@@ -1,12 +1,38 @@
-# Oscillator design notes
+# Oscillator design note
 
-The oscillator is an NMOS cross-coupled pair on the off-chip coil. Two switched-tail devices, with their gates AC-coupled to the tank, pass the tail current in narrow pulses around the peaks of their own side. They share a source node held by a large capacitor, and a current sink sets only the average of their current. A cascode tail on the same sink serves the constant mode. An amplitude loop (peak detector, replica, integrator) sets the sink current. The varactor is AC-coupled to the tank and biased from vss-referred nodes on both sides, its channel node driven by a unity-gain buffer from vtune.
+The oscillator (`vco` in `ip/vco.sp`) is an NMOS cross-coupled pair on the off-chip coil, whose centre tap holds the tank at vdd. In the switched mode two tail devices, with their gates AC-coupled to the tank, pass the tail current in pulses around the peaks of their own side. They share a source node held by 5 pF, and a current sink sets only the average of their current. In the constant mode a cascode device on the same sink carries a steady tail current. An amplitude loop (peak detector, replica, integrator) sets the sink current so that the tank holds 0.8 V differential peak at a fixed distance below vdd. The varactor is AC-coupled to the tank and biased from vss-referred nodes, with its channel driven by a unity-gain buffer from vtune, so that its gate tunnelling current does not reach vtune. A 5-bit binary bank of cap_cmim capacitors with NMOS switches sets the band.
 
-This note is being rewritten for the redesign. The sections below hold what a bench that uses the oscillator needs now.
+The bias block (`bias` in `ip/bias.sp`) supplies the 10 µA `ibias` and the amplitude reference `vamp`.
+
+## Circuit
+
+### Pair and switched tail
+
+The pair (`xm1`, `xm2`, 96 µm each) steers tail pulses of up to 10 mA with little overdrive. The switched-tail devices `xt1` and `xt2` (384 µm each) take their gates from the tank through 5.4 pF (`xct1`, `xct2`), which is about five times their conducting gate capacitance, so the gates follow nearly the whole single-ended swing. The gates rest at `vgt`, one threshold below the two-diode node `ng2`. Because their sources meet on `vsw`, which 5 pF holds, the sink cannot force a current shape. `vsw` settles where the devices pass the sink's average current, so the wide devices conduct only near the peaks, and the total tail current falls under 10% of its peak for about 0.3 of the period.
+
+`xt3` is the constant tail. In the switched mode its gate is grounded (`xncg`), because with `xencon` off its source floats and it would otherwise still conduct from `vs`. The mode enables `xensw` and `xencon` turn on within 1 ns and off over about 8 ns, so both tails share the sink while the mode changes.
+
+### Amplitude loop
+
+The peak detector followers `xmd1` and `xmd2` see the tank through 150 fF, with their gates biased at `vamp` through 50 kΩ. Their common source `vpk` holds the larger peak on 100 fF. The replica `xmr` gives `vrep`, one gate-source voltage below vdd. The integrator (degenerated NMOS pair into a PMOS mirror) drives `vctl` until `vpk` equals `vrep`, so the amplitude is set by vdd − vamp and does not follow vdd. The replica has half the detector width at 4/5 of its current, which cancels most of the detector's offset over temperature.
+
+The integrator capacitor (0.135 pF, `xcint`) has 20 kΩ in series (`xrz`). The zero near 60 MHz keeps the loop from ringing at ff, where its gain is highest, and the 30 µA tail (`xot`) lets `vctl` leave its rest level quickly at ss, where its gain is lowest. In the constant mode `xsoa` and `xsob` short half of the degeneration, which doubles the gain there, because the amplitude moves less per milliampere of a constant tail.
+
+The sink reference `vmir` starts from a ceiling (`xpf`, 26 µA, mirrored 200 times to 5.2 mA, and 2 µA more in the constant mode). As `vctl` rises, `xsteal` takes part of the ceiling away. At zero swing `vctl` rests low and `xsteal` is off, so the oscillator always starts from the ceiling.
+
+In the bias block, vdd − vamp is 0.69 of the gate-source voltage of a PMOS diode (`xpr`) at 20 µA. This places 0.8 V between the ss and ff amplitudes.
+
+### Varactor and its buffer
+
+Each varactor (`xv1`, `xv2`, 45 NMOS devices of 1 µm × 0.15 µm, rfmode=1) has its gate AC-coupled to one tank side through 1.2 pF and biased at `vg` through 10 kΩ. `vg` is `ng2` filtered by 500 kΩ and 4 pF. The channels sit on `vvar`, which the buffer (`xba`, `xbb`, `xbpa`, `xbpb`, `xbt`) holds at vtune. Raising vtune lowers the gate-to-channel voltage and the capacitance, so the frequency rises. The buffer's input device `xba` is 24 µm² and carries 20 µA. Its gate is the only thing of the oscillator on vtune.
+
+### Bank
+
+Each bank bit has a differential cap_cmim pair around an NMOS switch. An open unit is pulled up to `vbank` through two NMOS devices (`xpua`, `xpub`), which stay strong while the node starts below 0 V after the switch opens. `vbank` comes from a follower (`xfb`) off `ng2`, because an opening bit draws about 1 pC from it. One unit is about 20 fF a side, about 21 MHz a step at tt.
 
 ## Probe points
 
-Instance and node names inside `vco` (prefix them with the instance name of the oscillator, for example `xdut.` or `xip.xvco.`).
+Instance and node names inside `vco`. Prefix them with the instance name of the oscillator, for example `xdut.` or `xip.xvco.`.
 
 | What | Name | Meaning |
 |---|---|---|
@@ -17,10 +43,166 @@ Instance and node names inside `vco` (prefix them with the instance name of the 
 | switched-tail source | `vsw` | 5 pF to vss, sink through `xensw` |
 | sink | `xsink` | drain `vsink`, gate `vmir` (mirror input `xsd`) |
 | tail enables | `en_sw`, `en_con` | gates of `xensw` and `xencon` |
+| varactor buffer | `xba` (input, gate on vtune), `xbb`, `xbpa`, `xbpb`, `xbt` | unity-gain buffer from vtune to `vvar` |
 | varactor buffer output | `vvar` | channel node of the varactors `xv1`, `xv2` |
 | varactor gate bias | `vg`, and the gates `vgp`, `vgn` | vss-referred |
-| amplitude loop control | `vctl` | integrator output; the sink current falls as vctl rises |
+| amplitude loop control | `vctl` | integrator output, the sink current falls as vctl rises |
+| integrator zero | `vcz` | between `xrz` and `xcint` |
 | peak detector | `vpk` (detector), `vrep` (replica) | the loop holds vpk at vrep |
 | tail-gate bias | `vgt` | DC level of `gt1` and `gt2` |
 
-The channel current of a PSP device is read with `save @n.<inst>.xt1.nsg13_lv_nmos[ids]` before the run. The drain terminal current is not the channel current: it carries the displacement current of the drain junction and of the overlap, about 1 mA at 12 GHz.
+Read the channel current of a PSP device with `save @n.<inst>.xt1.nsg13_lv_nmos[ids]` before the run. The drain terminal current is not the channel current, because it carries the displacement current of the drain junction and of the overlap (about 1 mA at 12 GHz).
+
+## Testbenches
+
+`vco_startup` (`bench/vco_startup.sp`) starts the oscillator twice from zero swing at band 16 and vtune 0.6 V on the filter's capacitors (20 kΩ, 27 pF and 0.8 pF), with the bias block, first with the switched tail and then with the constant tail. Each run lasts 90 ns at a 3 ps step. It prints, for each mode, the start time (first crossing of 90% of the final amplitude), amplitude, power, frequency, the frequency drift between the last two 10 ns windows, the start-up peak and the share of the last 2 ns with the tail current under 10% of its peak. `drift_mhz` is the larger drift of the two modes.
+
+`vco_bands` (`bench/vco_bands.py`) starts on the constant tail as the logic does, switches to the switched tail at 25 ns and steps all 32 bands at vtune 0.3 V and then back down at 0.9 V in one transient. It waits longer where a large bit opens (4, 8 and 18 ns for bits 2, 3 and 4). It drives vamp from an ideal source at the tt value of the bias block (vdd − 0.336 V). It also records the largest voltage across every probed terminal pair over the whole run.
+
+## Results
+
+All figures are from the schematic. Each row names its run (bench and corner), made on the netlists of this note.
+
+### Start-up and amplitude (vco_startup)
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| start_switched_ns | 4.74 | 6.18 | 4.01 |
+| start_constant_ns | 3.68 | 4.41 | 3.31 |
+| amplitude, switched (V, differential peak) | 0.819 | 0.861 | 0.755 |
+| amplitude, constant (V) | 0.821 | 0.865 | 0.758 |
+| power, switched (mW) | 4.92 | 5.29 | 4.55 |
+| power, constant (mW) | 5.38 | 5.85 | 4.91 |
+| frequency, switched (GHz) | 5.9988 | 5.8686 | 6.1299 |
+| frequency, constant (GHz) | 6.0969 | 5.9589 | 6.2328 |
+| drift over the last 10 ns, switched (MHz) | −0.013 | +0.003 | −0.002 |
+| drift over the last 10 ns, constant (MHz) | −0.013 | +0.006 | −0.019 |
+| start-up peak, switched (V) | 1.50 | 1.39 | 1.62 |
+| start-up peak, constant (V) | 1.19 | 1.15 | 1.23 |
+| tail share under 10% of peak, switched | 0.314 | 0.284 | 0.308 |
+| tail current peak, switched (mA) | 9.39 | 10.22 | 8.27 |
+| CPU minutes | 2.2 | 2.1 | 2.0 |
+
+Note that the switched start from zero swing overshoots to 1.62 V at ff, because the sink starts from its ceiling and a pulsed tail delivers more fundamental current per milliampere. The logic always starts the oscillator on the constant tail, where the peak is 1.23 V.
+
+### Bands (vco_bands)
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| f_low_ghz | 5.675 | 5.542 | 5.811 |
+| f_high_ghz | 6.397 | 6.292 | 6.493 |
+| overlap_mhz | 41.5 | 27.3 | 56.9 |
+| step_mhz | 20.8 | 22.1 | 19.2 |
+| least_span_steps | 3.20 | 2.30 | 3.83 |
+| amplitude at the band nearest 6 GHz (V) | 0.817 | 0.833 | 0.821 |
+| max_device_v | 1.81 | 1.70 | 1.91 |
+| CPU minutes | 3.4 | 3.4 | 2.8 |
+
+At ss the narrowest band (23) spans 2.3 steps, under the 2.5 that the plan allows for, but adjacent bands still overlap by 27 MHz or more.
+
+### Tuning gain
+
+Kvco comes from a scratch run at band 16 with vtune stepped from 0.3 to 0.9 V in 60 mV steps of 8 ns each, the frequency read over the last 3.3 ns of each step.
+
+| vtune interval (V) | tt | ss | ff |
+|---|---|---|---|
+| 0.36 to 0.42 | 168 | 132 | 172 |
+| 0.42 to 0.48 | 160 | 149 | 183 |
+| 0.48 to 0.54 | 159 | 141 | 190 |
+| 0.54 to 0.60 | 158 | 131 | 189 |
+| 0.60 to 0.66 | 150 | 123 | 180 |
+| 0.66 to 0.72 | 138 | 114 | 165 |
+| 0.72 to 0.78 | 123 | 100 | 140 |
+| 0.78 to 0.84 | 99 | 81 | 110 |
+
+Kvco is in MHz/V. Over vtune 0.36 to 0.84 V it varies by a ratio of 1.7 at tt, 1.8 at ss and 1.7 at ff, and from 81 to 190 MHz/V over the three corners. It falls at high vtune, where the varactor leaves inversion. A trial with `vg` raised by 0.1 V (an ideal source in a scratch copy) flattened it to 133 to 161 MHz/V at tt. That bias cannot be built, because `vg` would then sit within 10 mV of vdd at ss.
+
+### Supply pushing
+
+Pushing comes from two scratch runs per mode at vdd ± 20 mV, each started from its own operating point and read after 80 ns, with vtune on the filter's capacitors and the bias block on the same supply.
+
+PUSHING_TABLE
+
+### vtune leakage
+
+The buffer's input gate is the oscillator's only load on vtune. An operating-point run of the oscillator with the bias block gives its current.
+
+LEAKAGE_TABLE
+
+## Open items
+
+### Device voltage
+
+The device_voltage row is missed at every corner (1.81 V at tt, 1.70 V at ss, 1.91 V at ff, vco_bands). The worst pair is the drain junction of the pair (`pair_db`), which sits on the tank. The coil's centre tap holds the tank at vdd, so a drain on the tank reaches vdd plus half the differential amplitude, 1.64 V at ff in steady state and 1.88 V during the constant-tail start. The amplitude window alone (0.68 V at the least) puts it at 1.60 V at ff, so no sizing of the oscillator can meet the rule while the tank sits at vdd. Every other probed pair stays under 1.5 V. The pair's gates against the substrate, counted only while their channel is off, reach 1.08 V at tt, 0.97 V at ss and 1.12 V at ff (`pair_gb`), and the varactor gates 1.19, 1.18 and 1.20 V (`varactor_gb`).
+
+### Phase noise and the amplitude loop
+
+The amplitude loop must now settle within about 50 ns, because the start-up bench must show a drift under 0.1 MHz within its start step and the bands bench settles each band in a few nanoseconds. Its bandwidth is therefore tens of MHz, and the noise of the detector's gate resistors (`xrd1`, `xrd2`, 50 kΩ) and of the replica follower (`xmr`) reaches the amplitude, and through the AM-to-FM gain the frequency, over the whole 100 kHz to 10 MHz offset range. A loop filtered below 100 kHz would take several microseconds to settle, which neither bench can simulate within its CPU budget unless it starts from a stored settled state. The sequencer allows 0.5 µs for the loop after a mode change, so a loop near 1 MHz with a bench started from a stored state is the way to lower this noise. The estimate itself comes from the vco_noise bench.
+
+## Design failures
+
+Each entry gives what failed, its cause, the fix and the run that showed it. The first eight come from the first cut, the rest from the redesign.
+
+### Grounded switched tail had no stable amplitude
+
+With the two switched-tail sources on vss, the integrator pulled the tail bias down from the rail, the amplitude fell to about 0.4 V and the oscillation then collapsed within 10 ns. A tail gated by the tank draws more average current as the amplitude grows, faster than the amplitude itself, so at a fixed bias there is a stable state at zero and another near the voltage limit and none in between. The first cut put the tail sources on a node with 3.75 pF and 100 Ω to vss. The redesign holds that node (`vsw`) on 5 pF and feeds it from the sink, which fixes the average current outright. Run: first closed-loop transient of the grounded version (400 ns, scratch, tt).
+
+### Varactor Q with rfmode=1
+
+One 10 µm × 0.5 µm device with five fingers had a Q of 5 to 7 at 6 GHz, because the rf model puts a fixed gate resistance (rgo = 40 Ω) in every instance. The varactor is now many short instances in parallel through the multiplier (45 of 1 µm × 0.15 µm a side), which divides that resistance. Run: small-signal sweep of the varactor alone over vtune 0 to 1.2 V (scratch, tt).
+
+### Two-stage integrator stuck at the rail
+
+A Miller two-stage integrator held the tail bias at vdd for more than 300 ns after the tank had started, with 0.96 V differential and 7.3 mW, because the first stage had to slew across the whole Miller capacitor before the output left the rail. A single-stage integrator replaced it. Run: closed-loop transients of both modes, 300 ns (scratch, tt).
+
+### Hard pull-down of the switched-tail gates in the constant mode
+
+In the constant mode the amplitude settled at 0.6 V and the tank lost 0.3 mS, because a 4 µm pull-down shorted each tail coupling capacitor through about 160 Ω. The pull-down was made weak enough to be open at 6 GHz. The redesign has no pull-down there, and the tail gates rest at `vgt` through 80 kΩ in both modes. Run: closed-loop transient of the constant mode, 600 ns (scratch, tt).
+
+### Switched tail did not switch (review finding L1)
+
+In the first cut the summed current of the two tail devices never fell below 45% of its peak (tail share 0 at tt, ss and ff, vco_noise), because each device conducted for about 150° around a bias near threshold with only 0.28 V of gate swing. The redesign makes the tail devices wide (384 µm), couples their gates through 5.4 pF so that they see nearly the whole swing, and lets the held node `vsw` find the bias at which they pass the sink's average, so they conduct only near the peaks. The share is now 0.28 to 0.31 (vco_startup at tt, ss and ff). It rises with wider tail devices, at the cost of tank capacitance.
+
+### Amplitude jump across the bank in the bands bench
+
+The bands bench reported negative spans for the top bands at vtune 0.9 V (overlap −24.6 MHz at tt), because it stepped from band 31 straight to band 0. The amplitude jumped from 0.67 V to 1.0 V and the frequency falls with amplitude. The bench now sweeps the high-vtune half from band 31 down to band 0. Run: vco_bands at tt, first cut.
+
+### Bank steps at the major carries
+
+The steps at codes 8, 16 and 24 were 35 to 53 MHz against 23 MHz elsewhere, because the opened bits' middle nodes had not charged to `vbank` within the 3 ns that the bench allowed. The pull-ups were scaled with the bit, `vbank` got a follower, and the bench waits longer after a carry. Run: vco_bands at tt, first cut.
+
+### Amplitude spread over corners (review finding A3)
+
+With the first cut's vdd-proportional reference the loop held 0.58 V at ss and 0.87 V at ff, because the difference of the detector's and the replica's gate-source voltages moved by about 50 mV between ss at 125 C and ff at −40 C. The redesign sizes the replica at half the detector width and 4/5 of its current, which cancels most of that drift, and takes vdd − vamp from a PMOS diode voltage. The ss and ff amplitudes now differ by a ratio of 1.14, against about 1.4 before (vco_startup at ss and ff).
+
+### Supply pushing of the first cut (review findings L2 and A2)
+
+The first cut pushed by −239 MHz/V (switched) and −176 MHz/V (constant) at tt (vco_noise), because vamp was a fraction of vdd and the varactor sat between the tank and a vss-referred vtune. The redesign refers the amplitude to vdd − vamp, AC-couples the varactor and biases both of its sides from vss-referred nodes. See the pushing table for the present figures.
+
+### Varactor tunnelling into vtune (review finding A1)
+
+The first cut's varactor tunnelled 0.1 to 7.2 nA from the tank into vtune (leakage bench: −2350 pA at tt and −7150 pA at ff, vtune 0.36 V). The varactor channels now sit on `vvar`, driven by a buffer whose input gate alone is on vtune. See the leakage table.
+
+### PMOS pull-ups of the bank were too weak after a carry
+
+With PMOS pull-ups from `vbank`, an opened large bit took tens of nanoseconds to reach `vbank`, because its middle node starts below 0 V after the switch opens and a PMOS with its source at `vbank` barely conducts there. NMOS pull-ups driven from an inverted bit (`xpua`, `xpub`, `xbip`, `xbin`) replaced them, and `vbank` is driven by a follower. Run: scratch start-up deck with a bank step at tt, before and after.
+
+### Amplitude too high at the fast and hot crossing
+
+At ff_hot_low the switched tail settled at 0.95 V and 6.07 mW, because the steal device could not take enough current away from the ceiling. The steal range was widened (`xrst` 14 kΩ, up to 45 µA). Run: scratch start-up deck at ff_hot_low.
+
+### Constant tail conducting in the switched mode
+
+With `xencon` off, `vcon` floats and `xt3`, its gate still at `vcas`, charged it from `vs` and conducted on the dips of `vs`, which adds current near the zero crossings. Its gate is now grounded in the switched mode through `xncg`, with `xpcg` passing `vcas` in the constant mode. The switched tail share at tt went from 0.296 to 0.299. Run: scratch start-up deck and vco_startup at tt.
+
+### Start-up bench did not start the switched tail from zero swing
+
+The earlier start-up bench started the oscillator on the constant tail and switched over at 90 ns, and reported the time at which the constant start reached 90% of the switched amplitude as the switched start. It also took about 2.4 CPU minutes for 160 ns. The bench now starts each mode from zero swing in its own 90 ns run. The switched start is 4 to 6.2 ns, with a peak of 1.62 V at ff (vco_startup at tt, ss and ff).
+
+### Amplitude loop rang at ff and crawled at ss
+
+Started from zero swing, the loop still drifted by 0.34 MHz over the last 10 ns at 70 ns in the constant mode at ff, where it rang with a period of about 25 ns, and by 1.8 MHz in the switched mode at ss, where `vctl` took over 60 ns to climb from its rest level. The loop gain moves by several times between ss and ff. A smaller integrator capacitor alone made ff ring harder, and a series resistor alone left ss and tt drifting by 1 to 4 MHz. Together with a doubled integrator tail current (30 µA), a 0.135 pF capacitor with 20 kΩ in series settles every corner and mode within 50 ns, and the drift at 90 ns is at most 0.019 MHz. Runs: scratch start-up decks at ss and ff with each change, then vco_startup at tt, ss and ff.
+
+### Amplitude at the bottom of its window at ff
+
+With vdd − vamp at 0.625 of the PMOS diode voltage, the switched amplitude was 0.686 V at ff, just over the 0.68 V limit, and 0.785 V at ss. The divider was changed to 0.69 (137.5 kΩ over 62.5 kΩ), which gives 0.755 V at ff and 0.861 V at ss. Runs: vco_startup at tt, ss and ff, before and after.
