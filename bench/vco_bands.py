@@ -107,6 +107,14 @@ def vtune_source(settings):
     return pwl([(0.0, VTUNE_LOW), (change, VTUNE_LOW), (change + 1e-9, VTUNE_HIGH)])
 
 
+def saved():
+    """Save only the nodes that the measures and the device probes read, which keeps the run lean."""
+    nodes = {"tank_p", "tank_n"}
+    for _, expression in DEVICE_PAIRS:
+        nodes.update(re.findall(r"v\(([^)]+)\)", expression))
+    return ".save " + " ".join(f"v({node})" for node in sorted(nodes)) + " i(vdd)"
+
+
 def deck(env, settings, stop):
     lines = [
         "Lorset oscillator bands",
@@ -138,6 +146,7 @@ def deck(env, settings, stop):
         "* 1 uA nudge, otherwise the start is from the operating point",
         "inudge tank_p tank_n pulse(0 1u 1n 50p 50p 100p 1)",
         "",
+        saved(),
         ".options method=trap",
         f".tran {MAX_STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {MAX_STEP * 1e12:g}p",
         "",

@@ -108,15 +108,15 @@ xcfn tank_n vss cap_cmim w=21.2u l=21.2u $ same as xcfp
 * Peak detector and replica
 xcd1 tank_p gd1 cap_cmim w=10u l=10u $ 150 fF, ten times the detector gate
 xcd2 tank_n gd2 cap_cmim w=10u l=10u $ same as xcd1
-xrd1 gd1 vamp vss rppd w=0.4u l=77u $ 50 kohm, 8 ns with xcd1
-xrd2 gd2 vamp vss rppd w=0.4u l=77u $ same as xrd1
+xrd1 gd1 vamp vss rppd w=0.4u l=19.25u $ 12.5 kohm, low noise at the gate for 1% of the tank loss
+xrd2 gd2 vamp vss rppd w=0.4u l=19.25u $ same as xrd1
 xmd1 vdd gd1 vpk vss sg13_lv_nmos w=1u l=0.5u m=2 $ weak inversion at the peak
 xmd2 vdd gd2 vpk vss sg13_lv_nmos w=1u l=0.5u m=2 $ same as xmd1
 xcpk vpk vss cap_cmim w=8.2u l=8.2u $ 100 fF, 4 mV ripple
 xmk1 vpk ibias vss vss sg13_lv_nmos w=2u l=1u $ 5 uA
-* Size the replica at half the detector width and 4/5 of its current, which cancels the peak offset over temperature
-xmr vdd vdd vrep vss sg13_lv_nmos w=1u l=0.5u $ one unit of the detector device
-xmk2 vrep ibias vss vss sg13_lv_nmos w=1.6u l=1u $ 4 uA
+* Run the replica at 1.6 times the detector's current density, which cancels the peak offset over temperature
+xmr vdd vdd vrep vss sg13_lv_nmos w=1u l=0.5u m=4 $ four units of the detector device, for a quarter of the replica noise power
+xmk2 vrep ibias vss vss sg13_lv_nmos w=1.6u l=1u m=4 $ 16 uA, so the replica keeps its density
 xcr vrep vss cap_cmim w=8.2u l=8.2u $ matches xcpk
 xcamp vamp vss cap_cmim w=12u l=12u $ 200 fF filters the reference at the detector
 

@@ -14,7 +14,7 @@ The pair (`xm1`, `xm2`, 96 µm each) steers tail pulses of up to 10 mA with litt
 
 ### Amplitude loop
 
-The peak detector followers `xmd1` and `xmd2` see the tank through 150 fF, with their gates biased at `vamp` through 50 kΩ. Their common source `vpk` holds the larger peak on 100 fF. The replica `xmr` gives `vrep`, one gate-source voltage below vdd. The integrator (degenerated NMOS pair into a PMOS mirror) drives `vctl` until `vpk` equals `vrep`, so the amplitude is set by vdd − vamp and does not follow vdd. The replica has half the detector width at 4/5 of its current, which cancels most of the detector's offset over temperature.
+The peak detector followers `xmd1` and `xmd2` see the tank through 150 fF, with their gates biased at `vamp` through 12.5 kΩ, low enough that their noise stays small and high enough to cost only 1% of the tank loss. Their common source `vpk` holds the larger peak on 100 fF. The replica `xmr` gives `vrep`, one gate-source voltage below vdd. The integrator (degenerated NMOS pair into a PMOS mirror) drives `vctl` until `vpk` equals `vrep`, so the amplitude is set by vdd − vamp and does not follow vdd. The replica runs at 1.6 times the detector's current density, which cancels most of the detector's offset over temperature. It is four units wide at 16 µA, so that its noise stays small.
 
 The integrator capacitor (0.135 pF, `xcint`) has 20 kΩ in series (`xrz`). The zero near 60 MHz keeps the loop from ringing at ff, where its gain is highest, and the 30 µA tail (`xot`) lets `vctl` leave its rest level quickly at ss, where its gain is lowest. In the constant mode `xsoa` and `xsob` short half of the degeneration, which doubles the gain there, because the amplitude moves less per milliampere of a constant tail.
 
@@ -55,9 +55,9 @@ Read the channel current of a PSP device with `save @n.<inst>.xt1.nsg13_lv_nmos[
 
 ## Testbenches
 
-`vco_startup` (`bench/vco_startup.sp`) starts the oscillator twice from zero swing at band 16 and vtune 0.6 V on the filter's capacitors (20 kΩ, 27 pF and 0.8 pF), with the bias block, first with the switched tail and then with the constant tail. Each run lasts 90 ns at a 3 ps step. It prints, for each mode, the start time (first crossing of 90% of the final amplitude), amplitude, power, frequency, the frequency drift between the last two 10 ns windows, the start-up peak and the share of the last 2 ns with the tail current under 10% of its peak. `drift_mhz` is the larger drift of the two modes.
+`vco_startup` (`bench/vco_startup.sp`) starts the oscillator twice from zero swing at band 16 and vtune 0.6 V on the filter's capacitors (20 kΩ, 27 pF and 0.8 pF), with the bias block, first with the switched tail and then with the constant tail. Each run lasts 80 ns at a 3.2 ps step, 1/50 of the shortest period it meets. It prints, for each mode, the start time (first crossing of 90% of the final amplitude), amplitude, power, frequency, the frequency drift between the last two 10 ns windows, the start-up peak and the share of the last 2 ns with the tail current under 10% of its peak. `drift_mhz` is the larger drift of the two modes.
 
-`vco_bands` (`bench/vco_bands.py`) starts on the constant tail as the logic does, switches to the switched tail at 25 ns and steps all 32 bands at vtune 0.3 V and then back down at 0.9 V in one transient. It waits longer where a large bit opens (4, 8 and 18 ns for bits 2, 3 and 4). It drives vamp from an ideal source at the tt value of the bias block (vdd − 0.336 V). It also records the largest voltage across every probed terminal pair over the whole run.
+`vco_bands` (`bench/vco_bands.py`) starts on the constant tail as the logic does, switches to the switched tail at 25 ns and steps all 32 bands at vtune 0.3 V and then back down at 0.9 V in one transient. Each setting is read over 8 periods in a 1.7 ns window, 1 ns after the switch, and longer where a large bit opens (4, 8 and 18 ns more for bits 2, 3 and 4). vtune moves 30 ns before the second half. It drives vamp from an ideal source at the tt value of the bias block (vdd − 0.336 V). It also records the largest voltage across every probed terminal pair over the whole run.
 
 ## Results
 
@@ -68,20 +68,22 @@ All figures are from the schematic. Each row names its run (bench and corner), m
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | start_switched_ns | 4.74 | 6.18 | 4.01 |
-| start_constant_ns | 3.68 | 4.41 | 3.31 |
-| amplitude, switched (V, differential peak) | 0.819 | 0.861 | 0.755 |
-| amplitude, constant (V) | 0.821 | 0.865 | 0.758 |
-| power, switched (mW) | 4.92 | 5.29 | 4.55 |
-| power, constant (mW) | 5.38 | 5.85 | 4.91 |
-| frequency, switched (GHz) | 5.9988 | 5.8686 | 6.1299 |
-| frequency, constant (GHz) | 6.0969 | 5.9589 | 6.2328 |
-| drift over the last 10 ns, switched (MHz) | −0.013 | +0.003 | −0.002 |
-| drift over the last 10 ns, constant (MHz) | −0.013 | +0.006 | −0.019 |
+| start_constant_ns | 3.69 | 4.41 | 3.41 |
+| amplitude, switched (V, differential peak) | 0.807 | 0.850 | 0.743 |
+| amplitude, constant (V) | 0.808 | 0.854 | 0.746 |
+| power, switched (mW) | 4.89 | 5.27 | 4.53 |
+| power, constant (mW) | 5.33 | 5.81 | 4.88 |
+| frequency, switched (GHz) | 6.0004 | 5.8711 | 6.1281 |
+| frequency, constant (GHz) | 6.0985 | 5.9616 | 6.2312 |
+| drift over the last 10 ns, switched (MHz) | −0.007 | +0.026 | −0.066 |
+| drift over the last 10 ns, constant (MHz) | −0.003 | +0.019 | +0.040 |
 | start-up peak, switched (V) | 1.50 | 1.39 | 1.62 |
-| start-up peak, constant (V) | 1.19 | 1.15 | 1.23 |
-| tail share under 10% of peak, switched | 0.314 | 0.284 | 0.308 |
-| tail current peak, switched (mA) | 9.39 | 10.22 | 8.27 |
-| CPU minutes | 2.2 | 2.1 | 2.0 |
+| start-up peak, constant (V) | 1.18 | 1.15 | 1.23 |
+| tail share under 10% of peak, switched | 0.310 | 0.280 | 0.317 |
+| tail current peak, switched (mA) | 9.26 | 10.09 | 8.09 |
+| CPU minutes | 2.3 | 2.4 | 2.1 |
+
+At ff the switched frequency still moves by about ±0.05 MHz from one 5 ns window to the next at 80 ns, with no trend. A scratch copy of the run extended to 110 ns shows the same ripple around a constant mean, and a drift of 0.012 MHz at its end.
 
 Note that the switched start from zero swing overshoots to 1.62 V at ff, because the sink starts from its ceiling and a pulsed tail delivers more fundamental current per milliampere. The logic always starts the oscillator on the constant tail, where the peak is 1.23 V.
 
@@ -121,13 +123,26 @@ Kvco is in MHz/V. Over vtune 0.36 to 0.84 V it varies by a ratio of 1.7 at tt, 1
 
 Pushing comes from two scratch runs per mode at vdd ± 20 mV, each started from its own operating point and read after 80 ns, with vtune on the filter's capacitors and the bias block on the same supply.
 
-PUSHING_TABLE
+| Mode | tt | ss | ff |
+|---|---|---|---|
+| switched (MHz/V) | +3.8 | −34.5 | +27.5 |
+| constant (MHz/V) | −10.2 | −32.0 | +14.8 |
+
+Two paths dominate. The pair's drain junctions sit on the tank, so their capacitance falls as vdd rises and pushes the frequency up. The varactor gate bias `vg` rises with vdd because the PMOS source `xpg` of the diode stack has little headroom, which pushes the frequency down, and by far the most at ss, where `xpg` is nearly in triode. Without `xrx`, `vg` followed vdd by 0.12 V/V at ff and 0.51 V/V at ss, and pushing was +51.8 MHz/V (switched) at ff. `xrx` makes `vg` follow a seventh of vdd at every corner (0.25 V/V at ff, 0.38 V/V at tt, 0.58 V/V at ss measured), which centres the spread.
+
+Note that within the 80 kHz corner of the `vg` filter the tank's common mode also reaches `vg` through the varactor coupling capacitors, by about 0.37 of the ripple. Ripple above that corner therefore sees a different pushing from the static figure here.
 
 ### vtune leakage
 
 The buffer's input gate is the oscillator's only load on vtune. An operating-point run of the oscillator with the bias block gives its current.
 
-LEAKAGE_TABLE
+| vtune (V) | tt, 27 C | tt, 125 C | ss, 125 C | ff, −40 C | ff, 125 C |
+|---|---|---|---|---|---|
+| 0.36 | 0.9 | 1.0 | 0.6 | 0.2 | −4.9 |
+| 0.60 | 3.2 | 5.6 | 1.7 | 5.3 | 16.6 |
+| 0.84 | 5.5 | 9.5 | 3.1 | 9.8 | 30.9 |
+
+Currents are in pA, positive out of vtune. The largest is 30.9 pA at ff and 125 C, a crossing outside the corner set. A trial with half the input device (`xba` and `xbb` at 16 µm) changed it by less than 10%, so the input device is kept at its full size for its lower flicker noise.
 
 ## Open items
 
@@ -137,7 +152,7 @@ The device_voltage row is missed at every corner (1.81 V at tt, 1.70 V at ss, 1.
 
 ### Phase noise and the amplitude loop
 
-The amplitude loop must now settle within about 50 ns, because the start-up bench must show a drift under 0.1 MHz within its start step and the bands bench settles each band in a few nanoseconds. Its bandwidth is therefore tens of MHz, and the noise of the detector's gate resistors (`xrd1`, `xrd2`, 50 kΩ) and of the replica follower (`xmr`) reaches the amplitude, and through the AM-to-FM gain the frequency, over the whole 100 kHz to 10 MHz offset range. A loop filtered below 100 kHz would take several microseconds to settle, which neither bench can simulate within its CPU budget unless it starts from a stored settled state. The sequencer allows 0.5 µs for the loop after a mode change, so a loop near 1 MHz with a bench started from a stored state is the way to lower this noise. The estimate itself comes from the vco_noise bench.
+The amplitude loop must now settle within about 50 ns, because the start-up bench must show a drift under 0.1 MHz within its start step and the bands bench settles each band in a few nanoseconds. Its bandwidth is therefore tens of MHz, and the noise of the detector's gate resistors (`xrd1`, `xrd2`, now 12.5 kΩ instead of 50 kΩ) and of the replica follower (`xmr`) reaches the amplitude, and through the AM-to-FM gain the frequency, over the whole 100 kHz to 10 MHz offset range. A loop filtered below 100 kHz would take several microseconds to settle, which neither bench can simulate within its CPU budget unless it starts from a stored settled state. The sequencer allows 0.5 µs for the loop after a mode change, so a loop near 1 MHz with a bench started from a stored state is the way to lower this noise. The estimate itself comes from the vco_noise bench.
 
 ## Design failures
 
@@ -173,7 +188,7 @@ The steps at codes 8, 16 and 24 were 35 to 53 MHz against 23 MHz elsewhere, beca
 
 ### Amplitude spread over corners (review finding A3)
 
-With the first cut's vdd-proportional reference the loop held 0.58 V at ss and 0.87 V at ff, because the difference of the detector's and the replica's gate-source voltages moved by about 50 mV between ss at 125 C and ff at −40 C. The redesign sizes the replica at half the detector width and 4/5 of its current, which cancels most of that drift, and takes vdd − vamp from a PMOS diode voltage. The ss and ff amplitudes now differ by a ratio of 1.14, against about 1.4 before (vco_startup at ss and ff).
+With the first cut's vdd-proportional reference the loop held 0.58 V at ss and 0.87 V at ff, because the difference of the detector's and the replica's gate-source voltages moved by about 50 mV between ss at 125 C and ff at −40 C. The redesign runs the replica at 1.6 times the detector's current density, which cancels most of that drift, and takes vdd − vamp from a PMOS diode voltage. The ss and ff amplitudes now differ by a ratio of 1.14, against about 1.4 before (vco_startup at ss and ff).
 
 ### Supply pushing of the first cut (review findings L2 and A2)
 
@@ -197,7 +212,7 @@ With `xencon` off, `vcon` floats and `xt3`, its gate still at `vcas`, charged it
 
 ### Start-up bench did not start the switched tail from zero swing
 
-The earlier start-up bench started the oscillator on the constant tail and switched over at 90 ns, and reported the time at which the constant start reached 90% of the switched amplitude as the switched start. It also took about 2.4 CPU minutes for 160 ns. The bench now starts each mode from zero swing in its own 90 ns run. The switched start is 4 to 6.2 ns, with a peak of 1.62 V at ff (vco_startup at tt, ss and ff).
+The earlier start-up bench started the oscillator on the constant tail and switched over at 90 ns, and reported the time at which the constant start reached 90% of the switched amplitude as the switched start. It also took about 2.4 CPU minutes for 160 ns. The bench now starts each mode from zero swing in its own run (80 ns at present). The switched start is 4 to 6.2 ns, with a peak of 1.62 V at ff (vco_startup at tt, ss and ff).
 
 ### Amplitude loop rang at ff and crawled at ss
 
@@ -206,3 +221,19 @@ Started from zero swing, the loop still drifted by 0.34 MHz over the last 10 ns 
 ### Amplitude at the bottom of its window at ff
 
 With vdd − vamp at 0.625 of the PMOS diode voltage, the switched amplitude was 0.686 V at ff, just over the 0.68 V limit, and 0.785 V at ss. The divider was changed to 0.69 (137.5 kΩ over 62.5 kΩ), which gives 0.755 V at ff and 0.861 V at ss. Runs: vco_startup at tt, ss and ff, before and after.
+
+### Supply pushing above 50 MHz/V at ff
+
+With the varactor bias taken from `ng2` alone, the switched tail pushed by +51.8 MHz/V at ff, +24.5 at tt and −26.2 at ss (constant: +39.0, +10.2 and −24.5). The drain junctions of the pair push up at every corner, while `vg` followed vdd by 0.12 V/V at ff but 0.51 V/V at ss, because `xpg` is nearly in triode there. `xrx` (3 MΩ from vdd to `vg`) adds a seventh of vdd at every corner, which brings the spread to +27.5 at ff and −34.5 at ss. Runs: scratch pushing decks at vdd ± 20 mV, tt, ss and ff, before and after.
+
+### Bands bench lost its last setting at ss
+
+With the varactor bias 20 mV higher, the last setting (band 0 at vtune 0.9 V) at ss did not reach 11 rising crossings inside its 1.7 ns window, so the bench stopped with no frequency for it. The window held 10 periods with no room for the wait before the first crossing. The bench now reads 8 periods. Run: vco_bands at ss.
+
+### Benches close to their CPU budgets on a loaded machine
+
+With other simulations running beside it, vco_startup took up to 172 CPU seconds at 90 ns and a 3 ps step, and vco_bands 231 CPU seconds at ss, against 180 and 240. The start-up runs now last 80 ns at 3.2 ps, which still leaves the drift under 0.04 MHz, and the bands bench saves only the nodes that it reads. Runs: vco_startup and vco_bands at tt, ss and ff.
+
+### Large steps at the carries
+
+At ss the steps into bands 8, 16 and 24 at vtune 0.3 V are 43 to 46 MHz, and the next steps are only 13 to 15 MHz, while the same carries at vtune 0.9 V, where the bench waits 18 ns after bit 4 opens, are 29 to 36 MHz. Part of each carry is therefore slow settling of the opened units and part is a larger weight of bits 3 and 4 than of the bits below them. Pull-ups of 0.3 µm on bits 0 to 2 changed these steps by 2 MHz at most, so they were kept at their lower-loss lengths. The logic counts over many reference cycles, far longer than this settling. Runs: vco_bands at ss with both pull-up sets (band table in vco_bands.csv).
