@@ -24,7 +24,7 @@ In the bias block, vdd − vamp is 0.69 of the gate-source voltage of a PMOS dio
 
 ### Varactor and its buffer
 
-Each varactor (`xv1`, `xv2`, 45 NMOS devices of 1 µm × 0.15 µm, rfmode=1) has its gate AC-coupled to one tank side through 1.2 pF and biased at `vg` through 10 kΩ. `vg` is `ng2` filtered by 500 kΩ and 4 pF. The channels sit on `vvar`, which the buffer (`xba`, `xbb`, `xbpa`, `xbpb`, `xbt`) holds at vtune. Raising vtune lowers the gate-to-channel voltage and the capacitance, so the frequency rises. The buffer's input device `xba` is 24 µm² and carries 20 µA. Its gate is the only thing of the oscillator on vtune.
+Each varactor (`xv1`, `xv2`, 45 NMOS devices of 1 µm × 0.15 µm, rfmode=1) has its gate AC-coupled to one tank side through 1.2 pF and biased at `vg` through 10 kΩ. `vg` is `ng2` filtered by 500 kΩ and 4 pF, with 3 MΩ (`xrx`) from vdd that lets it follow a seventh of vdd (see the pushing results). The channels sit on `vvar`, which the buffer (`xba`, `xbb`, `xbpa`, `xbpb`, `xbt`) holds at vtune. Raising vtune lowers the gate-to-channel voltage and the capacitance, so the frequency rises. The buffer's input device `xba` is 24 µm² and carries 20 µA. Its gate is the only thing of the oscillator on vtune.
 
 ### Bank
 
@@ -63,6 +63,18 @@ Read the channel current of a PSP device with `save @n.<inst>.xt1.nsg13_lv_nmos[
 
 All figures are from the schematic. Each row names its run (bench and corner), made on the netlists of this note.
 
+| Row | Limit | Worst figure | Run | Status |
+|---|---|---|---|---|
+| start_switched | at most 1500 ns | 6.18 ns | vco_startup, ss | met |
+| start_constant | at most 1500 ns | 4.41 ns | vco_startup, ss | met |
+| start_drift | at most 0.1 MHz | 0.066 MHz | vco_startup, ff | met |
+| band_low (f_low_ghz) | at most 5.85 GHz | 5.812 GHz | vco_bands, ff | met |
+| band_high (f_high_ghz) | at least 6.15 GHz | 6.296 GHz | vco_bands, ss | met |
+| band_overlap | at least 1 MHz | 29.8 MHz | vco_bands, ss | met |
+| device_voltage | at most 1.5 V | 1.91 V | vco_bands, ff | missed |
+
+The tail share (at least 0.25), pushing (at most 50 MHz/V), power (at most 6 mW) and phase-noise rows are judged by the vco_noise bench. The figures below for the same quantities come from vco_startup and from scratch decks. No row holds the amplitude window (0.68 to 0.92 V differential peak), so this note reports it from vco_startup.
+
 ### Start-up and amplitude (vco_startup)
 
 | Figure | tt | ss | ff |
@@ -91,16 +103,14 @@ Note that the switched start from zero swing overshoots to 1.62 V at ff, because
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| f_low_ghz | 5.675 | 5.542 | 5.811 |
-| f_high_ghz | 6.397 | 6.292 | 6.493 |
-| overlap_mhz | 41.5 | 27.3 | 56.9 |
-| step_mhz | 20.8 | 22.1 | 19.2 |
-| least_span_steps | 3.20 | 2.30 | 3.83 |
-| amplitude at the band nearest 6 GHz (V) | 0.817 | 0.833 | 0.821 |
+| f_low_ghz | 5.677 | 5.543 | 5.812 |
+| f_high_ghz | 6.401 | 6.296 | 6.498 |
+| overlap_mhz | 46.0 | 29.8 | 59.8 |
+| step_mhz | 20.8 | 22.2 | 19.2 |
+| least_span_steps | 3.30 | 2.60 | 3.92 |
+| amplitude at the band nearest 6 GHz (V) | 0.802 | 0.820 | 0.810 |
 | max_device_v | 1.81 | 1.70 | 1.91 |
-| CPU minutes | 3.4 | 3.4 | 2.8 |
-
-At ss the narrowest band (23) spans 2.3 steps, under the 2.5 that the plan allows for, but adjacent bands still overlap by 27 MHz or more.
+| CPU minutes | 3.5 | 3.2 | 2.9 |
 
 ### Tuning gain
 
@@ -108,16 +118,16 @@ Kvco comes from a scratch run at band 16 with vtune stepped from 0.3 to 0.9 V in
 
 | vtune interval (V) | tt | ss | ff |
 |---|---|---|---|
-| 0.36 to 0.42 | 168 | 132 | 172 |
-| 0.42 to 0.48 | 160 | 149 | 183 |
-| 0.48 to 0.54 | 159 | 141 | 190 |
-| 0.54 to 0.60 | 158 | 131 | 189 |
-| 0.60 to 0.66 | 150 | 123 | 180 |
-| 0.66 to 0.72 | 138 | 114 | 165 |
-| 0.72 to 0.78 | 123 | 100 | 140 |
-| 0.78 to 0.84 | 99 | 81 | 110 |
+| 0.36 to 0.42 | 163 | 131 | 169 |
+| 0.42 to 0.48 | 161 | 150 | 180 |
+| 0.48 to 0.54 | 161 | 142 | 191 |
+| 0.54 to 0.60 | 160 | 132 | 193 |
+| 0.60 to 0.66 | 156 | 127 | 188 |
+| 0.66 to 0.72 | 147 | 118 | 177 |
+| 0.72 to 0.78 | 129 | 104 | 155 |
+| 0.78 to 0.84 | 108 | 87 | 127 |
 
-Kvco is in MHz/V. Over vtune 0.36 to 0.84 V it varies by a ratio of 1.7 at tt, 1.8 at ss and 1.7 at ff, and from 81 to 190 MHz/V over the three corners. It falls at high vtune, where the varactor leaves inversion. A trial with `vg` raised by 0.1 V (an ideal source in a scratch copy) flattened it to 133 to 161 MHz/V at tt. That bias cannot be built, because `vg` would then sit within 10 mV of vdd at ss.
+Kvco is in MHz/V. Over vtune 0.36 to 0.84 V it varies by a ratio of 1.5 at tt, 1.7 at ss and 1.5 at ff, and from 87 to 193 MHz/V over the three corners. It falls at high vtune, where the varactor leaves inversion. Before `xrx` lifted `vg` by about 20 mV the ratios were 1.7, 1.8 and 1.7 (same scratch deck). A trial before `xrx`, with `vg` raised by 0.1 V through an ideal source in a scratch copy, flattened it to 133 to 161 MHz/V at tt. That bias cannot be built, because `vg` would then sit within 10 mV of vdd at ss.
 
 ### Supply pushing
 
@@ -125,12 +135,12 @@ Pushing comes from two scratch runs per mode at vdd ± 20 mV, each started from 
 
 | Mode | tt | ss | ff |
 |---|---|---|---|
-| switched (MHz/V) | +3.8 | −34.5 | +27.5 |
-| constant (MHz/V) | −10.2 | −32.0 | +14.8 |
+| switched (MHz/V) | +3.2 | −34.2 | +26.0 |
+| constant (MHz/V) | −11.8 | −31.5 | +13.5 |
 
 Two paths dominate. The pair's drain junctions sit on the tank, so their capacitance falls as vdd rises and pushes the frequency up. The varactor gate bias `vg` rises with vdd because the PMOS source `xpg` of the diode stack has little headroom, which pushes the frequency down, and by far the most at ss, where `xpg` is nearly in triode. Without `xrx`, `vg` followed vdd by 0.12 V/V at ff and 0.51 V/V at ss, and pushing was +51.8 MHz/V (switched) at ff. `xrx` makes `vg` follow a seventh of vdd at every corner (0.25 V/V at ff, 0.38 V/V at tt, 0.58 V/V at ss measured), which centres the spread.
 
-Note that within the 80 kHz corner of the `vg` filter the tank's common mode also reaches `vg` through the varactor coupling capacitors, by about 0.37 of the ripple. Ripple above that corner therefore sees a different pushing from the static figure here.
+Note that above the 80 kHz corner of the `vg` filter the tank's common mode also reaches `vg` through the varactor coupling capacitors, by about 0.37 of the ripple, so ripple at those frequencies sees a different pushing from the static figure here.
 
 ### vtune leakage
 
@@ -148,7 +158,7 @@ Currents are in pA, positive out of vtune. The largest is 30.9 pA at ff and 125 
 
 ### Device voltage
 
-The device_voltage row is missed at every corner (1.81 V at tt, 1.70 V at ss, 1.91 V at ff, vco_bands). The worst pair is the drain junction of the pair (`pair_db`), which sits on the tank. The coil's centre tap holds the tank at vdd, so a drain on the tank reaches vdd plus half the differential amplitude, 1.64 V at ff in steady state and 1.88 V during the constant-tail start. The amplitude window alone (0.68 V at the least) puts it at 1.60 V at ff, so no sizing of the oscillator can meet the rule while the tank sits at vdd. Every other probed pair stays under 1.5 V. The pair's gates against the substrate, counted only while their channel is off, reach 1.08 V at tt, 0.97 V at ss and 1.12 V at ff (`pair_gb`), and the varactor gates 1.19, 1.18 and 1.20 V (`varactor_gb`).
+The device_voltage row is missed at every corner (1.81 V at tt, 1.70 V at ss, 1.91 V at ff, vco_bands). The worst pair is the drain junction of the pair (`pair_db`), which sits on the tank. The coil's centre tap holds the tank at vdd, so a drain on the tank reaches vdd plus half the differential amplitude, 1.64 V at ff in steady state and 1.88 V during the constant-tail start. The amplitude window alone (0.68 V at the least) puts it at 1.60 V at ff, so no sizing of the oscillator can meet the rule while the tank sits at vdd. Every other probed pair stays under 1.5 V. The pair's gates against the substrate, counted only while their channel is off, reach 1.07 V at tt, 0.97 V at ss and 1.14 V at ff (`pair_gb`), and the varactor gates 1.19, 1.18 and 1.20 V (`varactor_gb`).
 
 ### Phase noise and the amplitude loop
 
@@ -224,7 +234,7 @@ With vdd − vamp at 0.625 of the PMOS diode voltage, the switched amplitude was
 
 ### Supply pushing above 50 MHz/V at ff
 
-With the varactor bias taken from `ng2` alone, the switched tail pushed by +51.8 MHz/V at ff, +24.5 at tt and −26.2 at ss (constant: +39.0, +10.2 and −24.5). The drain junctions of the pair push up at every corner, while `vg` followed vdd by 0.12 V/V at ff but 0.51 V/V at ss, because `xpg` is nearly in triode there. `xrx` (3 MΩ from vdd to `vg`) adds a seventh of vdd at every corner, which brings the spread to +27.5 at ff and −34.5 at ss. Runs: scratch pushing decks at vdd ± 20 mV, tt, ss and ff, before and after.
+With the varactor bias taken from `ng2` alone, the switched tail pushed by +51.8 MHz/V at ff, +24.5 at tt and −26.2 at ss (constant: +39.0, +10.2 and −24.5). The drain junctions of the pair push up at every corner, while `vg` followed vdd by 0.12 V/V at ff but 0.51 V/V at ss, because `xpg` is nearly in triode there. `xrx` (3 MΩ from vdd to `vg`) adds a seventh of vdd at every corner, which brings the spread to +27.5 at ff and −34.5 at ss (+26.0 and −34.2 with the final detector and replica). Runs: scratch pushing decks at vdd ± 20 mV, tt, ss and ff, before and after.
 
 ### Bands bench lost its last setting at ss
 
