@@ -162,11 +162,15 @@ The device_voltage row is missed at every corner (1.81 V at tt, 1.70 V at ss, 1.
 
 ### Phase noise and the amplitude loop
 
-The amplitude loop must now settle within about 50 ns, because the start-up bench must show a drift under 0.1 MHz within its start step and the bands bench settles each band in a few nanoseconds. Its bandwidth is therefore tens of MHz, and the noise of the detector's gate resistors (`xrd1`, `xrd2`, now 12.5 kΩ instead of 50 kΩ) and of the replica follower (`xmr`) reaches the amplitude, and through the AM-to-FM gain the frequency, over the whole 100 kHz to 10 MHz offset range. A loop filtered below 100 kHz would take several microseconds to settle, which neither bench can simulate within its CPU budget unless it starts from a stored settled state. The sequencer allows 0.5 µs for the loop after a mode change, so a loop near 1 MHz with a bench started from a stored state is the way to lower this noise. The estimate itself comes from the vco_noise bench.
+The amplitude loop must now settle within about 50 ns, because the start-up bench must show a drift under 0.1 MHz within its start step and the bands bench settles each band in a few nanoseconds. Its bandwidth is therefore tens of MHz, and the noise of the detector's gate resistors (`xrd1`, `xrd2`) and of the replica follower (`xmr`) reaches the amplitude, and through the AM-to-FM gain the frequency, over the whole 100 kHz to 10 MHz offset range. A loop filtered below 100 kHz would take several microseconds to settle, which neither bench can simulate within its CPU budget unless it starts from a stored settled state. The sequencer allows 0.5 µs for the loop after a mode change, so a loop near 1 MHz with a bench started from a stored state is the way to lower this noise. Within the present loop, the detector's gate resistors were cut from 50 kΩ to 12.5 kΩ and the replica widened from one unit at 4 µA to four units at 16 µA, which halves the noise voltage of each. The phase-noise estimate itself comes from the vco_noise bench, which has not been run on this netlist here.
+
+### Other margins
+
+The switched tail stays under 10% of its peak for 0.28 of the period at ss, above the 0.25 of its row but short of 0.3. Wider tail devices would raise it, at the cost of tank capacitance and a retuned bank. The switched tail draws 4.89 mW at tt against the 4.5 mW that the plan allots, because the amplitude was centred at 0.8 V between ss and ff, and 5.81 mW in the constant mode at ss. vtune leakage is largest at ff and 125 C (30.9 pA at 0.84 V), which leaves about 19 pA for the other blocks on vtune at that crossing.
 
 ## Design failures
 
-Each entry gives what failed, its cause, the fix and the run that showed it. The first eight come from the first cut, the rest from the redesign.
+Each entry gives what failed, its cause, the fix and the run that showed it. The first ten come from the first cut and its review, the rest from the redesign.
 
 ### Grounded switched tail had no stable amplitude
 
