@@ -87,7 +87,7 @@ xv1 vvar vgp vvar vss sg13_lv_nmos w=1u l=0.15u ng=1 m=45 rfmode=1 $ short chann
 xv2 vvar vgn vvar vss sg13_lv_nmos w=1u l=0.15u ng=1 m=45 rfmode=1 $ same as xv1
 
 * Varactor buffer, unity gain from vtune
-xba bd vtune btail vss sg13_lv_nmos w=32u l=0.75u ng=8 $ 24 um2, 6 pA of tunnelling into vtune at most and low flicker
+xba bd vtune btail vss sg13_lv_nmos w=32u l=0.75u ng=8 $ 24 um2 for low flicker, under 10 pA into vtune at the corners and 31 pA at ff and 125 C
 xbb vvar vvar btail vss sg13_lv_nmos w=32u l=0.75u ng=8 $ matches xba
 xbpa bd bd vdd vdd sg13_lv_pmos w=32u l=1u ng=8 $ weak inversion, so vtune can reach 0.9 V
 xbpb vvar bd vdd vdd sg13_lv_pmos w=32u l=1u ng=8 $ same as xbpa
