@@ -39,7 +39,7 @@ inudge tank_p tank_n pulse(0 1u 1n 50p 50p 100p 1)
 
 .control
 set num_threads=1
-let tstop = 80e-9
+let tstop = 90e-9
 let step = 3.2e-12
 let early_window = tstop-19.5e-9
 let late_window = tstop-9.5e-9

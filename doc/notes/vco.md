@@ -55,7 +55,7 @@ Read the channel current of a PSP device with `save @n.<inst>.xt1.nsg13_lv_nmos[
 
 ## Testbenches
 
-`vco_startup` (`bench/vco_startup.sp`) starts the oscillator twice from zero swing at band 16 and vtune 0.6 V on the filter's capacitors (20 kΩ, 27 pF and 0.8 pF), with the bias block, first with the switched tail and then with the constant tail. Each run lasts 80 ns at a 3.2 ps step, 1/50 of the shortest period it meets. It prints, for each mode, the start time (first crossing of 90% of the final amplitude), amplitude, power, frequency, the frequency drift between the last two 10 ns windows, the start-up peak and the share of the last 2 ns with the tail current under 10% of its peak. `drift_mhz` is the larger drift of the two modes.
+`vco_startup` (`bench/vco_startup.sp`) starts the oscillator twice from zero swing at band 16 and vtune 0.6 V on the filter's capacitors (20 kΩ, 27 pF and 0.8 pF), with the bias block, first with the switched tail and then with the constant tail. Each run lasts 90 ns at a 3.2 ps step, 1/50 of the shortest period it meets. It prints, for each mode, the start time (first crossing of 90% of the final amplitude), amplitude, power, frequency, the frequency drift between the last two 10 ns windows, the start-up peak and the share of the last 2 ns with the tail current under 10% of its peak. `drift_mhz` is the larger drift of the two modes.
 
 `vco_bands` (`bench/vco_bands.py`) starts on the constant tail as the logic does, switches to the switched tail at 25 ns and steps all 32 bands at vtune 0.3 V and then back down at 0.9 V in one transient. Each setting is read over 8 periods in a 1.7 ns window, 1 ns after the switch, and longer where a large bit opens (4, 8 and 18 ns more for bits 2, 3 and 4). vtune moves 30 ns before the second half. It drives vamp from an ideal source at the tt value of the bias block (vdd − 0.336 V). It also records the largest voltage across every probed terminal pair over the whole run.
 
@@ -67,7 +67,7 @@ All figures are from the schematic. Each row names its run (bench and corner), m
 |---|---|---|---|---|
 | start_switched | at most 1500 ns | 6.18 ns | vco_startup, ss | met |
 | start_constant | at most 1500 ns | 4.41 ns | vco_startup, ss | met |
-| start_drift | at most 0.1 MHz | 0.066 MHz | vco_startup, ff | met |
+| start_drift | at most 0.1 MHz | 0.014 MHz | vco_startup, ss | met |
 | band_low (f_low_ghz) | at most 5.85 GHz | 5.812 GHz | vco_bands, ff | met |
 | band_high (f_high_ghz) | at least 6.15 GHz | 6.296 GHz | vco_bands, ss | met |
 | band_overlap | at least 1 MHz | 29.8 MHz | vco_bands, ss | met |
@@ -82,20 +82,35 @@ The tail share (at least 0.25), pushing (at most 50 MHz/V), power (at most 6 mW)
 | start_switched_ns | 4.74 | 6.18 | 4.01 |
 | start_constant_ns | 3.69 | 4.41 | 3.41 |
 | amplitude, switched (V, differential peak) | 0.807 | 0.850 | 0.743 |
-| amplitude, constant (V) | 0.808 | 0.854 | 0.746 |
+| amplitude, constant (V) | 0.809 | 0.854 | 0.746 |
 | power, switched (mW) | 4.89 | 5.27 | 4.53 |
-| power, constant (mW) | 5.33 | 5.81 | 4.88 |
+| power, constant (mW) | 5.34 | 5.81 | 4.88 |
 | frequency, switched (GHz) | 6.0004 | 5.8711 | 6.1281 |
 | frequency, constant (GHz) | 6.0985 | 5.9616 | 6.2312 |
-| drift over the last 10 ns, switched (MHz) | −0.007 | +0.026 | −0.066 |
-| drift over the last 10 ns, constant (MHz) | −0.003 | +0.019 | +0.040 |
+| drift over the last 10 ns, switched (MHz) | +0.012 | +0.009 | +0.011 |
+| drift over the last 10 ns, constant (MHz) | −0.007 | +0.014 | −0.012 |
 | start-up peak, switched (V) | 1.50 | 1.39 | 1.62 |
 | start-up peak, constant (V) | 1.18 | 1.15 | 1.23 |
-| tail share under 10% of peak, switched | 0.310 | 0.280 | 0.317 |
-| tail current peak, switched (mA) | 9.26 | 10.09 | 8.09 |
-| CPU minutes | 2.3 | 2.4 | 2.1 |
+| tail share under 10% of peak, switched | 0.312 | 0.290 | 0.302 |
+| tail current peak, switched (mA) | 9.26 | 10.09 | 8.15 |
+| CPU minutes | 3.2 | 2.7 | 2.2 |
 
-At ff the switched frequency still moves by about ±0.05 MHz from one 5 ns window to the next at 80 ns, with no trend. A scratch copy of the run extended to 110 ns shows the same ripple around a constant mean, and a drift of 0.012 MHz at its end.
+The CPU minutes were taken with a load average near 7 on the 8 cores. The same runs at 80 ns took 1.8 to 2.6 minutes, and the load moves a run by up to a third. At ff the switched frequency moves by about ±0.05 MHz from one 5 ns window to the next after 70 ns, with no trend. A scratch copy of the run extended to 110 ns shows the same ripple around a constant mean.
+
+### Crossings (vco_startup)
+
+| Figure | ss_cold | ff_hot_low | ss_hot_bcs |
+|---|---|---|---|
+| amplitude, switched (V) | 0.723 | 0.841 | 0.913 |
+| amplitude, constant (V) | 0.740 | 0.854 | 0.918 |
+| power, switched (mW) | 4.11 | 5.21 | 5.22 |
+| power, constant (mW) | 4.46 | 5.95 | 5.75 |
+| drift_mhz | 0.071 | 0.061 | 0.013 |
+| start_switched_ns | 12.2 | 3.8 | 4.9 |
+| tail share, switched | 0.317 | 0.266 | 0.291 |
+| CPU minutes | 2.8 | 3.1 | 3.3 |
+
+The amplitude stays inside 0.68 to 0.92 V at every crossing, with 2 mV to spare at ss_hot_bcs, where the bcs resistors lower vdd − vamp less than the ss devices lower the detector's gate-source voltage.
 
 Note that the switched start from zero swing overshoots to 1.62 V at ff, because the sink starts from its ceiling and a pulsed tail delivers more fundamental current per milliampere. The logic always starts the oscillator on the constant tail, where the peak is 1.23 V.
 
@@ -226,7 +241,7 @@ With `xencon` off, `vcon` floats and `xt3`, its gate still at `vcas`, charged it
 
 ### Start-up bench did not start the switched tail from zero swing
 
-The earlier start-up bench started the oscillator on the constant tail and switched over at 90 ns, and reported the time at which the constant start reached 90% of the switched amplitude as the switched start. It also took about 2.4 CPU minutes for 160 ns. The bench now starts each mode from zero swing in its own run (80 ns at present). The switched start is 4 to 6.2 ns, with a peak of 1.62 V at ff (vco_startup at tt, ss and ff).
+The earlier start-up bench started the oscillator on the constant tail and switched over at 90 ns, and reported the time at which the constant start reached 90% of the switched amplitude as the switched start. It also took about 2.4 CPU minutes for 160 ns. The bench now starts each mode from zero swing in its own 90 ns run. The switched start is 4 to 6.2 ns, with a peak of 1.62 V at ff (vco_startup at tt, ss and ff).
 
 ### Amplitude loop rang at ff and crawled at ss
 
@@ -246,7 +261,11 @@ With the varactor bias 20 mV higher, the last setting (band 0 at vtune 0.9 V) at
 
 ### Benches close to their CPU budgets on a loaded machine
 
-With other simulations running beside it, vco_startup took up to 172 CPU seconds at 90 ns and a 3 ps step, and vco_bands 231 CPU seconds at ss, against 180 and 240. The start-up runs now last 80 ns at 3.2 ps, which still leaves the drift under 0.04 MHz, and the bands bench saves only the nodes that it reads. Runs: vco_startup and vco_bands at tt, ss and ff.
+With other simulations running beside it, vco_startup took up to 172 CPU seconds at 90 ns and a 3 ps step, and vco_bands 231 CPU seconds at ss, against 180 and 240. The start-up runs were cut to 80 ns at 3.2 ps, and the bands bench saves only the nodes that it reads. The start-up runs later went back to 90 ns (see the next entry), which costs up to 3.2 CPU minutes at tt under that load. Runs: vco_startup and vco_bands at tt, ss and ff.
+
+### Drift at the ss_cold crossing
+
+With 80 ns start runs, the switched start at ss_cold still drifted by 0.117 MHz over its last 10 ns, and the constant start at ff_hot_low by 0.099 MHz, because the loop gain is lowest in cold slow silicon. The runs were lengthened to 90 ns, which gives 0.068 and 0.061 MHz. Runs: vco_startup at ss_cold and ff_hot_low (crossings), 80 and 90 ns.
 
 ### Large steps at the carries
 
