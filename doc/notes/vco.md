@@ -245,11 +245,11 @@ The earlier start-up bench started the oscillator on the constant tail and switc
 
 ### Amplitude loop rang at ff and crawled at ss
 
-Started from zero swing, the loop still drifted by 0.34 MHz over the last 10 ns at 70 ns in the constant mode at ff, where it rang with a period of about 25 ns, and by 1.8 MHz in the switched mode at ss, where `vctl` took over 60 ns to climb from its rest level. The loop gain moves by several times between ss and ff. A smaller integrator capacitor alone made ff ring harder, and a series resistor alone left ss and tt drifting by 1 to 4 MHz. Together with a doubled integrator tail current (30 µA), a 0.135 pF capacitor with 20 kΩ in series settles every corner and mode within 50 ns, and the drift at 90 ns is at most 0.019 MHz. Runs: scratch start-up decks at ss and ff with each change, then vco_startup at tt, ss and ff.
+Started from zero swing, the loop still drifted by 0.34 MHz over the last 10 ns at 70 ns in the constant mode at ff, where it rang with a period of about 25 ns, and by 1.8 MHz in the switched mode at ss, where `vctl` took over 60 ns to climb from its rest level. The loop gain moves by several times between ss and ff. A smaller integrator capacitor alone made ff ring harder, and a series resistor alone left ss and tt drifting by 1 to 4 MHz. Together with a doubled integrator tail current (30 µA), a 0.135 pF capacitor with 20 kΩ in series settles every corner and mode within 50 ns, and the drift at 90 ns is now at most 0.014 MHz. Runs: scratch start-up decks at ss and ff with each change, then vco_startup at tt, ss and ff.
 
 ### Amplitude at the bottom of its window at ff
 
-With vdd − vamp at 0.625 of the PMOS diode voltage, the switched amplitude was 0.686 V at ff, just over the 0.68 V limit, and 0.785 V at ss. The divider was changed to 0.69 (137.5 kΩ over 62.5 kΩ), which gives 0.755 V at ff and 0.861 V at ss. Runs: vco_startup at tt, ss and ff, before and after.
+With vdd − vamp at 0.625 of the PMOS diode voltage, the switched amplitude was 0.686 V at ff, just over the 0.68 V limit, and 0.785 V at ss. The divider was changed to 0.69 (137.5 kΩ over 62.5 kΩ), which gave 0.755 V at ff and 0.861 V at ss (0.743 and 0.850 V after the detector's gate resistors were lowered). Runs: vco_startup at tt, ss and ff, before and after.
 
 ### Supply pushing above 50 MHz/V at ff
 
@@ -261,7 +261,7 @@ With the varactor bias 20 mV higher, the last setting (band 0 at vtune 0.9 V) at
 
 ### Benches close to their CPU budgets on a loaded machine
 
-With other simulations running beside it, vco_startup took up to 172 CPU seconds at 90 ns and a 3 ps step, and vco_bands 231 CPU seconds at ss, against 180 and 240. The start-up runs were cut to 80 ns at 3.2 ps, and the bands bench saves only the nodes that it reads. The start-up runs later went back to 90 ns (see the next entry), which costs up to 3.2 CPU minutes at tt under that load. Runs: vco_startup and vco_bands at tt, ss and ff.
+With other simulations running beside it, vco_startup took up to 172 CPU seconds at 90 ns and a 3 ps step, and vco_bands 231 CPU seconds at ss, against 180 and 240. The start-up runs were cut to 80 ns at 3.2 ps. The bands bench now saves only the nodes that it reads, which changed its CPU time little (191 to 208 CPU seconds since). The start-up runs later went back to 90 ns (see the next entry), which costs up to 3.2 CPU minutes at tt under that load. Runs: vco_startup and vco_bands at tt, ss and ff.
 
 ### Drift at the ss_cold crossing
 
