@@ -16,12 +16,12 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - With 60 MHz/V the chosen band could leave 6.0 GHz out of reach of the tuning range, so about one start in six never locked.
      - Serious
      - Kvco near 100 MHz/V, so each band spans at least 2.5 steps. The band search compares the candidate with its neighbour and keeps the nearer.
-     - ``vco_bands`` prints each band's span in steps (``least_span_steps``) at every corner. The cocotb case with 6.0 GHz at the worst point of a step and the model's lock time come with the logic and the model.
+     - ``vco_bands`` prints each band's span in steps (``least_span_steps``) at every corner. The logic bench's case ``band_step`` puts 6.0 GHz at the worst point of a band step and must lock, and the model bench prints ``lock_time_us`` from the RTL against the model in both tail modes at every corner (row ``lock_time``).
    * - 2
      - A weak dead-zone pump and a short quiet exit handed over with up to 37 MHz of error and could hold a state off zero against the detector.
      - Serious
      - Acquire at 100 uA for a fixed 2 us, then guard with the whole pulse pumped beyond a dead zone of 2.5 oscillator periods.
-     - The ``fll`` bench measures the dead zone and the guard charge, and the project's rows ``dead_zone_plus`` and ``dead_zone_minus`` hold the dead zone to 0.42 ns within 20% at every corner. The model from random starts and the cocotb lock cases come with the model and the logic.
+     - The ``fll`` bench measures the dead zone and the guard charge, and the project's rows ``dead_zone_plus`` and ``dead_zone_minus`` hold the dead zone to 0.42 ns within 20% at every corner. The model's pytest cases ``test_acquire_pulls_a_slow_tank_up`` and ``test_guard_flags_only_outside_dead_zone`` check acquire and guard, and the logic bench's lock cases run the whole sequence against the model. The settling run of the ``loop`` bench holds the preset, runs the helper in acquire and hands over in guard on transistors.
    * - 3
      - A near-threshold switched tail might not start at ss and 125 C, and once running nothing limited its amplitude.
      - Serious
@@ -36,12 +36,12 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - With the time error taken the other way round, the detector's sign was flipped and a loop built to it would lock on the falling crossing.
      - Serious
      - The time error is the sampling instant minus the nearest rising crossing, and a positive held voltage sinks current from vtune.
-     - ``tests/test_timing.py`` checks the sign on a phase-modulated sine. The ``loop`` bench starts 20 ps late and must settle to the zero-charge phase. The model's pytest case from +20 ps and -20 ps comes with the model.
+     - ``tests/test_timing.py`` checks the sign on a phase-modulated sine. The ``loop`` bench starts 20 ps late and must settle to the zero-charge phase. ``test_settles_from_either_side`` runs the model from +20 ps and −20 ps and requires it to settle at the zero-charge phase.
    * - 6
      - The trim scaled with band as if Kvco grew as the cube of frequency, and had no tail-mode term.
      - Serious
      - One trim register for each tail mode, and a model check that the gain after trim stays within 0.6 to 1.65 of nominal.
-     - ``model.bandwidth_mhz`` in both modes at every corner, with the model.
+     - The model bench prints ``bandwidth_mhz`` and ``peaking_db`` after trim in both modes over vtune 0.36 to 0.84 V at every corner (rows ``bandwidth`` and ``peaking``).
    * - 7
      - The CI time left out the mismatch samples, the fault reruns and the repeated characterisation.
      - Minor
@@ -56,12 +56,12 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - The jitter shares were understated for the oscillator and the filter resistor.
      - Minor
      - Corrected in the plan, and the total still meets the target.
-     - The model's jitter by source, with the model.
+     - The model bench prints the jitter by source in both tail modes at every corner (rows ``jitter`` and ``jitter_fallback``).
    * - 10
      - In lock the counter's window edge can fall in the synchroniser's window and move the count by 2.
      - Minor
      - A tolerance of 2 counts, while a wrong lock is 17 counts away.
-     - A long cocotb lock case, with the logic.
+     - The logic bench's case ``lock_long`` keeps the loop locked for a long run with ±60 ps of jitter on every div edge that the logic sees, and must never lose lock.
    * - 11
      - The tank reaches 1.66 V at ff, so a bare 1.5 V limit per node would not hold.
      - Minor
@@ -71,7 +71,7 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - The pump trim never adapts to the part. Lock can sit anywhere from 0.36 to 0.84 V, where Kvco can be 0.55 of nominal, and bandwidth was judged at one vtune per corner.
      - Serious
      - The logic will choose the trim from the final band count, which tells where vtune sits, through one table for all corners. The model will judge bandwidth and peaking over vtune from 0.36 to 0.84 V.
-     - Not built yet. It comes with the logic and the model, and is listed on ``signoff/pending``.
+     - ``rtl/band_search.sv`` adds the step of the table in ``rtl/trim_table.svh`` to TRIM_SW or TRIM_CONST by the kept count's offset from 512, and the model reads the same file. The model bench judges ``bandwidth`` and ``peaking`` after that trim over vtune 0.36 to 0.84 V in both modes at every corner.
    * - R2
      - The spur bench drives the detector from a fixed sinusoid, so it cannot see the main and dummy samplers pulling the tank at 200 MHz.
      - Serious
@@ -81,12 +81,12 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - Counting both edges of div over a window synchronised to div gives only even counts, so the search can clear the right bit and end two bands off, with lock below the detector's compliance.
      - Serious
      - The search will keep a bit when the count is 512 or more, and count rising and falling edges in separate counters, each with its window synchronised to its own edge.
-     - Not built yet. It comes with the logic, and is listed on ``signoff/pending``.
+     - ``rtl/freq_counter.sv`` counts rising and falling edges in separate counters with their own synchronised windows, and ``rtl/band_search.sv`` keeps a bit at a count of 512 or more. The logic bench's cases ``band_step`` and ``lock_switched`` check the band it ends on.
    * - R4
      - After an unfinished helper lock the oscillator can enter the dead zone 5 MHz high and slip cycles for about 200 reference cycles while fll_flag stays clear for 64, so locked is set while the clock slips.
      - Serious
      - The logic will require fll_flag to stay clear for 1024 reference cycles before locked is set. The logic bench will hand over with a 5 MHz error.
-     - Not built yet. It comes with the logic, and is listed on ``signoff/pending``.
+     - ``rtl/lock_monitor.sv`` sets locked only after fll_flag has stayed clear for 512 clk_logic cycles, 1024 reference cycles. The logic bench's case ``handover_offset`` moves the oscillator 5 MHz high late in the hand-over, so the loop slips, and requires locked to be set only after the last slip and after the error settles. The planted fault ``lock_quiet_short`` shortens that wait to 32 cycles and is caught by the logic bench.
    * - R5
      - No figure read the converter clock, so a buffer giving 0.1 V into its load would pass every row.
      - Serious
