@@ -36,30 +36,30 @@ cwire_vtune vtune vss 5f $ wire estimate
 cwire_dump dump vss 5f $ wire estimate
 
 * dump follower cascode biases
-xcasc_p_diode vcp vcp vdd vdd sg13_lv_pmos w=0.5u l=2u $ long, so vcp sits a saturation voltage below the cascode gate need
+xcasc_p_diode vcp vcp vdd vdd sg13_lv_pmos w=4u l=2u $ wide enough to keep the loads saturated at 1.14 V and 125 C
 xcasc_p_sink vcp ibias vss vss sg13_lv_nmos w=0.5u l=0.5u $ about 1.2 uA
-xcasc_n_diode vcn vcn vss vss sg13_lv_nmos w=0.5u l=2u $ long, as xcasc_p_diode
+xcasc_n_diode vcn vcn vss vss sg13_lv_nmos w=4u l=2u $ wide, as xcasc_p_diode
 xcasc_n_source vcn pbias vdd vdd sg13_lv_pmos w=1u l=0.5u $ about 1.2 uA
 
 * dump follower, NMOS input half
 * Cascode the mirrors. Without them the output-side mirror device sees a
 * drain voltage that moves with vtune, and the dump trails vtune by up to
 * 18 mV at 0.84 V, which forward biases the drain of xtune_p.
-xfn_in fn_mirror vtune fn_tail vss sg13_lv_nmos w=1u l=1u $ 1 um2 of gate on vtune, long against drain-induced offset
-xfn_fb dump dump fn_tail vss sg13_lv_nmos w=1u l=1u $ matches xfn_in
-xfn_load_in fn_load_in fn_mirror vdd vdd sg13_lv_pmos w=2u l=1u $ weak inversion, low saturation voltage
-xfn_casc_in fn_mirror vcp fn_load_in vdd sg13_lv_pmos w=2u l=0.5u $ holds the mirror drains equal
-xfn_load_fb fn_load_fb fn_mirror vdd vdd sg13_lv_pmos w=2u l=1u $ matches xfn_load_in
-xfn_casc_fb dump vcp fn_load_fb vdd sg13_lv_pmos w=2u l=0.5u $ matches xfn_casc_in
+xfn_in fn_mirror vtune fn_tail vss sg13_lv_nmos w=1u l=0.5u $ 0.5 um2 of gate on vtune, because its tunnelling reaches 5 pA per um2 at ff and 125 C
+xfn_fb dump dump fn_tail vss sg13_lv_nmos w=1u l=0.5u $ matches xfn_in
+xfn_load_in fn_load_in fn_mirror vdd vdd sg13_lv_pmos w=6u l=1u $ wide for a low saturation voltage at vtune 0.84 V and vdd 1.14 V
+xfn_casc_in fn_mirror vcp fn_load_in vdd sg13_lv_pmos w=6u l=0.5u $ holds the mirror drains equal
+xfn_load_fb fn_load_fb fn_mirror vdd vdd sg13_lv_pmos w=6u l=1u $ matches xfn_load_in
+xfn_casc_fb dump vcp fn_load_fb vdd sg13_lv_pmos w=6u l=0.5u $ matches xfn_casc_in
 xfn_tail fn_tail ibias vss vss sg13_lv_nmos w=0.5u l=0.5u $ about 1.2 uA from the 10 uA reference
 
 * dump follower, PMOS input half
-xfp_in fp_mirror vtune fp_tail vdd sg13_lv_pmos w=2u l=1u $ its gate current cancels most of xfn_in
-xfp_fb dump dump fp_tail vdd sg13_lv_pmos w=2u l=1u $ matches xfp_in
-xfp_load_in fp_load_in fp_mirror vss vss sg13_lv_nmos w=1u l=1u $ weak inversion, low saturation voltage
-xfp_casc_in fp_mirror vcn fp_load_in vss sg13_lv_nmos w=1u l=0.5u $ holds the mirror drains equal
-xfp_load_fb fp_load_fb fp_mirror vss vss sg13_lv_nmos w=1u l=1u $ matches xfp_load_in
-xfp_casc_fb dump vcn fp_load_fb vss sg13_lv_nmos w=1u l=0.5u $ matches xfp_casc_in
+xfp_in fp_mirror vtune fp_tail vdd sg13_lv_pmos w=1u l=0.5u $ small gate area on vtune, as xfn_in
+xfp_fb dump dump fp_tail vdd sg13_lv_pmos w=1u l=0.5u $ matches xfp_in
+xfp_load_in fp_load_in fp_mirror vss vss sg13_lv_nmos w=3u l=1u $ wide for a low saturation voltage at vtune 0.36 V
+xfp_casc_in fp_mirror vcn fp_load_in vss sg13_lv_nmos w=3u l=0.5u $ holds the mirror drains equal
+xfp_load_fb fp_load_fb fp_mirror vss vss sg13_lv_nmos w=3u l=1u $ matches xfp_load_in
+xfp_casc_fb dump vcn fp_load_fb vss sg13_lv_nmos w=3u l=0.5u $ matches xfp_casc_in
 xfp_tail fp_tail pbias vdd vdd sg13_lv_pmos w=1u l=0.5u $ about 1.2 uA from the PMOS reference
 xcdump dump vss cap_cmim w=8u l=8u $ 100 fF steadies the follower against the switch kicks
 

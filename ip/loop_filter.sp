@@ -15,6 +15,6 @@ xc2 vtune vss cap_cmim w=23u l=23u $ 0.8 pF puts the pole at 4 fc
 * NMOS only, so no n-well junction sits on vtune. With its gate at vss and
 * both ends at 0.36 V or more it is far below threshold, and its off current
 * is the drain junction alone.
-xmn vtune preset_en vpreset vss sg13_lv_nmos w=2u l=0.13u $ settles as fast as the first cut's pair, the ladder dominates
+xmn vtune preset_en vpreset vss sg13_lv_nmos w=1u l=0.13u $ narrow for a small drain junction on vtune, the ladder still sets the preset time
 cw1 vtune vss 5f $ wire estimate
 .ends loop_filter
