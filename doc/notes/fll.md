@@ -4,11 +4,11 @@
 
 The helper loop compares pfd_ref with div in a flip-flop phase-frequency detector and drives vtune through a 100 µA charge pump. The detector is two kit flip-flops (sg13g2_dfrbp_1) with D tied high. An AND gate, a delay cell and an inverter clear both once both are set, 0.26 ns after the later edge at tt, so the shortest up or dn pulse is about 0.54 ns and the detector has no dead zone of its own.
 
-The pump mirrors the 10 µA ibias tenfold for the sink and, through a PMOS reference leg, for the source. Both current devices share one output node. Switches at their source ends start and stop the current, so the large drains share no charge at turn-on. The output node reaches vtune only through a transmission gate (NMOS 2 µm, PMOS 2 µm) that is closed while a pulse is pumped. The rest of the time a second gate holds the output node on a dump, which two complementary followers with cascoded mirrors hold within about 10 mV of vtune. The n-wells of both PMOS gates sit on the dump. On vtune itself there remain one NMOS diffusion, reverse biased by vtune, one PMOS diffusion whose n-well is within the follower offset of it, and the gates of the two follower inputs. The preset switch of the loop filter is a single 2 µm NMOS for the same reason.
+The pump mirrors the 10 µA ibias tenfold for the sink and, through a PMOS reference leg, for the source. Both current devices share one output node. Switches at their source ends start and stop the current, so the large drains share no charge at turn-on. The output node reaches vtune only through a transmission gate (NMOS 2 µm, PMOS 2 µm) that is closed while a pulse is pumped. The rest of the time a second gate holds the output node on a dump, which two complementary followers with cascoded mirrors hold within about 10 mV of vtune. The n-wells of both PMOS gates sit on the dump. On vtune itself there remain one NMOS diffusion, reverse biased by vtune, one PMOS diffusion whose n-well is within the follower offset of it, and the gates of the two follower inputs (0.5 µm² each). The preset switch of the loop filter is a single 1 µm NMOS for the same reason.
 
 The up and dn pulses reach the current switches through five delay cells, about 1.8 ns at tt, 2.5 ns at ss and 1.3 ns at ff. The steering gate closes one cell ahead of the current, so no part of the pulse goes into the dump.
 
-In guard mode the pump works only past the dead zone. The dead zone is set by an rppd resistor (about 20 kΩ) charging the gate of an NMOS capacitor (2 µm by 1.5 µm) from the first of up and dn, against the lead signal (up still ahead of dn, or dn of up) delayed by a delay cell and a buffer. Two flip-flops sample the lead signals when the ramp trips an inverter. The resistor follows the res corner and the NMOS charge follows the threshold, and the gate delays on both sides largely cancel, so the dead zone moves much less than a chain of gates does. The ramp is driven by an a21o latch that stays set until the ramp trips, so the flip-flops are clocked every cycle, even when a PFD pulse is shorter than the ramp. Either flip-flop enables the pump for the delayed pulses of that cycle, so the charge is the whole pulse. The same cycle clocks fll_flag, which stays set until fll_clear is asserted. With fll_en low the switches never close and the flag is never clocked.
+In guard mode the pump works only past the dead zone. The first of up and dn sets an a21o latch, which charges the gate of an NMOS capacitor (2 µm by 1.5 µm) through an rppd resistor (35 µm, about 18 kΩ) until a sense inverter trips and clears the latch. The inverted trip clocks two flip-flops. Each samples the end of its lead signal (up still ahead of dn, or dn still ahead of up), which passes a copy of the same delay with an 11 µm resistor. The dead zone is therefore the difference of two matched delays. Their gates, the trip of the sense inverter on a slow ramp and the NMOS charge cancel at every corner, and what is left follows the rppd resistor. The latch holds until the ramp trips, so the flip-flops are clocked every cycle, even when a PFD pulse is shorter than the ramp. Either flip-flop enables the pump for the delayed pulses of that cycle, so the charge is the whole pulse. The same cycle clocks fll_flag, which stays set until fll_clear is asserted. With fll_en low the switches never close and the flag is never clocked.
 
 The bias block is a beta multiplier (xn2 four times xn1, rppd source resistor) with a start-up device that pushes current from the PMOS gate line into the NMOS gate line while the core is off. Four PMOS copies source 10 µA each. A ladder of 24 rppd segments of 3.25 kΩ gives vpreset at tap 12. vamp is taken from a tap through 1 kΩ and 150 fF, and you move it by changing the first node of xamp.
 
@@ -25,34 +25,28 @@ The bias block is a beta multiplier (xn2 four times xn1, rppd source resistor) w
 
 ## Results
 
-The helper loop figures come from the fll testbench (`signoff sim signoff/lorset.toml fll`) on the schematic, with pfd into fll_pump, vtune held at 0.6 V and an ideal 10 µA ibias. Two copies run on one reference for 13 cycles. Copy g stays in guard and copy a turns from guard to acquire after the sweep. Skew is the div edge minus the pfd_ref edge, and positive charge flows into vtune. The dead zone is the midpoint between the last quiet skew and the first pumped one of a sweep in 20 ps steps from 0.34 to 0.50 ns, so it is known to 10 ps.
+The helper loop figures come from the fll testbench (`signoff sim signoff/lorset.toml fll`) on the schematic at commit d8a340f, with pfd into fll_pump, vtune held at 0.6 V and an ideal 10 µA ibias. Two copies run on one reference for 10.5 cycles. Copy g stays in guard and copy a turns from guard to acquire after the search. Skew is the div edge minus the pfd_ref edge, and positive charge flows into vtune. The dead zone is searched by bisection on a 10 ps grid from 0.18 to 0.82 ns, six cycles on each side, and a cycle counts as pumped past 10 fC. The figure is the midpoint between the last quiet and the first pumped grid point, so it is known to 5 ps. A dead zone outside the grid prints no figure and fails its row.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| dead zone, div late and early (ns) | +0.45 / −0.43 | +0.45 / −0.45 | +0.43 / −0.43 |
-| acquire charge at −1.0 / −0.3 / +0.3 / +1.0 ns (fC) | −92.7 / −25.9 / +26.8 / +92.0 | −93.3 / −28.8 / +21.6 / +82.4 | −94.8 / −28.3 / +30.6 / +100.9 |
-| guard charge at +0.1, +0.2 and −0.2 ns (fC) | under 0.2 | under 0.1 | under 0.2 |
-| guard charge at +0.5 / −0.5 ns (fC) | +43.6 / −45.6 | +38.3 / −47.3 | +50.8 / −47.2 |
-| guard charge at −0.7 ns (fC) | −65.0 | −65.6 | −65.5 |
+| dead zone, div late and early (ns) | +0.415 / −0.415 | +0.465 / −0.465 | +0.385 / −0.385 |
+| acquire charge at −1.0 / −0.3 / +0.3 / +1.0 ns (fC) | −91.6 / −22.9 / +21.5 / +88.2 | −91.1 / −23.2 / +20.9 / +80.9 | −94.1 / −25.2 / +30.1 / +98.9 |
+| guard charge at +0.1, +0.2 and −0.2 ns (fC) | under 0.02 | under 0.04 | under 0.08 |
+| guard charge at +0.5 / −0.5 ns (fC) | +35.3 / −45.4 | +31.8 / −46.8 | +41.1 / −44.7 |
+| guard charge at −0.7 ns (fC) | −64.5 | −65.6 | −66.5 |
 | fll_flag sets past the dead zone, stays clear inside, clears | yes | yes | yes |
-| pfd power at 200 MHz (mW) | 0.058 | 0.051 | 0.066 |
-| pump power in guard, no pumping (mW) | 0.188 | 0.160 | 0.231 |
-| pump static power (mW) | 0.040 | 0.036 | 0.047 |
-| testbench CPU time (min) | 1.20 | 1.24 | 1.30 |
+| pfd power at 200 MHz (mW) | 0.058 | 0.052 | 0.067 |
+| pump power in guard, no pumping (mW) | 0.192 | 0.165 | 0.228 |
+| pump static power (mW) | 0.041 | 0.036 | 0.048 |
+| testbench CPU time (min) | 0.87 | 1.20 | 1.40 |
 
-The first pumped cycle of a sweep can carry less than the whole pulse, for example +31.6 fC at +0.46 ns at tt against +39.5 fC at +0.48 ns. There the lead signal changes within the setup window of the sampling flop, whose output then arrives late and cuts the front of the delayed pulse. The band is about 20 ps wide.
+The rows dead_zone_plus and dead_zone_minus hold each side to 0.336 to 0.504 ns (0.42 ns within 20%), and both are met at every corner. The charge at ±0.5 ns is less than the whole pulse at ss, because 0.5 ns lies within 35 ps of the edge there. When the lead signal changes within the setup window of its sampling flop, the flop's output arrives late and cuts the front of the delayed pulse. The band is about 20 ps wide.
+
+The pump draws 0.192 mW in guard at tt, within its 0.2 mW budget at tt in Lorset architecture, Blocks. The five delay cells of each pulse path take about 9 µW each, and the pump reaches 0.228 mW at ff.
 
 Pump currents held on in DC (scratch run, 2 µm vtune PMOS) are 109 µA falling to 86 µA (source) and 89 µA rising to 110 µA (sink) as vtune goes from 0.3 to 0.85 V at ss. At 0.84 V the source gives 88 µA, so the guard charge at the dead zone edge is still about 37 fC.
 
-The leakage of the pump and the filter into vtune comes from the leakage testbench, which the design note on the detector describes under vtune leakage. With the pump off and the preset open, in pA (positive into the block):
-
-| vtune (V) | pump tt | pump ss | pump ff | filter tt | filter ss | filter ff |
-|---|---|---|---|---|---|---|
-| 0.36 | −2.9 | −2.9 | −5.4 | 0.04 | 0.50 | 0.10 |
-| 0.6 | −1.3 | 0.04 | −2.4 | 0.18 | 0.80 | 0.37 |
-| 0.84 | 1.1 | 5.3 | 1.4 | 0.54 | 1.21 | 1.07 |
-
-The first cut's pump leaked −4.9 nA at ss with the pump off. Its 40 µm source device had its drain on vtune and its n-well on vdd, and both current devices leaked through their off source switches straight into vtune.
+### Bias
 
 The bias figures come from the bias testbench (first cut, not rerun), each output into a diode-connected NMOS of w = 2 µm, l = 1 µm.
 
@@ -66,27 +60,60 @@ The bias figures come from the bias testbench (first cut, not rerun), each outpu
 
 ## Crossings
 
-The fll testbench also ran once at each crossing of the ranges (`signoff sim bench/crossings.toml fll`), on the schematic.
+The fll testbench ran once at each crossing of the ranges (`signoff sim bench/crossings.toml fll`), on the schematic at commit d8a340f.
 
 | Figure | ss cold | ff hot, 1.14 V | ss hot, bcs passives |
 |---|---|---|---|
-| dead zone, div late and early (ns) | +0.57 / −0.55 | +0.39 / −0.39 | +0.41 / −0.41 |
-| acquire charge at −1.0 / +1.0 ns (fC) | −75.5 / +68.0 | −104.0 / +103.8 | −92.1 / +81.1 |
-| guard charge at −0.7 ns (fC) | −53.4 | −71.6 | −65.1 |
-| pump power in guard, no pumping (mW) | 0.155 | 0.190 | 0.160 |
-| testbench CPU time (min) | 1.15 | 1.35 | 1.36 |
+| dead zone, div late and early (ns) | +0.455 / −0.455 | +0.415 / −0.415 | +0.405 / −0.405 |
+| acquire charge at −1.0 / +1.0 ns (fC) | −79.8 / +66.2 | −101.8 / +99.6 | −90.3 / +79.0 |
+| guard charge at +0.5 / −0.5 ns (fC) | +22.1 / −36.8 | +44.6 / −51.8 | +30.4 / −46.2 |
+| guard charge at −0.7 ns (fC) | −54.8 | −72.4 | −65.1 |
+| fll_flag sets, stays clear inside, clears | yes | yes | yes |
+| pump power in guard, no pumping (mW) | 0.161 | 0.194 | 0.166 |
+| testbench CPU time (min) | 1.56 | 1.02 | 1.15 |
 
-At ss cold the dead zone lies beyond the testbench's sweep, so it prints none, and the flag is not set by the sweep. A scratch sweep from 0.40 to 0.70 ns gave +0.57 and −0.55 ns, outside 0.42 ns within 20%.
+The dead zone spans 0.385 to 0.465 ns over the three corners and the three crossings, within both rows everywhere. At ss cold the +0.5 ns cycle lies 45 ps past the edge and carries a cut pulse (22.1 fC). Over every corner and crossing the testbench took 0.87 to 1.69 CPU minutes (the highest at ss cold, in a run before d8a340f).
+
+## vtune leakage
+
+The leakage of the pump and the filter into vtune comes from the leakage testbench, which the design note on the detector describes. With the pump off and the preset open, at commit d8a340f, in pA (positive into the block):
+
+| Corner | pump at 0.36 / 0.6 / 0.84 V | filter at 0.36 / 0.6 / 0.84 V |
+|---|---|---|
+| tt | −1.5 / −0.6 / +0.7 | 0.02 / 0.09 / 0.27 |
+| ss | −2.6 / 0.0 / +3.5 | 0.27 / 0.43 / 0.64 |
+| ff | −3.1 / −1.3 / +1.0 | 0.05 / 0.18 / 0.54 |
+| ss cold | −0.3 / −0.1 / +0.2 | 0.00 / 0.01 / 0.03 |
+| ff hot, 1.14 V | −10.8 / −2.1 / +12.8 | 0.14 / 1.31 / 3.06 |
+| ss hot, bcs | −2.6 / 0.0 / +3.9 | 0.27 / 0.43 / 0.64 |
+
+At ff hot and 1.14 V the pump's share at 0.84 V splits into the NMOS vtune switch's drain junction (6.0 pA), the PMOS vtune switch with the dump 4 mV under vtune (4.1 pA) and the gate tunnelling of the follower inputs (2.7 pA), from a DC scratch run of the pump alone. The filter's share is the drain junction of its preset switch.
 
 ## Open points
 
-The dead zone misses its window at ss cold (0.57 ns). There the sense inverter after the ramp is slowest against the gates of the lead path. A sense inverter with a higher trip point (strong PMOS) and a shorter resistor narrowed the spread from 1.44 to 1.40 (ratio of the longest to the shortest dead zone over the six corners), which is not enough to hold 0.34 to 0.50 ns everywhere, so it was not kept.
-
-The pump takes 0.231 mW in guard at ff, over the 0.2 mW budget, which the architecture sets at tt (0.188 mW). The five delay cells of each pulse path take about 9 µW each.
-
-The skew between div and pfd_ref at lock, plus half an oscillator period, must stay inside the dead zone, that is inside ±0.43 ns at tt, ss and ff.
+- At ff hot and 1.14 V the pump and filter leak 15.9 pA into vtune at 0.84 V, a third of the 50 pA that every block on vtune shares (see the detector's design note).
+- The skew between div and pfd_ref at lock, plus half an oscillator period, must stay inside the dead zone, that is inside ±0.385 ns over the corners and crossings.
+- No mismatch run was made, so the spread of the dead zone between the up and dn sides is not known.
 
 ## Failures met
+
+### Leakage at ff, 125 C and 1.14 V
+- Failed: at the ff hot, 1.14 V crossing the pump leaked +23.8 pA and −15.2 pA into vtune at 0.84 and 0.36 V, and with the detector and filter 56.8 pA in all.
+- Cause: the followers' cascoded mirror loads left the saturation region with only 0.3 V above the dump, so the dump sat 9 mV under vtune at 0.84 V and 8 mV over it at 0.36 V. The PMOS vtune switch's junction passes about 0.6 pA per µm and mV there. The follower inputs (1 and 2 µm²) added up to 10 pA of gate tunnelling.
+- Fix: follower inputs of 0.5 µm², mirror loads three times wider, and cascode bias diodes of 4 µm. Longer inputs and more tail current were tried and leaked more (up to 60 pA), through gate tunnelling.
+- Run: DC scratch runs of the pump alone at tt, ss, ff, ss cold and ff hot, 1.14 V, with each vtune terminal on its own sense source; then the leakage testbench at every corner and crossing (12.8 pA at ff hot, 1.14 V, 0.84 V).
+
+### Dead zone at ss cold past its window
+- Failed: the dead zone reached 0.555 ns at the ss cold crossing, over the 0.504 ns limit.
+- Cause: the lead path was a delay cell and a buffer, which speed up at −40 C, while the sense inverter of the clock path slows on its ramp.
+- Fix: the end of the lead now passes a copy of the dead-zone delay with a shorter resistor, and the flops sample it. An earlier attempt, a sense inverter with a strong PMOS and a shorter resistor, narrowed the spread over six corners only from 1.44 to 1.40 (longest over shortest dead zone) and was not kept.
+- Run: fll testbench at the ss cold crossing (0.555 ns before, 0.455 ns after), then at every corner and crossing.
+
+### Dead-zone search confined to the rows' window
+- Failed: at ss cold the testbench printed no dead zone and never set the flag.
+- Cause: the sweep covered 0.34 to 0.50 ns in 20 ps steps, the rows' own window, so a dead zone outside it gave no figure.
+- Fix: a bisection over 0.18 to 0.82 ns on a 10 ps grid. The control section places each div edge between pauses of the run, and a marker source puts a breakpoint on every edge the search can choose, because a time step across a behavioural edge moved it by up to 20 ps.
+- Run: fll testbench at the ss cold crossing.
 
 ### Helper pump leaking into vtune
 - Failed: with the pump off, vtune leaked −4.9 nA at ss (125 °C), in guard mode too.
@@ -121,7 +148,7 @@ The skew between div and pfd_ref at lock, plus half an oscillator period, must s
 ### fll testbench over its CPU budget
 - Failed: the testbench took 3.2 CPU minutes at tt.
 - Cause: a sweep run and nine separate runs of 10 ns each, at a 20 ps step.
-- Fix: one 67.5 ns run, the sweep and the fixed skews cycle by cycle, at a 50 ps maximum step, with the leakage left to the leakage testbench. It now takes 1.2 to 1.4 CPU minutes at every corner.
+- Fix: one 67.5 ns run, the sweep and the fixed skews cycle by cycle, at a 50 ps maximum step, with the leakage left to the leakage testbench. It took 1.2 to 1.4 CPU minutes a corner, and with the bisection search of 52.5 ns it takes 0.87 to 1.69.
 - Run: fll testbench at every corner.
 
 ### Guard never pumped
