@@ -1,114 +1,100 @@
-Lorset oscillator start-up in both tail modes
+Lorset oscillator start-up from zero swing in each tail mode
 .include $ROOT/bench/coil.sp
 
-* switched tail
-vdd_switched vdd_s 0 {vdd}
-xcoil_s tank_ps tank_ns vdd_s 0 coil
-cload_ps tank_ps 0 130f
-cload_ns tank_ns 0 130f
-xswitched tank_ps tank_ns vtune band4 0 0 0 0 vss_mode vamp ibias_s vdd_s 0 vco
-ibias_s vdd_s ibias_s 10u
+* supplies, the oscillator's own apart from the bias block
+vdd_osc vdd 0 {vdd}
+vdd_bias vddb 0 {vdd}
 
-* constant tail
-vdd_constant vdd_c 0 {vdd}
-xcoil_c tank_pc tank_nc vdd_c 0 coil
-cload_pc tank_pc 0 130f
-cload_nc tank_nc 0 130f
-xconstant tank_pc tank_nc vtune band4 0 0 0 0 vdd_mode vamp ibias_c vdd_c 0 vco
-ibias_c vdd_c ibias_c 10u
+* coil and the other blocks' tank load
+xcoil tank_p tank_n vdd 0 coil
+cload_p tank_p 0 130f
+cload_n tank_n 0 130f
 
-* band 16, vtune 0.6 V and the amplitude reference
+* bias block with its other outputs loaded as mirrors
+xbias ibias ib_sspd ib_fll ib_cml vpreset vamp vddb 0 bias
+xload_sspd ib_sspd ib_sspd 0 0 sg13_lv_nmos w=2u l=1u
+xload_fll ib_fll ib_fll 0 0 sg13_lv_nmos w=2u l=1u
+xload_cml ib_cml ib_cml 0 0 sg13_lv_nmos w=2u l=1u
+
+* band 16, vtune 0.6 V on the filter's capacitors
 vband4 band4 0 {vdd}
-vtune vtune 0 0.6
-vamp vamp 0 {0.71*vdd}
-vmode_low vss_mode 0 0
-vmode_high vdd_mode 0 {vdd}
+vtune_source vtune_in 0 0.6
+rtune vtune_in vtune 20k
+ctune vtune 0 27p
+ctune2 vtune 0 0.8p
 
-* 1 uA nudge on each tank, otherwise the start is from the operating point
-inudge_s tank_ps tank_ns pulse(0 1u 1n 50p 50p 100p 1)
-inudge_c tank_pc tank_nc pulse(0 1u 1n 50p 50p 100p 1)
+* tail mode, selected before each run (0 switched, 1 constant)
+vselect select 0 dc 0
+bmode mode_in 0 v = v(vdd)*v(select)
+rmode mode_in tail_mode 1k
 
+xdut tank_p tank_n vtune band4 0 0 0 0 tail_mode vamp ibias vdd 0 vco
+
+* 1 uA nudge on the tank, otherwise the start is from the operating point
+inudge tank_p tank_n pulse(0 1u 1n 50p 50p 100p 1)
+
+.save v(tank_p) v(tank_n) v(vdd) i(vdd_osc) v(xdut.vs) v(xdut.vctl)
+.save @n.xdut.xt1.nsg13_lv_nmos[ids] @n.xdut.xt2.nsg13_lv_nmos[ids] @n.xdut.xt3.nsg13_lv_nmos[ids]
 .options method=trap
-.tran 3p 600n 0 3p
 
 .control
-run
-let vd_s = v(tank_ps)-v(tank_ns)
-let vd_c = v(tank_pc)-v(tank_nc)
+set num_threads=1
+let tstop = 90e-9
+let step = 3e-12
+let early_window = tstop-19.5e-9
+let late_window = tstop-9.5e-9
+let final_window = tstop-10e-9
+let drift_worst = 0
 
-* final amplitude and supply power over the last 50 ns
-meas tran amplitude_switched_v max vd_s from=550n to=600n
-meas tran amplitude_constant_v max vd_c from=550n to=600n
-meas tran supply_s avg i(vdd_switched) from=550n to=600n
-meas tran supply_c avg i(vdd_constant) from=550n to=600n
-meas tran supply_v avg v(vdd_s) from=550n to=600n
-let power_switched_mw = -supply_s*supply_v*1e3
-let power_constant_mw = -supply_c*supply_v*1e3
-
-* first time each tank reaches 90% of its final amplitude
-let level_s = 0.9*amplitude_switched_v
-let level_c = 0.9*amplitude_constant_v
-meas tran start_s when vd_s=$&level_s rise=1
-meas tran start_c when vd_c=$&level_c rise=1
-let start_switched_ns = start_s*1e9
-let start_constant_ns = start_c*1e9
-
-* largest swing and device voltages over the whole run, drain to bulk reported apart
-meas tran peak_switched_v max vd_s
-meas tran peak_constant_v max vd_c
-meas tran tank_switched_v max v(tank_ps)
-meas tran tank_constant_v max v(tank_pc)
-let pair_ds = v(tank_ps) - v(xswitched.vs)
-let varactor = v(tank_ps) - v(vtune)
-let tail_ds = v(xswitched.vs) - v(xswitched.vsrc)
-let tail_gs = v(xswitched.gt1) - v(xswitched.vsrc)
-let constant_ds = v(xswitched.vs)
-let bank_gd = v(xswitched.xb3.na)
-meas tran m1 max pair_ds
-meas tran m2 max varactor
-meas tran m3 max tail_ds
-meas tran m4 max tail_gs
-meas tran m5 max constant_ds
-meas tran m6 max bank_gd
-let worst = m1
-foreach probe m2 m3 m4 m5 m6
-  if $probe > worst
-    let worst = $probe
+foreach select 0 1
+  set mode = switched
+  if $select eq 1
+    set mode = constant
   end
-end
-let max_device_switched_v = worst
+  alter vselect dc = $select
+  echo "vco_startup: $mode tail from zero swing"
+  tran $&step $&tstop 0 $&step
+  let vd = v(tank_p)-v(tank_n)
 
-let pair_ds = v(tank_pc) - v(xconstant.vs)
-let varactor = v(tank_pc) - v(vtune)
-let tail_ds = v(xconstant.vs) - v(xconstant.vsrc)
-let tail_gs = v(xconstant.gt1) - v(xconstant.vsrc)
-let constant_ds = v(xconstant.vs)
-let bank_gd = v(xconstant.xb3.na)
-meas tran m1 max pair_ds
-meas tran m2 max varactor
-meas tran m3 max tail_ds
-meas tran m4 max tail_gs
-meas tran m5 max constant_ds
-meas tran m6 max bank_gd
-let worst = m1
-foreach probe m2 m3 m4 m5 m6
-  if $probe > worst
-    let worst = $probe
+  * amplitude, power and frequency at the end of the step
+  meas tran amplitude max vd from=$&final_window to=$&tstop
+  meas tran supply avg i(vdd_osc) from=$&final_window to=$&tstop
+  let power_mw = -supply*v(vdd)[0]*1e3
+  meas tran period_late trig vd val=0 td=$&early_window rise=1 targ vd val=0 td=$&early_window rise=51
+  meas tran period_last trig vd val=0 td=$&late_window rise=1 targ vd val=0 td=$&late_window rise=51
+  let frequency_ghz = 50/period_last*1e-9
+  let drift_mhz = (50/period_last-50/period_late)*1e-6
+
+  * first time the tank reaches 90% of its final amplitude
+  let level = 0.9*amplitude
+  meas tran start when vd=$&level rise=1
+  let start_ns = start*1e9
+  meas tran peak max vd
+
+  echo "start_{$mode}_ns = $&start_ns"
+  echo "amplitude_{$mode}_v = $&amplitude"
+  echo "power_{$mode}_mw = $&power_mw"
+  echo "frequency_{$mode}_ghz = $&frequency_ghz"
+  echo "drift_{$mode}_mhz = $&drift_mhz"
+  echo "start_peak_{$mode}_v = $&peak"
+  if abs(drift_mhz) gt const.drift_worst
+    let const.drift_worst = abs(drift_mhz)
   end
-end
-let max_device_constant_v = worst
 
-echo "start_switched_ns = $&start_switched_ns"
-echo "amplitude_switched_v = $&amplitude_switched_v"
-echo "power_switched_mw = $&power_switched_mw"
-echo "start_constant_ns = $&start_constant_ns"
-echo "amplitude_constant_v = $&amplitude_constant_v"
-echo "power_constant_mw = $&power_constant_mw"
-echo "peak_switched_v = $&peak_switched_v"
-echo "peak_constant_v = $&peak_constant_v"
-echo "tank_switched_v = $&tank_switched_v"
-echo "tank_constant_v = $&tank_constant_v"
-echo "max_device_switched_v = $&max_device_switched_v"
-echo "max_device_constant_v = $&max_device_constant_v"
+  * Read the tail share last, because linearize makes a new plot current
+  let itail = @n.xdut.xt1.nsg13_lv_nmos[ids]+@n.xdut.xt2.nsg13_lv_nmos[ids]+@n.xdut.xt3.nsg13_lv_nmos[ids]
+  linearize itail
+  let count = length(itail)
+  let window = floor(2e-9/step)
+  let segment = itail[count-window,count-1]
+  let tail_peak_ma = vecmax(segment)*1e3
+  let tail_share = mean(segment lt 0.1*vecmax(segment))
+
+  echo "tail_share_{$mode} = $&tail_share"
+  echo "tail_peak_{$mode}_ma = $&tail_peak_ma"
+end
+
+* larger frequency drift of the two modes over the last 10 ns
+echo "drift_mhz = $&const.drift_worst"
 .endc
 .end
