@@ -28,7 +28,7 @@ cwire_out out vss 5f $ wire estimate
 * Only the vtune gate sits on vtune. While idle the output node and the
 * PMOS n-wells sit on the dump, which follows vtune, so no junction on vtune
 * is reverse biased against a rail.
-xtune_n out pump vtune vss sg13_lv_nmos w=2u l=0.13u $ 100 uA at low vtune with a small drop, least junction on vtune
+xtune_n out pump vtune vss sg13_lv_nmos w=1u l=0.13u $ sinks 98 uA at vtune 0.36 V and ss, narrow for a small junction on vtune
 xtune_p out pump_n vtune dump sg13_lv_pmos w=2u l=0.13u $ 88 uA at 0.84 V and ss, narrow because its junction leaks with the follower offset
 xdump_n out pump_n dump vss sg13_lv_nmos w=1u l=0.13u $ holds the idle output, carries leakage only
 xdump_p out pump dump dump sg13_lv_pmos w=1u l=0.13u $ holds the idle output at high vtune
@@ -45,8 +45,8 @@ xcasc_n_source vcn pbias vdd vdd sg13_lv_pmos w=1u l=0.5u $ about 1.2 uA
 * Cascode the mirrors. Without them the output-side mirror device sees a
 * drain voltage that moves with vtune, and the dump trails vtune by up to
 * 18 mV at 0.84 V, which forward biases the drain of xtune_p.
-xfn_in fn_mirror vtune fn_tail vss sg13_lv_nmos w=1u l=0.5u $ 0.5 um2 of gate on vtune, because its tunnelling reaches 5 pA per um2 at ff and 125 C
-xfn_fb dump dump fn_tail vss sg13_lv_nmos w=1u l=0.5u $ matches xfn_in
+xfn_in fn_mirror vtune fn_tail vss sg13_lv_nmos w=0.5u l=0.5u $ only 0.25 um2 of gate on vtune, which tunnels up to 6 pA per um2 at ff and 125 C
+xfn_fb dump dump fn_tail vss sg13_lv_nmos w=0.5u l=0.5u $ matches xfn_in
 xfn_load_in fn_load_in fn_mirror vdd vdd sg13_lv_pmos w=6u l=1u $ wide for a low saturation voltage at vtune 0.84 V and vdd 1.14 V
 xfn_casc_in fn_mirror vcp fn_load_in vdd sg13_lv_pmos w=6u l=0.5u $ holds the mirror drains equal
 xfn_load_fb fn_load_fb fn_mirror vdd vdd sg13_lv_pmos w=6u l=1u $ matches xfn_load_in
@@ -54,8 +54,8 @@ xfn_casc_fb dump vcp fn_load_fb vdd sg13_lv_pmos w=6u l=0.5u $ matches xfn_casc_
 xfn_tail fn_tail ibias vss vss sg13_lv_nmos w=0.5u l=0.5u $ about 1.2 uA from the 10 uA reference
 
 * dump follower, PMOS input half
-xfp_in fp_mirror vtune fp_tail vdd sg13_lv_pmos w=1u l=0.5u $ small gate area on vtune, as xfn_in
-xfp_fb dump dump fp_tail vdd sg13_lv_pmos w=1u l=0.5u $ matches xfp_in
+xfp_in fp_mirror vtune fp_tail vdd sg13_lv_pmos w=0.5u l=0.5u $ small gate area on vtune, as xfn_in
+xfp_fb dump dump fp_tail vdd sg13_lv_pmos w=0.5u l=0.5u $ matches xfp_in
 xfp_load_in fp_load_in fp_mirror vss vss sg13_lv_nmos w=3u l=1u $ wide for a low saturation voltage at vtune 0.36 V
 xfp_casc_in fp_mirror vcn fp_load_in vss sg13_lv_nmos w=3u l=0.5u $ holds the mirror drains equal
 xfp_load_fb fp_load_fb fp_mirror vss vss sg13_lv_nmos w=3u l=1u $ matches xfp_load_in

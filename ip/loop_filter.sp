@@ -15,6 +15,6 @@ xc2 vtune vss cap_cmim w=23u l=23u $ 0.8 pF puts the pole at 4 fc
 * NMOS only, so no n-well junction sits on vtune. With its gate at vss and
 * both ends at 0.36 V or more it is far below threshold, and its off current
 * is the drain junction alone.
-xmn vtune preset_en vpreset vss sg13_lv_nmos w=1u l=0.13u $ narrow for a small drain junction on vtune, the ladder still sets the preset time
+xmn vtune preset_en vpreset vss sg13_lv_nmos w=0.3u l=0.13u $ narrow for a small drain junction on vtune, and the preset is held for about 10 us, far past its 1.2 us time constant
 cw1 vtune vss 5f $ wire estimate
 .ends loop_filter

@@ -117,10 +117,10 @@ cwpout pout vss 2f $ wire estimate
 * output steering
 * The PMOS n-wells sit on the dump, which follows vtune. An n-well on vdd
 * would leak into vtune through the drain junction at 125 C.
-xmvn pout en vtune vss sg13_lv_nmos w=0.3u l=0.26u $ small to limit injected charge, twice minimum length against off current
-xmvp pout en_b vtune dump sg13_lv_pmos w=0.6u l=0.26u $ balances the NMOS charge, and at 0.84 V its gate is only 0.3 V past its source
-xmdn2 pout en_b dump vss sg13_lv_nmos w=0.3u l=0.26u $ same as the vtune switch
-xmdp2 pout en dump dump sg13_lv_pmos w=0.6u l=0.26u $ same as the vtune switch, n-well as xmvp
+xmvn pout en vtune vss sg13_lv_nmos w=0.15u l=0.26u $ minimum width for the least junction and charge on vtune, twice minimum length against off current
+xmvp pout en_b vtune dump sg13_lv_pmos w=0.3u l=0.26u $ balances the NMOS charge, long because at 0.84 V its gate is only 0.3 V past its source
+xmdn2 pout en_b dump vss sg13_lv_nmos w=0.15u l=0.26u $ same as the vtune switch
+xmdp2 pout en dump dump sg13_lv_pmos w=0.3u l=0.26u $ same as the vtune switch, n-well as xmvp
 
 * dump follower cascode biases
 xmfcp vfcp vfcp vdd vdd sg13_lv_pmos w=0.5u l=2u $ long, so vfcp sits a saturation voltage below the cascode gate need
@@ -132,8 +132,8 @@ xmfcni vfcn pbias vdd vdd sg13_lv_pmos w=4u l=2u $ 2.5 uA
 * Cascode the mirrors. Without them the output-side mirror device sees a
 * drain voltage that moves with vtune, and the dump trails vtune by up to
 * 22 mV at 0.84 V, which forward biases the drain of xmvp.
-xmfn1 fn1 vtune fnt vss sg13_lv_nmos w=1u l=0.5u $ 0.5 um2 of gate on vtune, because its tunnelling reaches 8 pA per um2 at ff and 125 C
-xmfn2 dump dump fnt vss sg13_lv_nmos w=1u l=0.5u $ matches xmfn1
+xmfn1 fn1 vtune fnt vss sg13_lv_nmos w=2u l=0.25u $ weak inversion for gain, and only 0.5 um2 of gate on vtune, which tunnels up to 5 pA per um2 at ff and 125 C
+xmfn2 dump dump fnt vss sg13_lv_nmos w=2u l=0.25u $ matches xmfn1
 xmfnl1 fnl1 fn1 vdd vdd sg13_lv_pmos w=6u l=1u $ mirror load, wide for headroom at vtune 0.84 V and vdd 1.14 V
 xmfnc1 fn1 vfcp fnl1 vdd sg13_lv_pmos w=6u l=0.5u $ holds the mirror drains equal
 xmfnl2 fnl2 fn1 vdd vdd sg13_lv_pmos w=6u l=1u $ matches xmfnl1
@@ -141,8 +141,8 @@ xmfnc2 dump vfcp fnl2 vdd sg13_lv_pmos w=6u l=0.5u $ holds the mirror drains equ
 xmfnt fnt ibias vss vss sg13_lv_nmos w=1u l=1u m=16 $ 4 uA tail
 
 * dump follower, PMOS input half
-xmfp1 fp1 vtune fpt vdd sg13_lv_pmos w=1u l=0.5u $ small gate area on vtune, as xmfn1
-xmfp2 dump dump fpt vdd sg13_lv_pmos w=1u l=0.5u $ matches xmfp1
+xmfp1 fp1 vtune fpt vdd sg13_lv_pmos w=0.5u l=0.5u $ 0.25 um2 of gate on vtune, as xmfn1
+xmfp2 dump dump fpt vdd sg13_lv_pmos w=0.5u l=0.5u $ matches xmfp1
 xmfpl1 fpl1 fp1 vss vss sg13_lv_nmos w=1u l=1u $ mirror load
 xmfpc1 fp1 vfcn fpl1 vss sg13_lv_nmos w=1u l=0.5u $ holds the mirror drains equal
 xmfpl2 fpl2 fp1 vss vss sg13_lv_nmos w=1u l=1u $ mirror load
