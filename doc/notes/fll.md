@@ -4,13 +4,13 @@
 
 The helper loop compares pfd_ref with div in a flip-flop phase-frequency detector and drives vtune through a 100 µA charge pump. The detector is two kit flip-flops (sg13g2_dfrbp_1) with D tied high. An AND gate, a delay cell and an inverter clear both once both are set, 0.26 ns after the later edge at tt, so the shortest up or dn pulse is about 0.54 ns and the detector has no dead zone of its own.
 
-The pump mirrors the 10 µA ibias tenfold for the sink and, through a PMOS reference leg, for the source. Both current devices share one output node. Switches at their source ends start and stop the current, so the large drains share no charge at turn-on. The output node reaches vtune only through a transmission gate (NMOS 2 µm, PMOS 2 µm) that is closed while a pulse is pumped. The rest of the time a second gate holds the output node on a dump, which two complementary followers with cascoded mirrors hold within about 10 mV of vtune. The n-wells of both PMOS gates sit on the dump. On vtune itself there remain one NMOS diffusion, reverse biased by vtune, one PMOS diffusion whose n-well is within the follower offset of it, and the gates of the two follower inputs (0.5 µm² each). The preset switch of the loop filter is a single 1 µm NMOS for the same reason.
+The pump mirrors the 10 µA ibias tenfold for the sink and, through a PMOS reference leg, for the source. Both current devices share one output node. Switches at their source ends start and stop the current, so the large drains share no charge at turn-on. The output node reaches vtune only through a transmission gate (NMOS 1 µm, PMOS 2 µm) that is closed while a pulse is pumped. The rest of the time a second gate holds the output node on a dump, which two complementary followers with cascoded mirrors hold within about 10 mV of vtune. The n-wells of both PMOS gates sit on the dump. On vtune itself there remain one NMOS diffusion, reverse biased by vtune, one PMOS diffusion whose n-well is within the follower offset of it, and the gates of the two follower inputs (0.25 µm² each). The preset switch of the loop filter is a single 0.3 µm NMOS for the same reason.
 
 The up and dn pulses reach the current switches through five delay cells, about 1.8 ns at tt, 2.5 ns at ss and 1.3 ns at ff. The steering gate closes one cell ahead of the current, so no part of the pulse goes into the dump.
 
 In guard mode the pump works only past the dead zone. The first of up and dn sets an a21o latch, which charges the gate of an NMOS capacitor (2 µm by 1.5 µm) through an rppd resistor (35 µm, about 18 kΩ) until a sense inverter trips and clears the latch. The inverted trip clocks two flip-flops. Each samples the end of its lead signal (up still ahead of dn, or dn still ahead of up), which passes a copy of the same delay with an 11 µm resistor. The dead zone is therefore the difference of two matched delays. Their gates, the trip of the sense inverter on a slow ramp and the NMOS charge cancel at every corner, and what is left follows the rppd resistor. The latch holds until the ramp trips, so the flip-flops are clocked every cycle, even when a PFD pulse is shorter than the ramp. Either flip-flop enables the pump for the delayed pulses of that cycle, so the charge is the whole pulse. The same cycle clocks fll_flag, which stays set until fll_clear is asserted. With fll_en low the switches never close and the flag is never clocked.
 
-The bias block is a beta multiplier (xn2 four times xn1, rppd source resistor) with a start-up device that pushes current from the PMOS gate line into the NMOS gate line while the core is off. Four PMOS copies source 10 µA each. A ladder of 24 rppd segments of 3.25 kΩ gives vpreset at tap 12. vamp is taken from a tap through 1 kΩ and 150 fF, and you move it by changing the first node of xamp.
+The bias block is a beta multiplier (xn2 four times xn1, rppd source resistor) with a start-up device that pushes current from the PMOS gate line into the NMOS gate line while the core is off. Four PMOS copies source 10 µA each. A ladder of 24 rppd segments of 3.25 kΩ gives vpreset at tap 12. vamp comes from a 137.5 kΩ and 62.5 kΩ rppd divider between vdd and a diode-connected PMOS fed with 20 µA, so vdd − vamp is a fixed share of a PMOS gate-source voltage and does not follow vdd.
 
 | Block | Port | Meaning |
 |---|---|---|
@@ -21,34 +21,35 @@ The bias block is a beta multiplier (xn2 four times xn1, rppd source resistor) w
 | fll_pump | ibias | 10 µA in, diode to vss |
 | loop_filter | preset_en | closes the NMOS preset switch from vpreset to vtune |
 | bias | ibias_vco, ibias_sspd, ibias_fll, ibias_cml | 10 µA sourced from vdd |
-| bias | vpreset, vamp | vdd/2 and the selected ladder tap |
+| bias | vpreset | vdd/2 from the ladder |
+| bias | vamp | amplitude reference, a fixed voltage under vdd |
 
 ## Results
 
-The helper loop figures come from the fll testbench (`signoff sim signoff/lorset.toml fll`) on the schematic at commit d8a340f, with pfd into fll_pump, vtune held at 0.6 V and an ideal 10 µA ibias. Two copies run on one reference for 10.5 cycles. Copy g stays in guard and copy a turns from guard to acquire after the search. Skew is the div edge minus the pfd_ref edge, and positive charge flows into vtune. The dead zone is searched by bisection on a 10 ps grid from 0.18 to 0.82 ns, six cycles on each side, and a cycle counts as pumped past 10 fC. The figure is the midpoint between the last quiet and the first pumped grid point, so it is known to 5 ps. A dead zone outside the grid prints no figure and fails its row.
+The helper loop figures come from the fll testbench (`signoff sim signoff/lorset.toml fll`) on the schematic at commit 977f6a0, with pfd into fll_pump, vtune held at 0.6 V and an ideal 10 µA ibias. Two copies run on one reference for 10.5 cycles. Copy g stays in guard and copy a turns from guard to acquire after the search. Skew is the div edge minus the pfd_ref edge, and positive charge flows into vtune. The dead zone is searched by bisection on a 10 ps grid from 0.18 to 0.82 ns, six cycles on each side, and a cycle counts as pumped past 10 fC. The figure is the midpoint between the last quiet and the first pumped grid point, so it is known to 5 ps. A dead zone outside the grid prints no figure and fails its row.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | dead zone, div late and early (ns) | +0.415 / −0.415 | +0.465 / −0.465 | +0.385 / −0.385 |
-| acquire charge at −1.0 / −0.3 / +0.3 / +1.0 ns (fC) | −91.6 / −22.9 / +21.5 / +88.2 | −91.1 / −23.2 / +20.9 / +80.9 | −94.1 / −25.2 / +30.1 / +98.9 |
-| guard charge at +0.1, +0.2 and −0.2 ns (fC) | under 0.02 | under 0.04 | under 0.08 |
-| guard charge at +0.5 / −0.5 ns (fC) | +35.3 / −45.4 | +31.8 / −46.8 | +41.1 / −44.7 |
-| guard charge at −0.7 ns (fC) | −64.5 | −65.6 | −66.5 |
+| acquire charge at −1.0 / −0.3 / +0.3 / +1.0 ns (fC) | −83.5 / −20.3 / +20.1 / +86.6 | −81.5 / −19.1 / +20.5 / +79.8 | −87.6 / −23.2 / +28.5 / +96.3 |
+| guard charge at +0.1, +0.2 and −0.2 ns (fC) | under 0.02 | under 0.03 | under 0.06 |
+| guard charge at +0.5 / −0.5 ns (fC) | +34.0 / −41.8 | +30.9 / −42.0 | +38.7 / −42.4 |
+| guard charge at −0.7 ns (fC) | −59.2 | −58.8 | −62.7 |
 | fll_flag sets past the dead zone, stays clear inside, clears | yes | yes | yes |
 | pfd power at 200 MHz (mW) | 0.058 | 0.052 | 0.067 |
-| pump power in guard, no pumping (mW) | 0.192 | 0.165 | 0.228 |
-| pump static power (mW) | 0.041 | 0.036 | 0.048 |
-| testbench CPU time (min) | 0.87 | 1.20 | 1.40 |
+| pump power in guard, no pumping (mW) | 0.191 | 0.164 | 0.228 |
+| pump static power (mW) | 0.041 | 0.036 | 0.047 |
+| testbench CPU time (min) | 1.26 | 1.37 | 1.19 |
 
 The rows dead_zone_plus and dead_zone_minus hold each side to 0.336 to 0.504 ns (0.42 ns within 20%), and both are met at every corner. The charge at ±0.5 ns is less than the whole pulse at ss, because 0.5 ns lies within 35 ps of the edge there. When the lead signal changes within the setup window of its sampling flop, the flop's output arrives late and cuts the front of the delayed pulse. The band is about 20 ps wide.
 
-The pump draws 0.192 mW in guard at tt, within its 0.2 mW budget at tt in Lorset architecture, Blocks. The five delay cells of each pulse path take about 9 µW each, and the pump reaches 0.228 mW at ff.
+The pump draws 0.191 mW in guard at tt, within its 0.2 mW budget at tt in Lorset architecture, Blocks. The five delay cells of each pulse path take about 9 µW each, and the pump reaches 0.228 mW at ff.
 
-Pump currents held on in DC (scratch run, 2 µm vtune PMOS) are 109 µA falling to 86 µA (source) and 89 µA rising to 110 µA (sink) as vtune goes from 0.3 to 0.85 V at ss. At 0.84 V the source gives 88 µA, so the guard charge at the dead zone edge is still about 37 fC.
+Pump currents held on in DC (scratch run with the bias block, which gives 12 µA at ss) fall from 122 µA to 95 µA (source) and rise from 94 µA to 122 µA (sink) as vtune goes from 0.3 to 0.84 V at ss. The NMOS vtune switch is 1 µm wide to keep its junction small. Against the 2 µm switch it costs 9% of the sink charge at 0.6 V (−83.5 against −91.6 fC at −1.0 ns and tt) and 11% of the sink current at 0.36 V and ss, for 3 pA less leakage at ff hot and 1.14 V.
 
 ### Bias
 
-The bias figures come from the bias testbench (first cut, not rerun), each output into a diode-connected NMOS of w = 2 µm, l = 1 µm.
+The bias figures come from the bias testbench on the first cut, each output into a diode-connected NMOS of w = 2 µm, l = 1 µm. They were not rerun after vamp moved from the ladder to its own divider, so the vamp row holds for the first cut only.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -60,38 +61,38 @@ The bias figures come from the bias testbench (first cut, not rerun), each outpu
 
 ## Crossings
 
-The fll testbench ran once at each crossing of the ranges (`signoff sim bench/crossings.toml fll`), on the schematic at commit d8a340f.
+The fll testbench ran once at each crossing of the ranges (`signoff sim bench/crossings.toml fll`), on the schematic at commit 977f6a0.
 
 | Figure | ss cold | ff hot, 1.14 V | ss hot, bcs passives |
 |---|---|---|---|
 | dead zone, div late and early (ns) | +0.455 / −0.455 | +0.415 / −0.415 | +0.405 / −0.405 |
-| acquire charge at −1.0 / +1.0 ns (fC) | −79.8 / +66.2 | −101.8 / +99.6 | −90.3 / +79.0 |
-| guard charge at +0.5 / −0.5 ns (fC) | +22.1 / −36.8 | +44.6 / −51.8 | +30.4 / −46.2 |
-| guard charge at −0.7 ns (fC) | −54.8 | −72.4 | −65.1 |
+| acquire charge at −1.0 / +1.0 ns (fC) | −69.4 / +65.9 | −95.9 / +98.0 | −80.6 / +77.9 |
+| guard charge at +0.5 / −0.5 ns (fC) | +21.6 / −30.6 | +43.1 / −49.7 | +29.5 / −41.4 |
+| guard charge at −0.7 ns (fC) | −46.7 | −69.2 | −58.3 |
 | fll_flag sets, stays clear inside, clears | yes | yes | yes |
-| pump power in guard, no pumping (mW) | 0.161 | 0.194 | 0.166 |
-| testbench CPU time (min) | 1.56 | 1.02 | 1.15 |
+| pump power in guard, no pumping (mW) | 0.160 | 0.193 | 0.165 |
+| testbench CPU time (min) | 1.83 | 1.27 | 1.17 |
 
-The dead zone spans 0.385 to 0.465 ns over the three corners and the three crossings, within both rows everywhere. At ss cold the +0.5 ns cycle lies 45 ps past the edge and carries a cut pulse (22.1 fC). Over every corner and crossing the testbench took 0.87 to 1.69 CPU minutes (the highest at ss cold, in a run before d8a340f).
+The dead zone spans 0.385 to 0.465 ns over the three corners and the three crossings, within both rows everywhere. At ss cold the ±0.5 ns cycles lie 45 ps past the edge and carry cut pulses, and the guard charge at −0.7 ns is 46.7 fC, the lowest of the six. Over every corner and crossing and three runs the testbench took 0.87 to 1.83 CPU minutes, the most at ss cold.
 
 ## vtune leakage
 
-The leakage of the pump and the filter into vtune comes from the leakage testbench, which the design note on the detector describes. With the pump off and the preset open, at commit d8a340f, in pA (positive into the block):
+The leakage of the pump and the filter into vtune comes from the leakage testbench, which the design note on the detector describes together with the total of every block on vtune. With the pump off and the preset open, at commit 977f6a0, in pA (positive into the block):
 
 | Corner | pump at 0.36 / 0.6 / 0.84 V | filter at 0.36 / 0.6 / 0.84 V |
 |---|---|---|
-| tt | −1.5 / −0.6 / +0.7 | 0.02 / 0.09 / 0.27 |
-| ss | −2.6 / 0.0 / +3.5 | 0.27 / 0.43 / 0.64 |
-| ff | −3.1 / −1.3 / +1.0 | 0.05 / 0.18 / 0.54 |
-| ss cold | −0.3 / −0.1 / +0.2 | 0.00 / 0.01 / 0.03 |
-| ff hot, 1.14 V | −10.8 / −2.1 / +12.8 | 0.14 / 1.31 / 3.06 |
-| ss hot, bcs | −2.6 / 0.0 / +3.9 | 0.27 / 0.43 / 0.64 |
+| tt | −1.3 / −0.4 / +0.4 | 0.00 / 0.03 / 0.08 |
+| ss | −2.0 / −0.3 / +2.6 | 0.11 / 0.17 / 0.24 |
+| ff | −2.6 / −1.1 / +0.5 | 0.01 / 0.05 / 0.16 |
+| ss cold | −0.2 / 0.0 / +0.1 | 0.00 / 0.00 / 0.00 |
+| ff hot, 1.14 V | −9.3 / −2.5 / +9.2 | 0.07 / 0.45 / 1.01 |
+| ss hot, bcs | −2.1 / −0.3 / +2.9 | 0.11 / 0.17 / 0.24 |
 
-At ff hot and 1.14 V the pump's share at 0.84 V splits into the NMOS vtune switch's drain junction (6.0 pA), the PMOS vtune switch with the dump 4 mV under vtune (4.1 pA) and the gate tunnelling of the follower inputs (2.7 pA), from a DC scratch run of the pump alone. The filter's share is the drain junction of its preset switch.
+At ff hot and 1.14 V the pump's share at 0.84 V splits into the NMOS vtune switch's drain junction (3.1 pA), the PMOS vtune switch with the dump 4 mV under vtune (4.0 pA) and the gate tunnelling of the follower inputs (2.2 pA), from a DC scratch run of the pump alone. The filter's share is the drain junction of its preset switch.
 
 ## Open points
 
-- At ff hot and 1.14 V the pump and filter leak 15.9 pA into vtune at 0.84 V, a third of the 50 pA that every block on vtune shares (see the detector's design note).
+- At ff hot and 1.14 V the pump and filter leak 10.2 pA into vtune at 0.84 V, and every block on vtune together 49.4 pA, only 0.6 pA inside the row (see the detector's design note).
 - The skew between div and pfd_ref at lock, plus half an oscillator period, must stay inside the dead zone, that is inside ±0.385 ns over the corners and crossings.
 - No mismatch run was made, so the spread of the dead zone between the up and dn sides is not known.
 
@@ -101,7 +102,8 @@ At ff hot and 1.14 V the pump's share at 0.84 V splits into the NMOS vtune switc
 - Failed: at the ff hot, 1.14 V crossing the pump leaked +23.8 pA and −15.2 pA into vtune at 0.84 and 0.36 V, and with the detector and filter 56.8 pA in all.
 - Cause: the followers' cascoded mirror loads left the saturation region with only 0.3 V above the dump, so the dump sat 9 mV under vtune at 0.84 V and 8 mV over it at 0.36 V. The PMOS vtune switch's junction passes about 0.6 pA per µm and mV there. The follower inputs (1 and 2 µm²) added up to 10 pA of gate tunnelling.
 - Fix: follower inputs of 0.5 µm², mirror loads three times wider, and cascode bias diodes of 4 µm. Longer inputs and more tail current were tried and leaked more (up to 60 pA), through gate tunnelling.
-- Run: DC scratch runs of the pump alone at tt, ss, ff, ss cold and ff hot, 1.14 V, with each vtune terminal on its own sense source; then the leakage testbench at every corner and crossing (12.8 pA at ff hot, 1.14 V, 0.84 V).
+- Run: DC scratch runs of the pump alone at tt, ss, ff, ss cold and ff hot, 1.14 V, with each vtune terminal on its own sense source; then the leakage testbench at every corner and crossing (12.8 pA at ff hot, 1.14 V, 0.84 V, commit d8a340f).
+- Second round: with the oscillator's buffer adding 34.7 pA there, the total was 58.6 pA. The NMOS vtune switch went from 2 to 1 µm and the follower inputs to 0.25 µm², which brought the pump to 9.2 pA and the total to 49.4 pA (leakage testbench at ff hot, 1.14 V, commit 977f6a0). A 1.5 µm PMOS vtune switch saved only 0.7 pA for 11% of the source current at 0.84 V and was not kept.
 
 ### Dead zone at ss cold past its window
 - Failed: the dead zone reached 0.555 ns at the ss cold crossing, over the 0.504 ns limit.
