@@ -98,7 +98,7 @@ The row vtune_leakage is met at tt (6.3 pA), ss (7.2 pA) and ff (10.7 pA), and a
 
 ## Running the testbenches
 
-`bench/sspd_char.py` is a command testbench. It reads `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_DIR` and `SIGNOFF_CORNER`, writes its decks into `SIGNOFF_DIR`, and prints each figure as `name = number`. It runs four decks. The reference buffer alone settles for 150 ns with a 10 ps step, which gives its input bias and its sampling delay. Every detector run starts from that bias (`.ic`) with the hold capacitors at 0.15 V, so the sampling instant is the same in every cycle and the tank phase of each cycle is set from it. The walk run steers the tank phase so the time error steps 5 ps a cycle from −2 to +18 ps at trim 8. The trim run reads trims 0 and 15 at 4 ps either side of the zero found in the walk, after three and two unmeasured cycles. A last deck of the detector alone reads the tank loads and the pump offset. The testbench takes 1.2 to 1.6 CPU minutes at every corner and crossing. `--zero-only` runs the walk alone, and `--vtune` sets the held vtune.
+`bench/sspd_char.py` is a command testbench. It reads `SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_DIR` and `SIGNOFF_CORNER`, writes its decks into `SIGNOFF_DIR`, and prints each figure as `name = number`. It runs four decks. The reference buffer alone settles for 150 ns with a 10 ps step, which gives its input bias and its sampling delay. Every detector run starts from that bias (`.ic`) with the hold capacitors at 0.15 V, so the sampling instant is the same in every cycle and the tank phase of each cycle is set from it. The walk run steers the tank phase so the time error steps 5 ps a cycle from −2 to +18 ps at trim 8. The trim run reads trims 0 and 15 at 4 ps either side of the zero found in the walk, after three and two unmeasured cycles. A last deck of the detector alone reads the tank loads and the pump offset. The testbench takes 1.0 to 1.7 CPU minutes at every corner and crossing. `--zero-only` runs the walk alone, and `--vtune` sets the held vtune.
 
 The sampler's own zero (`offset_ps`) needs the internal nodes `xdet.hold_p` and `xdet.hold_n`. When an extracted netlist does not have them, the testbench leaves the figure out and says so.
 
