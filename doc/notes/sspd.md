@@ -83,7 +83,7 @@ The leakage testbench (`bench/leakage.py`, `signoff sim signoff/lorset.toml leak
 
 The detector's bias lines settle over more than 100 ns after a start, and while they do, the capacitance of its follower inputs carries nA of displacement current into vtune. Displacement currents average to zero once the circuit repeats itself, so the bench reads each block's share as the time average, over the reference period from 5 to 10 ns, of the static terminal currents that the device models report for every device on vtune. The devices are found from the netlist (`lorset.leakage.devices_on_net`), and any element on vtune that is not a MOS device or a capacitor stops the bench. At the operating point, where no displacement current flows, the sum must equal the sense source's current within 0.05 pA, so a device that is missed fails the bench. The helper pump and the filter see neither the tank nor the clocks while the pump is off, so their share is their operating point. The row `vtune_leakage` judges the magnitude of the total at each vtune, against 50 pA.
 
-Results at commit 977f6a0, with the oscillator whose varactor hangs on its buffer (pA, positive into the block). A rerun at 35ed49f, whose oscillator lets its varactor gate bias follow vdd, gave the same figures within 0.01 pA.
+Results at commit 977f6a0, with the oscillator whose varactor hangs on its buffer (pA, positive into the block). Reruns at 35ed49f and 2c7cb6c, with the later oscillators of the same design, gave the same figures within 0.02 pA.
 
 | Corner | vtune (V) | vco | sspd | fll_pump | loop_filter | total |
 |---|---|---|---|---|---|---|
@@ -94,7 +94,7 @@ Results at commit 977f6a0, with the oscillator whose varactor hangs on its buffe
 | ff hot, 1.14 V | 0.36 / 0.6 / 0.84 | 3.5 / 19.8 / 34.7 | −5.9 / −1.5 / +4.5 | −9.3 / −2.5 / +9.2 | 0.07 / 0.45 / 1.01 | −11.7 / 16.2 / 49.4 |
 | ss hot, bcs | 0.36 / 0.6 / 0.84 | 0.8 / 2.2 / 3.8 | −0.9 / −0.1 / +1.3 | −2.1 / −0.3 / +2.9 | 0.11 / 0.17 / 0.24 | −2.1 / 1.9 / 8.2 |
 
-The row vtune_leakage is met at tt (6.3 pA), ss (7.2 pA) and ff (10.7 pA), and at the three crossings. At ff hot and 1.14 V it is met by only 0.6 pA (49.4 pA at 0.84 V), where the oscillator's buffer takes 34.7 pA and the detector, pump and filter 14.7 pA. There the junctions on vtune pass about 0.6 pA per µm and mV of reverse or forward bias, and the dump sits 17 mV under vtune at 0.84 V, because the pump's idle current (about 0.5 µA) loads the dump follower. The testbench takes 1.0 to 1.8 CPU minutes at every corner and crossing, and the sampler pull in the section above comes from its mid-vtune run.
+The row vtune_leakage is met at tt (6.3 pA), ss (7.2 pA) and ff (10.7 pA), and at the three crossings. At ff hot and 1.14 V it is met by only 0.6 pA (49.4 pA at 0.84 V), where the oscillator's buffer takes 34.7 pA and the detector, pump and filter 14.7 pA. There the junctions on vtune pass about 0.6 pA per µm and mV of reverse or forward bias, and the dump sits 17 mV under vtune at 0.84 V, because the pump's idle current (about 0.5 µA) loads the dump follower. The testbench takes 1.0 to 1.9 CPU minutes at every corner and crossing, and the sampler pull in the section above comes from its mid-vtune run.
 
 ## Running the testbenches
 
