@@ -124,7 +124,7 @@ class Top:
                 raise ValueError(f"ip/lorset.sp has no instance {name}")
             words = list(self.instances[name])
             body = [word for word in words[1:] if "=" not in word]
-            nets, rest = body[:-1], words[len(body):]
+            nets, rest = body[:-1], [word for word in words[1:] if "=" in word]
             nets = [(rename or {}).get(net, net) for net in nets]
             lines.append(" ".join([words[0] + suffix, *nets, body[-1], *rest]))
         return lines
@@ -178,10 +178,10 @@ def read_raw(path):
     if start is None or count is None or points is None or len(names) != count:
         raise ValueError(f"{path}: not an ngspice raw file")
     if binary:
-        data = np.frombuffer(content, dtype="<f8", count=count * points, offset=start)
-        if data.size != count * points:
-            raise ValueError(f"{path}: {data.size} values for {points} points of {count} vectors")
-        values = data.reshape(points, count)
+        available = (len(content) - start) // 8
+        if available != count * points:
+            raise ValueError(f"{path}: {available} values for {points} points of {count} vectors")
+        values = np.frombuffer(content, dtype="<f8", count=count * points, offset=start).reshape(points, count)
     else:
         tokens = content[start:].decode().split()
         if len(tokens) != points * (count + 1):
@@ -256,6 +256,14 @@ def coil_start(state):
         raise ValueError(f"the saved state has no {missing.args[0]}") from None
 
 
+def coil_line(state=None):
+    """The bench coil, restarting the saved tank current when a state is given."""
+    if not state:
+        return "xcoil tank_p tank_n vdd vss coil"
+    values = " ".join(f"{key}={value:.9g}" for key, value in coil_start(state).items())
+    return f"xcoil tank_p tank_n vdd vss coil_restart {values}"
+
+
 # Sources
 
 
@@ -268,7 +276,7 @@ def steps(changes, start_value, edge=LOGIC_EDGE):
     points = [(0.0, start_value)]
     level = start_value
     for when, value in changes:
-        if value == level:
+        if value == level or when <= 0:
             continue
         points += [(when, level), (when + edge, value)]
         level = value
@@ -350,11 +358,11 @@ def fit_filter(frequencies, admittance):
     if frequencies.size < 3 or frequencies.size != admittance.size:
         raise ValueError("need the admittance at three or more frequencies")
     omega = 2 * math.pi * frequencies
-    total = admittance[0].imag / omega[0]
+    total = abs(admittance[0].imag) / omega[0]
     high = admittance[-1]
-    c2_0 = high.imag / omega[-1]
-    r0 = 1 / max(high.real, 1e-12)
-    c1_0 = max(total - c2_0, total / 10)
+    c2_0 = max(abs(high.imag) / omega[-1], 1e-16)
+    r0 = 1 / max(abs(high.real), 1e-12)
+    c1_0 = max(total - c2_0, total / 10, 1e-16)
 
     def residual(values):
         r, c1, c2 = np.exp(values)
@@ -362,7 +370,7 @@ def fit_filter(frequencies, admittance):
         error = (model - admittance) / np.abs(admittance)
         return np.concatenate([error.real, error.imag])
 
-    result = least_squares(residual, np.log([r0, c1_0, max(c2_0, 1e-16)]))
+    result = least_squares(residual, np.log([r0, c1_0, c2_0]))
     if not result.success or np.max(np.abs(residual(result.x))) > 0.02:
         raise ValueError("the admittance does not fit a series R-C1 with a shunt C2")
     r, c1, c2 = np.exp(result.x)
@@ -384,21 +392,26 @@ def mean_in(t, values, start, stop):
     return float(np.trapezoid(values[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
 
 
-def settling_time(times, values):
-    """Time constant of an exponential approach through (time, value) points to its last value."""
+def settling_time(times, values, start=None):
+    """Time constant of a first-order step with the same 90% settling as the points.
+
+    The step starts at start (the first time by default) and moves from the
+    first value to the last; the points must stay within 10% of the step
+    from some time on, and the time constant is that time over ln 10.
+    """
     times = np.asarray(times, dtype=float)
     values = np.asarray(values, dtype=float)
-    if times.size < 3:
-        raise ValueError("need three or more points to fit a settling time")
-    final = values[-1]
-    distance = np.abs(values[:-1] - final)
-    usable = distance > 1e-9 * max(abs(final), 1)
-    if np.count_nonzero(usable) < 2:
-        return float((times[-1] - times[0]) / 10)
-    slope = np.polyfit(times[:-1][usable], np.log(distance[usable]), 1)[0]
-    if slope >= 0:
-        raise ValueError("the values move away from their last value")
-    return float(-1 / slope)
+    if times.size < 3 or times.size != values.size:
+        raise ValueError("need three or more matching times and values")
+    start = times[0] if start is None else float(start)
+    step = values[-1] - values[0]
+    if step == 0:
+        raise ValueError("the values do not move, so they show no settling")
+    outside = np.flatnonzero(np.abs(values - values[-1]) > 0.1 * abs(step))
+    tail = values[-max(2, values.size // 4):]
+    if outside.size == 0 or outside[-1] + 1 >= times.size - 1 or np.ptp(tail) > 0.05 * abs(step):
+        raise ValueError("the values do not settle within 10% of their step before the last quarter")
+    return float((times[outside[-1] + 1] - start) / math.log(10))
 
 
 # Bench pieces
@@ -445,18 +458,20 @@ class Setting:
 
 
 def tank_load(corner, top, say=print):
-    """Capacitance and resistance per side that the reading blocks put on the tank at 6.0 GHz."""
+    """Capacitance and resistance per side that the reading blocks put on the tank at 6.0 GHz.
+
+    The samplers are held in track; the dummy samplers give the tank the
+    same load while they hold.
+    """
     lines = header(corner, "tank load") + supplies(corner) + top.part(
-        "xbias", "xref", "xsspd", "xpre", "xdiv", "xcml", "xpfd", "xhalf") + bias_loads(
-        "ibias_sspd", "ibias_cml") + [
-        "xfll_load ibias_fll ibias_fll vss vss sg13_lv_nmos w=2u l=1u",
+        "xbias", "xsspd", "xpre", "xcml") + bias_loads("ibias_sspd", "ibias_cml") + [
         f"vtp tank_p 0 dc {corner.vdd} ac 0.5",
         f"vtn tank_n 0 dc {corner.vdd} ac 0.5 180",
-        "vref ref 0 0",
         "vtune vtune 0 0.6",
         "cclk clk_p clk_n 150f",
-        "cdiv div 0 10f",
-        "clogic clk_logic 0 10f",
+        "cdiv2 div2 0 5f",
+        f"vsample sample 0 {corner.vdd}",
+        "vpulse pulse 0 0",
         *[f"v{name} {name} 0 {value}" for name, value in (
             ("trim3", corner.vdd), ("trim2", 0), ("trim1", 0), ("trim0", 0), ("ss_en", 0))],
     ] + control("", ".ac lin 1 6e9 6e9", [
@@ -474,7 +489,7 @@ def tank_load(corner, top, say=print):
     return susceptance / (2 * math.pi * TARGET_HZ), 1 / conductance
 
 
-def vco_deck(corner, top, title, settings, loads, state=None, save="all"):
+def vco_deck(corner, top, title, settings, loads, state=None, save="all", step=TANK_STEP):
     """Oscillator with its bias, coil and lumped loads, stepped through settings."""
     changes_band, changes_mode, vtune_points = [], [], [(0.0, settings[0].vtune)]
     now = 0.0
@@ -486,8 +501,7 @@ def vco_deck(corner, top, title, settings, loads, state=None, save="all"):
         now += setting.wait + setting.measure
     stop = now
     lines = header(corner, title) + supplies(corner) + top.part("xbias", "xvco") + bias_loads("ibias_vco") + [
-        "xcoil tank_p tank_n vdd vss coil " + (
-            " ".join(f"{key}={value:.9g}" for key, value in coil_start(state).items()) if state else ""),
+        coil_line(state),
         *tank_loads(loads),
         f"vtune_source vtune 0 {pwl(vtune_points)}",
         *code_sources("band", 5, changes_band, corner.vdd, start=settings[0].band),
@@ -499,13 +513,17 @@ def vco_deck(corner, top, title, settings, loads, state=None, save="all"):
         lines.append("ikick tank_n tank_p pulse(0 12m 100p 10p 10p 50p 1)")
     commands = ["set filetype=binary", f"write {title}.raw"] if save == "all" else [
         "set filetype=binary", f"write {title}.raw time v(tank_p) v(tank_n) i(vtune_source)"]
-    lines += control("", f".tran {TANK_STEP * 1e12:.3f}p {stop * 1e9:.4f}n 0 {TANK_STEP * 1e12:.3f}p", commands)
+    lines += control("", f".tran {step * 1e12:.3f}p {stop * 1e9:.4f}n 0 {step * 1e12:.3f}p", commands)
     return lines, stop
 
 
-def vco_scan(corner, top, title, settings, loads, state=None, save="all", say=print):
-    """Run a scan; return the trace and one row a setting with its frequency, drift, amplitude and vtune current."""
-    lines, stop = vco_deck(corner, top, title, settings, loads, state, save)
+def vco_scan(corner, top, title, settings, loads, state=None, save="all", step=TANK_STEP, say=print):
+    """Run a scan; return the trace, the tank's rising crossings and one row a setting.
+
+    Each row holds the frequency over its window, its drift (second half
+    less first half) and the tank's differential peak.
+    """
+    lines, stop = vco_deck(corner, top, title, settings, loads, state, save, step)
     corner.simulate(title, lines, say)
     trace = Trace(corner.folder / f"{title}.raw")
     differential = trace("v(tank_p)") - trace("v(tank_n)")
@@ -522,7 +540,6 @@ def vco_scan(corner, top, title, settings, loads, state=None, save="all", say=pr
             "band": setting.band, "vtune": setting.vtune, "mode": setting.mode,
             "frequency": frequency_in(rising, start, stop_window), "drift": second - first,
             "amplitude": float(np.max(differential[inside]) - np.min(differential[inside])) / 2,
-            "vtune_current": -mean_in(trace.t, trace("i(vtune_source)"), start, stop_window),
             "window": (start, stop_window),
         })
         now = stop_window
@@ -912,3 +929,440 @@ def static_run(corner, top, title, say=print):
         say(f"{title}: into vtune from {short}: " + ", ".join(f"{value * 1e12:+.1f} pA" for value in values))
     return StaticResult(vtune=list(sweep), leakage=leakage, preset_resistance=resistance, preset_v=preset,
                         filter=fitted)
+
+
+# Oscillator tables
+
+SETTLE_STEP = 5e-12
+SETTLE_TIME = 200e-9
+MODE_SETTLE_TIME = 150e-9
+TABLE_VTUNE = (0.2, 0.3, 0.36, 0.48, 0.6, 0.72, 0.84, 0.9, 1.0)
+MODE_VTUNE = (0.36, 0.6, 0.84)
+BAND = 16
+BAND_SPAN = 2
+
+
+def settle(corner, top, title, band, vtune, mode, loads, duration, state=None, say=print):
+    """Let the oscillator's amplitude loop settle, on a coarser step; return the end state and the frequency track.
+
+    The coarse step only carries the amplitude loop to its working point.
+    Every measured frequency comes from a later run on the tank step.
+    """
+    trace, rising, rows = vco_scan(corner, top, title, [Setting(band, vtune, mode, duration - 2e-9)], loads,
+                                   state=state, step=SETTLE_STEP, say=say)
+    times = np.arange(2e-9, duration - 4e-9, 5e-9)
+    track = [(when, frequency_in(rising, when, when + 4e-9)) for when in times]
+    say(f"{title}: frequency {track[-1][1] / 1e9:.5f} GHz on the settling step, "
+        f"{(track[-1][1] - track[-2][1]) / 1e6:+.3f} MHz over its last 10 ns")
+    return trace.at(trace.t[-1]), track
+
+
+def revisit_drift(rows, centre=0.6):
+    """Linear drift in time through the rows that revisit the centre vtune, as a function of time."""
+    repeats = [(np.mean(row["window"]), row["frequency"]) for row in rows if abs(row["vtune"] - centre) < 1e-9]
+    if len(repeats) < 2:
+        return lambda when: 0.0
+    times, values = np.array(repeats).T
+    return lambda when: float(np.interp(when, times, values - values[0]))
+
+
+@dataclass
+class OscillatorResult:
+    vtune: list
+    switched: list
+    constant: list
+    band_reference: int
+    band_inverse_square: float
+    amplitude: list
+    settling: float
+    rows: list
+    state: dict
+
+
+def oscillator_tables(corner, top, loads, say=print):
+    """Tuning table of band 16 in both tail modes, the band step and the amplitude."""
+    state, _ = settle(corner, top, "vco_settle", BAND, 0.6, 0, loads, SETTLE_TIME, say=say)
+
+    # Switched tail, revisiting 0.6 V to take out the amplitude loop's drift
+    order = [0.6, 0.36, 0.48, 0.2, 0.3, 0.6, 0.72, 0.84, 0.9, 1.0, 0.6]
+    settings = [Setting(BAND, vtune, 0, 4e-9) for vtune in order]
+    settings += [Setting(BAND - BAND_SPAN, 0.6, 0, 6e-9), Setting(BAND + BAND_SPAN, 0.6, 0, 6e-9)]
+    _, _, rows = vco_scan(corner, top, "vco_table", settings, loads, state=state, save="few", say=say)
+    drift = revisit_drift(rows[:len(order)])
+    switched = {}
+    for row in rows[:len(order)]:
+        switched.setdefault(row["vtune"], []).append(row["frequency"] - drift(np.mean(row["window"])))
+    table = [float(np.mean(switched[vtune])) for vtune in TABLE_VTUNE]
+    low, high = rows[len(order)]["frequency"], rows[len(order) + 1]["frequency"]
+    inverse_square = (1 / high ** 2 - 1 / low ** 2) / (2 * BAND_SPAN)
+    for row in rows:
+        say(f"band {row['band']:2d}, vtune {row['vtune']:.2f} V, switched: {row['frequency'] / 1e9:.5f} GHz, "
+            f"{row['drift'] / 1e6:+.3f} MHz across its window, {row['amplitude']:.3f} V peak")
+
+    # Constant tail from the switched state
+    constant_state, track = settle(corner, top, "vco_mode", BAND, 0.6, 1, loads, MODE_SETTLE_TIME, state=state,
+                                   say=say)
+    settling = settling_time([when for when, _ in track], [value for _, value in track], start=0.0)
+    settings = [Setting(BAND, vtune, 1, 4e-9) for vtune in (0.6, 0.36, 0.84, 0.6)]
+    _, _, constant_rows = vco_scan(corner, top, "vco_constant", settings, loads, state=constant_state, save="few",
+                                   say=say)
+    drift = revisit_drift(constant_rows)
+    shift = {}
+    for row in constant_rows:
+        corrected = row["frequency"] - drift(np.mean(row["window"]))
+        shift.setdefault(row["vtune"], []).append(corrected - float(np.interp(row["vtune"], TABLE_VTUNE, table)))
+        say(f"band {row['band']:2d}, vtune {row['vtune']:.2f} V, constant: {row['frequency'] / 1e9:.5f} GHz, "
+            f"{row['amplitude']:.3f} V peak")
+    shifts = [float(np.mean(shift[vtune])) for vtune in MODE_VTUNE]
+    constant = [value + float(np.interp(vtune, MODE_VTUNE, shifts)) for vtune, value in zip(TABLE_VTUNE, table)]
+    amplitude = [rows[0]["amplitude"], constant_rows[0]["amplitude"]]
+    say(f"oscillator: band step {(low - high) / (2 * BAND_SPAN) / 1e6:.2f} MHz at 0.6 V, "
+        f"constant tail {shifts[1] / 1e6:+.2f} MHz from switched, amplitude loop settles in {settling * 1e9:.0f} ns")
+    return OscillatorResult(vtune=list(TABLE_VTUNE), switched=table, constant=constant, band_reference=BAND,
+                            band_inverse_square=inverse_square, amplitude=amplitude, settling=settling,
+                            rows=rows + constant_rows, state=state)
+
+
+# The model's parameters at one corner
+
+CAP_SCALE = {"wcs": 1.1, "bcs": 0.9}
+DETECTOR_TRIMS = (0, 15)
+DETECTOR_MID = 8
+TRIM_STEP_ERROR = 5e-12
+
+
+def detector_tables(corner, top, amplitude, vtune=0.6, trims=DETECTOR_TRIMS, say=print):
+    """Detector gain and zero-charge phase over trim, and its clock timing.
+
+    A first run walks the tank through a whole period at mid trim. A second
+    run, with the same reference, steps the tank's phase so that each other
+    trim is sampled just either side of the mid trim's zero.
+    """
+    walk = detector_run(corner, top, "detector", DetectorPlan([(DETECTOR_MID, 1, 12)], vtune=vtune), amplitude,
+                        say=say)
+    zero, slope = zero_crossing(*walk.segments[DETECTOR_MID])
+    _, _, limit = fit_detector(*walk.segments[DETECTOR_MID], walk.amplitude, walk.pulse_width)
+    zeros, slopes = {DETECTOR_MID: zero}, {DETECTOR_MID: slope}
+    if trims:
+        segments = [(trim, 1, 2) for trim in trims]
+        targets = []
+        for _ in trims:
+            targets += [zero, zero - TRIM_STEP_ERROR, zero + TRIM_STEP_ERROR]
+        plan = DetectorPlan(segments, vtune=vtune, instants=walk.instants, targets=targets)
+        stepped = detector_run(corner, top, "detector_trim", plan, amplitude, say=say)
+        for trim in trims:
+            zeros[trim], slopes[trim] = zero_crossing(*stepped.segments[trim])
+    for trim in sorted(zeros):
+        say(f"detector trim {trim:2d}: zero-charge phase {zeros[trim] * 1e12:+.2f} ps, "
+            f"{slopes[trim] * 1e3:.4f} fC/ps")
+    return walk, zeros, slopes, limit
+
+
+def gm_and_offset(zeros, slopes, amplitude, pulse_width):
+    """Gm and held-voltage offset for every trim code, as the model's q = -Gm v tau takes them."""
+    from lorset.model import TRIM_CODES
+
+    omega = 2 * math.pi * TARGET_HZ
+    measured = sorted(zeros)
+    gms = [-slopes[trim] / (pulse_width * amplitude * omega * math.cos(omega * zeros[trim])) for trim in measured]
+    offsets = [-amplitude * math.sin(omega * zeros[trim]) for trim in measured]
+    degree = min(2, len(measured) - 1)
+    fit = np.polyfit(measured, gms, degree)
+    codes = np.arange(TRIM_CODES)
+    gm = np.polyval(fit, codes)
+    if np.any(gm <= 0):
+        raise ValueError("the detector's Gm falls to zero within the trim range")
+    return gm.tolist(), np.interp(codes, measured, offsets).tolist()
+
+
+def model_parameters(corner, say=print):
+    """Characterise every block the model needs at this corner and return its Parameters."""
+    from lorset.model import BOLTZMANN, Parameters
+
+    top = Top.read()
+    loads = tank_load(corner, top, say=say)
+    say(f"tank load {loads[0] * 1e15:.1f} fF and {loads[1]:.0f} ohm a side")
+    oscillator = oscillator_tables(corner, top, loads, say=say)
+    walk, zeros, slopes, limit = detector_tables(corner, top, oscillator.amplitude[0], say=say)
+    gm, offset = gm_and_offset(zeros, slopes, walk.amplitude, walk.pulse_width)
+    helper = helper_run(corner, top, "helper", say=say)
+    divider = divider_run(corner, top, "divider", oscillator.amplitude[0], say=say)
+    static = static_run(corner, top, "static", say=say)
+
+    # Leakage into vtune, every block summed
+    leakage = np.sum([values for values in static.leakage.values()], axis=0)
+    temperature = corner.temperature_c + 273.15
+    nominal = Parameters.nominal()
+    cap_scale = CAP_SCALE.get(os.environ.get("SIGNOFF_CAP", ""), 1.0)
+    r, c1, c2 = static.filter
+    parameters = Parameters(
+        corner=corner.name,
+        source=f"model bench at {corner.name}, transistor schematic",
+        reference_hz=REFERENCE_HZ,
+        ratio=30,
+        target_hz=TARGET_HZ,
+        tuning_vtune_v=oscillator.vtune,
+        tuning_switched_hz=oscillator.switched,
+        tuning_constant_hz=oscillator.constant,
+        band_reference=float(oscillator.band_reference),
+        band_inverse_square=oscillator.band_inverse_square,
+        amplitude_settling_s=oscillator.settling,
+        sampler_amplitude_v=oscillator.amplitude,
+        detector_gm_s=gm,
+        detector_offset_v=offset,
+        detector_limit_v=max(limit, walk.amplitude / 2),
+        pulse_start_s=walk.pulse_start,
+        pulse_width_s=walk.pulse_width,
+        filter_r_ohm=r,
+        filter_c1_f=c1,
+        filter_c2_f=c2,
+        preset_v=static.preset_v,
+        preset_resistance_ohm=static.preset_resistance,
+        leakage_vtune_v=static.vtune,
+        leakage_a=leakage.tolist(),
+        pfd_ref_delay_s=walk.pfd_ref_delay,
+        divider_delay_s=divider.delay,
+        divider_high_periods=divider.high_periods,
+        pfd_reset_s=max(helper.reset, 1e-12),
+        fll_delay_s=helper.pump_delay,
+        fll_up_a=helper.up_current,
+        fll_down_a=helper.down_current,
+        dead_zone_late_s=helper.dead_zone_late,
+        dead_zone_early_s=helper.dead_zone_early,
+        temperature_k=temperature,
+        noise_offset_hz=nominal.noise_offset_hz,
+        vco_switched_dbc=nominal.vco_switched_dbc,
+        vco_constant_dbc=nominal.vco_constant_dbc,
+        reference_dbc=nominal.reference_dbc,
+        buffer_noise_v_rthz=[0.0] * len(nominal.noise_offset_hz),
+        hold_capacitance_f=50e-15 * cap_scale,
+        pump_noise_a2_hz=16 / 3 * BOLTZMANN * temperature * gm[DETECTOR_MID],
+        output_floor_dbc=nominal.output_floor_dbc,
+        notes={
+            "tank_load": {"capacitance_f": loads[0], "resistance_ohm": loads[1]},
+            "leakage_by_block_a": static.leakage,
+            "detector_zero_s": {str(trim): value for trim, value in zeros.items()},
+            "detector_slope_c_per_s": {str(trim): value for trim, value in slopes.items()},
+            "detector_amplitude_v": walk.amplitude,
+            "divider_delay": "modulo one tank period after the tank crossing before div rises",
+            "noise": "oscillator phase noise is the architecture's estimate until the noise bench's estimate is "
+                     "used; the varactor buffer is absent from this oscillator; pump noise is 16/3 kT Gm",
+            "cpu_s": dict(corner.cpu_s),
+        },
+    )
+    return parameters
+
+
+# Loop bench: oscillator at its lock point
+
+BEHAVIOURAL = ROOT / "bench" / "behavioural.sp"
+LOCK_SPAN = 0.06
+
+
+@dataclass
+class LockPoint:
+    """The oscillator fitted near its lock point, and its saved state there."""
+
+    band: int
+    vtune: float
+    polynomial: list
+    amplitude: float
+    state: dict
+    tank_rising: list
+    end: float
+    table: dict
+
+
+def lock_oscillator(corner, top, loads, say=print):
+    """Settle the switched-tail oscillator, find the band and vtune of 6.0 GHz, and fit f(vtune) there.
+
+    The band is the one whose 6.0 GHz lies nearest the 0.6 V preset, as the
+    band search would take it. Its tuning near the lock vtune is fitted as
+    the band-16 curve moved by the bank's steps, corrected by three points
+    measured in that band; the fit is a cubic in vtune about the lock vtune.
+    """
+    from lorset.model import Parameters
+
+    state, _ = settle(corner, top, "vco_settle", BAND, 0.6, 0, loads, SETTLE_TIME, say=say)
+    order = [0.6, 0.36, 0.48, 0.6, 0.72, 0.84, 0.6]
+    settings = [Setting(BAND, vtune, 0, 4e-9) for vtune in order]
+    settings += [Setting(BAND - BAND_SPAN, 0.6, 0, 6e-9), Setting(BAND + BAND_SPAN, 0.6, 0, 6e-9)]
+    _, _, rows = vco_scan(corner, top, "vco_table", settings, loads, state=state, save="few", say=say)
+    drift = revisit_drift(rows[:len(order)])
+    points = {}
+    for row in rows[:len(order)]:
+        points.setdefault(row["vtune"], []).append(row["frequency"] - drift(np.mean(row["window"])))
+    grid = sorted(points)
+    table = [float(np.mean(points[vtune])) for vtune in grid]
+    low, high = rows[len(order)]["frequency"], rows[len(order) + 1]["frequency"]
+    inverse_square = (1 / high ** 2 - 1 / low ** 2) / (2 * BAND_SPAN)
+    for row in rows:
+        say(f"band {row['band']:2d}, vtune {row['vtune']:.2f} V: {row['frequency'] / 1e9:.5f} GHz, "
+            f"{row['amplitude']:.3f} V peak")
+
+    # Band and vtune of 6.0 GHz
+    nominal = Parameters.nominal()
+    fitted = Parameters(**{**nominal.__dict__, "tuning_vtune_v": grid, "tuning_switched_hz": table,
+                           "tuning_constant_hz": table, "band_reference": float(BAND),
+                           "band_inverse_square": inverse_square, "notes": {}})
+    band = int(np.clip(round(fitted.lock_band(0.6)), 0, 31))
+    vtune = _solve(lambda v: fitted.frequency(band, v) - TARGET_HZ, 0.3, 0.9)
+    if vtune is None or not 0.36 <= vtune <= 0.84:
+        raise SimulationError(f"6.0 GHz needs vtune {vtune} V in band {band}, outside 0.36 to 0.84 V")
+    say(f"lock point: band {band}, vtune {vtune:.4f} V")
+
+    # Settle there, then measure either side of the lock vtune
+    duration = SETTLE_TIME if band != BAND else 60e-9
+    lock_state, _ = settle(corner, top, "vco_lock", band, vtune, 0, loads, duration, state=state, say=say)
+    near = [vtune, vtune - LOCK_SPAN, vtune + LOCK_SPAN, vtune]
+    trace, rising, near_rows = vco_scan(corner, top, "vco_near", [Setting(band, v, 0, 4e-9) for v in near], loads,
+                                        state=lock_state, save="all", say=say)
+    drift = revisit_drift(near_rows, centre=vtune)
+    measured = np.array([row["frequency"] - drift(np.mean(row["window"])) for row in near_rows])
+    voltages = np.array(near)
+    mapped = np.array([fitted.frequency(band, v) for v in voltages])
+    correction = np.polyfit(voltages - vtune, measured - mapped, 1)
+    samples = np.linspace(vtune - 0.2, vtune + 0.2, 41)
+    curve = np.array([fitted.frequency(band, v) for v in samples]) + np.polyval(correction, samples - vtune)
+    polynomial = np.polyfit(samples - vtune, curve, 3)[::-1].tolist()
+    for v, value in zip(near, measured):
+        say(f"band {band:2d}, vtune {v:.4f} V: {value / 1e9:.6f} GHz measured, "
+            f"{_polynomial(polynomial, v - vtune) / 1e9:.6f} GHz fitted")
+    return LockPoint(band=band, vtune=vtune, polynomial=polynomial, amplitude=near_rows[-1]["amplitude"],
+                     state={}, tank_rising=rising.tolist(), end=float(trace.t[-1]),
+                     table={"vtune": grid, "frequency": table, "inverse_square": inverse_square,
+                            "trace": trace})
+
+
+def _polynomial(coefficients, x):
+    return sum(value * x ** power for power, value in enumerate(coefficients))
+
+
+def _solve(function, low, high, steps=60):
+    if function(low) * function(high) > 0:
+        return None
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if function(low) * function(middle) <= 0:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+# Loop bench: the settling run
+
+
+def reference_points(start, stop, shift_from=None, shift=0.0, swing=0.8):
+    """Square reference from 50 ohm of the settling and transistor runs, in the time of a run that starts at start.
+
+    Edges sit where the settling run's reference puts them (first rising
+    edge at FIRST_RISE, the level at rest before it), so a run started from
+    the settling run's state at time start continues the same reference.
+    From cycle shift_from on, every edge is later by shift.
+    """
+    high, low = swing / 2, -swing / 2
+    points = []
+    cycle = 0
+    level = 0.0
+    while True:
+        delay = shift if shift_from is not None and cycle >= shift_from else 0.0
+        rise = FIRST_RISE + cycle * PERIOD + delay
+        fall = rise + PERIOD / 2
+        if rise > stop + PERIOD:
+            break
+        for edge, before, after in ((rise, low if cycle else 0.0, high), (fall, high, low)):
+            if edge + EDGE <= start:
+                level = after
+                continue
+            points += [(edge - start, before), (edge + EDGE - start, after)]
+        cycle += 1
+    if not points or points[0][0] > 0:
+        points.insert(0, (0.0, level))
+    return points
+
+
+@dataclass
+class SettlingPlan:
+    band: int
+    trim: int
+    vtune: float
+    integrator: float
+    phase: float
+    divider_count: int
+    divider_delay: float
+    polynomial: list
+    amplitude: float
+    buffer: list
+    cycles: int
+    preset: float = 0.6
+    handover: int = 3
+    preset_cycles: int = 1
+    instants: list = field(default_factory=list)
+
+
+def settling_deck(corner, top, title, plan, start=0.0, stop=None, state=None):
+    """Transistor reference buffer, detector, filter, PFD, helper pump and bias around the fitted oscillator."""
+    instants = plan.instants
+    stop = instants[plan.handover + plan.cycles] + 1.5e-9 if stop is None else stop
+    release = instants[plan.preset_cycles] - 0.2e-9
+    handover = instants[plan.handover] - 0.2e-9
+    vdd = corner.vdd
+    k0, k1, k2, k3 = plan.polynomial
+    lines = header(corner, title) + [f".include {BEHAVIOURAL}"] + supplies(corner) + top.part(
+        "xbias", "xref", "xsspd", "xfilter", "xpfd", "xfll") + bias_loads("ibias_sspd", "ibias_fll") + [
+        f"xosc tank_p tank_n vtune phase vdd vss vco_fitted f0={TARGET_HZ:.9g} v0={plan.vtune:.6f} "
+        f"k0={k0 - TARGET_HZ:.6g} k1={k1:.6g} k2={k2:.6g} k3={k3:.6g} amp={plan.amplitude:.6g} rs=25 "
+        f"i0={plan.buffer[0]:.6g} i1={plan.buffer[1]:.6g} i2={plan.buffer[2]:.6g}",
+        f"xdivider phase div vdd vss divider_fitted f0={TARGET_HZ:.9g} delay={plan.divider_delay:.6g} "
+        f"count={plan.divider_count} high=12",
+        "cdiv_logic div 0 3f",
+        "cpfd_ref_halver pfd_ref 0 3f",
+        "cflag fll_flag 0 5f",
+        f"vsource source 0 {pwl(reference_points(start, stop))}",
+        "rsource source ref 50",
+        *code_sources("trim", 4, [], vdd, start=plan.trim),
+        f"vtail_mode tail_mode 0 0",
+        f"vpreset_en preset_en 0 {pwl(steps([(release - start, 0.0)], vdd if start < release else 0.0))}",
+        f"vfll_en fll_en 0 {pwl(steps([(release - start, vdd)], vdd if start >= release else 0.0))}",
+        f"vss_en ss_en 0 {pwl(steps([(handover - start, vdd)], vdd if start >= handover else 0.0))}",
+        f"vdz_en dz_en 0 {pwl(steps([(handover - start, vdd)], vdd if start >= handover else 0.0))}",
+        f"vfll_clear fll_clear 0 {pwl(steps([(handover - start, 0.0)], 0.0 if start >= handover else vdd))}",
+    ]
+    if state is None:
+        lines.append(f".ic v(phase)={plan.phase:.9g} v(xfilter.nz)={plan.integrator:.6f} "
+                     f"v(vtune)={plan.preset:.6f} v(up)=0 v(dn)=0 v(fll_flag)=0")
+    else:
+        lines += state_lines(state, skip=("div", "tank_p", "tank_n", "ref", "source"))
+    lines += control("", f".tran {TANK_STEP * 1e12:.3f}p {(stop - start) * 1e9:.4f}n 0 {TANK_STEP * 1e12:.3f}p",
+                     ["set filetype=binary", f"write {title}.raw"])
+    return lines, stop
+
+
+@dataclass
+class SettlingResult:
+    instants: list
+    errors: list
+    vtune: list
+    state: dict
+    snapshot: float
+    phase: float
+
+
+def settling_run(corner, top, title, plan, start=0.0, state=None, stop=None, say=print):
+    lines, stop = settling_deck(corner, top, title, plan, start, stop, state)
+    corner.simulate(title, lines, say)
+    trace = Trace(corner.folder / f"{title}.raw")
+    times = trace.t + start
+    differential = trace("v(tank_p)") - trace("v(tank_n)")
+    rising = waveform.crossings(times, differential, 0.0, "rising")
+    instants = waveform.crossings(times, trace("v(sample)"), corner.vdd / 2, "falling")
+    instants = instants[(instants > max(start, FIRST_RISE + PERIOD / 4)) & (instants < times[-1] - 0.2e-9)]
+    errors = timing.time_errors(instants, rising)
+    vtune = [float(np.interp(instant, times, trace("v(vtune)"))) for instant in instants]
+
+    # Save the state 1 ns before the last sampling edge, where every pump is quiet
+    snapshot = instants[-1] - 1e-9
+    saved = trace.at(snapshot - start)
+    return SettlingResult(instants=instants.tolist(), errors=errors.tolist(), vtune=vtune, state=saved,
+                          snapshot=float(snapshot), phase=float(saved["v(phase)"]))

@@ -201,10 +201,11 @@ class Parameters:
         for name in not_negative:
             if getattr(self, name) < 0:
                 raise ValueError(f"parameter {name} must not be negative, not {getattr(self, name)}")
-        for name in ("tuning_switched_hz", "tuning_constant_hz", "sampler_amplitude_v", "detector_gm_s",
-                     "buffer_noise_v_rthz"):
+        for name in ("tuning_switched_hz", "tuning_constant_hz", "sampler_amplitude_v", "detector_gm_s"):
             if min(getattr(self, name)) <= 0:
                 raise ValueError(f"parameter {name} must hold positive values")
+        if min(self.buffer_noise_v_rthz) < 0:
+            raise ValueError("parameter buffer_noise_v_rthz must not be negative")
         period = 1 / self.reference_hz
         if self.pulse_start_s + self.pulse_width_s >= period:
             raise ValueError("the detector pulse must end inside its reference period")
@@ -446,6 +447,7 @@ class Plant:
         self.parameters = parameters
         self.frequency_offset_hz = 0.0
         self.reference_delay_s = 0.0
+        self._applied_delay = 0.0
         self._filter = _Filter(parameters)
         self._state = [parameters.preset_v, parameters.preset_v]
         self._t = 0.0
@@ -487,6 +489,25 @@ class Plant:
         self._state = [value, value]
 
     @property
+    def integrator_v(self):
+        """Voltage on C1, behind the filter's resistor."""
+        return self._state[1]
+
+    @integrator_v.setter
+    def integrator_v(self, value):
+        self._state[1] = _number(value, "integrator_v")
+
+    def align_divider(self):
+        """Put the divider's count where its next rising edge falls nearest the next pfd_ref edge."""
+        p = self.parameters
+        frequency = self.frequency_hz
+        edge = self._t + p.pfd_ref_delay_s - p.divider_delay_s
+        crossing = round(self._phase + (edge - self._t) * frequency)
+        while crossing <= self._phase:
+            crossing += p.ratio
+        self._div_targets = [(crossing, True)]
+
+    @property
     def frequency_hz(self):
         return self._frequency(self._state[0], self._blend)
 
@@ -510,6 +531,16 @@ class Plant:
     def step(self, controls):
         controls.check()
         p = self.parameters
+
+        # A later reference moves this sampling instant, and every one after it
+        self._edges = []
+        shift = self.reference_delay_s - self._applied_delay
+        if shift < 0:
+            raise ValueError("reference_delay_s can only grow")
+        if shift > 0:
+            self._run_until(self._t + shift)
+            self._applied_delay = self.reference_delay_s
+
         self._controls = controls
         self._tail_mode = int(controls.tail_mode)
         if controls.fll_clear:
@@ -525,10 +556,19 @@ class Plant:
             charge = p.charge(error, int(controls.trim), amplitude=amplitude)
             self._schedule(start + p.pulse_start_s, "pulse", charge / p.pulse_width_s)
             self._schedule(start + p.pulse_start_s + p.pulse_width_s, "pulse", 0.0)
-        self._schedule(start + p.pfd_ref_delay_s + self.reference_delay_s, "pfd_ref", None)
+        self._schedule(start + p.pfd_ref_delay_s, "pfd_ref", None)
 
         # Walk the period from event to event
-        self._edges = []
+        self._run_until(end)
+        self._t = end
+        self._k += 1
+
+        rising = tuple(t - start for t, edge in self._edges if edge)
+        falling = tuple(t - start for t, edge in self._edges if not edge)
+        return Cycle(div_rising=rising, div_falling=falling, fll_flag=self._flag, **cycle)
+
+    def _run_until(self, end):
+        p = self.parameters
         while self._t < end:
             until = min(end, self._t + self.MAX_PIECE)
             if self._events:
@@ -549,11 +589,6 @@ class Plant:
                 when, _, kind, value = heapq.heappop(self._events)
                 self._handle(when, kind, value)
         self._t = end
-        self._k += 1
-
-        rising = tuple(t - start for t, edge in self._edges if edge)
-        falling = tuple(t - start for t, edge in self._edges if not edge)
-        return Cycle(div_rising=rising, div_falling=falling, fll_flag=self._flag, **cycle)
 
     def _frequency(self, vtune, blend):
         p = self.parameters
@@ -781,3 +816,119 @@ def relative_gain(parameters, trim, mode=0, vtune=0.6, nominal=None):
     here = -parameters.detector_gain(trim, mode) * parameters.kvco(vtune, mode) * parameters.filter_r_ohm
     there = -nominal.detector_gain(8, 0) * nominal.kvco(0.6, 0) * nominal.filter_r_ohm
     return here / there
+
+
+# Trim over the lock window
+
+LOCK_VTUNE = tuple(round(0.36 + 0.04 * step, 2) for step in range(13))
+BANDWIDTH_WINDOW = (2e6, 6e6)
+GAIN_WINDOW = (0.6, 1.65)
+
+
+def vtune_for_offset(parameters, offset, mode=0, low=0.1, high=1.1):
+    """The lock vtune at which the band search sees a count offset, or None outside low to high."""
+    def miss(vtune):
+        return parameters.count_offset(vtune, mode) - offset
+
+    if miss(low) * miss(high) > 0:
+        return None
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if miss(low) * miss(middle) <= 0:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+def propose_trim(parameters, offsets=range(-8, 9), low=0.36, high=0.84, points=25):
+    """Reset trims of both modes, and one table of trim steps by count offset, centred in the loop's windows.
+
+    Each setting is scored by the larger of its bandwidth's and its gain's
+    log distance from the middle of its window (2 to 6 MHz, 0.6 to 1.65 of
+    nominal), as a share of the window's half width, so a score under 1
+    meets both. The band search can report an offset for any lock vtune
+    whose exact offset lies within one count of it, so each entry takes the
+    step whose worst score over those vtunes, in both modes, is least.
+    Returns (steps, reset_switched, reset_constant).
+    """
+    vtunes = np.linspace(low, high, points)
+    exact = {mode: np.array([parameters.count_offset(vtune, mode) for vtune in vtunes]) for mode in (0, 1)}
+    half_bandwidth = math.log(BANDWIDTH_WINDOW[1] / BANDWIDTH_WINDOW[0]) / 2
+    half_gain = math.log(GAIN_WINDOW[1] / GAIN_WINDOW[0]) / 2
+    middle_bandwidth = math.sqrt(BANDWIDTH_WINDOW[0] * BANDWIDTH_WINDOW[1])
+    middle_gain = math.sqrt(GAIN_WINDOW[0] * GAIN_WINDOW[1])
+    miss = {}
+    for mode in (0, 1):
+        for trim in range(TRIM_CODES):
+            for index, vtune in enumerate(vtunes):
+                try:
+                    bandwidth, _ = bandwidth_and_peaking(parameters, trim, mode, vtune, points=800)
+                except ValueError:
+                    miss[mode, trim, index] = math.inf
+                    continue
+                gain = relative_gain(parameters, trim, mode, vtune)
+                miss[mode, trim, index] = max(abs(math.log(bandwidth / middle_bandwidth)) / half_bandwidth,
+                                              abs(math.log(gain / middle_gain)) / half_gain)
+
+    def worst(mode, trim, offset):
+        near = np.flatnonzero(np.abs(exact[mode] - offset) < 1)
+        return max((miss[mode, trim, index] for index in near), default=None)
+
+    resets = {}
+    for mode in (0, 1):
+        scores = [(worst(mode, trim, 0), trim) for trim in range(TRIM_CODES)]
+        scores = [score for score in scores if score[0] is not None]
+        if not scores:
+            raise ValueError("no lock vtune between the bounds gives a count offset of 0")
+        resets[mode] = min(scores)[1]
+    steps = {}
+    for offset in offsets:
+        scores = []
+        for step in range(-TRIM_CODES + 1, TRIM_CODES):
+            values = [worst(mode, min(max(resets[mode] + step, 0), TRIM_CODES - 1), offset) for mode in (0, 1)]
+            values = [value for value in values if value is not None]
+            if values:
+                scores.append((max(values), abs(step), step))
+        steps[offset] = min(scores)[2] if scores else 0
+    return steps, resets[0], resets[1]
+
+
+def trimmed_loop(parameters, table, resets, vtunes=LOCK_VTUNE, modes=(0, 1)):
+    """Bandwidth, peaking and gain after trim at each lock vtune in each mode.
+
+    The band search's count may fall on either whole number either side of
+    the exact offset, so both are taken. Returns rows of (mode, vtune,
+    offset, trim, bandwidth, peaking, relative gain).
+    """
+    rows = []
+    for mode in modes:
+        for vtune in vtunes:
+            exact = parameters.count_offset(vtune, mode)
+            for offset in sorted({math.floor(exact), math.ceil(exact)}):
+                trim = table.trim(resets[mode], offset)
+                bandwidth, peaking = bandwidth_and_peaking(parameters, trim, mode, vtune)
+                gain = relative_gain(parameters, trim, mode, vtune)
+                rows.append((mode, vtune, offset, trim, bandwidth, peaking, gain))
+    return rows
+
+
+_RESET = re.compile(r"\b(trim_switched|trim_constant)\s*<=\s*4'd(\d+)\s*;")
+
+
+def read_reset_trims(path):
+    """Reset values of the switched and constant trim registers in the logic's register block."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such register file")
+    found = {}
+    for name, value in _RESET.findall(path.read_text()):
+        if name in found and found[name] != int(value):
+            raise ValueError(f"{path}: {name} is reset to {found[name]} and to {value}")
+        found[name] = int(value)
+    for name in ("trim_switched", "trim_constant"):
+        if name not in found:
+            raise ValueError(f"{path}: no reset value for {name}")
+        if not 0 <= found[name] < TRIM_CODES:
+            raise ValueError(f"{path}: {name} resets to {found[name]}, outside 0 to 15")
+    return found["trim_switched"], found["trim_constant"]

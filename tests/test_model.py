@@ -210,3 +210,31 @@ def test_bad_controls_are_refused():
         plant.step(Controls(trim=-1))
     with pytest.raises(ValueError, match="tail mode must be 0"):
         Plant(Parameters.nominal(), tail_mode=2)
+
+
+def test_reference_step_is_corrected():
+    print("20 ps later reference in lock")
+    plant, controls, lock_vtune = locked_plant(0.0)
+    before = [plant.step(controls) for _ in range(3)]
+    plant.reference_delay_s = 20e-12
+    after = [plant.step(controls) for _ in range(10)]
+    assert after[0].time_error_s - before[-1].time_error_s == pytest.approx(20e-12, abs=0.3e-12)
+    assert after[3].vtune_v < lock_vtune
+    assert abs(after[-1].time_error_s) < abs(after[0].time_error_s)
+    plant.reference_delay_s = 10e-12
+    with pytest.raises(ValueError, match="can only grow"):
+        plant.step(controls)
+
+
+def test_divider_aligns_with_pfd_ref():
+    print("divider aligned to pfd_ref")
+    parameters = Parameters.nominal()
+    plant = Plant(parameters, seed=5)
+    controls = Controls(band=15, trim=8)
+    plant.step(controls)
+    plant.align_divider()
+    rising = [edge for _ in range(3) for edge in plant.step(controls).div_rising]
+    assert len(rising) == 3
+    assert rising[-1] == pytest.approx(parameters.pfd_ref_delay_s, abs=0.5 / 6e9)
+    plant.integrator_v = 0.55
+    assert plant.integrator_v == 0.55 and plant.vtune_v != 0.55

@@ -1,0 +1,158 @@
+"""Characterisation reader and fit tests."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lorset.characterise import (SimulationError, Top, Trace, _threshold, fit_detector, fit_filter, frequency_in,
+                                 read_raw, revisit_drift, settling_time, state_lines, zero_crossing)
+
+CASES = Path(__file__).parent / "cases"
+F0 = 6.0e9
+
+
+def write_raw(path, names, rows, binary=True):
+    head = ["Title: test", "Date: today", "Plotname: Transient Analysis", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    head += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    if binary:
+        body = np.asarray(rows, dtype="<f8").tobytes()
+        path.write_bytes(("\n".join(head) + "\nBinary:\n").encode() + body)
+    else:
+        lines = []
+        for index, row in enumerate(rows):
+            lines.append(f" {index}\t{row[0]:.15e}")
+            lines += [f"\t{value:.15e}" for value in row[1:]]
+        path.write_text("\n".join(head) + "\nValues:\n" + "\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_raw_file_is_read(tmp_path, binary):
+    print(f"raw file, binary {binary}")
+    path = tmp_path / "run.raw"
+    rows = [[0.0, 1.0, -2.0], [1e-9, 1.5, -2.5], [2e-9, 2.0, -3.0]]
+    write_raw(path, ["time", "v(a)", "v(xb.c)"], rows, binary)
+    names, values = read_raw(path)
+    assert names == ["time", "v(a)", "v(xb.c)"]
+    assert values[1].tolist() == [1e-9, 1.5, -2.5]
+    trace = Trace(path)
+    assert trace.at(1.5e-9)["v(xb.c)"] == pytest.approx(-2.75)
+    assert trace("V(A)")[-1] == 2.0
+
+
+def test_raw_file_errors(tmp_path):
+    print("missing, cut and garbled raw files")
+    with pytest.raises(ValueError, match="no such raw file"):
+        read_raw(tmp_path / "absent.raw")
+    path = tmp_path / "cut.raw"
+    write_raw(path, ["time", "v(a)"], [[0.0, 1.0], [1e-9, 2.0]])
+    path.write_bytes(path.read_bytes()[:-8])
+    with pytest.raises(ValueError, match="values for 2 points"):
+        read_raw(path)
+    path.write_text("Title: nothing\n")
+    with pytest.raises(ValueError, match="not an ngspice raw file"):
+        read_raw(path)
+    write_raw(path, ["time", "v(a)"], [[0.0, 1.0], [1e-9, 2.0]])
+    with pytest.raises(ValueError, match="outside the record"):
+        Trace(path).at(2e-9)
+    with pytest.raises(ValueError, match="no vector v\\(b\\)"):
+        Trace(path)("v(b)")
+
+
+def test_detector_fit_recovers_gain_and_offset():
+    print("detector charge of a known pair")
+    amplitude, width, gm, offset, limit = 0.7, 2e-9, 3e-6, 0.02, 0.4
+    errors = np.linspace(-80e-12, 80e-12, 13)
+    held = amplitude * np.sin(2 * math.pi * F0 * errors)
+    charges = -gm * width * limit * np.tanh((held + offset) / limit)
+    found = fit_detector(errors, charges, amplitude, width)
+    assert found == pytest.approx((gm, offset, limit), rel=1e-3, abs=1e-6)
+    with pytest.raises(ValueError, match="sign is wrong"):
+        fit_detector(errors, -charges, amplitude, width)
+    with pytest.raises(ValueError, match="at least 3 cycles"):
+        fit_detector(errors[:2], charges[:2], amplitude, width)
+
+
+def test_zero_crossing_takes_the_falling_zero():
+    print("zero between bracketing cycles")
+    errors = np.array([10e-12, -10e-12, 0.0, 20e-12])
+    charges = -0.2e-3 * (errors - 4e-12)
+    zero, slope = zero_crossing(errors, charges)
+    assert zero == pytest.approx(4e-12)
+    assert slope == pytest.approx(-0.2e-3)
+    with pytest.raises(ValueError, match="never falls through zero"):
+        zero_crossing(errors, -charges)
+
+
+def test_filter_fit_recovers_r_and_c():
+    print("series R and C1 with a shunt C2")
+    r, c1, c2 = 20e3, 27e-12, 0.8e-12
+    frequencies = np.array([1e5, 1e6, 1e7, 1e8])
+    omega = 2 * math.pi * frequencies
+    admittance = 1j * omega * c2 + 1j * omega * c1 / (1 + 1j * omega * r * c1)
+    assert fit_filter(frequencies, admittance) == pytest.approx((r, c1, c2), rel=1e-4)
+    with pytest.raises(ValueError, match="does not fit"):
+        fit_filter(frequencies, 1 / (1j * omega * 1e-6))
+    with pytest.raises(ValueError, match="three or more"):
+        fit_filter(frequencies[:2], admittance[:2])
+
+
+def test_frequency_and_settling():
+    print("frequency from crossings, settling time of an exponential")
+    rising = np.arange(0, 200) / 6.01e9
+    assert frequency_in(rising, 1e-9, 20e-9) == pytest.approx(6.01e9)
+    with pytest.raises(ValueError, match="crossings between"):
+        frequency_in(rising, 40e-9, 41e-9)
+    times = np.arange(0, 300e-9, 1e-9)
+    values = 6e9 - 80e6 * np.exp(-times / 45e-9)
+    assert settling_time(times, values) == pytest.approx(45e-9, rel=0.03)
+    assert settling_time(times + 10e-9, values, start=10e-9) == pytest.approx(45e-9, rel=0.03)
+    with pytest.raises(ValueError, match="do not move"):
+        settling_time(times, np.full(times.size, 6e9))
+    with pytest.raises(ValueError, match="do not settle within 10%"):
+        settling_time(times, 6e9 + 1e15 * times)
+
+
+def test_revisit_drift_interpolates_the_centre():
+    print("drift through revisits of 0.6 V")
+    rows = [{"vtune": 0.6, "window": (0.0, 2e-9), "frequency": 6.000e9},
+            {"vtune": 0.36, "window": (4e-9, 6e-9), "frequency": 5.97e9},
+            {"vtune": 0.6, "window": (8e-9, 10e-9), "frequency": 6.002e9}]
+    drift = revisit_drift(rows)
+    assert drift(5e-9) == pytest.approx(1e6)
+    assert drift(1e-9) == pytest.approx(0.0)
+
+
+def test_dead_zone_threshold_both_orders():
+    print("dead zone between quiet and pumped skews")
+    assert _threshold([(0.40e-9, False), (0.44e-9, True), (0.36e-9, False)]) == pytest.approx(0.42e-9)
+    assert _threshold([(0.44e-9, True), (0.40e-9, False)]) == pytest.approx(0.42e-9)
+    with pytest.raises(SimulationError, match="pumps at a smaller skew"):
+        _threshold([(0.40e-9, True), (0.44e-9, False)])
+    with pytest.raises(SimulationError, match="pumped 2 of 2"):
+        _threshold([(0.40e-9, True), (0.44e-9, True)])
+
+
+def test_top_level_parts():
+    print("instances of a top level")
+    top = Top.read(CASES / "lorset_top.sp")
+    assert top.ports == ["ref", "tank_p", "tank_n", "vtune_out", "vdd", "vss"]
+    assert top.part("xfilter") == ["xfilter vtune preset_en vpreset vdd vss loop_filter"]
+    assert top.part("xosc", rename={"vtune": "vt"}, suffix="_copy") == [
+        "xosc_copy tank_p tank_n vt ibias vdd vss osc w=2u"]
+    assert top.whole_name("tank_p") == "tank_p"
+    assert top.whole_name("xosc.vctl") == "xip.xosc.vctl"
+    with pytest.raises(ValueError, match="no instance xpump"):
+        top.part("xpump")
+    with pytest.raises(ValueError, match="no single .subckt lorset"):
+        Top.read(CASES / "trim_table_good.svh")
+
+
+def test_state_lines_skip_internal_nodes():
+    print("initial conditions from a saved state")
+    state = {"time": 1e-9, "v(tank_p)": 1.4, "v(xvco.vctl)": 0.86, "v(n.xvco.xm1.nsg13#gp)": 0.7,
+             "i(l.xcoil.lp)": 0.02, "v(xcoil.np)": 1.16, "v(vtune)": 0.6}
+    lines = state_lines(state, rename=lambda node: "xip." + node, skip=("vtune",))
+    assert lines == [".ic v(xip.tank_p)=1.4 v(xip.xvco.vctl)=0.86"]
