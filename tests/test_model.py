@@ -8,8 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lorset.model import (Controls, Parameters, Plant, bandwidth_and_peaking, closed_loop, read_trim_table,
-                          relative_gain)
+from lorset.model import (Controls, Parameters, Plant, TrimTable, bandwidth_and_peaking, closed_loop,
+                          propose_trim, read_reset_trims, read_trim_table, relative_gain, trimmed_loop,
+                          vtune_for_offset)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -238,3 +239,49 @@ def test_divider_aligns_with_pfd_ref():
     assert rising[-1] == pytest.approx(parameters.pfd_ref_delay_s, abs=0.5 / 6e9)
     plant.integrator_v = 0.55
     assert plant.integrator_v == 0.55 and plant.vtune_v != 0.55
+
+
+def test_reset_trims_are_read(tmp_path):
+    print("reset trims from the register block")
+    assert read_reset_trims(CASES / "registers_reset.sv") == (9, 11)
+    with pytest.raises(ValueError, match="no such register file"):
+        read_reset_trims(tmp_path / "absent.sv")
+    broken = tmp_path / "broken.sv"
+    broken.write_text("trim_switched <= 4'd9;\n")
+    with pytest.raises(ValueError, match="no reset value for trim_constant"):
+        read_reset_trims(broken)
+    broken.write_text("trim_switched <= 4'd9;\ntrim_switched <= 4'd7;\ntrim_constant <= 4'd1;\n")
+    with pytest.raises(ValueError, match="reset to 9 and to 7"):
+        read_reset_trims(broken)
+
+
+def steep_varactor():
+    """Nominal loop with Kvco rising from 50 to 200 MHz/V over the lock window."""
+    parameters = Parameters.nominal()
+    vtune = parameters.tuning_vtune_v
+    tuning = [6.0e9 + 125e6 * (v - 0.6) + 156.25e6 * (v - 0.6) ** 2 for v in vtune]
+    return dataclasses.replace(parameters, tuning_switched_hz=tuning, tuning_constant_hz=list(tuning))
+
+
+def test_trim_follows_tuning_gain():
+    print("trim table for a varactor whose gain rises with vtune")
+    parameters = steep_varactor()
+    steps, reset_switched, reset_constant = propose_trim(parameters)
+    assert reset_switched == reset_constant
+    low_vtune = vtune_for_offset(parameters, 1)
+    high_vtune = vtune_for_offset(parameters, -3)
+    assert parameters.kvco(low_vtune) < parameters.kvco(high_vtune)
+    assert steps[1] > 0 > steps[-3]
+    rows = trimmed_loop(parameters, TrimTable(steps, 0), {0: reset_switched, 1: reset_constant})
+    assert all(2e6 < row[4] < 6e6 and row[5] < 1.5 and 0.6 < row[6] < 1.65 for row in rows)
+    flat = trimmed_loop(parameters, TrimTable({}, 0), {0: 8, 1: 8})
+    assert max(row[6] for row in flat) / min(row[6] for row in flat) > 2
+
+
+def test_offset_and_vtune_agree():
+    print("count offset and lock vtune both ways")
+    parameters = Parameters.nominal()
+    for offset in (-3, 0, 2):
+        vtune = vtune_for_offset(parameters, offset)
+        assert parameters.count_offset(vtune) == pytest.approx(offset, abs=1e-6)
+    assert vtune_for_offset(parameters, 40) is None
