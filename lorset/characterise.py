@@ -457,19 +457,19 @@ class Setting:
     measure: float = 2e-9
 
 
-def tank_load(corner, top, say=print):
+def tank_load(corner, top, blocks=("xsspd", "xpre", "xcml"), title="tank_load", say=print):
     """Capacitance and resistance per side that the reading blocks put on the tank at 6.0 GHz.
 
     The samplers are held in track; the dummy samplers give the tank the
     same load while they hold.
     """
-    lines = header(corner, "tank load") + supplies(corner) + top.part(
-        "xbias", "xsspd", "xpre", "xcml") + bias_loads("ibias_sspd", "ibias_cml") + [
+    used = [{"xsspd": "ibias_sspd", "xcml": "ibias_cml"}.get(block) for block in blocks]
+    lines = header(corner, title) + supplies(corner) + top.part("xbias", *blocks) + bias_loads(*used) + [
         f"vtp tank_p 0 dc {corner.vdd} ac 0.5",
         f"vtn tank_n 0 dc {corner.vdd} ac 0.5 180",
         "vtune vtune 0 0.6",
-        "cclk clk_p clk_n 150f",
-        "cdiv2 div2 0 5f",
+        *(["cclk clk_p clk_n 150f"] if "xcml" in blocks else []),
+        *(["cdiv2 div2 0 5f"] if "xpre" in blocks else []),
         f"vsample sample 0 {corner.vdd}",
         "vpulse pulse 0 0",
         *[f"v{name} {name} 0 {value}" for name, value in (
@@ -478,14 +478,14 @@ def tank_load(corner, top, say=print):
         "let yp = -i(vtp)/0.5",
         "print real(yp) imag(yp)",
     ])
-    log = corner.simulate("tank_load", lines, say)
+    log = corner.simulate(title, lines, say)
     real = re.search(r"real\(yp\)\s*=\s*([-+0-9.eE]+)", log)
     imaginary = re.search(r"imag\(yp\)\s*=\s*([-+0-9.eE]+)", log)
     if not (real and imaginary):
-        raise SimulationError("tank_load printed no admittance")
+        raise SimulationError(f"{title} printed no admittance")
     conductance, susceptance = float(real.group(1)), float(imaginary.group(1))
     if conductance <= 0 or susceptance <= 0:
-        raise SimulationError(f"tank_load: the blocks load the tank with {conductance:.3e} + j{susceptance:.3e} S")
+        raise SimulationError(f"{title}: the blocks load the tank with {conductance:.3e} + j{susceptance:.3e} S")
     return susceptance / (2 * math.pi * TARGET_HZ), 1 / conductance
 
 
@@ -813,6 +813,7 @@ class DividerResult:
     counts: list
     rising: list
     tank_rising: list
+    trace: object = None
 
 
 def divider_run(corner, top, title, amplitude, frequency=TARGET_HZ, periods=4, blocks=("xpre", "xdiv"),
@@ -848,7 +849,7 @@ def divider_run(corner, top, title, amplitude, frequency=TARGET_HZ, periods=4, b
     highs = [round((falling[falling > edge][0] - edge) * frequency) for edge in rising[1:-1]]
     say(f"{title}: div {float(np.mean(delays)) * 1e12:.1f} ps after a tank crossing, high {highs[0]} periods")
     return DividerResult(delay=float(np.mean(delays)), high_periods=int(highs[0]), counts=counts.tolist(),
-                         rising=rising.tolist(), tank_rising=tank.tolist())
+                         rising=rising.tolist(), tank_rising=tank.tolist(), trace=trace)
 
 
 # Leakage, preset switch and filter
@@ -1347,6 +1348,8 @@ class SettlingResult:
     state: dict
     snapshot: float
     phase: float
+    next_div: float
+    trace: object
 
 
 def settling_run(corner, top, title, plan, start=0.0, state=None, stop=None, say=print):
@@ -1364,5 +1367,250 @@ def settling_run(corner, top, title, plan, start=0.0, state=None, stop=None, say
     # Save the state 1 ns before the last sampling edge, where every pump is quiet
     snapshot = instants[-1] - 1e-9
     saved = trace.at(snapshot - start)
+    div = waveform.crossings(times, trace("v(div)"), corner.vdd / 2, "rising")
+    following = div[div > snapshot]
+    if not following.size:
+        raise SimulationError(f"{title}: div does not rise after the saved state")
     return SettlingResult(instants=instants.tolist(), errors=errors.tolist(), vtune=vtune, state=saved,
-                          snapshot=float(snapshot), phase=float(saved["v(phase)"]))
+                          snapshot=float(snapshot), phase=float(saved["v(phase)"]),
+                          next_div=float(following[0] - snapshot), trace=trace)
+
+
+def settling_parameters(lock, static, detector_walk, zero, slope, trim, divider_delay):
+    """Model parameters of the settling run's own loop: fitted oscillator, measured detector, filter and leakage."""
+    from lorset.model import TRIM_CODES, Parameters
+
+    nominal = Parameters.nominal()
+    grid = [round(lock.vtune + step, 4) for step in np.linspace(-0.3, 0.3, 13)]
+    tuning = [_polynomial(lock.polynomial, v - lock.vtune) for v in grid]
+    omega = 2 * math.pi * TARGET_HZ
+    amplitude = detector_walk.amplitude
+    gm = -slope / (detector_walk.pulse_width * amplitude * omega * math.cos(omega * zero))
+    offset = -amplitude * math.sin(omega * zero)
+    r, c1, c2 = static.filter
+    leakage = np.sum([values for values in static.leakage.values()], axis=0)
+    fields = dict(nominal.__dict__)
+    fields.update(
+        corner="loop bench", source="loop bench characterisation", tuning_vtune_v=grid, tuning_switched_hz=tuning,
+        tuning_constant_hz=tuning, band_reference=float(lock.band),
+        band_inverse_square=lock.table["inverse_square"], sampler_amplitude_v=[amplitude, amplitude],
+        detector_gm_s=[gm] * TRIM_CODES, detector_offset_v=[offset] * TRIM_CODES,
+        pulse_start_s=detector_walk.pulse_start, pulse_width_s=detector_walk.pulse_width, filter_r_ohm=r,
+        filter_c1_f=c1, filter_c2_f=c2, preset_v=static.preset_v, preset_resistance_ohm=static.preset_resistance,
+        leakage_vtune_v=static.vtune, leakage_a=leakage.tolist(), pfd_ref_delay_s=detector_walk.pfd_ref_delay,
+        divider_delay_s=divider_delay, notes={"trim": trim})
+    return Parameters(**fields)
+
+
+def predicted_instants(walk_instants, count):
+    """Sampling instants of a run with the detector run's reference, extended at the reference period."""
+    instants = list(walk_instants)
+    while len(instants) < count:
+        instants.append(instants[-1] + PERIOD)
+    return instants[:count]
+
+
+def model_settling(parameters, plan, error, integrator, cycles):
+    """The model through the settling run's sequence, with the run's time as its own.
+
+    Returns the time errors at the sampling instants, the tank phase at time
+    0 (in periods) and the divider count that the run's behavioural divider
+    must start from to match it.
+    """
+    from lorset.model import Controls, Plant
+
+    plant = Plant(parameters, 0, seed=0, band=plan.band)
+    plant.vtune_v = parameters.preset_v
+    plant.integrator_v = integrator
+    held = plant.frequency_hz
+    advance = held * plan.instants[0]
+    start = error * TARGET_HZ - (advance - math.floor(advance))
+    start -= round(start)
+    plant.time_error_s = start / TARGET_HZ
+    plant.align_divider(plan.instants[0] + parameters.pfd_ref_delay_s)
+    phase = plant.tank_phase
+    count = plant.divider_crossing - math.floor(phase)
+
+    errors, delay = [], 0.0
+    for k in range(cycles):
+        delay = max(delay, plan.instants[k] - k * PERIOD)
+        plant.reference_delay_s = delay
+        setting = k < plan.preset_cycles
+        handed = k >= plan.handover
+        controls = Controls(band=plan.band, trim=plan.trim, preset_en=setting, fll_en=not setting, dz_en=handed,
+                            ss_en=handed, fll_clear=not handed)
+        errors.append(plant.step(controls).time_error_s)
+    return errors, phase - math.floor(phase), count
+
+
+def settled_at(errors, limit=0.05e-12, run=5):
+    """Index of the first error after which `run` successive changes stay under limit, or None."""
+    changes = np.abs(np.diff(errors))
+    for index in range(changes.size - run + 1):
+        if np.all(changes[index:index + run] < limit):
+            return index + run
+    return None
+
+
+def plan_settling(parameters, plan, zero, initial=20e-12, horizon=80, say=print):
+    """Phase, integrator voltage and length of the settling run.
+
+    The tank starts where the model puts the hand-over's error at zero plus
+    initial. The integrator starts near the model's steady state, offset by
+    the charge that the model expects the transient to add, so that the run
+    does not have to wait out the slow pole near the filter's zero.
+    """
+    steady = _solve(lambda v: parameters.frequency(plan.band, v) - TARGET_HZ, 0.1, 1.1)
+    target = zero + initial
+
+    def run(error, integrator):
+        return model_settling(parameters, plan, error, integrator, plan.handover + horizon)
+
+    # Tank phase for the wanted hand-over error
+    error = target
+    for _ in range(4):
+        errors, _, _ = run(error, steady)
+        error += target - errors[plan.handover]
+
+    # Integrator offset that leaves the least slow tail
+    def tail(integrator):
+        errors, _, _ = run(error, integrator)
+        late = np.array(errors[plan.handover + 12:])
+        return float(np.max(np.abs(late - late[-1])))
+
+    low, high = steady - 0.01, steady + 0.01
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(40):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if tail(left) < tail(right):
+            high = right
+        else:
+            low = left
+    integrator = 0.5 * (low + high)
+    errors, phase, count = run(error, integrator)
+    settled = settled_at(errors[plan.handover:])
+    if settled is None:
+        raise ValueError("the model does not settle within its horizon")
+    say(f"settling plan: integrator {integrator:.5f} V against a steady state of {steady:.5f} V, model settles "
+        f"{settled} cycles after the hand-over, at {(errors[-1] - zero) * 1e12:+.3f} ps from the zero")
+    return error, integrator, phase, count, settled, errors
+
+
+# Loop bench: the whole IP started in lock
+
+OWNERS = {
+    "oscillator": ("xvco.", "tank_p", "tank_n", "vamp", "ibias_vco"),
+    "settling": ("xbias.", "xref.", "xsspd.", "xfilter.", "xpfd.", "xfll.", "sample", "pulse", "pfd_ref", "vtune",
+                 "up", "dn", "vpreset", "ibias_sspd", "ibias_fll", "fll_flag", "ref"),
+    "divider": ("xpre.", "xdiv.", "xcml.", "div2", "div", "clk_p", "clk_n", "ibias_cml"),
+}
+STEP_CYCLE = 3
+STEP = 20e-12
+AFTER_STEP = 10
+
+
+def owned(state, prefixes):
+    """The node voltages of a saved state that belong to the given instances and nets."""
+    chosen = {}
+    for name, value in state.items():
+        if not (name.startswith("v(") and name.endswith(")")):
+            continue
+        node = name[2:-1]
+        if "#" in node:
+            continue
+        if any(node == prefix or (prefix.endswith(".") and node.startswith(prefix)) for prefix in prefixes):
+            chosen[name] = value
+    return chosen
+
+
+def tank_time(rising, frequency, phase, latest):
+    """The latest time before `latest` at which a tank with these rising crossings sits at phase (periods)."""
+    rising = np.asarray(rising)
+    candidates = rising + (phase % 1.0) / frequency
+    candidates = candidates[candidates <= latest]
+    if not candidates.size:
+        raise ValueError("no tank crossing before the latest time")
+    return float(candidates[-1])
+
+
+def whole_deck(corner, top, title, states, coil, start, codes, shift_from, stop, save):
+    """The whole IP in lock, from the composite state, with the reference continuing from start."""
+    vdd = corner.vdd
+    levels = {"tail_mode": 0, "fll_en": vdd, "dz_en": vdd, "ss_en": vdd, "preset_en": 0, "fll_clear": 0}
+    rename = lambda node: node if node in top.ports else f"xip.{node}"
+    lines = header(corner, title) + [f".include {TOP}", f"vdd vdd 0 {vdd}", "vvss vss 0 0",
+                                     "xip " + " ".join(top.ports) + " lorset", coil,
+                                     "cclk clk_p clk_n 150f", "cdiv div 0 3f", "clogic clk_logic 0 10f",
+                                     "cflag fll_flag 0 5f",
+                                     f"vsource source 0 {pwl(reference_points(start, start + stop, shift_from, STEP))}",
+                                     "rsource source ref 50"]
+    lines += [f"v{name} {name} 0 {level}" for name, level in levels.items()]
+    lines += code_sources("band", 5, [], vdd, start=codes["band"])
+    lines += code_sources("trim", 4, [], vdd, start=codes["trim"])
+    for state in states:
+        lines += state_lines(state, rename=rename)
+    lines += control("", f".tran {TANK_STEP * 1e12:.3f}p {stop * 1e9:.4f}n 0 {TANK_STEP * 1e12:.3f}p",
+                     ["set filetype=binary", f"write {title}.raw time " + " ".join(save)])
+    return lines
+
+
+def operating_point(corner, top, title, say=print):
+    """The whole IP's operating point at its preset, with no shunt on any node; returns the nodes it cannot solve."""
+    vdd = corner.vdd
+    levels = {"tail_mode": 0, "fll_en": 0, "dz_en": 0, "ss_en": 0, "preset_en": vdd, "fll_clear": vdd}
+    lines = header(corner, title) + [f".include {TOP}", f"vdd vdd 0 {vdd}", "vvss vss 0 0",
+                                     "xip " + " ".join(top.ports) + " lorset", "xcoil tank_p tank_n vdd vss coil",
+                                     "cclk clk_p clk_n 150f", "cdiv div 0 3f", "clogic clk_logic 0 10f",
+                                     "cflag fll_flag 0 5f", "vsource source 0 0", "rsource source ref 50"]
+    lines += [f"v{name} {name} 0 {level}" for name, level in levels.items()]
+    lines += code_sources("band", 5, [], vdd, start=16) + code_sources("trim", 4, [], vdd, start=8)
+    lines += control("", "", ["op", "print v(xip.vtune) v(div)"])
+    path = corner.folder / f"{title}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    say(f"running {title}")
+    before = os.times()
+    with open(corner.folder / f"{title}.log", "w") as log:
+        subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, stdout=log, stderr=subprocess.STDOUT)
+    after = os.times()
+    corner.cpu_s[title] = after.children_user + after.children_system - before.children_user - before.children_system
+    text = (corner.folder / f"{title}.log").read_text(errors="replace")
+    solved = re.search(r"(?m)^v\(xip\.vtune\)\s*=", text) is not None
+    nodes = sorted(set(re.findall(r"(?i)(?:check node|trouble with node|node)\s+\"?([\w.#]+)\"?", text)))
+    return solved, nodes, text
+
+
+def divider_time(divider, phase, next_div, frequency=TARGET_HZ):
+    """A time in the divider run with the tank at phase (periods) and div next rising next_div later."""
+    rising = np.asarray(divider.rising)
+    end = divider.trace.t[-1]
+    best = None
+    for count in range(int(frequency * end) + 1):
+        when = (count + phase % 1.0) / frequency
+        later = rising[rising > when]
+        if not later.size or when < 1e-9:
+            continue
+        miss = abs(later[0] - when - next_div)
+        if best is None or miss < best[0]:
+            best = (miss, when)
+    if best is None or best[0] > 0.5 / frequency:
+        raise SimulationError("no divider state matches the settling run's div phase")
+    return best[1]
+
+
+def spur_deck(corner, top, title, state, band, vtune, loads, cycles):
+    """Oscillator with the transistor reference buffer and samplers, pump off, started from a saved tank."""
+    vdd = corner.vdd
+    stop = FIRST_RISE + PERIOD / 2 + cycles * PERIOD
+    lines = header(corner, title) + supplies(corner) + top.part("xbias", "xvco", "xref", "xsspd") + bias_loads(
+        "ibias_vco", "ibias_sspd") + [
+        coil_line(state), *tank_loads(loads),
+        f"vtune_source vtune 0 {vtune}",
+        *code_sources("band", 5, [], vdd, start=band), "vtail_mode tail_mode 0 0",
+        *code_sources("trim", 4, [], vdd, start=8), "vss_en ss_en 0 0",
+        f"vsource source 0 {pwl(square_reference(FIRST_RISE, cycles + 2))}", "rsource source ref 50",
+        "cpfd_ref pfd_ref 0 12f",
+    ]
+    lines += state_lines(owned(state, OWNERS["oscillator"]), skip=("vtune",))
+    lines += control("", f".tran {TANK_STEP * 1e12:.3f}p {stop * 1e9:.4f}n 0 {TANK_STEP * 1e12:.3f}p",
+                     ["set filetype=binary", f"write {title}.raw time v(tank_p) v(tank_n) v(sample)"])
+    return lines

@@ -442,7 +442,7 @@ class Plant:
 
     MAX_PIECE = 0.5e-9
 
-    def __init__(self, parameters, tail_mode=0, seed=0):
+    def __init__(self, parameters, tail_mode=0, seed=0, band=16):
         parameters.check()
         self.parameters = parameters
         self.frequency_offset_hz = 0.0
@@ -455,7 +455,7 @@ class Plant:
         self._k = 0
         self._blend = float(_mode(tail_mode))
         self._tail_mode = _mode(tail_mode)
-        self._controls = Controls(tail_mode=tail_mode)
+        self._controls = Controls(band=band, tail_mode=tail_mode)
 
         # Random start of the tank phase and the divider's state
         generator = random.Random(seed)
@@ -497,15 +497,28 @@ class Plant:
     def integrator_v(self, value):
         self._state[1] = _number(value, "integrator_v")
 
-    def align_divider(self):
-        """Put the divider's count where its next rising edge falls nearest the next pfd_ref edge."""
+    def align_divider(self, pfd_ref=None):
+        """Put the divider's count where its next rising edge falls nearest a pfd_ref edge.
+
+        pfd_ref is the edge's time, by default the next period's pfd_ref.
+        """
         p = self.parameters
         frequency = self.frequency_hz
-        edge = self._t + p.pfd_ref_delay_s - p.divider_delay_s
-        crossing = round(self._phase + (edge - self._t) * frequency)
+        pfd_ref = self._t + p.pfd_ref_delay_s if pfd_ref is None else pfd_ref
+        crossing = round(self._phase + (pfd_ref - p.divider_delay_s - self._t) * frequency)
         while crossing <= self._phase:
             crossing += p.ratio
         self._div_targets = [(crossing, True)]
+
+    @property
+    def tank_phase(self):
+        """Tank phase in periods since construction; rising crossings fall at whole numbers."""
+        return self._phase
+
+    @property
+    def divider_crossing(self):
+        """The tank crossing, as a tank phase, that starts the divider's next rising edge."""
+        return next(target for target, rising in self._div_targets if rising)
 
     @property
     def frequency_hz(self):
@@ -932,3 +945,56 @@ def read_reset_trims(path):
         if not 0 <= found[name] < TRIM_CODES:
             raise ValueError(f"{path}: {name} resets to {found[name]}, outside 0 to 15")
     return found["trim_switched"], found["trim_constant"]
+
+
+# Noise on the linearised loop
+
+
+def _log_interpolate(offsets, levels_dbc, frequencies):
+    return np.interp(np.log(frequencies), np.log(offsets), levels_dbc)
+
+
+def phase_noise(parameters, frequencies, trim, mode=0, vtune=0.6, oscillator_dbc=None):
+    """Single-sideband phase noise (1/Hz) at the output from each source, on the sampled loop's transfer functions.
+
+    The oscillator and the voltage sources on the varactor see the loop's
+    high-pass, 1 / (1 + G); the reference, the samplers and the pump enter
+    at the detector and see G / (1 + G), the reference multiplied by the
+    ratio. oscillator_dbc replaces the parameters' free-running oscillator
+    noise when given, on the parameters' offsets. Returns a dict of arrays.
+    """
+    p = parameters
+    frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
+    gain = loop_gain(p, frequencies, trim, mode, vtune)
+    high_pass = np.abs(1 / (1 + gain)) ** 2
+    low_pass = np.abs(gain / (1 + gain)) ** 2
+    kvco = p.kvco(vtune, mode)
+    boltzmann = BOLTZMANN * p.temperature_k
+    oscillator = p.vco_switched_dbc if mode == 0 else p.vco_constant_dbc
+    oscillator = oscillator if oscillator_dbc is None else oscillator_dbc
+    omega = 2 * math.pi * frequencies
+
+    # Filter resistor, seen on vtune through the capacitor divider
+    r, c1, c2 = p.filter_r_ohm, p.filter_c1_f, p.filter_c2_f
+    divider = np.abs((c1 / (c1 + c2)) / (1 + 1j * omega * r * c1 * c2 / (c1 + c2))) ** 2
+    resistor = kvco ** 2 * 4 * boltzmann * r * divider / (2 * frequencies ** 2)
+    buffer = kvco ** 2 * np.interp(np.log(frequencies), np.log(p.noise_offset_hz),
+                                   np.square(p.buffer_noise_v_rthz)) / (2 * frequencies ** 2)
+
+    # Detector sources, referred to the time error of each sample
+    slope = -p.detector_gain(trim, mode)
+    held_slope = slope / (p.detector_gm_s[trim] * p.pulse_width_s)
+    sampler = 2 * boltzmann / p.hold_capacitance_f / held_slope ** 2
+    pump = p.pump_noise_a2_hz * p.pulse_width_s / 2 / slope ** 2
+    detector_phase = (2 * math.pi * p.target_hz) ** 2 * 2 / p.reference_hz / 2
+
+    return {
+        "oscillator": 10 ** (_log_interpolate(p.noise_offset_hz, oscillator, frequencies) / 10) * high_pass,
+        "reference": 10 ** (_log_interpolate(p.noise_offset_hz, p.reference_dbc, frequencies) / 10)
+        * p.ratio ** 2 * low_pass,
+        "filter": resistor * high_pass,
+        "buffer": buffer * high_pass,
+        "sampler": sampler * detector_phase * low_pass,
+        "pump": pump * detector_phase * low_pass,
+        "output": np.full(frequencies.shape, 10 ** (p.output_floor_dbc / 10)),
+    }

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lorset.model import (Controls, Parameters, Plant, TrimTable, bandwidth_and_peaking, closed_loop,
+from lorset.model import (Controls, Parameters, Plant, TrimTable, bandwidth_and_peaking, closed_loop, phase_noise,
                           propose_trim, read_reset_trims, read_trim_table, relative_gain, trimmed_loop,
                           vtune_for_offset)
 
@@ -285,3 +285,18 @@ def test_offset_and_vtune_agree():
         vtune = vtune_for_offset(parameters, offset)
         assert parameters.count_offset(vtune) == pytest.approx(offset, abs=1e-6)
     assert vtune_for_offset(parameters, 40) is None
+
+
+def test_phase_noise_sources_take_their_transfer():
+    print("phase noise of each source in band and out of band")
+    parameters = Parameters.nominal()
+    levels = phase_noise(parameters, [1e4, 1e8], 8)
+    reference = 10 * math.log10(levels["reference"][0])
+    assert reference == pytest.approx(-140.0 + 20 * math.log10(30), abs=0.2)
+    oscillator = 10 * np.log10(levels["oscillator"])
+    assert oscillator[0] < -75.0 - 40
+    assert oscillator[1] == pytest.approx(-155.0, abs=1.0)
+    boltzmann = 1.380649e-23 * parameters.temperature_k
+    expected = 2 * boltzmann / parameters.hold_capacitance_f / 0.7 ** 2 / parameters.reference_hz
+    assert levels["sampler"][0] == pytest.approx(expected, rel=0.02)
+    assert 10 * math.log10(levels["output"][1]) == pytest.approx(-150.0)
