@@ -27,10 +27,12 @@ def charge_per_cycle(t, current, edges):
         raise ValueError(f"edges {edges[0]:.6e} to {edges[-1]:.6e} s lie outside the record "
                          f"({t[0]:.6e} to {t[-1]:.6e} s)")
 
-    # Integrate once, then read the running charge at each edge
+    # Integrate once, then add the part of a step up to each edge
     running = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(t))))
-    at_edges = np.interp(edges, t, running)
-    return np.diff(at_edges)
+    step = np.clip(np.searchsorted(t, edges, side="right") - 1, 0, t.size - 2)
+    at_edge = np.interp(edges, t, current)
+    partial = 0.5 * (current[step] + at_edge) * (edges - t[step])
+    return np.diff(running[step] + partial)
 
 
 def zero_and_slope(errors, charges, window=5e-12):
@@ -47,9 +49,13 @@ def zero_and_slope(errors, charges, window=5e-12):
     charges = series(charges, "charges", 3)
     if errors.size != charges.size:
         raise ValueError(f"errors has {errors.size} values but charges has {charges.size}")
-    window = float(window)
-    if not (math.isfinite(window) and window > 0):
-        raise ValueError("window must be a positive number")
+    try:
+        span = float(window)
+    except (TypeError, ValueError):
+        span = math.nan
+    if not (math.isfinite(span) and span > 0):
+        raise ValueError(f"window must be a positive number of seconds, not {window!r}")
+    window = span
 
     # Sort by time error
     order = np.argsort(errors, kind="stable")
