@@ -26,10 +26,15 @@ check: deps
 test: deps
 	python3 -m pytest -q tests
 
-# Closed loop at one corner, and its plot
+# Loop bench at one corner, then 40 cycles of the whole IP from 20 ps off lock, and their plot
+LOOP_RUN = build/signoff/lorset.sim.loop/spec/loop/$(CORNER)
 loop: deps
 	signoff sim signoff/lorset.toml loop --corner $(CORNER)
-	python3 bench/plots.py loop build/signoff/lorset.sim.loop/spec/loop/$(CORNER) doc/lock_transient_$(CORNER).png
+	SIGNOFF_CORNER=$(CORNER) SIGNOFF_HEADER=$(CURDIR)/$(LOOP_RUN)/header.spice \
+	  SIGNOFF_NETLIST=$(CURDIR)/$(LOOP_RUN)/cells.spice SIGNOFF_DIR=$(CURDIR)/$(LOOP_RUN)/lock \
+	  SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/lorset.sim.loop/spice \
+	  python3 bench/loop.py lock --start $(LOOP_RUN)
+	python3 bench/plots.py loop $(LOOP_RUN)/lock doc/lock_transient_$(CORNER).png
 
 # Tuning curves at one corner, and their plot
 bands: deps

@@ -5,14 +5,15 @@
 * Oscillator: its excess phase over f0 integrates on a 1 F capacitor, and
 * its frequency is a cubic in vtune about v0. The tank is a differential
 * sine about vdd behind rs, and the current that the varactor buffer draws
-* from vtune is a quadratic in vtune about v0 (positive into vtune).
+* from vtune is a quadratic in vtune about v0 (positive into vtune). A run
+* that continues another from its saved state sets t0 to its start time.
 .subckt vco_fitted tank_p tank_n vtune phase vdd vss
-+ params: f0=6e9 v0=0.6 k0=0 k1=0 k2=0 k3=0 amp=0.7 rs=25 i0=0 i1=0 i2=0
++ params: f0=6e9 v0=0.6 k0=0 k1=0 k2=0 k3=0 amp=0.7 rs=25 i0=0 i1=0 i2=0 t0=0
 bfreq vss phase i = 6.283185307179586*({k0} + {k1}*(v(vtune)-{v0}) + {k2}*(v(vtune)-{v0})^2
 + + {k3}*(v(vtune)-{v0})^3)
 cphase phase vss 1
-bp p_source vss v = v(vdd) + {amp/2}*sin(6.283185307179586*{f0}*time + v(phase))
-bn n_source vss v = v(vdd) - {amp/2}*sin(6.283185307179586*{f0}*time + v(phase))
+bp p_source vss v = v(vdd) + {amp/2}*sin(6.283185307179586*{f0}*(time + {t0}) + v(phase))
+bn n_source vss v = v(vdd) - {amp/2}*sin(6.283185307179586*{f0}*(time + {t0}) + v(phase))
 rp p_source tank_p {rs}
 rn n_source tank_n {rs}
 bbuffer vss vtune i = {i0} + {i1}*(v(vtune)-{v0}) + {i2}*(v(vtune)-{v0})^2
@@ -21,9 +22,9 @@ bbuffer vss vtune i = {i0} + {i1}*(v(vtune)-{v0}) + {i2}*(v(vtune)-{v0})^2
 * Divide-by-30: high for the first `high` of each 30 tank periods, counted
 * from tank crossing `count`, and `delay` after the crossing. The edges are
 * shaped by an RC of 15 ps.
-.subckt divider_fitted phase div vdd vss params: f0=6e9 delay=0.45n count=0 high=12
-bcount raw vss v = v(vdd) * ((({f0}*(time - {delay}) + v(phase)/6.283185307179586 - {count})/30
-+ - floor(({f0}*(time - {delay}) + v(phase)/6.283185307179586 - {count})/30)) < {high}/30 ? 1 : 0)
+.subckt divider_fitted phase div vdd vss params: f0=6e9 delay=0.45n count=0 high=12 t0=0
+bcount raw vss v = v(vdd) * ((({f0}*(time + {t0} - {delay}) + v(phase)/6.283185307179586 - {count})/30
++ - floor(({f0}*(time + {t0} - {delay}) + v(phase)/6.283185307179586 - {count})/30)) < {high}/30 ? 1 : 0)
 rshape raw div 1k
 cshape div vss 15f
 .ends divider_fitted

@@ -1,7 +1,11 @@
 #!/usr/bin/env python3
-# Closed-loop transistor bench
+# Loop model and closed-loop benches
+import argparse
 import csv
+import json
+import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -11,381 +15,429 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from lorset import spur, timing, waveform  # noqa: E402
+from lorset import characterise, model, spur, timing, waveform  # noqa: E402
 
-REFERENCE_PERIOD = 5e-9
-RATIO = 30
-TARGET_HZ = 6.0e9
-OSCILLATOR_PERIOD = 1 / TARGET_HZ
-INITIAL_ERROR = 20e-12
-CYCLES = 40
-MAX_STEP = "3p"
-
-# Preset codes, as calibration would leave them. The band moves from the
-# preset by whole steps if the first tuning run is above 6.0 GHz or more
-# than a step below it.
-PRESET_BAND = {"tt": 16, "ss": 16, "ff": 16}
-BAND_STEP_HZ = 25e6
-BAND_MOVES = 3
-PRESET_TRIM = 8
-
-# Open-loop runs that find the tuning point. The oscillator's amplitude loop
-# settles over about 70 ns after the start, and the frequency moves with the
-# amplitude by about 0.35 GHz/V, so every run first lets the oscillator
-# settle with both pumps off and measures over the next two reference
-# cycles. The closed-loop run repeats that settling before the hand-over.
-# The start point and the first tuning gain (Hz per V of vtune) were
-# measured at tt; every corner still converges on its own runs.
-TUNING_START = (0.569, 0.883)
-TUNING_GAIN = 208e6
-SETTLE = 70e-9
-TUNING_WINDOW = (SETTLE, SETTLE + 10e-9)
-TUNING_STOP = TUNING_WINDOW[1] + 0.2e-9
-DRIFT_WINDOW = (SETTLE - 10e-9, SETTLE)
-TUNING_TOLERANCE_HZ = 50e3
-JUMP_WINDOW = (1e-9, 3e-9)
-JUMP_TOLERANCE = 0.5e-3
-JUMP_START = 7.5e-3
-KICK_WINDOW = (2e-9, 4e-9)
-TUNING_ROUNDS = 6
-
-# First reference edge; before it the source rests at its mean level, so the
-# input coupling of the reference buffer starts at its own bias
-FIRST_EDGE = 3.0e-9
-HANDOVER_LEAD = 0.2e-9
-EARLIEST_EDGE = 0.5e-9
-REFERENCE_SWING = 0.8
-REFERENCE_EDGE = 30e-12
-LOGIC_EDGE = 50e-12
-
-PROBES = ["v(xip.sample)", "v(div)", "v(xip.pfd_ref)", "vclk", "i(vdd)", "v(xip.vtune)", "v(xip.xvco.vctl)",
-          "v(fll_flag)"]
+TRIM_TABLE = ROOT / "rtl" / "trim_table.svh"
+REGISTERS = ROOT / "rtl" / "registers.sv"
+LOGIC_BENCH = ROOT / "bench" / "logic.py"
+MODES = {0: "switched", 1: "constant"}
+START_STATE = "start_state.json"
+LOCK_CYCLES = 40
 
 
 def say(message):
-    print(f"loop: {message}", file=sys.stderr, flush=True)
+    print(f"loop: {message}", flush=True)
 
 
-def bits(value, width):
-    return [(value >> bit) & 1 for bit in reversed(range(width))]
+def figure(name, value, run):
+    say(f"{name} from {run}")
+    print(f"{name} = {value:.6g}", flush=True)
 
 
-class Corner:
-    def __init__(self):
-        try:
-            self.name = os.environ["SIGNOFF_CORNER"]
-            self.header = os.environ["SIGNOFF_HEADER"]
-            self.netlist = os.environ["SIGNOFF_NETLIST"]
-            self.folder = Path(os.environ["SIGNOFF_DIR"])
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        except KeyError as missing:
-            sys.exit(f"loop: {missing.args[0]} is not set; run this bench through signoff")
-        if self.name not in PRESET_BAND:
-            sys.exit(f"loop: no preset band for corner {self.name}")
-        self.band = PRESET_BAND[self.name]
-
-
-def reference_source(delay, cycles):
-    """PWL of a square reference from its mean level, first rising edge at FIRST_EDGE + delay."""
-    high, low = REFERENCE_SWING / 2, -REFERENCE_SWING / 2
-    start = FIRST_EDGE + delay
-    points = [(0.0, 0.0), (start, 0.0), (start + REFERENCE_EDGE, high)]
-    for cycle in range(cycles):
-        rise = start + cycle * REFERENCE_PERIOD
-        fall = rise + REFERENCE_PERIOD / 2
-        if cycle:
-            points += [(rise, low), (rise + REFERENCE_EDGE, high)]
-        points += [(fall, high), (fall + REFERENCE_EDGE, low)]
-    return " ".join(f"{t * 1e12:.3f}p {v:g}" for t, v in points)
-
-
-def step(at, before, after):
-    """PWL of a logic line that changes once, with a 50 ps edge."""
-    return f"pwl(0 {before:g} {at * 1e12:.3f}p {before:g} {(at + LOGIC_EDGE) * 1e12:.3f}p {after:g})"
-
-
-def deck(corner, title, stop, vtune, vctl, delay, handover=None, jump=0.0):
-    """The whole IP with its bench, from the preset state.
-
-    With handover = (detector, guard) times, the logic turns the detector's
-    pump on at the first and the helper pump's guard on at the second, and
-    holds fll_clear until then. Without it both pumps stay off. As the tank
-    starts, the varactors' channel charge lifts vtune by `jump`, so vtune
-    starts that much below the filter capacitor and lands on it.
-    """
-    controls = {f"band{4 - index}": bit for index, bit in enumerate(bits(corner.band, 5))}
-    controls |= {f"trim{3 - index}": bit for index, bit in enumerate(bits(PRESET_TRIM, 4))}
-    controls |= {"tail_mode": 0, "dz_en": 1, "preset_en": 0}
-    level = {0: "0", 1: f"{corner.vdd}"}
-    sources = [f"v{name} {name} 0 {level[bit]}" for name, bit in controls.items()]
-    if handover is None:
-        sources += ["vss_en ss_en 0 0", "vfll_en fll_en 0 0", "vfll_clear fll_clear 0 0"]
-    else:
-        detector, guard = handover
-        sources += [f"vss_en ss_en 0 {step(detector, 0, corner.vdd)}",
-                    f"vfll_en fll_en 0 {step(guard, 0, corner.vdd)}",
-                    f"vfll_clear fll_clear 0 {step(guard, corner.vdd, 0)}"]
-    cycles = int((stop - FIRST_EDGE - delay) / REFERENCE_PERIOD) + 2
-    lines = [
-        f"Lorset loop, {title}",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        f".include {ROOT}/bench/coil.sp",
-        f".include {ROOT}/ip/lorset.sp",
-        "",
-        "* supply, coil and converter load",
-        "vdd vdd 0 {vdd}",
-        "xip ref clk_p clk_n tank_p tank_n band4 band3 band2 band1 band0 trim3 trim2 trim1 trim0",
-        "+ tail_mode fll_en dz_en ss_en preset_en fll_clear div clk_logic fll_flag vdd 0 lorset",
-        "xcoil tank_p tank_n vdd 0 coil",
-        "cclk clk_p clk_n 150f",
-        "cdiv div 0 10f",
-        "clogic clk_logic 0 10f",
-        "cflag fll_flag 0 5f",
-        "",
-        "* reference through 50 ohm",
-        f"vsource source 0 pwl({reference_source(delay, cycles)})",
-        "rsource source ref 50",
-        "",
-        "* codes and hand-over from the logic",
-        *sources,
-        "",
-        "* start the tank near its amplitude",
-        "ikick tank_n tank_p pulse(0 12m 100p 10p 10p 50p 1)",
-        "",
-        "* preset filter and amplitude loop",
-        f".ic v(xip.vtune)={vtune - jump:.6f} v(xip.xfilter.nz)={vtune:.6f} v(xip.xvco.vctl)={vctl:.6f}",
-        "",
-        "* The operating point converges only with a shunt on every node. 10 Gohm",
-        "* draws about 58 pA each from vtune and the filter capacitor, which the",
-        "* detector must replace, so lock sits about 2.7 ps early at tt.",
-        ".options method=trap rshunt=1e10",
-        f".tran 1p {stop * 1e9:.4f}n 0 {MAX_STEP}",
-        ".control",
-        "run",
-        "let vd = v(tank_p)-v(tank_n)",
-        "let vclk = v(clk_p)-v(clk_n)",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {title}.txt vd {' '.join(PROBES)}",
-        "quit",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def simulate(corner, title, text):
-    path = corner.folder / f"{title}.sp"
-    path.write_text(text)
-    say(f"running {title}")
-    with open(corner.folder / f"{title}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, stdout=log, stderr=subprocess.STDOUT)
-    data = corner.folder / f"{title}.txt"
-    if done.returncode or not data.is_file():
-        sys.exit(f"loop: ngspice failed on {title}; see {path.with_suffix('.log')}")
+def cpu_minutes(corner):
     used = os.times()
-    say(f"{title} done, ngspice CPU so far {used.children_user + used.children_system:.0f} s")
-    return Record(data, corner.vdd)
+    return (used.children_user + used.children_system + used.user + used.system) / 60
 
 
-class Record:
-    """Edges of one run."""
-
-    def __init__(self, path, vdd):
-        self.trace = waveform.read_wrdata(path, ["vd", *PROBES])
-        self.t = self.trace["time"]
-        self.vdd = vdd
-        self.tank_rising = waveform.crossings(self.t, self.trace["vd"], 0.0, "rising")
-        self.div_rising = waveform.crossings(self.t, self.trace["v(div)"], vdd / 2, "rising")
-        self.pfd_ref_rising = waveform.crossings(self.t, self.trace["v(xip.pfd_ref)"], vdd / 2, "rising")
-        falls = waveform.crossings(self.t, self.trace["v(xip.sample)"], vdd / 2, "falling")
-        self.sampling = falls[falls > FIRST_EDGE]
-
-    def frequency(self, start, stop):
-        inside = self.tank_rising[(self.tank_rising >= start) & (self.tank_rising <= stop)]
-        if inside.size < 10:
-            raise ValueError(f"only {inside.size} tank crossings between {start:.3e} and {stop:.3e} s")
-        return (inside.size - 1) / (inside[-1] - inside[0])
-
-    def mean(self, name, start, stop):
-        inside = (self.t >= start) & (self.t <= stop)
-        if inside.sum() < 10:
-            raise ValueError(f"too few points of {name} between {start:.3e} and {stop:.3e} s")
-        return float(np.trapezoid(self.trace[name][inside], self.t[inside]) / (self.t[inside][-1] - self.t[inside][0]))
-
-    def slope(self, name, start, stop):
-        inside = (self.t >= start) & (self.t <= stop)
-        if inside.sum() < 10:
-            raise ValueError(f"too few points of {name} between {start:.3e} and {stop:.3e} s")
-        return float(np.polyfit(self.t[inside], self.trace[name][inside], 1)[0])
-
-    def final(self, name):
-        return float(self.trace[name][-1])
+# Model bench
 
 
-def detector_zero(corner, vtune):
-    """Zero-charge phase of the detector at this vtune, from its own characterisation."""
-    folder = corner.folder / "detector"
-    folder.mkdir(exist_ok=True)
-    environment = os.environ | {"SIGNOFF_DIR": str(folder)}
-    say("characterising the detector")
-    command = [sys.executable, str(ROOT / "bench" / "sspd_char.py"), "--zero-only", "--vtune", f"{vtune:.4f}"]
-    done = subprocess.run(command, env=environment,
-                          capture_output=True, text=True)
-    (folder / "char.log").write_text(done.stdout + done.stderr)
+def trim_rows(parameters):
+    """Loop after trim over the lock window, with the logic's table and reset trims, or None without them."""
+    if not TRIM_TABLE.is_file() or not REGISTERS.is_file():
+        say(f"no {TRIM_TABLE.relative_to(ROOT)} or {REGISTERS.relative_to(ROOT)} in this tree, "
+            "so the loop after trim is not judged")
+        return None
+    table = model.read_trim_table(TRIM_TABLE)
+    resets = model.read_reset_trims(REGISTERS)
+    say(f"logic trims: reset {resets[0]} switched, {resets[1]} constant, steps "
+        + ", ".join(f"{offset:+d}:{step:+d}" for offset, step in sorted(table.steps.items())))
+    return model.trimmed_loop(parameters, table, {0: resets[0], 1: resets[1]})
+
+
+def lock_times(path):
+    """Lock time of each mode from the logic bench run against these parameters."""
+    if not LOGIC_BENCH.is_file():
+        say(f"no {LOGIC_BENCH.relative_to(ROOT)} in this tree, so lock time is not measured")
+        return []
+    command = [sys.executable, str(LOGIC_BENCH), "--lock-time", str(path)]
+    say("running " + " ".join(command))
+    done = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
+    for line in (done.stdout + done.stderr).splitlines():
+        say(f"  {line}")
     if done.returncode:
-        sys.exit(f"loop: the detector characterisation failed; see {folder / 'char.log'}")
-    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
-    if "zero_charge_ps" not in figures:
-        sys.exit("loop: the detector characterisation printed no zero_charge_ps")
-    return float(figures["zero_charge_ps"]) * 1e-12
+        raise characterise.SimulationError(f"the logic bench exited with {done.returncode}")
+    found = re.findall(r"(?m)^lock_time_us = ([-+0-9.eE]+)$", done.stdout)
+    if len(found) != len(MODES):
+        raise characterise.SimulationError(f"the logic bench printed {len(found)} lock times, not {len(MODES)}")
+    return [float(value) for value in found]
 
 
-def tuning_point(corner, zero_charge):
-    """vtune for 6.0 GHz in the preset band, with the oscillator settled.
+def run_model(corner):
+    parameters = characterise.model_parameters(corner, say=say)
+    path = corner.folder / "parameters.json"
+    parameters.save(path)
+    say(f"parameters written to {path}")
+    say(f"characterisation took {cpu_minutes(corner):.2f} CPU minutes")
 
-    Each open-loop run lets the oscillator settle for SETTLE and measures
-    the frequency over the next two reference cycles; secant steps in vtune
-    drive it to 6.0 GHz. Each run also learns two start-up offsets and
-    corrects the next run's initial conditions for them: how far the
-    varactors' channel charge lifts vtune as the tank starts, and how far
-    the amplitude loop's integrator (vctl) is kicked while the swing builds
-    up, so that it starts near where it settles. The point counts only once
-    vtune lands within 0.5 mV of the filter capacitor's voltage.
-    """
-    points = []
-    jump, landed = JUMP_START, False
-    vctl = TUNING_START[1]
-    delay = 0.0
+    # Detector gain and tuning over the lock window
+    for mode, name in MODES.items():
+        for vtune in (0.36, 0.6, 0.84):
+            say(f"{name} tail at vtune {vtune:.2f} V: Kvco {parameters.kvco(vtune, mode) / 1e6:.1f} MHz/V, "
+                f"count offset {parameters.count_offset(vtune, mode):+.2f}, "
+                f"detector {parameters.detector_gain(8, mode) * 1e3:.4f} fC/ps at trim 8")
 
-    def measure(vtune):
-        nonlocal jump, landed, delay, vctl
-        title = f"tune{len(points)}"
-        used = (vtune, vctl, delay)
-        record = simulate(corner, title, deck(corner, title, TUNING_STOP, vtune, vctl, delay, jump=jump))
-        delay = reference_delay(record, delay, zero_charge)[0]
-        miss = record.mean("v(xip.vtune)", *JUMP_WINDOW) - vtune
-        jump += miss
-        landed = abs(miss) < JUMP_TOLERANCE
-        settled_vctl = record.mean("v(xip.xvco.vctl)", *TUNING_WINDOW)
-        vctl += settled_vctl - record.mean("v(xip.xvco.vctl)", *KICK_WINDOW)
-        error = record.frequency(*TUNING_WINDOW) - TARGET_HZ
-        drift = record.frequency(*TUNING_WINDOW) - record.frequency(*DRIFT_WINDOW)
-        say(f"vtune {vtune:.5f} V: {error / 1e6:+.4f} MHz, {drift / 1e6:+.4f} MHz over the last 10 ns, "
-            f"vctl settled at {settled_vctl:.4f} V, vtune landed {miss * 1e3:+.2f} mV off")
-        points.append((used, error, record))
-        return error
+    # Trim table that centres this corner's loop
+    steps, reset_switched, reset_constant = model.propose_trim(parameters)
+    say(f"trims that centre this corner: reset {reset_switched} switched, {reset_constant} constant, steps "
+        + ", ".join(f"{offset:+d}:{step:+d}" for offset, step in sorted(steps.items())))
 
-    vtune = TUNING_START[0]
-    gain = TUNING_GAIN
-    error = measure(vtune)
+    # Bandwidth and peaking after trim
+    rows = trim_rows(parameters)
+    if rows is not None:
+        for mode, vtune, offset, trim, bandwidth, peaking, gain in rows:
+            say(f"{MODES[mode]} vtune {vtune:.2f} V count offset {offset:+d} trim {trim:2d}: "
+                f"{bandwidth / 1e6:.3f} MHz, {peaking:.3f} dB, gain {gain:.3f} of nominal")
+        for mode, name in MODES.items():
+            chosen = [row for row in rows if row[0] == mode]
+            low = min(chosen, key=lambda row: row[4])
+            high = max(chosen, key=lambda row: row[4])
+            peak = max(chosen, key=lambda row: row[5])
+            run = f"the model at {corner.name}, {name} tail after trim"
+            figure("bandwidth_mhz", low[4] / 1e6, f"{run}, lowest over vtune (at {low[1]:.2f} V)")
+            figure("bandwidth_mhz", high[4] / 1e6, f"{run}, highest over vtune (at {high[1]:.2f} V)")
+            figure("peaking_db", peak[5], f"{run}, highest over vtune (at {peak[1]:.2f} V)")
+            say(f"{name} gain after trim from {min(row[6] for row in chosen):.3f} "
+                f"to {max(row[6] for row in chosen):.3f} of nominal")
 
-    # Move to the highest band whose frequency at the start lies below 6.0 GHz.
-    # Lock then needs vtune at or above the start, where Kvco holds up at ff.
-    for move in range(BAND_MOVES):
-        ratio = error / BAND_STEP_HZ
-        steps = int(np.ceil(ratio)) if ratio > 0 else int(np.trunc(ratio))
-        if not steps:
+    # Lock time from the logic against this corner's model
+    if not parameters.notes.get("divider_working", True):
+        say("lock time is not measured, because the transistor divider does not divide by 30 at this corner")
+        return
+    for mode, value in zip(MODES.values(), lock_times(path)):
+        figure("lock_time_us", value, f"the logic bench against the model at {corner.name}, {mode} tail")
+    say(f"model bench took {cpu_minutes(corner):.2f} CPU minutes")
+
+
+# Loop bench
+
+
+def chosen_trim(parameters, lock):
+    """The trim that the logic loads at this lock point, or mid trim without the logic's table."""
+    if not TRIM_TABLE.is_file() or not REGISTERS.is_file():
+        say("no trim table in this tree, so the loop runs at trim 8")
+        return 8
+    table = model.read_trim_table(TRIM_TABLE)
+    resets = model.read_reset_trims(REGISTERS)
+    count = round(512 * (parameters.frequency(lock.band, parameters.preset_v) - 6.0e9) / 6.0e9)
+    trim = table.trim(resets[0], count)
+    say(f"band {lock.band} counts {count:+d} from 512 at the preset, so the logic loads trim {trim}")
+    return trim
+
+
+def settle_loop(corner, top, plan, say_errors=True):
+    """The settling run, continued from its own state until the error moves less than 0.05 ps a cycle."""
+    result = first = characterise.settling_run(corner, top, "settling", plan, say=say)
+    instants, errors, vtunes = list(result.instants), list(result.errors), list(result.vtune)
+    for extension in range(1, 3):
+        after = errors[plan.handover:]
+        if characterise.settled_at(after[-6:]) is not None:
             break
-        corner.band = int(np.clip(corner.band + steps, 0, 31))
-        say(f"moving to band {corner.band}")
-        error = measure(vtune)
-    rounds = 0
-    while not (landed and abs(error) < TUNING_TOLERANCE_HZ):
-        rounds += 1
-        if rounds > TUNING_ROUNDS:
-            sys.exit("loop: the tuning point did not converge: " + "; ".join(
-                f"{p[0][0]:.4f} V -> {p[1] / 1e6:+.3f} MHz" for p in points))
-        change = -error / gain
-        vtune += change
-        if not 0.2 < vtune < 1.0:
-            sys.exit(f"loop: 6.0 GHz needs vtune {vtune:.3f} V in band {corner.band}, out of range")
-        new = measure(vtune)
-        if abs(change) > 0.1e-3 and (new - error) / change > 0:
-            gain = (new - error) / change
-        error = new
-    used, _, record = points[-1]
-    return used[0], used[1], jump, record, used[2]
+        say(f"the error still moves by {abs(after[-1] - after[-2]) * 1e12:.3f} ps a cycle; continuing")
+        stop = result.instants[-1] + 8 * characterise.PERIOD + 1.5e-9
+        result = characterise.settling_run(corner, top, f"settling{extension}", plan, start=result.snapshot,
+                                           state=result.state, stop=stop, say=say)
+        fresh = [k for k, instant in enumerate(result.instants) if instant > instants[-1] + 1e-9]
+        instants += [result.instants[k] for k in fresh]
+        errors += [result.errors[k] for k in fresh]
+        vtunes += [result.vtune[k] for k in fresh]
+    return first, result, instants, errors, vtunes
 
 
-def reference_delay(record, used, target):
-    """Reference delay that puts the first sampling instant after the settling at the target time error.
+def run_loop(corner):
+    top = characterise.Top.read()
+    loads = characterise.tank_load(corner, top, say=say)
+    lock = characterise.lock_oscillator(corner, top, loads, say=say)
+    static = characterise.static_run(corner, top, "static", say=say)
 
-    `record` was run with the reference delayed by `used`. Moving the
-    reference moves every sampling instant with it, and whole oscillator
-    periods leave the time error as it is while they move pfd_ref against
-    div, so the shift that brings div closest to pfd_ref is added. Up to the
-    hand-over a later run repeats this one but for the reference, so its
-    first error is the one planned here. The detector pump starts just
-    before that sampling instant. The guard starts half a reference
-    period after the second pfd_ref edge, once the PFD and the guard's own
-    flip-flops have gone through a whole cycle from their arbitrary
-    power-up states. Returns the delay, the div to pfd_ref skew and the two
-    hand-over times.
-    """
-    first = record.sampling[record.sampling > SETTLE][0]
-    error = timing.time_errors([first], record.tank_rising)[0]
-    move = (target - error + OSCILLATOR_PERIOD / 2) % OSCILLATOR_PERIOD - OSCILLATOR_PERIOD / 2
-    pfd_ref, second = record.pfd_ref_rising[record.pfd_ref_rising > first][:2]
-    div = record.div_rising[np.argmin(np.abs(record.div_rising - pfd_ref))]
-    skew = (div - pfd_ref - move + REFERENCE_PERIOD / 2) % REFERENCE_PERIOD - REFERENCE_PERIOD / 2
-    shift = round(skew / OSCILLATOR_PERIOD)
-    move += shift * OSCILLATOR_PERIOD
-    delay = (used + move + FIRST_EDGE - EARLIEST_EDGE) % REFERENCE_PERIOD - FIRST_EDGE + EARLIEST_EDGE
-    move = delay - used
-    handover = (first + move - HANDOVER_LEAD, second + move + REFERENCE_PERIOD / 2)
-    return delay, skew - shift * OSCILLATOR_PERIOD, handover
+    # Detector at the logic's trim, divider delay and its state
+    provisional = characterise.settling_parameters(lock, static, _walk_stub(lock), 5e-12, -2e-4, 8, 0.0)
+    trim = chosen_trim(provisional, lock)
+    walk = characterise.detector_run(corner, top, "detector",
+                                     characterise.DetectorPlan([(trim, 1, 12)], vtune=lock.vtune), lock.amplitude,
+                                     say=say)
+    zero, slope = characterise.zero_crossing(*walk.segments[trim])
+    _, _, limit = characterise.fit_detector(*walk.segments[trim], walk.amplitude, walk.pulse_width)
+    say(f"detector at trim {trim}: zero-charge phase {zero * 1e12:+.2f} ps, {slope * 1e3:.4f} fC/ps, "
+        f"held voltage limit {limit:.3f} V")
+    divider = characterise.divider_run(corner, top, "divider", lock.amplitude, periods=5,
+                                       blocks=("xpre", "xdiv", "xcml"), say=say)
+    delay = divider.delay
+    if not divider.working:
+        delay = model.Parameters.nominal().divider_delay_s
+        say(f"the transistor divider does not divide by 30 here; the behavioural divider takes {delay * 1e9:.2f} ns")
+    parameters = characterise.settling_parameters(lock, static, walk, zero, slope, trim, delay, limit)
+
+    # Settling run
+    plan = characterise.SettlingPlan(band=lock.band, trim=trim, vtune=lock.vtune, integrator=0.0, phase=0.0,
+                                     divider_count=0, divider_delay=delay, polynomial=lock.polynomial,
+                                     amplitude=lock.amplitude, buffer=_buffer_fit(static, lock.vtune), cycles=0,
+                                     preset=static.preset_v)
+    plan.instants = characterise.predicted_instants(walk.instants, 120)
+    error, integrator, phase, count, settled, predicted = characterise.plan_settling(parameters, plan, zero,
+                                                                                     say=say)
+    plan.integrator, plan.phase, plan.divider_count = integrator, 2 * math.pi * phase, count
+    plan.cycles = max(settled + 4, 15)
+    plan.instants = characterise.predicted_instants(walk.instants, plan.handover + plan.cycles + 1)
+    first, result, instants, errors, vtunes = settle_loop(corner, top, plan)
+    for k, (instant, value, vtune) in enumerate(zip(instants, errors, vtunes)):
+        model_error = predicted[k] if k < len(predicted) else float("nan")
+        say(f"settling cycle {k:2d}  e = {(value - zero) * 1e12:+8.3f} ps from the zero  "
+            f"(model {(model_error - zero) * 1e12:+8.3f})  vtune {vtune:.5f} V")
+    settling_run = (f"the settling run at {corner.name} (behavioural oscillator and dividers fitted to this corner, "
+                    "transistor ref_buffer, sspd, loop_filter, pfd, fll_pump and bias)")
+    exercised(corner, plan, first, instants)
+    after = errors[plan.handover:]
+    moving = max(abs(b - a) for a, b in zip(after[-6:], after[-5:]))
+    if characterise.settled_at(after[-6:]) is None:
+        raise characterise.SimulationError(f"the settling run still moves by {moving * 1e12:.3f} ps a cycle")
+    say(f"settling run: hand-over at {(errors[plan.handover] - zero) * 1e12:+.2f} ps from the zero, "
+        f"{len(after)} cycles after it, last change {moving * 1e12:.4f} ps a cycle")
+    lock_error = timing.lock_error(errors, zero) * 1e12
+
+    # Whole IP from the settling run's state
+    start = start_state(corner, lock, result, divider, instants, trim, zero)
+    transistor = transistor_run(corner, top, start)
+    step_error = model_agreement(parameters, plan, transistor)
+
+    # Samplers pulling the open-loop tank, and the operating point without a shunt
+    spur = sampler_spur(corner, top, lock)
+    shunt_free(corner, top)
+
+    figure("lock_error_ps", lock_error, settling_run + ", largest distance from the zero-charge phase over its "
+           "last 5 cycles")
+    transistor_name = f"the transistor run at {corner.name} (whole IP started in lock, 20 ps reference step)"
+    figure("count_errors", transistor["count_errors"], transistor_name + ", last 10 cycles")
+    figure("clock_errors", transistor["clock_errors"], transistor_name + ", last 10 cycles framed by the sampling "
+           "instants")
+    figure("power_mw", transistor["power_mw"], transistor_name + ", last 10 cycles")
+    figure("step_error_pct", step_error, transistor_name + " against the model started with its drift")
+    figure("sampler_spur_dbc", spur, f"the spur run at {corner.name} (transistor oscillator, reference buffer and "
+           "samplers, pump off, open loop at the lock point)")
+    figure("correction_sign", int(transistor["right_sign"]), transistor_name + ", 1 when the error and vtune both "
+           "fall after the step")
+    figure("clk_logic_errors", transistor["clk_logic_errors"], transistor_name + f", clk_logic periods off 10 ns by "
+           f"more than 20 ps among {transistor['clk_logic_periods']}")
+    figure("zero_charge_ps", zero * 1e12, f"the detector run at {corner.name}, trim {trim}")
+    figure("lock_vtune_v", lock.vtune, f"the oscillator runs at {corner.name}, band {lock.band}")
+    say(f"loop bench took {cpu_minutes(corner):.2f} CPU minutes; by run: "
+        + ", ".join(f"{name} {seconds / 60:.2f}" for name, seconds in corner.cpu_s.items()))
+
+
+def exercised(corner, plan, result, instants):
+    """Log what the preset switch and the acquire mode did in the settling run."""
+    trace = result.trace
+    release = instants[plan.preset_cycles]
+    handover = instants[plan.handover]
+    held = trace.at(release - 0.3e-9)
+    say(f"preset: vtune {held['v(vtune)']:.4f} V against vpreset {held['v(vpreset)']:.4f} V just before release")
+    times = trace.t + 0.0
+    inside = (times > release) & (times < handover - 0.3e-9)
+    up = characterise.mean_in(times, trace("v(up)"), release, handover - 0.3e-9) / corner.vdd
+    down = characterise.mean_in(times, trace("v(dn)"), release, handover - 0.3e-9) / corner.vdd
+    vtune = trace("v(vtune)")[inside]
+    say(f"acquire: up high {up * 100:.1f}% and dn {down * 100:.1f}% of the time, "
+        f"vtune from {vtune[0]:.4f} to {vtune[-1]:.4f} V")
+
+
+def start_state(corner, lock, result, divider, instants, trim, zero):
+    """The whole IP's start in lock: each block's node voltages from the run that holds it, at one tank phase."""
+    theta = (characterise.TARGET_HZ * result.snapshot + result.phase / (2 * math.pi)) % 1.0
+    oscillator = lock.table["trace"]
+    rising = np.asarray(lock.tank_rising)
+    frequency = characterise.frequency_in(rising, rising[-40], rising[-1])
+    when = characterise.tank_time(rising, frequency, theta, oscillator.t[-1] - 0.05e-9)
+    saved_oscillator = oscillator.at(when)
+    when_divider = characterise.divider_time(divider, theta, result.next_div)
+    saved_divider = divider.trace.at(when_divider)
+    say(f"start state: oscillator at {when * 1e9:.3f} ns of vco_near, divider at {when_divider * 1e9:.3f} ns of "
+        f"divider, the rest at {result.snapshot * 1e9:.3f} ns of the settling run")
+    start = {
+        "states": [characterise.owned(saved_oscillator, characterise.OWNERS["oscillator"]),
+                   characterise.owned(result.state, characterise.OWNERS["settling"]),
+                   characterise.owned(saved_divider, characterise.OWNERS["divider"])],
+        "coil": characterise.coil_line(saved_oscillator),
+        "snapshot": result.snapshot, "first": len(instants) - 1, "band": lock.band, "trim": trim, "zero": zero,
+    }
+    (corner.folder / START_STATE).write_text(json.dumps(start))
+    return start
+
+
+def whole_run(corner, top, start, title, cycles, step_cycle):
+    """The whole IP from its start in lock for `cycles` sampling instants, the reference 20 ps later from step_cycle."""
+    stop = 1e-9 + cycles * characterise.PERIOD + 0.7e-9
+    save = ["v(tank_p)", "v(tank_n)", "v(xip.sample)", "v(div)", "v(clk_p)", "v(clk_n)", "i(vdd)", "v(xip.vtune)",
+            "v(xip.xfilter.nz)", "v(clk_logic)", "v(fll_flag)"]
+    lines = characterise.whole_deck(corner, top, title, start["states"], start["coil"], start["snapshot"],
+                                    {"band": start["band"], "trim": start["trim"]}, start["first"] + step_cycle,
+                                    stop, save)
+    corner.simulate(title, lines, say)
+    trace = characterise.Trace(corner.folder / f"{title}.raw")
+    tank = waveform.crossings(trace.t, trace("v(tank_p)") - trace("v(tank_n)"), 0.0, "rising")
+    sampling = trace.falling("v(xip.sample)", corner.vdd / 2)
+    sampling = sampling[sampling > 0.2e-9][:cycles]
+    if sampling.size < cycles:
+        raise characterise.SimulationError(f"{title} has {sampling.size} sampling edges, not {cycles}")
+    errors = timing.time_errors(sampling, tank)
+    vtune = [float(np.interp(instant, trace.t, trace("v(xip.vtune)"))) for instant in sampling]
+    zero = start["zero"]
+    for k, (instant, value) in enumerate(zip(sampling, errors)):
+        say(f"{title} cycle {k:2d}  e = {(value - zero) * 1e12:+8.3f} ps from the zero  vtune {vtune[k]:.5f} V")
+    with open(corner.folder / f"{title}_time_error.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cycle", "instant_s", "time_error_s", "zero_charge_s", "vtune_v"])
+        for k, (instant, value) in enumerate(zip(sampling, errors)):
+            writer.writerow([k, f"{instant:.6e}", f"{value:.6e}", f"{zero:.6e}", f"{vtune[k]:.6f}"])
+    return trace, tank, sampling, errors, vtune
+
+
+def transistor_run(corner, top, start):
+    """Ten cycles of the whole IP after a 20 ps reference step, which follows three cycles in lock."""
+    step = characterise.STEP_CYCLE
+    cycles = step + characterise.AFTER_STEP
+    trace, tank, sampling, errors, vtune = whole_run(corner, top, start, "transistor", cycles, step)
+    div = trace.rising("v(div)", corner.vdd / 2)
+    counts = timing.cycle_counts(div, tank)
+    clock = trace("v(clk_p)") - trace("v(clk_n)")
+    logic = np.diff(trace.rising("v(clk_logic)", corner.vdd / 2))
+    say(f"div spans {counts.tolist()} tank periods; clk_logic periods "
+        + ", ".join(f"{period * 1e9:.3f}" for period in logic) + " ns")
+    zero = start["zero"]
+
+    # The detector's first answer to the later reference is to pull vtune down, against its drift before the step
+    kick = (vtune[step] - vtune[step - 1]) - (vtune[step - 1] - vtune[step - 2])
+    right = errors[-1] < errors[step] and kick < 0
+    say(f"correction after the step: e from {(errors[step] - zero) * 1e12:+.2f} to {(errors[-1] - zero) * 1e12:+.2f} "
+        f"ps, vtune kicked by {kick * 1e3:+.3f} mV against its trend, {'right' if right else 'WRONG'} sign")
+
+    # The halver's first period starts from a state that the operating point chose
+    logic_errors = int(np.count_nonzero(np.abs(logic[1:] - 2 * characterise.PERIOD) > 20e-12))
+    return {
+        "instants": sampling, "errors": errors, "vtune": vtune,
+        "integrator": float(np.interp(sampling[0], trace.t, trace("v(xip.xfilter.nz)"))),
+        "count_errors": timing.count_errors(counts),
+        "clock_errors": timing.clock_errors(sampling[-11:], trace.t, clock),
+        "power_mw": timing.average_power(trace.t, trace("i(vdd)"), corner.vdd, sampling[-11], sampling[-1]) * 1e3,
+        "right_sign": right, "clk_logic_errors": logic_errors, "clk_logic_periods": max(logic.size - 1, 0),
+    }
+
+
+def model_agreement(parameters, plan, transistor):
+    """Largest difference of the model's time error from the transistor run's after the step, as % of the step."""
+    instants, errors = transistor["instants"], transistor["errors"]
+    step = characterise.STEP_CYCLE
+
+    def run(offset):
+        plant = model.Plant(parameters, 0, seed=0, band=plan.band)
+        plant.vtune_v = transistor["vtune"][0]
+        plant.integrator_v = transistor["integrator"]
+        plant.time_error_s = errors[0]
+        plant.frequency_offset_hz = offset
+        plant.align_divider(parameters.pfd_ref_delay_s)
+        controls = model.Controls(band=plan.band, trim=plan.trim, ss_en=True, fll_en=True, dz_en=True,
+                                  preset_en=False, fll_clear=False)
+        found, delay = [], 0.0
+        for k in range(len(instants)):
+            delay = max(delay, instants[k] - instants[0] - k * characterise.PERIOD)
+            plant.reference_delay_s = delay
+            found.append(plant.step(controls).time_error_s)
+        return np.array(found)
+
+    # Match the model's drift over the cycles before the step
+    offset = 0.0
+    for _ in range(4):
+        found = run(offset)
+        miss = (errors[step - 1] - errors[0]) - (found[step - 1] - found[0])
+        offset += miss / (step - 1) * characterise.TARGET_HZ / characterise.PERIOD
+    found = run(offset)
+    for k, (value, expected) in enumerate(zip(errors, found)):
+        say(f"agreement cycle {k:2d}  transistor {value * 1e12:+8.3f} ps  model {expected * 1e12:+8.3f} ps")
+    say(f"model drift matched by {offset / 1e6:+.3f} MHz")
+    difference = np.max(np.abs(np.asarray(errors[step:]) - found[step:]))
+    return float(difference / characterise.STEP * 100)
+
+
+def sampler_spur(corner, top, lock):
+    """One sideband of the samplers' 200 MHz pull on the open-loop transistor tank."""
+    loads = characterise.tank_load(corner, top, blocks=("xpre", "xcml"), title="tank_load_spur", say=say)
+    oscillator = lock.table["trace"]
+    state = oscillator.at(oscillator.t[-1])
+    cycles = 5
+    corner.simulate("spur", characterise.spur_deck(corner, top, "spur", state, lock.band, lock.vtune, loads, cycles),
+                    say)
+    trace = characterise.Trace(corner.folder / "spur.raw")
+    tank = waveform.crossings(trace.t, trace("v(tank_p)") - trace("v(tank_n)"), 0.0, "rising")
+    window = (characterise.FIRST_RISE + characterise.PERIOD, trace.t[-1] - 0.1e-9)
+    return spur.modulation_spur_dbc(tank, window, characterise.REFERENCE_HZ)
+
+
+def shunt_free(corner, top):
+    """Run the whole IP's operating point once with no shunt and log the nodes that it cannot solve."""
+    solved, named, unsolved = characterise.operating_point(corner, top, "operating_point", say=say)
+    if solved:
+        say("the whole IP's operating point converges with no shunt on any node")
+        return
+    say("the whole IP's operating point fails with no shunt: Newton, gmin stepping and source stepping all fail")
+    if named:
+        say("nodes that ngspice names: " + ", ".join(named))
+    if unsolved:
+        say(f"{len(unsolved)} nodes end as NaN: " + ", ".join(unsolved))
+
+
+
+
+def _walk_stub(lock):
+    """Detector figures of the architecture, used only to pick the band's count before the detector runs."""
+    return characterise.DetectorResult(instants=[], amplitude=lock.amplitude, pulse_start=0.3e-9, pulse_width=1.9e-9,
+                                       pfd_ref_delay=0.5e-9, off_charge=0.0, segments={})
+
+
+def _buffer_fit(static, centre):
+    """Quadratic about centre of the current that the oscillator puts into vtune."""
+    values = static.leakage["vco"]
+    fit = np.polyfit(np.array(static.vtune) - centre, values, 2)
+    return [float(fit[2]), float(fit[1]), float(fit[0])]
+
+
+def run_lock(corner, folder):
+    """The whole IP for 40 cycles from its start in lock, with the reference 20 ps late from the first."""
+    path = Path(folder) / START_STATE
+    if not path.is_file():
+        raise characterise.SimulationError(f"{path} is missing; run the loop bench at this corner first")
+    start = json.loads(path.read_text())
+    top = characterise.Top.read()
+    _, _, sampling, errors, _ = whole_run(corner, top, start, "lock", LOCK_CYCLES, 0)
+    lock_error = timing.lock_error(errors, start["zero"]) * 1e12
+    figure("lock_error_ps", lock_error, f"the 40-cycle run of the whole IP at {corner.name}, started 20 ps from lock")
+    say(f"lock run took {cpu_minutes(corner):.2f} CPU minutes")
 
 
 def main():
-    corner = Corner()
-    say(f"corner {corner.name}, band {corner.band}, trim {PRESET_TRIM}, switched tail")
-    zero_charge = detector_zero(corner, TUNING_START[0])
-    say(f"detector zero-charge phase {zero_charge * 1e12:.2f} ps")
-    vtune, vctl, jump, tuned, tuned_delay = tuning_point(corner, zero_charge)
-
-    # Sampler pulling of the tank, open loop at the tuning point
-    sampler_spur = spur.modulation_spur_dbc(tuned.tank_rising, TUNING_WINDOW, 1 / REFERENCE_PERIOD)
-
-    # Closed loop from a 20 ps error
-    delay, skew, handover = reference_delay(tuned, tuned_delay, zero_charge + INITIAL_ERROR)
-    say(f"reference delay {delay * 1e12:.1f} ps, div to pfd_ref skew {skew * 1e12:.0f} ps")
-    stop = handover[0] + HANDOVER_LEAD + CYCLES * REFERENCE_PERIOD + 0.8e-9
-    record = simulate(corner, "closed", deck(corner, "closed", stop, vtune, vctl, delay, handover, jump))
-    instants = record.sampling[record.sampling > handover[0]][: CYCLES + 1]
-    if instants.size < CYCLES + 1:
-        sys.exit(f"loop: only {instants.size} sampling edges in the closed-loop run")
-    errors = timing.time_errors(instants, record.tank_rising)
-    last = (instants[-1] - 10 * REFERENCE_PERIOD, instants[-1])
-    div = record.div_rising[record.div_rising <= record.t[-1]]
-    counts = timing.cycle_counts(div, record.tank_rising)
-
-    # Per-cycle record for the plot
-    with open(corner.folder / "time_error.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["cycle", "instant_s", "time_error_s", "zero_charge_s"])
-        for cycle, (instant, error) in enumerate(zip(instants, errors)):
-            writer.writerow([cycle, f"{instant:.6e}", f"{error:.6e}", f"{zero_charge:.6e}"])
-    for cycle, error in enumerate(errors):
-        say(f"cycle {cycle:2d}  e = {error * 1e12:7.2f} ps")
-
-    figures = {
-        "lock_error_ps": timing.lock_error(errors, zero_charge) * 1e12,
-        "count_errors": timing.count_errors(counts),
-        "clock_errors": timing.clock_errors(div, record.t, record.trace["vclk"]),
-        "power_mw": timing.average_power(record.t, record.trace["i(vdd)"], corner.vdd, *last) * 1e3,
-        "initial_error_ps": (errors[0] - zero_charge) * 1e12,
-        "zero_charge_ps": zero_charge * 1e12,
-        "band": corner.band,
-        "tuning_vtune_v": vtune,
-        "amplitude_loop_v": vctl,
-        "tank_peak_v": float(np.max(record.trace["vd"][record.t > last[0]])),
-        "fll_flag_v": record.final("v(fll_flag)"),
-        "sampler_spur_dbc": sampler_spur,
-    }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    parser = argparse.ArgumentParser(description="Loop model and closed-loop benches.")
+    parser.add_argument("bench", choices=("model", "loop", "lock"))
+    parser.add_argument("--start", help="the loop bench's run folder, for the lock run")
+    arguments = parser.parse_args()
+    try:
+        corner = characterise.Corner()
+        if arguments.bench == "model":
+            run_model(corner)
+        elif arguments.bench == "loop":
+            run_loop(corner)
+        else:
+            run_lock(corner, arguments.start or corner.folder)
+    except (characterise.SimulationError, ValueError) as error:
+        say(f"failed: {error}")
+        sys.exit(1)
 
 
 if __name__ == "__main__":

@@ -19,11 +19,12 @@ def read(path):
 
 
 def loop(folder, output):
-    rows = read(Path(folder) / "time_error.csv")
+    rows = read(Path(folder) / "lock_time_error.csv")
     errors = [float(row["time_error_s"]) for row in rows]
     zero = float(rows[0]["zero_charge_s"])
-    corner = Path(folder).name
-    plots.lock_transient(errors, zero, output, f"Closed loop at {corner}, transistor schematic (loop bench)")
+    corner = Path(folder).parent.name
+    plots.lock_transient(errors, zero, output, f"Whole IP from 20 ps off lock at {corner}, transistor schematic "
+                                               "(make loop)")
 
 
 def bands(folder, output):

@@ -43,10 +43,16 @@ class Corner:
             self.header = environment["SIGNOFF_HEADER"]
             self.netlist = environment["SIGNOFF_NETLIST"]
             self.folder = Path(environment["SIGNOFF_DIR"])
-            self.vdd = float(environment["SIGNOFF_VDD"])
-            self.temperature_c = float(environment["SIGNOFF_TEMP"])
         except KeyError as missing:
             raise SimulationError(f"{missing.args[0]} is not set; run this bench through signoff") from None
+
+        # Take supply and temperature from the header when a make target runs the bench
+        text = Path(self.header).read_text() if Path(self.header).is_file() else ""
+        vdd = environment.get("SIGNOFF_VDD") or _header_value(text, r"^\.param\s+vdd\s*=\s*([-+0-9.eE]+)")
+        temperature = environment.get("SIGNOFF_TEMP") or _header_value(text, r"^\.temp\s+([-+0-9.eE]+)")
+        if vdd is None or temperature is None:
+            raise SimulationError(f"neither the environment nor {self.header} gives vdd and the temperature")
+        self.vdd, self.temperature_c = float(vdd), float(temperature)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.cpu_s = {}
 
@@ -71,6 +77,11 @@ class Corner:
                 raise SimulationError(f"{title}: {found.group(0).strip()}")
         say(f"{title} done in {used:.0f} s of CPU")
         return text
+
+
+def _header_value(text, pattern):
+    found = re.search(pattern, text, re.M | re.I)
+    return found.group(1) if found else None
 
 
 # Top level
@@ -442,8 +453,8 @@ def tank_loads(loads):
             f"rload_p tank_p vdd {resistance:.6g}", f"rload_n tank_n vdd {resistance:.6g}"]
 
 
-def control(options, tran, commands):
-    return [f".options method=trap {options}".rstrip(), tran, ".control", "run", *commands, "quit", ".endc", ".end"]
+def control(options, tran, commands, method="trap"):
+    return [f".options method={method} {options}".rstrip(), tran, ".control", "run", *commands, "quit", ".endc", ".end"]
 
 
 @dataclass
@@ -454,7 +465,7 @@ class Setting:
     vtune: float
     mode: int
     wait: float
-    measure: float = 2e-9
+    measure: float = 2.4e-9
 
 
 def tank_load(corner, top, blocks=("xsspd", "xpre", "xcml"), title="tank_load", say=print):
@@ -709,7 +720,7 @@ class HelperResult:
 
 
 HELPER_ACQUIRE = (1.0e-9, -1.0e-9, 0.25e-9, -0.25e-9)
-HELPER_GUARD = tuple(round(0.28e-9 + 0.04e-9 * step, 14) for step in range(9))
+HELPER_GUARD = tuple(round(0.12e-9 + 0.06e-9 * step, 14) for step in range(15))
 
 
 def helper_run(corner, top, title, say=print):
@@ -749,7 +760,7 @@ def helper_run(corner, top, title, say=print):
     ] + control("", f".tran {LOGIC_STEP * 1e12:.1f}p {stop * 1e9:.4f}n 0 {LOGIC_STEP * 1e12:.1f}p", [
         "set filetype=binary",
         f"write {title}.raw time v(up) v(dn) v(fll_flag) i(vtune_source)",
-    ])
+    ], method="gear")
     corner.simulate(title, lines, say)
     trace = Trace(corner.folder / f"{title}.raw")
     current = trace("i(vtune_source)")
@@ -808,12 +819,18 @@ def _threshold(points):
 
 @dataclass
 class DividerResult:
+    """The divider's delay modulo a tank period and its high time; delay is NaN when it does not divide by 30."""
+
     delay: float
     high_periods: int
     counts: list
     rising: list
     tank_rising: list
     trace: object = None
+
+    @property
+    def working(self):
+        return math.isfinite(self.delay)
 
 
 def divider_run(corner, top, title, amplitude, frequency=TARGET_HZ, periods=4, blocks=("xpre", "xdiv"),
@@ -840,11 +857,11 @@ def divider_run(corner, top, title, amplitude, frequency=TARGET_HZ, periods=4, b
     tank = waveform.crossings(trace.t, trace("v(tank_p)") - trace("v(tank_n)"), 0.0, "rising")
     rising = trace.rising("v(div)", corner.vdd / 2)
     falling = trace.falling("v(div)", corner.vdd / 2)
-    if rising.size < 3:
-        raise SimulationError(f"{title}: div rose only {rising.size} times")
-    counts = timing.cycle_counts(rising, tank)
-    if np.any(counts != 30):
-        raise SimulationError(f"{title}: div spans {counts.tolist()} tank periods, not 30")
+    counts = timing.cycle_counts(rising, tank) if rising.size >= 2 else np.array([], dtype=int)
+    if rising.size < 3 or np.any(counts != 30):
+        say(f"{title}: div rose {rising.size} times and spans {counts.tolist()} tank periods, not 30 each")
+        return DividerResult(delay=math.nan, high_periods=0, counts=counts.tolist(), rising=rising.tolist(),
+                             tank_rising=tank.tolist(), trace=trace)
     delays = [(edge - tank[tank <= edge][-1]) for edge in rising[1:]]
     highs = [round((falling[falling > edge][0] - edge) * frequency) for edge in rising[1:-1]]
     say(f"{title}: div {float(np.mean(delays)) * 1e12:.1f} ps after a tank crossing, high {highs[0]} periods")
@@ -1088,6 +1105,9 @@ def model_parameters(corner, say=print):
     gm, offset = gm_and_offset(zeros, slopes, walk.amplitude, walk.pulse_width)
     helper = helper_run(corner, top, "helper", say=say)
     divider = divider_run(corner, top, "divider", oscillator.amplitude[0], say=say)
+    if not divider.working:
+        say("the divider does not divide by 30 here, so the model takes the architecture's divider, "
+            "and lock time is not measured")
     static = static_run(corner, top, "static", say=say)
 
     # Leakage into vtune, every block summed
@@ -1122,8 +1142,8 @@ def model_parameters(corner, say=print):
         leakage_vtune_v=static.vtune,
         leakage_a=leakage.tolist(),
         pfd_ref_delay_s=walk.pfd_ref_delay,
-        divider_delay_s=divider.delay,
-        divider_high_periods=divider.high_periods,
+        divider_delay_s=divider.delay if divider.working else nominal.divider_delay_s,
+        divider_high_periods=divider.high_periods if divider.working else nominal.divider_high_periods,
         pfd_reset_s=max(helper.reset, 1e-12),
         fll_delay_s=helper.pump_delay,
         fll_up_a=helper.up_current,
@@ -1146,6 +1166,7 @@ def model_parameters(corner, say=print):
             "detector_slope_c_per_s": {str(trim): value for trim, value in slopes.items()},
             "detector_amplitude_v": walk.amplitude,
             "divider_delay": "modulo one tank period after the tank crossing before div rises",
+            "divider_working": divider.working,
             "noise": "oscillator phase noise is the architecture's estimate until the noise bench's estimate is "
                      "used; the varactor buffer is absent from this oscillator; pump noise is 16/3 kT Gm",
             "cpu_s": dict(corner.cpu_s),
@@ -1314,9 +1335,9 @@ def settling_deck(corner, top, title, plan, start=0.0, stop=None, state=None):
         "xbias", "xref", "xsspd", "xfilter", "xpfd", "xfll") + bias_loads("ibias_sspd", "ibias_fll") + [
         f"xosc tank_p tank_n vtune phase vdd vss vco_fitted f0={TARGET_HZ:.9g} v0={plan.vtune:.6f} "
         f"k0={k0 - TARGET_HZ:.6g} k1={k1:.6g} k2={k2:.6g} k3={k3:.6g} amp={plan.amplitude:.6g} rs=25 "
-        f"i0={plan.buffer[0]:.6g} i1={plan.buffer[1]:.6g} i2={plan.buffer[2]:.6g}",
+        f"i0={plan.buffer[0]:.6g} i1={plan.buffer[1]:.6g} i2={plan.buffer[2]:.6g} t0={start:.12g}",
         f"xdivider phase div vdd vss divider_fitted f0={TARGET_HZ:.9g} delay={plan.divider_delay:.6g} "
-        f"count={plan.divider_count} high=12",
+        f"count={plan.divider_count} high=12 t0={start:.12g}",
         "cdiv_logic div 0 3f",
         "cpfd_ref_halver pfd_ref 0 3f",
         "cflag fll_flag 0 5f",
@@ -1376,12 +1397,12 @@ def settling_run(corner, top, title, plan, start=0.0, state=None, stop=None, say
                           next_div=float(following[0] - snapshot), trace=trace)
 
 
-def settling_parameters(lock, static, detector_walk, zero, slope, trim, divider_delay):
+def settling_parameters(lock, static, detector_walk, zero, slope, trim, divider_delay, limit=None):
     """Model parameters of the settling run's own loop: fitted oscillator, measured detector, filter and leakage."""
     from lorset.model import TRIM_CODES, Parameters
 
     nominal = Parameters.nominal()
-    grid = [round(lock.vtune + step, 4) for step in np.linspace(-0.3, 0.3, 13)]
+    grid = [round(lock.vtune + step, 4) for step in np.linspace(-0.3, 0.3, 61)]
     tuning = [_polynomial(lock.polynomial, v - lock.vtune) for v in grid]
     omega = 2 * math.pi * TARGET_HZ
     amplitude = detector_walk.amplitude
@@ -1395,6 +1416,7 @@ def settling_parameters(lock, static, detector_walk, zero, slope, trim, divider_
         tuning_constant_hz=tuning, band_reference=float(lock.band),
         band_inverse_square=lock.table["inverse_square"], sampler_amplitude_v=[amplitude, amplitude],
         detector_gm_s=[gm] * TRIM_CODES, detector_offset_v=[offset] * TRIM_CODES,
+        detector_limit_v=max(limit or nominal.detector_limit_v, amplitude / 2),
         pulse_start_s=detector_walk.pulse_start, pulse_width_s=detector_walk.pulse_width, filter_r_ohm=r,
         filter_c1_f=c1, filter_c2_f=c2, preset_v=static.preset_v, preset_resistance_ohm=static.preset_resistance,
         leakage_vtune_v=static.vtune, leakage_a=leakage.tolist(), pfd_ref_delay_s=detector_walk.pfd_ref_delay,
@@ -1410,7 +1432,7 @@ def predicted_instants(walk_instants, count):
     return instants[:count]
 
 
-def model_settling(parameters, plan, error, integrator, cycles):
+def model_settling(parameters, plan, error, integrator, cycles, count=None):
     """The model through the settling run's sequence, with the run's time as its own.
 
     Returns the time errors at the sampling instants, the tank phase at time
@@ -1427,9 +1449,12 @@ def model_settling(parameters, plan, error, integrator, cycles):
     start = error * TARGET_HZ - (advance - math.floor(advance))
     start -= round(start)
     plant.time_error_s = start / TARGET_HZ
-    plant.align_divider(plan.instants[0] + parameters.pfd_ref_delay_s)
     phase = plant.tank_phase
-    count = plant.divider_crossing - math.floor(phase)
+    if count is None:
+        plant.align_divider(plan.instants[0] + parameters.pfd_ref_delay_s)
+        count = plant.divider_crossing - math.floor(phase)
+    else:
+        plant.divider_crossing = math.floor(phase) + count
 
     errors, delay = [], 0.0
     for k in range(cycles):
@@ -1463,30 +1488,38 @@ def plan_settling(parameters, plan, zero, initial=20e-12, horizon=80, say=print)
     steady = _solve(lambda v: parameters.frequency(plan.band, v) - TARGET_HZ, 0.1, 1.1)
     target = zero + initial
 
+    # Keep one divider count, so that the aim does not jump by a tank period
+    _, _, count = model_settling(parameters, plan, target, steady, 1)
+
     def run(error, integrator):
-        return model_settling(parameters, plan, error, integrator, plan.handover + horizon)
+        return model_settling(parameters, plan, error, integrator, plan.handover + horizon, count)
 
-    # Tank phase for the wanted hand-over error
-    error = target
-    for _ in range(4):
-        errors, _, _ = run(error, steady)
-        error += target - errors[plan.handover]
+    def aim(error, integrator):
+        """Tank phase that puts the hand-over's error at the target."""
+        for _ in range(4):
+            errors, _, _ = run(error, integrator)
+            error += target - errors[plan.handover]
+        return error
 
-    # Integrator offset that leaves the least slow tail
-    def tail(integrator):
+    # Integrator offset that leaves the least slow tail, once the fast modes have gone
+    def tail(error, integrator):
         errors, _, _ = run(error, integrator)
-        late = np.array(errors[plan.handover + 12:])
+        late = np.array(errors[plan.handover + horizon // 2:])
         return float(np.max(np.abs(late - late[-1])))
 
-    low, high = steady - 0.01, steady + 0.01
+    error, integrator = target, steady
     ratio = (math.sqrt(5) - 1) / 2
-    for _ in range(40):
-        left, right = high - ratio * (high - low), low + ratio * (high - low)
-        if tail(left) < tail(right):
-            high = right
-        else:
-            low = left
-    integrator = 0.5 * (low + high)
+    for _ in range(3):
+        error = aim(error, integrator)
+        low, high = integrator - 0.02, integrator + 0.02
+        for _ in range(30):
+            left, right = high - ratio * (high - low), low + ratio * (high - low)
+            if tail(error, left) < tail(error, right):
+                high = right
+            else:
+                low = left
+        integrator = 0.5 * (low + high)
+    error = aim(error, integrator)
     errors, phase, count = run(error, integrator)
     settled = settled_at(errors[plan.handover:])
     if settled is None:
@@ -1564,7 +1597,8 @@ def operating_point(corner, top, title, say=print):
                                      "cflag fll_flag 0 5f", "vsource source 0 0", "rsource source ref 50"]
     lines += [f"v{name} {name} 0 {level}" for name, level in levels.items()]
     lines += code_sources("band", 5, [], vdd, start=16) + code_sources("trim", 4, [], vdd, start=8)
-    lines += control("", "", ["op", "print v(xip.vtune) v(div)"])
+    lines += [".options method=trap", ".control", "optran 1 1 1 1p 2p 0", "op", "print v(xip.vtune) v(div)",
+              "quit", ".endc", ".end"]
     path = corner.folder / f"{title}.sp"
     path.write_text("\n".join(lines) + "\n")
     say(f"running {title}")
@@ -1574,9 +1608,11 @@ def operating_point(corner, top, title, say=print):
     after = os.times()
     corner.cpu_s[title] = after.children_user + after.children_system - before.children_user - before.children_system
     text = (corner.folder / f"{title}.log").read_text(errors="replace")
-    solved = re.search(r"(?m)^v\(xip\.vtune\)\s*=", text) is not None
-    nodes = sorted(set(re.findall(r"(?i)(?:check node|trouble with node|node)\s+\"?([\w.#]+)\"?", text)))
-    return solved, nodes, text
+    # A transient operating point of 2 ps ends wherever the stepping left the nodes, so only the stepping counts
+    solved = "source stepping failed" not in text and re.search(r"(?m)^v\(xip\.vtune\)\s*=", text) is not None
+    named = re.findall(r"(?i)(?:check node|trouble with node)\s+\"?([\w.#]+)\"?", text)
+    unsolved = re.findall(r"(?m)^(\S+)\s+-?nan\s+-?nan\s*$", text)
+    return solved, sorted(set(named)), unsolved
 
 
 def divider_time(divider, phase, next_div, frequency=TARGET_HZ):
@@ -1587,7 +1623,11 @@ def divider_time(divider, phase, next_div, frequency=TARGET_HZ):
     for count in range(int(frequency * end) + 1):
         when = (count + phase % 1.0) / frequency
         later = rising[rising > when]
-        if not later.size or when < 1e-9:
+        if when < 1e-9 or when > end - 0.1e-9:
+            continue
+        if not divider.working:
+            return when
+        if not later.size:
             continue
         miss = abs(later[0] - when - next_div)
         if best is None or miss < best[0]:

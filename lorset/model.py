@@ -520,6 +520,12 @@ class Plant:
         """The tank crossing, as a tank phase, that starts the divider's next rising edge."""
         return next(target for target, rising in self._div_targets if rising)
 
+    @divider_crossing.setter
+    def divider_crossing(self, crossing):
+        if crossing != int(crossing) or crossing <= self._phase:
+            raise ValueError(f"the divider's next crossing {crossing} must be a whole tank phase still ahead")
+        self._div_targets = [(int(crossing), True)]
+
     @property
     def frequency_hz(self):
         return self._frequency(self._state[0], self._blend)

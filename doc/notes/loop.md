@@ -1,93 +1,84 @@
-# Closed-loop integration notes
+# Closed-loop benches
 
-The loop was first closed on behavioural stand-ins (`bench/behavioural.sp`: an oscillator that integrates its phase, an ideal sample-and-hold with a pulsed transconductor, and the plan's 20 kΩ, 27 pF and 0.8 pF filter). From a 30 ps error it settled to 0.55 ps in 40 reference cycles with the plan's loop gain, and the sign was right. The transistor blocks were then brought into the whole deck. This note records what failed on the way and how it was mended. The runs are at tt.
+The whole transistor loop costs several CPU seconds per simulated nanosecond, so a closed loop on transistors alone from a phase error until it settles does not fit a corner's budget. The `loop` bench therefore makes the specification's two runs at every corner, from its own characterisation at that corner, and `make loop` adds the 40-cycle run of the whole IP at tt. This note describes the runs and records what failed on the way. The loop model that the runs lean on is described in the design note on the loop model.
 
-## The operating point of the whole deck did not converge
+## Characterisation for the runs
 
-What failed: ngspice's gmin and source stepping both failed on the whole deck, and its transient fallback stopped with "timestep too small" after about 4 minutes. Each block converged on its own.
+Every run below is made by `bench/loop.py loop` through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, with the blocks instantiated exactly as `ip/lorset.sp` connects them.
 
-Cause: several nodes have no DC path of their own. vtune and the filter capacitor are held only by leakage when both pumps are off, and the dynamic nodes of the TSPC dividers float when their clock stands still. Newton steps on the near-singular matrix went to NaN.
+| Run | Blocks | Gives |
+|---|---|---|
+| tank_load | bias, sspd, prescaler, cml_buffer, AC at 6.0 GHz | the capacitance and resistance a side that the reading blocks load the tank with |
+| vco_settle | bias, vco, coil, lumped loads, 200 ns on a 5 ps step | the amplitude loop's working point in band 16 at 0.6 V |
+| vco_table | as vco_settle, 3.33 ps step | band 16 at vtune 0.36 to 0.84 V, 0.6 V revisited to take out drift, and bands 14 and 18 |
+| vco_lock, vco_near | as vco_settle | the band nearest 6.0 GHz at the preset, settled at its lock vtune, and three points there |
+| static | every block on vtune, DC and AC | the current each block puts into vtune with its pump off, the preset switch, and R, C1 and C2 |
+| detector | bias, ref_buffer, sspd on a sinusoidal tank | the zero-charge phase and slope at the logic's trim, the pulse and the pfd_ref delay |
+| divider | bias, prescaler, divider15, cml_buffer on a sinusoidal tank | the divider's delay modulo a tank period, and its state for the whole IP |
 
-Fix: the bench sets ngspice's `rshunt` to 10 GΩ, which puts that resistance from every node to ground, and the operating point then converges by source stepping in about 20 s at tt, ss and ff. A weaker shunt of 100 GΩ converged only from a nodeset taken from a 10 GΩ point, and then not in every run (the bias cell's gate line was the trouble node), and 1 TΩ did not converge at all. The shunt's own cost is described below, under the 1 GΩ shunt.
+The oscillator near its lock point is fitted as a cubic in vtune: the band-16 curve, moved into the lock band by the bank's measured step, is corrected by a straight line through the points measured in that band.
 
-Run: operating point of the whole deck with and without the shunt.
+## The settling run
 
-## The transient operating point lost the presets
+The settling run closes the loop with a behavioural oscillator and divider (`bench/behavioural.sp`) fitted to this corner, around the transistor ref_buffer, sspd, loop_filter, pfd, fll_pump and bias. The oscillator's frequency is the fitted cubic, its amplitude the tank's, and it draws from vtune the current that the static run measured into the oscillator. The divider divides the oscillator's phase by 30 with the measured delay.
 
-What failed: with ngspice's transient operating point (`optran`) the deck started, but vtune began at 0.22 V instead of the 0.6 V preset and the tank was already swinging at t = 0.
+The run exercises the start sequence before the hand-over. vtune is held at the preset for one cycle, the helper pump then runs in acquire for two cycles, and at the third sampling instant the detector pump comes on with the helper in guard and fll_clear released. The loop model runs the same sequence beforehand, and the tank's starting phase is set so that the error at the hand-over is 20 ps from the detector's zero-charge phase.
 
-Cause: the transient operating point runs a short pseudo-transient from an unsettled state and ignores `.ic`, so every slow node (the 27 pF filter capacitor, the coupling capacitors and the amplitude integrator) starts wherever that pseudo-transient left it.
+The filter's integrator starts at the model's steady state, moved by the charge that the model expects the 20 ps transient to add. With the architecture's zero at a tenth of the crossover, the closed loop has a slow real pole of about 100 reference cycles besides its fast pair, and a start at the bare steady state would leave a tail that moves by more than 0.05 ps a cycle for several hundred nanoseconds. The offset is searched on the model so that the model's error has no slow tail, and is logged. A mismatch between the model and the circuit shows up as a slow tail in the run, which the settling check catches.
 
-Fix: the transient operating point is not used. The shunt above lets the true operating point converge, with `.ic` on vtune, the filter and the amplitude integrator.
+The run lasts as long as the model needs to settle, plus four cycles. It counts as settled when the error has moved less than 0.05 ps in each of its last five cycles; otherwise it is continued from its own state for eight cycles at a time, twice at most. lock_error_ps is the largest distance of the error from the zero-charge phase over its last five cycles.
 
-Run: 10 ns of the whole deck with `optran 0 0 0 10p 3n 0`.
+## The transistor run
 
-## The amplitude reference was at the wrong tap
+The transistor run simulates the whole IP (`ip/lorset.sp`) from a consistent state in lock. Each node takes its voltage from the run that holds its block, at one phase of the tank:
 
-What failed: in the first whole-deck run the amplitude integrator sat at the rail (1.2 V) and the tank swung 0.87 V differential.
+| Nodes | Taken from |
+|---|---|
+| the oscillator, tank_p, tank_n, vamp and the coil's current | vco_near, at the time when its tank sits at the settling run's tank phase |
+| bias, ref_buffer, sspd, loop_filter, pfd, fll_pump and their nets | the settling run, 1 ns before its last sampling instant |
+| prescaler, divider15, cml_buffer, div and the clock | the divider run, at the settling run's tank phase and with div next rising as it does in the settling run |
 
-Cause: the bias ladder gave vamp at its middle tap (0.6 V), while the oscillator's peak detector holds vdd − vamp and needs vamp at 0.71 of vdd.
+ngspice cannot set an initial condition on the internal nodes of a compact model, and a start with `uic` leaves them at 0 V. The run therefore holds every named node at its saved voltage through the operating point, which solves the internal nodes, and releases them at the start. The coil's inductors take their saved current from `coil_restart` in `bench/coil.sp`, which holds each half's inductor voltage during the operating point only.
 
-Fix: vamp is taken from tap 17 of the 24-segment ladder (0.708 of vdd, 0.85 V at tt).
+After three sampling instants in lock the reference moves 20 ps later, and ten more cycles follow. The run gives:
 
-Run: 30 ns open-loop run of the whole deck, and `bias` at tt after the change.
+| Figure | Meaning |
+|---|---|
+| count_errors | cycles of the last 10 in which div does not span exactly 30 tank periods |
+| clock_errors | cycles of the last 10, framed by the sampling instants, in which clk_p − clk_n does not make 30 periods that each cross ±0.3 V |
+| power_mw | vdd times the average supply current of the whole IP over the last 10 cycles, the coil's current included |
+| correction_sign | 1 when both the error and vtune fall after the step |
+| clk_logic_errors | periods of clk_logic more than 20 ps from 10 ns |
+| step_error_pct | the largest difference between the run's and the model's time errors after the step, as a share of the step |
 
-## Tuning runs disagreed with each other
+The model for step_error_pct is the settling run's own, started at the run's first error, vtune and integrator voltage, with a frequency offset that reproduces the drift the run shows over its first three cycles, and with the run's measured sampling instants.
 
-What failed: secant steps on vtune alone did not converge. At vtune 0.55, 0.562 and 0.582 V the open-loop frequency read 5.9974, 5.9944 and 5.9927 GHz, falling while vtune rose.
+## Sampler pulling
 
-Cause: each run took the amplitude integrator's voltage from the end of the one before, and the integrator settles over about 100 ns, far longer than a 16 ns run. The frequency falls by about 0.35 GHz per volt of differential amplitude, so the change in amplitude outweighed the change in vtune.
+The spur run starts the transistor oscillator from vco_near's end state with the transistor reference buffer and samplers on its tank, the pump off, for five reference cycles. sampler_spur_dbc is one sideband of the 200 MHz phase modulation of the tank's crossings over the last four, with a quadratic drift fitted out.
 
-Fix: Newton steps in vtune and the integrator voltage together, driving the frequency error and the integrator's slope to zero. At tt the sixth run was within 0.6 kHz of 6.0 GHz with the integrator moving by less than 0.001 mV/ns.
+## Operating point without the shunt
 
-Run: the `loop` bench's tuning runs before and after the change.
+The first cut's whole deck converged only with a 10 GΩ shunt on every node. No run of this bench uses the shunt: every transient starts from held node voltages. The bench also runs the whole IP's operating point at its preset once with no shunt, and logs whether it converges and every node that ngspice names if it does not.
 
-## The helper pump emptied vtune at the start
+## The 40-cycle run
 
-What failed: the first closed-loop run slipped cycles from the start. vtune fell from 0.574 V to 0.19 V in the first 5 ns, and fll_flag was set from t = 0.
+`make loop` runs the loop bench at tt and then `bench/loop.py lock`, which starts the whole IP from the same state with the reference 20 ps late from the first cycle and runs 40 cycles. It writes the errors to `lock_time_error.csv` and plots them into `doc/lock_transient_tt.png`.
 
-Cause: the PFD's kit flip-flops come out of the operating point in an arbitrary state, here with dn set. With the guard enabled from t = 0, the 100 µA pump sank current until the first pfd_ref edge reset the PFD. The flag flip-flop also came up set.
+## Design failures
 
-Fix: as the logic would, the bench holds both pumps off and fll_clear asserted until the hand-over. The detector pump starts 0.2 ns before the first sampling instant, and the guard starts 1 ns after the first pfd_ref edge, once the PFD has been reset.
+**A restart with `uic` lost a third of the tank's amplitude.** An oscillator restarted from its saved node voltages with `uic` fell from 0.76 to 0.53 V differential peak within 4 ns at tt. Cause: ngspice cannot set the internal nodes of the kit's compact models (the gate, source and noise nodes), so they started at 0 V and their charge came out of the tail gates and the amplitude loop. Fix: no `uic`; the operating point holds every named node and solves the internal ones, and `coil_restart` gives the inductors their current. The restart then matched the original run to 0.4 mV of peak and 0.01 ps of period. Run: a 4 ns restart of the oscillator at tt against 40 to 44 ns of the original.
 
-Run: the `loop` bench's closed-loop run before and after the change.
+**The amplitude loop takes 300 ns from a cold start.** The oscillator's frequency rose from 5.906 to 5.994 GHz over 280 ns with a time constant of about 45 ns at tt, so a table read after 60 ns was 45 MHz low. Fix: 200 ns of settling on a 5 ps step, then every frequency on the 3.33 ps step from that state, with 0.6 V revisited to take out the remaining drift. The oscillator's own start-up is the oscillator's concern (design review finding L8). Run: vco_settle at tt.
 
-## A 1 GΩ shunt moved the lock point by 30 ps
+**A band switch disturbs the amplitude loop.** After a switch from band 16 to 14 the frequency drifted by 0.6 MHz/ns for several nanoseconds, against under 0.06 MHz/ns after a vtune step. The band step is therefore measured on both sides of band 16 and averaged, and the lock band gets its own 200 ns of settling when it differs from band 16. Run: vco_table at tt.
 
-What failed: with the shunt at 1 GΩ the closed loop settled 30 ps before the detector's zero-charge phase and stayed there.
+**The time error's charge was wrong by a factor of 1000 in the first cut's notes.** The first cut's note on this bench said that the detector's 0.213 fC per ps of error in each 5 ns cycle is 43 pA per ps, and that a 1 GΩ shunt's 1.16 nA therefore needed 27 ps of standing error. 0.213 fC in 5 ns is 43 nA, so 1.16 nA needs 0.03 ps, and the shunt cannot explain the 30 ps that run showed. The same slip puts the lock-point shift of vtune leakage a thousand times too high: at tt the 190 pA into vtune at lock moves the lock point by 0.005 ps. Run: the model bench's detector at tt.
 
-Cause: the shunt drew about 0.58 nA from vtune and as much from the filter capacitor. The loop can replace that charge only through the detector, whose gain is 0.213 fC per ps of time error in each 5 ns cycle, or 43 pA per ps, so 1.16 nA needs 27 ps of standing error. A type-II loop removes a frequency offset, not a standing current.
+**The helper pump's characterisation failed to converge at ss.** With a 20 ps step and the trapezoidal method, the helper run stopped at ss with a time step too small at vtune's source, as a 0.66 ns skew turned the sink on. The run is digital, with no tank, so it now uses the gear method, which passed. Run: model bench at ss.
 
-Fix: the shunt is 10 GΩ, the weakest at which the operating point converges in every run. It still draws about 116 pA, so the lock point sits about 2.7 ps before the zero-charge phase at tt. This is a cost of the simulation, not of the circuit, and it counts against the lock error. No correction is made for it.
+**The guard's dead zone lay outside the sweep at ss.** The sweep from 0.28 to 0.60 ns found no pumped skew at ss, where the dead zone is about 0.6 ns (the fll bench gives 0.61 ns). The sweep now runs from 0.12 to 0.96 ns in 60 ps steps. Run: model bench at ss.
 
-Run: the `loop` bench's closed-loop run with the 1 GΩ shunt (error from 24 ps to -25 ps, flat after cycle 35).
+**A continued settling run restarted the behavioural tank's phase.** The behavioural oscillator's sine is 2π f0 t plus its excess phase, and a run continued from a saved state restarts t at zero, so the tank jumped by 2π f0 times the start time and div stopped rising where the saved state put it. Both behavioural blocks now take the run's start time. Run: loop bench at tt, settling1.
 
-## The samplers pull the tank by their switching phase
-
-What failed: a tuning point found with the reference at an arbitrary phase did not carry over to the closed loop, where the sampling instants sit at the zero-charge phase.
-
-Cause: when a sampler starts to track, its hold capacitor shares charge with the tank, and the kick depends on the tank voltage at that moment. The average frequency therefore depends on where in the tank's cycle the samplers switch. At tt it moved the tuning point by 2 mV of vtune, about 0.4 MHz.
-
-Fix: every tuning run moves its reference so that the first sampling instant falls at the zero-charge phase, and the closed-loop run adds only the 20 ps initial error to that.
-
-Run: the `loop` bench's tuning runs at tt before and after the change (vtune 0.5787 V and 0.5808 V).
-
-## The oscillator's settling moved the lock point by 24 ps
-
-What failed: with the tuning point found by 16 ns open-loop runs, the closed loop at tt ran from its 20 ps start through zero and settled near −24 ps from the zero-charge phase, flat over the last 8 cycles. The sign-off run of the landing before this one printed the same 24.0 ps for `lock_typical`.
-
-Cause: the oscillator was not settled when the tuning runs measured it. A 150 ns open-loop run from the same start shows the amplitude rising from 0.692 to 0.715 V over about 70 ns, as the amplitude loop's integrator climbs from 0.910 to 0.917 V and the tail gates follow it, and the frequency falling by 3.2 MHz with it. The closed loop had to take that fall up on the filter capacitor. Its integral path has its zero at 0.3 MHz, so the charge comes in over about 100 reference cycles, and until then a standing time error of about 11 ps per MHz makes up the difference through the proportional path.
-
-Fix: every tuning run and the closed-loop run first let the oscillator settle with both pumps off, and the tuning runs measure the frequency after that. The hand-over comes at the first sampling instant after the settling. Each tuning run also starts the integrator below its settled voltage by the kick that it got at the start of the run before, so that it settles sooner. The settling is 70 ns, which adds 14 reference cycles to every run. A trial with 40 ns was not kept: in its third tuning run at tt the frequency in the window still differed by 0.26 MHz from that of the 10 ns before it.
-
-Run: the `loop` bench's closed-loop run at tt before the change (error −24.0 ps over the last 5 cycles), and a 150 ns open-loop run of the whole deck from its tuning point.
-
-## The tuning runs do not converge at ff
-
-What failed: at ff the `loop` bench's tuning runs moved to band 21 and then read −3.29, +0.31, −0.18, −0.40, −0.22 and +0.10 MHz at vtune 0.6136, 0.6381, 0.6360, 0.6367, 0.6385 and 0.6406 V. Near 0.64 V the readings scatter by about ±0.2 MHz from run to run while vtune moves by less than 1 mV, so the secant steps never came within the tolerance and the bench stopped without a closed-loop run.
-
-Cause: the runs sampled the tank at different phases. Each run takes its reference delay from the run before, so that its first sampling instant in the measuring window falls at the zero-charge phase (4.9 ps at ff). But the new vtune changes the tank's frequency over the 70 ns before the window, which moves the tank's phase there by several ps. The last five runs sampled at 49.8, −6.9, 5.0, 8.5 and 9.0 ps. The samplers pull the tank by an amount that depends on that phase, and at ff the frequency moved by about 0.02 MHz per ps of it: tune5 and tune7, 2.5 mV of vtune apart, read −0.18 and −0.22 MHz, 15 ps apart in phase. The same effect, smaller, gives the ±50 kHz seen between the last tuning runs at tt.
-
-Fix: not made yet. The bench should step the reference delay with vtune, from the phase change that the vtune step predicts, or treat the phase as a second unknown of the tuning. `lock_corners` stays on `signoff/pending` with this reason.
-
-Run: the `loop` bench at ff on 2026-12-20, with the 70 ns settling.
+**The settling run exceeds the loop bench's CPU budget.** At tt the settling run took 1306 CPU seconds for 44 reference cycles, about 30 s a cycle on this shared machine, of which the transistor pfd and fll_pump take about two thirds (measured on 20 ns of each block set). With the architecture's zero at a tenth of the crossover, the loop's fast pair decays with a time constant of about 7 cycles at tt, so an error of 20 ps needs about 36 cycles after the hand-over before it moves less than 0.05 ps a cycle, even with the slow pole's part removed by the integrator's start. Together with the transistor run of 13 cycles (about 6 s a nanosecond) and the characterisation (about 5 minutes), the bench takes about 35 CPU minutes a corner, over its 20. Run: loop bench at tt.
