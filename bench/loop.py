@@ -73,6 +73,39 @@ def lock_times(path):
     return [float(value) for value in found]
 
 
+def jitter(corner, parameters, rows):
+    """Integrated jitter of both tail modes over 10 kHz to 100 MHz, by source, at the worst lock vtune."""
+    estimate_path = ROOT / "bench" / "vco_noise.py"
+    try:
+        from lorset import noise
+    except ImportError:
+        noise = None
+    if noise is None or not estimate_path.is_file() or rows is None:
+        say("no oscillator noise estimate, jitter integrator or trim table in this tree, so jitter is not "
+            "integrated")
+        return
+    sys.path.insert(0, str(estimate_path.parent))
+    import vco_noise
+
+    folder = corner.folder / "noise"
+    folder.mkdir(exist_ok=True)
+    environment = {"corner": corner.name, "header": corner.header, "netlist": corner.netlist, "vdd": corner.vdd}
+    estimate = vco_noise.estimate(environment, folder, modes=("switched", "constant"))
+    noisy = model.with_oscillator_noise(parameters, estimate["switched"]["offsets_hz"],
+                                        estimate["switched"]["level_dbc_hz"], estimate["constant"]["level_dbc_hz"])
+    for mode, name, figure_name in ((0, "switched", "jitter_ps"), (1, "constant", "jitter_fallback_ps")):
+        worst = None
+        for row in [row for row in rows if row[0] == mode]:
+            shares = model.jitter_by_source(noisy, row[3], mode, row[1], noise.integrated_jitter)
+            if worst is None or shares["total"] > worst[1]["total"]:
+                worst = (row, shares)
+        row, shares = worst
+        say(f"{name} tail, vtune {row[1]:.2f} V, trim {row[3]}: " + ", ".join(
+            f"{source} {value * 1e15:.0f} fs" for source, value in shares.items()))
+        figure(figure_name, shares["total"] * 1e12, f"the model at {corner.name}, {name} tail after trim, worst "
+               "lock vtune, with the noise bench's oscillator estimate (estimate)")
+
+
 def run_model(corner):
     parameters = characterise.model_parameters(corner, say=say)
     path = corner.folder / "parameters.json"
@@ -109,6 +142,9 @@ def run_model(corner):
             figure("peaking_db", peak[5], f"{run}, highest over vtune (at {peak[1]:.2f} V)")
             say(f"{name} gain after trim from {min(row[6] for row in chosen):.3f} "
                 f"to {max(row[6] for row in chosen):.3f} of nominal")
+
+    # Jitter, once the oscillator's own estimate and the integrator are in this tree
+    jitter(corner, parameters, rows)
 
     # Lock time from the logic against this corner's model
     if not parameters.notes.get("divider_working", True):

@@ -1004,3 +1004,27 @@ def phase_noise(parameters, frequencies, trim, mode=0, vtune=0.6, oscillator_dbc
         "pump": pump * detector_phase * low_pass,
         "output": np.full(frequencies.shape, 10 ** (p.output_floor_dbc / 10)),
     }
+
+
+def with_oscillator_noise(parameters, offsets, switched_dbc, constant_dbc):
+    """Parameters whose noise tables sit on new offsets, with the oscillator's free-running noise replaced."""
+    offsets = [float(value) for value in offsets]
+    old = np.log(parameters.noise_offset_hz)
+    new = np.log(offsets)
+    buffer = np.exp(np.interp(new, old, np.log(np.maximum(parameters.buffer_noise_v_rthz, 1e-30))))
+    buffer[np.interp(new, old, parameters.buffer_noise_v_rthz) == 0] = 0.0
+    return dataclasses.replace(
+        parameters, noise_offset_hz=offsets, vco_switched_dbc=[float(value) for value in switched_dbc],
+        vco_constant_dbc=[float(value) for value in constant_dbc],
+        reference_dbc=np.interp(new, old, parameters.reference_dbc).tolist(), buffer_noise_v_rthz=buffer.tolist())
+
+
+def jitter_by_source(parameters, trim, mode, vtune, integrate, low=1e4, high=1e8, points=241):
+    """Integrated jitter (s) of each source and of the total, with integrate(offsets, dbc, low, high, carrier)."""
+    frequencies = np.geomspace(low, high, points)
+    levels = phase_noise(parameters, frequencies, trim, mode, vtune)
+    total = sum(levels.values())
+    shares = {name: integrate(frequencies, 10 * np.log10(np.maximum(level, 1e-300)), low, high, parameters.target_hz)
+              for name, level in levels.items()}
+    shares["total"] = integrate(frequencies, 10 * np.log10(total), low, high, parameters.target_hz)
+    return shares

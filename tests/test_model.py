@@ -8,9 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lorset.model import (Controls, Parameters, Plant, TrimTable, bandwidth_and_peaking, closed_loop, phase_noise,
-                          propose_trim, read_reset_trims, read_trim_table, relative_gain, trimmed_loop,
-                          vtune_for_offset)
+from lorset.model import (Controls, Parameters, Plant, TrimTable, bandwidth_and_peaking, closed_loop,
+                          jitter_by_source, phase_noise, propose_trim, read_reset_trims, read_trim_table,
+                          relative_gain, trimmed_loop, vtune_for_offset, with_oscillator_noise)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -300,3 +300,31 @@ def test_phase_noise_sources_take_their_transfer():
     expected = 2 * boltzmann / parameters.hold_capacitance_f / 0.7 ** 2 / parameters.reference_hz
     assert levels["sampler"][0] == pytest.approx(expected, rel=0.02)
     assert 10 * math.log10(levels["output"][1]) == pytest.approx(-150.0)
+
+
+def integrate_linear(offsets, level_dbc, low, high, carrier):
+    """Rms jitter of a spectrum by the trapezoidal rule on its points, for the tests."""
+    level = 10 ** (np.asarray(level_dbc) / 10)
+    inside = (offsets >= low) & (offsets <= high)
+    return math.sqrt(2 * np.trapezoid(level[inside], offsets[inside])) / (2 * math.pi * carrier)
+
+
+def test_jitter_shares_add_in_quadrature():
+    print("jitter by source of the nominal loop")
+    shares = jitter_by_source(Parameters.nominal(), 8, 0, 0.6, integrate_linear, points=2001)
+    parts = [value for name, value in shares.items() if name != "total"]
+    assert shares["total"] == pytest.approx(math.sqrt(sum(value ** 2 for value in parts)), rel=1e-3)
+    assert 50e-15 < shares["oscillator"] < 80e-15
+    assert shares["output"] == pytest.approx(math.sqrt(2 * 1e-15 * (1e8 - 1e4)) / (2 * math.pi * 6e9), rel=1e-3)
+
+
+def test_oscillator_noise_is_replaced_on_new_offsets():
+    print("noise tables moved to the estimate's offsets")
+    offsets = [1e3 * 10 ** (step / 2) for step in range(11)]
+    switched = [-60.0 - 10 * step for step in range(11)]
+    moved = with_oscillator_noise(Parameters.nominal(), offsets, switched, [level + 4 for level in switched])
+    assert moved.noise_offset_hz == offsets
+    assert moved.vco_constant_dbc[3] == switched[3] + 4
+    assert moved.reference_dbc[offsets.index(1e5)] == pytest.approx(-150.0)
+    with pytest.raises(ValueError, match="vco_switched_dbc has 2 values"):
+        with_oscillator_noise(Parameters.nominal(), offsets, switched[:2], switched)
