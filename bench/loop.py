@@ -260,8 +260,8 @@ def run_loop(corner):
     figure("step_error_pct", step_error, transistor_name + " against the model started with its drift")
     figure("sampler_spur_dbc", spur, f"the spur run at {corner.name} (transistor oscillator, reference buffer and "
            "samplers, pump off, open loop at the lock point)")
-    figure("correction_sign", int(transistor["right_sign"]), transistor_name + ", 1 when the error and vtune both "
-           "fall after the step")
+    figure("correction_sign", int(transistor["right_sign"]), transistor_name + ", 1 when the error falls after the "
+           "step and vtune's first move after it is down against its earlier trend")
     figure("clk_logic_errors", transistor["clk_logic_errors"], transistor_name + f", clk_logic periods off 10 ns by "
            f"more than 20 ps among {transistor['clk_logic_periods']}")
     figure("zero_charge_ps", zero * 1e12, f"the detector run at {corner.name}, trim {trim}")

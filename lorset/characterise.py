@@ -720,7 +720,7 @@ class HelperResult:
 
 
 HELPER_ACQUIRE = (1.0e-9, -1.0e-9, 0.25e-9, -0.25e-9)
-HELPER_GUARD = tuple(round(0.12e-9 + 0.06e-9 * step, 14) for step in range(15))
+HELPER_GUARD = tuple(round(0.12e-9 + 0.08e-9 * step, 14) for step in range(11))
 
 
 def helper_run(corner, top, title, say=print):

@@ -863,36 +863,42 @@ def vtune_for_offset(parameters, offset, mode=0, low=0.1, high=1.1):
 def propose_trim(parameters, offsets=range(-8, 9), low=0.36, high=0.84, points=25):
     """Reset trims of both modes, and one table of trim steps by count offset, centred in the loop's windows.
 
-    Each setting is scored by the larger of its bandwidth's and its gain's
-    log distance from the middle of its window (2 to 6 MHz, 0.6 to 1.65 of
-    nominal), as a share of the window's half width, so a score under 1
-    meets both. The band search can report an offset for any lock vtune
-    whose exact offset lies within one count of it, so each entry takes the
-    step whose worst score over those vtunes, in both modes, is least.
-    Returns (steps, reset_switched, reset_constant).
+    parameters is one corner's Parameters or a list of corners, which then
+    share the table and the reset trims. Each setting is scored by the
+    larger of its bandwidth's and its gain's log distance from the middle of
+    its window (2 to 6 MHz, 0.6 to 1.65 of nominal), as a share of the
+    window's half width, so a score under 1 meets both. The band search can
+    report an offset for any lock vtune whose exact offset lies within one
+    count of it, so each entry takes the step whose worst score over those
+    vtunes, in both modes and at every corner, is least. Returns (steps,
+    reset_switched, reset_constant).
     """
+    corners = list(parameters) if isinstance(parameters, (list, tuple)) else [parameters]
     vtunes = np.linspace(low, high, points)
-    exact = {mode: np.array([parameters.count_offset(vtune, mode) for vtune in vtunes]) for mode in (0, 1)}
     half_bandwidth = math.log(BANDWIDTH_WINDOW[1] / BANDWIDTH_WINDOW[0]) / 2
     half_gain = math.log(GAIN_WINDOW[1] / GAIN_WINDOW[0]) / 2
     middle_bandwidth = math.sqrt(BANDWIDTH_WINDOW[0] * BANDWIDTH_WINDOW[1])
     middle_gain = math.sqrt(GAIN_WINDOW[0] * GAIN_WINDOW[1])
-    miss = {}
-    for mode in (0, 1):
-        for trim in range(TRIM_CODES):
-            for index, vtune in enumerate(vtunes):
-                try:
-                    bandwidth, _ = bandwidth_and_peaking(parameters, trim, mode, vtune, points=800)
-                except ValueError:
-                    miss[mode, trim, index] = math.inf
-                    continue
-                gain = relative_gain(parameters, trim, mode, vtune)
-                miss[mode, trim, index] = max(abs(math.log(bandwidth / middle_bandwidth)) / half_bandwidth,
-                                              abs(math.log(gain / middle_gain)) / half_gain)
+    exact, miss = {}, {}
+    for number, corner in enumerate(corners):
+        for mode in (0, 1):
+            exact[number, mode] = np.array([corner.count_offset(vtune, mode) for vtune in vtunes])
+            for trim in range(TRIM_CODES):
+                for index, vtune in enumerate(vtunes):
+                    try:
+                        bandwidth, _ = bandwidth_and_peaking(corner, trim, mode, vtune, points=800)
+                    except ValueError:
+                        miss[number, mode, trim, index] = math.inf
+                        continue
+                    gain = relative_gain(corner, trim, mode, vtune)
+                    miss[number, mode, trim, index] = max(
+                        abs(math.log(bandwidth / middle_bandwidth)) / half_bandwidth,
+                        abs(math.log(gain / middle_gain)) / half_gain)
 
     def worst(mode, trim, offset):
-        near = np.flatnonzero(np.abs(exact[mode] - offset) < 1)
-        return max((miss[mode, trim, index] for index in near), default=None)
+        found = [miss[number, mode, trim, index] for number in range(len(corners))
+                 for index in np.flatnonzero(np.abs(exact[number, mode] - offset) < 1)]
+        return max(found, default=None)
 
     resets = {}
     for mode in (0, 1):

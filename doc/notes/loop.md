@@ -47,7 +47,7 @@ After three sampling instants in lock the reference moves 20 ps later, and ten m
 | count_errors | cycles of the last 10 in which div does not span exactly 30 tank periods |
 | clock_errors | cycles of the last 10, framed by the sampling instants, in which clk_p − clk_n does not make 30 periods that each cross ±0.3 V |
 | power_mw | vdd times the average supply current of the whole IP over the last 10 cycles, the coil's current included |
-| correction_sign | 1 when both the error and vtune fall after the step |
+| correction_sign | 1 when the error falls after the step and vtune's first move after it is down against its trend before the step |
 | clk_logic_errors | periods of clk_logic more than 20 ps from 10 ns |
 | step_error_pct | the largest difference between the run's and the model's time errors after the step, as a share of the step |
 
@@ -77,7 +77,7 @@ The first cut's whole deck converged only with a 10 GΩ shunt on every node. No 
 
 **The helper pump's characterisation failed to converge at ss.** With a 20 ps step and the trapezoidal method, the helper run stopped at ss with a time step too small at vtune's source, as a 0.66 ns skew turned the sink on. The run is digital, with no tank, so it now uses the gear method, which passed. Run: model bench at ss.
 
-**The guard's dead zone lay outside the sweep at ss.** The sweep from 0.28 to 0.60 ns found no pumped skew at ss, where the dead zone is about 0.6 ns (the fll bench gives 0.61 ns). The sweep now runs from 0.12 to 0.96 ns in 60 ps steps. Run: model bench at ss.
+**The guard's dead zone lay outside the sweep at ss.** The sweep from 0.28 to 0.60 ns found no pumped skew at ss, where the dead zone is about 0.6 ns (the fll bench gives 0.61 ns). The sweep now runs from 0.12 to 0.92 ns in 80 ps steps, which places each edge within 40 ps. Run: model bench at ss.
 
 **A continued settling run restarted the behavioural tank's phase.** The behavioural oscillator's sine is 2π f0 t plus its excess phase, and a run continued from a saved state restarts t at zero, so the tank jumped by 2π f0 times the start time and div stopped rising where the saved state put it. Both behavioural blocks now take the run's start time. Run: loop bench at tt, settling1.
 

@@ -86,17 +86,28 @@ Note that a detector slope of 0.214 fC/ps is an average current of 43 nA for eac
 
 ## Trim table
 
-The Kvco of this oscillator runs from 84 MHz/V at 0.36 V to 226 MHz/V at 0.84 V at tt, a ratio of 2.7, against the architecture's 100 to 170 MHz/V. Because Kvco is low where vtune is low, the count offsets +1 to +3 each cover a wide range of vtune, and a table entry has to serve all of it. The table that `propose_trim` gives at tt is:
+The logic loads TRIM_SW or TRIM_CONST and adds a step from one table for every corner, so one table and one pair of reset trims must serve tt, ss and ff. `propose_trim` takes a list of corners' parameters and picks each entry by its worst score over every corner, both modes and every vtune that can give that offset. From the model bench's parameters at tt, ss and ff it gives:
 
-| Count offset | −8, −7 | −6 to −2 | −1, 0 | +1 | +2 | +3 | +4 | +5 to +8 |
-|---|---|---|---|---|---|---|---|---|
-| trim step | 0 | −1 | 0 | +4 | +6 | +11 | +12 | 0 |
+| Count offset | −8 | −7 | −6, −5 | −4 to −2 | −1, 0 | +1 | +2 | +3 | +4 | +5 to +8 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| trim step | 0 | +1 | −1 | −2 | 0 | +5 | +10 | +11 | +8 | 0 |
 
-with reset trims of 2 (TRIM_SW) and 3 (TRIM_CONST). Over vtune 0.36 to 0.84 V at tt it keeps the switched tail at 2.88 to 5.82 MHz with at most 0.95 dB of peaking and gain 0.88 to 1.66 of nominal, and the constant tail at 2.08 to 4.75 MHz, 1.19 dB and gain 0.64 to 1.38. The switched tail's gain of 1.66 at 0.52 V, where the search may read offset +2, is just over the architecture's 1.65; a step of +5 there would bring it to 1.55 but drop the constant tail to 1.96 MHz at 0.36 V, so no single entry meets both windows in both modes at tt.
+with reset trims of 3 (TRIM_SW) and 4 (TRIM_CONST). Offsets below −7 and above +4 do not occur for a lock between 0.36 and 0.84 V at any corner, so their entries do not matter. The loop after trim is then:
+
+| Corner | Tail | Bandwidth (MHz) | Peaking (dB) | Gain against nominal |
+|---|---|---|---|---|
+| tt | switched | 3.00 to 7.40 | 0.93 | 0.91 to 2.10 |
+| tt | constant | 2.58 to 5.95 | 1.02 | 0.79 to 1.69 |
+| ss | switched | 1.68 to 4.03 | 1.19 | 0.52 to 1.17 |
+| ss | constant | 1.42 to 3.96 | 1.35 | 0.44 to 1.15 |
+| ff | switched | 2.82 to 8.16 | 1.13 | 0.86 to 2.30 |
+| ff | constant | 2.18 to 5.83 | 1.36 | 0.67 to 1.68 |
+
+No table meets 2 to 6 MHz at every corner with this oscillator, as the design failures below explain. The table centred on tt alone (reset trims 2 and 3, steps −1 from −6 to −2, +4 at +1, +6 at +2, +11 at +3 and +12 at +4) keeps tt within 2.08 to 5.82 MHz, but gives 1.37 MHz at ss.
 
 ## Design failures
 
-**The varactor's gain spans more than a count-indexed trim can absorb.** With the logic's first table (every step 0, both reset trims 8) the model bench at tt gave 2.55 to 7.81 MHz in the switched tail and 1.96 to 7.46 MHz in the constant tail, because Kvco at 0.84 V is 2.7 times that at 0.36 V. The table above brings both within 2 to 6 MHz at tt, but the +2 entry cannot also hold the gain within 0.6 to 1.65 in both modes. The cure lies in the oscillator: a flatter varactor curve over the lock window. Run: model bench at tt.
+**No trim table holds the bandwidth at every corner.** Three tables were tried. The logic's first table (every step 0, both reset trims 8) gave 2.55 to 7.81 MHz (switched) and 1.96 to 7.46 MHz (constant) at tt, 1.14 to 6.13 MHz at ss and 1.55 to 7.57 MHz at ff, with 1.60 dB of peaking at ss and 1.77 dB at ff in the constant tail. A table centred on tt kept tt within 2.08 to 5.82 MHz but gave 1.37 MHz at ss. The table above, chosen over all three corners, still spans 1.42 to 8.16 MHz. Cause: the oscillator's Kvco runs from 67 to 233 MHz/V over the lock window at ss (84 to 226 at tt, 51 to 206 at ff, constant tail), a ratio of up to 4, and its tank amplitude, which sets the detector's gain, is 0.52 V at ss against 0.84 V at ff. The logic sees the lock vtune through the count but not the corner, so the corner's factor of 1.6 in detector gain adds to the vtune's. The architecture holds the amplitude within 15% and Kvco within 100 to 170 MHz/V, which would leave room for a table; the cure lies in the oscillator. Runs: model bench at tt, ss and ff. The bandwidth and peaking rows stay open with these figures.
 
 **A single sine fit understated the detector's gain.** The detector's charge over a whole tank period is not a pure sine; a fit of Gm, offset and limit to all 12 cycles at trim 8 gave a slope at the zero 14% below the slope between the two cycles that bracket it. The model takes Gm from that local slope, because the loop's gain is the slope at its lock point, and uses the fit only for the limit. Run: detector at tt.
 
