@@ -65,6 +65,29 @@ The first cut's whole deck converged only with a 10 GΩ shunt on every node. No 
 
 `make loop` runs the loop bench at tt and then `bench/loop.py lock`, which starts the whole IP from the same state with the reference 20 ps late from the first cycle and runs 40 cycles. It writes the errors to `lock_time_error.csv` and plots them into `doc/lock_transient_tt.png`.
 
+## Results
+
+The loop bench has run at tt (1.2 V, 27 °C). Every figure is from transistor schematics with estimated wire loads, in the run named beside it.
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| lock_error_ps | 1.90 | at most 5 | settling run, last 5 of 52 cycles, error −1.79 ps from the zero-charge phase and moving 0.045 ps a cycle |
+| count_errors | 0 | 0 | transistor run |
+| clock_errors | 0 | 0 | transistor run |
+| power_mw | 19.19 | at most 36 | transistor run |
+| step_error_pct | 6.2 | at most 20 | transistor run against the model |
+| correction_sign | 1 | | transistor run |
+| clk_logic_errors | 0 of 4 periods | | transistor run |
+| sampler_spur_dbc | −43.4 | at most −40 | spur run |
+| zero-charge phase at trim 8 | 7.15 ps | | detector run |
+| lock point | band 16, vtune 0.590 V | | vco_table and vco_near |
+
+In the settling run the preset held vtune at 0.5951 V against a vpreset of 0.5957 V, and in the two acquire cycles up and dn were high for 12.9% and 10.8% of the time while vtune moved from 0.594 to 0.609 V. The hand-over came at 18.1 ps from the zero-charge phase. The error rose to 26.7 ps three cycles later, as vtune was still relaxing from the preset, crossed zero after 24 cycles, and reached −2.4 ps before it turned back. The model had expected it to settle at +0.3 ps, so the circuit's slow mode was about 2.5 ps larger than the model's, and the run needed one continuation of eight cycles to move less than 0.05 ps a cycle.
+
+In the transistor run the error drifted by −1.5 ps a cycle before the step, from a tank 2.3 MHz slower than the fitted oscillator: the lumped loads of the characterisation stand in for the real blocks' loads. The step moved the error from −4.7 to +13.3 ps, the detector pulled vtune down by 11 mV against its drift, and the error fell to −7.4 ps in ten cycles. The model, started at the same error, vtune and integrator voltage and given the same drift, stayed within 1.25 ps of the run. The operating point of the whole IP without a shunt still fails (Newton, gmin stepping and source stepping); built up block by block at tt, it fails as soon as the pfd is added and again with fll_pump, and converges again with ref_halver, so it is the PFD's reset loop that the stepping cannot resolve, not a node without a DC path.
+
+CPU minutes of the loop bench at tt, 38.3 in all: settling run 24.2 and its continuation 3.5, transistor run 4.7, oscillator runs 2.4, detector 1.2, divider 0.6, static 0.6, spur run 0.7, operating point 0.6. The first version of the settling run, which started 2 cycles of acquire before the hand-over and at an integrator the model had chosen on a 50 mV tuning grid, took 1306 CPU seconds for 44 cycles and then failed in its continuation (see the behavioural tank's phase below).
+
 ## Design failures
 
 **A restart with `uic` lost a third of the tank's amplitude.** An oscillator restarted from its saved node voltages with `uic` fell from 0.76 to 0.53 V differential peak within 4 ns at tt. Cause: ngspice cannot set the internal nodes of the kit's compact models (the gate, source and noise nodes), so they started at 0 V and their charge came out of the tail gates and the amplitude loop. Fix: no `uic`; the operating point holds every named node and solves the internal ones, and `coil_restart` gives the inductors their current. The restart then matched the original run to 0.4 mV of peak and 0.01 ps of period. Run: a 4 ns restart of the oscillator at tt against 40 to 44 ns of the original.

@@ -64,25 +64,33 @@ The logic loads TRIM_SW or TRIM_CONST for its tail mode and adds a step from one
 
 The oscillator's amplitude loop takes about 300 ns to settle from a cold start, its frequency rising by 90 MHz at tt, so the bench first lets it settle for 200 ns on a 5 ps step and reads every frequency afterwards on the 3.33 ps step of the loop's runs. The trapezoidal step moves the transistor tank's frequency: the same state reads 5.9944 GHz on the 5 ps step and 6.0035 GHz on 3.33 ps at tt. The oscillator's phase noise is still the architecture's estimate, and the oscillator has no varactor buffer yet, so its noise is zero.
 
-Results of the model bench at tt (1.2 V, 27 °C):
+Results of the model bench (schematic, each figure from the run named in its row):
 
-| Figure | Value |
-|---|---|
-| tank load a side | 108.3 fF and 1143 Ω |
-| band 16 at 0.6 V, switched | 6.0043 GHz, 0.695 V peak |
-| Kvco, switched, at 0.36, 0.6 and 0.84 V | 84, 202 and 226 MHz/V |
-| band step at 0.6 V | 23.7 MHz |
-| constant tail against switched | +45.3 MHz, 0.635 V peak |
-| detector slope at trims 0, 8 and 15 | −0.072, −0.214 and −0.287 fC/ps |
-| zero-charge phase at trims 0, 8 and 15 | 7.17, 7.11 and 6.74 ps |
-| detector pulse, pfd_ref after the sampling instant | 2.19 ns, 0.53 ns |
-| helper pump up and down, dead zone | 96 µA and 108 µA, ±0.42 ns |
-| current into vtune from the oscillator and fll_pump, 0.36 and 0.6 V | 845 and 70 pA, 135 and 56 pA |
-| R, C1, C2, preset switch | 19.6 kΩ, 27.0 pF, 0.811 pF, 2.86 kΩ |
-| lock time against the logic, switched and constant | 12.7 and 12.6 µs |
-| CPU for the characterisation | 5.4 minutes |
+| Figure | Run | tt | ss | ff |
+|---|---|---|---|---|
+| tank load a side | tank_load | 108 fF, 1143 Ω | 108 fF, 1123 Ω | 108 fF, 1073 Ω |
+| band 16 at 0.6 V, switched (GHz) | vco_table | 6.0018 | 5.8498 | 6.1092 |
+| Kvco at 0.36, 0.6, 0.84 V, switched (MHz/V) | vco_table | 84, 202, 226 | 67, 229, 233 | 70, 186, 203 |
+| Kvco at 0.36, 0.6, 0.84 V, constant (MHz/V) | vco_constant | 73, 202, 233 | 66, 238, 241 | 51, 175, 206 |
+| band step at 0.6 V (MHz) | vco_table | 23.6 | 27.6 | 20.1 |
+| constant tail against switched (MHz) | vco_constant | +45.3 | +37.2 | +64.0 |
+| tank amplitude, switched and constant (V peak) | vco_table, vco_constant | 0.71, 0.64 | 0.52, 0.45 | 0.84, 0.75 |
+| amplitude loop's time constant (ns) | vco_mode | 23 | 44 | 18 |
+| detector slope at trims 0, 8, 15 (fC/ps) | detector, detector_trim | −0.072, −0.214, −0.287 | −0.052, −0.130, −0.166 | −0.097, −0.260, −0.395 |
+| zero-charge phase at trims 0, 8, 15 (ps) | detector, detector_trim | 7.2, 7.1, 6.7 | 13.2, 14.8, 12.9 | 7.4, 7.0, 5.5 |
+| detector pulse, pfd_ref after the sampling instant (ns) | detector | 2.19, 0.53 | 2.06, 0.75 | 2.28, 0.38 |
+| helper pump up and down (µA) | helper | 97, 108 | 105, 132 | 96, 100 |
+| dead zone, div late and early (ns) | helper | 0.40, 0.40 | 0.63, 0.57 | 0.33, 0.33 |
+| divider delay modulo a tank period (ps) | divider | 125 | does not divide by 30 | 9 |
+| into vtune at 0.6 V from the oscillator and fll_pump (pA) | static | 135, 56 | −5, 4966 | 577, 25 |
+| R, C1, C2 | static | 19.6 kΩ, 27.0 pF, 0.81 pF | 22.0 kΩ, 29.7 pF, 0.89 pF | 17.5 kΩ, 24.3 pF, 0.73 pF |
+| preset and its switch | static | 0.600 V, 2.9 kΩ | 0.570 V, 5.4 kΩ | 0.630 V, 1.5 kΩ |
+| lock time against the logic, switched and constant (µs) | logic bench | 12.7, 12.6 | not measured | 12.4, 12.5 |
+| CPU of the whole bench (minutes) | | 7.2 | about 8 | 8.3 |
 
-Note that a detector slope of 0.214 fC/ps is an average current of 43 nA for each ps of error, so the 190 pA that flows into vtune at the lock point moves the lock by only 0.005 ps.
+The ss and ff columns come from the bench before its helper sweep was narrowed to 80 ps steps, which takes about a minute off their CPU. At ss the prescaler does not divide by 30, as the divider bench found for the first cut, so the model takes the architecture's divider there and lock time is not measured.
+
+Note that a detector slope of 0.214 fC/ps is an average current of 43 nA for each ps of error, so the 190 pA that flows into vtune at the tt lock point moves the lock by only 0.005 ps, and even fll_pump's 5 nA at ss moves it by about 0.2 ps.
 
 ## Trim table
 
@@ -96,8 +104,8 @@ with reset trims of 3 (TRIM_SW) and 4 (TRIM_CONST). Offsets below −7 and above
 
 | Corner | Tail | Bandwidth (MHz) | Peaking (dB) | Gain against nominal |
 |---|---|---|---|---|
-| tt | switched | 3.00 to 7.40 | 0.93 | 0.91 to 2.10 |
-| tt | constant | 2.58 to 5.95 | 1.02 | 0.79 to 1.69 |
+| tt | switched | 3.00 to 7.40 | 0.92 | 0.91 to 2.10 |
+| tt | constant | 2.56 to 5.95 | 1.03 | 0.78 to 1.70 |
 | ss | switched | 1.68 to 4.03 | 1.19 | 0.52 to 1.17 |
 | ss | constant | 1.42 to 3.96 | 1.35 | 0.44 to 1.15 |
 | ff | switched | 2.82 to 8.16 | 1.13 | 0.86 to 2.30 |
