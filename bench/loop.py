@@ -242,7 +242,7 @@ def run_loop(corner):
     lock_error = timing.lock_error(errors, zero) * 1e12
 
     # Whole IP from the settling run's state
-    start = start_state(corner, lock, result, divider, instants, trim, zero)
+    start = tune_start(corner, top, start_state(corner, lock, result, divider, instants, trim, zero), lock)
     transistor = transistor_run(corner, top, start)
     step_error = model_agreement(parameters, plan, transistor)
 
@@ -305,6 +305,35 @@ def start_state(corner, lock, result, divider, instants, trim, zero):
         "coil": characterise.coil_line(saved_oscillator),
         "snapshot": result.snapshot, "first": len(instants) - 1, "band": lock.band, "trim": trim, "zero": zero,
     }
+    return start
+
+
+def tune_start(corner, top, start, lock):
+    """Move vtune and the integrator of the start state so that the whole IP's tank runs at 6.0 GHz.
+
+    The oscillator runs were loaded by lumped stand-ins for the blocks that
+    read the tank, so the whole IP's tank runs slightly off the fitted
+    curve. Two cycles with both pumps off measure the difference, and the
+    filter's two voltages move together by it over Kvco, so no current
+    flows in the filter's resistor.
+    """
+    cycles = 2
+    stop = 1e-9 + cycles * characterise.PERIOD
+    lines = characterise.whole_deck(corner, top, "tune", start["states"], start["coil"], start["snapshot"],
+                                    {"band": start["band"], "trim": start["trim"]}, None, stop,
+                                    ["v(tank_p)", "v(tank_n)"], pumps=False)
+    corner.simulate("tune", lines, say)
+    trace = characterise.Trace(corner.folder / "tune.raw")
+    rising = waveform.crossings(trace.t, trace("v(tank_p)") - trace("v(tank_n)"), 0.0, "rising")
+    frequency = characterise.frequency_in(rising, 1e-9, stop)
+    settled = start["states"][1]
+    offset = settled["v(vtune)"] - lock.vtune
+    kvco = sum(power * value * offset ** (power - 1) for power, value in enumerate(lock.polynomial) if power)
+    shift = -(frequency - characterise.TARGET_HZ) / kvco
+    for node in ("v(vtune)", "v(xfilter.nz)"):
+        settled[node] += shift
+    say(f"whole IP's tank at {frequency / 1e9:.6f} GHz from the start state, so vtune and the integrator move by "
+        f"{shift * 1e3:+.3f} mV")
     (corner.folder / START_STATE).write_text(json.dumps(start))
     return start
 

@@ -1566,10 +1566,11 @@ def tank_time(rising, frequency, phase, latest):
     return float(candidates[-1])
 
 
-def whole_deck(corner, top, title, states, coil, start, codes, shift_from, stop, save):
+def whole_deck(corner, top, title, states, coil, start, codes, shift_from, stop, save, pumps=True):
     """The whole IP in lock, from the composite state, with the reference continuing from start."""
     vdd = corner.vdd
-    levels = {"tail_mode": 0, "fll_en": vdd, "dz_en": vdd, "ss_en": vdd, "preset_en": 0, "fll_clear": 0}
+    on = vdd if pumps else 0
+    levels = {"tail_mode": 0, "fll_en": on, "dz_en": on, "ss_en": on, "preset_en": 0, "fll_clear": 0}
     rename = lambda node: node if node in top.ports else f"xip.{node}"
     lines = header(corner, title) + [f".include {TOP}", f"vdd vdd 0 {vdd}", "vvss vss 0 0",
                                      "xip " + " ".join(top.ports) + " lorset", coil,
