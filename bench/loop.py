@@ -158,14 +158,15 @@ def run_model(corner):
 # Loop bench
 
 
-def chosen_trim(parameters, lock):
+def chosen_trim(lock, preset):
     """The trim that the logic loads at this lock point, or mid trim without the logic's table."""
     if not TRIM_TABLE.is_file() or not REGISTERS.is_file():
         say("no trim table in this tree, so the loop runs at trim 8")
         return 8
     table = model.read_trim_table(TRIM_TABLE)
     resets = model.read_reset_trims(REGISTERS)
-    count = round(512 * (parameters.frequency(lock.band, parameters.preset_v) - 6.0e9) / 6.0e9)
+    frequency = sum(value * (preset - lock.vtune) ** power for power, value in enumerate(lock.polynomial))
+    count = round(512 * (frequency - characterise.TARGET_HZ) / characterise.TARGET_HZ)
     trim = table.trim(resets[0], count)
     say(f"band {lock.band} counts {count:+d} from 512 at the preset, so the logic loads trim {trim}")
     return trim
@@ -197,8 +198,7 @@ def run_loop(corner):
     static = characterise.static_run(corner, top, "static", say=say)
 
     # Detector at the logic's trim, divider delay and its state
-    provisional = characterise.settling_parameters(lock, static, _walk_stub(lock), 5e-12, -2e-4, 8, 0.0)
-    trim = chosen_trim(provisional, lock)
+    trim = chosen_trim(lock, static.preset_v)
     walk = characterise.detector_run(corner, top, "detector",
                                      characterise.DetectorPlan([(trim, 1, 12)], vtune=lock.vtune), lock.amplitude,
                                      say=say)
@@ -277,7 +277,7 @@ def exercised(corner, plan, result, instants):
     handover = instants[plan.handover]
     held = trace.at(release - 0.3e-9)
     say(f"preset: vtune {held['v(vtune)']:.4f} V against vpreset {held['v(vpreset)']:.4f} V just before release")
-    times = trace.t + 0.0
+    times = trace.t
     inside = (times > release) & (times < handover - 0.3e-9)
     up = characterise.mean_in(times, trace("v(up)"), release, handover - 0.3e-9) / corner.vdd
     down = characterise.mean_in(times, trace("v(dn)"), release, handover - 0.3e-9) / corner.vdd
@@ -459,12 +459,6 @@ def shunt_free(corner, top):
         say(f"{len(unsolved)} nodes end as NaN: " + ", ".join(unsolved))
 
 
-
-
-def _walk_stub(lock):
-    """Detector figures of the architecture, used only to pick the band's count before the detector runs."""
-    return characterise.DetectorResult(instants=[], amplitude=lock.amplitude, pulse_start=0.3e-9, pulse_width=1.9e-9,
-                                       pfd_ref_delay=0.5e-9, off_charge=0.0, segments={})
 
 
 def _buffer_fit(static, centre):

@@ -40,6 +40,8 @@ The transistor run simulates the whole IP (`ip/lorset.sp`) from a consistent sta
 
 ngspice cannot set an initial condition on the internal nodes of a compact model, and a start with `uic` leaves them at 0 V. The run therefore holds every named node at its saved voltage through the operating point, which solves the internal nodes, and releases them at the start. The coil's inductors take their saved current from `coil_restart` in `bench/coil.sp`, which holds each half's inductor voltage during the operating point only.
 
+The oscillator runs load the tank with lumped stand-ins for the blocks that read it, so the whole IP's tank runs slightly off the fitted curve. A tune run of two cycles from the start state, with both pumps off, measures the whole IP's frequency, and the start state's vtune and integrator both move by the difference over Kvco, so that no current flows in the filter's resistor.
+
 After three sampling instants in lock the reference moves 20 ps later, and ten more cycles follow. The run gives:
 
 | Figure | Meaning |
@@ -103,5 +105,7 @@ CPU minutes of the loop bench at tt, 38.3 in all: settling run 24.2 and its cont
 **The guard's dead zone lay outside the sweep at ss.** The sweep from 0.28 to 0.60 ns found no pumped skew at ss, where the dead zone is about 0.6 ns (the fll bench gives 0.61 ns). The sweep now runs from 0.12 to 0.92 ns in 80 ps steps, which places each edge within 40 ps. Run: model bench at ss.
 
 **A continued settling run restarted the behavioural tank's phase.** The behavioural oscillator's sine is 2π f0 t plus its excess phase, and a run continued from a saved state restarts t at zero, so the tank jumped by 2π f0 times the start time and div stopped rising where the saved state put it. Both behavioural blocks now take the run's start time. Run: loop bench at tt, settling1.
+
+**The whole IP's tank ran 2.5 MHz below the fitted oscillator.** The first 40-cycle run at tt started 17.7 ps from the zero-charge phase and ended 31.1 ps on the other side, still moving 0.13 ps a cycle, and the first transistor run drifted by −1.5 ps a cycle before its step. Cause: the oscillator runs load the tank with the blocks' small-signal load at 6.0 GHz (108 fF and 1143 Ω a side at tt), which misses about 2.5 MHz of the large-signal pull of the samplers, prescaler and clock buffer, so the start state's integrator sat 12.6 mV below the whole IP's lock point and the loop spent the run moving it through the slow pole. Fix: the tune run above, which moved vtune and the integrator by +12.6 mV at tt. Run: `make loop` and the loop bench at tt, and the tune run at tt.
 
 **The settling run exceeds the loop bench's CPU budget.** At tt the settling run took 1306 CPU seconds for 44 reference cycles, about 30 s a cycle on this shared machine, of which the transistor pfd and fll_pump take about two thirds (measured on 20 ns of each block set). With the architecture's zero at a tenth of the crossover, the loop's fast pair decays with a time constant of about 7 cycles at tt, so an error of 20 ps needs about 36 cycles after the hand-over before it moves less than 0.05 ps a cycle, even with the slow pole's part removed by the integrator's start. Together with the transistor run of 13 cycles (about 6 s a nanosecond) and the characterisation (about 5 minutes), the bench takes about 35 CPU minutes a corner, over its 20. Run: loop bench at tt.
