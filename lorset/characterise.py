@@ -1250,6 +1250,15 @@ def lock_oscillator(corner, top, loads, say=print):
     for v, value in zip(near, measured):
         say(f"band {band:2d}, vtune {v:.4f} V: {value / 1e9:.6f} GHz measured, "
             f"{_polynomial(polynomial, v - vtune) / 1e9:.6f} GHz fitted")
+
+    # Move to the fitted lock vtune when the band's own points put it elsewhere, so the saved tank is at lock
+    fitted_vtune = _solve(lambda v: _polynomial(polynomial, v - vtune) - TARGET_HZ, vtune - 0.2, vtune + 0.2)
+    if fitted_vtune is not None and abs(fitted_vtune - vtune) > 0.01:
+        say(f"band {band} reaches 6.0 GHz at {fitted_vtune:.4f} V; settling there")
+        end_state = trace.at(trace.t[-1])
+        trace, rising, near_rows = vco_scan(corner, top, "vco_lock_near", [Setting(band, fitted_vtune, 0, 12e-9)],
+                                            loads, state=end_state, save="all", say=say)
+        say(f"band {band}, vtune {fitted_vtune:.4f} V: {near_rows[-1]['frequency'] / 1e9:.6f} GHz measured")
     return LockPoint(band=band, vtune=vtune, polynomial=polynomial, amplitude=near_rows[-1]["amplitude"],
                      state={}, tank_rising=rising.tolist(), end=float(trace.t[-1]),
                      table={"vtune": grid, "frequency": table, "inverse_square": inverse_square,
