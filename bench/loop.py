@@ -317,9 +317,9 @@ def tune_start(corner, top, start, lock):
 
     The oscillator runs were loaded by lumped stand-ins for the blocks that
     read the tank, so the whole IP's tank runs slightly off the fitted
-    curve. Two cycles with both pumps off measure the difference, and the
-    filter's two voltages move together by it over Kvco, so no current
-    flows in the filter's resistor.
+    curve. Two cycles with both pumps off measure the difference, and every
+    node of the filter at vtune or at the integrator moves by it over Kvco,
+    so no current flows in the filter's resistor.
     """
     cycles = 2
     stop = 1e-9 + cycles * characterise.PERIOD
@@ -334,8 +334,12 @@ def tune_start(corner, top, start, lock):
     offset = settled["v(vtune)"] - lock.vtune
     kvco = sum(power * value * offset ** (power - 1) for power, value in enumerate(lock.polynomial) if power)
     shift = -(frequency - characterise.TARGET_HZ) / kvco
-    for node in ("v(vtune)", "v(xfilter.nz)"):
-        settled[node] += shift
+
+    # Move the filter's capacitors with their nodes: each capacitor holds its charge on an inner node of its own
+    levels = (settled["v(vtune)"], settled["v(xfilter.nz)"])
+    for node, value in settled.items():
+        if (node == "v(vtune)" or node.startswith("v(xfilter.")) and min(abs(value - level) for level in levels) < 0.02:
+            settled[node] = value + shift
     say(f"whole IP's tank at {frequency / 1e9:.6f} GHz from the start state, so vtune and the integrator move by "
         f"{shift * 1e3:+.3f} mV")
     (corner.folder / START_STATE).write_text(json.dumps(start))
@@ -346,7 +350,7 @@ def whole_run(corner, top, start, title, cycles, step_cycle):
     """The whole IP from its start in lock for `cycles` sampling instants, the reference 20 ps later from step_cycle."""
     stop = 1e-9 + cycles * characterise.PERIOD + 0.7e-9
     save = ["v(tank_p)", "v(tank_n)", "v(xip.sample)", "v(div)", "v(clk_p)", "v(clk_n)", "i(vdd)", "v(xip.vtune)",
-            "v(xip.xfilter.nz)", "v(clk_logic)", "v(fll_flag)"]
+            "v(xip.xfilter.nz)", "v(clk_logic)", "v(fll_flag)", "v(xip.pfd_ref)"]
     lines = characterise.whole_deck(corner, top, title, start["states"], start["coil"], start["snapshot"],
                                     {"band": start["band"], "trim": start["trim"]}, start["first"] + step_cycle,
                                     stop, save)
@@ -381,6 +385,11 @@ def transistor_run(corner, top, start):
     logic = np.diff(trace.rising("v(clk_logic)", corner.vdd / 2))
     say(f"div spans {counts.tolist()} tank periods; clk_logic periods "
         + ", ".join(f"{period * 1e9:.3f}" for period in logic) + " ns")
+    reference = trace.rising("v(xip.pfd_ref)", corner.vdd / 2)
+    skews = [div[np.argmin(np.abs(div - edge))] - edge for edge in reference]
+    flagged = trace.t[trace("v(fll_flag)") > corner.vdd / 2]
+    say("div after pfd_ref: " + ", ".join(f"{skew * 1e12:+.0f}" for skew in skews) + " ps; fll_flag "
+        + (f"set from {flagged[0] * 1e9:.2f} ns" if flagged.size else "stays clear"))
     zero = start["zero"]
 
     # The detector's first answer to the later reference is to pull vtune down, against its drift before the step
