@@ -69,26 +69,27 @@ The first cut's whole deck converged only with a 10 GΩ shunt on every node. No 
 
 ## Results
 
-The loop bench has run at tt (1.2 V, 27 °C). Every figure is from transistor schematics with estimated wire loads, in the run named beside it.
+Every figure is from transistor schematics with estimated wire loads, in the run named beside it. At tt (1.2 V, 27 °C) the settling, detector and oscillator runs are those of the loop bench's second run at tt; the tune and transistor runs were repeated from that run's saved start state after the tune was fixed (see the design failures).
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| lock_error_ps | 1.90 | at most 5 | settling run, last 5 of 52 cycles, error −1.79 ps from the zero-charge phase and moving 0.045 ps a cycle |
-| count_errors | 0 | 0 | transistor run |
-| clock_errors | 0 | 0 | transistor run |
-| power_mw | 19.19 | at most 36 | transistor run |
-| step_error_pct | 6.2 | at most 20 | transistor run against the model |
-| correction_sign | 1 | | transistor run |
-| clk_logic_errors | 0 of 4 periods | | transistor run |
-| sampler_spur_dbc | −43.4 | at most −40 | spur run |
-| zero-charge phase at trim 8 | 7.15 ps | | detector run |
-| lock point | band 16, vtune 0.590 V | | vco_table and vco_near |
+| Figure | tt | ff | Limit | Run |
+|---|---|---|---|---|
+| lock_error_ps | 1.90 | 2.90 | at most 5 | settling run, last 5 cycles |
+| count_errors | 0 | 0 | 0 | transistor run |
+| clock_errors | 0 | 0 | 0 | transistor run |
+| power_mw | 19.19 | 22.04 | at most 36 at tt | transistor run |
+| step_error_pct | 10.5 | not yet valid | at most 20 | transistor run against the model |
+| correction_sign | 1 | | | transistor run |
+| sampler_spur_dbc | −43.4 | −47.6 | at most −40 | spur run |
+| zero-charge phase at trim 8 | 7.15 ps | 6.84 ps | | detector run |
+| lock point | band 16, 0.590 V | band 22, 0.641 V | | vco_table and vco_near |
 
-In the settling run the preset held vtune at 0.5951 V against a vpreset of 0.5957 V, and in the two acquire cycles up and dn were high for 12.9% and 10.8% of the time while vtune moved from 0.594 to 0.609 V. The hand-over came at 18.1 ps from the zero-charge phase. The error rose to 26.7 ps three cycles later, as vtune was still relaxing from the preset, crossed zero after 24 cycles, and reached −2.4 ps before it turned back. The model had expected it to settle at +0.3 ps, so the circuit's slow mode was about 2.5 ps larger than the model's, and the run needed one continuation of eight cycles to move less than 0.05 ps a cycle.
+At tt the settling run's preset held vtune at 0.5951 V against a vpreset of 0.5957 V, and in the two acquire cycles up and dn were high for 12.9% and 10.8% of the time while vtune moved from 0.594 to 0.609 V. The hand-over came at 18.1 ps from the zero-charge phase. The error rose to 26.7 ps three cycles later, as vtune was still relaxing from the preset, crossed zero after 24 cycles, and reached −2.4 ps before it turned back. The model had expected it to settle at +0.3 ps, so the circuit's slow mode was about 2.5 ps larger than the model's, and the run needed one continuation of eight cycles, 52 cycles in all, to move less than 0.05 ps a cycle (0.045 ps at the end, −1.8 ps from the zero). At ff the hand-over came at 30.1 ps, 10 ps from its aim, and the run settled 36 cycles after it at 2.9 ps from the zero.
 
-In the transistor run the error drifted by −1.5 ps a cycle before the step, from a tank 2.3 MHz slower than the fitted oscillator: the lumped loads of the characterisation stand in for the real blocks' loads. The step moved the error from −4.7 to +13.3 ps, the detector pulled vtune down by 11 mV against its drift, and the error fell to −7.4 ps in ten cycles. The model, started at the same error, vtune and integrator voltage and given the same drift, stayed within 1.25 ps of the run. The operating point of the whole IP without a shunt still fails (Newton, gmin stepping and source stepping); built up block by block at tt, it fails as soon as the pfd is added and again with fll_pump, and converges again with ref_halver, so it is the PFD's reset loop that the stepping cannot resolve, not a node without a DC path.
+At tt the tune run found the whole IP's tank at 5.99751 GHz and moved vtune and the integrator by +12.6 mV. In the transistor run the error then drifted by +0.2 ps a cycle before the step, the step moved it from −0.3 to +19.5 ps, the detector pulled vtune down by 15.7 mV against its drift, and the error fell to +9.5 ps in ten cycles. The model, started at the same error, vtune and integrator voltage and given the same drift, stayed within 2.1 ps of the run. The ff transistor run above was made before the tune's fix, with its tank 6 MHz below the fitted oscillator, and its error ran away to −36 ps; it is being repeated.
 
-CPU minutes of the loop bench at tt, 38.3 in all: settling run 24.2 and its continuation 3.5, transistor run 4.7, oscillator runs 2.4, detector 1.2, divider 0.6, static 0.6, spur run 0.7, operating point 0.6. The first version of the settling run, which started 2 cycles of acquire before the hand-over and at an integrator the model had chosen on a 50 mV tuning grid, took 1306 CPU seconds for 44 cycles and then failed in its continuation (see the behavioural tank's phase below).
+The operating point of the whole IP without a shunt fails at tt and ff (Newton, gmin stepping and source stepping). Built up block by block at tt, it fails as soon as the pfd is added and again with fll_pump, and converges again with ref_halver, so it is the PFD's reset loop that the stepping cannot resolve, not a node without a DC path.
+
+CPU minutes of the loop bench's second run at tt, 35.9 in all: settling run 20.5 and its continuation 3.6, transistor run 5.6, tune run 0.9, oscillator runs 2.0, detector 1.3, divider 0.6, static 0.6, spur run 0.7. At ff it took 34.3 minutes.
 
 ## Design failures
 
@@ -105,6 +106,8 @@ CPU minutes of the loop bench at tt, 38.3 in all: settling run 24.2 and its cont
 **The guard's dead zone lay outside the sweep at ss.** The sweep from 0.28 to 0.60 ns found no pumped skew at ss, where the dead zone is about 0.6 ns (the fll bench gives 0.61 ns). The sweep now runs from 0.12 to 0.92 ns in 80 ps steps, which places each edge within 40 ps. Run: model bench at ss.
 
 **A continued settling run restarted the behavioural tank's phase.** The behavioural oscillator's sine is 2π f0 t plus its excess phase, and a run continued from a saved state restarts t at zero, so the tank jumped by 2π f0 times the start time and div stopped rising where the saved state put it. Both behavioural blocks now take the run's start time. Run: loop bench at tt, settling1.
+
+**Moving the filter's nodes did not move its capacitors.** The first tune moved vtune and the integrator node by +12.6 mV at tt, but 5 ps into the transistor run the integrator was back at its old voltage and the drift before the step was unchanged. Cause: each cap_cmim holds its charge on an inner node behind 55 mΩ, and the saved state held those inner nodes at their old voltages. Fix: the tune moves every node of the filter that sits at vtune or at the integrator. Run: transistor run at tt, repeated from the loop bench's saved start state.
 
 **The whole IP's tank ran 2.5 MHz below the fitted oscillator.** The first 40-cycle run at tt started 17.7 ps from the zero-charge phase and ended 31.1 ps on the other side, still moving 0.13 ps a cycle, and the first transistor run drifted by −1.5 ps a cycle before its step. Cause: the oscillator runs load the tank with the blocks' small-signal load at 6.0 GHz (108 fF and 1143 Ω a side at tt), which misses about 2.5 MHz of the large-signal pull of the samplers, prescaler and clock buffer, so the start state's integrator sat 12.6 mV below the whole IP's lock point and the loop spent the run moving it through the slow pole. Fix: the tune run above, which moved vtune and the integrator by +12.6 mV at tt. Run: `make loop` and the loop bench at tt, and the tune run at tt.
 
