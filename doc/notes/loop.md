@@ -87,6 +87,8 @@ At tt the settling run's preset held vtune at 0.5951 V against a vpreset of 0.59
 
 At tt the tune run found the whole IP's tank at 5.99751 GHz and moved vtune and the integrator by +12.6 mV. In the transistor run the error then drifted by +0.2 ps a cycle before the step, the step moved it from −0.3 to +19.5 ps, the detector pulled vtune down by 15.7 mV against its drift, and the error fell to +9.5 ps in ten cycles. The model, started at the same error, vtune and integrator voltage and given the same drift, stayed within 2.1 ps of the run. The ff transistor run above was made before the tune's fix, with its tank 6 MHz below the fitted oscillator, and its error ran away to −36 ps; it is being repeated.
 
+The 40-cycle run of the whole IP at tt (`make loop`'s second step, from the tuned start state with the reference 20 ps late) started 18.1 ps from the zero-charge phase, crossed it after 15 cycles, reached −10.9 ps at cycle 34 and was moving back by 0.06 ps a cycle at cycle 39, so its last five cycles lie up to 10.9 ps from the zero (15.0 CPU minutes). `doc/lock_transient_tt.png` plots it. The specification's lock rows are judged on the settling run, as its two-run plan allows.
+
 The operating point of the whole IP without a shunt fails at tt and ff (Newton, gmin stepping and source stepping). Built up block by block at tt, it fails as soon as the pfd is added and again with fll_pump, and converges again with ref_halver, so it is the PFD's reset loop that the stepping cannot resolve, not a node without a DC path.
 
 CPU minutes of the loop bench's second run at tt, 35.9 in all: settling run 20.5 and its continuation 3.6, transistor run 5.6, tune run 0.9, oscillator runs 2.0, detector 1.3, divider 0.6, static 0.6, spur run 0.7. At ff it took 34.3 minutes.
@@ -110,5 +112,7 @@ CPU minutes of the loop bench's second run at tt, 35.9 in all: settling run 20.5
 **Moving the filter's nodes did not move its capacitors.** The first tune moved vtune and the integrator node by +12.6 mV at tt, but 5 ps into the transistor run the integrator was back at its old voltage and the drift before the step was unchanged. Cause: each cap_cmim holds its charge on an inner node behind 55 mΩ, and the saved state held those inner nodes at their old voltages. Fix: the tune moves every node of the filter that sits at vtune or at the integrator. Run: transistor run at tt, repeated from the loop bench's saved start state.
 
 **The whole IP's tank ran 2.5 MHz below the fitted oscillator.** The first 40-cycle run at tt started 17.7 ps from the zero-charge phase and ended 31.1 ps on the other side, still moving 0.13 ps a cycle, and the first transistor run drifted by −1.5 ps a cycle before its step. Cause: the oscillator runs load the tank with the blocks' small-signal load at 6.0 GHz (108 fF and 1143 Ω a side at tt), which misses about 2.5 MHz of the large-signal pull of the samplers, prescaler and clock buffer, so the start state's integrator sat 12.6 mV below the whole IP's lock point and the loop spent the run moving it through the slow pole. Fix: the tune run above, which moved vtune and the integrator by +12.6 mV at tt. Run: `make loop` and the loop bench at tt, and the tune run at tt.
+
+**The whole IP does not settle within 5 ps in 40 cycles.** From 18.1 ps at tt the error overshoots to −10.9 ps and returns only at the loop's slow pole, about 100 cycles, so the 40-cycle run ends 10.9 ps from the zero-charge phase. The settling run needs 52 cycles for the same reason, and its integrator starts where the model puts the slow pole's share at zero; a 40-cycle run from a plain 20 ps step cannot do that. The 40-cycle figure stays unmet; the architecture's zero at a tenth of the crossover, which makes the slow pole, is where a cure would lie. Run: `make loop` at tt, lock run.
 
 **The settling run exceeds the loop bench's CPU budget.** At tt the settling run took 1306 CPU seconds for 44 reference cycles, about 30 s a cycle on this shared machine, of which the transistor pfd and fll_pump take about two thirds (measured on 20 ns of each block set). With the architecture's zero at a tenth of the crossover, the loop's fast pair decays with a time constant of about 7 cycles at tt, so an error of 20 ps needs about 36 cycles after the hand-over before it moves less than 0.05 ps a cycle, even with the slow pole's part removed by the integrator's start. Together with the transistor run of 13 cycles (about 6 s a nanosecond) and the characterisation (about 5 minutes), the bench takes about 35 CPU minutes a corner, over its 20. Run: loop bench at tt.
