@@ -2,16 +2,19 @@
 * Bench-only stand-ins for the oscillator and the dividers, fitted to a
 * corner's characterisation by the loop bench. They never enter ip/.
 
-* Oscillator: its excess phase over f0 integrates on a 1 F capacitor, and
+* Oscillator: its excess phase over f0 integrates on a 1 nF capacitor, and
 * its frequency is a cubic in vtune about v0. The tank is a differential
 * sine about vdd behind rs, and the current that the varactor buffer draws
 * from vtune is a quadratic in vtune about v0 (positive into vtune). A run
 * that continues another from its saved state sets t0 to its start time.
 .subckt vco_fitted tank_p tank_n vtune phase vdd vss
 + params: f0=6e9 v0=0.6 k0=0 k1=0 k2=0 k3=0 amp=0.7 rs=25 i0=0 i1=0 i2=0 t0=0
-bfreq vss phase i = 6.283185307179586*({k0} + {k1}*(v(vtune)-{v0}) + {k2}*(v(vtune)-{v0})^2
+* Keep the phase integrator's current small and off vss. A 1 F capacitor on
+* vss put about 10 MA through the supply source, and the rounding in its sum
+* took Newton from 3 to 7 iterations a step.
+bfreq 0 phase i = 6.283185307179586e-9*({k0} + {k1}*(v(vtune)-{v0}) + {k2}*(v(vtune)-{v0})^2
 + + {k3}*(v(vtune)-{v0})^3)
-cphase phase vss 1
+cphase phase 0 1n
 bp p_source vss v = v(vdd) + {amp/2}*sin(6.283185307179586*{f0}*(time + {t0}) + v(phase))
 bn n_source vss v = v(vdd) - {amp/2}*sin(6.283185307179586*{f0}*(time + {t0}) + v(phase))
 rp p_source tank_p {rs}
