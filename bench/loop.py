@@ -89,12 +89,15 @@ def jitter(corner, parameters, rows):
 
     folder = corner.folder / "noise"
     folder.mkdir(exist_ok=True)
-    environment = {"corner": corner.name, "header": corner.header, "netlist": corner.netlist, "vdd": corner.vdd}
+    environment = {"corner": corner.name, "header": corner.header, "netlist": corner.netlist, "folder": folder,
+                   "vdd": corner.vdd}
+    before = cpu_minutes(corner)
     try:
-        estimate = vco_noise.estimate(environment, folder, modes=("switched", "constant"))
+        estimate = vco_noise.estimate(environment, folder, modes=("switched", "constant"), lean=True)
     except Exception as error:
         say(f"the oscillator noise estimate failed ({error}), so jitter is not integrated")
         return
+    say(f"lean oscillator noise estimate took {cpu_minutes(corner) - before:.2f} CPU minutes")
     noisy = model.with_oscillator_noise(parameters, estimate["switched"]["offsets_hz"],
                                         estimate["switched"]["level_dbc_hz"], estimate["constant"]["level_dbc_hz"])
     for mode, name, figure_name in ((0, "switched", "jitter_ps"), (1, "constant", "jitter_fallback_ps")):
