@@ -183,12 +183,12 @@ def settle_loop(corner, top, plan, say_errors=True):
     """The settling run, continued from its own state until the error moves less than 0.05 ps a cycle."""
     result = first = characterise.settling_run(corner, top, "settling", plan, say=say)
     instants, errors, vtunes = list(result.instants), list(result.errors), list(result.vtune)
-    for extension in range(1, 3):
+    for extension in range(1, 5):
         after = errors[plan.handover:]
         if characterise.settled_at(after[-6:]) is not None:
             break
         say(f"the error still moves by {abs(after[-1] - after[-2]) * 1e12:.3f} ps a cycle; continuing")
-        stop = result.instants[-1] + 8 * characterise.PERIOD + 1.5e-9
+        stop = result.instants[-1] + 4 * characterise.PERIOD + 1.5e-9
         result = characterise.settling_run(corner, top, f"settling{extension}", plan, start=result.snapshot,
                                            state=result.state, stop=stop, say=say)
         fresh = [k for k, instant in enumerate(result.instants) if instant > instants[-1] + 1e-9]
@@ -230,7 +230,7 @@ def run_loop(corner):
     error, integrator, phase, count, settled, predicted = characterise.plan_settling(parameters, plan, zero,
                                                                                      say=say)
     plan.integrator, plan.phase, plan.divider_count = integrator, 2 * math.pi * phase, count
-    plan.cycles = max(settled + 4, 15)
+    plan.cycles = max(settled + 2, 15)
     plan.instants = characterise.predicted_instants(walk.instants, plan.handover + plan.cycles + 1)
     first, result, instants, errors, vtunes = settle_loop(corner, top, plan)
     for k, (instant, value, vtune) in enumerate(zip(instants, errors, vtunes)):
@@ -320,11 +320,11 @@ def tune_start(corner, top, start, lock):
 
     The oscillator runs were loaded by lumped stand-ins for the blocks that
     read the tank, so the whole IP's tank runs slightly off the fitted
-    curve. Two cycles with both pumps off measure the difference, and every
+    curve. One reference cycle with both pumps off measures the difference, and every
     node of the filter at vtune or at the integrator moves by it over Kvco,
     so no current flows in the filter's resistor.
     """
-    cycles = 2
+    cycles = 1
     stop = 1e-9 + cycles * characterise.PERIOD
     lines = characterise.whole_deck(corner, top, "tune", start["states"], start["coil"], start["snapshot"],
                                     {"band": start["band"], "trim": start["trim"]}, None, stop,
