@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -20,19 +21,25 @@ from lorset.waveform import crossings, read_wrdata  # noqa: E402
 # Oscillator probe points
 PAIR = ["xm1", "xm2"]
 TAIL = {"switched": ["xt1", "xt2"], "constant": ["xt3"]}
+SINK = "xsink"
 CONTROL = "vctl"
 PEAK = "vpk"
-# Sources that move the varactor's bias, as (name, node, device prefixes); the first cut has none
-FREQUENCY_SOURCES = []
-GROUPS = [
-    ("pair", ["xdut.xm1.", "xdut.xm2."]),
-    ("tail", ["xdut.xt1.", "xdut.xt2.", "xdut.xt3.", "xdut.xrsrc.", "xdut.xcsrc.", "xdut.xrdeg.",
-              "xdut.xrt1.", "xdut.xrt2.", "xdut.xrt3.", "xdut.xct1.", "xdut.xct2.", "xdut.xs1.",
-              "xdut.xs2.", "xdut.xs3."]),
-    ("tank", ["xcoil.", "xdut.xb", "xdut.xv", "xdut.xcfix.", "xdut.xcbk.", "xdut.xmbk.", "xdut.xmk3."]),
-    ("loop", ["xdut.", "xbias."]),
-]
-SOURCES = [name for name, _, _ in FREQUENCY_SOURCES] + [name for name, _ in GROUPS]
+
+# Noise sources by instance inside the oscillator; every other instance, and the bias cell, is the amplitude loop
+SOURCE_INSTANCES = {
+    "tank": ["xb0", "xb1", "xb2", "xb3", "xb4", "xv1", "xv2", "xcfp", "xcfn", "xcvp", "xcvn", "xfb", "xkb", "xcbk"],
+    "pair": ["xm1", "xm2"],
+    "tail": ["xt1", "xt2", "xt3", "xct1", "xct2", "xrt1", "xrt2", "xcsw", "xbl", "xrcg", "xccg", "xsink", "xensw",
+             "xencon", "xfg", "xkg", "xcgt", "xpc", "xrc", "xnc", "xccas", "xpg", "xng2", "xng3"],
+    "sink reference": ["xsd", "xpf", "xpf2", "xpfs", "xsteal", "xrst"],
+    "varactor buffer": ["xba", "xbb", "xbpa", "xbpb", "xbt", "xcvar"],
+    "varactor bias": ["xrgp", "xrgn", "xrf", "xcf"],
+}
+SOURCES = [*SOURCE_INSTANCES, "loop"]
+
+# The varactors' capacitance follows their gate less their channel, so a volt on vvar moves the frequency by
+# Kvco over the buffer's gain, and a volt on one gate by half of that with the other sign
+FM_NODES = {"vvar": 1.0, "vgp": -0.5, "vgn": -0.5}
 
 # Bench settings
 COIL_H = 0.7e-9
@@ -49,27 +56,28 @@ START_AT = 0.1e-9
 START_CURRENT = 12e-3
 
 # Run lengths and windows (s)
-PUSH_WINDOWS = ((17e-9, 25e-9), (25e-9, 33e-9))
-KVCO_AT = 33.5e-9
-KVCO_WINDOW = (36e-9, 44e-9)
+PUSH_WINDOWS = ((13e-9, 21e-9), (21e-9, 29e-9))
+KVCO_AT = 29.5e-9
+KVCO_WINDOW = (32e-9, 40e-9)
 AMP_STEP_V = 0.005
-AMP_AT = 33.5e-9
-AMP_STOP = {"switched": 113e-9, "constant": 81e-9, "equal": 81e-9}
+AMP_AT = 29.5e-9
+AMP_STOP = 109.5e-9
+LEAN_WINDOWS = ((9e-9, 13e-9), (13e-9, 17e-9))
+LEAN_AMP_AT = 17.5e-9
+LEAN_KVCO_AT = 97.5e-9
+LEAN_KVCO_WINDOW = (100e-9, 108e-9)
 AMP_SETTLED = 0.03
-REFRESH_STOP = 200e-9
-REFRESH_WINDOWS = ((160e-9, 180e-9), (180e-9, 200e-9))
+REFRESH_STOP = 120e-9
+REFRESH_WINDOWS = ((80e-9, 100e-9), (100e-9, 120e-9))
 JUMP_STOP = 6e-9
 EARLY_AT = 1.2e-9
-KICK_COUNT = 20
-FIRST_KICK = 5.0e-9
+FIRST_KICK = 9.0e-9
 KICK_SETTLE = 1.5e-9
 KICK_WINDOW = 0.65e-9
 TAIL_WINDOW = 1.4e-9
 KICK_SHARE = 0.015
 KICK_EDGE = 2e-12
-CHECK_WINDOWS = ((2.5e-9, 3.7e-9), (3.7e-9, 4.9e-9))
-PHASE_POINTS = 24
-ISF_HARMONICS = 6
+CHECK_WINDOWS = ((6.0e-9, 7.5e-9), (7.5e-9, 9.0e-9))
 OFFSETS_PER_DECADE = 2
 OFFSET_RANGE = (1e3, 1e8)
 REPORT_OFFSET = 1e6
@@ -79,6 +87,11 @@ PUSH_DRIFT_HZ = 0.1e6
 KICK_DRIFT_HZ = 2.0e6
 AMPLITUDE_DRIFT = 0.01
 POWER_MATCH = 0.03
+
+# Kicks, ISF harmonics and bias points of the full bench, and of the lean estimate that the model bench calls
+Plan = namedtuple("Plan", "kicks harmonics points")
+FULL = Plan(kicks=20, harmonics=6, points=24)
+LEAN = Plan(kicks=8, harmonics=3, points=12)
 
 # tail_mode of each case; equal is the constant tail at the switched tail's power
 TAIL_MODE = {"switched": 0, "constant": 1, "equal": 1}
@@ -146,13 +159,13 @@ def band_levels(vdd_text):
     return {f"band{bit}": (vdd_text if (BAND >> bit) & 1 else "0") for bit in range(5)}
 
 
-def circuit(env, case, vdd_shift, vamp_shift, vamp_step=False):
+def circuit(env, case, vdd_shift, vamp_shift, amp_at=None):
     """Oscillator, bias cell, coil, filter and loads, shared by every deck of a case."""
     supply = f"{{vdd+{vdd_shift:.4f}}}"
     reference = f"dc {vamp_shift:.5f} ac 0"
-    if vamp_step:
+    if amp_at is not None:
         stepped = vamp_shift + AMP_STEP_V
-        reference = f"pwl(0 {vamp_shift:.5f} {AMP_AT:.4e} {vamp_shift:.5f} {AMP_AT + 0.5e-9:.4e} {stepped:.5f})"
+        reference = f"pwl(0 {vamp_shift:.5f} {amp_at:.4e} {vamp_shift:.5f} {amp_at + 0.5e-9:.4e} {stepped:.5f})"
     bands = band_levels(supply)
     mode = supply if TAIL_MODE[case] else "0"
     return [
@@ -261,24 +274,22 @@ def read_averages(values, nodes, tag):
 
 
 def transient(env, folder, case, title, state, nodes, stop, step, vdd_shift=0.0, vamp_shift=0.0,
-              extra=(), probes=(), control=(), vamp_step=False):
-    lines = [f"Lorset oscillator noise, {title}", *circuit(env, case, vdd_shift, vamp_shift, vamp_step), "",
+              extra=(), probes=(), control=(), amp_at=None):
+    lines = [f"Lorset oscillator noise, {title}", *circuit(env, case, vdd_shift, vamp_shift, amp_at), "",
              "* start the tank near its amplitude from the preset state", *start_lines(state), *extra, "",
              ".options method=trap",
              f".save v(tank_p) v(tank_n) i(vdd) {' '.join(f'v({node})' for node in nodes)} {' '.join(probes)}",
              f".tran {step:.4e} {stop:.4e} 0 {step:.4e}",
              ".control", "set wr_singlescale", "set wr_vecnames", "run", "let vd = v(tank_p)-v(tank_n)",
-             *average_lines(nodes, "e", EARLY_AT),
              *average_lines(nodes, "f", stop - 0.75e-9),
              *control,
              f"wrdata {title}.txt vd i(vdd) v(vtune)",
              "quit", ".endc", ".end"]
     log = ngspice(folder, title, "\n".join(lines) + "\n")
     values = measures(log)
-    early, early_peak = read_averages(values, nodes, "e")
     final, final_peak = read_averages(values, nodes, "f")
     trace = read_wrdata(folder / f"{title}.txt", ["vd", "i(vdd)", "v(vtune)"])
-    return {"early": early, "early_peak": early_peak, "final": final, "final_peak": final_peak,
+    return {"final": final, "final_peak": final_peak,
             "trace": trace, "values": values, "vdd": env["vdd"] + vdd_shift}
 
 
@@ -307,13 +318,6 @@ def settled(first, second, drift_hz, label):
     return abs(drift) <= drift_hz and abs(change) <= AMPLITUDE_DRIFT
 
 
-def corrected_state(final, early_run, state, target_peak):
-    """Preset each node below its settled value by the jump it takes as the tank starts."""
-    nodes = {node: final[node] - (early_run["early"][node] - state["nodes"][node]) for node in final}
-    charge = state["charge_c"] * target_peak / early_run["early_peak"]
-    return {"nodes": nodes, "charge_c": charge}
-
-
 def keep(folder, corner, refreshed):
     (folder / "start_state.json").write_text(json.dumps({corner: refreshed}, indent=1))
 
@@ -327,13 +331,12 @@ def refresh(env, folder, case, label, nodes, guess, vdd_shift, vamp_shift):
                         vdd_shift, vamp_shift)
         first, second = (window_figures(run, window) for window in REFRESH_WINDOWS)
         done = settled(first, second, PUSH_DRIFT_HZ / 2, f"{label} settling")
-
-        # Carry on from the end state, preset below it by the jumps of a fresh start
-        start = {"nodes": run["final"],
-                 "charge_c": state["charge_c"] * run["final_peak"] / max(run["early_peak"], 0.05)}
+        # Start the tank at its settled charge, and preset each node below its mean by the jump it then takes
+        start = {"nodes": run["final"], "charge_c": noise.tank_q_max(run["final_peak"], COIL_H, second["frequency"])}
         jump = transient(env, folder, case, f"{label}_jump{attempt}", start, nodes, JUMP_STOP, COARSE_STEP,
-                         vdd_shift, vamp_shift)
-        state = corrected_state(run["final"], jump, start, run["final_peak"])
+                         vdd_shift, vamp_shift, control=average_lines(nodes, "e", EARLY_AT))
+        early, _ = read_averages(jump["values"], nodes, "e")
+        state = {"nodes": {node: 2 * run["final"][node] - early[node] for node in nodes}, "charge_c": start["charge_c"]}
         if done:
             return state, second
     raise Failure(f"{label} has not settled after {3 * REFRESH_STOP * 1e9:.0f} ns")
@@ -349,13 +352,13 @@ def usable(state, nodes):
 
 # Pushing and Kvco
 
-def kvco_lines():
+def kvco_lines(at=KVCO_AT):
     """Charge pulses that lift vtune and the filter node together, so no current flows in the filter resistor."""
     width = 0.5e-9
     lines = []
     for node, capacitor in (("vtune", FILTER["c2"]), ("nfilter", FILTER["c1"])):
         current = KVCO_STEP_V * capacitor / width
-        lines.append(f"ikvco_{node} 0 {node} pulse(0 {current:.4e} {KVCO_AT:.4e} 10p 10p {width - 10e-12:.4e} 1)")
+        lines.append(f"ikvco_{node} 0 {node} pulse(0 {current:.4e} {at:.4e} 10p 10p {width - 10e-12:.4e} 1)")
     return lines
 
 
@@ -372,12 +375,12 @@ def pushing(env, folder, case, nodes, table, refreshed):
                 refreshed.setdefault(case, {})[key] = state
                 keep(folder, env["corner"], refreshed)
             # Step the amplitude reference after the plus run's windows, and vtune after the minus run's
-            kvco = key == "minus" and (case == "switched" or bool(FREQUENCY_SOURCES))
-            stop = AMP_STOP[case] if key == "plus" else KVCO_WINDOW[1] if kvco else PUSH_WINDOWS[1][1]
+            kvco = key == "minus"
+            stop = AMP_STOP if key == "plus" else KVCO_WINDOW[1]
             run = transient(env, folder, case, label, state, nodes, stop, COARSE_STEP, sign * PUSH_V,
-                            extra=kvco_lines() if kvco else (), vamp_step=key == "plus",
-                            **snapshot_probes(case, label, nodes, PUSH_WINDOWS[1][1] - 0.45e-9))
-            read_snapshot(run, nodes, folder, label)
+                            extra=kvco_lines() if kvco else (), amp_at=AMP_AT if key == "plus" else None,
+                            **snapshot_probes(case, label, nodes, PUSH_WINDOWS[1][1] - 0.45e-9, FULL))
+            read_snapshot(run, nodes, folder, label, FULL)
             first, second = (window_figures(run, window) for window in PUSH_WINDOWS)
             if settled(first, second, PUSH_DRIFT_HZ, label):
                 break
@@ -389,7 +392,7 @@ def pushing(env, folder, case, nodes, table, refreshed):
             stepped = window_figures(run, KVCO_WINDOW)
             results["kvco"] = (stepped["frequency"] - second["frequency"]) / (stepped["vtune"] - second["vtune"])
         if key == "plus":
-            results["loop"] = amplitude_loop(run, second, label)
+            results["loop"] = amplitude_loop(run, second, label, AMP_AT, AMP_STOP)
     plus, minus = results["plus"]["figures"], results["minus"]["figures"]
     results["pushing"] = (plus["frequency"] - minus["frequency"]) / (2 * PUSH_V)
     results["nominal"] = {
@@ -401,15 +404,14 @@ def pushing(env, folder, case, nodes, table, refreshed):
     return results
 
 
-def amplitude_loop(run, before, label):
+def amplitude_loop(run, before, label, at, stop):
     """Closed-loop frequency gain from the amplitude reference, and the loop's time constant, from a step.
 
     A response that has settled within the run gives its final value and the
     time to 63% of it. A slower one is fitted by one exponential from where
     it has covered half of its change.
     """
-    stop = run["trace"]["time"][-1]
-    edges = np.arange(AMP_AT + 1.5e-9, stop - 4e-9 + 1e-12, 4e-9)
+    edges = np.arange(at + 1.5e-9, stop - 4e-9 + 1e-12, 4e-9)
     windows = [window_figures(run, (start, start + 4e-9)) for start in edges]
     middles = edges + 2e-9
     frequency = np.array([figures["frequency"] for figures in windows])
@@ -417,7 +419,7 @@ def amplitude_loop(run, before, label):
     change = tail.mean() - before["frequency"]
     if np.ptp(tail) <= AMP_SETTLED * abs(change):
         final, residual = tail.mean(), float(np.ptp(tail))
-        tau = noise.time_to_fraction(middles, frequency, before["frequency"], final) - AMP_AT
+        tau = noise.time_to_fraction(middles, frequency, before["frequency"], final) - at
     else:
         covered = (frequency - before["frequency"]) / change
         start = int(np.argmax(covered >= 0.5))
@@ -433,9 +435,9 @@ def amplitude_loop(run, before, label):
 
 # Kicks and the ISF
 
-def kick_schedule(frequency):
-    spacing_periods = math.ceil((KICK_SETTLE + KICK_WINDOW) * frequency) + 1 / KICK_COUNT
-    return FIRST_KICK + np.arange(KICK_COUNT) * spacing_periods / frequency
+def kick_schedule(frequency, plan):
+    spacing_periods = math.ceil((KICK_SETTLE + KICK_WINDOW) * frequency) + 1 / plan.kicks
+    return FIRST_KICK + np.arange(plan.kicks) * spacing_periods / frequency
 
 
 def kick_source(times, charge):
@@ -451,56 +453,57 @@ def device_terminals(env, case, devices):
     return {device: tuple(top_node(node, ports, DUT_PORTS) for node in found[device]) for device in devices}
 
 
-def snapshot_lines(nodes, after):
-    """Each node at PHASE_POINTS equal steps over the period that starts at the first rising crossing after `after`."""
+def snapshot_lines(nodes, after, points):
+    """Each node at `points` equal steps over the period that starts at the first rising crossing after `after`."""
     lines = [f"meas tran sz when vd=0 rise=1 td={after:.4e}",
              f"meas tran sy when vd=0 rise=2 td={after:.4e}",
              "let speriod = sy - sz"]
-    for point in range(PHASE_POINTS):
-        lines.append(f"let st{point} = sz + {point}*speriod/{PHASE_POINTS}")
+    for point in range(points):
+        lines.append(f"let st{point} = sz + {point}*speriod/{points}")
         for index, node in enumerate(["tank_p", "tank_n", *nodes]):
             lines.append(f"meas tran s{point}n{index} find v({node}) at=$&st{point}")
     return lines
 
 
-def snapshot_probes(case, title, nodes, after):
+def snapshot_probes(case, title, nodes, after, plan):
     """Probes and control lines that read the bias points and the tail current of a run."""
     tail = [f"@n.xdut.{device}.nsg13_lv_nmos[ids]" for device in TAIL["constant" if case == "equal" else case]]
-    return {"probes": tail, "control": [*snapshot_lines(nodes, after), f"let itail = {' + '.join(tail)}",
+    return {"probes": tail, "control": [*snapshot_lines(nodes, after, plan.points), f"let itail = {' + '.join(tail)}",
                                         f"wrdata {title}_tail.txt itail"]}
 
 
-def read_snapshot(run, nodes, folder, title):
+def read_snapshot(run, nodes, folder, title, plan):
     run["tail"] = read_wrdata(folder / f"{title}_tail.txt", ["itail"])
     values = run["values"]
     try:
         run["snapshot_start"] = values["sz"]
         run["snapshot_period"] = values["sy"] - values["sz"]
         run["snapshot"] = [{node: values[f"s{point}n{index}"] for index, node in enumerate(["tank_p", "tank_n", *nodes])}
-                           for point in range(PHASE_POINTS)]
+                           for point in range(plan.points)]
     except KeyError as missing:
         raise Failure(f"{title}: bias-point value {missing.args[0]} was not measured") from None
 
 
-def kicked(env, folder, case, state, nodes, frequency, vamp_shift=0.0):
+def kicked(env, folder, case, state, nodes, frequency, vamp_shift, plan):
     """One fine run: settle check, bias-point snapshot, then a train of small charge kicks."""
     amplitude = state["charge_c"] * (2 * math.pi * frequency) ** 2 * COIL_H
     q_max = noise.tank_q_max(amplitude, COIL_H, frequency)
     charge = KICK_SHARE * q_max
-    times = kick_schedule(frequency)
+    times = kick_schedule(frequency, plan)
     stop = times[-1] + KICK_SETTLE + TAIL_WINDOW + 0.2e-9
     title = f"{case}_kicks"
 
     # Step at 1/200 of the period, with 1% to spare for the fine run's slightly higher frequency
     step = 1 / (FINE_STEPS * 1.01 * frequency)
     run = transient(env, folder, case, title, state, nodes, stop, step, vamp_shift=vamp_shift,
-                    extra=[kick_source(times, charge)], **snapshot_probes(case, title, nodes, FIRST_KICK - 0.45e-9))
-    read_snapshot(run, nodes, folder, title)
+                    extra=[kick_source(times, charge)],
+                    **snapshot_probes(case, title, nodes, FIRST_KICK - 0.45e-9, plan))
+    read_snapshot(run, nodes, folder, title, plan)
     run["kicks"], run["kick_charge"] = times, charge
     return run
 
 
-def isf_of(run):
+def isf_of(run, plan):
     """ISF from the kicks of one fine run, with the run's frequency, amplitude and power before them."""
     first, second = (window_figures(run, window) for window in CHECK_WINDOWS)
     time, vd = run["trace"]["time"], run["trace"]["vd"]
@@ -510,7 +513,7 @@ def isf_of(run):
     isf = noise.isf_from_kicks(shifts, run["kick_charge"], q_max)
     tail_figures = window_figures(run, (run["kicks"][-1] + KICK_SETTLE, run["kicks"][-1] + KICK_SETTLE + TAIL_WINDOW))
     return {"phases": phases, "isf": isf, "q_max": q_max, "frequency": frequency, "before": (first, second),
-            "after": tail_figures, "fourier": noise.fit_fourier(phases, isf, ISF_HARMONICS)}
+            "after": tail_figures, "fourier": noise.fit_fourier(phases, isf, plan.harmonics)}
 
 
 def tail_shape(run):
@@ -524,7 +527,7 @@ def tail_shape(run):
 def unit_sources(env, case):
     """Test sources that give the signed transfer of each flicker unit to the tank."""
     tail = TAIL["constant" if case == "equal" else case]
-    terminals = device_terminals(env, case, PAIR + tail)
+    terminals = device_terminals(env, case, PAIR + tail + [SINK])
     units = {device: f"itest_{device} {drain} {source} dc 0 ac 0" for device, (drain, source) in terminals.items()}
     units["control"] = f"itest_control 0 xdut.{CONTROL} dc 0 ac 0"
     return units
@@ -540,8 +543,11 @@ def spectra_deck(env, case, run, nodes, units, vdd_shift=0.0, vamp_shift=0.0):
              "* pin each node at its bias point through a choke that is open at every analysis frequency"]
     for index, node in enumerate(nodes):
         lines += [f"lpin{index} {node} pin{index} 1e6", f"vpin{index} pin{index} 0 dc 0"]
-    lines += ["", "* test sources for the signed transfers and the peak detector's impedance", *units.values(),
-              f"itest_peak 0 xdut.{PEAK} dc 0 ac 0", "",
+    weights = " ".join(f"{weight:g}" for weight in FM_NODES.values())
+    lines += ["", "* test sources for the signed transfers, the peak detector's impedance and the buffer's gain",
+              *units.values(), f"itest_peak 0 xdut.{PEAK} dc 0 ac 0", "itest_tune 0 vtune dc 0 ac 0", "",
+              "* voltage that moves the varactors, in volts on vvar",
+              f"efm fm 0 poly({len(FM_NODES)}) {' '.join(f'xdut.{node} 0' for node in FM_NODES)} 0 {weights}", "",
               ".control", "set sqrnoise", "set filetype=ascii", "set wr_singlescale", "set wr_vecnames"]
     for point, values in enumerate(run["snapshot"]):
         lines += [f"alter vhold_p dc = {values['tank_p']:.6f}", f"alter vhold_n dc = {values['tank_n']:.6f}"]
@@ -553,15 +559,16 @@ def spectra_deck(env, case, run, nodes, units, vdd_shift=0.0, vamp_shift=0.0):
                   f"noise v(probe) vnoise_in {band} 1", "setplot noise1", f"write {case}_low{point}.raw",
                   f"noise v(xdut.{CONTROL}) vnoise_in {band} 1", "setplot noise3", f"write {case}_control{point}.raw",
                   f"noise v(xdut.{PEAK}) vnoise_in {band} 1", "setplot noise5", f"write {case}_peak{point}.raw"]
-        for index, (name, node, _) in enumerate(FREQUENCY_SOURCES):
-            lines += [f"noise v(xdut.{node}) vnoise_in {band} 1", f"setplot noise{7 + 2 * index}",
-                      f"write {case}_{name}{point}.raw"]
-        lines += [f"noise v(probe) vnoise_in lin 1 {f0:.6e} {f0:.6e} 1",
-                  f"setplot noise{7 + 2 * len(FREQUENCY_SOURCES)}", f"write {case}_carrier{point}.raw",
+        lines += [f"noise v(fm) vnoise_in {band} 1", "setplot noise7", f"write {case}_fm{point}.raw",
+                  f"noise v(probe) vnoise_in lin 1 {f0:.6e} {f0:.6e} 1", "setplot noise9",
+                  f"write {case}_carrier{point}.raw",
                   "alter itest_peak acmag = 1", f"ac {band}",
                   f"let zr = real(v(xdut.{PEAK}))", f"let zi = imag(v(xdut.{PEAK}))",
                   f"let ar = real(v(xdut.{CONTROL})/v(xdut.{PEAK}))", f"let ai = imag(v(xdut.{CONTROL})/v(xdut.{PEAK}))",
                   f"wrdata {case}_peak{point}.txt zr zi ar ai", "alter itest_peak acmag = 0"]
+        lines += ["alter itest_tune acmag = 1", f"ac lin 1 {REPORT_OFFSET:g} {REPORT_OFFSET:g}",
+                  "let gain = real(v(xdut.vvar)/v(vtune))", f'echo "buffer_gain_{point} = $&gain"',
+                  "alter itest_tune acmag = 0"]
         for unit in units:
             lines += [f"alter itest_{unit} acmag = 1", f"ac lin 1 {REPORT_OFFSET:g} {REPORT_OFFSET:g}",
                       "let hr = real(v(probe))", "let hi = imag(v(probe))",
@@ -580,39 +587,48 @@ def spectra_at(path):
 
 
 def group_of(device):
-    for name, _, prefixes in FREQUENCY_SOURCES:
-        if any(device.startswith(prefix) for prefix in prefixes):
+    """Name the source of a device from its instance path, or None for the bench's own parts."""
+    parts = device.split(".")
+    if parts[0] == "xcoil":
+        return "tank"
+    if parts[0] == "xbias":
+        return "loop"
+    if parts[0] != "xdut" or len(parts) < 2:
+        return None
+    for name, instances in SOURCE_INSTANCES.items():
+        if parts[1] in instances:
             return name
-    for name, prefixes in GROUPS:
-        if any(device.startswith(prefix) for prefix in prefixes):
-            return name
-    return None
+    return "loop"
 
 
 def unit_of(device, group, units):
     """Name the test source whose transfer signs a device's low-frequency noise.
 
-    Pair and tail transistors have their own. Devices on the tank inject
-    there with one sign over the whole cycle. Every other device reaches the
-    tank through the tail's bias, so it takes the sign of the control node.
+    Pair, tail and sink transistors have their own. Devices on the tank inject
+    there with one sign over the whole cycle. The sink's reference and the
+    tail's other parts act through the tail current, as the sink does, and
+    the rest through the control node.
     """
     for unit in units:
         if unit != "control" and device.startswith(f"xdut.{unit}."):
             return unit
-    return "tank" if group == "tank" else "control"
+    if group == "tank":
+        return "tank"
+    return SINK if group in ("tail", "sink reference") else "control"
 
 
-def bias_point_spectra(env, folder, case, run, nodes, vamp_shift):
+def bias_point_spectra(env, folder, case, run, nodes, vamp_shift, plan):
     units = unit_sources(env, case)
     log = ngspice(folder, f"{case}_spectra", spectra_deck(env, case, run, nodes, units, vamp_shift=vamp_shift))
     values = measures(log)
-    white = {name: np.zeros(PHASE_POINTS) for name in SOURCES}
+    white = {name: np.zeros(plan.points) for name in SOURCES}
     low = {}
     loop = {"peak": {}, "control": {}, "impedance": [], "integrator": []}
-    transfer = {unit: np.zeros(PHASE_POINTS, dtype=complex) for unit in units}
-    transfer["tank"] = np.ones(PHASE_POINTS, dtype=complex)
+    transfer = {unit: np.zeros(plan.points, dtype=complex) for unit in units}
+    transfer["tank"] = np.ones(plan.points, dtype=complex)
+    varactor = {}
     offsets = None
-    for point in range(PHASE_POINTS):
+    for point in range(plan.points):
         carrier = spectra_at(folder / f"{case}_carrier{point}.raw")
         spectrum = spectra_at(folder / f"{case}_low{point}.raw")
         if offsets is None:
@@ -625,7 +641,7 @@ def bias_point_spectra(env, folder, case, run, nodes, vamp_shift):
             group = group_of(device)
             if group:
                 key = (group, unit_of(device, group, units))
-                low.setdefault(key, np.zeros((PHASE_POINTS, psd.size)))[point] += psd
+                low.setdefault(key, np.zeros((plan.points, psd.size)))[point] += psd
         for unit in units:
             try:
                 transfer[unit][point] = values[f"h_{unit}_{point}_re"] + 1j * values[f"h_{unit}_{point}_im"]
@@ -636,24 +652,30 @@ def bias_point_spectra(env, folder, case, run, nodes, vamp_shift):
         for node in ("peak", "control"):
             for device, psd in noise.device_spectra(spectra_at(folder / f"{case}_{node}{point}.raw")).items():
                 if group_of(device) == "loop":
-                    loop[node].setdefault(device, np.zeros((PHASE_POINTS, psd.size)))[point] = psd
+                    loop[node].setdefault(device, np.zeros((plan.points, psd.size)))[point] = psd
         trace = read_wrdata(folder / f"{case}_peak{point}.txt", ["zr", "zi", "ar", "ai"])
         if not np.allclose(trace["time"], offsets, rtol=1e-6):
             raise Failure(f"{case}: the peak detector's impedance was taken at other offsets than the noise")
         loop["impedance"].append(trace["zr"] + 1j * trace["zi"])
         loop["integrator"].append(trace["ar"] + 1j * trace["ai"])
-    varactor = {}
-    for name, _, _ in FREQUENCY_SOURCES:
-        for point in range(PHASE_POINTS):
-            at_node = spectra_at(folder / f"{case}_{name}{point}.raw")
-            own = sum(psd for device, psd in noise.device_spectra(at_node).items() if group_of(device) == name)
-            varactor[name] = varactor.get(name, 0) + own / PHASE_POINTS
+
+        # Devices' noise on the varactors, averaged over the cycle
+        for device, psd in noise.device_spectra(spectra_at(folder / f"{case}_fm{point}.raw")).items():
+            group = group_of(device)
+            if group:
+                varactor[group] = varactor.get(group, 0) + psd / plan.points
+    try:
+        buffer_gain = float(np.mean([values[f"buffer_gain_{point}"] for point in range(plan.points)]))
+    except KeyError as missing:
+        raise Failure(f"{case}: {missing.args[0]} was not printed") from None
+    if not 0.5 < buffer_gain < 1.5:
+        raise Failure(f"{case}: the varactor buffer's gain from vtune is {buffer_gain:.3f}, not near one")
     reference, shares = reference_noise(loop, offsets)
     top = sorted(shares.items(), key=lambda item: -item[1])[:3]
     say(f"{case}: amplitude loop noise {math.sqrt(reference[np.argmin(np.abs(offsets - REPORT_OFFSET))]) * 1e9:.1f} "
         f"nV/sqrt(Hz) at 1 MHz at its reference, mostly " + ", ".join(f"{device} {share * 100:.0f}%" for device, share in top))
     return {"offsets": offsets, "white": white, "low": low, "transfer": transfer, "reference_psd": reference,
-            "varactor_psd": varactor}
+            "varactor_psd": varactor, "buffer_gain": buffer_gain}
 
 
 def reference_noise(loop, offsets):
@@ -689,8 +711,8 @@ def signs(transfer):
     return np.sign(np.real(transfer * np.conj(reference)))
 
 
-def phase_noise(isf, spectra, loop, kvco):
-    """Phase noise by source at the spectra's offsets, white and upconverted.
+def phase_noise(isf, spectra, loop, kvco, plan):
+    """Phase noise by source at the spectra's offsets: white, upconverted and on the varactors.
 
     The amplitude loop's own noise is referred to its reference input and
     reaches the frequency through the closed loop's gain, rolled off above
@@ -698,24 +720,30 @@ def phase_noise(isf, spectra, loop, kvco):
     out, because that path is open in the pinned deck.
     """
     offsets = spectra["offsets"]
-    phases = 2 * math.pi * np.arange(PHASE_POINTS) / PHASE_POINTS
+    phases = 2 * math.pi * np.arange(plan.points) / plan.points
     gamma = noise.fourier_at(isf["fourier"], phases)
     levels = {}
     for name in SOURCES:
-        if name in spectra["varactor_psd"]:
-            levels[name] = noise.fm_phase_noise(offsets, spectra["varactor_psd"][name], kvco)
-            continue
+        level = np.zeros(offsets.size)
+
+        # White noise near the carrier through the effective ISF
         psd = spectra["white"][name]
         reference = psd.max()
-        level = np.zeros(offsets.size)
         if reference > 0:
             modulation = np.sqrt(psd / reference)
             level += noise.white_phase_noise(offsets, noise.effective_isf(gamma, modulation), reference, isf["q_max"])
+
+        # Noise on the varactors
+        if name in spectra["varactor_psd"]:
+            level += noise.fm_phase_noise(offsets, spectra["varactor_psd"][name], kvco / spectra["buffer_gain"])
+
         if name == "loop":
             rolloff = 1 + (2 * math.pi * offsets * loop["tau_s"]) ** 2
             level += noise.fm_phase_noise(offsets, spectra["reference_psd"], loop["gain_hz_per_v"]) / rolloff
             levels[name] = level
             continue
+
+        # Low-frequency noise through the signed effective ISF
         for (group, unit), table in spectra["low"].items():
             if group != name:
                 continue
@@ -754,28 +782,29 @@ def prepare(env, folder, mode, table, refreshed, vamp_shift):
         frequency = figures["frequency"]
         refreshed[mode] = {"nominal": state, "vamp_shift": vamp_shift, "frequency_hz": frequency}
         keep(folder, env["corner"], refreshed)
-    run = transient(env, folder, mode, f"{mode}_step", state, nodes, AMP_STOP[mode], COARSE_STEP,
-                    vamp_shift=vamp_shift, vamp_step=True)
+    run = transient(env, folder, mode, f"{mode}_step", state, nodes, AMP_STOP, COARSE_STEP,
+                    vamp_shift=vamp_shift, amp_at=AMP_AT)
     first, second = (window_figures(run, window) for window in PUSH_WINDOWS)
     if not settled(first, second, PUSH_DRIFT_HZ, mode):
         raise Failure(f"{mode} drifts from its start state; refresh the start table")
-    return nodes, {"nominal": state, "loop": amplitude_loop(run, second, mode), "power": second["power"]}, frequency
+    return nodes, {"nominal": state, "loop": amplitude_loop(run, second, mode, AMP_AT, AMP_STOP),
+                   "power": second["power"]}, frequency
 
 
-def kicked_isf(env, folder, mode, nodes, push, frequency, vamp_shift):
+def kicked_isf(env, folder, mode, nodes, push, frequency, vamp_shift, plan):
     """ISF, operating point and bias points of one mode from its own fine run of kicks."""
     if frequency > HIGHEST_HZ:
         raise Failure(f"{mode} runs at {frequency / 1e9:.3f} GHz, above the {HIGHEST_HZ / 1e9} GHz that the steps allow")
     say(f"{mode}: kicks at {1e12 / (FINE_STEPS * 1.01 * frequency):.2f} ps steps")
-    run = kicked(env, folder, mode, push["nominal"], nodes, frequency, vamp_shift)
-    isf = isf_of(run)
+    run = kicked(env, folder, mode, push["nominal"], nodes, frequency, vamp_shift, plan)
+    isf = isf_of(run, plan)
     first, second = isf["before"]
     if not settled(first, second, KICK_DRIFT_HZ, f"{mode} before the kicks"):
         raise Failure(f"{mode} drifts before its kicks; refresh the start table")
     drift = isf["after"]["frequency"] - second["frequency"]
     if abs(drift) > KICK_DRIFT_HZ or abs(isf["after"]["amplitude"] / second["amplitude"] - 1) > AMPLITUDE_DRIFT:
         raise Failure(f"{mode} drifts by {drift / 1e6:.2f} MHz over its kicks")
-    say(f"{mode}: ISF from {KICK_COUNT} kicks, rms {np.sqrt(np.mean(isf['isf'] ** 2)):.3f}, "
+    say(f"{mode}: ISF from {plan.kicks} kicks, rms {np.sqrt(np.mean(isf['isf'] ** 2)):.3f}, "
         f"q_max {isf['q_max'] * 1e12:.3f} pC, drift {drift / 1e6:+.3f} MHz over the kicks")
     return isf, run, second
 
@@ -795,18 +824,18 @@ def borrowed_isf(mode, push, source):
                         for high, low in zip(plus["run"]["snapshot"], minus["run"]["snapshot"])]}
     q_max = noise.tank_q_max(figures["amplitude"], COIL_H, figures["frequency"])
     isf = {"phases": np.asarray(source["isf"]["phases"]), "isf": np.asarray(source["isf"]["values"]),
-           "fourier": noise.fit_fourier(source["isf"]["phases"], source["isf"]["values"], ISF_HARMONICS),
+           "fourier": noise.fit_fourier(source["isf"]["phases"], source["isf"]["values"], FULL.harmonics),
            "q_max": q_max, "frequency": figures["frequency"]}
     say(f"{mode}: ISF of the equal-power mode at q_max {q_max * 1e12:.3f} pC, bias points from the supply runs")
     return isf, run, figures
 
 
-def noise_of(env, folder, mode, nodes, push, vamp_shift, isf, run, figures, kvco=None):
+def noise_of(env, folder, mode, nodes, push, vamp_shift, isf, run, figures, kvco=None, plan=FULL):
     kvco = push.get("kvco") or kvco
-    if FREQUENCY_SOURCES and kvco is None:
-        raise Failure(f"{mode} needs a Kvco for the noise on the varactor's bias")
-    spectra = bias_point_spectra(env, folder, mode, run, nodes, vamp_shift)
-    offsets, levels, total = phase_noise(isf, spectra, push["loop"], kvco)
+    if kvco is None:
+        raise Failure(f"{mode} needs a Kvco for the noise on the varactors")
+    spectra = bias_point_spectra(env, folder, mode, run, nodes, vamp_shift, plan)
+    offsets, levels, total = phase_noise(isf, spectra, push["loop"], kvco, plan)
     current = tail_shape(run)
     at = int(np.argmin(np.abs(offsets - REPORT_OFFSET)))
     return {
@@ -823,13 +852,72 @@ def noise_of(env, folder, mode, nodes, push, vamp_shift, isf, run, figures, kvco
         "tail_current_a": current.tolist(),
         "pushing_hz_per_v": push.get("pushing"),
         "kvco_hz_per_v": kvco,
+        "buffer_gain": spectra["buffer_gain"],
         "amplitude_loop": push["loop"],
         "coarse_power_w": push.get("power"),
         "start_state": push["nominal"],
     }
 
 
-def estimate(env, folder, modes=("switched", "constant"), table=None, refreshed=None, vamp_shifts=None, kvco=None):
+def lean_prepare(env, folder, mode, table, refreshed, vamp_shift, with_kvco):
+    """One coarse run of a mode at the nominal supply: bias points, the amplitude reference step, then a vtune step."""
+    nodes = state_nodes(env, folder, mode)
+    entry = table.get(mode, {})
+    state = entry.get("nominal")
+    if not usable(state, nodes) and all(usable(entry.get(key), nodes) for key in ("plus", "minus")):
+        state = {"nodes": {node: (entry["plus"]["nodes"][node] + entry["minus"]["nodes"][node]) / 2 for node in nodes},
+                 "charge_c": (entry["plus"]["charge_c"] + entry["minus"]["charge_c"]) / 2}
+    if not usable(state, nodes):
+        state, _ = refresh(env, folder, mode, f"{mode}_lean", nodes, rough_state(env, nodes), 0.0, vamp_shift)
+        refreshed.setdefault(mode, {})["nominal"] = state
+        keep(folder, env["corner"], refreshed)
+    label = f"{mode}_lean"
+    stop = LEAN_KVCO_WINDOW[1] if with_kvco else LEAN_KVCO_AT
+    run = transient(env, folder, mode, label, state, nodes, stop, COARSE_STEP, vamp_shift=vamp_shift,
+                    extra=kvco_lines(LEAN_KVCO_AT) if with_kvco else (), amp_at=LEAN_AMP_AT,
+                    **snapshot_probes(mode, label, nodes, LEAN_WINDOWS[1][1] - 0.45e-9, LEAN))
+    read_snapshot(run, nodes, folder, label, LEAN)
+    first, second = (window_figures(run, window) for window in LEAN_WINDOWS)
+    if not settled(first, second, PUSH_DRIFT_HZ, label):
+        raise Failure(f"{label} drifts from its start state; refresh the start table")
+    push = {"nominal": state, "loop": amplitude_loop(run, second, label, LEAN_AMP_AT, LEAN_KVCO_AT),
+            "power": second["power"]}
+    if with_kvco:
+        before = window_figures(run, (LEAN_KVCO_AT - 8e-9, LEAN_KVCO_AT))
+        stepped = window_figures(run, LEAN_KVCO_WINDOW)
+        push["kvco"] = (stepped["frequency"] - before["frequency"]) / (stepped["vtune"] - before["vtune"])
+    return nodes, push, run, second
+
+
+def lean_borrowed_isf(mode, run, figures, source):
+    """The first mode's ISF at this mode's own q_max, with bias points from this mode's coarse run."""
+    q_max = noise.tank_q_max(figures["amplitude"], COIL_H, figures["frequency"])
+    isf = {"phases": np.asarray(source["isf"]["phases"]), "isf": np.asarray(source["isf"]["values"]),
+           "fourier": noise.fit_fourier(source["isf"]["phases"], source["isf"]["values"], LEAN.harmonics),
+           "q_max": q_max, "frequency": figures["frequency"]}
+    say(f"{mode}: lean estimate with the ISF of the first mode at q_max {q_max * 1e12:.3f} pC")
+    return isf, run, figures
+
+
+def lean_estimate(env, folder, modes, table, refreshed, vamp_shifts):
+    """Kick the first mode only, and take Kvco from it; every later mode borrows both."""
+    results = {}
+    first = None
+    for mode in modes:
+        vamp_shift = (vamp_shifts or {}).get(mode, table.get(mode, {}).get("vamp_shift", 0.0))
+        nodes, push, run, figures = lean_prepare(env, folder, mode, table, refreshed, vamp_shift, first is None)
+        if first is None:
+            isf, run, figures = kicked_isf(env, folder, mode, nodes, push, figures["frequency"], vamp_shift, LEAN)
+            first = mode
+        else:
+            isf, run, figures = lean_borrowed_isf(mode, run, figures, results[first])
+        kvco = results[first]["kvco_hz_per_v"] if first in results else None
+        results[mode] = noise_of(env, folder, mode, nodes, push, vamp_shift, isf, run, figures, kvco, LEAN)
+    return results
+
+
+def estimate(env, folder, modes=("switched", "constant"), table=None, refreshed=None, vamp_shifts=None, kvco=None,
+             lean=False):
     """Phase noise of each mode at this corner: {mode: figures, spectrum and shares}.
 
     Each mode is started from the bench's start table, settled at vdd + and
@@ -837,16 +925,23 @@ def estimate(env, folder, modes=("switched", "constant"), table=None, refreshed=
     the nominal supply and its device spectra taken at the bias points of
     one period. The equal-power mode has no supply runs of its own, and its
     amplitude loop is measured at the nominal supply.
+
+    With lean set, each mode takes its amplitude loop's gain and bias
+    points from one coarse run at the nominal supply and gives no pushing.
+    Only the first mode is kicked, with fewer kicks, and it lends its ISF
+    and Kvco to the others.
     """
     folder = Path(folder)
     table = load_table(env["corner"]) if table is None else table
     refreshed = {} if refreshed is None else refreshed
+    if lean:
+        return lean_estimate(env, folder, modes, table, refreshed, vamp_shifts)
     results = {}
     for mode in modes:
         vamp_shift = (vamp_shifts or {}).get(mode, table.get(mode, {}).get("vamp_shift", 0.0))
         nodes, push, frequency = prepare(env, folder, mode, table, refreshed, vamp_shift)
-        isf, run, figures = kicked_isf(env, folder, mode, nodes, push, frequency, vamp_shift)
-        results[mode] = noise_of(env, folder, mode, nodes, push, vamp_shift, isf, run, figures, kvco)
+        isf, run, figures = kicked_isf(env, folder, mode, nodes, push, frequency, vamp_shift, FULL)
+        results[mode] = noise_of(env, folder, mode, nodes, push, vamp_shift, isf, run, figures, kvco, FULL)
         kvco = results[mode]["kvco_hz_per_v"] or kvco
     return results
 
@@ -938,6 +1033,10 @@ def main():
     print(f"power_mw = {switched['power_mw']:.4f}")
     print(f"tail_gain_db = {equal['pn_1mhz_dbc'] - switched['pn_1mhz_dbc']:.3f}")
     print(f"tail_quiet_share = {quiet:.4f}")
+    current = np.asarray(switched["tail_current_a"])
+    print(f"tail_peak_ma = {current.max() * 1e3:.3f}")
+    print(f"tail_least_ma = {current.min() * 1e3:.3f}")
+    print(f"tail_mean_ma = {current.mean() * 1e3:.3f}")
     pushes = [switched["pushing_hz_per_v"], constant["pushing_hz_per_v"]]
     print(f"pushing_mhz_per_v = {max(abs(push) for push in pushes) / 1e6:.3f}")
     print(f"pushing_switched_mhz_per_v = {pushes[0] / 1e6:.3f}")
@@ -951,13 +1050,15 @@ def main():
     print(f"amplitude_equal_v = {equal['amplitude_v']:.4f}")
     print(f"frequency_ghz = {switched['frequency_hz'] / 1e9:.5f}")
     print(f"kvco_mhz_per_v = {switched['kvco_hz_per_v'] / 1e6:.2f}")
+    print(f"kvco_constant_mhz_per_v = {constant['kvco_hz_per_v'] / 1e6:.2f}")
+    print(f"buffer_gain = {switched['buffer_gain']:.4f}")
     for mode in ("switched", "constant", "equal"):
         loop = results[mode]["amplitude_loop"]
         print(f"amplitude_loop_{mode}_mhz_per_v = {loop['gain_hz_per_v'] / 1e6:.2f}")
         print(f"amplitude_loop_{mode}_ns = {loop['tau_s'] * 1e9:.2f}")
-    for mode, prefix in (("switched", "share"), ("constant", "share_fallback")):
+    for mode, prefix in (("switched", "share"), ("constant", "share_fallback"), ("equal", "share_equal")):
         for name, share in results[mode]["shares"].items():
-            print(f"{prefix}_{name} = {share:.4f}")
+            print(f"{prefix}_{name.replace(' ', '_')} = {share:.4f}")
 
 
 if __name__ == "__main__":
