@@ -720,7 +720,7 @@ class HelperResult:
 
 
 HELPER_ACQUIRE = (1.0e-9, -1.0e-9, 0.25e-9, -0.25e-9)
-HELPER_GUARD = tuple(round(0.12e-9 + 0.08e-9 * step, 14) for step in range(11))
+HELPER_GUARD = tuple(round(0.24e-9 + 0.08e-9 * step, 14) for step in range(6))
 
 
 def helper_run(corner, top, title, say=print):
@@ -951,9 +951,8 @@ def static_run(corner, top, title, say=print):
 
 # Oscillator tables
 
-SETTLE_STEP = 5e-12
-SETTLE_TIME = 200e-9
-MODE_SETTLE_TIME = 150e-9
+SETTLE_TIME = 45e-9
+MODE_SETTLE_TIME = 45e-9
 TABLE_VTUNE = (0.2, 0.3, 0.36, 0.48, 0.6, 0.72, 0.84, 0.9, 1.0)
 MODE_VTUNE = (0.36, 0.6, 0.84)
 BAND = 16
@@ -961,27 +960,78 @@ BAND_SPAN = 2
 
 
 def settle(corner, top, title, band, vtune, mode, loads, duration, state=None, say=print):
-    """Let the oscillator's amplitude loop settle, on a coarser step; return the end state and the frequency track.
+    """Let the oscillator's amplitude loop settle; return the state at its last rising crossing and the frequency track.
 
-    The coarse step only carries the amplitude loop to its working point.
-    Every measured frequency comes from a later run on the tank step.
+    The run uses the tank step of the later runs, because a change of step
+    moves the trapezoidal tank's frequency and sets off the amplitude loop
+    again.
     """
     trace, rising, rows = vco_scan(corner, top, title, [Setting(band, vtune, mode, duration - 2e-9)], loads,
-                                   state=state, step=SETTLE_STEP, say=say)
+                                   state=state, say=say)
     times = np.arange(2e-9, duration - 4e-9, 5e-9)
     track = [(when, frequency_in(rising, when, when + 4e-9)) for when in times]
-    say(f"{title}: frequency {track[-1][1] / 1e9:.5f} GHz on the settling step, "
-        f"{(track[-1][1] - track[-2][1]) / 1e6:+.3f} MHz over its last 10 ns")
-    return trace.at(trace.t[-1]), track
+    say(f"{title}: frequency {track[-1][1] / 1e9:.5f} GHz, "
+        f"{(track[-1][1] - track[-2][1]) / 1e6:+.3f} MHz over its last 5 ns")
+    return trace.at(rising[-1]), track
 
 
-def revisit_drift(rows, centre=0.6):
-    """Linear drift in time through the rows that revisit the centre vtune, as a function of time."""
-    repeats = [(np.mean(row["window"]), row["frequency"]) for row in rows if abs(row["vtune"] - centre) < 1e-9]
-    if len(repeats) < 2:
-        return lambda when: 0.0
-    times, values = np.array(repeats).T
-    return lambda when: float(np.interp(when, times, values - values[0]))
+# Varactor bias and bank nodes, which a restart at another vtune or band leaves to the operating point
+VARACTOR_BIAS = ("xvco.bd", "xvco.btail", "xvco.vg", "xvco.vgn", "xvco.vgp", "xvco.vvar", "xvco.xcvar.1",
+                 "xvco.xcvn.1", "xvco.xcvp.1", "xvco.xrgn.dt", "xvco.xrgp.dt")
+BANK_PREFIXES = tuple(f"xvco.xb{bit}." for bit in range(5))
+POINT_WAIT = 3.0e-9
+POINT_MEASURE = 2.4e-9
+
+
+def vco_points(corner, top, title, state, points, loads, say=print, last_length=None):
+    """Frequency and amplitude of the oscillator at each (band, vtune, mode), each restarted from one state.
+
+    The varactor hangs on a buffer and an AC coupling of about 13 ns, so a
+    vtune step inside one run takes over 10 ns to settle. Each point
+    instead restarts the saved tank, taken at a zero crossing, with the new
+    codes and vtune, and the operating point solves the varactor's bias and
+    the bank's nodes for them while every other node is held. The amplitude
+    loop starts where the saved state left it. The last point runs for
+    last_length and saves every node when that is given.
+    """
+    band, vtune, mode = points[0]
+    vdd = corner.vdd
+    lines = header(corner, title) + supplies(corner) + top.part("xbias", "xvco") + bias_loads("ibias_vco") + [
+        coil_line(state),
+        *tank_loads(loads),
+        f"vtune_source vtune 0 {vtune}",
+        *[f"vband{bit} band{bit} 0 {vdd * ((band >> bit) & 1)}" for bit in range(5)],
+        f"vtail_mode tail_mode 0 {vdd * mode}",
+    ]
+    bank = tuple(name[2:-1] for name in state if name[2:-1].startswith(BANK_PREFIXES))
+    lines += state_lines(state, skip=("vtune", "tail_mode") + tuple(f"band{bit}" for bit in range(5)) + VARACTOR_BIAS
+                         + bank)
+    commands = ["set filetype=binary"]
+    for k, (band, vtune, mode) in enumerate(points):
+        length = POINT_WAIT + POINT_MEASURE
+        saved = "time v(tank_p) v(tank_n)"
+        if last_length is not None and k == len(points) - 1:
+            length, saved = last_length, ""
+        commands += [f"alter vtune_source dc = {vtune}",
+                     *[f"alter vband{bit} dc = {vdd * ((band >> bit) & 1)}" for bit in range(5)],
+                     f"alter vtail_mode dc = {vdd * mode}",
+                     f"tran {TANK_STEP * 1e12:.3f}p {length * 1e9:.4f}n 0 {TANK_STEP * 1e12:.3f}p",
+                     f"write {title}_{k}.raw {saved}".rstrip()]
+    lines += [".options method=trap", ".control", *commands, "quit", ".endc", ".end"]
+    corner.simulate(title, lines, say)
+    rows, trace = [], None
+    for k, (band, vtune, mode) in enumerate(points):
+        trace = Trace(corner.folder / f"{title}_{k}.raw")
+        differential = trace("v(tank_p)") - trace("v(tank_n)")
+        rising = waveform.crossings(trace.t, differential, 0.0, "rising")
+        start, stop = POINT_WAIT, POINT_WAIT + POINT_MEASURE
+        middle = (start + stop) / 2
+        inside = (trace.t >= start) & (trace.t <= stop)
+        rows.append({"band": band, "vtune": vtune, "mode": mode, "frequency": frequency_in(rising, start, stop),
+                     "drift": frequency_in(rising, middle, stop) - frequency_in(rising, start, middle),
+                     "amplitude": float(np.max(differential[inside]) - np.min(differential[inside])) / 2,
+                     "window": (start, stop)})
+    return rows, trace
 
 
 @dataclass
@@ -1001,17 +1051,11 @@ def oscillator_tables(corner, top, loads, say=print):
     """Tuning table of band 16 in both tail modes, the band step and the amplitude."""
     state, _ = settle(corner, top, "vco_settle", BAND, 0.6, 0, loads, SETTLE_TIME, say=say)
 
-    # Switched tail, revisiting 0.6 V to take out the amplitude loop's drift
-    order = [0.6, 0.36, 0.48, 0.2, 0.3, 0.6, 0.72, 0.84, 0.9, 1.0, 0.6]
-    settings = [Setting(BAND, vtune, 0, 4e-9) for vtune in order]
-    settings += [Setting(BAND - BAND_SPAN, 0.6, 0, 6e-9), Setting(BAND + BAND_SPAN, 0.6, 0, 6e-9)]
-    _, _, rows = vco_scan(corner, top, "vco_table", settings, loads, state=state, save="few", say=say)
-    drift = revisit_drift(rows[:len(order)])
-    switched = {}
-    for row in rows[:len(order)]:
-        switched.setdefault(row["vtune"], []).append(row["frequency"] - drift(np.mean(row["window"])))
-    table = [float(np.mean(switched[vtune])) for vtune in TABLE_VTUNE]
-    low, high = rows[len(order)]["frequency"], rows[len(order) + 1]["frequency"]
+    # Switched tail over vtune, and the bands either side
+    points = [(BAND, vtune, 0) for vtune in TABLE_VTUNE] + [(BAND - BAND_SPAN, 0.6, 0), (BAND + BAND_SPAN, 0.6, 0)]
+    rows, _ = vco_points(corner, top, "vco_table", state, points, loads, say=say)
+    table = [row["frequency"] for row in rows[:len(TABLE_VTUNE)]]
+    low, high = rows[-2]["frequency"], rows[-1]["frequency"]
     inverse_square = (1 / high ** 2 - 1 / low ** 2) / (2 * BAND_SPAN)
     for row in rows:
         say(f"band {row['band']:2d}, vtune {row['vtune']:.2f} V, switched: {row['frequency'] / 1e9:.5f} GHz, "
@@ -1021,19 +1065,16 @@ def oscillator_tables(corner, top, loads, say=print):
     constant_state, track = settle(corner, top, "vco_mode", BAND, 0.6, 1, loads, MODE_SETTLE_TIME, state=state,
                                    say=say)
     settling = settling_time([when for when, _ in track], [value for _, value in track], start=0.0)
-    settings = [Setting(BAND, vtune, 1, 4e-9) for vtune in (0.6, 0.36, 0.84, 0.6)]
-    _, _, constant_rows = vco_scan(corner, top, "vco_constant", settings, loads, state=constant_state, save="few",
-                                   say=say)
-    drift = revisit_drift(constant_rows)
+    constant_rows, _ = vco_points(corner, top, "vco_constant", constant_state,
+                                  [(BAND, vtune, 1) for vtune in MODE_VTUNE], loads, say=say)
     shift = {}
     for row in constant_rows:
-        corrected = row["frequency"] - drift(np.mean(row["window"]))
-        shift.setdefault(row["vtune"], []).append(corrected - float(np.interp(row["vtune"], TABLE_VTUNE, table)))
+        shift[row["vtune"]] = row["frequency"] - float(np.interp(row["vtune"], TABLE_VTUNE, table))
         say(f"band {row['band']:2d}, vtune {row['vtune']:.2f} V, constant: {row['frequency'] / 1e9:.5f} GHz, "
             f"{row['amplitude']:.3f} V peak")
-    shifts = [float(np.mean(shift[vtune])) for vtune in MODE_VTUNE]
+    shifts = [float(shift[vtune]) for vtune in MODE_VTUNE]
     constant = [value + float(np.interp(vtune, MODE_VTUNE, shifts)) for vtune, value in zip(TABLE_VTUNE, table)]
-    amplitude = [rows[0]["amplitude"], constant_rows[0]["amplitude"]]
+    amplitude = [rows[TABLE_VTUNE.index(0.6)]["amplitude"], constant_rows[MODE_VTUNE.index(0.6)]["amplitude"]]
     say(f"oscillator: band step {(low - high) / (2 * BAND_SPAN) / 1e6:.2f} MHz at 0.6 V, "
         f"constant tail {shifts[1] / 1e6:+.2f} MHz from switched, amplitude loop settles in {settling * 1e9:.0f} ns")
     return OscillatorResult(vtune=list(TABLE_VTUNE), switched=table, constant=constant, band_reference=BAND,
@@ -1179,6 +1220,7 @@ def model_parameters(corner, say=print):
 
 BEHAVIOURAL = ROOT / "bench" / "behavioural.sp"
 LOCK_SPAN = 0.06
+NEAR_LENGTH = 8e-9
 
 
 @dataclass
@@ -1206,17 +1248,11 @@ def lock_oscillator(corner, top, loads, say=print):
     from lorset.model import Parameters
 
     state, _ = settle(corner, top, "vco_settle", BAND, 0.6, 0, loads, SETTLE_TIME, say=say)
-    order = [0.6, 0.36, 0.48, 0.6, 0.72, 0.84, 0.6]
-    settings = [Setting(BAND, vtune, 0, 4e-9) for vtune in order]
-    settings += [Setting(BAND - BAND_SPAN, 0.6, 0, 6e-9), Setting(BAND + BAND_SPAN, 0.6, 0, 6e-9)]
-    _, _, rows = vco_scan(corner, top, "vco_table", settings, loads, state=state, save="few", say=say)
-    drift = revisit_drift(rows[:len(order)])
-    points = {}
-    for row in rows[:len(order)]:
-        points.setdefault(row["vtune"], []).append(row["frequency"] - drift(np.mean(row["window"])))
-    grid = sorted(points)
-    table = [float(np.mean(points[vtune])) for vtune in grid]
-    low, high = rows[len(order)]["frequency"], rows[len(order) + 1]["frequency"]
+    grid = [0.36, 0.48, 0.6, 0.72, 0.84]
+    points = [(BAND, vtune, 0) for vtune in grid] + [(BAND - BAND_SPAN, 0.6, 0), (BAND + BAND_SPAN, 0.6, 0)]
+    rows, _ = vco_points(corner, top, "vco_table", state, points, loads, say=say)
+    table = [row["frequency"] for row in rows[:len(grid)]]
+    low, high = rows[-2]["frequency"], rows[-1]["frequency"]
     inverse_square = (1 / high ** 2 - 1 / low ** 2) / (2 * BAND_SPAN)
     for row in rows:
         say(f"band {row['band']:2d}, vtune {row['vtune']:.2f} V: {row['frequency'] / 1e9:.5f} GHz, "
@@ -1236,11 +1272,10 @@ def lock_oscillator(corner, top, loads, say=print):
     # Settle there, then measure either side of the lock vtune
     duration = SETTLE_TIME if band != BAND else 60e-9
     lock_state, _ = settle(corner, top, "vco_lock", band, vtune, 0, loads, duration, state=state, say=say)
-    near = [vtune, vtune - LOCK_SPAN, vtune + LOCK_SPAN, vtune]
-    trace, rising, near_rows = vco_scan(corner, top, "vco_near", [Setting(band, v, 0, 4e-9) for v in near], loads,
-                                        state=lock_state, save="all", say=say)
-    drift = revisit_drift(near_rows, centre=vtune)
-    measured = np.array([row["frequency"] - drift(np.mean(row["window"])) for row in near_rows])
+    near = [vtune - LOCK_SPAN, vtune + LOCK_SPAN, vtune]
+    near_rows, trace = vco_points(corner, top, "vco_near", lock_state, [(band, v, 0) for v in near], loads, say=say,
+                                  last_length=NEAR_LENGTH)
+    measured = np.array([row["frequency"] for row in near_rows])
     voltages = np.array(near)
     mapped = np.array([fitted.frequency(band, v) for v in voltages])
     correction = np.polyfit(voltages - vtune, measured - mapped, 1)
@@ -1251,14 +1286,15 @@ def lock_oscillator(corner, top, loads, say=print):
         say(f"band {band:2d}, vtune {v:.4f} V: {value / 1e9:.6f} GHz measured, "
             f"{_polynomial(polynomial, v - vtune) / 1e9:.6f} GHz fitted")
 
-    # Move to the fitted lock vtune when the band's own points put it elsewhere, so the saved tank is at lock
+    # Restart at the fitted lock vtune when the band's own points put it elsewhere, so the saved tank is at lock
     fitted_vtune = _solve(lambda v: _polynomial(polynomial, v - vtune) - TARGET_HZ, vtune - 0.2, vtune + 0.2)
     if fitted_vtune is not None and abs(fitted_vtune - vtune) > 0.01:
-        say(f"band {band} reaches 6.0 GHz at {fitted_vtune:.4f} V; settling there")
-        end_state = trace.at(trace.t[-1])
-        trace, rising, near_rows = vco_scan(corner, top, "vco_lock_near", [Setting(band, fitted_vtune, 0, 12e-9)],
-                                            loads, state=end_state, save="all", say=say)
+        say(f"band {band} reaches 6.0 GHz at {fitted_vtune:.4f} V; restarting there")
+        near_rows, trace = vco_points(corner, top, "vco_lock_near", lock_state, [(band, fitted_vtune, 0)], loads,
+                                      say=say, last_length=NEAR_LENGTH)
         say(f"band {band}, vtune {fitted_vtune:.4f} V: {near_rows[-1]['frequency'] / 1e9:.6f} GHz measured")
+    differential = trace("v(tank_p)") - trace("v(tank_n)")
+    rising = waveform.crossings(trace.t, differential, 0.0, "rising")
     return LockPoint(band=band, vtune=vtune, polynomial=polynomial, amplitude=near_rows[-1]["amplitude"],
                      state={}, tank_rising=rising.tolist(), end=float(trace.t[-1]),
                      table={"vtune": grid, "frequency": table, "inverse_square": inverse_square,

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from lorset.characterise import (SimulationError, Top, Trace, _threshold, fit_detector, fit_filter, frequency_in,
-                                 read_raw, revisit_drift, settling_time, state_lines, zero_crossing)
+                                 read_raw, settling_time, state_lines, zero_crossing)
 
 CASES = Path(__file__).parent / "cases"
 F0 = 6.0e9
@@ -113,16 +113,6 @@ def test_frequency_and_settling():
         settling_time(times, np.full(times.size, 6e9))
     with pytest.raises(ValueError, match="do not settle within 10%"):
         settling_time(times, 6e9 + 1e15 * times)
-
-
-def test_revisit_drift_interpolates_the_centre():
-    print("drift through revisits of 0.6 V")
-    rows = [{"vtune": 0.6, "window": (0.0, 2e-9), "frequency": 6.000e9},
-            {"vtune": 0.36, "window": (4e-9, 6e-9), "frequency": 5.97e9},
-            {"vtune": 0.6, "window": (8e-9, 10e-9), "frequency": 6.002e9}]
-    drift = revisit_drift(rows)
-    assert drift(5e-9) == pytest.approx(1e6)
-    assert drift(1e-9) == pytest.approx(0.0)
 
 
 def test_dead_zone_threshold_both_orders():
