@@ -951,8 +951,8 @@ def static_run(corner, top, title, say=print):
 
 # Oscillator tables
 
-SETTLE_TIME = 45e-9
-MODE_SETTLE_TIME = 45e-9
+SETTLE_TIME = 60e-9
+MODE_SETTLE_TIME = 70e-9
 TABLE_VTUNE = (0.2, 0.3, 0.36, 0.48, 0.6, 0.72, 0.84, 0.9, 1.0)
 MODE_VTUNE = (0.36, 0.6, 0.84)
 BAND = 16
@@ -1270,7 +1270,7 @@ def lock_oscillator(corner, top, loads, say=print):
     say(f"lock point: band {band}, vtune {vtune:.4f} V")
 
     # Settle there, then measure either side of the lock vtune
-    duration = SETTLE_TIME if band != BAND else 60e-9
+    duration = SETTLE_TIME if band != BAND else 30e-9
     lock_state, _ = settle(corner, top, "vco_lock", band, vtune, 0, loads, duration, state=state, say=say)
     near = [vtune - LOCK_SPAN, vtune + LOCK_SPAN, vtune]
     near_rows, trace = vco_points(corner, top, "vco_near", lock_state, [(band, v, 0) for v in near], loads, say=say,

@@ -9,14 +9,14 @@ Every run below is made by `bench/loop.py loop` through `$SIGNOFF_HEADER` and `$
 | Run | Blocks | Gives |
 |---|---|---|
 | tank_load | bias, sspd, prescaler, cml_buffer, AC at 6.0 GHz | the capacitance and resistance a side that the reading blocks load the tank with |
-| vco_settle | bias, vco, coil, lumped loads, 200 ns on a 5 ps step | the amplitude loop's working point in band 16 at 0.6 V |
-| vco_table | as vco_settle, 3.33 ps step | band 16 at vtune 0.36 to 0.84 V, 0.6 V revisited to take out drift, and bands 14 and 18 |
-| vco_lock, vco_near | as vco_settle | the band nearest 6.0 GHz at the preset, settled at its lock vtune, and three points there |
+| vco_settle | bias, vco, coil, lumped loads, 60 ns | the amplitude loop's working point in band 16 at 0.6 V |
+| vco_table | as vco_settle, one restart a point | band 16 at vtune 0.36 to 0.84 V, and bands 14 and 18 at 0.6 V |
+| vco_lock, vco_near | as vco_settle | the band nearest 6.0 GHz at the preset, settled at its lock vtune (30 ns in band 16, 60 ns in another band), and three restarts there, the last one 8 ns long with every node saved |
 | static | every block on vtune, DC and AC | the current each block puts into vtune with its pump off, the preset switch, and R, C1 and C2 |
 | detector | bias, ref_buffer, sspd on a sinusoidal tank | the zero-charge phase and slope at the logic's trim, the pulse and the pfd_ref delay |
 | divider | bias, prescaler, divider15, cml_buffer on a sinusoidal tank | the divider's delay modulo a tank period, and its state for the whole IP |
 
-The oscillator near its lock point is fitted as a cubic in vtune: the band-16 curve, moved into the lock band by the bank's measured step, is corrected by a straight line through the points measured in that band.
+Every oscillator run uses the 3.33 ps step. The point restarts are those of the model bench, described in the design note on the loop model. The oscillator near its lock point is fitted as a cubic in vtune: the band-16 curve, moved into the lock band by the bank's measured step, is corrected by a straight line through the points measured in that band.
 
 ## The settling run
 
@@ -26,7 +26,7 @@ The run exercises the start sequence before the hand-over. vtune is held at the 
 
 The filter's integrator starts at the model's steady state, moved by the charge that the model expects the 20 ps transient to add. With the architecture's zero at a tenth of the crossover, the closed loop has a slow real pole of about 100 reference cycles besides its fast pair, and a start at the bare steady state would leave a tail that moves by more than 0.05 ps a cycle for several hundred nanoseconds. The offset is searched on the model so that the model's error has no slow tail, and is logged. A mismatch between the model and the circuit shows up as a slow tail in the run, which the settling check catches.
 
-The run lasts as long as the model needs to settle, plus four cycles. It counts as settled when the error has moved less than 0.05 ps in each of its last five cycles; otherwise it is continued from its own state for eight cycles at a time, twice at most. lock_error_ps is the largest distance of the error from the zero-charge phase over its last five cycles.
+The run lasts as long as the model needs to settle, plus two cycles. It counts as settled when the error has moved less than 0.05 ps in each of its last five cycles. Otherwise it is continued from its own state for four cycles at a time, four times at most. lock_error_ps is the largest distance of the error from the zero-charge phase over its last five cycles.
 
 ## The transistor run
 
@@ -40,7 +40,7 @@ The transistor run simulates the whole IP (`ip/lorset.sp`) from a consistent sta
 
 ngspice cannot set an initial condition on the internal nodes of a compact model, and a start with `uic` leaves them at 0 V. The run therefore holds every named node at its saved voltage through the operating point, which solves the internal nodes, and releases them at the start. The coil's inductors take their saved current from `coil_restart` in `bench/coil.sp`, which holds each half's inductor voltage during the operating point only.
 
-The oscillator runs load the tank with lumped stand-ins for the blocks that read it, so the whole IP's tank runs slightly off the fitted curve. A tune run of two cycles from the start state, with both pumps off, measures the whole IP's frequency, and the start state's vtune and integrator both move by the difference over Kvco, so that no current flows in the filter's resistor.
+The oscillator runs load the tank with lumped stand-ins for the blocks that read it, so the whole IP's tank runs slightly off the fitted curve. A tune run of one reference cycle from the start state, with both pumps off, measures the whole IP's frequency, and the start state's vtune and integrator both move by the difference over Kvco, so that no current flows in the filter's resistor.
 
 After three sampling instants in lock the reference moves 20 ps later, and ten more cycles follow. The run gives:
 
@@ -62,6 +62,19 @@ The spur run starts the transistor oscillator from vco_near's end state with the
 ## Operating point without the shunt
 
 The first cut's whole deck converged only with a 10 GΩ shunt on every node. No run of this bench uses the shunt: every transient starts from held node voltages. The bench also runs the whole IP's operating point at its preset once with no shunt, and logs whether it converges and every node that ngspice names if it does not.
+
+That operating point fails because of divider15, not because of a node without any path. Its TSPC flip-flops hold their outputs (x1, x2, y1, y2 and y3, and ck5 and div behind them) only while div2 moves. With the clock at rest, each output has its pull-up and its clocked pull-down both off, so it is held by off devices alone, and Newton, gmin stepping and source stepping all fail. The decks below, each without a shunt at tt, show it:
+
+| Deck | Operating point |
+|---|---|
+| bias, vco, cml_buffer, sspd and loop_filter | converges (gmin stepping) |
+| the same with ref_buffer | converges (source stepping) |
+| the same with pfd, with fll_pump, with both, with ref_halver or with the prescaler | converges |
+| the whole IP without divider15, div held at 0 V | converges (gmin stepping) |
+| divider15 with div2 held at 0 V, on the rest without pfd, fll_pump and ref_halver | fails |
+| the whole IP | fails |
+
+The runs do not depend on this operating point. Every transient of the bench holds each named node at a saved voltage through its operating point, divider15's own `.ic` lines start its dynamic nodes for a transient, and in operation the tank clocks the divider without pause. A keeper on each dynamic output, or `.nodeset` lines in divider15, would let the operating point converge.
 
 ## The 40-cycle run
 
@@ -89,8 +102,6 @@ At tt the tune run found the whole IP's tank at 5.99751 GHz and moved vtune and 
 
 The 40-cycle run of the whole IP at tt (`make loop`'s second step, from the tuned start state with the reference 20 ps late) started 18.1 ps from the zero-charge phase, crossed it after 15 cycles, reached −10.9 ps at cycle 34 and was moving back by 0.06 ps a cycle at cycle 39, so its last five cycles lie up to 10.9 ps from the zero (15.0 CPU minutes). `doc/lock_transient_tt.png` plots it. The specification's lock rows are judged on the settling run, as its two-run plan allows.
 
-The operating point of the whole IP without a shunt fails at tt and ff (Newton, gmin stepping and source stepping). Built up block by block at tt, it fails as soon as the pfd is added and again with fll_pump, and converges again with ref_halver, so it is the PFD's reset loop that the stepping cannot resolve, not a node without a DC path.
-
 CPU minutes of the loop bench's second run at tt, 35.9 in all: settling run 20.5 and its continuation 3.6, transistor run 5.6, tune run 0.9, oscillator runs 2.0, detector 1.3, divider 0.6, static 0.6, spur run 0.7. At ff it took 34.3 minutes.
 
 ## Design failures
@@ -116,3 +127,9 @@ CPU minutes of the loop bench's second run at tt, 35.9 in all: settling run 20.5
 **The whole IP does not settle within 5 ps in 40 cycles.** From 18.1 ps at tt the error overshoots to −10.9 ps and returns only at the loop's slow pole, about 100 cycles, so the 40-cycle run ends 10.9 ps from the zero-charge phase. The settling run needs 52 cycles for the same reason, and its integrator starts where the model puts the slow pole's share at zero; a 40-cycle run from a plain 20 ps step cannot do that. The 40-cycle figure stays unmet; the architecture's zero at a tenth of the crossover, which makes the slow pole, is where a cure would lie. Run: `make loop` at tt, lock run.
 
 **The settling run exceeds the loop bench's CPU budget.** At tt the settling run took 1306 CPU seconds for 44 reference cycles, about 30 s a cycle on this shared machine, of which the transistor pfd and fll_pump take about two thirds (measured on 20 ns of each block set). With the architecture's zero at a tenth of the crossover, the loop's fast pair decays with a time constant of about 7 cycles at tt, so an error of 20 ps needs about 36 cycles after the hand-over before it moves less than 0.05 ps a cycle, even with the slow pole's part removed by the integrator's start. Together with the transistor run of 13 cycles (about 6 s a nanosecond) and the characterisation (about 5 minutes), the bench takes about 35 CPU minutes a corner, over its 20. Run: loop bench at tt.
+
+**The shunt-free operating point was blamed on the PFD.** The first bisection added blocks in an order that put the pfd after the prescaler and divider15, so the failure seemed to start at the pfd. Run one block at a time on the converging core, the pfd, fll_pump and ref_halver all converge, and the whole IP without divider15 converges, while divider15 with its clock held fails. The cause and the decks are in the section on the operating point. No change was made to the pfd. Run: operating points at tt by hand, after the merge of the steered fll_pump and the tank-clocked prescaler.
+
+**The behavioural oscillator's phase integrator slowed Newton.** The excess phase was integrated on a 1 F capacitor from vss, so about 10 MA flowed through the vss source at the operating point and a few MA every step. Rounding in that node's sum held Newton at 7.3 iterations a step, against 3.0 once the integrator runs on 1 nF to ground. The 25 ns at the start of the settling run took 185 CPU seconds before and 68 after, with the same waveforms to within 0.02 mV on vtune and 0.3 mV on the held voltage. Run: the settling deck at tt by hand, with `rusage`.
+
+**A larger time step away from the sampling instants moved the held voltage.** The settling run must keep the 3.33 ps step everywhere. With a 20 ps limit, and a fast sine on its own capacitor that held the step near 3 ps from 0.3 ns before each sampling instant to 0.05 ns after it, the run took 40% of the CPU time, but the held voltage differed by up to 9 mV and vtune by 1 mV after five cycles. Opening that window over the whole track phase still left 7 mV, because the coupled input nodes and the dummy samplers carry the large step's error into the next track phase. The gear method on the 3.33 ps step moved every sampling instant by 2 ps against the trapezoidal method. Run: the settling deck at tt by hand, 25 ns, each against the 3.33 ps trapezoidal run.

@@ -42,7 +42,7 @@ Note that the model reads the detector through v_os and Gm, so the zero-charge p
 
 The linear model takes the state (vtune, v1, e) from one sampling instant to the next as x(k+1) = Φ x(k) + B q(k), with Φ = exp(A T) and B the response to a unit charge spread over the pulse. The loop gain is G(z) = K C (zI − Φ)⁻¹ B, with K the detector's slope at its zero and Kvco taken at the lock vtune in the band that reaches 6.0 GHz there. The closed loop G/(1 + G) gives the −3 dB bandwidth and the peaking, over 1 kHz to 100 MHz. For the architecture's nominal loop this gives 3.32 MHz and 0.85 dB, against the plan's 3.5 MHz and 0.8 dB, because the pulse's delay of about half a period is included.
 
-Phase noise is an estimate on the same transfer functions. The oscillator and the voltage sources on the varactor (the filter resistor's 4kTR through the capacitor divider, and the varactor buffer) see 1/(1 + G). The reference (times 30²), the samplers' 2kT/C and the pump's current noise over its pulse enter at the detector, are referred to the time error through the detector's slope and see G/(1 + G). The output buffer's floor adds unshaped. The integrated jitter over 10 kHz to 100 MHz is left to `lorset.noise.integrated_jitter`.
+Phase noise is an estimate on the same transfer functions. The oscillator and the voltage sources on the varactor (the filter resistor's 4kTR through the capacitor divider, and the varactor buffer) see 1/(1 + G). The reference (times 30²), the samplers' 2kT/C and the pump's current noise over its pulse enter at the detector, are referred to the time error through the detector's slope and see G/(1 + G). The output buffer's floor adds unshaped. The oscillator's free-running noise, with the varactor buffer's noise in it, comes from the noise bench's lean estimate at the model bench's corner, so the model's own buffer term is zero. The integrated jitter over 10 kHz to 100 MHz is left to `lorset.noise.integrated_jitter`.
 
 ## Pump trim
 
@@ -56,13 +56,17 @@ The logic loads TRIM_SW or TRIM_CONST for its tail mode and adds a step from one
 |---|---|---|
 | tank_load | bias, sspd, prescaler, cml_buffer, AC at 6.0 GHz | the lumped load a side on the oscillator's tank in the runs below |
 | vco_settle, vco_table | bias, vco, coil, lumped loads | band 16 over vtune 0.2 to 1.0 V, bands 14 and 18 at 0.6 V, the switched tail's amplitude |
-| vco_mode, vco_constant | the same, switched to the constant tail | the constant tail's shift over vtune, its amplitude, and the amplitude loop's settling |
+| vco_mode, vco_constant | the same, switched to the constant tail | the constant tail's shift at vtune 0.36, 0.6 and 0.84 V, its amplitude, and the amplitude loop's settling |
 | detector, detector_trim | bias, ref_buffer, sspd on a sinusoidal tank | zero-charge phase and slope at trims 0, 8 and 15, the pulse, the pfd_ref delay |
-| helper | bias, pfd, fll_pump from 50 Ω edges | pump currents, PFD reset overlap, pump delay, both dead-zone edges, fll_flag |
+| helper | bias, pfd, fll_pump from 50 Ω edges | pump currents, PFD reset overlap, pump delay, both dead-zone edges (skews 0.24 to 0.64 ns), fll_flag |
+| noise | bias, vco, coil (the noise bench's lean estimate) | the oscillator's free-running phase noise in both tail modes |
+| logic | the RTL in the logic bench against this corner's model | lock time in both tail modes |
 | divider | bias, prescaler, divider15 on a sinusoidal tank | the divider's delay modulo a tank period, and div's high time |
 | static | every block on vtune, DC and AC | the current into vtune with both pumps off, the preset switch, R, C1 and C2 |
 
-The oscillator's amplitude loop takes about 300 ns to settle from a cold start, its frequency rising by 90 MHz at tt, so the bench first lets it settle for 200 ns on a 5 ps step and reads every frequency afterwards on the 3.33 ps step of the loop's runs. The trapezoidal step moves the transistor tank's frequency: the same state reads 5.9944 GHz on the 5 ps step and 6.0035 GHz on 3.33 ps at tt. The oscillator's phase noise is still the architecture's estimate, and the oscillator has no varactor buffer yet, so its noise is zero.
+The oscillator's amplitude loop settles within about 40 ns from a cold start and 60 ns from a switch of the tail mode at ff, so vco_settle runs for 60 ns and vco_mode for 70 ns, both on the 3.33 ps step of every later run. The step is not changed between runs, because the trapezoidal step moves the transistor tank's frequency and a change sets off the amplitude loop again.
+
+The varactor hangs on a buffer from vtune and is AC-coupled to the tank through 1.2 pF and 10 kΩ, so a vtune step inside a run takes over 10 ns to settle. vco_table and vco_constant therefore restart the saved tank for every point. The state is taken at a rising zero crossing, and the operating point of each restart holds every node except the varactor's bias, the buffer and the bank, which it solves for the new vtune and band. Each point is then measured from 3.0 to 5.4 ns after the restart. The amplitude loop starts where the saved state left it. At tt and 0.84 V this reads 0.65 MHz below a 80 ns run that steps vtune and waits for it.
 
 Results of the model bench (schematic, each figure from the run named in its row):
 
