@@ -403,19 +403,20 @@ def mean_in(t, values, start, stop):
     return float(np.trapezoid(values[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
 
 
-def settling_time(times, values, start=None):
+def settling_time(times, values, start=None, initial=None):
     """Time constant of a first-order step with the same 90% settling as the points.
 
-    The step starts at start (the first time by default) and moves from the
-    first value to the last; the points must stay within 10% of the step
-    from some time on, and the time constant is that time over ln 10.
+    The step starts at start (the first time by default) and moves from
+    initial (the first value by default) to the last value; the points must
+    stay within 10% of the step from some time on, and the time constant is
+    that time over ln 10.
     """
     times = np.asarray(times, dtype=float)
     values = np.asarray(values, dtype=float)
     if times.size < 3 or times.size != values.size:
         raise ValueError("need three or more matching times and values")
     start = times[0] if start is None else float(start)
-    step = values[-1] - values[0]
+    step = values[-1] - (values[0] if initial is None else float(initial))
     if step == 0:
         raise ValueError("the values do not move, so they show no settling")
     outside = np.flatnonzero(np.abs(values - values[-1]) > 0.1 * abs(step))
@@ -1064,7 +1065,9 @@ def oscillator_tables(corner, top, loads, say=print):
     # Constant tail from the switched state
     constant_state, track = settle(corner, top, "vco_mode", BAND, 0.6, 1, loads, MODE_SETTLE_TIME, state=state,
                                    say=say)
-    settling = settling_time([when for when, _ in track], [value for _, value in track], start=0.0)
+    # The tail switches within the first window, so the step is taken from the switched tail's frequency
+    settling = settling_time([when for when, _ in track], [value for _, value in track], start=0.0,
+                             initial=table[TABLE_VTUNE.index(0.6)])
     constant_rows, _ = vco_points(corner, top, "vco_constant", constant_state,
                                   [(BAND, vtune, 1) for vtune in MODE_VTUNE], loads, say=say)
     shift = {}

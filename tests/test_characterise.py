@@ -109,6 +109,11 @@ def test_frequency_and_settling():
     values = 6e9 - 80e6 * np.exp(-times / 45e-9)
     assert settling_time(times, values) == pytest.approx(45e-9, rel=0.03)
     assert settling_time(times + 10e-9, values, start=10e-9) == pytest.approx(45e-9, rel=0.03)
+
+    # A step that has mostly happened before the first point, measured from its known start
+    late = times[times >= 40e-9]
+    partial = 6e9 - 80e6 * np.exp(-late / 45e-9)
+    assert settling_time(late, partial, start=0.0, initial=6e9 - 80e6) == pytest.approx(45e-9, rel=0.03)
     with pytest.raises(ValueError, match="do not move"):
         settling_time(times, np.full(times.size, 6e9))
     with pytest.raises(ValueError, match="do not settle within 10%"):
