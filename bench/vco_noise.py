@@ -22,6 +22,7 @@ from lorset.waveform import crossings, read_wrdata  # noqa: E402
 PAIR = ["xm1", "xm2"]
 TAIL = {"switched": ["xt1", "xt2"], "constant": ["xt3"]}
 SINK = "xsink"
+MIRROR = "vmir"
 CONTROL = "vctl"
 PEAK = "vpk"
 
@@ -29,7 +30,7 @@ PEAK = "vpk"
 SOURCE_INSTANCES = {
     "tank": ["xb0", "xb1", "xb2", "xb3", "xb4", "xv1", "xv2", "xcfp", "xcfn", "xcvp", "xcvn", "xfb", "xkb", "xcbk"],
     "pair": ["xm1", "xm2"],
-    "tail": ["xt1", "xt2", "xt3", "xct1", "xct2", "xrt1", "xrt2", "xcsw", "xbl", "xrcg", "xccg", "xsink", "xensw",
+    "tail": ["xt1", "xt2", "xt3", "xct1", "xct2", "xrt1", "xrt2", "xcsw", "xbl", "xpcg", "xncg", "xsink", "xensw",
              "xencon", "xfg", "xkg", "xcgt", "xpc", "xrc", "xnc", "xccas", "xpg", "xng2", "xng3"],
     "sink reference": ["xsd", "xpf", "xpf2", "xpfs", "xsteal", "xrst"],
     "varactor buffer": ["xba", "xbb", "xbpa", "xbpb", "xbt", "xcvar"],
@@ -56,12 +57,12 @@ START_AT = 0.1e-9
 START_CURRENT = 12e-3
 
 # Run lengths and windows (s)
-PUSH_WINDOWS = ((13e-9, 21e-9), (21e-9, 29e-9))
-KVCO_AT = 29.5e-9
-KVCO_WINDOW = (32e-9, 40e-9)
+PUSH_WINDOWS = ((13e-9, 19e-9), (19e-9, 25e-9))
+KVCO_AT = 25.5e-9
+KVCO_WINDOW = (28e-9, 34e-9)
 AMP_STEP_V = 0.005
-AMP_AT = 29.5e-9
-AMP_STOP = 109.5e-9
+AMP_AT = 25.5e-9
+AMP_STOP = 85.5e-9
 LEAN_WINDOWS = ((9e-9, 13e-9), (13e-9, 17e-9))
 LEAN_AMP_AT = 17.5e-9
 LEAN_KVCO_AT = 97.5e-9
@@ -71,13 +72,13 @@ REFRESH_STOP = 120e-9
 REFRESH_WINDOWS = ((80e-9, 100e-9), (100e-9, 120e-9))
 JUMP_STOP = 6e-9
 EARLY_AT = 1.2e-9
-FIRST_KICK = 9.0e-9
+FIRST_KICK = 6.0e-9
 KICK_SETTLE = 1.5e-9
 KICK_WINDOW = 0.65e-9
 TAIL_WINDOW = 1.4e-9
 KICK_SHARE = 0.015
 KICK_EDGE = 2e-12
-CHECK_WINDOWS = ((6.0e-9, 7.5e-9), (7.5e-9, 9.0e-9))
+CHECK_WINDOWS = ((3.0e-9, 4.5e-9), (4.5e-9, 6.0e-9))
 OFFSETS_PER_DECADE = 2
 OFFSET_RANGE = (1e3, 1e8)
 REPORT_OFFSET = 1e6
@@ -440,11 +441,16 @@ def kick_schedule(frequency, plan):
     return FIRST_KICK + np.arange(plan.kicks) * spacing_periods / frequency
 
 
+def kick_signs(count):
+    """Alternate the kicks' signs, so their pull on the amplitude cancels pair by pair instead of piling up."""
+    return (-1.0) ** np.arange(count)
+
+
 def kick_source(times, charge):
     peak = charge / KICK_EDGE
     points = [(0.0, 0.0)]
-    for kick in times:
-        points += [(kick - KICK_EDGE, 0.0), (kick, peak), (kick + KICK_EDGE, 0.0)]
+    for kick, sign in zip(times, kick_signs(len(times))):
+        points += [(kick - KICK_EDGE, 0.0), (kick, sign * peak), (kick + KICK_EDGE, 0.0)]
     return "ikick tank_n tank_p pwl(" + " ".join(f"{t * 1e12:.4f}p {value:.5e}" for t, value in points) + ")"
 
 
@@ -510,7 +516,7 @@ def isf_of(run, plan):
     frequency = second["frequency"]
     shifts, phases = noise.kick_phase_shifts(time, vd, frequency, run["kicks"], KICK_SETTLE, KICK_WINDOW)
     q_max = noise.tank_q_max(second["amplitude"], COIL_H, frequency)
-    isf = noise.isf_from_kicks(shifts, run["kick_charge"], q_max)
+    isf = noise.isf_from_kicks(shifts * kick_signs(shifts.size), run["kick_charge"], q_max)
     tail_figures = window_figures(run, (run["kicks"][-1] + KICK_SETTLE, run["kicks"][-1] + KICK_SETTLE + TAIL_WINDOW))
     return {"phases": phases, "isf": isf, "q_max": q_max, "frequency": frequency, "before": (first, second),
             "after": tail_figures, "fourier": noise.fit_fourier(phases, isf, plan.harmonics)}
@@ -560,12 +566,14 @@ def spectra_deck(env, case, run, nodes, units, vdd_shift=0.0, vamp_shift=0.0):
                   f"noise v(xdut.{CONTROL}) vnoise_in {band} 1", "setplot noise3", f"write {case}_control{point}.raw",
                   f"noise v(xdut.{PEAK}) vnoise_in {band} 1", "setplot noise5", f"write {case}_peak{point}.raw"]
         lines += [f"noise v(fm) vnoise_in {band} 1", "setplot noise7", f"write {case}_fm{point}.raw",
-                  f"noise v(probe) vnoise_in lin 1 {f0:.6e} {f0:.6e} 1", "setplot noise9",
+                  f"noise v(xdut.{MIRROR}) vnoise_in {band} 1", "setplot noise9", f"write {case}_mirror{point}.raw",
+                  f"noise v(probe) vnoise_in lin 1 {f0:.6e} {f0:.6e} 1", "setplot noise11",
                   f"write {case}_carrier{point}.raw",
                   "alter itest_peak acmag = 1", f"ac {band}",
                   f"let zr = real(v(xdut.{PEAK}))", f"let zi = imag(v(xdut.{PEAK}))",
                   f"let ar = real(v(xdut.{CONTROL})/v(xdut.{PEAK}))", f"let ai = imag(v(xdut.{CONTROL})/v(xdut.{PEAK}))",
-                  f"wrdata {case}_peak{point}.txt zr zi ar ai", "alter itest_peak acmag = 0"]
+                  f"let mr = real(v(xdut.{MIRROR})/v(xdut.{PEAK}))", f"let mi = imag(v(xdut.{MIRROR})/v(xdut.{PEAK}))",
+                  f"wrdata {case}_peak{point}.txt zr zi ar ai mr mi", "alter itest_peak acmag = 0"]
         lines += ["alter itest_tune acmag = 1", f"ac lin 1 {REPORT_OFFSET:g} {REPORT_OFFSET:g}",
                   "let gain = real(v(xdut.vvar)/v(vtune))", f'echo "buffer_gain_{point} = $&gain"',
                   "alter itest_tune acmag = 0"]
@@ -623,7 +631,7 @@ def bias_point_spectra(env, folder, case, run, nodes, vamp_shift, plan):
     values = measures(log)
     white = {name: np.zeros(plan.points) for name in SOURCES}
     low = {}
-    loop = {"peak": {}, "control": {}, "impedance": [], "integrator": []}
+    loop = {"peak": {}, "control": {}, "mirror": {}, "impedance": [], "integrator": [], "sink": []}
     transfer = {unit: np.zeros(plan.points, dtype=complex) for unit in units}
     transfer["tank"] = np.ones(plan.points, dtype=complex)
     varactor = {}
@@ -648,16 +656,17 @@ def bias_point_spectra(env, folder, case, run, nodes, vamp_shift, plan):
             except KeyError:
                 raise Failure(f"{case}: transfer of {unit} at point {point} was not printed") from None
 
-        # Loop devices' noise at the peak detector and control node, and the detector's impedance
-        for node in ("peak", "control"):
+        # Loop devices' noise at the peak detector, control node and sink mirror, and the detector's impedance
+        for node, group in (("peak", "loop"), ("control", "loop"), ("mirror", "sink reference")):
             for device, psd in noise.device_spectra(spectra_at(folder / f"{case}_{node}{point}.raw")).items():
-                if group_of(device) == "loop":
+                if group_of(device) == group:
                     loop[node].setdefault(device, np.zeros((plan.points, psd.size)))[point] = psd
-        trace = read_wrdata(folder / f"{case}_peak{point}.txt", ["zr", "zi", "ar", "ai"])
+        trace = read_wrdata(folder / f"{case}_peak{point}.txt", ["zr", "zi", "ar", "ai", "mr", "mi"])
         if not np.allclose(trace["time"], offsets, rtol=1e-6):
             raise Failure(f"{case}: the peak detector's impedance was taken at other offsets than the noise")
         loop["impedance"].append(trace["zr"] + 1j * trace["zi"])
         loop["integrator"].append(trace["ar"] + 1j * trace["ai"])
+        loop["sink"].append(trace["mr"] + 1j * trace["mi"])
 
         # Devices' noise on the varactors, averaged over the cycle
         for device, psd in noise.device_spectra(spectra_at(folder / f"{case}_fm{point}.raw")).items():
@@ -671,11 +680,16 @@ def bias_point_spectra(env, folder, case, run, nodes, vamp_shift, plan):
     if not 0.5 < buffer_gain < 1.5:
         raise Failure(f"{case}: the varactor buffer's gain from vtune is {buffer_gain:.3f}, not near one")
     reference, shares = reference_noise(loop, offsets)
+    sink_gain = np.mean(np.array(loop["sink"]), axis=0)
+    sink = sum(np.mean(psd, axis=0) for psd in loop["mirror"].values()) / np.abs(sink_gain) ** 2
     top = sorted(shares.items(), key=lambda item: -item[1])[:3]
     say(f"{case}: amplitude loop noise {math.sqrt(reference[np.argmin(np.abs(offsets - REPORT_OFFSET))]) * 1e9:.1f} "
         f"nV/sqrt(Hz) at 1 MHz at its reference, mostly " + ", ".join(f"{device} {share * 100:.0f}%" for device, share in top))
-    return {"offsets": offsets, "white": white, "low": low, "transfer": transfer, "reference_psd": reference,
-            "varactor_psd": varactor, "buffer_gain": buffer_gain}
+    column = int(np.argmin(np.abs(offsets - REPORT_OFFSET)))
+    say(f"{case}: sink reference noise {math.sqrt(sink[column]) * 1e9:.1f} nV/sqrt(Hz) at 1 MHz at the loop's reference")
+    return {"offsets": offsets, "white": white, "low": low, "transfer": transfer,
+            "reference_psd": {"loop": reference, "sink reference": sink}, "varactor_psd": varactor,
+            "buffer_gain": buffer_gain}
 
 
 def reference_noise(loop, offsets):
@@ -714,10 +728,11 @@ def signs(transfer):
 def phase_noise(isf, spectra, loop, kvco, plan):
     """Phase noise by source at the spectra's offsets: white, upconverted and on the varactors.
 
-    The amplitude loop's own noise is referred to its reference input and
-    reaches the frequency through the closed loop's gain, rolled off above
-    the loop's bandwidth. Its devices' upconversion through the tank is left
-    out, because that path is open in the pinned deck.
+    The amplitude loop's own noise, the sink's reference included, is
+    referred to the loop's reference input and reaches the frequency through
+    the closed loop's gain, rolled off above the loop's bandwidth. Its
+    devices' upconversion through the tank is left out, because that path is
+    open in the pinned deck.
     """
     offsets = spectra["offsets"]
     phases = 2 * math.pi * np.arange(plan.points) / plan.points
@@ -737,9 +752,10 @@ def phase_noise(isf, spectra, loop, kvco, plan):
         if name in spectra["varactor_psd"]:
             level += noise.fm_phase_noise(offsets, spectra["varactor_psd"][name], kvco / spectra["buffer_gain"])
 
-        if name == "loop":
+        # The amplitude loop and the sink's reference, referred to the loop's reference input
+        if name in spectra["reference_psd"]:
             rolloff = 1 + (2 * math.pi * offsets * loop["tau_s"]) ** 2
-            level += noise.fm_phase_noise(offsets, spectra["reference_psd"], loop["gain_hz_per_v"]) / rolloff
+            level += noise.fm_phase_noise(offsets, spectra["reference_psd"][name], loop["gain_hz_per_v"]) / rolloff
             levels[name] = level
             continue
 
@@ -768,8 +784,12 @@ def load_table(corner):
     return json.loads(START_TABLE.read_text()).get(corner, {})
 
 
-def prepare(env, folder, mode, table, refreshed, vamp_shift):
-    """Start state and coarse runs of one mode: supply runs, or the equal-power mode's step run."""
+def prepare(env, folder, mode, table, refreshed, vamp_shift, loop=None):
+    """Start state and coarse runs of one mode: supply runs, or the equal-power mode's step run.
+
+    Given the constant mode's amplitude loop, the equal-power mode skips its
+    step run, because only its amplitude reference differs.
+    """
     nodes = state_nodes(env, folder, mode)
     entry = table.get(mode, {})
     if mode != "equal":
@@ -782,6 +802,8 @@ def prepare(env, folder, mode, table, refreshed, vamp_shift):
         frequency = figures["frequency"]
         refreshed[mode] = {"nominal": state, "vamp_shift": vamp_shift, "frequency_hz": frequency}
         keep(folder, env["corner"], refreshed)
+    if loop is not None:
+        return nodes, {"nominal": state, "loop": loop}, frequency
     run = transient(env, folder, mode, f"{mode}_step", state, nodes, AMP_STOP, COARSE_STEP,
                     vamp_shift=vamp_shift, amp_at=AMP_AT)
     first, second = (window_figures(run, window) for window in PUSH_WINDOWS)
@@ -803,7 +825,8 @@ def kicked_isf(env, folder, mode, nodes, push, frequency, vamp_shift, plan):
         raise Failure(f"{mode} drifts before its kicks; refresh the start table")
     drift = isf["after"]["frequency"] - second["frequency"]
     if abs(drift) > KICK_DRIFT_HZ or abs(isf["after"]["amplitude"] / second["amplitude"] - 1) > AMPLITUDE_DRIFT:
-        raise Failure(f"{mode} drifts by {drift / 1e6:.2f} MHz over its kicks")
+        raise Failure(f"{mode} drifts by {drift / 1e6:.2f} MHz and {isf['after']['amplitude'] / second['amplitude'] - 1:+.2%} "
+                      "in amplitude over its kicks")
     say(f"{mode}: ISF from {plan.kicks} kicks, rms {np.sqrt(np.mean(isf['isf'] ** 2)):.3f}, "
         f"q_max {isf['q_max'] * 1e12:.3f} pC, drift {drift / 1e6:+.3f} MHz over the kicks")
     return isf, run, second
@@ -917,7 +940,7 @@ def lean_estimate(env, folder, modes, table, refreshed, vamp_shifts):
 
 
 def estimate(env, folder, modes=("switched", "constant"), table=None, refreshed=None, vamp_shifts=None, kvco=None,
-             lean=False):
+             lean=False, loop=None):
     """Phase noise of each mode at this corner: {mode: figures, spectrum and shares}.
 
     Each mode is started from the bench's start table, settled at vdd + and
@@ -939,7 +962,7 @@ def estimate(env, folder, modes=("switched", "constant"), table=None, refreshed=
     results = {}
     for mode in modes:
         vamp_shift = (vamp_shifts or {}).get(mode, table.get(mode, {}).get("vamp_shift", 0.0))
-        nodes, push, frequency = prepare(env, folder, mode, table, refreshed, vamp_shift)
+        nodes, push, frequency = prepare(env, folder, mode, table, refreshed, vamp_shift, loop)
         isf, run, figures = kicked_isf(env, folder, mode, nodes, push, frequency, vamp_shift, FULL)
         results[mode] = noise_of(env, folder, mode, nodes, push, vamp_shift, isf, run, figures, kvco, FULL)
         kvco = results[mode]["kvco_hz_per_v"] or kvco
@@ -1011,7 +1034,8 @@ def main():
         if "equal" in refreshed:
             equal_table["equal"] = refreshed["equal"]
         kvco = results["switched"]["kvco_hz_per_v"]
-        results.update(estimate(env, folder, ("equal",), equal_table, refreshed, {"equal": shift}, kvco))
+        results.update(estimate(env, folder, ("equal",), equal_table, refreshed, {"equal": shift}, kvco,
+                                loop=constant["loop"]))
         isf, run, figures = borrowed_isf("constant", constant, results["equal"])
         results["constant"] = noise_of(env, folder, "constant", nodes, constant, 0.0, isf, run, figures, kvco)
     finally:
