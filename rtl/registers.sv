@@ -46,8 +46,8 @@ module registers (
       manual        <= 1'b0;
       band_set      <= 5'd16;
       trim_set      <= 4'd8;
-      trim_switched <= 4'd8;
-      trim_constant <= 4'd8;
+      trim_switched <= 4'd3;
+      trim_constant <= 4'd4;
       lost          <= 1'b0;
     end else begin
       if (write) begin

@@ -2,7 +2,8 @@
 
 import cocotb
 
-from adapter import (ACQUIRE, AUTO_RELOCK, BAND, BAND_SET, CTRL, ENABLE, FAIL, HANDOVER, IDLE, LOCK_ERROR_S,
+from lorset.model import read_reset_trims
+from adapter import (ROOT, ACQUIRE, AUTO_RELOCK, BAND, BAND_SET, CTRL, ENABLE, FAIL, HANDOVER, IDLE, LOCK_ERROR_S,
                      MANUAL, MODE, SEARCH, START, STATE_CONTROLS, STATE_NAMES, STATUS, TAIL_MODE, TRACK, TRIM,
                      TRIM_CONST, TRIM_SET, TRIM_SW, Bench, report)
 
@@ -374,7 +375,9 @@ async def registers(dut):
     bench = Bench(dut, seed=23)
     await bench.start()
     checks = bench.checks
-    resets = {CTRL: ENABLE | AUTO_RELOCK, BAND_SET: 16, TRIM_SET: 8, TRIM_SW: 8, TRIM_CONST: 8, BAND: 16}
+    trim_switched, trim_constant = read_reset_trims(ROOT / "rtl" / "registers.sv")
+    resets = {CTRL: ENABLE | AUTO_RELOCK, BAND_SET: 16, TRIM_SET: 8, TRIM_SW: trim_switched,
+              TRIM_CONST: trim_constant, BAND: 16}
     for address, value in resets.items():
         seen = await bench.read(address)
         checks.check(seen == value, f"register {address} resets to {seen}, expected {value}")
