@@ -834,7 +834,7 @@ class DividerResult:
         return math.isfinite(self.delay)
 
 
-def divider_run(corner, top, title, amplitude, frequency=TARGET_HZ, periods=4, blocks=("xpre", "xdiv"),
+def divider_run(corner, top, title, amplitude, frequency=TARGET_HZ, periods=5, blocks=("xpre", "xdiv"),
                 phase=0.0, say=print):
     """Prescaler and divider15 on a sinusoidal tank; with "xcml" in blocks, the clock buffer too."""
     stop = periods * 30 / frequency + 1e-9
@@ -859,7 +859,9 @@ def divider_run(corner, top, title, amplitude, frequency=TARGET_HZ, periods=4, b
     rising = trace.rising("v(div)", corner.vdd / 2)
     falling = trace.falling("v(div)", corner.vdd / 2)
     counts = timing.cycle_counts(rising, tank) if rising.size >= 2 else np.array([], dtype=int)
-    if rising.size < 3 or np.any(counts != 30):
+
+    # Judge the periods after the first, which starts from divider15's initial condition
+    if rising.size < 4 or np.any(counts[1:] != 30):
         say(f"{title}: div rose {rising.size} times and spans {counts.tolist()} tank periods, not 30 each")
         return DividerResult(delay=math.nan, high_periods=0, counts=counts.tolist(), rising=rising.tolist(),
                              tank_rising=tank.tolist(), trace=trace)
