@@ -1527,7 +1527,7 @@ def settled_at(errors, limit=0.05e-12, run=5):
     return None
 
 
-def plan_settling(parameters, plan, zero, initial=20e-12, horizon=80, say=print):
+def plan_settling(parameters, plan, zero, initial=20e-12, horizon=160, say=print):
     """Phase, integrator voltage and length of the settling run.
 
     The tank starts where the model puts the hand-over's error at zero plus

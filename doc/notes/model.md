@@ -128,3 +128,9 @@ No table meets 2 to 6 MHz at every corner with this oscillator, as the design fa
 **The first detector limit saturated the model.** With the architecture's held-voltage limit of 0.3 V the model's detector saturated at 30 ps of error and the settling plan's response took 25 cycles to cross zero. The measured limit is over 1.7 V at tt, so the bench now takes it from the fit. Run: settling plan at tt.
 
 **A coarse tuning table moved the model's lock point.** Linear interpolation of the fitted cubic on a 50 mV grid put the model's lock vtune about 1 mV from the cubic's, enough to leave a 2.6 ps slow tail in the settling run where the model expected none. The settling run's table is now on a 10 mV grid. Run: loop bench at tt, first settling run.
+
+**A vtune step inside one run misread the redesigned oscillator by up to 70 MHz.** The first model bench after the oscillator's redesign stepped vtune every 4 ns as before. At ff the three visits of 0.6 V read 6.157, 6.120 and 6.194 GHz, and the table gave a Kvco of −10 MHz/V at 0.84 V, so the loop was judged unstable at trim 8. Cause: the varactor now hangs on a buffer from vtune and is AC-coupled to the tank through 1.2 pF and 10 kΩ, and the amplitude loop follows, so a step takes over 10 ns to settle (at tt a step to 0.84 V settles within 0.1 MHz after 13 ns). Fix: every table point restarts the saved tank with the operating point solving the varactor's bias, the buffer and the bank, as described above. Run: model bench at ff, and an 80 ns step to 0.84 V at tt by hand.
+
+**The tail switch was over before the first window.** The redesigned tail switches within 2 ns, so the first 4 ns window of vco_mode already read the constant tail, and the settling time, taken from the first window to the last, failed at ff. The step is now taken from the switched tail's frequency at 0.6 V. Run: model bench at ff.
+
+**The divider run's first period counts 31 at ss.** With divider15 started from its initial condition, the first div period at ss spans 31 tank periods and the next three span 30, so the bench took the architecture's divider and left out lock time. The first period is now left out of the judgement, over five periods, because the closed loop never sees it (the transistor run counts its last 10 cycles). Run: model bench at ss.
