@@ -226,7 +226,7 @@ def run_loop(corner):
                                      divider_count=0, divider_delay=delay, polynomial=lock.polynomial,
                                      amplitude=lock.amplitude, buffer=_buffer_fit(static, lock.vtune), cycles=0,
                                      preset=static.preset_v)
-    plan.instants = characterise.predicted_instants(walk.instants, 120)
+    plan.instants = characterise.predicted_instants(walk.instants, 200)
     error, integrator, phase, count, settled, predicted = characterise.plan_settling(parameters, plan, zero,
                                                                                      say=say)
     plan.integrator, plan.phase, plan.divider_count = integrator, 2 * math.pi * phase, count

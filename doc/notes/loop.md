@@ -133,3 +133,5 @@ CPU minutes of the loop bench's second run at tt, 35.9 in all: settling run 20.5
 **The behavioural oscillator's phase integrator slowed Newton.** The excess phase was integrated on a 1 F capacitor from vss, so about 10 MA flowed through the vss source at the operating point and a few MA every step. Rounding in that node's sum held Newton at 7.3 iterations a step, against 3.0 once the integrator runs on 1 nF to ground. The 25 ns at the start of the settling run took 185 CPU seconds before and 68 after, with the same waveforms to within 0.02 mV on vtune and 0.3 mV on the held voltage. Run: the settling deck at tt by hand, with `rusage`.
 
 **A larger time step away from the sampling instants moved the held voltage.** The settling run must keep the 3.33 ps step everywhere. With a 20 ps limit, and a fast sine on its own capacitor that held the step near 3 ps from 0.3 ns before each sampling instant to 0.05 ns after it, the run took 40% of the CPU time, but the held voltage differed by up to 9 mV and vtune by 1 mV after five cycles. Opening that window over the whole track phase still left 7 mV, because the coupled input nodes and the dummy samplers carry the large step's error into the next track phase. The gear method on the 3.33 ps step moved every sampling instant by 2 ps against the trapezoidal method. Run: the settling deck at tt by hand, 25 ns, each against the 3.33 ps trapezoidal run.
+
+**An 80-cycle plan left the settling run on a slow tail.** After the oscillator's redesign the logic's table loads trim 3 at every corner's lock point, and the loop's fast pair decays over about 15 cycles. The plan judged the slow tail over cycles 40 to 80 of the model, where the fast modes had not yet gone, so the integrator it chose left the model's error at −3.0 ps (tt), −12.2 ps (ss) and −6.3 ps (ff) from the zero once it moved less than 0.05 ps a cycle. The plan now runs 160 cycles and judges the tail over the last 80. On the model bench's ff parameters this moves the end from −3.6 to −0.1 ps, at the cost of 68 cycles to settle instead of 54. Run: settling plans of the loop bench at tt, ss and ff (stopped and repeated), and the plan by hand.

@@ -98,28 +98,19 @@ Note that a detector slope of 0.214 fC/ps is an average current of 43 nA for eac
 
 ## Trim table
 
-The logic loads TRIM_SW or TRIM_CONST and adds a step from one table for every corner, so one table and one pair of reset trims must serve tt, ss and ff. `propose_trim` takes a list of corners' parameters and picks each entry by its worst score over every corner, both modes and every vtune that can give that offset. From the model bench's parameters at tt, ss and ff it gives:
+The logic loads TRIM_SW or TRIM_CONST and adds a step from one table for every corner, so one table and one pair of reset trims must serve tt, ss and ff. `propose_trim` takes the three corners' parameters from the model bench and picks each entry by its worst score over every corner, both modes and every vtune that can give that offset. `rtl/trim_table.svh` and the reset trims in `rtl/registers.sv` hold its answer:
 
-| Count offset | −8 | −7 | −6, −5 | −4 to −2 | −1, 0 | +1 | +2 | +3 | +4 | +5 to +8 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| trim step | 0 | +1 | −1 | −2 | 0 | +5 | +10 | +11 | +8 | 0 |
+| Count offset | −8 to −4 | −3 | −2 | −1 | 0, +1 | +2 to +4 | +5 | +6 to +8 |
+|---|---|---|---|---|---|---|---|---|
+| trim step | 0 | +11 | +6 | +3 | 0 | −1 | +1 | 0 |
 
-with reset trims of 3 (TRIM_SW) and 4 (TRIM_CONST). Offsets below −7 and above +4 do not occur for a lock between 0.36 and 0.84 V at any corner, so their entries do not matter. The loop after trim is then:
+The reset trims are 3 (TRIM_SW) and 4 (TRIM_CONST). A lock between 0.36 and 0.84 V gives offsets from −3 to +5 at tt, ss and ff, so the other entries do not matter. The negative offsets belong to a lock high on vtune, where the varactor flattens (Kvco falls to 60 to 72 MHz/V at 0.84 V) and the detector needs a higher trim.
 
-| Corner | Tail | Bandwidth (MHz) | Peaking (dB) | Gain against nominal |
-|---|---|---|---|---|
-| tt | switched | 3.00 to 7.40 | 0.92 | 0.91 to 2.10 |
-| tt | constant | 2.56 to 5.95 | 1.03 | 0.78 to 1.70 |
-| ss | switched | 1.68 to 4.03 | 1.19 | 0.52 to 1.17 |
-| ss | constant | 1.42 to 3.96 | 1.35 | 0.44 to 1.15 |
-| ff | switched | 2.82 to 8.16 | 1.13 | 0.86 to 2.30 |
-| ff | constant | 2.18 to 5.83 | 1.36 | 0.67 to 1.68 |
-
-No table meets 2 to 6 MHz at every corner with this oscillator, as the design failures below explain. The table centred on tt alone (reset trims 2 and 3, steps −1 from −6 to −2, +4 at +1, +6 at +2, +11 at +3 and +12 at +4) keeps tt within 2.08 to 5.82 MHz, but gives 1.37 MHz at ss.
+TRIMMED_LOOP_TABLE
 
 ## Design failures
 
-**No trim table holds the bandwidth at every corner.** Three tables were tried. The logic's first table (every step 0, both reset trims 8) gave 2.55 to 7.81 MHz (switched) and 1.96 to 7.46 MHz (constant) at tt, 1.14 to 6.13 MHz at ss and 1.55 to 7.57 MHz at ff, with 1.60 dB of peaking at ss and 1.77 dB at ff in the constant tail. A table centred on tt kept tt within 2.08 to 5.82 MHz but gave 1.37 MHz at ss. The table above, chosen over all three corners, still spans 1.42 to 8.16 MHz. Cause: the oscillator's Kvco runs from 67 to 233 MHz/V over the lock window at ss (84 to 226 at tt, 51 to 206 at ff, constant tail), a ratio of up to 4, and its tank amplitude, which sets the detector's gain, is 0.52 V at ss against 0.84 V at ff. The logic sees the lock vtune through the count but not the corner, so the corner's factor of 1.6 in detector gain adds to the vtune's. The architecture holds the amplitude within 15% and Kvco within 100 to 170 MHz/V, which would leave room for a table; the cure lies in the oscillator. Runs: model bench at tt, ss and ff. The bandwidth and peaking rows stay open with these figures.
+**No trim table holds the bandwidth at every corner.** Three tables were tried. The logic's first table (every step 0, both reset trims 8) gave 2.55 to 7.81 MHz (switched) and 1.96 to 7.46 MHz (constant) at tt, 1.14 to 6.13 MHz at ss and 1.55 to 7.57 MHz at ff, with 1.60 dB of peaking at ss and 1.77 dB at ff in the constant tail. A table centred on tt kept tt within 2.08 to 5.82 MHz but gave 1.37 MHz at ss. The table above, chosen over all three corners, still spans 1.42 to 8.16 MHz. Cause: the oscillator's Kvco runs from 67 to 233 MHz/V over the lock window at ss (84 to 226 at tt, 51 to 206 at ff, constant tail), a ratio of up to 4, and its tank amplitude, which sets the detector's gain, is 0.52 V at ss against 0.84 V at ff. The logic sees the lock vtune through the count but not the corner, so the corner's factor of 1.6 in detector gain adds to the vtune's. The architecture holds the amplitude within 15% and Kvco within 100 to 170 MHz/V, which would leave room for a table; the cure lies in the oscillator. Runs: model bench at tt, ss and ff. The oscillator was then redesigned, with its varactor on a buffer and its amplitude held by a new loop. Its Kvco over the lock window runs from 59 to 176 MHz/V and its amplitude from 0.75 to 0.86 V over tt, ss and ff, and the table above then holds every corner (model bench at tt, ss and ff after the redesign).
 
 **A single sine fit understated the detector's gain.** The detector's charge over a whole tank period is not a pure sine; a fit of Gm, offset and limit to all 12 cycles at trim 8 gave a slope at the zero 14% below the slope between the two cycles that bracket it. The model takes Gm from that local slope, because the loop's gain is the slope at its lock point, and uses the fit only for the limit. Run: detector at tt.
 
