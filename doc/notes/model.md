@@ -68,33 +68,33 @@ The oscillator's amplitude loop settles within about 40 ns from a cold start and
 
 The varactor hangs on a buffer from vtune and is AC-coupled to the tank through 1.2 pF and 10 kΩ, so a vtune step inside a run takes over 10 ns to settle. vco_table and vco_constant therefore restart the saved tank for every point. The state is taken at a rising zero crossing, and the operating point of each restart holds every node except the varactor's bias, the buffer and the bank, which it solves for the new vtune and band. Each point is then measured from 3.0 to 5.4 ns after the restart. The amplitude loop starts where the saved state left it. At tt and 0.84 V this reads 0.65 MHz below a 80 ns run that steps vtune and waits for it.
 
-Results of the model bench (schematic, each figure from the run named in its row):
+Results of the model bench with the redesigned oscillator (schematic, each figure from the run named in its row, all from the bench's first run after the redesign, before the trim table was written):
 
 | Figure | Run | tt | ss | ff |
 |---|---|---|---|---|
-| tank load a side | tank_load | 108 fF, 1143 Ω | 108 fF, 1123 Ω | 108 fF, 1073 Ω |
-| band 16 at 0.6 V, switched (GHz) | vco_table | 6.0018 | 5.8498 | 6.1092 |
-| Kvco at 0.36, 0.6, 0.84 V, switched (MHz/V) | vco_table | 84, 202, 226 | 67, 229, 233 | 70, 186, 203 |
-| Kvco at 0.36, 0.6, 0.84 V, constant (MHz/V) | vco_constant | 73, 202, 233 | 66, 238, 241 | 51, 175, 206 |
-| band step at 0.6 V (MHz) | vco_table | 23.6 | 27.6 | 20.1 |
-| constant tail against switched (MHz) | vco_constant | +45.3 | +37.2 | +64.0 |
-| tank amplitude, switched and constant (V peak) | vco_table, vco_constant | 0.71, 0.64 | 0.52, 0.45 | 0.84, 0.75 |
-| amplitude loop's time constant (ns) | vco_mode | 23 | 44 | 18 |
-| detector slope at trims 0, 8, 15 (fC/ps) | detector, detector_trim | −0.072, −0.214, −0.287 | −0.052, −0.130, −0.166 | −0.097, −0.260, −0.395 |
-| zero-charge phase at trims 0, 8, 15 (ps) | detector, detector_trim | 7.2, 7.1, 6.7 | 13.2, 14.8, 12.9 | 7.4, 7.0, 5.5 |
+| tank load a side | tank_load | 110 fF, 1656 Ω | 111 fF, 1329 Ω | 112 fF, 2282 Ω |
+| band 16 at 0.6 V, switched (GHz) | vco_table | 6.0280 | 5.8936 | 6.1578 |
+| Kvco at 0.36, 0.6, 0.84 V, switched (MHz/V) | vco_table | 159, 150, 72 | 144, 128, 60 | 176, 174, 71 |
+| Kvco at 0.36, 0.6, 0.84 V, constant (MHz/V) | vco_constant | 152, 143, 68 | 138, 125, 59 | 166, 160, 64 |
+| band step at 0.6 V (MHz) | vco_table | 22.0 | 22.5 | 21.4 |
+| constant tail against switched (MHz) | vco_constant | +102.7 | +93.7 | +107.1 |
+| tank amplitude, switched and constant (V peak) | vco_table, vco_constant | 0.816, 0.816 | 0.854, 0.864 | 0.754, 0.755 |
+| amplitude loop's time constant (ns) | vco_mode | 16 | 20 | 12 |
+| detector slope at trims 0, 8, 15 (fC/ps) | detector, detector_trim | −0.089, −0.250, −0.320 | −0.086, −0.238, −0.297 | −0.088, −0.216, −0.324 |
+| zero-charge phase at trims 0, 8, 15 (ps) | detector, detector_trim | 7.0, 7.9, 6.4 | 15.9, 17.1, 15.3 | 7.3, 6.9, 5.3 |
 | detector pulse, pfd_ref after the sampling instant (ns) | detector | 2.19, 0.53 | 2.06, 0.75 | 2.28, 0.38 |
-| helper pump up and down (µA) | helper | 97, 108 | 105, 132 | 96, 100 |
-| dead zone, div late and early (ns) | helper | 0.40, 0.40 | 0.63, 0.57 | 0.33, 0.33 |
-| divider delay modulo a tank period (ps) | divider | 125 | does not divide by 30 | 9 |
-| into vtune at 0.6 V from the oscillator and fll_pump (pA) | static | 135, 56 | −5, 4966 | 577, 25 |
+| helper pump up and down (µA) | helper | 85, 86 | 6, 43 | 90, 88 |
+| dead zone, div late and early (ns) | helper | 0.44, 0.44 | 0.44, 0.44 | 0.36, 0.36 |
+| divider delay modulo a tank period (ps) | divider | 35 | first period 31 tank periods | 104 |
+| into vtune at 0.36, 0.6, 0.84 V, every block (pA) | static | 6, 0, −8 | 4, −2, −13 | 12, 1, −13 |
 | R, C1, C2 | static | 19.6 kΩ, 27.0 pF, 0.81 pF | 22.0 kΩ, 29.7 pF, 0.89 pF | 17.5 kΩ, 24.3 pF, 0.73 pF |
-| preset and its switch | static | 0.600 V, 2.9 kΩ | 0.570 V, 5.4 kΩ | 0.630 V, 1.5 kΩ |
-| lock time against the logic, switched and constant (µs) | logic bench | 12.7, 12.6 | not measured | 12.4, 12.5 |
-| CPU of the whole bench (minutes) | | 7.2 | about 8 | 8.3 |
+| preset and its switch | static | 0.600 V, 5.4 kΩ | 0.570 V, 14.1 kΩ | 0.630 V, 2.2 kΩ |
+| lock time against the logic, switched and constant (µs) | logic bench | 12.4, 12.4 | not measured | 14.8, 12.5 |
+| CPU of the characterisation (minutes) | | 7.7 | 7.9 | 6.6 |
 
-The ss and ff columns come from the bench before its helper sweep was narrowed to 80 ps steps, which takes about a minute off their CPU. At ss the prescaler does not divide by 30, as the divider bench found for the first cut, so the model takes the architecture's divider there and lock time is not measured.
+The dead zone edges lie within 40 ps of the values given, the half step of the helper sweep. At ss the fit to the helper's acquire cycles (skews of ±1 ns and ±0.25 ns) gives 6 µA up against 43 µA down. The first run's ss column took the architecture's divider because of the first div period (see the design failures), and the oscillator noise estimate failed at tt and ff, so neither jitter nor the ss lock time was measured in that run.
 
-Note that a detector slope of 0.214 fC/ps is an average current of 43 nA for each ps of error, so the 190 pA that flows into vtune at the tt lock point moves the lock by only 0.005 ps, and even fll_pump's 5 nA at ss moves it by about 0.2 ps.
+Note that a detector slope of 0.25 fC/ps is an average current of 50 nA for each ps of error, so the 13 pA that flows into vtune at 0.84 V moves the lock by under 0.001 ps.
 
 ## Trim table
 
@@ -106,7 +106,18 @@ The logic loads TRIM_SW or TRIM_CONST and adds a step from one table for every c
 
 The reset trims are 3 (TRIM_SW) and 4 (TRIM_CONST). A lock between 0.36 and 0.84 V gives offsets from −3 to +5 at tt, ss and ff, so the other entries do not matter. The negative offsets belong to a lock high on vtune, where the varactor flattens (Kvco falls to 60 to 72 MHz/V at 0.84 V) and the detector needs a higher trim.
 
-TRIMMED_LOOP_TABLE
+On the model bench's parameters from that first run, `model.trimmed_loop` gives over vtune 0.36 to 0.84 V:
+
+| Corner | Tail | Bandwidth (MHz) | Peaking (dB) | Gain against nominal |
+|---|---|---|---|---|
+| tt | switched | 2.72 to 4.94 | 0.99 | 0.83 to 1.43 |
+| tt | constant | 2.68 to 5.07 | 1.00 | 0.82 to 1.46 |
+| ss | switched | 2.44 to 4.90 | 0.92 | 0.74 to 1.40 |
+| ss | constant | 2.57 to 5.16 | 0.89 | 0.78 to 1.47 |
+| ff | switched | 2.08 to 3.92 | 1.41 | 0.64 to 1.18 |
+| ff | constant | 2.00 to 3.74 | 1.45 | 0.61 to 1.13 |
+
+The low end at ff sits on the row's 2 MHz limit, where the table's low trims meet ff's lower detector gain at high vtune.
 
 ## Design failures
 
