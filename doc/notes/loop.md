@@ -82,28 +82,42 @@ The runs do not depend on this operating point. Every transient of the bench hol
 
 ## Results
 
-Every figure is from transistor schematics with estimated wire loads, in the run named beside it. At tt (1.2 V, 27 °C) the settling, detector and oscillator runs are those of the loop bench's second run at tt; the tune and transistor runs were repeated from that run's saved start state after the tune was fixed (see the design failures).
+Every figure is from transistor schematics with estimated wire loads, in the run named beside it.
 
-| Figure | tt | ff | Limit | Run |
+### With the first-cut oscillator
+
+The last complete run of the bench used the first-cut oscillator on main's blocks of this session (steered fll_pump, tank-clocked prescaler), at tt (1.2 V, 27 °C), after the phase integrator's fix:
+
+| Figure | tt | Limit | Run |
+|---|---|---|---|
+| lock_error_ps | 2.06 | at most 5 | settling run, last 5 cycles |
+| count_errors | 0 | 0 | transistor run |
+| clock_errors | 0 | 0 | transistor run |
+| power_mw | 18.53 | at most 36 at tt | transistor run |
+| step_error_pct | 7.9 | at most 20 | transistor run against the model |
+| correction_sign | 1 | | transistor run |
+| clk_logic_errors | 0 | | transistor run |
+| sampler_spur_dbc | −53.1 | at most −40 | spur run |
+| zero-charge phase at trim 8 | 7.94 ps | | detector run |
+| lock point | band 16, 0.592 V | | vco_table and vco_near |
+
+The settling run handed over at 18.6 ps from the zero-charge phase, crossed it 22 cycles later, reached −2.1 ps and was moving back by 0.049 ps a cycle 36 cycles after the hand-over. The model had expected the same shape with its end at −0.3 ps. In the transistor run div rose 14 ps after pfd_ref before the step and within 9 ps of it after, fll_flag stayed clear, and the detector pulled vtune down by 16.2 mV against its drift. The bench took 24.0 CPU minutes: settling run 12.4, transistor run 5.4, oscillator runs 2.4, detector 1.0, tune 0.9, static 0.6, spur run 0.5, divider 0.4, operating point 0.4.
+
+### With the redesigned oscillator
+
+The runs after the redesign, with the trim table of the design note on the loop model, reached these points before the settling run:
+
+| Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| lock_error_ps | 1.90 | 2.90 | at most 5 | settling run, last 5 cycles |
-| count_errors | 0 | 0 | 0 | transistor run |
-| clock_errors | 0 | 0 | 0 | transistor run |
-| power_mw | 19.19 | 22.04 | at most 36 at tt | transistor run |
-| step_error_pct | 10.5 | not yet valid | at most 20 | transistor run against the model |
-| correction_sign | 1 | | | transistor run |
-| sampler_spur_dbc | −43.4 | −47.6 | at most −40 | spur run |
-| zero-charge phase at trim 8 | 7.15 ps | 6.84 ps | | detector run |
-| lock point | band 16, 0.590 V | band 22, 0.641 V | | vco_table and vco_near |
+| lock point | band 17, 0.536 V | band 11, 0.488 V | band 24, 0.558 V | vco_table, vco_lock, vco_lock_near |
+| count offset and trim | +1, trim 3 | +1, trim 3 | +1, trim 3 | the logic's table |
+| zero-charge phase and slope at trim 3 | 8.70 ps, −0.152 fC/ps | 17.96 ps, −0.147 fC/ps | 7.76 ps, −0.129 fC/ps | detector |
+| divider delay modulo a tank period | 35 ps | spans 31, 30, 29, 31, 29 tank periods | 104 ps | divider |
+| cycles the model needs after the hand-over | 64 | 95 | 82 | settling plan |
 
-At tt the settling run's preset held vtune at 0.5951 V against a vpreset of 0.5957 V, and in the two acquire cycles up and dn were high for 12.9% and 10.8% of the time while vtune moved from 0.594 to 0.609 V. The hand-over came at 18.1 ps from the zero-charge phase. The error rose to 26.7 ps three cycles later, as vtune was still relaxing from the preset, crossed zero after 24 cycles, and reached −2.4 ps before it turned back. The model had expected it to settle at +0.3 ps, so the circuit's slow mode was about 2.5 ps larger than the model's, and the run needed one continuation of eight cycles, 52 cycles in all, to move less than 0.05 ps a cycle (0.045 ps at the end, −1.8 ps from the zero). At ff the hand-over came at 30.1 ps, 10 ps from its aim, and the run settled 36 cycles after it at 2.9 ps from the zero.
+At tt the settling run's operating point failed (gmin stepping, source stepping and the transient operating point), so the bench stopped there. The ss run was stopped before its settling run ended, because its 97 cycles would not have finished within the session, and its divider run already miscounts. FF_RESULT
 
-At tt the tune run found the whole IP's tank at 5.99751 GHz and moved vtune and the integrator by +12.6 mV. In the transistor run the error then drifted by +0.2 ps a cycle before the step, the step moved it from −0.3 to +19.5 ps, the detector pulled vtune down by 15.7 mV against its drift, and the error fell to +9.5 ps in ten cycles. The model, started at the same error, vtune and integrator voltage and given the same drift, stayed within 2.1 ps of the run. The ff transistor run above was made before the tune's fix, with its tank 6 MHz below the fitted oscillator, and its error ran away to −36 ps; it is being repeated.
-
-The 40-cycle run of the whole IP at tt (`make loop`'s second step, from the tuned start state with the reference 20 ps late) started 18.1 ps from the zero-charge phase, crossed it after 15 cycles, reached −10.9 ps at cycle 34 and was moving back by 0.06 ps a cycle at cycle 39, so its last five cycles lie up to 10.9 ps from the zero (15.0 CPU minutes). `doc/lock_transient_tt.png` plots it. The specification's lock rows are judged on the settling run, as its two-run plan allows.
-
-CPU minutes of the loop bench's second run at tt, 35.9 in all: settling run 20.5 and its continuation 3.6, transistor run 5.6, tune run 0.9, oscillator runs 2.0, detector 1.3, divider 0.6, static 0.6, spur run 0.7. At ff it took 34.3 minutes.
-
+The prescaler and divider15 miscount at ss in the loop bench's divider run, which loads the tank with the clock buffer as well, while the model bench's divider run at ss counts 30 after its first period.
 ## Design failures
 
 **A restart with `uic` lost a third of the tank's amplitude.** An oscillator restarted from its saved node voltages with `uic` fell from 0.76 to 0.53 V differential peak within 4 ns at tt. Cause: ngspice cannot set the internal nodes of the kit's compact models (the gate, source and noise nodes), so they started at 0 V and their charge came out of the tail gates and the amplitude loop. Fix: no `uic`; the operating point holds every named node and solves the internal ones, and `coil_restart` gives the inductors their current. The restart then matched the original run to 0.4 mV of peak and 0.01 ps of period. Run: a 4 ns restart of the oscillator at tt against 40 to 44 ns of the original.
@@ -126,7 +140,9 @@ CPU minutes of the loop bench's second run at tt, 35.9 in all: settling run 20.5
 
 **The whole IP does not settle within 5 ps in 40 cycles.** From 18.1 ps at tt the error overshoots to −10.9 ps and returns only at the loop's slow pole, about 100 cycles, so the 40-cycle run ends 10.9 ps from the zero-charge phase. The settling run needs 52 cycles for the same reason, and its integrator starts where the model puts the slow pole's share at zero; a 40-cycle run from a plain 20 ps step cannot do that. The 40-cycle figure stays unmet; the architecture's zero at a tenth of the crossover, which makes the slow pole, is where a cure would lie. Run: `make loop` at tt, lock run.
 
-**The settling run exceeds the loop bench's CPU budget.** At tt the settling run took 1306 CPU seconds for 44 reference cycles, about 30 s a cycle on this shared machine, of which the transistor pfd and fll_pump take about two thirds (measured on 20 ns of each block set). With the architecture's zero at a tenth of the crossover, the loop's fast pair decays with a time constant of about 7 cycles at tt, so an error of 20 ps needs about 36 cycles after the hand-over before it moves less than 0.05 ps a cycle, even with the slow pole's part removed by the integrator's start. Together with the transistor run of 13 cycles (about 6 s a nanosecond) and the characterisation (about 5 minutes), the bench takes about 35 CPU minutes a corner, over its 20. Run: loop bench at tt.
+**The settling run exceeds the loop bench's CPU budget.** At tt the first cut's settling run took 1306 CPU seconds for 44 reference cycles, about 30 s a cycle, of which the transistor pfd and fll_pump take about two thirds. The phase integrator's fix (below) brought it to 743 s for 39 cycles, and the whole bench to 24.0 CPU minutes at tt, still over its 20. A larger step away from the sampling instants, KLU and the gear method were tried and rejected (below, and KLU stops at the `.ic` of a node it cannot place in its matrix). With the redesigned oscillator the logic's table loads trim 3 at every corner, the loop is slower, and the model needs 64 (tt), 95 (ss) and 82 (ff) cycles after the hand-over, so the settling run alone would take 20 to 30 CPU minutes a corner. The 20 ps start, which the architecture fixes, and the 0.05 ps a cycle criterion set that length. Runs: loop bench at tt before the redesign, and the settling plans at tt, ss and ff after it.
+
+**The settling run's operating point failed at tt after the redesign.** The deck with the `.ic` lines on the phase, the integrator, vtune, up, dn and fll_flag failed in gmin stepping, source stepping and the transient operating point, while the same deck at ff and the first cut's at tt converged. The bias block changed with the oscillator's redesign, and the failure was found too late in the session to be cured and rerun. Run: loop bench at tt after the redesign.
 
 **The shunt-free operating point was blamed on the PFD.** The first bisection added blocks in an order that put the pfd after the prescaler and divider15, so the failure seemed to start at the pfd. Run one block at a time on the converging core, the pfd, fll_pump and ref_halver all converge, and the whole IP without divider15 converges, while divider15 with its clock held fails. The cause and the decks are in the section on the operating point. No change was made to the pfd. Run: operating points at tt by hand, after the merge of the steered fll_pump and the tank-clocked prescaler.
 
