@@ -115,7 +115,7 @@ The runs after the redesign, with the trim table of the design note on the loop 
 | divider delay modulo a tank period | 35 ps | spans 31, 30, 29, 31, 29 tank periods | 104 ps | divider |
 | cycles the model needs after the hand-over | 64 | 95 | 82 | settling plan |
 
-At tt the settling run's operating point failed (gmin stepping, source stepping and the transient operating point), so the bench stopped there. The ss run was stopped before its settling run ended, because its 97 cycles would not have finished within the session, and its divider run already miscounts. FF_RESULT
+At tt the settling run's operating point failed (gmin stepping, source stepping and the transient operating point), so the bench stopped there. The ss run was stopped before its settling run ended, because its 97 cycles would not have finished within the session, and its divider run already miscounts. At ff the preset held vtune at 0.6041 V against a vpreset of 0.6069 V, and in the two acquire cycles up and dn were high for 9.5% and 7.9% of the time while vtune moved from 0.601 to 0.593 V. The hand-over came at 13.2 ps from the zero-charge phase, 7 ps short of its aim. The circuit then corrected much faster than the model (+3.3 ps against the model's +16.8 ps 30 cycles after the start), crossed the zero, reached −3.1 ps and was moving back by 0.017 ps a cycle 85 cycles after the hand-over, where the model had expected to end at −0.2 ps. The settling run took 1922 CPU seconds for 88 cycles. FF_TRANSISTOR
 
 The prescaler and divider15 miscount at ss in the loop bench's divider run, which loads the tank with the clock buffer as well, while the model bench's divider run at ss counts 30 after its first period.
 ## Design failures

@@ -129,6 +129,10 @@ The low end at ff sits on the row's 2 MHz limit, where the table's low trims mee
 
 Jitter was not integrated at any corner, because the lean oscillator estimate stopped on the noise bench's start table (tt and ff: switched_lean drifts from its start state; ss: switched drifts by 1.34 MHz before its kicks). At ss the logic's lock case runs every step in order and on time, but the model's time error never stays within 5 ps of the zero-charge phase, so the bench exits non-zero there and its other ss figures are not taken. The ss helper pump's acquire fit (6 µA up against 43 µA down, with a 0.43 ns reset overlap) is the first suspect and has not been followed up.
 
+## Planted fault
+
+`tests/faults/filter_resistor_length.patch` draws the loop filter's series resistor 7.6 µm long instead of 76 µm, a slip of one decimal place. The resistor is then about 2 kΩ, the filter's zero moves up tenfold and the loop loses its phase margin. The fault names the peaking row, which the model bench gives at every corner. Applied to a copy of the tree, the static run fitted R at 2023 Ω and the model bench at tt printed 12.48 dB of peaking (switched) and 12.52 dB (constant) against 1.5 dB, with 1.20 to 1.61 MHz of bandwidth, and the logic no longer locked the model, so the bench exited non-zero. Before the oscillator's redesign the same patch gave 13.57 dB at tt with the flat trim table.
+
 ## Design failures
 
 **No trim table holds the bandwidth at every corner.** Three tables were tried. The logic's first table (every step 0, both reset trims 8) gave 2.55 to 7.81 MHz (switched) and 1.96 to 7.46 MHz (constant) at tt, 1.14 to 6.13 MHz at ss and 1.55 to 7.57 MHz at ff, with 1.60 dB of peaking at ss and 1.77 dB at ff in the constant tail. A table centred on tt kept tt within 2.08 to 5.82 MHz but gave 1.37 MHz at ss. The table above, chosen over all three corners, still spans 1.42 to 8.16 MHz. Cause: the oscillator's Kvco runs from 67 to 233 MHz/V over the lock window at ss (84 to 226 at tt, 51 to 206 at ff, constant tail), a ratio of up to 4, and its tank amplitude, which sets the detector's gain, is 0.52 V at ss against 0.84 V at ff. The logic sees the lock vtune through the count but not the corner, so the corner's factor of 1.6 in detector gain adds to the vtune's. The architecture holds the amplitude within 15% and Kvco within 100 to 170 MHz/V, which would leave room for a table; the cure lies in the oscillator. Runs: model bench at tt, ss and ff. The oscillator was then redesigned, with its varactor on a buffer and its amplitude held by a new loop. Its Kvco over the lock window runs from 59 to 176 MHz/V and its amplitude from 0.75 to 0.86 V over tt, ss and ff, and the table above then holds every corner (model bench at tt, ss and ff after the redesign).
