@@ -80,6 +80,8 @@ The runs do not depend on this operating point. Every transient of the bench hol
 
 `make loop` runs the loop bench at tt and then `bench/loop.py lock`, which starts the whole IP from the same state with the reference 20 ps late from the first cycle and runs 40 cycles. It writes the errors to `lock_time_error.csv` and plots them into `doc/lock_transient_tt.png`.
 
+The plot in the tree is the first cut's run at tt, with the first-cut oscillator and the first cut's pump and divider. It started 18.1 ps from the zero-charge phase, crossed it after 15 cycles, reached −10.9 ps at cycle 34 and was moving back by 0.06 ps a cycle at cycle 39, so its last five cycles lie up to 10.9 ps from the zero (15.0 CPU minutes). The run has not been repeated since.
+
 ## Results
 
 Every figure is from transistor schematics with estimated wire loads, in the run named beside it.
