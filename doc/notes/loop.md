@@ -117,7 +117,20 @@ The runs after the redesign, with the trim table of the design note on the loop 
 | divider delay modulo a tank period | 35 ps | spans 31, 30, 29, 31, 29 tank periods | 104 ps | divider |
 | cycles the model needs after the hand-over | 64 | 95 | 82 | settling plan |
 
-At tt the settling run's operating point failed (gmin stepping, source stepping and the transient operating point), so the bench stopped there. The ss run was stopped before its settling run ended, because its 97 cycles would not have finished within the session, and its divider run already miscounts. At ff the preset held vtune at 0.6041 V against a vpreset of 0.6069 V, and in the two acquire cycles up and dn were high for 9.5% and 7.9% of the time while vtune moved from 0.601 to 0.593 V. The hand-over came at 13.2 ps from the zero-charge phase, 7 ps short of its aim. The circuit then corrected much faster than the model (+3.3 ps against the model's +16.8 ps 30 cycles after the start), crossed the zero, reached −3.1 ps and was moving back by 0.017 ps a cycle 85 cycles after the hand-over, where the model had expected to end at −0.2 ps. The settling run took 1922 CPU seconds for 88 cycles. FF_TRANSISTOR
+At tt the settling run's operating point failed (gmin stepping, source stepping and the transient operating point), so the bench stopped there. The ss run was stopped before its settling run ended, because its 97 cycles would not have finished within the session, and its divider run already miscounts. At ff the preset held vtune at 0.6041 V against a vpreset of 0.6069 V, and in the two acquire cycles up and dn were high for 9.5% and 7.9% of the time while vtune moved from 0.601 to 0.593 V. The hand-over came at 13.2 ps from the zero-charge phase, 7 ps short of its aim. The circuit then corrected much faster than the model (+3.3 ps against the model's +16.8 ps 30 cycles after the start), crossed the zero, reached −3.1 ps and was moving back by 0.017 ps a cycle 85 cycles after the hand-over, where the model had expected to end at −0.2 ps. The settling run took 1922 CPU seconds for 88 cycles. The transistor run at ff then gave:
+
+| Figure | ff | Limit | Run |
+|---|---|---|---|
+| lock_error_ps | 2.93 | at most 5 | settling run, last 5 cycles |
+| count_errors | 0 | 0 | transistor run |
+| clock_errors | 0 | 0 | transistor run |
+| power_mw | 19.44 | at most 36 at tt | transistor run |
+| step_error_pct | 107 | at most 20 | transistor run against the model |
+| correction_sign | 0 | | transistor run |
+| clk_logic_errors | 0 | | transistor run |
+| sampler_spur_dbc | −55.3 | at most −40 | spur run |
+
+The tune run found the whole IP's tank at 6.0111 GHz and moved vtune and the integrator by −61.0 mV. The transistor run's error then jumped by 4.2 ps in its first cycle and stayed flat for the next, the step took it to +23.6 ps, and it fell to +15.3 ps in ten cycles while div stayed 38 to 48 ps after pfd_ref and fll_flag clear. The model took the first cycle's jump as a drift of +13.8 MHz and ran away from the run, so step_error_pct is 107%. vtune's first move after the step was +0.6 mV against its trend, so correction_sign is 0 although the error fell. The operating point without a shunt failed as before. The bench took 47.5 CPU minutes at ff: settling run 32.0, transistor run 8.1, oscillator runs 2.7, detector 1.3, spur run 1.0, divider 0.7, tune 0.6, static 0.3.
 
 The prescaler and divider15 miscount at ss in the loop bench's divider run, which loads the tank with the clock buffer as well, while the model bench's divider run at ss counts 30 after its first period.
 ## Design failures
@@ -153,3 +166,5 @@ The prescaler and divider15 miscount at ss in the loop bench's divider run, whic
 **A larger time step away from the sampling instants moved the held voltage.** The settling run must keep the 3.33 ps step everywhere. With a 20 ps limit, and a fast sine on its own capacitor that held the step near 3 ps from 0.3 ns before each sampling instant to 0.05 ns after it, the run took 40% of the CPU time, but the held voltage differed by up to 9 mV and vtune by 1 mV after five cycles. Opening that window over the whole track phase still left 7 mV, because the coupled input nodes and the dummy samplers carry the large step's error into the next track phase. The gear method on the 3.33 ps step moved every sampling instant by 2 ps against the trapezoidal method. Run: the settling deck at tt by hand, 25 ns, each against the 3.33 ps trapezoidal run.
 
 **An 80-cycle plan left the settling run on a slow tail.** After the oscillator's redesign the logic's table loads trim 3 at every corner's lock point, and the loop's fast pair decays over about 15 cycles. The plan judged the slow tail over cycles 40 to 80 of the model, where the fast modes had not yet gone, so the integrator it chose left the model's error at −3.0 ps (tt), −12.2 ps (ss) and −6.3 ps (ff) from the zero once it moved less than 0.05 ps a cycle. The plan now runs 160 cycles and judges the tail over the last 80. On the model bench's ff parameters this moves the end from −3.6 to −0.1 ps, at the cost of 68 cycles to settle instead of 54. Run: settling plans of the loop bench at tt, ss and ff (stopped and repeated), and the plan by hand.
+
+**The whole IP's start left the varactor's bias at the old vtune.** At ff the tune moved vtune and the integrator by −61 mV, but the start state still held the oscillator's varactor buffer and AC-coupled gates at their vco_near voltages through the operating point. After the release they moved to the new vtune over the buffer's and the coupling's time constants, so the tank's frequency jumped in the first cycle (+4.2 ps of error) and the model, fitted to that as a steady drift of +13.8 MHz, ran away from the run (step_error_pct 107%). The cure is to release the varactor's bias nodes in the whole IP's start state, as the oscillator's point restarts do, so that the operating point solves them at the tuned vtune. It was found at the end of the session and has not been made or run. Run: loop bench at ff after the redesign.
