@@ -201,10 +201,11 @@ class Parameters:
         for name in not_negative:
             if getattr(self, name) < 0:
                 raise ValueError(f"parameter {name} must not be negative, not {getattr(self, name)}")
-        for name in ("tuning_switched_hz", "tuning_constant_hz", "sampler_amplitude_v", "detector_gm_s",
-                     "buffer_noise_v_rthz"):
+        for name in ("tuning_switched_hz", "tuning_constant_hz", "sampler_amplitude_v", "detector_gm_s"):
             if min(getattr(self, name)) <= 0:
                 raise ValueError(f"parameter {name} must hold positive values")
+        if min(self.buffer_noise_v_rthz) < 0:
+            raise ValueError("parameter buffer_noise_v_rthz must not be negative")
         period = 1 / self.reference_hz
         if self.pulse_start_s + self.pulse_width_s >= period:
             raise ValueError("the detector pulse must end inside its reference period")
@@ -441,11 +442,12 @@ class Plant:
 
     MAX_PIECE = 0.5e-9
 
-    def __init__(self, parameters, tail_mode=0, seed=0):
+    def __init__(self, parameters, tail_mode=0, seed=0, band=16):
         parameters.check()
         self.parameters = parameters
         self.frequency_offset_hz = 0.0
         self.reference_delay_s = 0.0
+        self._applied_delay = 0.0
         self._filter = _Filter(parameters)
         self._state = [parameters.preset_v, parameters.preset_v]
         self._t = 0.0
@@ -453,7 +455,7 @@ class Plant:
         self._k = 0
         self._blend = float(_mode(tail_mode))
         self._tail_mode = _mode(tail_mode)
-        self._controls = Controls(tail_mode=tail_mode)
+        self._controls = Controls(band=band, tail_mode=tail_mode)
 
         # Random start of the tank phase and the divider's state
         generator = random.Random(seed)
@@ -487,6 +489,44 @@ class Plant:
         self._state = [value, value]
 
     @property
+    def integrator_v(self):
+        """Voltage on C1, behind the filter's resistor."""
+        return self._state[1]
+
+    @integrator_v.setter
+    def integrator_v(self, value):
+        self._state[1] = _number(value, "integrator_v")
+
+    def align_divider(self, pfd_ref=None):
+        """Put the divider's count where its next rising edge falls nearest a pfd_ref edge.
+
+        pfd_ref is the edge's time, by default the next period's pfd_ref.
+        """
+        p = self.parameters
+        frequency = self.frequency_hz
+        pfd_ref = self._t + p.pfd_ref_delay_s if pfd_ref is None else pfd_ref
+        crossing = round(self._phase + (pfd_ref - p.divider_delay_s - self._t) * frequency)
+        while crossing <= self._phase:
+            crossing += p.ratio
+        self._div_targets = [(crossing, True)]
+
+    @property
+    def tank_phase(self):
+        """Tank phase in periods since construction; rising crossings fall at whole numbers."""
+        return self._phase
+
+    @property
+    def divider_crossing(self):
+        """The tank crossing, as a tank phase, that starts the divider's next rising edge."""
+        return next(target for target, rising in self._div_targets if rising)
+
+    @divider_crossing.setter
+    def divider_crossing(self, crossing):
+        if crossing != int(crossing) or crossing <= self._phase:
+            raise ValueError(f"the divider's next crossing {crossing} must be a whole tank phase still ahead")
+        self._div_targets = [(int(crossing), True)]
+
+    @property
     def frequency_hz(self):
         return self._frequency(self._state[0], self._blend)
 
@@ -510,6 +550,16 @@ class Plant:
     def step(self, controls):
         controls.check()
         p = self.parameters
+
+        # A later reference moves this sampling instant, and every one after it
+        self._edges = []
+        shift = self.reference_delay_s - self._applied_delay
+        if shift < 0:
+            raise ValueError("reference_delay_s can only grow")
+        if shift > 0:
+            self._run_until(self._t + shift)
+            self._applied_delay = self.reference_delay_s
+
         self._controls = controls
         self._tail_mode = int(controls.tail_mode)
         if controls.fll_clear:
@@ -525,10 +575,19 @@ class Plant:
             charge = p.charge(error, int(controls.trim), amplitude=amplitude)
             self._schedule(start + p.pulse_start_s, "pulse", charge / p.pulse_width_s)
             self._schedule(start + p.pulse_start_s + p.pulse_width_s, "pulse", 0.0)
-        self._schedule(start + p.pfd_ref_delay_s + self.reference_delay_s, "pfd_ref", None)
+        self._schedule(start + p.pfd_ref_delay_s, "pfd_ref", None)
 
         # Walk the period from event to event
-        self._edges = []
+        self._run_until(end)
+        self._t = end
+        self._k += 1
+
+        rising = tuple(t - start for t, edge in self._edges if edge)
+        falling = tuple(t - start for t, edge in self._edges if not edge)
+        return Cycle(div_rising=rising, div_falling=falling, fll_flag=self._flag, **cycle)
+
+    def _run_until(self, end):
+        p = self.parameters
         while self._t < end:
             until = min(end, self._t + self.MAX_PIECE)
             if self._events:
@@ -549,11 +608,6 @@ class Plant:
                 when, _, kind, value = heapq.heappop(self._events)
                 self._handle(when, kind, value)
         self._t = end
-        self._k += 1
-
-        rising = tuple(t - start for t, edge in self._edges if edge)
-        falling = tuple(t - start for t, edge in self._edges if not edge)
-        return Cycle(div_rising=rising, div_falling=falling, fll_flag=self._flag, **cycle)
 
     def _frequency(self, vtune, blend):
         p = self.parameters
@@ -781,3 +835,202 @@ def relative_gain(parameters, trim, mode=0, vtune=0.6, nominal=None):
     here = -parameters.detector_gain(trim, mode) * parameters.kvco(vtune, mode) * parameters.filter_r_ohm
     there = -nominal.detector_gain(8, 0) * nominal.kvco(0.6, 0) * nominal.filter_r_ohm
     return here / there
+
+
+# Trim over the lock window
+
+LOCK_VTUNE = tuple(round(0.36 + 0.04 * step, 2) for step in range(13))
+BANDWIDTH_WINDOW = (2e6, 6e6)
+GAIN_WINDOW = (0.6, 1.65)
+
+
+def vtune_for_offset(parameters, offset, mode=0, low=0.1, high=1.1):
+    """The lock vtune at which the band search sees a count offset, or None outside low to high."""
+    def miss(vtune):
+        return parameters.count_offset(vtune, mode) - offset
+
+    if miss(low) * miss(high) > 0:
+        return None
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if miss(low) * miss(middle) <= 0:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+def propose_trim(parameters, offsets=range(-8, 9), low=0.36, high=0.84, points=25):
+    """Reset trims of both modes, and one table of trim steps by count offset, centred in the loop's windows.
+
+    parameters is one corner's Parameters or a list of corners, which then
+    share the table and the reset trims. Each setting is scored by the
+    larger of its bandwidth's and its gain's log distance from the middle of
+    its window (2 to 6 MHz, 0.6 to 1.65 of nominal), as a share of the
+    window's half width, so a score under 1 meets both. The band search can
+    report an offset for any lock vtune whose exact offset lies within one
+    count of it, so each entry takes the step whose worst score over those
+    vtunes, in both modes and at every corner, is least. Returns (steps,
+    reset_switched, reset_constant).
+    """
+    corners = list(parameters) if isinstance(parameters, (list, tuple)) else [parameters]
+    vtunes = np.linspace(low, high, points)
+    half_bandwidth = math.log(BANDWIDTH_WINDOW[1] / BANDWIDTH_WINDOW[0]) / 2
+    half_gain = math.log(GAIN_WINDOW[1] / GAIN_WINDOW[0]) / 2
+    middle_bandwidth = math.sqrt(BANDWIDTH_WINDOW[0] * BANDWIDTH_WINDOW[1])
+    middle_gain = math.sqrt(GAIN_WINDOW[0] * GAIN_WINDOW[1])
+    exact, miss = {}, {}
+    for number, corner in enumerate(corners):
+        for mode in (0, 1):
+            exact[number, mode] = np.array([corner.count_offset(vtune, mode) for vtune in vtunes])
+            for trim in range(TRIM_CODES):
+                for index, vtune in enumerate(vtunes):
+                    try:
+                        bandwidth, _ = bandwidth_and_peaking(corner, trim, mode, vtune, points=800)
+                    except ValueError:
+                        miss[number, mode, trim, index] = math.inf
+                        continue
+                    gain = relative_gain(corner, trim, mode, vtune)
+                    miss[number, mode, trim, index] = max(
+                        abs(math.log(bandwidth / middle_bandwidth)) / half_bandwidth,
+                        abs(math.log(gain / middle_gain)) / half_gain)
+
+    def worst(mode, trim, offset):
+        found = [miss[number, mode, trim, index] for number in range(len(corners))
+                 for index in np.flatnonzero(np.abs(exact[number, mode] - offset) < 1)]
+        return max(found, default=None)
+
+    resets = {}
+    for mode in (0, 1):
+        scores = [(worst(mode, trim, 0), trim) for trim in range(TRIM_CODES)]
+        scores = [score for score in scores if score[0] is not None]
+        if not scores:
+            raise ValueError("no lock vtune between the bounds gives a count offset of 0")
+        resets[mode] = min(scores)[1]
+    steps = {}
+    for offset in offsets:
+        scores = []
+        for step in range(-TRIM_CODES + 1, TRIM_CODES):
+            values = [worst(mode, min(max(resets[mode] + step, 0), TRIM_CODES - 1), offset) for mode in (0, 1)]
+            values = [value for value in values if value is not None]
+            if values:
+                scores.append((max(values), abs(step), step))
+        steps[offset] = min(scores)[2] if scores else 0
+    return steps, resets[0], resets[1]
+
+
+def trimmed_loop(parameters, table, resets, vtunes=LOCK_VTUNE, modes=(0, 1)):
+    """Bandwidth, peaking and gain after trim at each lock vtune in each mode.
+
+    The band search's count may fall on either whole number either side of
+    the exact offset, so both are taken. Returns rows of (mode, vtune,
+    offset, trim, bandwidth, peaking, relative gain).
+    """
+    rows = []
+    for mode in modes:
+        for vtune in vtunes:
+            exact = parameters.count_offset(vtune, mode)
+            for offset in sorted({math.floor(exact), math.ceil(exact)}):
+                trim = table.trim(resets[mode], offset)
+                bandwidth, peaking = bandwidth_and_peaking(parameters, trim, mode, vtune)
+                gain = relative_gain(parameters, trim, mode, vtune)
+                rows.append((mode, vtune, offset, trim, bandwidth, peaking, gain))
+    return rows
+
+
+_RESET = re.compile(r"\b(trim_switched|trim_constant)\s*<=\s*4'd(\d+)\s*;")
+
+
+def read_reset_trims(path):
+    """Reset values of the switched and constant trim registers in the logic's register block."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such register file")
+    found = {}
+    for name, value in _RESET.findall(path.read_text()):
+        if name in found and found[name] != int(value):
+            raise ValueError(f"{path}: {name} is reset to {found[name]} and to {value}")
+        found[name] = int(value)
+    for name in ("trim_switched", "trim_constant"):
+        if name not in found:
+            raise ValueError(f"{path}: no reset value for {name}")
+        if not 0 <= found[name] < TRIM_CODES:
+            raise ValueError(f"{path}: {name} resets to {found[name]}, outside 0 to 15")
+    return found["trim_switched"], found["trim_constant"]
+
+
+# Noise on the linearised loop
+
+
+def _log_interpolate(offsets, levels_dbc, frequencies):
+    return np.interp(np.log(frequencies), np.log(offsets), levels_dbc)
+
+
+def phase_noise(parameters, frequencies, trim, mode=0, vtune=0.6, oscillator_dbc=None):
+    """Single-sideband phase noise (1/Hz) at the output from each source, on the sampled loop's transfer functions.
+
+    The oscillator and the voltage sources on the varactor see the loop's
+    high-pass, 1 / (1 + G); the reference, the samplers and the pump enter
+    at the detector and see G / (1 + G), the reference multiplied by the
+    ratio. oscillator_dbc replaces the parameters' free-running oscillator
+    noise when given, on the parameters' offsets. Returns a dict of arrays.
+    """
+    p = parameters
+    frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
+    gain = loop_gain(p, frequencies, trim, mode, vtune)
+    high_pass = np.abs(1 / (1 + gain)) ** 2
+    low_pass = np.abs(gain / (1 + gain)) ** 2
+    kvco = p.kvco(vtune, mode)
+    boltzmann = BOLTZMANN * p.temperature_k
+    oscillator = p.vco_switched_dbc if mode == 0 else p.vco_constant_dbc
+    oscillator = oscillator if oscillator_dbc is None else oscillator_dbc
+    omega = 2 * math.pi * frequencies
+
+    # Filter resistor, seen on vtune through the capacitor divider
+    r, c1, c2 = p.filter_r_ohm, p.filter_c1_f, p.filter_c2_f
+    divider = np.abs((c1 / (c1 + c2)) / (1 + 1j * omega * r * c1 * c2 / (c1 + c2))) ** 2
+    resistor = kvco ** 2 * 4 * boltzmann * r * divider / (2 * frequencies ** 2)
+    buffer = kvco ** 2 * np.interp(np.log(frequencies), np.log(p.noise_offset_hz),
+                                   np.square(p.buffer_noise_v_rthz)) / (2 * frequencies ** 2)
+
+    # Detector sources, referred to the time error of each sample
+    slope = -p.detector_gain(trim, mode)
+    held_slope = slope / (p.detector_gm_s[trim] * p.pulse_width_s)
+    sampler = 2 * boltzmann / p.hold_capacitance_f / held_slope ** 2
+    pump = p.pump_noise_a2_hz * p.pulse_width_s / 2 / slope ** 2
+    detector_phase = (2 * math.pi * p.target_hz) ** 2 * 2 / p.reference_hz / 2
+
+    return {
+        "oscillator": 10 ** (_log_interpolate(p.noise_offset_hz, oscillator, frequencies) / 10) * high_pass,
+        "reference": 10 ** (_log_interpolate(p.noise_offset_hz, p.reference_dbc, frequencies) / 10)
+        * p.ratio ** 2 * low_pass,
+        "filter": resistor * high_pass,
+        "buffer": buffer * high_pass,
+        "sampler": sampler * detector_phase * low_pass,
+        "pump": pump * detector_phase * low_pass,
+        "output": np.full(frequencies.shape, 10 ** (p.output_floor_dbc / 10)),
+    }
+
+
+def with_oscillator_noise(parameters, offsets, switched_dbc, constant_dbc):
+    """Parameters whose noise tables sit on new offsets, with the oscillator's free-running noise replaced."""
+    offsets = [float(value) for value in offsets]
+    old = np.log(parameters.noise_offset_hz)
+    new = np.log(offsets)
+    buffer = np.exp(np.interp(new, old, np.log(np.maximum(parameters.buffer_noise_v_rthz, 1e-30))))
+    buffer[np.interp(new, old, parameters.buffer_noise_v_rthz) == 0] = 0.0
+    return dataclasses.replace(
+        parameters, noise_offset_hz=offsets, vco_switched_dbc=[float(value) for value in switched_dbc],
+        vco_constant_dbc=[float(value) for value in constant_dbc],
+        reference_dbc=np.interp(new, old, parameters.reference_dbc).tolist(), buffer_noise_v_rthz=buffer.tolist())
+
+
+def jitter_by_source(parameters, trim, mode, vtune, integrate, low=1e4, high=1e8, points=241):
+    """Integrated jitter (s) of each source and of the total, with integrate(offsets, dbc, low, high, carrier)."""
+    frequencies = np.geomspace(low, high, points)
+    levels = phase_noise(parameters, frequencies, trim, mode, vtune)
+    total = sum(levels.values())
+    shares = {name: integrate(frequencies, 10 * np.log10(np.maximum(level, 1e-300)), low, high, parameters.target_hz)
+              for name, level in levels.items()}
+    shares["total"] = integrate(frequencies, 10 * np.log10(total), low, high, parameters.target_hz)
+    return shares

@@ -8,8 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lorset.model import (Controls, Parameters, Plant, bandwidth_and_peaking, closed_loop, read_trim_table,
-                          relative_gain)
+from lorset.model import (Controls, Parameters, Plant, TrimTable, bandwidth_and_peaking, closed_loop,
+                          jitter_by_source, phase_noise, propose_trim, read_reset_trims, read_trim_table,
+                          relative_gain, trimmed_loop, vtune_for_offset, with_oscillator_noise)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -210,3 +211,120 @@ def test_bad_controls_are_refused():
         plant.step(Controls(trim=-1))
     with pytest.raises(ValueError, match="tail mode must be 0"):
         Plant(Parameters.nominal(), tail_mode=2)
+
+
+def test_reference_step_is_corrected():
+    print("20 ps later reference in lock")
+    plant, controls, lock_vtune = locked_plant(0.0)
+    before = [plant.step(controls) for _ in range(3)]
+    plant.reference_delay_s = 20e-12
+    after = [plant.step(controls) for _ in range(10)]
+    assert after[0].time_error_s - before[-1].time_error_s == pytest.approx(20e-12, abs=0.3e-12)
+    assert after[3].vtune_v < lock_vtune
+    assert abs(after[-1].time_error_s) < abs(after[0].time_error_s)
+    plant.reference_delay_s = 10e-12
+    with pytest.raises(ValueError, match="can only grow"):
+        plant.step(controls)
+
+
+def test_divider_aligns_with_pfd_ref():
+    print("divider aligned to pfd_ref")
+    parameters = Parameters.nominal()
+    plant = Plant(parameters, seed=5)
+    controls = Controls(band=15, trim=8)
+    plant.step(controls)
+    plant.align_divider()
+    rising = [edge for _ in range(3) for edge in plant.step(controls).div_rising]
+    assert len(rising) == 3
+    assert rising[-1] == pytest.approx(parameters.pfd_ref_delay_s, abs=0.5 / 6e9)
+    plant.integrator_v = 0.55
+    assert plant.integrator_v == 0.55 and plant.vtune_v != 0.55
+
+
+def test_reset_trims_are_read(tmp_path):
+    print("reset trims from the register block")
+    assert read_reset_trims(CASES / "registers_reset.sv") == (9, 11)
+    with pytest.raises(ValueError, match="no such register file"):
+        read_reset_trims(tmp_path / "absent.sv")
+    broken = tmp_path / "broken.sv"
+    broken.write_text("trim_switched <= 4'd9;\n")
+    with pytest.raises(ValueError, match="no reset value for trim_constant"):
+        read_reset_trims(broken)
+    broken.write_text("trim_switched <= 4'd9;\ntrim_switched <= 4'd7;\ntrim_constant <= 4'd1;\n")
+    with pytest.raises(ValueError, match="reset to 9 and to 7"):
+        read_reset_trims(broken)
+
+
+def steep_varactor():
+    """Nominal loop with Kvco rising from 50 to 200 MHz/V over the lock window."""
+    parameters = Parameters.nominal()
+    vtune = parameters.tuning_vtune_v
+    tuning = [6.0e9 + 125e6 * (v - 0.6) + 156.25e6 * (v - 0.6) ** 2 for v in vtune]
+    return dataclasses.replace(parameters, tuning_switched_hz=tuning, tuning_constant_hz=list(tuning))
+
+
+def test_trim_follows_tuning_gain():
+    print("trim table for a varactor whose gain rises with vtune")
+    parameters = steep_varactor()
+    steps, reset_switched, reset_constant = propose_trim(parameters)
+    assert reset_switched == reset_constant
+    low_vtune = vtune_for_offset(parameters, 1)
+    high_vtune = vtune_for_offset(parameters, -3)
+    assert parameters.kvco(low_vtune) < parameters.kvco(high_vtune)
+    assert steps[1] > 0 > steps[-3]
+    rows = trimmed_loop(parameters, TrimTable(steps, 0), {0: reset_switched, 1: reset_constant})
+    assert all(2e6 < row[4] < 6e6 and row[5] < 1.5 and 0.6 < row[6] < 1.65 for row in rows)
+    flat = trimmed_loop(parameters, TrimTable({}, 0), {0: 8, 1: 8})
+    assert max(row[6] for row in flat) / min(row[6] for row in flat) > 2
+
+
+def test_offset_and_vtune_agree():
+    print("count offset and lock vtune both ways")
+    parameters = Parameters.nominal()
+    for offset in (-3, 0, 2):
+        vtune = vtune_for_offset(parameters, offset)
+        assert parameters.count_offset(vtune) == pytest.approx(offset, abs=1e-6)
+    assert vtune_for_offset(parameters, 40) is None
+
+
+def test_phase_noise_sources_take_their_transfer():
+    print("phase noise of each source in band and out of band")
+    parameters = Parameters.nominal()
+    levels = phase_noise(parameters, [1e4, 1e8], 8)
+    reference = 10 * math.log10(levels["reference"][0])
+    assert reference == pytest.approx(-140.0 + 20 * math.log10(30), abs=0.2)
+    oscillator = 10 * np.log10(levels["oscillator"])
+    assert oscillator[0] < -75.0 - 40
+    assert oscillator[1] == pytest.approx(-155.0, abs=1.0)
+    boltzmann = 1.380649e-23 * parameters.temperature_k
+    expected = 2 * boltzmann / parameters.hold_capacitance_f / 0.7 ** 2 / parameters.reference_hz
+    assert levels["sampler"][0] == pytest.approx(expected, rel=0.02)
+    assert 10 * math.log10(levels["output"][1]) == pytest.approx(-150.0)
+
+
+def integrate_linear(offsets, level_dbc, low, high, carrier):
+    """Rms jitter of a spectrum by the trapezoidal rule on its points, for the tests."""
+    level = 10 ** (np.asarray(level_dbc) / 10)
+    inside = (offsets >= low) & (offsets <= high)
+    return math.sqrt(2 * np.trapezoid(level[inside], offsets[inside])) / (2 * math.pi * carrier)
+
+
+def test_jitter_shares_add_in_quadrature():
+    print("jitter by source of the nominal loop")
+    shares = jitter_by_source(Parameters.nominal(), 8, 0, 0.6, integrate_linear, points=2001)
+    parts = [value for name, value in shares.items() if name != "total"]
+    assert shares["total"] == pytest.approx(math.sqrt(sum(value ** 2 for value in parts)), rel=1e-3)
+    assert 50e-15 < shares["oscillator"] < 80e-15
+    assert shares["output"] == pytest.approx(math.sqrt(2 * 1e-15 * (1e8 - 1e4)) / (2 * math.pi * 6e9), rel=1e-3)
+
+
+def test_oscillator_noise_is_replaced_on_new_offsets():
+    print("noise tables moved to the estimate's offsets")
+    offsets = [1e3 * 10 ** (step / 2) for step in range(11)]
+    switched = [-60.0 - 10 * step for step in range(11)]
+    moved = with_oscillator_noise(Parameters.nominal(), offsets, switched, [level + 4 for level in switched])
+    assert moved.noise_offset_hz == offsets
+    assert moved.vco_constant_dbc[3] == switched[3] + 4
+    assert moved.reference_dbc[offsets.index(1e5)] == pytest.approx(-150.0)
+    with pytest.raises(ValueError, match="vco_switched_dbc has 2 values"):
+        with_oscillator_noise(Parameters.nominal(), offsets, switched[:2], switched)

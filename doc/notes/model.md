@@ -1,0 +1,152 @@
+# Loop model
+
+The loop model (`lorset/model.py`) steps the analog loop once per reference period of 5 ns, as the logic sees it through its ports. Between sampling instants it integrates the oscillator's phase and updates the loop filter exactly, event by event, so the helper pump's pulses and the detector's pulse act at the times they flow. The same module gives the linearised sampled loop, from which the model bench takes bandwidth, peaking and phase noise, and it reads the logic's trim table.
+
+## State and equations
+
+The state is the tank phase θ (in tank periods, rising crossings at whole numbers), vtune on C2, the voltage v1 on C1 behind R, the tail-mode blend w, and the PFD, helper pump and fll_flag states. Every equation below is the architecture's, in its Loop design section.
+
+| Quantity | Model |
+|---|---|
+| time error | e = (θ − round θ) / f0 at the sampling instant, so a fast tank makes e grow |
+| held voltage | v = A sin(2π f0 e) + v_os, with A the sampler amplitude of the tail mode and v_os the trim's offset |
+| detector charge | q = −Gm(trim) τ v_lim tanh(v / v_lim), flowing as q/τ from pulse_start for τ after the sampling instant, only while ss_en |
+| filter | C2 dvtune/dt = i − (vtune − v1)/R − G_preset (vtune − vpreset), C1 dv1/dt = (vtune − v1)/R, solved exactly over each interval of constant current |
+| tuning | 1/f² = 1/f_ref(vtune)² + (band − band_ref) u, with f_ref the measured table of the tail mode in the reference band |
+| phase | θ advances by f(mean vtune over the interval) times the interval, which gives e(k+1) = e(k) + T (f − 30 f_ref)/f0 |
+| tail mode | w relaxes to tail_mode with the amplitude loop's time constant, and f and A blend between the two modes' values |
+| leakage | a current into vtune, interpolated over vtune, the sum of every block's current with both pumps off |
+| divider | div rises a divider delay after every 30th rising crossing and falls 12 crossings later |
+| PFD | up on pfd_ref (a fixed delay after the sampling instant), dn on div, both cleared a reset delay after both are set |
+| helper pump | up and dn delayed by the pump delay; in acquire every pulse is pumped, in guard only when the leading input still leads at the dead-zone edge, which also sets fll_flag until fll_clear |
+
+Note that the model reads the detector through v_os and Gm, so the zero-charge phase is asin(−v_os/A)/(2π f0) and the gain at it is Gm τ A 2π f0 cos(2π f0 e0). The characterisation sets Gm from the slope measured at the zero, not from the large-signal fit, because the loop's gain is the local slope.
+
+## Interface for the logic bench
+
+| Name | Meaning |
+|---|---|
+| `Parameters.nominal()` | the architecture's loop, with no simulation |
+| `Parameters.load(path)`, `save(path)` | JSON as the model bench writes it; a missing, unknown or garbled field raises ValueError |
+| `Controls` | band, trim, tail_mode, fll_en, dz_en, ss_en, preset_en, fll_clear |
+| `Plant(parameters, tail_mode=0, seed=0, band=16)` | the loop from reset: vtune and v1 at the preset, a random tank phase and divider count from the seed |
+| `Plant.step(controls)` | one reference period; returns a `Cycle` whose times count from the sampling instant that starts it |
+| `Cycle` | div_rising, div_falling, fll_flag, time_error_s, frequency_hz, vtune_v |
+| `frequency_offset_hz`, `vtune_v`, `integrator_v`, `time_error_s` | settable parts of the state |
+| `reference_delay_s` | delays every later sampling instant and pfd_ref; it can only grow |
+| `align_divider(pfd_ref)` | puts the divider's count so that div next rises nearest pfd_ref |
+| `read_trim_table(path)` | the `case` statement of `rtl/trim_table.svh`, one `OFFSET: trim_step = STEP;` a line |
+| `read_reset_trims(path)` | the reset values of trim_switched and trim_constant in `rtl/registers.sv` |
+
+## Linearised loop
+
+The linear model takes the state (vtune, v1, e) from one sampling instant to the next as x(k+1) = Φ x(k) + B q(k), with Φ = exp(A T) and B the response to a unit charge spread over the pulse. The loop gain is G(z) = K C (zI − Φ)⁻¹ B, with K the detector's slope at its zero and Kvco taken at the lock vtune in the band that reaches 6.0 GHz there. The closed loop G/(1 + G) gives the −3 dB bandwidth and the peaking, over 1 kHz to 100 MHz. For the architecture's nominal loop this gives 3.32 MHz and 0.85 dB, against the plan's 3.5 MHz and 0.8 dB, because the pulse's delay of about half a period is included.
+
+Phase noise is an estimate on the same transfer functions. The oscillator and the voltage sources on the varactor (the filter resistor's 4kTR through the capacitor divider, and the varactor buffer) see 1/(1 + G). The reference (times 30²), the samplers' 2kT/C and the pump's current noise over its pulse enter at the detector, are referred to the time error through the detector's slope and see G/(1 + G). The output buffer's floor adds unshaped. The oscillator's free-running noise, with the varactor buffer's noise in it, comes from the noise bench's lean estimate at the model bench's corner, so the model's own buffer term is zero. The integrated jitter over 10 kHz to 100 MHz is left to `lorset.noise.integrated_jitter`.
+
+## Pump trim
+
+The logic loads TRIM_SW or TRIM_CONST for its tail mode and adds a step from one table indexed by the final band's count offset from 512 at the 0.6 V preset. That offset tells where vtune will sit at lock, and so which part of the varactor's curve sets Kvco. `propose_trim` scores each trim at each lock vtune by the larger of its bandwidth's log distance from the middle of 2 to 6 MHz and its gain's log distance from the middle of 0.6 to 1.65 of nominal, each as a share of the window's half width. Because the band search's count can fall one either side of the exact offset, each table entry takes the step whose worst score over every vtune that can give that offset, in both modes, is least.
+
+## The model bench
+
+`bench/loop.py model` characterises the blocks at its corner and writes the parameters to `parameters.json` in its run folder. Every figure below comes from transistor schematics with estimated wire loads, none from an extracted layout.
+
+| Run | Blocks | Parameters |
+|---|---|---|
+| tank_load | bias, sspd, prescaler, cml_buffer, AC at 6.0 GHz | the lumped load a side on the oscillator's tank in the runs below |
+| vco_settle, vco_table | bias, vco, coil, lumped loads | band 16 over vtune 0.2 to 1.0 V, bands 14 and 18 at 0.6 V, the switched tail's amplitude |
+| vco_mode, vco_constant | the same, switched to the constant tail | the constant tail's shift at vtune 0.36, 0.6 and 0.84 V, its amplitude, and the amplitude loop's settling |
+| detector, detector_trim | bias, ref_buffer, sspd on a sinusoidal tank | zero-charge phase and slope at trims 0, 8 and 15, the pulse, the pfd_ref delay |
+| helper | bias, pfd, fll_pump from 50 Ω edges | pump currents, PFD reset overlap, pump delay, both dead-zone edges (skews 0.24 to 0.64 ns), fll_flag |
+| noise | bias, vco, coil (the noise bench's lean estimate) | the oscillator's free-running phase noise in both tail modes |
+| logic | the RTL in the logic bench against this corner's model | lock time in both tail modes |
+| divider | bias, prescaler, divider15 on a sinusoidal tank | the divider's delay modulo a tank period, and div's high time |
+| static | every block on vtune, DC and AC | the current into vtune with both pumps off, the preset switch, R, C1 and C2 |
+
+The oscillator's amplitude loop settles within about 40 ns from a cold start and 60 ns from a switch of the tail mode at ff, so vco_settle runs for 60 ns and vco_mode for 70 ns, both on the 3.33 ps step of every later run. The step is not changed between runs, because the trapezoidal step moves the transistor tank's frequency and a change sets off the amplitude loop again.
+
+The varactor hangs on a buffer from vtune and is AC-coupled to the tank through 1.2 pF and 10 kΩ, so a vtune step inside a run takes over 10 ns to settle. vco_table and vco_constant therefore restart the saved tank for every point. The state is taken at a rising zero crossing, and the operating point of each restart holds every node except the varactor's bias, the buffer and the bank, which it solves for the new vtune and band. Each point is then measured from 3.0 to 5.4 ns after the restart. The amplitude loop starts where the saved state left it. At tt and 0.84 V this reads 0.65 MHz below a 80 ns run that steps vtune and waits for it.
+
+Results of the model bench with the redesigned oscillator (schematic, each figure from the run named in its row, all from the bench's first run after the redesign, before the trim table was written):
+
+| Figure | Run | tt | ss | ff |
+|---|---|---|---|---|
+| tank load a side | tank_load | 110 fF, 1656 Ω | 111 fF, 1329 Ω | 112 fF, 2282 Ω |
+| band 16 at 0.6 V, switched (GHz) | vco_table | 6.0280 | 5.8936 | 6.1578 |
+| Kvco at 0.36, 0.6, 0.84 V, switched (MHz/V) | vco_table | 159, 150, 72 | 144, 128, 60 | 176, 174, 71 |
+| Kvco at 0.36, 0.6, 0.84 V, constant (MHz/V) | vco_constant | 152, 143, 68 | 138, 125, 59 | 166, 160, 64 |
+| band step at 0.6 V (MHz) | vco_table | 22.0 | 22.5 | 21.4 |
+| constant tail against switched (MHz) | vco_constant | +102.7 | +93.7 | +107.1 |
+| tank amplitude, switched and constant (V peak) | vco_table, vco_constant | 0.816, 0.816 | 0.854, 0.864 | 0.754, 0.755 |
+| amplitude loop's time constant (ns) | vco_mode | 16 | 20 | 12 |
+| detector slope at trims 0, 8, 15 (fC/ps) | detector, detector_trim | −0.089, −0.250, −0.320 | −0.086, −0.238, −0.297 | −0.088, −0.216, −0.324 |
+| zero-charge phase at trims 0, 8, 15 (ps) | detector, detector_trim | 7.0, 7.9, 6.4 | 15.9, 17.1, 15.3 | 7.3, 6.9, 5.3 |
+| detector pulse, pfd_ref after the sampling instant (ns) | detector | 2.19, 0.53 | 2.06, 0.75 | 2.28, 0.38 |
+| helper pump up and down (µA) | helper | 85, 86 | 6, 43 | 90, 88 |
+| dead zone, div late and early (ns) | helper | 0.44, 0.44 | 0.44, 0.44 | 0.36, 0.36 |
+| divider delay modulo a tank period (ps) | divider | 35 | first period 31 tank periods | 104 |
+| into vtune at 0.36, 0.6, 0.84 V, every block (pA) | static | 6, 0, −8 | 4, −2, −13 | 12, 1, −13 |
+| R, C1, C2 | static | 19.6 kΩ, 27.0 pF, 0.81 pF | 22.0 kΩ, 29.7 pF, 0.89 pF | 17.5 kΩ, 24.3 pF, 0.73 pF |
+| preset and its switch | static | 0.600 V, 5.4 kΩ | 0.570 V, 14.1 kΩ | 0.630 V, 2.2 kΩ |
+| lock time against the logic, switched and constant (µs) | logic bench | 12.4, 12.4 | not measured | 14.8, 12.5 |
+| CPU of the characterisation (minutes) | | 7.7 | 7.9 | 6.6 |
+
+The dead zone edges lie within 40 ps of the values given, the half step of the helper sweep. At ss the fit to the helper's acquire cycles (skews of ±1 ns and ±0.25 ns) gives 6 µA up against 43 µA down. The first run's ss column took the architecture's divider because of the first div period (see the design failures), and the oscillator noise estimate failed at tt and ff, so neither jitter nor the ss lock time was measured in that run.
+
+Note that a detector slope of 0.25 fC/ps is an average current of 50 nA for each ps of error, so the 13 pA that flows into vtune at 0.84 V moves the lock by under 0.001 ps.
+
+## Trim table
+
+The logic loads TRIM_SW or TRIM_CONST and adds a step from one table for every corner, so one table and one pair of reset trims must serve tt, ss and ff. `propose_trim` takes the three corners' parameters from the model bench and picks each entry by its worst score over every corner, both modes and every vtune that can give that offset. `rtl/trim_table.svh` and the reset trims in `rtl/registers.sv` hold its answer:
+
+| Count offset | −8 to −4 | −3 | −2 | −1 | 0, +1 | +2 to +4 | +5 | +6 to +8 |
+|---|---|---|---|---|---|---|---|---|
+| trim step | 0 | +11 | +6 | +3 | 0 | −1 | +1 | 0 |
+
+The reset trims are 3 (TRIM_SW) and 4 (TRIM_CONST). A lock between 0.36 and 0.84 V gives offsets from −3 to +5 at tt, ss and ff, so the other entries do not matter. The negative offsets belong to a lock high on vtune, where the varactor flattens (Kvco falls to 60 to 72 MHz/V at 0.84 V) and the detector needs a higher trim.
+
+With this table in the logic, the model bench's own runs at tt, ss and ff (schematic, after trim, over vtune 0.36 to 0.84 V) gave:
+
+| Corner | Tail | Bandwidth (MHz) | Peaking (dB) | Gain against nominal |
+|---|---|---|---|---|
+| tt | switched | 2.72 to 4.94 | 0.99 | 0.83 to 1.43 |
+| tt | constant | 2.68 to 5.07 | 1.00 | 0.82 to 1.46 |
+| ss | switched | 2.44 to 4.90 | 0.92 | 0.74 to 1.40 |
+| ss | constant | 2.57 to 5.16 | 0.89 | 0.78 to 1.47 |
+| ff | switched | 2.08 to 3.92 | 1.41 | 0.64 to 1.18 |
+| ff | constant | 2.00 to 3.74 | 1.45 | 0.61 to 1.13 |
+
+The low end at ff sits on the row's 2 MHz limit, where the table's low trims meet ff's lower detector gain at high vtune. The same runs gave:
+
+| Figure | Run | tt | ss | ff |
+|---|---|---|---|---|
+| lock time, switched and constant (µs) | logic bench against the model | 12.4, 12.4 | no lock within 5 ps in 30 µs in either mode | 15.0, 12.5 |
+| jitter, switched and constant (ps) | noise bench's lean estimate and the model | not integrated | not integrated | not integrated |
+| amplitude loop's time constant (ns) | vco_mode | 14 | 16 | 12 |
+| CPU of the characterisation (minutes) | | 8.4 | 7.7 | 6.2 |
+| CPU of the whole bench (minutes) | | 9.9 | over 11 | 9.4 |
+
+Jitter was not integrated at any corner, because the lean oscillator estimate stopped on the noise bench's start table (tt and ff: switched_lean drifts from its start state; ss: switched drifts by 1.34 MHz before its kicks). At ss the logic's lock case runs every step in order and on time, but the model's time error never stays within 5 ps of the zero-charge phase, so the bench exits non-zero there and its other ss figures are not taken. The ss helper pump's acquire fit (6 µA up against 43 µA down, with a 0.43 ns reset overlap) is the first suspect and has not been followed up.
+
+## Planted fault
+
+`tests/faults/filter_resistor_length.patch` draws the loop filter's series resistor 7.6 µm long instead of 76 µm, a slip of one decimal place. The resistor is then about 2 kΩ, the filter's zero moves up tenfold and the loop loses its phase margin. The fault names the peaking row, which the model bench gives at every corner. Applied to a copy of the tree, the static run fitted R at 2023 Ω and the model bench at tt printed 12.48 dB of peaking (switched) and 12.52 dB (constant) against 1.5 dB, with 1.20 to 1.61 MHz of bandwidth, and the logic no longer locked the model, so the bench exited non-zero. Before the oscillator's redesign the same patch gave 13.57 dB at tt with the flat trim table.
+
+## Design failures
+
+**No trim table holds the bandwidth at every corner.** Three tables were tried. The logic's first table (every step 0, both reset trims 8) gave 2.55 to 7.81 MHz (switched) and 1.96 to 7.46 MHz (constant) at tt, 1.14 to 6.13 MHz at ss and 1.55 to 7.57 MHz at ff, with 1.60 dB of peaking at ss and 1.77 dB at ff in the constant tail. A table centred on tt kept tt within 2.08 to 5.82 MHz but gave 1.37 MHz at ss. The table above, chosen over all three corners, still spans 1.42 to 8.16 MHz. Cause: the oscillator's Kvco runs from 67 to 233 MHz/V over the lock window at ss (84 to 226 at tt, 51 to 206 at ff, constant tail), a ratio of up to 4, and its tank amplitude, which sets the detector's gain, is 0.52 V at ss against 0.84 V at ff. The logic sees the lock vtune through the count but not the corner, so the corner's factor of 1.6 in detector gain adds to the vtune's. The architecture holds the amplitude within 15% and Kvco within 100 to 170 MHz/V, which would leave room for a table; the cure lies in the oscillator. Runs: model bench at tt, ss and ff. The oscillator was then redesigned, with its varactor on a buffer and its amplitude held by a new loop. Its Kvco over the lock window runs from 59 to 176 MHz/V and its amplitude from 0.75 to 0.86 V over tt, ss and ff, and the table above then holds every corner (model bench at tt, ss and ff after the redesign).
+
+**A single sine fit understated the detector's gain.** The detector's charge over a whole tank period is not a pure sine; a fit of Gm, offset and limit to all 12 cycles at trim 8 gave a slope at the zero 14% below the slope between the two cycles that bracket it. The model takes Gm from that local slope, because the loop's gain is the slope at its lock point, and uses the fit only for the limit. Run: detector at tt.
+
+**The tail-mode switch is not a single exponential.** The frequency dips by 10 MHz, overshoots and then settles over about 80 ns when the tail switches to constant, so a one-exponential fit failed to converge. The model's time constant is now the time to stay within 10% of the step, over ln 10 (44 ns at ss). Run: model bench at tt, vco_mode.
+
+**The first detector limit saturated the model.** With the architecture's held-voltage limit of 0.3 V the model's detector saturated at 30 ps of error and the settling plan's response took 25 cycles to cross zero. The measured limit is over 1.7 V at tt, so the bench now takes it from the fit. Run: settling plan at tt.
+
+**A coarse tuning table moved the model's lock point.** Linear interpolation of the fitted cubic on a 50 mV grid put the model's lock vtune about 1 mV from the cubic's, enough to leave a 2.6 ps slow tail in the settling run where the model expected none. The settling run's table is now on a 10 mV grid. Run: loop bench at tt, first settling run.
+
+**A vtune step inside one run misread the redesigned oscillator by up to 70 MHz.** The first model bench after the oscillator's redesign stepped vtune every 4 ns as before. At ff the three visits of 0.6 V read 6.157, 6.120 and 6.194 GHz, and the table gave a Kvco of −10 MHz/V at 0.84 V, so the loop was judged unstable at trim 8. Cause: the varactor now hangs on a buffer from vtune and is AC-coupled to the tank through 1.2 pF and 10 kΩ, and the amplitude loop follows, so a step takes over 10 ns to settle (at tt a step to 0.84 V settles within 0.1 MHz after 13 ns). Fix: every table point restarts the saved tank with the operating point solving the varactor's bias, the buffer and the bank, as described above. Run: model bench at ff, and an 80 ns step to 0.84 V at tt by hand.
+
+**The tail switch was over before the first window.** The redesigned tail switches within 2 ns, so the first 4 ns window of vco_mode already read the constant tail, and the settling time, taken from the first window to the last, failed at ff. The step is now taken from the switched tail's frequency at 0.6 V. Run: model bench at ff.
+
+**The divider run's first period counts 31 at ss.** With divider15 started from its initial condition, the first div period at ss spans 31 tank periods and the next three span 30, so the bench took the architecture's divider and left out lock time. The first period is now left out of the judgement, over five periods, because the closed loop never sees it (the transistor run counts its last 10 cycles). Run: model bench at ss.
