@@ -72,13 +72,17 @@ REFRESH_STOP = 120e-9
 REFRESH_WINDOWS = ((80e-9, 100e-9), (100e-9, 120e-9))
 JUMP_STOP = 6e-9
 EARLY_AT = 1.2e-9
-FIRST_KICK = 6.0e-9
+FIRST_KICK = 9.0e-9
 KICK_SETTLE = 1.5e-9
 KICK_WINDOW = 0.65e-9
 TAIL_WINDOW = 1.4e-9
 KICK_SHARE = 0.015
 KICK_EDGE = 2e-12
-CHECK_WINDOWS = ((3.0e-9, 4.5e-9), (4.5e-9, 6.0e-9))
+CHECK_WINDOWS = ((6.0e-9, 7.5e-9), (7.5e-9, 9.0e-9))
+START_DELAY = {"ff": 25e-9}
+BASE = {"push": PUSH_WINDOWS, "kvco_at": KVCO_AT, "kvco_window": KVCO_WINDOW, "amp_at": AMP_AT, "amp_stop": AMP_STOP,
+        "lean": LEAN_WINDOWS, "lean_amp_at": LEAN_AMP_AT, "lean_kvco_at": LEAN_KVCO_AT,
+        "lean_kvco_window": LEAN_KVCO_WINDOW, "first_kick": FIRST_KICK, "check": CHECK_WINDOWS}
 OFFSETS_PER_DECADE = 2
 OFFSET_RANGE = (1e3, 1e8)
 REPORT_OFFSET = 1e6
@@ -353,7 +357,7 @@ def usable(state, nodes):
 
 # Pushing and Kvco
 
-def kvco_lines(at=KVCO_AT):
+def kvco_lines(at):
     """Charge pulses that lift vtune and the filter node together, so no current flows in the filter resistor."""
     width = 0.5e-9
     lines = []
@@ -379,7 +383,7 @@ def pushing(env, folder, case, nodes, table, refreshed):
             kvco = key == "minus"
             stop = AMP_STOP if key == "plus" else KVCO_WINDOW[1]
             run = transient(env, folder, case, label, state, nodes, stop, COARSE_STEP, sign * PUSH_V,
-                            extra=kvco_lines() if kvco else (), amp_at=AMP_AT if key == "plus" else None,
+                            extra=kvco_lines(KVCO_AT) if kvco else (), amp_at=AMP_AT if key == "plus" else None,
                             **snapshot_probes(case, label, nodes, PUSH_WINDOWS[1][1] - 0.45e-9, FULL))
             read_snapshot(run, nodes, folder, label, FULL)
             first, second = (window_figures(run, window) for window in PUSH_WINDOWS)
@@ -939,6 +943,28 @@ def lean_estimate(env, folder, modes, table, refreshed, vamp_shifts):
     return results
 
 
+def delay_windows(corner):
+    """Move every window and step of a run later by the corner's start delay.
+
+    At ff the switched tail's amplitude rings at about 100 MHz after a
+    preset start and needs about 25 ns more before its frequency holds
+    within 0.1 MHz, so the runs there are longer.
+    """
+    global PUSH_WINDOWS, KVCO_AT, KVCO_WINDOW, AMP_AT, AMP_STOP, LEAN_WINDOWS, LEAN_AMP_AT, LEAN_KVCO_AT
+    global LEAN_KVCO_WINDOW, FIRST_KICK, CHECK_WINDOWS
+    delay = START_DELAY.get(corner, 0.0)
+
+    def later(window):
+        return tuple(tuple(edge + delay for edge in pair) if isinstance(pair, tuple) else pair + delay
+                     for pair in window)
+
+    PUSH_WINDOWS, KVCO_WINDOW, LEAN_WINDOWS, LEAN_KVCO_WINDOW, CHECK_WINDOWS = (
+        later(window) for window in (BASE["push"], BASE["kvco_window"], BASE["lean"], BASE["lean_kvco_window"],
+                                     BASE["check"]))
+    KVCO_AT, AMP_AT, AMP_STOP, LEAN_AMP_AT, LEAN_KVCO_AT, FIRST_KICK = (
+        BASE[key] + delay for key in ("kvco_at", "amp_at", "amp_stop", "lean_amp_at", "lean_kvco_at", "first_kick"))
+
+
 def estimate(env, folder, modes=("switched", "constant"), table=None, refreshed=None, vamp_shifts=None, kvco=None,
              lean=False, loop=None):
     """Phase noise of each mode at this corner: {mode: figures, spectrum and shares}.
@@ -957,6 +983,7 @@ def estimate(env, folder, modes=("switched", "constant"), table=None, refreshed=
     folder = Path(folder)
     table = load_table(env["corner"]) if table is None else table
     refreshed = {} if refreshed is None else refreshed
+    delay_windows(env["corner"])
     if lean:
         return lean_estimate(env, folder, modes, table, refreshed, vamp_shifts)
     results = {}

@@ -363,10 +363,11 @@ def device_spectra(vectors):
     names = sorted(name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum")
     if not names:
         raise ValueError("no device noise vectors; run the noise analysis with a summary count")
+    known = set(names)
     totals = {}
     for name in names:
-        parents = [other for other in names if other != name and name.startswith(other + "_")]
-        if parents:
+        cuts = [index for index, letter in enumerate(name) if letter == "_"]
+        if any(name[:index] in known for index in cuts):
             continue
         device = name[len("onoise_"):]
         head, dot, rest = device.partition(".")
