@@ -57,11 +57,11 @@ def phase_noise_by_source(rows, output, title):
         axes.grid(True, which="both", alpha=0.3)
     figure.axes[0].set_ylabel("L (dBc/Hz)")
     figure.axes[0].set_ylim(-170, -40)
-    figure.axes[1].legend(fontsize=7, loc="upper right")
+    figure.axes[1].legend(fontsize=6, loc="upper right")
     figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     Path(output).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(output, dpi=100, format="png")
+    figure.savefig(output, dpi=80, format="png")
 
 
 def phase_noise(folder, output):
