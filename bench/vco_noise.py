@@ -89,6 +89,8 @@ REPORT_OFFSET = 1e6
 
 # Settling limits
 PUSH_DRIFT_HZ = 0.1e6
+# The lean runs start from the mean of the two supply states, which sits slightly off the nominal supply's own
+LEAN_DRIFT_HZ = 0.2e6
 KICK_DRIFT_HZ = 2.0e6
 AMPLITUDE_DRIFT = 0.01
 POWER_MATCH = 0.03
@@ -905,7 +907,7 @@ def lean_prepare(env, folder, mode, table, refreshed, vamp_shift, with_kvco):
                     **snapshot_probes(mode, label, nodes, LEAN_WINDOWS[1][1] - 0.45e-9, LEAN))
     read_snapshot(run, nodes, folder, label, LEAN)
     first, second = (window_figures(run, window) for window in LEAN_WINDOWS)
-    if not settled(first, second, PUSH_DRIFT_HZ, label):
+    if not settled(first, second, LEAN_DRIFT_HZ, label):
         raise Failure(f"{label} drifts from its start state; refresh the start table")
     push = {"nominal": state, "loop": amplitude_loop(run, second, label, LEAN_AMP_AT, LEAN_KVCO_AT),
             "power": second["power"]}
