@@ -830,7 +830,8 @@ def kicked_isf(env, folder, mode, nodes, push, frequency, vamp_shift, plan):
     if not settled(first, second, KICK_DRIFT_HZ, f"{mode} before the kicks"):
         raise Failure(f"{mode} drifts before its kicks; refresh the start table")
     drift = isf["after"]["frequency"] - second["frequency"]
-    if abs(drift) > KICK_DRIFT_HZ or abs(isf["after"]["amplitude"] / second["amplitude"] - 1) > AMPLITUDE_DRIFT:
+    # The last kick's own pull has not relaxed in the check window, so the amplitude may stray twice as far here
+    if abs(drift) > KICK_DRIFT_HZ or abs(isf["after"]["amplitude"] / second["amplitude"] - 1) > 2 * AMPLITUDE_DRIFT:
         raise Failure(f"{mode} drifts by {drift / 1e6:.2f} MHz and {isf['after']['amplitude'] / second['amplitude'] - 1:+.2%} "
                       "in amplitude over its kicks")
     say(f"{mode}: ISF from {plan.kicks} kicks, rms {np.sqrt(np.mean(isf['isf'] ** 2)):.3f}, "
@@ -974,8 +975,9 @@ def estimate(env, folder, modes=("switched", "constant"), table=None, refreshed=
     Each mode is started from the bench's start table, settled at vdd + and
     - PUSH_V for pushing, Kvco and the amplitude loop's gain, then kicked at
     the nominal supply and its device spectra taken at the bias points of
-    one period. The equal-power mode has no supply runs of its own, and its
-    amplitude loop is measured at the nominal supply.
+    one period. The equal-power mode has no supply runs of its own, and it
+    takes the amplitude loop that it is given, or steps its own at the
+    nominal supply.
 
     With lean set, each mode takes its amplitude loop's gain and bias
     points from one coarse run at the nominal supply and gives no pushing.

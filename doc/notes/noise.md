@@ -68,7 +68,53 @@ The equal-power mode shifts vamp until the constant tail draws the switched tail
 
 The model bench needs both modes' spectra within its own CPU budget, so `estimate(environment, folder, modes=("switched", "constant"), lean=True)` gives a cheaper estimate. Each mode has one coarse run at the nominal supply, which reads the bias points, steps vamp at 17.5 ns and, in the first mode, steps vtune at 97.5 ns. Only the first mode is kicked, with 8 kicks, a Fourier series of three harmonics and 12 bias points, and the later modes borrow its ISF (scaled to their own q_max) and its Kvco. The lean estimate gives no pushing. Its agreement with the full bench is in the results below.
 
-RESULTS
+## Results
+
+The figures come from `signoff sim signoff/lorset.toml vco_noise --corner CORNER` on the schematic of ip/vco.sp and ip/bias.sp as merged from h/vco-ready at commit 1acb531 (vco_noise at tt and ff). ss has the switched mode only, from `estimate(..., modes=("switched",))` on the same netlist (vco_noise estimate at ss), because the full bench at ss did not fit before the netlist froze. Every phase-noise figure is an estimate.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| pn_1mhz_dbc, switched tail (dBc/Hz) | −94.0 | −94.0 | −95.4 | at most −104 |
+| power_mw, switched tail | 4.83 | 5.25 | 4.51 | at most 6 |
+| tail_gain_db | −4.2 | not run | −2.6 | at least 3 (stretch) |
+| tail_quiet_share | 0.31 | 0.28 | 0.315 | at least 0.25 |
+| pushing_mhz_per_v, larger magnitude | 62.1 | 44.0 (switched only) | 69.8 | at most 50 |
+| pushing, switched and constant (MHz/V) | +62.1, +46.7 | +44.0, not run | +69.8, +52.3 | |
+| pn_fallback_1mhz_dbc, constant tail (dBc/Hz) | −98.1 | not run | −97.9 | |
+| pn_equal_1mhz_dbc, constant tail at equal power (dBc/Hz) | −98.2 | not run | −98.0 | |
+| power, constant tail and at equal power (mW) | 5.33, 4.92 | not run | 4.88, 4.52 | |
+| amplitude, switched, constant, equal power (V differential peak) | 0.800, 0.809, 0.757 | 0.849, not run | 0.741, 0.746, 0.699 | |
+| frequency, switched, fine run (GHz) | 6.007 | 5.876 | 6.136 | |
+| Kvco at vtune 0.6 V, switched and constant (MHz/V) | 105, 109 | 80, not run | 162, 154 | |
+| varactor buffer gain from vtune | 0.955 | | 0.967 | |
+| amplitude loop gain, switched and constant (MHz/V of vamp) | 287, 191 | 249, not run | 295, 249 | |
+| amplitude loop time constant, same order (ns) | 39, 19 | 32, not run | 32, 56 | |
+| amplitude loop noise at its reference, 1 MHz, switched (nV/√Hz) | 96 | about 100 | 80 | |
+| tail current, peak and least, switched (mA) | 9.20, 0.023 | | 8.14, 0.015 | |
+| share of the switched total at 1 MHz: loop, tail, tank, pair, sink reference, varactor buffer, varactor bias (%) | 90.8, 7.5, 0.4, 0.3, 0.6, 0.2, 0.1 | 93.6, 4.3, 0.4, 0.2, 1.2, 0.2, 0.1 | 91.6, 6.6, 0.4, 0.2, 0.5, 0.4, 0.2 | |
+| share of the fallback total at 1 MHz, same order (%) | 91.5, 6.3, 0.4, 0.3, 0.7, 0.6, 0.2 | not run | 93.9, 3.9, 0.4, 0.3, 0.5, 0.7, 0.3 | |
+| CPU time of the bench with a full start table (s) | 595 | about 350 (switched only) | 800 | 480 |
+
+The equal-power mode shifted vamp by +25.8 mV at tt and +21.8 mV at ff. The CPU times were taken while other simulations kept the machine's eight cores busy, which slows each run by about half against a quiet machine, and the first run at each corner also spent 500 to 700 s refreshing its start states.
+
+The switched tail misses the specification's −104 dBc/Hz at every corner, and the amplitude loop makes about 91% of the total everywhere. Its own noise is about 96 nV/√Hz at 1 MHz at the reference at tt, mostly the integrator's mirror load (xopa, xopb, about 15% each) and the bias cell's PMOS diode (xbias.xp3, about 12%) that sets the detector and replica currents. The oscillator turns each volt on vamp into about 290 MHz, and the loop's time constant of 30 to 40 ns keeps that gain up to well past 1 MHz. To meet the row, the loop's noise at its reference must fall to about 30 nV/√Hz at 1 MHz, or its gain from vamp to frequency to about 90 MHz/V, or the loop's bandwidth well below 1 MHz.
+
+The switched tail now pulses: its channel current falls to 0.02 mA against a 9.2 mA peak at tt, and it stays under 10% of its peak for 31% of the period. Even so it gives no gain over the constant tail at equal power (−4.2 dB at tt), because both modes are dominated by the same loop, and the switched mode's loop gain is the larger (287 against 191 MHz/V at tt). The tail's own share of the switched total is 7.5%.
+
+Supply pushing meets 50 MHz/V in the constant mode at tt but not at ff, and misses in the switched mode at both corners. Note that vg now follows vdd through a 1.7 µs filter, so these figures are the settled pushing, and ripple faster than about 100 kHz pushes more.
+
+Note that the loop gain is the least certain input. The response to the 5 mV step starts about 8 ns late and then creeps, and its fit moved by 5% between runs of the same netlist at tt. The ISF's AM-PM part is caught only in part, because the amplitude that a kick pulls relaxes with a time constant of about 1 ns and only 1.5 ns is waited, so the white terms may be somewhat low. Neither changes the conclusion, since the loop term does not use the ISF.
+
+### Lean estimate
+
+The lean estimate was compared with the full bench on the same netlist at tt (estimate with lean set, and vco_noise at tt). It took 241 s of CPU on the loaded machine, against the 180 s it is meant to fit.
+
+| Mode | Full bench (dBc/Hz) | Lean (dBc/Hz) | Difference (dB) |
+|---|---|---|---|
+| switched | −94.05 | −95.22 | −1.2 |
+| constant | −98.13 | −94.16 | +4.0 |
+
+The switched figure lies 1.2 dB under the full bench, mostly because the lean run steps vamp at the nominal supply from the mean start state and read 242 MHz/V with a 20 ns time constant, against 287 MHz/V and 39 ns in the full bench's plus run. The constant figure is 4 dB too high, because the borrowed switched ISF has a larger mean where the constant tail's current flows, so its upconverted tail noise rises from 6% to 43% of the total. The lean estimate therefore does not yet meet its 1 dB target, and the constant mode needs its own kicks, at about 70 s more CPU.
 
 ## Design failures
 
