@@ -70,7 +70,7 @@ The model bench needs both modes' spectra within its own CPU budget, so `estimat
 
 ## Results
 
-The figures come from `signoff sim signoff/lorset.toml vco_noise --corner CORNER` on the schematic of ip/vco.sp and ip/bias.sp as merged from h/vco-ready at commit 1acb531 (vco_noise at tt and ff). ss has the switched mode only, from `estimate(..., modes=("switched",))` on the same netlist (vco_noise estimate at ss), because the full bench at ss did not fit before the netlist froze. Every phase-noise figure is an estimate.
+The figures come from `signoff sim signoff/lorset.toml vco_noise --corner CORNER` on the schematic of ip/vco.sp and ip/bias.sp at commit 1acb531 (vco_noise at tt and ff). ss has the switched mode only, from `estimate(..., modes=("switched",))` on the same netlist (vco_noise estimate at ss), because the full bench at ss did not fit before the netlist froze. Every phase-noise figure is an estimate.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -120,7 +120,7 @@ The switched figure lies 1.2 dB under the full bench, mostly because the lean ru
 
 Each entry names the run that showed it.
 
-The entries up to the CPU budget were met on the first-cut oscillator, and the rest on the redesign (h/vco-ready).
+The entries up to the CPU budget were met on the first-cut oscillator, and the rest on the redesign.
 
 **Restart from rest drifts.** A preset of the settled node means with the tank kicked from rest drifted by 3.4 MHz over the first 35 ns (trial restart at tt, coarse steps). The varactors lift vtune by about 9 mV as the swing starts, and the tail gates and vbank shift, and all of them then relax through the filter and the 8 ns tail-gate coupling. Fix: each node is preset below its settled mean by the jump it takes in the first nanosecond, which left 0.2 MHz of drift over 24 ns.
 
@@ -140,21 +140,21 @@ The entries up to the CPU budget were met on the first-cut oscillator, and the r
 
 **CPU budget.** With its own kicks in each of the three modes the bench took 553 to 565 s at tt (vco_noise at tt). The fallback mode now reuses the equal-power mode's ISF, the kick fit windows are 0.65 ns and the amplitude steps are shorter, which brought every corner under 420 s.
 
-**Start charge from a growing amplitude.** On the redesigned tail the amplitude was still growing 1.2 ns after the start kick, so the charge scaled from it came out 18% low. The tank started at 0.61 V, grew to 0.74 V and overshot, and the restart drifted 0.12 MHz between its windows twice in a row (vco_noise at tt, h/vco). Fix: the tank starts at C·A of the settled amplitude, and the node jumps are measured from that start.
+**Start charge from a growing amplitude.** On the redesigned tail the amplitude was still growing 1.2 ns after the start kick, so the charge scaled from it came out 18% low. The tank started at 0.61 V, grew to 0.74 V and overshot, and the restart drifted 0.12 MHz between its windows twice in a row (vco_noise at tt). Fix: the tank starts at C·A of the settled amplitude, and the node jumps are measured from that start.
 
 **Restart without the jump correction.** Presetting the settled means without the jump correction left every restart 0.3 to 0.4 MHz above its settled run at tt (trial restarts at tt and ss, and vco_noise at tt), because the AC-coupled tail and varactor gates shift their mean when the swing starts and relax over hundreds of nanoseconds. Fix: the jump correction was kept, with the start at the settled charge.
 
-**Kicks of one sign moved the amplitude.** With every kick of the same sign, the amplitude that each kick pulled piled up over the train, and the run ended 1.9 MHz and more than 1% in amplitude away from its start (vco_noise at tt, h/vco-ready). Fix: the kicks alternate in sign, and each ISF point is the shift over the signed charge.
+**Kicks of one sign moved the amplitude.** With every kick of the same sign, the amplitude that each kick pulled piled up over the train, and the run ended 1.9 MHz and more than 1% in amplitude away from its start (vco_noise at tt). Fix: the kicks alternate in sign, and each ISF point is the shift over the signed charge.
 
-**Amplitude step read too short.** A response of 40 ns after the vamp step, of a loop whose response starts about 8 ns late and then creeps, was fitted with a 134 ns time constant and 626 MHz/V (vco_noise at tt, h/vco), against 292 MHz/V from 80 ns of response in the next run. Fix: the response is read for 60 ns.
+**Amplitude step read too short.** A response of 40 ns after the vamp step, of a loop whose response starts about 8 ns late and then creeps, was fitted with a 134 ns time constant and 626 MHz/V (vco_noise at tt), against 292 MHz/V from 80 ns of response in the next run. Fix: the response is read for 60 ns.
 
-**Sink reference upconverted with the loop open.** The sink's mirror input xsd and ceiling xpf were first taken through the open-loop path of the tail, and made 77% of the switched total at ss and 92% at tt (−82.4 dBc/Hz at tt, vco_noise at ss and tt, h/vco-ready). They act after the integrator, inside the amplitude loop, which removes most of their effect at 1 MHz. Fix: their noise at vmir is referred to the loop's reference through the gain from the detector output to vmir, which made them 0.6% of the total at tt.
+**Sink reference upconverted with the loop open.** The sink's mirror input xsd and ceiling xpf were first taken through the open-loop path of the tail, and made 77% of the switched total at ss and 92% at tt (−82.4 dBc/Hz at tt, vco_noise at ss and tt). They act after the integrator, inside the amplitude loop, which removes most of their effect at 1 MHz. Fix: their noise at vmir is referred to the loop's reference through the gain from the detector output to vmir, which made them 0.6% of the total at tt.
 
-**Amplitude ringing at ff.** At ff the switched tail's amplitude rings at about 100 MHz for 30 to 40 ns after a preset start, so the windows at 13 to 19 and 19 to 25 ns differed by 0.89 MHz after every refresh (vco_noise at ff, h/vco-ready). A larger or rescaled start charge did not damp it (trials at ff). Fix: every window and step at ff is 25 ns later, which costs about 2.5 CPU minutes there.
+**Amplitude ringing at ff.** At ff the switched tail's amplitude rings at about 100 MHz for 30 to 40 ns after a preset start, so the windows at 13 to 19 and 19 to 25 ns differed by 0.89 MHz after every refresh (vco_noise at ff). A larger or rescaled start charge did not damp it (trials at ff). Fix: every window and step at ff is 25 ns later, which costs about 2.5 CPU minutes there.
 
-**First kick too early.** Moving the first kick from 9 to 6 ns to save CPU left 4.8 MHz of drift between the check windows (vco_noise at tt, h/vco-ready). The first kick stays at 9 ns.
+**First kick too early.** Moving the first kick from 9 to 6 ns to save CPU left 4.8 MHz of drift between the check windows (vco_noise at tt). The first kick stays at 9 ns.
 
-**Slow noise grouping.** Finding each device's generators by comparing every name with every other took 0.74 s per noise plot, about 5 CPU minutes of Python a corner (vco_noise at tt, h/vco-ready). Fix: a set lookup, 8 ms per plot.
+**Slow noise grouping.** Finding each device's generators by comparing every name with every other took 0.74 s per noise plot, about 5 CPU minutes of Python a corner (vco_noise at tt). Fix: a set lookup, 8 ms per plot.
 
 ## Interface for the loop model
 
