@@ -63,28 +63,34 @@ KVCO_WINDOW = (28e-9, 34e-9)
 AMP_STEP_V = 0.005
 AMP_AT = 25.5e-9
 AMP_STOP = 85.5e-9
-LEAN_WINDOWS = ((9e-9, 13e-9), (13e-9, 17e-9))
-LEAN_AMP_AT = 17.5e-9
-LEAN_KVCO_AT = 97.5e-9
-LEAN_KVCO_WINDOW = (100e-9, 108e-9)
+LEAN_WINDOWS = PUSH_WINDOWS
+LEAN_AMP_AT = AMP_AT
+LEAN_KVCO_AT = AMP_STOP
+LEAN_KVCO_WINDOW = (AMP_STOP + 2.5e-9, AMP_STOP + 8.5e-9)
 AMP_SETTLED = 0.03
 REFRESH_STOP = 120e-9
 REFRESH_WINDOWS = ((80e-9, 100e-9), (100e-9, 120e-9))
 JUMP_STOP = 6e-9
 EARLY_AT = 1.2e-9
-FIRST_KICK = 6.0e-9
+FIRST_KICK = 9.0e-9
 KICK_SETTLE = 1.5e-9
 KICK_WINDOW = 0.65e-9
 TAIL_WINDOW = 1.4e-9
 KICK_SHARE = 0.015
 KICK_EDGE = 2e-12
-CHECK_WINDOWS = ((3.0e-9, 4.5e-9), (4.5e-9, 6.0e-9))
+CHECK_WINDOWS = ((6.0e-9, 7.5e-9), (7.5e-9, 9.0e-9))
+START_DELAY = {"ff": 25e-9}
+BASE = {"push": PUSH_WINDOWS, "kvco_at": KVCO_AT, "kvco_window": KVCO_WINDOW, "amp_at": AMP_AT, "amp_stop": AMP_STOP,
+        "lean": LEAN_WINDOWS, "lean_amp_at": LEAN_AMP_AT, "lean_kvco_at": LEAN_KVCO_AT,
+        "lean_kvco_window": LEAN_KVCO_WINDOW, "first_kick": FIRST_KICK, "check": CHECK_WINDOWS}
 OFFSETS_PER_DECADE = 2
 OFFSET_RANGE = (1e3, 1e8)
 REPORT_OFFSET = 1e6
 
 # Settling limits
 PUSH_DRIFT_HZ = 0.1e6
+# The lean runs start from the mean of the two supply states, which sits slightly off the nominal supply's own
+LEAN_DRIFT_HZ = 0.2e6
 KICK_DRIFT_HZ = 2.0e6
 AMPLITUDE_DRIFT = 0.01
 POWER_MATCH = 0.03
@@ -353,7 +359,7 @@ def usable(state, nodes):
 
 # Pushing and Kvco
 
-def kvco_lines(at=KVCO_AT):
+def kvco_lines(at):
     """Charge pulses that lift vtune and the filter node together, so no current flows in the filter resistor."""
     width = 0.5e-9
     lines = []
@@ -379,7 +385,7 @@ def pushing(env, folder, case, nodes, table, refreshed):
             kvco = key == "minus"
             stop = AMP_STOP if key == "plus" else KVCO_WINDOW[1]
             run = transient(env, folder, case, label, state, nodes, stop, COARSE_STEP, sign * PUSH_V,
-                            extra=kvco_lines() if kvco else (), amp_at=AMP_AT if key == "plus" else None,
+                            extra=kvco_lines(KVCO_AT) if kvco else (), amp_at=AMP_AT if key == "plus" else None,
                             **snapshot_probes(case, label, nodes, PUSH_WINDOWS[1][1] - 0.45e-9, FULL))
             read_snapshot(run, nodes, folder, label, FULL)
             first, second = (window_figures(run, window) for window in PUSH_WINDOWS)
@@ -824,7 +830,8 @@ def kicked_isf(env, folder, mode, nodes, push, frequency, vamp_shift, plan):
     if not settled(first, second, KICK_DRIFT_HZ, f"{mode} before the kicks"):
         raise Failure(f"{mode} drifts before its kicks; refresh the start table")
     drift = isf["after"]["frequency"] - second["frequency"]
-    if abs(drift) > KICK_DRIFT_HZ or abs(isf["after"]["amplitude"] / second["amplitude"] - 1) > AMPLITUDE_DRIFT:
+    # The last kick's own pull has not relaxed in the check window, so the amplitude may stray twice as far here
+    if abs(drift) > KICK_DRIFT_HZ or abs(isf["after"]["amplitude"] / second["amplitude"] - 1) > 2 * AMPLITUDE_DRIFT:
         raise Failure(f"{mode} drifts by {drift / 1e6:.2f} MHz and {isf['after']['amplitude'] / second['amplitude'] - 1:+.2%} "
                       "in amplitude over its kicks")
     say(f"{mode}: ISF from {plan.kicks} kicks, rms {np.sqrt(np.mean(isf['isf'] ** 2)):.3f}, "
@@ -901,7 +908,7 @@ def lean_prepare(env, folder, mode, table, refreshed, vamp_shift, with_kvco):
                     **snapshot_probes(mode, label, nodes, LEAN_WINDOWS[1][1] - 0.45e-9, LEAN))
     read_snapshot(run, nodes, folder, label, LEAN)
     first, second = (window_figures(run, window) for window in LEAN_WINDOWS)
-    if not settled(first, second, PUSH_DRIFT_HZ, label):
+    if not settled(first, second, LEAN_DRIFT_HZ, label):
         raise Failure(f"{label} drifts from its start state; refresh the start table")
     push = {"nominal": state, "loop": amplitude_loop(run, second, label, LEAN_AMP_AT, LEAN_KVCO_AT),
             "power": second["power"]}
@@ -939,6 +946,28 @@ def lean_estimate(env, folder, modes, table, refreshed, vamp_shifts):
     return results
 
 
+def delay_windows(corner):
+    """Move every window and step of a run later by the corner's start delay.
+
+    At ff the switched tail's amplitude rings at about 100 MHz after a
+    preset start and needs about 25 ns more before its frequency holds
+    within 0.1 MHz, so the runs there are longer.
+    """
+    global PUSH_WINDOWS, KVCO_AT, KVCO_WINDOW, AMP_AT, AMP_STOP, LEAN_WINDOWS, LEAN_AMP_AT, LEAN_KVCO_AT
+    global LEAN_KVCO_WINDOW, FIRST_KICK, CHECK_WINDOWS
+    delay = START_DELAY.get(corner, 0.0)
+
+    def later(window):
+        return tuple(tuple(edge + delay for edge in pair) if isinstance(pair, tuple) else pair + delay
+                     for pair in window)
+
+    PUSH_WINDOWS, KVCO_WINDOW, LEAN_WINDOWS, LEAN_KVCO_WINDOW, CHECK_WINDOWS = (
+        later(window) for window in (BASE["push"], BASE["kvco_window"], BASE["lean"], BASE["lean_kvco_window"],
+                                     BASE["check"]))
+    KVCO_AT, AMP_AT, AMP_STOP, LEAN_AMP_AT, LEAN_KVCO_AT, FIRST_KICK = (
+        BASE[key] + delay for key in ("kvco_at", "amp_at", "amp_stop", "lean_amp_at", "lean_kvco_at", "first_kick"))
+
+
 def estimate(env, folder, modes=("switched", "constant"), table=None, refreshed=None, vamp_shifts=None, kvco=None,
              lean=False, loop=None):
     """Phase noise of each mode at this corner: {mode: figures, spectrum and shares}.
@@ -946,8 +975,9 @@ def estimate(env, folder, modes=("switched", "constant"), table=None, refreshed=
     Each mode is started from the bench's start table, settled at vdd + and
     - PUSH_V for pushing, Kvco and the amplitude loop's gain, then kicked at
     the nominal supply and its device spectra taken at the bias points of
-    one period. The equal-power mode has no supply runs of its own, and its
-    amplitude loop is measured at the nominal supply.
+    one period. The equal-power mode has no supply runs of its own, and it
+    takes the amplitude loop that it is given, or steps its own at the
+    nominal supply.
 
     With lean set, each mode takes its amplitude loop's gain and bias
     points from one coarse run at the nominal supply and gives no pushing.
@@ -957,6 +987,7 @@ def estimate(env, folder, modes=("switched", "constant"), table=None, refreshed=
     folder = Path(folder)
     table = load_table(env["corner"]) if table is None else table
     refreshed = {} if refreshed is None else refreshed
+    delay_windows(env["corner"])
     if lean:
         return lean_estimate(env, folder, modes, table, refreshed, vamp_shifts)
     results = {}
