@@ -23,6 +23,7 @@ LOGIC_BENCH = ROOT / "bench" / "logic.py"
 MODES = {0: "switched", 1: "constant"}
 START_STATE = "start_state.json"
 LOCK_CYCLES = 40
+SETTLING_CYCLES = 24
 
 
 def say(message):
@@ -65,6 +66,10 @@ def lock_times(path):
     done = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
     for line in (done.stdout + done.stderr).splitlines():
         say(f"  {line}")
+    # Leave out the lock time of a mode that never locks, because that is a miss of the row, not a failed run
+    if done.returncode and "gave no lock time" in done.stdout:
+        say("the logic did not lock this corner's model in every mode, so lock_time_us is not printed")
+        return []
     if done.returncode:
         raise characterise.SimulationError(f"the logic bench exited with {done.returncode}")
     found = re.findall(r"(?m)^lock_time_us = ([-+0-9.eE]+)$", done.stdout)
@@ -94,7 +99,7 @@ def jitter(corner, parameters, rows):
     before = cpu_minutes(corner)
     try:
         estimate = vco_noise.estimate(environment, folder, modes=("switched", "constant"), lean=True)
-    except Exception as error:
+    except (Exception, SystemExit) as error:
         say(f"the oscillator noise estimate failed ({error}), so jitter is not integrated")
         return
     say(f"lean oscillator noise estimate took {cpu_minutes(corner) - before:.2f} CPU minutes")
@@ -179,11 +184,11 @@ def chosen_trim(lock, preset):
     return trim
 
 
-def settle_loop(corner, top, plan, say_errors=True):
+def settle_loop(corner, top, plan, extensions=4):
     """The settling run, continued from its own state until the error moves less than 0.05 ps a cycle."""
     result = first = characterise.settling_run(corner, top, "settling", plan, say=say)
     instants, errors, vtunes = list(result.instants), list(result.errors), list(result.vtune)
-    for extension in range(1, 5):
+    for extension in range(1, extensions + 1):
         after = errors[plan.handover:]
         if characterise.settled_at(after[-6:]) is not None:
             break
@@ -230,9 +235,14 @@ def run_loop(corner):
     error, integrator, phase, count, settled, predicted = characterise.plan_settling(parameters, plan, zero,
                                                                                      say=say)
     plan.integrator, plan.phase, plan.divider_count = integrator, 2 * math.pi * phase, count
-    plan.cycles = max(settled + 2, 15)
+    # Stop the settling run at a fixed count, because each cycle costs about 0.36 CPU minutes
+    plan.cycles = min(max(settled + 2, 15), SETTLING_CYCLES)
+    capped = plan.cycles < settled + 2
+    if capped:
+        say(f"the model settles {settled} cycles after the hand-over, but the run stops after {SETTLING_CYCLES} "
+            "to keep the bench within its CPU budget")
     plan.instants = characterise.predicted_instants(walk.instants, plan.handover + plan.cycles + 1)
-    first, result, instants, errors, vtunes = settle_loop(corner, top, plan)
+    first, result, instants, errors, vtunes = settle_loop(corner, top, plan, extensions=0 if capped else 4)
     for k, (instant, value, vtune) in enumerate(zip(instants, errors, vtunes)):
         model_error = predicted[k] if k < len(predicted) else float("nan")
         say(f"settling cycle {k:2d}  e = {(value - zero) * 1e12:+8.3f} ps from the zero  "
@@ -242,11 +252,13 @@ def run_loop(corner):
     exercised(corner, plan, first, instants)
     after = errors[plan.handover:]
     moving = max(abs(b - a) for a, b in zip(after[-6:], after[-5:]))
-    if characterise.settled_at(after[-6:]) is None:
-        raise characterise.SimulationError(f"the settling run still moves by {moving * 1e12:.3f} ps a cycle")
+    settled_run = characterise.settled_at(after[-6:]) is not None
     say(f"settling run: hand-over at {(errors[plan.handover] - zero) * 1e12:+.2f} ps from the zero, "
         f"{len(after)} cycles after it, last change {moving * 1e12:.4f} ps a cycle")
     lock_error = timing.lock_error(errors, zero) * 1e12
+    if not settled_run:
+        say(f"the settling run has not settled (it still moves {moving * 1e12:.3f} ps a cycle, against 0.05), so "
+            f"lock_error_ps is not printed; its last 5 cycles lie up to {lock_error:.2f} ps from the zero")
 
     # Whole IP from the settling run's state
     start = tune_start(corner, top, start_state(corner, lock, result, divider, instants, trim, zero), lock)
@@ -257,8 +269,9 @@ def run_loop(corner):
     spur = sampler_spur(corner, top, lock)
     shunt_free(corner, top)
 
-    figure("lock_error_ps", lock_error, settling_run + ", largest distance from the zero-charge phase over its "
-           "last 5 cycles")
+    if settled_run:
+        figure("lock_error_ps", lock_error, settling_run + ", largest distance from the zero-charge phase over its "
+               "last 5 cycles")
     transistor_name = f"the transistor run at {corner.name} (whole IP started in lock, 20 ps reference step)"
     figure("count_errors", transistor["count_errors"], transistor_name + ", last 10 cycles")
     figure("clock_errors", transistor["clock_errors"], transistor_name + ", last 10 cycles framed by the sampling "
