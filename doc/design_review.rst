@@ -92,3 +92,77 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - Serious
      - The loop bench checks every period of clk_p minus clk_n with the 150 fF load.
      - ``loop`` prints ``clock_errors``, the number of the last 10 reference cycles in which clk_p minus clk_n does not make exactly 30 periods that each cross +0.3 V and -0.3 V. The project's row ``clock_swing`` holds it to zero. At ss the count is framed by a wrong ``div`` (the prescaler fails there), so the row stays on ``signoff/pending`` until the prescaler is mended; the buffer's own swing at ss is measured by the ``cml`` bench.
+
+Review of the first transistor landing
+--------------------------------------
+
+The first transistor landing was read as a design review (findings L1 to L10), and the changes that it asked for were read once more (A1 to A5). The table gives what was changed and the bench, row or test that covers each finding, with its state in the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 34 32
+
+   * - No.
+     - Finding
+     - Fix
+     - Covered by
+   * - L1
+     - The switched tail did not switch: its current never fell under 2.5 mA.
+     - The two tail devices have their gates AC-coupled to the tank and their sources on a node held by 5 pF, so each conducts only around its own side's peak and the sink sets only the average.
+     - ``vco_noise`` prints ``tail_quiet_share``, the share of the period with the tail's channel current under 10% of its peak, and the project's row ``tail_quiet`` holds it to 0.25. Met at tt, ss and ff (0.31, 0.28, 0.315). ``vco_startup`` prints the same share.
+   * - L2
+     - Supply pushing was twice the tuning gain (−308 MHz/V).
+     - The amplitude reference is held against vdd, the varactor is AC-coupled to the tank with its bias following a seventh of vdd, and the bank's open nodes are pulled up through NMOS devices from a follower.
+     - ``vco_noise`` measures pushing from settled runs at vdd ± 10 mV with vtune on the filter's capacitors, and the project's row ``pushing`` holds it to 50 MHz/V. Missed: 62.1 MHz/V at tt and 69.8 at ff in the switched mode. The row stands on ``signoff/pending``.
+   * - L3
+     - vtune leaked 4.9 nA at ss, more than the detector can replace.
+     - Both pumps steer their output devices to a dump that follows vtune, switches on vtune are NMOS or have their n-well on the dump, and the varactor hangs on a buffer.
+     - The ``leakage`` bench and the project's row ``vtune_leakage`` (50 pA at vtune 0.36, 0.6 and 0.84 V with the tank swinging). Met at tt, ss, ff and the three crossings, with 49.4 pA at ff hot and 1.14 V the closest.
+   * - L4
+     - The prescaler could not clock its TSPC at ss.
+     - The TSPC stage is clocked straight from the tank through 150 fF capacitors with separate NMOS and PMOS gate biases.
+     - The ``divider`` bench drives the prescaler with the tank amplitude of its corner and the row ``divider_margin`` asks 7.3 GHz. Every band divides at every corner and crossing; 7.3 GHz is missed at ss and at two crossings, and the row stands on ``signoff/pending``.
+   * - L5
+     - CI could not grow: the loop bench alone took 85 CPU minutes.
+     - The specification's two runs replace the whole-transistor settling, every transistor run starts from a saved state, and the settling run stops at a fixed count.
+     - The datasheet's table of CPU time per bench and corner. The loop bench is still over its 25 minutes at ff before the stop; the item ``loop-cpu`` stands on ``signoff/pending``.
+   * - L6
+     - clock_errors was framed by div.
+     - ``clock_errors`` is framed by the sampling instants.
+     - ``test_clock_errors_wrong_frequency`` (29, 31, 15 and 60 periods a cycle) and ``test_clock_errors_crossing_on_instant``.
+   * - L7
+     - Three mutations of the measurement code passed every test.
+     - Cases with unequal swings, an open last period and a single missing crossing, and ``match=`` on every error test.
+     - The tests themselves; the measurement code's design note lists 40 mutations, every one caught.
+   * - L8
+     - The amplitude loop had not settled after 100 ns.
+     - An integrator with a zero and twice its current, so the loop settles within its start step.
+     - ``vco_startup`` prints the frequency drift over the last 10 ns of each start step, and the project's row ``start_drift`` holds it to 0.1 MHz. Met at tt, ss and ff (at most 0.014 MHz) and at the crossings (at most 0.071 MHz).
+   * - L9
+     - Pending reasons and cell reasons said more than the benches showed.
+     - Each reason gives the run and corner of the figures it quotes, and the benches exercise what the cells claim.
+     - The settling run holds vtune at the preset for one cycle and runs the helper in acquire for two before the hand-over, and logs both; the transistor run prints ``clk_logic_errors``. The reasons on ``signoff/pending`` name the runs behind their figures.
+   * - L10
+     - A 10 GΩ shunt on every node hid a floating node.
+     - No run uses the shunt. Every transient starts from held node voltages.
+     - The ``loop`` bench runs the whole IP's operating point once without a shunt and logs the nodes it cannot solve. It fails there: divider15's TSPC nodes are held only by off devices while its clock rests (the whole IP without divider15 converges). divider15's own initial conditions set them in every transient.
+   * - A1
+     - The varactor tunnelled up to 7 nA into vtune.
+     - The varactor hangs on a unity-gain buffer from vtune, whose input gate alone is on vtune.
+     - The ``vtune_leakage`` row (met, above), the buffer as a named source in ``vco_noise``, and the current the buffer draws in the settling run's behavioural oscillator.
+   * - A2
+     - Pushing stayed above 50 MHz/V with vtune and vamp both against vdd.
+     - Every vdd path to the tank capacitance was budgeted, and the varactor bias follows a share of vdd to cancel the pair's junctions.
+     - The ``pushing`` row, measured with vtune on the filter's capacitors. Missed at tt and ff, as under L2.
+   * - A3
+     - 0.8 V within 10% clashed with power and with the peak detector.
+     - vdd − vamp is fixed, and the amplitude is held at 0.8 V within 15%.
+     - ``vco_startup`` and ``vco_noise`` print the amplitude and power in both modes: 0.743 to 0.854 V and at most 5.81 mW at tt, ss and ff. The ``vco_power`` row is met.
+   * - A4
+     - Separate clock biases alone did not clock the TSPC at ss.
+     - A resistively loaded clock amplifier of about 1 mA gave 0.28 V at the TSPC gates at 7.3 GHz and ss, less than the 0.32 V that a coupling capacitor passes from the tank, so the tank drives the separately biased clock gates directly.
+     - The ``divider`` bench at each corner's amplitude and at the crossings, as under L4.
+   * - A5
+     - The two runs could neither show agreement nor fit the budget.
+     - A 20 ps reference step, and the model started with the drift that the transistor run measured before the step.
+     - ``step_error_pct`` (row ``model_agreement``) and the datasheet's CPU table. Missed at ff (107%, the whole IP's start holds the varactor's bias at its vtune before the tune), and the row stands on ``signoff/pending``.

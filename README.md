@@ -19,24 +19,23 @@ The oscillator gates its own tail transistors with its swing. Each tail gate is 
 
 ## Results
 
-Every figure below comes from a transistor schematic in ngspice, with junction areas and estimated wire loads, at the typical corner (tt, 1.2 V, 27 °C). None is from an extracted layout, and no phase noise or jitter estimate has been made yet. The run that made each figure is named beside it. The `loop` figures are from its run at tt on 2026-12-20; the datasheet, in its section Closed-loop results, tells how that run was made and gives the slow and fast corners. `doc/lock_transient_tt.png` plots the lock transient and `doc/tuning_tt.png` the tuning curves.
+Every figure below is from a transistor schematic in ngspice with estimated wire loads, or from the sampled loop model fed by such runs at the same corner; none is from an extracted layout. Phase noise and jitter are estimates from simulated sensitivities and device noise. The Lorset datasheet gives every figure with the bench that made it, the crossings of the ranges and the CPU time of each bench.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| Lock error, last 5 reference cycles | 1.95 ps | at most 5 ps | `loop` bench, closed loop from a 20 ps error |
-| Divider count errors, last 10 cycles | 0 | 0 | `loop` bench |
-| Converter clock errors, last 10 cycles | 0 | 0 | `loop` bench, ±0.3 V on clk_p − clk_n |
-| Total power in lock | 19.3 mW | at most 36 mW | `loop` bench, last 10 cycles |
-| Lowest frequency of the bank | 5.594 GHz | at most 5.85 GHz | `vco_bands` bench |
-| Highest frequency of the bank | 6.469 GHz | at least 6.15 GHz | `vco_bands` bench |
-| Least overlap of adjacent bands | 56.9 MHz | at least 1 MHz | `vco_bands` bench |
-| Least band span, vtune 0.3 to 0.9 V | 3.32 band steps | | `vco_bands` bench |
-| Oscillator amplitude, switched and constant tail | 0.70 and 0.64 V differential peak | | `vco_startup` bench |
-| Oscillator power, switched and constant tail | 4.77 and 4.69 mW | at most 6 mW, switched | `vco_startup` bench |
-| Oscillator start from zero swing, switched and constant tail | 4.3 and 3.8 ns | | `vco_startup` bench |
-| Spur from the samplers pulling the tank | −45.5 dBc | at most −40 dBc | `loop` bench, open loop at the tuning point |
+| Figure | tt | ss | ff | Limit | Source and run |
+|---|---|---|---|---|---|
+| Band range (GHz) | 5.677 to 6.401 | 5.543 to 6.296 | 5.812 to 6.498 | 5.85 to 6.15 covered | schematic, `vco_bands` |
+| Phase noise at 1 MHz, switched / constant tail (dBc/Hz, estimate) | −94.0 / −98.2 | −94.0 / not run | −95.4 / −98.0 | at most −104 | schematic, `vco_noise` |
+| Oscillator power, switched tail (mW) | 4.83 | 5.25 | 4.51 | at most 6 | schematic, `vco_noise` |
+| Amplitude, switched / constant (V differential peak) | 0.807 / 0.809 | 0.850 / 0.854 | 0.743 / 0.746 | 0.8 within 15% | schematic, `vco_startup` |
+| Supply pushing, switched / constant (MHz/V) | 62.1 / 46.7 | 44.0 / not run | 69.8 / 52.3 | at most 50 | schematic, `vco_noise` |
+| Bandwidth after trim (MHz), both tails | 2.68 to 5.07 | 2.44 to 5.16 | 2.00 to 3.92 | 2 to 6 | model, `model` |
+| Peaking after trim (dB) | 1.00 | 0.92 | 1.45 | at most 1.5 | model, `model` |
+| Lock time, switched / constant (µs) | 12.4 / 12.4 | no lock | 15.0 / 12.5 | at most 20 | RTL against the model, `model` |
+| Jitter, 10 kHz to 100 MHz (ps, estimate) | not integrated | not integrated | not integrated | at most 1.5 | model, `model` |
+| Lock error, settled (ps) | not reached | not settled | 2.93 | at most 5 | schematic settling run, `loop` |
+| Total power in lock (mW) | not reached | not reached | 19.4 | at most 36 at tt | whole-IP transistor run, `loop` |
 
-The oscillator power row of the specification is judged by the noise bench, which is not built yet, so the figure above is not yet signed off.
+The `loop` figure at ff comes from its run before the settling run was stopped at 24 cycles after the hand-over to keep the bench within its CPU budget. `doc/tuning_tt.png` plots the tuning curves, `doc/lock_transient_tt.png` the lock transient and `doc/phase_noise_tt.png` the phase noise by source.
 
 ## Running it
 
@@ -50,8 +49,8 @@ To run the tests and the whole sign-off, and print the open list:
 
     make check
 
-Each command installs the Python packages it needs into `build/venv` first. `make bands` runs the tuning bench and plots the tuning curves. `CORNER=ss make loop` runs another corner.
+Each command installs the Python packages it needs into `build/venv` first. `make bands` runs the tuning bench and plots the tuning curves, `make noise` the oscillator's phase-noise estimate with its plot by source, and `make logic` lints and synthesises the control logic (Verilator and Yosys) and runs its cocotb bench in Icarus. `CORNER=ss make loop` runs another corner.
 
 ## Status
 
-The whole loop is built from first-cut transistors and locks at tt. It does not lock at ss, where the prescaler fails to divide at 6.0 GHz, and at ff the bench's tuning runs have not yet converged. The closed-loop bench takes about 85 CPU minutes at tt, over the 30 minutes a corner after which the specification's two runs take its place; the datasheet gives the plan for them. Still to come are the oscillator noise bench, the spur bench, the sampled loop model, the control logic with its cocotb bench and flow, the drawn and extracted detector and pump, and the four planted faults. `signoff/pending` lists each of them, and every row that is not met yet, with its reason. The design review, with the test that covers each of its findings, is in the Lorset design review document in `doc/`.
+The oscillator's switched tail now pulses, and its bands, amplitude, start-up, power and vtune leakage meet their rows at every corner. The control logic calibrates the band and the pump trim, hands over and watches lock, and passes its cocotb bench against the loop model. The sampled loop model gives bandwidth and peaking after trim at every corner, and lock time at tt and ff. Still open are the oscillator's phase noise and supply pushing (the amplitude loop's own noise and its vdd paths), the closed loop at tt and ss, the device voltage of the pair's drain junctions, the drawn and extracted detector and pump with the spur bench, and the logic's flow. `signoff/pending` lists each open row with its best figure and reason. The Lorset design review document in `doc/` gives the test or run that covers each review finding.

@@ -1,14 +1,26 @@
 # Lorset datasheet
 
-Lorset multiplies a 200 MHz reference by 30 to a 6.0 GHz clock for a high-speed ADC. It runs from 1.2 V (±5%) from −40 to 125 °C on IHP SG13G2. This sheet describes the first-cut transistor design. Every figure in it is from a transistor schematic simulated in ngspice with junction areas and estimated wire loads, never from an extracted layout, and each names the bench that made it. The benches are run by `signoff sim signoff/lorset.toml BENCH --corner CORNER`, and their decks and logs are left in `build/signoff/`.
+Lorset multiplies a 200 MHz reference by 30 to a 6.0 GHz sampling clock for a high-speed ADC. It runs from 1.2 V (±5%) over −40 to 125 °C on IHP SG13G2. A sub-sampling detector samples the oscillator's tank on the reference edge, so no divider sits in the locked path, and a pulsed transconductance pump drives a passive second-order filter. A helper frequency-locked loop pulls the oscillator in and then stands guard, and the control logic calibrates the band and the pump trim, hands over and watches lock.
+
+Every analog block is a hand-written SPICE subcircuit in `ip/` on sg13_lv devices, rppd resistors and cap_cmim capacitors, with estimated wire loads. The control logic is synthesisable SystemVerilog in `rtl/`. The loop model is `lorset/model.py`. No block is drawn yet, so no figure in this sheet comes from an extracted layout.
 
 ## Operation
 
-The sub-sampling detector samples the differential tank voltage on the falling edge of `sample`. The time error e is the sampling instant minus the nearest rising zero crossing of tank_p − tank_n, so the held voltage is A·sin(2π·f0·e). A fast oscillator makes e grow, and the pump then sinks charge from vtune, which lowers the frequency. During each hold phase a pulsed transconductor with a 4-bit trim drives vtune through the loop filter (20 kΩ, 27 pF, 0.8 pF). The loop settles at the detector's zero-charge phase, which sits a few ps after the tank crossing because the sampling switch opens before `sample` reaches mid level.
+### Oscillator
 
-The helper loop compares `pfd_ref` with `div`. In acquire mode (`fll_en` = 1, `dz_en` = 0) its 100 µA pump follows every PFD pulse. In guard mode (`dz_en` = 1) it stays quiet inside a dead zone of 2.5 oscillator periods (±0.42 ns at tt) and pumps a whole pulse beyond it, and `fll_flag` is set until `fll_clear`. `pfd_ref` is delayed so that, in lock, the skew between `pfd_ref` and `div` is small against the dead zone.
+The oscillator is an NMOS cross-coupled pair on the off-chip coil, whose centre tap is tied to vdd. With `tail_mode` low, two tail devices with their gates AC-coupled to the tank conduct only around the peaks of their own side, so the tail current and its noise flow while the tank is least sensitive. With `tail_mode` high a cascode tail with a constant bias takes over. An amplitude loop holds the tank at 0.8 V differential peak in both modes, from a reference held against vdd. A 5-bit binary bank sets the band, and an AC-coupled varactor, driven from vtune through a unity-gain buffer, tunes within it. Band code b adds b units to the bank, so a higher code gives a lower frequency, and raising vtune raises the frequency.
 
-The oscillator starts from the amplitude loop's high initial bias, and the loop then holds vdd − vamp at its peak detector. `tail_mode` = 0 selects the switched tail and 1 the constant tail. Band code b adds b units to the bank, so a higher code gives a lower frequency, and raising vtune raises the frequency.
+### Sub-sampling detector and pump
+
+The detector samples tank_p − tank_n on the falling edge of `sample`. The time error e is the sampling instant minus the nearest rising zero crossing, so the held voltage is A·sin(2π·f0·e). During each hold phase the pulsed transconductor turns the held voltage into charge on vtune through the loop filter. A fast oscillator makes e grow, and the pump then sinks charge from vtune. The loop settles at the detector's zero-charge phase, a few ps after the tank crossing. A 4-bit trim sets the pump's gain.
+
+### Helper loop
+
+The prescaler (TSPC ÷2, clocked straight from the tank) and divider15 give `div`. The PFD compares `div` with `pfd_ref`. In acquire (`fll_en` high, `dz_en` low) the 100 µA helper pump follows every PFD pulse. In guard (`dz_en` high) it stays quiet inside a dead zone of about 2.5 oscillator periods and pumps a whole pulse beyond it, and `fll_flag` is set until `fll_clear`.
+
+### Control logic
+
+`lorset_ctrl` runs on clk_logic, the reference halved to 100 MHz. From reset it starts the oscillator on the constant tail, switches to the tail mode in CTRL, searches the band by counting div with vtune held at the preset, adds the pump trim step for the final count, runs the helper loop in acquire, hands over to the detector with the helper in guard and watches lock. It sets locked only after fll_flag has stayed clear for 1024 reference cycles and the last two counts lie within 2 of 512. A change of tail mode restarts the calibration. A search that cannot reach 6.0 GHz sets cal_fail and leaves the helper pump off.
 
 ## Ports
 
@@ -17,118 +29,175 @@ The oscillator starts from the amplitude loop's high initial bias, and the loop 
 | ref | in | 200 MHz reference, square or sine, 0.4 to 1.2 V peak to peak |
 | clk_p, clk_n | out | 6.0 GHz clock to the converter, 150 fF differential load |
 | tank_p, tank_n | inout | tank nodes to the off-IP coil, whose centre tap is tied to vdd |
-| band4 to band0 | in | oscillator band code |
-| trim3 to trim0 | in | detector pump trim |
-| tail_mode | in | 0 switched tail, 1 constant tail |
-| fll_en, dz_en, fll_clear | in | helper pump on, guard mode, flag clear |
-| ss_en | in | detector pump on |
-| preset_en | in | holds vtune at the 0.6 V preset |
+| rst_n | in | logic reset, asserted low |
+| addr, wdata, write, rdata | in, in, in, out | register port on clk_logic (3, 8, 1 and 8 bits) |
 | div | out | tank divided by 30, 40% duty |
 | clk_logic | out | reference halved, 100 MHz |
-| fll_flag | out | guard action seen since the last fll_clear |
 | vdd, vss | supply | 1.2 V |
 
-The control logic that drives these inputs is not built yet. The benches drive its outputs as logic levels.
+The analog core (`ip/lorset.sp`) also brings out band4 to band0, trim3 to trim0, tail_mode, fll_en, dz_en, ss_en, preset_en, fll_clear and fll_flag. The control logic drives them as the tables below describe.
 
-## Blocks at tt
+## Registers
 
-| Block | Figure at tt | Power | Bench |
-|---|---|---|---|
-| vco | 0.70 V differential peak (switched), 0.64 V (constant), start in 4.3 and 3.8 ns | 4.77 mW switched, 4.69 mW constant | `vco_startup` |
-| vco | bands from 5.594 to 6.469 GHz, steps of 24.8 MHz, least overlap 56.9 MHz | | `vco_bands` |
-| sspd with ref_buffer | −0.213 fC per ps of time error at trim 8, 0.51 to 1.48 times that over the trim, zero-charge phase 5.1 ps, pulse 2.19 ns | 0.18 mW and 0.085 mW | `sspd_char` |
-| prescaler and divider15 | divide by 30 at 6.0 and 7.3 GHz, 0.46 ns from tank crossing to div | 1.23 mW | `divider` |
-| pfd and fll_pump | dead zone −0.41 and +0.41 ns, 100 fC at 1 ns skew in acquire | 0.05 and 0.12 mW | `fll` |
-| cml_buffer | 0.602 V differential peak into 150 fF | 11.96 mW | `cml` |
-| bias | four 10.0 µA outputs, vpreset 0.600 V, vamp 0.850 V | 0.09 mW | `bias` |
+| Address | Name | Bits | Reset | Access |
+|---|---|---|---|---|
+| 0 | CTRL | 0 enable, 1 tail_mode (0 switched, 1 constant), 2 auto_relock, 3 manual | 0x05 | read and write |
+| 1 | BAND_SET | 4:0 band used when manual is set | 16 | read and write |
+| 2 | TRIM_SET | 3:0 trim used when manual is set | 8 | read and write |
+| 3 | TRIM_SW | 3:0 pump trim for the switched tail | 8 | read and write |
+| 4 | TRIM_CONST | 3:0 pump trim for the constant tail | 8 | read and write |
+| 5 | STATUS | 0 locked, 1 lost, 2 cal_fail, 7:4 state | 0x00 | read; a one written to bit 1 clears lost |
+| 6 | BAND | 4:0 band of the last successful calibration | 16 | read |
+| 7 | TRIM | 3:0 trim of the calibration for the mode in CTRL | 8 | read |
 
-## Corners
+Bits without a register read as zero. CTRL resets with enable and auto_relock set, so the logic calibrates and locks from reset without any register access. The trim registers reset to the middle code. lost stays set until it is cleared through STATUS, and a loss in the same cycle wins over the clear.
+
+| state | Step |
+|---|---|
+| 0 | idle |
+| 1 | start |
+| 2 | mode |
+| 3 | search |
+| 4 | acquire |
+| 5 | handover |
+| 6 | track |
+| 7 | fail |
+
+## Start-up and calibration
+
+While enable is set the logic runs through the steps below. Each output follows its step one clk_logic cycle later, because the outputs are registered. From reset, the hand-over ends 15.3 µs after the start.
+
+| Step | Length | tail_mode | preset_en | fll_en | dz_en | ss_en | fll_clear |
+|---|---|---|---|---|---|---|---|
+| idle (enable clear) | | 1 | 1 | 0 | 0 | 0 | 1 |
+| start | 150 cycles, 1.5 µs | 1 | 1 | 0 | 0 | 0 | 1 |
+| mode | 50 cycles, 0.5 µs | CTRL | 1 | 0 | 0 | 0 | 1 |
+| search | 830 cycles, 8.3 µs | CTRL | 1 | 0 | 0 | 0 | 1 |
+| acquire | 200 cycles, 2.0 µs | CTRL | 0 | 1 | 0 | 0 | 1 |
+| handover | 300 cycles, 3.0 µs | CTRL | 0 | 1 | 1 | 1 | pulsed |
+| track | until a restart | CTRL | 0 | 1 | 1 | 1 | pulsed |
+| fail | until a restart | CTRL | 1 | 0 | 0 | 0 | 1 |
+
+
+## Results
+
+Every figure below comes from a transistor schematic in ngspice with estimated wire loads, or from the loop model fed by such runs, and none from an extracted layout. Each table names the bench that made it, run with `signoff sim signoff/lorset.toml BENCH --corner CORNER` on the netlists of this release. Phase noise and jitter are estimates from simulated sensitivities and device noise. The corners are tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, wcs passives) and ff (1.26 V, −40 °C, bcs passives).
+
+### Summary
+
+| Figure | tt | ss | ff | Limit | Source and run |
+|---|---|---|---|---|---|
+| Lowest band (GHz) | 5.677 | 5.543 | 5.812 | at most 5.85 | schematic, `vco_bands` |
+| Highest band (GHz) | 6.401 | 6.296 | 6.498 | at least 6.15 | schematic, `vco_bands` |
+| Least band overlap (MHz) | 46.0 | 29.8 | 59.8 | at least 1 | schematic, `vco_bands` |
+| Phase noise at 1 MHz, switched tail (dBc/Hz, estimate) | −94.0 | −94.0 | −95.4 | at most −104, missed | schematic, `vco_noise` |
+| Phase noise at 1 MHz, constant tail at equal power (dBc/Hz, estimate) | −98.2 | not run | −98.0 | | schematic, `vco_noise` |
+| Oscillator power, switched tail (mW) | 4.83 | 5.25 | 4.51 | at most 6 | schematic, `vco_noise` |
+| Tail under 10% of its peak (share of the period) | 0.31 | 0.28 | 0.315 | at least 0.25 | schematic, `vco_noise` |
+| Supply pushing, switched and constant (MHz/V) | 62.1, 46.7 | 44.0, not run | 69.8, 52.3 | at most 50, missed | schematic, `vco_noise` |
+| Loop bandwidth after trim over vtune 0.36 to 0.84 V (MHz) | 2.68 to 5.07 | 2.44 to 5.16 | 2.00 to 3.92 | 2 to 6 | model, `model` |
+| Peaking after trim (dB) | 1.00 | 0.92 | 1.45 | at most 1.5 | model, `model` |
+| Lock time from reset, switched and constant (µs) | 12.4, 12.4 | no lock | 15.0, 12.5 | at most 20 | RTL against the model, `model` |
+| Jitter, 10 kHz to 100 MHz (ps, estimate) | not integrated | not integrated | not integrated | at most 1.5 | model, `model` |
+| Lock error, settled (ps) | operating point fails | not settled | 2.93 | at most 5 | schematic settling run, `loop` |
+| Divider count errors in the last 10 cycles | not reached | not reached | 0 | 0 | whole-IP transistor run, `loop` |
+| Converter clock errors in the last 10 cycles | not reached | not reached | 0 | 0 | whole-IP transistor run, `loop` |
+| Total power in lock (mW) | not reached | not reached | 19.4 | at most 36 at tt | whole-IP transistor run, `loop` |
+| Transistor run against the model after a 20 ps step (%) | not reached | not reached | 107 | at most 20, missed | `loop` |
+| Spur from the samplers pulling the tank (dBc) | not reached | not reached | −55.3 | at most −40 | schematic spur run, `loop` |
+| Largest device voltage (V) | 1.81 | 1.70 | 1.91 | at most 1.5, missed | schematic, `vco_bands` |
+
+The `loop` figures at ff come from the bench before its settling run was stopped at 24 cycles after the hand-over: that run settled 85 cycles after it, at 2.93 ps from the zero-charge phase, in 47.5 CPU minutes. With the stop, the bench prints no lock error unless its run has settled. At tt the settling run's operating point fails, and at ss the run was stopped by hand after 97 cycles. The ss model figures come from the model bench's run at ss, whose logic never holds the time error within 5 ps, so ss prints no lock time.
+
+### Oscillator
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| lowest band frequency (GHz) | 5.594 | 5.428 | 5.727 | `vco_bands` |
-| highest band frequency (GHz) | 6.469 | 6.360 | 6.545 | `vco_bands` |
-| least overlap (MHz) | 56.9 | 77.2 | 53.8 | `vco_bands` |
-| largest probed device voltage (V) | 1.28 | 1.20 | 1.36 | `vco_bands` |
-| amplitude, switched tail (V) | 0.70 | 0.54 | 0.83 | `vco_startup` |
-| oscillator power, switched tail (mW) | 4.77 | 3.97 | 5.73 | `vco_startup` |
-| detector gain at trim 8 (fC/ps) | −0.213 | −0.151 | −0.213 | `sspd_char` |
-| zero-charge phase (ps) | 5.1 | 11.2 | 4.7 | `sspd_char` |
-| prescaler and divider15 divide 7.3 GHz | yes | no, 5.5 GHz at most | yes | `divider` |
-| guard dead zone (ns) | ±0.41 | ±0.60 | ±0.31 | `fll` |
-| clock buffer amplitude (V) | 0.60 | 0.50 | 0.64 | `cml` |
+| amplitude, switched and constant (V, differential peak) | 0.807, 0.809 | 0.850, 0.854 | 0.743, 0.746 | `vco_startup` |
+| start from zero swing, switched and constant (ns) | 4.7, 3.7 | 6.2, 4.4 | 4.0, 3.4 | `vco_startup` |
+| frequency drift over the last 10 ns of the start step (MHz) | 0.012 | 0.014 | 0.012 | `vco_startup` |
+| power, switched and constant (mW) | 4.89, 5.34 | 5.27, 5.81 | 4.53, 4.88 | `vco_startup` |
+| Kvco over vtune 0.36 to 0.84 V (MHz/V) | 108 to 163 | 87 to 150 | 127 to 193 | oscillator scratch runs (oscillator design note) |
+| band step at 0.6 V (MHz) | 20.8 | 22.2 | 19.2 | `vco_bands` |
+| least band span, vtune 0.3 to 0.9 V (band steps) | 3.30 | 2.60 | 3.92 | `vco_bands` |
+| tail gain at equal power (dB, estimate) | −4.2 | not run | −2.6 | `vco_noise` |
 
-The ss and ff columns of `vco_bands`, `vco_startup`, `sspd_char`, `divider`, `fll` and `cml` were run once each while the blocks were designed. The closed loop ran at all three corners, and locked at tt only (see the closed-loop results below). The crossings of the ranges (ss cold, ff hot at 1.14 V, ss hot with bcs passives) have been run for the clock buffer alone.
+The amplitude loop's own noise makes about 91% of the switched tail's phase noise at 1 MHz (`vco_noise`, every corner), through the oscillator's 250 to 295 MHz per volt of amplitude reference. The switched tail therefore does not yet gain over the constant tail, and phase noise and pushing stay open on `signoff/pending`. The largest device voltage is the pair's drain junction, which sits on the tank and so reaches vdd plus half the amplitude.
 
-## Differences from the architecture
+### Detector, helper loop, divider and vtune
 
-- The oscillator's switched-tail sources meet on a node with 3.75 pF and 100 Ω to vss. With grounded sources the amplitude had no stable point. The switched tail also conducts over most of the cycle, so it gives only about 1.35 times its average current at the fundamental, and the oscillator takes 4.8 mW at tt rather than the planned 3 mW.
-- Kvco is about 165 MHz/V at tt rather than 100 MHz/V, and the frequency falls by about 0.35 GHz per volt of differential amplitude. The amplitude loop holds 0.54 V at ss and 0.83 V at ff.
-- The detector pulse is 2.2 ns rather than 1.9 ns, because the guard before tracking is made by delaying the rising edge of `sample`. The transconductance is 6.9 µS referred to the held voltage, as the sampler passes about half the tank swing. With the higher Kvco the loop gain is about 1.5 times nominal at trim 8.
-- The detector's zero-charge phase is 5.1 ps at tt and 11.2 ps at ss, against an offset budget of 3 ps. It is systematic, and the loop bench measures it at each corner.
-- The TSPC prescaler divides only up to 5.5 GHz at ss, so the helper loop and the count fail there.
-- The guard dead zone is a gate delay and moves from ±0.31 ns at ff to ±0.60 ns at ss.
-- The clock buffer takes 12 mW rather than the planned 10 mW to give 0.6 V into 150 fF.
+| Figure | tt | ss | ff | Bench |
+|---|---|---|---|---|
+| detector gain at trim 8 (fC per ps of time error) | −0.201 | −0.165 | −0.221 | `sspd_char` |
+| detector gain at trims 0 and 15 (fC/ps) | −0.068, −0.273 | −0.045, −0.197 | −0.075, −0.301 | `sspd_char` |
+| zero-charge time error (ps) | 6.7 | 14.4 | 5.5 | `sspd_char` |
+| pump pulse (ns) | 2.18 | 2.06 | 2.28 | `sspd_char` |
+| pfd_ref after the sampling instant (ns) | 0.529 | 0.745 | 0.379 | `sspd_char` |
+| guard dead zone, div late and early (ns) | ±0.415 | ±0.465 | ±0.385 | `fll` |
+| helper pump in guard, no pumping (mW) | 0.191 | 0.164 | 0.228 | `fll` |
+| divides by 30 at every band, with 0.34 and 0.46 V a side | yes | yes | yes | `divider` |
+| divides by 30 up to 7.3 GHz | yes | no, 7.13 GHz | yes | `divider` |
+| tank crossing to div (ns) | 0.365 | 0.504 | 0.269 | `divider` |
+| prescaler and divider15 (mW) | 0.705 | 0.573 | 0.842 | `divider` |
+| largest total current into vtune, both pumps off (pA) | 6.3 | 7.2 | 10.8 | `leakage` |
+| clock buffer into 150 fF (V, differential peak) | 0.602 | 0.501 | 0.637 | `cml` |
+| clock buffer (mW) | 11.96 | 9.87 | 13.49 | `cml` |
 
-## Closed-loop bench
+### Loop after trim
 
-The `loop` bench runs the whole IP (`ip/lorset.sp`) with the coil as a pi model (0.7 nH differential, Q of 10 at 6.0 GHz, 30 fF a side), 150 fF between clk_p and clk_n and a 0.8 V peak-to-peak square reference from 50 Ω with 30 ps edges. The reference rests at its mean level until its first edge, so the input coupling of `ref_buffer` starts at its own bias. A 12 mA, 50 ps current pulse into the tank starts the oscillator near its amplitude. Band 16 and trim 8 are preset, with the switched tail.
+The logic adds a step from one table to TRIM_SW or TRIM_CONST, looked up by the final band count's offset from 512. The table and the reset trims (3 and 4) were proposed by the loop model over tt, ss and ff, and the same file is read by the model.
 
-The bench first finds what it needs at the corner:
+| Corner | Tail | Bandwidth (MHz) | Peaking (dB) | Gain against nominal |
+|---|---|---|---|---|
+| tt | switched | 2.72 to 4.94 | 0.99 | 0.83 to 1.43 |
+| tt | constant | 2.68 to 5.07 | 1.00 | 0.82 to 1.46 |
+| ss | switched | 2.44 to 4.90 | 0.92 | 0.74 to 1.40 |
+| ss | constant | 2.57 to 5.16 | 0.89 | 0.78 to 1.47 |
+| ff | switched | 2.08 to 3.92 | 1.41 | 0.64 to 1.18 |
+| ff | constant | 2.00 to 3.74 | 1.45 | 0.61 to 1.13 |
 
-1. The detector's zero-charge phase, from `sspd_char` at mid trim and vtune 0.57 V.
-2. The band and the tuning point. Each open-loop run of the whole deck (both pumps off) first lets the oscillator settle for 70 ns and then measures its frequency over the next two reference cycles. The amplitude loop settles over about 70 ns after the start, and the frequency falls by about 0.35 GHz per volt of differential amplitude, so a 16 ns run missed the settled frequency by about 3 MHz. After the first run the band moves by whole steps until the frequency lies below 6.0 GHz by less than one step, so that lock needs vtune at or above 0.57 V, where Kvco holds up at ff. Further runs are stepped by the secant method in vtune until the frequency is within 50 kHz of 6.0 GHz. Each run samples at the zero-charge phase, because the samplers pull the tank by an amount that depends on where in its cycle they switch. Each run also corrects the next one's initial conditions for two start-up offsets: vtune starts below the filter capacitor by the lift that the varactors give it as the tank starts, and the amplitude loop's integrator starts below its settled voltage by the kick it gets while the swing builds up, so that it starts near where it settles.
-3. The reference delay that puts the first sampling instant after the 70 ns settling 20 ps after the zero-charge phase. It is shifted by whole oscillator periods so that `div` falls closest to `pfd_ref`, inside the dead zone.
+These come from the `model` bench at each corner (model fed by that corner's own characterisation). The low end at ff sits on the 2 MHz limit.
 
-The closed-loop run then starts from the same state and settles for the same 70 ns with both pumps off. The logic turns on the detector pump 0.2 ns before the first sampling instant after that, and releases `fll_clear` and turns on the guard half a reference period after the second `pfd_ref` edge, once the PFD and the guard's flip-flops have gone through a whole cycle from their arbitrary power-up states. Up to that point the run repeats the open-loop one, so its first time error is the planned one. It runs 40 reference cycles from there and prints these figures:
+## Crossings
 
-| Figure | Meaning |
-|---|---|
-| lock_error_ps | largest distance of the time error from the zero-charge phase over the last 5 cycles |
-| count_errors | cycles of the last 10 in which div does not span exactly 30 tank periods |
-| clock_errors | cycles of the last 10 in which clk_p − clk_n does not make 30 periods that each cross +0.3 V and −0.3 V |
-| power_mw | vdd times the average supply current over the last 10 cycles, including the tank current through the coil |
-| sampler_spur_dbc | one sideband of the 200 MHz phase modulation of the open-loop tank at the tuning point |
-| initial_error_ps | first time error less the zero-charge phase |
+Each block's shortest bench ran once at the crossings of the ranges, outside CI, with `signoff sim bench/crossings.toml BENCH --corner CROSSING`: ss cold (ss, wcs, 1.14 V, −40 °C), ff hot at low supply (ff, bcs, 1.14 V, 125 °C) and ss hot with bcs passives (1.14 V, 125 °C).
 
-The operating point of the whole deck converges only with a shunt from every node to ground, so the bench sets ngspice's `rshunt` to 10 GΩ. The shunt draws about 116 pA from vtune and the filter capacitor, which the detector must replace, so the loop locks about 2.7 ps before the zero-charge phase at tt. This offset is left in the lock error.
+| Figure | ss cold | ff hot, 1.14 V | ss hot, bcs | Bench |
+|---|---|---|---|---|
+| lowest and highest band (GHz) | 5.532, 6.290 | 5.834, 6.495 | 5.899, 6.596 | `vco_bands` |
+| least overlap (MHz) | 41.5 | 41.1 | 44.2 | `vco_bands` |
+| largest device voltage (V) | 1.79 | 1.67 | 1.71 | `vco_bands` |
+| amplitude, switched (V) | 0.72 | 0.84 | 0.913 | `vco_startup` |
+| start-step drift, worst mode (MHz) | 0.071 | 0.061 | 0.013 | `vco_startup` |
+| guard dead zone (ns) | ±0.455 | ±0.415 | ±0.405 | `fll` |
+| detector gain at trim 8 (fC/ps) | −0.209 | −0.188 | −0.157 | `sspd_char` |
+| zero-charge time error (ps) | 11.6 | 4.7 | 12.1 | `sspd_char` |
+| largest total current into vtune (pA) | 1.9 | 49.4 | 8.2 | `leakage` |
+| divides by 30 at every band | yes | yes | yes | `divider` |
+| divides by 30 up to 7.3 GHz | no, 6.82 GHz | yes | no, 7.13 GHz | `divider` |
+| clock buffer (V, differential peak) | 0.585 | 0.487 | 0.475 | `cml` |
+| bias outputs (µA), vamp (V) | 6.31, 0.785 | 16.54, 0.831 | 14.70, 0.775 | `bias` |
 
-## Closed-loop results
+Three figures miss at the crossings: the lowest band at ss hot with bcs passives (5.899 GHz against 5.85), 7.3 GHz in the divider at ss cold and ss hot, and the device voltage at all three. They are listed on `signoff/pending`. vtune leakage at ff hot and 1.14 V is met by only 0.6 pA, and 34.7 pA of it is the varactor buffer's input.
 
-The figures below come from the `loop` bench on 2026-12-20, on the transistor schematic. At tt its tuning runs ran under `signoff sim` and reached −45 kHz from 6.0 GHz in their sixth run, at band 16 and vtune 0.5974 V. The tolerance was 30 kHz in that run, so it went on to a seventh; the tolerance was then set to 50 kHz, at which the bench stops at the sixth run, and the closed-loop run was made on its own from that sixth run's state with the bench's own functions. At ss and ff the bench ran under `signoff sim` with the 30 kHz tolerance. The whole sign-off run (`.ci/run` on a clean clone, same day, with the 50 kHz tolerance) then ran the bench at tt in one piece: it stopped at the same sixth tuning run and printed a lock error of 1.946 ps, 0 count errors, 0 clock errors, 19.26 mW and a sampler spur of −45.5 dBc. At ss and ff it followed the same runs as above.
+## Run time
 
-| Figure | tt | ss | ff |
+CPU minutes of each bench at one corner, one ngspice thread. The figures come from the block owners' runs on a shared machine, which inflates them by up to half.
+
+| Bench | tt | ss | ff |
 |---|---|---|---|
-| lock_error_ps | 1.95 | 66.9 | not run |
-| count_errors | 0 | 10 | not run |
-| clock_errors | 0 | 10 | not run |
-| power_mw | 19.26 | 15.68 | not run |
-| initial_error_ps | 19.17 | 17.25 | not run |
-| zero_charge_ps | 5.24 | 11.39 | 4.92 |
-| band | 16 | 11 | 21 |
-| tuning_vtune_v | 0.5974 | 0.6206 | did not converge |
-| sampler_spur_dbc | −45.5 | −39.0 | not run |
-| tank peak in lock (V, differential) | 0.717 | 0.542 | not run |
+| `vco_bands` | 3.5 | 3.2 | 2.9 |
+| `vco_startup` | 3.2 | 2.7 | 2.2 |
+| `vco_noise` | 9.9 | about 16 with its start-state refresh | 13.3 |
+| `model` | 9.9 | over 11 | 9.4 |
+| `loop` | fails at 9 | stopped after 40 | 47.5 before the stop at 24 cycles |
+| `divider` | 1.1 to 1.8 | 1.2 to 1.7 | 0.9 to 1.9 |
+| `fll` | 1.26 | 1.37 | 1.19 |
+| `leakage` | 1.59 | 1.88 | 1.41 |
+| `sspd_char` | 1.28 | 1.63 | 1.21 |
+| `cml`, `bias` | under 0.1 | under 0.1 | under 0.1 |
+| `logic` (once) | about 1 | | |
 
-At tt the time error falls from 19.2 ps to −1.0 ps at cycle 21, then rises slowly to +1.95 ps at cycle 40, where it still moves by about 0.1 ps a cycle. That slow part is the filter capacitor taking up charge through the zero at 0.3 MHz, together with the shunt's offset. The transient is plotted in `doc/lock_transient_tt.png`.
+## Open items
 
-At ss the prescaler does not divide by 2 at 6.0 GHz, so div is wrong in every cycle, the guard fires and the loop slips cycles. At ff the frequency read by the tuning runs near vtune 0.64 V in band 21 scattered by about ±0.2 MHz from run to run (−0.18, −0.40, −0.22 and +0.10 MHz at 0.6360, 0.6367, 0.6385 and 0.6406 V), so it never came within the tolerance and the closed-loop run was not made. The runs sampled the tank at phases up to 16 ps apart, and the samplers' pull on the tank depends on that phase; the design note on the closed loop gives the figures and the planned fix.
-
-## Run time of the closed-loop bench
-
-The `loop` bench's run at tt took about 85 minutes of ngspice CPU time on one thread: about 5 minutes for the detector's zero-charge phase, six tuning runs of about 8.5 minutes each (80 ns of the whole deck), and 29 minutes for the closed-loop run (70 ns of settling and 40 reference cycles). That is over the architecture's 20 minutes for the bench and over the 30 minutes a corner after which the specification lets two runs take the place of the transistor settling run. The sign-off configuration gives the bench 120 minutes until then.
-
-The plan for the two runs, which come with the loop model:
-
-1. The settling run: the closed loop from the 20 ps error with a behavioural oscillator and behavioural dividers, fitted at the corner to `vco_bands` (tuning curve and Kvco), `vco_startup` (amplitude) and `divider` (delay), with the transistor detector, pump and filter, run until the error has settled.
-2. Ten reference cycles on transistors alone, started in lock: the whole deck at the tuning point after the oscillator's settling, sampling at the zero-charge phase. It must show 30 oscillator periods in every cycle and, after a 5 ps step of the reference, a correction of the right sign.
-
-Each figure then names its run.
-
-## Not built yet
-
-The oscillator noise bench, the spur bench, the sampled z-domain loop model, the control logic with its cocotb bench and flow, the drawn and extracted detector and pump, and the four planted faults are not built yet. `signoff/pending` lists each of them with the rows that wait for them. Three rules from the design review are recorded here for the logic and the model, which must follow them:
-
-- The logic chooses the pump trim from the final band count, which tells where vtune sits, through one table for all corners, and the model judges bandwidth and peaking over vtune from 0.36 to 0.84 V.
-- The band search keeps a bit when the count is 512 or more, and counts rising and falling edges of div in separate counters, each with its window synchronised to its own edge.
-- The logic sets locked only after fll_flag has stayed clear for 1024 reference cycles, and the logic bench hands over with a 5 MHz error.
+`signoff/pending` lists every row that is not met yet, with its best figure and the run that gave it, and every part that is not built: the drawn and extracted detector and pump with the spur bench, the logic's flow, and the layout fault. The main open design items are the amplitude loop's noise (phase noise and jitter), supply pushing at tt and ff, the device voltage of the pair's drain junctions on a tank held at vdd, the settling run's operating point at tt and its length against the CPU budget, the model's lock at ss, and the model agreement after the whole IP's tune at ff.

@@ -38,13 +38,13 @@ The reset synchroniser keeps the logic in reset for two clk_logic cycles after r
 | 0 | CTRL | 0 enable, 1 tail_mode (0 switched, 1 constant), 2 auto_relock, 3 manual | 0x05 | read and write |
 | 1 | BAND_SET | 4:0 band used when manual is set | 16 | read and write |
 | 2 | TRIM_SET | 3:0 trim used when manual is set | 8 | read and write |
-| 3 | TRIM_SW | 3:0 pump trim for the switched tail | 8 | read and write |
-| 4 | TRIM_CONST | 3:0 pump trim for the constant tail | 8 | read and write |
+| 3 | TRIM_SW | 3:0 pump trim for the switched tail | 3 | read and write |
+| 4 | TRIM_CONST | 3:0 pump trim for the constant tail | 4 | read and write |
 | 5 | STATUS | 0 locked, 1 lost, 2 cal_fail, 7:4 state | 0x00 | read; a one written to bit 1 clears lost |
 | 6 | BAND | 4:0 band of the last successful calibration | 16 | read |
 | 7 | TRIM | 3:0 trim of the calibration for the mode in CTRL | 8 | read |
 
-Bits without a register read as zero. CTRL resets with enable and auto_relock set, so the logic calibrates and locks from reset without any register access. The trim registers reset to the middle code. lost stays set until it is cleared through STATUS, and a loss in the same cycle wins over the clear.
+Bits without a register read as zero. CTRL resets with enable and auto_relock set, so the logic calibrates and locks from reset without any register access. The trim registers reset to the values that the loop model proposes over tt, ss and ff. lost stays set until it is cleared through STATUS, and a loss in the same cycle wins over the clear.
 
 | state | Step |
 |---|---|
@@ -82,7 +82,7 @@ The search tries bits 4 to 1, starting from band 16. A count of 512 or more keep
 
 ### Trim
 
-trim is TRIM_SW or TRIM_CONST, for the mode selected in CTRL, plus a step looked up by the kept count's offset from 512, clamped to 0 to 15. The step table is the case statement in `rtl/trim_table.svh`, with one entry a line in the form `      -2: trim_step = 3;` for offsets −8 to +8 and a default. The loop model reads the same file, so the logic and the model share one table. The table holds zeros until the model's characterisation gives its values. A write to TRIM_SW or TRIM_CONST changes trim at once.
+trim is TRIM_SW or TRIM_CONST, for the mode selected in CTRL, plus a step looked up by the kept count's offset from 512, clamped to 0 to 15. The step table is the case statement in `rtl/trim_table.svh`, with one entry a line in the form `      -2: trim_step = 3;` for offsets −8 to +8 and a default. The loop model reads the same file, so the logic and the model share one table. The table and the two reset trims come from the model bench's `propose_trim` over tt, ss and ff (design note on the loop model, section Trim table). A write to TRIM_SW or TRIM_CONST changes trim at once.
 
 ### Lock detection
 
