@@ -168,3 +168,7 @@ The prescaler and divider15 miscount at ss in the loop bench's divider run, whic
 **An 80-cycle plan left the settling run on a slow tail.** After the oscillator's redesign the logic's table loads trim 3 at every corner's lock point, and the loop's fast pair decays over about 15 cycles. The plan judged the slow tail over cycles 40 to 80 of the model, where the fast modes had not yet gone, so the integrator it chose left the model's error at −3.0 ps (tt), −12.2 ps (ss) and −6.3 ps (ff) from the zero once it moved less than 0.05 ps a cycle. The plan now runs 160 cycles and judges the tail over the last 80. On the model bench's ff parameters this moves the end from −3.6 to −0.1 ps, at the cost of 68 cycles to settle instead of 54. Run: settling plans of the loop bench at tt, ss and ff (stopped and repeated), and the plan by hand.
 
 **The whole IP's start left the varactor's bias at the old vtune.** At ff the tune moved vtune and the integrator by −61 mV, but the start state still held the oscillator's varactor buffer and AC-coupled gates at their vco_near voltages through the operating point. After the release they moved to the new vtune over the buffer's and the coupling's time constants, so the tank's frequency jumped in the first cycle (+4.2 ps of error) and the model, fitted to that as a steady drift of +13.8 MHz, ran away from the run (step_error_pct 107%). The cure is to release the varactor's bias nodes in the whole IP's start state, as the oscillator's point restarts do, so that the operating point solves them at the tuned vtune. It was found at the end of the session and has not been made or run. Run: loop bench at ff after the redesign.
+
+**The settling run outgrew the bench's CPU budget after the redesign.** With trim 3 at every lock point the loop is slower, and the model plans 64 to 95 cycles after the hand-over before the error moves less than 0.05 ps a cycle. At ff the settling run took 32.0 CPU minutes for 88 cycles and the bench 47.5, against the architecture's 25. Fix: the settling run now stops by count, 24 cycles after the hand-over, and the bench prints lock_error_ps only when the run has settled; the transistor run still starts from the run's last state. The lock rows stay open until the loop settles faster or a cycle costs less. Run: loop bench at ff.
+
+**The settling run's operating point fails at tt.** After the oscillator's redesign and the new amplitude reference in the bias block, the settling deck's operating point fails at tt (gmin and source stepping and the transient operating point), and ngspice names the bias core's node nb. Scratch operating points of the same deck narrowed it down: the deck converges without the sspd, without the behavioural oscillator (tank held at vdd), or with vtune on a source in place of the filter, and fails with all three, with or without the initial conditions, with a nodeset on the bias core, with more iterations and with a 1 TΩ shunt. The cause is not found yet, and the loop bench prints nothing at tt. Runs: the loop bench at tt, and scratch operating points of its settling deck.

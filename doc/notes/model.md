@@ -127,7 +127,7 @@ The low end at ff sits on the row's 2 MHz limit, where the table's low trims mee
 | CPU of the characterisation (minutes) | | 8.4 | 7.7 | 6.2 |
 | CPU of the whole bench (minutes) | | 9.9 | over 11 | 9.4 |
 
-Jitter was not integrated at any corner, because the lean oscillator estimate stopped on the noise bench's start table (tt and ff: switched_lean drifts from its start state; ss: switched drifts by 1.34 MHz before its kicks). At ss the logic's lock case runs every step in order and on time, but the model's time error never stays within 5 ps of the zero-charge phase, so the bench exits non-zero there and its other ss figures are not taken. The ss helper pump's acquire fit (6 µA up against 43 µA down, with a 0.43 ns reset overlap) is the first suspect and has not been followed up.
+Jitter was not integrated at any corner, because the lean oscillator estimate stopped on the noise bench's start table (tt and ff: switched_lean drifts from its start state; ss: switched drifts by 1.34 MHz before its kicks). At ss the logic's lock case runs every step in order and on time, but the model's time error never stays within 5 ps of the zero-charge phase, so that run exited non-zero and its other ss figures were not taken. The bench now leaves out only the lock time of a corner whose model the logic cannot lock, and still prints its bandwidth and peaking, because a loop that does not lock is a miss of the lock_time row, not a failed simulation. The same holds for a noise estimate that stops: jitter is left out, with the reason in the log. The ss helper pump's acquire fit (6 µA up against 43 µA down, with a 0.43 ns reset overlap) is the first suspect and has not been followed up.
 
 ## Planted fault
 
