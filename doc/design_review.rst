@@ -125,7 +125,7 @@ The first transistor landing was read as a design review (findings L1 to L10), a
    * - L5
      - CI could not grow: the loop bench alone took 85 CPU minutes.
      - The specification's two runs replace the whole-transistor settling, every transistor run starts from a saved state, and the settling run stops at a fixed count.
-     - The datasheet's table of CPU time per bench and corner. The loop bench is still over its 25 minutes at ff before the stop; the item ``loop-cpu`` stands on ``signoff/pending``.
+     - The datasheet's table of CPU time per bench and corner. With the stop the loop bench took 26.7 CPU minutes at ff and 27.9 at ss, over its 25, and the whole sign-off run about 240 against 150; the item ``loop-cpu`` stands on ``signoff/pending``.
    * - L6
      - clock_errors was framed by div.
      - ``clock_errors`` is framed by the sampling instants.
@@ -165,4 +165,4 @@ The first transistor landing was read as a design review (findings L1 to L10), a
    * - A5
      - The two runs could neither show agreement nor fit the budget.
      - A 20 ps reference step, and the model started with the drift that the transistor run measured before the step.
-     - ``step_error_pct`` (row ``model_agreement``) and the datasheet's CPU table. Missed at ff (107%, the whole IP's start holds the varactor's bias at its vtune before the tune), and the row stands on ``signoff/pending``.
+     - ``step_error_pct`` (row ``model_agreement``) and the datasheet's CPU table. Missed at ff (118%, the whole IP's start holds the varactor buffer's nodes at the vtune of the oscillator runs while the tune moves vtune), and the row stands on ``signoff/pending``.

@@ -28,14 +28,14 @@ Every figure below is from a transistor schematic in ngspice with estimated wire
 | Oscillator power, switched tail (mW) | 4.83 | 5.25 | 4.51 | at most 6 | schematic, `vco_noise` |
 | Amplitude, switched / constant (V differential peak) | 0.807 / 0.809 | 0.850 / 0.854 | 0.743 / 0.746 | 0.8 within 15% | schematic, `vco_startup` |
 | Supply pushing, switched / constant (MHz/V) | 62.1 / 46.7 | 44.0 / not run | 69.8 / 52.3 | at most 50 | schematic, `vco_noise` |
-| Bandwidth after trim (MHz), both tails | 2.68 to 5.07 | 2.44 to 5.16 | 2.00 to 3.92 | 2 to 6 | model, `model` |
-| Peaking after trim (dB) | 1.00 | 0.92 | 1.45 | at most 1.5 | model, `model` |
-| Lock time, switched / constant (µs) | 12.4 / 12.4 | no lock | 15.0 / 12.5 | at most 20 | RTL against the model, `model` |
-| Jitter, 10 kHz to 100 MHz (ps, estimate) | not integrated | not integrated | not integrated | at most 1.5 | model, `model` |
-| Lock error, settled (ps) | not reached | not settled | 2.93 | at most 5 | schematic settling run, `loop` |
+| Bandwidth after trim (MHz), both tails | 2.76 to 5.04 | 2.49 to 5.01 | 2.29 to 4.79 | 2 to 6 | model, `model` |
+| Peaking after trim (dB) | 0.98 | 0.90 | 1.31 | at most 1.5 | model, `model` |
+| Lock time, switched / constant (µs) | 12.4 / 12.7 | no lock | 12.9 / 12.9 | at most 20 | RTL against the model, `model` |
+| Jitter, 10 kHz to 100 MHz, switched and constant tail (ps, estimate) | 0.55, 0.57 | 0.70, 0.62 | 0.59, 0.55 | at most 1.5 and 2.0 | model with the lean oscillator estimate, `model` |
+| Lock error, settled (ps) | bench stops | 3.2, bench then fails | not settled in 24 cycles | at most 5 | schematic settling run, `loop` |
 | Total power in lock (mW) | not reached | not reached | 19.4 | at most 36 at tt | whole-IP transistor run, `loop` |
 
-The `loop` figure at ff comes from its run before the settling run was stopped at 24 cycles after the hand-over to keep the bench within its CPU budget. `doc/tuning_tt.png` plots the tuning curves, `doc/lock_transient_tt.png` the lock transient and `doc/phase_noise_tt.png` the phase noise by source.
+The figures come from the sign-off run of commit 2bf1084. The `loop` bench stops its settling run 24 cycles after the hand-over to keep within its CPU budget, and the datasheet explains what it reached at each corner. `doc/tuning_tt.png` plots the tuning curves, `doc/lock_transient_tt.png` the lock transient and `doc/phase_noise_tt.png` the phase noise by source.
 
 ## Running it
 

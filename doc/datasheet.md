@@ -81,7 +81,7 @@ While enable is set the logic runs through the steps below. Each output follows 
 
 ## Results
 
-Every figure below comes from a transistor schematic in ngspice with estimated wire loads, or from the loop model fed by such runs, and none from an extracted layout. Each table names the bench that made it, run with `signoff sim signoff/lorset.toml BENCH --corner CORNER` on the netlists of this release. Phase noise and jitter are estimates from simulated sensitivities and device noise. The corners are tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, wcs passives) and ff (1.26 V, −40 °C, bcs passives).
+Every figure below comes from a transistor schematic in ngspice with estimated wire loads, or from the loop model fed by such runs, and none from an extracted layout. Each table names the bench that made it. Unless a table says otherwise, the figures come from the sign-off run of commit 2bf1084 (`.ci/run` on a clean clone, 2026-12-21), and you can repeat any bench with `signoff sim signoff/lorset.toml BENCH --corner CORNER`. Phase noise and jitter are estimates from simulated sensitivities and device noise. The corners are tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, wcs passives) and ff (1.26 V, −40 °C, bcs passives).
 
 ### Summary
 
@@ -95,19 +95,19 @@ Every figure below comes from a transistor schematic in ngspice with estimated w
 | Oscillator power, switched tail (mW) | 4.83 | 5.25 | 4.51 | at most 6 | schematic, `vco_noise` |
 | Tail under 10% of its peak (share of the period) | 0.31 | 0.28 | 0.315 | at least 0.25 | schematic, `vco_noise` |
 | Supply pushing, switched and constant (MHz/V) | 62.1, 46.7 | 44.0, not run | 69.8, 52.3 | at most 50, missed | schematic, `vco_noise` |
-| Loop bandwidth after trim over vtune 0.36 to 0.84 V (MHz) | 2.68 to 5.07 | 2.44 to 5.16 | 2.00 to 3.92 | 2 to 6 | model, `model` |
-| Peaking after trim (dB) | 1.00 | 0.92 | 1.45 | at most 1.5 | model, `model` |
-| Lock time from reset, switched and constant (µs) | 12.4, 12.4 | no lock | 15.0, 12.5 | at most 20 | RTL against the model, `model` |
-| Jitter, 10 kHz to 100 MHz (ps, estimate) | not integrated | not integrated | not integrated | at most 1.5 | model, `model` |
-| Lock error, settled (ps) | operating point fails | not settled | 2.93 | at most 5 | schematic settling run, `loop` |
+| Loop bandwidth after trim over vtune 0.36 to 0.84 V, both tails (MHz) | 2.76 to 5.04 | 2.49 to 5.01 | 2.29 to 4.79 | 2 to 6 | model, `model` |
+| Peaking after trim (dB) | 0.98 | 0.90 | 1.31 | at most 1.5 | model, `model` |
+| Lock time from reset, switched and constant (µs) | 12.4, 12.7 | no lock | 12.9, 12.9 | at most 20 | RTL against the model, `model` |
+| Jitter, 10 kHz to 100 MHz, switched and constant tail (ps, estimate) | 0.55, 0.57 | 0.70, 0.62 | 0.59, 0.55 | at most 1.5 and 2.0 | model with the lean oscillator estimate, `model` |
+| Lock error, settled (ps) | bench stops | settled at 3.2, bench then fails | not settled in 24 cycles | at most 5 | schematic settling run, `loop` |
 | Divider count errors in the last 10 cycles | not reached | not reached | 0 | 0 | whole-IP transistor run, `loop` |
 | Converter clock errors in the last 10 cycles | not reached | not reached | 0 | 0 | whole-IP transistor run, `loop` |
 | Total power in lock (mW) | not reached | not reached | 19.4 | at most 36 at tt | whole-IP transistor run, `loop` |
-| Transistor run against the model after a 20 ps step (%) | not reached | not reached | 107 | at most 20, missed | `loop` |
-| Spur from the samplers pulling the tank (dBc) | not reached | not reached | −55.3 | at most −40 | schematic spur run, `loop` |
+| Transistor run against the model after a 20 ps step (%) | not reached | not reached | 118 | at most 20, missed | `loop` |
+| Spur from the samplers pulling the tank (dBc) | not reached | operating point fails | −55.1 | at most −40 | schematic spur run, `loop` |
 | Largest device voltage (V) | 1.81 | 1.70 | 1.91 | at most 1.5, missed | schematic, `vco_bands` |
 
-The `loop` figures at ff come from the bench before its settling run was stopped at 24 cycles after the hand-over: that run settled 85 cycles after it, at 2.93 ps from the zero-charge phase, in 47.5 CPU minutes. With the stop, the bench prints no lock error unless its run has settled. At tt the settling run's operating point fails, and at ss the run was stopped by hand after 97 cycles. The ss model figures come from the model bench's run at ss, whose logic never holds the time error within 5 ps, so ss prints no lock time.
+The `loop` bench stops its settling run 24 cycles after the hand-over to keep within its CPU budget, and prints a lock error only when that run has settled. At tt the bench stops after the settling run, because the behavioural divider's div rises about 1.2 ns after pfd_ref there and no div edge follows the saved state. At ss the settling run settled 3.2 ps from the zero-charge phase, but the bench then failed at the spur run's operating point, so none of its figures count. At ff the run was still moving 1.02 ps a cycle after 24 cycles. Before the stop, the ff run settled 85 cycles after the hand-over at 2.93 ps from the zero, in 47.5 CPU minutes. The ss model prints no lock time, because the logic never holds its time error within 5 ps in 30 µs.
 
 ### Oscillator
 
@@ -149,14 +149,14 @@ The logic adds a step from one table to TRIM_SW or TRIM_CONST, looked up by the 
 
 | Corner | Tail | Bandwidth (MHz) | Peaking (dB) | Gain against nominal |
 |---|---|---|---|---|
-| tt | switched | 2.72 to 4.94 | 0.99 | 0.83 to 1.43 |
-| tt | constant | 2.68 to 5.07 | 1.00 | 0.82 to 1.46 |
-| ss | switched | 2.44 to 4.90 | 0.92 | 0.74 to 1.40 |
-| ss | constant | 2.57 to 5.16 | 0.89 | 0.78 to 1.47 |
-| ff | switched | 2.08 to 3.92 | 1.41 | 0.64 to 1.18 |
-| ff | constant | 2.00 to 3.74 | 1.45 | 0.61 to 1.13 |
+| tt | switched | 2.76 to 4.87 | 0.98 | 0.84 to 1.41 |
+| tt | constant | 2.93 to 5.04 | 0.94 | 0.89 to 1.45 |
+| ss | switched | 2.49 to 4.80 | 0.90 | 0.76 to 1.38 |
+| ss | constant | 2.59 to 5.01 | 0.88 | 0.79 to 1.43 |
+| ff | switched | 2.29 to 4.79 | 1.31 | 0.70 to 1.41 |
+| ff | constant | 2.50 to 4.11 | 1.23 | 0.77 to 1.23 |
 
-These come from the `model` bench at each corner (model fed by that corner's own characterisation). The low end at ff sits on the 2 MHz limit.
+These come from the `model` bench at each corner, whose model is fed by that corner's own characterisation.
 
 ## Crossings
 
@@ -182,21 +182,21 @@ Three figures miss at the crossings: the lowest band at ss hot with bcs passives
 
 ## Run time
 
-CPU minutes of each bench at one corner, one ngspice thread. The figures come from the block owners' runs on a shared machine, which inflates them by up to half.
+CPU minutes of each bench at one corner, one ngspice thread, from the sign-off run of commit 2bf1084 where the bench prints its CPU time, and from the block owners' runs on a shared machine otherwise (marked).
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `vco_bands` | 3.5 | 3.2 | 2.9 |
-| `vco_startup` | 3.2 | 2.7 | 2.2 |
-| `vco_noise` | 9.9 | about 16 with its start-state refresh | 13.3 |
-| `model` | 9.9 | over 11 | 9.4 |
-| `loop` | fails at 9 | stopped after 40 | 47.5 before the stop at 24 cycles |
-| `divider` | 1.1 to 1.8 | 1.2 to 1.7 | 0.9 to 1.9 |
-| `fll` | 1.26 | 1.37 | 1.19 |
-| `leakage` | 1.59 | 1.88 | 1.41 |
-| `sspd_char` | 1.28 | 1.63 | 1.21 |
-| `cml`, `bias` | under 0.1 | under 0.1 | under 0.1 |
-| `logic` (once) | about 1 | | |
+| `vco_bands` | 3.3 | 3.3 | 3.3 |
+| `vco_startup` (owner's run) | 3.2 | 2.7 | 2.2 |
+| `vco_noise` | 9.8 | 21.8, with a refresh of its start states | 13.7 |
+| `model` | 13.0 | 15.1 | 13.8 |
+| `loop` | 17.5, stops after the settling run | 27.9, stops at the spur run | 26.7 |
+| `divider` (owner's run) | 1.1 to 1.8 | 1.2 to 1.7 | 0.9 to 1.9 |
+| `fll` (owner's run) | 1.26 | 1.37 | 1.19 |
+| `leakage` | 1.8 | 1.7 | 1.5 |
+| `logic` (once, owner's run) | about 1 | | |
+
+The whole sign-off run, with its three fault reruns (the filter fault reruns `model` at every corner), comes to about 240 CPU minutes, over the architecture's 150, and its spec check took 38 minutes on 8 cores. The ss start states of `vco_noise` found in that run are now in its start table, which saves about 9 minutes at ss. `sspd_char`, `cml` and `bias` judge no row, so the sign-off run does not run them; their figures come from their owners' runs.
 
 ## Open items
 

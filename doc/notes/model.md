@@ -131,7 +131,7 @@ Jitter was not integrated at any corner, because the lean oscillator estimate st
 
 ## Planted fault
 
-`tests/faults/filter_resistor_length.patch` draws the loop filter's series resistor 7.6 µm long instead of 76 µm, a slip of one decimal place. The resistor is then about 2 kΩ, the filter's zero moves up tenfold and the loop loses its phase margin. The fault names the peaking row, which the model bench gives at every corner. Applied to a copy of the tree, the static run fitted R at 2023 Ω and the model bench at tt printed 12.48 dB of peaking (switched) and 12.52 dB (constant) against 1.5 dB, with 1.20 to 1.61 MHz of bandwidth, and the logic no longer locked the model, so the bench exited non-zero. Before the oscillator's redesign the same patch gave 13.57 dB at tt with the flat trim table.
+`tests/faults/filter_resistor_length.patch` draws the loop filter's series resistor 7.6 µm long instead of 76 µm, a slip of one decimal place. The resistor is then about 2 kΩ, the filter's zero moves up tenfold and the loop loses its phase margin. The fault names the peaking row, which the model bench gives at every corner. Applied to a copy of the tree, the static run fitted R at 2023 Ω and the model bench at tt printed 12.48 dB of peaking (switched) and 12.52 dB (constant) against 1.5 dB, with 1.20 to 1.61 MHz of bandwidth, and the logic no longer locked the model. In the sign-off run of commit 2bf1084 the fault rerun printed 12.41 dB at tt and 12.01 dB at ss (switched tail), with 1.21 to 1.58 MHz of bandwidth at tt. Before the oscillator's redesign the same patch gave 13.57 dB at tt with the flat trim table.
 
 ## Design failures
 
