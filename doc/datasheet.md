@@ -200,4 +200,4 @@ The whole sign-off run, with its three fault reruns (the filter fault reruns `mo
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet, with its best figure and the run that gave it, and every part that is not built: the drawn and extracted detector and pump with the spur bench, the logic's flow, and the layout fault. The main open design items are the amplitude loop's noise (phase noise and jitter), supply pushing at tt and ff, the device voltage of the pair's drain junctions on a tank held at vdd, the settling run's operating point at tt and its length against the CPU budget, the model's lock at ss, and the model agreement after the whole IP's tune at ff.
+`signoff/pending` lists every row that is not met yet, with its best figure and the run that gave it, and every part that is not built: the drawn and extracted detector and pump with the spur bench, the logic's flow, and the layout fault. The main open design items are the amplitude loop's noise (phase noise and jitter), supply pushing at tt and ff, the device voltage of the pair's drain junctions on a tank held at vdd, the settling run's divider alignment at tt and its length against the CPU budget, the spur run's operating point at ss, the model's lock at ss, and the model agreement after the whole IP's tune at ff.

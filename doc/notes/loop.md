@@ -171,4 +171,4 @@ The prescaler and divider15 miscount at ss in the loop bench's divider run, whic
 
 **The settling run outgrew the bench's CPU budget after the redesign.** With trim 3 at every lock point the loop is slower, and the model plans 64 to 95 cycles after the hand-over before the error moves less than 0.05 ps a cycle. At ff the settling run took 32.0 CPU minutes for 88 cycles and the bench 47.5, against the architecture's 25. Fix: the settling run now stops by count, 24 cycles after the hand-over, and the bench prints lock_error_ps only when the run has settled; the transistor run still starts from the run's last state. The lock rows stay open until the loop settles faster or a cycle costs less. Run: loop bench at ff.
 
-**The settling run's operating point fails at tt.** After the oscillator's redesign and the new amplitude reference in the bias block, the settling deck's operating point fails at tt (gmin and source stepping and the transient operating point), and ngspice names the bias core's node nb. Scratch operating points of the same deck narrowed it down: the deck converges without the sspd, without the behavioural oscillator (tank held at vdd), or with vtune on a source in place of the filter, and fails with all three, with or without the initial conditions, with a nodeset on the bias core, with more iterations and with a 1 TΩ shunt. The cause is not found yet, and the loop bench prints nothing at tt. Runs: the loop bench at tt, and scratch operating points of its settling deck.
+**The settling run's operating point failed at tt, then its divider lagged.** After the oscillator's redesign the settling deck's operating point failed at tt, and ngspice named the bias core's node nb. Scratch operating points of that deck converged without the sspd, without the behavioural oscillator, or with vtune on a source in place of the filter, and failed with all three, with or without the initial conditions, with a nodeset on the bias core, with more iterations and with a 1 TΩ shunt. With the detector, pump and filter of the leakage fixes merged, the sign-off run of commit 2bf1084 solved it, and the tt settling run ran its 24 cycles. The bench then stopped, because in that run the behavioural divider's div rises about 1.7 ns after each sampling instant, 1.2 ns after pfd_ref and outside the guard's dead zone, so no div edge follows the state saved 1 ns before the last sampling instant. The divider count that the settling plan chooses at tt is the first suspect. Neither cause is mended yet. Runs: the loop bench at tt, scratch operating points of its settling deck, and the sign-off run of 2bf1084.
