@@ -196,7 +196,7 @@ CPU minutes of each bench at one corner, one ngspice thread, from the sign-off r
 | `leakage` | 1.8 | 1.7 | 1.5 |
 | `logic` (once, owner's run) | about 1 | | |
 
-The whole sign-off run, with its three fault reruns (the filter fault reruns `model` at every corner), comes to about 240 CPU minutes, over the architecture's 150, and its spec check took 38 minutes on 8 cores. The ss start states of `vco_noise` found in that run are now in its start table, which saves about 9 minutes at ss. `sspd_char`, `cml` and `bias` judge no row, so the sign-off run does not run them; their figures come from their owners' runs.
+The whole sign-off run, with its three fault reruns (the filter fault reruns `model` at every corner), comes to about 240 CPU minutes, over the architecture's 150, and its spec check took 38 minutes on 8 cores. The ss start table of `vco_noise` lacks its constant and equal-power states, so each ss run refreshes them, at about 9 CPU minutes. They are left out of the table until a run confirms that the model bench's lean estimate at ss still passes with them. `sspd_char`, `cml` and `bias` judge no row, so the sign-off run does not run them; their figures come from their owners' runs.
 
 ## Open items
 
