@@ -12,6 +12,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from lorset import detector, timing, waveform
+from lorset.model import bisection
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "ip" / "lorset.sp"
@@ -1269,7 +1270,7 @@ def lock_oscillator(corner, top, loads, say=print):
                            "tuning_constant_hz": table, "band_reference": float(BAND),
                            "band_inverse_square": inverse_square, "notes": {}})
     band = int(np.clip(round(fitted.lock_band(0.6)), 0, 31))
-    vtune = _solve(lambda v: fitted.frequency(band, v) - TARGET_HZ, 0.3, 0.9)
+    vtune = bisection(lambda v: fitted.frequency(band, v) - TARGET_HZ, 0.3, 0.9)
     if vtune is None or not 0.36 <= vtune <= 0.84:
         raise SimulationError(f"6.0 GHz needs vtune {vtune} V in band {band}, outside 0.36 to 0.84 V")
     say(f"lock point: band {band}, vtune {vtune:.4f} V")
@@ -1292,7 +1293,7 @@ def lock_oscillator(corner, top, loads, say=print):
             f"{_polynomial(polynomial, v - vtune) / 1e9:.6f} GHz fitted")
 
     # Restart at the fitted lock vtune when the band's own points put it elsewhere, so the saved tank is at lock
-    fitted_vtune = _solve(lambda v: _polynomial(polynomial, v - vtune) - TARGET_HZ, vtune - 0.2, vtune + 0.2)
+    fitted_vtune = bisection(lambda v: _polynomial(polynomial, v - vtune) - TARGET_HZ, vtune - 0.2, vtune + 0.2)
     if fitted_vtune is not None and abs(fitted_vtune - vtune) > 0.01:
         say(f"band {band} reaches 6.0 GHz at {fitted_vtune:.4f} V; restarting there")
         near_rows, trace = vco_points(corner, top, "vco_lock_near", lock_state, [(band, fitted_vtune, 0)], loads,
@@ -1308,18 +1309,6 @@ def lock_oscillator(corner, top, loads, say=print):
 
 def _polynomial(coefficients, x):
     return sum(value * x ** power for power, value in enumerate(coefficients))
-
-
-def _solve(function, low, high, steps=60):
-    if function(low) * function(high) > 0:
-        return None
-    for _ in range(steps):
-        middle = 0.5 * (low + high)
-        if function(low) * function(middle) <= 0:
-            high = middle
-        else:
-            low = middle
-    return 0.5 * (low + high)
 
 
 # Loop bench: the settling run
@@ -1535,7 +1524,7 @@ def plan_settling(parameters, plan, zero, initial=20e-12, horizon=160, say=print
     the charge that the model expects the transient to add, so that the run
     does not have to wait out the slow pole near the filter's zero.
     """
-    steady = _solve(lambda v: parameters.frequency(plan.band, v) - TARGET_HZ, 0.1, 1.1)
+    steady = bisection(lambda v: parameters.frequency(plan.band, v) - TARGET_HZ, 0.1, 1.1)
     target = zero + initial
 
     # Keep one divider count, so that the aim does not jump by a tank period

@@ -844,20 +844,22 @@ BANDWIDTH_WINDOW = (2e6, 6e6)
 GAIN_WINDOW = (0.6, 1.65)
 
 
-def vtune_for_offset(parameters, offset, mode=0, low=0.1, high=1.1):
-    """The lock vtune at which the band search sees a count offset, or None outside low to high."""
-    def miss(vtune):
-        return parameters.count_offset(vtune, mode) - offset
-
-    if miss(low) * miss(high) > 0:
+def bisection(function, low, high, steps=60):
+    """The root of function between low and high by bisection, or None where its sign does not change."""
+    if function(low) * function(high) > 0:
         return None
-    for _ in range(60):
+    for _ in range(steps):
         middle = 0.5 * (low + high)
-        if miss(low) * miss(middle) <= 0:
+        if function(low) * function(middle) <= 0:
             high = middle
         else:
             low = middle
     return 0.5 * (low + high)
+
+
+def vtune_for_offset(parameters, offset, mode=0, low=0.1, high=1.1):
+    """The lock vtune at which the band search sees a count offset, or None outside low to high."""
+    return bisection(lambda vtune: parameters.count_offset(vtune, mode) - offset, low, high)
 
 
 def propose_trim(parameters, offsets=range(-8, 9), low=0.36, high=0.84, points=25):
