@@ -721,22 +721,21 @@ class HelperResult:
     cycles: list
 
 
+HELPER_SETTLE = 2
 HELPER_ACQUIRE = (1.0e-9, -1.0e-9, 0.25e-9, -0.25e-9)
 HELPER_GUARD = tuple(round(0.24e-9 + 0.08e-9 * step, 14) for step in range(6))
 
 
 def helper_run(corner, top, title, say=print):
     """PFD and helper pump from pfd_ref and div edges of set skews, in acquire and then guard."""
-    settle = 2
-    skews = [0.0] * settle + list(HELPER_ACQUIRE) + [0.0]
-    guard_start = len(skews) - 1
-    for skew in HELPER_GUARD:
-        skews += [skew, -skew]
-    clear_cycle = len(skews)
-    skews += [0.0, 0.0]
+    skews = helper_skews()
     first = 2e-9
     cycles = len(skews)
-    stop = first + cycles * PERIOD
+    guard_start = HELPER_SETTLE + len(HELPER_ACQUIRE)
+    clear_cycle = cycles - 2
+
+    # Run half a period on, so that the last cycle's pump current is whole
+    stop = first + cycles * PERIOD + PERIOD / 2
 
     # Edges of pfd_ref (50% duty) and div (40% duty)
     reference, divided = [(0.0, 0.0)], [(0.0, 0.0)]
@@ -764,14 +763,65 @@ def helper_run(corner, top, title, say=print):
         f"write {title}.raw time v(up) v(dn) v(fll_flag) i(vtune_source)",
     ], method="gear")
     corner.simulate(title, lines, say)
-    trace = Trace(corner.folder / f"{title}.raw")
+    return helper_fit(Trace(corner.folder / f"{title}.raw"), corner.vdd, first, title, say)
+
+
+def helper_skews():
+    """div's skew after pfd_ref in each cycle of the helper run: settle, acquire, guard, then cleared."""
+    skews = [0.0] * HELPER_SETTLE + list(HELPER_ACQUIRE) + [0.0]
+    for skew in HELPER_GUARD:
+        skews += [skew, -skew]
+    return skews + [0.0, 0.0]
+
+
+def quiet_offset(t, current, starts, guard=50e-12, step=10e-12, share=0.01):
+    """Offset from each cycle's start at which the pump current rests, the middle of its longest quiet stretch.
+
+    A charge window must not split a pump pulse. The pump's delay runs
+    from under 2 ns at ff to over 3 ns at ss, so a pulse can run past any
+    fixed point of the period. An offset counts as quiet when the current
+    stays below share of its peak within guard of it in every cycle.
+    """
+    peak = float(np.max(np.abs(current)))
+    offsets = np.arange(-PERIOD / 2, PERIOD / 2, step)
+    quiet = []
+    for offset in offsets:
+        level = 0.0
+        for start in starts:
+            inside = (t >= start + offset - guard) & (t <= start + offset + guard)
+            if inside.any():
+                level = max(level, float(np.max(np.abs(current[inside]))))
+        quiet.append(level < share * peak)
+    best, run = None, None
+    for index, calm in enumerate(quiet + [False]):
+        if calm and run is None:
+            run = index
+        elif not calm and run is not None:
+            if best is None or index - run > best[1] - best[0]:
+                best = (run, index)
+            run = None
+    if best is None:
+        raise SimulationError(f"the pump current never rests at one point of every cycle (peak {peak * 1e6:.1f} uA)")
+    return float(offsets[(best[0] + best[1] - 1) // 2])
+
+
+def helper_fit(trace, vdd, first, title, say=print):
+    """Pump currents, reset overlap, pump delay, dead zone and flag from a helper run's trace."""
+    skews = helper_skews()
+    cycles = len(skews)
+    settle = HELPER_SETTLE
+    guard_start = settle + len(HELPER_ACQUIRE)
+    clear_cycle = cycles - 2
     current = trace("i(vtune_source)")
 
-    # Charge and flag in each cycle
-    edges = [first + k * PERIOD - 1.5e-9 for k in range(cycles + 1)]
+    # Charge and flag in each cycle, with windows that hold each pump pulse whole
+    starts = [first + k * PERIOD for k in range(1, cycles)]
+    offset = quiet_offset(trace.t, current, starts)
+    say(f"helper charge windows start {offset * 1e9:+.2f} ns from each pfd_ref edge")
+    edges = [max(first + k * PERIOD + offset, trace.t[0]) for k in range(cycles + 1)]
     edges[-1] = min(edges[-1], trace.t[-1])
     charges = detector.charge_per_cycle(trace.t, current, edges)
-    flags = [trace.at(first + k * PERIOD + 3.4e-9)["v(fll_flag)"] > corner.vdd / 2 for k in range(cycles)]
+    flags = [trace.at(first + k * PERIOD + 3.4e-9)["v(fll_flag)"] > vdd / 2 for k in range(cycles)]
     rows = list(zip(skews, charges, flags))
     for k, (skew, charge, flag) in enumerate(rows):
         say(f"helper cycle {k:2d}  skew {skew * 1e9:+.2f} ns  q = {charge * 1e15:8.2f} fC  flag {int(flag)}")
@@ -785,10 +835,13 @@ def helper_run(corner, top, title, say=print):
         raise SimulationError(f"{title}: the pump gave {up:.3e} A up and {down:.3e} A down in acquire")
 
     # Delay from the leading PFD edge to the pump current
+    # The leading input's own sign is sought, because at ss the previous
+    # cycle's pulse still flows when a leading div edge arrives.
     delays = []
     for k in (settle, settle + 1):
         lead = first + k * PERIOD + min(skews[k], 0.0)
-        inside = (trace.t > lead) & (np.abs(current) > 0.5 * min(up, down))
+        sign = 1.0 if skews[k] > 0 else -1.0
+        inside = (trace.t > lead) & (sign * current > 0.5 * min(up, down))
         if not inside.any():
             raise SimulationError(f"{title}: no pump current after the edge of cycle {k}")
         delays.append(trace.t[inside][0] - lead)
