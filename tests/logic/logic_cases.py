@@ -123,12 +123,24 @@ async def lock(bench, name, limit_us=RUN_LIMIT_US):
 
 def lock_time(bench, name, mode):
     settled = bench.settled_from()
+    if settled is None:
+        report_unsettled(bench, name)
     if bench.checks.check(settled is not None, f"{name}: the time error settles within 5 ps"):
         bench.log.info("%s: settled within 5 ps %.2f us after reset", name, settled * 1e6)
         report(name, mode=mode, lock_time_us=settled * 1e6)
         bench.checks.check(settled <= LOCK_LIMIT_US * 1e-6,
                            f"{name}: lock takes {settled * 1e6:.2f} us, within {LOCK_LIMIT_US:.0f} us")
     return settled
+
+
+def report_unsettled(bench, name):
+    """Log where an unsettled run ends: its error, vtune, and how often the guard acted while tracking."""
+    last = bench.samples[-1]
+    tracking = [sample for sample in bench.samples if sample.state == TRACK]
+    flagged = sum(1 for sample in tracking if sample.fll_flag)
+    bench.log.info("%s: the run ends %.2f ps from the zero-charge phase at vtune %.3f V, with fll_flag set in "
+                   "%d of %d tracking periods", name, (last.time_error_s - bench.zero_charge_s(last)) * 1e12,
+                   last.vtune_v, flagged, len(tracking))
 
 
 async def lock_in_mode(dut, mode, name):
