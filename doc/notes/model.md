@@ -64,6 +64,8 @@ The logic loads TRIM_SW or TRIM_CONST for its tail mode and adds a step from one
 | divider | bias, prescaler, divider15 on a sinusoidal tank | the divider's delay modulo a tank period, and div's high time |
 | static | every block on vtune, DC and AC | the current into vtune with both pumps off, the preset switch, R, C1 and C2 |
 
+The helper run's charge windows start where the pump current rests in every cycle, found from the run itself, because the pump's current follows the leading PFD edge by 1.7 ns at ff, 2.3 ns at tt and 3.3 ns at ss and so may run past any fixed point of the period. The pump delay is read from the current of the leading input's own sign.
+
 The oscillator's amplitude loop settles within about 40 ns from a cold start and 60 ns from a switch of the tail mode at ff, so vco_settle runs for 60 ns and vco_mode for 70 ns, both on the 3.33 ps step of every later run. The step is not changed between runs, because the trapezoidal step moves the transistor tank's frequency and a change sets off the amplitude loop again.
 
 The varactor hangs on a buffer from vtune and is AC-coupled to the tank through 1.2 pF and 10 kΩ, so a vtune step inside a run takes over 10 ns to settle. vco_table and vco_constant therefore restart the saved tank for every point. The state is taken at a rising zero crossing, and the operating point of each restart holds every node except the varactor's bias, the buffer and the bank, which it solves for the new vtune and band. Each point is then measured from 3.0 to 5.4 ns after the restart. The amplitude loop starts where the saved state left it. At tt and 0.84 V this reads 0.65 MHz below a 80 ns run that steps vtune and waits for it.
@@ -92,7 +94,7 @@ Results of the model bench with the redesigned oscillator (schematic, each figur
 | lock time against the logic, switched and constant (µs) | logic bench | 12.4, 12.4 | not measured | 14.8, 12.5 |
 | CPU of the characterisation (minutes) | | 7.7 | 7.9 | 6.6 |
 
-The dead zone edges lie within 40 ps of the values given, the half step of the helper sweep. At ss the fit to the helper's acquire cycles (skews of ±1 ns and ±0.25 ns) gives 6 µA up against 43 µA down. The first run's ss column took the architecture's divider because of the first div period (see the design failures), and the oscillator noise estimate failed at tt and ff, so neither jitter nor the ss lock time was measured in that run.
+The dead zone edges lie within 40 ps of the values given, the half step of the helper sweep. At ss the fit to the helper's acquire cycles (skews of ±1 ns and ±0.25 ns) gave 6 µA up against 43 µA down, a misreading of the pump that the design failures describe. The first run's ss column took the architecture's divider because of the first div period (see the design failures), and the oscillator noise estimate failed at tt and ff, so neither jitter nor the ss lock time was measured in that run.
 
 Note that a detector slope of 0.25 fC/ps is an average current of 50 nA for each ps of error, so the 13 pA that flows into vtune at 0.84 V moves the lock by under 0.001 ps.
 
@@ -127,7 +129,15 @@ The low end at ff sits on the row's 2 MHz limit, where the table's low trims mee
 | CPU of the characterisation (minutes) | | 8.4 | 7.7 | 6.2 |
 | CPU of the whole bench (minutes) | | 9.9 | over 11 | 9.4 |
 
-Jitter was not integrated at any corner, because the lean oscillator estimate stopped on the noise bench's start table (tt and ff: switched_lean drifts from its start state; ss: switched drifts by 1.34 MHz before its kicks). At ss the logic's lock case runs every step in order and on time, but the model's time error never stays within 5 ps of the zero-charge phase, so that run exited non-zero and its other ss figures were not taken. The bench now leaves out only the lock time of a corner whose model the logic cannot lock, and still prints its bandwidth and peaking, because a loop that does not lock is a miss of the lock_time row, not a failed simulation. The same holds for a noise estimate that stops: jitter is left out, with the reason in the log. The ss helper pump's acquire fit (6 µA up against 43 µA down, with a 0.43 ns reset overlap) is the first suspect and has not been followed up.
+Jitter was not integrated at any corner, because the lean oscillator estimate stopped on the noise bench's start table (tt and ff: switched_lean drifts from its start state; ss: switched drifts by 1.34 MHz before its kicks). At ss the logic's lock case runs every step in order and on time, but the model's time error never stays within 5 ps of the zero-charge phase, so that run exited non-zero and its other ss figures were not taken. The bench now leaves out only the lock time of a corner whose model the logic cannot lock, and still prints its bandwidth and peaking, because a loop that does not lock is a miss of the lock_time row, not a failed simulation. The same holds for a noise estimate that stops: jitter is left out, with the reason in the log. The ss lock failed because the helper run misread the ss pump (see the design failures). With the helper fit mended and applied to the saved helper runs of the sign-off run of commit 2bf1084, its other parameters unchanged, `bench/logic.py --lock-time` gave:
+
+| Corner | Helper pump up and down (µA) | Pump delay (ns) | Lock time, switched and constant (µs) | Lock error from the zero-charge phase, switched and constant (ps) |
+|---|---|---|---|---|
+| tt | 86.6, 81.0 | 2.35 | 12.37, 12.74 | 0.0, 0.0 |
+| ss | 73.1, 105.2 | 3.27 | 13.33, 12.48 | −3.1, −2.6 |
+| ff | 87.9, 81.1 | 1.71 | 12.86, 12.87 | 0.0, 0.0 |
+
+At ss the lock sits 2.6 to 3.1 ps from the zero-charge phase because that run's static bench put −51 to −113 nA into vtune at 125 °C, almost all of it from the filter, where tt and ff gave a few pA. The detector must then deliver 0.4 to 0.5 fC a period, which leaves about 2 ps of the 5 ps lock criterion. The helper loop pulls div within 0.2 ns of pfd_ref at most 1.5 µs into the 2 µs acquire step at any corner.
 
 ## Planted fault
 
@@ -148,5 +158,7 @@ Jitter was not integrated at any corner, because the lean oscillator estimate st
 **A vtune step inside one run misread the redesigned oscillator by up to 70 MHz.** The first model bench after the oscillator's redesign stepped vtune every 4 ns as before. At ff the three visits of 0.6 V read 6.157, 6.120 and 6.194 GHz, and the table gave a Kvco of −10 MHz/V at 0.84 V, so the loop was judged unstable at trim 8. Cause: the varactor now hangs on a buffer from vtune and is AC-coupled to the tank through 1.2 pF and 10 kΩ, and the amplitude loop follows, so a step takes over 10 ns to settle (at tt a step to 0.84 V settles within 0.1 MHz after 13 ns). Fix: every table point restarts the saved tank with the operating point solving the varactor's bias, the buffer and the bank, as described above. Run: model bench at ff, and an 80 ns step to 0.84 V at tt by hand.
 
 **The tail switch was over before the first window.** The redesigned tail switches within 2 ns, so the first 4 ns window of vco_mode already read the constant tail, and the settling time, taken from the first window to the last, failed at ff. The step is now taken from the switched tail's frequency at 0.6 V. Run: model bench at ff.
+
+**The helper fit misread the ss pump, and the logic then never locked the ss model.** In the sign-off run of commit 2bf1084 the logic locked the ss model only after 17.0 µs in the switched tail and never in the constant tail. There the time error held 9.2 ps from the zero-charge phase for 15 µs, div rose 0.91 ns after pfd_ref, and the guard pumped up every period, so fll_flag kept locked low. Cause: at ss the pump's current starts 3.3 ns after the leading PFD edge, so the pulse of a 1 ns skew ran past the end of the charge window, 3.5 ns after pfd_ref, and most of it was counted in the next cycle. The fit then gave 8.3 µA up and 27.9 µA down. The pump delay, the mean of the two 1 ns cycles, read 1.29 ns, because the early div edge met the previous cycle's pulse still flowing and gave a delay of 0 ns. With an 8 µA up current the model's helper loop had not brought div onto pfd_ref when the 2 µs acquire step ended, and the detector then held the loop against the guard. Fix: the windows start where the pump current rests in every cycle (0.93 ns after pfd_ref at ss, −0.09 ns at tt, −0.73 ns at ff), and the helper run goes on for half a period after its last cycle. The pump delay is taken from current of the leading input's sign, because at ss the previous pulse still flows when a leading div edge arrives. The ss cycles of ±1 ns now give +89.5 and −96.0 fC, against +86.3 and −81.9 fC at tt. A div edge 0.25 ns early gives only +1.0 fC at ss (against −19.5 fC at tt), which the linear fit takes up as 73 µA up against 105 µA down. Runs: the helper fit on the saved helper runs at tt, ss and ff, and `bench/logic.py --lock-time` on the refitted parameters.
 
 **The divider run's first period counts 31 at ss.** With divider15 started from its initial condition, the first div period at ss spans 31 tank periods and the next three span 30, so the bench took the architecture's divider and left out lock time. The first period is now left out of the judgement, over five periods, because the closed loop never sees it (the transistor run counts its last 10 cycles). Run: model bench at ss.
