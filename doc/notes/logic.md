@@ -155,7 +155,7 @@ The log of every case, with each check passed or missed, is `cocotb/cocotb.log` 
 
 ### Results
 
-From `signoff sim signoff/lorset.toml logic --corner tt`, with the nominal model parameters: failures = 0 and reset_unknowns = 0, in 46.2 CPU seconds for the whole bench. `--lock-time` with the nominal parameters printed 12.34 µs (switched) and 12.37 µs (constant) in 8.6 CPU seconds. The model takes 0.2 to 0.35 ms of CPU for each reference period.
+From `signoff sim signoff/lorset.toml logic --corner tt`, with the nominal model parameters: failures = 0 and reset_unknowns = 0, in 65.4 CPU seconds for the whole bench on a shared machine. `--lock-time` with the nominal parameters printed 12.34 µs (switched) and 12.37 µs (constant) in 8.6 CPU seconds. The model takes 0.2 to 0.35 ms of CPU for each reference period.
 
 | Case | Simulated | Result |
 |---|---|---|
@@ -165,11 +165,21 @@ From `signoff sim signoff/lorset.toml logic --corner tt`, with the nominal model
 | search_fail_fast | 15.4 µs | pass, fail step at 10.33 µs |
 | search_fail_slow | 15.4 µs | pass, fail step at 10.33 µs |
 | relock | 65.0 µs | pass, lost set 0.07 µs after the jump |
-| handover_offset | 25.2 µs | pass, last slip at 16.82 µs, locked at 22.04 µs |
-| band_step | 61.7 µs | pass, lock times 12.35, 12.36 and 12.46 µs |
+| handover_offset | 24.9 µs | pass, last slip at 16.56 µs, locked at 21.78 µs |
+| band_step | 61.7 µs | pass, lock times 12.35, 12.38 and 12.54 µs |
 | mode_change | 41.2 µs | pass, relocked 17.51 µs after the change |
 | registers | 1.3 µs | pass |
 | manual | 12.5 µs | pass |
+
+With the model bench's parameters of each corner, from the sign-off run of commit 2bf1084 with the helper pump refitted as the loop model's design note describes, `--lock-time` printed the lock times below, with no check missed.
+
+| Corner | Switched (µs) | Constant (µs) |
+|---|---|---|
+| tt | 12.37 | 12.74 |
+| ss | 13.33 | 12.48 |
+| ff | 12.86 | 12.87 |
+
+A lock case whose time error never settles logs where the run ends, with its distance from the zero-charge phase, vtune and the number of tracking periods in which fll_flag was set.
 
 ### Slips the bench catches
 
@@ -206,3 +216,10 @@ What failed: in relock, locked stayed set for 16 reference periods after the 150
 Cause: the monitor sees a loss only through a count or a guard action, so this is detection time rather than a false lock.
 Fix: the check that locked means a settled loop excuses 1.5 µs after a jump made by the bench, and relock checks that lost is set within that time.
 Run: `bench/logic.py`, relock.
+
+### The ss model never locked in the constant tail
+
+What failed: in the sign-off run of commit 2bf1084, `--lock-time` on the ss parameters gave no lock time for the constant tail, and 17.0 µs for the switched tail. Every step ran in order and on time. From the hand-over on, div rose 0.91 ns after pfd_ref, the guard pumped up in 2099 of 2939 tracking periods, and the time error held 9.2 ps from the zero-charge phase, so locked stayed low as the lock rule requires.
+Cause: the model's ss helper pump was misread by the helper fit of the model bench, at 8.3 µA up instead of about 90 µA, so the helper loop had not closed when the acquire step ended. The logic, its timers and the trim table were not at fault.
+Fix: the helper fit was mended (design note on the loop model, design failures). With the refitted ss pump the helper loop holds div within 0.2 ns of pfd_ref from 0.2 µs into the acquire step in the constant tail and from 1.4 µs in the switched tail, and the two tails lock in 12.48 and 13.33 µs.
+Run: `bench/logic.py --lock-time` on the saved ss parameters and on the refitted ones.
