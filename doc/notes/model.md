@@ -137,7 +137,7 @@ Jitter was not integrated at any corner, because the lean oscillator estimate st
 | ss | 73.1, 105.2 | 3.27 | 13.33, 12.48 | −3.1, −2.6 |
 | ff | 87.9, 81.1 | 1.71 | 12.86, 12.87 | 0.0, 0.0 |
 
-At ss the lock sits 2.6 to 3.1 ps from the zero-charge phase because that run's static bench put −51 to −113 nA into vtune at 125 °C, almost all of it from the filter, where tt and ff gave a few pA. The detector must then deliver 0.4 to 0.5 fC a period, which leaves about 2 ps of the 5 ps lock criterion. The helper loop pulls div within 0.2 ns of pfd_ref at most 1.5 µs into the 2 µs acquire step at any corner.
+At ss the lock sits 2.6 to 3.1 ps from the zero-charge phase because that run's static bench put −51, −113 and +196 nA into vtune at 0.36, 0.6 and 0.84 V at 125 °C, almost all of it from the filter, where tt and ff gave a few pA. The detector must then deliver 0.4 to 0.5 fC a period, which leaves about 2 ps of the 5 ps lock criterion. The helper loop pulls div within 0.2 ns of pfd_ref at most 1.5 µs into the 2 µs acquire step at any corner. The model bench at ss, rerun with the mended fit (`signoff sim signoff/lorset.toml model --corner ss` at commit 6baac9c), gave the same pump and printed lock_time_us = 13.325 (switched) and 12.48 (constant), with 2.49 to 5.01 MHz of bandwidth, 0.90 dB of peaking and 0.70 ps of jitter, in 17.2 CPU minutes.
 
 ## Planted fault
 
