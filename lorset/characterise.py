@@ -25,6 +25,9 @@ TANK_PERIOD = 1 / TARGET_HZ
 
 # 1/50 of the tank period, the largest step for phase work
 TANK_STEP = 3.33e-12
+# The model bench's detector and divider runs take 1/25 of the tank period on their ideal tank. Against 1/50
+# this moves the zero-charge phase by 0.15 ps, the slope by 0.5% and the divider delay by 0.4 ps at tt.
+MODEL_STEP = 6.67e-12
 LOGIC_STEP = 20e-12
 EDGE = 30e-12
 LOGIC_EDGE = 50e-12
@@ -592,7 +595,7 @@ def _code_time(cycle):
     return FIRST_RISE + PERIOD / 2 + (cycle - 1) * PERIOD + 3.5e-9
 
 
-def detector_deck(corner, top, title, plan, amplitude):
+def detector_deck(corner, top, title, plan, amplitude, step=TANK_STEP):
     """Reference buffer, detector and bias on a sinusoidal tank."""
     cycles = plan.cycles + 1
     stop = FIRST_RISE + PERIOD / 2 + cycles * PERIOD + 0.5e-9
@@ -631,7 +634,7 @@ def detector_deck(corner, top, title, plan, amplitude):
     ]
     if plan.targets is not None:
         lines.append(f"vphase phase 0 {pwl(points)}")
-    lines += control("", f".tran {TANK_STEP * 1e12:.3f}p {stop * 1e9:.4f}n 0 {TANK_STEP * 1e12:.3f}p", [
+    lines += control("", f".tran {step * 1e12:.3f}p {stop * 1e9:.4f}n 0 {step * 1e12:.3f}p", [
         "set filetype=binary",
         f"write {title}.raw time v(tank_p) v(tank_n) v(sample) v(pulse) v(pfd_ref) i(vtune_source)",
     ])
@@ -651,8 +654,8 @@ class DetectorResult:
     segments: dict
 
 
-def detector_run(corner, top, title, plan, amplitude, say=print):
-    corner.simulate(title, detector_deck(corner, top, title, plan, amplitude), say)
+def detector_run(corner, top, title, plan, amplitude, say=print, step=TANK_STEP):
+    corner.simulate(title, detector_deck(corner, top, title, plan, amplitude, step), say)
     trace = Trace(corner.folder / f"{title}.raw")
     half = corner.vdd / 2
     differential = trace("v(tank_p)") - trace("v(tank_n)")
@@ -836,7 +839,7 @@ class DividerResult:
 
 
 def divider_run(corner, top, title, amplitude, frequency=TARGET_HZ, periods=5, blocks=("xpre", "xdiv"),
-                phase=0.0, say=print):
+                phase=0.0, say=print, step=TANK_STEP):
     """Prescaler and divider15 on a sinusoidal tank; with "xcml" in blocks, the clock buffer too."""
     stop = periods * 30 / frequency + 1e-9
     omega = 2 * math.pi * frequency
@@ -852,7 +855,7 @@ def divider_run(corner, top, title, amplitude, frequency=TARGET_HZ, periods=5, b
     ]
     if "xcml" in blocks:
         lines.append("cclk clk_p clk_n 150f")
-    lines += control("", f".tran {TANK_STEP * 1e12:.3f}p {stop * 1e9:.4f}n 0 {TANK_STEP * 1e12:.3f}p", [
+    lines += control("", f".tran {step * 1e12:.3f}p {stop * 1e9:.4f}n 0 {step * 1e12:.3f}p", [
         "set filetype=binary", f"write {title}.raw"])
     corner.simulate(title, lines, say)
     trace = Trace(corner.folder / f"{title}.raw")
@@ -886,6 +889,8 @@ class StaticResult:
 
 
 LEAKAGE_VTUNE = (0.36, 0.6, 0.84)
+# Steps of 60 mV let each point of the sweep converge from the one before, in half the time of 0.24 V steps
+LEAKAGE_STEP = 0.06
 FILTER_FREQUENCIES = (1e5, 1e6, 1e7, 1e8)
 
 
@@ -905,30 +910,28 @@ def static_run(corner, top, title, say=print):
         lines += top.part(instance, rename={"vtune": f"vtune_{short}"})
         lines.append(f"vsense_{short} vt vtune_{short} 0")
 
-    # Preset switch on, 20 mV above its preset, and the filter alone for its impedance
+    # Preset switch on, 20 mV above its preset
     lines += top.part("xfilter", rename={"vtune": "vtune_preset", "preset_en": "vdd", "vpreset": "vpreset_fixed"},
                       suffix="_preset")
     lines += ["vpreset_fixed vpreset_fixed 0 0.6", "vpreset_sense preset_up vtune_preset 0",
               "vdelta preset_up 0 0.62"]
-    lines += top.part("xfilter", rename={"vtune": "vtune_ac", "preset_en": "vss"}, suffix="_ac")
-    lines += ["vac vtune_ac 0 dc 0.6 ac 1"]
-    sweep = LEAKAGE_VTUNE
-    step = sweep[1] - sweep[0]
+    low, high = LEAKAGE_VTUNE[0], LEAKAGE_VTUNE[-1]
     sensed = " ".join(f"i(vsense_{short})" for short in blocks.values())
     lines += control("", "", [
-        f"dc vt {sweep[0]} {sweep[-1] + step / 2:.4f} {step:.4f}",
+        f"dc vt {low} {high + LEAKAGE_STEP / 2:.4f} {LEAKAGE_STEP:.4f}",
         "set wr_singlescale", "set wr_vecnames",
         f"wrdata {title}_dc.txt {sensed} i(vpreset_sense) v(vpreset)",
-    ] + [command for frequency in FILTER_FREQUENCIES for command in (
-        f"ac lin 1 {frequency:g} {frequency:g}", f"wrdata {title}_ac_{frequency:g}.txt i(vac)")])
+    ])
     corner.simulate(title, lines, say)
 
     # Leakage into vtune with the pumps off
     names = [f"i(vsense_{short})" for short in blocks.values()] + ["i(vpreset_sense)", "v(vpreset)"]
     table = waveform.read_wrdata(corner.folder / f"{title}_dc.txt", names)
-    if table["time"].size != len(sweep):
-        raise SimulationError(f"{title}: the vtune sweep gave {table['time'].size} points")
-    leakage = {short: [-float(value) for value in table[f"i(vsense_{short})"]] for short in blocks.values()}
+    swept = table["time"]
+    rows = [int(np.argmin(np.abs(swept - vtune))) for vtune in LEAKAGE_VTUNE]
+    if swept.size != round((high - low) / LEAKAGE_STEP) + 1 or np.max(np.abs(swept[rows] - LEAKAGE_VTUNE)) > 1e-6:
+        raise SimulationError(f"{title}: the vtune sweep gave {swept.size} points from {swept[0]:.3f} V")
+    leakage = {short: [-float(table[f"i(vsense_{short})"][row]) for row in rows] for short in blocks.values()}
 
     # Preset switch resistance
     current = float(table["i(vpreset_sense)"][0])
@@ -937,46 +940,70 @@ def static_run(corner, top, title, say=print):
     resistance = 0.02 / current
     preset = float(table["v(vpreset)"][0])
 
-    # Filter admittance
+    # Filter admittance, from the filter alone with its switch off
+    filter_title = f"{title}_filter"
+    lines = header(corner, filter_title) + supplies(corner) + top.part(
+        "xfilter", rename={"vtune": "vtune_ac", "preset_en": "vss"}, suffix="_ac") + [
+        f"vpreset vpreset 0 {preset:.6f}", "vac vtune_ac 0 dc 0.6 ac 1"]
+    lines += control("", "", ["set wr_singlescale", "set wr_vecnames"] + [
+        command for frequency in FILTER_FREQUENCIES for command in (
+            f"ac lin 1 {frequency:g} {frequency:g}", f"wrdata {title}_ac_{frequency:g}.txt i(vac)")])
+    corner.simulate(filter_title, lines, say)
     admittance = []
     for frequency in FILTER_FREQUENCIES:
-        rows = np.loadtxt(corner.folder / f"{title}_ac_{frequency:g}.txt", ndmin=2, skiprows=1)
-        if rows.shape[1] < 3:
+        found = np.loadtxt(corner.folder / f"{title}_ac_{frequency:g}.txt", ndmin=2, skiprows=1)
+        if found.shape[1] < 3:
             raise SimulationError(f"{title}: no complex current at {frequency:g} Hz")
-        admittance.append(-(rows[0, 1] + 1j * rows[0, 2]))
+        admittance.append(-(found[0, 1] + 1j * found[0, 2]))
     fitted = fit_filter(FILTER_FREQUENCIES, admittance)
     say(f"{title}: filter R {fitted[0]:.4g} ohm, C1 {fitted[1]:.4g} F, C2 {fitted[2]:.4g} F, "
         f"preset {preset:.4f} V through {resistance:.4g} ohm")
     for short, values in leakage.items():
         say(f"{title}: into vtune from {short}: " + ", ".join(f"{value * 1e12:+.1f} pA" for value in values))
-    return StaticResult(vtune=list(sweep), leakage=leakage, preset_resistance=resistance, preset_v=preset,
+    return StaticResult(vtune=list(LEAKAGE_VTUNE), leakage=leakage, preset_resistance=resistance, preset_v=preset,
                         filter=fitted)
 
 
 # Oscillator tables
 
-SETTLE_TIME = 60e-9
-MODE_SETTLE_TIME = 70e-9
+SETTLE_TIME = 40e-9
+MODE_SETTLE_TIME = 50e-9
+LOCK_SETTLE_TIME = 60e-9
+EXTENSION_TIME = 12e-9
+EXTENSIONS = 3
+SETTLED_DRIFT = 0.2e6
 TABLE_VTUNE = (0.2, 0.3, 0.36, 0.48, 0.6, 0.72, 0.84, 0.9, 1.0)
 MODE_VTUNE = (0.36, 0.6, 0.84)
 BAND = 16
 BAND_SPAN = 2
 
 
-def settle(corner, top, title, band, vtune, mode, loads, duration, state=None, say=print):
+def settle(corner, top, title, band, vtune, mode, loads, duration, state=None, extensions=EXTENSIONS, say=print):
     """Let the oscillator's amplitude loop settle; return the state at its last rising crossing and the frequency track.
 
-    The run uses the tank step of the later runs, because a change of step
-    moves the trapezoidal tank's frequency and sets off the amplitude loop
-    again.
+    While the frequency still moves by more than SETTLED_DRIFT over the
+    last 5 ns, the run goes on from its own state for EXTENSION_TIME, at
+    most `extensions` times. The track's times count from the start of the
+    first run. The run uses the tank step of the later runs, because a
+    change of step moves the trapezoidal tank's frequency and sets off the
+    amplitude loop again.
     """
-    trace, rising, rows = vco_scan(corner, top, title, [Setting(band, vtune, mode, duration - 2e-9)], loads,
-                                   state=state, say=say)
-    times = np.arange(2e-9, duration - 4e-9, 5e-9)
-    track = [(when, frequency_in(rising, when, when + 4e-9)) for when in times]
-    say(f"{title}: frequency {track[-1][1] / 1e9:.5f} GHz, "
-        f"{(track[-1][1] - track[-2][1]) / 1e6:+.3f} MHz over its last 5 ns")
-    return trace.at(rising[-1]), track
+    track, offset, length, name = [], 0.0, duration, title
+    for extension in range(extensions + 1):
+        trace, rising, _ = vco_scan(corner, top, name, [Setting(band, vtune, mode, length - 2e-9)], loads,
+                                    state=state, say=say)
+        times = np.arange(2e-9, length - 4e-9, 5e-9)
+        track += [(offset + when, frequency_in(rising, when, when + 4e-9)) for when in times]
+        drift = track[-1][1] - track[-2][1]
+        state, offset = trace.at(rising[-1]), offset + rising[-1]
+        say(f"{name}: frequency {track[-1][1] / 1e9:.5f} GHz, {drift / 1e6:+.3f} MHz over its last 5 ns")
+        if abs(drift) <= SETTLED_DRIFT:
+            break
+        if extension == extensions:
+            say(f"{title} still moves after {extensions} extensions; its state is taken as it stands")
+            break
+        length, name = EXTENSION_TIME, f"{title}_{extension + 1}"
+    return state, track
 
 
 # Varactor bias and bank nodes, which a restart at another vtune or band leaves to the operating point
@@ -1051,16 +1078,25 @@ class OscillatorResult:
     state: dict
 
 
-def oscillator_tables(corner, top, loads, say=print):
-    """Tuning table of band 16 in both tail modes, the band step and the amplitude."""
-    state, _ = settle(corner, top, "vco_settle", BAND, 0.6, 0, loads, SETTLE_TIME, say=say)
+def switched_table(corner, top, loads, grid, say=print):
+    """Settle the switched tail in band 16 and measure its tuning over grid and the bands either side at 0.6 V.
 
-    # Switched tail over vtune, and the bands either side
-    points = [(BAND, vtune, 0) for vtune in TABLE_VTUNE] + [(BAND - BAND_SPAN, 0.6, 0), (BAND + BAND_SPAN, 0.6, 0)]
+    Returns the settled state, the rows of every point, the band-16
+    frequencies over grid and the step of 1/f^2 per band.
+    """
+    state, _ = settle(corner, top, "vco_settle", BAND, 0.6, 0, loads, SETTLE_TIME, say=say)
+    points = [(BAND, vtune, 0) for vtune in grid] + [(BAND - BAND_SPAN, 0.6, 0), (BAND + BAND_SPAN, 0.6, 0)]
     rows, _ = vco_points(corner, top, "vco_table", state, points, loads, say=say)
-    table = [row["frequency"] for row in rows[:len(TABLE_VTUNE)]]
+    table = [row["frequency"] for row in rows[:len(grid)]]
     low, high = rows[-2]["frequency"], rows[-1]["frequency"]
     inverse_square = (1 / high ** 2 - 1 / low ** 2) / (2 * BAND_SPAN)
+    return state, rows, table, inverse_square
+
+
+def oscillator_tables(corner, top, loads, say=print):
+    """Tuning table of band 16 in both tail modes, the band step and the amplitude."""
+    state, rows, table, inverse_square = switched_table(corner, top, loads, TABLE_VTUNE, say=say)
+    low, high = rows[-2]["frequency"], rows[-1]["frequency"]
     for row in rows:
         say(f"band {row['band']:2d}, vtune {row['vtune']:.2f} V, switched: {row['frequency'] / 1e9:.5f} GHz, "
             f"{row['drift'] / 1e6:+.3f} MHz across its window, {row['amplitude']:.3f} V peak")
@@ -1096,7 +1132,7 @@ DETECTOR_MID = 8
 TRIM_STEP_ERROR = 5e-12
 
 
-def detector_tables(corner, top, amplitude, vtune=0.6, trims=DETECTOR_TRIMS, say=print):
+def detector_tables(corner, top, amplitude, vtune=0.6, trims=DETECTOR_TRIMS, step=MODEL_STEP, say=print):
     """Detector gain and zero-charge phase over trim, and its clock timing.
 
     A first run walks the tank through a whole period at mid trim. A second
@@ -1104,7 +1140,7 @@ def detector_tables(corner, top, amplitude, vtune=0.6, trims=DETECTOR_TRIMS, say
     trim is sampled just either side of the mid trim's zero.
     """
     walk = detector_run(corner, top, "detector", DetectorPlan([(DETECTOR_MID, 1, 12)], vtune=vtune), amplitude,
-                        say=say)
+                        say=say, step=step)
     zero, slope = zero_crossing(*walk.segments[DETECTOR_MID])
     _, _, limit = fit_detector(*walk.segments[DETECTOR_MID], walk.amplitude, walk.pulse_width)
     zeros, slopes = {DETECTOR_MID: zero}, {DETECTOR_MID: slope}
@@ -1114,7 +1150,7 @@ def detector_tables(corner, top, amplitude, vtune=0.6, trims=DETECTOR_TRIMS, say
         for _ in trims:
             targets += [zero, zero - TRIM_STEP_ERROR, zero + TRIM_STEP_ERROR]
         plan = DetectorPlan(segments, vtune=vtune, instants=walk.instants, targets=targets)
-        stepped = detector_run(corner, top, "detector_trim", plan, amplitude, say=say)
+        stepped = detector_run(corner, top, "detector_trim", plan, amplitude, say=say, step=step)
         for trim in trims:
             zeros[trim], slopes[trim] = zero_crossing(*stepped.segments[trim])
     for trim in sorted(zeros):
@@ -1151,7 +1187,7 @@ def model_parameters(corner, say=print):
     walk, zeros, slopes, limit = detector_tables(corner, top, oscillator.amplitude[0], say=say)
     gm, offset = gm_and_offset(zeros, slopes, walk.amplitude, walk.pulse_width)
     helper = helper_run(corner, top, "helper", say=say)
-    divider = divider_run(corner, top, "divider", oscillator.amplitude[0], say=say)
+    divider = divider_run(corner, top, "divider", oscillator.amplitude[0], say=say, step=MODEL_STEP)
     if not divider.working:
         say("the divider does not divide by 30 here, so the model takes the architecture's divider, "
             "and lock time is not measured")
@@ -1253,13 +1289,8 @@ def lock_oscillator(corner, top, loads, say=print):
     """
     from lorset.model import Parameters
 
-    state, _ = settle(corner, top, "vco_settle", BAND, 0.6, 0, loads, SETTLE_TIME, say=say)
     grid = [0.36, 0.48, 0.6, 0.72, 0.84]
-    points = [(BAND, vtune, 0) for vtune in grid] + [(BAND - BAND_SPAN, 0.6, 0), (BAND + BAND_SPAN, 0.6, 0)]
-    rows, _ = vco_points(corner, top, "vco_table", state, points, loads, say=say)
-    table = [row["frequency"] for row in rows[:len(grid)]]
-    low, high = rows[-2]["frequency"], rows[-1]["frequency"]
-    inverse_square = (1 / high ** 2 - 1 / low ** 2) / (2 * BAND_SPAN)
+    state, rows, table, inverse_square = switched_table(corner, top, loads, grid, say=say)
     for row in rows:
         say(f"band {row['band']:2d}, vtune {row['vtune']:.2f} V: {row['frequency'] / 1e9:.5f} GHz, "
             f"{row['amplitude']:.3f} V peak")
@@ -1276,7 +1307,7 @@ def lock_oscillator(corner, top, loads, say=print):
     say(f"lock point: band {band}, vtune {vtune:.4f} V")
 
     # Settle there, then measure either side of the lock vtune
-    duration = SETTLE_TIME if band != BAND else 30e-9
+    duration = LOCK_SETTLE_TIME if band != BAND else 30e-9
     lock_state, _ = settle(corner, top, "vco_lock", band, vtune, 0, loads, duration, state=state, say=say)
     near = [vtune - LOCK_SPAN, vtune + LOCK_SPAN, vtune]
     near_rows, trace = vco_points(corner, top, "vco_near", lock_state, [(band, v, 0) for v in near], loads, say=say,
