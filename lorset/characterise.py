@@ -922,7 +922,9 @@ def static_run(corner, top, title, say=print):
         "set wr_singlescale", "set wr_vecnames",
         f"wrdata {title}_dc.txt {sensed} i(vpreset_sense) v(vpreset)",
     ])
-    corner.simulate(title, lines, say)
+    log = corner.simulate(title, lines, say)
+    if re.search(r"(?i)source stepping failed", log):
+        raise SimulationError(f"{title}: the DC sweep did not converge (gmin and source stepping failed)")
 
     # Leakage into vtune with the pumps off
     names = [f"i(vsense_{short})" for short in blocks.values()] + ["i(vpreset_sense)", "v(vpreset)"]
@@ -1011,7 +1013,9 @@ VARACTOR_BIAS = ("xvco.bd", "xvco.btail", "xvco.vg", "xvco.vgn", "xvco.vgp", "xv
                  "xvco.xcvn.1", "xvco.xcvp.1", "xvco.xrgn.dt", "xvco.xrgp.dt")
 BANK_PREFIXES = tuple(f"xvco.xb{bit}." for bit in range(5))
 POINT_WAIT = 3.0e-9
-POINT_MEASURE = 2.4e-9
+POINT_MEASURE = 1.8e-9
+# Drift between the first and last 1.2 ns of a point's window, the shortest span that holds six crossings
+DRIFT_SPAN = 1.2e-9
 
 
 def vco_points(corner, top, title, state, points, loads, say=print, last_length=None):
@@ -1056,10 +1060,10 @@ def vco_points(corner, top, title, state, points, loads, say=print, last_length=
         differential = trace("v(tank_p)") - trace("v(tank_n)")
         rising = waveform.crossings(trace.t, differential, 0.0, "rising")
         start, stop = POINT_WAIT, POINT_WAIT + POINT_MEASURE
-        middle = (start + stop) / 2
         inside = (trace.t >= start) & (trace.t <= stop)
+        drift = frequency_in(rising, stop - DRIFT_SPAN, stop) - frequency_in(rising, start, start + DRIFT_SPAN)
         rows.append({"band": band, "vtune": vtune, "mode": mode, "frequency": frequency_in(rising, start, stop),
-                     "drift": frequency_in(rising, middle, stop) - frequency_in(rising, start, middle),
+                     "drift": drift,
                      "amplitude": float(np.max(differential[inside]) - np.min(differential[inside])) / 2,
                      "window": (start, stop)})
     return rows, trace

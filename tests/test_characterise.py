@@ -6,8 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from lorset import characterise
 from lorset.characterise import (SimulationError, Top, Trace, _threshold, fit_detector, fit_filter, frequency_in,
-                                 read_raw, settling_time, state_lines, zero_crossing)
+                                 read_raw, settle, settling_time, state_lines, zero_crossing)
 
 CASES = Path(__file__).parent / "cases"
 F0 = 6.0e9
@@ -151,3 +152,68 @@ def test_state_lines_skip_internal_nodes():
              "i(l.xcoil.lp)": 0.02, "v(xcoil.np)": 1.16, "v(vtune)": 0.6}
     lines = state_lines(state, rename=lambda node: "xip." + node, skip=("vtune",))
     assert lines == [".ic v(xip.tank_p)=1.4 v(xip.xvco.vctl)=0.86"]
+
+
+class Held:
+    """A stand-in for a run's trace: the state at a time is that time in the first run's clock."""
+
+    def __init__(self, start):
+        self.start = start
+
+    def at(self, when):
+        return {"time": self.start + when}
+
+
+def drifting_scan(time_constant, runs, step=20e6):
+    """A scan whose tank approaches 6.0 GHz from step below with the given time constant."""
+
+    def scan(corner, top, title, settings, loads, state=None, say=print):
+        start = state["time"] if state else 0.0
+        stop = settings[0].wait + settings[0].measure
+        runs.append((title, start, stop))
+        crossings, now = [], start
+        while now < start + stop:
+            crossings.append(now - start)
+            now += 1 / (F0 - step * math.exp(-now / time_constant))
+        return Held(start), np.array(crossings), []
+
+    return scan
+
+
+def test_settle_goes_on_while_the_frequency_moves(monkeypatch):
+    print("settle extends by count until the frequency holds")
+    runs = []
+    monkeypatch.setattr(characterise, "vco_scan", drifting_scan(12e-9, runs))
+    state, track = settle(None, None, "vco_settle", 16, 0.6, 0, None, 40e-9, say=print)
+    assert [title for title, _, _ in runs] == ["vco_settle", "vco_settle_1"]
+    assert runs[1][1] == pytest.approx(state["time"] - runs[1][2], abs=0.2e-9)
+    times = [when for when, _ in track]
+    assert np.all(np.diff(times) > 0) and times[-1] > 45e-9
+    assert abs(track[-1][1] - track[-2][1]) <= characterise.SETTLED_DRIFT
+
+    # A tank that never settles stops after the last extension
+    runs.clear()
+    monkeypatch.setattr(characterise, "vco_scan", drifting_scan(100e-9, runs, step=200e6))
+    settle(None, None, "vco_mode", 16, 0.6, 1, None, 50e-9, extensions=2, say=print)
+    assert [title for title, _, _ in runs] == ["vco_mode", "vco_mode_1", "vco_mode_2"]
+
+
+class FailedSweep:
+    """A corner whose DC sweep ends with every stepping failed."""
+
+    vdd = 1.2
+    header = "header.spice"
+    netlist = "cells.spice"
+
+    def __init__(self, folder):
+        self.folder = folder
+
+    def simulate(self, title, lines, say=print):
+        say(f"running {title}")
+        return "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
+
+
+def test_static_run_stops_on_a_failed_sweep(tmp_path):
+    print("static run with a DC sweep that did not converge")
+    with pytest.raises(SimulationError, match="did not converge"):
+        characterise.static_run(FailedSweep(tmp_path), Top.read(), "static")
