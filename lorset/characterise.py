@@ -970,7 +970,7 @@ def static_run(corner, top, title, say=print):
 
 SETTLE_TIME = 40e-9
 MODE_SETTLE_TIME = 50e-9
-LOCK_SETTLE_TIME = 60e-9
+LOCK_SETTLE_TIME = 20e-9
 EXTENSION_TIME = 12e-9
 EXTENSIONS = 3
 SETTLED_DRIFT = 0.2e6
@@ -1310,9 +1310,16 @@ def lock_oscillator(corner, top, loads, say=print):
         raise SimulationError(f"6.0 GHz needs vtune {vtune} V in band {band}, outside 0.36 to 0.84 V")
     say(f"lock point: band {band}, vtune {vtune:.4f} V")
 
-    # Settle there, then measure either side of the lock vtune
-    duration = LOCK_SETTLE_TIME if band != BAND else 30e-9
-    lock_state, _ = settle(corner, top, "vco_lock", band, vtune, 0, loads, duration, state=state, say=say)
+    # Restart in the lock band with its bank and varactor bias solved, and go on while the frequency moves
+    _, trace = vco_points(corner, top, "vco_lock", state, [(band, vtune, 0)], loads, say=say,
+                          last_length=LOCK_SETTLE_TIME)
+    rising = waveform.crossings(trace.t, trace("v(tank_p)") - trace("v(tank_n)"), 0.0, "rising")
+    late = [frequency_in(rising, when, when + 4e-9) for when in (LOCK_SETTLE_TIME - 9e-9, LOCK_SETTLE_TIME - 4e-9)]
+    lock_state = trace.at(rising[-1])
+    say(f"vco_lock: frequency {late[-1] / 1e9:.5f} GHz, {(late[-1] - late[0]) / 1e6:+.3f} MHz over its last 5 ns")
+    if abs(late[-1] - late[0]) > SETTLED_DRIFT:
+        lock_state, _ = settle(corner, top, "vco_lock_1", band, vtune, 0, loads, EXTENSION_TIME, state=lock_state,
+                               extensions=EXTENSIONS - 1, say=say)
     near = [vtune - LOCK_SPAN, vtune + LOCK_SPAN, vtune]
     near_rows, trace = vco_points(corner, top, "vco_near", lock_state, [(band, v, 0) for v in near], loads, say=say,
                                   last_length=NEAR_LENGTH)
