@@ -64,15 +64,31 @@ The logic loads TRIM_SW or TRIM_CONST for its tail mode and adds a step from one
 | divider | bias, prescaler, divider15 on a sinusoidal tank | the divider's delay modulo a tank period, and div's high time |
 | static, static_filter | every block on vtune at DC, then the filter alone at AC | the current into vtune with both pumps off, the preset switch, R, C1 and C2 |
 
-vco_settle runs for 40 ns from a cold start and vco_mode for 50 ns from the switch of the tail mode. While the frequency still moves by more than 0.2 MHz between the last two 4 ns windows, 5 ns apart, each goes on from its own state for another 12 ns, at most three times (vco_settle_1, vco_mode_1 and so on). Both run on the 3.33 ps step of every later oscillator run. The step is not changed between runs, because the trapezoidal step moves the transistor tank's frequency and a change sets off the amplitude loop again. A restart from a saved state at the same setting reads within 0.03 MHz of the run it was taken from, so an extension adds no step of its own.
+vco_settle runs for 40 ns from a cold start and vco_mode for 50 ns from the switch of the tail mode. While the frequency still moves by more than 0.2 MHz between the last two 4 ns windows, 5 ns apart, each goes on from its own state for another 12 ns, at most three times (vco_settle_1, vco_mode_1 and so on). Both run on the 3.33 ps step of every later oscillator run. The step is not changed between runs, because the trapezoidal step moves the transistor tank's frequency and a change sets off the amplitude loop again. A restart from a saved state at the same setting reads within 0.03 MHz of the run it was taken from, so an extension adds no step of its own. The loop bench's vco_lock restarts the settled band-16 state in the lock band for 20 ns, with the bank and the varactor's bias solved as in vco_table, and goes on in the same way while it moves. At tt this put the lock vtune 3 mV below the 60 ns settle it replaces and read the points either side within 0.5 MHz.
 
-The tank stops for about 10 ns when the tail switches from switched to constant, in a single run with a 50 ps edge on tail_mode as well as in vco_mode's restart, and then grows back over 20 to 30 ns. That is why vco_mode needs 50 to 80 ns (tt and ff 62 ns, ss up to 86 ns) and why the amplitude loop's time constant is taken from the time to stay within 10% of the step.
+The tank stops for about 10 ns when the tail switches from switched to constant, in a single run with a 50 ps edge on tail_mode as well as in vco_mode's restart, and then grows back over 20 to 30 ns. That is why vco_mode needs 62 ns at tt, 74 ns at ff and 86 ns at ss, and why the amplitude loop's time constant is taken from the time to stay within 10% of the step.
 
 The detector, detector_trim and divider runs of the model bench take a step of 6.67 ps, 1/25 of the tank period, because their tank is an ideal source and none of them measures a frequency. Against 3.33 ps at tt this moved the zero-charge phase by at most 0.15 ps, the slope by 0.5%, the fitted limit by 3% and the divider delay by 0.4 ps. The loop bench keeps 3.33 ps in these runs, because its settling run is aimed at their zero-charge phase and started from their divider state.
 
 The static run sweeps vtune from 0.36 to 0.84 V in 60 mV steps and keeps the three points of the table, because each point then converges from the one before without gmin stepping. The filter's admittance comes from a second deck that holds the filter alone with its switch off and vpreset held at the measured preset.
 
 The varactor hangs on a buffer from vtune and is AC-coupled to the tank through 1.2 pF and 10 kΩ, so a vtune step inside a run takes over 10 ns to settle. vco_table and vco_constant therefore restart the saved tank for every point. The state is taken at a rising zero crossing, and the operating point of each restart holds every node except the varactor's bias, the buffer and the bank, which it solves for the new vtune and band. Each point is then measured from 3.0 to 4.8 ns after the restart, which read Kvco within 1.5% and the band step within 0.5% of a window to 5.4 ns at tt and ff. The amplitude loop starts where the saved state left it. At tt and 0.84 V this reads 0.65 MHz below a 80 ns run that steps vtune and waits for it.
+
+The characterisation's CPU time by run, in seconds, was as follows. The sign-off run's figures come from the tree at commit 2bf1084, and the others from the model bench at commit 9ef93a7 on a machine with a load of about 9 on 8 cores, where the unchanged helper run took 69, 79 and 58 s against 80, 87 and 72 s.
+
+| Run | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| vco_settle and its extensions | 65 | 39 | 65 | 42 | 53 | 46 |
+| vco_table | 49 | 48 | 47 | 44 | 54 | 46 |
+| vco_mode and its extensions | 52 | 70 | 52 | 93 | 66 | 64 |
+| vco_constant | 16 | 16 | 14 | 15 | 14 | 11 |
+| detector, detector_trim | 107 | 67 | 108 | 62 | 116 | 57 |
+| helper | 80 | 69 | 87 | 79 | 72 | 58 |
+| divider | 29 | 16 | 30 | 16 | 40 | 21 |
+| static, static_filter | 62 | 8 | 90 | 33 | 17 | 11 |
+| characterisation (minutes) | 7.7 | 5.6 | 8.3 | 6.5 | 7.2 | 5.3 |
+
+The rest of the characterisation's time lies in the oscillator's amplitude loop, which sets the settling runs, and in the helper run, whose fll_pump holds 337 of the deck's devices. The helper run takes about 3.5 Newton iterations at each of its 5914 points of 20 ps. A 50 ps step cut it by 30% at tt but moved both dead-zone edges from 0.44 to 0.36 ns, so the step was kept.
 
 Results of the model bench with the redesigned oscillator (schematic, each figure from the run named in its row, all from the bench's first run after the redesign, before the trim table was written):
 
@@ -157,4 +173,4 @@ Jitter was not integrated at any corner, because the lean oscillator estimate st
 
 **The divider run's first period counts 31 at ss.** With divider15 started from its initial condition, the first div period at ss spans 31 tank periods and the next three span 30, so the bench took the architecture's divider and left out lock time. The first period is now left out of the judgement, over five periods, because the closed loop never sees it (the transistor run counts its last 10 cycles). Run: model bench at ss.
 
-**The static run at ss took a sweep that had not converged.** The first static deck swept vtune in 0.24 V steps with the filter's AC copy in the same deck, and at ss every point ended with gmin and source stepping failed. ngspice still wrote the points, so the bench took 56 to 180 nA into vtune from the filter alone and a preset switch of 92 kΩ. The deck now sweeps in 60 mV steps without the AC copy, which converges at tt, ss and ff without stepping, and the run stops when a stepping fails. At ss the leakage is now a few pA from each block and the preset switch 165 kΩ. Run: model bench at ss, sign-off run against this deck.
+**The static run at ss took a sweep that had not converged.** The first static deck swept vtune in 0.24 V steps with the filter's AC copy in the same deck, and at ss every point ended with gmin and source stepping failed. ngspice still wrote the points, so the bench took 56 to 180 nA into vtune from the filter alone and a preset switch of 92 kΩ. The deck now sweeps in 60 mV steps without the AC copy, which converges at tt, ss and ff without stepping, and the run stops when a stepping fails. At ss the leakage is now a few pA from each block and the preset switch 165 kΩ. Runs: the model bench at ss in the sign-off run and with the new deck.
