@@ -970,7 +970,7 @@ def static_run(corner, top, title, say=print):
 
 SETTLE_TIME = 40e-9
 MODE_SETTLE_TIME = 50e-9
-LOCK_SETTLE_TIME = 20e-9
+LOCK_SETTLE_TIME = 60e-9
 EXTENSION_TIME = 12e-9
 EXTENSIONS = 3
 SETTLED_DRIFT = 0.2e6
@@ -1014,11 +1014,13 @@ VARACTOR_BIAS = ("xvco.bd", "xvco.btail", "xvco.vg", "xvco.vgn", "xvco.vgp", "xv
 BANK_PREFIXES = tuple(f"xvco.xb{bit}." for bit in range(5))
 POINT_WAIT = 3.0e-9
 POINT_MEASURE = 1.8e-9
+# The loop bench's lock point keeps the longer window that its settling and whole-IP runs were aimed with
+LOCK_MEASURE = 2.4e-9
 # Drift between the first and last 1.2 ns of a point's window, the shortest span that holds six crossings
 DRIFT_SPAN = 1.2e-9
 
 
-def vco_points(corner, top, title, state, points, loads, say=print, last_length=None):
+def vco_points(corner, top, title, state, points, loads, say=print, last_length=None, measure=POINT_MEASURE):
     """Frequency and amplitude of the oscillator at each (band, vtune, mode), each restarted from one state.
 
     The varactor hangs on a buffer and an AC coupling of about 13 ns, so a
@@ -1043,7 +1045,7 @@ def vco_points(corner, top, title, state, points, loads, say=print, last_length=
                          + bank)
     commands = ["set filetype=binary"]
     for k, (band, vtune, mode) in enumerate(points):
-        length = POINT_WAIT + POINT_MEASURE
+        length = POINT_WAIT + measure
         saved = "time v(tank_p) v(tank_n)"
         if last_length is not None and k == len(points) - 1:
             length, saved = last_length, ""
@@ -1059,7 +1061,7 @@ def vco_points(corner, top, title, state, points, loads, say=print, last_length=
         trace = Trace(corner.folder / f"{title}_{k}.raw")
         differential = trace("v(tank_p)") - trace("v(tank_n)")
         rising = waveform.crossings(trace.t, differential, 0.0, "rising")
-        start, stop = POINT_WAIT, POINT_WAIT + POINT_MEASURE
+        start, stop = POINT_WAIT, POINT_WAIT + measure
         inside = (trace.t >= start) & (trace.t <= stop)
         drift = frequency_in(rising, stop - DRIFT_SPAN, stop) - frequency_in(rising, start, start + DRIFT_SPAN)
         rows.append({"band": band, "vtune": vtune, "mode": mode, "frequency": frequency_in(rising, start, stop),
@@ -1082,7 +1084,7 @@ class OscillatorResult:
     state: dict
 
 
-def switched_table(corner, top, loads, grid, say=print):
+def switched_table(corner, top, loads, grid, measure=POINT_MEASURE, say=print):
     """Settle the switched tail in band 16 and measure its tuning over grid and the bands either side at 0.6 V.
 
     Returns the settled state, the rows of every point, the band-16
@@ -1090,7 +1092,7 @@ def switched_table(corner, top, loads, grid, say=print):
     """
     state, _ = settle(corner, top, "vco_settle", BAND, 0.6, 0, loads, SETTLE_TIME, say=say)
     points = [(BAND, vtune, 0) for vtune in grid] + [(BAND - BAND_SPAN, 0.6, 0), (BAND + BAND_SPAN, 0.6, 0)]
-    rows, _ = vco_points(corner, top, "vco_table", state, points, loads, say=say)
+    rows, _ = vco_points(corner, top, "vco_table", state, points, loads, say=say, measure=measure)
     table = [row["frequency"] for row in rows[:len(grid)]]
     low, high = rows[-2]["frequency"], rows[-1]["frequency"]
     inverse_square = (1 / high ** 2 - 1 / low ** 2) / (2 * BAND_SPAN)
@@ -1294,7 +1296,7 @@ def lock_oscillator(corner, top, loads, say=print):
     from lorset.model import Parameters
 
     grid = [0.36, 0.48, 0.6, 0.72, 0.84]
-    state, rows, table, inverse_square = switched_table(corner, top, loads, grid, say=say)
+    state, rows, table, inverse_square = switched_table(corner, top, loads, grid, measure=LOCK_MEASURE, say=say)
     for row in rows:
         say(f"band {row['band']:2d}, vtune {row['vtune']:.2f} V: {row['frequency'] / 1e9:.5f} GHz, "
             f"{row['amplitude']:.3f} V peak")
@@ -1310,19 +1312,12 @@ def lock_oscillator(corner, top, loads, say=print):
         raise SimulationError(f"6.0 GHz needs vtune {vtune} V in band {band}, outside 0.36 to 0.84 V")
     say(f"lock point: band {band}, vtune {vtune:.4f} V")
 
-    # Restart in the lock band with its bank and varactor bias solved, and go on while the frequency moves
-    _, trace = vco_points(corner, top, "vco_lock", state, [(band, vtune, 0)], loads, say=say,
-                          last_length=LOCK_SETTLE_TIME)
-    rising = waveform.crossings(trace.t, trace("v(tank_p)") - trace("v(tank_n)"), 0.0, "rising")
-    late = [frequency_in(rising, when, when + 4e-9) for when in (LOCK_SETTLE_TIME - 9e-9, LOCK_SETTLE_TIME - 4e-9)]
-    lock_state = trace.at(rising[-1])
-    say(f"vco_lock: frequency {late[-1] / 1e9:.5f} GHz, {(late[-1] - late[0]) / 1e6:+.3f} MHz over its last 5 ns")
-    if abs(late[-1] - late[0]) > SETTLED_DRIFT:
-        lock_state, _ = settle(corner, top, "vco_lock_1", band, vtune, 0, loads, EXTENSION_TIME, state=lock_state,
-                               extensions=EXTENSIONS - 1, say=say)
+    # Settle there, then measure either side of the lock vtune
+    duration = LOCK_SETTLE_TIME if band != BAND else 30e-9
+    lock_state, _ = settle(corner, top, "vco_lock", band, vtune, 0, loads, duration, state=state, say=say)
     near = [vtune - LOCK_SPAN, vtune + LOCK_SPAN, vtune]
     near_rows, trace = vco_points(corner, top, "vco_near", lock_state, [(band, v, 0) for v in near], loads, say=say,
-                                  last_length=NEAR_LENGTH)
+                                  last_length=NEAR_LENGTH, measure=LOCK_MEASURE)
     measured = np.array([row["frequency"] for row in near_rows])
     voltages = np.array(near)
     mapped = np.array([fitted.frequency(band, v) for v in voltages])
@@ -1339,7 +1334,7 @@ def lock_oscillator(corner, top, loads, say=print):
     if fitted_vtune is not None and abs(fitted_vtune - vtune) > 0.01:
         say(f"band {band} reaches 6.0 GHz at {fitted_vtune:.4f} V; restarting there")
         near_rows, trace = vco_points(corner, top, "vco_lock_near", lock_state, [(band, fitted_vtune, 0)], loads,
-                                      say=say, last_length=NEAR_LENGTH)
+                                      say=say, last_length=NEAR_LENGTH, measure=LOCK_MEASURE)
         say(f"band {band}, vtune {fitted_vtune:.4f} V: {near_rows[-1]['frequency'] / 1e9:.6f} GHz measured")
     differential = trace("v(tank_p)") - trace("v(tank_n)")
     rising = waveform.crossings(trace.t, differential, 0.0, "rising")

@@ -64,7 +64,7 @@ The logic loads TRIM_SW or TRIM_CONST for its tail mode and adds a step from one
 | divider | bias, prescaler, divider15 on a sinusoidal tank | the divider's delay modulo a tank period, and div's high time |
 | static, static_filter | every block on vtune at DC, then the filter alone at AC | the current into vtune with both pumps off, the preset switch, R, C1 and C2 |
 
-vco_settle runs for 40 ns from a cold start and vco_mode for 50 ns from the switch of the tail mode. While the frequency still moves by more than 0.2 MHz between the last two 4 ns windows, 5 ns apart, each goes on from its own state for another 12 ns, at most three times (vco_settle_1, vco_mode_1 and so on). Both run on the 3.33 ps step of every later oscillator run. The step is not changed between runs, because the trapezoidal step moves the transistor tank's frequency and a change sets off the amplitude loop again. A restart from a saved state at the same setting reads within 0.03 MHz of the run it was taken from, so an extension adds no step of its own. The loop bench's vco_lock restarts the settled band-16 state in the lock band for 20 ns, with the bank and the varactor's bias solved as in vco_table, and goes on in the same way while it moves. At tt this put the lock vtune 3 mV below the 60 ns settle it replaces and read the points either side within 0.5 MHz.
+vco_settle runs for 40 ns from a cold start and vco_mode for 50 ns from the switch of the tail mode. While the frequency still moves by more than 0.2 MHz between the last two 4 ns windows, 5 ns apart, each goes on from its own state for another 12 ns, at most three times (vco_settle_1, vco_mode_1 and so on). Both run on the 3.33 ps step of every later oscillator run. The step is not changed between runs, because the trapezoidal step moves the transistor tank's frequency and a change sets off the amplitude loop again. A restart from a saved state at the same setting reads within 0.03 MHz of the run it was taken from, so an extension adds no step of its own. The loop bench's vco_lock still settles for 60 ns in the lock band. A 20 ns restart there, with the bank and the varactor's bias solved as in vco_table and the same extensions, took 31 s instead of 59 s at ff. Together with the window to 4.8 ns below, it put band 24's 6.0 GHz at 0.558 V against 0.566 V (7 mV lower, 3 mV at tt), so neither was kept in the loop bench, which then reads its lock point within 0.2 mV of the sign-off run.
 
 The tank stops for about 10 ns when the tail switches from switched to constant, in a single run with a 50 ps edge on tail_mode as well as in vco_mode's restart, and then grows back over 20 to 30 ns. That is why vco_mode needs 62 ns at tt, 74 ns at ff and 86 ns at ss, and why the amplitude loop's time constant is taken from the time to stay within 10% of the step.
 
@@ -72,7 +72,7 @@ The detector, detector_trim and divider runs of the model bench take a step of 6
 
 The static run sweeps vtune from 0.36 to 0.84 V in 60 mV steps and keeps the three points of the table, because each point then converges from the one before without gmin stepping. The filter's admittance comes from a second deck that holds the filter alone with its switch off and vpreset held at the measured preset.
 
-The varactor hangs on a buffer from vtune and is AC-coupled to the tank through 1.2 pF and 10 kΩ, so a vtune step inside a run takes over 10 ns to settle. vco_table and vco_constant therefore restart the saved tank for every point. The state is taken at a rising zero crossing, and the operating point of each restart holds every node except the varactor's bias, the buffer and the bank, which it solves for the new vtune and band. Each point is then measured from 3.0 to 4.8 ns after the restart, which read Kvco within 1.5% and the band step within 0.5% of a window to 5.4 ns at tt and ff. The amplitude loop starts where the saved state left it. At tt and 0.84 V this reads 0.65 MHz below a 80 ns run that steps vtune and waits for it.
+The varactor hangs on a buffer from vtune and is AC-coupled to the tank through 1.2 pF and 10 kΩ, so a vtune step inside a run takes over 10 ns to settle. vco_table and vco_constant therefore restart the saved tank for every point. The state is taken at a rising zero crossing, and the operating point of each restart holds every node except the varactor's bias, the buffer and the bank, which it solves for the new vtune and band. Each point is then measured from 3.0 to 4.8 ns after the restart, which read Kvco within 1.5% and the band step within 0.5% of a window to 5.4 ns at tt and ff. The loop bench's lock point keeps the window to 5.4 ns. The amplitude loop starts where the saved state left it. At tt and 0.84 V this reads 0.65 MHz below a 80 ns run that steps vtune and waits for it.
 
 The characterisation's CPU time by run, in seconds, was as follows. The sign-off run's figures come from the tree at commit 2bf1084, and the others from the model bench at commit 9ef93a7 on a machine with a load of about 9 on 8 cores, where the unchanged helper run took 69, 79 and 58 s against 80, 87 and 72 s.
 
