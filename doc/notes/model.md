@@ -70,7 +70,7 @@ The tank stops for about 10 ns when the tail switches from switched to constant,
 
 The detector, detector_trim and divider runs of the model bench take a step of 6.67 ps, 1/25 of the tank period, because their tank is an ideal source and none of them measures a frequency. Against 3.33 ps at tt this moved the zero-charge phase by at most 0.15 ps, the slope by 0.5%, the fitted limit by 3% and the divider delay by 0.4 ps. The loop bench keeps 3.33 ps in these runs, because its settling run is aimed at their zero-charge phase and started from their divider state.
 
-The static run sweeps vtune from 0.36 to 0.84 V in 60 mV steps and keeps the three points of the table, because each point then converges from the one before without gmin stepping. The filter's admittance comes from a second deck that holds the filter alone with its switch off and vpreset held at the measured preset.
+The static run sweeps vtune from 0.36 to 0.84 V in 60 mV steps and keeps the three points of the table, because each point after the first then converges from the one before. The first point takes gmin stepping at tt and ff and source stepping at ss. The filter's admittance comes from a second deck that holds the filter alone with its switch off and vpreset held at the measured preset.
 
 The varactor hangs on a buffer from vtune and is AC-coupled to the tank through 1.2 pF and 10 kΩ, so a vtune step inside a run takes over 10 ns to settle. vco_table and vco_constant therefore restart the saved tank for every point. The state is taken at a rising zero crossing, and the operating point of each restart holds every node except the varactor's bias, the buffer and the bank, which it solves for the new vtune and band. Each point is then measured from 3.0 to 4.8 ns after the restart, which read Kvco within 1.5% and the band step within 0.5% of a window to 5.4 ns at tt and ff. The loop bench's lock point keeps the window to 5.4 ns. The amplitude loop starts where the saved state left it. At tt and 0.84 V this reads 0.65 MHz below a 80 ns run that steps vtune and waits for it.
 
@@ -173,4 +173,4 @@ Jitter was not integrated at any corner, because the lean oscillator estimate st
 
 **The divider run's first period counts 31 at ss.** With divider15 started from its initial condition, the first div period at ss spans 31 tank periods and the next three span 30, so the bench took the architecture's divider and left out lock time. The first period is now left out of the judgement, over five periods, because the closed loop never sees it (the transistor run counts its last 10 cycles). Run: model bench at ss.
 
-**The static run at ss took a sweep that had not converged.** The first static deck swept vtune in 0.24 V steps with the filter's AC copy in the same deck, and at ss every point ended with gmin and source stepping failed. ngspice still wrote the points, so the bench took 56 to 180 nA into vtune from the filter alone and a preset switch of 92 kΩ. The deck now sweeps in 60 mV steps without the AC copy, which converges at tt, ss and ff without stepping, and the run stops when a stepping fails. At ss the leakage is now a few pA from each block and the preset switch 165 kΩ. Runs: the model bench at ss in the sign-off run and with the new deck.
+**The static run at ss took a sweep that had not converged.** The first static deck swept vtune in 0.24 V steps with the filter's AC copy in the same deck, and at ss every point ended with gmin and source stepping failed. ngspice still wrote the points, so the bench took 56 to 180 nA into vtune from the filter alone and a preset switch of 92 kΩ. The deck now sweeps in 60 mV steps without the AC copy, which converges at every corner, and the run stops when source stepping, the last resort, fails. At ss the leakage is now a few pA from each block and the preset switch 165 kΩ. Runs: the model bench at ss in the sign-off run and with the new deck.
