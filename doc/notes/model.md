@@ -62,13 +62,35 @@ The logic loads TRIM_SW or TRIM_CONST for its tail mode and adds a step from one
 | noise | bias, vco, coil (the noise bench's lean estimate) | the oscillator's free-running phase noise in both tail modes |
 | logic | the RTL in the logic bench against this corner's model | lock time in both tail modes |
 | divider | bias, prescaler, divider15 on a sinusoidal tank | the divider's delay modulo a tank period, and div's high time |
-| static | every block on vtune, DC and AC | the current into vtune with both pumps off, the preset switch, R, C1 and C2 |
+| static, static_filter | every block on vtune at DC, then the filter alone at AC | the current into vtune with both pumps off, the preset switch, R, C1 and C2 |
 
 The helper run's charge windows start where the pump current rests in every cycle, found from the run itself, because the pump's current follows the leading PFD edge by 1.7 ns at ff, 2.3 ns at tt and 3.3 ns at ss and so may run past any fixed point of the period. The pump delay is read from the current of the leading input's own sign.
 
-The oscillator's amplitude loop settles within about 40 ns from a cold start and 60 ns from a switch of the tail mode at ff, so vco_settle runs for 60 ns and vco_mode for 70 ns, both on the 3.33 ps step of every later run. The step is not changed between runs, because the trapezoidal step moves the transistor tank's frequency and a change sets off the amplitude loop again.
+vco_settle runs for 40 ns from a cold start and vco_mode for 50 ns from the switch of the tail mode. While the frequency still moves by more than 0.2 MHz between the last two 4 ns windows, 5 ns apart, each goes on from its own state for another 12 ns, at most three times (vco_settle_1, vco_mode_1 and so on). Both run on the 3.33 ps step of every later oscillator run. The step is not changed between runs, because the trapezoidal step moves the transistor tank's frequency and a change sets off the amplitude loop again. A restart from a saved state at the same setting reads within 0.03 MHz of the run it was taken from, so an extension adds no step of its own. The loop bench's vco_lock still settles for 60 ns in the lock band. A 20 ns restart there, with the bank and the varactor's bias solved as in vco_table and the same extensions, took 31 s instead of 59 s at ff. Together with the window to 4.8 ns below, it put band 24's 6.0 GHz at 0.558 V against 0.566 V (7 mV lower, 3 mV at tt), so neither was kept in the loop bench, which then reads its lock point within 0.2 mV of the sign-off run.
 
-The varactor hangs on a buffer from vtune and is AC-coupled to the tank through 1.2 pF and 10 kΩ, so a vtune step inside a run takes over 10 ns to settle. vco_table and vco_constant therefore restart the saved tank for every point. The state is taken at a rising zero crossing, and the operating point of each restart holds every node except the varactor's bias, the buffer and the bank, which it solves for the new vtune and band. Each point is then measured from 3.0 to 5.4 ns after the restart. The amplitude loop starts where the saved state left it. At tt and 0.84 V this reads 0.65 MHz below a 80 ns run that steps vtune and waits for it.
+The tank stops for about 10 ns when the tail switches from switched to constant, in a single run with a 50 ps edge on tail_mode as well as in vco_mode's restart, and then grows back over 20 to 30 ns. That is why vco_mode needs 62 ns at tt, 74 ns at ff and 86 ns at ss, and why the amplitude loop's time constant is taken from the time to stay within 10% of the step.
+
+The detector, detector_trim and divider runs of the model bench take a step of 6.67 ps, 1/25 of the tank period, because their tank is an ideal source and none of them measures a frequency. Against 3.33 ps at tt this moved the zero-charge phase by at most 0.15 ps, the slope by 0.5%, the fitted limit by 3% and the divider delay by 0.4 ps. The loop bench keeps 3.33 ps in these runs, because its settling run is aimed at their zero-charge phase and started from their divider state.
+
+The static run sweeps vtune from 0.36 to 0.84 V in 60 mV steps and keeps the three points of the table, because each point after the first then converges from the one before. The first point takes gmin stepping at tt and ff and source stepping at ss. The filter's admittance comes from a second deck that holds the filter alone with its switch off and vpreset held at the measured preset.
+
+The varactor hangs on a buffer from vtune and is AC-coupled to the tank through 1.2 pF and 10 kΩ, so a vtune step inside a run takes over 10 ns to settle. vco_table and vco_constant therefore restart the saved tank for every point. The state is taken at a rising zero crossing, and the operating point of each restart holds every node except the varactor's bias, the buffer and the bank, which it solves for the new vtune and band. Each point is then measured from 3.0 to 4.8 ns after the restart, which read Kvco within 1.5% and the band step within 0.5% of a window to 5.4 ns at tt and ff. The loop bench's lock point keeps the window to 5.4 ns. The amplitude loop starts where the saved state left it. At tt and 0.84 V this reads 0.65 MHz below a 80 ns run that steps vtune and waits for it.
+
+The characterisation's CPU time by run, in seconds, was as follows. The sign-off run's figures come from the tree at commit 2bf1084, and the others from the model bench at commit 9ef93a7 on a machine with a load of about 9 on 8 cores, where the unchanged helper run took 69, 79 and 58 s against 80, 87 and 72 s.
+
+| Run | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| vco_settle and its extensions | 65 | 39 | 65 | 42 | 53 | 46 |
+| vco_table | 49 | 48 | 47 | 44 | 54 | 46 |
+| vco_mode and its extensions | 52 | 70 | 52 | 93 | 66 | 64 |
+| vco_constant | 16 | 16 | 14 | 15 | 14 | 11 |
+| detector, detector_trim | 107 | 67 | 108 | 62 | 116 | 57 |
+| helper | 80 | 69 | 87 | 79 | 72 | 58 |
+| divider | 29 | 16 | 30 | 16 | 40 | 21 |
+| static, static_filter | 62 | 8 | 90 | 33 | 17 | 11 |
+| characterisation (minutes) | 7.7 | 5.6 | 8.3 | 6.5 | 7.2 | 5.3 |
+
+The rest of the characterisation's time lies in the oscillator's amplitude loop, which sets the settling runs, and in the helper run, whose fll_pump holds 337 of the deck's devices. The helper run takes about 3.5 Newton iterations at each of its 5914 points of 20 ps. A 50 ps step cut it by 30% at tt but moved both dead-zone edges from 0.44 to 0.36 ns, so the step was kept.
 
 Results of the model bench with the redesigned oscillator (schematic, each figure from the run named in its row, all from the bench's first run after the redesign, before the trim table was written):
 
@@ -162,3 +184,5 @@ At ss the lock sits 2.6 to 3.1 ps from the zero-charge phase because that run's 
 **The helper fit misread the ss pump, and the logic then never locked the ss model.** In the sign-off run of commit 2bf1084 the logic locked the ss model only after 17.0 µs in the switched tail and never in the constant tail. There the time error held 9.2 ps from the zero-charge phase for 15 µs, div rose 0.91 ns after pfd_ref, and the guard pumped up every period, so fll_flag kept locked low. Cause: at ss the pump's current starts 3.3 ns after the leading PFD edge, so the pulse of a 1 ns skew ran past the end of the charge window, 3.5 ns after pfd_ref, and most of it was counted in the next cycle. The fit then gave 8.3 µA up and 27.9 µA down. The pump delay, the mean of the two 1 ns cycles, read 1.29 ns, because the early div edge met the previous cycle's pulse still flowing and gave a delay of 0 ns. With an 8 µA up current the model's helper loop had not brought div onto pfd_ref when the 2 µs acquire step ended, and the detector then held the loop against the guard. Fix: the windows start where the pump current rests in every cycle (0.93 ns after pfd_ref at ss, −0.09 ns at tt, −0.73 ns at ff), and the helper run goes on for half a period after its last cycle. The pump delay is taken from current of the leading input's sign, because at ss the previous pulse still flows when a leading div edge arrives. The ss cycles of ±1 ns now give +89.5 and −96.0 fC, against +86.3 and −81.9 fC at tt. A div edge 0.25 ns early gives only +1.0 fC at ss (against −19.5 fC at tt), which the linear fit takes up as 73 µA up against 105 µA down. Runs: the helper fit on the saved helper runs at tt, ss and ff, and `bench/logic.py --lock-time` on the refitted parameters.
 
 **The divider run's first period counts 31 at ss.** With divider15 started from its initial condition, the first div period at ss spans 31 tank periods and the next three span 30, so the bench took the architecture's divider and left out lock time. The first period is now left out of the judgement, over five periods, because the closed loop never sees it (the transistor run counts its last 10 cycles). Run: model bench at ss.
+
+**The static run at ss took a sweep that had not converged.** The first static deck swept vtune in 0.24 V steps with the filter's AC copy in the same deck, and at ss every point ended with gmin and source stepping failed. ngspice still wrote the points, so the bench took 56 to 180 nA into vtune from the filter alone and a preset switch of 92 kΩ. The deck now sweeps in 60 mV steps without the AC copy, which converges at every corner, and the run stops when source stepping, the last resort, fails. At ss the leakage is now a few pA from each block and the preset switch 165 kΩ. Runs: the model bench at ss in the sign-off run and with the new deck.
