@@ -217,3 +217,31 @@ def test_static_run_stops_on_a_failed_sweep(tmp_path):
     print("static run with a DC sweep that did not converge")
     with pytest.raises(SimulationError, match="did not converge"):
         characterise.static_run(FailedSweep(tmp_path), Top.read(), "static")
+
+
+def _pump_pulses(delay, width=1.0e-9, cycles=6, step=10e-12):
+    """Square pump pulses starting `delay` after each cycle's start."""
+    t = np.arange(0.0, (cycles + 1) * characterise.PERIOD, step)
+    current = np.zeros_like(t)
+    starts = [k * characterise.PERIOD for k in range(1, cycles)]
+    for start in starts:
+        current[(t >= start + delay) & (t < start + delay + width)] = 80e-6
+    return t, current, starts
+
+
+def test_quiet_offset_keeps_each_pulse_whole():
+    # A pulse 3.3 ns late, as at ss, runs past a window edge fixed near 3.5 ns
+    t, current, starts = _pump_pulses(3.3e-9)
+    offset = characterise.quiet_offset(t, current, starts)
+    assert not 3.3e-9 - 0.05e-9 <= offset % characterise.PERIOD <= 4.3e-9 + 0.05e-9
+    edges = [start + offset for start in [0.0] + starts] + [starts[-1] + characterise.PERIOD + offset]
+    charges = characterise.detector.charge_per_cycle(t, current, edges)
+    whole = 80e-6 * 1.0e-9
+    assert sum(abs(charge - whole) < 0.02 * whole for charge in charges) == len(starts)
+
+
+def test_quiet_offset_refuses_a_current_that_never_rests():
+    t = np.arange(0.0, 6 * characterise.PERIOD, 10e-12)
+    current = 50e-6 + 10e-6 * np.sin(2 * math.pi * 1e9 * t)
+    with pytest.raises(SimulationError, match="never rests"):
+        characterise.quiet_offset(t, current, [k * characterise.PERIOD for k in range(1, 5)])
