@@ -63,8 +63,6 @@ KVCO_WINDOW = (28e-9, 34e-9)
 AMP_STEP_V = 0.005
 AMP_AT = 25.5e-9
 AMP_STOP = 85.5e-9
-LEAN_WINDOWS = PUSH_WINDOWS
-LEAN_AMP_AT = AMP_AT
 LEAN_KVCO_AT = AMP_STOP
 LEAN_KVCO_WINDOW = (AMP_STOP + 2.5e-9, AMP_STOP + 8.5e-9)
 AMP_SETTLED = 0.03
@@ -74,22 +72,22 @@ JUMP_STOP = 6e-9
 EARLY_AT = 1.2e-9
 FIRST_KICK = 9.0e-9
 KICK_SETTLE = 1.5e-9
-KICK_WINDOW = 0.65e-9
+LEAST_KICK_WINDOW = 0.55e-9
 TAIL_WINDOW = 1.4e-9
 KICK_SHARE = 0.015
 KICK_EDGE = 2e-12
 CHECK_WINDOWS = ((6.0e-9, 7.5e-9), (7.5e-9, 9.0e-9))
 START_DELAY = {"ff": 25e-9}
 BASE = {"push": PUSH_WINDOWS, "kvco_at": KVCO_AT, "kvco_window": KVCO_WINDOW, "amp_at": AMP_AT, "amp_stop": AMP_STOP,
-        "lean": LEAN_WINDOWS, "lean_amp_at": LEAN_AMP_AT, "lean_kvco_at": LEAN_KVCO_AT,
-        "lean_kvco_window": LEAN_KVCO_WINDOW, "first_kick": FIRST_KICK, "check": CHECK_WINDOWS}
+        "lean_kvco_at": LEAN_KVCO_AT, "lean_kvco_window": LEAN_KVCO_WINDOW, "first_kick": FIRST_KICK,
+        "check": CHECK_WINDOWS}
 OFFSETS_PER_DECADE = 2
 OFFSET_RANGE = (1e3, 1e8)
 REPORT_OFFSET = 1e6
 
 # Settling limits
 PUSH_DRIFT_HZ = 0.1e6
-# The lean runs start from the mean of the two supply states, which sits slightly off the nominal supply's own
+# The lean runs give no pushing, so they may drift twice as far as the supply runs
 LEAN_DRIFT_HZ = 0.2e6
 KICK_DRIFT_HZ = 2.0e6
 AMPLITUDE_DRIFT = 0.01
@@ -99,6 +97,10 @@ POWER_MATCH = 0.03
 Plan = namedtuple("Plan", "kicks harmonics points")
 FULL = Plan(kicks=20, harmonics=6, points=24)
 LEAN = Plan(kicks=8, harmonics=3, points=12)
+
+# The lean estimate kicks the constant tail and lends its ISF to the switched tail. The constant tail's ISF
+# puts the switched total 0.3 dB low, while the switched ISF puts the constant total 2 to 3 dB high.
+LEAN_KICKED = "constant"
 
 # tail_mode of each case; equal is the constant tail at the switched tail's power
 TAIL_MODE = {"switched": 0, "constant": 1, "equal": 1}
@@ -442,8 +444,21 @@ def amplitude_loop(run, before, label, at, stop):
 
 # Kicks and the ISF
 
+def kick_periods(frequency):
+    return math.ceil((KICK_SETTLE + LEAST_KICK_WINDOW) * frequency)
+
+
+def kick_window(frequency):
+    """Fit window of each kick, which fills the whole periods between kicks after the settling time.
+
+    The window is stretched from LEAST_KICK_WINDOW, so a frequency just above
+    a whole number of periods does not cost every kick one more period.
+    """
+    return kick_periods(frequency) / frequency - KICK_SETTLE
+
+
 def kick_schedule(frequency, plan):
-    spacing_periods = math.ceil((KICK_SETTLE + KICK_WINDOW) * frequency) + 1 / plan.kicks
+    spacing_periods = kick_periods(frequency) + 1 / plan.kicks
     return FIRST_KICK + np.arange(plan.kicks) * spacing_periods / frequency
 
 
@@ -511,7 +526,7 @@ def kicked(env, folder, case, state, nodes, frequency, vamp_shift, plan):
                     extra=[kick_source(times, charge)],
                     **snapshot_probes(case, title, nodes, FIRST_KICK - 0.45e-9, plan))
     read_snapshot(run, nodes, folder, title, plan)
-    run["kicks"], run["kick_charge"] = times, charge
+    run["kicks"], run["kick_charge"], run["kick_window"] = times, charge, kick_window(frequency)
     return run
 
 
@@ -520,7 +535,7 @@ def isf_of(run, plan):
     first, second = (window_figures(run, window) for window in CHECK_WINDOWS)
     time, vd = run["trace"]["time"], run["trace"]["vd"]
     frequency = second["frequency"]
-    shifts, phases = noise.kick_phase_shifts(time, vd, frequency, run["kicks"], KICK_SETTLE, KICK_WINDOW)
+    shifts, phases = noise.kick_phase_shifts(time, vd, frequency, run["kicks"], KICK_SETTLE, run["kick_window"])
     q_max = noise.tank_q_max(second["amplitude"], COIL_H, frequency)
     isf = noise.isf_from_kicks(shifts * kick_signs(shifts.size), run["kick_charge"], q_max)
     tail_figures = window_figures(run, (run["kicks"][-1] + KICK_SETTLE, run["kicks"][-1] + KICK_SETTLE + TAIL_WINDOW))
@@ -839,7 +854,16 @@ def kicked_isf(env, folder, mode, nodes, push, frequency, vamp_shift, plan):
     return isf, run, second
 
 
-def borrowed_isf(mode, push, source):
+def borrowed_isf(source, figures, plan):
+    """Another mode's measured ISF, fitted with the plan's harmonics and scaled to this mode's own q_max."""
+    phases, values = source["isf"]["phases"], source["isf"]["values"]
+    return {"phases": np.asarray(phases), "isf": np.asarray(values),
+            "fourier": noise.fit_fourier(phases, values, plan.harmonics),
+            "q_max": noise.tank_q_max(figures["amplitude"], COIL_H, figures["frequency"]),
+            "frequency": figures["frequency"]}
+
+
+def equal_borrowed_isf(mode, push, source):
     """Another mode's ISF at this mode's own q_max, with bias points from the mean of the two supply runs.
 
     Both tails of the same kind share the shape of their ISF, so the fallback
@@ -852,11 +876,8 @@ def borrowed_isf(mode, push, source):
            "snapshot_period": (plus["run"]["snapshot_period"] + minus["run"]["snapshot_period"]) / 2,
            "snapshot": [{node: (high[node] + low[node]) / 2 for node in high}
                         for high, low in zip(plus["run"]["snapshot"], minus["run"]["snapshot"])]}
-    q_max = noise.tank_q_max(figures["amplitude"], COIL_H, figures["frequency"])
-    isf = {"phases": np.asarray(source["isf"]["phases"]), "isf": np.asarray(source["isf"]["values"]),
-           "fourier": noise.fit_fourier(source["isf"]["phases"], source["isf"]["values"], FULL.harmonics),
-           "q_max": q_max, "frequency": figures["frequency"]}
-    say(f"{mode}: ISF of the equal-power mode at q_max {q_max * 1e12:.3f} pC, bias points from the supply runs")
+    isf = borrowed_isf(source, figures, FULL)
+    say(f"{mode}: ISF of the equal-power mode at q_max {isf['q_max'] * 1e12:.3f} pC, bias points from the supply runs")
     return isf, run, figures
 
 
@@ -889,61 +910,73 @@ def noise_of(env, folder, mode, nodes, push, vamp_shift, isf, run, figures, kvco
     }
 
 
-def lean_prepare(env, folder, mode, table, refreshed, vamp_shift, with_kvco):
-    """One coarse run of a mode at the nominal supply: bias points, the amplitude reference step, then a vtune step."""
+def lean_prepare(env, folder, mode, table, refreshed, vamp_shift, kicks):
+    """The full bench's plus run of a mode, and for the kicked mode a vtune step after its amplitude step.
+
+    The amplitude loop's fit moves by 15% between runs that differ only
+    slightly, so the lean run repeats the plus run's supply, start and
+    step, and its loop agrees with the full bench's.
+    """
     nodes = state_nodes(env, folder, mode)
     entry = table.get(mode, {})
-    state = entry.get("nominal")
-    if not usable(state, nodes) and all(usable(entry.get(key), nodes) for key in ("plus", "minus")):
-        state = {"nodes": {node: (entry["plus"]["nodes"][node] + entry["minus"]["nodes"][node]) / 2 for node in nodes},
-                 "charge_c": (entry["plus"]["charge_c"] + entry["minus"]["charge_c"]) / 2}
+    state = entry.get("plus")
     if not usable(state, nodes):
-        state, _ = refresh(env, folder, mode, f"{mode}_lean", nodes, rough_state(env, nodes), 0.0, vamp_shift)
-        refreshed.setdefault(mode, {})["nominal"] = state
+        state, _ = refresh(env, folder, mode, f"{mode}_lean", nodes, rough_state(env, nodes), PUSH_V, vamp_shift)
+        refreshed.setdefault(mode, {})["plus"] = state
         keep(folder, env["corner"], refreshed)
     label = f"{mode}_lean"
-    stop = LEAN_KVCO_WINDOW[1] if with_kvco else LEAN_KVCO_AT
-    run = transient(env, folder, mode, label, state, nodes, stop, COARSE_STEP, vamp_shift=vamp_shift,
-                    extra=kvco_lines(LEAN_KVCO_AT) if with_kvco else (), amp_at=LEAN_AMP_AT,
-                    **snapshot_probes(mode, label, nodes, LEAN_WINDOWS[1][1] - 0.45e-9, LEAN))
+    stop = LEAN_KVCO_WINDOW[1] if kicks else AMP_STOP
+    run = transient(env, folder, mode, label, state, nodes, stop, COARSE_STEP, PUSH_V, vamp_shift,
+                    extra=kvco_lines(LEAN_KVCO_AT) if kicks else (), amp_at=AMP_AT,
+                    **snapshot_probes(mode, label, nodes, PUSH_WINDOWS[1][1] - 0.45e-9, LEAN))
     read_snapshot(run, nodes, folder, label, LEAN)
-    first, second = (window_figures(run, window) for window in LEAN_WINDOWS)
+    first, second = (window_figures(run, window) for window in PUSH_WINDOWS)
     if not settled(first, second, LEAN_DRIFT_HZ, label):
         raise Failure(f"{label} drifts from its start state; refresh the start table")
-    push = {"nominal": state, "loop": amplitude_loop(run, second, label, LEAN_AMP_AT, LEAN_KVCO_AT),
-            "power": second["power"]}
-    if with_kvco:
+    nominal = lean_nominal(env, folder, mode, entry, nodes, refreshed, vamp_shift) if kicks else state
+    push = {"nominal": nominal, "loop": amplitude_loop(run, second, label, AMP_AT, AMP_STOP), "power": second["power"]}
+    if kicks:
         before = window_figures(run, (LEAN_KVCO_AT - 8e-9, LEAN_KVCO_AT))
         stepped = window_figures(run, LEAN_KVCO_WINDOW)
         push["kvco"] = (stepped["frequency"] - before["frequency"]) / (stepped["vtune"] - before["vtune"])
     return nodes, push, run, second
 
 
+def lean_nominal(env, folder, mode, entry, nodes, refreshed, vamp_shift):
+    """Start state at the nominal supply for a kicked run: the mean of the supply states, or a fresh one."""
+    if all(usable(entry.get(key), nodes) for key in ("plus", "minus")):
+        return {"nodes": {node: (entry["plus"]["nodes"][node] + entry["minus"]["nodes"][node]) / 2 for node in nodes},
+                "charge_c": (entry["plus"]["charge_c"] + entry["minus"]["charge_c"]) / 2}
+    if usable(entry.get("nominal"), nodes):
+        return entry["nominal"]
+    state, _ = refresh(env, folder, mode, f"{mode}_nominal", nodes, rough_state(env, nodes), 0.0, vamp_shift)
+    refreshed.setdefault(mode, {})["nominal"] = state
+    keep(folder, env["corner"], refreshed)
+    return state
+
+
 def lean_borrowed_isf(mode, run, figures, source):
-    """The first mode's ISF at this mode's own q_max, with bias points from this mode's coarse run."""
-    q_max = noise.tank_q_max(figures["amplitude"], COIL_H, figures["frequency"])
-    isf = {"phases": np.asarray(source["isf"]["phases"]), "isf": np.asarray(source["isf"]["values"]),
-           "fourier": noise.fit_fourier(source["isf"]["phases"], source["isf"]["values"], LEAN.harmonics),
-           "q_max": q_max, "frequency": figures["frequency"]}
-    say(f"{mode}: lean estimate with the ISF of the first mode at q_max {q_max * 1e12:.3f} pC")
+    """The kicked mode's ISF at this mode's own q_max, with bias points from this mode's coarse run."""
+    isf = borrowed_isf(source, figures, LEAN)
+    say(f"{mode}: lean estimate with the ISF of the {LEAN_KICKED} tail at q_max {isf['q_max'] * 1e12:.3f} pC")
     return isf, run, figures
 
 
 def lean_estimate(env, folder, modes, table, refreshed, vamp_shifts):
-    """Kick the first mode only, and take Kvco from it; every later mode borrows both."""
+    """Kick one mode only, and take Kvco from it; every other mode borrows both."""
+    kicked_mode = LEAN_KICKED if LEAN_KICKED in modes else modes[0]
     results = {}
-    first = None
-    for mode in modes:
+    for mode in sorted(modes, key=lambda name: name != kicked_mode):
         vamp_shift = (vamp_shifts or {}).get(mode, table.get(mode, {}).get("vamp_shift", 0.0))
-        nodes, push, run, figures = lean_prepare(env, folder, mode, table, refreshed, vamp_shift, first is None)
-        if first is None:
+        kicks = mode == kicked_mode
+        nodes, push, run, figures = lean_prepare(env, folder, mode, table, refreshed, vamp_shift, kicks)
+        if kicks:
             isf, run, figures = kicked_isf(env, folder, mode, nodes, push, figures["frequency"], vamp_shift, LEAN)
-            first = mode
         else:
-            isf, run, figures = lean_borrowed_isf(mode, run, figures, results[first])
-        kvco = results[first]["kvco_hz_per_v"] if first in results else None
+            isf, run, figures = lean_borrowed_isf(mode, run, figures, results[kicked_mode])
+        kvco = results[kicked_mode]["kvco_hz_per_v"] if kicked_mode in results else None
         results[mode] = noise_of(env, folder, mode, nodes, push, vamp_shift, isf, run, figures, kvco, LEAN)
-    return results
+    return {mode: results[mode] for mode in modes}
 
 
 def delay_windows(corner):
@@ -953,19 +986,18 @@ def delay_windows(corner):
     preset start and needs about 25 ns more before its frequency holds
     within 0.1 MHz, so the runs there are longer.
     """
-    global PUSH_WINDOWS, KVCO_AT, KVCO_WINDOW, AMP_AT, AMP_STOP, LEAN_WINDOWS, LEAN_AMP_AT, LEAN_KVCO_AT
-    global LEAN_KVCO_WINDOW, FIRST_KICK, CHECK_WINDOWS
+    global PUSH_WINDOWS, KVCO_AT, KVCO_WINDOW, AMP_AT, AMP_STOP, LEAN_KVCO_AT, LEAN_KVCO_WINDOW, FIRST_KICK
+    global CHECK_WINDOWS
     delay = START_DELAY.get(corner, 0.0)
 
     def later(window):
         return tuple(tuple(edge + delay for edge in pair) if isinstance(pair, tuple) else pair + delay
                      for pair in window)
 
-    PUSH_WINDOWS, KVCO_WINDOW, LEAN_WINDOWS, LEAN_KVCO_WINDOW, CHECK_WINDOWS = (
-        later(window) for window in (BASE["push"], BASE["kvco_window"], BASE["lean"], BASE["lean_kvco_window"],
-                                     BASE["check"]))
-    KVCO_AT, AMP_AT, AMP_STOP, LEAN_AMP_AT, LEAN_KVCO_AT, FIRST_KICK = (
-        BASE[key] + delay for key in ("kvco_at", "amp_at", "amp_stop", "lean_amp_at", "lean_kvco_at", "first_kick"))
+    PUSH_WINDOWS, KVCO_WINDOW, LEAN_KVCO_WINDOW, CHECK_WINDOWS = (
+        later(window) for window in (BASE["push"], BASE["kvco_window"], BASE["lean_kvco_window"], BASE["check"]))
+    KVCO_AT, AMP_AT, AMP_STOP, LEAN_KVCO_AT, FIRST_KICK = (
+        BASE[key] + delay for key in ("kvco_at", "amp_at", "amp_stop", "lean_kvco_at", "first_kick"))
 
 
 def estimate(env, folder, modes=("switched", "constant"), table=None, refreshed=None, vamp_shifts=None, kvco=None,
@@ -980,9 +1012,9 @@ def estimate(env, folder, modes=("switched", "constant"), table=None, refreshed=
     nominal supply.
 
     With lean set, each mode takes its amplitude loop's gain and bias
-    points from one coarse run at the nominal supply and gives no pushing.
-    Only the first mode is kicked, with fewer kicks, and it lends its ISF
-    and Kvco to the others.
+    points from a repeat of the full bench's plus run and gives no pushing.
+    Only the constant mode, or the one mode asked for, is kicked, with fewer
+    kicks, and it lends its ISF and Kvco to the others.
     """
     folder = Path(folder)
     table = load_table(env["corner"]) if table is None else table
@@ -1067,7 +1099,7 @@ def main():
         kvco = results["switched"]["kvco_hz_per_v"]
         results.update(estimate(env, folder, ("equal",), equal_table, refreshed, {"equal": shift}, kvco,
                                 loop=constant["loop"]))
-        isf, run, figures = borrowed_isf("constant", constant, results["equal"])
+        isf, run, figures = equal_borrowed_isf("constant", constant, results["equal"])
         results["constant"] = noise_of(env, folder, "constant", nodes, constant, 0.0, isf, run, figures, kvco)
     finally:
         say(f"ngspice CPU {cpu_seconds():.0f} s")
