@@ -96,11 +96,7 @@ POWER_MATCH = 0.03
 # Kicks, ISF harmonics and bias points of the full bench, and of the lean estimate that the model bench calls
 Plan = namedtuple("Plan", "kicks harmonics points")
 FULL = Plan(kicks=20, harmonics=6, points=24)
-LEAN = Plan(kicks=8, harmonics=3, points=12)
-
-# The lean estimate kicks the constant tail and lends its ISF to the switched tail. The constant tail's ISF
-# puts the switched total 0.3 dB low, while the switched ISF puts the constant total 2 to 3 dB high.
-LEAN_KICKED = "constant"
+LEAN = Plan(kicks=0, harmonics=1, points=12)
 
 # tail_mode of each case; equal is the constant tail at the switched tail's power
 TAIL_MODE = {"switched": 0, "constant": 1, "equal": 1}
@@ -854,16 +850,7 @@ def kicked_isf(env, folder, mode, nodes, push, frequency, vamp_shift, plan):
     return isf, run, second
 
 
-def borrowed_isf(source, figures, plan):
-    """Another mode's measured ISF, fitted with the plan's harmonics and scaled to this mode's own q_max."""
-    phases, values = source["isf"]["phases"], source["isf"]["values"]
-    return {"phases": np.asarray(phases), "isf": np.asarray(values),
-            "fourier": noise.fit_fourier(phases, values, plan.harmonics),
-            "q_max": noise.tank_q_max(figures["amplitude"], COIL_H, figures["frequency"]),
-            "frequency": figures["frequency"]}
-
-
-def equal_borrowed_isf(mode, push, source):
+def borrowed_isf(mode, push, source):
     """Another mode's ISF at this mode's own q_max, with bias points from the mean of the two supply runs.
 
     Both tails of the same kind share the shape of their ISF, so the fallback
@@ -876,8 +863,11 @@ def equal_borrowed_isf(mode, push, source):
            "snapshot_period": (plus["run"]["snapshot_period"] + minus["run"]["snapshot_period"]) / 2,
            "snapshot": [{node: (high[node] + low[node]) / 2 for node in high}
                         for high, low in zip(plus["run"]["snapshot"], minus["run"]["snapshot"])]}
-    isf = borrowed_isf(source, figures, FULL)
-    say(f"{mode}: ISF of the equal-power mode at q_max {isf['q_max'] * 1e12:.3f} pC, bias points from the supply runs")
+    q_max = noise.tank_q_max(figures["amplitude"], COIL_H, figures["frequency"])
+    isf = {"phases": np.asarray(source["isf"]["phases"]), "isf": np.asarray(source["isf"]["values"]),
+           "fourier": noise.fit_fourier(source["isf"]["phases"], source["isf"]["values"], FULL.harmonics),
+           "q_max": q_max, "frequency": figures["frequency"]}
+    say(f"{mode}: ISF of the equal-power mode at q_max {q_max * 1e12:.3f} pC, bias points from the supply runs")
     return isf, run, figures
 
 
@@ -910,73 +900,62 @@ def noise_of(env, folder, mode, nodes, push, vamp_shift, isf, run, figures, kvco
     }
 
 
-def lean_prepare(env, folder, mode, table, refreshed, vamp_shift, kicks):
-    """The full bench's plus run of a mode, and for the kicked mode a vtune step after its amplitude step.
+def lean_prepare(env, folder, mode, table, refreshed, vamp_shift, with_kvco):
+    """The full bench's plus run of a mode, with a vtune step after its amplitude step when Kvco is wanted.
 
     The amplitude loop's fit moves by 15% between runs that differ only
     slightly, so the lean run repeats the plus run's supply, start and
     step, and its loop agrees with the full bench's.
     """
     nodes = state_nodes(env, folder, mode)
-    entry = table.get(mode, {})
-    state = entry.get("plus")
+    state = table.get(mode, {}).get("plus")
     if not usable(state, nodes):
         state, _ = refresh(env, folder, mode, f"{mode}_lean", nodes, rough_state(env, nodes), PUSH_V, vamp_shift)
         refreshed.setdefault(mode, {})["plus"] = state
         keep(folder, env["corner"], refreshed)
     label = f"{mode}_lean"
-    stop = LEAN_KVCO_WINDOW[1] if kicks else AMP_STOP
+    stop = LEAN_KVCO_WINDOW[1] if with_kvco else AMP_STOP
     run = transient(env, folder, mode, label, state, nodes, stop, COARSE_STEP, PUSH_V, vamp_shift,
-                    extra=kvco_lines(LEAN_KVCO_AT) if kicks else (), amp_at=AMP_AT,
+                    extra=kvco_lines(LEAN_KVCO_AT) if with_kvco else (), amp_at=AMP_AT,
                     **snapshot_probes(mode, label, nodes, PUSH_WINDOWS[1][1] - 0.45e-9, LEAN))
     read_snapshot(run, nodes, folder, label, LEAN)
     first, second = (window_figures(run, window) for window in PUSH_WINDOWS)
     if not settled(first, second, LEAN_DRIFT_HZ, label):
         raise Failure(f"{label} drifts from its start state; refresh the start table")
-    nominal = lean_nominal(env, folder, mode, entry, nodes, refreshed, vamp_shift) if kicks else state
-    push = {"nominal": nominal, "loop": amplitude_loop(run, second, label, AMP_AT, AMP_STOP), "power": second["power"]}
-    if kicks:
+    push = {"nominal": state, "loop": amplitude_loop(run, second, label, AMP_AT, AMP_STOP), "power": second["power"]}
+    if with_kvco:
         before = window_figures(run, (LEAN_KVCO_AT - 8e-9, LEAN_KVCO_AT))
         stepped = window_figures(run, LEAN_KVCO_WINDOW)
         push["kvco"] = (stepped["frequency"] - before["frequency"]) / (stepped["vtune"] - before["vtune"])
     return nodes, push, run, second
 
 
-def lean_nominal(env, folder, mode, entry, nodes, refreshed, vamp_shift):
-    """Start state at the nominal supply for a kicked run: the mean of the supply states, or a fresh one."""
-    if all(usable(entry.get(key), nodes) for key in ("plus", "minus")):
-        return {"nodes": {node: (entry["plus"]["nodes"][node] + entry["minus"]["nodes"][node]) / 2 for node in nodes},
-                "charge_c": (entry["plus"]["charge_c"] + entry["minus"]["charge_c"]) / 2}
-    if usable(entry.get("nominal"), nodes):
-        return entry["nominal"]
-    state, _ = refresh(env, folder, mode, f"{mode}_nominal", nodes, rough_state(env, nodes), 0.0, vamp_shift)
-    refreshed.setdefault(mode, {})["nominal"] = state
-    keep(folder, env["corner"], refreshed)
-    return state
+def tank_isf(figures):
+    """ISF of an ideal tank, cos of the phase from the rising zero crossing, at the run's own q_max.
 
-
-def lean_borrowed_isf(mode, run, figures, source):
-    """The kicked mode's ISF at this mode's own q_max, with bias points from this mode's coarse run."""
-    isf = borrowed_isf(source, figures, LEAN)
-    say(f"{mode}: lean estimate with the ISF of the {LEAN_KICKED} tail at q_max {isf['q_max'] * 1e12:.3f} pC")
-    return isf, run, figures
+    It leaves out the AM-PM part that the kicks catch, which mostly
+    carries the switched tail's upconverted noise. That costs the total
+    0.2 to 0.4 dB at 1 MHz, against 1.2 dB low and 4 dB high when one
+    mode's kicked ISF was lent to the other, and it saves a fine run.
+    """
+    phases = 2 * math.pi * np.arange(LEAN.points) / LEAN.points
+    return {"phases": phases, "isf": np.cos(phases), "fourier": np.array([0.0, 1.0, 0.0]),
+            "q_max": noise.tank_q_max(figures["amplitude"], COIL_H, figures["frequency"]),
+            "frequency": figures["frequency"]}
 
 
 def lean_estimate(env, folder, modes, table, refreshed, vamp_shifts):
-    """Kick one mode only, and take Kvco from it; every other mode borrows both."""
-    kicked_mode = LEAN_KICKED if LEAN_KICKED in modes else modes[0]
+    """One coarse run and the ideal tank's ISF for each mode; the first mode lends its Kvco to the others."""
     results = {}
-    for mode in sorted(modes, key=lambda name: name != kicked_mode):
+    kvco = None
+    for mode in modes:
         vamp_shift = (vamp_shifts or {}).get(mode, table.get(mode, {}).get("vamp_shift", 0.0))
-        kicks = mode == kicked_mode
-        nodes, push, run, figures = lean_prepare(env, folder, mode, table, refreshed, vamp_shift, kicks)
-        if kicks:
-            isf, run, figures = kicked_isf(env, folder, mode, nodes, push, figures["frequency"], vamp_shift, LEAN)
-        else:
-            isf, run, figures = lean_borrowed_isf(mode, run, figures, results[kicked_mode])
-        kvco = results[kicked_mode]["kvco_hz_per_v"] if kicked_mode in results else None
+        nodes, push, run, figures = lean_prepare(env, folder, mode, table, refreshed, vamp_shift, kvco is None)
+        isf = tank_isf(figures)
+        say(f"{mode}: lean estimate with the ideal tank's ISF at q_max {isf['q_max'] * 1e12:.3f} pC")
         results[mode] = noise_of(env, folder, mode, nodes, push, vamp_shift, isf, run, figures, kvco, LEAN)
-    return {mode: results[mode] for mode in modes}
+        kvco = results[mode]["kvco_hz_per_v"]
+    return results
 
 
 def delay_windows(corner):
@@ -1012,9 +991,8 @@ def estimate(env, folder, modes=("switched", "constant"), table=None, refreshed=
     nominal supply.
 
     With lean set, each mode takes its amplitude loop's gain and bias
-    points from a repeat of the full bench's plus run and gives no pushing.
-    Only the constant mode, or the one mode asked for, is kicked, with fewer
-    kicks, and it lends its ISF and Kvco to the others.
+    points from a repeat of the full bench's plus run, is not kicked and
+    gives no pushing. The first mode lends its Kvco to the others.
     """
     folder = Path(folder)
     table = load_table(env["corner"]) if table is None else table
@@ -1099,7 +1077,7 @@ def main():
         kvco = results["switched"]["kvco_hz_per_v"]
         results.update(estimate(env, folder, ("equal",), equal_table, refreshed, {"equal": shift}, kvco,
                                 loop=constant["loop"]))
-        isf, run, figures = equal_borrowed_isf("constant", constant, results["equal"])
+        isf, run, figures = borrowed_isf("constant", constant, results["equal"])
         results["constant"] = noise_of(env, folder, "constant", nodes, constant, 0.0, isf, run, figures, kvco)
     finally:
         say(f"ngspice CPU {cpu_seconds():.0f} s")

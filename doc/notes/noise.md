@@ -4,7 +4,7 @@ ngspice has no periodic noise analysis, so the oscillator's phase noise is an es
 
 ## How the estimate is made
 
-A fine transient, stepped at 1/200 of the period, starts from a preset state near the settled oscillation (see Start states below), checks over 3.0 to 6.0 ns that frequency and amplitude have stopped moving, and then applies 20 triangular charge kicks of 1.5% of q_max from tank_n into tank_p. The kicks are spaced by whole periods plus 1/20 of a period, so their phases step evenly around the cycle, and their signs alternate, so the amplitude that each kick pulls is undone by the next one instead of piling up. For each kick the excess phase of the tank's zero crossings is fitted by a line over 0.65 ns before the kick and over 0.65 ns that starts 1.5 ns after it. The shift between the two lines at the kick time, scaled by q_max over the signed kick charge, is the ISF at that phase. The 1.5 ns lets most of the amplitude relax, so most of the phase that the amplitude pulls through the varactor and pair capacitance (AM-PM) is part of the ISF. q_max is the differential amplitude times the capacitance that tunes the 0.7 nH coil to the measured frequency, and a Fourier series of six harmonics is fitted to the 20 points.
+A fine transient, stepped at 1/200 of the period, starts from a preset state near the settled oscillation (see Start states below), checks over 3.0 to 6.0 ns that frequency and amplitude have stopped moving, and then applies 20 triangular charge kicks of 1.5% of q_max from tank_n into tank_p. The kicks are spaced by whole periods plus 1/20 of a period, so their phases step evenly around the cycle, and their signs alternate, so the amplitude that each kick pulls is undone by the next one instead of piling up. The spacing is the fewest whole periods that hold 1.5 ns and a fit window of at least 0.55 ns, which is 13 periods between 5.86 and 6.34 GHz, and the window is stretched to fill them (0.58 ns in the equal-power mode at ff, 0.71 ns at ss). For each kick the excess phase of the tank's zero crossings is fitted by a line over one window before the kick and over one window that starts 1.5 ns after it. The shift between the two lines at the kick time, scaled by q_max over the signed kick charge, is the ISF at that phase. The 1.5 ns lets most of the amplitude relax, so most of the phase that the amplitude pulls through the varactor and pair capacitance (AM-PM) is part of the ISF. q_max is the differential amplitude times the capacitance that tunes the 0.7 nH coil to the measured frequency, and a Fourier series of six harmonics is fitted to the 20 points.
 
 In the same run every node of the oscillator is read at 24 equally spaced points of the period before the first kick. A second deck pins each node at those voltages through a 1 MH choke, which holds the operating point but is open at every analysis frequency, holds the tank nodes with DC sources, and runs `.noise` of the differential current into those sources, 0.5 (i(tank_p) − i(tank_n)), at the carrier and from 1 kHz to 100 MHz. The device spectra are grouped by source:
 
@@ -66,7 +66,9 @@ The equal-power mode shifts vamp until the constant tail draws the switched tail
 
 ## Lean estimate for the loop model
 
-The model bench needs both modes' spectra within its own CPU budget, so `estimate(environment, folder, modes=("switched", "constant"), lean=True)` gives a cheaper estimate. Each mode has one coarse run at the nominal supply, which reads the bias points, steps vamp at 17.5 ns and, in the first mode, steps vtune at 97.5 ns. Only the first mode is kicked, with 8 kicks, a Fourier series of three harmonics and 12 bias points, and the later modes borrow its ISF (scaled to their own q_max) and its Kvco. The lean estimate gives no pushing. Its agreement with the full bench is in the results below.
+The model bench needs both modes' spectra within its own CPU budget, so `estimate(environment, folder, modes=("switched", "constant"), lean=True)` gives a cheaper estimate. Each mode has one coarse run, which is the full bench's plus run with the same supply, start state and amplitude step, and which reads 12 bias points. The first mode's run then steps vtune at 85.5 ns, and its Kvco is lent to the other mode. No mode is kicked. The lean estimate uses the ideal tank's ISF, cos of the phase from the rising zero crossing, at each mode's own q_max. The lean estimate gives no pushing, and its frequency is the coarse run's.
+
+The amplitude loop's fit is the input that matters most, and it moved by 16% between the plus run and a run at the nominal supply from the mean start state (full bench and lean estimate at tt). Repeating the plus run makes the lean loop agree with the full bench's. The ideal ISF leaves out the AM-PM part that the kicks catch, which carries most of the switched tail's upconverted noise, so the lean totals lie 0.2 to 0.4 dB under the full bench. Lending one mode's kicked ISF to the other did worse, and is kept in the design failures below.
 
 ## Results
 
@@ -156,6 +158,18 @@ The entries up to the CPU budget were met on the first-cut oscillator, and the r
 
 **Slow noise grouping.** Finding each device's generators by comparing every name with every other took 0.74 s per noise plot, about 5 CPU minutes of Python a corner (vco_noise at tt). Fix: a set lookup, 8 ms per plot.
 
+**Lent ISF in the lean estimate.** The lean estimate kicked the switched tail with 8 kicks and lent its ISF to the constant tail, which put the constant total 4.0 dB high, because the switched ISF's AM-PM part raised the constant tail's upconverted noise from 6% to 43% of the total (lean estimate at tt). Lending the constant tail's ISF the other way would have put the switched total 0.3 dB low at tt and ff, and the ideal tank's ISF gave nearly the same (both recomputed from the spectra of vco_noise at tt and ff) without a fine run. Fix: the lean estimate takes the ideal tank's ISF in both modes.
+
+**Lean amplitude loop off the plus run.** The lean run at the nominal supply from the mean start state read 242 MHz/V and 20 ns for the switched loop, and 237 MHz/V and 33 ns for the constant loop, against 287 MHz/V and 39 ns, and 191 MHz/V and 19 ns, in the plus runs (lean estimate and vco_noise at tt). Its switched total lay 1.2 dB low. Fix: the lean run repeats the plus run, and its loop figures now equal the full bench's.
+
+**CPU budget of the kicks.** A fit window of 0.65 ns after 1.5 ns of settling needs 14 periods between kicks above 6.05 GHz, which the equal-power mode at tt and both kicked modes at ff exceeded. Fix: the spacing is the fewest whole periods that hold a window of at least 0.55 ns, and the window fills them. The equal-power run at tt fell from 55.8 to 52.7 ns and the two runs at ff by 3.1 ns each, and pn_1mhz_dbc moved by at most 0.03 dB (vco_noise at tt and ff).
+
+**Attempt 1 at the CPU budget: the sparse solver.** 20 ns of the switched plus run took 22.1 s of CPU with KLU and 22.2 s with the default solver, because the PSP model evaluation takes most of each step (trial at tt). The default solver stays.
+
+**Attempt 2 at the CPU budget: shorter kick settling.** With 1.2 ns of settling in place of 1.5 ns the kicks could be 11 periods apart, but the switched ISF's rms fell from 1.108 to 0.943, and to 0.852 at 1.0 ns, because its AM-PM part is still relaxing (recomputed from the kicks of vco_noise at tt). pn_1mhz_dbc moved by only 0.14 dB, since the loop dominates, but 1.5 ns stays. Note that the switched ISF has not settled at 1.5 ns either, so its white and upconverted terms are lower bounds.
+
+**Attempt 3 at the CPU budget: one operating point per bias point.** Removing the explicit operating point before each bias point's noise runs saved nothing (3.65 against 3.63 s for four points), because each noise and ac analysis solves its own, and those 15 solutions of about 22 iterations each take half of the deck's time (trial at tt).
+
 ## Interface for the loop model
 
 `bench/vco_noise.py` provides `estimate(environment, folder, modes=("switched", "constant"), lean=False)`. `environment` is a dict with `corner`, `header`, `netlist` (the sign-off header and netlist) and `vdd`, as the bench's own `environment()` builds it from `SIGNOFF_*`, and `folder` receives the decks and logs. The start states come from the bench's start table for that corner. It returns a dict keyed by mode, each with:
@@ -167,8 +181,8 @@ The entries up to the CPU budget were met on the first-cut oscillator, and the r
 | sources_dbc_hz | phase noise of each source at those offsets |
 | shares | each source's share of the total at 1 MHz |
 | pn_1mhz_dbc | total at 1 MHz |
-| frequency_hz, amplitude_v, power_mw, q_max_c | operating point of the kicked run, or of the coarse run for a lean mode that borrows the ISF |
-| isf | phases and values of the measured ISF |
+| frequency_hz, amplitude_v, power_mw, q_max_c | operating point of the kicked run, or of the coarse plus run in the lean estimate |
+| isf | phases and values of the measured ISF, or of the ideal tank's in the lean estimate |
 | tail_current_a | tail channel current over one period, 200 points |
 | pushing_hz_per_v | from the two supply runs (none in the lean estimate) |
 | kvco_hz_per_v, buffer_gain | Kvco from vtune, and the buffer's gain from vtune to vvar |
