@@ -903,9 +903,9 @@ def noise_of(env, folder, mode, nodes, push, vamp_shift, isf, run, figures, kvco
 def lean_prepare(env, folder, mode, table, refreshed, vamp_shift, with_kvco):
     """The full bench's plus run of a mode, with a vtune step after its amplitude step when Kvco is wanted.
 
-    The amplitude loop's fit moves by 15% between runs that differ only
-    slightly, so the lean run repeats the plus run's supply, start and
-    step, and its loop agrees with the full bench's.
+    The amplitude loop's fit moved by 16% between the plus run and a run at
+    the nominal supply, so the lean run repeats the plus run's supply, start
+    and step, and its loop agrees with the full bench's.
     """
     nodes = state_nodes(env, folder, mode)
     state = table.get(mode, {}).get("plus")
@@ -934,8 +934,8 @@ def tank_isf(figures):
     """ISF of an ideal tank, cos of the phase from the rising zero crossing, at the run's own q_max.
 
     It leaves out the AM-PM part that the kicks catch, which mostly
-    carries the switched tail's upconverted noise. That costs the total
-    0.2 to 0.4 dB at 1 MHz, against 1.2 dB low and 4 dB high when one
+    carries the switched tail's upconverted noise. That puts the total
+    0.1 to 0.5 dB low at 1 MHz, against 1.2 dB low and 4 dB high when one
     mode's kicked ISF was lent to the other, and it saves a fine run.
     """
     phases = 2 * math.pi * np.arange(LEAN.points) / LEAN.points

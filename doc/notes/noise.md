@@ -68,7 +68,7 @@ The equal-power mode shifts vamp until the constant tail draws the switched tail
 
 The model bench needs both modes' spectra within its own CPU budget, so `estimate(environment, folder, modes=("switched", "constant"), lean=True)` gives a cheaper estimate. Each mode has one coarse run, which is the full bench's plus run with the same supply, start state and amplitude step, and which reads 12 bias points. The first mode's run then steps vtune at 85.5 ns, and its Kvco is lent to the other mode. No mode is kicked. The lean estimate uses the ideal tank's ISF, cos of the phase from the rising zero crossing, at each mode's own q_max. The lean estimate gives no pushing, and its frequency is the coarse run's.
 
-The amplitude loop's fit is the input that matters most, and it moved by 16% between the plus run and a run at the nominal supply from the mean start state (full bench and lean estimate at tt). Repeating the plus run makes the lean loop agree with the full bench's. The ideal ISF leaves out the AM-PM part that the kicks catch, which carries most of the switched tail's upconverted noise, so the lean totals lie 0.2 to 0.4 dB under the full bench. Lending one mode's kicked ISF to the other did worse, and is kept in the design failures below.
+The amplitude loop's fit is the input that matters most, and it moved by 16% between the plus run and a run at the nominal supply from the mean start state (full bench and lean estimate at tt). Repeating the plus run makes the lean loop agree with the full bench's. The ideal ISF leaves out the AM-PM part that the kicks catch, which carries most of the switched tail's upconverted noise, so the lean totals lie 0.1 to 0.5 dB under the full bench. Lending one mode's kicked ISF to the other did worse, and is kept in the design failures below.
 
 ## Results
 
@@ -95,7 +95,7 @@ The figures come from `signoff sim signoff/lorset.toml vco_noise --corner CORNER
 | tail current, peak and least, switched (mA) | 9.20, 0.023 | | 8.14, 0.015 | |
 | share of the switched total at 1 MHz: loop, tail, tank, pair, sink reference, varactor buffer, varactor bias (%) | 90.8, 7.5, 0.4, 0.3, 0.6, 0.2, 0.1 | 93.6, 4.3, 0.4, 0.2, 1.2, 0.2, 0.1 | 91.6, 6.6, 0.4, 0.2, 0.5, 0.4, 0.2 | |
 | share of the fallback total at 1 MHz, same order (%) | 91.5, 6.3, 0.4, 0.3, 0.7, 0.6, 0.2 | not run | 93.9, 3.9, 0.4, 0.3, 0.5, 0.7, 0.3 | |
-| CPU time of the bench with a full start table (s) | 595 | about 350 (switched only) | 800 | 480 |
+| CPU time of the bench with a full start table (s) | 642 | 541 | 855 | 480 |
 
 The equal-power mode shifted vamp by +25.8 mV at tt and +21.8 mV at ff. The CPU times were taken while other simulations kept the machine's eight cores busy, which slows each run by about half against a quiet machine, and the first run at each corner also spent 500 to 700 s refreshing its start states.
 
@@ -109,14 +109,38 @@ Note that the loop gain is the least certain input. The response to the 5 mV ste
 
 ### Lean estimate
 
-The lean estimate was compared with the full bench on the same netlist at tt (estimate with lean set, and vco_noise at tt). It took 241 s of CPU on the loaded machine, against the 180 s it is meant to fit.
+The lean estimate was compared with the full bench on the same netlist at each corner (lean estimate at commit 22966c8, vco_noise at commit e71954f, whose full-bench path is the same). The earlier lean estimate, which kicked the switched tail and lent its ISF, is given for comparison (commit a60983e).
 
-| Mode | Full bench (dBc/Hz) | Lean (dBc/Hz) | Difference (dB) |
-|---|---|---|---|
-| switched | −94.05 | −95.22 | −1.2 |
-| constant | −98.13 | −94.16 | +4.0 |
+| Mode and corner | Full bench (dBc/Hz) | Lean (dBc/Hz) | Difference (dB) | Earlier lean, difference (dB) |
+|---|---|---|---|---|
+| switched, tt | −94.04 | −94.53 | −0.49 | −1.17 |
+| constant, tt | −98.13 | −98.43 | −0.30 | +3.97 |
+| switched, ss | −93.96 | −94.29 | −0.33 | +0.46 |
+| constant, ss | −93.53 | −93.66 | −0.13 | −0.04 |
+| switched, ff | −95.42 | −95.79 | −0.37 | +0.15 |
+| constant, ff | −97.94 | −98.11 | −0.17 | +2.81 |
 
-The switched figure lies 1.2 dB under the full bench, mostly because the lean run steps vamp at the nominal supply from the mean start state and read 242 MHz/V with a 20 ns time constant, against 287 MHz/V and 39 ns in the full bench's plus run. The constant figure is 4 dB too high, because the borrowed switched ISF has a larger mean where the constant tail's current flows, so its upconverted tail noise rises from 6% to 43% of the total. The lean estimate therefore does not yet meet its 1 dB target, and the constant mode needs its own kicks, at about 70 s more CPU.
+The lean amplitude loops equal the full bench's to the last digit, and what is left is the AM-PM part of the ISF and the 12 bias points. The lean estimate now meets its 1 dB target at every corner, and each total lies under the full bench's, so it is slightly optimistic.
+
+### CPU time
+
+The CPU times below are of ngspice, taken while up to eight other simulations shared the machine's eight cores. The same deck took 135 s once and 179 s in the next run (switched_kicks at tt), so a single time is good to about 30%, and the simulated lengths are the firmer measure.
+
+| Run | Length and step at tt | CPU at tt, before and after (s) | Length and step at ff | CPU at ff, before and after (s) |
+|---|---|---|---|---|
+| switched_plus | 85.5 ns, 3.2 ps | 98, 97 | 110.5 ns, 3.2 ps | 114, 113 |
+| switched_minus | 34 ns, 3.2 ps | 41, 40 | 59 ns, 3.2 ps | 60, 59 |
+| switched_kicks | 53.4 ns, 0.82 ps | 135, 179 | 80.7 then 77.6 ns, 0.81 ps | 221, 252 |
+| constant_plus | 85.5 ns, 3.2 ps | 92, 77 | 110.5 ns, 3.2 ps | 98, 101 |
+| constant_minus | 34 ns, 3.2 ps | 35, 36 | 59 ns, 3.2 ps | 60, 41 |
+| equal_kicks | 55.8 then 52.7 ns, 0.81 ps | 183, 157 | 79.9 then 76.9 ns, 0.79 ps | 268, 230 |
+| three spectra decks | 24 bias points each | 53, 53 | 24 bias points each | 58, 55 |
+| whole bench | | 640, 642 | | 883, 855 |
+| lean estimate | two plus runs, 94 and 85.5 ns | 293, 187 | 119 and 110.5 ns | 350, 175 |
+
+At ss the full bench took 541 s in the runs that a full start table needs, and 655 s more to refresh the constant and equal-power states that the table lacked, which are now in it (vco_noise at ss, commit e71954f). The lean estimate took 193 s there, against 251 s for the earlier one.
+
+The full bench misses the 420 s it is meant to fit, and the lean estimate misses its 150 s. About 40% of the bench is the two fine runs of kicks and 40% the four supply runs, whose lengths are set by the start transient, the amplitude loop's 20 to 56 ns time constant and, at ff, 25 ns of ringing. Reaching the budget needs one of a faster measure of the amplitude loop than a 60 ns step response, a start state that does not ring at ff, or fewer runs that each start from a preset state.
 
 ## Design failures
 
