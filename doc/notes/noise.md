@@ -95,7 +95,7 @@ The figures come from `signoff sim signoff/lorset.toml vco_noise --corner CORNER
 | tail current, peak and least, switched (mA) | 9.20, 0.023 | | 8.14, 0.015 | |
 | share of the switched total at 1 MHz: loop, tail, tank, pair, sink reference, varactor buffer, varactor bias (%) | 90.8, 7.5, 0.4, 0.3, 0.6, 0.2, 0.1 | 93.6, 4.3, 0.4, 0.2, 1.2, 0.2, 0.1 | 91.6, 6.6, 0.4, 0.2, 0.5, 0.4, 0.2 | |
 | share of the fallback total at 1 MHz, same order (%) | 91.5, 6.3, 0.4, 0.3, 0.7, 0.6, 0.2 | not run | 93.9, 3.9, 0.4, 0.3, 0.5, 0.7, 0.3 | |
-| CPU time of the bench with a full start table (s) | 642 | 541 | 855 | 480 |
+| CPU time of the bench with a full start table (s) | 642 | 589 | 855 | 480 |
 
 The equal-power mode shifted vamp by +25.8 mV at tt and +21.8 mV at ff. The CPU times were taken while other simulations kept the machine's eight cores busy, which slows each run by about half against a quiet machine, and the first run at each corner also spent 500 to 700 s refreshing its start states.
 
@@ -138,7 +138,7 @@ The CPU times below are of ngspice, taken while up to eight other simulations sh
 | whole bench | | 640, 642 | | 883, 855 |
 | lean estimate | two plus runs, 94 and 85.5 ns | 293, 187 | 119 and 110.5 ns | 350, 175 |
 
-At ss the full bench took 541 s in the runs that a full start table needs, and 655 s more to refresh the constant and equal-power states that the table lacked, which are now in it (vco_noise at ss, commit e71954f). The lean estimate took 193 s there, against 251 s for the earlier one.
+At ss the first run refreshed the constant and equal-power states that the table lacked, which took 655 s on top of 541 s for the other runs (vco_noise at ss, commit e71954f). Those states are now in the table, and the next run took 589 s with the same figures to the last digit (vco_noise at ss, commit 61c7b64). The lean estimate took 193 s at ss, against 251 s for the earlier one.
 
 The full bench misses the 420 s it is meant to fit, and the lean estimate misses its 150 s. About 40% of the bench is the two fine runs of kicks and 40% the four supply runs, whose lengths are set by the start transient, the amplitude loop's 20 to 56 ns time constant and, at ff, 25 ns of ringing. Reaching the budget needs one of a faster measure of the amplitude loop than a 60 ns step response, a start state that does not ring at ff, or fewer runs that each start from a preset state.
 
