@@ -192,7 +192,9 @@ The entries up to the CPU budget were met on the first-cut oscillator, and the r
 
 **Attempt 2 at the CPU budget: shorter kick settling.** With 1.2 ns of settling in place of 1.5 ns the kicks could be 11 periods apart, but the switched ISF's rms fell from 1.108 to 0.943, and to 0.852 at 1.0 ns, because its AM-PM part is still relaxing (recomputed from the kicks of vco_noise at tt). pn_1mhz_dbc moved by only 0.14 dB, since the loop dominates, but 1.5 ns stays. Note that the switched ISF has not settled at 1.5 ns either, so its white and upconverted terms are lower bounds.
 
-**Attempt 3 at the CPU budget: one operating point per bias point.** Removing the explicit operating point before each bias point's noise runs saved nothing (3.65 against 3.63 s for four points), because each noise and ac analysis solves its own, and those 15 solutions of about 22 iterations each take half of the deck's time (trial at tt).
+**Attempt 3 at the CPU budget: a coarse start for the kicked runs.** The kicked runs step at 1/200 of the period over their whole start, 9 ns at tt and 34 ns at ff, where 1/50 would do. ngspice keeps one maximum step over a transient, and a start time only holds back the output (20012 time points with and without one, trial on an LC tank). Dense breakpoints were not tried, because ngspice restarts the integration at first order after each one, which would damp the tank. The kicked runs keep the fine step from time zero.
+
+**Attempt 4 at the CPU budget: one operating point per bias point.** Removing the explicit operating point before each bias point's noise runs saved nothing (3.65 against 3.63 s for four points), because each noise and ac analysis solves its own, and those 15 solutions of about 22 iterations each take half of the deck's time (trial at tt).
 
 ## Interface for the loop model
 
