@@ -4,7 +4,7 @@ ngspice has no periodic noise analysis, so the oscillator's phase noise is an es
 
 ## How the estimate is made
 
-A fine transient, stepped at 1/200 of the period, starts from a preset state near the settled oscillation (see Start states below), checks over 3.0 to 6.0 ns that frequency and amplitude have stopped moving, and then applies 20 triangular charge kicks of 1.5% of q_max from tank_n into tank_p. The kicks are spaced by whole periods plus 1/20 of a period, so their phases step evenly around the cycle, and their signs alternate, so the amplitude that each kick pulls is undone by the next one instead of piling up. The spacing is the fewest whole periods that hold 1.5 ns and a fit window of at least 0.55 ns, which is 13 periods between 5.86 and 6.34 GHz, and the window is stretched to fill them (0.58 ns in the equal-power mode at ff, 0.71 ns at ss). For each kick the excess phase of the tank's zero crossings is fitted by a line over one window before the kick and over one window that starts 1.5 ns after it. The shift between the two lines at the kick time, scaled by q_max over the signed kick charge, is the ISF at that phase. The 1.5 ns lets most of the amplitude relax, so most of the phase that the amplitude pulls through the varactor and pair capacitance (AM-PM) is part of the ISF. q_max is the differential amplitude times the capacitance that tunes the 0.7 nH coil to the measured frequency, and a Fourier series of six harmonics is fitted to the 20 points.
+A fine transient, stepped at 1/200 of the period, starts from a preset state near the settled oscillation (see Start states below), checks over 6.0 to 9.0 ns (25 ns later at ff) that frequency and amplitude have stopped moving, and then applies 20 triangular charge kicks of 1.5% of q_max from tank_n into tank_p. The kicks are spaced by whole periods plus 1/20 of a period, so their phases step evenly around the cycle, and their signs alternate, so the amplitude that each kick pulls is undone by the next one instead of piling up. The spacing is the fewest whole periods that hold 1.5 ns and a fit window of at least 0.55 ns, which is 13 periods between 5.86 and 6.34 GHz, and the window is stretched to fill them (0.58 ns in the equal-power mode at ff, 0.71 ns at ss). For each kick the excess phase of the tank's zero crossings is fitted by a line over one window before the kick and over one window that starts 1.5 ns after it. The shift between the two lines at the kick time, scaled by q_max over the signed kick charge, is the ISF at that phase. The 1.5 ns lets most of the amplitude relax, so most of the phase that the amplitude pulls through the varactor and pair capacitance (AM-PM) is part of the ISF. q_max is the differential amplitude times the capacitance that tunes the 0.7 nH coil to the measured frequency, and a Fourier series of six harmonics is fitted to the 20 points.
 
 In the same run every node of the oscillator is read at 24 equally spaced points of the period before the first kick. A second deck pins each node at those voltages through a 1 MH choke, which holds the operating point but is open at every analysis frequency, holds the tank nodes with DC sources, and runs `.noise` of the differential current into those sources, 0.5 (i(tank_p) − i(tank_n)), at the carrier and from 1 kHz to 100 MHz. The device spectra are grouped by source:
 
@@ -140,7 +140,7 @@ The CPU times below are of ngspice, taken while up to eight other simulations sh
 
 At ss the first run refreshed the constant and equal-power states that the table lacked, which took 655 s on top of 541 s for the other runs (vco_noise at ss, commit e71954f). Those states are now in the table, and the next run took 589 s with the same figures to the last digit (vco_noise at ss, commit 61c7b64). The lean estimate took 193 s at ss, against 251 s for the earlier one.
 
-The full bench misses the 420 s it is meant to fit, and the lean estimate misses its 150 s. About 40% of the bench is the two fine runs of kicks and 40% the four supply runs, whose lengths are set by the start transient, the amplitude loop's 20 to 56 ns time constant and, at ff, 25 ns of ringing. Reaching the budget needs one of a faster measure of the amplitude loop than a 60 ns step response, a start state that does not ring at ff, or fewer runs that each start from a preset state.
+The full bench misses the 420 s it is meant to fit, and the lean estimate misses its 150 s. About half of the bench is the two fine runs of kicks and 40% the four supply runs, whose lengths are set by the start transient, the amplitude loop's 20 to 56 ns time constant and, at ff, 25 ns of ringing. Reaching the budget needs one of a faster measure of the amplitude loop than a 60 ns step response, a start state that does not ring at ff, or fewer runs that each start from a preset state.
 
 ## Design failures
 
