@@ -4,7 +4,7 @@ ngspice has no periodic noise analysis, so the oscillator's phase noise is an es
 
 ## How the estimate is made
 
-A fine transient, stepped at 1/200 of the period, starts from a preset state near the settled oscillation (see Start states below), checks over 3.0 to 6.0 ns that frequency and amplitude have stopped moving, and then applies 20 triangular charge kicks of 1.5% of q_max from tank_n into tank_p. The kicks are spaced by whole periods plus 1/20 of a period, so their phases step evenly around the cycle, and their signs alternate, so the amplitude that each kick pulls is undone by the next one instead of piling up. For each kick the excess phase of the tank's zero crossings is fitted by a line over 0.65 ns before the kick and over 0.65 ns that starts 1.5 ns after it. The shift between the two lines at the kick time, scaled by q_max over the signed kick charge, is the ISF at that phase. The 1.5 ns lets most of the amplitude relax, so most of the phase that the amplitude pulls through the varactor and pair capacitance (AM-PM) is part of the ISF. q_max is the differential amplitude times the capacitance that tunes the 0.7 nH coil to the measured frequency, and a Fourier series of six harmonics is fitted to the 20 points.
+A fine transient, stepped at 1/200 of the period, starts from a preset state near the settled oscillation (see Start states below), checks over 6.0 to 9.0 ns (25 ns later at ff) that frequency and amplitude have stopped moving, and then applies 20 triangular charge kicks of 1.5% of q_max from tank_n into tank_p. The kicks are spaced by whole periods plus 1/20 of a period, so their phases step evenly around the cycle, and their signs alternate, so the amplitude that each kick pulls is undone by the next one instead of piling up. The spacing is the fewest whole periods that hold 1.5 ns and a fit window of at least 0.55 ns, which is 13 periods between 5.86 and 6.34 GHz, and the window is stretched to fill them (0.58 ns in the equal-power mode at ff, 0.71 ns at ss). For each kick the excess phase of the tank's zero crossings is fitted by a line over one window before the kick and over one window that starts 1.5 ns after it. The shift between the two lines at the kick time, scaled by q_max over the signed kick charge, is the ISF at that phase. The 1.5 ns lets most of the amplitude relax, so most of the phase that the amplitude pulls through the varactor and pair capacitance (AM-PM) is part of the ISF. q_max is the differential amplitude times the capacitance that tunes the 0.7 nH coil to the measured frequency, and a Fourier series of six harmonics is fitted to the 20 points.
 
 In the same run every node of the oscillator is read at 24 equally spaced points of the period before the first kick. A second deck pins each node at those voltages through a 1 MH choke, which holds the operating point but is open at every analysis frequency, holds the tank nodes with DC sources, and runs `.noise` of the differential current into those sources, 0.5 (i(tank_p) − i(tank_n)), at the carrier and from 1 kHz to 100 MHz. The device spectra are grouped by source:
 
@@ -66,7 +66,9 @@ The equal-power mode shifts vamp until the constant tail draws the switched tail
 
 ## Lean estimate for the loop model
 
-The model bench needs both modes' spectra within its own CPU budget, so `estimate(environment, folder, modes=("switched", "constant"), lean=True)` gives a cheaper estimate. Each mode has one coarse run at the nominal supply, which reads the bias points, steps vamp at 17.5 ns and, in the first mode, steps vtune at 97.5 ns. Only the first mode is kicked, with 8 kicks, a Fourier series of three harmonics and 12 bias points, and the later modes borrow its ISF (scaled to their own q_max) and its Kvco. The lean estimate gives no pushing. Its agreement with the full bench is in the results below.
+The model bench needs both modes' spectra within its own CPU budget, so `estimate(environment, folder, modes=("switched", "constant"), lean=True)` gives a cheaper estimate. Each mode has one coarse run, which is the full bench's plus run with the same supply, start state and amplitude step, and which reads 12 bias points. The first mode's run then steps vtune at 85.5 ns, and its Kvco is lent to the other mode. No mode is kicked. The lean estimate uses the ideal tank's ISF, cos of the phase from the rising zero crossing, at each mode's own q_max. The lean estimate gives no pushing, and its frequency is the coarse run's.
+
+The amplitude loop's fit is the input that matters most, and it moved by 16% between the plus run and a run at the nominal supply from the mean start state (full bench and lean estimate at tt). Repeating the plus run makes the lean loop agree with the full bench's. The ideal ISF leaves out the AM-PM part that the kicks catch, which carries most of the switched tail's upconverted noise, so the lean totals lie 0.1 to 0.5 dB under the full bench. Lending one mode's kicked ISF to the other did worse, and is kept in the design failures below.
 
 ## Results
 
@@ -93,7 +95,7 @@ The figures come from `signoff sim signoff/lorset.toml vco_noise --corner CORNER
 | tail current, peak and least, switched (mA) | 9.20, 0.023 | | 8.14, 0.015 | |
 | share of the switched total at 1 MHz: loop, tail, tank, pair, sink reference, varactor buffer, varactor bias (%) | 90.8, 7.5, 0.4, 0.3, 0.6, 0.2, 0.1 | 93.6, 4.3, 0.4, 0.2, 1.2, 0.2, 0.1 | 91.6, 6.6, 0.4, 0.2, 0.5, 0.4, 0.2 | |
 | share of the fallback total at 1 MHz, same order (%) | 91.5, 6.3, 0.4, 0.3, 0.7, 0.6, 0.2 | not run | 93.9, 3.9, 0.4, 0.3, 0.5, 0.7, 0.3 | |
-| CPU time of the bench with a full start table (s) | 595 | about 350 (switched only) | 800 | 480 |
+| CPU time of the bench with a full start table (s) | 642 | 589 | 855 | 480 |
 
 The equal-power mode shifted vamp by +25.8 mV at tt and +21.8 mV at ff. The CPU times were taken while other simulations kept the machine's eight cores busy, which slows each run by about half against a quiet machine, and the first run at each corner also spent 500 to 700 s refreshing its start states.
 
@@ -107,14 +109,38 @@ Note that the loop gain is the least certain input. The response to the 5 mV ste
 
 ### Lean estimate
 
-The lean estimate was compared with the full bench on the same netlist at tt (estimate with lean set, and vco_noise at tt). It took 241 s of CPU on the loaded machine, against the 180 s it is meant to fit.
+The lean estimate was compared with the full bench on the same netlist at each corner (lean estimate at commit 22966c8, vco_noise at commit e71954f, whose full-bench path is the same). The earlier lean estimate, which kicked the switched tail and lent its ISF, is given for comparison (commit a60983e).
 
-| Mode | Full bench (dBc/Hz) | Lean (dBc/Hz) | Difference (dB) |
-|---|---|---|---|
-| switched | −94.05 | −95.22 | −1.2 |
-| constant | −98.13 | −94.16 | +4.0 |
+| Mode and corner | Full bench (dBc/Hz) | Lean (dBc/Hz) | Difference (dB) | Earlier lean, difference (dB) |
+|---|---|---|---|---|
+| switched, tt | −94.04 | −94.53 | −0.49 | −1.17 |
+| constant, tt | −98.13 | −98.43 | −0.30 | +3.97 |
+| switched, ss | −93.96 | −94.29 | −0.33 | +0.46 |
+| constant, ss | −93.53 | −93.66 | −0.13 | −0.04 |
+| switched, ff | −95.42 | −95.79 | −0.37 | +0.15 |
+| constant, ff | −97.94 | −98.11 | −0.17 | +2.81 |
 
-The switched figure lies 1.2 dB under the full bench, mostly because the lean run steps vamp at the nominal supply from the mean start state and read 242 MHz/V with a 20 ns time constant, against 287 MHz/V and 39 ns in the full bench's plus run. The constant figure is 4 dB too high, because the borrowed switched ISF has a larger mean where the constant tail's current flows, so its upconverted tail noise rises from 6% to 43% of the total. The lean estimate therefore does not yet meet its 1 dB target, and the constant mode needs its own kicks, at about 70 s more CPU.
+The lean amplitude loops equal the full bench's to the last digit, and what is left is the AM-PM part of the ISF and the 12 bias points. The lean estimate now meets its 1 dB target at every corner, and each total lies under the full bench's, so it is slightly optimistic.
+
+### CPU time
+
+The CPU times below are of ngspice, taken while up to eight other simulations shared the machine's eight cores. The same deck took 135 s once and 179 s in the next run (switched_kicks at tt), so a single time is good to about 30%, and the simulated lengths are the firmer measure.
+
+| Run | Length and step at tt | CPU at tt, before and after (s) | Length and step at ff | CPU at ff, before and after (s) |
+|---|---|---|---|---|
+| switched_plus | 85.5 ns, 3.2 ps | 98, 97 | 110.5 ns, 3.2 ps | 114, 113 |
+| switched_minus | 34 ns, 3.2 ps | 41, 40 | 59 ns, 3.2 ps | 60, 59 |
+| switched_kicks | 53.4 ns, 0.82 ps | 135, 179 | 80.7 then 77.6 ns, 0.81 ps | 221, 252 |
+| constant_plus | 85.5 ns, 3.2 ps | 92, 77 | 110.5 ns, 3.2 ps | 98, 101 |
+| constant_minus | 34 ns, 3.2 ps | 35, 36 | 59 ns, 3.2 ps | 60, 41 |
+| equal_kicks | 55.8 then 52.7 ns, 0.81 ps | 183, 157 | 79.9 then 76.9 ns, 0.79 ps | 268, 230 |
+| three spectra decks | 24 bias points each | 53, 53 | 24 bias points each | 58, 55 |
+| whole bench | | 640, 642 | | 883, 855 |
+| lean estimate | two plus runs, 94 and 85.5 ns | 293, 187 | 119 and 110.5 ns | 350, 175 |
+
+At ss the first run refreshed the constant and equal-power states that the table lacked, which took 655 s on top of 541 s for the other runs (vco_noise at ss, commit e71954f). Those states are now in the table, and the next run took 589 s with the same figures to the last digit (vco_noise at ss, commit 61c7b64). The lean estimate took 193 s at ss, against 251 s for the earlier one.
+
+The full bench misses the 420 s it is meant to fit, and the lean estimate misses its 150 s. About half of the bench is the two fine runs of kicks and 40% the four supply runs, whose lengths are set by the start transient, the amplitude loop's 20 to 56 ns time constant and, at ff, 25 ns of ringing. Reaching the budget needs one of a faster measure of the amplitude loop than a 60 ns step response, a start state that does not ring at ff, or fewer runs that each start from a preset state.
 
 ## Design failures
 
@@ -156,6 +182,20 @@ The entries up to the CPU budget were met on the first-cut oscillator, and the r
 
 **Slow noise grouping.** Finding each device's generators by comparing every name with every other took 0.74 s per noise plot, about 5 CPU minutes of Python a corner (vco_noise at tt). Fix: a set lookup, 8 ms per plot.
 
+**Lent ISF in the lean estimate.** The lean estimate kicked the switched tail with 8 kicks and lent its ISF to the constant tail, which put the constant total 4.0 dB high, because the switched ISF's AM-PM part raised the constant tail's upconverted noise from 6% to 43% of the total (lean estimate at tt). Lending the constant tail's ISF the other way would have put the switched total 0.3 dB low at tt and ff, and the ideal tank's ISF gave nearly the same (both recomputed from the spectra of vco_noise at tt and ff) without a fine run. Fix: the lean estimate takes the ideal tank's ISF in both modes.
+
+**Lean amplitude loop off the plus run.** The lean run at the nominal supply from the mean start state read 242 MHz/V and 20 ns for the switched loop, and 237 MHz/V and 33 ns for the constant loop, against 287 MHz/V and 39 ns, and 191 MHz/V and 19 ns, in the plus runs (lean estimate and vco_noise at tt). Its switched total lay 1.2 dB low. Fix: the lean run repeats the plus run, and its loop figures now equal the full bench's.
+
+**CPU budget of the kicks.** A fit window of 0.65 ns after 1.5 ns of settling needs 14 periods between kicks above 6.05 GHz, which the equal-power mode at tt and both kicked modes at ff exceeded. Fix: the spacing is the fewest whole periods that hold a window of at least 0.55 ns, and the window fills them. The equal-power run at tt fell from 55.8 to 52.7 ns and the two runs at ff by 3.1 ns each, and pn_1mhz_dbc moved by at most 0.03 dB (vco_noise at tt and ff).
+
+**Attempt 1 at the CPU budget: the sparse solver.** 20 ns of the switched plus run took 22.1 s of CPU with KLU and 22.2 s with the default solver, because the PSP model evaluation takes most of each step (trial at tt). The default solver stays.
+
+**Attempt 2 at the CPU budget: shorter kick settling.** With 1.2 ns of settling in place of 1.5 ns the kicks could be 11 periods apart, but the switched ISF's rms fell from 1.108 to 0.943, and to 0.852 at 1.0 ns, because its AM-PM part is still relaxing (recomputed from the kicks of vco_noise at tt). pn_1mhz_dbc moved by only 0.14 dB, since the loop dominates, but 1.5 ns stays. Note that the switched ISF has not settled at 1.5 ns either, so its white and upconverted terms are lower bounds.
+
+**Attempt 3 at the CPU budget: a coarse start for the kicked runs.** The kicked runs step at 1/200 of the period over their whole start, 9 ns at tt and 34 ns at ff, where 1/50 would do. ngspice keeps one maximum step over a transient, and a start time only holds back the output (20012 time points with and without one, trial on an LC tank). Dense breakpoints were not tried, because ngspice restarts the integration at first order after each one, which would damp the tank. The kicked runs keep the fine step from time zero.
+
+**Attempt 4 at the CPU budget: one operating point per bias point.** Removing the explicit operating point before each bias point's noise runs saved nothing (3.65 against 3.63 s for four points), because each noise and ac analysis solves its own, and those 15 solutions of about 22 iterations each take half of the deck's time (trial at tt).
+
 ## Interface for the loop model
 
 `bench/vco_noise.py` provides `estimate(environment, folder, modes=("switched", "constant"), lean=False)`. `environment` is a dict with `corner`, `header`, `netlist` (the sign-off header and netlist) and `vdd`, as the bench's own `environment()` builds it from `SIGNOFF_*`, and `folder` receives the decks and logs. The start states come from the bench's start table for that corner. It returns a dict keyed by mode, each with:
@@ -167,8 +207,8 @@ The entries up to the CPU budget were met on the first-cut oscillator, and the r
 | sources_dbc_hz | phase noise of each source at those offsets |
 | shares | each source's share of the total at 1 MHz |
 | pn_1mhz_dbc | total at 1 MHz |
-| frequency_hz, amplitude_v, power_mw, q_max_c | operating point of the kicked run, or of the coarse run for a lean mode that borrows the ISF |
-| isf | phases and values of the measured ISF |
+| frequency_hz, amplitude_v, power_mw, q_max_c | operating point of the kicked run, or of the coarse plus run in the lean estimate |
+| isf | phases and values of the measured ISF, or of the ideal tank's in the lean estimate |
 | tail_current_a | tail channel current over one period, 200 points |
 | pushing_hz_per_v | from the two supply runs (none in the lean estimate) |
 | kvco_hz_per_v, buffer_gain | Kvco from vtune, and the buffer's gain from vtune to vvar |
