@@ -206,3 +206,9 @@ At ff hot and 1.14 V the pump's share at 0.84 V splits into the NMOS vtune switc
 - Cause: `>` is a redirection in the control language, and `let` puts a vector in the current plot.
 - Fix: the testbench compares with `gt` and `lt` and keeps results in `set` variables.
 - Run: fll testbench at tt.
+
+### Coarser steps in the leakage testbench
+- Failed: two coarser steps cut the time points but not the CPU time. With the reference buffer's settling run at 20 ps in place of 10 ps, the sampling period still moved by 0.729 ps a cycle after 150 ns at ss, over the 0.2 ps that the testbench allows, and the testbench stopped. With the detector runs at 6.6 ps (1/25 of the tank period) in place of 3.3 ps, the testbench took 10% fewer time points and 97, 92 and 95 CPU seconds at tt, ss and ff against 109, 88 and 99. The totals moved by under 0.01 pA, but the held voltage by up to 1.9 mV and the sampler pull by 0.05 dB.
+- Cause: a larger step costs more CPU time a point, so the total hardly fell. The settling run's error at ss was not traced. At tt the 20 ps settling step gave 0.038 ps, as 10 ps does.
+- Fix: both steps are kept at 10 ps and 3.3 ps.
+- Run: leakage testbench at tt, ss and ff with each step (commit ca3798f and scratch variants of it).

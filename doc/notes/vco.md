@@ -270,3 +270,9 @@ With 80 ns start runs, the switched start at ss_cold still drifted by 0.117 MHz 
 ### Large steps at the carries
 
 At ss the steps into bands 8, 16 and 24 at vtune 0.3 V are 43 to 46 MHz, and the next steps are only 13 to 15 MHz, while the same carries at vtune 0.9 V, where the bench waits 18 ns after bit 4 opens, are 29 to 36 MHz. Part of each carry is therefore slow settling of the opened units and part is a larger weight of bits 3 and 4 than of the bits below them. Pull-ups of 0.3 µm on bits 0 to 2 changed these steps by 2 MHz at most, so they were kept at their lower-loss lengths. The logic counts over many reference cycles, far longer than this settling. Runs: vco_bands at ss with both pull-up sets (band table in vco_bands.csv).
+
+### CPU share of the start-up and bands benches
+
+The five block benches were to come down from about 11 CPU minutes a corner together to 6. At tt on commit ca3798f, vco_bands took 238 CPU seconds and vco_startup 176, and neither could be cut without changing what its rows read. Both already step at 1/50 of the shortest tank period they meet, the longest step that frequency work allows, and they take only 5% and 12% more time points than that step alone gives. Each point costs about 2.3 ms, which is the evaluation of the oscillator's 83 PSP devices (99 with the bias block). The KLU solver in place of Sparse gave the same CPU time within 1% on a 15 ns start-up run.
+
+In vco_bands the largest device voltage (1.813 V at tt) falls at 3.3 ns, in the start-up, so the bench cannot start from a stored state. After the vtune step, band 31 comes within 1.3 MHz of its reading 20 ns later and within 0.3 MHz 23 ns later, against the 30 ns wait. Band 0 at vtune 0.3 V still rises by 1.4 MHz between 41 ns and its window at 46 ns. Trimming both waits to those points would save about 13 ns of the 314 ns run, or 4%, for up to 1.4 MHz on the first settings, so both were kept. vco_startup needs its 90 ns a mode for the drift at ss_cold (see above). Runs: vco_bands at tt with its waveform written (scratch copy of the deck), and the start-up deck cut to 15 ns with each solver (scratch).
