@@ -212,3 +212,9 @@ At ff hot and 1.14 V the pump's share at 0.84 V splits into the NMOS vtune switc
 - Cause: a larger step costs more CPU time a point, so the total hardly fell. The settling run's error at ss was not traced. At tt the 20 ps settling step gave 0.038 ps, as 10 ps does.
 - Fix: both steps are kept at 10 ps and 3.3 ps.
 - Run: leakage testbench at tt, ss and ff with each step (commit ca3798f and scratch variants of it).
+
+### CPU share of the fll testbench
+- Failed: the fll testbench was to take a share of 6 CPU minutes a corner for the five block benches, and it takes 1.5 to 1.8 on the loaded machine (90, 89 and 106 s at tt, ss and ff).
+- Cause: it runs two copies of pfd and fll_pump, 830 devices, at 2903 time points, about 30 ms a point. Its step and its pauses are part of the dead-zone search. Saving only the vectors that the control section reads gave the same figures and 86 s against 81 s for the full deck run beside it, so the saved vectors cost nothing that shows.
+- Fix: none. The testbench is unchanged.
+- Run: fll testbench at tt, ss and ff on commit ca3798f, and the deck with and without a save list side by side at tt (scratch).
