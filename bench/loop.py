@@ -266,7 +266,7 @@ def run_loop(corner):
     step_error = model_agreement(parameters, plan, transistor)
 
     # Samplers pulling the open-loop tank, and the operating point without a shunt
-    spur = sampler_spur(corner, top, lock)
+    spur = sampler_spur(corner, top, start)
     shunt_free(corner, top)
 
     if settled_run:
@@ -278,8 +278,8 @@ def run_loop(corner):
            "instants")
     figure("power_mw", transistor["power_mw"], transistor_name + ", last 10 cycles")
     figure("step_error_pct", step_error, transistor_name + " against the model started with its drift")
-    figure("sampler_spur_dbc", spur, f"the spur run at {corner.name} (transistor oscillator, reference buffer and "
-           "samplers, pump off, open loop at the lock point)")
+    figure("sampler_spur_dbc", spur, f"the spur run at {corner.name} (transistor oscillator, bias, reference buffer "
+           "and samplers from the whole IP's start, pump off, vtune held)")
     figure("correction_sign", int(transistor["right_sign"]), transistor_name + ", 1 when the error falls after the "
            "step and vtune's first move after it is down against its earlier trend")
     figure("clk_logic_errors", transistor["clk_logic_errors"], transistor_name + f", clk_logic periods off 10 ns by "
@@ -318,34 +318,58 @@ def start_state(corner, lock, result, divider, instants, trim, zero):
     saved_divider = divider.trace.at(when_divider)
     say(f"start state: oscillator at {when * 1e9:.3f} ns of vco_near, divider at {when_divider * 1e9:.3f} ns of "
         f"divider, the rest at {result.snapshot * 1e9:.3f} ns of the settling run")
+    oscillator_nodes = characterise.owned(saved_oscillator, characterise.OWNERS["oscillator"])
+
+    # Release the varactor buffer, because vco_near held it at another vtune
+    for node in characterise.TUNE_FOLLOWERS:
+        oscillator_nodes.pop(f"v({node})", None)
     start = {
-        "states": [characterise.owned(saved_oscillator, characterise.OWNERS["oscillator"]),
+        "states": [oscillator_nodes,
                    characterise.owned(result.state, characterise.OWNERS["settling"]),
                    characterise.owned(saved_divider, characterise.OWNERS["divider"])],
         "coil": characterise.coil_line(saved_oscillator),
         "snapshot": result.snapshot, "first": len(instants) - 1, "band": lock.band, "trim": trim, "zero": zero,
+        "theta": theta,
     }
     return start
 
 
 def tune_start(corner, top, start, lock):
-    """Move vtune and the integrator of the start state so that the whole IP's tank runs at 6.0 GHz.
+    """Retake the oscillator's nodes from the whole IP, and move vtune and the integrator so that its tank runs at 6.0 GHz.
 
-    The oscillator runs were loaded by lumped stand-ins for the blocks that
-    read the tank, so the whole IP's tank runs slightly off the fitted
-    curve. One reference cycle with both pumps off measures the difference, and every
-    node of the filter at vtune or at the integrator moves by it over Kvco,
-    so no current flows in the filter's resistor.
+    The oscillator runs load the tank with lumped stand-ins for the blocks
+    that read it, so in the whole IP the tank's amplitude settles elsewhere
+    and its frequency runs off the fitted curve. Two reference cycles with
+    both pumps off let the amplitude settle, the second measures the
+    frequency, and the oscillator's nodes are taken at the start's tank
+    phase near the end. Every node of the filter at vtune or at the
+    integrator then moves by the frequency error over Kvco, so no current
+    flows in the filter's resistor.
     """
-    cycles = 1
+    cycles = 2
     stop = 1e-9 + cycles * characterise.PERIOD
     lines = characterise.whole_deck(corner, top, "tune", start["states"], start["coil"], start["snapshot"],
-                                    {"band": start["band"], "trim": start["trim"]}, None, stop,
-                                    ["v(tank_p)", "v(tank_n)"], pumps=False)
+                                    {"band": start["band"], "trim": start["trim"]}, None, stop, None, pumps=False,
+                                    record_from=stop - characterise.PERIOD)
     corner.simulate("tune", lines, say)
     trace = characterise.Trace(corner.folder / "tune.raw")
     rising = waveform.crossings(trace.t, trace("v(tank_p)") - trace("v(tank_n)"), 0.0, "rising")
-    frequency = characterise.frequency_in(rising, 1e-9, stop)
+    first = stop - characterise.PERIOD
+    middle = stop - characterise.PERIOD / 2
+    frequency = characterise.frequency_in(rising, first, stop)
+    drift = characterise.frequency_in(rising, middle, stop) - characterise.frequency_in(rising, first, middle)
+    amplitude = float(np.ptp(trace("v(tank_p)") - trace("v(tank_n)"))) / 2
+
+    # Oscillator's nodes at the start's tank phase, with the varactor buffer left to the operating point
+    when = characterise.tank_time(rising, frequency, start["theta"], trace.t[-1] - 0.05e-9)
+    saved = {name.replace("v(xip.", "v(", 1): value for name, value in trace.at(when).items()}
+    oscillator = characterise.owned(saved, characterise.OWNERS["oscillator"])
+    for node in characterise.TUNE_FOLLOWERS:
+        oscillator.pop(f"v({node})", None)
+    start["states"][0] = oscillator
+    start["coil"] = characterise.coil_line(saved)
+
+    # Kvco at the settled vtune
     settled = start["states"][1]
     offset = settled["v(vtune)"] - lock.vtune
     kvco = sum(power * value * offset ** (power - 1) for power, value in enumerate(lock.polynomial) if power)
@@ -356,8 +380,10 @@ def tune_start(corner, top, start, lock):
     for node, value in settled.items():
         if (node == "v(vtune)" or node.startswith("v(xfilter.")) and min(abs(value - level) for level in levels) < 0.02:
             settled[node] = value + shift
-    say(f"whole IP's tank at {frequency / 1e9:.6f} GHz from the start state, so vtune and the integrator move by "
-        f"{shift * 1e3:+.3f} mV")
+    start["shift"] = shift
+    say(f"whole IP's tank at {frequency / 1e9:.6f} GHz in the second cycle ({drift / 1e6:+.3f} MHz from its first "
+        f"half to its second), {amplitude:.4f} V peak; oscillator taken at {when * 1e9:.3f} ns, and vtune and "
+        f"the integrator move by {shift * 1e3:+.3f} mV")
     (corner.folder / START_STATE).write_text(json.dumps(start))
     return start
 
@@ -408,8 +434,9 @@ def transistor_run(corner, top, start):
         + (f"set from {flagged[0] * 1e9:.2f} ns" if flagged.size else "stays clear"))
     zero = start["zero"]
 
-    # The detector's first answer to the later reference is to pull vtune down, against its drift before the step
-    kick = (vtune[step] - vtune[step - 1]) - (vtune[step - 1] - vtune[step - 2])
+    # The detector's first answer to the later reference is to pull vtune down, against its drift before the step.
+    # Its pump runs after the sampling instant, so the answer shows at the next instant.
+    kick = (vtune[step + 1] - vtune[step]) - (vtune[step] - vtune[step - 1])
     right = errors[-1] < errors[step] and kick < 0
     say(f"correction after the step: e from {(errors[step] - zero) * 1e12:+.2f} to {(errors[-1] - zero) * 1e12:+.2f} "
         f"ps, vtune kicked by {kick * 1e3:+.3f} mV against its trend, {'right' if right else 'WRONG'} sign")
@@ -461,17 +488,21 @@ def model_agreement(parameters, plan, transistor):
     return float(difference / characterise.STEP * 100)
 
 
-def sampler_spur(corner, top, lock):
-    """One sideband of the samplers' 200 MHz pull on the open-loop transistor tank."""
+def sampler_spur(corner, top, start):
+    """One sideband of the samplers' 200 MHz pull on the open-loop transistor tank, from the whole IP's start."""
     loads = characterise.tank_load(corner, top, blocks=("xpre", "xcml"), title="tank_load_spur", say=say)
-    oscillator = lock.table["trace"]
-    state = oscillator.at(oscillator.t[-1])
     cycles = 5
-    corner.simulate("spur", characterise.spur_deck(corner, top, "spur", state, lock.band, lock.vtune, loads, cycles),
-                    say)
+    lines, stop = characterise.spur_deck(corner, top, "spur", start, loads, cycles)
+    corner.simulate("spur", lines, say)
     trace = characterise.Trace(corner.folder / "spur.raw")
     tank = waveform.crossings(trace.t, trace("v(tank_p)") - trace("v(tank_n)"), 0.0, "rising")
-    window = (characterise.FIRST_RISE + characterise.PERIOD, trace.t[-1] - 0.1e-9)
+    sampling = trace.falling("v(sample)", corner.vdd / 2)
+    sampling = sampling[sampling > 0.2e-9]
+    errors = timing.time_errors(sampling, tank)
+    window = (1e-9 + characterise.PERIOD, stop - 0.1e-9)
+    frequency = characterise.frequency_in(tank, *window)
+    say(f"spur run: tank at {frequency / 1e9:.6f} GHz, errors at the sampling instants "
+        + ", ".join(f"{(value - start['zero']) * 1e12:+.2f}" for value in errors) + " ps from the zero")
     return spur.modulation_spur_dbc(tank, window, characterise.REFERENCE_HZ)
 
 

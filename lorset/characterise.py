@@ -1576,6 +1576,8 @@ OWNERS = {
                  "up", "dn", "vpreset", "ibias_sspd", "ibias_fll", "fll_flag", "ref"),
     "divider": ("xpre.", "xdiv.", "xcml.", "div2", "div", "clk_p", "clk_n", "ibias_cml"),
 }
+# Varactor buffer nodes, which follow vtune and are left to the operating point at the whole IP's vtune
+TUNE_FOLLOWERS = ("xvco.bd", "xvco.btail", "xvco.vvar", "xvco.xcvar.1")
 STEP_CYCLE = 3
 STEP = 20e-12
 AFTER_STEP = 10
@@ -1605,8 +1607,11 @@ def tank_time(rising, frequency, phase, latest):
     return float(candidates[-1])
 
 
-def whole_deck(corner, top, title, states, coil, start, codes, shift_from, stop, save, pumps=True):
-    """The whole IP in lock, from the composite state, with the reference continuing from start."""
+def whole_deck(corner, top, title, states, coil, start, codes, shift_from, stop, save, pumps=True, record_from=0.0):
+    """The whole IP in lock, from the composite state, with the reference continuing from start.
+
+    save None writes every vector, from record_from on.
+    """
     vdd = corner.vdd
     on = vdd if pumps else 0
     levels = {"tail_mode": 0, "fll_en": on, "dz_en": on, "ss_en": on, "preset_en": 0, "fll_clear": 0}
@@ -1622,8 +1627,9 @@ def whole_deck(corner, top, title, states, coil, start, codes, shift_from, stop,
     lines += code_sources("trim", 4, [], vdd, start=codes["trim"])
     for state in states:
         lines += state_lines(state, rename=rename)
-    lines += control("", f".tran {TANK_STEP * 1e12:.3f}p {stop * 1e9:.4f}n 0 {TANK_STEP * 1e12:.3f}p",
-                     ["set filetype=binary", f"write {title}.raw time " + " ".join(save)])
+    written = f"write {title}.raw" if save is None else f"write {title}.raw time " + " ".join(save)
+    lines += control("", f".tran {TANK_STEP * 1e12:.3f}p {stop * 1e9:.4f}n {record_from * 1e9:.4f}n "
+                     f"{TANK_STEP * 1e12:.3f}p", ["set filetype=binary", written])
     return lines
 
 
@@ -1656,18 +1662,23 @@ def operating_point(corner, top, title, say=print):
 
 
 def divider_time(divider, phase, next_div, frequency=TARGET_HZ):
-    """A time in the divider run with the tank at phase (periods) and div next rising next_div later."""
+    """A time in the divider run with the tank at phase (periods) and div next rising next_div later.
+
+    Only div edges that end a period of 30 tank periods count, judged by
+    time. A div edge that lies on a tank crossing makes the crossing count
+    read 31 and 29 although the divider divides by 30, so the count is not
+    used here.
+    """
     rising = np.asarray(divider.rising)
     end = divider.trace.t[-1]
+    regular = rising[1:][np.abs(np.diff(rising) * frequency - 30) < 0.5]
     best = None
     for count in range(int(frequency * end) + 1):
         when = (count + phase % 1.0) / frequency
-        later = rising[rising > when]
         if when < 1e-9 or when > end - 0.1e-9:
             continue
-        if not divider.working:
-            return when
-        if not later.size:
+        later = rising[rising > when]
+        if not later.size or later[0] not in regular:
             continue
         miss = abs(later[0] - when - next_div)
         if best is None or miss < best[0]:
@@ -1677,20 +1688,31 @@ def divider_time(divider, phase, next_div, frequency=TARGET_HZ):
     return best[1]
 
 
-def spur_deck(corner, top, title, state, band, vtune, loads, cycles):
-    """Oscillator with the transistor reference buffer and samplers, pump off, started from a saved tank."""
+def spur_deck(corner, top, title, start, loads, cycles):
+    """Oscillator with the transistor bias, reference buffer and samplers, pump off, from the whole IP's start.
+
+    The prescaler and the clock buffer are lumped loads, as in the
+    oscillator runs, so vtune is held where it was before the tune moved
+    it for the whole IP.
+    """
     vdd = corner.vdd
-    stop = FIRST_RISE + PERIOD / 2 + cycles * PERIOD
+    stop = 1e-9 + cycles * PERIOD + 0.5e-9
+    vtune = start["states"][1]["v(vtune)"] - start["shift"]
     lines = header(corner, title) + supplies(corner) + top.part("xbias", "xvco", "xref", "xsspd") + bias_loads(
         "ibias_vco", "ibias_sspd") + [
-        coil_line(state), *tank_loads(loads),
-        f"vtune_source vtune 0 {vtune}",
-        *code_sources("band", 5, [], vdd, start=band), "vtail_mode tail_mode 0 0",
-        *code_sources("trim", 4, [], vdd, start=8), "vss_en ss_en 0 0",
-        f"vsource source 0 {pwl(square_reference(FIRST_RISE, cycles + 2))}", "rsource source ref 50",
+        start["coil"], *tank_loads(loads),
+        f"vtune_source vtune 0 {vtune:.9g}",
+        *code_sources("band", 5, [], vdd, start=start["band"]), "vtail_mode tail_mode 0 0",
+        *code_sources("trim", 4, [], vdd, start=start["trim"]), "vss_en ss_en 0 0",
+        f"vsource source 0 {pwl(reference_points(start['snapshot'], start['snapshot'] + stop))}",
+        "rsource source ref 50",
         "cpfd_ref pfd_ref 0 12f",
     ]
-    lines += state_lines(owned(state, OWNERS["oscillator"]), skip=("vtune",))
+
+    # Hold the nodes of the blocks in this deck
+    kept = ("xbias.", "xref.", "xsspd.", "sample", "pulse", "pfd_ref", "ibias_sspd", "ibias_fll", "vpreset", "ref")
+    lines += state_lines(start["states"][0], skip=("vtune",))
+    lines += state_lines(owned(start["states"][1], kept))
     lines += control("", f".tran {TANK_STEP * 1e12:.3f}p {stop * 1e9:.4f}n 0 {TANK_STEP * 1e12:.3f}p",
                      ["set filetype=binary", f"write {title}.raw time v(tank_p) v(tank_n) v(sample)"])
-    return lines
+    return lines, stop

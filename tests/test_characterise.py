@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lorset.characterise import (SimulationError, Top, Trace, _threshold, fit_detector, fit_filter, frequency_in,
-                                 read_raw, settling_time, state_lines, zero_crossing)
+from lorset.characterise import (DividerResult, SimulationError, Top, Trace, _threshold, divider_time, fit_detector,
+                                 fit_filter, frequency_in, read_raw, settling_time, state_lines, zero_crossing)
 
 CASES = Path(__file__).parent / "cases"
 F0 = 6.0e9
@@ -151,3 +151,30 @@ def test_state_lines_skip_internal_nodes():
              "i(l.xcoil.lp)": 0.02, "v(xcoil.np)": 1.16, "v(vtune)": 0.6}
     lines = state_lines(state, rename=lambda node: "xip." + node, skip=("vtune",))
     assert lines == [".ic v(xip.tank_p)=1.4 v(xip.xvco.vctl)=0.86"]
+
+
+class _Record:
+    def __init__(self, end):
+        self.t = np.array([0.0, end])
+
+
+def _divider(rising, end):
+    return DividerResult(delay=math.nan, high_periods=0, counts=[], rising=list(rising), tank_rising=[],
+                         trace=_Record(end))
+
+
+def test_divider_time_with_div_on_a_tank_crossing():
+    print("divider state where div rises on a tank crossing")
+    rising = (3 + 30 * np.arange(6)) / F0
+    when = divider_time(_divider(rising, 30e-9), 0.25, 2.2e-9)
+    following = rising[rising > when][0]
+    assert following > rising[1]
+    assert abs(following - when - 2.2e-9) <= 0.5 / F0
+    assert (when * F0) % 1 == pytest.approx(0.25)
+
+
+def test_divider_time_needs_a_regular_div_edge():
+    print("divider state with div at 29 and 31 tank periods")
+    rising = np.cumsum([3, 29, 31, 29, 31]) / F0
+    with pytest.raises(SimulationError, match="no divider state matches"):
+        divider_time(_divider(rising, 30e-9), 0.25, 2.2e-9)
