@@ -491,7 +491,7 @@ def model_agreement(parameters, plan, transistor):
 def sampler_spur(corner, top, start):
     """One sideband of the samplers' 200 MHz pull on the open-loop transistor tank, from the whole IP's start."""
     loads = characterise.tank_load(corner, top, blocks=("xpre", "xcml"), title="tank_load_spur", say=say)
-    cycles = 5
+    cycles = 4
     lines, stop = characterise.spur_deck(corner, top, "spur", start, loads, cycles)
     corner.simulate("spur", lines, say)
     trace = characterise.Trace(corner.folder / "spur.raw")
@@ -499,7 +499,7 @@ def sampler_spur(corner, top, start):
     sampling = trace.falling("v(sample)", corner.vdd / 2)
     sampling = sampling[sampling > 0.2e-9]
     errors = timing.time_errors(sampling, tank)
-    window = (1e-9 + characterise.PERIOD, stop - 0.1e-9)
+    window = (1e-9, stop - 0.1e-9)
     frequency = characterise.frequency_in(tank, *window)
     say(f"spur run: tank at {frequency / 1e9:.6f} GHz, errors at the sampling instants "
         + ", ".join(f"{(value - start['zero']) * 1e12:+.2f}" for value in errors) + " ps from the zero")
