@@ -316,9 +316,18 @@ def start_state(corner, lock, result, divider, instants, trim, zero):
     saved_oscillator = oscillator.at(when)
     when_divider = characterise.divider_time(divider, theta, result.next_div)
     saved_divider = divider.trace.at(when_divider)
-    say(f"start state: oscillator at {when * 1e9:.3f} ns of vco_near, divider at {when_divider * 1e9:.3f} ns of "
-        f"divider, the rest at {result.snapshot * 1e9:.3f} ns of the settling run")
     oscillator_nodes = characterise.owned(saved_oscillator, characterise.OWNERS["oscillator"])
+
+    # Take the bank from vco_lock, because vco_near's restarts solve its open units anew and they charge for 100 ns
+    settled = characterise.Trace(corner.folder / "vco_lock.raw")
+    settled_rising = waveform.crossings(settled.t, settled("v(tank_p)") - settled("v(tank_n)"), 0.0, "rising")
+    settled_frequency = characterise.frequency_in(settled_rising, settled_rising[-40], settled_rising[-1])
+    when_bank = characterise.tank_time(settled_rising, settled_frequency, theta, settled.t[-1] - 0.05e-9)
+    bank = characterise.owned(settled.at(when_bank), characterise.BANK_PREFIXES + characterise.BANK_SUPPLY)
+    oscillator_nodes.update({name: value for name, value in bank.items() if name in oscillator_nodes})
+    say(f"start state: oscillator at {when * 1e9:.3f} ns of vco_near with its bank at {when_bank * 1e9:.3f} ns of "
+        f"vco_lock, divider at {when_divider * 1e9:.3f} ns of divider, the rest at {result.snapshot * 1e9:.3f} ns of the "
+        "settling run")
 
     # Release the varactor buffer, because vco_near held it at another vtune
     for node in characterise.TUNE_FOLLOWERS:

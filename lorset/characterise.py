@@ -1578,6 +1578,7 @@ OWNERS = {
 }
 # Varactor buffer nodes, which follow vtune and are left to the operating point at the whole IP's vtune
 TUNE_FOLLOWERS = ("xvco.bd", "xvco.btail", "xvco.vvar", "xvco.xcvar.1")
+BANK_SUPPLY = ("xvco.vbank", "xvco.xcbk.")
 STEP_CYCLE = 3
 STEP = 20e-12
 AFTER_STEP = 10
