@@ -34,13 +34,17 @@ The transistor run simulates the whole IP (`ip/lorset.sp`) from a consistent sta
 
 | Nodes | Taken from |
 |---|---|
-| the oscillator, tank_p, tank_n, vamp and the coil's current | vco_near, at the time when its tank sits at the settling run's tank phase |
+| the oscillator, tank_p, tank_n, vamp and the coil's current | the tune run below, at the time in its second cycle when its tank sits at the settling run's tank phase |
 | bias, ref_buffer, sspd, loop_filter, pfd, fll_pump and their nets | the settling run, 1 ns before its last sampling instant |
 | prescaler, divider15, cml_buffer, div and the clock | the divider run, at the settling run's tank phase and with div next rising as it does in the settling run |
+| the oscillator's capacitor bank and vbank | vco_lock, at the time near its end when its tank sits at the settling run's tank phase, and then the tune run |
+| the varactor buffer (bd, btail, vvar and the inner node of its capacitor) | the operating point, at the start's vtune |
 
 ngspice cannot set an initial condition on the internal nodes of a compact model, and a start with `uic` leaves them at 0 V. The run therefore holds every named node at its saved voltage through the operating point, which solves the internal nodes, and releases them at the start. The coil's inductors take their saved current from `coil_restart` in `bench/coil.sp`, which holds each half's inductor voltage during the operating point only.
 
-The oscillator runs load the tank with lumped stand-ins for the blocks that read it, so the whole IP's tank runs slightly off the fitted curve. A tune run of one reference cycle from the start state, with both pumps off, measures the whole IP's frequency, and the start state's vtune and integrator both move by the difference over Kvco, so that no current flows in the filter's resistor.
+vco_near restarts the oscillator with the bank's nodes left to the operating point, which sets each open unit's nodes to their DC level. In oscillation the tank's swing pumps them about 0.1 V higher over more than 100 ns, and the tank's frequency drifts up as they rise. The bank is therefore taken from vco_lock, where it has charged for 60 ns in the lock band. The varactor buffer follows vtune, so its nodes are left to the operating point, which solves them at whatever vtune the start holds. Its other nodes hold the oscillator's state at one tank phase, and the AC-coupled varactor and tail gates among them must not be released.
+
+The oscillator runs load the tank with lumped stand-ins for the blocks that read it, so in the whole IP the tank settles to another amplitude and runs off the fitted curve (see the design failures below). The tune run therefore starts the whole IP with both pumps off, first with the oscillator's nodes from vco_near, for two reference cycles. Most of the amplitude's change is over within the first, and the second gives the whole IP's frequency, and the oscillator's nodes are taken from it at the settling run's tank phase. The start state's vtune and integrator, with every node of the filter at either voltage, then move by the frequency error over Kvco, so that no current flows in the filter's resistor. The model keeps the oscillator's fitted curve, and the offset of the whole IP's tank from it shows as the drift that the model is matched to.
 
 After three sampling instants in lock the reference moves 20 ps later, and ten more cycles follow. The run gives:
 
@@ -53,11 +57,13 @@ After three sampling instants in lock the reference moves 20 ps later, and ten m
 | clk_logic_errors | periods of clk_logic more than 20 ps from 10 ns |
 | step_error_pct | the largest difference between the run's and the model's time errors after the step, as a share of the step |
 
+vtune is read at the sampling instants. The detector pumps after each instant, so its answer to the first late reference shows at the instant after it, and correction_sign compares the move into that instant with the move before the step.
+
 The model for step_error_pct is the settling run's own, started at the run's first error, vtune and integrator voltage, with a frequency offset that reproduces the drift the run shows over its first three cycles, and with the run's measured sampling instants.
 
 ## Sampler pulling
 
-The spur run starts the transistor oscillator from vco_near's end state with the transistor reference buffer and samplers on its tank, the pump off, for five reference cycles. sampler_spur_dbc is one sideband of the 200 MHz phase modulation of the tank's crossings over the last four, with a quadratic drift fitted out.
+The spur run starts the transistor oscillator, bias, reference buffer and samplers from the whole IP's start state, with the reference continuing from the settling run, and the pump off. The prescaler and the clock buffer are lumped loads, as in the oscillator runs, so vtune is held by a source where the settling run left it, before the tune moved it for the whole IP. It runs for four reference cycles from the sampling instant that follows the start, and sampler_spur_dbc is one sideband of the 200 MHz phase modulation of the tank's crossings over them, with a quadratic drift fitted out.
 
 ## Operating point without the shunt
 
@@ -132,7 +138,35 @@ At tt the settling run's operating point failed (gmin stepping, source stepping 
 
 The tune run found the whole IP's tank at 6.0111 GHz and moved vtune and the integrator by −61.0 mV. The transistor run's error then jumped by 4.2 ps in its first cycle and stayed flat for the next, the step took it to +23.6 ps, and it fell to +15.3 ps in ten cycles while div stayed 38 to 48 ps after pfd_ref and fll_flag clear. The model took the first cycle's jump as a drift of +13.8 MHz and ran away from the run, so step_error_pct is 107%. vtune's first move after the step was +0.6 mV against its trend, so correction_sign is 0 although the error fell. The operating point without a shunt failed as before. The bench took 47.5 CPU minutes at ff: settling run 32.0, transistor run 8.1, oscillator runs 2.7, detector 1.3, spur run 1.0, divider 0.7, tune 0.6, static 0.3.
 
-The prescaler and divider15 miscount at ss in the loop bench's divider run, which loads the tank with the clock buffer as well, while the model bench's divider run at ss counts 30 after its first period.
+The loop bench's divider run at ss seemed to miscount, but its div edges lie on tank crossings and every div period is 30 tank periods (see the design failures).
+
+### The whole IP after the start's repair
+
+These runs use the bench at commit b4715e0 on the saved states of the sign-off run of 2bf1084 at ff and ss. Its runs before the whole IP were not repeated, and the tune, transistor, spur and operating-point runs were. At tt that sign-off run's settling run failed (see the design failures), so the tt column comes from a scratch start that is not part of the bench: the settling run's state 1 ns before its second sampling instant, with the filter set to the fitted lock vtune of 0.5266 V, the helper pump and the PFD left to the operating point, and div next rising 40 ps after pfd_ref.
+
+| Figure | tt (scratch start) | ss | ff | Limit |
+|---|---|---|---|---|
+| count_errors | 0 | 0 | 0 | 0 |
+| clock_errors | 0 | 0 | 0 | 0 |
+| power_mw | 18.63 | 17.45 | 19.39 | at most 36 at tt |
+| step_error_pct | 8.3 | 18.2 | 5.7 | at most 20 |
+| correction_sign | 1 | 1 | 1 | |
+| clk_logic_errors | 1 | 0 | 0 | |
+| sampler_spur_dbc | −50.5 | −48.0 | −53.5 | at most −40 |
+| whole IP's tank in the tune run | 6.0071 GHz | 6.0082 GHz | 6.0104 GHz | |
+| model's drift offset | +7.3 MHz | +9.0 MHz | +10.8 MHz | |
+
+At ff the error moved by −0.36 and −0.21 ps in the two cycles before the step, the step took it from +7.4 to +27.1 ps from the zero, and it fell to +20.2 ps in ten cycles, while the model fell to +21.4 ps. div stayed 34 to 54 ps after pfd_ref and fll_flag clear. At ss the error moved by +0.13 ps a cycle before the step and fell from +18.2 to +15.7 ps after it, and the model fell faster, to +12.0 ps, because the bank was still charging (see the design failures). At tt the error moved by +1.1 and +0.7 ps in the two cycles before the step, and fell from +19.5 to +13.6 ps after it while the model fell to +15.3 ps. clk_logic's second period there was 10.021 ns, because ref_halver starts from whatever state the operating point gives it. The operating point without a shunt converged at ss, failed at ff, and failed at tt naming n.xip.xbias.xl5.nr1#i2.
+
+| Run | tt | ss | ff |
+|---|---|---|---|
+| tune | 2.23 | 1.99 | 1.48 |
+| transistor | 11.15 | 9.99 | 9.30 |
+| spur, with its load run | 0.72 | 0.94 | 0.70 |
+| operating point | 0.56 | 0.63 | 0.75 |
+
+The table gives CPU minutes on a machine shared by six sessions. The tune, spur and operating-point runs together take 2.9 (ff) to 3.6 (ss) CPU minutes a corner.
+
 ## Design failures
 
 **A restart with `uic` lost a third of the tank's amplitude.** An oscillator restarted from its saved node voltages with `uic` fell from 0.76 to 0.53 V differential peak within 4 ns at tt. Cause: ngspice cannot set the internal nodes of the kit's compact models (the gate, source and noise nodes), so they started at 0 V and their charge came out of the tail gates and the amplitude loop. Fix: no `uic`; the operating point holds every named node and solves the internal ones, and `coil_restart` gives the inductors their current. The restart then matched the original run to 0.4 mV of peak and 0.01 ps of period. Run: a 4 ns restart of the oscillator at tt against 40 to 44 ns of the original.
@@ -167,8 +201,20 @@ The prescaler and divider15 miscount at ss in the loop bench's divider run, whic
 
 **An 80-cycle plan left the settling run on a slow tail.** After the oscillator's redesign the logic's table loads trim 3 at every corner's lock point, and the loop's fast pair decays over about 15 cycles. The plan judged the slow tail over cycles 40 to 80 of the model, where the fast modes had not yet gone, so the integrator it chose left the model's error at −3.0 ps (tt), −12.2 ps (ss) and −6.3 ps (ff) from the zero once it moved less than 0.05 ps a cycle. The plan now runs 160 cycles and judges the tail over the last 80. On the model bench's ff parameters this moves the end from −3.6 to −0.1 ps, at the cost of 68 cycles to settle instead of 54. Run: settling plans of the loop bench at tt, ss and ff (stopped and repeated), and the plan by hand.
 
-**The whole IP's start left the varactor's bias at the old vtune.** At ff the tune moved vtune and the integrator by −61 mV, but the start state still held the oscillator's varactor buffer and AC-coupled gates at their vco_near voltages through the operating point. After the release they moved to the new vtune over the buffer's and the coupling's time constants, so the tank's frequency jumped in the first cycle (+4.2 ps of error) and the model, fitted to that as a steady drift of +13.8 MHz, ran away from the run (step_error_pct 107%). The cure is to release the varactor's bias nodes in the whole IP's start state, as the oscillator's point restarts do, so that the operating point solves them at the tuned vtune. It was found at the end of the session and has not been made or run. Run: loop bench at ff after the redesign.
+**The whole IP's start left the varactor's bias at the old vtune.** At ff the tune moved vtune and the integrator by −61 mV, but the start state still held the oscillator's varactor buffer at its vco_near voltages through the operating point. After the release the buffer moved to the new vtune within its time constant, so the tank's frequency jumped in the first cycle (+4.2 ps of error) and the model, fitted to that as a steady drift of +13.8 MHz, ran away from the run (step_error_pct 107%, and 118% in the sign-off run of 2bf1084). Fix: bd, btail, vvar and the inner node of the varactor's capacitor are left to the operating point, which solves them at the start's vtune. The AC-coupled varactor and tail gates stay held, because their bias comes from vg and vgt and not from vtune, and they carry the tank's swing at the start's phase. With this and the two-cycle tune below, the error at ff moved by −0.34 and −0.15 ps in the two cycles before the step, and step_error_pct came to 4.8%. Runs: loop bench at ff after the redesign, and the scratch runs from the saved states of the sign-off run of 2bf1084.
 
 **The settling run outgrew the bench's CPU budget after the redesign.** With trim 3 at every lock point the loop is slower, and the model plans 64 to 95 cycles after the hand-over before the error moves less than 0.05 ps a cycle. At ff the settling run took 32.0 CPU minutes for 88 cycles and the bench 47.5, against the architecture's 25. Fix: the settling run now stops by count, 24 cycles after the hand-over, and the bench prints lock_error_ps only when the run has settled; the transistor run still starts from the run's last state. The lock rows stay open until the loop settles faster or a cycle costs less. Run: loop bench at ff.
 
 **The settling run's operating point failed at tt, then its divider lagged.** After the oscillator's redesign the settling deck's operating point failed at tt, and ngspice named the bias core's node nb. Scratch operating points of that deck converged without the sspd, without the behavioural oscillator, or with vtune on a source in place of the filter, and failed with all three, with or without the initial conditions, with a nodeset on the bias core, with more iterations and with a 1 TΩ shunt. With the detector, pump and filter of the leakage fixes merged, the sign-off run of commit 2bf1084 solved it, and the tt settling run ran its 24 cycles. The bench then stopped, because in that run the behavioural divider's div rises about 1.7 ns after each sampling instant, 1.2 ns after pfd_ref and outside the guard's dead zone, so no div edge follows the state saved 1 ns before the last sampling instant. The divider count that the settling plan chooses at tt is the first suspect. Neither cause is mended yet. Runs: the loop bench at tt, scratch operating points of its settling deck, and the sign-off run of 2bf1084.
+
+**The whole IP's tank settles to another amplitude than in the oscillator runs.** At ss, with the buffer released and a one-cycle tune, the transistor run's amplitude fell from 0.877 to 0.852 V over about 15 ns while vtune stayed put, and the tank's frequency rose by 2.8 MHz with it. The tune had measured 6.0049 GHz during that fall, so the start came out about 2.5 MHz fast, and the error climbed by 2.5 ps a cycle after the step although the detector pulled vtune down by 15 mV. Cause: the lumped stand-ins of the oscillator runs load the tank less than the samplers, prescaler and clock buffer do at ss. Fix: the tune run lasts two reference cycles, measures the frequency over the second, and gives the oscillator's nodes for the start. At ss the tank then started at 0.853 V and 5.9999 GHz. Runs: scratch loop bench at ss from the saved states of the sign-off run of 2bf1084, one-cycle and two-cycle tune.
+
+**correction_sign read vtune one sampling instant too early.** The detector pumps between 0.5 and 2.5 ns after each sampling instant, so vtune at the first late instant still carries the cycle before the step. At ff vtune rose by 0.15 mV into that instant, as it did before the step, and fell by 0.85 mV into the next, so the old index gave a wrong sign to a correction that the error showed. Fix: the move into the instant after the first late one is compared with the move before the step. Run: transistor run at ff in the sign-off run of 2bf1084, vtune read between the instants.
+
+**At ss the divider's state came from an arbitrary time.** The loop bench's divider run at ss puts div within 0.02 ps of a tank crossing, so the crossings counted between div edges read 31, 30, 29, 31 and 29, although every div period is 5.000 ns. The run counts as not dividing, and the start then took the divider at the first time with the right tank phase. div rose 2.9 ns after pfd_ref in the transistor run, the helper pump set fll_flag at 3.4 ns and drove vtune from 0.625 to 0.15 V, and the error swung from +77 to −56 ps. Fix: the divider's time is matched to the settling run's next div edge among the edges that end a div period of 30 tank periods by time, whatever the crossing count says. The same count sets the settling run's behavioural divider to its nominal delay at ss. Runs: transistor run at ss in the sign-off run of 2bf1084, and the scratch run at ss.
+
+**The spur run's operating point failed at ss.** With every oscillator node held from vco_near's last point and the bias, reference buffer and samplers free, the operating point failed in gmin and source stepping at ss, and ngspice named xvco.xcvp.1. It also failed with vtune at the oscillator's own voltage and with the state taken at a zero crossing, and it converged with the varactor's bias nodes released or with the bias, reference buffer and samplers held from the settling run. Fix: the spur run starts from the whole IP's start state, with the reference continuing from the settling run. vtune is held where it was before the tune, because the prescaler and the clock buffer are lumped loads there as in the oscillator runs. Runs: scratch operating points of the spur deck at ss.
+
+**The whole IP's tank runs 10 MHz above the fitted curve at ff.** From the settling run's vtune of 0.562 V, where the fitted curve gives 5.9994 GHz, the whole IP's tank ran at 6.0103 GHz, and the tune moved vtune and the integrator by −54.3 mV. The held varactor buffer had no part in it, since the tune gave 6.0100 GHz with the buffer released as well. Cause: tank_load measures the reading blocks' small-signal admittance with the tank at rest at vdd, and the prescaler and clock buffer, which switch with the tank's swing, load it less on average. In scratch restarts of the oscillator at ff from vco_lock's state, the real prescaler with the other readers lumped ran 4.3 MHz above the all-lumped restart and the real clock buffer 5.3 MHz above it. The spur run, with the real samplers and reference buffer and the other two lumped, ran 1.0 MHz below the curve. At ss the whole IP ran 6.8 MHz above the curve. The tune takes the offset out of the start, and the model, which keeps the fitted curve, carries it as part of the drift it is matched to (+10.7 MHz at ff, +8.0 MHz at ss). A tank_load measured with the tank swinging at its amplitude would put the fitted curve where the whole IP runs. Runs: tune runs at ff and ss, and scratch oscillator restarts at ff with each reading block in turn.
+
+**The bank's open units drifted the whole IP's tank at ss.** With the two-cycle tune, the transistor run at ss still drifted by +0.5 and +0.7 ps a cycle before the step, and its error kept rising after the step, from +19.8 to +25.4 ps from the zero, while the detector pulled vtune down by 15 mV (step_error_pct 39.0%, correction_sign 0). In the tune run the nodes of the bank's largest open unit rose by 7.7 mV in 2.5 ns at ss and by under 1.5 mV at ff. Cause: vco_near's restarts leave the bank to the operating point, which puts each open unit at its DC level, and the tank's swing then pumps it up over more than 100 ns. vco_lock itself, 60 ns in the lock band, still drifted by +0.33 MHz in its last 5 ns at ss against +0.007 MHz at ff. Fix: the bank and vbank come from vco_lock at the start's tank phase. At ss the error then moved by +0.13 ps a cycle before the step and fell from +18.2 to +15.7 ps after it, and step_error_pct came to 18.2%. The model still falls behind the run by about 0.35 ps a cycle, because the bank has not finished charging in vco_lock either. A longer settling in the lock band, and restarts in the same band that keep the bank held, would remove the rest. Runs: scratch loop bench at ss from the saved states of the sign-off run of 2bf1084, with the bank from vco_near and from vco_lock.
