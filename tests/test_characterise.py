@@ -7,8 +7,9 @@ import numpy as np
 import pytest
 
 from lorset import characterise
-from lorset.characterise import (SimulationError, Top, Trace, _threshold, fit_detector, fit_filter, frequency_in,
-                                 read_raw, settle, settling_time, state_lines, zero_crossing)
+from lorset.characterise import (DividerResult, SimulationError, Top, Trace, _threshold, divider_time, fit_detector,
+                                 fit_filter, frequency_in, read_raw, settle, settling_time, state_lines,
+                                 zero_crossing)
 
 CASES = Path(__file__).parent / "cases"
 F0 = 6.0e9
@@ -245,3 +246,30 @@ def test_quiet_offset_refuses_a_current_that_never_rests():
     current = 50e-6 + 10e-6 * np.sin(2 * math.pi * 1e9 * t)
     with pytest.raises(SimulationError, match="never rests"):
         characterise.quiet_offset(t, current, [k * characterise.PERIOD for k in range(1, 5)])
+
+
+class _Record:
+    def __init__(self, end):
+        self.t = np.array([0.0, end])
+
+
+def _divider(rising, end):
+    return DividerResult(delay=math.nan, high_periods=0, counts=[], rising=list(rising), tank_rising=[],
+                         trace=_Record(end))
+
+
+def test_divider_time_with_div_on_a_tank_crossing():
+    print("divider state where div rises on a tank crossing")
+    rising = (3 + 30 * np.arange(6)) / F0
+    when = divider_time(_divider(rising, 30e-9), 0.25, 2.2e-9)
+    following = rising[rising > when][0]
+    assert following > rising[1]
+    assert abs(following - when - 2.2e-9) <= 0.5 / F0
+    assert (when * F0) % 1 == pytest.approx(0.25)
+
+
+def test_divider_time_needs_a_regular_div_edge():
+    print("divider state with div at 29 and 31 tank periods")
+    rising = np.cumsum([3, 29, 31, 29, 31]) / F0
+    with pytest.raises(SimulationError, match="no divider state matches"):
+        divider_time(_divider(rising, 30e-9), 0.25, 2.2e-9)
