@@ -97,13 +97,34 @@ The figures come from `signoff sim signoff/lorset.toml vco_noise --corner CORNER
 
 The equal-power mode shifted vamp by +25.8 mV at tt and +21.8 mV at ff. The CPU times were taken while other simulations kept the machine's eight cores busy, which slows each run by about half against a quiet machine, and the first run at each corner also spent 500 to 700 s refreshing its start states.
 
-The switched tail misses the specification's −104 dBc/Hz at every corner, and the amplitude loop makes about 91% of the total everywhere. Its own noise is about 96 nV/√Hz at 1 MHz at the reference at tt, mostly the integrator's mirror load (xopa, xopb, about 15% each) and the bias cell's PMOS diode (xbias.xp3, about 12%) that sets the detector and replica currents. The oscillator turns each volt on vamp into about 290 MHz, and the loop's time constant of 30 to 40 ns keeps that gain up to well past 1 MHz. To meet the row, the loop's noise at its reference must fall to about 30 nV/√Hz at 1 MHz, or its gain from vamp to frequency to about 90 MHz/V, or the loop's bandwidth well below 1 MHz.
+The switched tail misses the specification's −104 dBc/Hz at every corner, and the amplitude loop makes about 91% of the total everywhere. Its own noise is about 96 nV/√Hz at 1 MHz at the reference at tt, mostly the integrator's mirror load (xopa, xopb, about 15% each) and the bias cell's PMOS diode (xbias.xp3, about 12%) that sets the detector and replica currents. The oscillator turns each volt on vamp into about 290 MHz, and the loop's time constant of 30 to 40 ns keeps that gain up to well past 1 MHz. The other sources together give about −104.4 dBc/Hz at tt, so the row needs the loop's term about 20 dB lower, for example 30 nV/√Hz at the reference together with about 90 MHz/V from vamp to frequency.
 
 The switched tail now pulses: its channel current falls to 0.02 mA against a 9.2 mA peak at tt, and it stays under 10% of its peak for 31% of the period. Even so it gives no gain over the constant tail at equal power (−4.2 dB at tt), because both modes are dominated by the same loop, and the switched mode's loop gain is the larger (287 against 191 MHz/V at tt). The tail's own share of the switched total is 7.5%.
 
-Supply pushing meets 50 MHz/V in the constant mode at tt but not at ff, and misses in the switched mode at both corners. Note that vg now follows vdd through a 1.7 µs filter, so these figures are the settled pushing, and ripple faster than about 100 kHz pushes more.
+Supply pushing meets 50 MHz/V in the constant mode at tt but not at ff, and misses in the switched mode at both corners. Note that the minus supply state is settled from the plus state, and the nodes behind slow filters (vg at 1.7 µs, the tail gates at 0.4 µs) keep the plus state's level over the 145 ns of settling and reading. The figures are therefore the pushing above about 100 kHz. The settled pushing, with vg following a seventh of vdd, is lower (see the oscillator design note).
 
 Note that the loop gain is the least certain input. The response to the 5 mV step starts about 8 ns late and then creeps, and its fit moved by 5% between runs of the same netlist at tt. The ISF's AM-PM part is caught only in part, because the amplitude that a kick pulls relaxes with a time constant of about 1 ns and only 1.5 ns is waited, so the white terms may be somewhat low. Neither changes the conclusion, since the loop term does not use the ISF.
+
+### Trial netlist of attempt 2
+
+The oscillator design note records three attempts at the amplitude loop. The best, attempt 2 (integrator at four times its current, RC filters on the loop's bias, pair at 64 µm), gave the figures below on a trial netlist, each from `signoff sim signoff/lorset.toml vco_noise` with a refreshed start table. It is not in ip/vco.sp, because it fails the start-up drift at ff, and its start states are not in the start table.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| pn_1mhz_dbc, switched tail (dBc/Hz) | −103.54 | −102.25 | −103.44 | at most −104 |
+| power_mw, switched tail | 5.03 | 5.52 | 4.69 | at most 6 |
+| tail_quiet_share | 0.31 | 0.28 | 0.32 | at least 0.25 |
+| pushing, switched and constant (MHz/V) | +57.6, +47.1 | +48.3, +86.0 | +65.0, +49.3 | at most 50 |
+| tail_gain_db | −0.6 | +1.2 | −6.3 | at least 3 (stretch) |
+| pn_fallback_1mhz_dbc and pn_equal_1mhz_dbc (dBc/Hz) | −104.1, −104.2 | −100.9, −101.0 | −109.8, −109.7 | |
+| Kvco at vtune 0.6 V, switched (MHz/V) | 107.6 | 82.8 | 163.3 | |
+| amplitude loop gain (MHz/V) and time constant (ns), switched | 125, 13.7 | 158, 29.6 | 165, 34.6 | |
+| amplitude loop noise at its reference, 1 MHz, switched (nV/√Hz) | 53.9 | 63.8 | 46.0 | |
+| share of the switched total at 1 MHz: loop, tail, tank, pair, sink reference, varactor buffer, varactor bias (%) | 51.4, 40.2, 2.8, 1.7, 1.2, 1.8, 0.8 | 82.2, 9.9, 1.6, 1.1, 3.4, 1.3, 0.4 | 61.1, 30.7, 2.1, 1.2, 0.9, 2.6, 1.3 | |
+| amplitude, switched (V differential peak) | 0.808 | 0.860 | 0.748 | |
+| ngspice CPU time, with the start states refreshed (s) | 1512 | 1218, after a first run stopped at 30 minutes | 1394 | |
+
+The constant mode's response to the vamp step creeps after its fast part, and at tt the fit gave 220 MHz/V with 154 ns, which rolls off the loop term of the fallback and equal-power figures by about 3 dB at 1 MHz. Those two figures are therefore optimistic at tt. At ss the refresh of all states did not fit in the 30 minutes that the configuration allows the bench on this loaded machine, and the figures come from a second run that refreshed only the equal-power state.
 
 ### Lean estimate
 

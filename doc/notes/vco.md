@@ -177,7 +177,26 @@ The device_voltage row is missed at every corner (1.81 V at tt, 1.70 V at ss, 1.
 
 ### Phase noise and the amplitude loop
 
-The amplitude loop must now settle within about 50 ns, because the start-up bench must show a drift under 0.1 MHz within its start step and the bands bench settles each band in a few nanoseconds. Its bandwidth is therefore tens of MHz, and the noise of the detector's gate resistors (`xrd1`, `xrd2`) and of the replica follower (`xmr`) reaches the amplitude, and through the AM-to-FM gain the frequency, over the whole 100 kHz to 10 MHz offset range. A loop filtered below 100 kHz would take several microseconds to settle, which neither bench can simulate within its CPU budget unless it starts from a stored settled state. The sequencer allows 0.5 µs for the loop after a mode change, so a loop near 1 MHz with a bench started from a stored state is the way to lower this noise. Within the present loop, the detector's gate resistors were cut from 50 kΩ to 12.5 kΩ and the replica widened from one unit at 4 µA to four units at 16 µA, which halves the noise voltage of each. The phase-noise estimate itself comes from the vco_noise bench, which has not been run on this netlist here.
+The switched tail misses the phase-noise row at every corner on this netlist (−94.0 dBc/Hz at tt and ss, −95.4 at ff, vco_noise in the last sign-off run). The amplitude loop makes 91 to 94% of the total. Its noise at the reference is 96 nV/√Hz at 1 MHz at tt, mostly the bias block (`xbias.xp3`, `xp4`, `xn1`, `xr`, `xra`, `xrb` and smaller parts, together 46%), the integrator's mirror load (`xopa`, `xopb`, 34%) and the detector. The oscillator turns each volt on vamp into 287 MHz at tt. The loop cannot be slowed to filter this noise, because every bench settles the oscillator within tens of nanoseconds.
+
+Three attempts were run on trial netlists, each with `signoff sim signoff/lorset.toml vco_noise --corner tt` on a refreshed start table, and each builds on the one before. None of them is in `ip/vco.sp`, for the reason given after the table.
+
+| Attempt | Change | Loop noise at 1 MHz (nV/√Hz) | Loop gain (MHz/V), time constant (ns) | pn_1mhz_dbc, switched (dBc/Hz) |
+|---|---|---|---|---|
+| this netlist | | 96.1 | 287, 39 | −94.05 |
+| 1 | integrator at 120 µA with 1.25 kΩ of degeneration a side, input pair 12 µm × 1.5 µm, load 24 µm × 1.5 µm, 0.54 pF with 5 kΩ, and 1 MΩ with 2 pF on the gates of `xnr` (bias block), `xmk1` and `xmk2` | 53.8 | 273, 31 | none, the bench stopped |
+| 2 | attempt 1 with the pair at 64 µm and the fixed capacitors at 22.4 µm | 53.9 | 125, 13.7 | −103.54 |
+| 3 | attempt 2 with the pair at 48 µm (fixed capacitors 23 µm), the detector at 10 µA and the replica at 32 µA, 4 pF in the sinks' filter, and the vamp divider at a quarter of its resistance (`xnr` at 27.3 µA) | not reached | 132, 11.6 | none, the bench stopped |
+
+The integrator of attempt 1 has four times the current and a quarter of the degeneration, so its gain is unchanged and the noise of its load, referred to the input, is a quarter of the power. The filters keep the bias block's current noise out of the loop above 80 kHz. Its bench stopped at the constant mode, whose preset restart drifted by 0.128 MHz between its windows twice against the 0.1 MHz allowed. The narrower pair of attempt 2 halved the loop's gain, because the pair's gate capacitance is the main path from amplitude to frequency (see Design failures). In attempt 3 the 48 µm pair gave no further fall in the loop's gain, and the bench stopped before the kicks, because the fine run's amplitude moved by 2.6% between its check windows against the 1% allowed.
+
+Attempt 2 gave the best figure. It gives −102.25 dBc/Hz at ss and −103.44 dBc/Hz at ff (vco_noise at ss and ff), so ss is its worst corner, where the loop makes 82% of the total. At tt the loop is 51% and the upconverted tail 40%, and at ff 61% and 31%. The tail term is an upper bound, because the bench takes it with the loop open. Its remaining loop noise is mostly the vamp divider (`xbias.xrb` 19%, `xbias.xra` 10%), the integrator's load (`xopa`, `xopb`, 10% each) and the detector (`xmk1` 8%, `xmd1` and `xmd2` 7% each). It was not committed, because its switched start from zero swing at ff collapsed to 3 mV twice and restarted before it settled near 95 ns, and vco_startup gave a drift of 11.1 MHz over its last 10 ns against the 0.1 MHz of its row (see Design failures). With the input pair at 8 µm × 1 µm, the old gate area on `vpk`, the same run gave 0.104 MHz (vco_startup at ff, trial netlist), still a miss. A repaired netlist would also need its start table refreshed at every corner, which did not fit in the time left.
+
+The next step is attempt 2 with the 8 µm × 1 µm input pair and a loop that settles the ff start with margin, and then the parts of attempt 3 on the 64 µm pair: the vamp divider at a quarter of its resistance (29% of the loop's noise power in attempt 2), twice the detector's and replica's current and the larger capacitor in the sinks' filter. By the estimate's method these would take the loop's noise to about 43 nV/√Hz and the switched total at tt to about −104.5 dBc/Hz, if the tail term stays as it is.
+
+### Supply pushing
+
+The noise bench's pushing misses at tt and ff (+62.1 and +69.8 MHz/V, switched, vco_noise in the last sign-off run). Its two supply runs start their slow nodes (`vg`, and the tail gates through 80 kΩ and 5.4 pF) from the same state, so the figure is the pushing above the corner of the `vg` filter, and `xrx` does not act on it. A scratch copy of its first supply run at tt, with only the coil's centre tap lowered by 20 mV, moved the frequency by +74 MHz/V. The tank's DC level is therefore the cause, and the rest of the supply takes about 12 MHz/V off, mostly through the amplitude, which rises with vdd. The pair is the only device with a DC path to the tank, but narrowing it changed the pushing little: +57.6 MHz/V at 64 µm (attempt 2, and +48.3 at ss and +65.0 at ff, while its constant mode pushed +86.0 at ss) and +60.5 MHz/V at 48 µm (attempt 3, from its supply runs). The path is therefore through the pair's common source `vs`, which follows the tank and carries the drains of 768 µm of switched tail, and it is not yet found.
 
 ### Other margins
 
@@ -270,3 +289,19 @@ With 80 ns start runs, the switched start at ss_cold still drifted by 0.117 MHz 
 ### Large steps at the carries
 
 At ss the steps into bands 8, 16 and 24 at vtune 0.3 V are 43 to 46 MHz, and the next steps are only 13 to 15 MHz, while the same carries at vtune 0.9 V, where the bench waits 18 ns after bit 4 opens, are 29 to 36 MHz. Part of each carry is therefore slow settling of the opened units and part is a larger weight of bits 3 and 4 than of the bits below them. Pull-ups of 0.3 µm on bits 0 to 2 changed these steps by 2 MHz at most, so they were kept at their lower-loss lengths. The logic counts over many reference cycles, far longer than this settling. Runs: vco_bands at ss with both pull-up sets (band table in vco_bands.csv).
+
+### Filter after the vamp divider stalled the noise bench
+
+With 200 kΩ and 8 pF after the bias block's divider, to keep its noise off `vamp` (first form of attempt 1), the noise bench's second supply run settled at 0.775 V against 0.818 V in the first, and did not settle in its first 120 ns (vco_noise at tt, stopped). The run starts from the first run's state, and the preset detector gates pulled `vamp` about 20 mV off its own level through 12.5 kΩ during the operating point. `vamp` then kept that error for microseconds. The filter was moved to the gates of `xnr` in the bias block and of `xmk1` and `xmk2` in the oscillator, whose nodes no preset drives. `vamp` must stay a fast node.
+
+### Constant-mode restart drift after the integrator was scaled
+
+With the integrator at four times its current and the 96 µm pair (attempt 1), the noise bench refused the constant mode twice, because its restart from the preset state drifted by 0.128 MHz between 13 to 19 and 19 to 25 ns against 0.1 MHz (vco_noise at tt). The constant mode's response to its start and to a vamp step creeps over about 100 ns, as it did before the change (0.094 MHz on the earlier netlist). With the 64 µm pair the same restart drifts by 0.090 and 0.092 MHz, so it passes, but with little margin.
+
+### Amplitude-to-frequency gain of the pair
+
+The loop's gain from vamp to frequency is 287 MHz/V at tt on this netlist. Scratch copies of the bench's first supply run (tt, 5 mV step of vamp) show where it comes from. The varactor biased into strong inversion by an ideal source took 25% off the step's frequency change, and a 72 µm pair took 28%, while half the tail coupling capacitance changed it by 2%. The pair's gate capacitance grows with the swing, and a 64 µm pair gave 125 MHz/V (vco_noise at tt, attempt 2).
+
+### Start at ff collapsed with the larger integrator input pair
+
+With the input pair of the integrator at 12 µm × 1.5 µm (attempt 2), the switched start from zero swing at ff overshot to 1.6 V, the loop then stole the whole sink current, and the swing fell to 3 mV at 20 ns and again near 40 ns before it settled near 95 ns. vco_startup gave a drift of 11.1 MHz over its last 10 ns (ff, trial netlist), and a scratch copy of its deck run to 140 ns showed the collapses. Part of the cause is the input pair's 18 µm² of gate on `vpk`, which only the 5 µA of `xmk1` discharges, so the detector saw the falling swing late. With the input pair at 8 µm × 1 µm the drift was 0.104 MHz (vco_startup at ff, trial netlist), still over the 0.1 MHz of the row. Twice the detector's and replica's current on top of that gave 0.51 MHz (same run), so the discharge of `vpk` is not the whole cause, and the loop needs more damping at ff before the change can be taken.
