@@ -304,4 +304,4 @@ The loop's gain from vamp to frequency is 287 MHz/V at tt on this netlist. Scrat
 
 ### Start at ff collapsed with the larger integrator input pair
 
-With the input pair of the integrator at 12 µm × 1.5 µm (attempt 2), the switched start from zero swing at ff overshot to 1.6 V, the loop then stole the whole sink current, and the swing fell to 3 mV at 20 ns and again near 40 ns before it settled near 95 ns. vco_startup gave a drift of 11.1 MHz over its last 10 ns (ff, trial netlist), and a scratch copy of its deck run to 140 ns showed the collapses. Part of the cause is the input pair's 18 µm² of gate on `vpk`, which only the 5 µA of `xmk1` discharges, so the detector saw the falling swing late. With the input pair at 8 µm × 1 µm the drift was 0.104 MHz (vco_startup at ff, trial netlist), still over the 0.1 MHz of the row. Twice the detector's and replica's current on top of that gave 0.51 MHz (same run), so the discharge of `vpk` is not the whole cause, and the loop needs more damping at ff before the change can be taken.
+With the input pair of the integrator at 12 µm × 1.5 µm (attempt 2), the switched start from zero swing at ff overshot to 1.6 V, the loop then stole the whole sink current, and the swing fell to 3 mV at 20 ns and again near 40 ns before it settled near 95 ns. vco_startup gave a drift of 11.1 MHz over its last 10 ns (ff, trial netlist), and a scratch copy of its deck run to 140 ns showed the collapses. Part of the cause is the input pair's 18 µm² of gate on `vpk`, which only the 5 µA of `xmk1` discharges, so the detector saw the falling swing late. With the input pair at 8 µm × 1 µm the drift was 0.104 MHz (vco_startup at ff, trial netlist), still over the 0.1 MHz of the row. Twice the detector's and replica's current on top of that gave 0.51 MHz, and a load of 32 µm × 1 µm, an exact fourfold copy of the first loop's, gave 1.41 MHz at ff and 0.047 MHz at ss (vco_startup, trial netlists). The discharge of `vpk` is therefore not the whole cause, and the loop needs more damping at ff before the change can be taken.
