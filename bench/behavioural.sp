@@ -31,3 +31,25 @@ bcount raw vss v = v(vdd) * ((({f0}*(time + {t0} - {delay}) + v(phase)/6.2831853
 rshape raw div 1k
 cshape div vss 15f
 .ends divider_fitted
+
+* Step guide: four phases of a 40 GHz sine, each on its own 1 pF, switched
+* on over a window around every sampling instant. ngspice takes its time
+* step from the truncation error, so the window runs at about 3.2 ps while
+* the rest of the cycle runs at the deck's larger limit. With one phase
+* alone the truncation error swung with the sine, and ngspice rejected
+* nearly a third of its steps.
+.subckt step_guide params: first=3.6n lead=0.6n after=0.1n ramp=0.15n period=5n f=40g t0=0
+.param open = {first - lead - ramp}
+.param width = {lead + after + 2*ramp}
+.func place() {time + t0 - open - period*floor((time + t0 - open)/period)}
+.func window(u) {u < ramp ? 0.5*(1 - cos(3.141592653589793*u/ramp)) : (u < width - ramp ? 1 :
++ (u < width ? 0.5*(1 + cos(3.141592653589793*(u - width + ramp)/ramp)) : 0))}
+bguide0 guide0 0 v = window(place())*sin(6.283185307179586*{f}*time)
+bguide1 guide1 0 v = window(place())*sin(6.283185307179586*{f}*time + 0.785398)
+bguide2 guide2 0 v = window(place())*sin(6.283185307179586*{f}*time + 1.570796)
+bguide3 guide3 0 v = window(place())*sin(6.283185307179586*{f}*time + 2.356194)
+cguide0 guide0 0 1p
+cguide1 guide1 0 1p
+cguide2 guide2 0 1p
+cguide3 guide3 0 1p
+.ends step_guide

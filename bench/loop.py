@@ -23,7 +23,7 @@ LOGIC_BENCH = ROOT / "bench" / "logic.py"
 MODES = {0: "switched", 1: "constant"}
 START_STATE = "start_state.json"
 LOCK_CYCLES = 40
-SETTLING_CYCLES = 24
+SETTLING_CYCLES = 60
 
 
 def say(message):
@@ -184,23 +184,77 @@ def chosen_trim(lock, preset):
     return trim
 
 
-def settle_loop(corner, top, plan, extensions=4):
+def settle_loop(corner, top, plan, state, extensions=4):
     """The settling run, continued from its own state until the error moves less than 0.05 ps a cycle."""
-    result = first = characterise.settling_run(corner, top, "settling", plan, say=say)
+    result = characterise.settling_run(corner, top, "settling", plan, state, start=plan.origin, say=say)
     instants, errors, vtunes = list(result.instants), list(result.errors), list(result.vtune)
     for extension in range(1, extensions + 1):
-        after = errors[plan.handover:]
-        if characterise.settled_at(after[-6:]) is not None:
+        if characterise.settled_at(errors[-6:]) is not None:
             break
-        say(f"the error still moves by {abs(after[-1] - after[-2]) * 1e12:.3f} ps a cycle; continuing")
+        say(f"the error still moves by {abs(errors[-1] - errors[-2]) * 1e12:.3f} ps a cycle; continuing")
         stop = result.instants[-1] + 4 * characterise.PERIOD + 1.5e-9
-        result = characterise.settling_run(corner, top, f"settling{extension}", plan, start=result.snapshot,
-                                           state=result.state, stop=stop, say=say)
+        result = characterise.settling_run(corner, top, f"settling{extension}", plan, result.state,
+                                           start=result.snapshot, stop=stop, say=say)
         fresh = [k for k, instant in enumerate(result.instants) if instant > instants[-1] + 1e-9]
         instants += [result.instants[k] for k in fresh]
         errors += [result.errors[k] for k in fresh]
         vtunes += [result.vtune[k] for k in fresh]
-    return first, result, instants, errors, vtunes
+    return result, instants, errors, vtunes
+
+
+def run_settling(corner, top, lock, static, walk, zero, trim, delay, parameters):
+    """The start sequence, then the settling run from a 20 ps error, and whether it settled."""
+    plan = characterise.SettlingPlan(band=lock.band, trim=trim, vtune=lock.vtune, integrator=0.0, phase=0.0,
+                                     divider_count=0, divider_delay=delay, polynomial=lock.polynomial,
+                                     amplitude=lock.amplitude, buffer=_buffer_fit(static, lock.vtune), cycles=0,
+                                     preset=static.preset_v, pulse_end=walk.pulse_start + walk.pulse_width)
+    plan.instants = characterise.predicted_instants(walk.instants, 200)
+    plan.start_count = characterise.start_count(parameters, plan)
+
+    # Start sequence from the preset: preset, acquire, and the state just before the hand-over
+    held = characterise.settling_operating_point(corner, top, plan, say=say)
+    start = characterise.settling_run(corner, top, "settling_start", plan, held, snapshot=plan.origin, say=say)
+    exercised(corner, plan, start)
+
+    # Aim the tank's phase node so that the tank itself hands over 20 ps from the zero
+    lag = characterise.tank_lag(start)
+    say(f"the tank's crossings lag the oscillator's phase node by {lag * 1e12:.3f} ps")
+    error, integrator, phase, count, settled, predicted = characterise.plan_settling(parameters, plan, zero + lag,
+                                                                                     say=say)
+    predicted = [value - lag for value in predicted]
+    plan.integrator = integrator
+    plan.phase, plan.divider_count = characterise.run_phase(plan, phase, count)
+    plan.cycles = min(settled + 2, SETTLING_CYCLES)
+    capped = plan.cycles < settled + 2
+    if capped:
+        say(f"the model settles {settled} cycles after the hand-over, but the run stops after {SETTLING_CYCLES} "
+            "to keep the bench within its CPU budget")
+    plan.instants = characterise.predicted_instants(walk.instants, plan.handover + plan.cycles + 1)
+
+    # Settling run from the hand-over, with the filter and the tank where the plan puts them
+    state = characterise.handed_state(start.state, integrator, integrator, plan.phase)
+    result, instants, errors, vtunes = settle_loop(corner, top, plan, state, extensions=0 if capped else 4)
+    instants = start.instants[:plan.handover] + instants
+    errors = start.errors[:plan.handover] + errors
+    vtunes = start.vtune[:plan.handover] + vtunes
+    for k, (instant, value, vtune) in enumerate(zip(instants, errors, vtunes)):
+        index = k - plan.handover
+        model_error = predicted[index] if 0 <= index < len(predicted) else float("nan")
+        say(f"settling cycle {k:2d}  e = {(value - zero) * 1e12:+8.3f} ps from the zero  "
+            f"(model {(model_error - zero) * 1e12:+8.3f})  vtune {vtune:.5f} V")
+    after = errors[plan.handover:]
+    moving = max(abs(b - a) for a, b in zip(after[-6:], after[-5:]))
+    settled_run = characterise.settled_at(after[-6:]) is not None
+    before = corner.cpu_s["settling_op"] + corner.cpu_s["settling_start"]
+    running = sum(seconds for name, seconds in corner.cpu_s.items() if re.fullmatch(r"settling\d*", name))
+    say(f"settling run: hand-over at {(after[0] - zero) * 1e12:+.2f} ps from the zero, {len(after)} cycles from it, "
+        f"last change {moving * 1e12:.4f} ps a cycle, {before / 60:.2f} CPU minutes to the hand-over and "
+        f"{running / 60:.2f} after it")
+    lock_error = timing.lock_error(errors, zero) * 1e12
+    if not settled_run:
+        say(f"the settling run has not settled (it still moves {moving * 1e12:.3f} ps a cycle, against 0.05), so "
+            f"lock_error_ps is not printed; its last 5 cycles lie up to {lock_error:.2f} ps from the zero")
+    return plan, result, instants, errors, settled_run, lock_error
 
 
 def run_loop(corner):
@@ -227,38 +281,10 @@ def run_loop(corner):
     parameters = characterise.settling_parameters(lock, static, walk, zero, slope, trim, delay, limit)
 
     # Settling run
-    plan = characterise.SettlingPlan(band=lock.band, trim=trim, vtune=lock.vtune, integrator=0.0, phase=0.0,
-                                     divider_count=0, divider_delay=delay, polynomial=lock.polynomial,
-                                     amplitude=lock.amplitude, buffer=_buffer_fit(static, lock.vtune), cycles=0,
-                                     preset=static.preset_v)
-    plan.instants = characterise.predicted_instants(walk.instants, 200)
-    error, integrator, phase, count, settled, predicted = characterise.plan_settling(parameters, plan, zero,
-                                                                                     say=say)
-    plan.integrator, plan.phase, plan.divider_count = integrator, 2 * math.pi * phase, count
-    # Stop the settling run at a fixed count, because each cycle costs about 0.36 CPU minutes
-    plan.cycles = min(max(settled + 2, 15), SETTLING_CYCLES)
-    capped = plan.cycles < settled + 2
-    if capped:
-        say(f"the model settles {settled} cycles after the hand-over, but the run stops after {SETTLING_CYCLES} "
-            "to keep the bench within its CPU budget")
-    plan.instants = characterise.predicted_instants(walk.instants, plan.handover + plan.cycles + 1)
-    first, result, instants, errors, vtunes = settle_loop(corner, top, plan, extensions=0 if capped else 4)
-    for k, (instant, value, vtune) in enumerate(zip(instants, errors, vtunes)):
-        model_error = predicted[k] if k < len(predicted) else float("nan")
-        say(f"settling cycle {k:2d}  e = {(value - zero) * 1e12:+8.3f} ps from the zero  "
-            f"(model {(model_error - zero) * 1e12:+8.3f})  vtune {vtune:.5f} V")
+    plan, result, instants, errors, settled_run, lock_error = run_settling(corner, top, lock, static, walk, zero,
+                                                                           trim, delay, parameters)
     settling_run = (f"the settling run at {corner.name} (behavioural oscillator and dividers fitted to this corner, "
                     "transistor ref_buffer, sspd, loop_filter, pfd, fll_pump and bias)")
-    exercised(corner, plan, first, instants)
-    after = errors[plan.handover:]
-    moving = max(abs(b - a) for a, b in zip(after[-6:], after[-5:]))
-    settled_run = characterise.settled_at(after[-6:]) is not None
-    say(f"settling run: hand-over at {(errors[plan.handover] - zero) * 1e12:+.2f} ps from the zero, "
-        f"{len(after)} cycles after it, last change {moving * 1e12:.4f} ps a cycle")
-    lock_error = timing.lock_error(errors, zero) * 1e12
-    if not settled_run:
-        say(f"the settling run has not settled (it still moves {moving * 1e12:.3f} ps a cycle, against 0.05), so "
-            f"lock_error_ps is not printed; its last 5 cycles lie up to {lock_error:.2f} ps from the zero")
 
     # Whole IP from the settling run's state
     start = tune_start(corner, top, start_state(corner, lock, result, divider, instants, trim, zero), lock)
@@ -290,9 +316,10 @@ def run_loop(corner):
         + ", ".join(f"{name} {seconds / 60:.2f}" for name, seconds in corner.cpu_s.items()))
 
 
-def exercised(corner, plan, result, instants):
-    """Log what the preset switch and the acquire mode did in the settling run."""
+def exercised(corner, plan, result):
+    """Log what the preset switch and the acquire mode did in the start sequence."""
     trace = result.trace
+    instants = plan.instants
     release = instants[plan.preset_cycles]
     handover = instants[plan.handover]
     held = trace.at(release - 0.3e-9)
@@ -304,6 +331,11 @@ def exercised(corner, plan, result, instants):
     vtune = trace("v(vtune)")[inside]
     say(f"acquire: up high {up * 100:.1f}% and dn {down * 100:.1f}% of the time, "
         f"vtune from {vtune[0]:.4f} to {vtune[-1]:.4f} V")
+    reference = trace.rising("v(pfd_ref)", corner.vdd / 2)
+    div = trace.rising("v(div)", corner.vdd / 2)
+    skews = [div[np.argmin(np.abs(div - edge))] - edge for edge in reference if div.size]
+    say("start sequence: div after pfd_ref " + ", ".join(f"{skew * 1e12:+.0f}" for skew in skews) + " ps, "
+        f"errors " + ", ".join(f"{value * 1e12:+.2f}" for value in result.errors) + " ps")
 
 
 def start_state(corner, lock, result, divider, instants, trim, zero):

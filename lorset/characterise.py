@@ -1360,14 +1360,31 @@ class SettlingPlan:
     handover: int = 3
     preset_cycles: int = 1
     instants: list = field(default_factory=list)
+    start_count: int = 0
+    pulse_end: float = 2.45e-9
+
+    @property
+    def origin(self):
+        """Start of the settling run, SNAPSHOT_LEAD before the hand-over's sampling instant."""
+        return self.instants[self.handover] - SNAPSHOT_LEAD
 
 
-def settling_deck(corner, top, title, plan, start=0.0, stop=None, state=None):
-    """Transistor reference buffer, detector, filter, PFD, helper pump and bias around the fitted oscillator."""
+SETTLING_STEP = 20e-12
+SNAPSHOT_LEAD = 1e-9
+
+
+def settling_deck(corner, top, title, plan, state, start=0.0, stop=None, hold=False):
+    """Transistor reference buffer, detector, filter, PFD, helper pump and bias around the fitted oscillator.
+
+    The deck starts from a saved state at time start. With hold, it is the
+    operating point of the same circuit with vtune at the preset and the
+    oscillator's phase held, which gives the first run its state.
+    """
     instants = plan.instants
     stop = instants[plan.handover + plan.cycles] + 1.5e-9 if stop is None else stop
     release = instants[plan.preset_cycles] - 0.2e-9
     handover = instants[plan.handover] - 0.2e-9
+    count = plan.start_count if start < handover else plan.divider_count
     vdd = corner.vdd
     k0, k1, k2, k3 = plan.polynomial
     lines = header(corner, title) + [f".include {BEHAVIOURAL}"] + supplies(corner) + top.part(
@@ -1376,7 +1393,7 @@ def settling_deck(corner, top, title, plan, start=0.0, stop=None, state=None):
         f"k0={k0 - TARGET_HZ:.6g} k1={k1:.6g} k2={k2:.6g} k3={k3:.6g} amp={plan.amplitude:.6g} rs=25 "
         f"i0={plan.buffer[0]:.6g} i1={plan.buffer[1]:.6g} i2={plan.buffer[2]:.6g} t0={start:.12g}",
         f"xdivider phase div vdd vss divider_fitted f0={TARGET_HZ:.9g} delay={plan.divider_delay:.6g} "
-        f"count={plan.divider_count} high=12 t0={start:.12g}",
+        f"count={count} high=12 t0={start:.12g}",
         "cdiv_logic div 0 3f",
         "cpfd_ref_halver pfd_ref 0 3f",
         "cflag fll_flag 0 5f",
@@ -1390,12 +1407,18 @@ def settling_deck(corner, top, title, plan, start=0.0, stop=None, state=None):
         f"vdz_en dz_en 0 {pwl(steps([(handover - start, vdd)], vdd if start >= handover else 0.0))}",
         f"vfll_clear fll_clear 0 {pwl(steps([(handover - start, 0.0)], 0.0 if start >= handover else vdd))}",
     ]
-    if state is None:
-        lines.append(f".ic v(phase)={plan.phase:.9g} v(xfilter.nz)={plan.integrator:.6f} "
-                     f"v(vtune)={plan.preset:.6f} v(up)=0 v(dn)=0 v(fll_flag)=0")
-    else:
-        lines += state_lines(state, skip=("div", "tank_p", "tank_n", "ref", "source"))
-    lines += control("", f".tran {TANK_STEP * 1e12:.3f}p {(stop - start) * 1e9:.4f}n 0 {TANK_STEP * 1e12:.3f}p",
+    if hold:
+        lines += [f"vhold_vtune vtune 0 {plan.preset:.6f}", "vhold_phase phase 0 0"]
+        lines += control("", "", ["op", "set filetype=binary", f"write {title}.raw"])
+        return lines, stop
+
+    # Fine steps only where the samplers read the tank and where the pump's pulse ends
+    for name, lead, after, ramp in (("xguide_sample", 0.6e-9, 0.1e-9, 0.15e-9),
+                                    ("xguide_pulse", 0.2e-9 - plan.pulse_end, plan.pulse_end + 0.2e-9, 0.1e-9)):
+        lines.append(f"{name} step_guide first={instants[0]:.6e} lead={lead:.4e} after={after:.4e} ramp={ramp:.4e} "
+                     f"period={PERIOD:.6e} f=40g t0={start:.12g}")
+    lines += state_lines(state, skip=("div", "tank_p", "tank_n", "ref", "source"))
+    lines += control("", f".tran {TANK_STEP * 1e12:.3f}p {(stop - start) * 1e9:.4f}n 0 {SETTLING_STEP * 1e12:.3f}p",
                      ["set filetype=binary", f"write {title}.raw"])
     return lines, stop
 
@@ -1412,10 +1435,30 @@ class SettlingResult:
     trace: object
 
 
-def settling_run(corner, top, title, plan, start=0.0, state=None, stop=None, say=print):
-    lines, stop = settling_deck(corner, top, title, plan, start, stop, state)
+# Nodes whose start the settling deck sets, and how far the run may move them before its first point
+HELD_START = {"v(phase)": 1e-3, "v(vtune)": 2e-3, "v(xfilter.nz)": 2e-3}
+
+
+def settling_operating_point(corner, top, plan, say=print):
+    """Every node of the settling deck at the preset, for the first run to hold through its operating point."""
+    lines, _ = settling_deck(corner, top, "settling_op", plan, {}, hold=True)
+    corner.simulate("settling_op", lines, say)
+    names, values = read_raw(corner.folder / "settling_op.raw")
+    return dict(zip(names, values[0]))
+
+
+def settling_run(corner, top, title, plan, state, start=0.0, stop=None, snapshot=None, say=print):
+    lines, stop = settling_deck(corner, top, title, plan, state, start, stop)
     corner.simulate(title, lines, say)
     trace = Trace(corner.folder / f"{title}.raw")
+
+    # Refuse a run whose operating point let go of the state it was given
+    first = trace.at(trace.t[0])
+    for node, tolerance in HELD_START.items():
+        if node in state and abs(first[node] - state[node]) > tolerance:
+            raise SimulationError(f"{title}: {node} starts at {first[node]:.4f}, not at its initial "
+                                  f"{state[node]:.4f}; the operating point did not hold the saved state")
+
     times = trace.t + start
     differential = trace("v(tank_p)") - trace("v(tank_n)")
     rising = waveform.crossings(times, differential, 0.0, "rising")
@@ -1424,8 +1467,8 @@ def settling_run(corner, top, title, plan, start=0.0, state=None, stop=None, say
     errors = timing.time_errors(instants, rising)
     vtune = [float(np.interp(instant, times, trace("v(vtune)"))) for instant in instants]
 
-    # Save the state 1 ns before the last sampling edge, where every pump is quiet
-    snapshot = instants[-1] - 1e-9
+    # Save the state before a sampling edge, where every pump is quiet
+    snapshot = instants[-1] - SNAPSHOT_LEAD if snapshot is None else snapshot
     saved = trace.at(snapshot - start)
     div = waveform.crossings(times, trace("v(div)"), corner.vdd / 2, "rising")
     following = div[div > snapshot]
@@ -1434,6 +1477,26 @@ def settling_run(corner, top, title, plan, start=0.0, state=None, stop=None, say
     return SettlingResult(instants=instants.tolist(), errors=errors.tolist(), vtune=vtune, state=saved,
                           snapshot=float(snapshot), phase=float(saved["v(phase)"]),
                           next_div=float(following[0] - snapshot), trace=trace)
+
+
+def handed_state(state, vtune, integrator, phase):
+    """A saved state with the filter moved to vtune and integrator, and the oscillator's phase set.
+
+    Each filter capacitor holds its charge on an inner node of its own, so
+    every filter node at the old vtune or integrator moves with it, and so
+    do the two pump dumps that follow vtune.
+    """
+    moved = dict(state)
+    levels = {"v(vtune)": vtune, "v(xfilter.nz)": integrator}
+    old = {node: state[node] for node in levels}
+    for node, value in state.items():
+        if not (node.startswith("v(xfilter.") or node in ("v(vtune)", "v(xsspd.dump)", "v(xfll.dump)")):
+            continue
+        nearest = min(old, key=lambda level: abs(value - old[level]))
+        if abs(value - old[nearest]) < 0.02:
+            moved[node] = value + levels[nearest] - old[nearest]
+    moved["v(phase)"] = phase
+    return moved
 
 
 def settling_parameters(lock, static, detector_walk, zero, slope, trim, divider_delay, limit=None):
@@ -1471,40 +1534,74 @@ def predicted_instants(walk_instants, count):
     return instants[:count]
 
 
-def model_settling(parameters, plan, error, integrator, cycles, count=None):
-    """The model through the settling run's sequence, with the run's time as its own.
+def start_count(parameters, plan):
+    """Divider count of the first run, with the tank at phase 0 at the preset and div on the first pfd_ref."""
+    frequency = parameters.frequency(plan.band, plan.preset)
+    crossing = frequency * (plan.instants[0] + parameters.pfd_ref_delay_s - plan.divider_delay)
+    return int(round(crossing)) % parameters.ratio
 
-    Returns the time errors at the sampling instants, the tank phase at time
-    0 (in periods) and the divider count that the run's behavioural divider
-    must start from to match it.
+
+def model_settling(parameters, plan, error, integrator, cycles, count=None):
+    """The model through the settling run from its start, with the run's time, less the start, as its own.
+
+    vtune starts at the integrator's voltage, and the loop is handed over at
+    the first sampling instant. Returns the time errors at the sampling
+    instants, the tank phase at the start (in periods) and the divider count
+    that the run's behavioural divider must start from to match it.
     """
     from lorset.model import Controls, Plant
 
+    origin = plan.origin
+    instants = [instant - origin for instant in plan.instants[plan.handover:]]
     plant = Plant(parameters, 0, seed=0, band=plan.band)
-    plant.vtune_v = parameters.preset_v
+    plant.vtune_v = integrator
     plant.integrator_v = integrator
     held = plant.frequency_hz
-    advance = held * plan.instants[0]
+    advance = held * instants[0]
     start = error * TARGET_HZ - (advance - math.floor(advance))
     start -= round(start)
     plant.time_error_s = start / TARGET_HZ
     phase = plant.tank_phase
     if count is None:
-        plant.align_divider(plan.instants[0] + parameters.pfd_ref_delay_s)
+        plant.align_divider(instants[0] + parameters.pfd_ref_delay_s)
         count = plant.divider_crossing - math.floor(phase)
     else:
         plant.divider_crossing = math.floor(phase) + count
 
     errors, delay = [], 0.0
+    controls = Controls(band=plan.band, trim=plan.trim, preset_en=False, fll_en=True, dz_en=True, ss_en=True,
+                        fll_clear=False)
     for k in range(cycles):
-        delay = max(delay, plan.instants[k] - k * PERIOD)
+        delay = max(delay, instants[k] - k * PERIOD)
         plant.reference_delay_s = delay
-        setting = k < plan.preset_cycles
-        handed = k >= plan.handover
-        controls = Controls(band=plan.band, trim=plan.trim, preset_en=setting, fll_en=not setting, dz_en=handed,
-                            ss_en=handed, fll_clear=not handed)
         errors.append(plant.step(controls).time_error_s)
     return errors, phase - math.floor(phase), count
+
+
+def tank_lag(result, start=0.0):
+    """How much later the tank's crossings come than the oscillator's phase node puts them, from a run's instants.
+
+    The tank sits behind the oscillator's 25 ohm on the samplers' load, so
+    its crossings lag the phase node by about a picosecond.
+    """
+    times = result.trace.t
+    lags = []
+    for instant, error in zip(result.instants, result.errors):
+        node = float(np.interp(instant - start, times, result.trace("v(phase)")))
+        periods = TARGET_HZ * instant + node / (2 * math.pi)
+        lags.append((periods - round(periods)) / TARGET_HZ - error)
+    return float(np.median(lags))
+
+
+def run_phase(plan, phase, count):
+    """The oscillator's phase node and the divider's count in the run for the model's phase and count at its start.
+
+    The run's tank sits at f0 times the time plus the phase node over 2 pi,
+    so the phase node takes out the whole periods before the start.
+    """
+    periods = TARGET_HZ * plan.origin
+    node = 2 * math.pi * (phase - (periods - math.floor(periods)))
+    return node, int(math.floor(periods) + count) % 30
 
 
 def settled_at(errors, limit=0.05e-12, run=5):
@@ -1516,13 +1613,25 @@ def settled_at(errors, limit=0.05e-12, run=5):
     return None
 
 
+def last_move(errors, limit=0.05e-12):
+    """Index of the first error after which every change stays under limit, or None when the last one does not."""
+    changes = np.abs(np.diff(errors))
+    moving = np.flatnonzero(changes >= limit)
+    if moving.size and moving[-1] == changes.size - 1:
+        return None
+    return int(moving[-1] + 1) if moving.size else 0
+
+
 def plan_settling(parameters, plan, zero, initial=20e-12, horizon=160, say=print):
     """Phase, integrator voltage and length of the settling run.
 
     The tank starts where the model puts the hand-over's error at zero plus
-    initial. The integrator starts near the model's steady state, offset by
-    the charge that the model expects the transient to add, so that the run
-    does not have to wait out the slow pole near the filter's zero.
+    initial. vtune and the integrator start at the model's steady state,
+    moved by up to 4 mV to where the model settles soonest, because the
+    transient's charge leaves a slow tail near the filter's zero. The model
+    has settled five cycles after its error last moves by 0.05 ps in a
+    cycle, so that a turning point of the transient, where the error stands
+    still for a few cycles, does not count.
     """
     steady = bisection(lambda v: parameters.frequency(plan.band, v) - TARGET_HZ, 0.1, 1.1)
     target = zero + initial
@@ -1531,40 +1640,33 @@ def plan_settling(parameters, plan, zero, initial=20e-12, horizon=160, say=print
     _, _, count = model_settling(parameters, plan, target, steady, 1)
 
     def run(error, integrator):
-        return model_settling(parameters, plan, error, integrator, plan.handover + horizon, count)
+        return model_settling(parameters, plan, error, integrator, horizon, count)
 
     def aim(error, integrator):
         """Tank phase that puts the hand-over's error at the target."""
         for _ in range(4):
             errors, _, _ = run(error, integrator)
-            error += target - errors[plan.handover]
+            error += target - errors[0]
         return error
 
-    # Integrator offset that leaves the least slow tail, once the fast modes have gone
-    def tail(error, integrator):
+    # Integrator offset after which the model settles soonest, with no more than 2 ps of slow tail left
+    def settles(error, integrator):
         errors, _, _ = run(error, integrator)
-        late = np.array(errors[plan.handover + horizon // 2:])
-        return float(np.max(np.abs(late - late[-1])))
+        moved = last_move(errors)
+        if moved is None or np.max(np.abs(np.array(errors[moved:]) - errors[-1])) > 2e-12:
+            return horizon
+        return moved + 5
 
-    error, integrator = target, steady
-    ratio = (math.sqrt(5) - 1) / 2
-    for _ in range(3):
-        error = aim(error, integrator)
-        low, high = integrator - 0.02, integrator + 0.02
-        for _ in range(30):
-            left, right = high - ratio * (high - low), low + ratio * (high - low)
-            if tail(error, left) < tail(error, right):
-                high = right
-            else:
-                low = left
-        integrator = 0.5 * (low + high)
+    error = aim(target, steady)
+    offsets = np.arange(-4e-3, 4.05e-3, 0.2e-3)
+    integrator = steady + min(offsets, key=lambda offset: (settles(error, steady + offset), abs(offset)))
     error = aim(error, integrator)
     errors, phase, count = run(error, integrator)
-    settled = settled_at(errors[plan.handover:])
-    if settled is None:
+    settled = settles(error, integrator)
+    if settled >= horizon:
         raise ValueError("the model does not settle within its horizon")
-    say(f"settling plan: integrator {integrator:.5f} V against a steady state of {steady:.5f} V, model settles "
-        f"{settled} cycles after the hand-over, at {(errors[-1] - zero) * 1e12:+.3f} ps from the zero")
+    say(f"settling plan: vtune and integrator {integrator:.5f} V against a steady state of {steady:.5f} V, model "
+        f"settles {settled} cycles after the hand-over, at {(errors[-1] - zero) * 1e12:+.3f} ps from the zero")
     return error, integrator, phase, count, settled, errors
 
 
