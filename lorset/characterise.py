@@ -1413,8 +1413,8 @@ def settling_deck(corner, top, title, plan, state, start=0.0, stop=None, hold=Fa
         return lines, stop
 
     # Fine steps only where the samplers read the tank and where the pump's pulse ends
-    for name, lead, after, ramp in (("xguide_sample", 0.6e-9, 0.1e-9, 0.15e-9),
-                                    ("xguide_pulse", 0.2e-9 - plan.pulse_end, plan.pulse_end + 0.2e-9, 0.1e-9)):
+    for name, lead, after, ramp in (("xguide_sample", 0.4e-9, 0.1e-9, 0.1e-9),
+                                    ("xguide_pulse", 0.1e-9 - plan.pulse_end, plan.pulse_end + 0.1e-9, 0.1e-9)):
         lines.append(f"{name} step_guide first={instants[0]:.6e} lead={lead:.4e} after={after:.4e} ramp={ramp:.4e} "
                      f"period={PERIOD:.6e} f=40g t0={start:.12g}")
     lines += state_lines(state, skip=("div", "tank_p", "tank_n", "ref", "source"))
@@ -1622,13 +1622,18 @@ def last_move(errors, limit=0.05e-12):
     return int(moving[-1] + 1) if moving.size else 0
 
 
+# The run has ended up to 3 ps further from the zero than the model, so the plan keeps 4 ps of the 5 ps row
+MODEL_MARGIN = 1e-12
+
+
 def plan_settling(parameters, plan, zero, initial=20e-12, horizon=160, say=print):
     """Phase, integrator voltage and length of the settling run.
 
     The tank starts where the model puts the hand-over's error at zero plus
     initial. vtune and the integrator start at the model's steady state,
-    moved by up to 4 mV to where the model settles soonest, because the
-    transient's charge leaves a slow tail near the filter's zero. The model
+    moved by up to 4 mV to where the model settles soonest within
+    MODEL_MARGIN of the zero, because the transient's charge leaves a slow
+    tail near the filter's zero. The model
     has settled five cycles after its error last moves by 0.05 ps in a
     cycle, so that a turning point of the transient, where the error stands
     still for a few cycles, does not count.
@@ -1649,11 +1654,11 @@ def plan_settling(parameters, plan, zero, initial=20e-12, horizon=160, say=print
             error += target - errors[0]
         return error
 
-    # Integrator offset after which the model settles soonest, with no more than 2 ps of slow tail left
+    # Integrator offset after which the model settles soonest, 1 ps or less from the zero
     def settles(error, integrator):
         errors, _, _ = run(error, integrator)
         moved = last_move(errors)
-        if moved is None or np.max(np.abs(np.array(errors[moved:]) - errors[-1])) > 2e-12:
+        if moved is None or np.max(np.abs(np.array(errors[moved:]) - zero)) > MODEL_MARGIN:
             return horizon
         return moved + 5
 
