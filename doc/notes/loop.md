@@ -22,11 +22,25 @@ Every oscillator run uses the 3.33 ps step. The point restarts are those of the 
 
 The settling run closes the loop with a behavioural oscillator and divider (`bench/behavioural.sp`) fitted to this corner, around the transistor ref_buffer, sspd, loop_filter, pfd, fll_pump and bias. The oscillator's frequency is the fitted cubic, its amplitude the tank's, and it draws from vtune the current that the static run measured into the oscillator. The divider divides the oscillator's phase by 30 with the measured delay.
 
-The run exercises the start sequence before the hand-over. vtune is held at the preset for one cycle, the helper pump then runs in acquire for two cycles, and at the third sampling instant the detector pump comes on with the helper in guard and fll_clear released. The loop model runs the same sequence beforehand, and the tank's starting phase is set so that the error at the hand-over is 20 ps from the detector's zero-charge phase.
+Three simulations make the run. The first is the deck's operating point with vtune held at the preset and the oscillator's phase held, and it gives every node a voltage. The start run holds every node at that voltage through its own operating point and runs the start sequence. vtune is held at the preset for one cycle, and the helper pump then runs in acquire for two cycles. The tank starts at phase 0, with the divider's count that puts div on the first pfd_ref. The bench logs vtune against vpreset before the release, the share of the acquire cycles in which up and dn are high, and div against pfd_ref. The start run is saved 1 ns before the third sampling instant.
 
-The filter's integrator starts at the model's steady state, moved by the charge that the model expects the 20 ps transient to add. With the architecture's zero at a tenth of the crossover, the closed loop has a slow real pole of about 100 reference cycles besides its fast pair, and a start at the bare steady state would leave a tail that moves by more than 0.05 ps a cycle for several hundred nanoseconds. The offset is searched on the model so that the model's error has no slow tail, and is logged. A mismatch between the model and the circuit shows up as a slow tail in the run, which the settling check catches.
+The settling run starts from that state. Every filter node at vtune or at the integrator, and the two pump dumps that follow vtune, move to the voltage that the plan gives vtune and the integrator. The oscillator's phase is set so that the error at the third sampling instant is 20 ps from the detector's zero-charge phase. There the detector pump comes on, with the helper in guard and fll_clear released. The tank's crossings lag the oscillator's phase node by about 1 ps behind its 25 Ω and the samplers' load, and the aim takes out the lag that the start run measures. Each run stops when phase, vtune or the integrator does not start at the voltage it was given, because ngspice's transient operating point, its last resort, drops the initial conditions.
+
+vtune and the integrator start at the model's steady state, moved by up to 4 mV. With the architecture's zero at a tenth of the crossover, the closed loop has a slow real pole of about 100 reference cycles besides its fast pair, and the charge of the 20 ps transient leaves a tail on that pole. The plan runs the loop model from the hand-over for 160 cycles at offsets 0.2 mV apart. It takes the offset after which the model settles soonest while its error stays within 1 ps of the zero, which leaves room for the run's own undershoot (see the design failures). The model has settled five cycles after its error last moves by 0.05 ps in a cycle, so that a turning point of the transient does not count.
 
 The run lasts as long as the model needs to settle, plus two cycles. It counts as settled when the error has moved less than 0.05 ps in each of its last five cycles. Otherwise it is continued from its own state for four cycles at a time, four times at most. lock_error_ps is the largest distance of the error from the zero-charge phase over its last five cycles.
+
+### Time step
+
+In this deck only the samplers read the tank, since the dividers are behavioural and read the phase node. The run therefore steps at up to 20 ps, and two step guides in `bench/behavioural.sp` hold the step near 3.2 ps in two windows of each cycle. One window runs from 0.4 ns before the sampling instant to 0.1 ns after it, the other within 0.1 ns of the end of the pump's pulse, and each opens and closes over 0.1 ns. A guide is four phases of a 40 GHz sine, each on its own 1 pF, whose truncation error sets ngspice's step. The detector run, repeated with the same step control at the logic's trim, gives:
+
+| Corner | Zero-charge phase on the 3.33 ps step | With the guides | Gain with the guides |
+|---|---|---|---|
+| tt | +8.964 ps | +8.915 ps | 0.997 |
+| ss | +16.880 ps | +16.886 ps | 0.996 |
+| ff | +7.969 ps | +8.061 ps | 0.996 |
+
+The detector run then takes 7700 points for its 14 cycles instead of 22400. The bench does not repeat this check, so repeat it when the sspd, the ref_buffer or the windows change. Without the window at the pulse's end the zero-charge phase at ff moved by 0.44 ps on a 15 ps limit, and a longer window before the sampling instant did not help.
 
 ## The transistor run
 
@@ -163,7 +177,7 @@ The prescaler and divider15 miscount at ss in the loop bench's divider run, whic
 
 **The behavioural oscillator's phase integrator slowed Newton.** The excess phase was integrated on a 1 F capacitor from vss, so about 10 MA flowed through the vss source at the operating point and a few MA every step. Rounding in that node's sum held Newton at 7.3 iterations a step, against 3.0 once the integrator runs on 1 nF to ground. The 25 ns at the start of the settling run took 185 CPU seconds before and 68 after, with the same waveforms to within 0.02 mV on vtune and 0.3 mV on the held voltage. Run: the settling deck at tt by hand, with `rusage`.
 
-**A larger time step away from the sampling instants moved the held voltage.** The settling run must keep the 3.33 ps step everywhere. With a 20 ps limit, and a fast sine on its own capacitor that held the step near 3 ps from 0.3 ns before each sampling instant to 0.05 ns after it, the run took 40% of the CPU time, but the held voltage differed by up to 9 mV and vtune by 1 mV after five cycles. Opening that window over the whole track phase still left 7 mV, because the coupled input nodes and the dummy samplers carry the large step's error into the next track phase. The gear method on the 3.33 ps step moved every sampling instant by 2 ps against the trapezoidal method. Run: the settling deck at tt by hand, 25 ns, each against the 3.33 ps trapezoidal run.
+**A larger time step away from the sampling instants moved the held voltage.** The settling run must keep the 3.33 ps step everywhere. With a 20 ps limit, and a fast sine on its own capacitor that held the step near 3 ps from 0.3 ns before each sampling instant to 0.05 ns after it, the run took 40% of the CPU time, but the held voltage differed by up to 9 mV and vtune by 1 mV after five cycles. Opening that window over the whole track phase still left 7 mV, because the coupled input nodes and the dummy samplers carry the large step's error into the next track phase. The gear method on the 3.33 ps step moved every sampling instant by 2 ps against the trapezoidal method. This was attempt 1 at a larger step, and attempts 2 and 3 follow below. Run: the settling deck at tt by hand, 25 ns, each against the 3.33 ps trapezoidal run.
 
 **An 80-cycle plan left the settling run on a slow tail.** After the oscillator's redesign the logic's table loads trim 3 at every corner's lock point, and the loop's fast pair decays over about 15 cycles. The plan judged the slow tail over cycles 40 to 80 of the model, where the fast modes had not yet gone, so the integrator it chose left the model's error at −3.0 ps (tt), −12.2 ps (ss) and −6.3 ps (ff) from the zero once it moved less than 0.05 ps a cycle. The plan now runs 160 cycles and judges the tail over the last 80. On the model bench's ff parameters this moves the end from −3.6 to −0.1 ps, at the cost of 68 cycles to settle instead of 54. Run: settling plans of the loop bench at tt, ss and ff (stopped and repeated), and the plan by hand.
 
@@ -171,4 +185,10 @@ The prescaler and divider15 miscount at ss in the loop bench's divider run, whic
 
 **The settling run outgrew the bench's CPU budget after the redesign.** With trim 3 at every lock point the loop is slower, and the model plans 64 to 95 cycles after the hand-over before the error moves less than 0.05 ps a cycle. At ff the settling run took 32.0 CPU minutes for 88 cycles and the bench 47.5, against the architecture's 25. Fix: the settling run now stops by count, 24 cycles after the hand-over, and the bench prints lock_error_ps only when the run has settled; the transistor run still starts from the run's last state. The lock rows stay open until the loop settles faster or a cycle costs less. Run: loop bench at ff.
 
-**The settling run's operating point failed at tt, then its divider lagged.** After the oscillator's redesign the settling deck's operating point failed at tt, and ngspice named the bias core's node nb. Scratch operating points of that deck converged without the sspd, without the behavioural oscillator, or with vtune on a source in place of the filter, and failed with all three, with or without the initial conditions, with a nodeset on the bias core, with more iterations and with a 1 TΩ shunt. With the detector, pump and filter of the leakage fixes merged, the sign-off run of commit 2bf1084 solved it, and the tt settling run ran its 24 cycles. The bench then stopped, because in that run the behavioural divider's div rises about 1.7 ns after each sampling instant, 1.2 ns after pfd_ref and outside the guard's dead zone, so no div edge follows the state saved 1 ns before the last sampling instant. The divider count that the settling plan chooses at tt is the first suspect. Neither cause is mended yet. Runs: the loop bench at tt, scratch operating points of its settling deck, and the sign-off run of 2bf1084.
+**The settling run at tt started from a state the operating point had dropped.** After the oscillator's redesign the settling deck's operating point failed at tt, and ngspice named the bias core's node nb. In the sign-off run of commit 2bf1084 it failed again in gmin and source stepping, and ngspice's transient operating point then finished, but it does not hold `.ic` nodes. The run started with the integrator at 0.599 V instead of 0.527 V and the phase node at 521 rad instead of 0.256 rad, so div came 1.2 ns after pfd_ref, acquire pulled vtune down to 0.1 V, fll_flag set at 19 ns, and the 24 cycles ran out of lock until the bench stopped for want of a div edge after the saved state. Fix: an operating point with vtune and the phase node held, which converges by source stepping in 23 CPU seconds at tt, every node of the start run held from it, and a check of each run's first point against the voltages it was given. Runs: the sign-off run of 2bf1084 at tt (settling.log and settling.raw), and scratch operating points of the settling deck at tt.
+
+**The start sequence left vtune 28 mV above lock at the hand-over.** At ff in the sign-off run of 2bf1084, vtune started at the 0.63 V preset and acquire lasted two cycles, so the hand-over came with vtune at 0.594 V against a lock vtune of 0.566 V. The error then grew from +18 to +26 ps before it fell, and the run stopped at 24 cycles still moving 1.02 ps a cycle. Fix: the start sequence runs on its own, and the settling run starts from its state with vtune and the integrator where the plan puts them. Run: the sign-off run of 2bf1084 at ff.
+
+**A gated tank moved the zero-charge phase.** Attempt 2 at a larger step switched the behavioural tank off outside a window around each sampling instant, so that a 20 ps step would see a flat input. With the tank on from 0.75 ns before the instant the zero-charge phase of the detector run moved by +2.4 ps and its slope there by −24% at tt, even on the 3.33 ps step, because the samplers' coupled inputs take their level from the tank over the whole track phase. With the tank on over the whole track phase and off in the hold phase it moved by +0.002 ps, which saves too little. Attempt 3, the step guides above with the tank running, is what the run uses. Runs: detector decks at tt, ss and ff by hand against the sign-off run's detector runs.
+
+**The settling run's detector gives more charge than the model.** Over the first ten cycles after the hand-over the charge into the filter, from C1, C2 and the filter's voltages, was 8% more at tt and 25% more at ff than the model's charge at the same error. The sign-off run of 2bf1084 at ff, on the 3.33 ps step, shows the same 25%. The model is fitted to the detector run, whose tank walks by 15 ps a cycle. The run therefore corrects faster than the model and undershoots further. Attempt 1 chose the offset that settles soonest with up to 2 ps of tail, and the run settled at −5.16 ps at tt (model −3.68 ps, 51 cycles after the hand-over) and at −6.14 ps at ff (model −3.05 ps, 60 cycles). The plan now keeps the model within 1 ps of the zero. The cause is not found. A detector run that holds each error for a few cycles would show whether the walk itself lowers the gain. Runs: the settling runs at tt and ff by hand from the sign-off run's characterisation, and the sign-off run's ff settling run.
