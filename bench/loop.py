@@ -202,24 +202,28 @@ def settle_loop(corner, top, plan, state, extensions=4):
     return result, instants, errors, vtunes
 
 
-def run_settling(corner, top, lock, static, walk, zero, trim, delay, parameters):
+def run_settling(corner, top, lock, static, walk, zero, trim, delay):
     """The start sequence, then the settling run from a 20 ps error, and whether it settled."""
     plan = characterise.SettlingPlan(band=lock.band, trim=trim, vtune=lock.vtune, integrator=0.0, phase=0.0,
                                      divider_count=0, divider_delay=delay, polynomial=lock.polynomial,
                                      amplitude=lock.amplitude, buffer=_buffer_fit(static, lock.vtune), cycles=0,
                                      preset=static.preset_v, pulse_end=walk.pulse_start + walk.pulse_width)
-    plan.instants = characterise.predicted_instants(walk.instants, 200)
-    plan.start_count = characterise.start_count(parameters, plan)
+    plan.instants = characterise.predicted_instants(walk.instants, 1000)
+    slope = characterise.zero_crossing(*walk.segments[trim])[1]
+    limit = characterise.fit_detector(*walk.segments[trim], walk.amplitude, walk.pulse_width)[2]
+    plan.start_count = characterise.start_count(
+        characterise.settling_parameters(lock, static, walk, zero, slope, trim, delay, limit), plan)
 
     # Start sequence from the preset: preset, acquire, and the state just before the hand-over
     held = characterise.settling_operating_point(corner, top, plan, say=say)
     start = characterise.settling_run(corner, top, "settling_start", plan, held, snapshot=plan.origin, say=say)
     exercised(corner, plan, start)
 
-    # Aim the tank's phase node so that the tank itself hands over 20 ps from the zero
+    # Model the loop on the phase node, whose zero-charge phase lies the lag later than the tank's
     lag = characterise.tank_lag(start)
     say(f"the tank's crossings lag the oscillator's phase node by {lag * 1e12:.3f} ps")
-    error, integrator, phase, count, settled, predicted = characterise.plan_settling(parameters, plan, zero + lag,
+    phase_model = characterise.settling_parameters(lock, static, walk, zero + lag, slope, trim, delay, limit)
+    error, integrator, phase, count, settled, predicted = characterise.plan_settling(phase_model, plan, zero + lag,
                                                                                      say=say)
     predicted = [value - lag for value in predicted]
     plan.integrator = integrator
@@ -282,7 +286,7 @@ def run_loop(corner):
 
     # Settling run
     plan, result, instants, errors, settled_run, lock_error = run_settling(corner, top, lock, static, walk, zero,
-                                                                           trim, delay, parameters)
+                                                                           trim, delay)
     settling_run = (f"the settling run at {corner.name} (behavioural oscillator and dividers fitted to this corner, "
                     "transistor ref_buffer, sspd, loop_filter, pfd, fll_pump and bias)")
 

@@ -1622,8 +1622,8 @@ def last_move(errors, limit=0.05e-12):
     return int(moving[-1] + 1) if moving.size else 0
 
 
-# The run has ended up to 3 ps further from the zero than the model, so the plan keeps 4 ps of the 5 ps row
-MODEL_MARGIN = 1e-12
+# The run has ended up to 3 ps further from the zero than the model, so the plan keeps 4.5 ps of the 5 ps row
+MODEL_MARGIN = 0.5e-12
 
 
 def plan_settling(parameters, plan, zero, initial=20e-12, horizon=160, say=print):
@@ -1632,7 +1632,7 @@ def plan_settling(parameters, plan, zero, initial=20e-12, horizon=160, say=print
     The tank starts where the model puts the hand-over's error at zero plus
     initial. vtune and the integrator start at the model's steady state,
     moved by up to 4 mV to where the model settles soonest within
-    MODEL_MARGIN of the zero, because the transient's charge leaves a slow
+    MODEL_MARGIN of its own lock point, because the transient's charge leaves a slow
     tail near the filter's zero. The model
     has settled five cycles after its error last moves by 0.05 ps in a
     cycle, so that a turning point of the transient, where the error stands
@@ -1654,15 +1654,18 @@ def plan_settling(parameters, plan, zero, initial=20e-12, horizon=160, say=print
             error += target - errors[0]
         return error
 
-    # Integrator offset after which the model settles soonest, 1 ps or less from the zero
+    # The model's own lock point, which leakage and the detector's offset move off the zero
+    error = aim(target, steady)
+    final = model_settling(parameters, plan, error, steady, 6 * horizon, count)[0][-1]
+
+    # Integrator offset after which the model settles soonest, within MODEL_MARGIN of its lock point
     def settles(error, integrator):
         errors, _, _ = run(error, integrator)
         moved = last_move(errors)
-        if moved is None or np.max(np.abs(np.array(errors[moved:]) - zero)) > MODEL_MARGIN:
+        if moved is None or np.max(np.abs(np.array(errors[moved:]) - final)) > MODEL_MARGIN:
             return horizon
         return moved + 5
 
-    error = aim(target, steady)
     offsets = np.arange(-4e-3, 4.05e-3, 0.2e-3)
     integrator = steady + min(offsets, key=lambda offset: (settles(error, steady + offset), abs(offset)))
     error = aim(error, integrator)
@@ -1671,7 +1674,8 @@ def plan_settling(parameters, plan, zero, initial=20e-12, horizon=160, say=print
     if settled >= horizon:
         raise ValueError("the model does not settle within its horizon")
     say(f"settling plan: vtune and integrator {integrator:.5f} V against a steady state of {steady:.5f} V, model "
-        f"settles {settled} cycles after the hand-over, at {(errors[-1] - zero) * 1e12:+.3f} ps from the zero")
+        f"settles {settled} cycles after the hand-over, at {(errors[-1] - zero) * 1e12:+.3f} ps from the zero, and "
+        f"locks at {(final - zero) * 1e12:+.3f} ps")
     return error, integrator, phase, count, settled, errors
 
 
