@@ -229,15 +229,14 @@ def run_settling(corner, top, lock, static, walk, zero, trim, delay):
     plan.integrator = integrator
     plan.phase, plan.divider_count = characterise.run_phase(plan, phase, count)
     plan.cycles = min(settled + 2, SETTLING_CYCLES)
-    capped = plan.cycles < settled + 2
-    if capped:
-        say(f"the model settles {settled} cycles after the hand-over, but the run stops after {SETTLING_CYCLES} "
-            "to keep the bench within its CPU budget")
+    if plan.cycles < settled + 2:
+        say(f"the model settles {settled} cycles after the hand-over, but the run first stops after "
+            f"{SETTLING_CYCLES}, because it has settled sooner than the model at every corner")
     plan.instants = characterise.predicted_instants(walk.instants, plan.handover + plan.cycles + 1)
 
     # Settling run from the hand-over, with the filter and the tank where the plan puts them
     state = characterise.handed_state(start.state, integrator, integrator, plan.phase)
-    result, instants, errors, vtunes = settle_loop(corner, top, plan, state, extensions=0 if capped else 4)
+    result, instants, errors, vtunes = settle_loop(corner, top, plan, state)
     instants = start.instants[:plan.handover] + instants
     errors = start.errors[:plan.handover] + errors
     vtunes = start.vtune[:plan.handover] + vtunes
