@@ -26,7 +26,7 @@ Three simulations make the run. The first is the deck's operating point with vtu
 
 The settling run starts from that state. Every filter node at vtune or at the integrator, and the two pump dumps that follow vtune, move to the voltage that the plan gives vtune and the integrator. The oscillator's phase is set so that the error at the third sampling instant is 20 ps from the detector's zero-charge phase. There the detector pump comes on, with the helper in guard and fll_clear released. The tank's crossings lag the oscillator's phase node by about 1 ps behind its 25 Ω and the samplers' load, and the aim takes out the lag that the start run measures. Each run stops when phase, vtune or the integrator does not start at the voltage it was given, because ngspice's transient operating point, its last resort, drops the initial conditions.
 
-vtune and the integrator start at the model's steady state, moved by up to 4 mV. With the architecture's zero at a tenth of the crossover, the closed loop has a slow real pole of about 100 reference cycles besides its fast pair, and the charge of the 20 ps transient leaves a tail on that pole. The plan runs the loop model from the hand-over for 160 cycles at offsets 0.2 mV apart. It takes the offset after which the model settles soonest while its error stays within 1 ps of the zero, which leaves room for the run's own undershoot (see the design failures). The model has settled five cycles after its error last moves by 0.05 ps in a cycle, so that a turning point of the transient does not count.
+vtune and the integrator start at the model's steady state, moved by up to 4 mV. With the architecture's zero at a tenth of the crossover, the closed loop has a slow real pole of about 100 reference cycles besides its fast pair, and the charge of the 20 ps transient leaves a tail on that pole. The plan runs the loop model from the hand-over for 160 cycles at offsets 0.2 mV apart. It takes the offset after which the model settles soonest while its error stays within 0.5 ps of the model's own lock point, which leaves room for the run's larger undershoot (see the design failures). The model has settled five cycles after its error last moves by 0.05 ps in a cycle, so that a turning point of the transient does not count. The model's time error is that of the phase node, so its detector takes the zero-charge phase plus the lag.
 
 The run lasts as long as the model needs to settle, plus two cycles. It counts as settled when the error has moved less than 0.05 ps in each of its last five cycles. Otherwise it is continued from its own state for four cycles at a time, four times at most. lock_error_ps is the largest distance of the error from the zero-charge phase over its last five cycles.
 
@@ -146,6 +146,29 @@ At tt the settling run's operating point failed (gmin stepping, source stepping 
 
 The tune run found the whole IP's tank at 6.0111 GHz and moved vtune and the integrator by −61.0 mV. The transistor run's error then jumped by 4.2 ps in its first cycle and stayed flat for the next, the step took it to +23.6 ps, and it fell to +15.3 ps in ten cycles while div stayed 38 to 48 ps after pfd_ref and fll_flag clear. The model took the first cycle's jump as a drift of +13.8 MHz and ran away from the run, so step_error_pct is 107%. vtune's first move after the step was +0.6 mV against its trend, so correction_sign is 0 although the error fell. The operating point without a shunt failed as before. The bench took 47.5 CPU minutes at ff: settling run 32.0, transistor run 8.1, oscillator runs 2.7, detector 1.3, spur run 1.0, divider 0.7, tune 0.6, static 0.3.
 
+### With the start sequence on its own
+
+The settling runs below were made from the characterisation of the sign-off run of commit 2bf1084 (its oscillator, static, detector and divider runs at each corner), by the settling part of `bench/loop.py` at commit e3fc8d6. Errors are from the detector's zero-charge phase.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| preset, vtune against vpreset before the release | 0.6000 against 0.6000 V | 0.5699 against 0.5700 V | 0.6300 against 0.6300 V |
+| acquire, up and dn high | 11.4% and 11.2% | 17.1% and 15.6% | 8.1% and 9.4% |
+| vtune over the two acquire cycles | 0.5997 to 0.5984 V | 0.5697 to 0.5714 V | 0.6297 to 0.6209 V |
+| tank lag behind the phase node | 0.99 ps | 0.95 ps | 0.49 ps |
+| vtune and integrator at the start | 0.52797 V (+1.4 mV) | 0.66923 V (+1.8 mV) | 0.56764 V (+1.8 mV) |
+| error at the hand-over | +20.09 ps | +19.79 ps | +19.47 ps |
+| error 10 cycles later, run and model | +15.89 and +17.30 ps | +13.54 and +18.93 ps | +12.46 and +18.35 ps |
+| error 30 cycles later, run and model | −0.48 and +2.28 ps | −1.25 and +3.57 ps | −0.93 and +6.22 ps |
+| cycles after the hand-over, model and run | 54 and 57 | 58 and 61 | 67 and 61, stopped by the cap of 60 |
+| last change | 0.027 ps a cycle | 0.006 ps a cycle | 0.006 ps a cycle |
+| lock_error_ps, last 5 cycles | 2.99 | 2.96 | 3.50 |
+| model's error at the run's end | −0.32 ps | −1.01 ps | +0.33 ps |
+| CPU minutes, operating point and start run | 1.10 | 1.18 | 1.31 |
+| CPU minutes, settling run | 10.19 | 10.77 | 10.67 |
+
+The run's error falls faster than the model's at every corner and ends 2 to 4 ps below it, at a turning point of its slow tail at ss and ff. A cycle of the settling run costs about 0.18 CPU minutes, against 0.36 on the 3.33 ps step.
+
 The prescaler and divider15 miscount at ss in the loop bench's divider run, which loads the tank with the clock buffer as well, while the model bench's divider run at ss counts 30 after its first period.
 ## Design failures
 
@@ -183,7 +206,7 @@ The prescaler and divider15 miscount at ss in the loop bench's divider run, whic
 
 **The whole IP's start left the varactor's bias at the old vtune.** At ff the tune moved vtune and the integrator by −61 mV, but the start state still held the oscillator's varactor buffer and AC-coupled gates at their vco_near voltages through the operating point. After the release they moved to the new vtune over the buffer's and the coupling's time constants, so the tank's frequency jumped in the first cycle (+4.2 ps of error) and the model, fitted to that as a steady drift of +13.8 MHz, ran away from the run (step_error_pct 107%). The cure is to release the varactor's bias nodes in the whole IP's start state, as the oscillator's point restarts do, so that the operating point solves them at the tuned vtune. It was found at the end of the session and has not been made or run. Run: loop bench at ff after the redesign.
 
-**The settling run outgrew the bench's CPU budget after the redesign.** With trim 3 at every lock point the loop is slower, and the model plans 64 to 95 cycles after the hand-over before the error moves less than 0.05 ps a cycle. At ff the settling run took 32.0 CPU minutes for 88 cycles and the bench 47.5, against the architecture's 25. Fix: the settling run now stops by count, 24 cycles after the hand-over, and the bench prints lock_error_ps only when the run has settled; the transistor run still starts from the run's last state. The lock rows stay open until the loop settles faster or a cycle costs less. Run: loop bench at ff.
+**The settling run outgrew the bench's CPU budget after the redesign.** With trim 3 at every lock point the loop is slower, and the model plans 64 to 95 cycles after the hand-over before the error moves less than 0.05 ps a cycle. At ff the settling run took 32.0 CPU minutes for 88 cycles and the bench 47.5, against the architecture's 25. Fix: the settling run now stops by count, 24 cycles after the hand-over, and the bench prints lock_error_ps only when the run has settled; the transistor run still starts from the run's last state. The lock rows stay open until the loop settles faster or a cycle costs less. Run: loop bench at ff. The step guides then halved the cost of a cycle, to about 0.18 CPU minutes, and the run now goes its full length again, 57 to 61 cycles after the hand-over, for 11 to 12 CPU minutes with its operating point and start run. That is still about twice the 6 CPU minutes that the bench's 20 leave it. Runs: the settling runs at tt, ss and ff from the sign-off run's characterisation.
 
 **The settling run at tt started from a state the operating point had dropped.** After the oscillator's redesign the settling deck's operating point failed at tt, and ngspice named the bias core's node nb. In the sign-off run of commit 2bf1084 it failed again in gmin and source stepping, and ngspice's transient operating point then finished, but it does not hold `.ic` nodes. The run started with the integrator at 0.599 V instead of 0.527 V and the phase node at 521 rad instead of 0.256 rad, so div came 1.2 ns after pfd_ref, acquire pulled vtune down to 0.1 V, fll_flag set at 19 ns, and the 24 cycles ran out of lock until the bench stopped for want of a div edge after the saved state. Fix: an operating point with vtune and the phase node held, which converges by source stepping in 23 CPU seconds at tt, every node of the start run held from it, and a check of each run's first point against the voltages it was given. Runs: the sign-off run of 2bf1084 at tt (settling.log and settling.raw), and scratch operating points of the settling deck at tt.
 
@@ -191,4 +214,4 @@ The prescaler and divider15 miscount at ss in the loop bench's divider run, whic
 
 **A gated tank moved the zero-charge phase.** Attempt 2 at a larger step switched the behavioural tank off outside a window around each sampling instant, so that a 20 ps step would see a flat input. With the tank on from 0.75 ns before the instant the zero-charge phase of the detector run moved by +2.4 ps and its slope there by −24% at tt, even on the 3.33 ps step, because the samplers' coupled inputs take their level from the tank over the whole track phase. With the tank on over the whole track phase and off in the hold phase it moved by +0.002 ps, which saves too little. Attempt 3, the step guides above with the tank running, is what the run uses. Runs: detector decks at tt, ss and ff by hand against the sign-off run's detector runs.
 
-**The settling run's detector gives more charge than the model.** Over the first ten cycles after the hand-over the charge into the filter, from C1, C2 and the filter's voltages, was 8% more at tt and 25% more at ff than the model's charge at the same error. The sign-off run of 2bf1084 at ff, on the 3.33 ps step, shows the same 25%. The model is fitted to the detector run, whose tank walks by 15 ps a cycle. The run therefore corrects faster than the model and undershoots further. Attempt 1 chose the offset that settles soonest with up to 2 ps of tail, and the run settled at −5.16 ps at tt (model −3.68 ps, 51 cycles after the hand-over) and at −6.14 ps at ff (model −3.05 ps, 60 cycles). The plan now keeps the model within 1 ps of the zero. The cause is not found. A detector run that holds each error for a few cycles would show whether the walk itself lowers the gain. Runs: the settling runs at tt and ff by hand from the sign-off run's characterisation, and the sign-off run's ff settling run.
+**The settling run's detector gives more charge than the model.** Over the first ten cycles after the hand-over the charge into the filter, from C1, C2 and the filter's voltages, was 8% more at tt and 25% more at ff than the model's charge at the same error. The sign-off run of 2bf1084 at ff, on the 3.33 ps step, shows the same 25%. The model is fitted to the detector run, whose tank walks by 15 ps a cycle. The run therefore corrects faster than the model and undershoots further. Attempt 1 chose the offset that settles soonest with up to 2 ps of tail, and the run settled at −5.16 ps at tt (model −3.68 ps, 51 cycles after the hand-over) and at −6.14 ps at ff (model −3.05 ps, 60 cycles). Attempt 2 kept the model within 1 ps of the zero, with the model's detector at the tank's zero-charge phase, and the runs settled at −2.30 ps at tt (integrator 2.0 mV above the steady state, 59 cycles) and −3.50 ps at ff (1.8 mV, 61 cycles), while at ss the model never came within 1 ps of the zero, because leakage puts its lock point 0.7 ps off. The plan now keeps the model within 0.5 ps of its own lock point, with its detector at the phase node's zero-charge phase. The cause of the extra charge is not found. A detector run that holds each error for a few cycles would show whether the walk itself lowers the gain. Runs: the settling runs at tt and ff by hand from the sign-off run's characterisation, and the sign-off run's ff settling run.
