@@ -169,6 +169,8 @@ The settling runs below were made from the characterisation of the sign-off run 
 
 The run's error falls faster than the model's at every corner and ends 2 to 4 ps below it, at a turning point of its slow tail at ss and ff. A cycle of the settling run costs about 0.18 CPU minutes, against 0.36 on the 3.33 ps step.
 
+The whole loop bench at tt (`signoff sim`, commit e3fc8d6) repeated the tt column to the last digit and printed lock_error_ps = 2.99. It took 31.2 CPU minutes, of which the settling run with its operating point and start run took 12.0 and the transistor run 10.5.
+
 The prescaler and divider15 miscount at ss in the loop bench's divider run, which loads the tank with the clock buffer as well, while the model bench's divider run at ss counts 30 after its first period.
 ## Design failures
 
