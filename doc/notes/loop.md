@@ -171,6 +171,8 @@ The run's error falls faster than the model's at every corner and ends 2 to 4 ps
 
 The whole loop bench at tt (`signoff sim`, commit e3fc8d6) repeated the tt column to the last digit and printed lock_error_ps = 2.99. It took 31.2 CPU minutes, of which the settling run with its operating point and start run took 12.0 and the transistor run 10.5.
 
+At ff the whole bench (`signoff sim`, commit fda5eef) also repeated its column and printed lock_error_ps = 3.50, in 26.5 CPU minutes, of which the settling run took 12.2 and the transistor run 6.6. The bench has not been run at ss with the new settling run.
+
 The prescaler and divider15 miscount at ss in the loop bench's divider run, which loads the tank with the clock buffer as well, while the model bench's divider run at ss counts 30 after its first period.
 ## Design failures
 
