@@ -125,7 +125,7 @@ The first transistor landing was read as a design review (findings L1 to L10), a
    * - L5
      - CI could not grow: the loop bench alone took 85 CPU minutes.
      - The specification's two runs replace the whole-transistor settling, every transistor run starts from a saved state, and the settling run stops at a fixed count.
-     - The datasheet's table of CPU time per bench and corner. With the stop the loop bench took 26.7 CPU minutes at ff and 27.9 at ss, over its 25, and the whole sign-off run about 240 against 150; the item ``loop-cpu`` stands on ``signoff/pending``.
+     - The datasheet's table of CPU time per bench and corner. The settling run now starts at the hand-over with vtune and the integrator at the model's steady state and steps finely only around the sampling instants and the pump's pulse end, so it settles within 57 to 61 cycles. The loop bench took 24.0, 25.3 and 23.7 CPU minutes at tt, ss and ff (``signoff sim`` of commit 32e521d), within its 25, but the whole sign-off run comes to about 200 CPU minutes against 150, and the item ``cpu`` stands on ``signoff/pending``.
    * - L6
      - clock_errors was framed by div.
      - ``clock_errors`` is framed by the sampling instants.
@@ -141,11 +141,11 @@ The first transistor landing was read as a design review (findings L1 to L10), a
    * - L9
      - Pending reasons and cell reasons said more than the benches showed.
      - Each reason gives the run and corner of the figures it quotes, and the benches exercise what the cells claim.
-     - The settling run holds vtune at the preset for one cycle and runs the helper in acquire for two before the hand-over, and logs both; the transistor run prints ``clk_logic_errors``. The reasons on ``signoff/pending`` name the runs behind their figures.
+     - The loop bench runs the start sequence on its own before the settling run: the preset for one cycle and the helper pump in acquire for two, and logs vtune against vpreset before the release and the share of time that up and dn are high (11.3% each at tt). The transistor run prints ``clk_logic_errors``, 0 at tt, ss and ff (``signoff sim`` of commit 32e521d). The reasons on ``signoff/pending`` name the runs behind their figures.
    * - L10
      - A 10 GΩ shunt on every node hid a floating node.
      - No run uses the shunt. Every transient starts from held node voltages.
-     - The ``loop`` bench runs the whole IP's operating point once without a shunt and logs the nodes it cannot solve. It fails there: divider15's TSPC nodes are held only by off devices while its clock rests (the whole IP without divider15 converges). divider15's own initial conditions set them in every transient.
+     - The ``loop`` bench runs the whole IP's operating point once without a shunt and logs the nodes it cannot solve. It converges at ss and fails at tt and ff (``signoff sim`` of commit 32e521d), where divider15's TSPC nodes are held only by off devices while its clock rests (the whole IP without divider15 converges). Every transient starts from held node voltages, and divider15's own initial conditions set those nodes.
    * - A1
      - The varactor tunnelled up to 7 nA into vtune.
      - The varactor hangs on a unity-gain buffer from vtune, whose input gate alone is on vtune.
@@ -165,4 +165,4 @@ The first transistor landing was read as a design review (findings L1 to L10), a
    * - A5
      - The two runs could neither show agreement nor fit the budget.
      - A 20 ps reference step, and the model started with the drift that the transistor run measured before the step.
-     - ``step_error_pct`` (row ``model_agreement``) and the datasheet's CPU table. Missed at ff (118%, the whole IP's start holds the varactor buffer's nodes at the vtune of the oscillator runs while the tune moves vtune), and the row stands on ``signoff/pending``.
+     - ``step_error_pct`` (row ``model_agreement``) and the datasheet's CPU table. Met at tt, ss and ff with 7.6, 11.4 and 14.1% (``signoff sim`` of commit 32e521d), after the whole IP's start solves the varactor buffer at the start's vtune and a two-cycle tune run sets vtune where the whole IP's tank runs at 6.0 GHz.

@@ -81,7 +81,7 @@ While enable is set the logic runs through the steps below. Each output follows 
 
 ## Results
 
-Every figure below comes from a transistor schematic in ngspice with estimated wire loads, or from the loop model fed by such runs, and none from an extracted layout. Each table names the bench that made it. Unless a table says otherwise, the figures come from the sign-off run of commit 2bf1084 (`.ci/run` on a clean clone, 2026-12-21), and you can repeat any bench with `signoff sim signoff/lorset.toml BENCH --corner CORNER`. Phase noise and jitter are estimates from simulated sensitivities and device noise. The corners are tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, wcs passives) and ff (1.26 V, −40 °C, bcs passives).
+Every figure below comes from a transistor schematic in ngspice with estimated wire loads, or from the loop model fed by such runs, and none from an extracted layout. Each table names the bench that made it. Unless a table says otherwise, the figures come from the sign-off run of commit 2bf1084 (`.ci/run` on a clean clone, 2026-12-21), and the `model` and `loop` figures from `signoff sim` of each bench at each corner on commit 32e521d. You can repeat any bench with `signoff sim signoff/lorset.toml BENCH --corner CORNER`. Phase noise and jitter are estimates from simulated sensitivities and device noise. The corners are tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, wcs passives) and ff (1.26 V, −40 °C, bcs passives).
 
 ### Summary
 
@@ -91,23 +91,23 @@ Every figure below comes from a transistor schematic in ngspice with estimated w
 | Highest band (GHz) | 6.401 | 6.296 | 6.498 | at least 6.15 | schematic, `vco_bands` |
 | Least band overlap (MHz) | 46.0 | 29.8 | 59.8 | at least 1 | schematic, `vco_bands` |
 | Phase noise at 1 MHz, switched tail (dBc/Hz, estimate) | −94.0 | −94.0 | −95.4 | at most −104, missed | schematic, `vco_noise` |
-| Phase noise at 1 MHz, constant tail at equal power (dBc/Hz, estimate) | −98.2 | not run | −98.0 | | schematic, `vco_noise` |
+| Phase noise at 1 MHz, constant tail at equal power (dBc/Hz, estimate) | −98.2 | −93.6 (commit e71954f) | −98.0 | | schematic, `vco_noise` |
 | Oscillator power, switched tail (mW) | 4.83 | 5.25 | 4.51 | at most 6 | schematic, `vco_noise` |
 | Tail under 10% of its peak (share of the period) | 0.31 | 0.28 | 0.315 | at least 0.25 | schematic, `vco_noise` |
-| Supply pushing, switched and constant (MHz/V) | 62.1, 46.7 | 44.0, not run | 69.8, 52.3 | at most 50, missed | schematic, `vco_noise` |
-| Loop bandwidth after trim over vtune 0.36 to 0.84 V, both tails (MHz) | 2.76 to 5.04 | 2.49 to 5.01 | 2.29 to 4.79 | 2 to 6 | model, `model` |
-| Peaking after trim (dB) | 0.98 | 0.90 | 1.31 | at most 1.5 | model, `model` |
-| Lock time from reset, switched and constant (µs) | 12.4, 12.7 | no lock | 12.9, 12.9 | at most 20 | RTL against the model, `model` |
-| Jitter, 10 kHz to 100 MHz, switched and constant tail (ps, estimate) | 0.55, 0.57 | 0.70, 0.62 | 0.59, 0.55 | at most 1.5 and 2.0 | model with the lean oscillator estimate, `model` |
-| Lock error, settled (ps) | bench stops | settled at 3.2, bench then fails | not settled in 24 cycles | at most 5 | schematic settling run, `loop` |
-| Divider count errors in the last 10 cycles | not reached | not reached | 0 | 0 | whole-IP transistor run, `loop` |
-| Converter clock errors in the last 10 cycles | not reached | not reached | 0 | 0 | whole-IP transistor run, `loop` |
-| Total power in lock (mW) | not reached | not reached | 19.4 | at most 36 at tt | whole-IP transistor run, `loop` |
-| Transistor run against the model after a 20 ps step (%) | not reached | not reached | 118 | at most 20, missed | `loop` |
-| Spur from the samplers pulling the tank (dBc) | not reached | operating point fails | −55.1 | at most −40 | schematic spur run, `loop` |
+| Supply pushing, switched and constant (MHz/V) | 62.1, 46.7 | 44.0, 42.8 (commit e71954f) | 69.8, 52.3 | at most 50, missed | schematic, `vco_noise` |
+| Loop bandwidth after trim over vtune 0.36 to 0.84 V, both tails (MHz) | 2.76 to 5.03 | 2.49 to 4.99 | 2.31 to 4.77 | 2 to 6 | model, `model` |
+| Peaking after trim (dB) | 0.98 | 0.90 | 1.30 | at most 1.5 | model, `model` |
+| Lock time from reset, switched and constant (µs) | 12.4, 12.7 | 12.4 to 12.7 | 13.2, 12.5 | at most 20 | RTL against the model, `model` |
+| Jitter, 10 kHz to 100 MHz, switched and constant tail (ps, estimate) | 0.55, 0.36 | 0.65, 0.65 | 0.54, 0.37 | at most 1.5 and 2.0 | model with the lean oscillator estimate, `model` |
+| Lock error, settled (ps) | 2.99 | 3.13 | 3.53 | at most 5 | schematic settling run, `loop` |
+| Divider count errors in the last 10 cycles | 0 | 0 | 0 | 0 | whole-IP transistor run, `loop` |
+| Converter clock errors in the last 10 cycles | 0 | 0 | 0 | 0 | whole-IP transistor run, `loop` |
+| Total power in lock (mW) | 18.6 | 17.4 | 19.4 | at most 36 at tt | whole-IP transistor run, `loop` |
+| Transistor run against the model after a 20 ps step (%) | 7.6 | 11.4 | 14.1 | at most 20 | `loop` |
+| Spur from the samplers pulling the tank (dBc) | −50.2 | −48.0 | −54.8 | at most −40 | schematic spur run, `loop` |
 | Largest device voltage (V) | 1.81 | 1.70 | 1.91 | at most 1.5, missed | schematic, `vco_bands` |
 
-The `loop` bench stops its settling run 24 cycles after the hand-over to keep within its CPU budget, and prints a lock error only when that run has settled. At tt the bench stops after the settling run, because the behavioural divider's div rises about 1.2 ns after pfd_ref there and no div edge follows the saved state. At ss the settling run settled 3.2 ps from the zero-charge phase, but the bench then failed at the spur run's operating point, so none of its figures count. At ff the run was still moving 1.02 ps a cycle after 24 cycles. Before the stop, the ff run settled 85 cycles after the hand-over at 2.93 ps from the zero, in 47.5 CPU minutes. The ss model prints no lock time, because the logic never holds its time error within 5 ps in 30 µs.
+The `loop` bench first runs the start sequence on its own (the preset for one cycle, then the helper pump in acquire for two), which logs the preset and the acquire pump. The settling run then starts at the hand-over from a 20 ps error, with vtune and the filter's integrator at the model's steady state, and runs until the error moves less than 0.05 ps a cycle: 57, 61 and 61 cycles after the hand-over at tt, ss and ff. The whole IP then starts from that state with its varactor buffer solved at the start's vtune, and a two-cycle tune run moves vtune to where the whole IP's tank runs at 6.0 GHz. The model, started with the drift measured before the 20 ps reference step (+11.2 MHz at ff), stays within 14.1% of the step of the transistor run. The settling run's error ends 2 to 4 ps below the model's, because its detector gives 8% (tt) to 25% (ff) more charge in the closed loop than the detector run to which the model is fitted.
 
 ### Oscillator
 
@@ -120,7 +120,7 @@ The `loop` bench stops its settling run 24 cycles after the hand-over to keep wi
 | Kvco over vtune 0.36 to 0.84 V (MHz/V) | 108 to 163 | 87 to 150 | 127 to 193 | oscillator scratch runs (oscillator design note) |
 | band step at 0.6 V (MHz) | 20.8 | 22.2 | 19.2 | `vco_bands` |
 | least band span, vtune 0.3 to 0.9 V (band steps) | 3.30 | 2.60 | 3.92 | `vco_bands` |
-| tail gain at equal power (dB, estimate) | −4.2 | not run | −2.6 | `vco_noise` |
+| tail gain at equal power (dB, estimate) | −4.2 | +0.3 (commit e71954f) | −2.6 | `vco_noise` |
 
 The amplitude loop's own noise makes about 91% of the switched tail's phase noise at 1 MHz (`vco_noise`, every corner), through the oscillator's 250 to 295 MHz per volt of amplitude reference. The switched tail therefore does not yet gain over the constant tail, and phase noise and pushing stay open on `signoff/pending`. The largest device voltage is the pair's drain junction, which sits on the tank and so reaches vdd plus half the amplitude.
 
@@ -156,7 +156,7 @@ The logic adds a step from one table to TRIM_SW or TRIM_CONST, looked up by the 
 | ff | switched | 2.29 to 4.79 | 1.31 | 0.70 to 1.41 |
 | ff | constant | 2.50 to 4.11 | 1.23 | 0.77 to 1.23 |
 
-These come from the `model` bench at each corner, whose model is fed by that corner's own characterisation.
+These come from the `model` bench at each corner in the sign-off run of commit 2bf1084, whose model is fed by that corner's own characterisation. The runs of commit 32e521d moved each figure by at most 0.04 MHz and 0.02 dB.
 
 ## Crossings
 
@@ -188,16 +188,16 @@ CPU minutes of each bench at one corner, one ngspice thread, from the sign-off r
 |---|---|---|---|
 | `vco_bands` | 3.3 | 3.3 | 3.3 |
 | `vco_startup` (owner's run) | 3.2 | 2.7 | 2.2 |
-| `vco_noise` | 9.8 | 21.8, with a refresh of its start states | 13.7 |
-| `model` | 13.0 | 15.1 | 13.8 |
-| `loop` | 17.5, stops after the settling run | 27.9, stops at the spur run | 26.7 |
+| `vco_noise` | 10.7 (commit e71954f) | 9.8 (commit e71954f, full start table) | 14.3 (commit e71954f) |
+| `model` (commit 32e521d) | 8.2 | 6.8 | 8.6 |
+| `loop` (commit 32e521d) | 24.0 | 25.3 | 23.7 |
 | `divider` (owner's run) | 1.1 to 1.8 | 1.2 to 1.7 | 0.9 to 1.9 |
 | `fll` (owner's run) | 1.26 | 1.37 | 1.19 |
 | `leakage` | 1.8 | 1.7 | 1.5 |
 | `logic` (once, owner's run) | about 1 | | |
 
-The whole sign-off run, with its three fault reruns (the filter fault reruns `model` at every corner), comes to about 240 CPU minutes, over the architecture's 150, and its spec check took 38 minutes on 8 cores. The ss start table of `vco_noise` lacks its constant and equal-power states, so each ss run refreshes them, at about 9 CPU minutes. They are left out of the table until a run confirms that the model bench's lean estimate at ss still passes with them. `sspd_char`, `cml` and `bias` judge no row, so the sign-off run does not run them; their figures come from their owners' runs.
+The whole sign-off run, with its three fault reruns (the filter fault reruns `model` at every corner), comes to about 200 CPU minutes on these figures, over the architecture's 150, and stands on `signoff/pending` as `cpu`. The `model` and `loop` figures were taken with three or four other simulations on the machine, and the `vco_noise` figures on a fully loaded one. In the loop bench the settling run takes 7.9 to 8.2 CPU minutes and the transistor run 8.7 to 8.9. `sspd_char`, `cml` and `bias` judge no row, so the sign-off run does not run them; their figures come from their owners' runs.
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet, with its best figure and the run that gave it, and every part that is not built: the drawn and extracted detector and pump with the spur bench, the logic's flow, and the layout fault. The main open design items are the amplitude loop's noise (phase noise and jitter), supply pushing at tt and ff, the device voltage of the pair's drain junctions on a tank held at vdd, the settling run's divider alignment at tt and its length against the CPU budget, the spur run's operating point at ss, the model's lock at ss, and the model agreement after the whole IP's tune at ff.
+`signoff/pending` lists every row that is not met yet, with its best figure and the run that gave it, and every part that is not built: the drawn and extracted detector and pump with the spur bench, the logic's flow, and the layout fault. The main open design items are the amplitude loop's noise (phase noise), supply pushing at tt and ff, the device voltage of the pair's drain junctions on a tank held at vdd, the divider's 7.3 GHz margin at ss, and the CPU time of the whole sign-off run. The oscillator design note records three attempts at the phase noise, of which the best trial circuit reached −103.5 dBc/Hz at tt but collapsed in its start at ff.

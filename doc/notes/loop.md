@@ -208,6 +208,26 @@ The whole loop bench at tt (`signoff sim`, commit e3fc8d6) repeated the tt colum
 
 At ff the whole bench (`signoff sim`, commit fda5eef) also repeated its column and printed lock_error_ps = 3.50, in 26.5 CPU minutes, of which the settling run took 12.2 and the transistor run 6.6. The bench has not been run at ss with the new settling run.
 
+### Both repairs together
+
+These figures come from `signoff sim signoff/lorset.toml loop --corner CORNER` on commit 32e521d, which holds the start sequence on its own and the repaired whole-IP start. The three corners ran side by side with a model bench on the machine.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| lock_error_ps | 2.99 | 3.13 | 3.53 | at most 5 |
+| cycles after the hand-over, last change | 57, 0.026 ps | 61, 0.007 ps | 61 | |
+| count_errors, clock_errors | 0, 0 | 0, 0 | 0, 0 | 0 |
+| power_mw | 18.64 | 17.45 | 19.39 | at most 36 at tt |
+| step_error_pct | 7.6 | 11.4 | 14.1 | at most 20 |
+| correction_sign, clk_logic_errors | 1, 0 | 1, 0 | 1, 0 | |
+| sampler_spur_dbc | −50.2 | −48.0 | −54.8 | at most −40 |
+| operating point without a shunt | fails | converges | fails | |
+| CPU minutes, settling run | 7.94 | 8.17 | 8.24 | |
+| CPU minutes, transistor run | 8.83 | 8.94 | 8.66 | |
+| CPU minutes, whole bench | 24.0 | 25.3 | 23.7 | 25 (architecture) |
+
+At tt the settling run's error falls from +20.1 ps at the hand-over through +5.0 ps 24 cycles later to −2.9 ps, and the transistor run's error goes from −1.8 to +18.0 ps at the step and back to +10.1 ps ten cycles later, with vtune kicked 2.2 mV down against its trend and fll_flag clear throughout.
+
 ## Design failures
 
 **A restart with `uic` lost a third of the tank's amplitude.** An oscillator restarted from its saved node voltages with `uic` fell from 0.76 to 0.53 V differential peak within 4 ns at tt. Cause: ngspice cannot set the internal nodes of the kit's compact models (the gate, source and noise nodes), so they started at 0 V and their charge came out of the tail gates and the amplitude loop. Fix: no `uic`; the operating point holds every named node and solves the internal ones, and `coil_restart` gives the inductors their current. The restart then matched the original run to 0.4 mV of peak and 0.01 ps of period. Run: a 4 ns restart of the oscillator at tt against 40 to 44 ns of the original.
