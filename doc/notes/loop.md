@@ -215,7 +215,7 @@ These figures come from `signoff sim signoff/lorset.toml loop --corner CORNER` o
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | lock_error_ps | 2.99 | 3.13 | 3.53 | at most 5 |
-| cycles after the hand-over, last change | 57, 0.026 ps | 61, 0.007 ps | 61 | |
+| cycles after the hand-over, last change a cycle | 57, 0.026 ps | 61, 0.007 ps | 61, 0.005 ps | |
 | count_errors, clock_errors | 0, 0 | 0, 0 | 0, 0 | 0 |
 | power_mw | 18.64 | 17.45 | 19.39 | at most 36 at tt |
 | step_error_pct | 7.6 | 11.4 | 14.1 | at most 20 |
