@@ -25,7 +25,7 @@ The prescaler has no static states while the tank swings, because its ring alway
 
 ## Testbench
 
-`bench/divider.sp` drives two prescaler and divider15 chains from sinusoidal tank halves behind 100 ohm, one with 0.34 V a side and one with 0.46 V a side. The 0.34 V chain loads div with two sg13g2_dfrbp_1 flip-flops, standing for the PFD and the logic. The 0.46 V chain carries only their clock input inverters, to save CPU time. The tank holds 5.3 GHz for 10 ns while the dividers start and then sweeps at 70 MHz/ns past 7.3 GHz, so one run covers every band of every corner (5.43 to 6.55 GHz on the first cut) and the 1.15 margin. The time step is at most 2.6 ps, 1/50 of a tank period at 7.6 GHz. The run stops at 42 ns, 1.8 ns after the last div edge that the count reads at ss. A wrong period that would end after the stop reads as a missing edge, which fails the check and ends the count just as a long period does, so the fmax figures do not change. Against the 45 ns run it takes 7% fewer time points (16162 against 17316), but it took 97, 102 and 106 CPU seconds at tt, ss and ff against 95, 82 and 106 on the loaded shared machine, whose load moves a run by more than that. Saving only the vectors that the control section reads changed neither the figures nor the CPU time (98 against 100 s side by side at tt). The 10 ns hold is kept, because a shorter one moves the div periods against the sweep, and with them the frequency at which a wrong period is found, by up to a div period (0.29 GHz).
+`bench/divider.sp` drives two prescaler and divider15 chains from sinusoidal tank halves behind 100 ohm, one with 0.34 V a side and one with 0.46 V a side. The 0.34 V chain loads div with two sg13g2_dfrbp_1 flip-flops, standing for the PFD and the logic. The 0.46 V chain carries only their clock input inverters, to save CPU time. The tank holds 5.3 GHz for 10 ns while the dividers start and then sweeps at 70 MHz/ns past 7.3 GHz, so one run covers every band of every corner (5.43 to 6.55 GHz on the first cut) and the 1.15 margin. The time step is at most 2.6 ps, 1/50 of a tank period at 7.6 GHz. The run lasts 45 ns and took 50 to 115 s of CPU time on the shared machine, depending on its load.
 
 Every div period from the second rising edge on is counted against the tank phase and must span 30 tank periods within 0.5. The count goes on while a period is expected to centre below 7.3 GHz, its middle taken as 15 tank periods after its start, so a long wrong period is still counted. A missing edge leaves its time at zero, fails the check and ends the count. ratio_ok needs every period that starts below 6.6 GHz right in both chains, and fmax_ratio_ok every period counted. weak_fmax_ghz and strong_fmax_ghz give the frequency up to which every period was right: the start of the first wrong period, or the end of the last period counted (7.38 to 7.41 GHz when none was wrong). Because one div period spans about 0.29 GHz of the sweep, a failure is located only to within that span. A divider that stops was checked to print ratio_ok = 0 and name the missing edge (scratch run `bench_stuck.sp ff`).
 
@@ -60,7 +60,7 @@ The resistive part on tank_p comes from the switching TSPC acting back through t
 
 The delay falls from 0.461 ns in the first cut to 0.365 ns at tt, because the TSPC is clocked directly from the tank. pfd_ref in the reference buffer is matched to the divider delay at tt, so it must move to 0.365 ns. Across the corners the delay spans 0.269 to 0.504 ns, which is −0.096 to +0.139 ns about tt. Between 0.34 and 0.46 V of tank swing it moves by no more than 7 ps.
 
-At ss the chain with 0.34 V of tank swing miscounts in the period that starts at 7.13 GHz, so the 7.3 GHz goal is missed there. That period spans 51.8 tank periods in the 45 ns run, and the 42 ns run stops inside it and names its closing edge as missing. In that run the TSPC state divides correctly to 7.43 GHz, div2 to 7.36 GHz and the divide-by-3 output x1 to 7.27 GHz, so the prescaler, its buffer and the first stage of divider15 all run out of speed within 0.2 GHz of each other (scratch run `bench_dbg.sp ss`). Every band of the corner, up to 6.36 GHz on the first cut, is divided correctly with both amplitudes.
+At ss the chain with 0.34 V of tank swing miscounts in the period that starts at 7.13 GHz (51.8 tank periods), so the 7.3 GHz goal is missed there. In that run the TSPC state divides correctly to 7.43 GHz, div2 to 7.36 GHz and the divide-by-3 output x1 to 7.27 GHz, so the prescaler, its buffer and the first stage of divider15 all run out of speed within 0.2 GHz of each other (scratch run `bench_dbg.sp ss`). Every band of the corner, up to 6.36 GHz on the first cut, is divided correctly with both amplitudes.
 
 ## Crossings
 
@@ -133,3 +133,7 @@ The row divider_margin (a 7.3 GHz tank divided by 30, with 0.34 V and with 0.46 
 4. On top of 3, 294 fF coupling capacitors, divider15's divide-by-3 flip-flops enlarged (s = 2), its x1 inverter halved (s = 1.5), or x2 fed from its own small inverter on x1: at most 0.1 GHz more at ss and ss_cold (scratch runs `bench_dbg3.sp`, `bench_dbg5.sp`, ss and ss_cold).
 
 The best figure is 7.13 GHz at ss with 0.34 V a side (divider bench, ss, schematic).
+
+### A shorter run left the ss figure unmeasured
+
+Stopping the run at 42 ns, 1.8 ns after the last div edge that the count reads at ss, took 7% of the time points off but no measurable CPU time on the loaded machine (97, 102 and 106 s at tt, ss and ff against 95, 82 and 106). In the sign-off run of commit 6cadfef the ss run then ended before the edge that its measure `edge_b` looks for, so the bench printed no fmax_ratio_ok at ss instead of 0. Fix: the run lasts 45 ns again. Saving only the vectors that the control section reads changed neither the figures nor the CPU time (98 against 100 s side by side at tt).
