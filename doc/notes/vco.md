@@ -198,7 +198,7 @@ The next step is attempt 2 with the 8 µm × 1 µm input pair and a loop that se
 
 The noise bench's pushing misses at tt and ff (+62.1 and +69.8 MHz/V, switched, vco_noise in the last sign-off run). Its two supply runs start their slow nodes (`vg`, and the tail gates through 80 kΩ and 5.4 pF) from the same state, so the figure is the pushing above the corner of the `vg` filter, and `xrx` does not act on it. A scratch copy of its first supply run at tt, with only the coil's centre tap lowered by 20 mV, moved the frequency by +74 MHz/V. The tank's DC level is therefore the cause, and the rest of the supply takes about 12 MHz/V off, mostly through the amplitude, which rises with vdd. The pair is the only device with a DC path to the tank, but narrowing it changed the pushing little: +57.6 MHz/V at 64 µm (attempt 2, and +48.3 at ss and +65.0 at ff, while its constant mode pushed +86.0 at ss) and +60.5 MHz/V at 48 µm (attempt 3, from its supply runs). The path is therefore through the pair's common source `vs`, which follows the tank and carries the drains of 768 µm of switched tail, and it is not yet found.
 
-A third attempt carried a sixth of vdd onto `vg` above the filter's corner, with 0.66 pF from vdd to `vg` against `xcf` as a compensated divider, so that fast ripple would reach the varactor's bias in the same share as `xrx` gives at DC. It gave +61.9 MHz/V switched and +45.4 constant at tt (vco_noise at tt, scratch worktree on commit 287d4af with the capacitor added), against +62.1 and +46.7 without it. The bench's two supply runs are separate runs at vdd + 10 mV and vdd − 10 mV from one preset state, so vdd never steps within a run and no capacitive path from vdd can act on the figure. A coupling capacitor can therefore not be judged by this bench, and a real supply step would couple through it. Measuring the pushing with a step of vdd inside one run, after the start state has settled, would judge every path that a fast ripple takes, and is the next step before any further circuit attempt. The capacitor is not in the netlist.
+A third attempt carried a sixth of vdd onto `vg` above the filter's corner, with 0.66 pF from vdd to `vg` against `xcf` as a compensated divider, so that fast ripple would reach the varactor's bias in the same share as `xrx` gives at DC. It gave +61.9 MHz/V switched and +45.4 constant at tt (vco_noise at tt, scratch worktree on commit 287d4af with the capacitor added), against +62.1 and +46.7 without it. The bench's two supply runs are separate runs at vdd + 10 mV and vdd − 10 mV from preset states that hold the slow nodes at the same voltages, so vdd never steps within a run and no capacitive path from vdd can act on the figure. A coupling capacitor can therefore not be judged by this bench, and a real supply step would couple through it. Measuring the pushing with a step of vdd inside one run, after the start state has settled, would judge every path that a fast ripple takes, and is the next step before any further circuit attempt. The capacitor is not in the netlist.
 
 ### Other margins
 
