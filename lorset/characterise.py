@@ -958,6 +958,10 @@ def static_run(corner, top, title, say=print):
         *[f"vtrim{bit} trim{bit} 0 {corner.vdd if bit == 3 else 0}" for bit in range(4)],
         *[f"vband{bit} band{bit} 0 {corner.vdd if bit == 4 else 0}" for bit in range(5)],
         "vt vt 0 0.6",
+        # Each point of the sweep starts from the last one. With the default 50
+        # iterations a point can fail and fall back on stepping from scratch,
+        # which at ss does not converge; 400 lets Newton walk on from the last.
+        ".options itl2=400",
     ]
     for instance, short in blocks.items():
         lines += top.part(instance, rename={"vtune": f"vtune_{short}"})

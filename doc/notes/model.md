@@ -186,3 +186,5 @@ At ss the lock sits 2.6 to 3.1 ps from the zero-charge phase because that run's 
 **The divider run's first period counts 31 at ss.** With divider15 started from its initial condition, the first div period at ss spans 31 tank periods and the next three span 30, so the bench took the architecture's divider and left out lock time. The first period is now left out of the judgement, over five periods, because the closed loop never sees it (the transistor run counts its last 10 cycles). Run: model bench at ss.
 
 **The static run at ss took a sweep that had not converged.** The first static deck swept vtune in 0.24 V steps with the filter's AC copy in the same deck, and at ss every point ended with gmin and source stepping failed. ngspice still wrote the points, so the bench took 56 to 180 nA into vtune from the filter alone and a preset switch of 92 kΩ. The deck now sweeps in 60 mV steps without the AC copy, which converges at every corner, and the run stops when source stepping, the last resort, fails. At ss the leakage is now a few pA from each block and the preset switch 165 kΩ. Runs: the model bench at ss in the sign-off run and with the new deck.
+
+**The static sweep failed at ss with the planted filter fault.** In the sign-off run of commit 6cadfef the fault rerun of the model bench at ss stopped at the static run: the points at 0.48, 0.54, 0.66 and 0.72 V did not converge from the point before them within ngspice's 50 iterations, and their fallback from scratch failed as well. With a 20 mV step the sweep still failed at seven points. The deck now allows 400 iterations a point (`itl2`), so each point walks on from the last. Run by hand on the faulted ss deck, every point converged, and the faulted model bench at ss then printed 12.01 dB of peaking (switched) and 11.89 dB (constant) with 1.03 to 1.44 MHz of bandwidth. The clean model bench at ss gave the same figures as before the change (2.49 to 4.99 MHz, 0.90 dB, 0.645 and 0.646 ps, 12.40 and 12.74 µs) and its static run took 27 s of CPU against 70 s. Runs: `signoff sim signoff/lorset.toml model --corner ss` on main and on a copy with the fault's patch applied.
