@@ -31,7 +31,7 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - At ss devices with bcs passives and 125 C, a constant-gm tail current would put the oscillator at 6.1 to 6.6 mW.
      - Serious
      - The amplitude loop sets the tail current from the amplitude, not from the constant-gm current.
-     - ``vco_bands`` and ``vco_startup`` print power. The row itself (``vco_noise.power_mw``) comes with the noise bench, and the crossing run at ss hot with bcs passives is still to be run.
+     - ``vco_bands`` and ``vco_startup`` print power, and the row ``vco_power`` (``vco_noise.power_mw``, at most 6 mW) is met at tt, ss and ff. At ss hot with bcs passives ``vco_startup`` gave 5.22 mW in the switched tail and 5.75 mW in the constant tail (``signoff sim bench/crossings.toml vco_startup`` at each crossing, commit 324bf8e), and at most 5.95 mW in the constant tail at ff hot and 1.14 V.
    * - 5
      - With the time error taken the other way round, the detector's sign was flipped and a loop built to it would lock on the falling crossing.
      - Serious
@@ -66,7 +66,7 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - The tank reaches 1.66 V at ff, so a bare 1.5 V limit per node would not hold.
      - Minor
      - The limit is stated between any two terminals of a device.
-     - ``vco_bands`` prints ``max_device_v`` at every corner, and the project's row ``device_voltage`` holds it to 1.5 V. Gate to substrate is not among the probed pairs, and it reaches 1.66 V at ff, so that pair stays on ``signoff/pending``.
+     - ``vco_bands`` prints ``max_device_v`` at every corner, and the project's row ``device_voltage`` holds it to 1.5 V. The pair's drain junctions sit on the tank, which the coil's centre tap holds at vdd, so they reach vdd plus half the amplitude (1.64 to 1.91 V), and the row stands on ``signoff/pending``. The pair and varactor gates, probed against the substrate while their channel is off, stay at 1.20 V at most.
    * - R1
      - The pump trim never adapts to the part. Lock can sit anywhere from 0.36 to 0.84 V, where Kvco can be 0.55 of nominal, and bandwidth was judged at one vtune per corner.
      - Serious
@@ -76,7 +76,7 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - The spur bench drives the detector from a fixed sinusoid, so it cannot see the main and dummy samplers pulling the tank at 200 MHz.
      - Serious
      - The transistor oscillator with the real detector is run at fixed vtune, and the 200 MHz phase modulation of the tank is read from its zero crossings.
-     - ``loop`` prints ``sampler_spur_dbc``, the spur that this modulation alone makes, from its open-loop run at the tuning point, and the project's row ``sampler_pulling`` holds it to -40 dBc. The case held: at ss the run measures -39.0 dBc, so the row stays on ``signoff/pending`` until the main and dummy sampler loads are matched more closely. The spur bench will add it to the spur from vtune ripple.
+     - ``loop`` prints ``sampler_spur_dbc``, the spur that this modulation alone makes, from its open-loop run at the whole IP's start, and the project's row ``sampler_pulling`` holds it to -40 dBc. Met with -50.2, -48.0 and -54.8 dBc at tt, ss and ff (``signoff sim`` of commit 32e521d). The spur bench, not built yet, will add it to the spur from vtune ripple.
    * - R3
      - Counting both edges of div over a window synchronised to div gives only even counts, so the search can clear the right bit and end two bands off, with lock below the detector's compliance.
      - Serious
@@ -91,7 +91,7 @@ The plan was reviewed before any circuit existed, by reviewers who saw only the 
      - No figure read the converter clock, so a buffer giving 0.1 V into its load would pass every row.
      - Serious
      - The loop bench checks every period of clk_p minus clk_n with the 150 fF load.
-     - ``loop`` prints ``clock_errors``, the number of the last 10 reference cycles in which clk_p minus clk_n does not make exactly 30 periods that each cross +0.3 V and -0.3 V. The project's row ``clock_swing`` holds it to zero. At ss the count is framed by a wrong ``div`` (the prescaler fails there), so the row stays on ``signoff/pending`` until the prescaler is mended; the buffer's own swing at ss is measured by the ``cml`` bench.
+     - ``loop`` prints ``clock_errors``, the number of the last 10 reference cycles, framed by the sampling instants, in which clk_p minus clk_n does not make exactly 30 periods that each cross +0.3 V and -0.3 V. The project's row ``clock_swing`` holds it to zero. Met with 0 at tt, ss and ff (``signoff sim`` of commit 32e521d).
 
 Review of the first transistor landing
 --------------------------------------

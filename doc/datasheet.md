@@ -176,6 +176,7 @@ Each block's shortest bench ran once at the crossings of the ranges, outside CI,
 | divides by 30 at every band | yes | yes | yes | `divider` |
 | divides by 30 up to 7.3 GHz | no, 6.82 GHz | yes | no, 7.13 GHz | `divider` |
 | clock buffer (V, differential peak) | 0.585 | 0.487 | 0.475 | `cml` |
+| oscillator power, switched and constant (mW, commit 324bf8e) | 4.11, 4.46 | 5.21, 5.95 | 5.22, 5.75 | `vco_startup` |
 | bias outputs (µA), vamp (V) | 6.31, 0.785 | 16.54, 0.831 | 14.70, 0.775 | `bias` |
 
 Three figures miss at the crossings: the lowest band at ss hot with bcs passives (5.899 GHz against 5.85), 7.3 GHz in the divider at ss cold and ss hot, and the device voltage at all three. They are listed on `signoff/pending`. vtune leakage at ff hot and 1.14 V is met by only 0.6 pA, and 34.7 pA of it is the varactor buffer's input.
