@@ -97,8 +97,13 @@ def jitter(corner, parameters, rows):
     environment = {"corner": corner.name, "header": corner.header, "netlist": corner.netlist, "folder": folder,
                    "vdd": corner.vdd}
     before = cpu_minutes(corner)
+
+    # Lend the tuning table's Kvco at the noise bench's band and vtune, so that no lean run steps vtune
+    kvco = parameters.kvco(vco_noise.VTUNE, 0, band=vco_noise.BAND)
+    say(f"the lean estimate takes Kvco {kvco / 1e6:.1f} MHz/V of band {vco_noise.BAND} at {vco_noise.VTUNE} V "
+        "from vco_table")
     try:
-        estimate = vco_noise.estimate(environment, folder, modes=("switched", "constant"), lean=True)
+        estimate = vco_noise.estimate(environment, folder, modes=("switched", "constant"), lean=True, kvco=kvco)
     except (Exception, SystemExit) as error:
         say(f"the oscillator noise estimate failed ({error}), so jitter is not integrated")
         return

@@ -944,10 +944,13 @@ def tank_isf(figures):
             "frequency": figures["frequency"]}
 
 
-def lean_estimate(env, folder, modes, table, refreshed, vamp_shifts):
-    """One coarse run and the ideal tank's ISF for each mode; the first mode lends its Kvco to the others."""
+def lean_estimate(env, folder, modes, table, refreshed, vamp_shifts, kvco=None):
+    """One coarse run and the ideal tank's ISF for each mode.
+
+    Without a Kvco from the caller, the first mode's run steps vtune after
+    its amplitude step and lends its Kvco to the others.
+    """
     results = {}
-    kvco = None
     for mode in modes:
         vamp_shift = (vamp_shifts or {}).get(mode, table.get(mode, {}).get("vamp_shift", 0.0))
         nodes, push, run, figures = lean_prepare(env, folder, mode, table, refreshed, vamp_shift, kvco is None)
@@ -992,14 +995,15 @@ def estimate(env, folder, modes=("switched", "constant"), table=None, refreshed=
 
     With lean set, each mode takes its amplitude loop's gain and bias
     points from a repeat of the full bench's plus run, is not kicked and
-    gives no pushing. The first mode lends its Kvco to the others.
+    gives no pushing. A given Kvco serves every mode, and otherwise the
+    first mode lends its own to the others.
     """
     folder = Path(folder)
     table = load_table(env["corner"]) if table is None else table
     refreshed = {} if refreshed is None else refreshed
     delay_windows(env["corner"])
     if lean:
-        return lean_estimate(env, folder, modes, table, refreshed, vamp_shifts)
+        return lean_estimate(env, folder, modes, table, refreshed, vamp_shifts, kvco)
     results = {}
     for mode in modes:
         vamp_shift = (vamp_shifts or {}).get(mode, table.get(mode, {}).get("vamp_shift", 0.0))

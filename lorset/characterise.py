@@ -1,5 +1,7 @@
 """Block characterisation for the loop model."""
 
+import hashlib
+import json
 import math
 import os
 import re
@@ -25,9 +27,9 @@ TANK_PERIOD = 1 / TARGET_HZ
 
 # 1/50 of the tank period, the largest step for phase work
 TANK_STEP = 3.33e-12
-# The model bench's detector and divider runs take 1/25 of the tank period on their ideal tank. Against 1/50
-# this moves the zero-charge phase by 0.15 ps, the slope by 0.5% and the divider delay by 0.4 ps at tt.
-MODEL_STEP = 6.67e-12
+# The model bench's detector and divider runs take 1/20 of the tank period on their ideal tank. Against 1/25
+# this moved the zero-charge phase by at most 0.19 ps, the slope by 0.6% and the divider delay by 0.4 ps.
+MODEL_STEP = 8.33e-12
 LOGIC_STEP = 20e-12
 EDGE = 30e-12
 LOGIC_EDGE = 50e-12
@@ -725,6 +727,7 @@ class HelperResult:
 
 
 HELPER_SETTLE = 2
+HELPER_CLEAR = 1
 HELPER_ACQUIRE = (1.0e-9, -1.0e-9, 0.25e-9, -0.25e-9)
 HELPER_GUARD = tuple(round(0.24e-9 + 0.08e-9 * step, 14) for step in range(6))
 
@@ -735,7 +738,7 @@ def helper_run(corner, top, title, say=print):
     first = 2e-9
     cycles = len(skews)
     guard_start = HELPER_SETTLE + len(HELPER_ACQUIRE)
-    clear_cycle = cycles - 2
+    clear_cycle = cycles - HELPER_CLEAR
 
     # Run half a period on, so that the last cycle's pump current is whole
     stop = first + cycles * PERIOD + PERIOD / 2
@@ -774,7 +777,7 @@ def helper_skews():
     skews = [0.0] * HELPER_SETTLE + list(HELPER_ACQUIRE) + [0.0]
     for skew in HELPER_GUARD:
         skews += [skew, -skew]
-    return skews + [0.0, 0.0]
+    return skews + [0.0] * HELPER_CLEAR
 
 
 def quiet_offset(t, current, starts, guard=50e-12, step=10e-12, share=0.01):
@@ -814,7 +817,7 @@ def helper_fit(trace, vdd, first, title, say=print):
     cycles = len(skews)
     settle = HELPER_SETTLE
     guard_start = settle + len(HELPER_ACQUIRE)
-    clear_cycle = cycles - 2
+    clear_cycle = cycles - HELPER_CLEAR
     current = trace("i(vtune_source)")
 
     # Charge and flag in each cycle, with windows that hold each pump pulse whole
@@ -1141,13 +1144,86 @@ class OscillatorResult:
     state: dict
 
 
-def switched_table(corner, top, loads, grid, measure=POINT_MEASURE, say=print):
+# Settled oscillator states from earlier runs of the model bench, by corner
+START_TABLE = ROOT / "bench" / "model_start.json"
+START_BLOCKS = ("vco", "bias")
+
+
+def subckt_texts(path):
+    """Text of every subcircuit of a netlist by lower-case name, continuation lines joined."""
+    texts, name, body = {}, None, []
+    for raw in Path(path).read_text().splitlines():
+        if raw.startswith("+") and body:
+            body[-1] += " " + raw[1:].strip()
+            continue
+        lowered = raw.strip().lower()
+        if lowered.startswith(".subckt"):
+            name, body = lowered.split()[1], [raw.strip()]
+        elif name is not None:
+            body.append(raw.strip())
+            if lowered.startswith(".ends"):
+                texts[name] = texts.get(name, "") + "\n".join(body) + "\n"
+                name = None
+    return texts
+
+
+def oscillator_key(corner, loads):
+    """Fingerprint of what the settled oscillator depends on: its cells, the corner's models and the tank loads."""
+    texts = subckt_texts(corner.netlist)
+    wanted, found = list(START_BLOCKS), set()
+    while wanted:
+        name = wanted.pop()
+        if name in found or name not in texts:
+            continue
+        found.add(name)
+        for line in texts[name].splitlines()[1:]:
+            words = [word for word in line.split() if "=" not in word]
+            if len(words) > 1 and words[0].lower().startswith("x"):
+                wanted.append(words[-1].lower())
+    digest = hashlib.sha256()
+    for name in sorted(found):
+        digest.update(texts[name].encode())
+
+    # Library paths differ between machines, so only file names and sections count
+    for line in Path(corner.header).read_text().splitlines():
+        digest.update(re.sub(r"\S*/", "", line).encode())
+    digest.update(f"{BAND} {TANK_STEP:.4e} {loads[0]:.4e} {loads[1]:.4e}".encode())
+    return digest.hexdigest()[:16]
+
+
+def stored_start(corner, loads, say=print):
+    """The settled switched tail that an earlier run left at this corner, or None when its key differs."""
+    key = oscillator_key(corner, loads)
+    table = json.loads(START_TABLE.read_text()) if START_TABLE.is_file() else {}
+    entry = table.get(corner.name, {})
+    if entry.get("key") != key:
+        say(f"no stored oscillator state for {corner.name} with key {key}, so vco_settle starts from rest")
+        return None
+    say(f"vco_settle starts from the stored state of {corner.name} (key {key})")
+    return entry["state"]
+
+
+def keep_start(corner, loads, state):
+    """Write the settled state to the run folder, in the form that START_TABLE holds."""
+    kept = {name: value for name, value in state.items() if name.startswith("v(") and "#" not in name}
+    entry = {corner.name: {"key": oscillator_key(corner, loads), "state": kept}}
+    (corner.folder / "vco_start.json").write_text(json.dumps(entry, indent=1) + "\n")
+
+
+def switched_table(corner, top, loads, grid, measure=POINT_MEASURE, stored=False, say=print):
     """Settle the switched tail in band 16 and measure its tuning over grid and the bands either side at 0.6 V.
 
     Returns the settled state, the rows of every point, the band-16
-    frequencies over grid and the step of 1/f^2 per band.
+    frequencies over grid and the step of 1/f^2 per band. With stored
+    set, the tail settles from START_TABLE's state when its key matches.
     """
-    state, _ = settle(corner, top, "vco_settle", BAND, 0.6, 0, loads, SETTLE_TIME, say=say)
+    start = stored_start(corner, loads, say) if stored else None
+    if start is None:
+        state, _ = settle(corner, top, "vco_settle", BAND, 0.6, 0, loads, SETTLE_TIME, say=say)
+    else:
+        state, _ = settle(corner, top, "vco_settle", BAND, 0.6, 0, loads, EXTENSION_TIME, state=start, say=say)
+    if stored:
+        keep_start(corner, loads, state)
     points = [(BAND, vtune, 0) for vtune in grid] + [(BAND - BAND_SPAN, 0.6, 0), (BAND + BAND_SPAN, 0.6, 0)]
     rows, _ = vco_points(corner, top, "vco_table", state, points, loads, say=say, measure=measure)
     table = [row["frequency"] for row in rows[:len(grid)]]
@@ -1158,7 +1234,7 @@ def switched_table(corner, top, loads, grid, measure=POINT_MEASURE, say=print):
 
 def oscillator_tables(corner, top, loads, say=print):
     """Tuning table of band 16 in both tail modes, the band step and the amplitude."""
-    state, rows, table, inverse_square = switched_table(corner, top, loads, TABLE_VTUNE, say=say)
+    state, rows, table, inverse_square = switched_table(corner, top, loads, TABLE_VTUNE, stored=True, say=say)
     low, high = rows[-2]["frequency"], rows[-1]["frequency"]
     for row in rows:
         say(f"band {row['band']:2d}, vtune {row['vtune']:.2f} V, switched: {row['frequency'] / 1e9:.5f} GHz, "

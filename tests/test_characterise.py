@@ -273,3 +273,44 @@ def test_divider_time_needs_a_regular_div_edge():
     rising = np.cumsum([3, 29, 31, 29, 31]) / F0
     with pytest.raises(SimulationError, match="no divider state matches"):
         divider_time(_divider(rising, 30e-9), 0.25, 2.2e-9)
+
+
+class StoredCorner:
+    """A corner with a small netlist and header of its own."""
+
+    name = "tt"
+
+    def __init__(self, folder, resistor="1k", library="/opt/a/models.lib"):
+        self.folder = folder
+        self.netlist = folder / "cells.spice"
+        self.header = folder / "header.spice"
+        self.netlist.write_text(
+            ".subckt vco_bit a b\nr1 a b 2k\n.ends vco_bit\n"
+            ".subckt vco a b vdd\nxbit a b vco_bit\n+ w=1u\nc1 a b 1p\n.ends vco\n"
+            ".subckt bias out vdd\nr1 out vdd 5k\n.ends bias\n"
+            f".subckt loop_filter a b\nr1 a b {resistor}\n.ends loop_filter\n")
+        self.header.write_text(f".lib {library} mos_tt\n.temp 27\n")
+
+
+def test_stored_start_needs_the_same_oscillator(tmp_path, monkeypatch):
+    print("stored oscillator state is taken only for the same cells, corner and loads")
+    corner = StoredCorner(tmp_path)
+    loads = (110e-15, 1656.0)
+    state = {"v(tank_p)": 1.5, "v(xvco.vctl)": 0.4, "v(xvco.m1#dint)": 0.1, "i(vdd)": -1e-3}
+    characterise.keep_start(corner, loads, state)
+    kept = (tmp_path / "vco_start.json").read_text()
+    monkeypatch.setattr(characterise, "START_TABLE", tmp_path / "vco_start.json")
+    assert characterise.stored_start(corner, loads) == {"v(tank_p)": 1.5, "v(xvco.vctl)": 0.4}
+
+    # Another filter or another library folder keeps the key
+    assert characterise.stored_start(StoredCorner(tmp_path, resistor="2k"), loads) is not None
+    assert characterise.stored_start(StoredCorner(tmp_path, library="/site/b/models.lib"), loads) is not None
+
+    # Another load, another cell of the oscillator or another corner does not
+    assert characterise.stored_start(corner, (111e-15, 1656.0)) is None
+    (tmp_path / "cells.spice").write_text(corner.netlist.read_text().replace("2k", "3k"))
+    assert characterise.stored_start(corner, loads) is None
+    (tmp_path / "vco_start.json").write_text(kept)
+    monkeypatch.setattr(corner, "name", "ss")
+    assert characterise.stored_start(StoredCorner(tmp_path), loads) is not None
+    assert characterise.stored_start(corner, loads) is None
