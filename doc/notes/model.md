@@ -66,11 +66,11 @@ The logic loads TRIM_SW or TRIM_CONST for its tail mode and adds a step from one
 
 The helper run's charge windows start where the pump current rests in every cycle, found from the run itself, because the pump's current follows the leading PFD edge by 1.7 ns at ff, 2.3 ns at tt and 3.3 ns at ss and so may run past any fixed point of the period. The pump delay is read from the current of the leading input's own sign.
 
-vco_settle runs for 40 ns from a cold start and vco_mode for 50 ns from the switch of the tail mode. While the frequency still moves by more than 0.2 MHz between the last two 4 ns windows, 5 ns apart, each goes on from its own state for another 12 ns, at most three times (vco_settle_1, vco_mode_1 and so on). Both run on the 3.33 ps step of every later oscillator run. The step is not changed between runs, because the trapezoidal step moves the transistor tank's frequency and a change sets off the amplitude loop again. A restart from a saved state at the same setting reads within 0.03 MHz of the run it was taken from, so an extension adds no step of its own. The loop bench's vco_lock still settles for 60 ns in the lock band. A 20 ns restart there, with the bank and the varactor's bias solved as in vco_table and the same extensions, took 31 s instead of 59 s at ff. Together with the window to 4.8 ns below, it put band 24's 6.0 GHz at 0.558 V against 0.566 V (7 mV lower, 3 mV at tt), so neither was kept in the loop bench, which then reads its lock point within 0.2 mV of the sign-off run.
+vco_settle starts from the settled switched tail that an earlier run of this bench left at the same corner, kept in `bench/model_start.json`, and runs for 12 ns. Each entry carries a key, a hash of the vco and bias cells with the cells they place, the corner's header without its folders, the band, the tank step and the tank loads. The bench takes the entry only when the key of its own run matches, and otherwise vco_settle runs for 40 ns from rest. Either way the run writes its settled state and key to `vco_start.json` in its run folder. After a change to ip/vco.sp, ip/bias.sp, a block that loads the tank or the corner's models, copy that file's entry into the table, or every run at that corner spends 20 to 40 s of CPU more. The planted filter fault keeps the key, because the filter is in none of these runs. vco_mode runs for 50 ns from the switch of the tail mode. While the frequency still moves by more than 0.2 MHz between the last two 4 ns windows, 5 ns apart, each goes on from its own state for another 12 ns, at most three times (vco_settle_1, vco_mode_1 and so on). Both run on the 3.33 ps step of every later oscillator run. The step is not changed between runs, because the trapezoidal step moves the transistor tank's frequency and a change sets off the amplitude loop again. A restart from a saved state at the same setting reads within 0.03 MHz of the run it was taken from, so an extension adds no step of its own. The loop bench's vco_lock still settles for 60 ns in the lock band. A 20 ns restart there, with the bank and the varactor's bias solved as in vco_table and the same extensions, took 31 s instead of 59 s at ff. Together with the window to 4.8 ns below, it put band 24's 6.0 GHz at 0.558 V against 0.566 V (7 mV lower, 3 mV at tt), so neither was kept in the loop bench, which then reads its lock point within 0.2 mV of the sign-off run.
 
 The tank stops for about 10 ns when the tail switches from switched to constant, in a single run with a 50 ps edge on tail_mode as well as in vco_mode's restart, and then grows back over 20 to 30 ns. That is why vco_mode needs 62 ns at tt, 74 ns at ff and 86 ns at ss, and why the amplitude loop's time constant is taken from the time to stay within 10% of the step.
 
-The detector, detector_trim and divider runs of the model bench take a step of 6.67 ps, 1/25 of the tank period, because their tank is an ideal source and none of them measures a frequency. Against 3.33 ps at tt this moved the zero-charge phase by at most 0.15 ps, the slope by 0.5%, the fitted limit by 3% and the divider delay by 0.4 ps. The loop bench keeps 3.33 ps in these runs, because its settling run is aimed at their zero-charge phase and started from their divider state.
+The detector, detector_trim and divider runs of the model bench take a step of 8.33 ps, 1/20 of the tank period, because their tank is an ideal source and none of them measures a frequency. Against 3.33 ps at tt, 6.67 ps moved the zero-charge phase by at most 0.15 ps, the slope by 0.5%, the fitted limit by 3% and the divider delay by 0.4 ps. Against 6.67 ps, 8.33 ps moved the zero-charge phase by at most 0.19 ps, the slope by 0.6%, the limit by 1.9% and the divider delay by 0.4 ps at tt, ss and ff, and the bandwidth after trim by at most 0.7% (the detector and divider decks run alone, with bandwidth recomputed on each corner's saved parameters). A 10 ps step moved the slope at trim 0 by 2.6% and the lowest bandwidth by 1.2% at ff, so it was not taken. The loop bench keeps 3.33 ps in these runs, because its settling run is aimed at their zero-charge phase and started from their divider state.
 
 The static run sweeps vtune from 0.36 to 0.84 V in 60 mV steps and keeps the three points of the table, because each point after the first then converges from the one before. The first point takes gmin stepping at tt and ff and source stepping at ss. The filter's admittance comes from a second deck that holds the filter alone with its switch off and vpreset held at the measured preset.
 
@@ -90,7 +90,56 @@ The characterisation's CPU time by run, in seconds, was as follows. The sign-off
 | static, static_filter | 62 | 8 | 90 | 33 | 17 | 11 |
 | characterisation (minutes) | 7.7 | 5.6 | 8.3 | 6.5 | 7.2 | 5.3 |
 
-The rest of the characterisation's time lies in the oscillator's amplitude loop, which sets the settling runs, and in the helper run, whose fll_pump holds 337 of the deck's devices. The helper run takes about 3.5 Newton iterations at each of its 5914 points of 20 ps. A 50 ps step cut it by 30% at tt but moved both dead-zone edges from 0.44 to 0.36 ns, so the step was kept.
+The rest of the characterisation's time lies in the oscillator's amplitude loop, which sets the settling runs, and in the helper run, whose fll_pump holds 337 of the deck's devices. The helper run takes about 3.5 Newton iterations at each of its 5768 points of 20 ps. A 50 ps step cut it by 30% at tt but moved both dead-zone edges from 0.44 to 0.36 ns, so the step was kept.
+
+The whole bench took 7.5 CPU minutes at tt, 10.2 at ss and 7.7 at ff at commit 324bf8e, with one other run of this bench and the other benches' runs on the machine. Four changes, in commit 26354a7, cut its time points by 12 to 14% at every corner. Judged with tolerances of 2% for bandwidth, 0.05 dB for peaking, 3% for jitter and 0.3 µs for lock time, every figure stayed well within them (model bench at commit 324bf8e and at commit 26354a7, at each corner):
+
+| Figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| bandwidth, switched (MHz) | 2.764 to 4.868 | 2.749 to 4.840 | 2.491 to 4.818 | 2.487 to 4.815 | 2.312 to 4.766 | 2.324 to 4.771 |
+| bandwidth, constant (MHz) | 2.915 to 5.035 | 2.915 to 5.005 | 2.574 to 4.986 | 2.575 to 4.993 | 2.529 to 4.129 | 2.533 to 4.128 |
+| peaking, switched and constant (dB) | 0.976, 0.941 | 0.979, 0.941 | 0.903, 0.884 | 0.905, 0.884 | 1.300, 1.218 | 1.295, 1.217 |
+| jitter, switched and constant (ps) | 0.555, 0.362 | 0.558, 0.364 | 0.645, 0.646 | 0.648, 0.648 | 0.542, 0.370 | 0.542, 0.372 |
+| lock time, switched and constant (µs) | 12.375, 12.650 | 12.380, 12.615 | 12.395, 12.740 | 12.385, 12.735 | 13.165, 12.525 | 13.165, 12.525 |
+
+The largest changes are 0.6% in bandwidth, 0.005 dB in peaking, 0.7% in jitter and 0.035 µs in lock time. The helper's fit, the dead-zone edges, the amplitude loop's settling time and the divider's count did not change at any corner, and the divider's delay moved by at most 0.4 ps.
+
+| Change | Runs | Time points at tt, before and after | At ss and ff |
+|---|---|---|---|
+| vco_settle restarts the stored state for 12 ns | vco_settle and its extensions | 14030, 4250 | 18375, 4182 and 16625, 3886 |
+| a step of 8.33 ps instead of 6.67 ps | detector, detector_trim, divider | 21144, 17102 | 21144, 17105 and 21145, 17100 |
+| one cleared helper cycle at the end instead of two | helper | 6039, 5768 | 6039, 5768 and 6045, 5774 |
+| the lean estimate takes Kvco from vco_table | switched_lean | 32415, 29457 | 31725, 28825 and 37617, 34917 |
+
+To compare CPU time like with like, each corner ran the bench at both commits side by side, each in its own copy of the tree and started together, so that both met the same load (model bench at tt, ss and ff, two simulations of this bench and the other benches' runs on the machine):
+
+| CPU minutes | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| characterisation | 5.35 | 4.36 | 5.70 | 4.58 | 5.07 | 4.35 |
+| lean noise estimate | 3.07 | 3.05 | 3.01 | 3.01 | 3.42 | 3.46 |
+| whole bench | 8.59 | 7.59 | 8.82 | 7.75 | 8.64 | 7.96 |
+
+The bench saved 0.7 to 1.1 CPU minutes a corner, all of it in the characterisation. The lean estimate's 5% fewer points do not show, because the same deck took up to 70% more CPU from one run to the next on this machine (vco_table at tt took 33 s over 17764 points and 57 s over 17766), and the time points are the firmer measure. The figures of each pair's run at commit 26354a7 equal those in the table above to the last digit.
+
+From the stored ss state, vco_table read every point within 0.08 MHz of the cold start's table and Kvco within 0.2% (vco_table run alone against the ss run of commit 324bf8e). At tt and ff the cold start repeated the earlier tables to the last digit, and those runs gave the stored states. The cleared cycle that was dropped measured nothing that the fit uses, and the helper's charges came out the same to 0.01 fC. The lean estimate's own Kvco, read 2.5 to 8.5 ns after a vtune step, was 117 MHz/V at tt and 159 MHz/V at ff against 155 and 182 MHz/V from vco_table in band 16 at 0.6 V. Its window ends before the varactor's AC coupling has settled (see above), which is the likely cause. The varactor terms are under 1% of the oscillator's noise at 1 MHz, and the table's Kvco alone moved jitter by 0.2 to 0.6% when replayed on the saved spectra of tt and ff.
+
+The rest of the bench is set by physics that the figures need. The lean estimate takes about a third of the bench, because the amplitude loop's term makes 97 to 99% of the oscillator's phase noise at 1 MHz, so jitter scales with the loop's gain, and that gain comes from a 60 ns step response in each tail mode. vco_mode must follow the tail switch until the amplitude loop has settled, and the helper run must keep its 20 ps step for the dead zone. The target of 5 CPU minutes at every corner is therefore not met. The attempts that were not kept were as follows.
+
+**Helper run at a 100 ps step limit.** With a 20 ps step and a 100 ps limit the helper deck took 2627 points and 46 s against 6039 points and 65 s, but both dead-zone edges moved from 0.44 to 0.36 ns, as with the 50 ps step above (helper deck at tt, run alone).
+
+**Helper run with trapezoidal integration.** It took 5647 points and 18960 Newton iterations against 5768 and 19846 with gear, and the pump delay moved by 25 ps (helper deck at tt with one cleared cycle). It saves under 5%, so gear was kept.
+
+**One settle cycle in the helper run.** It took 5497 points against 5768, but the first acquire cycle then still carries the start's charge. The +1 ns cycle read 82.5 fC against 86.3 fC and the up current 82.3 µA against 86.6 µA (helper deck at tt).
+
+**Divider over four periods.** It took 3157 points against 3906 and gave the same delay (divider deck at tt), but the divider would then be judged on three periods after the first instead of four.
+
+**Static sweep in 0.24 V steps.** The coarse sweep fell back on source stepping at its second point at ss and took 57 s against 39 s (static deck at ss, run alone).
+
+**Lean runs at a 4.8 ps step limit.** The truncation error kept ngspice's step near 3.2 ps (29556 against 32415 points in switched_lean at tt), and the switched tail's step response no longer fitted one time constant, so the estimate stopped.
+
+**A shorter step response in the lean runs.** Replayed on the saved lean runs of tt, ending the response 50 ns after the step put jitter_fallback_ps 43% high, because the constant tail's fit took the exponential branch and read 87 ns. Ending it after 40 or 30 ns put jitter_ps 11 to 16% low.
+
+**The lean runs shared with the oscillator tables.** This was not tried. The lean runs repeat the noise bench's plus run (130 fF a side, vdd + 10 mV, the filter's capacitors on vtune), while vco_settle and vco_mode hold the measured tank loads at vdd. The amplitude loop's gain moved by 16% between two runs that differed in supply and start (Oscillator noise estimate, section Lean estimate for the loop model), and it sets the jitter almost alone.
 
 Results of the model bench with the redesigned oscillator (schematic, each figure from the run named in its row, all from the bench's first run after the redesign, before the trim table was written):
 
@@ -163,7 +212,7 @@ At ss the lock sits 2.6 to 3.1 ps from the zero-charge phase because that run's 
 
 ## Planted fault
 
-`tests/faults/filter_resistor_length.patch` draws the loop filter's series resistor 7.6 µm long instead of 76 µm, a slip of one decimal place. The resistor is then about 2 kΩ, the filter's zero moves up tenfold and the loop loses its phase margin. The fault names the peaking row, which the model bench gives at every corner. Applied to a copy of the tree, the static run fitted R at 2023 Ω and the model bench at tt printed 12.48 dB of peaking (switched) and 12.52 dB (constant) against 1.5 dB, with 1.20 to 1.61 MHz of bandwidth, and the logic no longer locked the model. In the sign-off run of commit 2bf1084 the fault rerun printed 12.41 dB at tt and 12.01 dB at ss (switched tail), with 1.21 to 1.58 MHz of bandwidth at tt. Before the oscillator's redesign the same patch gave 13.57 dB at tt with the flat trim table.
+`tests/faults/filter_resistor_length.patch` draws the loop filter's series resistor 7.6 µm long instead of 76 µm, a slip of one decimal place. The resistor is then about 2 kΩ, the filter's zero moves up tenfold and the loop loses its phase margin. The fault names the peaking row, which the model bench gives at every corner. Applied to a copy of the tree, the static run fitted R at 2023 Ω and the model bench at tt printed 12.48 dB of peaking (switched) and 12.52 dB (constant) against 1.5 dB, with 1.20 to 1.61 MHz of bandwidth, and the logic no longer locked the model. In the sign-off run of commit 2bf1084 the fault rerun printed 12.41 dB at tt and 12.01 dB at ss (switched tail), with 1.21 to 1.58 MHz of bandwidth at tt. Before the oscillator's redesign the same patch gave 13.57 dB at tt with the flat trim table. With the stored oscillator start of commit 26354a7 the faulted tree kept the key of tt, vco_settle restarted the stored state, and the bench printed 12.43 dB (switched) and 12.21 dB (constant) with 1.21 to 1.60 MHz of bandwidth (model bench at tt on a copy of the tree with the patch applied).
 
 ## Design failures
 

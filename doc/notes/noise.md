@@ -66,7 +66,7 @@ The equal-power mode shifts vamp until the constant tail draws the switched tail
 
 ## Lean estimate for the loop model
 
-The model bench needs both modes' spectra within its own CPU budget, so `estimate(environment, folder, modes=("switched", "constant"), lean=True)` gives a cheaper estimate. Each mode has one coarse run, which is the full bench's plus run with the same supply, start state and amplitude step, and which reads 12 bias points. The first mode's run then steps vtune at 85.5 ns, and its Kvco is lent to the other mode. No mode is kicked. The lean estimate uses the ideal tank's ISF, cos of the phase from the rising zero crossing, at each mode's own q_max. The lean estimate gives no pushing, and its frequency is the coarse run's.
+The model bench needs both modes' spectra within its own CPU budget, so `estimate(environment, folder, modes=("switched", "constant"), lean=True)` gives a cheaper estimate. Each mode has one coarse run, which is the full bench's plus run with the same supply, start state and amplitude step, and which reads 12 bias points. When the caller gives `kvco`, as the model bench does from its own tuning table (band 16 at 0.6 V), every mode takes it and no run steps vtune. Otherwise the first mode's run steps vtune at 85.5 ns, and its Kvco is lent to the other mode. No mode is kicked. The lean estimate uses the ideal tank's ISF, cos of the phase from the rising zero crossing, at each mode's own q_max. The lean estimate gives no pushing, and its frequency is the coarse run's.
 
 The amplitude loop's fit is the input that matters most, and it moved by 16% between the plus run and a run at the nominal supply from the mean start state (full bench and lean estimate at tt). Repeating the plus run makes the lean loop agree with the full bench's. The ideal ISF leaves out the AM-PM part that the kicks catch, which carries most of the switched tail's upconverted noise, so the lean totals lie 0.1 to 0.5 dB under the full bench. Lending one mode's kicked ISF to the other did worse, and is kept in the design failures below.
 
@@ -219,7 +219,7 @@ The entries up to the CPU budget were met on the first-cut oscillator, and the r
 
 ## Interface for the loop model
 
-`bench/vco_noise.py` provides `estimate(environment, folder, modes=("switched", "constant"), lean=False)`. `environment` is a dict with `corner`, `header`, `netlist` (the sign-off header and netlist) and `vdd`, as the bench's own `environment()` builds it from `SIGNOFF_*`, and `folder` receives the decks and logs. The start states come from the bench's start table for that corner. It returns a dict keyed by mode, each with:
+`bench/vco_noise.py` provides `estimate(environment, folder, modes=("switched", "constant"), kvco=None, lean=False)`. `environment` is a dict with `corner`, `header`, `netlist` (the sign-off header and netlist) and `vdd`, as the bench's own `environment()` builds it from `SIGNOFF_*`, and `folder` receives the decks and logs. The start states come from the bench's start table for that corner. It returns a dict keyed by mode, each with:
 
 | Key | Meaning |
 |---|---|
