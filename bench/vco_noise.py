@@ -52,7 +52,7 @@ PUSH_V = 0.01
 KVCO_STEP_V = 0.02
 HIGHEST_HZ = 6.25e9
 COARSE_STEP = 3.2e-12
-FINE_STEPS = 200
+FINE_STEPS = 100
 START_AT = 0.1e-9
 START_CURRENT = 12e-3
 
@@ -215,12 +215,22 @@ def ngspice(folder, title, text):
     path.write_text(text)
     began = cpu_seconds()
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    say(f"{title}: {cpu_seconds() - began:.0f} s CPU")
     log = done.stdout + done.stderr
+    say(f"{title}: {cpu_seconds() - began:.0f} s CPU{analysis_summary(log)}")
     (folder / f"{title}.log").write_text(log)
     if done.returncode != 0 or re.search(r"(?m)^\s*Error", log) or "simulation(s) aborted" in log:
         raise Failure(f"ngspice failed on {title}; see {folder / (title + '.log')}")
     return log
+
+
+def analysis_summary(log):
+    """ngspice's own analysis time and time points, where the deck asked for them."""
+    analysis = re.findall(r"(?m)^Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
+    points = re.search(r"(?m)^Accepted timepoints = (\d+)", log)
+    if not analysis:
+        return ""
+    summary = f", {float(analysis[-1]):.0f} s of analysis"
+    return summary + (f", {points.group(1)} time points" if points and int(points.group(1)) else "")
 
 
 def measures(log):
@@ -285,7 +295,7 @@ def transient(env, folder, case, title, state, nodes, stop, step, vdd_shift=0.0,
              ".options method=trap",
              f".save v(tank_p) v(tank_n) i(vdd) {' '.join(f'v({node})' for node in nodes)} {' '.join(probes)}",
              f".tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-             ".control", "set wr_singlescale", "set wr_vecnames", "run", "let vd = v(tank_p)-v(tank_n)",
+             ".control", "set wr_singlescale", "set wr_vecnames", "run", "rusage all", "let vd = v(tank_p)-v(tank_n)",
              *average_lines(nodes, "f", stop - 0.75e-9),
              *control,
              f"wrdata {title}.txt vd i(vdd) v(vtune)",
@@ -516,7 +526,7 @@ def kicked(env, folder, case, state, nodes, frequency, vamp_shift, plan):
     stop = times[-1] + KICK_SETTLE + TAIL_WINDOW + 0.2e-9
     title = f"{case}_kicks"
 
-    # Step at 1/200 of the period, with 1% to spare for the fine run's slightly higher frequency
+    # Step at 1/100 of the period, with 1% to spare for the fine run's slightly higher frequency
     step = 1 / (FINE_STEPS * 1.01 * frequency)
     run = transient(env, folder, case, title, state, nodes, stop, step, vamp_shift=vamp_shift,
                     extra=[kick_source(times, charge)],
@@ -600,7 +610,7 @@ def spectra_deck(env, case, run, nodes, units, vdd_shift=0.0, vamp_shift=0.0):
                       f'echo "h_{unit}_{point}_re = $&hr"', f'echo "h_{unit}_{point}_im = $&hi"',
                       f"alter itest_{unit} acmag = 0"]
         lines.append("destroy all")
-    lines += ["quit", ".endc", ".end"]
+    lines += ["rusage all", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
