@@ -4,7 +4,7 @@ ngspice has no periodic noise analysis, so the oscillator's phase noise is an es
 
 ## How the estimate is made
 
-A fine transient, stepped at 1/200 of the period, starts from a preset state near the settled oscillation (see Start states below), checks over 6.0 to 9.0 ns (25 ns later at ff) that frequency and amplitude have stopped moving, and then applies 20 triangular charge kicks of 1.5% of q_max from tank_n into tank_p. The kicks are spaced by whole periods plus 1/20 of a period, so their phases step evenly around the cycle, and their signs alternate, so the amplitude that each kick pulls is undone by the next one instead of piling up. The spacing is the fewest whole periods that hold 1.5 ns and a fit window of at least 0.55 ns, which is 13 periods between 5.86 and 6.34 GHz, and the window is stretched to fill them (0.58 ns in the equal-power mode at ff, 0.71 ns at ss). For each kick the excess phase of the tank's zero crossings is fitted by a line over one window before the kick and over one window that starts 1.5 ns after it. The shift between the two lines at the kick time, scaled by q_max over the signed kick charge, is the ISF at that phase. The 1.5 ns lets most of the amplitude relax, so most of the phase that the amplitude pulls through the varactor and pair capacitance (AM-PM) is part of the ISF. q_max is the differential amplitude times the capacitance that tunes the 0.7 nH coil to the measured frequency, and a Fourier series of six harmonics is fitted to the 20 points.
+A fine transient, stepped at 1/100 of the period, starts from a preset state near the settled oscillation (see Start states below), checks over 6.0 to 9.0 ns (25 ns later at ff) that frequency and amplitude have stopped moving, and then applies 20 triangular charge kicks of 1.5% of q_max from tank_n into tank_p. The kicks are spaced by whole periods plus 1/20 of a period, so their phases step evenly around the cycle, and their signs alternate, so the amplitude that each kick pulls is undone by the next one instead of piling up. The spacing is the fewest whole periods that hold 1.5 ns and a fit window of at least 0.55 ns, which is 13 periods between 5.86 and 6.34 GHz, and the window is stretched to fill them (0.58 ns in the equal-power mode at ff, 0.71 ns at ss). For each kick the excess phase of the tank's zero crossings is fitted by a line over one window before the kick and over one window that starts 1.5 ns after it. The shift between the two lines at the kick time, scaled by q_max over the signed kick charge, is the ISF at that phase. The 1.5 ns lets most of the amplitude relax, so most of the phase that the amplitude pulls through the varactor and pair capacitance (AM-PM) is part of the ISF. q_max is the differential amplitude times the capacitance that tunes the 0.7 nH coil to the measured frequency, and a Fourier series of six harmonics is fitted to the 20 points.
 
 In the same run every node of the oscillator is read at 24 equally spaced points of the period before the first kick. A second deck pins each node at those voltages through a 1 MH choke, which holds the operating point but is open at every analysis frequency, holds the tank nodes with DC sources, and runs `.noise` of the differential current into those sources, 0.5 (i(tank_p) − i(tank_n)), at the carrier and from 1 kHz to 100 MHz. The device spectra are grouped by source:
 
@@ -54,7 +54,7 @@ The upconversion of the pair's and tail's own low-frequency noise, xsink include
 
 Two coarse runs, stepped at 1/50 of the period, at vdd + 10 mV and vdd − 10 mV with vtune held only by the filter capacitors (0.8 pF, and 20 kΩ with 27 pF), give the frequency over 19 to 25 ns after a preset start. A run whose frequency moves more than 0.1 MHz from the window 13 to 19 ns is refused. Both runs start the same way, so what is left of their start transients cancels in the difference. After its windows the plus run steps vamp for the amplitude loop. In both modes the minus run then lifts vtune and the filter node together by 20 mV with two charge pulses, so no current flows in the filter resistor, and Kvco is the frequency step over the measured vtune step.
 
-Note that the coarse runs read about 6 MHz lower than the fine runs, because the trapezoidal rule shortens the period by (ωh)²/12 at 1/50 of the period. Pushing and Kvco are differences within one step size, so they are not affected, and the operating frequency is taken from the fine run.
+Note that the coarse runs read about 5 MHz lower than the fine runs, because the trapezoidal rule lengthens the period by about (ωh)²/12, which is 0.13% at 1/50 of the period and 0.03% at 1/100. Pushing and Kvco are differences within one step size, so they are not affected, and the operating frequency is taken from the fine run.
 
 ## Start states
 
@@ -95,9 +95,9 @@ The figures come from `signoff sim signoff/lorset.toml vco_noise --corner CORNER
 | tail current, peak and least, switched (mA) | 9.20, 0.023 | | 8.14, 0.015 | |
 | share of the switched total at 1 MHz: loop, tail, tank, pair, sink reference, varactor buffer, varactor bias (%) | 90.8, 7.5, 0.4, 0.3, 0.6, 0.2, 0.1 | 93.6, 4.3, 0.4, 0.2, 1.2, 0.2, 0.1 | 91.6, 6.6, 0.4, 0.2, 0.5, 0.4, 0.2 | |
 | share of the fallback total at 1 MHz, same order (%) | 91.5, 6.3, 0.4, 0.3, 0.7, 0.6, 0.2 | not run | 93.9, 3.9, 0.4, 0.3, 0.5, 0.7, 0.3 | |
-| CPU time of the bench with a full start table (s) | 642 | 589 | 855 | 480 |
+| CPU time of the bench with a full start table (s), commit c519132 | 440 | 453 | 563 | 480 |
 
-The equal-power mode shifted vamp by +25.8 mV at tt and +21.8 mV at ff. The CPU times were taken while other simulations kept the machine's eight cores busy, which slows each run by about half against a quiet machine, and the first run at each corner also spent 500 to 700 s refreshing its start states.
+The equal-power mode shifted vamp by +25.8 mV at tt and +21.8 mV at ff. The CPU times were taken with three or four other simulations on the machine and a full start table (see CPU time below). A first run that refreshes the start states spends another 500 to 700 s.
 
 The switched tail misses the specification's −104 dBc/Hz at every corner, and the amplitude loop makes about 91% of the total everywhere. Its own noise is about 96 nV/√Hz at 1 MHz at the reference at tt, mostly the integrator's mirror load (xopa, xopb, about 15% each) and the bias cell's PMOS diode (xbias.xp3, about 12%) that sets the detector and replica currents. The oscillator turns each volt on vamp into about 290 MHz, and the loop's time constant of 30 to 40 ns keeps that gain up to well past 1 MHz. The other sources together give about −104.4 dBc/Hz at tt, so the row needs the loop's term about 20 dB lower, for example 30 nV/√Hz at the reference together with about 90 MHz/V from vamp to frequency.
 
@@ -161,7 +161,24 @@ The CPU times below are of ngspice, taken while up to eight other simulations sh
 
 At ss the first run refreshed the constant and equal-power states that the table lacked, which took 655 s on top of 541 s for the other runs (vco_noise at ss, commit e71954f). Those states are now in the table, and the next run took 589 s with the same figures to the last digit (vco_noise at ss, commit 61c7b64). The lean estimate took 193 s at ss, against 251 s for the earlier one.
 
-The full bench misses the 420 s it is meant to fit, and the lean estimate misses its 150 s. About half of the bench is the two fine runs of kicks and 40% the four supply runs, whose lengths are set by the start transient, the amplitude loop's 20 to 56 ns time constant and, at ff, 25 ns of ringing. Reaching the budget needs one of a faster measure of the amplitude loop than a 60 ns step response, a start state that does not ring at ff, or fewer runs that each start from a preset state.
+The full bench missed the 480 s that the architecture gives it at a corner, and the lean estimate missed its 150 s. About half of the bench was the two fine runs of kicks and 40% the four supply runs, whose lengths are set by the start transient, the amplitude loop's 20 to 56 ns time constant and, at ff, 25 ns of ringing.
+
+**Attempt 5 at the CPU budget: the kicked runs at 1/100 of the period.** The kicked runs stepped at 1/200 of the period, four times as finely as the supply runs, although they measure only phase shifts and levels within the run. At 1/100 each kicked run has half of its time points, and the bench has 30% fewer at tt and 32% fewer at ff. The figures of the supply runs (pushing, Kvco, the amplitude loops) are unchanged to the last digit. pn_1mhz_dbc moved by at most 0.001 dB, the fallback and equal-power totals and tail_gain_db by at most 0.005 dB, power_mw by at most 0.006 mW, and tail_quiet_share by 0.005 at ff, which is one sample of the 200 (vco_noise at tt and ff, commit 324bf8e against commit c519132). The ISF's rms moved by +1.8% and +1.7% in the switched mode at tt and ff, and by +0.5% and −3.2% in the equal-power mode. The fine run's frequency reads 1.5 MHz lower, which is the trapezoidal rule's error at the coarser step. The excess phase over the first five kicks and the tail current over one period lie on those of the finer run (switched_kicks at tt). The change was kept.
+
+| Run | Time points at tt, before and after | CPU at tt, before and after (s) | Time points at ff, before and after | CPU at ff, before and after (s) |
+|---|---|---|---|---|
+| switched_plus | 29457, 29457 | 52, 73 | 34917, 34917 | 60, 84 |
+| switched_minus | 11756, 11756 | 22, 37 | 18681, 18681 | 34, 54 |
+| switched_kicks | 64938, 32643 | 106, 83 | 96201, 48235 | 185, 105 |
+| constant_plus | 29702, 29702 | 82, 71 | 34986, 34986 | 78, 86 |
+| constant_minus | 11850, 11850 | 41, 35 | 18715, 18715 | 43, 52 |
+| equal_kicks | 65188, 32730 | 125, 69 | 97055, 48632 | 192, 118 |
+| three spectra decks | 24 bias points each | 45, 67 | 24 bias points each | 52, 61 |
+| whole bench | 212891, 148138 | 475, 440 | 300555, 204166 | 646, 563 |
+
+The runs before the change shared the machine with three or four other simulations, and the runs after it with four or five. The same supply run then took 40% longer for each time point (switched_plus at tt, 1.8 against 2.5 ms), so the CPU times of the two columns cannot be compared. Run side by side by hand, the switched kicked deck took 155 s with 64938 time points and 81 s with 32643 at tt, and 216 s with 96201 and 109 s with 48235 at ff. At ss the whole bench before and after the change ran side by side and took 603 s and 453 s (vco_noise at ss, commits 324bf8e and c519132), although the earlier bench ran its last two minutes alone. There pn_1mhz_dbc moved by +0.005 dB, power_mw by −0.007 mW and tail_gain_db by −0.003 dB, and tail_quiet_share and pushing did not move.
+
+The bench now logs ngspice's own analysis time and accepted time points for each run, and the time points are the measure to compare across machine states. At tt and ss the bench fits its 8 minutes on a shared machine. At ff it took 563 s, and with the earlier run's cost for each time point it would take about 460 s, so it fits only while the machine is no busier than in that run. The 25 ns start delay at ff costs about 62000 of its 204000 time points, and a start state that does not ring there is the remaining way to the budget. The same start charge at 48 mA, given in 15 ps rather than 60 ps, rang more rather than less, 0.064 against 0.045 V peak to peak in amplitude between 8 and 17 ns (trial of switched_plus at ff, 45 ns).
 
 ## Design failures
 
@@ -216,6 +233,8 @@ The entries up to the CPU budget were met on the first-cut oscillator, and the r
 **Attempt 3 at the CPU budget: a coarse start for the kicked runs.** The kicked runs step at 1/200 of the period over their whole start, 9 ns at tt and 34 ns at ff, where 1/50 would do. ngspice keeps one maximum step over a transient, and a start time only holds back the output (20012 time points with and without one, trial on an LC tank). Dense breakpoints were not tried, because ngspice restarts the integration at first order after each one, which would damp the tank. The kicked runs keep the fine step from time zero.
 
 **Attempt 4 at the CPU budget: one operating point per bias point.** Removing the explicit operating point before each bias point's noise runs saved nothing (3.65 against 3.63 s for four points), because each noise and ac analysis solves its own, and those 15 solutions of about 22 iterations each take half of the deck's time (trial at tt).
+
+**Attempt 6 at the CPU budget: no start delay for the constant tail at ff.** Only the switched tail rings after a preset start, so the constant and equal-power runs at ff were started without the 25 ns delay, which saves about 31600 of the 204200 time points there. The constant supply runs then drifted by −0.070 and −0.049 MHz between their windows, inside the 0.1 MHz allowed, and the constant pushing moved by −0.17 MHz/V. The constant loop's step, made at 25.5 ns while the start still moved the frequency, gave 258 MHz/V and 71 ns against 249 MHz/V and 56 ns. The equal-power run read its amplitude 0.6% and its power 0.7% high, and its frequency moved by +0.23 MHz over the kicks against −0.03 MHz. tail_gain_db moved by only +0.02 dB, because the larger gain and the longer time constant nearly cancel at 1 MHz (vco_noise at ff, trial on commit 324bf8e with the kicked runs at 1/100). The delay stays for every mode at ff.
 
 ## Interface for the loop model
 
