@@ -434,7 +434,8 @@ def tune_start(corner, top, start, lock):
 
 def whole_run(corner, top, start, title, cycles, step_cycle):
     """The whole IP from its start in lock for `cycles` sampling instants, the reference 20 ps later from step_cycle."""
-    stop = 1e-9 + cycles * characterise.PERIOD + 0.7e-9
+    # Stop 1.5 ns after the last sampling instant, past the div edge and the clock period that its cycle still needs
+    stop = 1e-9 + (cycles - 1) * characterise.PERIOD + 1.5e-9
     save = ["v(tank_p)", "v(tank_n)", "v(xip.sample)", "v(div)", "v(clk_p)", "v(clk_n)", "i(vdd)", "v(xip.vtune)",
             "v(xip.xfilter.nz)", "v(clk_logic)", "v(fll_flag)", "v(xip.pfd_ref)"]
     lines = characterise.whole_deck(corner, top, title, start["states"], start["coil"], start["snapshot"],

@@ -75,7 +75,8 @@ class Corner:
         text = (self.folder / f"{title}.log").read_text(errors="replace")
         if done.returncode:
             raise SimulationError(f"ngspice exited with {done.returncode} on {title}; see {title}.log")
-        for pattern in (r"(?im)^.*\berror\b.*$", r"(?m)^.*IC on non-existent node.*$", r"(?im)^.*timestep too small.*$"):
+        for pattern in (r"(?m)^.*KLU mode cannot create.*$", r"(?im)^.*\berror\b.*$", r"(?m)^.*IC on non-existent node.*$",
+                        r"(?im)^.*timestep too small.*$"):
             found = re.search(pattern, text)
             if found:
                 raise SimulationError(f"{title}: {found.group(0).strip()}")
@@ -261,6 +262,18 @@ def state_lines(state, rename=lambda node: node, skip=()):
         pairs.append(f"v({rename(node)})={value:.9g}")
     lines = [".ic " + " ".join(pairs[start:start + 4]) for start in range(0, len(pairs), 4)]
     return lines
+
+
+# KLU finds no diagonal entry to hold a node that only the kit's three-terminal resistors reach, such as a tap
+# of the bias ladder, and stops at its .ic. The operating point solves those nodes from their neighbours.
+RESISTOR_ONLY = re.compile(r"xbias\.tap\d+")
+SOLVER = "klu"
+
+
+def resistor_only(*states):
+    """Nodes of saved states that only resistors reach, which a KLU deck leaves to the operating point."""
+    return tuple(name[2:-1] for state in states for name in state
+                 if name.startswith("v(") and RESISTOR_ONLY.fullmatch(name[2:-1]))
 
 
 def coil_start(state):
@@ -1511,8 +1524,8 @@ def settling_deck(corner, top, title, plan, state, start=0.0, stop=None, hold=Fa
                                     ("xguide_pulse", 0.1e-9 - plan.pulse_end, plan.pulse_end + 0.1e-9, 0.1e-9)):
         lines.append(f"{name} step_guide first={instants[0]:.6e} lead={lead:.4e} after={after:.4e} ramp={ramp:.4e} "
                      f"period={PERIOD:.6e} f=40g t0={start:.12g}")
-    lines += state_lines(state, skip=("div", "tank_p", "tank_n", "ref", "source"))
-    lines += control("", f".tran {TANK_STEP * 1e12:.3f}p {(stop - start) * 1e9:.4f}n 0 {SETTLING_STEP * 1e12:.3f}p",
+    lines += state_lines(state, skip=("div", "tank_p", "tank_n", "ref", "source", "tail_mode") + resistor_only(state))
+    lines += control(SOLVER, f".tran {TANK_STEP * 1e12:.3f}p {(stop - start) * 1e9:.4f}n 0 {SETTLING_STEP * 1e12:.3f}p",
                      ["set filetype=binary", f"write {title}.raw"])
     return lines, stop
 
@@ -1832,9 +1845,9 @@ def whole_deck(corner, top, title, states, coil, start, codes, shift_from, stop,
     lines += code_sources("band", 5, [], vdd, start=codes["band"])
     lines += code_sources("trim", 4, [], vdd, start=codes["trim"])
     for state in states:
-        lines += state_lines(state, rename=rename)
+        lines += state_lines(state, rename=rename, skip=resistor_only(state))
     written = f"write {title}.raw" if save is None else f"write {title}.raw time " + " ".join(save)
-    lines += control("", f".tran {TANK_STEP * 1e12:.3f}p {stop * 1e9:.4f}n {record_from * 1e9:.4f}n "
+    lines += control(SOLVER, f".tran {TANK_STEP * 1e12:.3f}p {stop * 1e9:.4f}n {record_from * 1e9:.4f}n "
                      f"{TANK_STEP * 1e12:.3f}p", ["set filetype=binary", written])
     return lines
 
@@ -1915,10 +1928,12 @@ def spur_deck(corner, top, title, start, loads, cycles):
         "cpfd_ref pfd_ref 0 12f",
     ]
 
-    # Hold the nodes of the blocks in this deck
+    # Hold the nodes of the blocks in this deck. Without the filter only the bias ladder reaches vpreset, so it is
+    # left to the operating point like the ladder's taps.
     kept = ("xbias.", "xref.", "xsspd.", "sample", "pulse", "pfd_ref", "ibias_sspd", "ibias_fll", "vpreset", "ref")
     lines += state_lines(start["states"][0], skip=("vtune",))
-    lines += state_lines(owned(start["states"][1], kept))
-    lines += control("", f".tran {TANK_STEP * 1e12:.3f}p {stop * 1e9:.4f}n 0 {TANK_STEP * 1e12:.3f}p",
+    held = owned(start["states"][1], kept)
+    lines += state_lines(held, skip=resistor_only(held) + ("vpreset",))
+    lines += control(SOLVER, f".tran {TANK_STEP * 1e12:.3f}p {stop * 1e9:.4f}n 0 {TANK_STEP * 1e12:.3f}p",
                      ["set filetype=binary", f"write {title}.raw time v(tank_p) v(tank_n) v(sample)"])
     return lines, stop
