@@ -190,13 +190,13 @@ CPU minutes of each bench at one corner, one ngspice thread, from the sign-off r
 | `vco_startup` (owner's run) | 3.2 | 2.7 | 2.2 |
 | `vco_noise` | 10.7 (commit e71954f) | 9.8 (commit e71954f, full start table) | 14.3 (commit e71954f) |
 | `model` (commit 32e521d) | 8.2 | 6.8 | 8.6 |
-| `loop` (commit 32e521d) | 24.0 | 25.3 | 23.7 |
+| `loop` (commit bf8a813) | 22.5 | 23.6 | 20.1 |
 | `divider` (owner's run) | 1.1 to 1.8 | 1.2 to 1.7 | 0.9 to 1.9 |
 | `fll` (owner's run) | 1.26 | 1.37 | 1.19 |
 | `leakage` | 1.8 | 1.7 | 1.5 |
 | `logic` (once, owner's run) | about 1 | | |
 
-The whole sign-off run, with its three fault reruns (the filter fault reruns `model` at every corner), comes to about 200 CPU minutes on these figures, over the architecture's 150, and stands on `signoff/pending` as `cpu`. The `model` and `loop` figures were taken with three or four other simulations on the machine, and the `vco_noise` figures on a fully loaded one. In the loop bench the settling run takes 7.9 to 8.2 CPU minutes and the transistor run 8.7 to 8.9. `sspd_char`, `cml` and `bias` judge no row, so the sign-off run does not run them; their figures come from their owners' runs.
+The whole sign-off run, with its three fault reruns (the filter fault reruns `model` at every corner), comes to about 200 CPU minutes on these figures, over the architecture's 150, and stands on `signoff/pending` as `cpu`. The `model` and `loop` figures were taken with three or four other simulations on the machine, and the `vco_noise` figures on a fully loaded one. In the loop bench the settling run takes 7.8 to 8.2 CPU minutes and the transistor run 5.2 to 6.7, from `signoff sim` runs of commit bf8a813 with two or three other simulations on the machine. `sspd_char`, `cml` and `bias` judge no row, so the sign-off run does not run them; their figures come from their owners' runs.
 
 ## Open items
 

@@ -60,7 +60,7 @@ vco_near restarts the oscillator with the bank's nodes left to the operating poi
 
 The oscillator runs load the tank with lumped stand-ins for the blocks that read it, so in the whole IP the tank settles to another amplitude and runs off the fitted curve (see the design failures below). The tune run therefore starts the whole IP with both pumps off, first with the oscillator's nodes from vco_near, for two reference cycles. Most of the amplitude's change is over within the first, and the second gives the whole IP's frequency, and the oscillator's nodes are taken from it at the settling run's tank phase. The start state's vtune and integrator, with every node of the filter at either voltage, then move by the frequency error over Kvco, so that no current flows in the filter's resistor. The model keeps the oscillator's fitted curve, and the offset of the whole IP's tank from it shows as the drift that the model is matched to.
 
-After three sampling instants in lock the reference moves 20 ps later, and ten more cycles follow. The run gives:
+After three sampling instants in lock the reference moves 20 ps later, and ten more cycles follow. The run stops 1.5 ns after its last sampling instant, which takes in the div edge and the clock period that the last cycle needs. The run gives:
 
 | Figure | Meaning |
 |---|---|
@@ -101,6 +101,24 @@ The runs do not depend on this operating point. Every transient of the bench hol
 `make loop` runs the loop bench at tt and then `bench/loop.py lock`, which starts the whole IP from the same state with the reference 20 ps late from the first cycle and runs 40 cycles. It writes the errors to `lock_time_error.csv` and plots them into `doc/lock_transient_tt.png`.
 
 The plot in the tree is the first cut's run at tt, with the first-cut oscillator and the first cut's pump and divider. It started 18.1 ps from the zero-charge phase, crossed it after 15 cycles, reached −10.9 ps at cycle 34 and was moving back by 0.06 ps a cycle at cycle 39, so its last five cycles lie up to 10.9 ps from the zero (15.0 CPU minutes). The run has not been repeated since.
+
+## Run time
+
+Nearly all of the bench's CPU time goes into the kit's PSP103 transistor model. In a profile of 10 ns of the settling deck at tt the model's evaluation took about 70% of the CPU time and ngspice's matrix load 88%, so each run costs in proportion to its time points and Newton iterations. The settling run and the transistor run take about two thirds of the bench. Their length is set by the architecture's 20 ps start, its 0.05 ps a cycle criterion and its ten cycles after the step, and their step near the sampling instants by its 3.33 ps.
+
+| Run by hand at tt | Step | Accepted points | Rejected points | Newton iterations a point |
+|---|---|---|---|---|
+| settling deck, 10 ns after the hand-over | 20 ps, about 3.1 ps in the guides' windows | 1069 | 117 | 3.4 |
+| the same deck without the guides | 20 ps | 550 | 6 | 4.0 |
+| whole IP, first 2 ns of the tune deck | 3.33 ps | 692 | 51 | 3.3 |
+
+A settling cycle takes about 535 points, of which about 350 lie in the two windows, and nearly all the rejected points are in the windows too. The guides' truncation error wanders from point to point, so the step before the sampling instant runs between 2.7 and 4.6 ps and is often cut back. The transistor run at tt took 21303 points for 66.7 ns, 6% more than the 3.33 ps limit alone gives, so its cost follows its length.
+
+The bench's transient decks (the start, settling, tune, transistor and spur runs) use KLU. The load takes as long as before within the machine's spread, and KLU's factorisation and solve took 0.79 s of a 2 ns whole-IP run against 2.35 s with ngspice's default solver, with the same points and iterations to within two in 740. In the settling deck the factorisation and solve are a tenth of the time, and KLU's gain there is within the machine's spread. The two operating points that the bench runs on their own (settling_op and the one without a shunt) keep the default solver, because their convergence is part of what they show.
+
+KLU cannot add a matrix entry after its set-up, so ngspice stops at the `.ic` of a node that has no entry on the diagonal. The bias ladder's taps are such nodes, because only the kit's three-terminal resistors reach them, and so are tail_mode in the settling deck, which only its source drives, and vpreset in the spur deck, where the filter is missing. These nodes are not held, and the operating point solves them from their neighbours.
+
+The bench still takes more than the 18 CPU minutes a corner that the sign-off run's budget leaves it, and most of what remains is fixed by the architecture. A settling run that stops at the first cycle meeting the criterion would have ended four cycles sooner at tt (about 0.5 CPU minutes, with lock_error 0.07 ps lower), but it has to be cut into pieces, each with its own operating point and 2.5 ns of overlap. A sampling window that opens later than 0.4 ns before the instant, or a tank switched off in the hold phase with a larger step there, would each save about a tenth of the settling run. Either needs the detector check of the section on the time step at every corner first.
 
 ## Results
 
@@ -228,6 +246,32 @@ These figures come from `signoff sim signoff/lorset.toml loop --corner CORNER` o
 
 At tt the settling run's error falls from +20.1 ps at the hand-over through +5.0 ps 24 cycles later to −2.9 ps, and the transistor run's error goes from −1.8 to +18.0 ps at the step and back to +10.1 ps ten cycles later, with vtune kicked 2.2 mV down against its trend and fll_flag clear throughout.
 
+### With KLU and the shorter transistor run
+
+These figures come from `signoff sim signoff/lorset.toml loop --corner CORNER` on commit bf8a813, which runs the transient decks with KLU and ends the transistor run 1.5 ns after its last sampling instant instead of one cycle later. The runs before are this session's runs of commit 324bf8e at tt and ss, which repeat the figures of commit 32e521d, and the run of 32e521d at ff. The tt and ss runs ran side by side, and every run had two or three other simulations beside it.
+
+| Figure | tt before | tt | ss before | ss | ff before | ff |
+|---|---|---|---|---|---|---|
+| lock_error_ps | 2.992 | 2.993 | 3.126 | 3.126 | 3.53 | 3.526 |
+| count_errors, clock_errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| power_mw | 18.636 | 18.636 | 17.448 | 17.448 | 19.39 | 19.391 |
+| step_error_pct | 7.61 | 7.73 | 11.44 | 11.50 | 14.1 | 14.05 |
+| correction_sign, clk_logic_errors | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
+| sampler_spur_dbc | −50.22 | −50.24 | −47.99 | −48.01 | −54.8 | −54.72 |
+
+The figures were judged against 0.3 ps of lock_error, 3 points of step_error, 0.2 mW of power and 1 dB of spur, with every count 0 and correction_sign 1. The settling run's errors agree with the run before to 0.003 ps at every cycle at tt and to 0.012 ps at ss, and the transistor run's errors to 0.012 ps at both. Its div counts (twelve periods of 30), clk_logic periods (four judged) and div-to-pfd_ref skews are the same, and only the unused skew after the last reference edge is gone. At ff only the figures of the run of 32e521d are at hand, and they agree to 0.01 ps, 0.01 mW, 0.1 points and 0.1 dB. The start sequence's logged div-to-pfd_ref skews moved by up to 15 ps at tt while its errors moved by 0.06 ps at most, because div and pfd_ref are read there between points up to 20 ps apart.
+
+| CPU minutes | tt before | tt | ss before | ss | ff before | ff |
+|---|---|---|---|---|---|---|
+| start run | 0.84 | 0.61 | 0.82 | 0.54 | | 0.54 |
+| settling run | 7.83 | 7.79 | 10.94 | 8.18 | 8.24 | 8.14 |
+| tune | 1.69 | 1.21 | 2.17 | 1.23 | | 1.08 |
+| transistor run | 9.03 | 6.61 | 8.71 | 6.70 | 8.66 | 5.19 |
+| spur run | 1.06 | 0.52 | 0.76 | 0.60 | | 0.44 |
+| whole bench | 25.35 | 22.48 | 30.22 | 23.56 | 23.7 | 20.07 |
+
+The runs that the change leaves alone moved by −36% to +53% between these runs (the shunt-free operating point took 0.81 and 0.52 CPU minutes at tt, vco_settle 0.43 and 0.66), and the ss run before ran on a busier machine, so most of the drop at ss is the machine's. ngspice's own times by hand give the change itself. On 6 ns of the transistor deck at tt, run once in each order, KLU's factorisation and solve took 2.0 and 2.1 s against 4.3 and 6.2 s with the default solver, for 1942 and 1943 accepted points and 6851 and 6845 Newton iterations, while the load took 34 to 42 s in either. On 15 ns the two solvers took 97.1 and 97.2 s, with factorisation and solve at 4.7 and 11.0 s. KLU therefore saves about 7% of a whole-IP run, and the shorter transistor run another 6%. In the settling deck the solver's share is smaller and no gain could be told from the spread.
+
 ## Design failures
 
 **A restart with `uic` lost a third of the tank's amplitude.** An oscillator restarted from its saved node voltages with `uic` fell from 0.76 to 0.53 V differential peak within 4 ns at tt. Cause: ngspice cannot set the internal nodes of the kit's compact models (the gate, source and noise nodes), so they started at 0 V and their charge came out of the tail gates and the amplitude loop. Fix: no `uic`; the operating point holds every named node and solves the internal ones, and `coil_restart` gives the inductors their current. The restart then matched the original run to 0.4 mV of peak and 0.01 ps of period. Run: a 4 ns restart of the oscillator at tt against 40 to 44 ns of the original.
@@ -250,7 +294,7 @@ At tt the settling run's error falls from +20.1 ps at the hand-over through +5.0
 
 **The whole IP does not settle within 5 ps in 40 cycles.** From 18.1 ps at tt the error overshoots to −10.9 ps and returns only at the loop's slow pole, about 100 cycles, so the 40-cycle run ends 10.9 ps from the zero-charge phase. The settling run needs 52 cycles for the same reason, and its integrator starts where the model puts the slow pole's share at zero; a 40-cycle run from a plain 20 ps step cannot do that. The 40-cycle figure stays unmet; the architecture's zero at a tenth of the crossover, which makes the slow pole, is where a cure would lie. Run: `make loop` at tt, lock run.
 
-**The settling run exceeds the loop bench's CPU budget.** At tt the first cut's settling run took 1306 CPU seconds for 44 reference cycles, about 30 s a cycle, of which the transistor pfd and fll_pump take about two thirds. The phase integrator's fix (below) brought it to 743 s for 39 cycles, and the whole bench to 24.0 CPU minutes at tt, still over its 20. A larger step away from the sampling instants, KLU and the gear method were tried and rejected (below, and KLU stops at the `.ic` of a node it cannot place in its matrix). With the redesigned oscillator the logic's table loads trim 3 at every corner, the loop is slower, and the model needs 64 (tt), 95 (ss) and 82 (ff) cycles after the hand-over, so the settling run alone would take 20 to 30 CPU minutes a corner. The 20 ps start, which the architecture fixes, and the 0.05 ps a cycle criterion set that length. Runs: loop bench at tt before the redesign, and the settling plans at tt, ss and ff after it.
+**The settling run exceeds the loop bench's CPU budget.** At tt the first cut's settling run took 1306 CPU seconds for 44 reference cycles, about 30 s a cycle, of which the transistor pfd and fll_pump take about two thirds. The phase integrator's fix (below) brought it to 743 s for 39 cycles, and the whole bench to 24.0 CPU minutes at tt, still over its 20. A larger step away from the sampling instants, KLU and the gear method were tried and rejected (below, and KLU stopped at the `.ic` of a node it could not place in its matrix). Those nodes were later found to be the bias ladder's taps, and the bench now runs its transient decks with KLU (see the section on run time). With the redesigned oscillator the logic's table loads trim 3 at every corner, the loop is slower, and the model needs 64 (tt), 95 (ss) and 82 (ff) cycles after the hand-over, so the settling run alone would take 20 to 30 CPU minutes a corner. The 20 ps start, which the architecture fixes, and the 0.05 ps a cycle criterion set that length. Runs: loop bench at tt before the redesign, and the settling plans at tt, ss and ff after it.
 
 **The settling run's operating point failed at tt after the redesign.** The deck with the `.ic` lines on the phase, the integrator, vtune, up, dn and fll_flag failed in gmin stepping, source stepping and the transient operating point, while the same deck at ff and the first cut's at tt converged. The bias block changed with the oscillator's redesign, and the failure was found too late in the session to be cured and rerun. Run: loop bench at tt after the redesign.
 
@@ -285,3 +329,5 @@ At tt the settling run's error falls from +20.1 ps at the hand-over through +5.0
 **A gated tank moved the zero-charge phase.** Attempt 2 at a larger step switched the behavioural tank off outside a window around each sampling instant, so that a 20 ps step would see a flat input. With the tank on from 0.75 ns before the instant the zero-charge phase of the detector run moved by +2.4 ps and its slope there by −24% at tt, even on the 3.33 ps step, because the samplers' coupled inputs take their level from the tank over the whole track phase. With the tank on over the whole track phase and off in the hold phase it moved by +0.002 ps, which saves too little. Attempt 3, the step guides above with the tank running, is what the run uses. Runs: detector decks at tt, ss and ff by hand against the sign-off run's detector runs.
 
 **The settling run's detector gives more charge than the model.** Over the first ten cycles after the hand-over the charge into the filter, from C1, C2 and the filter's voltages, was 8% more at tt and 25% more at ff than the model's charge at the same error. The sign-off run of 2bf1084 at ff, on the 3.33 ps step, shows the same 25%. The model is fitted to the detector run, whose tank walks by 15 ps a cycle. The run therefore corrects faster than the model and undershoots further. Attempt 1 chose the offset that settles soonest with up to 2 ps of tail, and the run settled at −5.16 ps at tt (model −3.68 ps, 51 cycles after the hand-over) and at −6.14 ps at ff (model −3.05 ps, 60 cycles). Attempt 2 kept the model within 1 ps of the zero, with the model's detector at the tank's zero-charge phase, and the runs settled at −2.30 ps at tt (integrator 2.0 mV above the steady state, 59 cycles) and −3.50 ps at ff (1.8 mV, 61 cycles), while at ss the model never came within 1 ps of the zero, because leakage puts its lock point 0.7 ps off. The plan now keeps the model within 0.5 ps of its own lock point, with its detector at the phase node's zero-charge phase. The cause of the extra charge is not found. A detector run that holds each error for a few cycles would show whether the walk itself lowers the gain. Runs: the settling runs at tt and ff by hand from the sign-off run's characterisation, and the sign-off run's ff settling run.
+
+**Eight phases in the step guides did not cut the rejected steps.** About a tenth of the settling run's time points are rejected, nearly all in the guides' windows, where the step before the sampling instant wanders between 2.7 and 4.6 ps. A guide of eight phases, 22.5° apart, gave 1081 accepted and 101 rejected points and 4010 Newton iterations for 10 ns of the settling deck at tt, against 1069, 117 and 4012 with four phases, so it saved nothing and was not kept. Run: the settling deck at tt by hand, 10 ns from the hand-over state of the loop bench's run of commit 324bf8e.
