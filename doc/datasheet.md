@@ -183,7 +183,7 @@ Three figures miss at the crossings: the lowest band at ss hot with bcs passives
 
 ## Run time
 
-CPU minutes of each bench at one corner, one ngspice thread, from the sign-off run of commit 2bf1084 where the bench prints its CPU time, and from the block owners' runs on a shared machine otherwise (marked).
+CPU minutes of each bench at one corner, one ngspice thread, from `signoff sim` runs of the commit named in each row, and from the block owners' runs on a shared machine otherwise (marked). `vco_bands` and `leakage` come from the sign-off run of commit 2bf1084.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
@@ -191,13 +191,13 @@ CPU minutes of each bench at one corner, one ngspice thread, from the sign-off r
 | `vco_startup` (owner's run) | 3.2 | 2.7 | 2.2 |
 | `vco_noise` | 7.3 (commit c519132) | 7.6 (commit c519132) | 9.4 (commit c519132) |
 | `model` (commit 26354a7) | 7.6 | 7.8 | 8.0 |
-| `loop` (commit 32e521d) | 24.0 | 25.3 | 23.7 |
+| `loop` (commit bf8a813) | 22.5 | 23.6 | 20.1 |
 | `divider` (owner's run) | 1.1 to 1.8 | 1.2 to 1.7 | 0.9 to 1.9 |
 | `fll` (owner's run) | 1.26 | 1.37 | 1.19 |
 | `leakage` | 1.8 | 1.7 | 1.5 |
 | `logic` (once, owner's run) | about 1 | | |
 
-The whole sign-off run, with its three fault reruns (the filter fault reruns `model` at every corner), comes to about 185 CPU minutes on these figures, over the architecture's 150, and stands on `signoff/pending` as `cpu`. The `model` figures come from runs made side by side with the same bench at commit 324bf8e, which took 8.6, 8.8 and 8.6 CPU minutes there. The `loop` and `vco_noise` figures were taken with three to five other simulations on the machine. In the loop bench the settling run takes 7.9 to 8.2 CPU minutes and the transistor run 8.7 to 8.9. `sspd_char`, `cml` and `bias` judge no row, so the sign-off run does not run them; their figures come from their owners' runs.
+The whole sign-off run, with its three fault reruns (the filter fault reruns `model` at every corner and the guard fault reruns `fll`), comes to about 175 CPU minutes on these figures, over the architecture's 150, and stands on `signoff/pending` as `cpu`. The `model` figures come from runs made side by side with the same bench at commit 324bf8e, which took 8.6, 8.8 and 8.6 CPU minutes there. The `loop` and `vco_noise` figures were taken with two to five other simulations on the machine, which moves a figure by up to half. In the loop bench the settling run takes 7.8 to 8.2 CPU minutes and the transistor run 5.2 to 6.7. `sspd_char`, `cml` and `bias` judge no row, so the sign-off run does not run them; their figures come from their owners' runs.
 
 ## Open items
 
