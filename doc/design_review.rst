@@ -125,7 +125,7 @@ The first transistor landing was read as a design review (findings L1 to L10), a
    * - L5
      - CI could not grow: the loop bench alone took 85 CPU minutes.
      - The specification's two runs replace the whole-transistor settling, every transistor run starts from a saved state, and the settling run stops at a fixed count.
-     - The datasheet's table of CPU time per bench and corner. The settling run now starts at the hand-over with vtune and the integrator at the model's steady state and steps finely only around the sampling instants and the pump's pulse end, so it settles within 57 to 61 cycles. The loop bench took 24.0, 25.3 and 23.7 CPU minutes at tt, ss and ff (``signoff sim`` of commit 32e521d), within its 25, but the whole sign-off run comes to about 200 CPU minutes against 150, and the item ``cpu`` stands on ``signoff/pending``.
+     - The datasheet's table of CPU time per bench and corner. The settling run now starts at the hand-over with vtune and the integrator at the model's steady state and steps finely only around the sampling instants and the pump's pulse end, so it settles within 57 to 61 cycles. The loop bench took 22.5, 23.6 and 20.1 CPU minutes at tt, ss and ff (``signoff sim`` of commit bf8a813), within its 25, but the whole sign-off run comes to about 175 CPU minutes against 150, and the item ``cpu`` stands on ``signoff/pending``.
    * - L6
      - clock_errors was framed by div.
      - ``clock_errors`` is framed by the sampling instants.
