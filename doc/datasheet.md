@@ -197,7 +197,7 @@ CPU minutes of each bench at one corner, one ngspice thread, from `signoff sim` 
 | `leakage` | 1.8 | 1.7 | 1.5 |
 | `logic` (once, owner's run) | about 1 | | |
 
-The whole sign-off run, with its three fault reruns (the filter fault reruns `model` at every corner and the guard fault reruns `fll`), comes to about 175 CPU minutes on these figures, over the architecture's 150, and stands on `signoff/pending` as `cpu`. The `model` figures come from runs made side by side with the same bench at commit 324bf8e, which took 8.6, 8.8 and 8.6 CPU minutes there. The `loop` and `vco_noise` figures were taken with two to five other simulations on the machine, which moves a figure by up to half. In the loop bench the settling run takes 7.8 to 8.2 CPU minutes and the transistor run 5.2 to 6.7. `sspd_char`, `cml` and `bias` judge no row, so the sign-off run does not run them; their figures come from their owners' runs.
+The whole sign-off run, with its three fault reruns (the filter fault reruns `model` at every corner and the guard fault reruns `fll`), comes to about 175 CPU minutes on these figures, over the architecture's 150, and stands on `signoff/pending` as `cpu`. A `.ci/run` on a clean clone of commit 202b52d, alone on an 8-core machine, took 46 min 47 s and 180 CPU minutes with its installation and tests, against the 30 minutes that CI is given there. Its spec check took 1901 s, because the three loop runs, which signoff started 3 to 7 minutes in, took 24.4 to 26.3 CPU minutes each on the loaded machine, and its fault check took another 865 s, mostly the model bench's reruns. The `model` figures come from runs made side by side with the same bench at commit 324bf8e, which took 8.6, 8.8 and 8.6 CPU minutes there. The `loop` and `vco_noise` figures were taken with two to five other simulations on the machine, which moves a figure by up to half. In the loop bench the settling run takes 7.8 to 8.2 CPU minutes and the transistor run 5.2 to 6.7. `sspd_char`, `cml` and `bias` judge no row, so the sign-off run does not run them; their figures come from their owners' runs.
 
 ## Open items
 
