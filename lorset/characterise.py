@@ -14,6 +14,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from lorset import detector, timing, waveform
+from lorset.leakage import subcircuits
 from lorset.model import bisection
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -1162,40 +1163,23 @@ START_TABLE = ROOT / "bench" / "model_start.json"
 START_BLOCKS = ("vco", "bias")
 
 
-def subckt_texts(path):
-    """Text of every subcircuit of a netlist by lower-case name, continuation lines joined."""
-    texts, name, body = {}, None, []
-    for raw in Path(path).read_text().splitlines():
-        if raw.startswith("+") and body:
-            body[-1] += " " + raw[1:].strip()
-            continue
-        lowered = raw.strip().lower()
-        if lowered.startswith(".subckt"):
-            name, body = lowered.split()[1], [raw.strip()]
-        elif name is not None:
-            body.append(raw.strip())
-            if lowered.startswith(".ends"):
-                texts[name] = texts.get(name, "") + "\n".join(body) + "\n"
-                name = None
-    return texts
-
-
 def oscillator_key(corner, loads):
     """Fingerprint of what the settled oscillator depends on: its cells, the corner's models and the tank loads."""
-    texts = subckt_texts(corner.netlist)
+    circuits = {name.lower(): body for name, body in subcircuits(Path(corner.netlist).read_text()).items()}
     wanted, found = list(START_BLOCKS), set()
     while wanted:
         name = wanted.pop()
-        if name in found or name not in texts:
+        if name in found or name not in circuits:
             continue
         found.add(name)
-        for line in texts[name].splitlines()[1:]:
-            words = [word for word in line.split() if "=" not in word]
+        for element in circuits[name][1]:
+            words = [word for word in element if "=" not in word]
             if len(words) > 1 and words[0].lower().startswith("x"):
                 wanted.append(words[-1].lower())
     digest = hashlib.sha256()
     for name in sorted(found):
-        digest.update(texts[name].encode())
+        ports, elements = circuits[name]
+        digest.update("\n".join(" ".join(words) for words in [[name, *ports], *elements]).encode() + b"\n")
 
     # Library paths differ between machines, so only file names and sections count
     for line in Path(corner.header).read_text().splitlines():

@@ -9,7 +9,7 @@ MOS_TERMINALS = ("d", "g", "s", "b")
 NO_DC_MODELS = {"cap_cmim"}
 
 
-def _subcircuits(text):
+def subcircuits(text):
     """Map each subcircuit name to (ports, element lines), continuations joined."""
     lines = []
     for raw in text.splitlines():
@@ -55,7 +55,7 @@ def devices_on_net(text, subcircuit, port):
     carry no static current and are passed over; any other element on the
     net raises ValueError, because its static current would be missed.
     """
-    circuits = _subcircuits(text)
+    circuits = subcircuits(text)
     if subcircuit not in circuits:
         raise ValueError(f"no subcircuit {subcircuit!r} in the netlist")
     ports = circuits[subcircuit][0]
