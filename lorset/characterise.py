@@ -273,10 +273,9 @@ RESISTOR_ONLY = re.compile(r"xbias\.tap\d+")
 SOLVER = "klu"
 
 
-def resistor_only(*states):
-    """Nodes of saved states that only resistors reach, which a KLU deck leaves to the operating point."""
-    return tuple(name[2:-1] for state in states for name in state
-                 if name.startswith("v(") and RESISTOR_ONLY.fullmatch(name[2:-1]))
+def resistor_only(state):
+    """Nodes of a saved state that only resistors reach, which a KLU deck leaves to the operating point."""
+    return tuple(name[2:-1] for name in state if name.startswith("v(") and RESISTOR_ONLY.fullmatch(name[2:-1]))
 
 
 def coil_start(state):
@@ -1990,10 +1989,10 @@ def spur_deck(corner, top, title, start, loads, cycles):
 
     # Hold the nodes of the blocks in this deck. Without the filter only the bias ladder reaches vpreset, so it is
     # left to the operating point like the ladder's taps.
-    kept = ("xbias.", "xref.", "xsspd.", "sample", "pulse", "pfd_ref", "ibias_sspd", "ibias_fll", "vpreset", "ref")
+    kept = ("xbias.", "xref.", "xsspd.", "sample", "pulse", "pfd_ref", "ibias_sspd", "ibias_fll", "ref")
     lines += state_lines(start["states"][0], skip=("vtune",))
     held = owned(start["states"][1], kept)
-    lines += state_lines(held, skip=resistor_only(held) + ("vpreset",))
+    lines += state_lines(held, skip=resistor_only(held))
     lines += control(SOLVER, f".tran {TANK_STEP * 1e12:.3f}p {stop * 1e9:.4f}n 0 {TANK_STEP * 1e12:.3f}p",
                      ["set filetype=binary", f"write {title}.raw time v(tank_p) v(tank_n) v(sample)"])
     return lines, stop
