@@ -56,11 +56,11 @@ vhold_g vtune_g 0 0.6
 xflag_load_a flag_load_a flag_a vdd_pump_a vss sg13g2_inv_1
 xflag_load_g flag_load_g flag_g vdd_pump_g vss sg13g2_inv_1
 
-* Start every flop cleared. The reset loop of the PFD otherwise costs the
-* operating point hundreds of iterations.
+* Start every flop and the guard sampler cleared. The reset loop of the PFD
+* otherwise costs the operating point hundreds of iterations.
 .nodeset v(up_a)=0 v(dn_a)=0 v(up_g)=0 v(dn_g)=0 v(flag_a)=0 v(flag_g)=0
 .nodeset v(xpfd_a.reset_n)={vdd} v(xpfd_g.reset_n)={vdd}
-.nodeset v(xpump_a.late_up)=0 v(xpump_a.late_dn)=0 v(xpump_g.late_up)=0 v(xpump_g.late_dn)=0
+.nodeset v(xpump_a.guard_n)={vdd} v(xpump_g.guard_n)={vdd}
 
 .options method=trap
 .control

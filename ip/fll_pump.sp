@@ -63,15 +63,50 @@ xfp_casc_fb dump vcn fp_load_fb vss sg13_lv_nmos w=3u l=0.5u $ matches xfp_casc_
 xfp_tail fp_tail pbias vdd vdd sg13_lv_pmos w=1u l=0.5u $ about 1.2 uA from the PMOS reference
 xcdump dump vss cap_cmim w=8u l=8u $ 100 fF steadies the follower against the switch kicks
 
+* pulse delays
+* Each pulse passes two RC ramps built like the dead-zone ramp, one on each
+* edge. The first stage discharges fast when the pulse starts and ramps up
+* through its resistor when it ends, so it delays only the end. The second
+* stage does the reverse for the start. A single RC delay would swallow PFD
+* pulses shorter than itself, while these stages pass any width. The start
+* ramp is stopped near the NMOS threshold, so the end edge leaves it from the
+* same level whatever the pulse width.
+xup_end_n up_n up vss vss sg13_lv_nmos w=2u l=0.13u $ falls in 30 ps, so first and the lead see up at once
+xup_end_p up_end_top up vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ minimum, the resistor sets the rise
+xup_end_r up_end_top up_n vss rppd w=0.5u l=70u $ about 36 kohm, with xup_end_c the end of up waits as long as its start
+xup_end_c up_n vss cap_cmim w=3.06u l=3.06u $ 14 fF, sets the end delay to match the start delay
+xup_end_sense_n up_end up_n vss vss sg13_lv_nmos w=0.74u l=0.13u $ with the PMOS trips near vdd/2 on the ramp
+xup_end_sense_p up_end up_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ twice the NMOS for a mid-rail trip
+xup_start_p up_ramp up_end vdd vdd sg13_lv_pmos w=4u l=0.13u $ recharges the ramp in 20 ps once the pulse ends
+xup_start_r up_ramp up_start_bottom vss rppd w=0.5u l=46.7u $ about 24 kohm, with xup_start_c puts the start past the enable
+xup_start_n up_start_bottom up_end up_start_foot vss sg13_lv_nmos w=0.5u l=0.13u $ minimum, the resistor sets the fall
+xup_start_stop up_start_foot up_ramp vss vss sg13_lv_nmos w=2u l=0.13u $ wide, so it only acts near its threshold
+xup_start_c up_ramp vss cap_cmim w=4.47u l=4.47u $ 30 fF, sets the start delay
+xup_late_n up_late up_ramp vss vss sg13_lv_nmos w=1u l=0.13u $ drives the steering gate and the lead resistor
+xup_late_p up_late up_ramp vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ balances xup_late_n
+xdn_end_n dn_n dn vss vss sg13_lv_nmos w=2u l=0.13u $ as xup_end_n
+xdn_end_p dn_end_top dn vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ as xup_end_p
+xdn_end_r dn_end_top dn_n vss rppd w=0.5u l=70u $ matches xup_end_r
+xdn_end_c dn_n vss cap_cmim w=3.06u l=3.06u $ matches xup_end_c
+xdn_end_sense_n dn_end dn_n vss vss sg13_lv_nmos w=0.74u l=0.13u $ matches xup_end_sense_n
+xdn_end_sense_p dn_end dn_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ matches xup_end_sense_p
+xdn_start_p dn_ramp dn_end vdd vdd sg13_lv_pmos w=4u l=0.13u $ matches xup_start_p
+xdn_start_r dn_ramp dn_start_bottom vss rppd w=0.5u l=46.7u $ matches xup_start_r
+xdn_start_n dn_start_bottom dn_end dn_start_foot vss sg13_lv_nmos w=0.5u l=0.13u $ matches xup_start_n
+xdn_start_stop dn_start_foot dn_ramp vss vss sg13_lv_nmos w=2u l=0.13u $ matches xup_start_stop
+xdn_start_c dn_ramp vss cap_cmim w=4.47u l=4.47u $ matches xup_start_c
+xdn_late_n dn_late dn_ramp vss vss sg13_lv_nmos w=1u l=0.13u $ matches xup_late_n
+xdn_late_p dn_late dn_ramp vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ matches xup_late_p
+
 * leading-edge detection
-xfirst first up dn vdd vss sg13g2_or2_1 $ minimum size, one gate load
-xlead_up lead_up_n dn up vdd vss sg13g2_nand2b_1 $ low while up leads dn, a two-stage gate like xfirst
-xlead_dn lead_dn_n up dn vdd vss sg13g2_nand2b_1 $ low while dn leads up
+xfirst first up_n dn_n vdd vss sg13g2_nand2_1 $ minimum size, one gate load
+xlead_up lead_up_n up dn_n vdd vss sg13g2_nand2_1 $ low while up leads dn
+xlead_dn lead_dn_n dn up_n vdd vss sg13g2_nand2_1 $ low while dn leads up
 
 * dead-zone delay
 * An rppd resistor into an NMOS gate capacitor, sensed by an inverter. The
 * drive is a latch that stays set until the ramp trips, so every cycle
-* clocks the flops, even when the PFD pulse is shorter than the ramp.
+* clocks the sampler, even when the PFD pulse is shorter than the ramp.
 xdz_drive dz_drive dz_drive dz_sense first vdd vss sg13g2_a21o_1 $ set by first, cleared once dz_sense falls
 xdz_r dz_drive dz_ramp vss rppd w=0.5u l=35u $ about 18 kohm, 24 um longer than xlead_up_r for the dead zone
 xdz_c vss dz_ramp vss vss sg13_lv_nmos w=2u l=1.5u $ about 30 fF once inverted, follows the threshold
@@ -98,46 +133,80 @@ xlead_dn_out lead_dn_done lead_dn_sense vdd vss sg13g2_inv_1 $ high once dn no l
 cwire_lead_up_ramp lead_up_ramp vss 2f $ wire estimate
 cwire_lead_dn_ramp lead_dn_ramp vss 2f $ wire estimate
 
+
 * sample the lead at the dead-zone edge
-xlate_up late_up_n late_up dz_edge lead_up_done vdd vdd vss sg13g2_dfrbp_1 $ smallest flop, late_up set when up still leads at the edge
-xlate_dn late_dn_n late_dn dz_edge lead_dn_done vdd vdd vss sg13g2_dfrbp_1 $ smallest flop, late_dn set when dn still leads at the edge
+* The master closes through a resistor on each clock line. It samples about
+* 80 ps after dz_edge at tt, as the kit flop did, and the rppd delay follows
+* the dead-zone ramp over the corners.
+xmaster_clock_r dz_edge master_clock vss rppd w=0.5u l=74u $ about 38 kohm, sets the sampling instant and so the dead zone
+xmaster_clock_n_r dz_sense master_clock_n vss rppd w=0.5u l=74u $ matches xmaster_clock_r
+xmaster_up_p master_top lead_up_done vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ minimum, lead_seen has only the slave gates to charge
+xmaster_dn_p master_top lead_dn_done vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ as xmaster_up_p
+xmaster_clock_p lead_seen master_clock master_top vdd sg13_lv_pmos w=0.5u l=0.13u $ as xmaster_up_p
+xmaster_clock_n lead_seen master_clock_n master_mid vss sg13_lv_nmos w=0.5u l=0.13u $ minimum, a light load on dz_sense
+xmaster_up_n master_mid lead_up_done master_bottom vss sg13_lv_nmos w=0.5u l=0.13u $ as xmaster_clock_n
+xmaster_dn_n master_bottom lead_dn_done vss vss sg13_lv_nmos w=0.5u l=0.13u $ as xmaster_clock_n
+xslave_p slave_top lead_seen vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ minimum, guard_n drives two gates
+xslave_clock_p guard_n dz_sense slave_top vdd sg13_lv_pmos w=0.5u l=0.13u $ as xslave_p
+xslave_clock_n guard_n dz_edge slave_bottom vss sg13_lv_nmos w=0.5u l=0.13u $ as xslave_p
+xslave_n slave_bottom lead_seen vss vss sg13_lv_nmos w=0.5u l=0.13u $ as xslave_p
 
 * pump enable
-xguard guard late_up_n late_dn_n vdd vss sg13g2_nand2_1 $ minimum size
-xdz_off dz_off dz_en vdd vss sg13g2_inv_1 $ minimum size
-xenable enable_n guard dz_off fll_en vdd vss sg13g2_o21ai_1 $ low when fll_en and (guard or no dead zone)
-
-* delay the pulses past the enable
-xup_delay1 up_d1 up vdd vss sg13g2_dlygate4sd3_1 $ five cells put the pulse behind the enable at every corner
-xup_delay2 up_d2 up_d1 vdd vss sg13g2_dlygate4sd3_1 $ as xup_delay1
-xup_delay3 up_d3 up_d2 vdd vss sg13g2_dlygate4sd3_1 $ as xup_delay1
-xup_delay4 up_d4 up_d3 vdd vss sg13g2_dlygate4sd3_1 $ as xup_delay1
-xup_delay5 up_late up_d4 vdd vss sg13g2_dlygate4sd3_1 $ as xup_delay1
-xdn_delay1 dn_d1 dn vdd vss sg13g2_dlygate4sd3_1 $ matches the up chain
-xdn_delay2 dn_d2 dn_d1 vdd vss sg13g2_dlygate4sd3_1 $ matches the up chain
-xdn_delay3 dn_d3 dn_d2 vdd vss sg13g2_dlygate4sd3_1 $ matches the up chain
-xdn_delay4 dn_d4 dn_d3 vdd vss sg13g2_dlygate4sd3_1 $ matches the up chain
-xdn_delay5 dn_late dn_d4 vdd vss sg13g2_dlygate4sd3_1 $ matches the up chain
+xfll_off fll_off fll_en vdd vss sg13g2_inv_1 $ minimum size
+xenable_guard_n enable guard_n enable_mid vss sg13_lv_nmos w=0.74u l=0.13u $ kit inverter strength through the stack
+xenable_mode_n enable_mid dz_en vss vss sg13_lv_nmos w=0.74u l=0.13u $ as xenable_guard_n
+xenable_off_n enable fll_off vss vss sg13_lv_nmos w=0.74u l=0.13u $ as xenable_guard_n
+xenable_guard_p enable_top guard_n vdd vdd sg13_lv_pmos w=1.12u l=0.13u $ kit inverter strength
+xenable_mode_p enable_top dz_en vdd vdd sg13_lv_pmos w=1.12u l=0.13u $ as xenable_guard_p
+xenable_off_p enable fll_off enable_top vdd sg13_lv_pmos w=1.12u l=0.13u $ as xenable_guard_p
 
 * switch drive
-xsource_drive source_n enable_n up_late vdd vss sg13g2_nand2b_1 $ low while up_late and enabled
-xsink_drive sink enable_n dn_late vdd vss sg13g2_nor2b_1 $ high while dn_late and enabled
-xactive active up_late dn_late vdd vss sg13g2_or2_1 $ minimum size
-
-* Close the vtune gate one delay cell ahead of the current, so the start of
-* the pulse is not lost into the dump while the steering settles.
-xsteer steer up_d4 up_late dn_d4 dn_late vdd vss sg13g2_or4_1 $ covers the pulse and one cell before it
-xpump_drive pump enable_n steer vdd vss sg13g2_nor2b_1 $ high while either pulse is enabled
-xpump_inv pump_n pump vdd vss sg13g2_inv_1 $ minimum size, two steering gates
+* The lead resistors hold the current back behind the steering, about 40 ps
+* for the source and 80 ps for the sink at tt. The sink's longer delay keeps
+* the up and dn currents in the same order as before, for the same charge.
+xup_lead up_late up_hold vss rppd w=0.5u l=15.5u $ about 8 kohm
+xdn_lead dn_late dn_hold vss rppd w=0.5u l=48.5u $ about 25 kohm
+xsource_enable_n source_n enable source_mid vss sg13_lv_nmos w=1.5u l=0.13u $ drives the 8 um source switch in about 30 ps
+xsource_up_n source_mid up_hold vss vss sg13_lv_nmos w=1.5u l=0.13u $ as xsource_enable_n
+xsource_enable_p source_n enable vdd vdd sg13_lv_pmos w=2u l=0.13u $ as xsource_enable_n
+xsource_up_p source_n up_hold vdd vdd sg13_lv_pmos w=2u l=0.13u $ as xsource_enable_n
+xsink_on sink_n enable dn_hold vdd vss sg13g2_nand2_1 $ minimum size
+xsink_drive sink sink_n vdd vss sg13g2_inv_1 $ minimum size drives the 4 um sink switch
 cwire_source source_n vss 3f $ wire estimate
 cwire_sink sink vss 3f $ wire estimate
+
+* steering drive
+* Close the vtune gate as soon as either delayed pulse is enabled. The
+* resistor in the pull-up delays the opening until both currents have
+* stopped, and two inverters keep the gate edges sharp, because a slow pump_n
+* leaves xtune_p conducting after the pulse.
+xsteer_enable_n steer_n enable steer_mid vss sg13_lv_nmos w=3u l=0.13u $ wide, closes the gate ahead of the lead resistors
+xsteer_up_n steer_mid up_late vss vss sg13_lv_nmos w=3u l=0.13u $ as xsteer_enable_n
+xsteer_dn_n steer_mid dn_late vss vss sg13_lv_nmos w=3u l=0.13u $ as xsteer_enable_n
+xsteer_enable_p steer_top enable vdd vdd sg13_lv_pmos w=1u l=0.13u $ small, the resistor sets the rise
+xsteer_up_p steer_top up_late steer_pmid vdd sg13_lv_pmos w=1u l=0.13u $ as xsteer_enable_p
+xsteer_dn_p steer_pmid dn_late vdd vdd sg13_lv_pmos w=1u l=0.13u $ as xsteer_enable_p
+xsteer_r steer_top steer_n vss rppd w=0.5u l=29u $ about 15 kohm, opens the gate about 180 ps after the sink stops at tt
+xpump_n pump steer_n vss vss sg13_lv_nmos w=1u l=0.13u $ drives two 1 um gates and the flag
+xpump_p pump steer_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ as xpump_n
+xpump_inv_n pump_n pump vss vss sg13_lv_nmos w=1u l=0.13u $ drives xtune_p and xdump_n
+xpump_inv_p pump_n pump vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ as xpump_inv_n
 cwire_pump pump vss 3f $ wire estimate
 cwire_pump_n pump_n vss 3f $ wire estimate
 
 * sticky guard flag
-xflag_clock flag_clock active guard fll_en dz_en vdd vss sg13g2_and4_1 $ edges only on guard action in guard mode
-xclear_n clear_n fll_clear vdd vss sg13g2_inv_1 $ minimum size
-xflag fll_flag flag_n flag_clock vdd clear_n vdd vss sg13g2_dfrbp_1 $ smallest flop, drives one logic input
+* A static set-reset latch, set while the vtune gate closes in guard mode and
+* held clear while fll_clear is high.
+xflag_set_mode_n flag_n dz_en flag_set_mid vss sg13_lv_nmos w=0.5u l=0.13u $ minimum, the flag is slow logic
+xflag_set_pump_n flag_set_mid pump vss vss sg13_lv_nmos w=0.5u l=0.13u $ as xflag_set_mode_n
+xflag_hold_n flag_n fll_flag vss vss sg13_lv_nmos w=0.5u l=0.13u $ as xflag_set_mode_n
+xflag_set_mode_p flag_set_top dz_en vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ as xflag_set_mode_n
+xflag_set_pump_p flag_set_top pump vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ as xflag_set_mode_n
+xflag_hold_p flag_n fll_flag flag_set_top vdd sg13_lv_pmos w=0.5u l=0.13u $ as xflag_set_mode_n
+xflag_clear_n fll_flag fll_clear vss vss sg13_lv_nmos w=0.5u l=0.13u $ as xflag_set_mode_n
+xflag_out_n fll_flag flag_n vss vss sg13_lv_nmos w=0.5u l=0.13u $ as xflag_set_mode_n
+xflag_clear_p flag_clear_mid fll_clear vdd vdd sg13_lv_pmos w=1u l=0.13u $ twice minimum, a stack of two drives the output
+xflag_out_p fll_flag flag_n flag_clear_mid vdd sg13_lv_pmos w=1u l=0.13u $ as xflag_clear_p
 cwire_flag fll_flag vss 5f $ wire estimate
 
 .ends fll_pump
