@@ -6,9 +6,11 @@ The helper loop compares pfd_ref with div in a flip-flop phase-frequency detecto
 
 The pump mirrors the 10 µA ibias tenfold for the sink and, through a PMOS reference leg, for the source. Both current devices share one output node. Switches at their source ends start and stop the current, so the large drains share no charge at turn-on. The output node reaches vtune only through a transmission gate (NMOS 1 µm, PMOS 2 µm) that is closed while a pulse is pumped. The rest of the time a second gate holds the output node on a dump, which two complementary followers with cascoded mirrors hold within about 10 mV of vtune. The n-wells of both PMOS gates sit on the dump. On vtune itself there remain one NMOS diffusion, reverse biased by vtune, one PMOS diffusion whose n-well is within the follower offset of it, and the gates of the two follower inputs (0.25 µm² each). The preset switch of the loop filter is a single 0.3 µm NMOS for the same reason.
 
-The up and dn pulses reach the current switches through five delay cells, about 1.8 ns at tt, 2.5 ns at ss and 1.3 ns at ff. The steering gate closes one cell ahead of the current, so no part of the pulse goes into the dump.
+The up and dn pulses reach the current switches through two RC ramps each, built like the dead-zone ramp (an rppd resistor into a capacitor, sensed by a gate). The first stage inverts the pulse, falls at once when the pulse starts and ramps back up through 36 kΩ into 14 fF when it ends, so it delays only the end. The second stage ramps down through 24 kΩ into 30 fF when the pulse starts and recovers at once when the delayed end arrives, so it delays only the start. Each edge therefore passes one ramp, and a pulse of any width comes through whole, where a single RC delay longer than the pulse would swallow it. A device in the start ramp's own pull-down stops it near the NMOS threshold, so the end edge leaves it from the same level at every pulse width. The switch of the leading side turns on about 1.45 ns after its PFD output rises at tt, 1.85 ns at ss and 1.15 ns at ff, and the pulse at each switch is within about 40 ps of its PFD pulse at tt.
 
-In guard mode the pump works only past the dead zone. The first of up and dn sets an a21o latch, which charges the gate of an NMOS capacitor (2 µm by 1.5 µm) through an rppd resistor (35 µm, about 18 kΩ) until a sense inverter trips and clears the latch. The inverted trip clocks two flip-flops. Each samples the end of its lead signal (up still ahead of dn, or dn still ahead of up), which passes a copy of the same delay with an 11 µm resistor. The dead zone is therefore the difference of two matched delays. Their gates, the trip of the sense inverter on a slow ramp and the NMOS charge cancel at every corner, and what is left follows the rppd resistor. The latch holds until the ramp trips, so the flip-flops are clocked every cycle, even when a PFD pulse is shorter than the ramp. Either flip-flop enables the pump for the delayed pulses of that cycle, so the charge is the whole pulse. The same cycle clocks fll_flag, which stays set until fll_clear is asserted. With fll_en low the switches never close and the flag is never clocked.
+An OAI gate closes the vtune gate as soon as either delayed pulse is enabled. The switch drives see the pulses through 8 kΩ (source) and 25 kΩ (sink), which hold the currents back behind the steering. A 15 kΩ resistor in the OAI's pull-up delays the opening until both currents have stopped, about 0.2 ns after the sink at tt, and two inverters keep pump and pump_n sharp, because a slow pump_n leaves the PMOS vtune switch conducting after the pulse.
+
+In guard mode the pump works only past the dead zone. The first of up and dn sets an a21o latch, which charges the gate of an NMOS capacitor (2 µm by 1.5 µm) through an rppd resistor (35 µm, about 18 kΩ) until a sense inverter trips and clears the latch. The trip clocks a sampler, a clocked NAND master that reads both lead signals (up still ahead of dn, or dn still ahead of up) and a clocked inverter slave. Each lead signal passes a copy of the same delay with an 11 µm resistor. The dead zone is therefore the difference of two matched delays. Their gates, the trip of the sense inverter on a slow ramp and the NMOS charge cancel at every corner, and what is left follows the rppd resistor. The master's clock lines pass 38 kΩ resistors, so it closes about 80 ps after dz_edge at tt, as the kit flop's own clock buffers did, and that delay follows the rppd resistor too. The latch holds until the ramp trips, so the sampler is clocked every cycle, even when a PFD pulse is shorter than the ramp, and both its nodes are dynamic for at most one period. Its output enables the pump for the delayed pulses of that cycle through an AOI gate with dz_en and fll_en, at least 0.1 ns before a delayed pulse reaches the enable gates at every corner, so the charge is the whole pulse. fll_flag is a static set-reset latch (an AOI21 and a NOR2), set while the vtune gate closes in guard mode and held clear while fll_clear is high. With fll_en low the enable stays low, so neither switch nor the vtune gate closes and the flag is never set. The pump holds 149 transistors flattened, 71 of them in the analog part and the dead-zone and lead ramps.
 
 The bias block is a beta multiplier (xn2 four times xn1, rppd source resistor) with a start-up device that pushes current from the PMOS gate line into the NMOS gate line while the core is off. Four PMOS copies source 10 µA each. A ladder of 24 rppd segments of 3.25 kΩ gives vpreset at tap 12. vamp comes from a 137.5 kΩ and 62.5 kΩ rppd divider between vdd and a diode-connected PMOS fed with 20 µA, so vdd − vamp is a fixed share of a PMOS gate-source voltage and does not follow vdd.
 
@@ -26,24 +28,28 @@ The bias block is a beta multiplier (xn2 four times xn1, rppd source resistor) w
 
 ## Results
 
-The helper loop figures come from the fll testbench (`signoff sim signoff/lorset.toml fll`) on the schematic at commit 977f6a0, with pfd into fll_pump, vtune held at 0.6 V and an ideal 10 µA ibias. Two copies run on one reference for 10.5 cycles. Copy g stays in guard and copy a turns from guard to acquire after the search. Skew is the div edge minus the pfd_ref edge, and positive charge flows into vtune. The dead zone is searched by bisection on a 10 ps grid from 0.18 to 0.82 ns, six cycles on each side, and a cycle counts as pumped past 10 fC. The figure is the midpoint between the last quiet and the first pumped grid point, so it is known to 5 ps. A dead zone outside the grid prints no figure and fails its row.
+The helper loop figures come from the fll testbench (`signoff sim signoff/lorset.toml fll`) on the schematic at commit ea23a61, with pfd into fll_pump, vtune held at 0.6 V and an ideal 10 µA ibias. Two copies run on one reference for 10.5 cycles. Copy g stays in guard and copy a turns from guard to acquire after the search. Skew is the div edge minus the pfd_ref edge, and positive charge flows into vtune. The dead zone is searched by bisection on a 10 ps grid from 0.18 to 0.82 ns, six cycles on each side, and a cycle counts as pumped past 10 fC. The figure is the midpoint between the last quiet and the first pumped grid point, so it is known to 5 ps. A dead zone outside the grid prints no figure and fails its row.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| dead zone, div late and early (ns) | +0.415 / −0.415 | +0.465 / −0.465 | +0.385 / −0.385 |
-| acquire charge at −1.0 / −0.3 / +0.3 / +1.0 ns (fC) | −83.5 / −20.3 / +20.1 / +86.6 | −81.5 / −19.1 / +20.5 / +79.8 | −87.6 / −23.2 / +28.5 / +96.3 |
-| guard charge at +0.1, +0.2 and −0.2 ns (fC) | under 0.02 | under 0.03 | under 0.06 |
-| guard charge at +0.5 / −0.5 ns (fC) | +34.0 / −41.8 | +30.9 / −42.0 | +38.7 / −42.4 |
-| guard charge at −0.7 ns (fC) | −59.2 | −58.8 | −62.7 |
+| dead zone, div late and early (ns) | +0.415 / −0.415 | +0.435 / −0.435 | +0.385 / −0.385 |
+| acquire charge at −1.0 / −0.3 / +0.3 / +1.0 ns (fC) | −81.9 / −22.6 / +22.5 / +85.0 | −79.0 / −24.0 / +20.4 / +78.0 | −87.4 / −22.4 / +27.9 / +96.6 |
+| guard charge at +0.1, +0.2 and −0.2 ns (fC) | under 0.002 | under 0.006 | under 0.007 |
+| guard charge at +0.5 / −0.5 ns (fC) | +37.3 / −40.7 | +36.4 / −41.0 | +42.3 / −41.5 |
+| guard charge at −0.7 ns (fC) | −59.4 | −57.7 | −61.8 |
 | fll_flag sets past the dead zone, stays clear inside, clears | yes | yes | yes |
-| pfd power at 200 MHz (mW) | 0.058 | 0.052 | 0.067 |
-| pump power in guard, no pumping (mW) | 0.191 | 0.164 | 0.228 |
-| pump static power (mW) | 0.041 | 0.036 | 0.047 |
-| testbench CPU time (min) | 1.26 | 1.37 | 1.19 |
+| pfd power at 200 MHz (mW) | 0.057 | 0.050 | 0.065 |
+| pump power in guard, no pumping (mW) | 0.145 | 0.126 | 0.174 |
+| pump static power (mW) | 0.041 | 0.036 | 0.050 |
+| testbench CPU time (min) | 0.68 | 0.62 | 0.84 |
 
-The rows dead_zone_plus and dead_zone_minus hold each side to 0.336 to 0.504 ns (0.42 ns within 20%), and both are met at every corner. The charge at ±0.5 ns is less than the whole pulse at ss, because 0.5 ns lies within 35 ps of the edge there. When the lead signal changes within the setup window of its sampling flop, the flop's output arrives late and cuts the front of the delayed pulse. The band is about 20 ps wide.
+The rows dead_zone_plus and dead_zone_minus hold each side to 0.336 to 0.504 ns (0.42 ns within 20%), and both are met at every corner. The nearest margin is 49 ps at ff, where the five-cell pump of commit 9438b3a had 39 ps at ss (0.415, 0.465 and 0.385 ns at tt, ss and ff), so the spread over the corners fell from 80 to 50 ps. Against that pump the acquire charges moved by at most 4.9 fC (−0.3 ns at ss) and the other guard charges by at most 1.1 fC. The guard charge at +0.5 ns rose by 3.3 fC at tt and 3.6 fC at ff, and by 5.5 fC at ss, where 0.5 ns now lies 65 ps past the edge instead of 35 ps and the pulse is no longer cut. When a lead signal ends within the sampler's window, about 20 ps wide, the enable settles late and cuts the front of the delayed pulse (−0.65 fC at +0.41 ns in the tt search).
 
-The pump draws 0.191 mW in guard at tt, within its 0.2 mW budget at tt in Lorset architecture, Blocks. The five delay cells of each pulse path take about 9 µW each, and the pump reaches 0.228 mW at ff.
+The sampler serves both sides, so the decision of the cycle before biases it within that window, whichever side it came from. The testbench's swap of sides between the copies no longer clears it before each test. The effect was seen once, in the fault run below, where the div early edge at ss came out at −0.415 instead of −0.435 ns after a pumped cycle.
+
+The planted fault of `tests/faults/lead_cap_length.patch` still applies to the redesigned pump. On a patched copy the fll testbench gave +0.575 ns for div late at ss, outside dead_zone_plus, and −0.415 ns for div early (commit ea23a61 plus the patch, scratch copy).
+
+The pump draws 0.145 mW in guard at tt, within its 0.2 mW budget at tt in Lorset architecture, Blocks, and 0.174 mW at ff. The ramps and their inverters take less than the ten delay cells did.
 
 Pump currents held on in DC (scratch run with the bias block, which gives 12 µA at ss) fall from 122 µA to 95 µA (source) and rise from 94 µA to 122 µA (sink) as vtune goes from 0.3 to 0.84 V at ss. The NMOS vtune switch is 1 µm wide to keep its junction small. Against the 2 µm switch it costs 9% of the sink charge at 0.6 V (−83.5 against −91.6 fC at −1.0 ns and tt) and 11% of the sink current at 0.36 V and ss, for 3 pA less leakage at ff hot and 1.14 V.
 
@@ -61,7 +67,7 @@ The bias figures come from the bias testbench on the first cut, each output into
 
 ## Crossings
 
-The fll testbench ran once at each crossing of the ranges (`signoff sim bench/crossings.toml fll`), on the schematic at commit 977f6a0.
+The fll testbench ran once at each crossing of the ranges (`signoff sim bench/crossings.toml fll`), on the schematic at commit 977f6a0. The crossings were not rerun on the redesigned pump of commit ea23a61.
 
 | Figure | ss cold | ff hot, 1.14 V | ss hot, bcs passives |
 |---|---|---|---|
@@ -90,13 +96,62 @@ The leakage of the pump and the filter into vtune comes from the leakage testben
 
 At ff hot and 1.14 V the pump's share at 0.84 V splits into the NMOS vtune switch's drain junction (3.1 pA), the PMOS vtune switch with the dump 4 mV under vtune (4.0 pA) and the gate tunnelling of the follower inputs (2.2 pA), from a DC scratch run of the pump alone. The filter's share is the drain junction of its preset switch.
 
+On the redesigned pump (commit ea23a61) the leakage testbench gave the same pump figures at tt and ss to within 0.001 pA, and vtune_leakage_pa of 6.315 pA at tt and 7.168 pA at ss as before, because the output steering, the dump follower and the current legs are unchanged. The other corners and the crossings were not rerun.
+
+## Run time
+
+The redesign cut fll_pump from 331 to 149 transistors, and ngspice's time a point follows the device count. The fll testbench takes the same number of time points as before (2912 against 2903 at tt), so its CPU time roughly halves. Both columns were taken on this machine under the same load (about five other simulations), from the shell's user time of `signoff sim` (the testbench prints no time of its own):
+
+| Corner | commit 9438b3a (s) | commit ea23a61 (s) |
+|---|---|---|
+| tt | 91.5 | 44.1 |
+| ss | 91.7 | 37.1 |
+| ff | 72.7 | 50.5 |
+
+The model bench at tt took 6.23 CPU minutes, of which the helper run 34 s against 60 s in the clean-clone CI run of 9438b3a (7.21 minutes in all, under heavier load). Its helper figures moved little: fll_up_a 84.0 µA against 86.6 µA, fll_down_a 79.3 µA against 81.0 µA, both dead-zone edges 0.44 ns as before, and the pump delay 1.97 ns against 2.35 ns. lock_time_us came out 12.380 and 12.595 µs against 12.380 and 12.615 µs.
+
+The loop bench at tt (`signoff sim signoff/lorset.toml loop --corner tt`, commit ea23a61) took 17.83 CPU minutes by its own log, against 22.37 in the clean-clone CI run of 9438b3a: the settling run 5.05 against 7.12, the tune run 0.96 against 1.33 and the transistor run 5.46 against 7.90 minutes. The settling run handed over after the same 57 cycles. Its figures hardly moved: lock_error_ps 2.994 against 2.993, count_errors and clock_errors 0, step_error_pct 7.72 against 7.73, and power_mw 18.590 against 18.636, the 0.046 mW that the pump saves in guard. fll_flag stayed clear in the transistor run, and div after pfd_ref followed the same course to within 1 ps.
+
 ## Open points
 
 - At ff hot and 1.14 V the pump and filter leak 10.2 pA into vtune at 0.84 V, and every block on vtune together 49.4 pA, only 0.6 pA inside the row (see the detector's design note).
 - The skew between div and pfd_ref at lock, plus half an oscillator period, must stay inside the dead zone, that is inside ±0.385 ns over the corners and crossings.
 - No mismatch run was made, so the spread of the dead zone between the up and dn sides is not known.
+- The redesigned pump was not run at the three crossings. Its pulse delays are RC ramps that follow rppd, and its sampling delay follows rppd too, so the dead zone should keep its tracking, but ss cold and ff hot at 1.14 V are not measured.
+- The sampler keeps the decision of the cycle before within its 20 ps window (see Results). A search that must be free of it needs a quiet cycle on the same copy before each test.
+- The sampler's nodes are dynamic and refreshed every cycle. With no reference at all, guard_n drifts to its idle level (no guard), which the operating point also gives, but this was seen only in DC.
 
 ## Failures met
+
+### Pulses swallowed by a single RC delay
+- Failed: an RC delay long enough to put the pulse behind the guard's enable (about 1.3 ns) passes no 0.54 ns PFD pulse, and a chain of long-channel inverters kept pulses whole only at about 0.15 ns a stage at ff, where the PFD pulse is 0.40 ns wide, which needed seven stages a side and more transistors than the budget left.
+- Cause: one node cannot hold both edges of a pulse shorter than its own delay.
+- Fix: one ramp for each edge, the end ramp in the first stage and the start ramp in the second.
+- Run: scratch decks of the chains alone at tt, ss and ff.
+
+### Delayed pulse width following the ramp it left
+- Failed: with inverters that carry a resistor as the receivers of the ramps, a 0.52 ns pulse came out 0.25 ns short and a 1.3 ns pulse whole. With plain receivers the spread over widths of 0.5 to 2 ns was still 45 ps.
+- Cause: a stage that receives a slow ramp has little gain, so its fast edge followed the ramp. The start ramp then fell further during long pulses, and the end edge took longer to bring it back.
+- Fix: a plain inverter after each ramp, and a device in the start ramp's pull-down that stops it near the NMOS threshold. The spread fell to 16 ps in the scratch deck of the chain alone.
+- Run: scratch decks of the chain at tt.
+
+### Guard pumping at +0.3 ns
+- Failed: with 34 fF on the end ramp the guard pumped at +0.3 ns at tt and ff.
+- Cause: the first stage fell slowly, so each lead signal ended late and its ramp ran deeper.
+- Fix: 14 fF, a longer resistor and a 2 µm NMOS in the first stage, which falls in about 30 ps.
+- Run: scratch timing deck of pfd and fll_pump at tt and ff.
+
+### Dead zone 0.1 ns narrow
+- Failed: the fll testbench gave ±0.305 ns at tt.
+- Cause: the sampler closed at dz_sense, about 80 ps before the kit flop's internal clock had, so a lead that ended just before the edge still counted.
+- Fix: 38 kΩ on each master clock line. 30 kΩ gave ±0.375 ns and 60 kΩ ±0.525 ns.
+- Run: fll testbench at tt on scratch copies, then at tt, ss and ff on commit ea23a61.
+
+### Charge after the pulse through a slow pump_n
+- Failed: guard cycles after a pumped one carried 0.07 to 0.24 fC.
+- Cause: the steering gate's resistor ramped pump_n itself, and the PMOS vtune switch kept conducting for about 1 ns after the pulse.
+- Fix: the ramp on an inner node, and two inverters to pump and pump_n.
+- Run: scratch timing deck at tt (under 0.015 fC after the fix).
 
 ### Leakage at ff, 125 C and 1.14 V
 - Failed: at the ff hot, 1.14 V crossing the pump leaked +23.8 pA and −15.2 pA into vtune at 0.84 and 0.36 V, and with the detector and filter 56.8 pA in all.
