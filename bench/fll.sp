@@ -203,10 +203,10 @@ while k lt 9
     end
   end
 
-  * Swap the sides between the copies every search cycle, so each guard
-  * flop is cleared by the cycle before its test. A flop set in the cycle
-  * before holds its state when the lead falls inside its setup window,
-  * which narrows the dead zone by 10 to 20 ps.
+  * Swap the sides between the copies every search cycle. The guard sampler
+  * holds the decision of the cycle before when the lead falls inside its
+  * setup window, which narrows the dead zone by 10 to 20 ps after a
+  * pumped cycle.
   if k lt $search_cycles - 1
     let plus_on_g = 1 - plus_on_g
     let level_plus = 1.5 + $grid_start + floor((low_plus + high_plus)/2)*$grid_step

@@ -43,7 +43,7 @@ The helper loop figures come from the fll testbench (`signoff sim signoff/lorset
 | pump static power (mW) | 0.041 | 0.036 | 0.050 |
 | testbench CPU time (min) | 0.68 | 0.62 | 0.84 |
 
-The rows dead_zone_plus and dead_zone_minus hold each side to 0.336 to 0.504 ns (0.42 ns within 20%), and both are met at every corner. The nearest margin is 49 ps at ff, where the five-cell pump of commit 9438b3a had 39 ps at ss (0.415, 0.465 and 0.385 ns at tt, ss and ff), so the spread over the corners fell from 80 to 50 ps. Against that pump the acquire charges moved by at most 4.9 fC (−0.3 ns at ss) and the other guard charges by at most 1.1 fC. The guard charge at +0.5 ns rose by 3.3 fC at tt and 3.6 fC at ff, and by 5.5 fC at ss, where 0.5 ns now lies 65 ps past the edge instead of 35 ps and the pulse is no longer cut. When a lead signal ends within the sampler's window, about 20 ps wide, the enable settles late and cuts the front of the delayed pulse (−0.65 fC at +0.41 ns in the tt search).
+The rows dead_zone_plus and dead_zone_minus hold each side to 0.336 to 0.504 ns (0.42 ns within 20%), and both are met at every corner. The nearest margin is 49 ps at ff. The five-cell pump of commit 9438b3a gave 0.415, 0.465 and 0.385 ns at tt, ss and ff, with 39 ps at ss, so the spread over the corners fell from 80 to 50 ps. Against that pump the acquire charges moved by at most 4.9 fC (−0.3 ns at ss) and the other guard charges by at most 1.1 fC. The guard charge at +0.5 ns rose by 3.3 fC at tt and 3.6 fC at ff, and by 5.5 fC at ss, where 0.5 ns now lies 65 ps past the edge instead of 35 ps and the pulse is no longer cut. When a lead signal ends within the sampler's window, about 20 ps wide, the enable settles late and cuts the front of the delayed pulse (−0.65 fC at +0.41 ns in the tt search).
 
 The sampler serves both sides, so the decision of the cycle before biases it within that window, whichever side it came from. The testbench's swap of sides between the copies no longer clears it before each test. The effect was seen once, in the fault run below, where the div early edge at ss came out at −0.415 instead of −0.435 ns after a pumped cycle.
 
