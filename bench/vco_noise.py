@@ -52,7 +52,7 @@ PUSH_V = 0.01
 KVCO_STEP_V = 0.02
 HIGHEST_HZ = 6.25e9
 COARSE_STEP = 3.2e-12
-FINE_STEPS = 100
+FINE_STEPS = 60
 START_AT = 0.1e-9
 START_CURRENT = 12e-3
 
@@ -247,8 +247,15 @@ def cpu_seconds():
 
 # Node discovery
 
+NODES_FOUND = {}
+
+
 def state_nodes(env, folder, case):
     """Nodes of the oscillator and filter that a start state presets, from an operating point."""
+    # Reuse the nodes of a case with the same tail mode, since only the amplitude reference differs
+    key = (env["netlist"], TAIL_MODE[case])
+    if key in NODES_FOUND:
+        return list(NODES_FOUND[key])
     text = "\n".join([f"Lorset oscillator nodes, {case}", *circuit(env, case, 0.0, 0.0),
                       ".control", "op", "print all", ".endc", ".end"]) + "\n"
     log = ngspice(folder, f"nodes_{case}", text)
@@ -259,7 +266,8 @@ def state_nodes(env, folder, case):
     nodes = [name for name in nodes if not re.search(r"\.(\d+|dt)$", name)]
     if f"xdut.{CONTROL}" not in nodes:
         raise Failure(f"the oscillator has no node {CONTROL}; update the probe points")
-    return nodes
+    NODES_FOUND[key] = nodes
+    return list(nodes)
 
 
 # Transient runs
@@ -526,7 +534,7 @@ def kicked(env, folder, case, state, nodes, frequency, vamp_shift, plan):
     stop = times[-1] + KICK_SETTLE + TAIL_WINDOW + 0.2e-9
     title = f"{case}_kicks"
 
-    # Step at 1/100 of the period, with 1% to spare for the fine run's slightly higher frequency
+    # Step at 1/60 of the period, with 1% to spare for the fine run's slightly higher frequency
     step = 1 / (FINE_STEPS * 1.01 * frequency)
     run = transient(env, folder, case, title, state, nodes, stop, step, vamp_shift=vamp_shift,
                     extra=[kick_source(times, charge)],
@@ -581,7 +589,7 @@ def spectra_deck(env, case, run, nodes, units, vdd_shift=0.0, vamp_shift=0.0):
               *units.values(), f"itest_peak 0 xdut.{PEAK} dc 0 ac 0", "itest_tune 0 vtune dc 0 ac 0", "",
               "* voltage that moves the varactors, in volts on vvar",
               f"efm fm 0 poly({len(FM_NODES)}) {' '.join(f'xdut.{node} 0' for node in FM_NODES)} 0 {weights}", "",
-              ".control", "set sqrnoise", "set filetype=ascii", "set wr_singlescale", "set wr_vecnames"]
+              ".control", "set sqrnoise", "set filetype=binary", "set wr_singlescale", "set wr_vecnames"]
     for point, values in enumerate(run["snapshot"]):
         lines += [f"alter vhold_p dc = {values['tank_p']:.6f}", f"alter vhold_n dc = {values['tank_n']:.6f}"]
         lines += [f"alter vpin{index} dc = {values[node]:.6f}" for index, node in enumerate(nodes)]

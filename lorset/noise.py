@@ -297,17 +297,21 @@ def integrated_jitter(offsets_hz, level_dbc_hz, low_hz, high_hz, carrier_hz):
 
 
 def read_raw(path):
-    """Read an ngspice ASCII raw file of real vectors into (plot name, {vector name: array}).
+    """Read an ngspice raw file of real vectors, ASCII or binary, into (plot name, {vector name: array}).
 
     Vector names may hold spaces, as noise generators' names do.
     """
     try:
-        text = open(path).read()
+        content = open(path, "rb").read()
     except OSError as error:
         raise ValueError(f"{path}: cannot read the raw file ({error.strerror})") from None
-    lines = text.splitlines()
-    header = {}
-    for number, line in enumerate(lines):
+
+    # Split the header from the values at the Values or Binary line
+    header, names, position, data, binary = {}, [], 0, None, False
+    lines = iter(content.split(b"\n"))
+    for raw_line in lines:
+        position += len(raw_line) + 1
+        line = raw_line.decode(errors="replace")
         if line.startswith("Variables:"):
             break
         key, _, value = line.partition(":")
@@ -323,31 +327,44 @@ def read_raw(path):
         raise ValueError(f"{path}: the header does not give the vector and point counts") from None
 
     # Name each vector, dropping its index and type
-    names = []
-    for line in lines[number + 1:number + 1 + count]:
-        fields = line.split("\t")
-        fields = [field for field in fields if field != ""]
+    for _ in range(count):
+        raw_line = next(lines, None)
+        if raw_line is None:
+            break
+        position += len(raw_line) + 1
+        fields = [field for field in raw_line.decode(errors="replace").split("\t") if field != ""]
         if len(fields) < 3:
-            raise ValueError(f"{path}: garbled vector line {line.strip()!r}")
+            raise ValueError(f"{path}: garbled vector line {raw_line.decode(errors='replace').strip()!r}")
         names.append(fields[1])
-    values_at = number + 1 + count
-    if values_at >= len(lines) or not lines[values_at].startswith("Values:"):
+    marker = next(lines, b"")
+    if marker.startswith(b"Values:"):
+        data = content[position + len(marker) + 1:]
+    elif marker.startswith(b"Binary:"):
+        data, binary = content[position + len(marker) + 1:], True
+    if len(names) != count or data is None:
         raise ValueError(f"{path}: no Values section after {count} vectors")
 
-    # Read index and values of each point
-    tokens = " ".join(lines[values_at + 1:]).split()
-    if len(tokens) != points * (count + 1):
-        raise ValueError(f"{path}: {len(tokens)} numbers, expected {points * (count + 1)} "
-                         f"for {points} points of {count} vectors")
-    try:
-        table = np.array(tokens, dtype=float).reshape(points, count + 1)
-    except ValueError:
-        raise ValueError(f"{path}: non-numeric value in the Values section") from None
-    if not np.array_equal(table[:, 0], np.arange(points)):
-        raise ValueError(f"{path}: point indices are out of order")
+    # Read the values, which ASCII files give with each point's index
+    if binary:
+        if len(data) != 8 * points * count:
+            raise ValueError(f"{path}: {len(data) // 8} numbers, expected {points * count} "
+                             f"for {points} points of {count} vectors")
+        table = np.frombuffer(data, dtype="<f8").reshape(points, count)
+    else:
+        tokens = data.split()
+        if len(tokens) != points * (count + 1):
+            raise ValueError(f"{path}: {len(tokens)} numbers, expected {points * (count + 1)} "
+                             f"for {points} points of {count} vectors")
+        try:
+            indexed = np.array(tokens, dtype=float).reshape(points, count + 1)
+        except ValueError:
+            raise ValueError(f"{path}: non-numeric value in the Values section") from None
+        if not np.array_equal(indexed[:, 0], np.arange(points)):
+            raise ValueError(f"{path}: point indices are out of order")
+        table = indexed[:, 1:]
     if not np.all(np.isfinite(table)):
         raise ValueError(f"{path}: NaN or infinite value")
-    return header.get("Plotname", ""), {name: table[:, index + 1] for index, name in enumerate(names)}
+    return header.get("Plotname", ""), {name: table[:, index] for index, name in enumerate(names)}
 
 
 def device_spectra(vectors):
@@ -366,8 +383,10 @@ def device_spectra(vectors):
     known = set(names)
     totals = {}
     for name in names:
-        cuts = [index for index, letter in enumerate(name) if letter == "_"]
-        if any(name[:index] in known for index in cuts):
+        cut = name.find("_")
+        while cut >= 0 and name[:cut] not in known:
+            cut = name.find("_", cut + 1)
+        if cut >= 0:
             continue
         device = name[len("onoise_"):]
         head, dot, rest = device.partition(".")
