@@ -309,6 +309,20 @@ def test_raw_file_and_device_totals(tmp_path):
     assert devices["xdut.xm1.nsg13_lv_nmos"] == pytest.approx([4e-20, 1e-20])
 
 
+def test_binary_raw_file_reads_as_ascii(tmp_path):
+    header, values = RAW.split("Values:\n")
+    numbers = [float(word) for line in values.splitlines() for word in line.split()[-1:]]
+    path = tmp_path / "noise.raw"
+    path.write_bytes(header.encode() + b"Binary:\n" + np.array(numbers, dtype="<f8").tobytes())
+    plot, vectors = noise.read_raw(path)
+    assert plot.startswith("Noise Spectral Density")
+    assert vectors["frequency"] == pytest.approx([1e3, 1e4])
+    assert vectors["onoise_n.xdut.xm1.nsg13_lv_nmos_body 1/f noise"] == pytest.approx([3e-20, 0.5e-20])
+    path.write_bytes(header.encode() + b"Binary:\n" + np.array(numbers[:-1], dtype="<f8").tobytes())
+    with pytest.raises(ValueError, match="expected 12"):
+        noise.read_raw(path)
+
+
 @pytest.mark.parametrize("edit, message", [
     (lambda text: text.replace("No. Points: 2", "No. Points: 3"), "expected 21"),
     (lambda text: text.replace("\t1.0e-20\n 1", "\tabc\n 1"), "non-numeric"),

@@ -4,7 +4,7 @@ ngspice has no periodic noise analysis, so the oscillator's phase noise is an es
 
 ## How the estimate is made
 
-A fine transient, stepped at 1/100 of the period, starts from a preset state near the settled oscillation (see Start states below), checks over 6.0 to 9.0 ns (25 ns later at ff) that frequency and amplitude have stopped moving, and then applies 20 triangular charge kicks of 1.5% of q_max from tank_n into tank_p. The kicks are spaced by whole periods plus 1/20 of a period, so their phases step evenly around the cycle, and their signs alternate, so the amplitude that each kick pulls is undone by the next one instead of piling up. The spacing is the fewest whole periods that hold 1.5 ns and a fit window of at least 0.55 ns, which is 13 periods between 5.86 and 6.34 GHz, and the window is stretched to fill them (0.58 ns in the equal-power mode at ff, 0.71 ns at ss). For each kick the excess phase of the tank's zero crossings is fitted by a line over one window before the kick and over one window that starts 1.5 ns after it. The shift between the two lines at the kick time, scaled by q_max over the signed kick charge, is the ISF at that phase. The 1.5 ns lets most of the amplitude relax, so most of the phase that the amplitude pulls through the varactor and pair capacitance (AM-PM) is part of the ISF. q_max is the differential amplitude times the capacitance that tunes the 0.7 nH coil to the measured frequency, and a Fourier series of six harmonics is fitted to the 20 points.
+A fine transient, stepped at 1/60 of the period, starts from a preset state near the settled oscillation (see Start states below), checks over 6.0 to 9.0 ns (25 ns later at ff) that frequency and amplitude have stopped moving, and then applies 20 triangular charge kicks of 1.5% of q_max from tank_n into tank_p. The kicks are spaced by whole periods plus 1/20 of a period, so their phases step evenly around the cycle, and their signs alternate, so the amplitude that each kick pulls is undone by the next one instead of piling up. The spacing is the fewest whole periods that hold 1.5 ns and a fit window of at least 0.55 ns, which is 13 periods between 5.86 and 6.34 GHz, and the window is stretched to fill them (0.58 ns in the equal-power mode at ff, 0.71 ns at ss). For each kick the excess phase of the tank's zero crossings is fitted by a line over one window before the kick and over one window that starts 1.5 ns after it. The shift between the two lines at the kick time, scaled by q_max over the signed kick charge, is the ISF at that phase. The 1.5 ns lets most of the amplitude relax, so most of the phase that the amplitude pulls through the varactor and pair capacitance (AM-PM) is part of the ISF. q_max is the differential amplitude times the capacitance that tunes the 0.7 nH coil to the measured frequency, and a Fourier series of six harmonics is fitted to the 20 points.
 
 In the same run every node of the oscillator is read at 24 equally spaced points of the period before the first kick. A second deck pins each node at those voltages through a 1 MH choke, which holds the operating point but is open at every analysis frequency, holds the tank nodes with DC sources, and runs `.noise` of the differential current into those sources, 0.5 (i(tank_p) − i(tank_n)), at the carrier and from 1 kHz to 100 MHz. The device spectra are grouped by source:
 
@@ -54,7 +54,7 @@ The upconversion of the pair's and tail's own low-frequency noise, xsink include
 
 Two coarse runs, stepped at 1/50 of the period, at vdd + 10 mV and vdd − 10 mV with vtune held only by the filter capacitors (0.8 pF, and 20 kΩ with 27 pF), give the frequency over 19 to 25 ns after a preset start. A run whose frequency moves more than 0.1 MHz from the window 13 to 19 ns is refused. Both runs start the same way, so what is left of their start transients cancels in the difference. After its windows the plus run steps vamp for the amplitude loop. In both modes the minus run then lifts vtune and the filter node together by 20 mV with two charge pulses, so no current flows in the filter resistor, and Kvco is the frequency step over the measured vtune step.
 
-Note that the coarse runs read about 5 MHz lower than the fine runs, because the trapezoidal rule lengthens the period by about (ωh)²/12, which is 0.13% at 1/50 of the period and 0.03% at 1/100. Pushing and Kvco are differences within one step size, so they are not affected, and the operating frequency is taken from the fine run.
+Note that the coarse runs read about 2 MHz lower than the fine runs, because the trapezoidal rule lengthens the period by about (ωh)²/12, which is 0.13% at 1/50 of the period and 0.09% at 1/60. Pushing and Kvco are differences within one step size, so they are not affected, and the operating frequency is taken from the fine run.
 
 ## Start states
 
@@ -69,6 +69,8 @@ The equal-power mode shifts vamp until the constant tail draws the switched tail
 The model bench needs both modes' spectra within its own CPU budget, so `estimate(environment, folder, modes=("switched", "constant"), lean=True)` gives a cheaper estimate. Each mode has one coarse run, which is the full bench's plus run with the same supply, start state and amplitude step, and which reads 12 bias points. When the caller gives `kvco`, as the model bench does from its own tuning table (band 16 at 0.6 V), every mode takes it and no run steps vtune. Otherwise the first mode's run steps vtune at 85.5 ns, and its Kvco is lent to the other mode. No mode is kicked. The lean estimate uses the ideal tank's ISF, cos of the phase from the rising zero crossing, at each mode's own q_max. The lean estimate gives no pushing, and its frequency is the coarse run's.
 
 The amplitude loop's fit is the input that matters most, and it moved by 16% between the plus run and a run at the nominal supply from the mean start state (full bench and lean estimate at tt). Repeating the plus run makes the lean loop agree with the full bench's. The ideal ISF leaves out the AM-PM part that the kicks catch, which carries most of the switched tail's upconverted noise, so the lean totals lie 0.1 to 0.5 dB under the full bench. Lending one mode's kicked ISF to the other did worse, and is kept in the design failures below.
+
+Note that the model bench's jitter follows the amplitude loop's gain almost one for one, because the loop makes about 91% of the oscillator's noise and the oscillator about 99% of the jitter. A gain 2% higher raised jitter_ps by 1.9% and jitter_fallback_ps by 1.9%, and a time constant 2% longer lowered them by 0.3% and 0.2% (the lean estimate of the model bench at tt, recomputed from its stored runs). The step response creeps after its fast part, and its fit moves by 10% and more when the run's step size or the length of its response changes (attempts 9 and 10 below). The lean runs therefore stay exact repeats of the plus runs, and the lean estimate costs about 2.4 CPU minutes at tt.
 
 ## Results
 
@@ -95,9 +97,9 @@ The figures come from `signoff sim signoff/lorset.toml vco_noise --corner CORNER
 | tail current, peak and least, switched (mA) | 9.20, 0.023 | | 8.14, 0.015 | |
 | share of the switched total at 1 MHz: loop, tail, tank, pair, sink reference, varactor buffer, varactor bias (%) | 90.8, 7.5, 0.4, 0.3, 0.6, 0.2, 0.1 | 93.6, 4.3, 0.4, 0.2, 1.2, 0.2, 0.1 | 91.6, 6.6, 0.4, 0.2, 0.5, 0.4, 0.2 | |
 | share of the fallback total at 1 MHz, same order (%) | 91.5, 6.3, 0.4, 0.3, 0.7, 0.6, 0.2 | not run | 93.9, 3.9, 0.4, 0.3, 0.5, 0.7, 0.3 | |
-| CPU time of the bench with a full start table (s), commit c519132 | 440 | 453 | 563 | 480 |
+| CPU time of the bench with a full start table (s), commit 342ce39 | 377 | 365 | 346 to 428 | 480 |
 
-The equal-power mode shifted vamp by +25.8 mV at tt and +21.8 mV at ff. The CPU times were taken with three or four other simulations on the machine and a full start table (see CPU time below). A first run that refreshes the start states spends another 500 to 700 s.
+The equal-power mode shifted vamp by +25.8 mV at tt and +21.8 mV at ff. The CPU times were taken with four to eight other simulations on the machine and a full start table, and at ff the lower one with a lighter load (see CPU time below). A first run that refreshes the start states spends another 500 to 700 s.
 
 The switched tail misses the specification's −104 dBc/Hz at every corner, and the amplitude loop makes about 91% of the total everywhere. Its own noise is about 96 nV/√Hz at 1 MHz at the reference at tt, mostly the integrator's mirror load (xopa, xopb, about 15% each) and the bias cell's PMOS diode (xbias.xp3, about 12%) that sets the detector and replica currents. The oscillator turns each volt on vamp into about 290 MHz, and the loop's time constant of 30 to 40 ns keeps that gain up to well past 1 MHz. The other sources together give about −104.4 dBc/Hz at tt, so the row needs the loop's term about 20 dB lower, for example 30 nV/√Hz at the reference together with about 90 MHz/V from vamp to frequency.
 
@@ -180,6 +182,29 @@ The runs before the change shared the machine with three or four other simulatio
 
 The bench now logs ngspice's own analysis time and accepted time points for each run, and the time points are the measure to compare across machine states. At tt and ss the bench fits its 8 minutes on a shared machine. At ff it took 563 s, and with the earlier run's cost for each time point it would take about 460 s, so it fits only while the machine is no busier than in that run. The 25 ns start delay at ff costs about 62000 of its 204000 time points, and a start state that does not ring there is the remaining way to the budget. The same start charge at 48 mA, given in 15 ps rather than 60 ps, rang more rather than less, 0.064 against 0.045 V peak to peak in amplitude between 8 and 17 ns (trial of switched_plus at ff, 45 ns).
 
+**Attempt 7 at the CPU budget: the kicked runs at 1/60 of the period.** The supply runs show that the truncation error holds ngspice's step near 3 ps whatever the maximum step (attempt 10), so a kicked run keeps a uniform step only below that. At 1/60 of the period (2.69 to 2.81 ps) every kicked run still steps at its maximum, with one or two rejected time points as at 1/100, and has 39% fewer time points. Trials of switched_kicks at tt gave 22899 time points at 1/70 and 19815 at 1/60 against 32643, an ISF rms of 1.180 and 1.149 against 1.136, and 4.823 and 4.825 mW against 4.835 mW. The ISF's six-harmonic fit lies within 0.06 of the finer run's at tt and ss and within 0.3 at ff, where the residual ringing of the start already spreads the kicks' points. The raw points' rms moves more (−6% at ss, +11% at ff), because the kicks land at other phases when the fine run's frequency moves by 3.3 to 3.6 MHz. The drift over the kicks was −1.32, −0.65 and −0.20 MHz at tt, ss and ff against −0.78, −0.49 and −0.53 MHz, inside the 2 MHz allowed. The change was kept.
+
+**Attempt 8 at the CPU budget: binary spectra and faster grouping.** The spectra decks write binary raw files, the raw reader takes both forms, and the grouping finds a generator's device by the underscores in its name rather than by every character. The equal-power mode also reuses the constant mode's node list, which saves two operating points. Replaying the stored runs at tt without ngspice, the bench's own Python took 5.3 s against 11.5 s. The figures are unchanged by this part.
+
+The figures before and after attempts 7 and 8 (vco_noise, commit 9438b3a against commit 342ce39) are below. The tolerances judged were 0.3 dB for pn_1mhz_dbc, 1% for power_mw, 0.3 dB for tail_gain_db, 0.01 for tail_quiet_share and 2 MHz/V for pushing. The supply runs, Kvco and the amplitude loops are unchanged to the last digit, and so is the model bench's jitter at tt (jitter_ps 0.55826 and jitter_fallback_ps 0.364454, model at tt, commit 342ce39).
+
+| Figure | tt, before and after | ss, before and after | ff, before and after |
+|---|---|---|---|
+| pn_1mhz_dbc (dBc/Hz) | −94.043, −94.056 | −93.953, −93.959 | −95.417, −95.402 |
+| power_mw | 4.8352, 4.8245 | 5.2428, 5.2412 | 4.5052, 4.5072 |
+| tail_gain_db | −4.165, −4.149 | +0.344, +0.351 | −2.576, −2.589 |
+| tail_quiet_share | 0.310, 0.310 | 0.280, 0.280 | 0.310, 0.310 |
+| pushing_mhz_per_v | 62.090, 62.090 | 43.986, 43.986 | 69.775, 69.775 |
+| power_equal_mw | 4.9164, 4.8998 | 5.2591, 5.2447 | 4.5126, 4.5140 |
+| frequency_ghz, fine run | 6.00563, 6.00212 | 5.87501, 5.87172 | 6.13421, 6.13063 |
+| time points of the six transient runs | 148138, 122324 | 146562, 121265 | 204166, 165617 |
+| CPU of the bench, side by side (s) | 418, 377 | 448, 365 | 499, 428 |
+| CPU of the bench, new alone with a lighter load (s) | | | 346 |
+
+The CPU times are of the whole bench process, ngspice and Python, with the commit before and after run side by side on a machine that held four to eight other simulations. The pairs overlapped for most of their length, but a run of the same deck still took from 29 s to 50 s (switched_minus at ff), so only the time points compare exactly. At tt the pair's plus runs took 73 to 74 s and 92 s in both benches, and the kicked runs took 92 s against 135 s. The lean estimate is not changed by these attempts, and the model bench gave it 2.40 CPU minutes at tt against 2.43 (model at tt, commit 342ce39, and the clean-clone CI run of commit 9438b3a).
+
+With 42 to 48% of the time points in the plus runs, which neither the loop nor the lean estimate allows to change (attempts 9 and 10), and 25 ns of start delay in every run at ff, the bench reaches 6 CPU minutes at ff only on a lightly loaded machine.
+
 ## Design failures
 
 Each entry names the run that showed it.
@@ -235,6 +260,12 @@ The entries up to the CPU budget were met on the first-cut oscillator, and the r
 **Attempt 4 at the CPU budget: one operating point per bias point.** Removing the explicit operating point before each bias point's noise runs saved nothing (3.65 against 3.63 s for four points), because each noise and ac analysis solves its own, and those 15 solutions of about 22 iterations each take half of the deck's time (trial at tt).
 
 **Attempt 6 at the CPU budget: no start delay for the constant tail at ff.** Only the switched tail rings after a preset start, so the constant and equal-power runs at ff were started without the 25 ns delay, which saves about 31600 of the 204200 time points there. The constant supply runs then drifted by −0.070 and −0.049 MHz between their windows, inside the 0.1 MHz allowed, and the constant pushing moved by −0.17 MHz/V. The constant loop's step, made at 25.5 ns while the start still moved the frequency, gave 258 MHz/V and 71 ns against 249 MHz/V and 56 ns. The equal-power run read its amplitude 0.6% and its power 0.7% high, and its frequency moved by +0.23 MHz over the kicks against −0.03 MHz. tail_gain_db moved by only +0.02 dB, because the larger gain and the longer time constant nearly cancel at 1 MHz (vco_noise at ff, trial on commit 324bf8e with the kicked runs at 1/100). The delay stays for every mode at ff.
+
+**Attempt 9 at the CPU budget: a shorter amplitude step.** The response to the vamp step takes 60 of the plus run's 85.5 ns at tt and is repeated in the lean estimate, so a shorter response would cut both. Refitted over the first 50 and 40 ns of the stored responses, the switched loop gave 278 and 237 MHz/V against 287 MHz/V at tt, and the constant loop 361 and 178 MHz/V against 191 MHz/V. At ff the constant loop gave 361 MHz/V and 117 ns over 50 ns against 249 MHz/V and 56 ns, and no single time constant over 40 ns (recomputed from the plus runs of the clean-clone CI run of commit 9438b3a at tt, ss and ff). The response creeps after its fast part, so its fit depends on how much of the creep it sees. The 60 ns stay.
+
+**Attempt 10 at the CPU budget: a coarser step in the supply and lean runs.** With a maximum step of 4.0 ps in place of 3.2 ps the plus runs at tt took 27474 and 28160 time points against 29457 and 29702, because the truncation error already holds the step near 3 ps. The switched loop's step then read +1.293 MHz and 28.2 ns against +1.433 MHz and 39.2 ns, and the constant loop's +1.245 MHz and 36.2 ns against +0.955 MHz and 18.8 ns (trials of switched_plus and constant_plus at tt, run by hand from the decks of that CI run). The coarser step also moved the frequency by 1.4 to 1.8 MHz through the trapezoidal rule's error, which the supply runs share only while they share the step. The step stays at 3.2 ps.
+
+**Attempt 11 at the CPU budget: a shorter Kvco window.** Reading the frequency over 28 to 31 ns in place of 28 to 34 ns would shorten each minus run by 3 ns, but Kvco then read 81.2 against 104.9 MHz/V at tt in the switched mode and 88.3 against 109.0 MHz/V in the constant mode (recomputed from the minus runs of that CI run). The frequency still rises by about 200 kHz/ns at 34 ns, 8.5 ns after the vtune step, so the bench's Kvco is the one seen over that time rather than the settled one. The window stays.
 
 ## Interface for the loop model
 
