@@ -127,6 +127,8 @@ Note that the switched start from zero swing overshoots to 1.62 V at ff, because
 | max_device_v | 1.81 | 1.70 | 1.91 |
 | CPU minutes | 3.5 | 3.2 | 2.9 |
 
+The run steps at its 3 ps maximum for nearly all of its 109868 time points, so its length sets its CPU time. Reading each setting over 4 periods in a 1.0 ns window, in place of 8 periods in 1.7 ns, shortened it from 314 to 269 ns and to 94257 time points (169 against 205 s of analysis, run side by side by hand at tt from the bench's deck of commit 9438b3a and a copy with the shorter windows). The frequency of single settings then moved by up to ±4.3 MHz (1.5 MHz rms), because it still wanders by a few MHz from one period to the next 1 ns after a band switch, and f_high_ghz fell by 2.9 MHz and overlap_mhz by 1.7 MHz. The 8 periods stay.
+
 ### Tuning gain
 
 Kvco comes from a scratch run at band 16 with vtune stepped from 0.3 to 0.9 V in 60 mV steps of 8 ns each, the frequency read over the last 3.3 ns of each step.
