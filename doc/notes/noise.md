@@ -182,7 +182,7 @@ The runs before the change shared the machine with three or four other simulatio
 
 The bench now logs ngspice's own analysis time and accepted time points for each run, and the time points are the measure to compare across machine states. At tt and ss the bench fits its 8 minutes on a shared machine. At ff it took 563 s, and with the earlier run's cost for each time point it would take about 460 s, so it fits only while the machine is no busier than in that run. The 25 ns start delay at ff costs about 62000 of its 204000 time points, and a start state that does not ring there is the remaining way to the budget. The same start charge at 48 mA, given in 15 ps rather than 60 ps, rang more rather than less, 0.064 against 0.045 V peak to peak in amplitude between 8 and 17 ns (trial of switched_plus at ff, 45 ns).
 
-**Attempt 7 at the CPU budget: the kicked runs at 1/60 of the period.** The supply runs show that the truncation error holds ngspice's step near 3 ps whatever the maximum step (attempt 10), so a kicked run keeps a uniform step only below that. At 1/60 of the period (2.69 to 2.81 ps) every kicked run still steps at its maximum, with one or two rejected time points as at 1/100, and has 39% fewer time points. Trials of switched_kicks at tt gave 22899 time points at 1/70 and 19815 at 1/60 against 32643, an ISF rms of 1.180 and 1.149 against 1.136, and 4.823 and 4.825 mW against 4.835 mW. The ISF's six-harmonic fit lies within 0.06 of the finer run's at tt and ss and within 0.3 at ff, where the residual ringing of the start already spreads the kicks' points. The raw points' rms moves more (−6% at ss, +11% at ff), because the kicks land at other phases when the fine run's frequency moves by 3.3 to 3.6 MHz. The drift over the kicks was −1.32, −0.65 and −0.20 MHz at tt, ss and ff against −0.78, −0.49 and −0.53 MHz, inside the 2 MHz allowed. The change was kept.
+**Attempt 7 at the CPU budget: the kicked runs at 1/60 of the period.** The supply runs show that the truncation error holds ngspice's step near 3 ps whatever the maximum step (attempt 10), so a kicked run keeps a uniform step only below that. At 1/60 of the period (2.69 to 2.81 ps) every kicked run still steps at its maximum, with one or two rejected time points as at 1/100, and has 39% fewer time points. Trials of switched_kicks at tt gave 22899 time points at 1/70 and 19815 at 1/60 against 32643, an ISF rms of 1.180 and 1.149 against 1.136, and 4.823 and 4.825 mW against 4.835 mW. The ISF's six-harmonic fit lies within 0.06 of the finer run's at tt and ss and within 0.3 at ff, where the residual ringing of the start already spreads the kicks' points. The raw points' rms moves more (−6% at ss, +11% at ff), because the kicks land at other phases when the fine run's frequency moves by 3.3 to 3.6 MHz. The zero crossings' response to the first kick lies within 0.12 ps of the finer run's at every corner, and the tail current over the period within 0.4% of its peak. The drift over the kicks was −1.32, −0.65 and −0.20 MHz at tt, ss and ff against −0.78, −0.49 and −0.53 MHz, inside the 2 MHz allowed. The change was kept.
 
 **Attempt 8 at the CPU budget: binary spectra and faster grouping.** The spectra decks write binary raw files, the raw reader takes both forms, and the grouping finds a generator's device by the underscores in its name rather than by every character. The equal-power mode also reuses the constant mode's node list, which saves two operating points. Replaying the stored runs at tt without ngspice, the bench's own Python took 5.3 s against 11.5 s. The figures are unchanged by this part.
 
