@@ -251,7 +251,7 @@ The entries up to the CPU budget were met on the first-cut oscillator, and the r
 
 **CPU budget of the kicks.** A fit window of 0.65 ns after 1.5 ns of settling needs 14 periods between kicks above 6.05 GHz, which the equal-power mode at tt and both kicked modes at ff exceeded. Fix: the spacing is the fewest whole periods that hold a window of at least 0.55 ns, and the window fills them. The equal-power run at tt fell from 55.8 to 52.7 ns and the two runs at ff by 3.1 ns each, and pn_1mhz_dbc moved by at most 0.03 dB (vco_noise at tt and ff).
 
-**Attempt 1 at the CPU budget: the sparse solver.** 20 ns of the switched plus run took 22.1 s of CPU with KLU and 22.2 s with the default solver, because the PSP model evaluation takes most of each step (trial at tt). The default solver stays.
+**Attempt 1 at the CPU budget: the sparse solver.** 20 ns of the switched plus run took 22.1 s of CPU with KLU and 22.2 s with the default solver, because the PSP model evaluation takes most of each step (trial at tt). ngspice refuses a noise analysis under KLU, so the spectra decks cannot take it either (trial of switched_spectra at tt, commit 342ce39). The default solver stays.
 
 **Attempt 2 at the CPU budget: shorter kick settling.** With 1.2 ns of settling in place of 1.5 ns the kicks could be 11 periods apart, but the switched ISF's rms fell from 1.108 to 0.943, and to 0.852 at 1.0 ns, because its AM-PM part is still relaxing (recomputed from the kicks of vco_noise at tt). pn_1mhz_dbc moved by only 0.14 dB, since the loop dominates, but 1.5 ns stays. Note that the switched ISF has not settled at 1.5 ns either, so its white and upconverted terms are lower bounds.
 
