@@ -186,7 +186,7 @@ The bench now logs ngspice's own analysis time and accepted time points for each
 
 **Attempt 8 at the CPU budget: binary spectra and faster grouping.** The spectra decks write binary raw files, the raw reader takes both forms, and the grouping finds a generator's device by the underscores in its name rather than by every character. The equal-power mode also reuses the constant mode's node list, which saves two operating points. Replaying the stored runs at tt without ngspice, the bench's own Python took 5.3 s against 11.5 s. The figures are unchanged by this part.
 
-The figures before and after attempts 7 and 8 (vco_noise, commit 9438b3a against commit 342ce39) are below. The tolerances judged were 0.3 dB for pn_1mhz_dbc, 1% for power_mw, 0.3 dB for tail_gain_db, 0.01 for tail_quiet_share and 2 MHz/V for pushing. The supply runs, Kvco and the amplitude loops are unchanged to the last digit, and so is the model bench's jitter at tt (jitter_ps 0.55826 and jitter_fallback_ps 0.364454, model at tt, commit 342ce39).
+The figures before and after attempts 7 and 8 (vco_noise, commit 9438b3a against commit 342ce39) are below. The tolerances judged were 0.3 dB for pn_1mhz_dbc, 1% for power_mw, 0.3 dB for tail_gain_db, 0.01 for tail_quiet_share and 2 MHz/V for pushing. The supply runs, Kvco and the amplitude loops are unchanged to the last digit, and so is the model bench's jitter (jitter_ps 0.55826 and jitter_fallback_ps 0.364454 at tt, 0.541511 and 0.371911 at ff, model at tt and ff, commit 342ce39).
 
 | Figure | tt, before and after | ss, before and after | ff, before and after |
 |---|---|---|---|
@@ -201,7 +201,7 @@ The figures before and after attempts 7 and 8 (vco_noise, commit 9438b3a against
 | CPU of the bench, side by side (s) | 418, 377 | 448, 365 | 499, 428 |
 | CPU of the bench, new alone with a lighter load (s) | | | 346 |
 
-The CPU times are of the whole bench process, ngspice and Python, with the commit before and after run side by side on a machine that held four to eight other simulations. The pairs overlapped for most of their length, but a run of the same deck still took from 29 s to 50 s (switched_minus at ff), so only the time points compare exactly. At tt the pair's plus runs took 73 to 74 s and 92 s in both benches, and the kicked runs took 92 s against 135 s. The lean estimate is not changed by these attempts, and the model bench gave it 2.40 CPU minutes at tt against 2.43 (model at tt, commit 342ce39, and the clean-clone CI run of commit 9438b3a).
+The CPU times are of the whole bench process, ngspice and Python, with the commit before and after run side by side on a machine that held four to eight other simulations. The pairs overlapped for most of their length, but a run of the same deck still took from 29 s to 50 s (switched_minus at ff), so only the time points compare exactly. At tt the pair's plus runs took 73 to 74 s and 92 s in both benches, and the kicked runs took 92 s against 135 s. The lean estimate is not changed by these attempts apart from its spectra files, and the model bench gave it 2.40 CPU minutes at tt against 2.43, and 3.25 at ff against 2.96 with the same time points on a busier machine (model at tt and ff, commit 342ce39, and the clean-clone CI run of commit 9438b3a).
 
 With 42 to 48% of the time points in the plus runs, which neither the loop nor the lean estimate allows to change (attempts 9 and 10), and 25 ns of start delay in every run at ff, the bench reaches 6 CPU minutes at ff only on a lightly loaded machine.
 
