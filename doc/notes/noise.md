@@ -199,7 +199,7 @@ The figures before and after attempts 7 and 8 (vco_noise, commit 9438b3a against
 | frequency_ghz, fine run | 6.00563, 6.00212 | 5.87501, 5.87172 | 6.13421, 6.13063 |
 | time points of the six transient runs | 148138, 122324 | 146562, 121265 | 204166, 165617 |
 | CPU of the bench, side by side (s) | 418, 377 | 448, 365 | 499, 428 |
-| CPU of the bench, new alone with a lighter load (s) | | | 346 |
+| CPU of the bench after, on a lighter load (s) | 287 | | 346 |
 
 The CPU times are of the whole bench process, ngspice and Python, with the commit before and after run side by side on a machine that held four to eight other simulations. The pairs overlapped for most of their length, but a run of the same deck still took from 29 s to 50 s (switched_minus at ff), so only the time points compare exactly. At tt the pair's plus runs took 73 to 74 s and 92 s in both benches, and the kicked runs took 92 s against 135 s. The lean estimate is not changed by these attempts apart from its spectra files, and the model bench gave it 2.40 CPU minutes at tt against 2.43, and 3.25 at ff against 2.96 with the same time points on a busier machine (model at tt and ff, commit 342ce39, and the clean-clone CI run of commit 9438b3a).
 
