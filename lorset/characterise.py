@@ -610,10 +610,10 @@ def _code_time(cycle):
     return FIRST_RISE + PERIOD / 2 + (cycle - 1) * PERIOD + 3.5e-9
 
 
-def detector_deck(corner, top, title, plan, amplitude, step=TANK_STEP):
-    """Reference buffer, detector and bias on a sinusoidal tank."""
+def detector_deck(corner, top, title, plan, amplitude, step=TANK_STEP, tail=PERIOD + 0.5e-9):
+    """Reference buffer, detector and bias on a sinusoidal tank, run until tail after the last reference edge used."""
     cycles = plan.cycles + 1
-    stop = FIRST_RISE + PERIOD / 2 + cycles * PERIOD + 0.5e-9
+    stop = FIRST_RISE + PERIOD / 2 + plan.cycles * PERIOD + tail
     trims, cycle = [], 0
     for trim, settle, measured in plan.segments:
         trims.append((cycle, trim))
@@ -669,8 +669,8 @@ class DetectorResult:
     segments: dict
 
 
-def detector_run(corner, top, title, plan, amplitude, say=print, step=TANK_STEP):
-    corner.simulate(title, detector_deck(corner, top, title, plan, amplitude, step), say)
+def detector_run(corner, top, title, plan, amplitude, say=print, step=TANK_STEP, tail=PERIOD + 0.5e-9):
+    corner.simulate(title, detector_deck(corner, top, title, plan, amplitude, step, tail), say)
     trace = Trace(corner.folder / f"{title}.raw")
     half = corner.vdd / 2
     differential = trace("v(tank_p)") - trace("v(tank_n)")
@@ -742,7 +742,8 @@ class HelperResult:
 HELPER_SETTLE = 2
 HELPER_CLEAR = 1
 HELPER_ACQUIRE = (1.0e-9, -1.0e-9, 0.25e-9, -0.25e-9)
-HELPER_GUARD = tuple(round(0.24e-9 + 0.08e-9 * step, 14) for step in range(6))
+# Guard skews from 0.32 to 0.56 ns hold the architecture's dead zone, 0.42 ns within 20%, and a point beyond
+HELPER_GUARD = tuple(round(0.32e-9 + 0.08e-9 * step, 14) for step in range(4))
 
 
 def helper_run(corner, top, title, say=print):
@@ -963,8 +964,12 @@ LEAKAGE_STEP = 0.06
 FILTER_FREQUENCIES = (1e5, 1e6, 1e7, 1e8)
 
 
-def static_run(corner, top, title, say=print):
-    """Currents into vtune with the pumps off and the tank at rest, the preset switch, and the filter's R and C."""
+def static_run(corner, top, title, say=print, clear_flops=False):
+    """Currents into vtune with the pumps off and the tank at rest, the preset switch, and the filter's R and C.
+
+    With clear_flops, fll_pump's flag and late flops start the operating
+    point cleared, as in the helper run.
+    """
     blocks = {"xsspd": "sspd", "xfll": "fll", "xfilter": "filter", "xvco": "vco"}
     lines = header(corner, title) + supplies(corner) + top.part("xbias") + bias_loads(
         "ibias_vco", "ibias_sspd", "ibias_fll") + [
@@ -982,6 +987,11 @@ def static_run(corner, top, title, say=print):
     for instance, short in blocks.items():
         lines += top.part(instance, rename={"vtune": f"vtune_{short}"})
         lines.append(f"vsense_{short} vt vtune_{short} 0")
+
+    # Clear the pump's flops, which otherwise rest between their states until gmin or source stepping settles them.
+    # ngspice's source stepping leaves gmin on every node, which adds up to 7 pA into vtune at the later points.
+    if clear_flops:
+        lines.append(".nodeset v(fll_flag)=0 v(xfll.late_up)=0 v(xfll.late_dn)=0")
 
     # Preset switch on, 20 mV above its preset
     lines += top.part("xfilter", rename={"vtune": "vtune_preset", "preset_en": "vdd", "vpreset": "vpreset_fixed"},
@@ -1163,7 +1173,7 @@ START_BLOCKS = ("vco", "bias")
 
 
 def oscillator_key(corner, loads):
-    """Fingerprint of what the settled oscillator depends on: its cells, the corner's models and the tank loads."""
+    """Fingerprint of what the settled oscillator depends on: its cells, the corner's models, the coil and the loads."""
     circuits = {name.lower(): body for name, body in subcircuits(Path(corner.netlist).read_text()).items()}
     wanted, found = list(START_BLOCKS), set()
     while wanted:
@@ -1183,6 +1193,7 @@ def oscillator_key(corner, loads):
     # Library paths differ between machines, so only file names and sections count
     for line in Path(corner.header).read_text().splitlines():
         digest.update(re.sub(r"\S*/", "", line).encode())
+    digest.update(COIL.read_text().encode())
     digest.update(f"{BAND} {TANK_STEP:.4e} {loads[0]:.4e} {loads[1]:.4e}".encode())
     return digest.hexdigest()[:16]
 
@@ -1195,7 +1206,7 @@ def stored_start(corner, loads, say=print):
     if entry.get("key") != key:
         say(f"no stored oscillator state for {corner.name} with key {key}, so vco_settle starts from rest")
         return None
-    say(f"vco_settle starts from the stored state of {corner.name} (key {key})")
+    say(f"the oscillator starts from the stored settled state of {corner.name} (key {key})")
     return entry["state"]
 
 
@@ -1211,13 +1222,11 @@ def switched_table(corner, top, loads, grid, measure=POINT_MEASURE, stored=False
 
     Returns the settled state, the rows of every point, the band-16
     frequencies over grid and the step of 1/f^2 per band. With stored
-    set, the tail settles from START_TABLE's state when its key matches.
+    set, START_TABLE's state is the settled tail when its key matches.
     """
-    start = stored_start(corner, loads, say) if stored else None
-    if start is None:
+    state = stored_start(corner, loads, say) if stored else None
+    if state is None:
         state, _ = settle(corner, top, "vco_settle", BAND, 0.6, 0, loads, SETTLE_TIME, say=say)
-    else:
-        state, _ = settle(corner, top, "vco_settle", BAND, 0.6, 0, loads, EXTENSION_TIME, state=start, say=say)
     if stored:
         keep_start(corner, loads, state)
     points = [(BAND, vtune, 0) for vtune in grid] + [(BAND - BAND_SPAN, 0.6, 0), (BAND + BAND_SPAN, 0.6, 0)]
@@ -1265,6 +1274,8 @@ CAP_SCALE = {"wcs": 1.1, "bcs": 0.9}
 DETECTOR_TRIMS = (0, 15)
 DETECTOR_MID = 8
 TRIM_STEP_ERROR = 5e-12
+# The last sampling edge that a detector run needs comes 0.12 to 0.23 ns after its reference edge at ff to ss
+DETECTOR_TAIL = 1.0e-9
 
 
 def detector_tables(corner, top, amplitude, vtune=0.6, trims=DETECTOR_TRIMS, step=MODEL_STEP, say=print):
@@ -1275,7 +1286,7 @@ def detector_tables(corner, top, amplitude, vtune=0.6, trims=DETECTOR_TRIMS, ste
     trim is sampled just either side of the mid trim's zero.
     """
     walk = detector_run(corner, top, "detector", DetectorPlan([(DETECTOR_MID, 1, 12)], vtune=vtune), amplitude,
-                        say=say, step=step)
+                        say=say, step=step, tail=DETECTOR_TAIL)
     zero, slope = zero_crossing(*walk.segments[DETECTOR_MID])
     _, _, limit = fit_detector(*walk.segments[DETECTOR_MID], walk.amplitude, walk.pulse_width)
     zeros, slopes = {DETECTOR_MID: zero}, {DETECTOR_MID: slope}
@@ -1285,7 +1296,7 @@ def detector_tables(corner, top, amplitude, vtune=0.6, trims=DETECTOR_TRIMS, ste
         for _ in trims:
             targets += [zero, zero - TRIM_STEP_ERROR, zero + TRIM_STEP_ERROR]
         plan = DetectorPlan(segments, vtune=vtune, instants=walk.instants, targets=targets)
-        stepped = detector_run(corner, top, "detector_trim", plan, amplitude, say=say, step=step)
+        stepped = detector_run(corner, top, "detector_trim", plan, amplitude, say=say, step=step, tail=DETECTOR_TAIL)
         for trim in trims:
             zeros[trim], slopes[trim] = zero_crossing(*stepped.segments[trim])
     for trim in sorted(zeros):
@@ -1326,7 +1337,7 @@ def model_parameters(corner, say=print):
     if not divider.working:
         say("the divider does not divide by 30 here, so the model takes the architecture's divider, "
             "and lock time is not measured")
-    static = static_run(corner, top, "static", say=say)
+    static = static_run(corner, top, "static", say=say, clear_flops=True)
 
     # Leakage into vtune, every block summed
     leakage = np.sum([values for values in static.leakage.values()], axis=0)
