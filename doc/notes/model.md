@@ -58,7 +58,7 @@ The logic loads TRIM_SW or TRIM_CONST for its tail mode and adds a step from one
 | vco_settle, vco_table | bias, vco, coil, lumped loads | band 16 over vtune 0.2 to 1.0 V, bands 14 and 18 at 0.6 V, the switched tail's amplitude |
 | vco_mode, vco_constant | the same, switched to the constant tail | the constant tail's shift at vtune 0.36, 0.6 and 0.84 V, its amplitude, and the amplitude loop's settling |
 | detector, detector_trim | bias, ref_buffer, sspd on a sinusoidal tank | zero-charge phase and slope at trims 0, 8 and 15, the pulse, the pfd_ref delay |
-| helper | bias, pfd, fll_pump from 50 Ω edges | pump currents, PFD reset overlap, pump delay, both dead-zone edges (skews 0.24 to 0.64 ns), fll_flag |
+| helper | bias, pfd, fll_pump from 50 Ω edges | pump currents, PFD reset overlap, pump delay, both dead-zone edges (skews 0.32 to 0.56 ns), fll_flag |
 | noise | bias, vco, coil (the noise bench's lean estimate) | the oscillator's free-running phase noise in both tail modes |
 | logic | the RTL in the logic bench against this corner's model | lock time in both tail modes |
 | divider | bias, prescaler, divider15 on a sinusoidal tank | the divider's delay modulo a tank period, and div's high time |
@@ -66,13 +66,15 @@ The logic loads TRIM_SW or TRIM_CONST for its tail mode and adds a step from one
 
 The helper run's charge windows start where the pump current rests in every cycle, found from the run itself, because the pump's current follows the leading PFD edge by 1.7 ns at ff, 2.3 ns at tt and 3.3 ns at ss and so may run past any fixed point of the period. The pump delay is read from the current of the leading input's own sign.
 
-vco_settle starts from the settled switched tail that an earlier run of this bench left at the same corner, kept in `bench/model_start.json`, and runs for 12 ns. Each entry carries a key, a hash of the vco and bias cells with the cells they place, the corner's header without its folders, the band, the tank step and the tank loads. The bench takes the entry only when the key of its own run matches, and otherwise vco_settle runs for 40 ns from rest. Either way the run writes its settled state and key to `vco_start.json` in its run folder. After a change to ip/vco.sp, ip/bias.sp, a block that loads the tank or the corner's models, copy that file's entry into the table, or every run at that corner spends 20 to 40 s of CPU more. The planted filter fault keeps the key, because the filter is in none of these runs. vco_mode runs for 50 ns from the switch of the tail mode. While the frequency still moves by more than 0.2 MHz between the last two 4 ns windows, 5 ns apart, each goes on from its own state for another 12 ns, at most three times (vco_settle_1, vco_mode_1 and so on). Both run on the 3.33 ps step of every later oscillator run. The step is not changed between runs, because the trapezoidal step moves the transistor tank's frequency and a change sets off the amplitude loop again. A restart from a saved state at the same setting reads within 0.03 MHz of the run it was taken from, so an extension adds no step of its own. The loop bench's vco_lock still settles for 60 ns in the lock band. A 20 ns restart there, with the bank and the varactor's bias solved as in vco_table and the same extensions, took 31 s instead of 59 s at ff. Together with the window to 4.8 ns below, it put band 24's 6.0 GHz at 0.558 V against 0.566 V (7 mV lower, 3 mV at tt), so neither was kept in the loop bench, which then reads its lock point within 0.2 mV of the sign-off run.
+dz_en rises and fll_clear falls 2.5 ns into the last acquire cycle (div 0.25 ns early), not in the zero-skew cycle after it. At ss that cycle's pump pulse starts about 3 ns after pfd_ref, so guard mode cuts it to a peak of 12 µA against 69 µA in the cycle before, and the cycle gives +1.0 fC where −19.5 fC flows at tt. The fit's 73 µA up and 105 µA down at ss come from this cycle, and with −19 fC in it the same fit gives 89 and 94 µA (helper runs of the CI run at tt and ss). Moving the switch into the zero-skew cycle would change the ss model and its lock time, so it is left for a change of its own.
+
+vco_table and vco_mode restart the settled switched tail that an earlier run of this bench left at the same corner, kept in `bench/model_start.json`. Each entry carries a key, a hash of the vco and bias cells with the cells they place, the corner's header without its folders, the bench coil, the band, the tank step and the tank loads. The bench takes the entry only when the key of its own run matches, and otherwise vco_settle runs for 40 ns from rest. Either way the bench writes the settled state and key to `vco_start.json` in its run folder. After a change to ip/vco.sp, ip/bias.sp, bench/coil.sp, a block that loads the tank or the corner's models, copy that file's entry into the table, or every run at that corner spends 40 to 60 s of CPU more. The planted filter fault keeps the key, because the filter is in none of these runs. vco_mode runs for 50 ns from the switch of the tail mode. While the frequency still moves by more than 0.2 MHz between the last two 4 ns windows, 5 ns apart, each goes on from its own state for another 12 ns, at most three times (vco_settle_1, vco_mode_1 and so on). Both run on the 3.33 ps step of every later oscillator run. The step is not changed between runs, because the trapezoidal step moves the transistor tank's frequency and a change sets off the amplitude loop again. A restart from a saved state at the same setting reads within 0.03 MHz of the run it was taken from, so an extension adds no step of its own. The loop bench's vco_lock still settles for 60 ns in the lock band. A 20 ns restart there, with the bank and the varactor's bias solved as in vco_table and the same extensions, took 31 s instead of 59 s at ff. Together with the window to 4.8 ns below, it put band 24's 6.0 GHz at 0.558 V against 0.566 V (7 mV lower, 3 mV at tt), so neither was kept in the loop bench, which then reads its lock point within 0.2 mV of the sign-off run.
 
 The tank stops for about 10 ns when the tail switches from switched to constant, in a single run with a 50 ps edge on tail_mode as well as in vco_mode's restart, and then grows back over 20 to 30 ns. That is why vco_mode needs 62 ns at tt, 74 ns at ff and 86 ns at ss, and why the amplitude loop's time constant is taken from the time to stay within 10% of the step.
 
-The detector, detector_trim and divider runs of the model bench take a step of 8.33 ps, 1/20 of the tank period, because their tank is an ideal source and none of them measures a frequency. Against 3.33 ps at tt, 6.67 ps moved the zero-charge phase by at most 0.15 ps, the slope by 0.5%, the fitted limit by 3% and the divider delay by 0.4 ps. Against 6.67 ps, 8.33 ps moved the zero-charge phase by at most 0.19 ps, the slope by 0.6%, the limit by 1.9% and the divider delay by 0.4 ps at tt, ss and ff, and the bandwidth after trim by at most 0.7% (the detector and divider decks run alone, with bandwidth recomputed on each corner's saved parameters). A 10 ps step moved the slope at trim 0 by 2.6% and the lowest bandwidth by 1.2% at ff, so it was not taken. The loop bench keeps 3.33 ps in these runs, because its settling run is aimed at their zero-charge phase and started from their divider state.
+The detector, detector_trim and divider runs of the model bench take a step of 8.33 ps, 1/20 of the tank period, because their tank is an ideal source and none of them measures a frequency. Against 3.33 ps at tt, 6.67 ps moved the zero-charge phase by at most 0.15 ps, the slope by 0.5%, the fitted limit by 3% and the divider delay by 0.4 ps. Against 6.67 ps, 8.33 ps moved the zero-charge phase by at most 0.19 ps, the slope by 0.6%, the limit by 1.9% and the divider delay by 0.4 ps at tt, ss and ff, and the bandwidth after trim by at most 0.7% (the detector and divider decks run alone, with bandwidth recomputed on each corner's saved parameters). A 10 ps step moved the slope at trim 0 by 2.6% and the lowest bandwidth by 1.2% at ff, so it was not taken. The loop bench keeps 3.33 ps in these runs, because its settling run is aimed at their zero-charge phase and started from their divider state. The model bench's detector runs end 1 ns after the reference edge of their last sampling instant, which comes 0.12 ns (ff) to 0.23 ns (ss) after that edge, where the loop bench's run goes on for one more period.
 
-The static run sweeps vtune from 0.36 to 0.84 V in 60 mV steps and keeps the three points of the table, because each point after the first then converges from the one before. The first point takes gmin stepping at tt and ff and source stepping at ss. The filter's admittance comes from a second deck that holds the filter alone with its switch off and vpreset held at the measured preset.
+The static run sweeps vtune from 0.36 to 0.84 V in 60 mV steps and keeps the three points of the table, because each point after the first then converges from the one before. With the pumps off, the flag and late flops of fll_pump and the sampler's hold nodes have no defined state, so the first point needs gmin stepping. The model bench's deck starts the flops cleared with a nodeset, as the helper run does, and then the first point takes dynamic gmin stepping at tt, ss and ff and no point falls back on source stepping. This matters because source stepping in ngspice 45 leaves gmin (1 pS) on every node for the rest of the sweep. Before the nodeset, the first point at ss ended in source stepping, and the later points carried up to 7 pA of it into vtune (5.0 pA from the filter at 0.6 V). The loop bench's static run keeps its deck without the nodeset. With the planted filter fault at ss the first point still ends in source stepping. The filter's admittance comes from a second deck that holds the filter alone with its switch off and vpreset held at the measured preset.
 
 The varactor hangs on a buffer from vtune and is AC-coupled to the tank through 1.2 pF and 10 kΩ, so a vtune step inside a run takes over 10 ns to settle. vco_table and vco_constant therefore restart the saved tank for every point. The state is taken at a rising zero crossing, and the operating point of each restart holds every node except the varactor's bias, the buffer and the bank, which it solves for the new vtune and band. Each point is then measured from 3.0 to 4.8 ns after the restart, which read Kvco within 1.5% and the band step within 0.5% of a window to 5.4 ns at tt and ff. The loop bench's lock point keeps the window to 5.4 ns. The amplitude loop starts where the saved state left it. At tt and 0.84 V this reads 0.65 MHz below a 80 ns run that steps vtune and waits for it.
 
@@ -140,6 +142,49 @@ The rest of the bench is set by physics that the figures need. The lean estimate
 **A shorter step response in the lean runs.** Replayed on the saved lean runs of tt, ending the response 50 ns after the step put jitter_fallback_ps 43% high, because the constant tail's fit took the exponential branch and read 87 ns. Ending it after 40 or 30 ns put jitter_ps 11 to 16% low.
 
 **The lean runs shared with the oscillator tables.** This was not tried. The lean runs repeat the noise bench's plus run (130 fF a side, vdd + 10 mV, the filter's capacitors on vtune), while vco_settle and vco_mode hold the measured tank loads at vdd. The amplitude loop's gain moved by 16% between two runs that differed in supply and start (Oscillator noise estimate, section Lean estimate for the loop model), and it sets the jitter almost alone.
+
+The sign-off run repeats this bench at every corner for the planted filter fault, so the characterisation was cut once more. Four changes were kept. Every figure came out the same to the last printed digit at tt, ss and ff, against tolerances of 2% for bandwidth, 0.05 dB for peaking, 1% for jitter and 0.3 µs for lock time (the model bench at commit 9438b3a in the clean-clone CI run, against the model bench with these changes, at each corner). `parameters.json` matched in every field but the leakage at tt and ff, which moved by less than 0.0001 pA, and at ss in every field but the leakage, which the nodeset below moved from −9.2 and −17.9 pA to −1.4 and −7.0 pA at 0.6 and 0.84 V.
+
+| Change | Runs | Time points at tt, before and after | At ss and ff |
+|---|---|---|---|
+| the stored switched tail is taken as settled, with no vco_settle run | vco_settle | 4250, 0 | 4182, 0 and 3886, 0 |
+| guard skews of 0.32 to 0.56 ns instead of 0.24 to 0.64 ns | helper | 5768, 4656 | 5768, 4656 and 5774, 4662 |
+| detector runs end 1 ns after their last reference edge | detector, detector_trim | 13973, 12861 | 13976, 12864 and 13971, 12859 |
+| fll_pump's flops cleared by a nodeset in the static run | static | 3395, 2045 Newton iterations | 8129, 3450 and 1806, 1547 |
+
+The stored states are the ones that vco_settle wrote in the CI run, so vco_table, vco_mode and vco_constant ran the same decks as there, point for point. Those states passed the drift limit in that run (0.06 MHz or less), and their key now covers the coil as well. A further 12 ns of vco_settle would move the tables by no more than the 0.03 to 0.08 MHz found above. The guard sweep still brackets both dead-zone edges at every corner (0.40 and 0.48 ns at tt and ss, 0.32 and 0.40 ns at ff) and spans the architecture's 0.42 ns within 20%. A dead zone outside 0.32 to 0.56 ns now stops the helper fit with its message, where the wider sweep would still have measured it.
+
+| CPU | tt | ss | ff |
+|---|---|---|---|
+| characterisation before, CI run (minutes) | 4.66 | 5.33 | 3.95 |
+| characterisation after, this machine (minutes) | 4.39 | 4.30 | 4.45 |
+| before, scaled by each run's time points or iterations (minutes) | 4.09 | 4.60 | 3.55 |
+| helper before and after (s) | 60, 57 | 71, 44 | 50, 71 |
+| whole bench before and after (minutes) | 7.21, 7.10 | 7.67, 7.12 | 7.05, 7.22 |
+
+The CI run had eight benches on eight cores, and the runs after had a load of 4 to 6 from the other work on the machine, so the measured minutes move with the load as much as with the change. The ff helper run, for example, took 71 s for 4662 points against 50 s for 5774 in the CI run, and vco_mode at tt took 51 s in the run of the table and 32 s 40 minutes earlier for the same 16872 points, when the whole characterisation took 3.43 minutes. The third row therefore scales each run of the CI run by its own change in time points (static by its Newton iterations), which gives a cut of 10 to 14% a corner. The runs after are `signoff sim signoff/lorset.toml model --corner CORNER` on the tree of commit 8395849, one corner at a time.
+
+The characterisation stays above 2.8 CPU minutes a corner. What remains is set by what the figures need: vco_table's eleven restarts of 4.8 ns, vco_mode and its extensions, which follow the tail switch until the amplitude loop settles (63 ns at tt, 74 ns at ff and 86 ns at ss), the helper run, whose fll_pump costs about 10 ms a point, and the detector's twelve walk cycles. The attempts that were not kept were as follows.
+
+**A shorter wait after each restart in vco_points.** Over the first 3.5 ns after a restart the frequency moves by up to 4 MHz at tt and 6 MHz at ff away from 0.6 V, and by 0.7 MHz at the state's own setting. On the CI run's saved vco_table points, windows of 1.8 ns from 2.5, 2.0 and 1.5 ns instead of 3.0 ns moved Kvco by up to 1.8, 6.4 and 7.5% at tt and up to 3.1, 7.1 and 12.6% at ff, and the band step by up to 1.9, 4.3 and 6.9%.
+
+**Holding the varactor gates in the restarts.** At the saved zero crossing vgp and vgn sit 15 to 18 mV above vg, and the restart's operating point puts them at vg. Held at their saved values (only the buffer, vvar and the bank solved), the restart moved every point by −0.05 to −2.1 MHz and Kvco by −7.5 to +18% at tt, and the restart at 0.6 V still read 1.35 MHz below the run it came from, so the wait could not be shortened either (vco_table deck at tt by hand).
+
+**A looser truncation tolerance.** With trtol=14, vco_constant took 4416 points and 14724 Newton iterations against 4857 and 16507, but its frequencies moved by up to 1.9 MHz (vco_constant deck at tt by hand).
+
+**Saving only the tank in the settling runs.** 10 ns of vco_mode's deck took 5.41 s of analysis with every vector saved (an 18 MB raw file) and 5.47 s with the tank alone, and the bench reads the 98 MB raw file of vco_mode in 0.2 s of CPU, so the raw files cost nothing worth cutting (vco_mode deck at tt by hand).
+
+**No table points at 0.2 and 1.0 V.** With those points replaced by the end segments' extension, the logic bench's lock time moved by up to 0.26 µs (ff, switched tail, 13.165 against 12.905 µs), because vtune leaves 0.3 to 0.9 V during acquisition (logic bench on the CI run's parameters at tt, ss and ff).
+
+**Eleven walk cycles in the detector run.** The twelfth cycle repeats the first one's phase, but without it the fitted limit moved from 0.81 to 1.18 V at ff and from 0.06 to 0.65 V at ss, where the model would then take 0.65 V in place of half the amplitude (fit on the CI run's detector runs).
+
+**No settle cycle after the trim change.** The first cycle at trim 15 gave +1.62 fC at the mid trim's zero, where the two measured cycles predict −0.02 fC (tt), and +1.75 against −0.31 fC at ss, so the trim still needs its settle cycle (CI run's detector_trim runs).
+
+**Other stepping options in the static run.** Source stepping first (`gminsteps=0`) took 1214 iterations at tt against 3395, but left gmin on every node, which added up to 7 pA at the later points at tt and ff. `noopiter` took 2491 iterations at tt with the same results, but at ss a later point failed and fell back on source stepping (9386 iterations). `gminfactor=100` took 2367 iterations at tt and 8688 at ss against 8129 (static decks of the CI run by hand).
+
+**The divider deck without the bias block.** The prescaler and divider15 draw no bias current, and without xbias the div edges came out the same in 9.89 s of analysis against 10.22 s (divider deck at tt by hand). The 3% was not worth a deck of its own.
+
+**A stored constant-tail state for vco_constant.** This was not tried. vco_mode must still follow the switch until its settling can be read, which at ss changes until the run reaches 69 ns, so it would save at most one extension at ss and ff and nothing at tt.
 
 Results of the model bench with the redesigned oscillator (schematic, each figure from the run named in its row, all from the bench's first run after the redesign, before the trim table was written):
 
@@ -212,7 +257,7 @@ At ss the lock sits 2.6 to 3.1 ps from the zero-charge phase because that run's 
 
 ## Planted fault
 
-`tests/faults/filter_resistor_length.patch` draws the loop filter's series resistor 7.6 µm long instead of 76 µm, a slip of one decimal place. The resistor is then about 2 kΩ, the filter's zero moves up tenfold and the loop loses its phase margin. The fault names the peaking row, which the model bench gives at every corner. Applied to a copy of the tree, the static run fitted R at 2023 Ω and the model bench at tt printed 12.48 dB of peaking (switched) and 12.52 dB (constant) against 1.5 dB, with 1.20 to 1.61 MHz of bandwidth, and the logic no longer locked the model. In the sign-off run of commit 2bf1084 the fault rerun printed 12.41 dB at tt and 12.01 dB at ss (switched tail), with 1.21 to 1.58 MHz of bandwidth at tt. Before the oscillator's redesign the same patch gave 13.57 dB at tt with the flat trim table. With the stored oscillator start of commit 26354a7 the faulted tree kept the key of tt, vco_settle restarted the stored state, and the bench printed 12.43 dB (switched) and 12.21 dB (constant) with 1.21 to 1.60 MHz of bandwidth (model bench at tt on a copy of the tree with the patch applied).
+`tests/faults/filter_resistor_length.patch` draws the loop filter's series resistor 7.6 µm long instead of 76 µm, a slip of one decimal place. The resistor is then about 2 kΩ, the filter's zero moves up tenfold and the loop loses its phase margin. The fault names the peaking row, which the model bench gives at every corner. Applied to a copy of the tree, the static run fitted R at 2023 Ω and the model bench at tt printed 12.48 dB of peaking (switched) and 12.52 dB (constant) against 1.5 dB, with 1.20 to 1.61 MHz of bandwidth, and the logic no longer locked the model. In the sign-off run of commit 2bf1084 the fault rerun printed 12.41 dB at tt and 12.01 dB at ss (switched tail), with 1.21 to 1.58 MHz of bandwidth at tt. Before the oscillator's redesign the same patch gave 13.57 dB at tt with the flat trim table. With the stored oscillator start of commit 26354a7 the faulted tree kept the key of tt, vco_settle restarted the stored state, and the bench printed 12.43 dB (switched) and 12.21 dB (constant) with 1.21 to 1.60 MHz of bandwidth (model bench at tt on a copy of the tree with the patch applied). With the stored oscillator start taken as settled, the shorter guard sweep and detector runs and the static run's nodeset, the faulted tree at ss printed 12.02 dB (switched) and 11.89 dB (constant) with 1.03 to 1.44 MHz of bandwidth, and its static run still ended in source stepping (model bench at ss on the worktree with the patch applied).
 
 ## Design failures
 
