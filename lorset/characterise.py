@@ -967,7 +967,7 @@ FILTER_FREQUENCIES = (1e5, 1e6, 1e7, 1e8)
 def static_run(corner, top, title, say=print, clear_flops=False):
     """Currents into vtune with the pumps off and the tank at rest, the preset switch, and the filter's R and C.
 
-    With clear_flops, fll_pump's flag and late flops start the operating
+    With clear_flops, fll_pump's flag and guard sampler start the operating
     point cleared, as in the helper run.
     """
     blocks = {"xsspd": "sspd", "xfll": "fll", "xfilter": "filter", "xvco": "vco"}
@@ -988,10 +988,11 @@ def static_run(corner, top, title, say=print, clear_flops=False):
         lines += top.part(instance, rename={"vtune": f"vtune_{short}"})
         lines.append(f"vsense_{short} vt vtune_{short} 0")
 
-    # Clear the pump's flops, which otherwise rest between their states until gmin or source stepping settles them.
+    # Clear the pump's flag and guard sampler, which otherwise rest between their states until gmin or source stepping
+    # settles them.
     # ngspice's source stepping leaves gmin on every node, which adds up to 7 pA into vtune at the later points.
     if clear_flops:
-        lines.append(".nodeset v(fll_flag)=0 v(xfll.late_up)=0 v(xfll.late_dn)=0")
+        lines.append(f".nodeset v(fll_flag)=0 v(xfll.guard_n)={corner.vdd}")
 
     # Preset switch on, 20 mV above its preset
     lines += top.part("xfilter", rename={"vtune": "vtune_preset", "preset_en": "vdd", "vpreset": "vpreset_fixed"},
