@@ -765,6 +765,8 @@ def helper_run(corner, top, title, say=print):
                       (rise + PERIOD / 2 + EDGE, 0.0)]
         divided += [(rise + skew, 0.0), (rise + skew + EDGE, corner.vdd), (rise + skew + 0.4 * PERIOD, corner.vdd),
                     (rise + skew + 0.4 * PERIOD + EDGE, 0.0)]
+    # Switch to guard in the zero-skew cycle after the acquire cycles, because at ss the last acquire cycle's pulse
+    # still flows 2.5 ns after its edge and guard mode would cut it
     change = lambda k: first + k * PERIOD + 2.5e-9
     lines = header(corner, title) + supplies(corner) + top.part("xbias", "xpfd", "xfll") + bias_loads(
         "ibias_fll") + [
@@ -775,8 +777,8 @@ def helper_run(corner, top, title, say=print):
         "cflag fll_flag 0 5f",
         "vtune_source vtune 0 0.6",
         f"vfll_en fll_en 0 {corner.vdd}",
-        f"vdz_en dz_en 0 {pwl(steps([(change(guard_start - 1), corner.vdd)], 0.0))}",
-        f"vfll_clear fll_clear 0 {pwl(steps([(change(guard_start - 1), 0.0), (change(clear_cycle - 1), corner.vdd)], corner.vdd))}",
+        f"vdz_en dz_en 0 {pwl(steps([(change(guard_start), corner.vdd)], 0.0))}",
+        f"vfll_clear fll_clear 0 {pwl(steps([(change(guard_start), 0.0), (change(clear_cycle - 1), corner.vdd)], corner.vdd))}",
         ".nodeset v(up)=0 v(dn)=0 v(fll_flag)=0",
     ] + control("", f".tran {LOGIC_STEP * 1e12:.1f}p {stop * 1e9:.4f}n 0 {LOGIC_STEP * 1e12:.1f}p", [
         "set filetype=binary",
