@@ -765,9 +765,11 @@ def helper_run(corner, top, title, say=print):
                       (rise + PERIOD / 2 + EDGE, 0.0)]
         divided += [(rise + skew, 0.0), (rise + skew + EDGE, corner.vdd), (rise + skew + 0.4 * PERIOD, corner.vdd),
                     (rise + skew + 0.4 * PERIOD + EDGE, 0.0)]
-    # Switch to guard in the zero-skew cycle after the acquire cycles, because at ss the last acquire cycle's pulse
-    # still flows 2.5 ns after its edge and guard mode would cut it
     change = lambda k: first + k * PERIOD + 2.5e-9
+
+    # Switch to guard late in the zero-skew cycle after the acquire cycles. At ss the pump's pulses still flow
+    # 2.5 ns after their edge, and a switch there cuts them and sets the flag.
+    guard_switch = first + guard_start * PERIOD + 0.9 * PERIOD
     lines = header(corner, title) + supplies(corner) + top.part("xbias", "xpfd", "xfll") + bias_loads(
         "ibias_fll") + [
         f"vpfd_ref pfd_ref_source 0 {pwl(reference)}",
@@ -777,8 +779,8 @@ def helper_run(corner, top, title, say=print):
         "cflag fll_flag 0 5f",
         "vtune_source vtune 0 0.6",
         f"vfll_en fll_en 0 {corner.vdd}",
-        f"vdz_en dz_en 0 {pwl(steps([(change(guard_start), corner.vdd)], 0.0))}",
-        f"vfll_clear fll_clear 0 {pwl(steps([(change(guard_start), 0.0), (change(clear_cycle - 1), corner.vdd)], corner.vdd))}",
+        f"vdz_en dz_en 0 {pwl(steps([(guard_switch, corner.vdd)], 0.0))}",
+        f"vfll_clear fll_clear 0 {pwl(steps([(guard_switch, 0.0), (change(clear_cycle - 1), corner.vdd)], corner.vdd))}",
         ".nodeset v(up)=0 v(dn)=0 v(fll_flag)=0",
     ] + control("", f".tran {LOGIC_STEP * 1e12:.1f}p {stop * 1e9:.4f}n 0 {LOGIC_STEP * 1e12:.1f}p", [
         "set filetype=binary",
