@@ -66,7 +66,7 @@ The logic loads TRIM_SW or TRIM_CONST for its tail mode and adds a step from one
 
 The helper run's charge windows start where the pump current rests in every cycle, found from the run itself, because the pump's current follows the leading PFD edge by 1.7 ns at ff, 2.3 ns at tt and 3.3 ns at ss and so may run past any fixed point of the period. The pump delay is read from the current of the leading input's own sign.
 
-dz_en rises and fll_clear falls 2.5 ns into the last acquire cycle (div 0.25 ns early), not in the zero-skew cycle after it. At ss that cycle's pump pulse starts about 3 ns after pfd_ref, so guard mode cuts it to a peak of 12 µA against 69 µA in the cycle before, and the cycle gives +1.0 fC where −19.5 fC flows at tt. The fit's 73 µA up and 105 µA down at ss come from this cycle, and with −19 fC in it the same fit gives 89 and 94 µA (helper runs of the CI run at tt and ss). Moving the switch into the zero-skew cycle would change the ss model and its lock time, so it is left for a change of its own.
+dz_en rises and fll_clear falls 4.5 ns into the zero-skew cycle after the acquire cycles, once that cycle's pulses have ended at every corner. The switch first sat 2.5 ns into the last acquire cycle (see Design failures).
 
 vco_table and vco_mode restart the settled switched tail that an earlier run of this bench left at the same corner, kept in `bench/model_start.json`. Each entry carries a key, a hash of the vco and bias cells with the cells they place, the corner's header without its folders, the bench coil, the band, the tank step and the tank loads. The bench takes the entry only when the key of its own run matches, and otherwise vco_settle runs for 40 ns from rest. Either way the bench writes the settled state and key to `vco_start.json` in its run folder. After a change to ip/vco.sp, ip/bias.sp, bench/coil.sp, a block that loads the tank or the corner's models, copy that file's entry into the table, or every run at that corner spends 40 to 60 s of CPU more. The planted filter fault keeps the key, because the filter is in none of these runs. vco_mode runs for 50 ns from the switch of the tail mode. While the frequency still moves by more than 0.2 MHz between the last two 4 ns windows, 5 ns apart, each goes on from its own state for another 12 ns, at most three times (vco_settle_1, vco_mode_1 and so on). Both run on the 3.33 ps step of every later oscillator run. The step is not changed between runs, because the trapezoidal step moves the transistor tank's frequency and a change sets off the amplitude loop again. A restart from a saved state at the same setting reads within 0.03 MHz of the run it was taken from, so an extension adds no step of its own. The loop bench's vco_lock still settles for 60 ns in the lock band. A 20 ns restart there, with the bank and the varactor's bias solved as in vco_table and the same extensions, took 31 s instead of 59 s at ff. Together with the window to 4.8 ns below, it put band 24's 6.0 GHz at 0.558 V against 0.566 V (7 mV lower, 3 mV at tt), so neither was kept in the loop bench, which then reads its lock point within 0.2 mV of the sign-off run.
 
@@ -282,3 +282,5 @@ At ss the lock sits 2.6 to 3.1 ps from the zero-charge phase because that run's 
 **The static run at ss took a sweep that had not converged.** The first static deck swept vtune in 0.24 V steps with the filter's AC copy in the same deck, and at ss every point ended with gmin and source stepping failed. ngspice still wrote the points, so the bench took 56 to 180 nA into vtune from the filter alone and a preset switch of 92 kΩ. The deck now sweeps in 60 mV steps without the AC copy, which converges at every corner, and the run stops when source stepping, the last resort, fails. At ss the leakage is now a few pA from each block and the preset switch 165 kΩ. Runs: the model bench at ss in the sign-off run and with the new deck.
 
 **The static sweep failed at ss with the planted filter fault.** In the sign-off run of commit 6cadfef the fault rerun of the model bench at ss stopped at the static run: the points at 0.48, 0.54, 0.66 and 0.72 V did not converge from the point before them within ngspice's 50 iterations, and their fallback from scratch failed as well. With a 20 mV step the sweep still failed at seven points. The deck now allows 400 iterations a point (`itl2`), so each point walks on from the last. Run by hand on the faulted ss deck, every point converged, and the faulted model bench at ss then printed 12.01 dB of peaking (switched) and 11.89 dB (constant) with 1.03 to 1.44 MHz of bandwidth. The clean model bench at ss gave the same figures as before the change (2.49 to 4.99 MHz, 0.90 dB, 0.645 and 0.646 ps, 12.40 and 12.74 µs) and its static run took 27 s of CPU against 70 s. Runs: `signoff sim signoff/lorset.toml model --corner ss` on main and on a copy with the fault's patch applied.
+
+**Guard mode cut the last acquire pulse at ss.** dz_en rose and fll_clear fell 2.5 ns into the last acquire cycle (div 0.25 ns early). At ss that cycle's pump pulse starts about 3 ns after pfd_ref, so guard mode cut it to a peak of 12 µA against 69 µA in the cycle before, and the cycle gave +1.0 fC where −19.5 fC flows at tt. The fit then gave 73 µA up and 105 µA down at ss (helper run of the CI run of commit 9438b3a). A switch 2.5 ns into the zero-skew cycle that follows still cut that cycle's pulses at ss and set fll_flag before the guard cycles. Fix: the switch comes 4.5 ns into the zero-skew cycle. With the redesigned fll_pump the ss helper run then gives −26.1 fC in the last acquire cycle, 90.9 µA up and 87.7 µA down, and fll_flag clear inside the dead zone (helper run alone at ss on the model bench's netlist, commit of this fix).
