@@ -283,4 +283,4 @@ At ss the lock sits 2.6 to 3.1 ps from the zero-charge phase because that run's 
 
 **The static sweep failed at ss with the planted filter fault.** In the sign-off run of commit 6cadfef the fault rerun of the model bench at ss stopped at the static run: the points at 0.48, 0.54, 0.66 and 0.72 V did not converge from the point before them within ngspice's 50 iterations, and their fallback from scratch failed as well. With a 20 mV step the sweep still failed at seven points. The deck now allows 400 iterations a point (`itl2`), so each point walks on from the last. Run by hand on the faulted ss deck, every point converged, and the faulted model bench at ss then printed 12.01 dB of peaking (switched) and 11.89 dB (constant) with 1.03 to 1.44 MHz of bandwidth. The clean model bench at ss gave the same figures as before the change (2.49 to 4.99 MHz, 0.90 dB, 0.645 and 0.646 ps, 12.40 and 12.74 µs) and its static run took 27 s of CPU against 70 s. Runs: `signoff sim signoff/lorset.toml model --corner ss` on main and on a copy with the fault's patch applied.
 
-**Guard mode cut the last acquire pulse at ss.** dz_en rose and fll_clear fell 2.5 ns into the last acquire cycle (div 0.25 ns early). At ss that cycle's pump pulse starts about 3 ns after pfd_ref, so guard mode cut it to a peak of 12 µA against 69 µA in the cycle before, and the cycle gave +1.0 fC where −19.5 fC flows at tt. The fit then gave 73 µA up and 105 µA down at ss (helper run of the CI run of commit 9438b3a). A switch 2.5 ns into the zero-skew cycle that follows still cut that cycle's pulses at ss and set fll_flag before the guard cycles. Fix: the switch comes 4.5 ns into the zero-skew cycle. With the redesigned fll_pump the ss helper run then gives −26.1 fC in the last acquire cycle, 90.9 µA up and 87.7 µA down, and fll_flag clear inside the dead zone (helper run alone at ss on the model bench's netlist, commit of this fix).
+**Guard mode cut the last acquire pulse at ss.** dz_en rose and fll_clear fell 2.5 ns into the last acquire cycle (div 0.25 ns early). At ss that cycle's pump pulse starts about 3 ns after pfd_ref, so guard mode cut it to a peak of 12 µA against 69 µA in the cycle before, and the cycle gave +1.0 fC where −19.5 fC flows at tt. The fit then gave 73 µA up and 105 µA down at ss (helper run of the CI run of commit 9438b3a). A switch 2.5 ns into the zero-skew cycle that follows still cut that cycle's pulses at ss and set fll_flag before the guard cycles. Fix: the switch comes 4.5 ns into the zero-skew cycle. With the redesigned fll_pump the ss helper run then gives −26.1 fC in the last acquire cycle, 90.9 µA up and 87.7 µA down, and fll_flag clear inside the dead zone (helper run alone at ss on the model bench's ss netlist, commit 0f2da50).
