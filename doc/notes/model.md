@@ -92,7 +92,7 @@ The characterisation's CPU time by run, in seconds, was as follows. The sign-off
 | static, static_filter | 62 | 8 | 90 | 33 | 17 | 11 |
 | characterisation (minutes) | 7.7 | 5.6 | 8.3 | 6.5 | 7.2 | 5.3 |
 
-The rest of the characterisation's time lies in the oscillator's amplitude loop, which sets the settling runs, and in the helper run, whose fll_pump holds 337 of the deck's devices. The helper run takes about 3.5 Newton iterations at each of its 5768 points of 20 ps. A 50 ps step cut it by 30% at tt but moved both dead-zone edges from 0.44 to 0.36 ns, so the step was kept.
+The rest of the characterisation's time lies in the oscillator's amplitude loop, which sets the settling runs, and in the helper run, whose fll_pump held 337 of the deck's devices before its redesign and holds 149 now (the helper loop design note). The helper run took about 3.5 Newton iterations at each of its 5768 points of 20 ps before the redesign. A 50 ps step cut it by 30% at tt but moved both dead-zone edges from 0.44 to 0.36 ns, so the step was kept.
 
 The whole bench took 7.5 CPU minutes at tt, 10.2 at ss and 7.7 at ff at commit 324bf8e, with one other run of this bench and the other benches' runs on the machine. Four changes, in commit 26354a7, cut its time points by 12 to 14% at every corner. Judged with tolerances of 2% for bandwidth, 0.05 dB for peaking, 3% for jitter and 0.3 µs for lock time, every figure stayed well within them (model bench at commit 324bf8e and at commit 26354a7, at each corner):
 
