@@ -20,6 +20,7 @@ from lorset import characterise, model, spur, timing, waveform  # noqa: E402
 TRIM_TABLE = ROOT / "rtl" / "trim_table.svh"
 REGISTERS = ROOT / "rtl" / "registers.sv"
 LOGIC_BENCH = ROOT / "bench" / "logic.py"
+NOISE_BENCH = ROOT / "bench" / "vco_noise.py"
 MODES = {0: "switched", 1: "constant"}
 START_STATE = "start_state.json"
 LOCK_CYCLES = 40
@@ -78,36 +79,70 @@ def lock_times(path):
     return [float(value) for value in found]
 
 
-def jitter(corner, parameters, rows):
+class NoiseEstimate:
+    """The noise bench's lean oscillator estimate, run as a process of its own beside the characterisation."""
+
+    def __init__(self, corner):
+        self.folder = corner.folder / "noise"
+        self.out = self.folder / "lean.json"
+        self.log = self.folder / "lean.log"
+        self.process = None
+
+    def start(self, vtune, switched):
+        """Start the estimate with the switched tail's tuning table's Kvco, so that no lean run steps vtune."""
+        if not NOISE_BENCH.is_file():
+            say(f"no {NOISE_BENCH.relative_to(ROOT)} in this tree, so jitter is not integrated")
+            return
+        sys.path.insert(0, str(NOISE_BENCH.parent))
+        import vco_noise
+
+        if vco_noise.BAND != characterise.BAND:
+            raise characterise.SimulationError(f"the noise bench's band {vco_noise.BAND} is not the tuning table's "
+                                               f"band {characterise.BAND}")
+        kvco = table_kvco(vtune, switched, vco_noise.VTUNE)
+        say(f"the lean estimate takes Kvco {kvco / 1e6:.1f} MHz/V of band {vco_noise.BAND} at {vco_noise.VTUNE} V "
+            "from vco_table, and runs beside the rest of the characterisation")
+        self.folder.mkdir(exist_ok=True)
+        with open(self.log, "w") as log:
+            self.process = subprocess.Popen(
+                [sys.executable, str(NOISE_BENCH), "--lean-kvco", repr(kvco), "--folder", str(self.folder),
+                 "--out", str(self.out)], stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, cwd=ROOT)
+
+    def result(self):
+        """Wait for the estimate and return its spectra, or None when it failed."""
+        if self.process is None:
+            return None
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        for line in self.log.read_text(errors="replace").splitlines():
+            say(f"  {line}")
+        say(f"lean oscillator noise estimate took {(usage.ru_utime + usage.ru_stime) / 60:.2f} CPU minutes")
+        if self.process.returncode or not self.out.is_file():
+            say(f"the oscillator noise estimate exited with {self.process.returncode}, so jitter is not integrated")
+            return None
+        return json.loads(self.out.read_text())
+
+    def stop(self):
+        if self.process is not None and self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+
+
+def table_kvco(grid, frequencies, vtune, step=1e-3):
+    """Kvco at vtune from a tuning table, as Parameters.kvco gives it in the table's own band."""
+    low, high = (float(np.interp(vtune + sign * step, grid, frequencies)) for sign in (-1, 1))
+    return (high - low) / (2 * step)
+
+
+def jitter(corner, parameters, rows, estimate):
     """Integrated jitter of both tail modes over 10 kHz to 100 MHz, by source, at the worst lock vtune."""
-    estimate_path = ROOT / "bench" / "vco_noise.py"
     try:
         from lorset import noise
     except ImportError:
         noise = None
-    if noise is None or not estimate_path.is_file() or rows is None:
-        say("no oscillator noise estimate, jitter integrator or trim table in this tree, so jitter is not "
-            "integrated")
+    if noise is None or estimate is None or rows is None:
+        say("no oscillator noise estimate, jitter integrator or trim table, so jitter is not integrated")
         return
-    sys.path.insert(0, str(estimate_path.parent))
-    import vco_noise
-
-    folder = corner.folder / "noise"
-    folder.mkdir(exist_ok=True)
-    environment = {"corner": corner.name, "header": corner.header, "netlist": corner.netlist, "folder": folder,
-                   "vdd": corner.vdd}
-    before = cpu_minutes(corner)
-
-    # Lend the tuning table's Kvco at the noise bench's band and vtune, so that no lean run steps vtune
-    kvco = parameters.kvco(vco_noise.VTUNE, 0, band=vco_noise.BAND)
-    say(f"the lean estimate takes Kvco {kvco / 1e6:.1f} MHz/V of band {vco_noise.BAND} at {vco_noise.VTUNE} V "
-        "from vco_table")
-    try:
-        estimate = vco_noise.estimate(environment, folder, modes=("switched", "constant"), lean=True, kvco=kvco)
-    except (Exception, SystemExit) as error:
-        say(f"the oscillator noise estimate failed ({error}), so jitter is not integrated")
-        return
-    say(f"lean oscillator noise estimate took {cpu_minutes(corner) - before:.2f} CPU minutes")
     noisy = model.with_oscillator_noise(parameters, estimate["switched"]["offsets_hz"],
                                         estimate["switched"]["level_dbc_hz"], estimate["constant"]["level_dbc_hz"])
     for mode, name, figure_name in ((0, "switched", "jitter_ps"), (1, "constant", "jitter_fallback_ps")):
@@ -124,7 +159,15 @@ def jitter(corner, parameters, rows):
 
 
 def run_model(corner):
-    parameters = characterise.model_parameters(corner, say=say)
+    estimate = NoiseEstimate(corner)
+    try:
+        model_bench(corner, estimate)
+    finally:
+        estimate.stop()
+
+
+def model_bench(corner, estimate):
+    parameters = characterise.model_parameters(corner, say=say, on_switched=estimate.start)
     path = corner.folder / "parameters.json"
     parameters.save(path)
     say(f"parameters written to {path}")
@@ -160,8 +203,8 @@ def run_model(corner):
             say(f"{name} gain after trim from {min(row[6] for row in chosen):.3f} "
                 f"to {max(row[6] for row in chosen):.3f} of nominal")
 
-    # Jitter, once the oscillator's own estimate and the integrator are in this tree
-    jitter(corner, parameters, rows)
+    # Jitter from the oscillator's own estimate
+    jitter(corner, parameters, rows, estimate.result())
 
     # Lock time from the logic against this corner's model
     if not parameters.notes.get("divider_working", True):

@@ -1,5 +1,6 @@
 """Oscillator noise bench."""
 
+import argparse
 import csv
 import json
 import math
@@ -1148,5 +1149,29 @@ def main():
             print(f"{prefix}_{name.replace(' ', '_')} = {share:.4f}")
 
 
+def lean_main(kvco, folder, out):
+    """The lean estimate of both modes with a given Kvco, written as JSON for the model bench."""
+    env = environment()
+    env["folder"] = Path(folder)
+    env["folder"].mkdir(parents=True, exist_ok=True)
+    results = estimate(env, env["folder"], modes=("switched", "constant"), lean=True, kvco=kvco)
+    kept = {mode: {"offsets_hz": np.asarray(result["offsets_hz"]).tolist(),
+                   "level_dbc_hz": np.asarray(result["level_dbc_hz"]).tolist(),
+                   "pn_1mhz_dbc": float(result["pn_1mhz_dbc"])} for mode, result in results.items()}
+    Path(out).write_text(json.dumps(kept))
+    say(f"lean estimate written to {out}")
+
+
 if __name__ == "__main__":
-    main()
+    if len(sys.argv) > 1:
+        parser = argparse.ArgumentParser(description="Oscillator noise bench, or its lean estimate alone.")
+        parser.add_argument("--lean-kvco", type=float, required=True, help="Kvco in Hz/V for every mode")
+        parser.add_argument("--folder", required=True, help="folder for the lean runs")
+        parser.add_argument("--out", required=True, help="JSON file for the spectra")
+        arguments = parser.parse_args()
+        try:
+            lean_main(arguments.lean_kvco, arguments.folder, arguments.out)
+        except Failure as error:
+            sys.exit(f"vco_noise: {error}")
+    else:
+        main()

@@ -1242,9 +1242,15 @@ def switched_table(corner, top, loads, grid, measure=POINT_MEASURE, stored=False
     return state, rows, table, inverse_square
 
 
-def oscillator_tables(corner, top, loads, say=print):
-    """Tuning table of band 16 in both tail modes, the band step and the amplitude."""
+def oscillator_tables(corner, top, loads, say=print, on_switched=None):
+    """Tuning table of band 16 in both tail modes, the band step and the amplitude.
+
+    on_switched, if given, is called with the vtune grid and the switched
+    tail's frequencies as soon as they are measured.
+    """
     state, rows, table, inverse_square = switched_table(corner, top, loads, TABLE_VTUNE, stored=True, say=say)
+    if on_switched is not None:
+        on_switched(list(TABLE_VTUNE), list(table))
     low, high = rows[-2]["frequency"], rows[-1]["frequency"]
     for row in rows:
         say(f"band {row['band']:2d}, vtune {row['vtune']:.2f} V, switched: {row['frequency'] / 1e9:.5f} GHz, "
@@ -1327,14 +1333,17 @@ def gm_and_offset(zeros, slopes, amplitude, pulse_width):
     return gm.tolist(), np.interp(codes, measured, offsets).tolist()
 
 
-def model_parameters(corner, say=print):
-    """Characterise every block the model needs at this corner and return its Parameters."""
+def model_parameters(corner, say=print, on_switched=None):
+    """Characterise every block the model needs at this corner and return its Parameters.
+
+    on_switched goes to oscillator_tables.
+    """
     from lorset.model import BOLTZMANN, Parameters
 
     top = Top.read()
     loads = tank_load(corner, top, say=say)
     say(f"tank load {loads[0] * 1e15:.1f} fF and {loads[1]:.0f} ohm a side")
-    oscillator = oscillator_tables(corner, top, loads, say=say)
+    oscillator = oscillator_tables(corner, top, loads, say=say, on_switched=on_switched)
     walk, zeros, slopes, limit = detector_tables(corner, top, oscillator.amplitude[0], say=say)
     gm, offset = gm_and_offset(zeros, slopes, walk.amplitude, walk.pulse_width)
     helper = helper_run(corner, top, "helper", say=say)
