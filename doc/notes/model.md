@@ -127,8 +127,6 @@ From the stored ss state, vco_table read every point within 0.08 MHz of the cold
 
 The rest of the bench is set by physics that the figures need. The lean estimate takes about a third of the bench, because the amplitude loop's term makes 97 to 99% of the oscillator's phase noise at 1 MHz, so jitter scales with the loop's gain, and that gain comes from a 60 ns step response in each tail mode. vco_mode must follow the tail switch until the amplitude loop has settled, and the helper run must keep its 20 ps step for the dead zone. The target of 5 CPU minutes at every corner is therefore not met. The attempts that were not kept were as follows.
 
-The lean estimate runs as a process of its own (`bench/vco_noise.py --lean-kvco`), started as soon as vco_table has given the switched tail's Kvco in band 16 at 0.6 V, so it runs beside vco_mode, vco_constant, the detector, helper, divider and static runs. Its decks and log are in the run folder's `noise` subfolder, and the bench's log repeats its log once it ends. The bench then takes two cores for about three minutes and its CPU time is unchanged, but its wall time falls from about 6.5 to about 4 minutes. This matters in the sign-off run, where the planted filter fault reruns the bench at every corner on two cores after every other check has ended. With this change the bench gave the same figures to the last digit at tt and ff and took 3.9 and 4.2 minutes of wall time for 6.76 and 7.08 CPU minutes, with two other simulations on the machine (model bench at tt and ff, commit 92212a1). The Kvco handed over is the table's slope at 0.6 V, as `Parameters.kvco` gives it in band 16 (157.6 MHz/V at tt).
-
 **Helper run at a 100 ps step limit.** With a 20 ps step and a 100 ps limit the helper deck took 2627 points and 46 s against 6039 points and 65 s, but both dead-zone edges moved from 0.44 to 0.36 ns, as with the 50 ps step above (helper deck at tt, run alone).
 
 **Helper run with trapezoidal integration.** It took 5647 points and 18960 Newton iterations against 5768 and 19846 with gear, and the pump delay moved by 25 ps (helper deck at tt with one cleared cycle). It saves under 5%, so gear was kept.
@@ -187,6 +185,8 @@ The characterisation stays above 2.8 CPU minutes a corner. What remains is set b
 **The divider deck without the bias block.** The prescaler and divider15 draw no bias current, and without xbias the div edges came out the same in 9.89 s of analysis against 10.22 s (divider deck at tt by hand). The 3% was not worth a deck of its own.
 
 **A stored constant-tail state for vco_constant.** This was not tried. vco_mode must still follow the switch until its settling can be read, which at ss changes until the run reaches 69 ns, so it would save at most one extension at ss and ff and nothing at tt.
+
+The lean estimate runs as a process of its own (`bench/vco_noise.py --lean-kvco`), started as soon as vco_table has given the switched tail's Kvco in band 16 at 0.6 V, so it runs beside vco_mode, vco_constant, the detector, helper, divider and static runs. Its decks and log are in the run folder's `noise` subfolder, and the bench's log repeats its log once it ends. The bench then takes two cores for about three minutes and its CPU time is unchanged, but its wall time falls from about 6.5 to about 4 minutes. This matters in the sign-off run, where the planted filter fault reruns the bench at every corner on two cores after every other check has ended. With this change the bench gave the same figures to the last digit at tt and ff and took 3.9 and 4.2 minutes of wall time for 6.76 and 7.08 CPU minutes, with two other simulations on the machine (model bench at tt and ff, commit 92212a1). The Kvco handed over is the table's slope at 0.6 V, as `Parameters.kvco` gives it in band 16 (157.6 MHz/V at tt).
 
 Results of the model bench with the redesigned oscillator (schematic, each figure from the run named in its row, all from the bench's first run after the redesign, before the trim table was written):
 
