@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -310,41 +311,47 @@ def run_settling(corner, top, lock, static, walk, zero, trim, delay):
 
 def run_loop(corner):
     top = characterise.Top.read()
-    loads = characterise.tank_load(corner, top, say=say)
-    lock = characterise.lock_oscillator(corner, top, loads, say=say)
-    static = characterise.static_run(corner, top, "static", say=say)
 
-    # Detector at the logic's trim, divider delay and its state
-    trim = chosen_trim(lock, static.preset_v)
-    walk = characterise.detector_run(corner, top, "detector",
-                                     characterise.DetectorPlan([(trim, 1, 12)], vtune=lock.vtune), lock.amplitude,
-                                     say=say)
-    zero, slope = characterise.zero_crossing(*walk.segments[trim])
-    _, _, limit = characterise.fit_detector(*walk.segments[trim], walk.amplitude, walk.pulse_width)
-    say(f"detector at trim {trim}: zero-charge phase {zero * 1e12:+.2f} ps, {slope * 1e3:.4f} fC/ps, "
-        f"held voltage limit {limit:.3f} V")
-    divider = characterise.divider_run(corner, top, "divider", lock.amplitude, periods=5,
-                                       blocks=("xpre", "xdiv", "xcml"), say=say)
-    delay = divider.delay
-    if not divider.working:
-        delay = model.Parameters.nominal().divider_delay_s
-        say(f"the transistor divider does not divide by 30 here; the behavioural divider takes {delay * 1e9:.2f} ns")
-    parameters = characterise.settling_parameters(lock, static, walk, zero, slope, trim, delay, limit)
+    # Runs that no later run waits on at once go to a second worker, so the bench keeps at most two simulations going
+    with ThreadPoolExecutor(max_workers=1) as beside:
+        shunt = beside.submit(shunt_free, corner, top)
+        static_job = beside.submit(characterise.static_run, corner, top, "static", say=say)
+        loads = characterise.tank_load(corner, top, say=say)
+        lock = characterise.lock_oscillator(corner, top, loads, say=say)
+        static = static_job.result()
 
-    # Settling run
-    plan, result, instants, errors, settled_run, lock_error = run_settling(corner, top, lock, static, walk, zero,
-                                                                           trim, delay)
-    settling_run = (f"the settling run at {corner.name} (behavioural oscillator and dividers fitted to this corner, "
-                    "transistor ref_buffer, sspd, loop_filter, pfd, fll_pump and bias)")
+        # Detector at the logic's trim, divider delay and its state
+        trim = chosen_trim(lock, static.preset_v)
+        divider_job = beside.submit(characterise.divider_run, corner, top, "divider", lock.amplitude, periods=5,
+                                    blocks=("xpre", "xdiv", "xcml"), say=say)
+        walk = characterise.detector_run(corner, top, "detector",
+                                         characterise.DetectorPlan([(trim, 1, 12)], vtune=lock.vtune), lock.amplitude,
+                                         say=say)
+        zero, slope = characterise.zero_crossing(*walk.segments[trim])
+        _, _, limit = characterise.fit_detector(*walk.segments[trim], walk.amplitude, walk.pulse_width)
+        say(f"detector at trim {trim}: zero-charge phase {zero * 1e12:+.2f} ps, {slope * 1e3:.4f} fC/ps, "
+            f"held voltage limit {limit:.3f} V")
+        divider = divider_job.result()
+        delay = divider.delay
+        if not divider.working:
+            delay = model.Parameters.nominal().divider_delay_s
+            say(f"the transistor divider does not divide by 30 here; the behavioural divider takes "
+                f"{delay * 1e9:.2f} ns")
+        parameters = characterise.settling_parameters(lock, static, walk, zero, slope, trim, delay, limit)
 
-    # Whole IP from the settling run's state
-    start = tune_start(corner, top, start_state(corner, lock, result, divider, instants, trim, zero), lock)
-    transistor = transistor_run(corner, top, start)
-    step_error = model_agreement(parameters, plan, transistor)
+        # Settling run
+        plan, result, instants, errors, settled_run, lock_error = run_settling(corner, top, lock, static, walk, zero,
+                                                                               trim, delay)
+        settling_run = (f"the settling run at {corner.name} (behavioural oscillator and dividers fitted to this "
+                        "corner, transistor ref_buffer, sspd, loop_filter, pfd, fll_pump and bias)")
 
-    # Samplers pulling the open-loop tank, and the operating point without a shunt
-    spur = sampler_spur(corner, top, start)
-    shunt_free(corner, top)
+        # Whole IP from the settling run's state, with the samplers' pull on the open-loop tank beside it
+        start = tune_start(corner, top, start_state(corner, lock, result, divider, instants, trim, zero), lock)
+        spur_job = beside.submit(sampler_spur, corner, top, start)
+        transistor = transistor_run(corner, top, start)
+        step_error = model_agreement(parameters, plan, transistor)
+        spur = spur_job.result()
+        shunt.result()
 
     if settled_run:
         figure("lock_error_ps", lock_error, settling_run + ", largest distance from the zero-charge phase over its "

@@ -68,16 +68,11 @@ class Corner:
         path = self.folder / f"{title}.sp"
         path.write_text("\n".join(lines) + "\n")
         say(f"running {title}")
-        before = os.times()
-        with open(self.folder / f"{title}.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=log,
-                                  stderr=subprocess.STDOUT)
-        after = os.times()
-        used = after.children_user + after.children_system - before.children_user - before.children_system
+        code, used = run_ngspice(self.folder, path.name, self.folder / f"{title}.log")
         self.cpu_s[title] = used
         text = (self.folder / f"{title}.log").read_text(errors="replace")
-        if done.returncode:
-            raise SimulationError(f"ngspice exited with {done.returncode} on {title}; see {title}.log")
+        if code:
+            raise SimulationError(f"ngspice exited with {code} on {title}; see {title}.log")
         for pattern in (r"(?m)^.*KLU mode cannot create.*$", r"(?im)^.*\berror\b.*$", r"(?m)^.*IC on non-existent node.*$",
                         r"(?im)^.*timestep too small.*$"):
             found = re.search(pattern, text)
@@ -85,6 +80,20 @@ class Corner:
                 raise SimulationError(f"{title}: {found.group(0).strip()}")
         say(f"{title} done in {used:.0f} s of CPU")
         return text
+
+
+def run_ngspice(folder, deck, log_path):
+    """Run ngspice on a deck in folder and return its exit code and its own CPU seconds.
+
+    The CPU time is the child's own, so that runs made side by side in
+    threads of one bench do not count each other's time.
+    """
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
 
 
 def _header_value(text, pattern):
@@ -1951,11 +1960,7 @@ def operating_point(corner, top, title, say=print):
     path = corner.folder / f"{title}.sp"
     path.write_text("\n".join(lines) + "\n")
     say(f"running {title}")
-    before = os.times()
-    with open(corner.folder / f"{title}.log", "w") as log:
-        subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, stdout=log, stderr=subprocess.STDOUT)
-    after = os.times()
-    corner.cpu_s[title] = after.children_user + after.children_system - before.children_user - before.children_system
+    _, corner.cpu_s[title] = run_ngspice(corner.folder, path.name, corner.folder / f"{title}.log")
     text = (corner.folder / f"{title}.log").read_text(errors="replace")
     # A transient operating point of 2 ps ends wherever the stepping left the nodes, so only the stepping counts
     solved = "source stepping failed" not in text and re.search(r"(?m)^v\(xip\.vtune\)\s*=", text) is not None
