@@ -29,12 +29,15 @@ SETTLING_CYCLES = 60
 
 
 def say(message):
-    print(f"loop: {message}", flush=True)
+    # Write each line whole, because two runs of the loop bench may report at once
+    sys.stdout.write(f"loop: {message}\n")
+    sys.stdout.flush()
 
 
 def figure(name, value, run):
     say(f"{name} from {run}")
-    print(f"{name} = {value:.6g}", flush=True)
+    sys.stdout.write(f"{name} = {value:.6g}\n")
+    sys.stdout.flush()
 
 
 def cpu_minutes(corner):
