@@ -32,12 +32,12 @@ rshape raw div 1k
 cshape div vss 15f
 .ends divider_fitted
 
-* Step guide: four phases of a 40 GHz sine, each on its own 1 pF, switched
-* on over a window around every sampling instant. ngspice takes its time
-* step from the truncation error, so the window runs at about 3.2 ps while
-* the rest of the cycle runs at the deck's larger limit. With one phase
-* alone the truncation error swung with the sine, and ngspice rejected
-* nearly a third of its steps.
+* Step guide: four phases of a sine at f, each on its own 1 pF, switched
+* on over a window once a cycle. ngspice takes its time step from the
+* truncation error, so the window runs at about 3.1 ps at 40 GHz and
+* 4.2 ps at 30 GHz while the rest of the cycle runs at the deck's larger
+* limit. With one phase alone the truncation error swung with the sine,
+* and ngspice rejected nearly a third of its steps.
 .subckt step_guide params: first=3.6n lead=0.6n after=0.1n ramp=0.15n period=5n f=40g t0=0
 .param open = {first - lead - ramp}
 .param width = {lead + after + 2*ramp}

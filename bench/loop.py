@@ -190,8 +190,8 @@ def chosen_trim(lock, preset):
 
 
 def settle_loop(corner, top, plan, state, extensions=4):
-    """The settling run, continued from its own state until the error moves less than 0.05 ps a cycle."""
-    result = characterise.settling_run(corner, top, "settling", plan, state, start=plan.origin, say=say)
+    """The settling run, ended once it has settled, and continued from its own state while it has not."""
+    result = characterise.settling_run(corner, top, "settling", plan, state, start=plan.origin, early=True, say=say)
     instants, errors, vtunes = list(result.instants), list(result.errors), list(result.vtune)
     for extension in range(1, extensions + 1):
         if characterise.settled_at(errors[-6:]) is not None:

@@ -1537,14 +1537,22 @@ class SettlingPlan:
 
 SETTLING_STEP = 20e-12
 SNAPSHOT_LEAD = 1e-9
+# The settling run has settled when its error has moved by less than this in each of five cycles
+SETTLED_MOVE = 0.05e-12
+# Step guides of the settling deck: window from lead before to after past the sampling instant (the pulse's end for
+# the pulse guide), its ramp, and the guide's frequency. 40 GHz holds the step near 3.1 ps and 30 GHz near 4.2 ps.
+GUIDES = (("xguide_sample", 0.2e-9, 0.05e-9, 0.05e-9, "40g"),
+          ("xguide_pulse", 0.1e-9, 0.1e-9, 0.1e-9, "30g"))
 
 
-def settling_deck(corner, top, title, plan, state, start=0.0, stop=None, hold=False):
+def settling_deck(corner, top, title, plan, state, start=0.0, stop=None, hold=False, early=False):
     """Transistor reference buffer, detector, filter, PFD, helper pump and bias around the fitted oscillator.
 
     The deck starts from a saved state at time start. With hold, it is the
     operating point of the same circuit with vtune at the preset and the
-    oscillator's phase held, which gives the first run its state.
+    oscillator's phase held, which gives the first run its state. With
+    early, the run from the hand-over ends once it has settled (see
+    settled_end).
     """
     instants = plan.instants
     stop = instants[plan.handover + plan.cycles] + 1.5e-9 if stop is None else stop
@@ -1579,14 +1587,75 @@ def settling_deck(corner, top, title, plan, state, start=0.0, stop=None, hold=Fa
         return lines, stop
 
     # Fine steps only where the samplers read the tank and where the pump's pulse ends
-    for name, lead, after, ramp in (("xguide_sample", 0.4e-9, 0.1e-9, 0.1e-9),
-                                    ("xguide_pulse", 0.1e-9 - plan.pulse_end, plan.pulse_end + 0.1e-9, 0.1e-9)):
+    for name, lead, after, ramp, frequency in GUIDES:
+        if name == "xguide_pulse":
+            lead, after = lead - plan.pulse_end, after + plan.pulse_end
         lines.append(f"{name} step_guide first={instants[0]:.6e} lead={lead:.4e} after={after:.4e} ramp={ramp:.4e} "
-                     f"period={PERIOD:.6e} f=40g t0={start:.12g}")
+                     f"period={PERIOD:.6e} f={frequency} t0={start:.12g}")
     lines += state_lines(state, skip=("div", "tank_p", "tank_n", "ref", "source", "tail_mode") + resistor_only(state))
-    lines += control(SOLVER, f".tran {TANK_STEP * 1e12:.3f}p {(stop - start) * 1e9:.4f}n 0 {SETTLING_STEP * 1e12:.3f}p",
-                     ["set filetype=binary", f"write {title}.raw"])
+    tran = f".tran {TANK_STEP * 1e12:.3f}p {(stop - start) * 1e9:.4f}n 0 {SETTLING_STEP * 1e12:.3f}p"
+    written = ["set filetype=binary", f"write {title}.raw"]
+    if early:
+        lines += [f".options method=trap {SOLVER}", tran, ".control", *settled_end(plan, start, vdd), *written,
+                  "quit", ".endc", ".end"]
+    else:
+        lines += control(SOLVER, tran, written)
     return lines, stop
+
+
+def settled_end(plan, start, vdd):
+    """Control lines that end the run 1.5 ns after the sampling instant at which it has settled.
+
+    The run pauses 0.1 ns after each sampling instant from the hand-over
+    on, measures the instant less the tank's last rising crossing, and
+    counts the cycles in which that moved by less than SETTLED_MOVE. The
+    difference is taken in one measurement, because ngspice keeps a
+    measured time to seven digits, which is 0.1 ps at 300 ns. After five
+    such cycles in a row the run goes on for 1.5 ns and stops, where a run
+    planned to end at that instant would have stopped. The first half of
+    the planned cycles does not count, so that a turning point of the
+    transient cannot end the run. Without five such cycles it ends as
+    planned. The measured vectors are dropped before the raw file is
+    written.
+    """
+    first = plan.handover + 1
+    earliest = plan.handover + plan.cycles // 2
+    last = plan.handover + plan.cycles - 1
+    return [
+        f"let check = {plan.instants[first] - start + 0.1e-9:.6e}",
+        f"let cycle = {first}",
+        "let previous = 1",
+        "let calm = 0",
+        "stop when time > $&check",
+        "run",
+        f"while cycle <= {last}",
+        "  let tank = v(tank_p) - v(tank_n)",
+        f"  meas tran offset trig tank val=0 rise=last targ v(sample) val={vdd / 2:.6g} fall=last",
+        f"  if abs(offset - previous) < {SETTLED_MOVE:.3e}",
+        "    let calm = calm + 1",
+        "  else",
+        "    let calm = 0",
+        "  end",
+        f"  if calm >= 5 and cycle >= {earliest}",
+        "    break",
+        "  end",
+        "  let previous = offset",
+        "  let cycle = cycle + 1",
+        f"  let check = check + {PERIOD:.6e}",
+        "  delete all",
+        "  stop when time > $&check",
+        "  resume",
+        "end",
+        "delete all",
+        "if calm >= 5",
+        f"  meas tran sampled when v(sample)={vdd / 2:.6g} fall=last",
+        "  let finish = sampled + 1.5e-9",
+        "  stop when time > $&finish",
+        "  unlet sampled finish",
+        "end",
+        "unlet tank offset",
+        "resume",
+    ]
 
 
 @dataclass
@@ -1613,8 +1682,8 @@ def settling_operating_point(corner, top, plan, say=print):
     return dict(zip(names, values[0]))
 
 
-def settling_run(corner, top, title, plan, state, start=0.0, stop=None, snapshot=None, say=print):
-    lines, stop = settling_deck(corner, top, title, plan, state, start, stop)
+def settling_run(corner, top, title, plan, state, start=0.0, stop=None, snapshot=None, early=False, say=print):
+    lines, stop = settling_deck(corner, top, title, plan, state, start, stop, early=early)
     corner.simulate(title, lines, say)
     trace = Trace(corner.folder / f"{title}.raw")
 
@@ -1770,7 +1839,7 @@ def run_phase(plan, phase, count):
     return node, int(math.floor(periods) + count) % 30
 
 
-def settled_at(errors, limit=0.05e-12, run=5):
+def settled_at(errors, limit=SETTLED_MOVE, run=5):
     """Index of the first error after which `run` successive changes stay under limit, or None."""
     changes = np.abs(np.diff(errors))
     for index in range(changes.size - run + 1):

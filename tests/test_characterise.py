@@ -314,3 +314,15 @@ def test_stored_start_needs_the_same_oscillator(tmp_path, monkeypatch):
     monkeypatch.setattr(corner, "name", "ss")
     assert characterise.stored_start(StoredCorner(tmp_path), loads) is not None
     assert characterise.stored_start(corner, loads) is None
+
+
+def test_settled_end_checks_from_half_the_planned_cycles():
+    print("the settling run's control lines pause after each sampling instant and end it once settled")
+    from types import SimpleNamespace
+    plan = SimpleNamespace(handover=3, cycles=56, instants=[1e-9 + k * 5e-9 for k in range(61)])
+    lines = characterise.settled_end(plan, plan.instants[3] - 1e-9, 1.2)
+    assert lines[0] == "let check = 6.100000e-09"
+    assert "while cycle <= 58" in lines and "  if calm >= 5 and cycle >= 31" in lines
+    assert "  meas tran offset trig tank val=0 rise=last targ v(sample) val=0.6 fall=last" in lines
+    assert lines[-1] == "resume" and "unlet tank offset" in lines
+    assert lines.count("end") == 2

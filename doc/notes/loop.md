@@ -9,7 +9,7 @@ Every run below is made by `bench/loop.py loop` through `$SIGNOFF_HEADER` and `$
 | Run | Blocks | Gives |
 |---|---|---|
 | tank_load | bias, sspd, prescaler, cml_buffer, AC at 6.0 GHz | the capacitance and resistance a side that the reading blocks load the tank with |
-| vco_settle | bias, vco, coil, lumped loads, 60 ns | the amplitude loop's working point in band 16 at 0.6 V |
+| vco_settle | bias, vco, coil, lumped loads, 40 ns | the amplitude loop's working point in band 16 at 0.6 V |
 | vco_table | as vco_settle, one restart a point | band 16 at vtune 0.36 to 0.84 V, and bands 14 and 18 at 0.6 V |
 | vco_lock, vco_near | as vco_settle | the band nearest 6.0 GHz at the preset, settled at its lock vtune (30 ns in band 16, 60 ns in another band), and three restarts there, the last one 8 ns long with every node saved |
 | static | every block on vtune, DC and AC | the current each block puts into vtune with its pump off, the preset switch, and R, C1 and C2 |
@@ -28,19 +28,19 @@ The settling run starts from that state. Every filter node at vtune or at the in
 
 vtune and the integrator start at the model's steady state, moved by up to 4 mV. With the architecture's zero at a tenth of the crossover, the closed loop has a slow real pole of about 100 reference cycles besides its fast pair, and the charge of the 20 ps transient leaves a tail on that pole. The plan runs the loop model from the hand-over for 160 cycles at offsets 0.2 mV apart. It takes the offset after which the model settles soonest while its error stays within 0.5 ps of the model's own lock point, which leaves room for the run's larger undershoot (see the design failures). The model has settled five cycles after its error last moves by 0.05 ps in a cycle, so that a turning point of the transient does not count. The model's time error is that of the phase node, so its detector takes the zero-charge phase plus the lag.
 
-The run lasts as long as the model needs to settle, plus two cycles. It counts as settled when the error has moved less than 0.05 ps in each of its last five cycles. Otherwise it is continued from its own state for four cycles at a time, four times at most. lock_error_ps is the largest distance of the error from the zero-charge phase over its last five cycles.
+The run is planned to last as long as the model needs to settle, plus two cycles, and it counts as settled when the error has moved less than 0.05 ps in each of its last five cycles. It ends sooner when it settles sooner. ngspice pauses the run 0.1 ns after each sampling instant, measures the instant less the tank's last rising crossing, and once that has moved less than 0.05 ps in each of five cycles, lets the run go on for 1.5 ns and stops it there, as a run planned to end at that instant would stop. Cycles in the first half of the planned length do not end the run, so that a turning point of the transient cannot. A run that has not settled by its planned end is continued from its own state for four cycles at a time, four times at most. lock_error_ps is the largest distance of the error from the zero-charge phase over its last five cycles.
 
 ### Time step
 
-In this deck only the samplers read the tank, since the dividers are behavioural and read the phase node. The run therefore steps at up to 20 ps, and two step guides in `bench/behavioural.sp` hold the step near 3.2 ps in two windows of each cycle. One window runs from 0.4 ns before the sampling instant to 0.1 ns after it, the other within 0.1 ns of the end of the pump's pulse, and each opens and closes over 0.1 ns. A guide is four phases of a 40 GHz sine, each on its own 1 pF, whose truncation error sets ngspice's step. The detector run, repeated with the same step control at the logic's trim, gives:
+In this deck only the samplers read the tank, since the dividers are behavioural and read the phase node. The run therefore steps at up to 20 ps, and two step guides in `bench/behavioural.sp` hold the step fine in two windows of each cycle. The sampling window runs from 0.2 ns before the sampling instant to 0.05 ns after it and opens and closes over 0.05 ns, and its 40 GHz guide holds the step near 3.1 ps. The pulse window runs within 0.1 ns of the end of the pump's pulse and opens and closes over 0.1 ns, and its 30 GHz guide holds the step near 4.2 ps. A guide is four phases of a sine, each on its own 1 pF, whose truncation error sets ngspice's step. The detector run, repeated with the same step control at the logic's trim, gives:
 
 | Corner | Zero-charge phase on the 3.33 ps step | With the guides | Gain with the guides |
 |---|---|---|---|
-| tt | +8.964 ps | +8.915 ps | 0.997 |
-| ss | +16.880 ps | +16.886 ps | 0.996 |
-| ff | +7.969 ps | +8.061 ps | 0.996 |
+| tt | +8.964 ps | +8.912 ps | 0.996 |
+| ss | +16.900 ps | +16.901 ps | 0.996 |
+| ff | +7.970 ps | +8.102 ps | 0.999 |
 
-The detector run then takes 7700 points for its 14 cycles instead of 22400. The bench does not repeat this check, so repeat it when the sspd, the ref_buffer or the windows change. Without the window at the pulse's end the zero-charge phase at ff moved by 0.44 ps on a 15 ps limit, and a longer window before the sampling instant did not help.
+The detector run then takes 6100 to 6500 points for its 14 cycles instead of 22400. The windows before these (0.4 ns before the sampling instant to 0.1 ns after it, and both guides at 40 GHz with 0.1 ns ramps) gave +8.915, +16.911 and +8.058 ps in the same check. The bench does not repeat this check, so repeat it when the sspd, the ref_buffer or the windows change. Without the window at the pulse's end the zero-charge phase at ff moved by 0.44 ps on a 15 ps limit, and a longer window before the sampling instant did not help.
 
 ## The transistor run
 
@@ -112,13 +112,15 @@ Nearly all of the bench's CPU time goes into the kit's PSP103 transistor model. 
 | the same deck without the guides | 20 ps | 550 | 6 | 4.0 |
 | whole IP, first 2 ns of the tune deck | 3.33 ps | 692 | 51 | 3.3 |
 
-A settling cycle takes about 535 points, of which about 350 lie in the two windows, and nearly all the rejected points are in the windows too. The guides' truncation error wanders from point to point, so the step before the sampling instant runs between 2.7 and 4.6 ps and is often cut back. The transistor run at tt took 21303 points for 66.7 ns, 6% more than the 3.33 ps limit alone gives, so its cost follows its length.
+With the earlier windows of the table's run, a settling cycle took about 535 points, of which about 350 lay in the two windows, and nearly all the rejected points were in the windows too. With the present windows a cycle takes about 415 points, of which about 220 lie in the windows, and about 5% of the points are rejected. The guides' truncation error wanders from point to point, so the step before the sampling instant runs between 2.7 and 4.6 ps and is often cut back. The transistor run at tt took 21303 points for 66.7 ns, 6% more than the 3.33 ps limit alone gives, so its cost follows its length.
 
 The bench's transient decks (the start, settling, tune, transistor and spur runs) use KLU. The load takes as long as before within the machine's spread, and KLU's factorisation and solve took 0.79 s of a 2 ns whole-IP run against 2.35 s with ngspice's default solver, with the same points and iterations to within two in 740. In the settling deck the factorisation and solve are a tenth of the time, and KLU's gain there is within the machine's spread. The two operating points that the bench runs on their own (settling_op and the one without a shunt) keep the default solver, because their convergence is part of what they show.
 
 KLU cannot add a matrix entry after its set-up, so ngspice stops at the `.ic` of a node that has no entry on the diagonal. The bias ladder's taps are such nodes, because only the kit's three-terminal resistors reach them, and so are tail_mode in the settling deck, which only its source drives, and vpreset in the spur deck, where the filter is missing. These nodes are not held, and the operating point solves them from their neighbours.
 
-The bench still takes more than the 18 CPU minutes a corner that the sign-off run's budget leaves it, and most of what remains is fixed by the architecture. A settling run that stops at the first cycle meeting the criterion would have ended four cycles sooner at tt (about 0.5 CPU minutes, with lock_error 0.07 ps lower), but it has to be cut into pieces, each with its own operating point and 2.5 ns of overlap. A sampling window that opens later than 0.4 ns before the instant, or a tank switched off in the hold phase with a larger step there, would each save about a tenth of the settling run. Either needs the detector check of the section on the time step at every corner first.
+The settling run ends at the first sampling instant that meets the criterion, instead of at the model's planned length plus two cycles. At tt and ff that came 4 and 9 cycles sooner than before, and at ss the run before settled 12 cycles ahead of its planned end. lock_error_ps is then up to 0.08 ps smaller, because the error still moves by up to 0.05 ps a cycle over the last five. The pauses add about 1% of points and moved the errors of 12 cycles at tt by less than 0.002 ps. With the present windows and the earlier end, the settling run at tt took 21956 points against 29430.
+
+The bench still takes more than the 18 CPU minutes a corner that the sign-off run's budget leaves it, and most of what remains is fixed by the architecture. A tank switched off in the hold phase, with a larger step there, would save about a tenth of the settling run, but it needs the detector check of the section on the time step at every corner first.
 
 ## Results
 
@@ -272,6 +274,32 @@ The figures were judged against 0.3 ps of lock_error, 3 points of step_error, 0.
 
 The runs that the change leaves alone moved by −36% to +53% between these runs (the shunt-free operating point took 0.81 and 0.52 CPU minutes at tt, vco_settle 0.43 and 0.66), and the ss run before ran on a busier machine, so most of the drop at ss is the machine's. ngspice's own times by hand give the change itself. On 6 ns of the transistor deck at tt, run once in each order, KLU's factorisation and solve took 2.0 and 2.1 s against 4.3 and 6.2 s with the default solver, for 1942 and 1943 accepted points and 6851 and 6845 Newton iterations, while the load took 34 to 42 s in either. On 15 ns the two solvers took 97.1 and 97.2 s, with factorisation and solve at 4.7 and 11.0 s. KLU therefore saves about 7% of a whole-IP run, and the shorter transistor run another 6%. In the settling deck the solver's share is smaller and no gain could be told from the spread.
 
+### With the shorter guide windows and the settled end
+
+These figures come from `signoff sim signoff/lorset.toml loop --corner CORNER` on the working tree of the commit that brought the present step guides and the settled end of the settling run, against the clean-clone CI run of commit 9438b3a. The tt and ff runs ran side by side, each beside up to four simulations of other sessions, and the CI run had eight benches side by side. The figures were judged against 0.2 ps of lock_error, 2 points of step_error, 0.1 mW of power and 1 dB of spur, with every count 0 and correction_sign 1, and against 0.05 ps for each error of the settling run.
+
+| Figure | tt before | tt | ff before | ff |
+|---|---|---|---|---|
+| lock_error_ps | 2.993 | 2.916 | 3.526 | 3.450 |
+| cycles after the hand-over | 56 | 52 | 60 | 51 |
+| count_errors, clock_errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| power_mw | 18.636 | 18.636 | 19.391 | 19.391 |
+| step_error_pct | 7.73 | 7.22 | 14.05 | 14.24 |
+| correction_sign, clk_logic_errors | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
+| sampler_spur_dbc | −50.24 | −50.09 | −54.72 | −54.87 |
+
+The oscillator, static, detector and divider runs repeated the run before to the last digit. From the hand-over on, the settling run's errors agree with the run before to 0.011 ps at tt and 0.018 ps at ff, and the acquire cycle before the hand-over to 0.019 and 0.031 ps. lock_error_ps is 0.08 ps smaller because the run now ends 4 and 9 cycles sooner. The transistor run starts from the settling run's state 20 and 45 ns earlier, so its errors lie up to 0.13 ps (tt) and 0.37 ps (ff) from the run before, while div spans 30 tank periods in every cycle, div stays 43 to 182 ps after pfd_ref as before, fll_flag stays clear and vtune is kicked down by 2.17 and 2.29 mV. The operating point without a shunt fails as before.
+
+| CPU minutes | tt before | tt | ff before | ff |
+|---|---|---|---|---|
+| settling_op | 0.30 | 0.31 | 0.43 | 0.36 |
+| settling_start | 0.50 | 0.37 | 0.51 | 0.54 |
+| settling | 7.12 | 5.74 | 8.28 | 5.52 |
+| every other run | 14.45 | 13.85 | 13.97 | 13.44 |
+| whole bench | 22.37 | 20.27 | 23.19 | 19.86 |
+
+ngspice's time points give the change itself, since the runs it leaves alone moved by −31% to +60% between these runs (static took 0.20 and 0.32 CPU minutes at tt, and 0.16 and 0.11 at ff). The settling run took 21956 points against 29430 at tt and 21067 against 31239 at ff, and the start run 1696 against 2112 and 1682 against 2110. The two runs together therefore take 25% fewer points at tt and 32% fewer at ff, which is 1.9 and 2.8 CPU minutes at the CI run's rate.
+
 ## Design failures
 
 **A restart with `uic` lost a third of the tank's amplitude.** An oscillator restarted from its saved node voltages with `uic` fell from 0.76 to 0.53 V differential peak within 4 ns at tt. Cause: ngspice cannot set the internal nodes of the kit's compact models (the gate, source and noise nodes), so they started at 0 V and their charge came out of the tail gates and the amplitude loop. Fix: no `uic`; the operating point holds every named node and solves the internal ones, and `coil_restart` gives the inductors their current. The restart then matched the original run to 0.4 mV of peak and 0.01 ps of period. Run: a 4 ns restart of the oscillator at tt against 40 to 44 ns of the original.
@@ -331,3 +359,24 @@ The runs that the change leaves alone moved by −36% to +53% between these runs
 **The settling run's detector gives more charge than the model.** Over the first ten cycles after the hand-over the charge into the filter, from C1, C2 and the filter's voltages, was 8% more at tt and 25% more at ff than the model's charge at the same error. The sign-off run of 2bf1084 at ff, on the 3.33 ps step, shows the same 25%. The model is fitted to the detector run, whose tank walks by 15 ps a cycle. The run therefore corrects faster than the model and undershoots further. Attempt 1 chose the offset that settles soonest with up to 2 ps of tail, and the run settled at −5.16 ps at tt (model −3.68 ps, 51 cycles after the hand-over) and at −6.14 ps at ff (model −3.05 ps, 60 cycles). Attempt 2 kept the model within 1 ps of the zero, with the model's detector at the tank's zero-charge phase, and the runs settled at −2.30 ps at tt (integrator 2.0 mV above the steady state, 59 cycles) and −3.50 ps at ff (1.8 mV, 61 cycles), while at ss the model never came within 1 ps of the zero, because leakage puts its lock point 0.7 ps off. The plan now keeps the model within 0.5 ps of its own lock point, with its detector at the phase node's zero-charge phase. The cause of the extra charge is not found. A detector run that holds each error for a few cycles would show whether the walk itself lowers the gain. Runs: the settling runs at tt and ff by hand from the sign-off run's characterisation, and the sign-off run's ff settling run.
 
 **Eight phases in the step guides did not cut the rejected steps.** About a tenth of the settling run's time points are rejected, nearly all in the guides' windows, where the step before the sampling instant wanders between 2.7 and 4.6 ps. A guide of eight phases, 22.5° apart, gave 1081 accepted and 101 rejected points and 4010 Newton iterations for 10 ns of the settling deck at tt, against 1069, 117 and 4012 with four phases, so it saved nothing and was not kept. Run: the settling deck at tt by hand, 10 ns from the hand-over state of the loop bench's run of commit 324bf8e.
+
+**Coarser guides and shorter windows moved the settling run's errors.** Each change below was run for the first 60 ns (12 sampling instants) of the CI run's settling deck of commit 9438b3a at tt and compared with that deck, which gave 6261 accepted and 689 rejected points and 23518 Newton iterations. A change was kept only when its errors stayed within a few thousandths of a picosecond without a trend over the 12 cycles.
+
+| Change | Accepted and rejected points | Newton iterations | Largest error change, and its trend |
+|---|---|---|---|
+| window from 0.25 ns before the instant | 5818, 490 | 21642 | 0.003 ps, none |
+| the same, pulse guide at 30 GHz | 5534, 465 | 20789 | 0.003 ps, none |
+| the same, sampling window to 0.05 ns after the instant with 0.05 ns ramps | 5093, 357 | 19194 | 0.004 ps, none |
+| window from 0.2 ns, to 0.05 ns after, 0.05 ns ramps, pulse guide at 30 GHz (kept) | 4975, 275 | 18627 | 0.003 ps, none |
+| as kept, pulse guide at 40 GHz | 5281, 324 | 19617 | 0.003 ps, none |
+| as kept, window from 0.15 ns | 4966, 243 | 18485 | +0.005 ps, rising |
+| as kept, window to 0.03 ns after with 0.03 ns ramps | 4850, 260 | 18183 | +0.006 ps, rising |
+| sampling guide at 30 GHz | 5669, 551 | 21393 | −0.031 ps, falling by 0.003 ps a cycle |
+| pulse window within 0.05 ns of the pulse's end | 5443, 432 | 20365 | +0.010 ps, rising |
+| pulse window ramps of 0.05 ns | 4981, 302 | 18674 | +0.015 ps, rising |
+| pulse guide at 20 GHz | 5236, 436 | 19978 | +0.007 ps, rising |
+| step limit of 40 ps outside the windows | 5131, 1482 | 23539 | +0.040 ps, rising |
+
+The sampling guide's step and the pulse window's width and ramps set the detector's charge, so those were left alone, and outside the windows a 40 ps limit only moved the work into rejected steps. At ff the kept windows, with the pulse guide at 30 or at 40 GHz alike, moved the errors of the first 12 cycles by up to +0.009 ps, and those of the whole run on the same deck by up to +0.028 ps. In the detector check the kept windows moved the zero-charge phase at ff by +0.044 ps against the earlier windows, the sampling window alone by +0.022 ps and the pulse guide alone by +0.011 ps, while at tt and ss they moved it by less than 0.011 ps. Runs: the settling decks of the CI run at tt and ff by hand, and the detector checks of the section on the time step at tt, ss and ff.
+
+**Replaying the end of the oscillator's settling moved the settling run too far.** vco_settle (40 ns) and vco_lock (60 ns) were replayed over their last 15 ns from the state that an earlier run of the loop bench passed 15 ns before its end, much as the model bench starts vco_settle from `bench/model_start.json`, under a key of the oscillator's cells, the corner, the band, vtune and the length. A restart does not join its run seamlessly. At tt the replayed vco_settle read 6.02938 GHz against 6.02935 GHz, the points of vco_table moved by up to 60 kHz and the lock vtune moved from 0.55203 to 0.55209 V. At ff the points measured near the lock vtune moved by up to 100 kHz, and by as much with vco_settle replayed and vco_lock run in full, because 60 ns in the lock band do not finish the bank's charging and vco_lock's end still depends on its start. The fitted cubic's slope moved by 0.2% and the plan's steady state by 0.05 mV. The settling run's errors then moved by up to +0.067 ps at ff with the earlier guides and +0.091 ps with the present ones, against 0.015 ps at tt, while the other figures held (lock_error_ps 3.449 against 3.526 ps at ff, step_error_pct 13.92 against 14.05). The replays saved 0.28 and 0.69 CPU minutes at tt. They were not kept, because the settling run's errors must stay within 0.05 ps of the run before. Runs: loop bench at tt and ff with both replays and the present guides (working tree, not committed), the ff oscillator chain with only vco_settle replayed, and that bench's ff settling deck with the earlier guides.
