@@ -1543,6 +1543,10 @@ SETTLED_MOVE = 0.05e-12
 # the pulse guide), its ramp, and the guide's frequency. 40 GHz holds the step near 3.1 ps and 30 GHz near 4.2 ps.
 GUIDES = (("xguide_sample", 0.2e-9, 0.05e-9, 0.05e-9, "40g"),
           ("xguide_pulse", 0.1e-9, 0.1e-9, 0.1e-9, "30g"))
+# The start run keeps wider windows. Its acquire cycles are read on the large step, and the hand-over does not reset
+# every node they leave, so a change of its steps moved the settling run's errors by up to 0.05 ps at ss.
+START_GUIDES = (("xguide_sample", 0.4e-9, 0.1e-9, 0.1e-9, "40g"),
+                ("xguide_pulse", 0.1e-9, 0.1e-9, 0.1e-9, "40g"))
 
 
 def settling_deck(corner, top, title, plan, state, start=0.0, stop=None, hold=False, early=False):
@@ -1587,7 +1591,7 @@ def settling_deck(corner, top, title, plan, state, start=0.0, stop=None, hold=Fa
         return lines, stop
 
     # Fine steps only where the samplers read the tank and where the pump's pulse ends
-    for name, lead, after, ramp, frequency in GUIDES:
+    for name, lead, after, ramp, frequency in GUIDES if start >= plan.origin else START_GUIDES:
         if name == "xguide_pulse":
             lead, after = lead - plan.pulse_end, after + plan.pulse_end
         lines.append(f"{name} step_guide first={instants[0]:.6e} lead={lead:.4e} after={after:.4e} ramp={ramp:.4e} "

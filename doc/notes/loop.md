@@ -40,7 +40,7 @@ In this deck only the samplers read the tank, since the dividers are behavioural
 | ss | +16.900 ps | +16.901 ps | 0.996 |
 | ff | +7.970 ps | +8.102 ps | 0.999 |
 
-The detector run then takes 6100 to 6500 points for its 14 cycles instead of 22400. The windows before these (0.4 ns before the sampling instant to 0.1 ns after it, and both guides at 40 GHz with 0.1 ns ramps) gave +8.915, +16.911 and +8.058 ps in the same check. The bench does not repeat this check, so repeat it when the sspd, the ref_buffer or the windows change. Without the window at the pulse's end the zero-charge phase at ff moved by 0.44 ps on a 15 ps limit, and a longer window before the sampling instant did not help.
+The detector run then takes 6100 to 6500 points for its 14 cycles instead of 22400. The earlier windows (0.4 ns before the sampling instant to 0.1 ns after it, and both guides at 40 GHz with 0.1 ns ramps) gave +8.915, +16.911 and +8.058 ps in the same check. The start run keeps them. Its acquire cycles are read on the 20 ps step, and the hand-over does not reset every node they leave behind, so with the present windows in the start run the settling run's errors at ss moved by up to 0.052 ps over cycles 6 to 12 after the hand-over (see the results). The bench does not repeat this check, so repeat it when the sspd, the ref_buffer or the windows change. Without the window at the pulse's end the zero-charge phase at ff moved by 0.44 ps on a 15 ps limit, and a longer window before the sampling instant did not help.
 
 ## The transistor run
 
@@ -276,7 +276,7 @@ The runs that the change leaves alone moved by −36% to +53% between these runs
 
 ### With the shorter guide windows and the settled end
 
-These figures come from `signoff sim signoff/lorset.toml loop --corner CORNER` on the working tree of the commit that brought the present step guides and the settled end of the settling run, against the clean-clone CI run of commit 9438b3a. The tt and ff runs ran side by side, each beside up to four simulations of other sessions, and the CI run had eight benches side by side. The figures were judged against 0.2 ps of lock_error, 2 points of step_error, 0.1 mW of power and 1 dB of spur, with every count 0 and correction_sign 1, and against 0.05 ps for each error of the settling run.
+These figures come from `signoff sim signoff/lorset.toml loop --corner CORNER` on commit 0f24264, against the clean-clone CI run of commit 9438b3a. The tt and ff runs ran side by side, each beside up to four simulations of other sessions, and the CI run had eight benches side by side. The figures were judged against 0.2 ps of lock_error, 2 points of step_error, 0.1 mW of power and 1 dB of spur, with every count 0 and correction_sign 1, and against 0.05 ps for each error of the settling run.
 
 | Figure | tt before | tt | ff before | ff |
 |---|---|---|---|---|
@@ -288,7 +288,7 @@ These figures come from `signoff sim signoff/lorset.toml loop --corner CORNER` o
 | correction_sign, clk_logic_errors | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
 | sampler_spur_dbc | −50.24 | −50.09 | −54.72 | −54.87 |
 
-The oscillator, static, detector and divider runs repeated the run before to the last digit. From the hand-over on, the settling run's errors agree with the run before to 0.011 ps at tt and 0.018 ps at ff, and the acquire cycle before the hand-over to 0.019 and 0.031 ps. lock_error_ps is 0.08 ps smaller because the run now ends 4 and 9 cycles sooner. The transistor run starts from the settling run's state 20 and 45 ns earlier, so its errors lie up to 0.13 ps (tt) and 0.37 ps (ff) from the run before, while div spans 30 tank periods in every cycle, div stays 43 to 182 ps after pfd_ref as before, fll_flag stays clear and vtune is kicked down by 2.17 and 2.29 mV. The operating point without a shunt fails as before.
+The oscillator, static, detector and divider runs repeated the run before to the last digit. From the hand-over on, the settling run's errors agree with the run before to 0.011 ps at tt and 0.018 ps at ff, and the acquire cycle before the hand-over to 0.019 and 0.031 ps. In the start run, acquire took vtune to 0.5980 V against 0.5981 V at tt and to 0.6194 V against 0.6210 V at ff, and the logged div-to-pfd_ref skews moved by up to 18 ps, because the PFD's pulses lie outside both windows and are read on the 20 ps step. The hand-over sets vtune and the integrator anew, so the settling run does not see it. lock_error_ps is 0.08 ps smaller because the run now ends 4 and 9 cycles sooner. The transistor run starts from the settling run's state 20 and 45 ns earlier, so its errors lie up to 0.13 ps (tt) and 0.37 ps (ff) from the run before, while div spans 30 tank periods in every cycle, div stays 43 to 182 ps after pfd_ref as before, fll_flag stays clear and vtune is kicked down by 2.17 and 2.29 mV. The operating point without a shunt fails as before.
 
 | CPU minutes | tt before | tt | ff before | ff |
 |---|---|---|---|---|
