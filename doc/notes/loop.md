@@ -118,7 +118,7 @@ The bench's transient decks (the start, settling, tune, transistor and spur runs
 
 KLU cannot add a matrix entry after its set-up, so ngspice stops at the `.ic` of a node that has no entry on the diagonal. The bias ladder's taps are such nodes, because only the kit's three-terminal resistors reach them, and so are tail_mode in the settling deck, which only its source drives, and vpreset in the spur deck, where the filter is missing. These nodes are not held, and the operating point solves them from their neighbours.
 
-The settling run ends at the first sampling instant that meets the criterion, instead of at the model's planned length plus two cycles. At tt and ff that came 4 and 9 cycles sooner than before, and at ss the run before settled 12 cycles ahead of its planned end. lock_error_ps is then up to 0.08 ps smaller, because the error still moves by up to 0.05 ps a cycle over the last five. The pauses add about 1% of points and moved the errors of 12 cycles at tt by less than 0.002 ps. With the present windows and the earlier end, the settling run at tt took 21956 points against 29430.
+The settling run ends at the first sampling instant that meets the criterion, instead of at the model's planned length plus two cycles. At tt, ss and ff that came 4, 12 and 9 cycles sooner than before. lock_error_ps is then up to 0.08 ps smaller, because the error still moves by up to 0.05 ps a cycle over the last five. The pauses add about 1% of points and moved the errors of 12 cycles at tt by less than 0.002 ps. With the present windows and the earlier end, the settling run at tt took 21934 points against 29430.
 
 The bench still takes more than the 18 CPU minutes a corner that the sign-off run's budget leaves it, and most of what remains is fixed by the architecture. A tank switched off in the hold phase, with a larger step there, would save about a tenth of the settling run, but it needs the detector check of the section on the time step at every corner first.
 
@@ -276,29 +276,30 @@ The runs that the change leaves alone moved by −36% to +53% between these runs
 
 ### With the shorter guide windows and the settled end
 
-These figures come from `signoff sim signoff/lorset.toml loop --corner CORNER` on commit 0f24264, against the clean-clone CI run of commit 9438b3a. The tt and ff runs ran side by side, each beside up to four simulations of other sessions, and the CI run had eight benches side by side. The figures were judged against 0.2 ps of lock_error, 2 points of step_error, 0.1 mW of power and 1 dB of spur, with every count 0 and correction_sign 1, and against 0.05 ps for each error of the settling run.
+These figures come from `signoff sim signoff/lorset.toml loop --corner CORNER`, at tt and ss on commit b0b261c and at ff on commit 0f24264, whose start run took the present windows too. The runs before are the clean-clone CI run of commit 9438b3a, which had eight benches side by side. The figures were judged against 0.2 ps of lock_error, 2 points of step_error, 0.1 mW of power and 1 dB of spur, with every count 0 and correction_sign 1, and against 0.05 ps for each error of the settling run.
 
-| Figure | tt before | tt | ff before | ff |
-|---|---|---|---|---|
-| lock_error_ps | 2.993 | 2.916 | 3.526 | 3.450 |
-| cycles after the hand-over | 56 | 52 | 60 | 51 |
-| count_errors, clock_errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
-| power_mw | 18.636 | 18.636 | 19.391 | 19.391 |
-| step_error_pct | 7.73 | 7.22 | 14.05 | 14.24 |
-| correction_sign, clk_logic_errors | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
-| sampler_spur_dbc | −50.24 | −50.09 | −54.72 | −54.87 |
+| Figure | tt before | tt | ss before | ss | ff before | ff |
+|---|---|---|---|---|---|---|
+| lock_error_ps | 2.993 | 2.919 | 3.126 | 3.087 | 3.526 | 3.450 |
+| cycles after the hand-over | 56 | 52 | 60 | 48 | 60 | 51 |
+| count_errors, clock_errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| power_mw | 18.636 | 18.636 | 17.448 | 17.448 | 19.391 | 19.391 |
+| step_error_pct | 7.73 | 7.23 | 11.50 | 10.92 | 14.05 | 14.24 |
+| correction_sign, clk_logic_errors | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 |
+| sampler_spur_dbc | −50.24 | −50.21 | −48.01 | −47.92 | −54.72 | −54.87 |
+| largest change of a settling error | | 0.011 ps | | 0.021 ps | | 0.018 ps |
 
-The oscillator, static, detector and divider runs repeated the run before to the last digit. From the hand-over on, the settling run's errors agree with the run before to 0.011 ps at tt and 0.018 ps at ff, and the acquire cycle before the hand-over to 0.019 and 0.031 ps. In the start run, acquire took vtune to 0.5980 V against 0.5981 V at tt and to 0.6194 V against 0.6210 V at ff, and the logged div-to-pfd_ref skews moved by up to 18 ps, because the PFD's pulses lie outside both windows and are read on the 20 ps step. The hand-over sets vtune and the integrator anew, so the settling run does not see it. lock_error_ps is 0.08 ps smaller because the run now ends 4 and 9 cycles sooner. The transistor run starts from the settling run's state 20 and 45 ns earlier, so its errors lie up to 0.13 ps (tt) and 0.37 ps (ff) from the run before, while div spans 30 tank periods in every cycle, div stays 43 to 182 ps after pfd_ref as before, fll_flag stays clear and vtune is kicked down by 2.17 and 2.29 mV. The operating point without a shunt fails as before.
+The oscillator, static, detector and divider runs repeated the run before to the last digit, and at tt and ss so did the start run. lock_error_ps is up to 0.08 ps smaller because the run now ends 4, 12 and 9 cycles sooner. The transistor run starts from the settling run's state 20 to 60 ns earlier, so its errors lie up to 0.37 ps (ff) from the run before, while div spans 30 tank periods in every cycle, div keeps its skew to pfd_ref within 2 ps of the run before, fll_flag stays clear and vtune is kicked down by 2.17 to 2.65 mV as before. The operating point without a shunt fails as before. On commit 0f24264 the start run's acquire took vtune to 0.6194 V against 0.6210 V at ff and to 0.5710 V against 0.5714 V at ss, because the PFD's pulses lie outside both windows and are read on the 20 ps step, and at ss the settling run's errors then moved by up to 0.052 ps over cycles 6 to 12 after the hand-over. That run gave the same figures as b0b261c to within 0.08 points and 0.01 dB.
 
-| CPU minutes | tt before | tt | ff before | ff |
-|---|---|---|---|---|
-| settling_op | 0.30 | 0.31 | 0.43 | 0.36 |
-| settling_start | 0.50 | 0.37 | 0.51 | 0.54 |
-| settling | 7.12 | 5.74 | 8.28 | 5.52 |
-| every other run | 14.45 | 13.85 | 13.97 | 13.44 |
-| whole bench | 22.37 | 20.27 | 23.19 | 19.86 |
+| CPU minutes | tt before | tt | ss before | ss | ff before | ff |
+|---|---|---|---|---|---|---|
+| settling_op | 0.30 | 0.24 | 0.25 | 0.29 | 0.43 | 0.36 |
+| settling_start | 0.50 | 0.34 | 0.49 | 0.44 | 0.51 | 0.54 |
+| settling | 7.12 | 3.50 | 7.90 | 4.02 | 8.28 | 5.52 |
+| every other run | 14.45 | 9.57 | 15.09 | 11.23 | 13.97 | 13.44 |
+| whole bench | 22.37 | 13.65 | 23.73 | 15.98 | 23.19 | 19.86 |
 
-ngspice's time points give the change itself, since the runs it leaves alone moved by −31% to +60% between these runs (static took 0.20 and 0.32 CPU minutes at tt, and 0.16 and 0.11 at ff). The settling run took 21956 points against 29430 at tt and 21067 against 31239 at ff, and the start run 1696 against 2112 and 1682 against 2110. The two runs together therefore take 25% fewer points at tt and 32% fewer at ff, which is 1.9 and 2.8 CPU minutes at the CI run's rate.
+The tt run had the machine nearly to itself, so most of its drop in the other runs is the machine's (the transistor run took 4.24 CPU minutes against 7.90). ngspice's time points give the change itself. The settling run took 21934 points against 29430 at tt, 21287 against 32376 at ss and 21067 against 31239 at ff, 25% to 34% fewer, which at the CI run's rate is 1.8, 2.7 and 2.8 CPU minutes a corner. The start run took the same points as before at tt and ss (2112 and 2176).
 
 ## Design failures
 
