@@ -1621,6 +1621,10 @@ def settling_deck(corner, top, title, plan, state, start=0.0, stop=None, hold=Fa
     ]
     if hold:
         lines += [f"vhold_vtune vtune 0 {plan.preset:.6f}", "vhold_phase phase 0 0"]
+
+        # Start fll_pump's guard sampler and flag cleared. With no clock the sampler's nodes have no defined state,
+        # and at ff the operating point then failed in every stepping.
+        lines.append(f".nodeset v(xfll.guard_n)={vdd} v(fll_flag)=0")
         lines += control("", "", ["op", "set filetype=binary", f"write {title}.raw"])
         return lines, stop
 
