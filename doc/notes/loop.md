@@ -120,7 +120,11 @@ KLU cannot add a matrix entry after its set-up, so ngspice stops at the `.ic` of
 
 The settling run ends at the first sampling instant that meets the criterion, instead of at the model's planned length plus two cycles. At tt, ss and ff that came 4, 12 and 9 cycles sooner than before. lock_error_ps is then up to 0.08 ps smaller, because the error still moves by up to 0.05 ps a cycle over the last five. The pauses add about 1% of points and moved the errors of 12 cycles at tt by less than 0.002 ps. With the present windows and the earlier end, the settling run at tt took 21934 points against 29430.
 
-The bench still takes more than the 18 CPU minutes a corner that the sign-off run's budget leaves it, and most of what remains is fixed by the architecture. A tank switched off in the hold phase, with a larger step there, would save about a tenth of the settling run, but it needs the detector check of the section on the time step at every corner first.
+fll_pump's redesign (helper loop design note) took its transistors from 331 to 149. It had been about 45% of every whole-IP and settling deck's load (a 6 ns tune deck at tt took 22.9 s of analysis with it and 12.7 s without it), and the loop bench at tt fell from 22.4 to 17.8 CPU minutes with it alone (settling 7.12 to 5.05, tune 1.33 to 0.96, transistor 7.90 to 5.46, loop bench at tt, commit ea23a61, against the CI run of commit 9438b3a).
+
+The runs that nothing waits on at once go to a second worker of the bench: the operating point without the shunt and the static run beside the oscillator runs, the divider run beside the detector run, and the spur run beside the transistor run. The bench then keeps two simulations going at most, its CPU time is unchanged, and its wall time falls by about 1.5 minutes. Each run's CPU time is now the ngspice process's own, so runs side by side do not count each other's time. With fll_pump's redesign, the shorter guide windows and the settled end, the bench took 9.80 CPU minutes at tt and 10.27 at ss, with three loop benches on the machine and little else (loop bench at tt and ss, commit 52cb39e). CPU minutes on this machine move by up to half with its load, so the sign-off run's figures are in the datasheet.
+
+A tank switched off in the hold phase, with a larger step there, would save about a tenth of the settling run, but it needs the detector check of the section on the time step at every corner first.
 
 ## Results
 
@@ -381,3 +385,5 @@ The tt run had the machine nearly to itself, so most of its drop in the other ru
 The sampling guide's step and the pulse window's width and ramps set the detector's charge, so those were left alone, and outside the windows a 40 ps limit only moved the work into rejected steps. At ff the kept windows, with the pulse guide at 30 or at 40 GHz alike, moved the errors of the first 12 cycles by up to +0.009 ps, and those of the whole run on the same deck by up to +0.028 ps. In the detector check the kept windows moved the zero-charge phase at ff by +0.044 ps against the earlier windows, the sampling window alone by +0.022 ps and the pulse guide alone by +0.011 ps, while at tt and ss they moved it by less than 0.011 ps. Runs: the settling decks of the CI run at tt and ff by hand, and the detector checks of the section on the time step at tt, ss and ff.
 
 **Replaying the end of the oscillator's settling moved the settling run too far.** vco_settle (40 ns) and vco_lock (60 ns) were replayed over their last 15 ns from the state that an earlier run of the loop bench passed 15 ns before its end, much as the model bench starts vco_settle from `bench/model_start.json`, under a key of the oscillator's cells, the corner, the band, vtune and the length. A restart does not join its run seamlessly. At tt the replayed vco_settle read 6.02938 GHz against 6.02935 GHz, the points of vco_table moved by up to 60 kHz and the lock vtune moved from 0.55203 to 0.55209 V. At ff the points measured near the lock vtune moved by up to 100 kHz, and by as much with vco_settle replayed and vco_lock run in full, because 60 ns in the lock band do not finish the bank's charging and vco_lock's end still depends on its start. The fitted cubic's slope moved by 0.2% and the plan's steady state by 0.05 mV. The settling run's errors then moved by up to +0.067 ps at ff with the earlier guides and +0.091 ps with the present ones, against 0.015 ps at tt, while the other figures held (lock_error_ps 3.449 against 3.526 ps at ff, step_error_pct 13.92 against 14.05). The replays saved 0.28 and 0.69 CPU minutes at tt. They were not kept, because the settling run's errors must stay within 0.05 ps of the run before. Runs: loop bench at tt and ff with both replays and the present guides (working tree, not committed), the ff oscillator chain with only vco_settle replayed, and that bench's ff settling deck with the earlier guides.
+
+**The settling operating point failed at ff after fll_pump's redesign.** The hold deck, which gives the start run its state, failed in gmin stepping, source stepping and the transient operating point at ff (ngspice named xbias.nb), while tt and ss converged (loop bench at ff, commit 52cb39e). Cause: the redesigned pump's guard sampler is dynamic, and with no clock in an operating point its nodes have no defined state. Fix: the hold deck sets guard_n to vdd and fll_flag to 0 with a nodeset, as the fll testbench does, and the same deck then converged in dynamic gmin stepping (settling_op deck at ff, run by hand).
