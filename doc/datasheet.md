@@ -81,7 +81,7 @@ While enable is set the logic runs through the steps below. Each output follows 
 
 ## Results
 
-Every figure below comes from a transistor schematic in ngspice with estimated wire loads, or from the loop model fed by such runs, and none from an extracted layout. Each table names the bench that made it. Unless a table says otherwise, the figures come from the sign-off run of commit 2bf1084 (`.ci/run` on a clean clone, 2026-12-21), and the `model` and `loop` figures from `signoff sim` of each bench at each corner on commit 32e521d. You can repeat any bench with `signoff sim signoff/lorset.toml BENCH --corner CORNER`. Phase noise and jitter are estimates from simulated sensitivities and device noise. The corners are tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, wcs passives) and ff (1.26 V, −40 °C, bcs passives).
+Every figure below comes from a transistor schematic in ngspice with estimated wire loads, or from the loop model fed by such runs, and none from an extracted layout. Each table names the bench that made it. Unless a table says otherwise, the figures come from the sign-off run of a clean-clone `.ci/run` of commit 8f1bf03. The sign-off run does not run `sspd_char`, `cml` and `bias`, which judge no row, so their figures come from their owners' runs, named in the detector, clock buffer and helper loop design notes. You can repeat any bench with `signoff sim signoff/lorset.toml BENCH --corner CORNER`. Phase noise and jitter are estimates from simulated sensitivities and device noise. The corners are tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, wcs passives) and ff (1.26 V, −40 °C, bcs passives).
 
 ### Summary
 
@@ -90,24 +90,24 @@ Every figure below comes from a transistor schematic in ngspice with estimated w
 | Lowest band (GHz) | 5.677 | 5.543 | 5.812 | at most 5.85 | schematic, `vco_bands` |
 | Highest band (GHz) | 6.401 | 6.296 | 6.498 | at least 6.15 | schematic, `vco_bands` |
 | Least band overlap (MHz) | 46.0 | 29.8 | 59.8 | at least 1 | schematic, `vco_bands` |
-| Phase noise at 1 MHz, switched tail (dBc/Hz, estimate) | −94.0 | −94.0 | −95.4 | at most −104, missed | schematic, `vco_noise` |
-| Phase noise at 1 MHz, constant tail at equal power (dBc/Hz, estimate) | −98.2 | −93.6 (commit e71954f) | −98.0 | | schematic, `vco_noise` |
-| Oscillator power, switched tail (mW) | 4.83 | 5.25 | 4.51 | at most 6 | schematic, `vco_noise` |
-| Tail under 10% of its peak (share of the period) | 0.31 | 0.28 | 0.315 | at least 0.25 | schematic, `vco_noise` |
-| Supply pushing, switched and constant (MHz/V) | 62.1, 46.7 | 44.0, 42.8 (commit e71954f) | 69.8, 52.3 | at most 50, missed | schematic, `vco_noise` |
-| Loop bandwidth after trim over vtune 0.36 to 0.84 V, both tails (MHz) | 2.76 to 5.03 | 2.49 to 4.99 | 2.31 to 4.77 | 2 to 6 | model, `model` |
+| Phase noise at 1 MHz, switched tail (dBc/Hz, estimate) | −94.1 | −94.0 | −95.4 | at most −104, missed | schematic, `vco_noise` |
+| Phase noise at 1 MHz, constant tail at equal power (dBc/Hz, estimate) | −98.2 | −93.6 | −98.0 | | schematic, `vco_noise` |
+| Oscillator power, switched tail (mW) | 4.82 | 5.24 | 4.51 | at most 6 | schematic, `vco_noise` |
+| Tail under 10% of its peak (share of the period) | 0.31 | 0.28 | 0.31 | at least 0.25 | schematic, `vco_noise` |
+| Supply pushing, switched and constant (MHz/V) | 62.1, 46.7 | 44.0, 42.8 | 69.8, 52.3 | at most 50, missed | schematic, `vco_noise` |
+| Loop bandwidth after trim over vtune 0.36 to 0.84 V, both tails (MHz) | 2.75 to 5.01 | 2.49 to 4.99 | 2.32 to 4.77 | 2 to 6 | model, `model` |
 | Peaking after trim (dB) | 0.98 | 0.90 | 1.30 | at most 1.5 | model, `model` |
-| Lock time from reset, switched and constant (µs) | 12.4, 12.7 | 12.4 to 12.7 | 13.2, 12.5 | at most 20 | RTL against the model, `model` |
-| Jitter, 10 kHz to 100 MHz, switched and constant tail (ps, estimate) | 0.55, 0.36 | 0.65, 0.65 | 0.54, 0.37 | at most 1.5 and 2.0 | model with the lean oscillator estimate, `model` |
-| Lock error, settled (ps) | 2.99 | 3.13 | 3.53 | at most 5 | schematic settling run, `loop` |
+| Lock time from reset, switched and constant (µs) | 12.4, 12.6 | 13.2, 13.2 | 13.2, 12.5 | at most 20 | RTL against the model, `model` |
+| Jitter, 10 kHz to 100 MHz, switched and constant tail (ps, estimate) | 0.56, 0.36 | 0.65, 0.65 | 0.54, 0.37 | at most 1.5 and 2.0 | model with the lean oscillator estimate, `model` |
+| Lock error, settled (ps) | 2.94 | 3.12 | 3.44 | at most 5 | schematic settling run, `loop` |
 | Divider count errors in the last 10 cycles | 0 | 0 | 0 | 0 | whole-IP transistor run, `loop` |
 | Converter clock errors in the last 10 cycles | 0 | 0 | 0 | 0 | whole-IP transistor run, `loop` |
-| Total power in lock (mW) | 18.6 | 17.4 | 19.4 | at most 36 at tt | whole-IP transistor run, `loop` |
-| Transistor run against the model after a 20 ps step (%) | 7.6 | 11.4 | 14.1 | at most 20 | `loop` |
-| Spur from the samplers pulling the tank (dBc) | −50.2 | −48.0 | −54.8 | at most −40 | schematic spur run, `loop` |
+| Total power in lock (mW) | 18.6 | 17.4 | 19.3 | at most 36 at tt | whole-IP transistor run, `loop` |
+| Transistor run against the model after a 20 ps step (%) | 7.5 | 11.2 | 13.9 | at most 20 | `loop` |
+| Spur from the samplers pulling the tank (dBc) | −50.1 | −48.0 | −54.6 | at most −40 | schematic spur run, `loop` |
 | Largest device voltage (V) | 1.81 | 1.70 | 1.91 | at most 1.5, missed | schematic, `vco_bands` |
 
-The `loop` bench first runs the start sequence on its own (the preset for one cycle, then the helper pump in acquire for two), which logs the preset and the acquire pump. The settling run then starts at the hand-over from a 20 ps error, with vtune and the filter's integrator at the model's steady state, and runs until the error moves less than 0.05 ps a cycle: 57, 61 and 61 cycles after the hand-over at tt, ss and ff. The whole IP then starts from that state with its varactor buffer solved at the start's vtune, and a two-cycle tune run moves vtune to where the whole IP's tank runs at 6.0 GHz. The model, started with the drift measured before the 20 ps reference step (+11.2 MHz at ff), stays within 14.1% of the step of the transistor run. The settling run's error ends 2 to 4 ps below the model's, because its detector gives 8% (tt) to 25% (ff) more charge in the closed loop than the detector run to which the model is fitted.
+The `loop` bench first runs the start sequence on its own (the preset for one cycle, then the helper pump in acquire for two), which logs the preset and the acquire pump. The settling run then starts at the hand-over from a 20 ps error, with vtune and the filter's integrator at the model's steady state, and runs until the error has moved less than 0.05 ps in each of five cycles: 54, 51 and 52 cycles after the hand-over at tt, ss and ff. The whole IP then starts from that state with its varactor buffer solved at the start's vtune, and a two-cycle tune run moves vtune to where the whole IP's tank runs at 6.0 GHz. The model, started with the drift measured before the 20 ps reference step (+11.2 MHz at ff), stays within 13.9% of the step of the transistor run. The settling run's error ends 2 to 4 ps below the model's, because its detector gives 8% (tt) to 25% (ff) more charge in the closed loop than the detector run to which the model is fitted.
 
 ### Oscillator
 
@@ -120,7 +120,7 @@ The `loop` bench first runs the start sequence on its own (the preset for one cy
 | Kvco over vtune 0.36 to 0.84 V (MHz/V) | 108 to 163 | 87 to 150 | 127 to 193 | oscillator scratch runs (oscillator design note) |
 | band step at 0.6 V (MHz) | 20.8 | 22.2 | 19.2 | `vco_bands` |
 | least band span, vtune 0.3 to 0.9 V (band steps) | 3.30 | 2.60 | 3.92 | `vco_bands` |
-| tail gain at equal power (dB, estimate) | −4.2 | +0.3 (commit e71954f) | −2.6 | `vco_noise` |
+| tail gain at equal power (dB, estimate) | −4.1 | +0.4 | −2.6 | `vco_noise` |
 
 The amplitude loop's own noise makes about 91% of the switched tail's phase noise at 1 MHz (`vco_noise`, every corner), through the oscillator's 250 to 295 MHz per volt of amplitude reference. The switched tail therefore does not yet gain over the constant tail, and phase noise and pushing stay open on `signoff/pending`. The largest device voltage is the pair's drain junction, which sits on the tank and so reaches vdd plus half the amplitude.
 
@@ -133,8 +133,8 @@ The amplitude loop's own noise makes about 91% of the switched tail's phase nois
 | zero-charge time error (ps) | 6.7 | 14.4 | 5.5 | `sspd_char` |
 | pump pulse (ns) | 2.18 | 2.06 | 2.28 | `sspd_char` |
 | pfd_ref after the sampling instant (ns) | 0.529 | 0.745 | 0.379 | `sspd_char` |
-| guard dead zone, div late and early (ns) | ±0.415 | ±0.465 | ±0.385 | `fll` |
-| helper pump in guard, no pumping (mW) | 0.191 | 0.164 | 0.228 | `fll` |
+| guard dead zone, div late and early (ns) | ±0.415 | ±0.435 | ±0.385 | `fll` |
+| helper pump in guard, no pumping (mW, commit ea23a61) | 0.145 | 0.126 | 0.174 | `fll` |
 | divides by 30 at every band, with 0.34 and 0.46 V a side | yes | yes | yes | `divider` |
 | divides by 30 up to 7.3 GHz | yes | no, 7.13 GHz | yes | `divider` |
 | tank crossing to div (ns) | 0.365 | 0.504 | 0.269 | `divider` |
@@ -149,14 +149,14 @@ The logic adds a step from one table to TRIM_SW or TRIM_CONST, looked up by the 
 
 | Corner | Tail | Bandwidth (MHz) | Peaking (dB) | Gain against nominal |
 |---|---|---|---|---|
-| tt | switched | 2.76 to 4.87 | 0.98 | 0.84 to 1.41 |
-| tt | constant | 2.93 to 5.04 | 0.94 | 0.89 to 1.45 |
-| ss | switched | 2.49 to 4.80 | 0.90 | 0.76 to 1.38 |
-| ss | constant | 2.59 to 5.01 | 0.88 | 0.79 to 1.43 |
-| ff | switched | 2.29 to 4.79 | 1.31 | 0.70 to 1.41 |
-| ff | constant | 2.50 to 4.11 | 1.23 | 0.77 to 1.23 |
+| tt | switched | 2.75 to 4.84 | 0.98 | 0.84 to 1.40 |
+| tt | constant | 2.91 to 5.01 | 0.94 | 0.89 to 1.45 |
+| ss | switched | 2.49 to 4.81 | 0.90 | 0.76 to 1.38 |
+| ss | constant | 2.57 to 4.99 | 0.88 | 0.78 to 1.43 |
+| ff | switched | 2.32 to 4.77 | 1.30 | 0.71 to 1.41 |
+| ff | constant | 2.53 to 4.13 | 1.22 | 0.78 to 1.23 |
 
-These come from the `model` bench at each corner in the sign-off run of commit 2bf1084, whose model is fed by that corner's own characterisation. The runs of commit 32e521d moved each figure by at most 0.04 MHz and 0.02 dB.
+These come from the `model` bench at each corner in the sign-off run of commit 8f1bf03, whose model is fed by that corner's own characterisation.
 
 ## Crossings
 
@@ -183,21 +183,24 @@ Three figures miss at the crossings: the lowest band at ss hot with bcs passives
 
 ## Run time
 
-CPU minutes of each bench at one corner, one ngspice thread, from `signoff sim` runs of the commit named in each row, and from the block owners' runs on a shared machine otherwise (marked). `vco_bands` and `leakage` come from the sign-off run of commit 2bf1084.
+The table gives the CPU minutes of each bench at one corner in the sign-off run of a clean-clone `.ci/run` of commit 8f1bf03, alone on an 8-core machine. The command benches report their own CPU time (for `vco_noise`, ngspice's alone, about 5 s less than the bench). For the deck benches (`vco_startup`, `divider`, `fll`) and `logic`, the table gives the run's wall time, since each is a single simulation.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `vco_bands` | 3.3 | 3.3 | 3.3 |
-| `vco_startup` (owner's run) | 3.2 | 2.7 | 2.2 |
-| `vco_noise` | 7.3 (commit c519132) | 7.6 (commit c519132) | 9.4 (commit c519132) |
-| `model` (commit 26354a7) | 7.6 | 7.8 | 8.0 |
-| `loop` (commit bf8a813) | 22.5 | 23.6 | 20.1 |
-| `divider` (owner's run) | 1.1 to 1.8 | 1.2 to 1.7 | 0.9 to 1.9 |
-| `fll` (owner's run) | 1.26 | 1.37 | 1.19 |
-| `leakage` | 1.8 | 1.7 | 1.5 |
-| `logic` (once, owner's run) | about 1 | | |
+| `loop` | 10.55 | 10.97 | 9.84 |
+| `model` | 4.38 | 4.69 | 4.49 |
+| `model`, rerun for the filter fault | 4.12 | 4.49 | 4.42 |
+| `vco_noise` | 3.92 | 3.82 | 4.97 |
+| `vco_bands` | 2.25 | 2.25 | 2.28 |
+| `vco_startup` (wall) | 1.95 | 2.03 | 1.77 |
+| `divider` (wall) | 0.86 | 0.84 | 0.90 |
+| `fll` (wall), also rerun for the guard fault | 0.43 | 0.42 | 0.42 |
+| `leakage` | 0.92 | 0.87 | 0.82 |
+| `logic` (wall, once), also rerun for the logic fault | 0.61 | | |
 
-The whole sign-off run, with its three fault reruns (the filter fault reruns `model` at every corner and the guard fault reruns `fll`), comes to about 175 CPU minutes on these figures, over the architecture's 150, and stands on `signoff/pending` as `cpu`. A `.ci/run` on a clean clone of commit 202b52d, alone on an 8-core machine, took 46 min 47 s and 180 CPU minutes with its installation and tests, against the 30 minutes that CI is given there. Its spec check took 1901 s, because the three loop runs, which signoff started 3 to 7 minutes in, took 24.4 to 26.3 CPU minutes each on the loaded machine, and its fault check took another 865 s, mostly the model bench's reruns. The `model` figures come from runs made side by side with the same bench at commit 324bf8e, which took 8.6, 8.8 and 8.6 CPU minutes there. The `loop` and `vco_noise` figures were taken with two to five other simulations on the machine, which moves a figure by up to half. In the loop bench the settling run takes 7.8 to 8.2 CPU minutes and the transistor run 5.2 to 6.7. `sspd_char`, `cml` and `bias` judge no row, so the sign-off run does not run them; their figures come from their owners' runs.
+The whole `.ci/run` took 18 min 29 s and 92 CPU minutes (GNU time, installation and tests included), within CI's 30 minutes on 8 cores and the architecture's 150 CPU minutes. Its spec check took 781 s, and its fault check 304 s. The `loop` and `model` benches run some of their simulations side by side (the loop design note, section Run time, and the model design note), so they take two cores at times, and the loop bench ended 9.2 to 10.2 minutes after it started. Because signoff starts the benches in the order of `signoff/lorset.toml`, the loop bench comes first.
+
+CPU time on this machine moves with its load. `vco_bands`, which did not change, took 2.25 CPU minutes here against 3.68 in the sign-off run of commit 9438b3a. At that run's pace the whole run would take about 150 CPU minutes and 28 minutes of wall time. A `.ci/run` of the same commit on two of the machine's cores is recorded in the loop design note. `sspd_char`, `cml` and `bias` judge no row, so the sign-off run does not run them.
 
 ## Open items
 
