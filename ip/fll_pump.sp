@@ -69,8 +69,8 @@ xcdump dump vss cap_cmim w=8u l=8u $ 100 fF steadies the follower against the sw
 * through its resistor when it ends, so it delays only the end. The second
 * stage does the reverse for the start. A single RC delay would swallow PFD
 * pulses shorter than itself, while these stages pass any width. The start
-* ramp is stopped near the NMOS threshold, so the end edge leaves it from the
-* same level whatever the pulse width.
+* ramp runs to ground. A device that stopped it near the NMOS threshold held
+* it above the trip of xup_late at ss and -40 C.
 xup_end_n up_n up vss vss sg13_lv_nmos w=2u l=0.13u $ falls in 30 ps, so first and the lead see up at once
 xup_end_p up_end_top up vdd vdd sg13_lv_pmos w=0.5u l=0.13u $ minimum, the resistor sets the rise
 xup_end_r up_end_top up_n vss rppd w=0.5u l=70u $ about 36 kohm, with xup_end_c the end of up waits as long as its start
@@ -79,8 +79,7 @@ xup_end_sense_n up_end up_n vss vss sg13_lv_nmos w=0.74u l=0.13u $ with the PMOS
 xup_end_sense_p up_end up_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ twice the NMOS for a mid-rail trip
 xup_start_p up_ramp up_end vdd vdd sg13_lv_pmos w=4u l=0.13u $ recharges the ramp in 20 ps once the pulse ends
 xup_start_r up_ramp up_start_bottom vss rppd w=0.5u l=46.7u $ about 24 kohm, with xup_start_c puts the start past the enable
-xup_start_n up_start_bottom up_end up_start_foot vss sg13_lv_nmos w=0.5u l=0.13u $ minimum, the resistor sets the fall
-xup_start_stop up_start_foot up_ramp vss vss sg13_lv_nmos w=2u l=0.13u $ wide, so it only acts near its threshold
+xup_start_n up_start_bottom up_end vss vss sg13_lv_nmos w=0.5u l=0.13u $ minimum, the resistor sets the fall
 xup_start_c up_ramp vss cap_cmim w=4.47u l=4.47u $ 30 fF, sets the start delay
 xup_late_n up_late up_ramp vss vss sg13_lv_nmos w=1u l=0.13u $ drives the steering gate and the lead resistor
 xup_late_p up_late up_ramp vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ balances xup_late_n
@@ -92,8 +91,7 @@ xdn_end_sense_n dn_end dn_n vss vss sg13_lv_nmos w=0.74u l=0.13u $ matches xup_e
 xdn_end_sense_p dn_end dn_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ matches xup_end_sense_p
 xdn_start_p dn_ramp dn_end vdd vdd sg13_lv_pmos w=4u l=0.13u $ matches xup_start_p
 xdn_start_r dn_ramp dn_start_bottom vss rppd w=0.5u l=46.7u $ matches xup_start_r
-xdn_start_n dn_start_bottom dn_end dn_start_foot vss sg13_lv_nmos w=0.5u l=0.13u $ matches xup_start_n
-xdn_start_stop dn_start_foot dn_ramp vss vss sg13_lv_nmos w=2u l=0.13u $ matches xup_start_stop
+xdn_start_n dn_start_bottom dn_end vss vss sg13_lv_nmos w=0.5u l=0.13u $ matches xup_start_n
 xdn_start_c dn_ramp vss cap_cmim w=4.47u l=4.47u $ matches xup_start_c
 xdn_late_n dn_late dn_ramp vss vss sg13_lv_nmos w=1u l=0.13u $ matches xup_late_n
 xdn_late_p dn_late dn_ramp vdd vdd sg13_lv_pmos w=1.5u l=0.13u $ matches xup_late_p
