@@ -28,22 +28,22 @@ The bias block is a beta multiplier (xn2 four times xn1, rppd source resistor) w
 
 ## Results
 
-The helper loop figures come from the fll testbench (`signoff sim signoff/lorset.toml fll`) on the schematic at commit ea23a61, with pfd into fll_pump, vtune held at 0.6 V and an ideal 10 µA ibias. Two copies run on one reference for 10.5 cycles. Copy g stays in guard and copy a turns from guard to acquire after the search. Skew is the div edge minus the pfd_ref edge, and positive charge flows into vtune. The dead zone is searched by bisection on a 10 ps grid from 0.18 to 0.82 ns, six cycles on each side, and a cycle counts as pumped past 10 fC. The figure is the midpoint between the last quiet and the first pumped grid point, so it is known to 5 ps. A dead zone outside the grid prints no figure and fails its row.
+The helper loop figures come from the fll testbench (`signoff sim signoff/lorset.toml fll`) on the schematic at commit 780d1f6, with pfd into fll_pump, vtune held at 0.6 V and an ideal 10 µA ibias. Two copies run on one reference for 10.5 cycles. Copy g stays in guard and copy a turns from guard to acquire after the search. Skew is the div edge minus the pfd_ref edge, and positive charge flows into vtune. The dead zone is searched by bisection on a 10 ps grid from 0.18 to 0.82 ns, six cycles on each side, and a cycle counts as pumped past 10 fC. The figure is the midpoint between the last quiet and the first pumped grid point, so it is known to 5 ps. A dead zone outside the grid prints no figure and fails its row.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | dead zone, div late and early (ns) | +0.415 / −0.415 | +0.435 / −0.435 | +0.385 / −0.385 |
-| acquire charge at −1.0 / −0.3 / +0.3 / +1.0 ns (fC) | −81.9 / −22.6 / +22.5 / +85.0 | −79.0 / −24.0 / +20.4 / +78.0 | −87.4 / −22.4 / +27.9 / +96.6 |
-| guard charge at +0.1, +0.2 and −0.2 ns (fC) | under 0.002 | under 0.006 | under 0.007 |
-| guard charge at +0.5 / −0.5 ns (fC) | +37.3 / −40.7 | +36.4 / −41.0 | +42.3 / −41.5 |
-| guard charge at −0.7 ns (fC) | −59.4 | −57.7 | −61.8 |
+| acquire charge at −1.0 / −0.3 / +0.3 / +1.0 ns (fC) | −86.5 / −24.2 / +22.2 / +86.2 | −85.3 / −26.9 / +18.0 / +78.5 | −90.7 / −23.5 / +29.2 / +99.0 |
+| guard charge at +0.1, +0.2 and −0.2 ns (fC) | under 0.001 | under 0.005 | under 0.003 |
+| guard charge at +0.5 / −0.5 ns (fC) | +35.3 / −42.7 | +30.8 / −43.3 | +41.4 / −43.2 |
+| guard charge at −0.7 ns (fC) | −61.8 | −61.7 | −63.6 |
 | fll_flag sets past the dead zone, stays clear inside, clears | yes | yes | yes |
 | pfd power at 200 MHz (mW) | 0.057 | 0.050 | 0.065 |
-| pump power in guard, no pumping (mW) | 0.145 | 0.126 | 0.174 |
+| pump power in guard, no pumping (mW) | 0.147 | 0.128 | 0.175 |
 | pump static power (mW) | 0.041 | 0.036 | 0.050 |
-| testbench CPU time (min) | 0.68 | 0.62 | 0.84 |
+| testbench wall time, six runs side by side (min) | 0.65 | 0.66 | 0.48 |
 
-The rows dead_zone_plus and dead_zone_minus hold each side to 0.336 to 0.504 ns (0.42 ns within 20%), and both are met at every corner. The nearest margin is 49 ps at ff. The five-cell pump of commit 9438b3a gave 0.415, 0.465 and 0.385 ns at tt, ss and ff, with 39 ps at ss, so the spread over the corners fell from 80 to 50 ps. Against that pump the acquire charges moved by at most 4.9 fC (−0.3 ns at ss) and the other guard charges by at most 1.1 fC. The guard charge at +0.5 ns rose by 3.3 fC at tt and 3.6 fC at ff, and by 5.5 fC at ss, where 0.5 ns now lies 65 ps past the edge instead of 35 ps and the pulse is no longer cut. When a lead signal ends within the sampler's window, about 20 ps wide, the enable settles late and cuts the front of the delayed pulse (−0.65 fC at +0.41 ns in the tt search).
+The rows dead_zone_plus and dead_zone_minus hold each side to 0.336 to 0.504 ns (0.42 ns within 20%), and both are met at every corner. The nearest margin is 49 ps at ff. The five-cell pump of commit 9438b3a gave 0.415, 0.465 and 0.385 ns at tt, ss and ff, with 39 ps at ss, so the spread over the corners fell from 80 to 50 ps. Against that pump the acquire charges moved by at most 7.8 fC (−0.3 ns at ss) and the guard charges by at most 2.7 fC (+0.5 ns at ff). When a lead signal ends within the sampler's window, about 20 ps wide, the enable settles late and cuts the front of the delayed pulse (−0.65 fC at +0.41 ns in the tt search).
 
 The sampler serves both sides, so the decision of the cycle before biases it within that window, whichever side it came from. The testbench's swap of sides between the copies no longer clears it before each test. The effect was seen once, in the fault run below, where the div early edge at ss came out at −0.415 instead of −0.435 ns after a pumped cycle.
 
@@ -67,19 +67,18 @@ The bias figures come from the bias testbench on the first cut, each output into
 
 ## Crossings
 
-The fll testbench ran once at each crossing of the ranges (`signoff sim bench/crossings.toml fll`), on the schematic at commit 977f6a0. The crossings were not rerun on the redesigned pump of commit ea23a61.
+The fll testbench ran once at each crossing of the ranges (`signoff sim bench/crossings.toml fll`), on the schematic at commit 780d1f6.
 
 | Figure | ss cold | ff hot, 1.14 V | ss hot, bcs passives |
 |---|---|---|---|
-| dead zone, div late and early (ns) | +0.455 / −0.455 | +0.415 / −0.415 | +0.405 / −0.405 |
-| acquire charge at −1.0 / +1.0 ns (fC) | −69.4 / +65.9 | −95.9 / +98.0 | −80.6 / +77.9 |
-| guard charge at +0.5 / −0.5 ns (fC) | +21.6 / −30.6 | +43.1 / −49.7 | +29.5 / −41.4 |
-| guard charge at −0.7 ns (fC) | −46.7 | −69.2 | −58.3 |
+| dead zone, div late and early (ns) | +0.425 / −0.425 | +0.425 / −0.425 | +0.375 / −0.375 |
+| acquire charge at −1.0 / −0.3 / +0.3 / +1.0 ns (fC) | −73.9 / −20.2 / +13.7 / +66.0 | −96.6 / −25.9 / +28.4 / +100.9 | −84.0 / −25.9 / +16.9 / +76.2 |
+| guard charge at +0.5 / −0.5 ns (fC) | +25.8 / −31.1 | +38.0 / −46.9 | +17.0 / −33.8 |
+| guard charge at −0.7 ns (fC) | −47.7 | −66.9 | −50.8 |
 | fll_flag sets, stays clear inside, clears | yes | yes | yes |
-| pump power in guard, no pumping (mW) | 0.160 | 0.193 | 0.165 |
-| testbench CPU time (min) | 1.83 | 1.27 | 1.17 |
+| pump power in guard, no pumping (mW) | 0.123 | 0.157 | 0.125 |
 
-The dead zone spans 0.385 to 0.465 ns over the three corners and the three crossings, within both rows everywhere. At ss cold the ±0.5 ns cycles lie 45 ps past the edge and carry cut pulses, and the guard charge at −0.7 ns is 46.7 fC, the lowest of the six. Over every corner and crossing and three runs the testbench took 0.87 to 1.83 CPU minutes, the most at ss cold.
+The dead zone spans 0.375 to 0.435 ns over the three corners and the three crossings, within both rows everywhere. The five-cell pump of commit 977f6a0 gave 0.455, 0.415 and 0.405 ns at these crossings. At ss cold the guard charge at −0.7 ns is 47.7 fC, the lowest of the six.
 
 ## vtune leakage
 
@@ -108,16 +107,15 @@ The redesign cut fll_pump from 331 to 149 transistors, and ngspice's time a poin
 | ss | 91.7 | 37.1 |
 | ff | 72.7 | 50.5 |
 
-The model bench at tt took 6.23 CPU minutes, of which the helper run 34 s against 60 s in the clean-clone CI run of 9438b3a (7.21 minutes in all, under heavier load). Its helper figures moved little: fll_up_a 84.0 µA against 86.6 µA, fll_down_a 79.3 µA against 81.0 µA, both dead-zone edges 0.44 ns as before, and the pump delay 1.97 ns against 2.35 ns. lock_time_us came out 12.380 and 12.595 µs against 12.380 and 12.615 µs.
+The runs of this section were made on commit ea23a61, before the start ramps' stop device was removed (see Failures met). The model bench at tt took 6.23 CPU minutes, of which the helper run 34 s against 60 s in the clean-clone CI run of 9438b3a (7.21 minutes in all, under heavier load). Its helper figures moved little: fll_up_a 84.0 µA against 86.6 µA, fll_down_a 79.3 µA against 81.0 µA, both dead-zone edges 0.44 ns as before, and the pump delay 1.97 ns against 2.35 ns. lock_time_us came out 12.380 and 12.595 µs against 12.380 and 12.615 µs.
 
 The loop bench at tt (`signoff sim signoff/lorset.toml loop --corner tt`, commit ea23a61) took 17.83 CPU minutes by its own log, against 22.37 in the clean-clone CI run of 9438b3a: the settling run 5.05 against 7.12, the tune run 0.96 against 1.33 and the transistor run 5.46 against 7.90 minutes. The settling run handed over after the same 57 cycles. Its figures hardly moved: lock_error_ps 2.994 against 2.993, count_errors and clock_errors 0, step_error_pct 7.72 against 7.73, and power_mw 18.590 against 18.636, the 0.046 mW that the pump saves in guard. fll_flag stayed clear in the transistor run, and div after pfd_ref followed the same course to within 1 ps.
 
 ## Open points
 
 - At ff hot and 1.14 V the pump and filter leak 10.2 pA into vtune at 0.84 V, and every block on vtune together 49.4 pA, only 0.6 pA inside the row (see the detector's design note).
-- The skew between div and pfd_ref at lock, plus half an oscillator period, must stay inside the dead zone, that is inside ±0.385 ns over the corners and crossings.
+- The skew between div and pfd_ref at lock, plus half an oscillator period, must stay inside the dead zone, that is inside ±0.375 ns over the corners and crossings.
 - No mismatch run was made, so the spread of the dead zone between the up and dn sides is not known.
-- The redesigned pump was not run at the three crossings. Its pulse delays are RC ramps that follow rppd, and its sampling delay follows rppd too, so the dead zone should keep its tracking, but ss cold and ff hot at 1.14 V are not measured.
 - The sampler keeps the decision of the cycle before within its 20 ps window (see Results). A search that must be free of it needs a quiet cycle on the same copy before each test.
 - The sampler's nodes are dynamic and refreshed every cycle. With no reference at all, guard_n drifts to its idle level (no guard), which the operating point also gives, but this was seen only in DC.
 
@@ -132,7 +130,7 @@ The loop bench at tt (`signoff sim signoff/lorset.toml loop --corner tt`, commit
 ### Delayed pulse width following the ramp it left
 - Failed: with inverters that carry a resistor as the receivers of the ramps, a 0.52 ns pulse came out 0.25 ns short and a 1.3 ns pulse whole. With plain receivers the spread over widths of 0.5 to 2 ns was still 45 ps.
 - Cause: a stage that receives a slow ramp has little gain, so its fast edge followed the ramp. The start ramp then fell further during long pulses, and the end edge took longer to bring it back.
-- Fix: a plain inverter after each ramp, and a device in the start ramp's pull-down that stops it near the NMOS threshold. The spread fell to 16 ps in the scratch deck of the chain alone.
+- Fix: a plain inverter after each ramp, and a device in the start ramp's pull-down that stops it near the NMOS threshold. The spread fell to 16 ps in the scratch deck of the chain alone. The stop device was later removed (see below).
 - Run: scratch decks of the chain at tt.
 
 ### Guard pumping at +0.3 ns
@@ -273,3 +271,9 @@ The loop bench at tt (`signoff sim signoff/lorset.toml loop --corner tt`, commit
 - Cause: it runs two copies of pfd and fll_pump, 830 devices, at 2903 time points, about 30 ms a point. Its step and its pauses are part of the dead-zone search. Saving only the vectors that the control section reads gave the same figures and 86 s against 81 s for the full deck run beside it, so the saved vectors cost nothing that shows.
 - Fix: none. The testbench is unchanged.
 - Run: fll testbench at tt, ss and ff on commit ca3798f, and the deck with and without a save list side by side at tt (scratch).
+
+### Short pulses swallowed at ss cold
+- Failed: at the ss cold crossing the redesigned pump gave a dead zone of +0.665 / −0.705 ns, and acquire pumped +0.6 and +1.2 fC at ±0.3 ns and −31.8 / +40.9 fC at ±1.0 ns, against about ±20 and ±80 fC elsewhere (fll testbench at ss cold, commit 8f1bf03). tt, ss and ff were within their rows.
+- Cause: the device that stopped each start ramp near the NMOS threshold held the ramp above the trip of the inverter after it, because at ss, −40 °C and 1.14 V the NMOS threshold rises past that trip. Every delayed pulse then started late or not at all.
+- Fix: the start ramps run to ground. The dead zone is then ±0.425 ns at ss cold and within both rows at every corner and crossing, and acquire pumps −20.2 / +13.7 fC at ±0.3 ns there (fll testbench at tt, ss, ff and the three crossings, commit 780d1f6).
+- Run: fll testbench at the crossings.
