@@ -124,8 +124,8 @@ The first transistor landing was read as a design review (findings L1 to L10), a
      - The ``divider`` bench drives the prescaler with the tank amplitude of its corner and the row ``divider_margin`` asks 7.3 GHz. Every band divides at every corner and crossing; 7.3 GHz is missed at ss and at two crossings, and the row stands on ``signoff/pending``.
    * - L5
      - CI could not grow: the loop bench alone took 85 CPU minutes.
-     - The specification's two runs replace the whole-transistor settling, every transistor run starts from a saved state, and the settling run stops at a fixed count.
-     - The datasheet's table of CPU time per bench and corner. The settling run now starts at the hand-over with vtune and the integrator at the model's steady state and steps finely only around the sampling instants and the pump's pulse end, so it settles within 57 to 61 cycles. The loop bench took 22.5, 23.6 and 20.1 CPU minutes at tt, ss and ff (``signoff sim`` of commit bf8a813), within its 25, but the whole sign-off run comes to about 175 CPU minutes against 150, and the item ``cpu`` stands on ``signoff/pending``.
+     - The specification's two runs replace the whole-transistor settling, every transistor run starts from a saved state, and the settling run stops once it has settled.
+     - The datasheet's table of CPU time per bench and corner. The settling run starts at the hand-over with vtune and the integrator at the model's steady state, steps finely only in short windows at the sampling instants and the pump's pulse end, and ends at the first instant where it has settled. fll_pump's redesign took it from 331 to 149 transistors, and the loop and model benches run their independent simulations side by side. A clean-clone ``.ci/run`` of commit 780d1f6 took 17 min 17 s and 88 CPU minutes on 8 cores, with the loop bench at 9.4 to 10.1 CPU minutes a corner, so the item ``cpu`` left ``signoff/pending``. On the machine's pace of the run of commit 9438b3a it would take about 150 CPU minutes and 30 minutes.
    * - L6
      - clock_errors was framed by div.
      - ``clock_errors`` is framed by the sampling instants.
@@ -165,4 +165,4 @@ The first transistor landing was read as a design review (findings L1 to L10), a
    * - A5
      - The two runs could neither show agreement nor fit the budget.
      - A 20 ps reference step, and the model started with the drift that the transistor run measured before the step.
-     - ``step_error_pct`` (row ``model_agreement``) and the datasheet's CPU table. Met at tt, ss and ff with 7.6, 11.4 and 14.1% (``signoff sim`` of commit 32e521d), after the whole IP's start solves the varactor buffer at the start's vtune and a two-cycle tune run sets vtune where the whole IP's tank runs at 6.0 GHz.
+     - ``step_error_pct`` (row ``model_agreement``) and the datasheet's CPU table. Met at tt, ss and ff with 7.6, 11.4 and 14.2% (sign-off run of commit 780d1f6), after the whole IP's start solves the varactor buffer at the start's vtune and a two-cycle tune run sets vtune where the whole IP's tank runs at 6.0 GHz. The loop bench took 9.4 to 10.1 CPU minutes a corner in that run.

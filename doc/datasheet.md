@@ -81,7 +81,7 @@ While enable is set the logic runs through the steps below. Each output follows 
 
 ## Results
 
-Every figure below comes from a transistor schematic in ngspice with estimated wire loads, or from the loop model fed by such runs, and none from an extracted layout. Each table names the bench that made it. Unless a table says otherwise, the figures come from the sign-off run of a clean-clone `.ci/run` of commit 8f1bf03. The sign-off run does not run `sspd_char`, `cml` and `bias`, which judge no row, so their figures come from their owners' runs, named in the detector, clock buffer and helper loop design notes. You can repeat any bench with `signoff sim signoff/lorset.toml BENCH --corner CORNER`. Phase noise and jitter are estimates from simulated sensitivities and device noise. The corners are tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, wcs passives) and ff (1.26 V, −40 °C, bcs passives).
+Every figure below comes from a transistor schematic in ngspice with estimated wire loads, or from the loop model fed by such runs, and none from an extracted layout. Each table names the bench that made it. Unless a table says otherwise, the figures come from the sign-off run of a clean-clone `.ci/run` of commit 780d1f6. The sign-off run does not run `sspd_char`, `cml` and `bias`, which judge no row, so their figures come from their owners' runs, named in the detector, clock buffer and helper loop design notes. You can repeat any bench with `signoff sim signoff/lorset.toml BENCH --corner CORNER`. Phase noise and jitter are estimates from simulated sensitivities and device noise. The corners are tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, wcs passives) and ff (1.26 V, −40 °C, bcs passives).
 
 ### Summary
 
@@ -99,15 +99,15 @@ Every figure below comes from a transistor schematic in ngspice with estimated w
 | Peaking after trim (dB) | 0.98 | 0.90 | 1.30 | at most 1.5 | model, `model` |
 | Lock time from reset, switched and constant (µs) | 12.4, 12.6 | 13.2, 13.2 | 13.2, 12.5 | at most 20 | RTL against the model, `model` |
 | Jitter, 10 kHz to 100 MHz, switched and constant tail (ps, estimate) | 0.56, 0.36 | 0.65, 0.65 | 0.54, 0.37 | at most 1.5 and 2.0 | model with the lean oscillator estimate, `model` |
-| Lock error, settled (ps) | 2.94 | 3.12 | 3.44 | at most 5 | schematic settling run, `loop` |
+| Lock error, settled (ps) | 2.94 | 3.10 | 3.45 | at most 5 | schematic settling run, `loop` |
 | Divider count errors in the last 10 cycles | 0 | 0 | 0 | 0 | whole-IP transistor run, `loop` |
 | Converter clock errors in the last 10 cycles | 0 | 0 | 0 | 0 | whole-IP transistor run, `loop` |
 | Total power in lock (mW) | 18.6 | 17.4 | 19.3 | at most 36 at tt | whole-IP transistor run, `loop` |
-| Transistor run against the model after a 20 ps step (%) | 7.5 | 11.2 | 13.9 | at most 20 | `loop` |
-| Spur from the samplers pulling the tank (dBc) | −50.1 | −48.0 | −54.6 | at most −40 | schematic spur run, `loop` |
+| Transistor run against the model after a 20 ps step (%) | 7.6 | 11.4 | 14.2 | at most 20 | `loop` |
+| Spur from the samplers pulling the tank (dBc) | −50.1 | −48.0 | −54.7 | at most −40 | schematic spur run, `loop` |
 | Largest device voltage (V) | 1.81 | 1.70 | 1.91 | at most 1.5, missed | schematic, `vco_bands` |
 
-The `loop` bench first runs the start sequence on its own (the preset for one cycle, then the helper pump in acquire for two), which logs the preset and the acquire pump. The settling run then starts at the hand-over from a 20 ps error, with vtune and the filter's integrator at the model's steady state, and runs until the error has moved less than 0.05 ps in each of five cycles: 54, 51 and 52 cycles after the hand-over at tt, ss and ff. The whole IP then starts from that state with its varactor buffer solved at the start's vtune, and a two-cycle tune run moves vtune to where the whole IP's tank runs at 6.0 GHz. The model, started with the drift measured before the 20 ps reference step (+11.2 MHz at ff), stays within 13.9% of the step of the transistor run. The settling run's error ends 2 to 4 ps below the model's, because its detector gives 8% (tt) to 25% (ff) more charge in the closed loop than the detector run to which the model is fitted.
+The `loop` bench first runs the start sequence on its own (the preset for one cycle, then the helper pump in acquire for two), which logs the preset and the acquire pump. The settling run then starts at the hand-over from a 20 ps error, with vtune and the filter's integrator at the model's steady state, and runs until the error has moved less than 0.05 ps in each of five cycles: 54, 50 and 52 cycles after the hand-over at tt, ss and ff. The whole IP then starts from that state with its varactor buffer solved at the start's vtune, and a two-cycle tune run moves vtune to where the whole IP's tank runs at 6.0 GHz. The model, started with the drift measured before the 20 ps reference step (+11.2 MHz at ff), stays within 14.2% of the step of the transistor run. The settling run's error ends 2 to 4 ps below the model's, because its detector gives 8% (tt) to 25% (ff) more charge in the closed loop than the detector run to which the model is fitted.
 
 ### Oscillator
 
@@ -134,7 +134,7 @@ The amplitude loop's own noise makes about 91% of the switched tail's phase nois
 | pump pulse (ns) | 2.18 | 2.06 | 2.28 | `sspd_char` |
 | pfd_ref after the sampling instant (ns) | 0.529 | 0.745 | 0.379 | `sspd_char` |
 | guard dead zone, div late and early (ns) | ±0.415 | ±0.435 | ±0.385 | `fll` |
-| helper pump in guard, no pumping (mW, commit ea23a61) | 0.145 | 0.126 | 0.174 | `fll` |
+| helper pump in guard, no pumping (mW) | 0.147 | 0.128 | 0.175 | `fll` |
 | divides by 30 at every band, with 0.34 and 0.46 V a side | yes | yes | yes | `divider` |
 | divides by 30 up to 7.3 GHz | yes | no, 7.13 GHz | yes | `divider` |
 | tank crossing to div (ns) | 0.365 | 0.504 | 0.269 | `divider` |
@@ -156,7 +156,7 @@ The logic adds a step from one table to TRIM_SW or TRIM_CONST, looked up by the 
 | ff | switched | 2.32 to 4.77 | 1.30 | 0.71 to 1.41 |
 | ff | constant | 2.53 to 4.13 | 1.22 | 0.78 to 1.23 |
 
-These come from the `model` bench at each corner in the sign-off run of commit 8f1bf03, whose model is fed by that corner's own characterisation.
+These come from the `model` bench at each corner in the sign-off run of commit 780d1f6, whose model is fed by that corner's own characterisation.
 
 ## Crossings
 
@@ -169,7 +169,7 @@ Each block's shortest bench ran once at the crossings of the ranges, outside CI,
 | largest device voltage (V) | 1.79 | 1.67 | 1.71 | `vco_bands` |
 | amplitude, switched (V) | 0.72 | 0.84 | 0.913 | `vco_startup` |
 | start-step drift, worst mode (MHz) | 0.071 | 0.061 | 0.013 | `vco_startup` |
-| guard dead zone (ns) | ±0.455 | ±0.415 | ±0.405 | `fll` |
+| guard dead zone (ns, commit 780d1f6) | ±0.425 | ±0.425 | ±0.375 | `fll` |
 | detector gain at trim 8 (fC/ps) | −0.209 | −0.188 | −0.157 | `sspd_char` |
 | zero-charge time error (ps) | 11.6 | 4.7 | 12.1 | `sspd_char` |
 | largest total current into vtune (pA) | 1.9 | 49.4 | 8.2 | `leakage` |
@@ -183,24 +183,24 @@ Three figures miss at the crossings: the lowest band at ss hot with bcs passives
 
 ## Run time
 
-The table gives the CPU minutes of each bench at one corner in the sign-off run of a clean-clone `.ci/run` of commit 8f1bf03, alone on an 8-core machine. The command benches report their own CPU time (for `vco_noise`, ngspice's alone, about 5 s less than the bench). For the deck benches (`vco_startup`, `divider`, `fll`) and `logic`, the table gives the run's wall time, since each is a single simulation.
+The table gives the CPU minutes of each bench at one corner in the sign-off run of a clean-clone `.ci/run` of commit 780d1f6, alone on an 8-core machine. The command benches report their own CPU time (for `vco_noise`, ngspice's alone, about 5 s less than the bench). For the deck benches (`vco_startup`, `divider`, `fll`) and `logic`, the table gives the run's wall time, since each is a single simulation.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `loop` | 10.55 | 10.97 | 9.84 |
-| `model` | 4.38 | 4.69 | 4.49 |
-| `model`, rerun for the filter fault | 4.12 | 4.49 | 4.42 |
-| `vco_noise` | 3.92 | 3.82 | 4.97 |
-| `vco_bands` | 2.25 | 2.25 | 2.28 |
-| `vco_startup` (wall) | 1.95 | 2.03 | 1.77 |
-| `divider` (wall) | 0.86 | 0.84 | 0.90 |
-| `fll` (wall), also rerun for the guard fault | 0.43 | 0.42 | 0.42 |
-| `leakage` | 0.92 | 0.87 | 0.82 |
-| `logic` (wall, once), also rerun for the logic fault | 0.61 | | |
+| `loop` | 9.79 | 10.08 | 9.39 |
+| `model` | 4.12 | 4.34 | 4.45 |
+| `model`, rerun for the filter fault | 4.04 | 4.39 | 4.34 |
+| `vco_noise` | 3.77 | 3.73 | 4.83 |
+| `vco_bands` | 2.15 | 2.13 | 2.17 |
+| `vco_startup` (wall) | 2.12 | 1.89 | 1.65 |
+| `divider` (wall) | 0.81 | 0.83 | 0.83 |
+| `fll` (wall), also rerun for the guard fault | 0.38 | 0.39 | 0.40 |
+| `leakage` | 0.83 | 0.82 | 0.78 |
+| `logic` (wall, once), also rerun for the logic fault | 0.62 | | |
 
-The whole `.ci/run` took 18 min 29 s and 92 CPU minutes (GNU time, installation and tests included), within CI's 30 minutes on 8 cores and the architecture's 150 CPU minutes. Its spec check took 781 s, and its fault check 304 s. The `loop` and `model` benches run some of their simulations side by side (the loop design note, section Run time, and the model design note), so they take two cores at times, and the loop bench ended 9.2 to 10.2 minutes after it started. Because signoff starts the benches in the order of `signoff/lorset.toml`, the loop bench comes first.
+The whole `.ci/run` took 17 min 17 s and 88 CPU minutes (GNU time, installation and tests included), within CI's 30 minutes on 8 cores and the architecture's 150 CPU minutes. Its spec check took 715 s, and its fault check 298 s. The `loop` and `model` benches run some of their simulations side by side (the loop design note, section Run time, and the model design note), so they take two cores at times. The loop bench ended 8.8 to 9.3 minutes after it started, and because signoff starts the benches in the order of `signoff/lorset.toml`, it comes first.
 
-CPU time on this machine moves with its load. `vco_bands`, which did not change, took 2.25 CPU minutes here against 3.68 in the sign-off run of commit 9438b3a. At that run's pace the whole run would take about 150 CPU minutes and 28 minutes of wall time. A `.ci/run` of the same commit on two of the machine's cores is recorded in the loop design note. `sspd_char`, `cml` and `bias` judge no row, so the sign-off run does not run them.
+CPU time on this machine moves with its load. `vco_bands`, which did not change, took 2.15 CPU minutes here against 3.68 in the sign-off run of commit 9438b3a. At that run's pace the whole run would take about 150 CPU minutes and 30 minutes of wall time, at the edge of both budgets. RESULT_2CORE `sspd_char`, `cml` and `bias` judge no row, so the sign-off run does not run them.
 
 ## Open items
 
