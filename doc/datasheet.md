@@ -204,4 +204,4 @@ CPU time on this machine moves with its load. `vco_bands`, which did not change,
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet, with its best figure and the run that gave it, and every part that is not built: the drawn and extracted detector and pump with the spur bench, the logic's flow, and the layout fault. The main open design items are the amplitude loop's noise (phase noise), supply pushing at tt and ff, the device voltage of the pair's drain junctions on a tank held at vdd, the divider's 7.3 GHz margin at ss, and the CPU time of the whole sign-off run. The oscillator design note records three attempts at the phase noise, of which the best trial circuit reached −103.5 dBc/Hz at tt but collapsed in its start at ff.
+`signoff/pending` lists every row that is not met yet, with its best figure and the run that gave it, and every part that is not built: the drawn and extracted detector and pump with the spur bench, the logic's flow, and the layout fault. The main open design items are the amplitude loop's noise (phase noise), supply pushing at tt and ff, the device voltage of the pair's drain junctions on a tank held at vdd and the divider's 7.3 GHz margin at ss. The oscillator design note records three attempts at the phase noise, of which the best trial circuit reached −103.5 dBc/Hz at tt but collapsed in its start at ff.
