@@ -125,7 +125,7 @@ The first transistor landing was read as a design review (findings L1 to L10), a
    * - L5
      - CI could not grow: the loop bench alone took 85 CPU minutes.
      - The specification's two runs replace the whole-transistor settling, every transistor run starts from a saved state, and the settling run stops once it has settled.
-     - The datasheet's table of CPU time per bench and corner. The settling run starts at the hand-over with vtune and the integrator at the model's steady state, steps finely only in short windows at the sampling instants and the pump's pulse end, and ends at the first instant where it has settled. fll_pump's redesign took it from 331 to 149 transistors, and the loop and model benches run their independent simulations side by side. A clean-clone ``.ci/run`` of commit 780d1f6 took 17 min 17 s and 88 CPU minutes on 8 cores, with the loop bench at 9.4 to 10.1 CPU minutes a corner, so the item ``cpu`` left ``signoff/pending``. On the machine's pace of the run of commit 9438b3a it would take about 150 CPU minutes and 30 minutes.
+     - The datasheet's table of CPU time per bench and corner. The settling run starts at the hand-over with vtune and the integrator at the model's steady state, steps finely only in short windows at the sampling instants and the pump's pulse end, and ends at the first instant where it has settled. fll_pump's redesign took it from 331 to 149 transistors, and the loop and model benches run their independent simulations side by side. A clean-clone ``.ci/run`` of commit 780d1f6 took 17 min 17 s and 88 CPU minutes on 8 cores and 46 min 13 s on two, with the loop bench at 9.4 to 10.1 CPU minutes a corner, so the item ``cpu`` left ``signoff/pending``. On the machine's pace of the run of commit 9438b3a it would take about 150 CPU minutes and 30 minutes.
    * - L6
      - clock_errors was framed by div.
      - ``clock_errors`` is framed by the sampling instants.

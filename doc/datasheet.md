@@ -200,7 +200,7 @@ The table gives the CPU minutes of each bench at one corner in the sign-off run 
 
 The whole `.ci/run` took 17 min 17 s and 88 CPU minutes (GNU time, installation and tests included), within CI's 30 minutes on 8 cores and the architecture's 150 CPU minutes. Its spec check took 715 s, and its fault check 298 s. The `loop` and `model` benches run some of their simulations side by side (the loop design note, section Run time, and the model design note), so they take two cores at times. The loop bench ended 8.8 to 9.3 minutes after it started. signoff starts the benches in the order of the rows that need them, so the loop bench, whose rows come after those of the oscillator and the model in the locked limits, started 2.5 to 2.9 minutes into the spec check.
 
-CPU time on this machine moves with its load. `vco_bands`, which did not change, took 2.15 CPU minutes here against 3.68 in the sign-off run of commit 9438b3a. At that run's pace the whole run would take about 150 CPU minutes and 30 minutes of wall time, at the edge of both budgets. RESULT_2CORE `sspd_char`, `cml` and `bias` judge no row, so the sign-off run does not run them.
+CPU time on this machine moves with its load. `vco_bands`, which did not change, took 2.15 CPU minutes here against 3.68 in the sign-off run of commit 9438b3a. At that run's pace the whole run would take about 150 CPU minutes and 30 minutes of wall time, at the edge of both budgets. The same commit's `.ci/run` on two of the machine's cores (`taskset -c 0,1`, nothing else running) took 46 min 13 s and 89 CPU minutes, within the 90 minutes that CI is given on two cores. Its spec check took 2245 s and its fault check 505 s. `sspd_char`, `cml` and `bias` judge no row, so the sign-off run does not run them.
 
 ## Open items
 
