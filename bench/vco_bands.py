@@ -1,18 +1,17 @@
 """Oscillator band coverage bench."""
 
 import csv
-import os
 import re
-import subprocess
 import sys
-import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from lorset import characterise, loads  # noqa: E402
 from lorset.bands import BAND_COUNT, pair_bands, spans, summarize  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
+TOP = characterise.Top.read()
 
 VTUNE_LOW = 0.3
 VTUNE_HIGH = 0.9
@@ -24,45 +23,49 @@ BAND_SETTLE = 1e-9
 OPENING_SETTLE = {2: 4e-9, 3: 8e-9, 4: 18e-9}
 PERIODS = 8
 WINDOW = 1.7e-9
-# Drive vamp as the bias block does at tt; vco_startup carries the bias block itself
-VREF = 0.336
 EDGE = 50e-12
 MAX_STEP = 3e-12
 TARGET = 6.0e9
 
+# Tank load: the reading blocks on a tank driven at 6.0 GHz, measured over one reference period
+LOAD_AMPLITUDE = 0.8
+LOAD_WINDOW = (6e-9, 11e-9)
+LOAD_STEP = 2e-12
+
+# Lowest band end at a fine step, because the trapezoidal rule reads a 6 GHz tank about 6 MHz low at 3 ps and
+# under 1 MHz at 1 ps. The sweep's highest frequency reads low, so band_high needs no fine run.
+END_BAND = BAND_COUNT - 1
+END_STEP = 1e-12
+END_PERIODS = 30
+# The amplitude loop takes about 70 ns to settle at ss
+END_START = 55e-9
+END_LOWEST = 5.0e9
+
 # Largest voltage across each terminal pair (name, expression); gate to bulk counts only while the channel is off
 DEVICE_PAIRS = [
     ("pair_gd", "v(tank_p)-v(tank_n)"),
-    ("pair_ds", "v(tank_p)-v(xdut.vs)"),
-    ("pair_gs", "v(tank_n)-v(xdut.vs)"),
-    ("pair_gb", "v(tank_n)*((v(tank_n)-v(xdut.vs)) lt 0.3)"),
+    ("pair_ds", "v(tank_p)-v(xvco.vs)"),
+    ("pair_gs", "v(tank_n)-v(xvco.vs)"),
+    ("pair_gb", "v(tank_n)*((v(tank_n)-v(xvco.vs)) lt 0.3)"),
     ("pair_db", "v(tank_p)"),
-    ("tail_ds", "v(xdut.vs)-v(xdut.vsw)"),
-    ("tail_gs", "v(xdut.gt1)-v(xdut.vsw)"),
-    ("tail_gd", "v(xdut.vs)-v(xdut.gt1)"),
-    ("constant_ds", "v(xdut.vs)-v(xdut.vcon)"),
-    ("varactor_gc", "v(xdut.vgp)-v(xdut.vvar)"),
-    ("varactor_gb", "v(xdut.vgp)*((v(xdut.vgp)-v(xdut.vvar)) lt 0.3)"),
-    ("bank4_ds", "v(xdut.xb4.na)-v(xdut.xb4.nb)"),
-    ("bank4_gd", "v(xdut.xb4.na)-v(band4)"),
-    ("bank4_db", "v(xdut.xb4.nb)"),
-    ("bank0_gd", "v(xdut.xb0.na)-v(band0)"),
-    ("bank0_db", "v(xdut.xb0.nb)"),
-    ("detector_gd", "v(vdd)-v(xdut.gd1)"),
-    ("detector_gs", "v(xdut.gd1)-v(xdut.vpk)"),
+    ("tail_ds", "v(xvco.vs)-v(xvco.vsw)"),
+    ("tail_gs", "v(xvco.gt1)-v(xvco.vsw)"),
+    ("tail_gd", "v(xvco.vs)-v(xvco.gt1)"),
+    ("constant_ds", "v(xvco.vs)-v(xvco.vcon)"),
+    ("varactor_gc", "v(xvco.vgp)-v(xvco.vvar)"),
+    ("varactor_gb", "v(xvco.vgp)*((v(xvco.vgp)-v(xvco.vvar)) lt 0.3)"),
+    ("bank4_ds", "v(xvco.xb4.na)-v(xvco.xb4.nb)"),
+    ("bank4_gd", "v(xvco.xb4.na)-v(band4)"),
+    ("bank4_db", "v(xvco.xb4.nb)"),
+    ("bank0_gd", "v(xvco.xb0.na)-v(band0)"),
+    ("bank0_db", "v(xvco.xb0.nb)"),
+    ("detector_gd", "v(vdd)-v(xvco.gd1)"),
+    ("detector_gs", "v(xvco.gd1)-v(xvco.vpk)"),
 ]
 
 
-def environment():
-    try:
-        return {
-            "corner": os.environ["SIGNOFF_CORNER"],
-            "header": os.environ["SIGNOFF_HEADER"],
-            "netlist": os.environ["SIGNOFF_NETLIST"],
-            "folder": Path(os.environ["SIGNOFF_DIR"]),
-        }
-    except KeyError as missing:
-        sys.exit(f"vco_bands: {missing} is not set; run this bench through signoff")
+def say(message):
+    print(f"vco_bands: {message}", flush=True)
 
 
 def schedule():
@@ -115,24 +118,73 @@ def saved():
     return ".save " + " ".join(f"v({node})" for node in sorted(nodes)) + " i(vdd)"
 
 
-def deck(env, settings, stop):
-    lines = [
-        "Lorset oscillator bands",
-        f".include {env['header']}",
-        f".include {env['netlist']}",
-        f".include {ROOT}/bench/coil.sp",
+def tank_lines(load):
+    """The bench coil and the measured load of the reading blocks, per side."""
+    return [
+        "xcoil tank_p tank_n vdd vss coil",
+        f"cload_p tank_p vss {load['c_p']:.6g}",
+        f"rload_p tank_p vdd {load['r_p']:.6g}",
+        f"cload_n tank_n vss {load['c_n']:.6g}",
+        f"rload_n tank_n vdd {load['r_n']:.6g}",
+    ]
+
+
+def oscillator_lines(corner):
+    """The oscillator on the bias block, which also gives vamp."""
+    return characterise.supplies(corner) + TOP.part("xbias", "xvco") + characterise.bias_loads("ibias_vco")
+
+
+def load_deck(corner):
+    """The blocks that read the tank, on their bias, with the tank driven at 6.0 GHz and the reference running."""
+    vdd = corner.vdd
+    side = LOAD_AMPLITUDE / 2
+    stop = LOAD_WINDOW[1] + 0.5e-9
+    cycles = int(stop * characterise.REFERENCE_HZ) + 2
+    lines = characterise.header(corner, "Lorset oscillator bands, tank load") + characterise.supplies(corner)
+    lines += TOP.part("xbias", "xcml", "xref", "xsspd", "xpre", "xdiv")
+    lines += characterise.bias_loads("ibias_sspd", "ibias_cml") + [
         "",
-        "* supply",
-        "vdd vdd 0 {vdd}",
+        "* tank, driven",
+        f"vtank_p tank_p 0 sin({vdd} {side} {TARGET:.6g})",
+        f"vtank_n tank_n 0 sin({vdd} {-side} {TARGET:.6g})",
         "",
-        "* coil and the other blocks' tank load",
-        "xcoil tank_p tank_n vdd 0 coil",
-        "cload_p tank_p 0 130f",
-        "cload_n tank_n 0 130f",
+        "* next stages",
+        "cclk clk_p clk_n 150f",
+        "cdiv div 0 5f",
+        "cpfd_ref pfd_ref 0 12f",
         "",
-        "* bias current and amplitude reference",
-        "ibias vdd ibias 10u",
-        f"vamp vamp 0 {{vdd-{VREF}}}",
+        "* reference, detector codes and a held vtune",
+        f"vsource source 0 {characterise.pwl(characterise.square_reference(characterise.FIRST_RISE, cycles))}",
+        "rsource source ref 50",
+        *characterise.code_sources("trim", 4, [], vdd, start=8),
+        "vss_en ss_en 0 0",
+        "vtune vtune 0 0.6",
+    ]
+    lines += characterise.control("", f".tran {LOAD_STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {LOAD_STEP * 1e12:g}p", [
+        "set filetype=binary", "write tank_load.raw time v(tank_p) v(tank_n) i(vtank_p) i(vtank_n)"])
+    return lines
+
+
+def tank_load(corner):
+    """Capacitance and parallel resistance per side that the reading blocks put on the tank."""
+    corner.simulate("tank_load", load_deck(corner), say)
+    trace = characterise.Trace(corner.folder / "tank_load.raw")
+    load = {}
+    for side in ("p", "n"):
+        # The source's current flows out of its positive node, so the load takes its negative
+        conductance, capacitance = loads.admittance(trace.t, trace(f"v(tank_{side})"), -trace(f"i(vtank_{side})"),
+                                                    TARGET, *LOAD_WINDOW)
+        if not (conductance > 0 and capacitance > 0):
+            raise characterise.SimulationError(f"tank_load: the blocks load tank_{side} with {conductance:.4g} S "
+                                               f"and {capacitance:.4g} F")
+        load[f"c_{side}"], load[f"r_{side}"] = capacitance, 1 / conductance
+    say(f"the reading blocks load the tank with {load['c_p'] * 1e15:.1f} and {load['c_n'] * 1e15:.1f} fF, "
+        f"{load['r_p']:.0f} and {load['r_n']:.0f} ohm a side")
+    return load
+
+
+def sweep_deck(corner, load, settings, stop):
+    lines = characterise.header(corner, "Lorset oscillator bands") + oscillator_lines(corner) + tank_lines(load) + [
         "",
         "* controls; the oscillator starts on the constant tail, as the logic starts it",
         f"vtune_source vtune_in 0 {vtune_source(settings)}",
@@ -140,8 +192,6 @@ def deck(env, settings, stop):
         *(f"vband{bit} band{bit} 0 {bit_source(bit, settings)}" for bit in range(5)),
         f"vmode mode_in 0 pwl(0 {{vdd}} {MODE_SWITCH * 1e9:.4f}n {{vdd}} {(MODE_SWITCH + EDGE) * 1e9:.4f}n 0)",
         "rmode mode_in tail_mode 1k",
-        "",
-        "xdut tank_p tank_n vtune band4 band3 band2 band1 band0 tail_mode vamp ibias vdd 0 vco",
         "",
         "* 1 uA nudge, otherwise the start is from the operating point",
         "inudge tank_p tank_n pulse(0 1u 1n 50p 50p 100p 1)",
@@ -169,8 +219,45 @@ def deck(env, settings, stop):
     first = f"{settings[0]['switch'] * 1e9:.4f}n"
     end = f"{stop * 1e9:.4f}n"
     lines.append(f"meas tran supply avg i(vdd) from={first} to={end}")
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    lines += ["quit", ".endc", ".end"]
+    return lines
+
+
+def end_deck(corner, load):
+    """The lowest band at a fine step, started on the constant tail as the sweep starts."""
+    stop = END_START + 2 * END_PERIODS / END_LOWEST
+    lines = characterise.header(corner, f"Lorset oscillator band {END_BAND} at {VTUNE_LOW} V")
+    lines += oscillator_lines(corner) + tank_lines(load) + [
+        f"vtune_source vtune_in 0 {VTUNE_LOW}",
+        "rtune vtune_in vtune 1k",
+        *characterise.code_sources("band", 5, [], corner.vdd, start=END_BAND),
+        f"vmode mode_in 0 pwl(0 {{vdd}} {MODE_SWITCH * 1e9:.4f}n {{vdd}} {(MODE_SWITCH + EDGE) * 1e9:.4f}n 0)",
+        "rmode mode_in tail_mode 1k",
+        "inudge tank_p tank_n pulse(0 1u 1n 50p 50p 100p 1)",
+        ".save v(tank_p) v(tank_n)",
+    ]
+    lines += characterise.control("", f".tran {END_STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {END_STEP * 1e12:g}p", [
+        "let vd = v(tank_p)-v(tank_n)",
+        f"meas tran first trig vd val=0 td={END_START * 1e9:.4f}n rise=1 "
+        f"targ vd val=0 td={END_START * 1e9:.4f}n rise={END_PERIODS + 1}",
+        f"meas tran second trig vd val=0 td={END_START * 1e9:.4f}n rise={END_PERIODS + 1} "
+        f"targ vd val=0 td={END_START * 1e9:.4f}n rise={2 * END_PERIODS + 1}",
+    ])
+    return lines
+
+
+def lowest_band(corner, load):
+    """Frequency of the lowest band once two windows of END_PERIODS agree within the model bench's settling drift."""
+    values = measures(corner.simulate("band_end", end_deck(corner, load), say))
+    if not (values.get("first", 0) > 0 and values.get("second", 0) > 0):
+        raise characterise.SimulationError("band_end measured no frequency")
+    first, second = END_PERIODS / values["first"], END_PERIODS / values["second"]
+    say(f"band {END_BAND} at {VTUNE_LOW} V: {first / 1e9:.5f} then {second / 1e9:.5f} GHz "
+        f"at a {END_STEP * 1e12:g} ps step")
+    if abs(second - first) > characterise.SETTLED_DRIFT:
+        raise characterise.SimulationError(f"band {END_BAND} at {VTUNE_LOW} V moves by {(second - first) / 1e6:+.3f} MHz "
+                                           "between its windows, so it has not settled")
+    return second
 
 
 def measures(text):
@@ -181,22 +268,23 @@ def measures(text):
 
 
 def main():
-    env = environment()
-    folder = env["folder"]
-    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        corner = characterise.Corner()
+    except characterise.SimulationError as error:
+        sys.exit(f"vco_bands: {error}")
     settings, stop = schedule()
-    deck_path = folder / "vco_bands.sp"
-    deck_path.write_text(deck(env, settings, stop))
-    print(f"vco_bands: corner {env['corner']}, {len(settings)} settings over {stop * 1e9:.0f} ns", flush=True)
+    say(f"corner {corner.name}, {len(settings)} settings over {stop * 1e9:.0f} ns")
 
-    began = time.process_time()
-    run = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / "vco_bands.log").write_text(log)
-    cpu = time.process_time() - began + sum(os.times()[2:4])
-    print(f"vco_bands: ngspice finished, exit {run.returncode}, {cpu:.0f} s CPU", flush=True)
-    if run.returncode != 0:
-        sys.exit(f"vco_bands: ngspice failed, see {folder / 'vco_bands.log'}")
+    # Measure the load first, then run the sweep beside the lowest band
+    try:
+        load = tank_load(corner)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            sweep = pool.submit(corner.simulate, "vco_bands", sweep_deck(corner, load, settings, stop), say)
+            lowest_fine = lowest_band(corner, load)
+            log = sweep.result()
+    except (characterise.SimulationError, ValueError) as error:
+        sys.exit(f"vco_bands: {error}")
+    say(f"{sum(corner.cpu_s.values()) / 60:.1f} CPU minutes in ngspice")
 
     values = measures(log)
     rows = []
@@ -216,7 +304,14 @@ def main():
     low, high = pair_bands(rows, VTUNE_LOW, VTUNE_HIGH)
     figures = summarize(low / 1e9, high / 1e9)
 
-    with open(folder / "vco_bands.csv", "w", newline="") as handle:
+    # The fine run must sit where the sweep finds its lowest frequency
+    lowest = min(settings, key=lambda setting: setting["frequency"])
+    if (lowest["band"], lowest["vtune"]) != (END_BAND, VTUNE_LOW):
+        sys.exit(f"vco_bands: the sweep's lowest setting is band {lowest['band']} at {lowest['vtune']} V, "
+                 f"not band {END_BAND} at {VTUNE_LOW} V")
+    say(f"the sweep reads its lowest band as {figures['f_low']:.5f} GHz at its {MAX_STEP * 1e12:g} ps step")
+
+    with open(corner.folder / "vco_bands.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["band", "vtune_v", "frequency_ghz", "peak_v"])
         for setting in settings:
@@ -235,11 +330,10 @@ def main():
         sys.exit("vco_bands: supply current was not measured")
 
     for band, width in enumerate(spans(low, high) / (figures["step"] * 1e9)):
-        print(f"vco_bands: band {band:2d} spans {width:.2f} steps, "
-              f"{low[band] / 1e9:.4f} to {high[band] / 1e9:.4f} GHz", flush=True)
-    print(f"vco_bands: nearest to 6 GHz is band {nearest['band']} at vtune {nearest['vtune']} V", flush=True)
-    print(f"vco_bands: largest device voltage across {worst[1]}", flush=True)
-    print(f"f_low_ghz = {figures['f_low']:.5f}")
+        say(f"band {band:2d} spans {width:.2f} steps, {low[band] / 1e9:.4f} to {high[band] / 1e9:.4f} GHz")
+    say(f"nearest to 6 GHz is band {nearest['band']} at vtune {nearest['vtune']} V")
+    say(f"largest device voltage across {worst[1]}")
+    print(f"f_low_ghz = {lowest_fine / 1e9:.5f}")
     print(f"f_high_ghz = {figures['f_high']:.5f}")
     print(f"overlap_mhz = {figures['overlap'] * 1e3:.3f}")
     print(f"step_mhz = {figures['step'] * 1e3:.3f}")
@@ -247,6 +341,7 @@ def main():
     print(f"amplitude_v = {nearest['peak']:.4f}")
     print(f"max_device_v = {worst[0]:.4f}")
     print(f"supply_ma = {-values['supply'] * 1e3:.4f}")
+    print(f"tank_load_ff = {(load['c_p'] + load['c_n']) / 2 * 1e15:.2f}")
 
 
 if __name__ == "__main__":

@@ -102,8 +102,8 @@ xb3 tank_p tank_n band3 vbank vdd vss vco_bank_bit wc=7.22u lc=14.97u ws=144u ng
 xb4 tank_p tank_n band4 vbank vdd vss vco_bank_bit wc=14.45u lc=14.97u ws=288u ng=32 lp=0.2u $ 16 units
 
 * Fixed tank capacitance, single-ended to lower the common-mode impedance at 12 GHz
-xcfp tank_p vss cap_cmim w=21.2u l=21.2u $ centres band 16 near 6.0 GHz
-xcfn tank_n vss cap_cmim w=21.2u l=21.2u $ same as xcfp
+xcfp tank_p vss cap_cmim w=21.7u l=21.7u $ puts 6.0 GHz inside band 16 at tt with the reading blocks on the tank
+xcfn tank_n vss cap_cmim w=21.7u l=21.7u $ same as xcfp
 
 * Peak detector and replica
 xcd1 tank_p gd1 cap_cmim w=10u l=10u $ 150 fF, ten times the detector gate
