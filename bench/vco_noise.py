@@ -433,7 +433,9 @@ def amplitude_loop(run, before, label, at, stop):
 
     A response that has settled within the run gives its final value and the
     time to 63% of it. A slower one is fitted by one exponential from where
-    it has covered half of its change.
+    it has covered half of its change. A creep that no time constant up to
+    1 us fits is taken as it stands at the end of the run, which counts the
+    part of the creep seen within the run at full weight at 1 MHz.
     """
     edges = np.arange(at + 1.5e-9, stop - 4e-9 + 1e-12, 4e-9)
     windows = [window_figures(run, (start, start + 4e-9)) for start in edges]
@@ -441,15 +443,21 @@ def amplitude_loop(run, before, label, at, stop):
     frequency = np.array([figures["frequency"] for figures in windows])
     tail = frequency[-3:]
     change = tail.mean() - before["frequency"]
-    if np.ptp(tail) <= AMP_SETTLED * abs(change):
-        final, residual = tail.mean(), float(np.ptp(tail))
-        tau = noise.time_to_fraction(middles, frequency, before["frequency"], final) - at
-    else:
+    settled = np.ptp(tail) <= AMP_SETTLED * abs(change)
+    if not settled:
         covered = (frequency - before["frequency"]) / change
         start = int(np.argmax(covered >= 0.5))
-        final, tau, residual = noise.exponential_settling(middles[start:], frequency[start:], 2e-9, 1e-6)
-        if residual > 0.05 * abs(final - before["frequency"]):
-            raise Failure(f"{label}: the amplitude loop's step response does not fit one time constant")
+        try:
+            final, tau, residual = noise.exponential_settling(middles[start:], frequency[start:], 2e-9, 1e-6)
+        except ValueError as refused:
+            say(f"{label}: {refused}, so the response is taken as it stands at the end of the run")
+            settled = True
+        else:
+            if residual > 0.05 * abs(final - before["frequency"]):
+                raise Failure(f"{label}: the amplitude loop's step response does not fit one time constant")
+    if settled:
+        final, residual = tail.mean(), float(np.ptp(tail))
+        tau = noise.time_to_fraction(middles, frequency, before["frequency"], final) - at
     gain = (final - before["frequency"]) / AMP_STEP_V
     say(f"{label}: a {AMP_STEP_V * 1e3:.0f} mV step of the amplitude reference moves the frequency by "
         f"{(final - before['frequency']) / 1e6:+.3f} MHz with a time constant of {tau * 1e9:.1f} ns "
