@@ -171,7 +171,7 @@ def tank_load(corner):
     trace = characterise.Trace(corner.folder / "tank_load.raw")
     load = {}
     for side in ("p", "n"):
-        # The source's current flows out of its positive node, so the load takes its negative
+        # ngspice counts a source's current into its positive node, so the load draws the negative of it
         conductance, capacitance = loads.admittance(trace.t, trace(f"v(tank_{side})"), -trace(f"i(vtank_{side})"),
                                                     TARGET, *LOAD_WINDOW)
         if not (conductance > 0 and capacitance > 0):

@@ -166,3 +166,19 @@ The first transistor landing was read as a design review (findings L1 to L10), a
      - The two runs could neither show agreement nor fit the budget.
      - A 20 ps reference step, and the model started with the drift that the transistor run measured before the step.
      - ``step_error_pct`` (row ``model_agreement``) and the datasheet's CPU table. Met at tt, ss and ff with 7.6, 11.4 and 14.2% (sign-off run of commit 780d1f6), after the whole IP's start solves the varactor buffer at the start's vtune and a two-cycle tune run sets vtune where the whole IP's tank runs at 6.0 GHz. The loop bench took 9.4 to 10.1 CPU minutes a corner in that run.
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 34 32
+
+   * - No.
+     - Finding
+     - Fix
+     - Covered by
+   * - B1
+     - Lowest band 5.858 GHz at ff with the real loads, where 130 fF read 5.812.
+     - Fixed tank capacitors 21.7 um a side.
+     - ``vco_bands`` reads band 31 at 1 ps on the measured load, 5.817 GHz at ff.

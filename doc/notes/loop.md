@@ -100,7 +100,7 @@ The runs do not depend on this operating point. Every transient of the bench hol
 
 `make loop` runs the loop bench at tt and then `bench/loop.py lock`, which starts the whole IP from the same state with the reference 20 ps late from the first cycle and runs 40 cycles. It writes the errors to `lock_time_error.csv` and plots them into `doc/lock_transient_tt.png`.
 
-The plot in the tree is the first cut's run at tt, with the first-cut oscillator and the first cut's pump and divider. It started 18.1 ps from the zero-charge phase, crossed it after 15 cycles, reached −10.9 ps at cycle 34 and was moving back by 0.06 ps a cycle at cycle 39, so its last five cycles lie up to 10.9 ps from the zero (15.0 CPU minutes). The run has not been repeated since.
+The plot in the tree comes from `bench/loop.py lock` at tt, started from the loop bench's state in the sign-off run of commit 939b46f. The error starts 17.5 ps from the zero-charge phase, falls to 4.2 ps at cycle 19 and 0.9 ps at cycle 29, and holds at 0.44 to 0.46 ps over the last five cycles (lock_error_ps 0.458, 11.4 CPU minutes).
 
 ## Run time
 
@@ -304,6 +304,23 @@ The oscillator, static, detector and divider runs repeated the run before to the
 | whole bench | 22.37 | 13.65 | 23.73 | 15.98 | 23.19 | 19.86 |
 
 The tt run had the machine nearly to itself, so most of its drop in the other runs is the machine's (the transistor run took 4.24 CPU minutes against 7.90). ngspice's time points give the change itself. The settling run took 21934 points against 29430 at tt, 21287 against 32376 at ss and 21067 against 31239 at ff, 25% to 34% fewer, which at the CI run's rate is 1.8, 2.7 and 2.8 CPU minutes a corner. The start run took the same points as before at tt and ss (2112 and 2176).
+
+### With the bank 0.7% lower
+
+These figures come from the sign-off run (`signoff run signoff/lorset.toml`) of commit 939b46f, after the fixed tank capacitors went from 21.2 to 21.7 µm a side. The runs before are the clean-clone CI run of commit 780d1f6.
+
+| Figure | tt before | tt | ss before | ss | ff before | ff |
+|---|---|---|---|---|---|---|
+| lock_error_ps | 2.94 | 3.21 | 3.10 | 3.51 | 3.45 | 3.49 |
+| cycles after the hand-over | | 51 | | 56 | | 59 |
+| count_errors, clock_errors | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| power_mw | 18.6 | 18.57 | 17.4 | 17.38 | 19.3 | 19.32 |
+| step_error_pct | 7.6 | 0.88 | 11.4 | 14.47 | 14.2 | 7.91 |
+| correction_sign | 1 | 1 | 1 | 0 | 1 | 1 |
+| sampler_spur_dbc | −50.1 | −50.50 | −48.0 | −47.82 | −54.7 | −54.40 |
+| drift that the model is started with (MHz) | | +8.1 | | +9.3 | | +11.3 |
+
+Before the step the transistor run's error rises by 0.2 ps a cycle at tt, 0.45 at ff and 0.7 at ss. At ss the error goes on rising after the step, from +19.6 to +23.9 ps over ten cycles, while vtune is kicked 1.8 mV down against its trend and the rise slows from 0.90 to 0.16 ps a cycle. The loop's answer has the right sign, but the error does not fall within the ten cycles, so correction_sign is 0 and the item stands on `signoff/pending`. The tune run found the whole IP's tank 7.9 to 11.1 MHz above 6.0 GHz and still falling by 0.7 to 1.1 MHz within its second cycle.
 
 ## Design failures
 

@@ -44,7 +44,7 @@ The pinned deck cuts the amplitude loop, because the held tank cannot carry an e
 
     L_loop(f) = K_amp² · S_ref(f) / (2 f²) / (1 + (2π f τ)²)
 
-K_amp is the frequency change per volt on vamp with the loop closed, and τ its time constant, both from a 5 mV step of vamp in a coarse run of the switched and the constant mode. A response that settles within the run gives its final value and the time to 63% of it, and a slower one is fitted by one exponential from where it has covered half of its change. The equal-power mode uses the constant mode's K_amp and τ, because only its reference differs, and that saves a run.
+K_amp is the frequency change per volt on vamp with the loop closed, and τ its time constant, both from a 5 mV step of vamp in a coarse run of the switched and the constant mode. A response that settles within the run gives its final value and the time to 63% of it, and a slower one is fitted by one exponential from where it has covered half of its change. A response that still creeps and fits no time constant up to 1 µs is taken as it stands at the end of the run, with the time to 63% of that change, so the part of the creep seen in the run counts at full weight at 1 MHz. The equal-power mode uses the constant mode's K_amp and τ, because only its reference differs, and that saves a run.
 
 S_ref is the noise of the loop's devices at vamp. The peak detector's followers conduct only near the peaks, so its output is a switched node. A device whose noise reaches the integrator through the detector is taken as a Norton current into the detector's output, averaged over the cycle, into the cycle's mean admittance there. A device after the detector is referred back through the integrator's gain, and the detector's output follows vamp one for one. The sink's reference devices act after the integrator, so their noise at the sink mirror (vmir) is referred back through the gain from the detector's output to vmir and reaches the frequency through the same closed loop.
 
@@ -266,6 +266,8 @@ The entries up to the CPU budget were met on the first-cut oscillator, and the r
 **Attempt 10 at the CPU budget: a coarser step in the supply and lean runs.** With a maximum step of 4.0 ps in place of 3.2 ps the plus runs at tt took 27474 and 28160 time points against 29457 and 29702, because the truncation error already holds the step near 3 ps. The switched loop's step then read +1.293 MHz and 28.2 ns against +1.433 MHz and 39.2 ns, and the constant loop's +1.245 MHz and 36.2 ns against +0.955 MHz and 18.8 ns (trials of switched_plus and constant_plus at tt, run by hand from the decks of that CI run). The coarser step also moved the frequency by 1.4 to 1.8 MHz through the trapezoidal rule's error, which the supply runs share only while they share the step. The step stays at 3.2 ps.
 
 **Attempt 11 at the CPU budget: a shorter Kvco window.** Reading the frequency over 28 to 31 ns in place of 28 to 34 ns would shorten each minus run by 3 ns, but Kvco then read 81.2 against 104.9 MHz/V at tt in the switched mode and 88.3 against 109.0 MHz/V in the constant mode (recomputed from the minus runs of that CI run). The frequency still rises by about 200 kHz/ns at 34 ns, 8.5 ns after the vtune step, so the bench's Kvco is the one seen over that time rather than the settled one. The window stays.
+
+**Constant loop's step fitted no time constant.** With the fixed tank capacitors at 21.7 µm, the constant tail's response to the vamp step at tt rose by 0.75 MHz within 16 ns and then crept by another 0.4 MHz over the next 40 ns, with a dip at 20 ns after the step, and the exponential fit's best time constant lay on the 1 µs end of its range, so the bench stopped (vco_noise at tt, commit 7d3cd11, twice). Fix: such a response is taken as it stands at the end of the run, which reads a larger gain than the fast part alone and is therefore the cautious side at 1 MHz.
 
 ## Interface for the loop model
 

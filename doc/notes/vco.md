@@ -57,7 +57,11 @@ Read the channel current of a PSP device with `save @n.<inst>.xt1.nsg13_lv_nmos[
 
 `vco_startup` (`bench/vco_startup.sp`) starts the oscillator twice from zero swing at band 16 and vtune 0.6 V on the filter's capacitors (20 kΩ, 27 pF and 0.8 pF), with the bias block, first with the switched tail and then with the constant tail. Each run lasts 90 ns at a 3.2 ps step, 1/50 of the shortest period it meets. It prints, for each mode, the start time (first crossing of 90% of the final amplitude), amplitude, power, frequency, the frequency drift between the last two 10 ns windows, the start-up peak and the share of the last 2 ns with the tail current under 10% of its peak. `drift_mhz` is the larger drift of the two modes.
 
-`vco_bands` (`bench/vco_bands.py`) starts on the constant tail as the logic does, switches to the switched tail at 25 ns and steps all 32 bands at vtune 0.3 V and then back down at 0.9 V in one transient. Each setting is read over 8 periods in a 1.7 ns window, 1 ns after the switch, and longer where a large bit opens (4, 8 and 18 ns more for bits 2, 3 and 4). vtune moves 30 ns before the second half. It drives vamp from an ideal source at the tt value of the bias block (vdd − 0.336 V). It also records the largest voltage across every probed terminal pair over the whole run.
+`vco_bands` (`bench/vco_bands.py`) first measures the load that the reading blocks put on the tank at its corner: the clock buffer into 150 fF differential, the detector with its reference buffer sampling a 200 MHz reference, and the prescaler with divider15, all on the bias block, with the tank driven at 6.0 GHz and 0.8 V differential peak. Each side's capacitance and parallel resistance come from the fundamental of the drive current over one reference period. The oscillator then runs on the bias block, which gives vamp and ibias, with the bench coil and that load, in two runs side by side.
+
+The sweep starts on the constant tail as the logic does, switches to the switched tail at 25 ns and steps all 32 bands at vtune 0.3 V and then back down at 0.9 V in one transient at a 3 ps step. Each setting is read over 8 periods in a 1.7 ns window, 1 ns after the switch, and longer where a large bit opens (4, 8 and 18 ns more for bits 2, 3 and 4). vtune moves 30 ns before the second half. The sweep gives the highest band, the overlap, the step and the spans, and it records the largest voltage across every probed terminal pair over the whole run.
+
+The second run holds band 31 at vtune 0.3 V at a 1 ps step and reads the lowest band over two windows of 30 periods from 55 ns, which must agree within 0.2 MHz. The trapezoidal rule reads a 6 GHz tank about 6 MHz low at 3 ps and under 1 MHz at 1 ps, so the sweep's highest band errs on the safe side of its row, and the lowest band needs the fine run. The bench stops if the sweep's lowest setting is not band 31 at 0.3 V.
 
 ## Results
 
@@ -65,13 +69,13 @@ All figures are from the schematic. Each row names its run (bench and corner), m
 
 | Row | Limit | Worst figure | Run | Status |
 |---|---|---|---|---|
-| start_switched | at most 1500 ns | 6.18 ns | vco_startup, ss | met |
-| start_constant | at most 1500 ns | 4.41 ns | vco_startup, ss | met |
-| start_drift | at most 0.1 MHz | 0.014 MHz | vco_startup, ss | met |
-| band_low (f_low_ghz) | at most 5.85 GHz | 5.812 GHz | vco_bands, ff | met |
-| band_high (f_high_ghz) | at least 6.15 GHz | 6.296 GHz | vco_bands, ss | met |
-| band_overlap | at least 1 MHz | 29.8 MHz | vco_bands, ss | met |
-| device_voltage | at most 1.5 V | 1.91 V | vco_bands, ff | missed |
+| start_switched | at most 1500 ns | 6.40 ns | vco_startup, ss | met |
+| start_constant | at most 1500 ns | 4.44 ns | vco_startup, ss | met |
+| start_drift | at most 0.1 MHz | 0.021 MHz | vco_startup, ff | met |
+| band_low (f_low_ghz) | at most 5.85 GHz | 5.817 GHz | vco_bands, ff | met |
+| band_high (f_high_ghz) | at least 6.15 GHz | 6.262 GHz | vco_bands, ss | met |
+| band_overlap | at least 1 MHz | 28.2 MHz | vco_bands, ss | met |
+| device_voltage | at most 1.5 V | 1.88 V | vco_bands, ff | missed |
 
 The tail share (at least 0.25), pushing (at most 50 MHz/V), power (at most 6 mW) and phase-noise rows are judged by the vco_noise bench. The figures below for the same quantities come from vco_startup and from scratch decks. No row holds the amplitude window (0.68 to 0.92 V differential peak), so this note reports it from vco_startup.
 
@@ -79,38 +83,38 @@ The tail share (at least 0.25), pushing (at most 50 MHz/V), power (at most 6 mW)
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| start_switched_ns | 4.74 | 6.18 | 4.01 |
-| start_constant_ns | 3.69 | 4.41 | 3.41 |
-| amplitude, switched (V, differential peak) | 0.807 | 0.850 | 0.743 |
-| amplitude, constant (V) | 0.809 | 0.854 | 0.746 |
-| power, switched (mW) | 4.89 | 5.27 | 4.53 |
-| power, constant (mW) | 5.34 | 5.81 | 4.88 |
-| frequency, switched (GHz) | 6.0004 | 5.8711 | 6.1281 |
-| frequency, constant (GHz) | 6.0985 | 5.9616 | 6.2312 |
-| drift over the last 10 ns, switched (MHz) | +0.012 | +0.009 | +0.011 |
-| drift over the last 10 ns, constant (MHz) | −0.007 | +0.014 | −0.012 |
-| start-up peak, switched (V) | 1.50 | 1.39 | 1.62 |
-| start-up peak, constant (V) | 1.18 | 1.15 | 1.23 |
-| tail share under 10% of peak, switched | 0.312 | 0.290 | 0.302 |
-| tail current peak, switched (mA) | 9.26 | 10.09 | 8.15 |
-| CPU minutes | 3.2 | 2.7 | 2.2 |
+| start_switched_ns | 4.78 | 6.40 | 4.04 |
+| start_constant_ns | 3.71 | 4.44 | 3.30 |
+| amplitude, switched (V, differential peak) | 0.806 | 0.849 | 0.742 |
+| amplitude, constant (V) | 0.808 | 0.852 | 0.745 |
+| power, switched (mW) | 4.95 | 5.33 | 4.58 |
+| power, constant (mW) | 5.41 | 5.89 | 4.95 |
+| frequency, switched (GHz) | 5.9513 | 5.8204 | 6.0809 |
+| frequency, constant (GHz) | 6.0487 | 5.9101 | 6.1834 |
+| drift over the last 10 ns, switched (MHz) | −0.004 | +0.008 | +0.021 |
+| drift over the last 10 ns, constant (MHz) | −0.020 | +0.013 | −0.012 |
+| start-up peak, switched (V) | 1.49 | 1.38 | 1.61 |
+| start-up peak, constant (V) | 1.17 | 1.14 | 1.22 |
+| tail share under 10% of peak, switched | 0.312 | 0.277 | 0.304 |
+| tail current peak, switched (mA) | 9.34 | 10.20 | 8.22 |
 
-The CPU minutes were taken with a load average near 7 on the 8 cores. The same runs at 80 ns took 1.8 to 2.6 minutes, and the load moves a run by up to a third. At ff the switched frequency moves by about ±0.05 MHz from one 5 ns window to the next after 70 ns, with no trend. A scratch copy of the run extended to 110 ns shows the same ripple around a constant mean.
+These come from `signoff sim signoff/lorset.toml vco_startup` at each corner on commit 7d3cd11. The bench's lumped 130 fF a side is heavier than the 105 to 107 fF that the reading blocks put on the tank, so its band 16 runs about 45 MHz below the IP's. The CPU time of the bench is in the Lorset datasheet, section Run time. At ff the switched frequency moves by about ±0.05 MHz from one 5 ns window to the next after 70 ns, with no trend. A scratch copy of the run extended to 110 ns shows the same ripple around a constant mean.
 
 ### Crossings (vco_startup)
 
 | Figure | ss_cold | ff_hot_low | ss_hot_bcs |
 |---|---|---|---|
-| amplitude, switched (V) | 0.723 | 0.841 | 0.913 |
-| amplitude, constant (V) | 0.740 | 0.854 | 0.918 |
-| power, switched (mW) | 4.11 | 5.21 | 5.22 |
-| power, constant (mW) | 4.46 | 5.95 | 5.75 |
-| drift_mhz | 0.071 | 0.061 | 0.013 |
-| start_switched_ns | 12.2 | 3.8 | 4.9 |
-| tail share, switched | 0.317 | 0.266 | 0.291 |
-| CPU minutes | 2.8 | 3.1 | 3.3 |
+| amplitude, switched (V) | 0.707 | 0.835 | 0.912 |
+| amplitude, constant (V) | 0.726 | 0.848 | 0.916 |
+| power, switched (mW) | 4.08 | 5.23 | 5.28 |
+| power, constant (mW) | 4.46 | 5.98 | 5.82 |
+| drift_mhz | 0.090 | 0.070 | 0.003 |
+| start_switched_ns | 12.7 | 3.9 | 5.1 |
+| tail share, switched | 0.312 | 0.261 | 0.301 |
 
-The amplitude stays inside 0.68 to 0.92 V at every crossing, with 2 mV to spare at ss_hot_bcs, where the bcs resistors lower vdd − vamp less than the ss devices lower the detector's gate-source voltage.
+These come from `signoff sim bench/crossings.toml vco_startup` on commit 7d3cd11. The 0.7% lower bank took the switched amplitude at ss_cold from 0.723 to 0.707 V and its start-step drift from 0.071 to 0.090 MHz, against the 0.1 MHz of start_drift (the same bench on the earlier netlist).
+
+The amplitude stays inside 0.68 to 0.92 V at every crossing, with 4 mV to spare at ss_hot_bcs, where the bcs resistors lower vdd − vamp less than the ss devices lower the detector's gate-source voltage.
 
 Note that the switched start from zero swing overshoots to 1.62 V at ff, because the sink starts from its ceiling and a pulsed tail delivers more fundamental current per milliampere. The logic always starts the oscillator on the constant tail, where the peak is 1.23 V.
 
@@ -118,20 +122,32 @@ Note that the switched start from zero swing overshoots to 1.62 V at ff, because
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| f_low_ghz | 5.677 | 5.543 | 5.812 |
-| f_high_ghz | 6.401 | 6.296 | 6.498 |
-| overlap_mhz | 46.0 | 29.8 | 59.8 |
-| step_mhz | 20.8 | 22.2 | 19.2 |
-| least_span_steps | 3.30 | 2.60 | 3.92 |
-| amplitude at the band nearest 6 GHz (V) | 0.802 | 0.820 | 0.810 |
-| max_device_v | 1.81 | 1.70 | 1.91 |
-| CPU minutes | 3.5 | 3.2 | 2.9 |
+| tank load of the reading blocks, mean of the two sides (fF) | 105.9 | 106.8 | 104.6 |
+| f_low_ghz, band 31 at vtune 0.3 V, 1 ps | 5.671 | 5.527 | 5.817 |
+| band 31 at vtune 0.3 V in the sweep, 3 ps (GHz) | 5.666 | 5.523 | 5.812 |
+| f_high_ghz, band 0 at vtune 0.9 V | 6.385 | 6.262 | 6.501 |
+| overlap_mhz | 46.3 | 28.2 | 62.8 |
+| step_mhz | 20.7 | 21.8 | 19.2 |
+| least_span_steps | 3.34 | 2.57 | 4.26 |
+| amplitude at the band nearest 6 GHz (V) | 0.820 | 0.863 | 0.750 |
+| max_device_v | 1.80 | 1.72 | 1.88 |
 
-The run steps at its 3 ps maximum for nearly all of its 109868 time points, so its length sets its CPU time. Reading each setting over 4 periods in a 1.0 ns window, in place of 8 periods in 1.7 ns, shortened it from 314 to 269 ns and to 94257 time points (169 against 205 s of analysis, run side by side by hand at tt from the bench's deck of commit 9438b3a and a copy with the shorter windows). The frequency of single settings then moved by up to ±4.3 MHz (1.5 MHz rms), because it still wanders by a few MHz from one period to the next 1 ns after a band switch, and f_high_ghz fell by 2.9 MHz and overlap_mhz by 1.7 MHz. The 8 periods stay.
+These come from `signoff sim bench/crossings.toml vco_bands` at each corner and crossing, on the netlist and bench of commit 7d3cd11. At tt the IP's band 16 runs from 5.941 GHz at vtune 0.3 V to 6.016 GHz at 0.9 V.
+
+| Figure | ss_cold | ff_hot_low | ss_hot_bcs | ff_hot | ff_cold_low |
+|---|---|---|---|---|---|
+| f_low_ghz | 5.511 | 5.817 | 5.890 | 5.817 | 5.815 |
+| f_high_ghz | 6.273 | 6.462 | 6.568 | 6.446 | 6.495 |
+| overlap_mhz | 42.0 | 44.7 | 40.2 | 45.4 | 59.4 |
+| max_device_v | 1.68 | 1.78 | 1.77 | 1.96 | 1.70 |
+
+ff_hot is ff devices with bcs passives at 1.26 V and 125 °C, and ff_cold_low the same at 1.14 V and −40 °C. The lowest band misses its row at ss_hot_bcs, where ss devices at 125 °C with bcs passives put the whole bank 1.3% above ff. Another 1.2% off every band would meet it with about 30 MHz to spare and leave about 6.20 GHz at the top of ss, but it would also move 6.0 GHz out of band 16, where the noise, start-up and model benches run, so it is left open on `signoff/pending`.
+
+The sweep steps at its 3 ps maximum for nearly all of its 109868 time points, so its length sets its CPU time. Reading each setting over 4 periods in a 1.0 ns window, in place of 8 periods in 1.7 ns, shortened it from 314 to 269 ns and to 94257 time points (169 against 205 s of analysis, run side by side by hand at tt from the bench's deck of commit 9438b3a and a copy with the shorter windows). The frequency of single settings then moved by up to ±4.3 MHz (1.5 MHz rms), because it still wanders by a few MHz from one period to the next 1 ns after a band switch, and f_high_ghz fell by 2.9 MHz and overlap_mhz by 1.7 MHz. The 8 periods stay.
 
 ### Tuning gain
 
-Kvco comes from a scratch run at band 16 with vtune stepped from 0.3 to 0.9 V in 60 mV steps of 8 ns each, the frequency read over the last 3.3 ns of each step.
+Kvco comes from a scratch run at band 16 with vtune stepped from 0.3 to 0.9 V in 60 mV steps of 8 ns each, the frequency read over the last 3.3 ns of each step. These runs predate the 0.7% lower bank of commit 7d3cd11, with which the noise bench's Kvco at band 16 and 0.6 V moved from 104.9 to 104.3 MHz/V at tt.
 
 | vtune interval (V) | tt | ss | ff |
 |---|---|---|---|
@@ -175,11 +191,11 @@ Currents are in pA, positive out of vtune. The largest is 30.9 pA at ff and 125 
 
 ### Device voltage
 
-The device_voltage row is missed at every corner (1.81 V at tt, 1.70 V at ss, 1.91 V at ff, vco_bands). The worst pair is the drain junction of the pair (`pair_db`), which sits on the tank. The coil's centre tap holds the tank at vdd, so a drain on the tank reaches vdd plus half the differential amplitude, 1.64 V at ff in steady state and 1.88 V during the constant-tail start. The amplitude window alone (0.68 V at the least) puts it at 1.60 V at ff, so no sizing of the oscillator can meet the rule while the tank sits at vdd. Every other probed pair stays under 1.5 V. The pair's gates against the substrate, counted only while their channel is off, reach 1.07 V at tt, 0.97 V at ss and 1.14 V at ff (`pair_gb`), and the varactor gates 1.19, 1.18 and 1.20 V (`varactor_gb`).
+The device_voltage row is missed at every corner (1.80 V at tt, 1.72 V at ss, 1.88 V at ff, vco_bands). The worst pair is the drain junction of the pair (`pair_db`), which sits on the tank. The coil's centre tap holds the tank at vdd, so a drain on the tank reaches vdd plus half the differential amplitude, 1.64 V at ff in steady state and 1.88 V during the constant-tail start. The amplitude window alone (0.68 V at the least) puts it at 1.60 V at ff, so no sizing of the oscillator can meet the rule while the tank sits at vdd. Every other probed pair stays under 1.5 V. The pair's gates against the substrate, counted only while their channel is off, reach 1.07 V at tt, 0.97 V at ss and 1.14 V at ff (`pair_gb`), and the varactor gates 1.19, 1.18 and 1.20 V (`varactor_gb`).
 
 ### Phase noise and the amplitude loop
 
-The switched tail misses the phase-noise row at every corner on this netlist (−94.0 dBc/Hz at tt and ss, −95.4 at ff, vco_noise in the last sign-off run). The amplitude loop makes 91 to 94% of the total. Its noise at the reference is 96 nV/√Hz at 1 MHz at tt, mostly the bias block (`xbias.xp3`, `xp4`, `xn1`, `xr`, `xra`, `xrb` and smaller parts, together 46%), the integrator's mirror load (`xopa`, `xopb`, 34%) and the detector. The oscillator turns each volt on vamp into 287 MHz at tt. The loop cannot be slowed to filter this noise, because every bench settles the oscillator within tens of nanoseconds.
+The switched tail misses the phase-noise row at every corner on this netlist (−94.6 dBc/Hz at tt, −94.5 at ss and −95.9 at ff, vco_noise in the sign-off run of commit 939b46f). The amplitude loop makes 91 to 94% of the total. Its noise at the reference is 96 nV/√Hz at 1 MHz at tt, mostly the bias block (`xbias.xp3`, `xp4`, `xn1`, `xr`, `xra`, `xrb` and smaller parts, together 46%), the integrator's mirror load (`xopa`, `xopb`, 34%) and the detector. The oscillator turns each volt on vamp into 287 MHz at tt. The loop cannot be slowed to filter this noise, because every bench settles the oscillator within tens of nanoseconds.
 
 Three attempts were run on trial netlists, each with `signoff sim signoff/lorset.toml vco_noise --corner tt` on a refreshed start table, and each builds on the one before. None of them is in `ip/vco.sp`, for the reason given after the table.
 
@@ -198,13 +214,13 @@ The next step is attempt 2 with the 8 µm × 1 µm input pair and a loop that se
 
 ### Supply pushing
 
-The noise bench's pushing misses at tt and ff (+62.1 and +69.8 MHz/V, switched, vco_noise in the last sign-off run). Its two supply runs start their slow nodes (`vg`, and the tail gates through 80 kΩ and 5.4 pF) from the same state, so the figure is the pushing above the corner of the `vg` filter, and `xrx` does not act on it. A scratch copy of its first supply run at tt, with only the coil's centre tap lowered by 20 mV, moved the frequency by +74 MHz/V. The tank's DC level is therefore the cause, and the rest of the supply takes about 12 MHz/V off, mostly through the amplitude, which rises with vdd. The pair is the only device with a DC path to the tank, but narrowing it changed the pushing little: +57.6 MHz/V at 64 µm (attempt 2, and +48.3 at ss and +65.0 at ff, while its constant mode pushed +86.0 at ss) and +60.5 MHz/V at 48 µm (attempt 3, from its supply runs). The path is therefore through the pair's common source `vs`, which follows the tank and carries the drains of 768 µm of switched tail, and it is not yet found.
+The noise bench's pushing misses at tt and ff (+63.0 and +69.1 MHz/V, switched, vco_noise in the sign-off run of commit 939b46f). Its two supply runs start their slow nodes (`vg`, and the tail gates through 80 kΩ and 5.4 pF) from the same state, so the figure is the pushing above the corner of the `vg` filter, and `xrx` does not act on it. A scratch copy of its first supply run at tt, with only the coil's centre tap lowered by 20 mV, moved the frequency by +74 MHz/V. The tank's DC level is therefore the cause, and the rest of the supply takes about 12 MHz/V off, mostly through the amplitude, which rises with vdd. The pair is the only device with a DC path to the tank, but narrowing it changed the pushing little: +57.6 MHz/V at 64 µm (attempt 2, and +48.3 at ss and +65.0 at ff, while its constant mode pushed +86.0 at ss) and +60.5 MHz/V at 48 µm (attempt 3, from its supply runs). The path is therefore through the pair's common source `vs`, which follows the tank and carries the drains of 768 µm of switched tail, and it is not yet found.
 
 A third attempt carried a sixth of vdd onto `vg` above the filter's corner, with 0.66 pF from vdd to `vg` against `xcf` as a compensated divider, so that fast ripple would reach the varactor's bias in the same share as `xrx` gives at DC. It gave +61.9 MHz/V switched and +45.4 constant at tt (vco_noise at tt, scratch worktree on commit 287d4af with the capacitor added), against +62.1 and +46.7 without it. The bench's two supply runs are separate runs at vdd + 10 mV and vdd − 10 mV from preset states that hold the slow nodes at the same voltages, so vdd never steps within a run and no capacitive path from vdd can act on the figure. A coupling capacitor can therefore not be judged by this bench, and a real supply step would couple through it. Measuring the pushing with a step of vdd inside one run, after the start state has settled, would judge every path that a fast ripple takes, and is the next step before any further circuit attempt. The capacitor is not in the netlist.
 
 ### Other margins
 
-The switched tail stays under 10% of its peak for 0.28 of the period at ss, above the 0.25 of its row but short of 0.3. Wider tail devices would raise it, at the cost of tank capacitance and a retuned bank. The switched tail draws 4.89 mW at tt against the 4.5 mW that the plan allots, because the amplitude was centred at 0.8 V between ss and ff, and 5.81 mW in the constant mode at ss. vtune leakage is largest at ff and 125 C (30.9 pA at 0.84 V), which leaves about 19 pA for the other blocks on vtune at that crossing.
+The switched tail stays under 10% of its peak for 0.28 of the period at ss, above the 0.25 of its row but short of 0.3. Wider tail devices would raise it, at the cost of tank capacitance and a retuned bank. The switched tail draws 4.95 mW at tt against the 4.5 mW that the plan allots, because the amplitude was centred at 0.8 V between ss and ff, and 5.89 mW in the constant mode at ss (vco_startup, commit 7d3cd11). vtune leakage is largest at ff and 125 C (30.9 pA at 0.84 V), which leaves about 19 pA for the other blocks on vtune at that crossing.
 
 ## Design failures
 
@@ -315,3 +331,7 @@ The loop's gain from vamp to frequency is 287 MHz/V at tt on this netlist. Scrat
 ### Start at ff collapsed with the larger integrator input pair
 
 With the input pair of the integrator at 12 µm × 1.5 µm (attempt 2), the switched start from zero swing at ff overshot to 1.6 V, the loop then stole the whole sink current, and the swing fell to 3 mV at 20 ns and again near 40 ns before it settled near 95 ns. vco_startup gave a drift of 11.1 MHz over its last 10 ns (ff, trial netlist), and a scratch copy of its deck run to 140 ns showed the collapses. Part of the cause is the input pair's 18 µm² of gate on `vpk`, which only the 5 µA of `xmk1` discharges, so the detector saw the falling swing late. With the input pair at 8 µm × 1 µm the drift was 0.104 MHz (vco_startup at ff, trial netlist), still over the 0.1 MHz of the row. Twice the detector's and replica's current on top of that gave 0.51 MHz, and a load of 32 µm × 1 µm, an exact fourfold copy of the first loop's, gave 1.41 MHz at ff and 0.047 MHz at ss (vco_startup, trial netlists). The discharge of `vpk` is therefore not the whole cause, and the loop needs more damping at ff before the change can be taken.
+
+### Lowest band above 5.85 GHz at the fast corners
+
+vco_bands once loaded each tank side with a lumped 130 fF, drove vamp from an ideal source at its tt value and read every setting at a 3 ps step, and it gave 5.812 GHz for band 31 at vtune 0.3 V at ff. The reading blocks put only 104 to 105 fF a side on the tank there, and the 3 ps step reads about 6 MHz low, so the oscillator with its real loads ran at 5.858 GHz at ff and at 5.856 to 5.858 GHz at the three fast crossings. The bench now measures the blocks' load at its corner, takes vamp from the bias block and reads the lowest band at 1 ps. With the measured load, band 31 came within 0.5 MHz of a scratch run with the blocks themselves at ff. The fixed tank capacitors went from 21.2 to 21.7 µm a side, which lowers every band by about 0.7%, to 5.815 to 5.817 GHz at the fast corners. Units 15% larger, with band 16 held in place, reached 5.806 to 5.808 GHz but left 2.07 steps of span and 22.3 MHz of overlap at ss, so they were not taken. Runs: `signoff sim bench/crossings.toml vco_bands` at tt, ss, ff and the five crossings, on the earlier netlist, on each trial and on commit 7d3cd11.
