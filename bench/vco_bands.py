@@ -129,6 +129,17 @@ def tank_lines(load):
     ]
 
 
+def start_lines():
+    """The constant tail until MODE_SWITCH, then the switched tail, and a nudge to start the tank."""
+    return [
+        f"vmode mode_in 0 pwl(0 {{vdd}} {MODE_SWITCH * 1e9:.4f}n {{vdd}} {(MODE_SWITCH + EDGE) * 1e9:.4f}n 0)",
+        "rmode mode_in tail_mode 1k",
+        "",
+        "* 1 uA nudge, otherwise the start is from the operating point",
+        "inudge tank_p tank_n pulse(0 1u 1n 50p 50p 100p 1)",
+    ]
+
+
 def oscillator_lines(corner):
     """The oscillator on the bias block, which also gives vamp."""
     return characterise.supplies(corner) + TOP.part("xbias", "xvco") + characterise.bias_loads("ibias_vco")
@@ -190,11 +201,7 @@ def sweep_deck(corner, load, settings, stop):
         f"vtune_source vtune_in 0 {vtune_source(settings)}",
         "rtune vtune_in vtune 1k",
         *(f"vband{bit} band{bit} 0 {bit_source(bit, settings)}" for bit in range(5)),
-        f"vmode mode_in 0 pwl(0 {{vdd}} {MODE_SWITCH * 1e9:.4f}n {{vdd}} {(MODE_SWITCH + EDGE) * 1e9:.4f}n 0)",
-        "rmode mode_in tail_mode 1k",
-        "",
-        "* 1 uA nudge, otherwise the start is from the operating point",
-        "inudge tank_p tank_n pulse(0 1u 1n 50p 50p 100p 1)",
+        *start_lines(),
         "",
         saved(),
         ".options method=trap",
@@ -231,9 +238,7 @@ def end_deck(corner, load):
         f"vtune_source vtune_in 0 {VTUNE_LOW}",
         "rtune vtune_in vtune 1k",
         *characterise.code_sources("band", 5, [], corner.vdd, start=END_BAND),
-        f"vmode mode_in 0 pwl(0 {{vdd}} {MODE_SWITCH * 1e9:.4f}n {{vdd}} {(MODE_SWITCH + EDGE) * 1e9:.4f}n 0)",
-        "rmode mode_in tail_mode 1k",
-        "inudge tank_p tank_n pulse(0 1u 1n 50p 50p 100p 1)",
+        *start_lines(),
         ".save v(tank_p) v(tank_n)",
     ]
     lines += characterise.control("", f".tran {END_STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {END_STEP * 1e12:g}p", [

@@ -449,7 +449,7 @@ def amplitude_loop(run, before, label, at, stop):
         start = int(np.argmax(covered >= 0.5))
         try:
             final, tau, residual = noise.exponential_settling(middles[start:], frequency[start:], 2e-9, 1e-6)
-        except ValueError as refused:
+        except noise.NoTimeConstant as refused:
             say(f"{label}: {refused}, so the response is taken as it stands at the end of the run")
             settled = True
         else:

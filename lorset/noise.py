@@ -9,6 +9,10 @@ from lorset.waveform import crossings
 LEAST_CROSSINGS = 6
 
 
+class NoTimeConstant(ValueError):
+    """A settling that no single time constant inside the searched range fits."""
+
+
 def _series(name, values, size=None):
     """Return values as a one-dimensional array of finite floats."""
     try:
@@ -424,7 +428,7 @@ def exponential_settling(times_s, values, shortest_s, longest_s):
             best = (residual, index, solution[0], tau)
     residual, index, final, tau = best
     if index in (0, grid.size - 1):
-        raise ValueError(f"the settling does not fit one time constant between {shortest_s:.3g} and {longest_s:.3g} s")
+        raise NoTimeConstant(f"the settling does not fit one time constant between {shortest_s:.3g} and {longest_s:.3g} s")
     return float(final), float(tau), residual
 
 

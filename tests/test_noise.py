@@ -377,6 +377,15 @@ def test_bad_settling_fails(times, values, message):
         noise.exponential_settling(times, values, 1e-9, 50e-9)
 
 
+def test_only_a_creep_is_refused_as_no_time_constant():
+    times = np.linspace(0, 100e-9, 12)
+    with pytest.raises(noise.NoTimeConstant):
+        noise.exponential_settling(times, 1 + times * 1e7, 1e-9, 50e-9)
+    with pytest.raises(ValueError) as garbled:
+        noise.exponential_settling([0, 1e-9, 2e-9], [1, 2, 3], 1e-9, 50e-9)
+    assert not isinstance(garbled.value, noise.NoTimeConstant)
+
+
 def test_integrated_plot_is_refused():
     with pytest.raises(ValueError, match="integrated noise"):
         noise.device_spectra({"onoise_total": [1.0], "onoise_total_rfilter": [1.0]})
