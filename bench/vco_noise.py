@@ -78,7 +78,10 @@ TAIL_WINDOW = 1.4e-9
 KICK_SHARE = 0.015
 KICK_EDGE = 2e-12
 CHECK_WINDOWS = ((6.0e-9, 7.5e-9), (7.5e-9, 9.0e-9))
-START_DELAY = {"ff": 25e-9}
+# Runs start this much later where a preset start settles slowly: with fast
+# devices the switched tail rings, and at every process the constant tail creeps
+LATE_START = 25e-9
+LATE_PROCESSES = ("ff",)
 BASE = {"push": PUSH_WINDOWS, "kvco_at": KVCO_AT, "kvco_window": KVCO_WINDOW, "amp_at": AMP_AT, "amp_stop": AMP_STOP,
         "lean_kvco_at": LEAN_KVCO_AT, "lean_kvco_window": LEAN_KVCO_WINDOW, "first_kick": FIRST_KICK,
         "check": CHECK_WINDOWS}
@@ -977,8 +980,10 @@ def lean_estimate(env, folder, modes, table, refreshed, vamp_shifts, kvco=None):
     Without a Kvco from the caller, the first mode's run steps vtune after
     its amplitude step and lends its Kvco to the others.
     """
+    process = process_of(env["header"])
     results = {}
     for mode in modes:
+        delay_windows(start_delay(process, mode))
         vamp_shift = (vamp_shifts or {}).get(mode, table.get(mode, {}).get("vamp_shift", 0.0))
         nodes, push, run, figures = lean_prepare(env, folder, mode, table, refreshed, vamp_shift, kvco is None)
         isf = tank_isf(figures)
@@ -988,16 +993,29 @@ def lean_estimate(env, folder, modes, table, refreshed, vamp_shifts, kvco=None):
     return results
 
 
-def delay_windows(corner):
-    """Move every window and step of a run later by the corner's start delay.
+def process_of(header):
+    """Device process of a corner, from the MOS library section that its header loads."""
+    found = re.search(r"cornerMOSlv\.lib\s+mos_(\w+)", Path(header).read_text())
+    if not found:
+        raise Failure(f"no MOS library section in {header}")
+    return found.group(1)
 
-    At ff the switched tail's amplitude rings at about 100 MHz after a
-    preset start and needs about 25 ns more before its frequency holds
-    within 0.1 MHz, so the runs there are longer.
+
+def start_delay(process, mode):
+    """Start delay of a mode's runs.
+
+    With fast devices the switched tail's amplitude rings at about 100 MHz
+    after a preset start and needs about 25 ns more before its frequency
+    holds within 0.1 MHz. The constant tail's restart from a preset state
+    creeps over about 100 ns at every process.
     """
+    return LATE_START if mode == "constant" or process in LATE_PROCESSES else 0.0
+
+
+def delay_windows(delay):
+    """Move every window and step of a run later by a start delay."""
     global PUSH_WINDOWS, KVCO_AT, KVCO_WINDOW, AMP_AT, AMP_STOP, LEAN_KVCO_AT, LEAN_KVCO_WINDOW, FIRST_KICK
     global CHECK_WINDOWS
-    delay = START_DELAY.get(corner, 0.0)
 
     def later(window):
         return tuple(tuple(edge + delay for edge in pair) if isinstance(pair, tuple) else pair + delay
@@ -1028,11 +1046,12 @@ def estimate(env, folder, modes=("switched", "constant"), table=None, refreshed=
     folder = Path(folder)
     table = load_table(env["corner"]) if table is None else table
     refreshed = {} if refreshed is None else refreshed
-    delay_windows(env["corner"])
+    process = process_of(env["header"])
     if lean:
         return lean_estimate(env, folder, modes, table, refreshed, vamp_shifts, kvco)
     results = {}
     for mode in modes:
+        delay_windows(start_delay(process, mode))
         vamp_shift = (vamp_shifts or {}).get(mode, table.get(mode, {}).get("vamp_shift", 0.0))
         nodes, push, frequency = prepare(env, folder, mode, table, refreshed, vamp_shift, loop)
         isf, run, figures = kicked_isf(env, folder, mode, nodes, push, frequency, vamp_shift, FULL)
@@ -1100,6 +1119,7 @@ def main():
     refreshed = {}
     try:
         results = estimate(env, folder, ("switched",), table, refreshed)
+        delay_windows(start_delay(process_of(env["header"]), "constant"))
         nodes, constant, _ = prepare(env, folder, "constant", table, refreshed, 0.0)
         shift = equal_power(env, folder, table, results["switched"], constant, refreshed)
         equal_table = dict(table)

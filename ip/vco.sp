@@ -144,7 +144,7 @@ xpf vmir pb vdd vdd sg13_lv_pmos w=21u l=1u ng=6 $ 26 uA, 5.2 mA ceiling in the 
 xpf2 pfc pb vdd vdd sg13_lv_pmos w=1.6u l=1u $ 2 uA more in the constant mode
 xpfs vmir mode_bar pfc vdd sg13_lv_pmos w=2u l=0.13u $ enables xpf2
 xsteal vmir vctl sts vss sg13_lv_nmos w=3u l=0.13u $ takes part of the ceiling away as vctl rises
-xrst sts vss vss rppd w=0.5u l=26.9u $ 14 kohm sets the slope and lets the steal reach 45 uA
+xrst sts vss vss rhigh w=1u l=9.25u $ 14 kohm at tt sets the slope; rhigh falls to 8.3 kohm at 125 C with bcs passives, where the ceiling at ff needs a 37 uA steal
 
 * Wire estimates
 cw1 tank_p vss 10f $ wire estimate

@@ -20,6 +20,8 @@ The integrator capacitor (0.135 pF, `xcint`) has 20 kΩ in series (`xrz`). The z
 
 The sink reference `vmir` starts from a ceiling (`xpf`, 26 µA, mirrored 200 times to 5.2 mA, and 2 µA more in the constant mode). As `vctl` rises, `xsteal` takes part of the ceiling away. At zero swing `vctl` rests low and `xsteal` is off, so the oscillator always starts from the ceiling.
 
+The ceiling follows `ibias`, which rises from 10 µA at tt to 17.6 µA at ff, 1.26 V and 125 °C. `xsteal` can take at most about `vmir` over its source resistor `xrst` before its drain meets its source, and `vmir` is lowest with fast devices when hot. `xrst` is therefore an rhigh resistor: 13.8 kΩ at tt and 12.1 kΩ at ff (−40 °C), within 2% of the 14 kΩ rppd resistor that it replaced, and 13.7 kΩ at ss against 15.5 kΩ, but 8.3 kΩ at 125 °C with bcs passives, where the steal must take 37 µA.
+
 In the bias block, vdd − vamp is 0.69 of the gate-source voltage of a PMOS diode (`xpr`) at 20 µA. This places 0.8 V between the ss and ff amplitudes.
 
 ### Varactor and its buffer
