@@ -182,3 +182,7 @@ Later findings
      - Lowest band 5.858 GHz at ff with the real loads, where 130 fF read 5.812.
      - Fixed tank capacitors 21.7 um a side.
      - ``vco_bands`` reads band 31 at 1 ps on the measured load, 5.817 GHz at ff.
+   * - B2
+     - Switched tail 6.31 mW at ff, 1.26 V, 125 C: the amplitude loop's steal ran out of range.
+     - Steal resistor in rhigh, 8.3 kohm there.
+     - ``start_power`` row, 5.28 mW at the ff_hot crossing.
