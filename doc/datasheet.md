@@ -107,7 +107,7 @@ Every figure below comes from a transistor schematic in ngspice with estimated w
 | Spur from the samplers pulling the tank (dBc) | −50.6 | −48.0 | −54.3 | at most −40 | schematic spur run, `loop` |
 | Largest device voltage (V) | 1.80 | 1.72 | 1.88 | at most 1.5, missed | schematic, `vco_bands` |
 
-The `loop` bench first runs the start sequence on its own (the preset for one cycle, then the helper pump in acquire for two), which logs the preset and the acquire pump. The settling run then starts at the hand-over from a 20 ps error, with vtune and the filter's integrator at the model's steady state, and runs until the error has moved less than 0.05 ps in each of five cycles: 51, 56 and 59 cycles after the hand-over at tt, ss and ff. The whole IP then starts from that state with its varactor buffer solved at the start's vtune, and a two-cycle tune run moves vtune to where the whole IP's tank runs at 6.0 GHz. The model, started with the drift measured before the 20 ps reference step (+8.1 to +11.3 MHz), stays within 14.5% of the step of the transistor run. At tt and ff the error falls within ten cycles of the step (from +18.2 to +12.5 ps at tt). At ss the error was still rising by 0.7 ps a cycle before the step, and after it the error goes on rising, from +19.6 to +23.9 ps, although vtune is kicked 1.8 mV down against its trend and the rise slows from 0.90 to 0.16 ps a cycle, so the bench's correction_sign is 0 at ss and stands on `signoff/pending`. The settling run's error ends 3 to 5 ps below the model's, because its detector gives more charge in the closed loop than the detector run to which the model is fitted (8% at tt to 25% at ff in the loop design note's runs).
+The `loop` bench first runs the start sequence on its own (the preset for one cycle, then the helper pump in acquire for two), which logs the preset and the acquire pump. The settling run then starts at the hand-over from a 20 ps error, with vtune and the filter's integrator at the model's steady state, and runs until the error has moved less than 0.05 ps in each of five cycles: 51, 56 and 58 cycles after the hand-over at tt, ss and ff. The whole IP then starts from that state with its varactor buffer solved at the start's vtune, and a two-cycle tune run moves vtune to where the whole IP's tank runs at 6.0 GHz. The model, started with the drift measured before the 20 ps reference step (+8.1 to +11.3 MHz), stays within 13.3% of the step of the transistor run. At tt and ff the error falls within ten cycles of the step (from +18.2 to +12.5 ps at tt). At ss the error was still rising by 0.7 ps a cycle before the step, and after it the error goes on rising, from +19.6 to +23.9 ps, although vtune is kicked 1.8 mV down against its trend and the rise slows from 0.90 to 0.16 ps a cycle, so the bench's correction_sign is 0 at ss and stands on `signoff/pending` (the ss figures in this sentence are from the sign-off run of commit 939b46f; correction_sign is 0 at ss again in that of commit 13ca149). The settling run's error ends 3 to 5 ps below the model's, because its detector gives more charge in the closed loop than the detector run to which the model is fitted (8% at tt to 25% at ff in the loop design note's runs).
 
 ### Oscillator
 
