@@ -117,7 +117,7 @@ class Failure(Exception):
 
 def environment():
     try:
-        return {
+        env = {
             "corner": os.environ["SIGNOFF_CORNER"],
             "header": os.environ["SIGNOFF_HEADER"],
             "netlist": os.environ["SIGNOFF_NETLIST"],
@@ -126,6 +126,12 @@ def environment():
         }
     except KeyError as missing:
         sys.exit(f"vco_noise: {missing.args[0]} is not set; run this bench through signoff")
+    # The device process, which sets the start delay of the runs
+    found = re.search(r"cornerMOSlv\.lib\s+mos_(\w+)", Path(env["header"]).read_text())
+    if not found:
+        sys.exit(f"vco_noise: no MOS library section in {env['header']}")
+    env["process"] = found.group(1)
+    return env
 
 
 # Circuit
@@ -980,10 +986,9 @@ def lean_estimate(env, folder, modes, table, refreshed, vamp_shifts, kvco=None):
     Without a Kvco from the caller, the first mode's run steps vtune after
     its amplitude step and lends its Kvco to the others.
     """
-    process = process_of(env["header"])
     results = {}
     for mode in modes:
-        delay_windows(start_delay(process, mode))
+        delay_windows(start_delay(env["process"], mode))
         vamp_shift = (vamp_shifts or {}).get(mode, table.get(mode, {}).get("vamp_shift", 0.0))
         nodes, push, run, figures = lean_prepare(env, folder, mode, table, refreshed, vamp_shift, kvco is None)
         isf = tank_isf(figures)
@@ -991,14 +996,6 @@ def lean_estimate(env, folder, modes, table, refreshed, vamp_shifts, kvco=None):
         results[mode] = noise_of(env, folder, mode, nodes, push, vamp_shift, isf, run, figures, kvco, LEAN)
         kvco = results[mode]["kvco_hz_per_v"]
     return results
-
-
-def process_of(header):
-    """Device process of a corner, from the MOS library section that its header loads."""
-    found = re.search(r"cornerMOSlv\.lib\s+mos_(\w+)", Path(header).read_text())
-    if not found:
-        raise Failure(f"no MOS library section in {header}")
-    return found.group(1)
 
 
 def start_delay(process, mode):
@@ -1046,12 +1043,11 @@ def estimate(env, folder, modes=("switched", "constant"), table=None, refreshed=
     folder = Path(folder)
     table = load_table(env["corner"]) if table is None else table
     refreshed = {} if refreshed is None else refreshed
-    process = process_of(env["header"])
     if lean:
         return lean_estimate(env, folder, modes, table, refreshed, vamp_shifts, kvco)
     results = {}
     for mode in modes:
-        delay_windows(start_delay(process, mode))
+        delay_windows(start_delay(env["process"], mode))
         vamp_shift = (vamp_shifts or {}).get(mode, table.get(mode, {}).get("vamp_shift", 0.0))
         nodes, push, frequency = prepare(env, folder, mode, table, refreshed, vamp_shift, loop)
         isf, run, figures = kicked_isf(env, folder, mode, nodes, push, frequency, vamp_shift, FULL)
@@ -1119,7 +1115,7 @@ def main():
     refreshed = {}
     try:
         results = estimate(env, folder, ("switched",), table, refreshed)
-        delay_windows(start_delay(process_of(env["header"]), "constant"))
+        delay_windows(start_delay(env["process"], "constant"))
         nodes, constant, _ = prepare(env, folder, "constant", table, refreshed, 0.0)
         shift = equal_power(env, folder, table, results["switched"], constant, refreshed)
         equal_table = dict(table)
