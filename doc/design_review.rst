@@ -186,3 +186,7 @@ Later findings
      - Switched tail 6.31 mW at ff, 1.26 V, 125 C: the amplitude loop's steal ran out of range.
      - Steal resistor in rhigh, 8.3 kohm there.
      - ``start_power`` row, 5.28 mW at the ff_hot crossing.
+   * - B3
+     - The datasheet gave a reset of 8 for TRIM_SW and TRIM_CONST.
+     - Register table gives 3 and 4, as the logic resets them.
+     - cocotb case ``registers`` reads both trims at reset.

@@ -44,13 +44,13 @@ The analog core (`ip/lorset.sp`) also brings out band4 to band0, trim3 to trim0,
 | 0 | CTRL | 0 enable, 1 tail_mode (0 switched, 1 constant), 2 auto_relock, 3 manual | 0x05 | read and write |
 | 1 | BAND_SET | 4:0 band used when manual is set | 16 | read and write |
 | 2 | TRIM_SET | 3:0 trim used when manual is set | 8 | read and write |
-| 3 | TRIM_SW | 3:0 pump trim for the switched tail | 8 | read and write |
-| 4 | TRIM_CONST | 3:0 pump trim for the constant tail | 8 | read and write |
+| 3 | TRIM_SW | 3:0 pump trim for the switched tail | 3 | read and write |
+| 4 | TRIM_CONST | 3:0 pump trim for the constant tail | 4 | read and write |
 | 5 | STATUS | 0 locked, 1 lost, 2 cal_fail, 7:4 state | 0x00 | read; a one written to bit 1 clears lost |
 | 6 | BAND | 4:0 band of the last successful calibration | 16 | read |
 | 7 | TRIM | 3:0 trim of the calibration for the mode in CTRL | 8 | read |
 
-Bits without a register read as zero. CTRL resets with enable and auto_relock set, so the logic calibrates and locks from reset without any register access. The trim registers reset to the middle code. lost stays set until it is cleared through STATUS, and a loss in the same cycle wins over the clear.
+Bits without a register read as zero. CTRL resets with enable and auto_relock set, so the logic calibrates and locks from reset without any register access. The trim registers reset to the values that the loop model proposes (3 for TRIM_SW, 4 for TRIM_CONST). lost stays set until it is cleared through STATUS, and a loss in the same cycle wins over the clear.
 
 | state | Step |
 |---|---|
@@ -148,7 +148,7 @@ The amplitude loop's own noise makes 91 to 94% of the switched tail's phase nois
 
 ### Loop after trim
 
-The logic adds a step from one table to TRIM_SW or TRIM_CONST, looked up by the final band count's offset from 512. The table and the reset trims (3 and 4) were proposed by the loop model over tt, ss and ff, and the same file is read by the model.
+The logic adds a step from one table to TRIM_SW or TRIM_CONST, looked up by the final band count's offset from 512. The table and the reset trims were proposed by the loop model over tt, ss and ff, and the same file is read by the model.
 
 | Corner | Tail | Bandwidth (MHz) | Peaking (dB) | Gain against nominal |
 |---|---|---|---|---|
