@@ -119,7 +119,7 @@ The `loop` bench first runs the start sequence on its own (the preset for one cy
 | power, switched and constant (mW) | 4.95, 5.41 | 5.30, 5.87 | 4.57, 4.94 | `vco_startup` |
 | Kvco over vtune 0.36 to 0.84 V (MHz/V) | 108 to 163 | 87 to 150 | 127 to 193 | oscillator scratch runs on the earlier bank (oscillator design note) |
 | band step, mean over the bank (MHz) | 20.7 | 21.8 | 19.2 | `vco_bands` |
-| least band span, vtune 0.3 to 0.9 V (band steps) | 3.34 | 2.57 | 4.26 | `vco_bands` |
+| least band span, vtune 0.3 to 0.9 V (band steps) | 3.34 | 2.58 | 4.26 | `vco_bands` |
 | tank load of the clock buffer, detector and prescaler (fF a side) | 105.9 | 106.8 | 104.6 | `vco_bands` |
 | tail gain at equal power (dB, estimate) | −2.4 | −0.8 | −2.5 | `vco_noise` |
 

@@ -281,7 +281,7 @@ At the ff_hot crossing (ff devices, bcs passives, 1.26 V, 125 °C) the switched 
 
 Attempt 1, left out: `xrst` at 8 kΩ, with `xcint` at 0.24 pF and `xrz` at 11.5 kΩ so that ff does not ring (0.21 pF and 12.9 kΩ rang, and vco_noise refused the switched tail at ff). ff_hot held 0.759 V and 5.21 mW, but vco_noise's pushing rose from 63.0 to 69.9 MHz/V at tt, from 44.7 to 52.5 at ss and from 69.1 to 78.4 at ff, beyond a tenth of the pushing miss. The supply runs alone (scratch) gave 66.5 MHz/V at tt with 10 kΩ: the steeper the steal, the less the amplitude rises with vdd, and that rise offsets part of the push. A trial with 15 kΩ between the ceiling and `vmir`, for the steal's headroom, left too little across `xpf` at 1.14 V and took ss_cold from 0.707 to 0.661 V (start-up probe deck).
 
-Fix: `xrst` is an rhigh resistor, whose value falls with temperature as `ibias` rises. It is within 2% of the rppd resistor at tt and ff, 11% lower at ss and 35% lower at 125 °C with bcs passives. ff_hot now holds 0.769 V and 5.28 mW (vco_startup) and 5.27 mW in vco_noise, pushing is 63.7 MHz/V at tt and 46.0 at ss (supply runs alone, scratch), and ss_cold is unchanged. vco_noise now reads the device process from the corner's header, so that ff_hot gets the fast devices' start delay, and gives the constant tail that delay at every process, because its restart at tt drifted by 0.100 MHz between the check windows. Runs: start-up probe decks at the eight corners and crossings with each variant, vco_noise's supply runs alone at tt and ss, then vco_startup, vco_bands and vco_noise at the crossings and corners on commit 13ca149.
+Fix: `xrst` is an rhigh resistor, whose value falls with temperature as `ibias` rises. It is within 2% of the rppd resistor at tt and ff, 11% lower at ss and 35% lower at 125 °C with bcs passives. ff_hot now holds 0.769 V and 5.28 mW (vco_startup) and 5.27 mW in vco_noise, pushing is 63.7 MHz/V at tt and 46.0 at ss (vco_noise, sign-off run of commit 13ca149), and ss_cold is unchanged. vco_noise now reads the device process from the corner's header, so that ff_hot gets the fast devices' start delay, and gives the constant tail that delay at every process, because its restart at tt drifted by 0.100 MHz between the check windows. Runs: start-up probe decks at the eight corners and crossings with each variant, vco_noise's supply runs alone at tt and ss, then vco_startup, vco_bands and vco_noise at the crossings and corners on commit 13ca149.
 
 ### Constant tail conducting in the switched mode
 
