@@ -33,7 +33,7 @@ SOURCE_INSTANCES = {
     "pair": ["xm1", "xm2"],
     "tail": ["xt1", "xt2", "xt3", "xct1", "xct2", "xrt1", "xrt2", "xcsw", "xbl", "xpcg", "xncg", "xsink", "xensw",
              "xencon", "xfg", "xkg", "xcgt", "xpc", "xrc", "xnc", "xccas", "xpg", "xng2", "xng3"],
-    "sink reference": ["xsd", "xpf", "xpf2", "xpfs", "xsteal", "xrst", "xpcr", "xfcr", "xrcr", "xrcs"],
+    "sink reference": ["xsd", "xpf", "xpf2", "xpfs", "xsteal", "xrst"],
     "varactor buffer": ["xba", "xbb", "xbpa", "xbpb", "xbt", "xcvar"],
     "varactor bias": ["xrgp", "xrgn", "xrf", "xcf"],
 }

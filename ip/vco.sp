@@ -140,17 +140,11 @@ xrz vctl vcz vss rppd w=0.5u l=38.5u $ 20 kohm, zero near 60 MHz, settles every 
 
 * Sink reference current with a ceiling
 * Start from the ceiling, because at zero swing vctl rests low and xsteal is off
-* Take the ceiling from a gate-source voltage over a resistor, not from ibias, which rises 2.9 times from ss at -40 C to ff at 125 C while the tank needs about the same current
-xpcr pcr pcr vdd vdd sg13_lv_pmos w=8u l=1u ng=2 $ ceiling reference diode, in weak inversion so that xfcr keeps 64 mV at ss, 1.14 V and -40 C
-xfcr pcr ng2 ncr vss sg13_lv_nmos w=1u l=0.5u $ follower, ncr one gate-source voltage below ng2, 0.53 to 0.58 V over the corners
-xrcr ncr vss vss rppd w=0.5u l=240u $ 124 kohm, 4.6 uA at tt
-* Let the ceiling rise with vdd as an ibias copy did, because the amplitude's rise with vdd offsets part of the tank's push
-xrcs pcr vss vss rppd w=0.5u l=769u $ 400 kohm, 1.8 uA at tt and 2.5 uA/V
-xpf vmir pcr vdd vdd sg13_lv_pmos w=42u l=1u ng=12 $ 5.25 times xpcr, 35 uA at tt and 29 to 41 uA over the corners, a 7 mA ceiling
+xpf vmir pb vdd vdd sg13_lv_pmos w=21u l=1u ng=6 $ copies ibias, 31 uA at tt and a 6.1 mA ceiling in the switched mode
 xpf2 pfc pb vdd vdd sg13_lv_pmos w=1.6u l=1u $ 2 uA more in the constant mode
 xpfs vmir mode_bar pfc vdd sg13_lv_pmos w=2u l=0.13u $ enables xpf2
 xsteal vmir vctl sts vss sg13_lv_nmos w=3u l=0.13u $ takes part of the ceiling away as vctl rises
-xrst sts vss vss rppd w=0.5u l=26.9u $ 14 kohm sets the slope, and a range of about 27 uA where vmir is lowest, against at most 24 uA needed
+xrst sts vss vss rppd w=0.5u l=26.9u $ 14 kohm sets the slope; the steal stops near 33 uA, where its source meets vmir, short of the 37 uA that ff needs at 1.26 V and 125 C
 
 * Wire estimates
 cw1 tank_p vss 10f $ wire estimate
