@@ -184,9 +184,13 @@ Later findings
      - ``vco_bands`` reads band 31 at 1 ps on the measured load, 5.817 GHz at ff.
    * - B2
      - Switched tail 6.31 mW at ff, 1.26 V, 125 C: the amplitude loop's steal ran out of range.
-     - Steal resistor in rhigh, 8.3 kohm there.
-     - ``start_power`` row, 5.28 mW at the ff_hot crossing.
+     - Open: see B4.
+     - ``start_power`` row at the ff_hot crossing, on ``signoff/pending``.
    * - B3
      - The datasheet gave a reset of 8 for TRIM_SW and TRIM_CONST.
      - Register table gives 3 and 4, as the logic resets them.
      - cocotb case ``registers`` reads both trims at reset.
+   * - B4
+     - The steal resistor that met B2 was rhigh, outside the device set.
+     - rppd again; three attempts at the range are in the oscillator design note.
+     - ``tests/test_devices.py`` reads every instance in ``ip/``.

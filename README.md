@@ -23,22 +23,22 @@ Every figure below is from a transistor schematic in ngspice with estimated wire
 
 | Figure | tt | ss | ff | Limit | Source and run |
 |---|---|---|---|---|---|
-| Band range, vtune 0.3 to 0.9 V (GHz) | 5.671 to 6.385 | 5.527 to 6.263 | 5.817 to 6.501 | 5.85 to 6.15 covered | schematic, `vco_bands` |
-| Phase noise at 1 MHz, switched / constant tail (dBc/Hz, estimate) | −94.5 / −97.0 | −94.2 / −95.0 | −95.8 / −98.3 | at most −104 | schematic, `vco_noise` |
-| Oscillator power, switched tail (mW) | 4.88 | 5.27 | 4.54 | at most 6 | schematic, `vco_noise` |
-| Amplitude, switched / constant (V differential peak) | 0.806 / 0.808 | 0.845 / 0.849 | 0.741 / 0.745 | 0.8 within 15% | schematic, `vco_startup` |
-| Supply pushing, switched / constant (MHz/V) | 63.7 / 44.1 | 46.0 / 45.2 | 68.5 / 51.5 | at most 50 | schematic, `vco_noise` |
-| Bandwidth after trim (MHz), both tails | 2.75 to 5.00 | 2.49 to 4.99 | 2.32 to 4.71 | 2 to 6 | model, `model` |
+| Band range, vtune 0.3 to 0.9 V (GHz) | 5.671 to 6.385 | 5.527 to 6.262 | 5.817 to 6.501 | 5.85 to 6.15 covered | schematic, `vco_bands` |
+| Phase noise at 1 MHz, switched / constant tail (dBc/Hz, estimate) | −94.6 / −95.1 | −94.5 / −94.6 | −95.9 / −98.3 | at most −104 | schematic, `vco_noise` |
+| Oscillator power, switched tail (mW) | 4.88 | 5.30 | 4.55 | at most 6 | schematic, `vco_noise` |
+| Amplitude, switched / constant (V differential peak) | 0.806 / 0.808 | 0.849 / 0.852 | 0.742 / 0.745 | 0.8 within 15% | schematic, `vco_startup` |
+| Supply pushing, switched / constant (MHz/V) | 63.0 / 36.1 | 44.7 / 43.2 | 69.1 / 51.2 | at most 50 | schematic, `vco_noise` |
+| Bandwidth after trim (MHz), both tails | 2.75 to 4.98 | 2.52 to 4.99 | 2.32 to 4.71 | 2 to 6 | model, `model` |
 | Peaking after trim (dB) | 0.98 | 0.90 | 1.30 | at most 1.5 | model, `model` |
-| Lock time, switched / constant (µs) | 12.6 / 12.5 | 13.2 / 13.2 | 12.8 / 12.8 | at most 20 | RTL against the model, `model` |
-| Jitter, 10 kHz to 100 MHz, switched and constant tail (ps, estimate) | 0.54, 0.43 | 0.63, 0.57 | 0.52, 0.36 | at most 1.5 and 2.0 | model with the lean oscillator estimate, `model` |
-| Lock error, settled (ps) | 3.22 | 3.49 | 3.57 | at most 5 | schematic settling run, `loop` |
+| Lock time, switched / constant (µs) | 12.6 / 12.5 | 13.3 / 13.1 | 12.8 / 12.5 | at most 20 | RTL against the model, `model` |
+| Jitter, 10 kHz to 100 MHz, switched and constant tail (ps, estimate) | 0.54, 0.51 | 0.61, 0.59 | 0.52, 0.36 | at most 1.5 and 2.0 | model with the lean oscillator estimate, `model` |
+| Lock error, settled (ps) | 3.21 | 3.51 | 3.49 | at most 5 | schematic settling run, `loop` |
 | Divider count and clock errors, last 10 cycles | 0, 0 | 0, 0 | 0, 0 | 0 | whole-IP transistor run, `loop` |
-| Transistor run against the model after a 20 ps step (%) | 0.9 | 13.3 | 7.7 | at most 20 | whole-IP transistor run and model, `loop` |
-| Spur from the samplers pulling the tank (dBc) | −50.6 | −48.0 | −54.3 | at most −40 | schematic spur run, `loop` |
+| Transistor run against the model after a 20 ps step (%) | 0.9 | 14.5 | 7.9 | at most 20 | whole-IP transistor run and model, `loop` |
+| Spur from the samplers pulling the tank (dBc) | −50.5 | −47.8 | −54.4 | at most −40 | schematic spur run, `loop` |
 | Total power in lock (mW) | 18.6 | 17.4 | 19.3 | at most 36 at tt | whole-IP transistor run, `loop` |
 
-Every figure comes from the sign-off run (`signoff run signoff/lorset.toml`) of commit 13ca149. The band bench loads the tank with what the clock buffer, detector and prescaler measure at each corner, and reads the lowest band at a 1 ps step. `doc/tuning_tt.png` plots the tuning curves, `doc/lock_transient_tt.png` the lock transient and `doc/phase_noise_tt.png` the phase noise by source.
+Every figure comes from the sign-off run (`signoff run signoff/lorset.toml`) of commit 53672ae. The band bench loads the tank with what the clock buffer, detector and prescaler measure at each corner, and reads the lowest band at a 1 ps step. `doc/tuning_tt.png` plots the tuning curves, `doc/lock_transient_tt.png` the lock transient and `doc/phase_noise_tt.png` the phase noise by source.
 
 ## Running it
 
@@ -56,4 +56,4 @@ Each command installs the Python packages it needs into `build/venv` first. `mak
 
 ## Status
 
-The oscillator's switched tail now pulses, and its bands, amplitude, start-up, power and vtune leakage meet their rows at every corner. The control logic calibrates the band and the pump trim, hands over and watches lock, and passes its cocotb bench against the loop model. The sampled loop model gives jitter, bandwidth, peaking and lock time within their rows at every corner, and the `loop` bench's settling run and whole-IP transistor run meet the lock, count, clock, power, agreement and sampler-spur rows at tt, ss and ff. Still open are the oscillator's phase noise and supply pushing (three recorded attempts each in the oscillator design note), the device voltage of the pair's drain junctions, the divider's 7.3 GHz margin at ss, the lowest band at the crossing of ss devices with bcs passives at 125 °C, the correction after the transistor run's reference step at ss, which the tank's drift before the step outruns for ten cycles, the drawn and extracted detector and pump with the spur bench, and the logic's flow. The whole sign-off run now fits CI's budget (the Lorset datasheet, section Run time). `signoff/pending` lists each open row with its best figure and reason. The Lorset design review document in `doc/` gives the test or run that covers each review finding.
+The oscillator's switched tail now pulses, and its bands, amplitude, start-up, power and vtune leakage meet their rows at every corner. The control logic calibrates the band and the pump trim, hands over and watches lock, and passes its cocotb bench against the loop model. The sampled loop model gives jitter, bandwidth, peaking and lock time within their rows at every corner, and the `loop` bench's settling run and whole-IP transistor run meet the lock, count, clock, power, agreement and sampler-spur rows at tt, ss and ff. Still open are the oscillator's phase noise and supply pushing (three recorded attempts each in the oscillator design note), its power at the crossing of ff devices with 1.26 V and 125 °C, where the amplitude loop runs out of range (three recorded attempts), the device voltage of the pair's drain junctions, the divider's 7.3 GHz margin at ss, the lowest band at the crossing of ss devices with bcs passives at 125 °C, the correction after the transistor run's reference step at ss, which the tank's drift before the step outruns for ten cycles, the drawn and extracted detector and pump with the spur bench, and the logic's flow. The whole sign-off run now fits CI's budget (the Lorset datasheet, section Run time). `signoff/pending` lists each open row with its best figure and reason. The Lorset design review document in `doc/` gives the test or run that covers each review finding.

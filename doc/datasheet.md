@@ -81,51 +81,51 @@ While enable is set the logic runs through the steps below. Each output follows 
 
 ## Results
 
-Every figure below comes from a transistor schematic in ngspice with estimated wire loads, or from the loop model fed by such runs, and none from an extracted layout. Each table names the bench that made it. Unless a table says otherwise, the figures come from the sign-off run (`signoff run signoff/lorset.toml`) of commit 13ca149. The sign-off run does not run `sspd_char`, `cml` and `bias`, which judge no row, so their figures come from their owners' runs, named in the detector, clock buffer and helper loop design notes. You can repeat any bench with `signoff sim signoff/lorset.toml BENCH --corner CORNER`. Phase noise and jitter are estimates from simulated sensitivities and device noise. The corners are tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, wcs passives) and ff (1.26 V, −40 °C, bcs passives).
+Every figure below comes from a transistor schematic in ngspice with estimated wire loads, or from the loop model fed by such runs, and none from an extracted layout. Each table names the bench that made it. Unless a table says otherwise, the figures come from the sign-off run (`signoff run signoff/lorset.toml`) of commit 53672ae. The sign-off run does not run `sspd_char`, `cml` and `bias`, which judge no row, so their figures come from their owners' runs, named in the detector, clock buffer and helper loop design notes. You can repeat any bench with `signoff sim signoff/lorset.toml BENCH --corner CORNER`. Phase noise and jitter are estimates from simulated sensitivities and device noise. The corners are tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, wcs passives) and ff (1.26 V, −40 °C, bcs passives).
 
 ### Summary
 
 | Figure | tt | ss | ff | Limit | Source and run |
 |---|---|---|---|---|---|
 | Lowest band, band 31 at vtune 0.3 V (GHz) | 5.671 | 5.527 | 5.817 | at most 5.85 | schematic, `vco_bands` |
-| Highest band, band 0 at vtune 0.9 V (GHz) | 6.385 | 6.263 | 6.501 | at least 6.15 | schematic, `vco_bands` |
-| Least band overlap (MHz) | 46.3 | 28.6 | 62.9 | at least 1 | schematic, `vco_bands` |
-| Phase noise at 1 MHz, switched tail (dBc/Hz, estimate) | −94.5 | −94.2 | −95.8 | at most −104, missed | schematic, `vco_noise` |
-| Phase noise at 1 MHz, constant tail at equal power (dBc/Hz, estimate) | −97.0 | −95.0 | −98.3 | | schematic, `vco_noise` |
-| Oscillator power, switched tail (mW) | 4.88 | 5.27 | 4.54 | at most 6 | schematic, `vco_noise` |
-| Tail under 10% of its peak (share of the period) | 0.31 | 0.28 | 0.31 | at least 0.25 | schematic, `vco_noise` |
-| Supply pushing, switched and constant (MHz/V) | 63.7, 44.1 | 46.0, 45.2 | 68.5, 51.5 | at most 50, missed | schematic, `vco_noise` |
-| Loop bandwidth after trim over vtune 0.36 to 0.84 V, both tails (MHz) | 2.75 to 5.00 | 2.49 to 4.99 | 2.32 to 4.71 | 2 to 6 | model, `model` |
+| Highest band, band 0 at vtune 0.9 V (GHz) | 6.385 | 6.262 | 6.501 | at least 6.15 | schematic, `vco_bands` |
+| Least band overlap (MHz) | 46.3 | 28.2 | 62.8 | at least 1 | schematic, `vco_bands` |
+| Phase noise at 1 MHz, switched tail (dBc/Hz, estimate) | −94.6 | −94.5 | −95.9 | at most −104, missed | schematic, `vco_noise` |
+| Phase noise at 1 MHz, constant tail at equal power (dBc/Hz, estimate) | −95.1 | −94.6 | −98.3 | | schematic, `vco_noise` |
+| Oscillator power, switched tail (mW) | 4.88 | 5.30 | 4.55 | at most 6 | schematic, `vco_noise` |
+| Tail under 10% of its peak (share of the period) | 0.305 | 0.28 | 0.31 | at least 0.25 | schematic, `vco_noise` |
+| Supply pushing, switched and constant (MHz/V) | 63.0, 36.1 | 44.7, 43.2 | 69.1, 51.2 | at most 50, missed | schematic, `vco_noise` |
+| Loop bandwidth after trim over vtune 0.36 to 0.84 V, both tails (MHz) | 2.75 to 4.98 | 2.52 to 4.99 | 2.32 to 4.71 | 2 to 6 | model, `model` |
 | Peaking after trim (dB) | 0.98 | 0.90 | 1.30 | at most 1.5 | model, `model` |
-| Lock time from reset, switched and constant (µs) | 12.6, 12.5 | 13.2, 13.2 | 12.8, 12.8 | at most 20 | RTL against the model, `model` |
-| Jitter, 10 kHz to 100 MHz, switched and constant tail (ps, estimate) | 0.54, 0.43 | 0.63, 0.57 | 0.52, 0.36 | at most 1.5 and 2.0 | model with the lean oscillator estimate, `model` |
-| Lock error, settled (ps) | 3.22 | 3.49 | 3.57 | at most 5 | schematic settling run, `loop` |
+| Lock time from reset, switched and constant (µs) | 12.6, 12.5 | 13.3, 13.1 | 12.8, 12.5 | at most 20 | RTL against the model, `model` |
+| Jitter, 10 kHz to 100 MHz, switched and constant tail (ps, estimate) | 0.54, 0.51 | 0.61, 0.59 | 0.52, 0.36 | at most 1.5 and 2.0 | model with the lean oscillator estimate, `model` |
+| Lock error, settled (ps) | 3.21 | 3.51 | 3.49 | at most 5 | schematic settling run, `loop` |
 | Divider count errors in the last 10 cycles | 0 | 0 | 0 | 0 | whole-IP transistor run, `loop` |
 | Converter clock errors in the last 10 cycles | 0 | 0 | 0 | 0 | whole-IP transistor run, `loop` |
 | Total power in lock (mW) | 18.6 | 17.4 | 19.3 | at most 36 at tt | whole-IP transistor run, `loop` |
-| Transistor run against the model after a 20 ps step (%) | 0.9 | 13.3 | 7.7 | at most 20 | `loop` |
-| Spur from the samplers pulling the tank (dBc) | −50.6 | −48.0 | −54.3 | at most −40 | schematic spur run, `loop` |
+| Transistor run against the model after a 20 ps step (%) | 0.9 | 14.5 | 7.9 | at most 20 | `loop` |
+| Spur from the samplers pulling the tank (dBc) | −50.5 | −47.8 | −54.4 | at most −40 | schematic spur run, `loop` |
 | Largest device voltage (V) | 1.80 | 1.72 | 1.88 | at most 1.5, missed | schematic, `vco_bands` |
 
-The `loop` bench first runs the start sequence on its own (the preset for one cycle, then the helper pump in acquire for two), which logs the preset and the acquire pump. The settling run then starts at the hand-over from a 20 ps error, with vtune and the filter's integrator at the model's steady state, and runs until the error has moved less than 0.05 ps in each of five cycles: 51, 56 and 58 cycles after the hand-over at tt, ss and ff. The whole IP then starts from that state with its varactor buffer solved at the start's vtune, and a two-cycle tune run moves vtune to where the whole IP's tank runs at 6.0 GHz. The model, started with the drift measured before the 20 ps reference step (+8.1 to +11.3 MHz), stays within 13.3% of the step of the transistor run. At tt and ff the error falls within ten cycles of the step (from +18.2 to +12.5 ps at tt). At ss the error was still rising by 0.7 ps a cycle before the step, and after it the error goes on rising, from +19.6 to +23.9 ps, although vtune is kicked 1.8 mV down against its trend and the rise slows from 0.90 to 0.16 ps a cycle, so the bench's correction_sign is 0 at ss and stands on `signoff/pending` (the ss figures in this sentence are from the sign-off run of commit 939b46f; correction_sign is 0 at ss again in that of commit 13ca149). The settling run's error ends 3 to 5 ps below the model's, because its detector gives more charge in the closed loop than the detector run to which the model is fitted (8% at tt to 25% at ff in the loop design note's runs).
+The `loop` bench first runs the start sequence on its own (the preset for one cycle, then the helper pump in acquire for two), which logs the preset and the acquire pump. The settling run then starts at the hand-over from a 20 ps error, with vtune and the filter's integrator at the model's steady state, and runs until the error has moved less than 0.05 ps in each of five cycles: 51, 56 and 59 cycles after the hand-over at tt, ss and ff. The whole IP then starts from that state with its varactor buffer solved at the start's vtune, and a two-cycle tune run moves vtune to where the whole IP's tank runs at 6.0 GHz. The model, started with the drift measured before the 20 ps reference step (+8.1 to +11.3 MHz), stays within 14.5% of the step of the transistor run. At tt and ff the error falls within ten cycles of the step (from +18.2 to +12.5 ps at tt). At ss the error was still rising by 0.7 ps a cycle before the step, and after it the error goes on rising, from +19.6 to +23.9 ps, although vtune is kicked 1.8 mV down against its trend and the rise slows from 0.90 to 0.16 ps a cycle, so the bench's correction_sign is 0 at ss and stands on `signoff/pending` (the ss figures in this sentence are from the sign-off run of commit 939b46f; correction_sign is 0 at ss again in that of commit 53672ae). The settling run's error ends 3 to 5 ps below the model's, because its detector gives more charge in the closed loop than the detector run to which the model is fitted (8% at tt to 25% at ff in the loop design note's runs).
 
 ### Oscillator
 
 | Figure | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| amplitude, switched and constant (V, differential peak) | 0.806, 0.808 | 0.845, 0.849 | 0.741, 0.745 | `vco_startup` |
+| amplitude, switched and constant (V, differential peak) | 0.806, 0.808 | 0.849, 0.852 | 0.742, 0.745 | `vco_startup` |
 | start from zero swing, switched and constant (ns) | 4.8, 3.7 | 6.4, 4.4 | 4.0, 3.3 | `vco_startup` |
-| frequency drift over the last 10 ns of the start step (MHz) | 0.017 | 0.013 | 0.013 | `vco_startup` |
-| power, switched and constant (mW) | 4.95, 5.41 | 5.30, 5.87 | 4.57, 4.94 | `vco_startup` |
+| frequency drift over the last 10 ns of the start step (MHz) | 0.020 | 0.013 | 0.021 | `vco_startup` |
+| power, switched and constant (mW) | 4.95, 5.41 | 5.33, 5.89 | 4.58, 4.95 | `vco_startup` |
 | Kvco over vtune 0.36 to 0.84 V (MHz/V) | 108 to 163 | 87 to 150 | 127 to 193 | oscillator scratch runs on the earlier bank (oscillator design note) |
 | band step, mean over the bank (MHz) | 20.7 | 21.8 | 19.2 | `vco_bands` |
-| least band span, vtune 0.3 to 0.9 V (band steps) | 3.34 | 2.58 | 4.26 | `vco_bands` |
+| least band span, vtune 0.3 to 0.9 V (band steps) | 3.34 | 2.57 | 4.26 | `vco_bands` |
 | tank load of the clock buffer, detector and prescaler (fF a side) | 105.9 | 106.8 | 104.6 | `vco_bands` |
-| tail gain at equal power (dB, estimate) | −2.4 | −0.8 | −2.5 | `vco_noise` |
+| tail gain at equal power (dB, estimate) | −0.5 | −0.2 | −2.5 | `vco_noise` |
 
 The band figures come from the oscillator on the bias block with the bench coil and, on each tank side, the capacitance and resistance that the clock buffer, detector and prescaler present at that corner, measured with the tank driven at 6.0 GHz. The bank is read at vtune 0.3 and 0.9 V, the lowest band at a 1 ps step and the rest at 3 ps, which reads the highest band a few MHz low. With those loads 6.0 GHz lies in band 16 at tt (5.941 to 6.016 GHz).
 
-The amplitude loop's own noise makes 91 to 94% of the switched tail's phase noise at 1 MHz (`vco_noise`, every corner), through the oscillator's 242 to 284 MHz per volt of amplitude reference. The switched tail therefore does not yet gain over the constant tail, and phase noise and pushing stay open on `signoff/pending`. The largest device voltage is the pair's drain junction, which sits on the tank and so reaches vdd plus half the amplitude.
+The amplitude loop's own noise makes 91 to 94% of the switched tail's phase noise at 1 MHz (`vco_noise`, every corner), through the oscillator's 235 to 280 MHz per volt of amplitude reference. The switched tail therefore does not yet gain over the constant tail, and phase noise and pushing stay open on `signoff/pending`. The largest device voltage is the pair's drain junction, which sits on the tank and so reaches vdd plus half the amplitude.
 
 ### Detector, helper loop, divider and vtune
 
@@ -167,11 +167,11 @@ Each block's shortest bench ran once at the crossings of the ranges, outside CI,
 
 | Figure | ss cold | ff hot, 1.14 V | ss hot, bcs | Bench |
 |---|---|---|---|---|
-| lowest and highest band, vtune 0.3 and 0.9 V (GHz; ss cold on commit 7d3cd11, the others on 13ca149) | 5.511, 6.273 | 5.824, 6.491 | 5.892, 6.574 | `vco_bands` |
-| least overlap (MHz, as above) | 42.0 | 46.5 | 41.8 | `vco_bands` |
-| largest device voltage (V, as above) | 1.68 | 1.77 | 1.77 | `vco_bands` |
-| amplitude, switched (V, commit 13ca149) | 0.707 | 0.760 | 0.895 | `vco_startup` |
-| start-step drift, worst mode (MHz, commit 13ca149) | 0.057 | 0.011 | 0.053 | `vco_startup` |
+| lowest and highest band, vtune 0.3 and 0.9 V (GHz; ss cold on commit 7d3cd11, the others on 53672ae) | 5.511, 6.273 | 5.817, 6.462 | 5.890, 6.568 | `vco_bands` |
+| least overlap (MHz, as above) | 42.0 | 44.7 | 40.2 | `vco_bands` |
+| largest device voltage (V, as above) | 1.68 | 1.78 | 1.77 | `vco_bands` |
+| amplitude, switched (V, commit 53672ae) | 0.707 | 0.835 | 0.912 | `vco_startup` |
+| start-step drift, worst mode (MHz, commit 53672ae) | 0.090 | 0.070 | 0.003 | `vco_startup` |
 | guard dead zone (ns, commit 780d1f6) | ±0.425 | ±0.425 | ±0.375 | `fll` |
 | detector gain at trim 8 (fC/ps) | −0.209 | −0.188 | −0.157 | `sspd_char` |
 | zero-charge time error (ps) | 11.6 | 4.7 | 12.1 | `sspd_char` |
@@ -179,24 +179,25 @@ Each block's shortest bench ran once at the crossings of the ranges, outside CI,
 | divides by 30 at every band | yes | yes | yes | `divider` |
 | divides by 30 up to 7.3 GHz | no, 6.82 GHz | yes | no, 7.13 GHz | `divider` |
 | clock buffer (V, differential peak) | 0.585 | 0.487 | 0.475 | `cml` |
-| oscillator power, switched and constant (mW, commit 13ca149) | 4.08, 4.46 | 4.72, 5.29 | 5.17, 5.69 | `vco_startup` |
+| oscillator power, switched and constant (mW, commit 53672ae) | 4.08, 4.46 | 5.23, 5.98 | 5.28, 5.82 | `vco_startup` |
 | bias outputs (µA), vamp (V) | 6.31, 0.785 | 16.54, 0.831 | 14.70, 0.775 | `bias` |
 
 `vco_bands` and `vco_startup` also ran at ff hot (ff, bcs, 1.26 V, 125 °C) and ff cold at low supply (ff, bcs, 1.14 V, −40 °C), and `vco_noise` at ff hot.
 
 | Figure | ff hot | ff cold, 1.14 V | Bench |
 |---|---|---|---|
-| lowest and highest band, vtune 0.3 and 0.9 V (GHz; ff hot on commit 13ca149, ff cold on 7d3cd11) | 5.827, 6.498 | 5.815, 6.495 | `vco_bands` |
-| least overlap (MHz, as above) | 49.5 | 59.4 | `vco_bands` |
-| largest device voltage (V, as above) | 1.95 | 1.70 | `vco_bands` |
-| amplitude, switched (V, commit 13ca149) | 0.769 | 0.738 | `vco_startup` |
-| oscillator power, switched and constant (mW, commit 13ca149) | 5.28, 5.94 | 4.12, 4.43 | `vco_startup` |
-| oscillator power, switched (mW, commit 13ca149) | 5.27 | not run | `vco_noise` |
-| phase noise at 1 MHz, switched (dBc/Hz, estimate, commit 13ca149) | −88.3 | not run | `vco_noise` |
-| tail under 10% of its peak (share of the period, commit 13ca149) | 0.250 | not run | `vco_noise` |
-| supply pushing, switched and constant (MHz/V, commit 13ca149) | 80.8, 65.3 | not run | `vco_noise` |
+| lowest and highest band, vtune 0.3 and 0.9 V (GHz; ff hot on commit 53672ae, ff cold on 7d3cd11) | 5.817, 6.446 | 5.815, 6.495 | `vco_bands` |
+| least overlap (MHz, as above) | 45.4 | 59.4 | `vco_bands` |
+| largest device voltage (V, as above) | 1.96 | 1.70 | `vco_bands` |
+| amplitude, switched (V, commit 53672ae) | 0.908 | 0.739 | `vco_startup` |
+| start-step drift, worst mode (MHz, commit 53672ae) | 0.143 | 0.008 | `vco_startup` |
+| oscillator power, switched and constant (mW, commit 53672ae) | 6.31, 7.26 | 4.12, 4.43 | `vco_startup` |
+| oscillator power, switched (mW, commit 53672ae, from the supply runs) | 6.29 | not run | `vco_noise` |
+| phase noise at 1 MHz, switched (dBc/Hz, estimate, commit 53672ae) | none, the bench stops | not run | `vco_noise` |
+| tail under 10% of its peak (share of the period, commit 53672ae) | none, the bench stops | not run | `vco_noise` |
+| supply pushing, switched and constant (MHz/V, commit 53672ae) | none, the bench stops | not run | `vco_noise` |
 
-Three figures miss at the crossings beside the oscillator's phase noise and pushing, which miss at ff hot as at the corners: the lowest band at ss hot with bcs passives (5.892 GHz against 5.85), 7.3 GHz in the divider at ss cold and ss hot, and the device voltage at all five. They are listed on `signoff/pending`. vtune leakage at ff hot and 1.14 V is met by only 0.6 pA, and 34.7 pA of it is the varactor buffer's input.
+At ff hot the amplitude loop runs out of range, because the sink's ceiling follows ibias, and the steal device cannot take the 37 µA that the ceiling holds above the tank's need there. The switched tail then draws 6.31 mW at 0.908 V and its start drifts 0.143 MHz over its last 10 ns, and `vco_noise` stops there, because no shift of the amplitude reference brings the constant tail (7.26 mW) down to the switched tail's 6.29 mW, so phase noise, pushing and the tail's quiet share have no figure at ff hot. Three figures miss at the other crossings: the lowest band at ss hot with bcs passives (5.890 GHz against 5.85), 7.3 GHz in the divider at ss cold and ss hot, and the device voltage at all five. They are listed on `signoff/pending`. vtune leakage at ff hot and 1.14 V is met by only 0.6 pA, and 34.7 pA of it is the varactor buffer's input.
 
 ## Run time
 
@@ -221,4 +222,4 @@ CPU time on this machine moves with its load. `vco_bands` took 2.15 CPU minutes 
 
 ## Open items
 
-`signoff/pending` lists every row that is not met yet, with its best figure and the run that gave it, and every part that is not built: the drawn and extracted detector and pump with the spur bench, the logic's flow, and the layout fault. The main open design items are the amplitude loop's noise (phase noise), supply pushing at tt and ff, the device voltage of the pair's drain junctions on a tank held at vdd and the divider's 7.3 GHz margin at ss. The oscillator design note records three attempts at the phase noise, of which the best trial circuit reached −103.5 dBc/Hz at tt but collapsed in its start at ff.
+`signoff/pending` lists every row that is not met yet, with its best figure and the run that gave it, and every part that is not built: the drawn and extracted detector and pump with the spur bench, the logic's flow, and the layout fault. The main open design items are the amplitude loop's noise (phase noise), supply pushing at tt and ff, the device voltage of the pair's drain junctions on a tank held at vdd, the divider's 7.3 GHz margin at ss, and the oscillator's power at ff, 1.26 V and 125 °C, where the amplitude loop runs out of range (6.31 mW, see Crossings). The oscillator design note records three attempts at the phase noise, of which the best trial circuit reached −103.5 dBc/Hz at tt but collapsed in its start at ff.

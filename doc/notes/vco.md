@@ -18,9 +18,9 @@ The peak detector followers `xmd1` and `xmd2` see the tank through 150 fF, with 
 
 The integrator capacitor (0.135 pF, `xcint`) has 20 kΩ in series (`xrz`). The zero near 60 MHz keeps the loop from ringing at ff, where its gain is highest, and the 30 µA tail (`xot`) lets `vctl` leave its rest level quickly at ss, where its gain is lowest. In the constant mode `xsoa` and `xsob` short half of the degeneration, which doubles the gain there, because the amplitude moves less per milliampere of a constant tail.
 
-The sink reference `vmir` starts from a ceiling (`xpf`, 26 µA, mirrored 200 times to 5.2 mA, and 2 µA more in the constant mode). As `vctl` rises, `xsteal` takes part of the ceiling away. At zero swing `vctl` rests low and `xsteal` is off, so the oscillator always starts from the ceiling.
+The sink reference `vmir` starts from a ceiling (`xpf`, a copy of `ibias`, 31 µA at tt, mirrored 200 times to 6.1 mA, and 2 µA more in the constant mode). As `vctl` rises, `xsteal` takes part of the ceiling away through its 14 kΩ source resistor `xrst`. At zero swing `vctl` rests low and `xsteal` is off, so the oscillator always starts from the ceiling.
 
-The ceiling follows `ibias`, which rises from 10 µA at tt to 17.6 µA at ff, 1.26 V and 125 °C. `xsteal` can take at most about `vmir` over its source resistor `xrst` before its drain meets its source, and `vmir` is lowest with fast devices when hot. `xrst` is therefore an rhigh resistor: 13.8 kΩ at tt and 12.1 kΩ at ff (−40 °C), within 2% of the 14 kΩ rppd resistor that it replaced, and 13.7 kΩ at ss against 15.5 kΩ, but 8.3 kΩ at 125 °C with bcs passives, where the steal must take 37 µA.
+The ceiling follows `ibias`, which rises 2.9 times from ss at −40 °C to ff at 1.26 V and 125 °C (18.6 to 53.6 µA of ceiling), while the tank needs a sink reference of 16 to 23 µA wherever the loop holds its set point. `xsteal` can take at most about `vmir` over `xrst` before its source meets its drain, and `vmir` is lowest with fast devices when hot (0.44 V). The steal stops near 33 µA there, short of the 37 µA that ff at 1.26 V and 125 °C needs, so at that crossing the loop runs out of range (see Open items). The figures in this paragraph come from a scratch copy of vco_startup that also reads the ceiling and steal currents, run at the eight corners and crossings on commit 53672ae, except the 37 µA, which the same deck read on commit 13ca149, whose rhigh steal resistor held the loop in range there.
 
 In the bias block, vdd − vamp is 0.69 of the gate-source voltage of a PMOS diode (`xpr`) at 20 µA. This places 0.8 V between the ss and ff amplitudes.
 
@@ -73,11 +73,11 @@ All figures are from the schematic. Each row names its run (bench and corner), m
 |---|---|---|---|---|
 | start_switched | at most 1500 ns | 6.40 ns | vco_startup, ss | met |
 | start_constant | at most 1500 ns | 4.44 ns | vco_startup, ss | met |
-| start_drift | at most 0.1 MHz | 0.017 MHz | vco_startup, tt | met |
-| start_power | at most 6 mW | 5.30 mW | vco_startup, ss | met |
+| start_drift | at most 0.1 MHz | 0.021 MHz | vco_startup, ff | met |
+| start_power | at most 6 mW | 5.33 mW | vco_startup, ss | met |
 | band_low (f_low_ghz) | at most 5.85 GHz | 5.817 GHz | vco_bands, ff | met |
-| band_high (f_high_ghz) | at least 6.15 GHz | 6.263 GHz | vco_bands, ss | met |
-| band_overlap | at least 1 MHz | 28.6 MHz | vco_bands, ss | met |
+| band_high (f_high_ghz) | at least 6.15 GHz | 6.262 GHz | vco_bands, ss | met |
+| band_overlap | at least 1 MHz | 28.2 MHz | vco_bands, ss | met |
 | device_voltage | at most 1.5 V | 1.88 V | vco_bands, ff | missed |
 
 The tail share (at least 0.25), pushing (at most 50 MHz/V), power (at most 6 mW) and phase-noise rows are judged by the vco_noise bench. The figures below for the same quantities come from vco_startup and from scratch decks. No row holds the amplitude window (0.68 to 0.92 V differential peak), so this note reports it from vco_startup.
@@ -88,34 +88,34 @@ The tail share (at least 0.25), pushing (at most 50 MHz/V), power (at most 6 mW)
 |---|---|---|---|
 | start_switched_ns | 4.78 | 6.40 | 4.04 |
 | start_constant_ns | 3.71 | 4.44 | 3.30 |
-| amplitude, switched (V, differential peak) | 0.806 | 0.845 | 0.741 |
-| amplitude, constant (V) | 0.808 | 0.849 | 0.745 |
-| power, switched (mW) | 4.95 | 5.30 | 4.57 |
-| power, constant (mW) | 5.41 | 5.87 | 4.94 |
-| frequency, switched (GHz) | 5.9513 | 5.8209 | 6.0810 |
-| frequency, constant (GHz) | 6.0487 | 5.9105 | 6.1835 |
-| drift over the last 10 ns, switched (MHz) | −0.005 | +0.008 | +0.013 |
-| drift over the last 10 ns, constant (MHz) | −0.017 | +0.013 | −0.011 |
+| amplitude, switched (V, differential peak) | 0.806 | 0.849 | 0.742 |
+| amplitude, constant (V) | 0.808 | 0.852 | 0.745 |
+| power, switched (mW) | 4.95 | 5.33 | 4.58 |
+| power, constant (mW) | 5.41 | 5.89 | 4.95 |
+| frequency, switched (GHz) | 5.9513 | 5.8204 | 6.0810 |
+| frequency, constant (GHz) | 6.0487 | 5.9101 | 6.1835 |
+| drift over the last 10 ns, switched (MHz) | −0.004 | +0.008 | +0.021 |
+| drift over the last 10 ns, constant (MHz) | −0.020 | +0.013 | −0.012 |
 | start-up peak, switched (V) | 1.49 | 1.38 | 1.61 |
 | start-up peak, constant (V) | 1.17 | 1.14 | 1.22 |
-| tail share under 10% of peak, switched | 0.307 | 0.278 | 0.304 |
-| tail current peak, switched (mA) | 9.34 | 10.14 | 8.22 |
+| tail share under 10% of peak, switched | 0.312 | 0.277 | 0.304 |
+| tail current peak, switched (mA) | 9.34 | 10.20 | 8.22 |
 
-These come from `signoff sim signoff/lorset.toml vco_startup` at each corner on commit 13ca149. The bench's lumped 130 fF a side is heavier than the 105 to 107 fF that the reading blocks put on the tank, so its band 16 runs about 45 MHz below the IP's. The CPU time of the bench is in the Lorset datasheet, section Run time. At ff the switched frequency moves by about ±0.05 MHz from one 5 ns window to the next after 70 ns, with no trend. A scratch copy of the run extended to 110 ns shows the same ripple around a constant mean.
+These come from the sign-off run of commit 53672ae. The bench's lumped 130 fF a side is heavier than the 105 to 107 fF that the reading blocks put on the tank, so its band 16 runs about 45 MHz below the IP's. The CPU time of the bench is in the Lorset datasheet, section Run time. At ff the switched frequency moves by about ±0.05 MHz from one 5 ns window to the next after 70 ns, with no trend. A scratch copy of the run extended to 110 ns shows the same ripple around a constant mean.
 
 ### Crossings (vco_startup)
 
 | Figure | ss_cold | ff_hot_low | ss_hot_bcs | ff_hot | ff_cold_low |
 |---|---|---|---|---|---|
-| amplitude, switched (V) | 0.707 | 0.760 | 0.895 | 0.769 | 0.738 |
-| amplitude, constant (V) | 0.726 | 0.771 | 0.900 | 0.783 | 0.740 |
-| power, switched (mW) | 4.08 | 4.72 | 5.17 | 5.28 | 4.12 |
-| power, constant (mW) | 4.46 | 5.29 | 5.69 | 5.94 | 4.43 |
-| drift_mhz | 0.057 | 0.011 | 0.053 | 0.010 | 0.006 |
+| amplitude, switched (V) | 0.707 | 0.835 | 0.912 | 0.908 | 0.739 |
+| amplitude, constant (V) | 0.726 | 0.848 | 0.916 | 0.915 | 0.741 |
+| power, switched (mW) | 4.08 | 5.23 | 5.28 | 6.31 | 4.12 |
+| power, constant (mW) | 4.46 | 5.98 | 5.82 | 7.26 | 4.43 |
+| drift_mhz | 0.090 | 0.070 | 0.003 | 0.143 | 0.008 |
 | start_switched_ns | 12.7 | 3.8 | 5.1 | 3.7 | 4.5 |
-| tail share, switched | 0.315 | 0.245 | 0.296 | 0.245 | 0.307 |
+| tail share, switched | 0.312 | 0.261 | 0.301 | 0.274 | 0.309 |
 
-These come from `signoff sim bench/crossings.toml vco_startup` on commit 13ca149, where ff_hot is ff devices with bcs passives at 1.26 V and 125 °C, and ff_cold_low the same at 1.14 V and −40 °C. The amplitude stays inside 0.68 to 0.92 V at every crossing, with 20 mV to spare at ss_hot_bcs. At ss_cold the sink sits at its ceiling (`vctl` at rest), so the amplitude there is the ceiling's and not the set point's. With fast devices when hot the switched tail stays under 10% of its peak for only 0.245 of the period in this bench, against 0.25 in vco_noise at ff_hot (see Phase noise and the amplitude loop).
+These come from `signoff sim bench/crossings.toml vco_startup` on commit 53672ae, where ff_hot is ff devices with bcs passives at 1.26 V and 125 °C, and ff_cold_low the same at 1.14 V and −40 °C. The amplitude stays inside 0.68 to 0.92 V at every crossing, with 8 mV to spare at ss_hot_bcs. At ss_cold the sink sits at its ceiling (`vctl` at rest), so the amplitude there is the ceiling's and not the set point's. At ff_hot, and in part at ff_hot_low and ss_hot_bcs, the steal runs out of range, so the amplitude stands above its set point, and at ff_hot the power and the drift miss their rows (see Power at ff, 1.26 V and 125 °C).
 
 Note that the switched start from zero swing overshoots to 1.62 V at ff, because the sink starts from its ceiling and a pulsed tail delivers more fundamental current per milliampere. The logic always starts the oscillator on the constant tail, where the peak is 1.23 V.
 
@@ -126,23 +126,23 @@ Note that the switched start from zero swing overshoots to 1.62 V at ff, because
 | tank load of the reading blocks, mean of the two sides (fF) | 105.9 | 106.8 | 104.6 |
 | f_low_ghz, band 31 at vtune 0.3 V, 1 ps | 5.671 | 5.527 | 5.817 |
 | band 31 at vtune 0.3 V in the sweep, 3 ps (GHz) | 5.666 | 5.523 | 5.812 |
-| f_high_ghz, band 0 at vtune 0.9 V | 6.385 | 6.263 | 6.501 |
-| overlap_mhz | 46.3 | 28.6 | 62.9 |
+| f_high_ghz, band 0 at vtune 0.9 V | 6.385 | 6.262 | 6.501 |
+| overlap_mhz | 46.3 | 28.2 | 62.8 |
 | step_mhz | 20.7 | 21.8 | 19.2 |
-| least_span_steps | 3.34 | 2.58 | 4.26 |
-| amplitude at the band nearest 6 GHz (V) | 0.820 | 0.859 | 0.750 |
+| least_span_steps | 3.34 | 2.57 | 4.26 |
+| amplitude at the band nearest 6 GHz (V) | 0.820 | 0.863 | 0.750 |
 | max_device_v | 1.80 | 1.72 | 1.88 |
 
-These come from the sign-off run of commit 13ca149, except the band 31 sweep reading, which comes from `signoff sim bench/crossings.toml vco_bands` on commit 7d3cd11. At tt the IP's band 16 runs from 5.941 GHz at vtune 0.3 V to 6.016 GHz at 0.9 V.
+These come from the sign-off run of commit 53672ae, except the band 31 sweep reading, which comes from `signoff sim bench/crossings.toml vco_bands` on commit 7d3cd11. At tt the IP's band 16 runs from 5.941 GHz at vtune 0.3 V to 6.016 GHz at 0.9 V.
 
 | Figure | ss_cold | ff_hot_low | ss_hot_bcs | ff_hot | ff_cold_low |
 |---|---|---|---|---|---|
-| f_low_ghz | 5.511 | 5.824 | 5.892 | 5.827 | 5.815 |
-| f_high_ghz | 6.273 | 6.491 | 6.574 | 6.498 | 6.495 |
-| overlap_mhz | 42.0 | 46.5 | 41.8 | 49.5 | 59.4 |
-| max_device_v | 1.68 | 1.77 | 1.77 | 1.95 | 1.70 |
+| f_low_ghz | 5.511 | 5.817 | 5.890 | 5.817 | 5.815 |
+| f_high_ghz | 6.273 | 6.462 | 6.568 | 6.446 | 6.495 |
+| overlap_mhz | 42.0 | 44.7 | 40.2 | 45.4 | 59.4 |
+| max_device_v | 1.68 | 1.78 | 1.77 | 1.96 | 1.70 |
 
-ff_hot_low, ss_hot_bcs and ff_hot come from commit 13ca149, and ss_cold and ff_cold_low from commit 7d3cd11: at ss_cold the steal rests off, and at ff_cold_low its resistor is within 2% of what it was then. The lowest band misses its row at ss_hot_bcs, where ss devices at 125 °C with bcs passives put the whole bank 1.3% above ff. Another 1.2% off every band would meet it with about 30 MHz to spare and leave about 6.20 GHz at the top of ss, but it would also move 6.0 GHz out of band 16, where the noise, start-up and model benches run, so it is left open on `signoff/pending`.
+ff_hot_low, ss_hot_bcs and ff_hot come from commit 53672ae, and ss_cold and ff_cold_low from commit 7d3cd11, whose oscillator is the same. The lowest band misses its row at ss_hot_bcs, where ss devices at 125 °C with bcs passives put the whole bank 1.3% above ff. Another 1.2% off every band would meet it with about 30 MHz to spare and leave about 6.20 GHz at the top of ss, but it would also move 6.0 GHz out of band 16, where the noise, start-up and model benches run, so it is left open on `signoff/pending`.
 
 The sweep steps at its 3 ps maximum for nearly all of its 109868 time points, so its length sets its CPU time. Reading each setting over 4 periods in a 1.0 ns window, in place of 8 periods in 1.7 ns, shortened it from 314 to 269 ns and to 94257 time points (169 against 205 s of analysis, run side by side by hand at tt from the bench's deck of commit 9438b3a and a copy with the shorter windows). The frequency of single settings then moved by up to ±4.3 MHz (1.5 MHz rms), because it still wanders by a few MHz from one period to the next 1 ns after a band switch, and f_high_ghz fell by 2.9 MHz and overlap_mhz by 1.7 MHz. The 8 periods stay.
 
@@ -196,7 +196,7 @@ The device_voltage row is missed at every corner (1.80 V at tt, 1.72 V at ss, 1.
 
 ### Phase noise and the amplitude loop
 
-The switched tail misses the phase-noise row at every corner on this netlist (−94.5 dBc/Hz at tt, −94.2 at ss and −95.8 at ff, vco_noise in the sign-off run of commit 13ca149). At the ff_hot crossing it is −88.3 dBc/Hz, where the oscillator turns each volt on vamp into about 510 MHz (vco_noise, crossings, commit 13ca149). The amplitude loop makes 91 to 94% of the total. Its noise at the reference is 96 nV/√Hz at 1 MHz at tt, mostly the bias block (`xbias.xp3`, `xp4`, `xn1`, `xr`, `xra`, `xrb` and smaller parts, together 46%), the integrator's mirror load (`xopa`, `xopb`, 34%) and the detector. The oscillator turns each volt on vamp into 268 MHz at tt. The loop cannot be slowed to filter this noise, because every bench settles the oscillator within tens of nanoseconds.
+The switched tail misses the phase-noise row at every corner on this netlist (−94.6 dBc/Hz at tt, −94.5 at ss and −95.9 at ff, vco_noise in the sign-off run of commit 53672ae). At the ff_hot crossing the bench stops before its estimate (see Power at ff, 1.26 V and 125 °C). The amplitude loop makes 91 to 94% of the total. Its noise at the reference is 96 nV/√Hz at 1 MHz at tt, mostly the bias block (`xbias.xp3`, `xp4`, `xn1`, `xr`, `xra`, `xrb` and smaller parts, together 46%), the integrator's mirror load (`xopa`, `xopb`, 34%) and the detector. The oscillator turns each volt on vamp into 265 MHz at tt. The loop cannot be slowed to filter this noise, because every bench settles the oscillator within tens of nanoseconds.
 
 Three attempts were run on trial netlists, each with `signoff sim signoff/lorset.toml vco_noise --corner tt` on a refreshed start table, and each builds on the one before. None of them is in `ip/vco.sp`, for the reason given after the table.
 
@@ -215,13 +215,17 @@ The next step is attempt 2 with the 8 µm × 1 µm input pair and a loop that se
 
 ### Supply pushing
 
-The noise bench's pushing misses at tt and ff (+63.7 and +68.5 MHz/V, switched, vco_noise in the sign-off run of commit 13ca149), and so does the ff_hot crossing (+80.8 MHz/V). Its two supply runs start their slow nodes (`vg`, and the tail gates through 80 kΩ and 5.4 pF) from the same state, so the figure is the pushing above the corner of the `vg` filter, and `xrx` does not act on it. A scratch copy of its first supply run at tt, with only the coil's centre tap lowered by 20 mV, moved the frequency by +74 MHz/V. The tank's DC level is therefore the cause, and the rest of the supply takes about 12 MHz/V off, mostly through the amplitude, which rises with vdd. The pair is the only device with a DC path to the tank, but narrowing it changed the pushing little: +57.6 MHz/V at 64 µm (attempt 2, and +48.3 at ss and +65.0 at ff, while its constant mode pushed +86.0 at ss) and +60.5 MHz/V at 48 µm (attempt 3, from its supply runs). The path is therefore through the pair's common source `vs`, which follows the tank and carries the drains of 768 µm of switched tail, and it is not yet found.
+The noise bench's pushing misses at tt and ff (+63.0 and +69.1 MHz/V, switched, vco_noise in the sign-off run of commit 53672ae). Its two supply runs start their slow nodes (`vg`, and the tail gates through 80 kΩ and 5.4 pF) from the same state, so the figure is the pushing above the corner of the `vg` filter, and `xrx` does not act on it. A scratch copy of its first supply run at tt, with only the coil's centre tap lowered by 20 mV, moved the frequency by +74 MHz/V. The tank's DC level is therefore the cause, and the rest of the supply takes about 12 MHz/V off, mostly through the amplitude, which rises with vdd. The pair is the only device with a DC path to the tank, but narrowing it changed the pushing little: +57.6 MHz/V at 64 µm (attempt 2, and +48.3 at ss and +65.0 at ff, while its constant mode pushed +86.0 at ss) and +60.5 MHz/V at 48 µm (attempt 3, from its supply runs). The path is therefore through the pair's common source `vs`, which follows the tank and carries the drains of 768 µm of switched tail, and it is not yet found.
 
 A third attempt carried a sixth of vdd onto `vg` above the filter's corner, with 0.66 pF from vdd to `vg` against `xcf` as a compensated divider, so that fast ripple would reach the varactor's bias in the same share as `xrx` gives at DC. It gave +61.9 MHz/V switched and +45.4 constant at tt (vco_noise at tt, scratch worktree on commit 287d4af with the capacitor added), against +62.1 and +46.7 without it. The bench's two supply runs are separate runs at vdd + 10 mV and vdd − 10 mV from preset states that hold the slow nodes at the same voltages, so vdd never steps within a run and no capacitive path from vdd can act on the figure. A coupling capacitor can therefore not be judged by this bench, and a real supply step would couple through it. Measuring the pushing with a step of vdd inside one run, after the start state has settled, would judge every path that a fast ripple takes, and is the next step before any further circuit attempt. The capacitor is not in the netlist.
 
+### Power at ff, 1.26 V and 125 °C
+
+At the ff_hot crossing (ff devices, bcs passives, 1.26 V, 125 °C) the amplitude loop runs out of range. The switched tail draws 6.31 mW at 0.908 V against the 6 mW of the start_power row, and its start drifts 0.143 MHz over its last 10 ns against 0.1 MHz (vco_startup, crossings, commit 53672ae). vco_noise stops there at its equal-power search, because no shift of the amplitude reference brings the constant tail, at 7.26 mW, down to the switched tail's 6.29 mW. The cause is in the circuit paragraphs above: the ceiling copies `ibias`, and the steal stops near 33 µA, short of the 37 µA needed there. Three attempts, each left out, are under Design failures. The last of them, a ceiling from a gate-source voltage over rppd resistors, met the row with 5.17 mW, but raised the phase noise at ff. A fix must widen the steal's range at fast and hot corners without moving the operating point, and so the amplitude, at the others.
+
 ### Other margins
 
-The switched tail stays under 10% of its peak for 0.28 of the period at ss, above the 0.25 of its row but short of 0.3, and for 0.250 at the ff_hot crossing (vco_noise, commit 13ca149). Wider tail devices would raise it, at the cost of tank capacitance and a retuned bank. The switched tail draws 4.95 mW at tt against the 4.5 mW that the plan allots, because the amplitude was centred at 0.8 V between ss and ff, and the constant tail 5.87 mW at ss and 5.94 mW at the ff_hot crossing (vco_startup, commit 13ca149). vtune leakage is largest at ff and 125 C (30.9 pA at 0.84 V), which leaves about 19 pA for the other blocks on vtune at that crossing.
+The switched tail stays under 10% of its peak for 0.28 of the period at ss, above the 0.25 of its row but short of 0.3 (vco_noise, sign-off run of commit 53672ae). Wider tail devices would raise it, at the cost of tank capacitance and a retuned bank. The switched tail draws 4.95 mW at tt against the 4.5 mW that the plan allots, because the amplitude was centred at 0.8 V between ss and ff, and the constant tail 5.89 mW at ss (vco_startup, sign-off run of commit 53672ae). vtune leakage is largest at ff and 125 C (30.9 pA at 0.84 V), which leaves about 19 pA for the other blocks on vtune at that crossing.
 
 ## Design failures
 
@@ -281,7 +285,11 @@ At the ff_hot crossing (ff devices, bcs passives, 1.26 V, 125 °C) the switched 
 
 Attempt 1, left out: `xrst` at 8 kΩ, with `xcint` at 0.24 pF and `xrz` at 11.5 kΩ so that ff does not ring (0.21 pF and 12.9 kΩ rang, and vco_noise refused the switched tail at ff). ff_hot held 0.759 V and 5.21 mW, but vco_noise's pushing rose from 63.0 to 69.9 MHz/V at tt, from 44.7 to 52.5 at ss and from 69.1 to 78.4 at ff, beyond a tenth of the pushing miss. The supply runs alone (scratch) gave 66.5 MHz/V at tt with 10 kΩ: the steeper the steal, the less the amplitude rises with vdd, and that rise offsets part of the push. A trial with 15 kΩ between the ceiling and `vmir`, for the steal's headroom, left too little across `xpf` at 1.14 V and took ss_cold from 0.707 to 0.661 V (start-up probe deck).
 
-Fix: `xrst` is an rhigh resistor, whose value falls with temperature as `ibias` rises. It is within 2% of the rppd resistor at tt and ff, 11% lower at ss and 35% lower at 125 °C with bcs passives. ff_hot now holds 0.769 V and 5.28 mW (vco_startup) and 5.27 mW in vco_noise, pushing is 63.7 MHz/V at tt and 46.0 at ss (vco_noise, sign-off run of commit 13ca149), and ss_cold is unchanged. vco_noise now reads the device process from the corner's header, so that ff_hot gets the fast devices' start delay, and gives the constant tail that delay at every process, because its restart at tt drifted by 0.100 MHz between the check windows. Runs: start-up probe decks at the eight corners and crossings with each variant, vco_noise's supply runs alone at tt and ss, then vco_startup, vco_bands and vco_noise at the crossings and corners on commit 13ca149.
+Attempt 2, left out: `xrst` as an rhigh resistor (1 µm × 9.25 µm), whose value falls with temperature as `ibias` rises: 13.8 kΩ at tt, 12.1 kΩ at ff (−40 °C), 13.7 kΩ at ss and 8.3 kΩ at 125 °C with bcs passives. ff_hot held 0.769 V and 5.28 mW (vco_startup) and 5.27 mW in vco_noise, with pushing at 63.7 MHz/V at tt and 46.0 at ss (vco_noise, sign-off run of commit 13ca149). rhigh is outside the requirements' device set (sg13_lv devices, rsil or rppd resistors, cap_cmim capacitors), and `tests/test_devices.py` now fails on any such instance in `ip/`. With the 14 kΩ rppd in its place, as in this netlist, ff_hot draws 6.31 mW at 0.908 V (vco_startup, crossings, commit 53672ae).
+
+Attempt 3, left out: a ceiling that does not copy `ibias` (commit cd41724). A follower one gate-source voltage below `ng2` drove 124 kΩ, a diode took its current and 400 kΩ from the diode's node to vss gave the ceiling the supply slope of the copy of `ibias`, and `xpf` (42 µm) mirrored it 5.25 times. The ceiling was 29 to 41 µA over the eight corners and crossings and the steal needed at most 24 µA. ff_hot then drew 5.17 mW in vco_noise and pushed 78.1 MHz/V, and pushing fell at every corner (61.1, 45.2 and 66.6 MHz/V at tt, ss and ff). But the switched tail's phase noise at ff rose from −95.8 to −91.8 dBc/Hz, the tail term from 6.6% to 50% of it, because the flicker of the `ng2` diodes now reached the sink, and at tt it rose from −94.5 to −92.4 dBc/Hz (vco_noise, sign-off run of commit cd41724). With 500 kΩ and 2 pF at the follower's gate, ff still gave −94.3 dBc/Hz: the ceiling at ff, 41 µA against 31, raised the amplitude there from 0.741 to 0.767 V, and with it the loop's gain from vamp to frequency. At ff_hot that form held the tail under 10% of its peak for only 0.245 of the period, against 0.250 with rhigh, and with 250 kΩ in place of 400 kΩ it held 0.250 and −88.7 dBc/Hz but still gave −94.3 dBc/Hz at ff (vco_noise at ff_hot and ff, scratch worktrees on commit cd41724). Each form worsened the phase-noise miss at ff by more than a tenth. Earlier scratch forms, run only with start-up probe decks, were the steal folded through two current mirrors (its loop rang at ff, 1.1 to 1.5 MHz of drift) and a ceiling of 40% `ibias` and 60% of the new reference (1.6 µA of steal left at ss_cold, 0.23 MHz of drift).
+
+Outcome: the netlist keeps the 14 kΩ rppd resistor of commit c7bfeff, and the power at the ff_hot crossing stays on `signoff/pending` as unmet. Runs: start-up probe decks at the eight corners and crossings with each variant, vco_noise's supply runs alone at tt, ss, ff and ff_hot for the reference without and with the supply resistor, the sign-off run of commit cd41724, and vco_noise at ff_hot and ff on the filtered forms.
 
 ### Constant tail conducting in the switched mode
 
