@@ -9,8 +9,8 @@ MOS_TERMINALS = ("d", "g", "s", "b")
 NO_DC_MODELS = {"cap_cmim"}
 
 
-def subcircuits(text):
-    """Map each subcircuit name to (ports, element lines), continuations joined."""
+def statements(text):
+    """The lines of a netlist with continuations joined and comments dropped."""
     lines = []
     for raw in text.splitlines():
         line = raw.split("$")[0].rstrip()
@@ -20,10 +20,14 @@ def subcircuits(text):
             lines[-1] += " " + line[1:].strip()
         else:
             lines.append(line.strip())
+    return lines
 
+
+def subcircuits(text):
+    """Map each subcircuit name to (ports, element lines), continuations joined."""
     circuits = {}
     current = None
-    for line in lines:
+    for line in statements(text):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import pytest
 
+from lorset.leakage import statements
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rsil", "rppd", "cap_cmim"}
@@ -32,25 +34,9 @@ def value(text):
     return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
 
 
-def statements(path):
-    """The lines of a netlist with continuations joined and comments dropped."""
-    joined = []
-    for raw in path.read_text().splitlines():
-        line = raw.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not joined:
-                raise ValueError(f"{path.name}: continuation with no line before it")
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line.strip())
-    return joined
-
-
 def foreign_devices(paths, cells):
     """Each instance outside the device set, as (file, instance, model)."""
-    parsed = {path: statements(path) for path in paths}
+    parsed = {path: statements(path.read_text()) for path in paths}
     local = {line.split()[1].lower() for lines in parsed.values() for line in lines if line.lower().startswith(".subckt")}
     found = []
     for path, lines in parsed.items():
